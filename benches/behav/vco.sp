@@ -1,0 +1,16 @@
+* Behavioural stand-in for the VCO top (bench only, never in ip/): frequency
+* f = fnom + kvco*(V(VCTRL) - v0), with the phase kept as its deviation from fnom*time so that
+* the integrator node holds a small number (cycles) at full precision. Band and VLB are ignored:
+* fnom, v0 and kvco are fitted to the transistor VCO at the lock band by the loop bench.
+.subckt vco_behav VCTRL VLB B0 B1 B2 CK CKB VDD VSS fnom=4e9 v0=0.35 kvco=2.4e9
+* dphase/dt = kvco*(V(VCTRL)-v0) cycles/s into 1 F: V(dph) is the phase deviation in cycles
+* (an integrator has no DC solution: the bench holds dph at 0 for the operating point by .ic)
+Bdph VSS dph I = {kvco}*(V(VCTRL) - {v0})
+Cdph dph VSS 1
+Rdph dph VSS 1e15
+* square-ish clock with about 5 ps edges, through a 100 ohm output impedance
+Bck ck0 VSS V = V(VDD)/2*(1 + tanh(8*sin(2*pi*({fnom}*time + V(dph)))))
+Bckb ckb0 VSS V = V(VDD)/2*(1 - tanh(8*sin(2*pi*({fnom}*time + V(dph)))))
+Rck ck0 CK 100
+Rckb ckb0 CKB 100
+.ends vco_behav
