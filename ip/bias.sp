@@ -1,0 +1,60 @@
+* bias: constant-gm (beta-multiplier) reference of Pennant-clock with a start-up branch, and the
+* charge pump's V/R reference current.
+* Core: Nn1 (2 fins) and Nn2 (8 fins, K = 4) carry equal currents set by the PMOS mirror Np3/Np4;
+* Rs takes up their gate-source difference, so gm1 ~ 1/Rs and the current is about 10 uA at tt.
+* NBIAS is Nn1's gate (diode nmos_lvt nfin=2 l=40n, 10 uA), PBIAS is Np3's gate (diode
+* pmos_lvt nfin=2 l=40n, 10 uA), as the interface defines them.
+* Start-up: with the core off NBIAS sits at VSS, so Nsd does not pull ST down, Rst holds ST
+* high and Nst pulls PBIAS low, which turns the mirror on; once NBIAS carries current Nsd
+* (a 10 uA mirror) overpowers Rst's 1.2 uA and Nst is off.
+* ICPREF: a PMOS-input amplifier (Npa/Npb, mirror load Nla/Nlb, tail Npt from PBIAS) holds the
+* top of Rref at VR = VDD*Rd2/(Rd1+Rd2) through the follower Nf, so the follower's drain sinks
+* VR/Rref = 0.196/17.4k = 11.25 uA from the pump's diode at tt. Rref, Rd1 and Rd2 follow rscale as
+* R1 does, so Icp*R1 does not move with rscale; Icp follows VDD.
+* EN low: ENB high; PBIAS is pulled to VDD, NBIAS and NG to VSS, ST to VSS, the divider's
+* top switch opens: every branch carries only leakage.
+.subckt bias EN NBIAS PBIAS ICPREF VDD VSS
+* -- enable inverter
+Npe  ENB EN  VDD VDD pmos_lvt l=20n nfin=1   $ static logic, minimum size
+Nne  ENB EN  VSS VSS nmos_lvt l=20n nfin=1
+* -- constant-gm core
+Nn1  NBIAS NBIAS VSS VSS nmos_lvt l=40n nfin=2  $ the 10 uA NBIAS diode that consumers mirror
+Nn2  PBIAS NBIAS ns VSS nmos_lvt l=40n nfin=8      $ K = 4 wider: its Vgs is smaller by I*Rs
+Rs   ns VSS {7.3k*rscale}                        $ sets I: about 73 mV across it at 10 uA, tt
+Np3  PBIAS PBIAS VDD VDD pmos_lvt l=40n nfin=2  $ the 10 uA PBIAS diode, drain is Nn2's
+Np4  NBIAS PBIAS VDD VDD pmos_lvt l=40n nfin=2  $ 1:1 copy into the NBIAS diode
+Cw_ns ns VSS {(0.15f+0.2f)*wire_scale}           $ 1 um
+* -- start-up
+Npsu nsu ENB VDD VDD pmos_lvt l=20n nfin=1      $ enables the pull-up
+Rst  nsu ST {560k*rscale}                         $ 1.2 uA pull-up: far under Nsd's 10 uA
+Nsd  ST NBIAS VSS VSS nmos_lvt l=40n nfin=2     $ senses the core: pulls ST low once it runs
+Nsx  ST ENB VSS VSS nmos_lvt l=20n nfin=1       $ holds ST low when disabled
+Nst  PBIAS ST VSS VSS nmos_lvt l=20n nfin=1     $ kick: pulls PBIAS low while ST is high
+Cw_nsu nsu VSS {(0.15f+0.2f)*wire_scale}         $ 1 um
+Cw_st ST VSS {(0.15f+0.4f)*wire_scale}           $ 2 um
+* -- disable switches
+Npof PBIAS EN VDD VDD pmos_lvt l=20n nfin=1     $ EN low: PBIAS to VDD, mirrors off
+Nnof NBIAS ENB VSS VSS nmos_lvt l=20n nfin=1    $ EN low: NBIAS to VSS
+* -- V/R reference for the pump
+Npd  nd1 ENB VDD VDD pmos_lvt l=20n nfin=2      $ divider switch: about 2 kOhm against 500 kOhm
+Rd1  nd1 VR {500k*rscale}                         $ VR = 2/7 VDD = 0.2 V at tt, 1 uA
+Rd2  VR VSS {200k*rscale}
+Cvr  VR VSS {1p*cscale}                          $ filters the divider's noise: 0.8 MHz pole
+Npt  nt PBIAS VDD VDD pmos_lvt l=40n nfin=2     $ amplifier tail, 10 uA from PBIAS
+Npa  na VR nt VDD pmos_lvt l=80n nfin=2         $ + input: VR is near VSS, so PMOS inputs
+Npb  NG VS nt VDD pmos_lvt l=80n nfin=2         $ - input: the top of Rref
+Nla  na na VSS VSS nmos_rvt l=80n nfin=2        $ mirror load; rvt lifts na to where NG sits
+Nlb  NG na VSS VSS nmos_rvt l=80n nfin=2        $ mirror load, output side
+Cc   NG VSS {0.5p*cscale}                        $ dominant pole of the reference loop
+Nng  NG ENB VSS VSS nmos_lvt l=20n nfin=1       $ EN low: follower off
+Nf   ICPREF NG VS VSS nmos_slvt l=40n nfin=8    $ follower: sinks VS/Rref from the pump's diode
+Rref VS VSS {17.4k*rscale}                        $ VS = 0.196 V at tt (amplifier offset 3 mV): 11.25 uA
+Cw_nt nt VSS {(0.15f+0.2f)*wire_scale}           $ 1 um
+Cw_na na VSS {(0.15f+0.2f)*wire_scale}           $ 1 um
+Cw_ng NG VSS {(0.15f+0.2f)*wire_scale}           $ 1 um
+Cw_vs VS VSS {(0.15f+0.2f)*wire_scale}           $ 1 um
+Cw_vr VR VSS {(0.15f+0.2f)*wire_scale}           $ 1 um
+Cw_nd1 nd1 VSS {(0.15f+0.2f)*wire_scale}         $ 1 um
+Cw_n2x PBIAS VSS {(0.15f+0.2f)*wire_scale}           $ PBIAS side, 1 um
+Cw_enb ENB VSS {(0.15f+0.6f)*wire_scale}         $ 3 um across the block
+.ends bias

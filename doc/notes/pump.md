@@ -1,0 +1,177 @@
+# Pump path: bias, pfd, cp, lf
+
+The reference currents, the phase-frequency detector, the charge pump with its preset, and the
+loop filter. Every figure below is from a schematic simulation (transistor netlists with
+estimated wire loads, ngspice 45 with the kit's BSIM-CMG models) of the standalone benches in
+`benches/func/`, run with `signoff sim` as given beside each table. Corners: tt (0.70 V, 25 C,
+rscale 1, cscale 1), ss (0.665 V, 125 C, rscale 1.2, cscale 1.1), ff (0.735 V, -40 C, rscale
+0.8, cscale 0.9), wire_scale 1.
+
+## Ports
+| block | ports |
+|---|---|
+| bias | EN NBIAS PBIAS ICPREF VDD VSS |
+| pfd | REF FB UP UPB DN DNB VDD VSS |
+| cp | UP UPB DN DNB VCTRL ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD VSS |
+| lf | VCTRL VSS (R1 VCTRL nc1, C1 nc1 VSS, C2 VCTRL VSS) |
+
+## What was built
+- `ip/bias.sp` (20 transistors): beta-multiplier constant-gm core (K = 4, Rs = 7.3 kOhm x
+  rscale); NBIAS and PBIAS are the core's own diodes (nmos_lvt / pmos_lvt, nfin=2, l=40n, about
+  10 uA). Start-up: a 560 kOhm pull-up against a 10 uA mirror of NBIAS senses the core and pulls
+  PBIAS low while the core is off. ICPREF: a PMOS-input amplifier and an slvt follower hold the
+  top of Rref (17.4 kOhm x rscale) at VR = 2/7 VDD (divider of the same resistor kind), so the
+  reference is a fraction of VDD over a resistor of R1's kind: Icp*R1 does not move with rscale.
+  EN low pulls PBIAS to VDD, NBIAS and the follower's gate to VSS, and opens the divider.
+- `ip/pfd.sp` (34 transistors): two dynamic true-single-phase flip-flops (D = VDD) with weak
+  keepers, NAND + inverter reset; UP/UPB and DN/DNB from one node each (TG vs inverter).
+- `ip/cp.sp` (61 transistors): reference diode (8 fins) and a code bank of 5 + ICP fins
+  (Icp = (5+code)/8 x 2 x ICPREF); UP source and DN sink steered by slvt switches into VCTRL or
+  a dummy node DUM held at VCTRL by two parallel unity-gain 5-transistor amplifiers (NMOS and
+  PMOS input); a replica loop (half-size copy of source, both switches and sink, plus a
+  two-half amplifier) sets the sinks' gate so that DN equals UP at the present VCTRL. Preset:
+  14 kOhm ladder of VDD powered only while PRESET is high, two-level TG mux on PSEL, and a TG
+  to VCTRL; with PRESET low a small TG ties the mux output to DUM (T-switch).
+- `ip/lf.sp`: R1 6.8 kOhm, C1 64 pF, C2 3.2 pF (rscale/cscale), names as the model reads them.
+- Transistor count of the path: 20 + 34 + 61 = 115.
+
+## Figures
+
+### Bias: `signoff sim signoff/pennant.toml func_bias --corner C -j 1 --out build/work/pump/func_bias_C`
+Copy A from a 100 ps supply ramp, copy B from a 2 us ramp; each ICPREF loaded by the pump.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| NBIAS mirror, A / B (uA) | 10.16 / 10.16 | 9.37 / 9.37 | 10.82 / 10.82 |
+| PBIAS mirror, A / B (uA) | 10.32 / 10.32 | 9.68 / 9.68 | 10.88 / 10.88 |
+| ICPREF (uA) | 11.21 | 8.98 | 14.72 |
+| ICPREF x rscale x 0.7 V/VDD (uA) | 11.21 | 11.34 | 11.21 |
+| start-up after the fast ramp (ns, to 90 %) | 0.69 | 1.03 | 0.62 |
+| bias power, own supply (uW) | 21.3 | 18.2 | 24.8 |
+| with EN low: supply current (uA) | 0.0015 | 0.044 | 0.0001 |
+| func_ok | 1 | 1 | 1 |
+
+ICPREF's R-free part moves 1.1 % over the corners, so Icp*R1 moves with VDD only (+-5 %).
+
+### Detector: `signoff sim signoff/pennant.toml func_pfd --corner C --at skew=K -j 1 --out build/work/pump/func_pfd_C_K`
+Inputs 250 MHz, 20 ps edges behind 500 Ohm; outputs load the pump (code 3) into the filter.
+UP / DN widths at VDD/2 in ps, third cycle.
+
+| skew | tt UP / DN | ss UP / DN | ff UP / DN |
+|---|---|---|---|
+| +50 ps | 84.8 / 29.7 | 96.1 / 39.0 | 76.9 / 23.1 |
+| -50 ps | 30.1 / 86.4 | 39.9 / 98.9 | 23.6 / 78.2 |
+| +1 ns | 1035.4 / 30.2 | 1046.9 / 39.7 | 1027.1 / 23.4 |
+| -1 ns | 29.7 / 1036.9 | 39.2 / 1049.1 | 23.3 / 1028.7 |
+
+func_ok = 1 in all twelve runs (the leading input's output is the longer pulse, the difference
+equals the skew within 25 % + 5 ps, no second rise in the cycle). Reset width (the shorter
+pulse): tt 29.7-30.4 ps, ss 39.0-39.9 ps, ff 23.1-23.6 ps. Detector power at 250 MHz:
+tt 2.06 uW, ss 1.93-2.01 uW, ff 2.44-2.48 uW.
+
+### Pump: `signoff sim signoff/pennant.toml func_cp --corner C --at vctrl=V -j 1 --out build/work/pump/func_cp_C_V`
+UP alone, then DN alone, 2 ns each, into the filter, from VCTRL = V; mean currents in uA and
+mismatch 100 (UP-DN)/mean.
+
+| VCTRL | tt UP / DN / mism. | ss UP / DN / mism. | ff UP / DN / mism. |
+|---|---|---|---|
+| 0.20 V | 23.54 / 23.46 / +0.35 % | 19.36 / 19.31 / +0.27 % | 30.85 / 30.68 / +0.54 % |
+| 0.35 V | 22.98 / 22.93 / +0.23 % | 18.59 / 18.61 / -0.07 % | 30.32 / 30.25 / +0.22 % |
+| 0.50 V | 21.36 / 21.52 / -0.74 % | 15.88 / 16.87 / -6.1 % | 29.00 / 28.99 / +0.06 % |
+
+func_ok = 1 at all nine points. Icp tracks VDD/R: 22.98 uA at tt against the 22.5 uA target
+(+2.1 %, mirror drain-voltage error, not trimmed).
+
+Icp per code, tt, VCTRL 0.35 V (`--corner tt --at code=K`, out `build/work/pump/func_cp_tt_codeK`):
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| UP (uA) | 14.82 | 17.60 | 20.30 | 22.98 | 25.59 | 28.18 | 30.70 | 33.20 |
+| step | | +18.8 % | +15.3 % | +13.2 % | +11.4 % | +10.1 % | +8.9 % | +8.1 % |
+| mismatch | +0.13 % | +0.17 % | +0.20 % | +0.23 % | +0.25 % | +0.28 % | +0.31 % | +0.34 % |
+
+Steps are linear in fins (1/(5+code)), 12.5 % nominal at code 3 -> 4.
+
+Static I(V) (DC, VCTRL forced through 1 Ohm, the other side steered into DUM), from the
+vctrl=0.35 run of each corner, uA, UP / DN:
+
+| VCTRL (V) | 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.65 | 0.7 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 23.68 / 0.0 | 23.65 / 22.33 | 23.56 / 23.54 | 23.27 / 23.28 | 22.70 / 22.72 | 21.50 / 21.64 | 17.17 / 20.61 | 10.81 / 20.47 | 0.0 / 20.42 |
+| ss | 19.64 / -0.12 | 19.53 / 16.66 | 19.35 / 19.26 | 18.95 / 18.92 | 18.14 / 18.14 | 16.04 / 16.82 | 9.08 / 16.22 | 2.26 / 16.23 | - |
+| ff | 30.94 / 0.0 | 30.92 / 30.35 | 30.87 / 30.84 | 30.62 / 30.63 | 30.09 / 30.10 | 29.15 / 29.21 | 26.58 / 27.96 | 22.36 / 27.77 | 12.02 / 27.69 |
+
+In DC the replica loop makes DN follow UP inside the window; outside it the sink's gate is
+limited and DN stays near its last value while UP falls at the top rail.
+
+Preset levels (DC, PRESET high; same runs), V: tt 0.3498 / 0.2695 / 0.4301 (VPRE / VL / VH);
+ss 0.3309 / 0.2558 / 0.4060 (targets x 0.665/0.7: 0.3325 / 0.2565 / 0.4085); ff 0.3681 /
+0.2834 / 0.4529 (targets 0.3675 / 0.2835 / 0.4515). All within 3 mV of their ratio of VDD.
+
+Pump power, own supply, idle, code 3 (includes the ICPREF reference current drawn through the
+pump's diode): tt 55.4 uW, ss 42.9 uW, ff 76.8 uW (VCTRL 0.35 V); while presetting, with the
+ladder on: tt 90.5 uW, ss 69.0 uW, ff 125.3 uW (the ff figure is over the 0.1 mW budget, but
+only while PRESET is high).
+
+### Power at tt
+bias 21.3 uW + pump 55.4 uW (idle, code 3) + detector 2.1 uW (250 MHz) = 78.8 uW, against
+budgets of 150, 100 and 100 uW. The preset ladder adds 35 uW only while PRESET is high.
+
+## Design failures, causes and fixes
+- Pump with plain mirrors: UP/DN differed by 17 % at VCTRL 0.5 V (tt) and 18 % (ss). Cause: the
+  UP source runs out of headroom near the top of the window and the mirrors' output resistance
+  is finite. Widening the source, sink and switches (16 fins, slvt switches) brought tt to 9 %
+  but left ss at 18 %. Fix: a replica loop that sets the sinks' gate so that a copy of the
+  sink carries a copy of the source's current with its drain at VCTRL; mismatch is now within
+  +-0.8 % except ss at 0.5 V (-6.0 %).
+- The replica loop's PMOS half was wired with the wrong polarity (positive feedback): DN read
+  hundreds of uA. Fix: X on the diode side of both halves.
+- Pump devices named P...: the kit's models need instance names starting with N. Renamed.
+- Dummy node: in a UP-only or DN-only interval the other side's full current flows into DUM,
+  which the 5.6 uA followers cannot supply. Fix: 200 fF on DUM (11 mV per 100 ps at Icp).
+- Bias reference amplifier: VS sat 47 mV under VR. Cause: the follower's gate needed 0.47 V,
+  which left the input pair with no headroom at l=40n. Fix: rvt mirror load (lifts the
+  balanced output), slvt follower with 8 fins, l=80n pair and load: offset 1-4 mV.
+- Detector operating point did not converge (every bench with the detector). Cause: Y of the
+  flip-flops had no DC path in some states (dynamic node). Fix: weak PMOS and NMOS keepers.
+  Then with slvt output inverters the operating point did not converge at ff (NaN); those
+  inverters are lvt.
+- Detector at ff, FB leading by 1 ns: UP rose falsely on REF's falling edge. Cause: X
+  precharged while REF was still above the clocked NMOS's threshold, so Y discharged. Fix: weak
+  precharge devices (1 fin, l=40n); the bench now also fails on any second rise of an output.
+- Reset width: NAND + three inverters gave 63 ps (tt); NAND + one inverter 47 ps; upsized 35
+  ps tt / 48 ps ss; slvt reset loop 29.9 ps tt / 39.0-39.9 ps ss / 23.1-23.6 ps ff. Weaker
+  keepers (l=120n) moved ff by 0.6 ps. See Unmet.
+- Preset ladder first cut (7 kOhm, 8/6-fin switches): VL read 0.286 V and VH 0.412 V. Cause:
+  each ladder switch dropped 75 mV (about 0.95 kOhm). Fix: 14 kOhm ladder, 16/12-fin switches,
+  their resistance counted in the end resistors: within 3 mV at every corner.
+- The unpowered ladder and the mux nodes floated with PRESET low: the bias bench (which loads
+  ICPREF with the pump) stopped with 'timestep too small' on the fast supply ramp at ff
+  (it had only run with a 1 GOhm node shunt option, since removed from the benches). Fix: a
+  T-switch ties the mux output to DUM while PRESET is low, so no node floats and the open
+  preset switch has no voltage across it.
+
+## Unmet, skipped and open
+- Reset width 25-40 ps: ff measures 23.1-23.6 ps (tt 29.7-30.4, ss 39.0-39.9). The detector's
+  delays are gate delays, whose ss/ff ratio here is 1.70 while the window allows 1.60, so no
+  sizing of gates fits both ends; four sizings are recorded above. A current-starved stage in
+  the reset path, with its gate at a fraction of VDD, spreads less (its current moves 1.52x
+  ss to ff in a DC probe), but it would have to carry at least 8 ps of the ff delay with the
+  logic loop cut to 17 ps; not tried. The pump still receives a full pulse (func_ok at every
+  corner); the dead-zone itself (net charge against skew near zero) was not run.
+- Icp at code 3 is 22.98 uA at tt, 2.1 % above 22.5 uA; not trimmed.
+- Code steps are linear in fins: 18.8 % at 0 -> 1, 8.1 % at 6 -> 7 (about 12 % in the middle).
+- Preset speed: VCTRL's preset source is the ladder's 3.5 kOhm plus the TGs, but C1 charges
+  through R1, so C1's node settles with a time constant of at least R1 x C1 = 435 ns (tt),
+  longer than the 0.1 us preset step of the start sequence; at release VCTRL and C1's node can
+  differ. Not simulated here (no preset transient bench). A preset that reaches nc1 would need
+  a port on lf and cp.
+- The func_pfd bench's func_ok bounds the reset width at 15..60 ps (a functional bound); the
+  25-40 ps window is read from reset_w_ps above, not from func_ok.
+- Not run: Icp per code at ss and ff, mismatch (delvtrand) runs, the detector at temperatures
+  other than the corners', wire_scale 2, a pump noise estimate, the detector and pump locked
+  (spur), and a preset transient.
+- The detector's DC operating point can be a midpoint of its reset loop (both outputs near
+  mid-supply at t = 0, seen in a scratch operating point at ff). The detector bench measures
+  the third cycle, where every run above is normal; decks that include the detector should not
+  measure its first cycle.
