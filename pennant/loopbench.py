@@ -20,6 +20,7 @@ swap study behind the first loop; no row reads those runs).
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -34,6 +35,8 @@ F_LOCK = N * FREF
 VPRE = 0.35
 STEP = 0.10  # the phase step, as a share of Tref
 STOP = 300e-9  # length of the loop run after the first REF edge
+SETTLE = 8e-9  # from power-up until the coupled rings run steadily (the VCO bench's own wait)
+TMAX = 2e-12  # largest time step: more than 100 steps a cycle at 4 GHz
 LAST = 20  # reference cycles judged for settling
 BAND_CODES = range(8)
 DAC_MID = 64
@@ -66,6 +69,8 @@ class Bench:
             raise BenchError(f"no stand-in for {sorted(unknown)}; there are {sorted(STANDINS)}")
         self.behav = behav
         self.standin = {}  # stand-in parameters, fitted as the bench measures
+        self.state = {}  # node voltages of the settled open loop, the closed run's start
+        self.references = {}  # operating point of bias, DAC and pump
 
     def use(self, block):
         """The subcircuit that stands for a block in a deck: its own, or its stand-in with its fitted values."""
@@ -81,8 +86,12 @@ class Bench:
         return "\n".join(lines)
 
     def pll_text(self):
-        """ip/top/pll.sp, with the instances of the swapped blocks pointing at their stand-ins."""
-        text = (ROOT / "ip/top/pll.sp").read_text().replace(".subckt pll ", ".subckt pll_bench ")
+        """ip/top/pll.sp as pll_bench, with VCTRL brought out as a last port (the open-loop start
+        holds it) and the instances of the swapped blocks pointing at their stand-ins."""
+        text = (ROOT / "ip/top/pll.sp").read_text()
+        text = re.sub(r"(?im)^\.subckt pll ((?:.*\n\+)*.*)$", lambda m: ".subckt pll_bench " + m[1] + " VCTRL", text, count=1)
+        if "pll_bench" not in text:
+            raise BenchError("ip/top/pll.sp has no .subckt pll")
         lines = []
         for line in text.split("\n"):
             words = line.split()
@@ -102,11 +111,46 @@ class Bench:
         body = f"* Pennant-clock loop bench: {name}\n{self.includes()}\n{deck}\n.end\n"
         return spice.run(body, self.folder, name, minutes)
 
+    # 0. the references' operating point ------------------------------------------------
+    def reference_state(self):
+        """Operating point of bias, DAC and pump (VCTRL held at VPRE, UP and DN off). The runs
+        that start with uic take these nodes from it: from zero the DAC's regulation loop can
+        settle into its off state (VLB at VDD), and the references' RC settling is slow."""
+        deck = f"""Vdd vdd 0 {{vdd}}
+{self.pins(0)}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Xbias en nbias pbias icpref vdd 0 {self.use("bias")}
+Xdac d0 d1 d2 d3 d4 d5 d6 nbias vlb vdd 0 {self.use("dac7")}
+Xcp up upb dn dnb vctrl icpref icp0 icp1 icp2 preset psel0 psel1 vdd 0 {self.use("cp")}
+Vc vctrl 0 {VPRE}
+Cvlb vlb 0 1f
+.control
+op
+set filetype=ascii
+write reference_op.raw
+echo {spice.DONE}
+.endc"""
+        self.run(deck, "reference_op", 10)
+        point = spice.last_point(self.folder / "reference_op.raw")
+        nodes = {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in point.items()}
+        self.references = {name: value for name, value in nodes.items()
+                           if "#" not in name and (name.split(".")[0] in ("xbias", "xdac", "xcp") and "." in name
+                                                   or name in ("nbias", "pbias", "icpref", "vlb"))}
+
+    def reference_ic(self, prefix, with_pump=True):
+        """.ic lines for the references' nodes inside an instance path (prefix "" or "xpll.")."""
+        pairs = [f"v({prefix}{name})={value:.9g}" for name, value in sorted(self.references.items())
+                 if with_pump or not (name.startswith("xcp.") or name == "icpref")]
+        return "\n".join(".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+
     # 1. the oscillator at the lock band -------------------------------------------------
     def frequency(self, band, vctrl):
         """The oscillator's frequency with its real loads, VCTRL held through 1 kOhm."""
         name = f"vco_b{band}_v{vctrl:.3f}"
-        settle, length = 4e-9, 4e-9
+        settle, length = SETTLE, 3e-9
         deck = f"""Vdd vdd 0 {{vdd}}
 {self.pins(band)}
 Vc vc_s 0 {vctrl}
@@ -120,10 +164,12 @@ Xobuf ck trim clk_out vdd 0 {self.use("obuf")}
 Xdcc clk_out trim vdd 0 {self.use("dcc")}
 Cpin clk_out 0 50f
 {self.kick("xvco")}
+{self.reference_ic("", with_pump=False)}
+{self.dcc_ic("")}
 .options method=trap
 .control
 save v(ck)
-tran 1p {settle + length} 0 2p
+tran 1p {settle + length} 0 {TMAX} uic
 wrdata {name}.txt v(ck)
 echo {spice.DONE}
 .endc"""
@@ -131,11 +177,18 @@ echo {spice.DONE}
         t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
         return measure.frequency(t, v, self.vdd / 2, settle)
 
+    def dcc_ic(self, prefix):
+        """The duty-cycle corrector's integrator near its settled state at 4 GHz and 50 % input
+        duty (tt, doc/notes/obuf.md): from cold it takes about 145 ns, half the loop run."""
+        if "dcc" in self.behav:
+            return ""
+        return f".ic v({prefix}trim)=0.247 v({prefix}xdcc.o1)=0.341 v({prefix}xdcc.sp)=0.42"
+
     def kick(self, prefix):
         """An initial difference on one ring node so the rings leave their balanced point."""
         if "vco" in self.behav:  # the stand-in's phase integrator starts at zero
             return f".ic v({prefix}.dph)=0"
-        return f".ic v({prefix}.kick_p)={{vdd*0.8}} v({prefix}.kick_n)={{vdd*0.5}}"
+        return f".ic v({prefix}.a1p)={{vdd*0.8}} v({prefix}.a1n)={{vdd*0.5}}"
 
     def lock_band(self):
         """Band as the sequencer picks it: a 3-step binary search at VPRE, then the neighbour."""
@@ -157,7 +210,7 @@ echo {spice.DONE}
             code = other
         return code, seen
 
-    band_rises_with_code = True
+    band_rises_with_code = False  # band code 0 is the highest band (ip/capbank.sp)
 
     def lock_point(self, band, at_vpre):
         """Lock voltage and Kvco from the frequency at VPRE and 50 mV to either side."""
@@ -210,54 +263,88 @@ echo {spice.DONE}
         return found["up"], -found["dn"]
 
     # 3, 4. the whole loop ----------------------------------------------------------------
-    def loop_deck(self, band, vlock, tdref, stop, name):
-        return f"""{self.pll_text()}
-Vdd vdd 0 {{vdd}}
-{self.pins(band)}
-Vref ref_s 0 PULSE(0 {{vdd}} {tdref} 15p 15p {TREF / 2 - 15e-12} {TREF})
-Rref ref_s ref 100
-Xpll ref clk_out en n0 n1 n2 n3 n4 b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 icp0 icp1 icp2 preset psel0 psel1 vc_hi vc_lo vdd 0 pll_bench
-Cpin clk_out 0 50f
-Chi vc_hi 0 1f
-Clo vc_lo 0 1f
-.ic v(xpll.vctrl)={vlock} v(xpll.xlf.nc1)={vlock}
-{self.kick("xpll.xvco")}
-.options method=trap
-.control
-save v(ref) v(xpll.fb) v(xpll.vctrl) i(vdd)
-tran 1p {stop} 0 2p
-wrdata {name}.txt v(ref) v(xpll.fb) v(xpll.vctrl) i(vdd)
-echo {spice.DONE}
-.endc"""
+    def loop_deck(self, band, vlock, tdref, stop, name, mode):
+        """The whole loop. mode "pre": from power-up with VCTRL held at the lock voltage by a
+        bench source (open loop) and REF free-running, saving REF and FB; "snap": the same run up
+        to `stop`, writing every node's voltage; "run": the closed loop from the snapshot `state`
+        with VCTRL and C1's node at the lock voltage, REF's first edge at tdref."""
+        held = mode in ("pre", "snap")
+        lines = [self.pll_text(), "Vdd vdd 0 {vdd}", self.pins(band),
+                 f"Vref ref_s 0 PULSE(0 {{vdd}} {tdref} 15p 15p {TREF / 2 - 15e-12} {TREF})", "Rref ref_s ref 100",
+                 "Xpll ref clk_out en n0 n1 n2 n3 n4 b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 icp0 icp1 icp2 preset psel0 psel1 "
+                 "vc_hi vc_lo vdd 0 vctrl pll_bench",
+                 "Cpin clk_out 0 50f", "Chi vc_hi 0 1f", "Clo vc_lo 0 1f"]
+        start = [self.kick("xpll.xvco"), self.reference_ic("xpll."), self.dcc_ic("xpll.")]
+        if held:
+            lines += [f"Vhold vctrl 0 {vlock}", f".ic v(xpll.xlf.nc1)={vlock}", *start]
+        elif not self.state:  # from the references' operating point, everything else at zero
+            lines += [f".ic v(vctrl)={vlock} v(xpll.xlf.nc1)={vlock}", *start]
+        else:
+            state = dict(self.state) | {"vctrl": vlock, "xpll.xlf.nc1": vlock}
+            pairs = [f"v({node})={value:.9g}" for node, value in sorted(state.items())]
+            lines += [".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+        if mode == "snap":
+            control = [f"tran {stop / 200} {stop} 0 {TMAX} uic", "set filetype=ascii", f"write {name}.raw"]
+        else:
+            control = ["save v(ref) v(xpll.fb) v(vctrl) i(vdd)", f"tran 1p {stop} 0 {TMAX} uic",
+                       f"wrdata {name}.txt v(ref) v(xpll.fb) v(vctrl) i(vdd)"]
+        options = ".options method=trap" + " interp" * (mode == "snap")
+        return "\n".join([*lines, options, ".control", *control, f"echo {spice.DONE}", ".endc"])
 
-    def first_fb_edge(self, band, vlock):
-        name = "loop_start"
-        self.run(self.loop_deck(band, vlock, 1e-6, 8e-9, name), name)
-        waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "idd"])
-        edges = measure.crossings(*waves["fb"], self.vdd / 2)
-        edges = edges[edges > 0.5e-9]
-        if edges.size == 0:
-            raise BenchError("the divider gave no FB edge in the first 8 ns")
-        return float(edges[0])
+    def start_state(self, band, vlock):
+        """Settle the oscillator and divider in the open loop, then take every node's voltage at
+        a moment when the PFD is idle. Returns the time of the first FB edge of the closed loop
+        started from that state."""
+        if {"pfd", "divider"} & set(self.behav):
+            # XSPICE flip-flops restart their state in every run, so no snapshot can hold them:
+            # these stand-in runs start from power-up (the stand-in VCO needs no settling).
+            return self.first_edge(band, vlock)
+        length = SETTLE + 6e-9
+        self.run(self.loop_deck(band, vlock, 2e-9, length, "loop_pre", "pre"), "loop_pre")
+        waves = measure.read_columns(self.folder / "loop_pre.txt", ["ref", "fb", "vctrl", "idd"])
+        ref = measure.crossings(*waves["ref"], self.vdd / 2)
+        fb = measure.crossings(*waves["fb"], self.vdd / 2)
+        ref, fb = ref[ref > SETTLE], fb[fb > SETTLE]
+        if fb.size < 2 or ref.size < 1:
+            raise BenchError(f"the open loop gave {fb.size} FB and {ref.size} REF edges from {SETTLE * 1e9:.0f} to {length * 1e9:.0f} ns")
+        moment = max(ref[0], fb[0]) + 0.3e-9  # after both edges of one comparison and the PFD's reset
+        self.run(self.loop_deck(band, vlock, 2e-9, moment, "loop_snap", "snap"), "loop_snap")
+        last = spice.last_point(self.folder / "loop_snap.raw")
+        nodes = {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in last.items() if name.startswith("v(")}
+        self.state = {name: value for name, value in nodes.items() if name.startswith("xpll.") and "#" not in name}
+        if len(self.state) < 10:
+            raise BenchError(f"the snapshot holds only {len(self.state)} of the loop's nodes")
+        return self.first_edge(band, vlock)
+
+    def first_edge(self, band, vlock):
+        """The first FB edge of the closed loop from its start state with REF held back: the same
+        deck as the run up to REF's first edge."""
+        self.run(self.loop_deck(band, vlock, 1e-6, 6e-9, "loop_probe", "run"), "loop_probe")
+        waves = measure.read_columns(self.folder / "loop_probe.txt", ["ref", "fb", "vctrl", "idd"])
+        fb = measure.crossings(*waves["fb"], self.vdd / 2)
+        fb = fb[fb > 0.2e-9] if not self.state else fb
+        if fb.size == 0:
+            raise BenchError("no FB edge in the first 6 ns of the closed loop")
+        return float(fb[0])
 
     def main(self):
-        fitted = {}
         if "vco" in self.behav:  # the stand-in takes its gain from the transistor VCO's bench where it exists
             self.standin |= {"fnom": F_LOCK, "v0": VPRE, "kvco": 0.6 * F_LOCK}
         if "cp" in self.behav:
             self.standin |= {"icp": 22.5e-6}
+        self.reference_state()
         band, seen = self.lock_band()
         vlock, kvco, table = self.lock_point(band, seen[band])
         iup, idn = self.pump(vlock)
         cpu_blocks = self.cpu()
-        t_fb = self.first_fb_edge(band, vlock)
+        t_fb = self.start_state(band, vlock)
         tdref = t_fb - STEP * TREF
-        if tdref < 0.2e-9:
+        if tdref < 0.05e-9:
             raise BenchError(f"the first FB edge comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
         stop = tdref + STOP
         name = "loop"
         before = self.cpu()
-        self.run(self.loop_deck(band, vlock, tdref, stop, name), name, 45)
+        self.run(self.loop_deck(band, vlock, tdref, stop, name, "run"), name, 45)
         cpu_loop = self.cpu() - before
         waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "idd"])
         ref = measure.crossings(*waves["ref"], self.vdd / 2)

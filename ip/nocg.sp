@@ -1,0 +1,95 @@
+* nocg: non-overlapping three-phase clock generator for the N-path filter.
+* From the ring's taps (PHk at k*60 degrees, low-swing differential ring levels) it makes three
+* 1/3-duty full-swing pulses S0, S1, S2 (high 0..120, 120..240, 240..360 degrees) and their
+* complements SB0..SB2 for the filter's transmission gates.
+*   Qk = tap k squared (k = 0, 2, 4): AC coupling (the ring's common mode is not the inverter's
+*        trip point) into a self-biased inverter, then one more inverter; Qk rises with PHk.
+*   S0 = NOR(S2, Q2)   S1 = NOR(S0, Q4)   S2 = NOR(S1, Q0)   SBk = NOT Sk
+* Each pulse ends on a ring edge (S0 when Q2 rises at 120 degrees, through the NOR's parallel
+* NMOS: fast) and the next starts only after its predecessor has fallen through the threshold
+* of a higher-threshold PMOS (series pull-up: one gate delay later). So the pulses never
+* overlap by construction, the gap is a gate delay (ps, not a share of the period), and every
+* pulse is 120 degrees less one gap: its width comes from rising ring edges 120 degrees apart,
+* whatever the squarers' duty. SBk lags Sk by one inverter, which the NOR's delay covers: the
+* gap is counted from the later of Sk/SBk turning gate k off to the earlier turning gate k+1 on.
+* The NOR loop can't run on its own: Q0, Q2, Q4 (50 % duty, 120 degrees apart) are never all
+* low, so one NOR is always held low.
+* PH1, PH3, PH5 are not needed; each carries a passive dummy equal to a squarer's input so all
+* six ring taps are loaded alike.
+.subckt nocg PH0 PH1 PH2 PH3 PH4 PH5 S0 S1 S2 SB0 SB1 SB2 VDD VSS
+
+* ---- three tap squarers (identical) ------------------------------------------------------
+* Cc 8 fF against the inverter's gate and wire: the tap sees 0.18 fF at 4 GHz (tt,
+* doc/notes/npf.md), so about 98 % of the tap swing reaches the gate. Rf 200 kOhm biases the gate at
+* the inverter's own trip point; for a stage gain of about 4 the input corner is near
+* 1/(2 pi Rf Cc/5) = 500 MHz, well below the 2.4 GHz bottom of the range. The bias settles
+* within 4 ns of power-up (func_nocg gives the same duties at 4 and 10 ns).
+* First inverter 1+1 fins: light load on the tap; second 3+3 fins drives one NOR input.
+Cc0 PH0 g0 {8f*cscale}
+Rf0 g0 a0 {200k*rscale}
+Nmp10 a0 g0 VDD VDD pmos_lvt l=20n nfin=1
+Nmn10 a0 g0 VSS VSS nmos_lvt l=20n nfin=1
+Nmp20 q0 a0 VDD VDD pmos_lvt l=20n nfin=3
+Nmn20 q0 a0 VSS VSS nmos_lvt l=20n nfin=3
+Cc2 PH2 g2 {8f*cscale}
+Rf2 g2 a2 {200k*rscale}
+Nmp12 a2 g2 VDD VDD pmos_lvt l=20n nfin=1
+Nmn12 a2 g2 VSS VSS nmos_lvt l=20n nfin=1
+Nmp22 q2 a2 VDD VDD pmos_lvt l=20n nfin=3
+Nmn22 q2 a2 VSS VSS nmos_lvt l=20n nfin=3
+Cc4 PH4 g4 {8f*cscale}
+Rf4 g4 a4 {200k*rscale}
+Nmp14 a4 g4 VDD VDD pmos_lvt l=20n nfin=1
+Nmn14 a4 g4 VSS VSS nmos_lvt l=20n nfin=1
+Nmp24 q4 a4 VDD VDD pmos_lvt l=20n nfin=3
+Nmn24 q4 a4 VSS VSS nmos_lvt l=20n nfin=3
+* dummy tap loads on PH1, PH3, PH5: Cc in series with 0.18 fF, which presents 0.18 fF at the
+* tap, as a squarer does (0.18 fF at 4 GHz, tt: doc/notes/npf.md)
+Cd1 PH1 d1 {8f*cscale}
+Cd1g d1 VSS 0.18f
+Cd3 PH3 d3 {8f*cscale}
+Cd3g d3 VSS 0.18f
+Cd5 PH5 d5 {8f*cscale}
+Cd5g d5 VSS 0.18f
+
+* ---- NOR loop ----------------------------------------------------------------------------
+* Each S drives the NMOS gates of two transmission gates (2 x 3 fins), the next NOR, one
+* inverter and 0.75 fF of route. Series PMOS 6 fins: the ring-side device (Qk, on VDD) is
+* already on, so only the predecessor's device (next to the output; pmos_rvt, which turns on
+* later than lvt and so sets the gap) switches. Parallel NMOS 3 fins: fast fall.
+Nmps0a ns0 q2 VDD VDD pmos_lvt l=20n nfin=6
+Nmps0b S0 S2 ns0 VDD pmos_rvt l=20n nfin=6
+Nmns0a S0 S2 VSS VSS nmos_lvt l=20n nfin=3
+Nmns0b S0 q2 VSS VSS nmos_lvt l=20n nfin=3
+Nmps1a ns1 q4 VDD VDD pmos_lvt l=20n nfin=6
+Nmps1b S1 S0 ns1 VDD pmos_rvt l=20n nfin=6
+Nmns1a S1 S0 VSS VSS nmos_lvt l=20n nfin=3
+Nmns1b S1 q4 VSS VSS nmos_lvt l=20n nfin=3
+Nmps2a ns2 q0 VDD VDD pmos_lvt l=20n nfin=6
+Nmps2b S2 S1 ns2 VDD pmos_rvt l=20n nfin=6
+Nmns2a S2 S1 VSS VSS nmos_lvt l=20n nfin=3
+Nmns2b S2 q0 VSS VSS nmos_lvt l=20n nfin=3
+* ---- complements: SB drives the PMOS gates of two transmission gates (2 x 4 fins) and route;
+* a strong pull-up (10 fins) so that gate k's PMOS turns off soon after its NMOS.
+Nmpb0 SB0 S0 VDD VDD pmos_lvt l=20n nfin=10
+Nmnb0 SB0 S0 VSS VSS nmos_lvt l=20n nfin=2
+Nmpb1 SB1 S1 VDD VDD pmos_lvt l=20n nfin=10
+Nmnb1 SB1 S1 VSS VSS nmos_lvt l=20n nfin=2
+Nmpb2 SB2 S2 VDD VDD pmos_lvt l=20n nfin=10
+Nmnb2 SB2 S2 VSS VSS nmos_lvt l=20n nfin=2
+
+* ---- wire loads (0.15 fF + 0.2 fF/um of estimated route, times wire_scale) ---------------
+* gk, ak: 0.5 um; qk: 1.5 um (to one NOR); nsk: stack midpoint, 0.2 um.
+Cw_g0 g0 VSS {(0.15f+0.1f)*wire_scale}
+Cw_a0 a0 VSS {(0.15f+0.1f)*wire_scale}
+Cw_q0 q0 VSS {(0.15f+0.3f)*wire_scale}
+Cw_g2 g2 VSS {(0.15f+0.1f)*wire_scale}
+Cw_a2 a2 VSS {(0.15f+0.1f)*wire_scale}
+Cw_q2 q2 VSS {(0.15f+0.3f)*wire_scale}
+Cw_g4 g4 VSS {(0.15f+0.1f)*wire_scale}
+Cw_a4 a4 VSS {(0.15f+0.1f)*wire_scale}
+Cw_q4 q4 VSS {(0.15f+0.3f)*wire_scale}
+Cw_ns0 ns0 VSS {(0.15f+0.04f)*wire_scale}
+Cw_ns1 ns1 VSS {(0.15f+0.04f)*wire_scale}
+Cw_ns2 ns2 VSS {(0.15f+0.04f)*wire_scale}
+.ends nocg
