@@ -1,0 +1,181 @@
+* func_dac: load-bias DAC dac7, I_DAC and VLB at all 128 codes (DC sweep of the code)
+* NBIAS comes from a bench-only diode (nmos_lvt nfin=2 l=40n) fed by a 10 uA source. The code
+* is a swept bench voltage vc, split into bits by bench-only B-sources that drive the D pins
+* through 1 kOhm. VLB is loaded as in the VCO: 12 PMOS loads (pmos_lvt nfin=4 l=40n) on 20 fF.
+* I_DAC is read from the load-bias diode itself (xdac.nlb).
+* Printed: each step (dac_step_ua), each step over the mean step of the sweep (dac_step_rel),
+* I_DAC and VLB at codes 0/63/64/127, the DAC's own supply power at code 64.
+* Then 10 mismatch seeds: every transistor of dac7 and the NBIAS diode gets delvtrand drawn
+* from sgauss (seeded by signoff's .option seed), sigma 10 mV * sqrt(2/nfin); each seed
+* prints its worst steps over its own mean step (mc_rel_min, mc_rel_max) and its gain error at
+* code 64 (mc_gain_pct). A DAC gain error scales every step and I_DAC alike, so the VCO's step
+* in % of f is unchanged by it to first order: the step criterion is relative to the mean step.
+* func_ok: nominal and every seed monotonic (every step > 0) and no step above 1.36 mean steps
+* (the specification's 0.3 % step bound over the nominal 0.22 %).
+.options reltol=1e-5
+Vdd   vdd  0 {vdd}
+Vddd  vddd 0 {vdd}
+Iref  vdd  nbias 10u
+Nref  nbias nbias 0 0 nmos_lvt l=40n nfin=2
+Cnb   nbias 0 50f
+Vc    vc 0 0
+Bd0 s0 0 V = {vdd}*(floor((v(vc)+0.5)/1)  - 2*floor((v(vc)+0.5)/2))
+Bd1 s1 0 V = {vdd}*(floor((v(vc)+0.5)/2)  - 2*floor((v(vc)+0.5)/4))
+Bd2 s2 0 V = {vdd}*(floor((v(vc)+0.5)/4)  - 2*floor((v(vc)+0.5)/8))
+Bd3 s3 0 V = {vdd}*(floor((v(vc)+0.5)/8)  - 2*floor((v(vc)+0.5)/16))
+Bd4 s4 0 V = {vdd}*(floor((v(vc)+0.5)/16) - 2*floor((v(vc)+0.5)/32))
+Bd5 s5 0 V = {vdd}*(floor((v(vc)+0.5)/32) - 2*floor((v(vc)+0.5)/64))
+Bd6 s6 0 V = {vdd}*(floor((v(vc)+0.5)/64) - 2*floor((v(vc)+0.5)/128))
+Rd0 s0 d0 1k
+Rd1 s1 d1 1k
+Rd2 s2 d2 1k
+Rd3 s3 d3 1k
+Rd4 s4 d4 1k
+Rd5 s5 d5 1k
+Rd6 s6 d6 1k
+xdac d0 d1 d2 d3 d4 d5 d6 nbias vlb vddd 0 dac7
+* the VCO's load devices on VLB (about 20 fF with their route)
+Cvlb vlb 0 8f
+Nl1  vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl2  vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl3  vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl4  vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl5  vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl6  vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl7  vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl8  vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl9  vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl10 vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl11 vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl12 vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Rvld vld 0 1k
+* the supply as a control-language vector (a bare vdd there is the node's voltage)
+.csparam vddc = {vdd}
+.control
+save all @n.xdac.nlb[ids]
+set nbad = 0
+* ---- nominal
+dc vc 0 127 1
+let idac = -@n.xdac.nlb[ids]*1e6
+* a sweep that stopped short fails (the sentinel stays 0 if idac is missing)
+let npts = 0
+let npts = length(idac)
+if npts ne 128
+  let tmp = $nbad + 1
+  set nbad = "$&tmp"
+end
+let vlbv = v(vlb)
+let pdac = -i(vddd)*vddc*1e6
+let mean = (idac[127] - idac[0])/127
+set nsteps = 0
+let k = 1
+while k < 128
+  let st = idac[k] - idac[k-1]
+  let rel = st/mean
+  echo "dac_step_ua = $&st"
+  echo "dac_step_rel = $&rel"
+  if rel le 0 or rel gt 1.36
+    let tmp = $nbad + 1
+    set nbad = "$&tmp"
+  end
+  let tmp = $nsteps + 1
+  set nsteps = "$&tmp"
+  let k = k + 1
+end
+let i0 = idac[0]
+let i63 = idac[63]
+let i64 = idac[64]
+let i127 = idac[127]
+let v0 = vlbv[0]
+let v64 = vlbv[64]
+let v127 = vlbv[127]
+let p64 = pdac[64]
+set i64n = "$&i64"
+echo "idac0_ua = $&i0"
+echo "idac63_ua = $&i63"
+echo "idac64_ua = $&i64"
+echo "idac127_ua = $&i127"
+echo "vlb0_v = $&v0"
+echo "vlb64_v = $&v64"
+echo "vlb127_v = $&v127"
+echo "pdac64_uw = $&p64"
+print idac vlbv > dac_codes.txt
+* ---- mismatch seeds
+set nseed = 0
+while $nseed < 10
+  alter @n.xdac.nm1[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.np1[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.np2[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nt[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nin1[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.nin2[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.npl1[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.npl2[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.ns[delvtrand] = 0.00500*sgauss(0)
+  alter @n.xdac.nlb[delvtrand] = 0.00500*sgauss(0)
+  alter @n.xdac.npb[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.ns0[delvtrand] = 0.00408*sgauss(0)
+  alter @n.xdac.nb0[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.nb1[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.nb2[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.nb3[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.nu1a[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nu1b[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nu1c[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nu2a[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nu2b[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nu3a[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nu3b[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.nu3c[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.nu4a[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nu5a[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.nu5b[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.nu5c[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.nu6a[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.nu6b[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.nu7a[delvtrand] = 0.00577*sgauss(0)
+  alter @n.xdac.nu7b[delvtrand] = 0.00577*sgauss(0)
+  alter @n.xdac.nu7c[delvtrand] = 0.00577*sgauss(0)
+  alter @nref[delvtrand] = 0.01000*sgauss(0)
+  dc vc 0 127 1
+  let idac = -@n.xdac.nlb[ids]*1e6
+  let npts = 0
+  let npts = length(idac)
+  if npts ne 128
+    let tmp = $nbad + 1
+    set nbad = "$&tmp"
+  end
+  let mean = (idac[127] - idac[0])/127
+  let rmin = 1e9
+  let rmax = -1e9
+  let k = 1
+  while k < 128
+    let rel = (idac[k] - idac[k-1])/mean
+    if rel lt rmin
+      let rmin = rel
+    end
+    if rel gt rmax
+      let rmax = rel
+    end
+    let k = k + 1
+  end
+  if rmin le 0 or rmax gt 1.36
+    let tmp = $nbad + 1
+    set nbad = "$&tmp"
+  end
+  let gain = 100*(idac[64]/$i64n - 1)
+  echo "mc_rel_min = $&rmin"
+  echo "mc_rel_max = $&rmax"
+  echo "mc_gain_pct = $&gain"
+  let tmp = $nsteps + 1
+  set nsteps = "$&tmp"
+  let tmp = $nseed + 1
+  set nseed = "$&tmp"
+end
+if $nsteps = 137 and $nbad = 0
+  echo "func_ok = 1"
+else
+  echo "func_ok = 0"
+end
+.endc
+.end

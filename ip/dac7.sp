@@ -1,0 +1,102 @@
+* dac7: 7-bit segmented load-bias DAC of the Pennant-clock VCO.
+* I_DAC = I_OFF + LSB*code, 24 uA at code 0, 40 uA at 64, 55.75 uA at 127 (0.25 uA a code),
+* drawn from the diode Nlb (VLB) that the VCO's PMOS loads mirror.
+*
+* How it works. The weights are conductances, not transistors: a resistor network from node y
+* to VSS (offset resistor R0, seven thermometer units Ru1..Ru7 of 16 LSB, binary Rb0..Rb3) is
+* held at y = VREF by a loop (OTA Nin1/Nin2 -> sink Ns -> diode Nlb -> half-size mirror Npb
+* -> y). So I(y) = VREF * G(code), and I_DAC = 2 * I(y) (Nlb:Npb = 8:4 fins).
+* VREF = 10 uA (copied from NBIAS) * Rref, so I_DAC = 2 * 10 uA * Rref * G(code): a ratio of
+* resistors of one kind times the reference current, free of rscale.
+* Transistor mismatch enters only as a gain error (OTA offset, Nlb:Npb ratio, NBIAS copy);
+* the code steps are set by resistor ratios and by switch resistance (about 1 % of each
+* branch, sized in proportion), so every step stays positive.
+* Thermometer decode: each unit's switch is a series/parallel network of NMOS gated straight
+* by D6..D4 (t1 = D6|D5|D4, t2 = D6|D5, t3 = D6|D5&D4, t4 = D6, t5 = D6&(D5|D4), t6 = D6&D5,
+* t7 = D6&D5&D4): 17 transistors and no logic gates. A series path gets k times the fins so
+* each conducting path has about the same resistance.
+* Trim: full scale and offset together scale with Rref (I_DAC ~ Rref); the offset alone is
+* R0 (I_OFF = 2*VREF/R0); the step alone is Ru1..Ru7 and Rb0..Rb3 scaled together (every
+* branch value divided by k multiplies the code slope by k).
+* Transistors: 33.
+.subckt dac7 D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS
+* ---- reference: VREF = 10 uA * Rref
+Nm1  pd   NBIAS VSS VSS nmos_lvt l=40n nfin=2   $ same model, l and fins as the NBIAS diode: 10 uA
+Np1  pd   pd    VDD VDD pmos_lvt l=40n nfin=2   $ PMOS diode, 5 uA a fin
+Np2  vr   pd    VDD VDD pmos_lvt l=40n nfin=2   $ 10 uA into Rref
+Rref vr   VSS   {40k*rscale}                    $ VREF = Np2's copy (about 9.4 uA at tt) x 40k
+Cref vr   VSS   {1p*cscale}                     $ keeps VREF quiet: 40 ns with Rref
+* ---- OTA: holds y at VREF (5 transistors, tail 10 uA)
+Nt   tl   NBIAS VSS VSS nmos_lvt l=40n nfin=2   $ tail, copy of NBIAS: 10 uA
+Nin1 o1   vr    tl  VSS nmos_slvt l=40n nfin=4  $ slvt pair: low VGS leaves the tail room at the lowest VREF (ff)
+Nin2 o2   y     tl  VSS nmos_slvt l=40n nfin=4  $ 4 fins: offset sigma 10 mV (a gain error only)
+Npl1 o1   o1    VDD VDD pmos_lvt l=40n nfin=2   $ mirror load
+Npl2 o2   o1    VDD VDD pmos_lvt l=40n nfin=2   $ output o2 drives the sink
+Cc   o2   VSS   {0.3p*cscale}                   $ dominant pole of the loop
+* ---- output: sink, load-bias diode, half-size copy into y
+Ns   VLB  o2    VSS VSS nmos_lvt l=40n nfin=8   $ sinks I_DAC (24..56 uA, 3..7 uA a fin)
+Nlb  VLB  VLB   VDD VDD pmos_lvt l=40n nfin=8   $ the load-bias diode (interface)
+Npb  y    VLB   VDD VDD pmos_lvt l=40n nfin=4   $ I(y) = I_DAC/2 into the network
+Clb  VLB  VDD   {1p*cscale}                     $ quiet VLB (the VCO loads add about 20 fF)
+* ---- network at y (= VREF), I(y) = 12 uA + 0.125 uA * code
+R0   y    s0    {31.58k*rscale}                  $ offset 12 uA of I(y)
+Ns0  s0   VDD   VSS VSS nmos_lvt l=20n nfin=12  $ always on: tracks the switches' resistance (1.3 %)
+Rb0  y    b0    {3250k*rscale}                   $ 0.125 uA
+Nb0  b0   D0    VSS VSS nmos_lvt l=20n nfin=1
+Rb1  y    b1    {1623k*rscale}                   $ 0.25 uA
+Nb1  b1   D1    VSS VSS nmos_lvt l=20n nfin=1
+Rb2  y    b2    {809.8k*rscale}                   $ 0.5 uA
+Nb2  b2   D2    VSS VSS nmos_lvt l=20n nfin=1
+Rb3  y    b3    {402.8k*rscale}                   $ 1 uA; 1 fin, 5.3 kOhm: 1.3 % like a unit
+Nb3  b3   D3    VSS VSS nmos_lvt l=20n nfin=1
+* thermometer units, 2 uA each (about 200 kOhm, each trimmed at tt so that its carry equals
+* the local LSB step); single-device paths 2 fins (2.7 kOhm, 1.3 %)
+Ru1  y    a1    {201.3k*rscale}
+Nu1a a1   D6    VSS VSS nmos_lvt l=20n nfin=2   $ t1 = D6 | D5 | D4
+Nu1b a1   D5    VSS VSS nmos_lvt l=20n nfin=2
+Nu1c a1   D4    VSS VSS nmos_lvt l=20n nfin=2
+Ru2  y    a2    {201.4k*rscale}
+Nu2a a2   D6    VSS VSS nmos_lvt l=20n nfin=2   $ t2 = D6 | D5
+Nu2b a2   D5    VSS VSS nmos_lvt l=20n nfin=2
+Ru3  y    a3    {202.6k*rscale}
+Nu3a a3   D6    VSS VSS nmos_lvt l=20n nfin=2   $ t3 = D6 | D5 & D4
+Nu3b a3   D5    m3  VSS nmos_lvt l=20n nfin=4   $ series pair: 4 fins each
+Nu3c m3   D4    VSS VSS nmos_lvt l=20n nfin=4
+Ru4  y    a4    {200k*rscale}
+Nu4a a4   D6    VSS VSS nmos_lvt l=20n nfin=2   $ t4 = D6
+Ru5  y    a5    {202.6k*rscale}
+Nu5a a5   D5    m5  VSS nmos_lvt l=20n nfin=4   $ t5 = D6 & (D5 | D4)
+Nu5b a5   D4    m5  VSS nmos_lvt l=20n nfin=4
+Nu5c m5   D6    VSS VSS nmos_lvt l=20n nfin=4
+Ru6  y    a6    {202.6k*rscale}
+Nu6a a6   D5    m6  VSS nmos_lvt l=20n nfin=4   $ t6 = D6 & D5
+Nu6b m6   D6    VSS VSS nmos_lvt l=20n nfin=4
+Ru7  y    a7    {203.7k*rscale}
+Nu7a a7   D4    m7a VSS nmos_lvt l=20n nfin=6   $ t7 = D6 & D5 & D4: 6 fins each
+Nu7b m7a  D5    m7b VSS nmos_lvt l=20n nfin=6
+Nu7c m7b  D6    VSS VSS nmos_lvt l=20n nfin=6
+* ---- wire loads: 0.15 fF + 0.2 fF/um of estimated route
+Cw_pd  pd  VSS {(0.15f+0.4f)*wire_scale}        $ 2 um
+Cw_vr  vr  VSS {(0.15f+0.8f)*wire_scale}        $ 4 um
+Cw_tl  tl  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_o1  o1  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_o2  o2  VSS {(0.15f+0.6f)*wire_scale}        $ 3 um
+Cw_y   y   VSS {(0.15f+2.0f)*wire_scale}        $ 10 um: runs past all twelve branches
+Cw_s0  s0  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_b0  b0  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_b1  b1  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_b2  b2  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_b3  b3  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_a1  a1  VSS {(0.15f+0.4f)*wire_scale}        $ 2 um
+Cw_a2  a2  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_a3  a3  VSS {(0.15f+0.4f)*wire_scale}        $ 2 um
+Cw_m3  m3  VSS {(0.15f+0.1f)*wire_scale}        $ 0.5 um
+Cw_a4  a4  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_a5  a5  VSS {(0.15f+0.4f)*wire_scale}        $ 2 um
+Cw_m5  m5  VSS {(0.15f+0.1f)*wire_scale}        $ 0.5 um
+Cw_a6  a6  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_m6  m6  VSS {(0.15f+0.1f)*wire_scale}        $ 0.5 um
+Cw_a7  a7  VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
+Cw_m7a m7a VSS {(0.15f+0.1f)*wire_scale}        $ 0.5 um
+Cw_m7b m7b VSS {(0.15f+0.1f)*wire_scale}        $ 0.5 um
+.ends dac7
