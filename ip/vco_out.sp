@@ -1,0 +1,36 @@
+* vco_out: ring tap (differential, about 0.27..0.67 V) to full-swing CMOS CK/CKB.
+* Each side: AC coupling into a self-biased inverter (the ring's common mode is not an
+* inverter's trip point, and it moves with corner and VCTRL; the feedback resistor holds the
+* gate at the inverter's own trip point, so the duty cycle does not follow the common mode),
+* then a second inverter that drives the load: the divider's first TSPC cell (about 2 fF) and
+* the output buffer (about 2 fF). A weak cross-coupled inverter pair on CK/CKB holds them
+* complementary (it corrects the two sides' skew; it does not latch against the drivers).
+* CK follows INP (two inversions), CKB follows INN.
+.subckt vco_out INP INN CK CKB VDD VSS
+* Cc 10 fF against ~0.4 fF at the gate: 96 % of the tap swing reaches it; the tap sees ~0.4 fF.
+* Rf 200 kOhm: input corner 1/(2 pi Rf Cc / gain~4) ~ 300 MHz, far under the 2.4 GHz bottom.
+Ccp INP gp {10f*cscale}
+Rfp gp ap {200k*rscale}
+Ccn INN gn {10f*cscale}
+Rfn gn an {200k*rscale}
+* first inverters: 2+2 fins, trip point near 0.35 V, gain ~4 at the trip point
+NP1p ap gp VDD VDD pmos_lvt l=20n nfin=2
+NN1p ap gp VSS VSS nmos_lvt l=20n nfin=2
+NP1n an gn VDD VDD pmos_lvt l=20n nfin=2
+NN1n an gn VSS VSS nmos_lvt l=20n nfin=2
+* output inverters: 4+4 fins drive ~4 fF of load plus ~1 fF of route in ~8 ps
+NP2p CK ap VDD VDD pmos_lvt l=20n nfin=4
+NN2p CK ap VSS VSS nmos_lvt l=20n nfin=4
+NP2n CKB an VDD VDD pmos_lvt l=20n nfin=4
+NN2n CKB an VSS VSS nmos_lvt l=20n nfin=4
+* weak cross-coupled pair on the outputs: 1 fin, a quarter of the drivers
+NPxa CK CKB VDD VDD pmos_lvt l=20n nfin=1
+NNxa CK CKB VSS VSS nmos_lvt l=20n nfin=1
+NPxb CKB CK VDD VDD pmos_lvt l=20n nfin=1
+NNxb CKB CK VSS VSS nmos_lvt l=20n nfin=1
+* wire loads: gp/gn 0.5 um (capacitor to gate), ap/an 1 um (to the output inverter)
+Cw_gp gp VSS {(0.15f+0.1f)*wire_scale}
+Cw_gn gn VSS {(0.15f+0.1f)*wire_scale}
+Cw_ap ap VSS {(0.15f+0.2f)*wire_scale}
+Cw_an an VSS {(0.15f+0.2f)*wire_scale}
+.ends vco_out
