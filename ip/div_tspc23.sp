@@ -1,0 +1,66 @@
+* div_tspc23: first 2/3 cell of Pennant-clock's feedback divider, in TSPC logic, clocked by
+* the VCO's full-rate CMOS clock (2.4..9 GHz) on CKIN's rising edge.
+* Two TSPC flip-flops (p-latch first stage with the logic folded in, precharged second
+* stage, clocked third stage):
+*   state  : Q1b+ = NAND(Q1b, Q2b), Q2b = NAND(MODOUT, P)   i.e. Q1+ = NOR(Q1, MODOUT.P)
+*   modulus: MB+  = NAND(Q1, MODIN),  MODOUT = not MB        i.e. MODOUT+ = Q1.MODIN
+* Q1 is high for one CKIN period per output period; with MODOUT.P high the next edge keeps
+* Q1 low once more, so the cell divides by 3 once per divider cycle, else by 2.
+* CKOUT = Q1. The next cell acts on CKOUT's falling edge, so MODIN changes just after the
+* CKIN edge that ends Q1's high phase and is next sampled a whole output period later: the
+* only race is hold (one cell delay), which keeps the cell exact at any input rate.
+* MODOUT is high for one CKIN period per divider cycle.
+.subckt div_tspc23 CKIN CKOUT MODIN MODOUT P VDD VSS
+* ---- flip-flop 1: Q1b = registered NAND(Q1b, Q2b)
+Np1c  a1  CKIN VDD VDD pmos_lvt l=20n nfin=3   $ clock head of the p-latch: X1 must charge in half a 9 GHz period
+Np1a  X1  Q1b  a1  VDD pmos_lvt l=20n nfin=2   $ NAND pull-up, parallel pair
+Np1b  X1  Q2b  a1  VDD pmos_lvt l=20n nfin=2
+Nn1a  X1  Q1b  b1  VSS nmos_lvt l=20n nfin=2   $ NAND pull-down, 2 in series
+Nn1b  b1  Q2b  VSS VSS nmos_lvt l=20n nfin=2
+Np2   Y1  CKIN VDD VDD pmos_lvt l=20n nfin=2   $ precharge of Y1 while CKIN is low
+Nn2a  Y1  X1   c1  VSS nmos_lvt l=20n nfin=3   $ evaluate: strong so Y1 falls before stage 3 can glitch
+Nn2b  c1  CKIN VSS VSS nmos_lvt l=20n nfin=3
+Np3   Q1b Y1   VDD VDD pmos_lvt l=20n nfin=2   $ output stage, drives 3 gates
+Nn3a  Q1b Y1   d1  VSS nmos_lvt l=20n nfin=2   $ kept at 2 fins: a weaker stack limits the glitch
+Nn3b  d1  CKIN VSS VSS nmos_lvt l=20n nfin=2   $ while Y1 is still falling
+* Q1 = CKOUT: drives the next cell's clock and this cell's modulus gate
+Np4   CKOUT Q1b VDD VDD pmos_lvt l=20n nfin=3  $ P/N 3/2 for equal edges into about 1.5 fF
+Nn4   CKOUT Q1b VSS VSS nmos_lvt l=20n nfin=2
+* ---- flip-flop 2: MB = registered NAND(Q1, MODIN)
+Np5c  a2  CKIN VDD VDD pmos_lvt l=20n nfin=3   $ same p-latch as flip-flop 1
+Np5a  X2  CKOUT a2 VDD pmos_lvt l=20n nfin=2
+Np5b  X2  MODIN a2 VDD pmos_lvt l=20n nfin=2
+Nn5a  X2  CKOUT b2 VSS nmos_lvt l=20n nfin=2
+Nn5b  b2  MODIN VSS VSS nmos_lvt l=20n nfin=2
+Np6   Y2  CKIN VDD VDD pmos_lvt l=20n nfin=2
+Nn6a  Y2  X2   c2  VSS nmos_lvt l=20n nfin=3
+Nn6b  c2  CKIN VSS VSS nmos_lvt l=20n nfin=3
+Np7   MB  Y2   VDD VDD pmos_lvt l=20n nfin=2
+Nn7a  MB  Y2   d2  VSS nmos_lvt l=20n nfin=2
+Nn7b  d2  CKIN VSS VSS nmos_lvt l=20n nfin=2
+* MODOUT = not MB: static level for the NAND below and the port
+Np8   MODOUT MB VDD VDD pmos_lvt l=20n nfin=2
+Nn8   MODOUT MB VSS VSS nmos_lvt l=20n nfin=2
+* Q2b = NAND(MODOUT, P): P is static, so only MODOUT switches it
+Np9a  Q2b MODOUT VDD VDD pmos_lvt l=20n nfin=2
+Np9b  Q2b P      VDD VDD pmos_lvt l=20n nfin=1  $ P static: minimum
+Nn9a  Q2b MODOUT e9  VSS nmos_lvt l=20n nfin=2
+Nn9b  e9  P      VSS VSS nmos_lvt l=20n nfin=2
+* ---- wire loads: 0.15 fF plus 0.2 fF/um of estimated route
+Cw_a1  a1  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um, stack node
+Cw_b1  b1  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um, stack node
+Cw_X1  X1  VSS {(0.15f+0.1f)*wire_scale}    $ 0.5 um
+Cw_c1  c1  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um, stack node
+Cw_Y1  Y1  VSS {(0.15f+0.1f)*wire_scale}    $ 0.5 um
+Cw_d1  d1  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um, stack node
+Cw_Q1b Q1b VSS {(0.15f+0.2f)*wire_scale}    $ 1 um: back to both p-latch inputs and the output inverter
+Cw_a2  a2  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um
+Cw_b2  b2  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um
+Cw_X2  X2  VSS {(0.15f+0.1f)*wire_scale}    $ 0.5 um
+Cw_c2  c2  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um
+Cw_Y2  Y2  VSS {(0.15f+0.1f)*wire_scale}    $ 0.5 um
+Cw_d2  d2  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um
+Cw_MB  MB  VSS {(0.15f+0.1f)*wire_scale}    $ 0.5 um
+Cw_Q2b Q2b VSS {(0.15f+0.2f)*wire_scale}    $ 1 um, across to flip-flop 1
+Cw_e9  e9  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um
+.ends div_tspc23

@@ -1,0 +1,24 @@
+* divext: range extension and output stage of Pennant-clock's feedback divider.
+* Ports: MOD3 (cell 3's MODOUT), N4 (ratio bit 4), MOD2IN (to cell 2's MODIN),
+*        FBIN (cell 1's MODOUT), FB (to the PFD).
+* MOD2IN = MOD3 + not N4: with N4 low, cell 2 sees its modulus input always active and the
+* chain ends at cell 2, so the ratio is 8 + 4 N2 + 2 N1 + N0 (8..15; cell 3 still toggles,
+* its output unused); with N4 high the four cells give 16 + 8 N3 + 4 N2 + 2 N1 + N0.
+* FB = FBIN through two inverters: cell 1's modulus output, one pulse per divider cycle,
+* 2 or 3 CKIN periods wide, retimed by cell 0's output; the buffer isolates the PFD's input
+* and route from the chain.
+.subckt divext MOD3 N4 MOD2IN FBIN FB VDD VSS
+Npi   m3b MOD3 VDD VDD pmos_lvt l=20n nfin=1   $ at most fin/8: minimum devices
+Nni   m3b MOD3 VSS VSS nmos_lvt l=20n nfin=1
+Npn1  MOD2IN m3b VDD VDD pmos_lvt l=20n nfin=2 $ MOD2IN = NAND(m3b, N4)
+Npn2  MOD2IN N4  VDD VDD pmos_lvt l=20n nfin=1 $ N4 static: minimum
+Nnn1  MOD2IN m3b x1  VSS nmos_lvt l=20n nfin=2
+Nnn2  x1  N4  VSS VSS nmos_lvt l=20n nfin=2
+Npb1  fbb FBIN VDD VDD pmos_lvt l=20n nfin=2   $ small load on cell 1's MODOUT
+Nnb1  fbb FBIN VSS VSS nmos_lvt l=20n nfin=1
+Npb2  FB  fbb VDD VDD pmos_lvt l=20n nfin=4    $ drives the PFD input and route: about 3 fF
+Nnb2  FB  fbb VSS VSS nmos_lvt l=20n nfin=3
+Cw_m3b m3b VSS {(0.15f+0.1f)*wire_scale}    $ 0.5 um
+Cw_x1  x1  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um, stack node
+Cw_fbb fbb VSS {(0.15f+0.1f)*wire_scale}    $ 0.5 um
+.ends divext
