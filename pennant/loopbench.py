@@ -100,12 +100,22 @@ class Bench:
             lines.append(line)
         return "\n".join(lines)
 
-    def pins(self, band, dac=DAC_MID, ndiv=N, icp=ICP_CODE):
-        """Static control levels, each through a 1 kOhm source impedance."""
+    @staticmethod
+    def levels(band, dac=DAC_MID, ndiv=N, icp=ICP_CODE):
         bits = {"en": 1, "preset": 0, "psel0": 0, "psel1": 0}
         bits |= {f"n{k}": ndiv >> k & 1 for k in range(5)} | {f"b{k}": band >> k & 1 for k in range(3)}
-        bits |= {f"d{k}": dac >> k & 1 for k in range(7)} | {f"icp{k}": icp >> k & 1 for k in range(3)}
-        return "\n".join(f"V{name} {name}_s 0 {{vdd*{level}}}\nR{name} {name}_s {name} 1k" for name, level in bits.items())
+        return bits | {f"d{k}": dac >> k & 1 for k in range(7)} | {f"icp{k}": icp >> k & 1 for k in range(3)}
+
+    def pins(self, band):
+        """Static control levels, each through a 1 kOhm source impedance."""
+        return "\n".join(f"V{name} {name}_s 0 {{vdd*{level}}}\nR{name} {name}_s {name} 1k" for name, level in self.levels(band).items())
+
+    def supplies_ic(self, band):
+        """The supply and the control pins at their levels for a run with uic: a node left out
+        starts at zero, and every capacitor to it would start charged to the wrong voltage."""
+        pairs = [f"v(vdd)={self.vdd}"] + [f"v({name}{end})={self.vdd * level}" for name, level in self.levels(band).items()
+                                           for end in ("", "_s")]
+        return "\n".join(".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
 
     def run(self, deck, name, minutes=60):
         body = f"* Pennant-clock loop bench: {name}\n{self.includes()}\n{deck}\n.end\n"
@@ -166,6 +176,7 @@ Cpin clk_out 0 50f
 {self.kick("xvco")}
 {self.reference_ic("", with_pump=False)}
 {self.dcc_ic("")}
+{self.supplies_ic(band)}
 .options method=trap
 .control
 save v(ck)
@@ -175,6 +186,11 @@ echo {spice.DONE}
 .endc"""
         self.run(deck, name)
         t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
+        early = measure.frequency(t[t <= settle + length / 2], v[t <= settle + length / 2], self.vdd / 2, settle)
+        late = measure.frequency(t, v, self.vdd / 2, settle + length / 2)
+        if abs(late / early - 1) > 2e-3:
+            raise BenchError(f"{name}: the oscillator has not settled by {settle * 1e9:.0f} ns "
+                             f"({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
         return measure.frequency(t, v, self.vdd / 2, settle)
 
     def dcc_ic(self, prefix):
@@ -188,7 +204,8 @@ echo {spice.DONE}
         """An initial difference on one ring node so the rings leave their balanced point."""
         if "vco" in self.behav:  # the stand-in's phase integrator starts at zero
             return f".ic v({prefix}.dph)=0"
-        return f".ic v({prefix}.a1p)={{vdd*0.8}} v({prefix}.a1n)={{vdd*0.5}}"
+        # both rings kicked, in different stages (as the VCO's own bench starts them)
+        return f".ic v({prefix}.a1p)=0.52 v({prefix}.a1n)=0.48 v({prefix}.b2p)=0.48 v({prefix}.b2n)=0.52"
 
     def lock_band(self):
         """Band as the sequencer picks it: a 3-step binary search at VPRE, then the neighbour."""
@@ -274,13 +291,14 @@ echo {spice.DONE}
                  "Xpll ref clk_out en n0 n1 n2 n3 n4 b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 icp0 icp1 icp2 preset psel0 psel1 "
                  "vc_hi vc_lo vdd 0 vctrl pll_bench",
                  "Cpin clk_out 0 50f", "Chi vc_hi 0 1f", "Clo vc_lo 0 1f"]
-        start = [self.kick("xpll.xvco"), self.reference_ic("xpll."), self.dcc_ic("xpll.")]
+        start = [self.kick("xpll.xvco"), self.reference_ic("xpll."), self.dcc_ic("xpll."), self.supplies_ic(band)]
         if held:
             lines += [f"Vhold vctrl 0 {vlock}", f".ic v(xpll.xlf.nc1)={vlock}", *start]
         elif not self.state:  # from the references' operating point, everything else at zero
             lines += [f".ic v(vctrl)={vlock} v(xpll.xlf.nc1)={vlock}", *start]
         else:
-            state = dict(self.state) | {"vctrl": vlock, "xpll.xlf.nc1": vlock}
+            # every node of the snapshot (the supply and pins too), REF low as its source starts
+            state = dict(self.state) | {"vctrl": vlock, "xpll.xlf.nc1": vlock, "ref": 0.0, "ref_s": 0.0}
             pairs = [f"v({node})={value:.9g}" for node, value in sorted(state.items())]
             lines += [".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
         if mode == "snap":
@@ -305,13 +323,15 @@ echo {spice.DONE}
         ref = measure.crossings(*waves["ref"], self.vdd / 2)
         fb = measure.crossings(*waves["fb"], self.vdd / 2)
         ref, fb = ref[ref > SETTLE], fb[fb > SETTLE]
-        if fb.size < 2 or ref.size < 1:
-            raise BenchError(f"the open loop gave {fb.size} FB and {ref.size} REF edges from {SETTLE * 1e9:.0f} to {length * 1e9:.0f} ns")
-        moment = max(ref[0], fb[0]) + 0.3e-9  # after both edges of one comparison and the PFD's reset
+        pairs = [(r, f) for r in ref for f in fb if abs(f - r) < TREF / 2]
+        if not pairs:
+            raise BenchError(f"the open loop gave no REF and FB edge within half a period of each other "
+                             f"from {SETTLE * 1e9:.0f} to {length * 1e9:.0f} ns ({ref.size} REF, {fb.size} FB)")
+        moment = max(pairs[0]) + 0.3e-9  # after both edges of one comparison and the PFD's reset
         self.run(self.loop_deck(band, vlock, 2e-9, moment, "loop_snap", "snap"), "loop_snap")
         last = spice.last_point(self.folder / "loop_snap.raw")
         nodes = {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in last.items() if name.startswith("v(")}
-        self.state = {name: value for name, value in nodes.items() if name.startswith("xpll.") and "#" not in name}
+        self.state = {name: value for name, value in nodes.items() if "#" not in name}
         if len(self.state) < 10:
             raise BenchError(f"the snapshot holds only {len(self.state)} of the loop's nodes")
         return self.first_edge(band, vlock)
@@ -344,7 +364,7 @@ echo {spice.DONE}
         stop = tdref + STOP
         name = "loop"
         before = self.cpu()
-        self.run(self.loop_deck(band, vlock, tdref, stop, name, "run"), name, 45)
+        self.run(self.loop_deck(band, vlock, tdref, stop, name, "run"), name, 70)
         cpu_loop = self.cpu() - before
         waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "idd"])
         ref = measure.crossings(*waves["ref"], self.vdd / 2)

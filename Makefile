@@ -1,0 +1,53 @@
+# Pennant-clock: set-up, benches, tests and sign-off.
+#   make setup       Python packages into build/venv (numpy, scipy, control, matplotlib, pytest)
+#   make lock        the main job: the whole transistor loop at tt (loop bench) and its plot
+#   make test        the tests: pytest, then the whole sign-off run (its own verdict decides)
+#   make func        every block's standalone functional bench at tt (each must print func_ok = 1)
+#   make loop-swaps  the first loop's swap study at tt: stand-ins swapped for transistors
+SHELL := /bin/bash
+PY := build/venv/bin/python
+SIM := signoff sim signoff/pennant.toml
+CORNER ?= tt
+FUNC := bias pfd cp div vco vcocell npf nocg dac wcomp obuf
+
+.PHONY: setup lock test pytest signoff func $(addprefix func-,$(FUNC)) loop-swaps readme pending
+
+setup: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+lock: setup
+	$(SIM) loop --corner $(CORNER) --out build/lock/$(CORNER)
+	$(PY) tools/plot_lock.py build/lock/$(CORNER)/spec/loop/$(CORNER)/loop_cycles.csv doc/img/lock_$(CORNER).png
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	signoff run signoff/pennant.toml
+
+test: pytest signoff
+
+# A functional bench passes when every run of its deck printed func_ok = 1 in its log (signoff
+# sim's summary line is cut short) and signoff sim itself reported no failed run.
+func: $(addprefix func-,$(FUNC))
+
+$(addprefix func-,$(FUNC)): func-%: setup
+	@mkdir -p build/func
+	$(SIM) func_$* --corner $(CORNER) --out build/func/$*-$(CORNER) | tee build/func/$*-$(CORNER).txt; \
+	  test $${PIPESTATUS[0]} -eq 0 || { echo "func_$*: a run failed at $(CORNER)"; exit 1; }
+	@logs=$$(find build/func/$*-$(CORNER)/spec -name run.log); test -n "$$logs" || { echo "func_$*: no run log"; exit 1; }; \
+	  for log in $$logs; do grep -Eq '^func_ok = 1$$' $$log && ! grep -Eq '^func_ok = [^1]' $$log \
+	    || { echo "func_$*: func_ok is not 1 in $$log"; exit 1; }; done; echo "func_$*: func_ok = 1 at $(CORNER)"
+
+loop-swaps: setup
+	for n in 0 1 2 3 4; do $(SIM) loop_swap$$n --corner tt --out build/swaps/$$n | tee build/swaps/swap$$n.txt; done
+
+readme: setup
+	$(PY) tools/readme_table.py build/signoff/pennant/spec/table.md README.md
+
+pending:
+	@grep -vE '^\s*(#|$$)' signoff/pending

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was read before design work, by readers who had only the specification and the plan,
+working concrete cases through it (headroom, range, stability and start-up at the worst corner,
+the logic's sequences, the CPU time of the longest run). The plan carries every fix below. A
+second reading of the plan added cases S1 to S3; nothing in that reading was simulated, and each
+case is answered here by a run, a fix, or a pending row.
+
+Status: *exists* means the test or run named is in the project and was run; *pending* means it
+stands in ``signoff/pending`` under the key given, because the part it tests is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 24 8
+
+   * - #
+     - failing case
+     - sev.
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - R1
+     - The first plan's 5.3 MHz was the unity-gain crossover; its closed-loop -3 dB point was
+       7.1 MHz at tt and 9.7 MHz at ff with Kvco/f +20 %, over the 7 MHz bandwidth limit.
+     - high
+     - Icp 22.5 uA, R1 6.8 kOhm, C1 64 pF, C2 3.2 pF (5.4 MHz at tt with the half-period
+       delay); the sequencer calibrates the loop gain at start-up.
+     - rows ``bandwidth``, ``peaking`` at N = 12..18 every corner; logic cases for Kvco/f 0.48
+       and 0.72. The loop bench prints ``model_bw_mhz`` from the measured Icp, Kvco and the
+       netlist's R1, C1, C2.
+     - pending (``review_R1``)
+   * - R2
+     - A 2.6..5.4 GHz band plan leaves no room for a +-20 % corner shift, and binary-weighted
+       band capacitors give a 16 % top step that opens a gap between bands.
+     - high
+     - Span <= 2.45 to >= 5.75 GHz at tt; the band code decoded to seven graded capacitors for
+       equal ratio steps; divider and PFD count to the VCO's top frequency.
+     - rows ``fout_low``, ``fout_high``, ``band_overlap`` (vco bench, pending); the divider's
+       own runs at the VCO's top at tt and at 9 GHz ff/-40 C (doc/notes/divider.md).
+     - divider runs exist; rows pending (``review_R2``)
+   * - R3
+     - Three one-sided band compares can leave lock a whole band step away, outside the control
+       window, so tracking runs out of DAC range during the temperature ramp.
+     - high
+     - After the search, count the chosen band and its neighbour and keep the nearer.
+     - model cold start sweeping the target across a band step. The loop bench already picks
+       its band by the same search and neighbour step.
+     - pending (``review_R3``)
+   * - R4
+     - At an end band the search can fail without a flag; a lock rule of "equal within +-1"
+       accepts a steady 58; a slow slip never raises loss of lock.
+     - high
+     - End band checked at the far window edge, 1024-cycle time-out to cal_fail; lock against
+       the target count; loss of lock on one error of 2 or two of 1 the same way.
+     - logic bench cases (end band short by 3, 6, 9 counts; VCO pinned 1.2 % off).
+     - pending (``review_R4``)
+   * - R5
+     - Starting the transistor lock run from VPRE adds a frequency step whose slow tail
+       (R1 C1 = 435 ns) leaves more than 2 % of Tref at the end though the loop is sound.
+     - high
+     - Start VCTRL and C1's node at the corner's lock voltage, measured by the bench itself,
+       in the band the search picks, then apply the 10 % phase step.
+     - ``pennant/loopbench.py`` (rows ``lock_typical``, ``model_agreement``); it prints
+       ``vctrl_drift_mv`` over the run.
+     - exists
+   * - R6
+     - The ring nodes sit near 0.55 V, where an NMOS switch driven to 0.7 V barely conducts:
+       the N-path capacitors would follow only the lower envelope.
+     - med-high
+     - Transmission gates or an AC-coupled input biased low (see doc/notes/npf.md for the
+       choice made).
+     - bench ``func_npf`` at 3.0 and 4.5 GHz from the ring's common mode: gain at f and
+       f +- f/10 (doc/notes/npf.md).
+     - exists
+   * - R7
+     - At lock FB edges sit within tens of ps of REF edges, so a binary FB count sampled in the
+       REF domain can read far off and raise loss of lock.
+     - medium
+     - Gray-coded FB counter read through a two-flop synchroniser.
+     - logic bench case with FB on REF's edge, sampled old or new at random.
+     - pending (``review_R7``)
+   * - R8
+     - A brick-wall VCO noise estimate hid that -82 dBc/Hz at 1 MHz gives 3.6..4.4 ps from the
+       VCO alone with the loop's real error transfer.
+     - high
+     - Budget L(1 MHz) <= -88 dBc/Hz at ss/125 C with the 1/f^3 corner <= 300 kHz; VCO power
+       8 mW.
+     - row ``jitter`` at ss with each source printed (noise bench).
+     - pending (``review_R8``)
+   * - R9
+     - A 500-transistor loop at 1 ps steps for 400 ns, after a full VCO table, would take an
+       hour or more a corner, and CI several times its 30-minute aim.
+     - high
+     - About 400 transistors, 300 ns from the lock state, each bench only its own points; the
+       loop bench prints its CPU time.
+     - the loop bench's ``cpu_loop_s`` and ``cpu_blocks_s``; doc/notes/cpu.md.
+     - exists
+   * - R10
+     - A model whose tables stop at the window extrapolates full pump current where the
+       transistors have none left (lock at 0.12 or 0.58 V at ss).
+     - medium
+     - VCO tables and pump I(V) over VCTRL 0..VDD; a model run that leaves them fails.
+     - ten transistor cycles from VCTRL 0.56 V at ss against the model.
+     - pending (``review_R10``)
+   * - S1
+     - The loop-gain step measures Kvco from about 3 counts between VPRE and VH in 64 cycles;
+       one count of uncertainty moves the chosen Icp enough to push bandwidth out of 4..7 MHz.
+     - high
+     - Rule for the logic: during the neighbour and gain steps hold the first divider cell at
+       divide-by-2 and count its output (about 25 counts of difference in the same windows).
+     - logic bench case over starting phases; row ``bandwidth`` from the calibrated Icp.
+     - pending (``review2_case1``)
+   * - S2
+     - With tracking off or the DAC at an end code, a VCO 0.5 % slow gives windows of
+       64, 64, 63, ...: lock is declared and loss of lock never raised while a cycle slips every
+       0.8 us.
+     - high
+     - Rule for the logic: accumulate FB minus REF counts across windows without clearing;
+       lock only while the sum stays within one count over four windows; loss of lock when it
+       moves two counts from its value at lock.
+     - logic bench case with a steady 0.5 % error.
+     - pending (``review2_case2``)
+   * - S3
+     - With 2-fin LSB cells and fin ratios alone, mismatch at the segment boundaries makes about
+       one transition in five exceed the 0.3 % step; a nominal DC sweep would not show it.
+     - high
+     - Set the DAC's weights with resistors (see doc/notes/dac7.md) and hold a fixed-seed
+       mismatch run over all codes to the same 0..0.3 % limits.
+     - dac bench with its mismatch run.
+     - pending (``review2_case3``)

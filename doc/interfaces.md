@@ -18,8 +18,8 @@ last two ports, `VDD VSS`. Every block is a leaf subcircuit in `ip/NAME.sp` with
 - Parameters vdd, rscale, cscale and wire_scale come from the corner (signoff's header).
 
 ## Shared levels
-- Ring nodes of the VCO: common mode about 0.45..0.55 V, differential; the exact figures are in
-  `doc/notes/vco.md`.
+- Ring nodes of the VCO: 0.27..0.68 V at tt, common mode about 0.47 V, about 0.40 V peak-to-peak
+  (doc/notes/vco.md). Band code 0 is the highest band, 7 the lowest.
 - NBIAS: gate of a diode-connected nmos_lvt, nfin=2, l=40n, carrying 10 uA (source at VSS).
   PBIAS: gate of a diode-connected pmos_lvt, nfin=2, l=40n, carrying 10 uA (source at VDD).
   A consumer mirrors with the same model and length.
@@ -44,10 +44,12 @@ last two ports, `VDD VSS`. Every block is a leaf subcircuit in `ip/NAME.sp` with
 | dac7 | D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS |
 | wcomp | VCTRL CLK VC_HI VC_LO VDD VSS |
 | div_tspc23, div23 | CKIN CKOUT MODIN MODOUT P VDD VSS |
-| divext | see `ip/top/divider.sp` |
-| obuf, dcc | see `doc/notes/obuf.md` |
+| divext | MOD3 N4 MOD2IN FBIN FB VDD VSS |
+| obuf | CK TRIM CLK_OUT VDD VSS |
+| dcc | CLK_OUT TRIM VDD VSS |
 | vco (top) | VCTRL VLB B0 B1 B2 CK CKB VDD VSS |
 | divider (top) | CKIN FB N0 N1 N2 N3 N4 VDD VSS |
+| pll (top) | REF CLK_OUT EN N0..N4 B0 B1 B2 D0..D6 ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VC_HI VC_LO VDD VSS |
 
 ICPREF: bias sinks a reference current V/R (VDD over a resistor that follows rscale, like R1)
 from the pump's diode-connected PMOS; the pump scales it by ICP[2:0]: 22.5 uA at code 3.

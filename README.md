@@ -1,0 +1,61 @@
+# Pennant-clock
+
+Pennant-clock is a 3.0 to 4.5 GHz sampling-clock PLL for the pipelined ADC of a mixed-signal
+receiver: an integer-N charge-pump loop from a 250 MHz reference (N = 12..18), on the ASAP7
+predictive FinFET models at 0.7 V +-5 % from -40 to 125 C, pre-layout. Its oscillator sets it
+apart: two three-stage differential rings cross-coupled through self-clocked three-path N-path
+band-pass filters, each filter switched from its own ring's taps through a non-overlapping clock
+generator and injected into the other ring, so the coupling carries a narrowed spectrum.
+
+```
+ REF 250 MHz ─► PFD ─UP/DN─► CP ──► LF (R1+C1 ‖ C2) ──VCTRL──┬─► NPF ring VCO ──► OBUF+DCC ─► CLK_OUT (50 fF)
+      ▲          ▲            ▲ Icp (V/R)          ▲ preset  │      ▲ band[2:0]  │
+      │          └──FB── ÷N (TSPC 2/3 + 3×2/3 + ext, 8..31) ◄──────┼────────────┘
+      │                                                      │      ▲ dac[6:0] (load bias)
+ BIAS (constant-gm + start-up; V/R reference for the CP)      └─► WCOMP (VL, VH) ─► logic
+ LOGIC (REF domain): registers, sequencer, band search, lock/LOL, drift tracking (not built yet)
+
+ VCO:  ring A (3 x vco_cell) ─taps─► NOCG A ─► NPF A ─► INJBUF A ─► ring B's injection pairs
+       ring B (3 x vco_cell) ─taps─► NOCG B ─► NPF B ─► INJBUF B ─► ring A's injection pairs
+       capbank on every ring node (band code decoded to seven graded capacitors); VCO_OUT to CMOS
+```
+
+## Results
+
+<!-- results:begin (tools/readme_table.py) -->
+(filled in by tools/readme_table.py from signoff's spec/table.md)
+<!-- results:end -->
+
+The lock transient of the whole transistor loop at tt (loop bench, schematic, with the sampled
+model from the same state):
+
+![lock transient](doc/img/lock_tt.png)
+
+## Running it
+
+Tools the project needs on the machine: `signoff`, the project's sign-off command (only
+`SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means every miss stands in
+signoff/pending), ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with venv,
+GNU make. Python packages (requirements.txt) go into build/venv.
+
+On a fresh machine, from the project's root:
+
+- the main job, the whole transistor loop locking at tt and its plot: `make lock`
+- the tests, as CI runs them (pytest, then the whole sign-off run): `bash .ci/run`
+
+Other targets: `make func` (every block's standalone functional bench at tt, each must print
+`func_ok = 1`; `make func-pfd CORNER=ss` for one), `make loop-swaps` (the first loop's swap
+study), `make readme` (this table from the last sign-off run).
+
+## Where things are
+
+| path | what |
+|---|---|
+| ip/*.sp | one leaf block a file (hand-written subcircuits, reasons for sizes beside the devices) |
+| ip/top/ | the levels above: vco.sp (rings, N-path filters), divider.sp, pll.sp (the whole loop) |
+| benches/func/ | standalone functional decks, one per block, run in both directions |
+| benches/behav/ | bench-only behavioural stand-ins used to close the first loop |
+| pennant/ | loop bench, sampled loop model, measurement code, netlist reading |
+| tests/ | pytest cases for the measurement code, the model and the netlist reading |
+| signoff/ | sign-off configuration, the locked limits' copy, and the pending list |
+| doc/ | interfaces, design review, design notes (doc/notes/), plots |
