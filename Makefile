@@ -35,9 +35,14 @@ test: pytest signoff
 # sim's summary line is cut short) and signoff sim itself reported no failed run.
 func: $(addprefix func-,$(FUNC))
 
+# Both directions where a bench has them: REF leading and FB leading for the detector, every
+# ratio in use for the divider, at 4 GHz and at the VCO's top at tt (6.8 GHz).
+AT_pfd := --at skew=50e-12,-50e-12,1e-9,-1e-9
+AT_div := --at ndiv=12,13,14,15,16,17,18 --at fin=4e9,6.8e9
+
 $(addprefix func-,$(FUNC)): func-%: setup
 	@mkdir -p build/func
-	$(SIM) func_$* --corner $(CORNER) --out build/func/$*-$(CORNER) | tee build/func/$*-$(CORNER).txt; \
+	$(SIM) func_$* --corner $(CORNER) $(AT_$*) --out build/func/$*-$(CORNER) | tee build/func/$*-$(CORNER).txt; \
 	  test $${PIPESTATUS[0]} -eq 0 || { echo "func_$*: a run failed at $(CORNER)"; exit 1; }
 	@logs=$$(find build/func/$*-$(CORNER)/spec -name run.log); test -n "$$logs" || { echo "func_$*: no run log"; exit 1; }; \
 	  for log in $$logs; do grep -Eq '^func_ok = 1$$' $$log && ! grep -Eq '^func_ok = [^1]' $$log \

@@ -37,8 +37,10 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - Span <= 2.45 to >= 5.75 GHz at tt; the band code decoded to seven graded capacitors for
        equal ratio steps; divider and PFD count to the VCO's top frequency.
      - rows ``fout_low``, ``fout_high``, ``band_overlap`` (vco bench, pending); the divider's
-       own runs at the VCO's top at tt and at 9 GHz ff/-40 C (doc/notes/divider.md).
-     - divider runs exist; rows pending (``review_R2``)
+       own runs: every N 8..31 counted exactly at 7.5 GHz tt (the VCO's top at tt is 6.79 GHz)
+       and at 9 GHz ff/-40 C (the VCO's top there is 8.95 GHz), doc/notes/divider.md; the
+       first-cut band span at tt, 2.353..5.933 GHz, doc/notes/vco.md.
+     - divider and band runs exist; rows pending (``review_R2``)
    * - R3
      - Three one-sided band compares can leave lock a whole band step away, outside the control
        window, so tracking runs out of DAC range during the temperature ramp.
@@ -68,10 +70,9 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - The ring nodes sit near 0.55 V, where an NMOS switch driven to 0.7 V barely conducts:
        the N-path capacitors would follow only the lower envelope.
      - med-high
-     - Transmission gates or an AC-coupled input biased low (see doc/notes/npf.md for the
-       choice made).
-     - bench ``func_npf`` at 3.0 and 4.5 GHz from the ring's common mode: gain at f and
-       f +- f/10 (doc/notes/npf.md).
+     - Transmission gates (NMOS 3 fins, PMOS 4 fins) on every path, doc/notes/npf.md.
+     - bench ``func_npf`` at 3.0 and 4.5 GHz from the ring's common mode: gain -4.2 and -4.9 dB
+       at f, -13.8 to -15.9 dB at f +- f/10 at tt (doc/notes/npf.md).
      - exists
    * - R7
      - At lock FB edges sit within tens of ps of REF edges, so a binary FB count sampled in the
@@ -94,7 +95,8 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - high
      - About 400 transistors, 300 ns from the lock state, each bench only its own points; the
        loop bench prints its CPU time.
-     - the loop bench's ``cpu_loop_s`` and ``cpu_blocks_s``; doc/notes/cpu.md.
+     - the loop bench's ``cpu_loop_s`` and ``cpu_blocks_s``: 27.0 minutes for the 300 ns run at
+       tt, 8 % over its 25-minute target (listed as ``loop_cpu``); doc/notes/cpu.md.
      - exists
    * - R10
      - A model whose tables stop at the window extrapolates full pump current where the
@@ -125,7 +127,9 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - With 2-fin LSB cells and fin ratios alone, mismatch at the segment boundaries makes about
        one transition in five exceed the 0.3 % step; a nominal DC sweep would not show it.
      - high
-     - Set the DAC's weights with resistors (see doc/notes/dac7.md) and hold a fixed-seed
-       mismatch run over all codes to the same 0..0.3 % limits.
-     - dac bench with its mismatch run.
-     - pending (``review2_case3``)
+     - The DAC's weights are resistor ratios held by a regulation loop (doc/notes/dac7.md):
+       transistor mismatch enters only as a gain error. Its functional bench draws 10 fixed
+       seeds a corner: every current step stays within 0.86..1.13 of that seed's mean step.
+     - the dac bench's fixed-seed run over all codes in frequency, held to 0..0.3 % (row
+       ``dac_step``).
+     - circuit fixed; row's run pending (``review2_case3``)

@@ -107,8 +107,10 @@ class Bench:
         return bits | {f"d{k}": dac >> k & 1 for k in range(7)} | {f"icp{k}": icp >> k & 1 for k in range(3)}
 
     def pins(self, band):
-        """Static control levels, each through a 1 kOhm source impedance."""
-        return "\n".join(f"V{name} {name}_s 0 {{vdd*{level}}}\nR{name} {name}_s {name} 1k" for name, level in self.levels(band).items())
+        """Static control levels, each through a 10 Ohm source impedance. (Through 1 kOhm, or
+        100 Ohm, ngspice stopped at ff/-40 C with 'timestep too small' on a pin node a few ns
+        into the run; the pins are static, so their impedance changes nothing else.)"""
+        return "\n".join(f"V{name} {name}_s 0 {{vdd*{level}}}\nR{name} {name}_s {name} 10" for name, level in self.levels(band).items())
 
     def supplies_ic(self, band):
         """The supply and the control pins at their levels for a run with uic: a node left out
@@ -160,7 +162,7 @@ echo {spice.DONE}
     def frequency(self, band, vctrl):
         """The oscillator's frequency with its real loads, VCTRL held through 1 kOhm."""
         name = f"vco_b{band}_v{vctrl:.3f}"
-        settle, length = SETTLE, 3e-9
+        settle, length = SETTLE, 4e-9
         deck = f"""Vdd vdd 0 {{vdd}}
 {self.pins(band)}
 Vc vc_s 0 {vctrl}
@@ -186,8 +188,8 @@ echo {spice.DONE}
 .endc"""
         self.run(deck, name)
         t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
-        early = measure.frequency(t[t <= settle + length / 2], v[t <= settle + length / 2], self.vdd / 2, settle)
-        late = measure.frequency(t, v, self.vdd / 2, settle + length / 2)
+        early = measure.frequency(t[t <= settle + length / 2], v[t <= settle + length / 2], self.vdd / 2, settle, 3)
+        late = measure.frequency(t, v, self.vdd / 2, settle + length / 2, 3)
         if abs(late / early - 1) > 2e-3:
             raise BenchError(f"{name}: the oscillator has not settled by {settle * 1e9:.0f} ns "
                              f"({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")

@@ -27,9 +27,20 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 <!-- results:end -->
 
 The lock transient of the whole transistor loop at tt (loop bench, schematic, with the sampled
-model from the same state):
+model from the same state; drawn by tools/plot_lock.py from the bench's loop_cycles.csv, as
+`make lock` does):
 
 ![lock transient](doc/img/lock_tt.png)
+
+## Status
+
+The whole loop, every analog block as first-cut transistors, reaches and holds lock at the
+typical corner (row `lock_typical`, loop bench, schematic). What is not met or not built yet
+stands in `signoff/pending`, each row with its reason, and CI prints it: the VCO, DAC, spur,
+duty, model and noise benches with their rows, the control logic with its bench, reset test and
+flow, the planted faults, the design-review findings whose tests come with those parts, and the
+first-cut targets some blocks miss (doc/notes/). The design review and what covers each finding
+are in doc/design_review.rst; the logic's rules, ahead of its code, in doc/logic.md.
 
 ## Running it
 
