@@ -6,7 +6,7 @@ import pytest
 
 from pennant import spice
 
-CASE = Path(__file__).parent / "cases" / "snap.raw"
+CASE = Path(__file__).parent / "cases" / "snap_raw.txt"  # an ngspice ASCII raw file (*.raw is ignored by git)
 
 
 def test_last_point_of_a_raw_file():
