@@ -26,7 +26,7 @@ def main(table_md, readme, run="signoff run signoff/pennant.toml"):
         spec = by_about.get(about.replace("\\|", "|"))
         if spec is None:
             raise SystemExit(f"{table_md}: a row with no specification entry: {about}")
-        kind = "model" if "(model" in about else "schematic" if "schematic" in about else "?"
+        kind = "model" if "(model" in about else "schematic" if "schematic" in about else "logic"
         value = f"{worst} {unit}".strip() if worst else "-"
         out.append(f"| {spec['name']} | {spec['figure']} | {limit} | {value} | {where or '-'} | {status} | {kind} |")
     text = Path(readme).read_text()

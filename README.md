@@ -23,8 +23,42 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-(filled in by tools/readme_table.py from signoff's spec/table.md)
+Figures from `signoff run signoff/pennant.toml (the whole CI run, .ci/run on a clean clone)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+
+| Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
+|---|---|---|---|---|---|---|
+| lock_typical | loop.settled_err_pct | at most 2 | 0.85293 % of Tref | tt | met on the schematic | schematic |
+| lock_corners | loop.settled_err_pct | at most 2 | - | - | not measured | schematic |
+| model_agreement | loop.agree_err_pct | at most 20 | - | - | not measured | model |
+| power | loop.power_mw | at most 20 | 4.8434 mW | tt | met on the schematic | schematic |
+| fout_low | vco.fmin_ghz | at most 3 | - | - | not measured | schematic |
+| fout_high | vco.fmax_ghz | at least 4.5 | - | - | not measured | schematic |
+| band_overlap | vco.overlap_pct | at least 30 | - | - | not measured | schematic |
+| dac_step | dac.step_pct | at least 0, at most 0.3 | - | - | not measured | schematic |
+| ref_spur | spur.ref_spur_dbc | at most -33 | - | - | not measured | schematic |
+| duty | duty.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
+| duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
+| bandwidth | model.bw_mhz | at least 4, at most 7 | - | - | not measured | model |
+| peaking | model.peaking_db | at most 1.5 | - | - | not measured | model |
+| cold_start | model.coldstart_us | at most 5 | - | - | not measured | model |
+| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | - | - | not measured | model |
+| ramp_lol_flags | model.ramp_lol_flags | at most 0 | - | - | not measured | model |
+| jitter | noise.jitter_ps | at most 5 | - | - | not measured | model |
+| jitter_stretch | noise.jitter_ps | at most 3.5 | - | - | not measured (stretch) | model |
+| vco_fom | noise.vco_fom_db | at most -150 | - | - | not measured (stretch) | schematic |
+| logic_bench | logic.failures | at most 0 | - | - | not measured | logic |
+| logic_reset | reset.unknown_outputs | at most 0 | - | - | not measured | logic |
+| flow_routed | flow.route_violations | at most 0 | - | - | not measured | logic |
+| flow_setup_slow | flow.setup_slack_slow_ns | at least 0 | - | - | not measured | logic |
+| flow_hold_slow | flow.hold_slack_slow_ns | at least 0 | - | - | not measured | logic |
+| flow_setup_fast | flow.setup_slack_fast_ns | at least 0 | - | - | not measured | logic |
+| flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | - | - | not measured | logic |
 <!-- results:end -->
+
+In the same run the loop bench also gave, at ss: settled_err_pct 0.344 % and agree_err_pct
+7.36 % (schematic and model against schematic); at tt agree_err_pct was 9.59 %. Rows
+lock_corners and model_agreement stay 'not measured' because the bench's runs stop at ff
+(doc/notes/loop-corners.md); both stand in signoff/pending.
 
 The lock transient of the whole transistor loop at tt (loop bench, schematic, with the sampled
 model from the same state; drawn by tools/plot_lock.py from the bench's loop_cycles.csv, as

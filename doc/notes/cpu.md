@@ -29,6 +29,10 @@ reference cycles started in lock) would take its place.
   in CI's log.
 
 ## CI
+Measured in the run of .ci/run on a clean clone (8 cores): the loop bench took 250 s + 1617 s of
+CPU at tt and 289 s + 1593 s at ss (blocks + loop run); at ff its runs stop within minutes
+(doc/notes/loop-corners.md); signoff's spec check took 2060 s of wall time, the whole CI about
+37 minutes. Planned figures, for comparison:
 CI runs the loop bench at tt, ss and ff (rows lock_typical, lock_corners, model_agreement,
 power), in parallel on this machine: about 3 x 31 = 93 CPU-minutes, pytest under a minute, no
 other bench with a row yet. That is under the 200 CPU-minutes that keep a 2-core machine inside

@@ -24,5 +24,8 @@ ramp, bias, pump, DAC); what the whole set adds is not found yet. Rows `lock_cor
 `model_agreement` stand in signoff/pending for it. Next: find which block's devices leave the
 model's range (a run with every block but one, in turn), then mend that block.
 
-## ss (0.665 V, 125 C)
-See the CI log and the row lock_corners' figure there; the run takes the same form as at tt.
+## ss (0.665 V, 125 C): locks
+`signoff sim signoff/pennant.toml loop --corner ss` (schematic): band 1 chosen by the search
+(3.921 GHz at VPRE), lock at VCTRL 0.385 V, Kvco 2.25 GHz/V (0.56 /V), pump 18.30/18.29 uA,
+R1 8.16 kOhm, C1 70.4 pF, C2 3.52 pF, model bandwidth 4.82 MHz; settled_err_pct 0.344 % of
+Tref (limit 2), agree_err_pct 7.36 % (limit 20), power 3.66 mW, 1648 s of CPU for the 300 ns run.

@@ -14,7 +14,8 @@ otherwise; the loop filter is the real lf cell in every run.
 | loop_swap1 | + bias, cp | yes | 0.915 | 0.769 | 23.03/23.04 | 102 | pump within 2.4 % of 22.5 uA, UP/DN matched to 0.05 %; the bench's time step, not the pump's size, sets the CPU time |
 | loop_swap2 | + pfd | yes | 0.864 | 3.97 | 23.03/23.04 | 148 | the transistor PFD's reset overlap and edge delay are not in the model: agreement moves from 0.8 to 4 % |
 | loop_swap3 | + divider (TSPC first cell, three 2/3 cells, extension) | yes | 1.001 | 4.91 | 23.03/23.04 | 520 | counts 16 at 4 GHz in the loop; the divider's 154 transistors cost more CPU than every block before it |
-| loop (the row's bench) | every block: + VCO (rings, band capacitors, N-path path, output stage), DAC, comparators, output buffer and corrector | yes | 0.855 | 9.63 | 22.99/23.00 | 1622 | band 3 at the search's choice, lock at 0.356 V, Kvco 3.00 GHz/V (0.75 /V); 4.84 mW for the whole loop |
+| loop_swap4 | + VCO (rings, band capacitors, N-path path, output stage), DAC | yes | 0.854 | 9.60 | 22.99/23.00 | 1648 | band 3, lock at 0.356 V, Kvco 3.00 GHz/V (0.75 /V); comparators and buffer still stand-ins |
+| loop (the row's bench) | every block: + comparators, output buffer and corrector | yes | 0.855 | 9.63 | 22.99/23.00 | 1622 | band 3 at the search's choice, lock at 0.356 V, Kvco 3.00 GHz/V (0.75 /V); 4.84 mW for the whole loop |
 
 Notes on the runs:
 - The stand-in divider and PFD are XSPICE flip-flops: their edges move in steps of the analog
