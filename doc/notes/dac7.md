@@ -26,7 +26,7 @@ Trim (for the VCO's sensitivity, later):
 The unit values (200.0..203.7 kOhm) and R0 were trimmed at tt by simulation so that each
 thermometer carry equals the local LSB step (see failure 2).
 
-Results, `signoff sim signoff/pennant.toml func_dac --corner C -j 1 --out build/work/dacw/dac_C`:
+Results, `signoff sim signoff/pennant.toml func_dac --corner C -j 1`:
 
 | corner | I_DAC code 0 | 63 | 64 | 127 | step min..max (uA) | step / mean step | VLB at 0 / 64 / 127 (V) | power at 64 |
 |---|---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ alike, so to first order the VCO's step in % of f does not move with it. The bou
 1.36 mean steps (the specification's 0.3 % over the nominal 0.22 %); the worst seed (1.134 at
 ss) is inside it, and no step comes near zero (0.860 at ff).
 
-Scratch transient at tt (a copy of the bench's run.sp in build/work, not a bench, not repeated
+Scratch transient at tt (a copy of the bench's run.sp in a scratch folder, not a bench, not repeated
 at ss/ff): code 63 -> 64 settles to 1 % in 28 ns with a +0.7 uA carry glitch; 0 -> 127
 overshoots to 60.5 uA and settles in 17 ns; 127 -> 0 in 35 ns.
 
@@ -66,7 +66,7 @@ resistor ratio (10 kOhm of 700 kOhm, 10 mV at 0.7 V). 0.2 pF on each tap and 0.1
 picked reference hold them against the kick of the evaluation. VCTRL sees one 2-fin gate per
 comparator.
 
-Results, `signoff sim signoff/pennant.toml func_wcomp --corner C -j 1 --out build/work/dacw/wc_C`
+Results, `signoff sim signoff/pennant.toml func_wcomp --corner C -j 1`
 (trip = VCTRL when the output crosses VDD/2; ramp 0.5 mV a clock, so +-0.5 mV resolution;
 thresholds are ratios of VDD, so VH = 0.43 x VDD/0.7):
 
@@ -134,7 +134,7 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
 - At ss and ff the bench's nominal sweep shows steps scattered by up to +-11 % of the mean at
   codes 0..15 (0.222 and 0.265 uA for the same D0 toggle at ff), with the same scatter in VLB;
   at tt it is +-4 % and smooth. It is the sweep's tolerance, not the circuit: a scratch rerun of
-  the ff nominal sweep with reltol 1e-7 (copy of the bench's run.sp in build/work, seeds left
+  the ff nominal sweep with reltol 1e-7 (copy of the bench's run.sp in a scratch folder, seeds left
   out, 26 s) gives steps 0.2437..0.2517 uA (0.981..1.013 mean steps) and the same I_DAC at
   codes 0/63/64/127 to 4 digits. The bench still runs at reltol 1e-5 (1e-7 costs about 6x per
   sweep and was not run over the seeds or at tt/ss), so the ss/ff step figures and the ss/ff

@@ -61,14 +61,14 @@ known period, and one with a missing FB edge): not built.
 ## Results (schematic, all 24 ratios in each sweep)
 | run | command | result |
 |---|---|---|
-| 4.0 GHz, tt | `signoff sim signoff/pennant.toml func_div --corner tt --at ndiv=8,...,31 -j 1 --out build/work/divider/sweep_tt_4g` | every count = ndiv, func_ok = 1 for all 24 |
-| 7.5 GHz, tt | same with `--at fin=7.5e9` (`--out build/work/divider/sweep_tt_7g5`) | every count = ndiv, func_ok = 1 for all 24; fb_width_ps 262.5..264.2; power_uw 24.0..31.1 |
-| 9.0 GHz, ff, -40 C | same with `--corner ff --at fin=9e9` (`--out build/work/divider/sweep_ff_9g`) | every count = ndiv, func_ok = 1 for all 24; fb_width_ps 220.1..221.5; power_uw 34.4..44.8 |
+| 4.0 GHz, tt | `signoff sim signoff/pennant.toml func_div --corner tt --at ndiv=8,...,31 -j 1` | every count = ndiv, func_ok = 1 for all 24 |
+| 7.5 GHz, tt | same with `--at fin=7.5e9` | every count = ndiv, func_ok = 1 for all 24; fb_width_ps 262.5..264.2; power_uw 24.0..31.1 |
+| 9.0 GHz, ff, -40 C | same with `--corner ff --at fin=9e9` | every count = ndiv, func_ok = 1 for all 24; fb_width_ps 220.1..221.5; power_uw 34.4..44.8 |
 
 `ndiv=8,...,31` stands for the full list 8,9,10,...,31.
 
 ss (0.665 V, 125 C), ndiv = 31 only: `signoff sim signoff/pennant.toml func_div --corner ss
---at fin=4.5e9,6e9 --at ndiv=31 -j 1 --out build/work/divider/ss_check`: count = 31 in every
+--at fin=4.5e9,6e9 --at ndiv=31 -j 1`: count = 31 in every
 judged period at both rates, fb_width_ps 438.9 and 327.7, power_uw 13.9 and 17.6.
 
 Power, 4.0 GHz, N = 16, tt: 15.8 uW (sweep_tt_4g, ndiv = 16); 13.2..17.0 uW over N = 8..31.
@@ -78,8 +78,7 @@ The 4.0 GHz sweep was run with the deck before two edits in its error path (a mi
 period no longer stops the judging of the following ones) and the `fb_width_ps` figure; on
 a pass both versions print the same counts and power.
 The final deck was rerun at 4.0 GHz tt for ndiv = 8, 12, 16, 18, 31
-(`signoff sim signoff/pennant.toml func_div --corner tt --at ndiv=8,12,16,18,31 -j 1 --out
-build/work/divider/final_tt_4g`): same counts and the same power to the printed digits,
+(`signoff sim signoff/pennant.toml func_div --corner tt --at ndiv=8,12,16,18,31 -j 1`): same counts and the same power to the printed digits,
 fb_width_ps 496.1..497.5.
 
 The VCO's top frequency at tt is not yet in doc/notes/vco.md; 7.5 GHz is the stand-in.

@@ -51,7 +51,7 @@ ftone = fclk +- 10 %.
 
 Command (one per row; this signoff takes one `--at` per parameter: `--at fclk=3e9,ftone=2.7e9`
 is read as a sweep of fclk and does not set ftone):
-`signoff sim signoff/pennant.toml func_npf --corner tt -j 1 --at fclk=F --at ftone=T --out build/work/npath/r_npf`
+`signoff sim signoff/pennant.toml func_npf --corner tt -j 1 --at fclk=F --at ftone=T`
 
 | corner | fclk GHz | ftone GHz | gain_db | gain_inj_db | vinj_pk_mv | inj_cm_v | func_ok | --at |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ ff the buffer's common mode is 0.57..0.58 V, above the 0.40..0.55 V asked for in
 doc/notes/vco.md (which tolerates a higher one up to VDD).
 
 ## func_nocg (schematic)
-`signoff sim signoff/pennant.toml func_nocg --corner C -j 1 --at fclk=F --out build/work/npath/r_nocg`
+`signoff sim signoff/pennant.toml func_nocg --corner C -j 1 --at fclk=F`
 
 duty_s is Sk's own width at VDD/2 over the period (the transmission gate conducts for about
 4 ps longer, until SBk rises); gap is from the later of Sk/SBk turning gate k off to the earlier
@@ -117,7 +117,7 @@ of VDD/2 (func_ok = 0, exit 1). With the ring at its lowest swing (`--at vamp=0.
 peak-to-peak) at tt, 4.5 GHz: duty_s 0.272..0.275, gap 9.4 ps, nov 1.31 ps, func_ok = 1.
 
 ## Power at tt (schematic, func_npf)
-`signoff sim signoff/pennant.toml func_npf --corner tt -j 1 --at fclk=4e9 --at ftone=4e9 --out build/work/npath/r_npf`:
+`signoff sim signoff/pennant.toml func_npf --corner tt -j 1 --at fclk=4e9 --at ftone=4e9`:
 nocg 37.0 uW, npf 0 (passive; its supply only biases the switches' bodies), injbuf 33.9 uW:
 71 uW a path, about 0.14 mW for the VCO's two paths, against 3.5 mW budgeted. The filter's input
 current comes from the ring's taps and is counted in the ring's supply. Same run:
@@ -126,7 +126,7 @@ gain_db -4.65, func_ok = 1. At the lowest ring swing (`--at vamp=0.075`, tt): 3.
 139 and 126 mV peak.
 
 ## Inside the VCO (schematic, one run)
-`signoff sim signoff/pennant.toml func_vco --corner tt -j 1 --out build/work/npath/r_vco` (the
+`signoff sim signoff/pennant.toml func_vco --corner tt -j 1` (the
 VCO's bench at its defaults: band 0, VCTRL 0.35 V, 40 uA DAC current) with these cells: func_ok = 1,
 fa_ghz 5.370, fb_ghz 5.369, ab_deg -1.0, ab_drift_deg 0.32 (the rings locked to each other
 through the filters). The same deck, rerun with ngspice with ring A's path written out, gave

@@ -39,7 +39,7 @@ follow, so CLK_OUT is in phase with CK.
 
 ## Figures (schematic, bench func_obuf)
 Each line is one run of
-`signoff sim signoff/pennant.toml func_obuf --corner C -j 1 --at fin=F --at dutyin=D --out build/work/obuf/r_C_F_D`
+`signoff sim signoff/pennant.toml func_obuf --corner C -j 1 --at fin=F --at dutyin=D`
 (400 ns transient at 1 ps; duty is the mean of the last 20 cycles, rising to falling crossing of
 VDD/2 at the pin; the loop starts from the bench's fixed mid state, TRIM = 0.3 V).
 
@@ -77,15 +77,15 @@ netlists of the runs are the current ones (compared line by line, comments aside
   From a cold start (the operating point with CK low: CLK_OUT low, TRIM at the top rail, the
   first stage's output at the bottom) at tt, 4.0 GHz, 50 %: 145 ns, duty 49.92 %; run from a
   local copy of the bench with its .ic line removed and a 600 ns transient
-  (build/work/obuf/loc/cold.sp, plain ngspice, not committed; not a signoff run). Most of it is TRIM leaving
+  (a scratch folder, plain ngspice, not committed; not a signoff run). Most of it is TRIM leaving
   the flat top of the trim curve, where the error signal is small.
 
 ## Extra checks run (schematic, func_obuf, current deck)
 | case | command | duty_pct | settle_ns | power_uw | func_ok |
 |---|---|---|---|---|---|
-| ff, 3.0 GHz, 40 %, wire_scale 2 | `... --corner ff --at fin=3e9 --at dutyin=0.4 --at wire_scale=2 --out build/work/obuf/x_ff_3e9_0.4_w2` | 49.91 | 25 | 153.1 | 1 |
-| ss at -40 C, 3.0 GHz, 60 % | `... --corner ss --at fin=3e9 --at dutyin=0.6 --at temp=-40 --out build/work/obuf/x_ss_3e9_0.6_m40` | 49.93 | 20 | 100.4 | 1 |
-| tt, 4.0 GHz, 50 %, settled start | `... --corner tt --at trim0=0.247 --at o1_0=0.341 --out build/work/obuf/warm2_tt_4e9` | 49.92 | 15 | 153.4 | 1 |
+| ff, 3.0 GHz, 40 %, wire_scale 2 | `... --corner ff --at fin=3e9 --at dutyin=0.4 --at wire_scale=2` | 49.91 | 25 | 153.1 | 1 |
+| ss at -40 C, 3.0 GHz, 60 % | `... --corner ss --at fin=3e9 --at dutyin=0.6 --at temp=-40` | 49.93 | 20 | 100.4 | 1 |
+| tt, 4.0 GHz, 50 %, settled start | `... --corner tt --at trim0=0.247 --at o1_0=0.341` | 49.92 | 15 | 153.4 | 1 |
 
 (`...` is `signoff sim signoff/pennant.toml func_obuf -j 1`.)
 
@@ -93,7 +93,7 @@ netlists of the runs are the current ones (compared line by line, comments aside
 At tt, 4.0 GHz, CK duty 50 % the settled state is V(TRIM) = 0.247 V, V(xdcc.O1) = 0.341 V,
 V(xdcc.SP) = 0.42 V (0.6*VDD; measured 0.4193 V in the cold run above; REF is a divider and
 needs no .ic). With
-`signoff sim signoff/pennant.toml func_obuf --corner tt -j 1 --at trim0=0.247 --at o1_0=0.341 --out build/work/obuf/warm2_tt_4e9`
+`signoff sim signoff/pennant.toml func_obuf --corner tt -j 1 --at trim0=0.247 --at o1_0=0.341`
 (defaults fin = 4e9, dutyin = 0.5) the bench reads duty 49.92 %, settle_ns = 15 (the first
 windows after t = 0), func_ok = 1. So the loop run should set
 `.ic v(TRIM)=0.247 v(xdcc.o1)=0.341 v(xdcc.sp)=0.42` (with the loop's own instance names);
@@ -133,7 +133,7 @@ over the table above).
   trim stage (its slow X ramps add noise; no estimate made), and the block inside the loop deck.
 - Not run in a project bench: the open-loop duty-vs-TRIM sweeps and the pin edge rates
   (tt, TRIM = 0.247 V, 4.0 GHz, 54 fF: 18.4 ps 20-80 % rise, 20.1 ps 80-20 % fall) come from
-  local ngspice decks of obuf alone under build/work/obuf/loc/ (schematic; not committed).
+  local ngspice decks of obuf alone under a scratch folder (schematic; not committed).
 - The bench's control-section meas lines print their intermediate values (trx, tfx, trl, try,
   iavg) as `name = number`; signoff shows them in its summary line. No row reads func_obuf, but
   they are noise in that line.

@@ -37,7 +37,7 @@ rscale 1, cscale 1), ss (0.665 V, 125 C, rscale 1.2, cscale 1.1), ff (0.735 V, -
 
 ## Figures
 
-### Bias: `signoff sim signoff/pennant.toml func_bias --corner C -j 1 --out build/work/pump/func_bias_C`
+### Bias: `signoff sim signoff/pennant.toml func_bias --corner C -j 1`
 Copy A from a 100 ps supply ramp, copy B from a 2 us ramp; each ICPREF loaded by the pump.
 
 | figure | tt | ss | ff |
@@ -53,7 +53,7 @@ Copy A from a 100 ps supply ramp, copy B from a 2 us ramp; each ICPREF loaded by
 
 ICPREF's R-free part moves 1.1 % over the corners, so Icp*R1 moves with VDD only (+-5 %).
 
-### Detector: `signoff sim signoff/pennant.toml func_pfd --corner C --at skew=K -j 1 --out build/work/pump/func_pfd_C_K`
+### Detector: `signoff sim signoff/pennant.toml func_pfd --corner C --at skew=K -j 1`
 Inputs 250 MHz, 20 ps edges behind 500 Ohm; outputs load the pump (code 3) into the filter.
 UP / DN widths at VDD/2 in ps, third cycle.
 
@@ -69,7 +69,7 @@ equals the skew within 25 % + 5 ps, no second rise in the cycle). Reset width (t
 pulse): tt 29.7-30.4 ps, ss 39.0-39.9 ps, ff 23.1-23.6 ps. Detector power at 250 MHz:
 tt 2.06 uW, ss 1.93-2.01 uW, ff 2.44-2.48 uW.
 
-### Pump: `signoff sim signoff/pennant.toml func_cp --corner C --at vctrl=V -j 1 --out build/work/pump/func_cp_C_V`
+### Pump: `signoff sim signoff/pennant.toml func_cp --corner C --at vctrl=V -j 1`
 UP alone, then DN alone, 2 ns each, into the filter, from VCTRL = V; mean currents in uA and
 mismatch 100 (UP-DN)/mean.
 
@@ -82,7 +82,7 @@ mismatch 100 (UP-DN)/mean.
 func_ok = 1 at all nine points. Icp tracks VDD/R: 22.98 uA at tt against the 22.5 uA target
 (+2.1 %, mirror drain-voltage error, not trimmed).
 
-Icp per code, tt, VCTRL 0.35 V (`--corner tt --at code=K`, out `build/work/pump/func_cp_tt_codeK`):
+Icp per code, tt, VCTRL 0.35 V (`--corner tt --at code=K`):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
