@@ -45,6 +45,16 @@ STANDINS = {"pfd": "pfd.sp", "cp": "cp.sp", "vco": "vco.sp", "divider": "divider
             "bias": "others.sp", "dac7": "others.sp", "wcomp": "others.sp", "obuf": "others.sp", "dcc": "others.sp"}
 
 
+def ic_lines(pairs):
+    """.ic cards of eight initial conditions each, from 'v(node)=value' strings."""
+    return "\n".join(".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+
+
+def node_voltages(point):
+    """{node: volts} from a raw file's point, its v(...) names unwrapped; currents left out."""
+    return {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in point.items() if name.startswith("v(")}
+
+
 class BenchError(Exception):
     """The bench can't establish its figures."""
 
@@ -117,7 +127,7 @@ class Bench:
         starts at zero, and every capacitor to it would start charged to the wrong voltage."""
         pairs = [f"v(vdd)={self.vdd}"] + [f"v({name}{end})={self.vdd * level}" for name, level in self.levels(band).items()
                                            for end in ("", "_s")]
-        return "\n".join(".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+        return ic_lines(pairs)
 
     def run(self, deck, name, minutes=60):
         body = f"* Pennant-clock loop bench: {name}\n{self.includes()}\n{deck}\n.end\n"
@@ -147,7 +157,7 @@ echo {spice.DONE}
 .endc"""
         self.run(deck, "reference_op", 10)
         point = spice.last_point(self.folder / "reference_op.raw")
-        nodes = {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in point.items()}
+        nodes = node_voltages(point)
         self.references = {name: value for name, value in nodes.items()
                            if "#" not in name and (name.split(".")[0] in ("xbias", "xdac", "xcp") and "." in name
                                                    or name in ("nbias", "pbias", "icpref", "vlb"))}
@@ -156,7 +166,7 @@ echo {spice.DONE}
         """.ic lines for the references' nodes inside an instance path (prefix "" or "xpll.")."""
         pairs = [f"v({prefix}{name})={value:.9g}" for name, value in sorted(self.references.items())
                  if with_pump or not (name.startswith("xcp.") or name == "icpref")]
-        return "\n".join(".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+        return ic_lines(pairs)
 
     # 1. the oscillator at the lock band -------------------------------------------------
     def frequency(self, band, vctrl):
@@ -302,7 +312,7 @@ echo {spice.DONE}
             # every node of the snapshot (the supply and pins too), REF low as its source starts
             state = dict(self.state) | {"vctrl": vlock, "xpll.xlf.nc1": vlock, "ref": 0.0, "ref_s": 0.0}
             pairs = [f"v({node})={value:.9g}" for node, value in sorted(state.items())]
-            lines += [".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+            lines.append(ic_lines(pairs))
         if mode == "snap":
             control = [f"tran {stop / 200} {stop} 0 {TMAX} uic", "set filetype=ascii", f"write {name}.raw"]
         else:
@@ -332,8 +342,7 @@ echo {spice.DONE}
         moment = max(pairs[0]) + 0.3e-9  # after both edges of one comparison and the PFD's reset
         self.run(self.loop_deck(band, vlock, 2e-9, moment, "loop_snap", "snap"), "loop_snap")
         last = spice.last_point(self.folder / "loop_snap.raw")
-        nodes = {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in last.items() if name.startswith("v(")}
-        self.state = {name: value for name, value in nodes.items() if "#" not in name}
+        self.state = {name: value for name, value in node_voltages(last).items() if "#" not in name}
         if len(self.state) < 10:
             raise BenchError(f"the snapshot holds only {len(self.state)} of the loop's nodes")
         return self.first_edge(band, vlock)

@@ -49,7 +49,9 @@ def test_settled_error_takes_the_peak_of_the_last_cycles_in_either_order():
     tail = np.zeros(40)
     tail[-3], tail[-10] = 0.01 * TREF, -0.03 * TREF
     assert measure.settled_error_pct(tail, TREF) == pytest.approx(3.0)
-    assert measure.settled_error_pct(tail[::-1] * 0 + np.r_[tail[:-20], tail[-20:][::-1]], TREF) == pytest.approx(3.0)
+    swapped = tail.copy()  # the same two unequal errors in the other order
+    swapped[-3], swapped[-10] = -0.03 * TREF, 0.01 * TREF
+    assert measure.settled_error_pct(swapped, TREF) == pytest.approx(3.0)
     early = np.zeros(40)
     early[5] = 0.5 * TREF  # outside the last 20 cycles: not judged
     assert measure.settled_error_pct(early, TREF) == 0.0
