@@ -95,8 +95,9 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - high
      - About 400 transistors, 300 ns from the lock state, each bench only its own points; the
        loop bench prints its CPU time.
-     - the loop bench's ``cpu_loop_s`` and ``cpu_blocks_s``: 27.0 minutes for the 300 ns run at
-       tt, 8 % over its 25-minute target (listed as ``loop_cpu``); doc/notes/cpu.md.
+     - the loop bench's ``cpu_loop_s`` and ``cpu_blocks_s``: 27.0 to 33.1 minutes for the 300 ns
+       run at tt over three runs, over its 25-minute target (listed as ``loop_cpu``);
+       doc/notes/cpu.md.
      - exists
    * - R10
      - A model whose tables stop at the window extrapolates full pump current where the

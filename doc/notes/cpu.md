@@ -12,10 +12,13 @@ transistors: about 700 devices in the whole loop, 340 of them in the VCO, 154 in
 | block measurements: references' operating point, 6 VCO runs of 11 ns (band search, neighbour, Kvco), pump currents | 228 s |
 | the 300 ns closed-loop run (plus 14 ns open-loop settling, its snapshot and a 6 ns probe, counted in the line above this one's total) | 1622 s (27.0 min) |
 
-The target was 25 minutes for the loop run: it is 27.0 minutes, 8 % over, so it stands in
-signoff/pending (`loop_cpu`). It is under the specification's 30 minutes a corner, beyond which
-the two-run form (behavioural oscillator and dividers fitted at the corner, plus ten transistor
-reference cycles started in lock) would take its place.
+The target was 25 minutes for the loop run. Three runs of the same deck at tt gave 1622 s
+(above), 1617 s (first clean-clone CI run) and 1986 s (second clean-clone CI run, same figures
+to every printed digit): 27.0 to 33.1 minutes, so the machine's speed moves it by a fifth. It
+stands in signoff/pending (`loop_cpu`): over the target, and at or past the specification's
+30 minutes a corner, beyond which the two-run form (behavioural oscillator and dividers fitted
+at the corner, plus ten transistor reference cycles started in lock) is to take its place; that
+form is not built yet.
 
 ## How it scales
 - Linear in the number of devices (about 14 us a device a time step here) and in the number of
@@ -29,10 +32,10 @@ reference cycles started in lock) would take its place.
   in CI's log.
 
 ## CI
-Measured in the run of .ci/run on a clean clone (8 cores): the loop bench took 250 s + 1617 s of
-CPU at tt and 289 s + 1593 s at ss (blocks + loop run); at ff its runs stop within minutes
-(doc/notes/loop-corners.md); signoff's spec check took 2060 s of wall time, the whole CI about
-37 minutes. Planned figures, for comparison:
+Measured in two runs of .ci/run on clean clones (8 cores): the loop bench's 300 ns run took
+1617 and 1986 s of CPU at tt and 1593 and 1873 s at ss, its block measurements about 250-290 s
+more; at ff its runs stop within minutes (doc/notes/loop-corners.md); signoff's spec check took
+2060 and 2386 s of wall time, the whole CI 37 and 42 minutes. Planned figures, for comparison:
 CI runs the loop bench at tt, ss and ff (rows lock_typical, lock_corners, model_agreement,
 power), in parallel on this machine: about 3 x 31 = 93 CPU-minutes, pytest under a minute, no
 other bench with a row yet. That is under the 200 CPU-minutes that keep a 2-core machine inside
