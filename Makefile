@@ -8,7 +8,7 @@ SHELL := /bin/bash
 PY := build/venv/bin/python
 SIM := signoff sim signoff/pennant.toml
 CORNER ?= tt
-FUNC := bias pfd cp div vco vcocell npf nocg dac wcomp obuf
+FUNC := bias pfd cp preset div fcnt vco vcocell npf nocg dac wcomp obuf
 
 .PHONY: setup lock test pytest signoff func $(addprefix func-,$(FUNC)) loop-swaps readme pending
 
@@ -37,8 +37,9 @@ func: $(addprefix func-,$(FUNC))
 
 # Both directions where a bench has them: REF leading and FB leading for the detector, every
 # ratio in use for the divider, at 4 GHz and at the VCO's top at tt (6.8 GHz).
-AT_pfd := --at skew=50e-12,-50e-12,1e-9,-1e-9
+AT_pfd := --at skew=50e-12,-50e-12,1e-9,-1e-9 --at rst=0,1
 AT_div := --at ndiv=12,13,14,15,16,17,18 --at fin=4e9,6.8e9
+AT_fcnt := --at ndiv=17 --at hold=1,0
 
 $(addprefix func-,$(FUNC)): func-%: setup
 	@mkdir -p build/func
@@ -56,3 +57,15 @@ readme: setup
 
 pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# The logic: rtl/ through Verilator lint, Icarus and Yosys synthesis; the Icarus reset test
+.PHONY: rtl-lint reset
+
+rtl-lint:
+	@mkdir -p build/rtl-lint
+	verilator --lint-only -Wall --top-module pennant_ctrl rtl/*.sv
+	iverilog -g2012 -o build/rtl-lint/pennant_ctrl.vvp rtl/*.sv
+	yosys -q -l build/rtl-lint/yosys.log -p "read_slang rtl/*.sv; synth -top pennant_ctrl; check -assert"
+
+reset: setup
+	$(SIM) reset --corner tt --out build/reset

@@ -1,29 +1,14 @@
-* cp: current-steering charge pump of Pennant-clock, with the loop-filter preset.
-* Reference: the diode Npr carries ICPREF (V/R from bias, 11.25 uA at tt). The code bank copies
-* it with 5 + ICP fins against Npr's 8: Icp/2 = (5+code)/8 * ICPREF, into the NMOS diode Nnd; so
-* Icp = 22.5 uA at code 3 with steps of 1/(5+code): 20 % at the bottom, 9 % at the top, 12.5 %
-* from 3 to 4. Nnd feeds the DN sink (2x) directly and the UP source (2x) through Nnc and the
-* PMOS diode Npd, so UP and DN come from one copy of the code.
-* Steering: the sources run all the time; UP (DN) steers the source (sink) into VCTRL, else into
-* DUM. DUM is held at VCTRL by two unity-gain 5-transistor amplifiers in parallel (NMOS input for
-* the upper half of the window, PMOS input for the lower half), so the source and sink see the
-* same drain voltage on and off and share no charge with VCTRL when they switch.
-* Matching: the DN sinks' gate ng is set by a replica loop (below) that makes a copy of the sink
-* carry exactly a copy of the source's current with its drain at VCTRL.
-* Preset: PRESET high powers a 14 kOhm ladder of VDD (50 uA, only while presetting; taps VL
-* 0.386, VPRE 0.5, VH 0.614 of VDD: 0.27 / 0.35 / 0.43 V at 0.7 V), a two-level TG mux picks
-* the tap (PSEL 00 VPRE, 01 VL, 10 and 11 VH), and the TG Ntgn/Ntgp ties VCTRL to it. PRESET
-* low leaves the ladder unpowered and ties the mux output to DUM (a T-switch).
-.subckt cp UP UPB DN DNB VCTRL ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD VSS
+* cp: current-steering charge pump with the loop-filter preset
+.subckt cp UP UPB DN DNB VCTRL NC1 ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD VSS
 * -- reference and code bank (pmos_lvt l=40n: 1.4 uA a fin, weak inversion, deep saturation)
 Npr  ICPREF ICPREF VDD VDD pmos_lvt l=40n nfin=8  $ reference diode, 8 fins
 Npb  nb ICPREF VDD VDD pmos_lvt l=40n nfin=5      $ 5 fins always on: code 0 = 5/8
-Npc0 nc0 ICPREF VDD VDD pmos_lvt l=40n nfin=1     $ ICP0 weight 1
-Nsc0 nc0 ICP0 nb VSS nmos_lvt l=20n nfin=1        $ code switch: nb sits near 0.35 V, so an NMOS passes it
-Npc1 nc1 ICPREF VDD VDD pmos_lvt l=40n nfin=2     $ ICP1 weight 2
-Nsc1 nc1 ICP1 nb VSS nmos_lvt l=20n nfin=1
-Npc2 nc2 ICPREF VDD VDD pmos_lvt l=40n nfin=4     $ ICP2 weight 4
-Nsc2 nc2 ICP2 nb VSS nmos_lvt l=20n nfin=2        $ twice the current, twice the switch
+Npc0 cb0 ICPREF VDD VDD pmos_lvt l=40n nfin=1     $ ICP0 weight 1
+Nsc0 cb0 ICP0 nb VSS nmos_lvt l=20n nfin=1        $ code switch: nb sits near 0.35 V, so an NMOS passes it
+Npc1 cb1 ICPREF VDD VDD pmos_lvt l=40n nfin=2     $ ICP1 weight 2
+Nsc1 cb1 ICP1 nb VSS nmos_lvt l=20n nfin=1
+Npc2 cb2 ICPREF VDD VDD pmos_lvt l=40n nfin=4     $ ICP2 weight 4
+Nsc2 cb2 ICP2 nb VSS nmos_lvt l=20n nfin=2        $ twice the current, twice the switch
 * -- current mirrors (l=60n for output resistance over the window)
 Nnd  nb nb VSS VSS nmos_lvt l=60n nfin=8          $ diode, Icp/2
 Nnc  npd nb VSS VSS nmos_lvt l=60n nfin=8         $ Icp/2 into the PMOS diode
@@ -68,37 +53,64 @@ Npia  yb VCTRL tp VDD pmos_lvt l=40n nfin=2        $ + input
 Npib  DUM DUM tp VDD pmos_lvt l=40n nfin=2         $ - input tied to the output
 Nnla yb yb VSS VSS nmos_lvt l=40n nfin=2          $ mirror load
 Nnlb DUM yb VSS VSS nmos_lvt l=40n nfin=2
-* -- preset: ladder, tap mux, switch
-Nipp PRB PRESET VDD VDD pmos_lvt l=20n nfin=1     $ PRESET inverter, static logic
-Nipn PRB PRESET VSS VSS nmos_lvt l=20n nfin=1
+* -- preset: decode (static logic)
+Nipp PRB PRESET VDD VDD pmos_lvt l=20n nfin=2     $ PRESET inverter: ladder top and T-switch
+Nipn PRB PRESET VSS VSS nmos_lvt l=20n nfin=2
 Nis0p S0B PSEL0 VDD VDD pmos_lvt l=20n nfin=1     $ PSEL0 inverter
 Nis0n S0B PSEL0 VSS VSS nmos_lvt l=20n nfin=1
 Nis1p S1B PSEL1 VDD VDD pmos_lvt l=20n nfin=1     $ PSEL1 inverter
 Nis1n S1B PSEL1 VSS VSS nmos_lvt l=20n nfin=1
-Nlt  lt PRB VDD VDD pmos_lvt l=20n nfin=16        $ ladder top switch, about 0.47 kOhm (counted in Ra)
-Ra   lt VH {4.93k*rscale}                           $ with the switch: 5.4k, 0.386 of the 14k ladder
-Rb   VH VPRE {1.6k*rscale}                          $ 0.114
-Rc   VPRE VL {1.6k*rscale}                          $ 0.114
-Rd   VL lb {4.93k*rscale}                           $ with the switch: 5.4k, 0.386
-Nlb0 lb PRESET VSS VSS nmos_lvt l=20n nfin=12     $ ladder bottom switch, about 0.46 kOhm (counted in Rd)
-Nm0a VPRE S0B m1 VSS nmos_slvt l=20n nfin=4       $ PSEL0 = 0: VPRE; slvt TGs conduct at mid-rail
-Npm0a VPRE PSEL0 m1 VDD pmos_slvt l=20n nfin=4
-Nm0b VL PSEL0 m1 VSS nmos_slvt l=20n nfin=4       $ PSEL0 = 1: VL
-Npm0b VL S0B m1 VDD pmos_slvt l=20n nfin=4
-Nm1a m1 S1B m2 VSS nmos_slvt l=20n nfin=4         $ PSEL1 = 0: first stage
-Npm1a m1 PSEL1 m2 VDD pmos_slvt l=20n nfin=4
-Nm1b VH PSEL1 m2 VSS nmos_slvt l=20n nfin=4       $ PSEL1 = 1: VH
-Npm1b VH S1B m2 VDD pmos_slvt l=20n nfin=4
-Ntgn m2 PRESET VCTRL VSS nmos_lvt l=20n nfin=4    $ preset switch; lvt, not slvt, to keep off-leakage low
-Ntgp m2 PRB VCTRL VDD pmos_lvt l=20n nfin=4
-Nthn m2 PRB DUM VSS nmos_lvt l=20n nfin=1        $ PRESET low: m2 (and through the mux and ladder every
-Nthp m2 PRESET DUM VDD pmos_lvt l=20n nfin=1     $ ladder node) follows DUM = VCTRL: no floating node, and
-*                                                  the open preset switch sees no voltage, so no leakage
+Nap1 gpb PRESET VDD VDD pmos_lvt l=20n nfin=1     $ gpb = NAND3(PRESET, S0B, S1B): VPRE
+Nap2 gpb S0B VDD VDD pmos_lvt l=20n nfin=1
+Nap3 gpb S1B VDD VDD pmos_lvt l=20n nfin=1
+Nan1 gpb PRESET ap1 VSS nmos_lvt l=20n nfin=3
+Nan2 ap1 S0B ap2 VSS nmos_lvt l=20n nfin=3
+Nan3 ap2 S1B VSS VSS nmos_lvt l=20n nfin=3
+Nbp1 glb PRESET VDD VDD pmos_lvt l=20n nfin=1     $ glb = NAND3(PRESET, PSEL0, S1B): VL
+Nbp2 glb PSEL0 VDD VDD pmos_lvt l=20n nfin=1
+Nbp3 glb S1B VDD VDD pmos_lvt l=20n nfin=1
+Nbn1 glb PRESET bp1 VSS nmos_lvt l=20n nfin=3
+Nbn2 bp1 PSEL0 bp2 VSS nmos_lvt l=20n nfin=3
+Nbn3 bp2 S1B VSS VSS nmos_lvt l=20n nfin=3
+Ncp1 ghb PRESET VDD VDD pmos_lvt l=20n nfin=1     $ ghb = NAND2(PRESET, PSEL1): VH
+Ncp2 ghb PSEL1 VDD VDD pmos_lvt l=20n nfin=1
+Ncn1 ghb PRESET cp1 VSS nmos_lvt l=20n nfin=2
+Ncn2 cp1 PSEL1 VSS VSS nmos_lvt l=20n nfin=2
+Ngpp gp gpb VDD VDD pmos_lvt l=20n nfin=3         $ true gates: each drives 96 switch fins
+Ngpn gp gpb VSS VSS nmos_lvt l=20n nfin=2
+Nglp gl glb VDD VDD pmos_lvt l=20n nfin=3
+Ngln gl glb VSS VSS nmos_lvt l=20n nfin=2
+Nghp gh ghb VDD VDD pmos_lvt l=20n nfin=3
+Nghn gh ghb VSS VSS nmos_lvt l=20n nfin=2
+* -- preset: 1.4 kOhm ladder, 0.5 mA while PRESET is high (switches counted in Ra and Rd)
+Nlt  lt PRB VDD VDD pmos_lvt l=20n nfin=240       $ ladder top switch, about 31 Ohm
+Ra   lt VH {509*rscale}                             $ with the switch: 0.54k, 0.386 of 1.4k
+Rb   VH VPRE {160*rscale}                           $ 0.114
+Rc   VPRE VL {160*rscale}                           $ 0.114
+Rd   VL lb {510*rscale}                             $ with the switch: 0.54k, 0.386
+Nlb  lb PRESET VSS VSS nmos_lvt l=20n nfin=180     $ ladder bottom switch, about 30 Ohm
+* -- preset: one switch from each tap to C1's node, one to VCTRL (slvt TGs conduct at mid-rail)
+Nw1n VPRE gp NC1 VSS nmos_slvt l=20n nfin=64      $ C1 charges through these: about 0.1 kOhm
+Nw1p VPRE gpb NC1 VDD pmos_slvt l=20n nfin=64
+Nw2n VL gl NC1 VSS nmos_slvt l=20n nfin=64
+Nw2p VL glb NC1 VDD pmos_slvt l=20n nfin=64
+Nw3n VH gh NC1 VSS nmos_slvt l=20n nfin=64
+Nw3p VH ghb NC1 VDD pmos_slvt l=20n nfin=64
+Nv1n VPRE gp VCTRL VSS nmos_slvt l=20n nfin=32    $ VCTRL: about 0.2 kOhm
+Nv1p VPRE gpb VCTRL VDD pmos_slvt l=20n nfin=32
+Nv2n VL gl VCTRL VSS nmos_slvt l=20n nfin=32
+Nv2p VL glb VCTRL VDD pmos_slvt l=20n nfin=32
+Nv3n VH gh VCTRL VSS nmos_slvt l=20n nfin=32
+Nv3p VH ghb VCTRL VDD pmos_slvt l=20n nfin=32
+* PRESET low: the unpowered ladder follows DUM (= VCTRL), so no node floats and the open
+* switches see only the follower's offset
+Ntn  VPRE PRB DUM VSS nmos_lvt l=20n nfin=4      $ T-switch: carries the open ladder switches' leakage
+Ntp  VPRE PRESET DUM VDD pmos_lvt l=20n nfin=4
 * -- wire loads (route estimates)
 Cw_nb nb VSS {(0.15f+0.6f)*wire_scale}            $ 3 um: bank to diode, sink and tails
-Cw_c0 nc0 VSS {(0.15f+0.1f)*wire_scale}           $ 0.5 um
-Cw_c1 nc1 VSS {(0.15f+0.1f)*wire_scale}           $ 0.5 um
-Cw_c2 nc2 VSS {(0.15f+0.1f)*wire_scale}           $ 0.5 um
+Cw_c0 cb0 VSS {(0.15f+0.1f)*wire_scale}           $ 0.5 um
+Cw_c1 cb1 VSS {(0.15f+0.1f)*wire_scale}           $ 0.5 um
+Cw_c2 cb2 VSS {(0.15f+0.1f)*wire_scale}           $ 0.5 um
 Cw_npd npd VSS {(0.15f+0.4f)*wire_scale}          $ 2 um: diode to source and tail
 Cw_pu pu VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
 Cw_pd pd VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
@@ -119,11 +131,20 @@ Cw_yb yb VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
 Cw_prb PRB VSS {(0.15f+0.4f)*wire_scale}          $ 2 um
 Cw_s0b S0B VSS {(0.15f+0.2f)*wire_scale}          $ 1 um
 Cw_s1b S1B VSS {(0.15f+0.2f)*wire_scale}          $ 1 um
+Cw_gpb gpb VSS {(0.15f+0.4f)*wire_scale}          $ 2 um to the switch gates, each of six
+Cw_gp gp VSS {(0.15f+0.4f)*wire_scale}
+Cw_glb glb VSS {(0.15f+0.4f)*wire_scale}
+Cw_gl gl VSS {(0.15f+0.4f)*wire_scale}
+Cw_ghb ghb VSS {(0.15f+0.4f)*wire_scale}
+Cw_gh gh VSS {(0.15f+0.4f)*wire_scale}
+Cw_ap1 ap1 VSS {(0.15f+0.1f)*wire_scale}          $ 0.5 um stack nodes
+Cw_ap2 ap2 VSS {(0.15f+0.1f)*wire_scale}
+Cw_bp1 bp1 VSS {(0.15f+0.1f)*wire_scale}
+Cw_bp2 bp2 VSS {(0.15f+0.1f)*wire_scale}
+Cw_cp1 cp1 VSS {(0.15f+0.1f)*wire_scale}
 Cw_lt lt VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
-Cw_vh VH VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
-Cw_vpre VPRE VSS {(0.15f+0.2f)*wire_scale}        $ 1 um
-Cw_vl VL VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
+Cw_vh VH VSS {(0.15f+0.6f)*wire_scale}            $ 3 um: taps to both switch rows
+Cw_vpre VPRE VSS {(0.15f+0.6f)*wire_scale}
+Cw_vl VL VSS {(0.15f+0.6f)*wire_scale}
 Cw_lb lb VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
-Cw_m1 m1 VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
-Cw_m2 m2 VSS {(0.15f+0.4f)*wire_scale}            $ 2 um to the VCTRL node
 .ends cp

@@ -1,16 +1,5 @@
-* div_tspc23: first 2/3 cell of Pennant-clock's feedback divider, in TSPC logic, clocked by
-* the VCO's full-rate CMOS clock (2.4..9 GHz) on CKIN's rising edge.
-* Two TSPC flip-flops (p-latch first stage with the logic folded in, precharged second
-* stage, clocked third stage):
-*   state  : Q1b+ = NAND(Q1b, Q2b), Q2b = NAND(MODOUT, P)   i.e. Q1+ = NOR(Q1, MODOUT.P)
-*   modulus: MB+  = NAND(Q1, MODIN),  MODOUT = not MB        i.e. MODOUT+ = Q1.MODIN
-* Q1 is high for one CKIN period per output period; with MODOUT.P high the next edge keeps
-* Q1 low once more, so the cell divides by 3 once per divider cycle, else by 2.
-* CKOUT = Q1. The next cell acts on CKOUT's falling edge, so MODIN changes just after the
-* CKIN edge that ends Q1's high phase and is next sampled a whole output period later: the
-* only race is hold (one cell delay), which keeps the cell exact at any input rate.
-* MODOUT is high for one CKIN period per divider cycle.
-.subckt div_tspc23 CKIN CKOUT MODIN MODOUT P VDD VSS
+* div_tspc23: first 2/3 cell of the feedback divider, TSPC on CKIN's rising edge
+.subckt div_tspc23 CKIN CKOUT MODIN MODOUT P HOLD VDD VSS
 * ---- flip-flop 1: Q1b = registered NAND(Q1b, Q2b)
 Np1c  a1  CKIN VDD VDD pmos_lvt l=20n nfin=3   $ clock head of the p-latch: X1 must charge in half a 9 GHz period
 Np1a  X1  Q1b  a1  VDD pmos_lvt l=20n nfin=2   $ NAND pull-up, parallel pair
@@ -41,11 +30,18 @@ Nn7b  d2  CKIN VSS VSS nmos_lvt l=20n nfin=2
 * MODOUT = not MB: static level for the NAND below and the port
 Np8   MODOUT MB VDD VDD pmos_lvt l=20n nfin=2
 Nn8   MODOUT MB VSS VSS nmos_lvt l=20n nfin=2
-* Q2b = NAND(MODOUT, P): P is static, so only MODOUT switches it
+* Q2b = NAND(MODOUT, Pg): Pg is static, so only MODOUT switches it
 Np9a  Q2b MODOUT VDD VDD pmos_lvt l=20n nfin=2
-Np9b  Q2b P      VDD VDD pmos_lvt l=20n nfin=1  $ P static: minimum
+Np9b  Q2b Pg     VDD VDD pmos_lvt l=20n nfin=1  $ Pg static: minimum
 Nn9a  Q2b MODOUT e9  VSS nmos_lvt l=20n nfin=2
-Nn9b  e9  P      VSS VSS nmos_lvt l=20n nfin=2
+Nn9b  e9  Pg     VSS VSS nmos_lvt l=20n nfin=2
+* ---- hold at /2: Pg = P and not HOLD, static gates off the clocked path
+Nph   Pb  P      VDD VDD pmos_lvt l=20n nfin=1
+Nnh   Pb  P      VSS VSS nmos_lvt l=20n nfin=1
+Npg1  r9  HOLD   VDD VDD pmos_lvt l=20n nfin=1
+Npg2  Pg  Pb     r9  VDD pmos_lvt l=20n nfin=1
+Nng1  Pg  HOLD   VSS VSS nmos_lvt l=20n nfin=1
+Nng2  Pg  Pb     VSS VSS nmos_lvt l=20n nfin=1
 * ---- wire loads: 0.15 fF plus 0.2 fF/um of estimated route
 Cw_a1  a1  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um, stack node
 Cw_b1  b1  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um, stack node
@@ -63,4 +59,7 @@ Cw_d2  d2  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um
 Cw_MB  MB  VSS {(0.15f+0.1f)*wire_scale}    $ 0.5 um
 Cw_Q2b Q2b VSS {(0.15f+0.2f)*wire_scale}    $ 1 um, across to flip-flop 1
 Cw_e9  e9  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um
+Cw_Pb  Pb  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um
+Cw_r9  r9  VSS {(0.15f+0.04f)*wire_scale}   $ 0.2 um, stack node
+Cw_Pg  Pg  VSS {(0.15f+0.1f)*wire_scale}    $ 0.5 um
 .ends div_tspc23

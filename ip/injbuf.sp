@@ -1,11 +1,4 @@
-* injbuf: injection buffer. Takes the N-path filter's output (at the ring's common mode) and
-* drives the injection pair gates of the other ring (vco_cell INJP/INJN: NMOS gates, about
-* 0.3 fF each, up to three cells; common mode wanted 0.40..0.55 V, 50..300 mV peak).
-* An NMOS differential pair with resistor loads and a resistor tail: its gates load the filter
-* node with well under 1 fF, it needs no bias port, and the output common mode
-*   VDD - (Vin,cm - Vgs) * RL / (2 RT)
-* depends on the resistors only through RL/RT, so it does not move with rscale.
-* Non-inverting from INP to OUTP (the pair inverts: the gate of INP's device drives OUTN).
+* injbuf: injection buffer from the N-path filter to the other ring
 .subckt injbuf INP INN OUTP OUTN VDD VSS
 * Pair: 3 fins each at about 35 uA: differential gain about 1 (0.28 V peak out for the
 * filter's 0.2 V at the ring's full swing, inside the injection pair's 50..300 mV).

@@ -44,13 +44,17 @@ Nmn14 a4 g4 VSS VSS nmos_lvt l=20n nfin=1
 Nmp24 q4 a4 VDD VDD pmos_lvt l=20n nfin=3
 Nmn24 q4 a4 VSS VSS nmos_lvt l=20n nfin=3
 * dummy tap loads on PH1, PH3, PH5: Cc in series with 0.18 fF, which presents 0.18 fF at the
-* tap, as a squarer does (0.18 fF at 4 GHz, tt: doc/notes/npf.md)
+* tap, as a squarer does (0.18 fF at 4 GHz, tt: doc/notes/npf.md). Rd gives the inner node a DC
+* path, as Rf does in a squarer (without it .op is singular); its corner is near 100 MHz.
 Cd1 PH1 d1 {8f*cscale}
 Cd1g d1 VSS 0.18f
+Rd1 d1 VSS {200k*rscale}
 Cd3 PH3 d3 {8f*cscale}
 Cd3g d3 VSS 0.18f
+Rd3 d3 VSS {200k*rscale}
 Cd5 PH5 d5 {8f*cscale}
 Cd5g d5 VSS 0.18f
+Rd5 d5 VSS {200k*rscale}
 
 * ---- NOR loop ----------------------------------------------------------------------------
 * Each S drives the NMOS gates of two transmission gates (2 x 3 fins), the next NOR, one

@@ -1,24 +1,11 @@
-* pfd: tristate phase-frequency detector of Pennant-clock.
-* Each input clocks a dynamic true-single-phase flip-flop whose D is VDD (transistors below):
-*   stage 1: X precharges high through Nup1/Nup2 while CLK and RST are low; RST pulls X low.
-*   stage 2: Y is pulled high through Nup4 while X is low; CLK rising with X high pulls Y low
-*            through Nun5/Nun6, so UP (= not Y) rises on the clock edge. Weak keepers on Y leave
-*            no floating node in any state.
-*   RST pulls X low, which pulls Y high through Nup4: UP falls and stays low until CLK has
-*   fallen and X has precharged again.
-* Reset: NAND(u1, d1) and one inverter drive RST; the devices of the loop u1 -> RST -> X -> Y
-* are slvt for speed (the output inverters Ni1 stay lvt: with slvt there the DC operating point
-* did not converge at ff). The loop sets both pulses' width at zero skew, about 30 ps at tt, so
-* the pump's current has turned fully on before the reset removes it (no dead zone).
-* Outputs: UP comes from u1 through an always-on transmission gate, UPB from u1 through an
-* inverter, so UP and UPB cross together (one stage each after u1).
-.subckt pfd REF FB UP UPB DN DNB VDD VSS
+* pfd: tristate phase-frequency detector with a reset input
+.subckt pfd REF FB RST UP UPB DN DNB VDD VSS
 * ---- UP flip-flop, clocked by REF
 * X's precharge (Nup1/Nup2) is weak on purpose: X must stay low until the clock has fallen
 * below Nun5's threshold, or Y glitches low on the falling clock edge
-Nup1 ua RST VDD VDD pmos_lvt l=40n nfin=1   $ precharge of X, in series with the clock device
+Nup1 ua rs VDD VDD pmos_lvt l=40n nfin=1   $ precharge of X, in series with the clock device
 Nup2 XU REF ua VDD pmos_lvt l=40n nfin=1
-Nun3 XU RST VSS VSS nmos_slvt l=20n nfin=3   $ reset pull-down of X: sets the reset path's speed
+Nun3 XU rs VSS VSS nmos_slvt l=20n nfin=3   $ reset pull-down of X: sets the reset path's speed
 Nup4 YU XU VDD VDD pmos_slvt l=20n nfin=3    $ X low -> Y high (output low)
 Nun5 YU REF ub VSS nmos_lvt l=20n nfin=2    $ clock edge with X high pulls Y low
 Nun6 ub XU VSS VSS nmos_lvt l=20n nfin=2
@@ -31,9 +18,9 @@ Nuon UPB u1 VSS VSS nmos_lvt l=20n nfin=2
 Nutn u1 VDD UP VSS nmos_lvt l=20n nfin=2    $ always-on TG: UP delayed as much as UPB's inverter
 Nutp u1 VSS UP VDD pmos_lvt l=20n nfin=3
 * ---- DN flip-flop, clocked by FB (same sizes)
-Ndp1 da RST VDD VDD pmos_lvt l=40n nfin=1
+Ndp1 da rs VDD VDD pmos_lvt l=40n nfin=1
 Ndp2 XD FB da VDD pmos_lvt l=40n nfin=1
-Ndn3 XD RST VSS VSS nmos_slvt l=20n nfin=3
+Ndn3 XD rs VSS VSS nmos_slvt l=20n nfin=3
 Ndp4 YD XD VDD VDD pmos_slvt l=20n nfin=3
 Ndn5 YD FB db VSS nmos_lvt l=20n nfin=2
 Ndn6 db XD VSS VSS nmos_lvt l=20n nfin=2
@@ -45,13 +32,15 @@ Ndop DNB d1 VDD VDD pmos_lvt l=20n nfin=3
 Ndon DNB d1 VSS VSS nmos_lvt l=20n nfin=2
 Ndtn d1 VDD DN VSS nmos_lvt l=20n nfin=2
 Ndtp d1 VSS DN VDD pmos_lvt l=20n nfin=3
-* ---- reset: RST = AND(u1, d1)
-Nrp1 r1 u1 VDD VDD pmos_slvt l=20n nfin=2    $ NAND2
-Nrp2 r1 d1 VDD VDD pmos_slvt l=20n nfin=2
+* ---- reset: rs = AND(u1, d1) OR RST
+Nrp1 r1 u1 rq VDD pmos_slvt l=20n nfin=2     $ AOI21: r1 = NOT(AND(u1, d1) OR RST)
+Nrp2 r1 d1 rq VDD pmos_slvt l=20n nfin=2
+Nrq  rq RST VDD VDD pmos_slvt l=20n nfin=4    $ in series, off its own node: r1 falls as fast as before
 Nrn1 r1 u1 rn VSS nmos_slvt l=20n nfin=3
 Nrn2 rn d1 VSS VSS nmos_slvt l=20n nfin=3
-Nr4p RST r1 VDD VDD pmos_slvt l=20n nfin=4   $ inverter: RST = AND(u1, d1); drives four reset gates
-Nr4n RST r1 VSS VSS nmos_slvt l=20n nfin=3
+Nrr  r1 RST VSS VSS nmos_lvt l=20n nfin=1     $ RST high: static, so one fin
+Nr4p rs r1 VDD VDD pmos_slvt l=20n nfin=4   $ inverter: drives four reset gates
+Nr4n rs r1 VSS VSS nmos_slvt l=20n nfin=3
 * ---- wire loads
 Cw_ua ua VSS {(0.15f+0.1f)*wire_scale}      $ 0.5 um stack node
 Cw_xu XU VSS {(0.15f+0.2f)*wire_scale}      $ 1 um
@@ -64,6 +53,7 @@ Cw_yd YD VSS {(0.15f+0.2f)*wire_scale}
 Cw_db db VSS {(0.15f+0.1f)*wire_scale}
 Cw_d1 d1 VSS {(0.15f+0.4f)*wire_scale}
 Cw_r1 r1 VSS {(0.15f+0.2f)*wire_scale}      $ 1 um
-Cw_rst RST VSS {(0.15f+0.8f)*wire_scale}    $ 4 um to both flip-flops
+Cw_rs rs VSS {(0.15f+0.8f)*wire_scale}    $ 4 um to both flip-flops
 Cw_rn rn VSS {(0.15f+0.1f)*wire_scale}      $ 0.5 um
+Cw_rq rq VSS {(0.15f+0.1f)*wire_scale}      $ 0.5 um
 .ends pfd

@@ -1,11 +1,4 @@
-* vco_out: ring tap (differential, about 0.27..0.67 V) to full-swing CMOS CK/CKB.
-* Each side: AC coupling into a self-biased inverter (the ring's common mode is not an
-* inverter's trip point, and it moves with corner and VCTRL; the feedback resistor holds the
-* gate at the inverter's own trip point, so the duty cycle does not follow the common mode),
-* then a second inverter that drives the load: the divider's first TSPC cell (about 2 fF) and
-* the output buffer (about 2 fF). A weak cross-coupled inverter pair on CK/CKB holds them
-* complementary (it corrects the two sides' skew; it does not latch against the drivers).
-* CK follows INP (two inversions), CKB follows INN.
+* vco_out: ring tap to full-swing CK/CKB
 .subckt vco_out INP INN CK CKB VDD VSS
 * Cc 10 fF against ~0.4 fF at the gate: 96 % of the tap swing reaches it; the tap sees ~0.4 fF.
 * Rf 200 kOhm: input corner 1/(2 pi Rf Cc / gain~4) ~ 300 MHz, far under the 2.4 GHz bottom.

@@ -1,7 +1,8 @@
 * Behavioural stand-in for the feedback divider (bench only): divide by 16 from four toggle
 * flip-flops (XSPICE, delays set to 5 ps; their 1 ns default would be wrong). It ignores
 * N4..N0 and serves only the loop bench, which runs at N = 16.
-.subckt divider_behav CKIN FB N0 N1 N2 N3 N4 VDD VSS
+.subckt divider_behav CKIN FB N0 N1 N2 N3 N4 HOLD2 CNTEN CNTCLR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6
++ CNT7 CNT8 CNT9 VDD VSS
 .model div_adc adc_bridge(in_low={vdd*0.45} in_high={vdd*0.55} rise_delay=1e-12 fall_delay=1e-12)
 .model div_dac dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12)
 .model div_tff d_tff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=5e-12 fall_delay=5e-12)
@@ -16,4 +17,15 @@ A3 one q2b zero zero q3 q3b div_tff
 A4 one q3b zero zero q4 q4b div_tff
 Aout [q4] [fb0] div_dac
 Rout fb0 FB 200
+* no counter: its outputs held low
+Rcnt0 CNT0 VSS 1k
+Rcnt1 CNT1 VSS 1k
+Rcnt2 CNT2 VSS 1k
+Rcnt3 CNT3 VSS 1k
+Rcnt4 CNT4 VSS 1k
+Rcnt5 CNT5 VSS 1k
+Rcnt6 CNT6 VSS 1k
+Rcnt7 CNT7 VSS 1k
+Rcnt8 CNT8 VSS 1k
+Rcnt9 CNT9 VSS 1k
 .ends divider_behav

@@ -1,19 +1,4 @@
 * func_cp: charge pump with its bias into the loop filter
-* UP/UPB and DN/DNB are trapezoids with 20 ps edges behind 500 Ohm (the detector's output
-* resistance order) plus the route loads of the PLL level; ICP code {code} and PRESET off come
-* through 1 kOhm. VCTRL and C1's node start at {vctrl}. Sequence: idle to 3 ns, UP alone 3-5 ns,
-* idle 5-7 ns, DN alone 7-9 ns, idle to 10 ns. The pump's output current is read by a 0 V
-* ammeter between the pump and the filter: iup_ua (mean over 3.2-4.9 ns) and idn_ua (mean over
-* 7.2-8.9 ns, sign taken so that a discharging DN prints positive), mismatch_pct =
-* 100 (UP - DN) / mean; dv_up_mv and dv_dn_mv: VCTRL's move over each pulse.
-* Then a DC sweep ties VCTRL to a source through 1 Ohm (1 TOhm during the transient) and prints
-* the static I(V) over 0..VDD in 50 mV steps with UP alone and with DN alone on: iv_up_NNN and
-* iv_dn_NNN (uA, NNN = VCTRL in mV), and the pump's and the bias's supply power while idle.
-* Last, DC points with PRESET high for PSEL 00, 01, 10: vpre_v, vl_v, vh_v, and the pump's
-* supply power while presetting (ladder on).
-* func_ok = 1 when UP charges (VCTRL rises, current positive), DN discharges (VCTRL falls,
-* current positive), for vctrl within 0.20..0.50 V |mismatch_pct| <= 10, and each preset level
-* is within 5 mV of 0.35, 0.27 or 0.43 V times VDD/0.7 V.
 .param vctrl=0.35 code=3
 .param tedge=20p
 Vdd VDD 0 {vdd}
@@ -53,17 +38,19 @@ Vps1 ps1s 0 0
 Rps1 ps1s PSEL1 1k
 * -- the pump, its bias and the filter
 Xb EN NBIAS PBIAS ICPREF VDDB 0 bias
-Xcp UP UPB DN DNB VCP ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDDC 0 cp
+Xcp UP UPB DN DNB VCP NC1 ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDDC 0 cp
 Vm VCP VCTRL 0                           $ ammeter: current from the pump into the filter
-Xlf VCTRL 0 lf
+Xlf VCTRL NC1 0 lf
 Cw_vctrl VCTRL 0 {(0.15f+8f)*wire_scale} $ 40 um, as at the PLL level
 Cw_icpref ICPREF 0 {(0.15f+2f)*wire_scale}
+Cw_nc1 NC1 0 {(0.15f+2f)*wire_scale}     $ 10 um, pump to C1
 Vforce vf 0 {vctrl}
 Rforce vf VCTRL 1e12                     $ open in the transient; 1 Ohm in the DC sweep
-.ic v(VCTRL)={vctrl} v(xlf.nc1)={vctrl}
+.ic v(VCTRL)={vctrl} v(NC1)={vctrl}
 * -- parameter probes
 Vpv pv 0 {vdd}
 Vpc pc 0 {vctrl}
+Vpr1 pr1 0 {6.8k*rscale}                 $ R1 of ip/lf.sp
 .options method=trap
 .tran 1p 10n 0 1p
 .control
@@ -182,11 +169,22 @@ alter vps1 dc = $vds
 op
 let vx = v(vctrl)
 set s_vh = "$&vx"
+let vx = abs(v(nc1) - v(vctrl))*1000
+set s_dnc = "$&vx"
+* PRESET low: the open switches' leakage into C1's node (VCTRL forced, C1 open in DC)
+alter vps1 dc = 0
+alter vpr dc = 0
+alter rforce = 1
+op
+let vx = (v(nc1) - v(vctrl))/v(pr1)*1e9
+set s_leak = "$&vx"
 * (each op opens a new plot: gather the shell variables into this one)
 let vpre_v = $s_vpre
 let vl_v = $s_vl
 let vh_v = $s_vh
 let preset_power_uw = $s_ipre*$vds
+let preset_nc1_mv = $s_dnc
+let preset_leak_na = $s_leak
 let e0 = abs(vpre_v - 0.35*$vtg)*1000
 let e1 = abs(vl_v - 0.27*$vtg)*1000
 let e2 = abs(vh_v - 0.43*$vtg)*1000
@@ -195,6 +193,16 @@ echo "vpre_v = $&vpre_v"
 echo "vl_v = $&vl_v"
 echo "vh_v = $&vh_v"
 echo "preset_power_uw = $&preset_power_uw"
+echo "preset_nc1_mv = $&preset_nc1_mv"
+echo "preset_leak_na = $&preset_leak_na"
+if preset_nc1_mv > 1
+  echo "func_cp: C1's node is more than 1 mV off VCTRL while presetting"
+  let bad = 1
+end
+if abs(preset_leak_na) > 1
+  echo "func_cp: the open preset switches leak more than 1 nA into C1's node"
+  let bad = 1
+end
 if e0 > 5 or e1 > 5 or e2 > 5
   echo "func_cp: a preset level is more than 5 mV off its ratio of VDD"
   let bad = 1

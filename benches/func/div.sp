@@ -1,13 +1,4 @@
-* func_div: the feedback divider counts exactly ndiv CKIN periods between FB rising edges.
-* CKIN: a trapezoid source with 12 ps edges at fin behind a kit inverter (the VCO output
-* stage's kind of drive). N4..N0 from ndiv through 100 Ohm. FB loads: 1 fF of route plus a
-* kit inverter input (the PFD's FB input).
-* Figures: count (one line per judged FB period: CKIN rising edges at VDD/2 after one FB
-* rising edge up to and including the edge before the next), power_uw (divider supply over
-* the judged periods), fb_width_ps (FB high time of the first judged pulse), func_ok = 1 only
-* when every judged period counts exactly ndiv.
-* The run starts at power-up; the chain needs up to two FB periods to settle into its cycle
-* (seen at ndiv=31), so judging starts at FB rising edge nskip+1 (nskip = 3).
+* func_div: the feedback divider counts exactly ndiv CKIN periods between FB rising edges
 .param ndiv=16 fin=4e9 nper=3 nskip=3
 .param tck={1/fin} tedge=12p
 .param tsim={(nper+nskip+1.5)*ndiv*tck+0.5n}
@@ -33,7 +24,32 @@ Rb1 b1 N1 100
 Rb2 b2 N2 100
 Rb3 b3 N3 100
 Rb4 b4 N4 100
-Xdiv CKIN FB N0 N1 N2 N3 N4 VDD VSS divider
+* ---- counter controls as in a lock run: hold off, counter cleared
+Vhold hold 0 0
+Ven cen 0 0
+Vclr cclr 0 {vdd}
+Rhold hold HOLD2 100
+Ren cen CNTEN 100
+Rclr cclr CNTCLR 100
+Xdiv CKIN FB N0 N1 N2 N3 N4 HOLD2 CNTEN CNTCLR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8 CNT9
++ VDD VSS divider
+* ---- counter outputs: a logic input each
+.subckt logic_in A VDD VSS
+Np y A VDD VDD pmos_lvt l=20n nfin=2
+Nn y A VSS VSS nmos_lvt l=20n nfin=2
+Cw_a A VSS {(0.15f+1f)*wire_scale}
+Cw_y y VSS {(0.15f+0.2f)*wire_scale}
+.ends logic_in
+Xl0 CNT0 VDDB VSS logic_in
+Xl1 CNT1 VDDB VSS logic_in
+Xl2 CNT2 VDDB VSS logic_in
+Xl3 CNT3 VDDB VSS logic_in
+Xl4 CNT4 VDDB VSS logic_in
+Xl5 CNT5 VDDB VSS logic_in
+Xl6 CNT6 VDDB VSS logic_in
+Xl7 CNT7 VDDB VSS logic_in
+Xl8 CNT8 VDDB VSS logic_in
+Xl9 CNT9 VDDB VSS logic_in
 * ---- FB load: route and the PFD's input inverter
 Cw_fb FB 0 1f
 Npl fbl FB VDDB VDDB pmos_lvt l=20n nfin=2

@@ -1,15 +1,5 @@
 * func_pfd: phase-frequency detector driving the charge pump into the loop filter
-* REF and FB are 250 MHz trapezoids with 20 ps edges behind 500 Ohm (a logic driver's output
-* resistance) and the route loads of the PLL level; REF leads FB by skew (negative: FB leads).
-* The detector drives the pump (code 3, preset off) with the pump's bias, into the loop filter,
-* VCTRL started at 0.35 V. The third cycle is measured: UP and DN pulse widths at VDD/2
-* (up_w_ps, dn_w_ps), their difference against the skew, the reset width (the shorter pulse),
-* and the detector's own supply power over that cycle.
-* func_ok = 1 when each output pulses once in the cycle, the longer pulse is the leading
-* input's, the difference equals the skew within 25 % + 5 ps, and the shorter pulse is 15..60 ps
-* wide (a functional bound: some reset pulse, none stuck; the 25-40 ps design window is read
-* from reset_w_ps, not from func_ok).
-.param skew=50e-12
+.param skew=50e-12 rst=0
 .param tref=4n tedge=20p t0=1.5n
 Vdd VDD 0 {vdd}
 Vddp VDDP 0 {vdd}                       $ the detector's own supply, for its power
@@ -35,21 +25,26 @@ Vps0 ps0s 0 0
 Rps0 ps0s PSEL0 1k
 Vps1 ps1s 0 0
 Rps1 ps1s PSEL1 1k
+Vrst rsts 0 {vdd*rst}
+Rrst rsts RST 1k
 * -- the detector and its next stages
-Xpfd REF FB UP UPB DN DNB VDDP 0 pfd
+Xpfd REF FB RST UP UPB DN DNB VDDP 0 pfd
 Xb EN NBIAS PBIAS ICPREF VDD 0 bias
-Xcp UP UPB DN DNB VCTRL ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD 0 cp
-Xlf VCTRL 0 lf
+Xcp UP UPB DN DNB VCTRL NC1 ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD 0 cp
+Xlf VCTRL NC1 0 lf
 Cw_up UP 0 {(0.15f+1f)*wire_scale}      $ 5 um each, detector to pump
 Cw_upb UPB 0 {(0.15f+1f)*wire_scale}
 Cw_dn DN 0 {(0.15f+1f)*wire_scale}
 Cw_dnb DNB 0 {(0.15f+1f)*wire_scale}
 Cw_vctrl VCTRL 0 {(0.15f+8f)*wire_scale} $ 40 um, as at the PLL level
 Cw_icpref ICPREF 0 {(0.15f+2f)*wire_scale}
-.ic v(VCTRL)=0.35 v(xlf.nc1)=0.35
+Cw_nc1 NC1 0 {(0.15f+2f)*wire_scale}     $ 10 um, pump to C1
+Cw_rst RST 0 {(0.15f+4f)*wire_scale}     $ 20 um from the logic
+.ic v(VCTRL)=0.35 v(NC1)=0.35
 * -- parameter probes for the control section
 Vpv pv 0 {vdd}
 Vpk pk 0 {skew}
+Vprst prst 0 {rst}
 .options method=trap
 .tran 0.5p 13.5n 0 0.5p
 .control
@@ -57,6 +52,24 @@ run
 let vd = v(pv)[0]
 let sk = v(pk)[0]
 let vh = vd/2
+let rh = v(prst)[0]
+if rh > 0.5
+* RST held high: neither output may move from 0 in any cycle (from the first input edge on)
+  let um = 9
+  let dm = 9
+  meas tran um max v(up) from=1.4e-9 to=13.5e-9
+  meas tran dm max v(dn) from=1.4e-9 to=13.5e-9
+  let up_max_mv = um*1000
+  let dn_max_mv = dm*1000
+  echo "up_max_mv = $&up_max_mv"
+  echo "dn_max_mv = $&dn_max_mv"
+  if um < 0.1*vd and dm < 0.1*vd
+    echo "func_ok = 1"
+  else
+    echo "func_pfd: an output pulsed while RST was high"
+    echo "func_ok = 0"
+  end
+else
 let tw = 8.3e-9
 let tend = 13.5e-9
 let ur = -1
@@ -136,6 +149,7 @@ if bad = 0
   echo "func_ok = 1"
 else
   echo "func_ok = 0"
+end
 end
 .endc
 .end

@@ -1,15 +1,4 @@
-* func_vco: the whole VCO top (two rings with N-path coupling, capbanks, vco_out) at one band,
-* VCTRL and DAC current. Deck parameters: band (0..7), vctrl (V), idac (A), e.g.
-* --at band=7 --at vctrl=0.5 (one --at per parameter; a comma makes a sweep).
-* VCTRL steps by dv (default +50 mV; down instead when vctrl + dv > VDD) at 12 ns through a
-* 1 kOhm source with 0.3 pF at the pin (settled 4 ns later), to show which way the frequency
-* moves; --at dv=0.15 from vctrl = 0.2 and 0.35 gives the window's 0.2/0.35/0.5 V points.
-* Prints: fa_ghz, fb_ghz (ring A, ring B at vctrl), fa2_ghz (ring A after the step),
-* dfdv_sign (+1: f rises with VCTRL), ab_deg (ring B's stage-1 phase after ring A's, degrees)
-* and ab_drift_deg (its change over 6 cycles; near 0 when the rings are locked to each other),
-* each frequency over 6 periods (8..12 ns before the step, from 16 ns after it: down to 1.5 GHz),
-* swing_v, ring_max_v, ring_min_v (ring node a1p over 8..12 ns), ck_pp_v, idd_ma, power_mw,
-* vctrl2_v (VCTRL after the step), fab_err_pct (|fa - fb|/fa), func_ok.
+* func_vco: the whole VCO top at one band, VCTRL and DAC current
 .param band=0 vctrl=0.35 idac=40u dv=0.05
 .param dvc={dv*(1-2*(vctrl+dv > vdd))}
 * the step and the supply, visible to the control block

@@ -1,15 +1,4 @@
-* func_vcocell: one ring of three vco_cell stages, each node loaded with its capbank (deck
-* parameter band, default 3) and the taps' loads of the full VCO (a 10 kOhm filter input and
-* about 1.5 fF of squarer gates and route), injection inputs on the cell's own inputs as in the
-* non-injected cells of ip/top/vco.sp. Parameter idac (A) sets the DAC current into a
-* bench-only VLB diode (pmos_lvt nfin=8 l=40n, as in dac7).
-* VCTRL climbs a staircase 0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7 V through a
-* 1 kOhm source with 0.1 pF at the pin (edges 50 ps, settled in 0.5 ns); each step holds 2.5 ns
-* (the first 5 ns, for the start) and the frequency is taken over 4 periods in its last part.
-* Prints f_ghz_vN at every step (N = VCTRL in units of 10 mV: v35 is 0.35 V), kf_per_v
-* (Kvco/f = ln(f(0.5)/f(0.2))/0.3 V), kf_lo/kf_hi (the same over 0.2..0.35 and 0.35..0.5),
-* mono (1 when f rises at every step over 0..VDD), swing_v, idd_ma and ring_mw (three cells),
-* out_mw (vco_out alone), ck_duty_pct, ck_max_v, ck_min_v (CK at VCTRL = 0.35 V), func_ok.
+* func_vcocell: one ring of three vco_cell stages with capbanks and vco_out
 .param band=3 idac=40u
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}

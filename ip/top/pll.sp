@@ -4,19 +4,20 @@
 * Route loads of the nets between blocks are estimates at 0.2 fF/um over the floorplan's
 * distances (named beside each), times wire_scale.
 .subckt pll REF CLK_OUT EN N0 N1 N2 N3 N4 B0 B1 B2 D0 D1 D2 D3 D4 D5 D6 ICP0 ICP1 ICP2
-+ PRESET PSEL0 PSEL1 VC_HI VC_LO VDD VSS
++ PRESET PSEL0 PSEL1 PDRST HOLD2 CNTEN CNTCLR VC_HI VC_LO CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8
++ CNT9 VDD VSS
 * bias: constant-gm references and the pump's V/R reference current
 Xbias EN NBIAS PBIAS ICPREF VDD VSS bias
 * phase-frequency detector and charge pump into the loop filter
-Xpfd REF FB UP UPB DN DNB VDD VSS pfd
-Xcp UP UPB DN DNB VCTRL ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD VSS cp
-Xlf VCTRL VSS lf
+Xpfd REF FB PDRST UP UPB DN DNB VDD VSS pfd
+Xcp UP UPB DN DNB VCTRL NC1 ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD VSS cp
+Xlf VCTRL NC1 VSS lf
 * load-bias DAC for drift tracking, and the window comparators on VCTRL (clocked by REF)
 Xdac D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS dac7
 Xwc VCTRL REF VC_HI VC_LO VDD VSS wcomp
 * oscillator, feedback divider, output buffer with its duty-cycle corrector
 Xvco VCTRL VLB B0 B1 B2 CK CKB VDD VSS vco
-Xdiv CK FB N0 N1 N2 N3 N4 VDD VSS divider
+Xdiv CK FB N0 N1 N2 N3 N4 HOLD2 CNTEN CNTCLR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8 CNT9 VDD VSS divider
 Xobuf CK TRIM CLK_OUT VDD VSS obuf
 Xdcc CLK_OUT TRIM VDD VSS dcc
 * route loads between blocks
@@ -32,6 +33,10 @@ Cw_dnb DNB VSS {(0.15f+1f)*wire_scale}
 Cw_vctrl VCTRL VSS {(0.15f+8f)*wire_scale}
 * pump, filter, comparators and the VCO's twelve cells, 40 um
 Cw_icpref ICPREF VSS {(0.15f+2f)*wire_scale}
+Cw_nc1 NC1 VSS {(0.15f+2f)*wire_scale}
+* pump to C1, 10 um
+Cw_pdrst PDRST VSS {(0.15f+4f)*wire_scale}
+* logic to the PFD reset, 20 um
 Cw_nbias NBIAS VSS {(0.15f+4f)*wire_scale}
 Cw_pbias PBIAS VSS {(0.15f+1f)*wire_scale}
 * bias to pump 10 um, to DAC 20 um, PBIAS kept local 5 um
@@ -42,4 +47,18 @@ Cw_ckb CKB VSS {(0.15f+1f)*wire_scale}
 * VCO output stage to divider and output buffer, 15 um; CKB 5 um
 Cw_trim TRIM VSS {(0.15f+1f)*wire_scale}
 * corrector to buffer, 5 um
+Cw_hold2 HOLD2 VSS {(0.15f+4f)*wire_scale}
+Cw_cnten CNTEN VSS {(0.15f+4f)*wire_scale}
+Cw_cntclr CNTCLR VSS {(0.15f+4f)*wire_scale}
+Cw_cnt0 CNT0 VSS {(0.15f+4f)*wire_scale}
+Cw_cnt1 CNT1 VSS {(0.15f+4f)*wire_scale}
+Cw_cnt2 CNT2 VSS {(0.15f+4f)*wire_scale}
+Cw_cnt3 CNT3 VSS {(0.15f+4f)*wire_scale}
+Cw_cnt4 CNT4 VSS {(0.15f+4f)*wire_scale}
+Cw_cnt5 CNT5 VSS {(0.15f+4f)*wire_scale}
+Cw_cnt6 CNT6 VSS {(0.15f+4f)*wire_scale}
+Cw_cnt7 CNT7 VSS {(0.15f+4f)*wire_scale}
+Cw_cnt8 CNT8 VSS {(0.15f+4f)*wire_scale}
+Cw_cnt9 CNT9 VSS {(0.15f+4f)*wire_scale}
+* divider to and from the logic, 20 um each
 .ends pll

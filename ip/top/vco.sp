@@ -1,16 +1,4 @@
-* vco: the Pennant-clock oscillator. Two 3-stage differential rings A and B of vco_cell, a
-* capbank on each of the 12 ring nodes, each ring's taps clocking its own three-path N-path
-* filter (nocg -> npf), whose output drives the other ring's injection pair through injbuf.
-* vco_out squares ring A's third stage into CK/CKB.
-* Ring order (each cell: OUTP follows INP, about 60 degrees later; the third stage's outputs
-* return crossed to the first stage's inputs):
-*   PH0 = x1p (0)  PH1 = x2p (60)  PH2 = x3p (120)  PH3 = x1n (180)  PH4 = x2n (240)
-*   PH5 = x3n (300), x = a or b; a later phase is a later edge.
-* Coupling: npf A filters stage 1 (a1p/a1n, 0 degrees) and injects into B2, whose own input is
-* b1 (0 degrees): with the rings in phase the injected current adds to B2's drive. Likewise B1
-* into A2. The other four cells' injection pairs take their own cell's inputs, so every cell
-* has the same input pair width and the same gate load on its driver.
-* Bands: B2 B1 B0 = 0 is the highest band, 7 the lowest (ip/capbank.sp).
+* vco: two coupled rings with N-path filters, capbanks and the output stage
 .subckt vco VCTRL VLB B0 B1 B2 CK CKB VDD VSS
 * ---- ring A
 XA1 a3n a3p a1p a1n VCTRL VLB a3n a3p VDD VSS vco_cell

@@ -1,0 +1,358 @@
+"""Block measurements shared by the command benches: the oscillator with its real loads, the pump's I(V)."""
+
+import os
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+TMAX = 5e-12  # every run that feeds the model or the loop: 50 steps a cycle at 4 GHz
+# chgtol 1e-16 (default 1e-14) tightens the step control at the logic edges. It does not cure
+# the stops at ff/-40 C with TMAX 5 ps (doc/notes/loop-corners.md): some decks run through with
+# it, others still stop with 'Timestep too small'.
+OPTIONS = ".options method=trap chgtol=1e-16"
+SETTLE = 8e-9  # power-up until the coupled rings run steadily
+STEP_SETTLE = 3e-9  # after a VCTRL step
+WINDOW = 3e-9  # frequency window at each level
+SETTLED = 2e-3  # largest change of frequency between the halves of a window
+VC_EDGE = 100e-12
+VC_R, VC_C = "1k", "0.3p"  # VCTRL source impedance and pin capacitance in the oscillator deck
+DAC_MID = 64
+ICP_CODE = 3
+STANDINS = {"pfd": "pfd.sp", "cp": "cp.sp", "vco": "vco.sp", "divider": "divider.sp",
+            "bias": "others.sp", "dac7": "others.sp", "wcomp": "others.sp", "obuf": "others.sp", "dcc": "others.sp"}
+
+
+class BlockError(Exception):
+    """A block measurement can't establish its figures."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BlockError(f"${name} is not set: run this bench through signoff (signoff sim CONFIG BENCH)")
+    return value
+
+
+def ic_lines(pairs):
+    """.ic cards of eight initial conditions each, from 'v(node)=value' strings."""
+    return "\n".join(".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+
+
+def node_voltages(point):
+    """{node: volts} from a raw file's point, its v(...) names unwrapped; currents left out."""
+    return {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in point.items() if name.startswith("v(")}
+
+
+def sweep_times(count, settle=SETTLE, step_settle=STEP_SETTLE, window=WINDOW):
+    """(start, end) of the frequency window of each of `count` VCTRL levels, and the step times.
+    Level 0 runs from power-up; level k > 0 starts with a step and waits step_settle."""
+    steps = [settle + window + k * (step_settle + window) for k in range(count - 1)]
+    starts = [settle] + [step + step_settle for step in steps]
+    return [(start, start + window) for start in starts], steps
+
+
+def vctrl_pwl(levels, steps, edge=VC_EDGE):
+    """PWL points of a VCTRL source that holds levels[0] and steps to each next level at `steps`."""
+    points = [(0.0, levels[0])]
+    for time, before, after in zip(steps, levels, levels[1:]):
+        points += [(time, before), (time + edge, after)]
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def window_frequency(t, v, level, start, end, name=""):
+    """Frequency over [start, end], failing if its two halves differ by more than SETTLED."""
+    inside = (t >= start) & (t <= end)
+    middle = (start + end) / 2
+    whole = measure.frequency(t[inside], v[inside], level, start, 3)
+    early = measure.frequency(t[inside & (t <= middle)], v[inside & (t <= middle)], level, start, 3)
+    late = measure.frequency(t[inside & (t >= middle)], v[inside & (t >= middle)], level, middle, 3)
+    if abs(late / early - 1) > SETTLED:
+        raise BlockError(f"{name}: the oscillator has not settled in {start * 1e9:.1f}..{end * 1e9:.1f} ns "
+                         f"({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
+    return whole
+
+
+# ---- instance lines, in the port order of ip/*.sp and ip/top/*.sp (one place each) --------
+def bias(cell="bias"):
+    return f"Xbias en nbias pbias icpref vdd 0 {cell}"
+
+
+def pfd(ref, fb, cell="pfd"):
+    return f"Xpfd {ref} {fb} pdrst up upb dn dnb vdd 0 {cell}"
+
+
+def cp(vctrl, nc1, cell="cp"):
+    """The pump on up/upb/dn/dnb; nc1 is C1's node (lf's NC1)."""
+    return f"Xcp up upb dn dnb {vctrl} {nc1} icpref icp0 icp1 icp2 preset psel0 psel1 vdd 0 {cell}"
+
+
+def lf(vctrl, nc1, cell="lf"):
+    return f"Xlf {vctrl} {nc1} 0 {cell}"
+
+
+def dac7(cell="dac7"):
+    return f"Xdac d0 d1 d2 d3 d4 d5 d6 nbias vlb vdd 0 {cell}"
+
+
+def vco(vctrl, cell="vco"):
+    return f"Xvco {vctrl} vlb b0 b1 b2 ck ckb vdd 0 {cell}"
+
+
+def divider(ckin, fb, cell="divider"):
+    """The divider with the first-cell counter's pins: hold2, cnten, cntclr in, cnt0..cnt9 out."""
+    counts = " ".join(f"cnt{k}" for k in range(10))
+    return f"Xdiv {ckin} {fb} n0 n1 n2 n3 n4 hold2 cnten cntclr {counts} vdd 0 {cell}"
+
+
+def count_loads():
+    """A logic input on each of the counter's outputs cnt0..cnt9."""
+    return "\n".join(f"Xin_cnt{k} cnt{k} vdd 0 logic_input" for k in range(10))
+
+
+def obuf(cell="obuf"):
+    return f"Xobuf ck trim clk_out vdd 0 {cell}"
+
+
+def dcc(cell="dcc"):
+    return f"Xdcc clk_out trim vdd 0 {cell}"
+
+
+# A logic input as a load on an analog output (VC_HI, VC_LO, CNTk): an inverter of 2 + 2 fins
+# and 5 um of route.
+LOGIC_INPUT = """.subckt logic_input A VDD VSS
+Np y A VDD VDD pmos_lvt l=20n nfin=2
+Nn y A VSS VSS nmos_lvt l=20n nfin=2
+Cw_a A VSS {(0.15f+1f)*wire_scale}
+Cw_y y VSS {(0.15f+0.2f)*wire_scale}
+.ends logic_input"""
+PIN_LOAD = "50f"  # CLK_OUT: the ADC's sampling pin
+
+
+def routes(nets):
+    """ip/top/pll.sp's route loads on the given nets, as bench lines (VSS as 0)."""
+    text = (ROOT / "ip/top/pll.sp").read_text()
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("cw_") and words[1].lower() in nets and words[2].upper() == "VSS":
+            lines.append(" ".join([words[0], words[1].lower(), "0", *words[3:]]))
+    return "\n".join(lines)
+
+
+class Blocks:
+    """Block decks at one corner, from signoff's environment; results stay in the run folder."""
+
+    band_rises_with_code = False  # band code 0 is the highest band (ip/capbank.sp)
+
+    def __init__(self, behav=()):
+        self.header = environment("SIGNOFF_HEADER")
+        self.cells = environment("SIGNOFF_NETLIST")
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.params = {"vdd": self.vdd, **{key[8:].lower(): float(value) for key, value in os.environ.items()
+                                           if key.startswith("SIGNOFF_") and key[8:].lower() in ("rscale", "cscale", "wire_scale")}}
+        unknown = set(behav) - set(STANDINS)
+        if unknown:
+            raise BlockError(f"no stand-in for {sorted(unknown)}; there are {sorted(STANDINS)}")
+        self.behav = list(behav)
+        self.standin = {}  # stand-in parameters, fitted as a bench measures
+        self.references = {}  # (dac, temp): operating point of bias, DAC and pump
+
+    def use(self, block):
+        """The subcircuit that stands for a block in a deck: its own, or its stand-in with its fitted values."""
+        if block not in self.behav:
+            return block
+        extra = {"vco": "fnom={fnom} v0={v0} kvco={kvco}", "cp": "icp={icp}"}.get(block, "")
+        return f"{block}_behav {extra.format(**self.standin)}".strip()
+
+    def includes(self):
+        lines = [f'.include "{self.cells}"']
+        lines += [f'.include "{ROOT / "ip/top" / (top + ".sp")}"' for top in ("vco", "divider") if top not in self.behav]
+        lines += [f'.include "{ROOT / "benches/behav" / name}"' for name in dict.fromkeys(STANDINS[block] for block in self.behav)]
+        return "\n".join(lines)
+
+    @staticmethod
+    def levels(band, dac=DAC_MID, ndiv=16, icp=ICP_CODE):
+        """Static control levels of a lock run (0 or 1)."""
+        bits = {"en": 1, "preset": 0, "psel0": 0, "psel1": 0, "pdrst": 0, "hold2": 0, "cnten": 0, "cntclr": 1}
+        bits |= {f"n{k}": ndiv >> k & 1 for k in range(5)} | {f"b{k}": band >> k & 1 for k in range(3)}
+        return bits | {f"d{k}": dac >> k & 1 for k in range(7)} | {f"icp{k}": icp >> k & 1 for k in range(3)}
+
+    def pins(self, band, dac=DAC_MID, icp=ICP_CODE):
+        """Static control levels, each through a 10 Ohm source impedance. (Through 1 kOhm, or
+        100 Ohm, ngspice stopped at ff/-40 C with 'timestep too small' on a pin node a few ns
+        into the run; the pins are static, so their impedance changes nothing else.)"""
+        return "\n".join(f"V{name} {name}_s 0 {{vdd*{level}}}\nR{name} {name}_s {name} 10"
+                         for name, level in self.levels(band, dac, icp=icp).items())
+
+    def supplies_ic(self, band, dac=DAC_MID):
+        """The supply and the control pins at their levels for a run with uic: a node left out
+        starts at zero, and every capacitor to it would start charged to the wrong voltage."""
+        pairs = [f"v(vdd)={self.vdd}"] + [f"v({name}{end})={self.vdd * level}" for name, level in self.levels(band, dac).items()
+                                           for end in ("", "_s")]
+        return ic_lines(pairs)
+
+    def run(self, deck, name, minutes=60, temp=None):
+        """Run a deck (its body: no title, includes or .end); temp writes `.temp` after the header."""
+        at = f"\n.temp {temp:g}" if temp is not None else ""
+        body = f"* Pennant-clock block bench: {name}\n.include \"{self.header}\"{at}\n{self.includes()}\n{deck}\n.end\n"
+        return spice.run(body, self.folder, name, minutes)
+
+    @staticmethod
+    def cpu():
+        """CPU seconds of every simulator run so far (the bench's children)."""
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    # ---- the references' operating point ------------------------------------------------
+    def reference_state(self, dac=DAC_MID, temp=None):
+        """Operating point of bias, DAC and pump (VCTRL held at 0.35 V, UP and DN off). Runs that
+        start with uic take these nodes from it: from zero the DAC's regulation loop can settle
+        into its off state (VLB at VDD), and the references' RC settling is slow."""
+        key = (dac, temp)
+        if key in self.references:
+            return self.references[key]
+        name = f"reference_op_d{dac}" + (f"_t{temp:g}" if temp is not None else "")
+        deck = f"""Vdd vdd 0 {{vdd}}
+{self.pins(0, dac)}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+{bias(self.use("bias"))}
+{dac7(self.use("dac7"))}
+{cp("vctrl", "nc1", self.use("cp"))}
+{lf("vctrl", "nc1")}
+Vc vctrl 0 0.35
+Cvlb vlb 0 1f
+.control
+op
+set filetype=ascii
+write {name}.raw
+echo {spice.DONE}
+.endc"""
+        self.run(deck, name, 10, temp)
+        nodes = node_voltages(spice.last_point(self.folder / f"{name}.raw"))
+        self.references[key] = {node: value for node, value in nodes.items()
+                                if "#" not in node and (node.split(".")[0] in ("xbias", "xdac", "xcp") and "." in node
+                                                        or node in ("nbias", "pbias", "icpref", "vlb"))}
+        return self.references[key]
+
+    def reference_ic(self, prefix, with_pump=True, dac=DAC_MID, temp=None):
+        """.ic lines for the references' nodes inside an instance path (prefix "" or "xpll.")."""
+        pairs = [f"v({prefix}{node})={value:.9g}" for node, value in sorted(self.reference_state(dac, temp).items())
+                 if with_pump or not (node.startswith("xcp.") or node == "icpref")]
+        return ic_lines(pairs)
+
+    def kick(self, prefix):
+        """An initial difference on one ring node so the rings leave their balanced point."""
+        if "vco" in self.behav:  # the stand-in's phase integrator starts at zero
+            return f".ic v({prefix}.dph)=0"
+        # both rings kicked, in different stages (as the VCO's own bench starts them)
+        return f".ic v({prefix}.a1p)=0.52 v({prefix}.a1n)=0.48 v({prefix}.b2p)=0.48 v({prefix}.b2n)=0.52"
+
+    def dcc_ic(self, prefix):
+        """The duty-cycle corrector's integrator near its settled state at 4 GHz and 50 % input
+        duty (tt, doc/notes/obuf.md): from cold it takes about 145 ns, half the loop run."""
+        if "dcc" in self.behav:
+            return ""
+        return f".ic v({prefix}trim)=0.247 v({prefix}xdcc.o1)=0.341 v({prefix}xdcc.sp)=0.42"
+
+    # ---- the oscillator with its real loads ------------------------------------------------
+    def vco_deck(self, band, dac, levels, steps, stop, name, temp=None):
+        """VCO with bias and DAC; CK into the divider (FB into the detector's input, REF held
+        low) and the output buffer with its corrector into the pin; CKB into its route. The
+        detector's outputs carry their routes. VCTRL follows a PWL source through 1 kOhm."""
+        nets = {"fb", "ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "up", "upb", "dn", "dnb", "vctrl", "ref"}
+        return f"""Vdd vdd 0 {{vdd}}
+{self.pins(band, dac)}
+Vref ref_s 0 0
+Rref ref_s ref 100
+Vc vc_s 0 PWL({vctrl_pwl(levels, steps)})
+Rc vc_s vctrl {VC_R}
+Cc vctrl 0 {VC_C}
+{bias(self.use("bias"))}
+Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8
+{dac7(self.use("dac7"))}
+{vco("vctrl", self.use("vco"))}
+{divider("ck", "fb", self.use("divider"))}
+{LOGIC_INPUT}
+{count_loads()}
+{pfd("ref", "fb", self.use("pfd"))}
+{obuf(self.use("obuf"))}
+{dcc(self.use("dcc"))}
+Cpin clk_out 0 {PIN_LOAD}
+{routes(nets)}
+{self.kick("xvco")}
+{self.reference_ic("", with_pump=False, dac=dac, temp=temp)}
+{self.dcc_ic("")}
+{self.supplies_ic(band, dac)}
+{OPTIONS}
+.control
+save v(ck)
+tran 1p {stop:.6g} 0 {TMAX} uic
+wrdata {name}.txt v(ck)
+echo {spice.DONE}
+.endc"""
+
+    def vco_sweep(self, band, dac, vctrls, temp=None):
+        """Frequency (Hz) at each VCTRL level, from one transient that steps VCTRL through them."""
+        vctrls = [float(v) for v in vctrls]
+        if not vctrls:
+            raise BlockError("vco_sweep needs one VCTRL level or more")
+        windows, steps = sweep_times(len(vctrls))
+        name = f"vco_b{band}_d{dac}_" + "_".join(f"{v * 1000:.0f}" for v in vctrls) + (f"_t{temp:g}" if temp is not None else "")
+        if len(name) > 80:
+            name = f"vco_b{band}_d{dac}_{len(vctrls)}lv_{vctrls[0] * 1000:.0f}_{vctrls[-1] * 1000:.0f}" + (f"_t{temp:g}" if temp is not None else "")
+        self.run(self.vco_deck(band, dac, vctrls, steps, windows[-1][1], name, temp), name, 60, temp)
+        t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
+        if t[-1] < windows[-1][1] - 1e-12:
+            raise BlockError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {windows[-1][1] * 1e9:.3f} ns")
+        return [window_frequency(t, v, self.vdd / 2, start, end, f"{name} at {level:.3f} V")
+                for (start, end), level in zip(windows, vctrls)]
+
+    # ---- the pump --------------------------------------------------------------------------
+    def pump_iv(self, vctrls, icp=ICP_CODE, temp=None):
+        """UP and DN currents (A) into and out of VCTRL held at each level (DC): each positive
+        when it flows the way it should (UP into VCTRL, DN out of it)."""
+        vctrls = [float(v) for v in vctrls]
+        found = {}
+        for side, up in (("up", 1), ("dn", 0)):
+            name = f"pump_{side}_i{icp}" + (f"_t{temp:g}" if temp is not None else "")
+            points = " ".join(f"{v:.6g}" for v in vctrls)
+            deck = f"""Vdd vdd 0 {{vdd}}
+{self.pins(0, icp=icp)}
+Vup up_s 0 {{vdd*{up}}}
+Rup up_s up 200
+Vupb upb_s 0 {{vdd*{1 - up}}}
+Rupb upb_s upb 200
+Vdn dn_s 0 {{vdd*{1 - up}}}
+Rdn dn_s dn 200
+Vdnb dnb_s 0 {{vdd*{up}}}
+Rdnb dnb_s dnb 200
+{bias(self.use("bias"))}
+{cp("vctrl", "nc1", self.use("cp"))}
+{lf("vctrl", "nc1")}
+Vc vctrl 0 0.35
+.control
+foreach level {points}
+alter vc dc = $level
+op
+let current = i(vc)
+echo pump_point $level $&current
+end
+echo {spice.DONE}
+.endc"""
+            log = self.run(deck, name, 10, temp)
+            currents = [float(value) for value in re.findall(r"(?m)^pump_point\s+\S+\s+(\S+)\s*$", log)]
+            if len(currents) != len(vctrls):
+                raise BlockError(f"{name}: {len(currents)} currents printed for {len(vctrls)} levels")
+            found[side] = currents
+        # ngspice's i(vc) is the current into the source's + node: UP's current, pushed into VCTRL,
+        # enters it there (positive); DN draws it out (negative).
+        return [i for i in found["up"]], [-i for i in found["dn"]]

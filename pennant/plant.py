@@ -1,0 +1,239 @@
+"""The analog loop as the logic sees it, stepped one reference cycle at a time.
+
+API (for pennant.cosim and the model bench):
+
+  tables = model.Tables.from_json("tests/cases/model_nominal.json")
+  plant = Plant(tables, temp=25.0)            # cold: VCTRL and C1's node at 0 V, counter at 0
+  out = plant.step(Controls(en=1, n=16, ...)) # the logic's outputs as registered at this REF edge
+  out.fb        FB rising edges in this cycle, seconds after the REF edge (0 <= t < Tref)
+  out.vc_hi, out.vc_lo   the window comparators' decision at this REF edge
+  out.cnt       the frequency counter's value at this REF edge (10 bits)
+
+step() first clocks the comparators and reads the counter (both belong to the REF edge that
+starts the cycle), then advances the detector, pump, filter, oscillator, divider and counter to
+the next REF edge. Settable between steps: temp (C), pin_hz (the oscillator pinned at a
+frequency, None for the tables), pdrst_honoured (False: the detector ignores PDRST, so the pump
+runs during the preset), dac_gain. Read between steps: v1, v2 (V), time (s), cycles, errors
+(FB edge minus its nearest REF edge, s, one a FB edge while record is set), windows (the
+counter's enable intervals with their counts and mean VCTRL). A step that leaves the measured
+tables raises model.TableRangeError.
+
+The cost is a few closed-form filter propagations and a Newton solve per FB edge: about 15 us
+a cycle in locked operation on this machine (test_plant measures it).
+"""
+
+import dataclasses
+import math
+
+from .model import Filter, Tables, TableRangeError
+
+COUNT_BITS = 10
+NEWTON_TOL = 1e-16  # s
+PUMP_PIECE = 0.5e-9  # a pump pulse is split into pieces this long, so I(VCTRL) follows VCTRL
+
+
+class PlantError(Exception):
+    """The logic drove the plant into a state it does not model (a ratio under 8)."""
+
+
+@dataclasses.dataclass
+class Controls:
+    """pennant_ctrl's outputs to the analog top; defaults are those of a lock run."""
+
+    en: int = 1
+    n: int = 16
+    band: int = 3
+    dac: int = 64
+    icp: int = 3
+    preset: int = 0
+    psel: int = 0
+    pdrst: int = 0
+    hold2: int = 0
+    cnten: int = 0
+    cntclr: int = 1
+
+
+@dataclasses.dataclass
+class Cycle:
+    fb: list
+    vc_hi: int
+    vc_lo: int
+    cnt: int
+
+
+@dataclasses.dataclass
+class Window:
+    """One counting interval: REF cycles with CNTEN high, the count gained, mean VCTRL."""
+
+    start: int
+    cycles: int = 0
+    count: int = 0
+    vctrl_sum: float = 0.0
+    band: int = 0
+    dac: int = 0
+    psel: int = 0
+    hold2: int = 0
+
+    @property
+    def vctrl(self):
+        return self.vctrl_sum / self.cycles if self.cycles else float("nan")
+
+
+class Plant:
+    def __init__(self, tables: Tables, temp=None, dac_gain=1.0, pdrst_honoured=True, record=True):
+        self.tables = tables
+        self.temp = tables.temps_c[0] if temp is None else temp
+        self.dac_gain = dac_gain
+        self.pdrst_honoured = pdrst_honoured
+        self.record = record
+        self.pin_hz = None
+        self.tref = 1 / tables.fref_hz
+        self.filter = Filter(tables.r1_ohm, tables.c1_f, tables.c2_f, tables.preset_ohm)
+        self.v1 = self.v2 = 0.0
+        self.phase = 0.0  # oscillator cycles since the last FB edge
+        self.cell = 0.0  # first-cell pulses not yet counted (fraction)
+        self.up = self.dn = False
+        self.reset_left = 0.0
+        self.count = 0
+        self.vc_hi = self.vc_lo = 0
+        self.time = 0.0
+        self.cycles = 0
+        self.fb_edges = 0
+        self.errors = []
+        self.windows = []
+        self._window = None
+
+    # oscillator and pump at the present state
+    def frequency(self, c, v2):
+        """(f, df/dv) of the oscillator; (0, 0) while EN is low."""
+        if not c.en:
+            return 0.0, 0.0
+        if self.pin_hz is not None:
+            self.tables.vco(c.band, c.dac, v2, self.temp, self.dac_gain)  # range check only
+            return self.pin_hz, 0.0
+        return self.tables.vco(c.band, c.dac, v2, self.temp, self.dac_gain)
+
+    def current(self, c):
+        if not c.en or not (self.up or self.dn):
+            return 0.0
+        iup, idn = self.tables.pump(self.v2, self.temp, c.icp)
+        return (iup if self.up else 0.0) - (idn if self.dn else 0.0)
+
+    def ratio(self, c):
+        if c.n < 8:
+            raise PlantError(f"divide ratio {c.n} is under the divider's 8")
+        return c.n & ~1 if c.hold2 else c.n
+
+    def cell_rate(self, c, ratio):
+        """First-cell pulses a VCO cycle: /2 while HOLD2 holds it, else 8 (4 under 16) a FB period."""
+        if c.hold2:
+            return 0.5
+        return (8 if ratio >= 16 else 4) / ratio
+
+    # one reference cycle
+    def step(self, c: Controls) -> Cycle:
+        tables = self.tables
+        vh, vl, half = tables.tap(2), tables.tap(1), tables.hysteresis_v / 2
+        self.vc_hi = int(self.v2 > (vh - half if self.vc_hi else vh + half))
+        self.vc_lo = int(self.v2 < (vl + half if self.vc_lo else vl - half))
+        out = Cycle([], self.vc_hi, self.vc_lo, self.count)
+
+        held = bool(c.pdrst) and self.pdrst_honoured
+        tap = tables.tap(c.psel) if c.preset else None
+        if held:
+            self.up = self.dn = False
+            self.reset_left = 0.0
+        else:
+            self.up = True
+            if self.dn:
+                self.reset_left = tables.pfd_reset_s
+        ratio = self.ratio(c)
+        rate = self.cell_rate(c, ratio)
+        gained = 0.0
+        vctrl_start = self.v2
+
+        t = 0.0
+        while t < self.tref:
+            current = self.current(c)
+            span = self.tref - t
+            if self.up and self.dn:
+                span = min(span, self.reset_left)
+            if current:
+                span = min(span, PUMP_PIECE)
+            f, k = self.frequency(c, self.v2)
+            v1, v2, v_start = self.v1, self.v2, self.v2
+
+            def advance(dt):
+                a1, a2, area = self.filter.propagate(v1, v2, current, dt, tap)
+                return a1, a2, f * dt + k * (area - v_start * dt)
+
+            a1, a2, turns = advance(span)
+            if f and self.phase + turns >= ratio:  # an FB edge inside the span
+                dt = min(span, (ratio - self.phase) / f)
+                for _ in range(30):
+                    a1, a2, turns = advance(dt)
+                    slope = f + k * (a2 - v_start)
+                    move = (self.phase + turns - ratio) / slope
+                    dt = min(max(dt - move, 0.0), span)
+                    if abs(move) < NEWTON_TOL:
+                        break
+                else:
+                    raise PlantError("the FB edge's time did not converge")
+                a1, a2, turns = advance(dt)
+                self.v1, self.v2, t = a1, a2, t + dt
+                self.phase = 0.0
+                gained += turns
+                self.fb_edges += 1
+                out.fb.append(t)
+                if self.record:
+                    self.errors.append(t if t < self.tref / 2 else t - self.tref)
+                if self.up and self.dn:
+                    self.reset_left -= dt
+                if not held:
+                    if self.up and not self.dn:
+                        self.reset_left = tables.pfd_reset_s
+                    self.dn = True
+                ratio = self.ratio(c)
+                rate = self.cell_rate(c, ratio)
+            else:
+                self.v1, self.v2, t = a1, a2, t + span
+                self.phase += turns
+                gained += turns
+                if self.up and self.dn:
+                    self.reset_left -= span
+                    if self.reset_left <= 1e-18:
+                        self.up = self.dn = False
+            tables.vco(c.band, c.dac, self.v2, self.temp, self.dac_gain)  # VCTRL inside the tables
+
+        # frequency counter
+        self.cell += gained * rate
+        pulses = math.floor(self.cell)
+        self.cell -= pulses
+        if c.cntclr:
+            self.count = 0
+        elif c.cnten:
+            self.count = (self.count + pulses) % (1 << COUNT_BITS)
+        if c.cnten and not c.cntclr:
+            if self._window is None:
+                self._window = Window(self.cycles, band=c.band, dac=c.dac, psel=c.psel, hold2=c.hold2)
+                self.windows.append(self._window)
+            self._window.cycles += 1
+            self._window.count += pulses
+            self._window.vctrl_sum += (vctrl_start + self.v2) / 2
+        else:
+            self._window = None
+
+        self.time += self.tref
+        self.cycles += 1
+        return out
+
+    # truth for the checks
+    def ideal_count(self, window: Window, vctrl):
+        """The count a HOLD2 window would give with VCTRL held at vctrl (no phase quantisation)."""
+        if not window.hold2:
+            raise ValueError("ideal counts are kept for windows with the first cell at /2")
+        f, _ = self.tables.vco(window.band, window.dac, vctrl, self.temp, self.dac_gain)
+        return f / 2 * window.cycles * self.tref
+
+
+__all__ = ["Controls", "Cycle", "Plant", "PlantError", "TableRangeError", "Window"]

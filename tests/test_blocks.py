@@ -1,0 +1,113 @@
+"""Shared block measurements: deck pieces, sweep timing and the settling check (no simulator)."""
+
+import re
+
+import numpy as np
+import pytest
+
+from pennant import blocks, loopbench
+
+ROOT = blocks.ROOT
+
+
+def ports(path, cell):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    assert match, f"{path} has no .subckt {cell}"
+    return [word for word in match[1].split() if "=" not in word]
+
+
+@pytest.mark.parametrize("line, path, cell", [
+    (blocks.bias(), "ip/bias.sp", "bias"),
+    (blocks.pfd("ref", "fb"), "ip/pfd.sp", "pfd"),
+    (blocks.cp("vctrl", "nc1"), "ip/cp.sp", "cp"),
+    (blocks.lf("vctrl", "nc1"), "ip/lf.sp", "lf"),
+    (blocks.dac7(), "ip/dac7.sp", "dac7"),
+    (blocks.vco("vctrl"), "ip/top/vco.sp", "vco"),
+    (blocks.divider("ck", "fb"), "ip/top/divider.sp", "divider"),
+    (blocks.obuf(), "ip/obuf.sp", "obuf"),
+    (blocks.dcc(), "ip/dcc.sp", "dcc"),
+])
+def test_instance_lines_match_the_ports(line, path, cell):
+    words = line.split()
+    assert words[-1] == cell
+    assert len(words) - 2 == len(ports(ROOT / path, cell))
+
+
+def test_sweep_times_step_then_settle():
+    windows, steps = blocks.sweep_times(3, settle=8e-9, step_settle=3e-9, window=2e-9)
+    assert windows == [pytest.approx((8e-9, 10e-9)), pytest.approx((13e-9, 15e-9)), pytest.approx((18e-9, 20e-9))]
+    assert steps == pytest.approx([10e-9, 15e-9])
+    assert blocks.sweep_times(1, settle=8e-9, window=2e-9) == ([pytest.approx((8e-9, 10e-9))], [])
+
+
+def test_vctrl_pwl_holds_then_steps():
+    text = blocks.vctrl_pwl([0.3, 0.4, 0.2], [10e-9, 15e-9], edge=1e-10)
+    numbers = [float(x) for x in text.split()]
+    assert numbers == pytest.approx([0, 0.3, 10e-9, 0.3, 10.1e-9, 0.4, 15e-9, 0.4, 15.1e-9, 0.2])
+
+
+def clock(f_early, f_late, t_switch, stop, step=1e-12):
+    t = np.arange(0, stop, step)
+    phase = np.where(t < t_switch, f_early * t, f_early * t_switch + f_late * (t - t_switch))
+    return t, 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+
+
+def test_window_frequency_of_a_steady_clock():
+    t, v = clock(4e9, 4e9, 1, 6e-9)
+    assert blocks.window_frequency(t, v, 0.35, 2e-9, 5e-9) == pytest.approx(4e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("early, late", [(4.0e9, 4.1e9), (4.1e9, 4.0e9)])
+def test_window_frequency_fails_while_the_clock_still_moves(early, late):
+    t, v = clock(early, late, 3.5e-9, 6e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.window_frequency(t, v, 0.35, 2e-9, 5e-9)
+
+
+def test_window_frequency_fails_on_a_stopped_clock():
+    t = np.arange(0, 6e-9, 1e-12)
+    with pytest.raises(Exception):
+        blocks.window_frequency(t, np.zeros_like(t), 0.35, 2e-9, 5e-9)
+
+
+def test_routes_copy_the_pll_loads():
+    lines = blocks.routes({"fb", "ck"}).split("\n")
+    assert sorted(line.split()[1] for line in lines) == ["ck", "fb"]
+    assert all(line.split()[2] == "0" and "wire_scale" in line for line in lines)
+
+
+def test_levels_of_a_lock_run():
+    levels = blocks.Blocks.levels(band=5, dac=64, ndiv=16, icp=3)
+    assert [levels[f"b{k}"] for k in range(3)] == [1, 0, 1]
+    assert [levels[f"n{k}"] for k in range(5)] == [0, 0, 0, 0, 1]
+    assert [levels[f"d{k}"] for k in range(7)] == [0, 0, 0, 0, 0, 0, 1]
+    assert [levels[f"icp{k}"] for k in range(3)] == [1, 1, 0]
+    assert (levels["preset"], levels["pdrst"], levels["hold2"], levels["cnten"], levels["cntclr"]) == (0, 0, 0, 0, 1)
+
+
+def test_ic_lines_and_node_voltages():
+    text = blocks.ic_lines([f"v(n{k})={k}" for k in range(10)])
+    assert text.split("\n") == [".ic " + " ".join(f"v(n{k})={k}" for k in range(8)), ".ic v(n8)=8 v(n9)=9"]
+    assert blocks.node_voltages({"v(xpll.a)": 0.1, "vdd#branch": 2e-3, "v(b)": 0.2}) == {"xpll.a": 0.1, "b": 0.2}
+
+
+def test_pll_ports_and_the_c1_node():
+    text = ".subckt pll REF CLK_OUT EN\n+ VDD VSS\nXlf VCTRL VSS lf\n.ends pll\n"
+    assert loopbench.pll_ports(text) == ["REF", "CLK_OUT", "EN", "VDD", "VSS"]
+    assert loopbench.c1_node(text) == "xpll.xlf.nc1"
+    assert loopbench.c1_node(text.replace("Xlf VCTRL VSS lf", "Xlf VCTRL NC1 VSS lf")) == "xpll.nc1"
+    with pytest.raises(blocks.BlockError):
+        loopbench.c1_node(".subckt pll A\n.ends pll\n")
+
+
+def test_the_pll_instance_places_every_port(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7"}.items():
+        monkeypatch.setenv(name, value)
+    bench = loopbench.Bench()
+    text = bench.pll_instance()
+    words = text.split("\n")[0].split()
+    assert words[0] == "Xpll" and words[-2:] == ["vctrl", "pll_bench"]
+    assert len(words) - 3 == len(loopbench.pll_ports((ROOT / "ip/top/pll.sp").read_text()))
+    assert "Cpin clk_out 0 50f" in text and "Xin_vc_hi vc_hi vdd 0 logic_input" in text
+

@@ -1,0 +1,144 @@
+"""The model bench's own measurement and table code against answers worked out by hand."""
+
+import numpy as np
+import pytest
+
+from pennant import cosim, measure, model
+from pennant import modelbench as mb
+
+
+def clock(freqs, spans, step=1e-12):
+    """A sine clock (0..0.7 V) running at freqs[k] for spans[k] seconds, phase continuous."""
+    t = np.arange(0, sum(spans), step)
+    edges = np.cumsum([0, *spans])
+    f = np.select([(t >= a) & (t < b) for a, b in zip(edges[:-1], edges[1:])], freqs, freqs[-1])
+    phase = np.cumsum(f) * step
+    return t, 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+
+
+def test_settled_frequency_known_answer():
+    t, v = clock([4.0e9], [6e-9])
+    f, drift = mb.settled_frequency(t, v, 0.35, 2e-9, 4e-9)
+    assert f == pytest.approx(4.0e9, rel=1e-4)
+    assert abs(drift) < 1e-4
+
+
+def test_settled_frequency_fails_on_a_step_inside_the_window():
+    t, v = clock([4.0e9, 4.1e9], [3e-9, 3e-9])
+    with pytest.raises(mb.TableError):
+        mb.settled_frequency(t, v, 0.35, 2e-9, 4e-9)
+
+
+def test_settled_frequency_fails_on_a_stopped_or_cut_clock():
+    t = np.arange(0, 6e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        mb.settled_frequency(t, np.full_like(t, 0.7), 0.35, 2e-9, 4e-9)
+    t, v = clock([4.0e9], [3e-9])
+    with pytest.raises(measure.MeasureError):
+        mb.settled_frequency(t, v, 0.35, 2e-9, 4e-9)
+
+
+def test_schedule():
+    windows, steps = mb.schedule([7e-9, 2e-9, 3e-9], 1e-9)
+    assert windows == [pytest.approx((7e-9, 8e-9)), pytest.approx((10e-9, 11e-9)), pytest.approx((14e-9, 15e-9))]
+    assert steps == pytest.approx([8e-9, 11e-9])
+
+
+def test_nearest_band_both_orders():
+    bands = [5.4e9, 4.9e9, 4.4e9, 4.0e9, 3.5e9, 3.2e9, 2.9e9, 2.6e9]
+    assert mb.nearest_band(bands, 4.05e9) == 3
+    assert mb.nearest_band(bands[::-1], 4.05e9) == 4
+    assert mb.nearest_band(bands, 3.0e9) == 6
+    with pytest.raises(mb.TableError):
+        mb.nearest_band(bands[:7], 4e9)
+
+
+def test_separable_vco_scales_one_curve():
+    bands = [8.0, 7.0, 6.0, 5.0, 4.0, 3.0, 2.0, 1.0]
+    shape = [0.5, 1.0, 2.0]  # at the reference level 1.0
+    table = mb.separable_vco(bands, shape, 1)
+    assert table[0] == pytest.approx([4.0, 8.0, 16.0])
+    assert table[7] == pytest.approx([0.5, 1.0, 2.0])
+    with pytest.raises(mb.TableError):  # a curve that falls with VCTRL (a swapped sign)
+        mb.separable_vco(bands, shape[::-1], 1)
+    with pytest.raises(mb.TableError):
+        mb.separable_vco(bands[:7], shape, 1)
+
+
+def test_dac_ratio_follows_the_parabola_through_three_points():
+    vlb = np.linspace(0.40, 0.30, 128)  # VLB falls as the code's current rises
+    f_of_vlb = lambda x: 4e9 * (1 - 2.0 * (x - 0.35) + 3.0 * (x - 0.35) ** 2)
+    points = [vlb[0], vlb[64], vlb[127]]
+    ratio = mb.dac_ratio(vlb, points, [f_of_vlb(x) for x in points])
+    assert ratio[64] == pytest.approx(1.0)
+    assert ratio[10] == pytest.approx(f_of_vlb(vlb[10]) / f_of_vlb(vlb[64]), rel=1e-9)
+    assert ratio[127] > 1 > ratio[0]
+
+
+def test_dac_ratio_fails_outside_the_measured_points_or_on_missing_input():
+    vlb = np.linspace(0.40, 0.30, 128)
+    with pytest.raises(mb.TableError):
+        mb.dac_ratio(vlb, [0.39, vlb[64], 0.31], [3.6e9, 4e9, 4.3e9])
+    with pytest.raises(mb.TableError):
+        mb.dac_ratio(vlb[:60], [vlb[0], vlb[64], vlb[127]], [3.6e9, 4e9, 4.3e9])
+    with pytest.raises(mb.TableError):
+        mb.dac_ratio(np.where(np.arange(128) == 5, np.nan, vlb), [vlb[0], vlb[64], vlb[127]], [3.6e9, 4e9, 4.3e9])
+
+
+def test_error_pct_sign():
+    assert mb.error_pct(4.0e9, 4.04e9) == pytest.approx(1.0)
+    assert mb.error_pct(4.04e9, 4.0e9) == pytest.approx(-0.990099, rel=1e-5)
+    with pytest.raises(mb.TableError):
+        mb.error_pct(0.0, 4e9)
+
+
+def test_peak_error_takes_the_largest_magnitude_either_sign():
+    tref = 4e-9
+    assert mb.peak_error_pct([0.1e-9, -0.3e-9, 0.2e-9], tref) == pytest.approx(7.5)
+    assert mb.peak_error_pct([-0.1e-9, 0.3e-9, -0.2e-9], tref) == pytest.approx(7.5)
+    with pytest.raises(mb.TableError):
+        mb.peak_error_pct([], tref)
+    with pytest.raises(mb.TableError):
+        mb.peak_error_pct([0.1e-9, float("nan")], tref)
+
+
+def test_flags_raised_counts_only_the_loss_of_lock_bit():
+    words = [cosim.LOCK, cosim.LOCK | cosim.LOL, cosim.LOCK | cosim.TRACKING, cosim.LOL, cosim.CAL_FAIL]
+    assert mb.flags_raised(words) == 2
+    assert mb.flags_raised(words[::-1]) == 2
+    assert mb.flags_raised([cosim.LOCK] * 5) == 0
+    with pytest.raises(mb.TableError):
+        mb.flags_raised([])
+
+
+def flat_tables(kvco_over_f=0.6, icp=22.5e-6):
+    """Tables with f = 4 GHz x (1 + kvco_over_f (v - 0.35)) in every band, a flat pump."""
+    levels = [0.0, 0.35, 0.7]
+    curve = [4e9 * (1 + kvco_over_f * (v - 0.35)) for v in levels]
+    return model.Tables(vdd_v=0.7, temps_c=[-40.0, 125.0], vco_vctrl_v=levels, vco_hz=[[curve] * 8] * 2,
+                        dac_codes=[0, 127], dac_ratio=[[0.9, 1.1]] * 2, pump_vctrl_v=levels,
+                        pump_up_a=[[icp] * 3] * 2, pump_dn_a=[[icp] * 3] * 2, r1_ohm=6.8e3, c1_f=64e-12, c2_f=3.2e-12,
+                        dac_ref=64)
+
+
+def test_loop_figures_against_the_linear_view():
+    case = {"band": 3, "dac": 64, "icp": 3, "vctrl": 0.35, "temp": 25.0, "n": 16}
+    bw, peaking, kvco_f = mb.loop_figures(flat_tables(), case)
+    view = model.linear_view(22.5e-6, 6.8e3, 64e-12, 3.2e-12, 0.6 * 4e9, 16, 4e-9)
+    assert kvco_f == pytest.approx(0.6, rel=1e-3)
+    assert bw == pytest.approx(view["bw_hz"] / 1e6, rel=1e-3)
+    assert peaking == pytest.approx(view["peaking_db"], abs=1e-3)
+    assert 3 < bw < 9
+    # twice the loop gain: a clearly wider loop; ICP code 7 is 12/8 of code 3
+    wide, _, _ = mb.loop_figures(flat_tables(kvco_over_f=1.2), case)
+    assert wide > 1.4 * bw
+    stronger, _, _ = mb.loop_figures(flat_tables(), case | {"icp": 7})
+    assert stronger > 1.2 * bw
+
+
+def test_loop_figures_fail_outside_the_tables():
+    case = {"band": 3, "dac": 64, "icp": 3, "vctrl": 0.75, "temp": 25.0, "n": 16}
+    with pytest.raises(model.TableRangeError):
+        mb.loop_figures(flat_tables(), case)
+    with pytest.raises(model.TableRangeError):
+        mb.loop_figures(flat_tables(), case | {"vctrl": 0.35, "temp": 130.0})

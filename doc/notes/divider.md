@@ -16,7 +16,8 @@ A Vaucher chain of four 2/3 cells and an extension stage.
   an AOI21 for `not(Q1 + MODOUT.P)`. 38 transistors each.
 - `divext`: `MOD2IN = MOD3 + not N4` (a NAND of MOD3's complement and N4) and the FB buffer
   (two inverters). 10 transistors.
-- Top: `.subckt divider CKIN FB N0 N1 N2 N3 N4 VDD VSS`. Cell K takes `P = NK`; cell 3's
+- Top: `.subckt divider CKIN FB N0 N1 N2 N3 N4 HOLD2 CNTEN CNTCLR CNT0 .. CNT9 VDD VSS`
+  (HOLD2 and the counter fcnt on cell 0's output: doc/notes/fcnt.md). Cell K takes `P = NK`; cell 3's
   MODIN is tied to VDD; cell 2's MODIN comes from divext. Ratio
   `N = 16 N4 + 8 N3 + 4 N2 + 2 N1 + N0` for N4 high (16..31); for N4 low cell 2 sees its
   modulus input always active, the chain ends there and `N = 8 + 4 N2 + 2 N1 + N0`
@@ -27,9 +28,11 @@ A Vaucher chain of four 2/3 cells and an extension stage.
   4 GHz, 263 ps at 7.5 GHz, 222 ps at 9 GHz). Cell 1 is clocked by cell 0's output, one
   TSPC stage from CKIN; cell 0's own modulus output is only one CKIN period wide.
 
-Transistor count: 30 + 3 x 38 + 10 = 154 (the target is about 150).
+Transistor count: 30 + 3 x 38 + 10 = 154 (the target is about 150), plus 6 in cell 0 for
+the hold and 168 in fcnt.
 
-Ports of the cells (order fixed in doc/interfaces.md): `CKIN CKOUT MODIN MODOUT P VDD VSS`.
+Ports of the cells: `CKIN CKOUT MODIN MODOUT P VDD VSS` (div23) and
+`CKIN CKOUT MODIN MODOUT P HOLD VDD VSS` (div_tspc23, HOLD high holds it at /2).
 Ports of divext: `MOD3 N4 MOD2IN FBIN FB VDD VSS` (MOD3 = cell 3's MODOUT, MOD2IN = cell 2's
 MODIN, FBIN = cell 1's MODOUT).
 
@@ -106,3 +109,21 @@ The VCO's top frequency at tt is not yet in doc/notes/vco.md; 7.5 GHz is the sta
 - FB is 2 CKIN periods wide (222 ps at 9 GHz): the PFD's reset path must be shorter than
   that; not checked against the PFD.
 - In the 8..15 range cell 3 still toggles (about fin/8); no clock gating.
+
+## Hold at /2 and the counter
+HOLD2 gates cell 0's static ratio input (`P and not HOLD`), so the cell divides by 2 and the
+counter sees a clean CKIN/2; no clocked node of cell 0 is loaded by it. fcnt takes ck1 through
+one 1+1-fin inverter. Both are described in doc/notes/fcnt.md. In func_div HOLD2 and CNTEN are
+low and CNTCLR high (a lock run), each through 100 Ohm, and every CNT bit carries a logic
+input; the divider's supply now also feeds fcnt's clock tap.
+
+func_div with the hold and fcnt in place (schematic, `signoff sim signoff/pennant.toml func_div`,
+run folders build/h_fcnt/): count = N in every judged period for N = 17 at 4.0 and 6.8 GHz (tt,
+power 16.4 and 27.3 uW), N = 17 and 31 at 9 GHz (ff, -40 C), and N = 16 at 4 GHz tt (17.1 uW,
+was 15.8 uW: fcnt's clock tap). Only these ratios were rerun; the full sweeps above were made
+before the change. Each run now takes about 1..2 minutes (328 transistors instead of 154).
+
+Cost in top frequency: at ff, -40 C, N = 17, both the old divider (from the last commit) and
+the new one count 17 exactly at 12 GHz (fb_width_ps 164.6 and 164.5). The hold adds no load to
+cell 0's clocked nodes and the tap adds 2 gate fins on ck1, so no loss was seen at the highest
+rate tried; the top rate itself was not searched.

@@ -1,31 +1,50 @@
-# The loop bench at ss and ff
+# The loop bench at the corners
 
-Runs of `signoff sim signoff/pennant.toml loop --corner ss` and `--corner ff` (schematic).
+Runs of `signoff sim signoff/pennant.toml loop --corner C` (schematic). Since the shared block
+module (pennant/blocks.py) every run that feeds the loop and the model uses a largest step of
+5 ps, and the oscillator deck has every output loaded by its next stage: FB by its route and the
+real detector (REF held low), CKB by its route, CLK_OUT by the buffer, corrector and 50 fF, the
+bias's ICPREF by the pump's reference diode. In the loop deck VC_HI and VC_LO (and CNT0..9 once
+the pll brings them out) each drive a logic input (an inverter of 2 + 2 fins with 5 um of route).
 
-## ff (0.735 V, -40 C): the bench's runs stop
-The oscillator's measuring runs (VCO with divider, output buffer, DAC and bias, started with uic
-from the references' operating point) stop in ngspice with 'Timestep too small' a few ns in,
-the node named being a static control pin (en, n0). Tried on the same deck (band 4 or 6, 3 to
-11 ns), each recorded here:
+## tt (0.7 V, 25 C): locks
+Run build/h_loop/loop_tt, tree of 08:25 (the VCO owner's edits in progress, pfd, cp, lf and
+the divider still with their old ports): band 3 chosen (3.811 GHz at VPRE), lock at VCTRL
+0.424 V, Kvco 2.49 GHz/V (0.62 /V), pump 22.50 / 22.52 uA, model bandwidth 5.57 MHz;
+settled_err_pct 0.520 % of Tref (limit 2), agree_err_pct 11.26 % (limit 20), power 4.64 mW.
+A final run with the new ports of pfd, cp, lf and the divider was not made.
 
-| change | result |
+## ff (0.735 V, -40 C): the runs stop
+With FB loaded the oscillator decks still stop at ff with 'Timestep too small' (node named: a
+static pin, n0 or en, which is only the first node of the deck). What was found:
+
+| deck, change | result |
 |---|---|
-| pins through 1 kOhm (first form) | stops at 0.15 ns (band 4) |
-| pins through 100 Ohm | stops at 2.7 ns |
-| pins through 10 Ohm (kept) | band 4 runs the whole 11 ns; band 6 stops at 0.16 ns |
-| pins driven directly | band 6 runs 3 ns (not run longer) |
-| gear integration; trap with trtol=1 | band 6 stops at 7.75 ns |
-| trap with xmu=0.4; with rshunt=1e9 as well | band 6 stops at 8.25 ns |
-| trap with gmin=1e-10; with rshunt=1e9 | band 6 stops at 0.16 ns |
-| cshunt=1e-17 on every node (1k pins) | band 4 stops at 2.9 ns |
+| band 4, 3 levels, TMAX 5 ps | stops at 9.38 ns |
+| same, KLU, itl4=60, abstol 1e-9, vntol 1e-5, gear | stops at 9.38..9.43 ns (the same moment) |
+| same, TMAX 4 ps | stops at 5.67 ns |
+| same, TMAX 3 ps and 2 ps | run through 12 ns |
+| band 6, one level, TMAX 2.5 ps | runs through 40 ns (136 CPU-s) |
+| band 4, TMAX 5 ps, chgtol 1e-16 | runs through 23 ns |
+| band 6, TMAX 5 ps, chgtol 1e-16 (loop bench ff) | stops at 6.93 ns |
+| a short case (reltol 2e-4) stopping at 0.16 ns, cshunt 1e-18..1e-16 | runs through 3 ns |
+| band 6 / band 4, TMAX 5 ps, chgtol 1e-16 and cshunt 1e-18 | runs through / stops at 6.33 ns |
+| band 4, divider swapped for its stand-in | stops at 6.65 ns |
 
-The blocks' own benches run at ff/-40 C (doc/notes/: the VCO top, the divider from a supply
-ramp, bias, pump, DAC); what the whole set adds is not found yet. Rows `lock_corners` and
-`model_agreement` stand in signoff/pending for it. Next: find which block's devices leave the
-model's range (a run with every block but one, in turn), then mend that block.
+Every stop falls on a logic edge (a divider cell's output or a stack node of its NAND, a
+detector or N-path clock edge) and the last accepted point is sane: no node outside the rails.
+Tighter tolerances move nothing, so the simulator does not recover once Newton fails at one
+step; a smaller largest step avoids that first failure. The tested cure is TMAX 2.5 ps at ff
+for the oscillator runs and the loop alike (both then use the same step), at about twice the
+CPU time of 5 ps; it is not built in yet, and no ff loop has run.
 
-## ss (0.665 V, 125 C): locks
-`signoff sim signoff/pennant.toml loop --corner ss` (schematic): band 1 chosen by the search
-(3.921 GHz at VPRE), lock at VCTRL 0.385 V, Kvco 2.25 GHz/V (0.56 /V), pump 18.30/18.29 uA,
-R1 8.16 kOhm, C1 70.4 pF, C2 3.52 pF, model bandwidth 4.82 MHz; settled_err_pct 0.344 % of
-Tref (limit 2), agree_err_pct 7.36 % (limit 20), power 3.66 mW, 1648 s of CPU for the 300 ns run.
+A plain `.op` of the whole pll: the dummy tap loads of nocg (d1, d3, d5, held only by
+capacitors) had no DC path; Rd1, Rd3, Rd5 (200 kOhm, as the squarers' Rf) now give them one, and
+a structural check finds no other node without a DC path. `.op` then solves at ss, and still
+fails at tt and ff: gmin and source stepping fail inside the divider and the VCO (each 2/3
+cell alone converges), and with rshunt 1e8 it converges, so some node is held only through
+devices that are off. Not found yet.
+
+## ss (0.665 V, 125 C)
+Not run with the shared module. The first loop's figures (TMAX 2 ps): band 1, lock at 0.385 V,
+settled 0.344 %, agreement 7.36 %, 3.66 mW.

@@ -11,9 +11,41 @@ rscale 1, cscale 1), ss (0.665 V, 125 C, rscale 1.2, cscale 1.1), ff (0.735 V, -
 | block | ports |
 |---|---|
 | bias | EN NBIAS PBIAS ICPREF VDD VSS |
-| pfd | REF FB UP UPB DN DNB VDD VSS |
-| cp | UP UPB DN DNB VCTRL ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD VSS |
-| lf | VCTRL VSS (R1 VCTRL nc1, C1 nc1 VSS, C2 VCTRL VSS) |
+| pfd | REF FB RST UP UPB DN DNB VDD VSS |
+| cp | UP UPB DN DNB VCTRL NC1 ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD VSS |
+| lf | VCTRL NC1 VSS (R1 VCTRL NC1, C1 NC1 VSS, C2 VCTRL VSS) |
+
+## How the blocks work
+The detector has one dynamic true-single-phase flip-flop per input, with D tied to VDD. X
+precharges high through a weak PMOS stack while the clock and the internal reset rs are low;
+the clock's rising edge with X high pulls Y low, so UP (not Y) rises. rs pulls X low, which
+pulls Y high and ends the pulse; UP stays low until the clock has fallen and X has precharged
+again. Weak keepers on Y leave no floating node. The reset is an AOI21 and an inverter:
+rs = AND(u1, d1) OR RST. The external RST enters only through a PMOS in series with the AOI's
+pull-up and a one-fin NMOS on r1, so the normal reset loop u1 -> r1 -> rs -> X -> Y is as fast
+as before (the loop sets both pulses' width at zero skew, about 30 ps at tt, so the pump turns
+fully on before the reset removes it). RST high holds both flip-flops in reset: UP = DN = 0 for
+as long as it is high (review R11). UP comes from u1 through an always-on transmission gate and
+UPB through an inverter, so the pair crosses together.
+
+The pump's reference diode carries ICPREF; a code bank copies it with 5 + ICP fins against the
+diode's 8 into an NMOS diode, so Icp = (5+code)/8 x 2 x ICPREF (22.5 uA at code 3). That diode
+feeds the DN sink and, through a PMOS diode, the UP source, so UP and DN come from one copy of
+the code. The source and sink run all the time and are steered into VCTRL or into a dummy node
+DUM, which two unity-gain followers (NMOS and PMOS input) hold at VCTRL. A replica loop (half
+copies of source, both switches and sink, with a two-half amplifier) sets the sinks' gate so
+that DN equals UP at the present VCTRL.
+
+The preset (review R12) drives both VCTRL and C1's node NC1. PRESET high powers a 1.4 kOhm
+ladder of VDD (0.5 mA at tt, only while presetting; taps VL 0.386, VPRE 0.5 and VH 0.614 of
+VDD). The ladder switches (240 and 180 fins of lvt, about 30 Ohm each) are counted in the end
+resistors. Static gates decode PRESET and PSEL (00 VPRE, 01 VL, 10 and 11 VH) into one-hot
+gate pairs, and each tap has its own slvt transmission gate to NC1 (64 + 64 fins, about
+0.1 kOhm at mid-rail, 0.15 kOhm at ss) and to VCTRL (32 + 32 fins, about 0.2 kOhm). With
+PRESET low the ladder is unpowered and a small T-switch ties it to DUM, so no node floats and
+the open switches see only the follower's offset. The loop filter is R1 6.8 kOhm in series with
+C1 64 pF (zero 366 kHz) and C2 3.2 pF across VCTRL (pole 7.7 MHz); the model reads R1, C1 and
+C2 by name.
 
 ## What was built
 - `ip/bias.sp` (20 transistors): beta-multiplier constant-gm core (K = 4, Rs = 7.3 kOhm x
@@ -23,17 +55,17 @@ rscale 1, cscale 1), ss (0.665 V, 125 C, rscale 1.2, cscale 1.1), ff (0.735 V, -
   top of Rref (17.4 kOhm x rscale) at VR = 2/7 VDD (divider of the same resistor kind), so the
   reference is a fraction of VDD over a resistor of R1's kind: Icp*R1 does not move with rscale.
   EN low pulls PBIAS to VDD, NBIAS and the follower's gate to VSS, and opens the divider.
-- `ip/pfd.sp` (34 transistors): two dynamic true-single-phase flip-flops (D = VDD) with weak
-  keepers, NAND + inverter reset; UP/UPB and DN/DNB from one node each (TG vs inverter).
-- `ip/cp.sp` (61 transistors): reference diode (8 fins) and a code bank of 5 + ICP fins
+- `ip/pfd.sp` (36 transistors): two dynamic true-single-phase flip-flops (D = VDD) with weak
+  keepers, AOI21 + inverter reset with the RST input; UP/UPB and DN/DNB from one node each.
+- `ip/cp.sp` (85 transistors): reference diode (8 fins) and a code bank of 5 + ICP fins
   (Icp = (5+code)/8 x 2 x ICPREF); UP source and DN sink steered by slvt switches into VCTRL or
   a dummy node DUM held at VCTRL by two parallel unity-gain 5-transistor amplifiers (NMOS and
   PMOS input); a replica loop (half-size copy of source, both switches and sink, plus a
   two-half amplifier) sets the sinks' gate so that DN equals UP at the present VCTRL. Preset:
-  14 kOhm ladder of VDD powered only while PRESET is high, two-level TG mux on PSEL, and a TG
-  to VCTRL; with PRESET low a small TG ties the mux output to DUM (T-switch).
+  1.4 kOhm ladder powered only while PRESET is high, one-hot decode, a TG from each tap to NC1
+  and one to VCTRL; with PRESET low a T-switch ties the ladder to DUM.
 - `ip/lf.sp`: R1 6.8 kOhm, C1 64 pF, C2 3.2 pF (rscale/cscale), names as the model reads them.
-- Transistor count of the path: 20 + 34 + 61 = 115.
+- Transistor count of the path: 20 + 36 + 85 = 141.
 
 ## Figures
 
@@ -53,7 +85,58 @@ Copy A from a 100 ps supply ramp, copy B from a 2 us ramp; each ICPREF loaded by
 
 ICPREF's R-free part moves 1.1 % over the corners, so Icp*R1 moves with VDD only (+-5 %).
 
-### Detector: `signoff sim signoff/pennant.toml func_pfd --corner C --at skew=K -j 1`
+### Detector with the RST input (schematic)
+Runs of the final detector: `func_pfd --corner tt --at skew=50e-12,-50e-12 --at rst=0,1`
+(build/h_pump/rec_pfd_tt), `--corner tt --at skew=1e-9,-1e-9` (rec_pfd_tt_1n), `--corner ff
+--at skew=1e-9,-1e-9` (rec_pfd_ff_1n), `--corner ss|ff --at rst=1` (rec_pfd_ss_rst,
+rec_pfd_ff_rst), and ss/ff at +-50 ps from a scratch copy with the same netlist (pfd2_ss,
+pfd2_ff). func_ok = 1 in every run. UP / DN widths in ps:
+
+| skew | tt | ss | ff |
+|---|---|---|---|
+| +50 ps | 84.6 / 29.6 | 95.5 / 38.6 | 76.8 / 23.1 |
+| -50 ps | 30.0 / 86.2 | 39.3 / 98.4 | 23.5 / 78.1 |
+| +1 ns | 1035.2 / 30.1 | not rerun | 1027.0 / 23.4 |
+| -1 ns | 29.6 / 1036.7 | not rerun | 23.3 / 1028.6 |
+
+With RST high neither output leaves 0 (largest 0.19 mV tt, 0.25 mV ss, 0.20 mV ff). A NAND2 in
+place of the reset inverter (first cut of the RST input) loaded rs and put ss at 40.2-41.1 ps;
+the AOI21 on r1 keeps rs's load and gives ss 38.6-39.3 ps.
+
+### Preset: `signoff sim signoff/pennant.toml func_preset --corner C` (schematic)
+Bias, detector (RST high), pump (PRESET high, PSEL 00), filter, the window comparators and the
+VCTRL devices of the VCO's six cells; REF 250 MHz and FB 4 % slow behind 500 Ohm with 20 ps
+edges; VCTRL and C1's node start at 0 V; 500 ns window. Runs build/h_pump/rec_pre_C.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tap (V) | 0.35013 | 0.33170 | 0.36819 |
+| preset_settle_ns (both within 2 mV) | 148.1 | 201.8 | 105.0 |
+| preset_err_mv (after settling) | 1.66 | 1.63 | 1.71 |
+| VCTRL peak to peak, last 100 ns (mV) | 0.043 | 0.040 | 0.062 |
+| CPU (s, one thread) | 211 | 212 | 218 |
+| func_ok | 1 | 1 | 1 |
+
+The VCO's gate load (about 10 fF) is the four VCTRL devices of each cell with their drains at
+the cell's operating nodes, because the oscillating rings would cost a hundred times the CPU.
+
+### Pump with the new preset: `func_cp --corner C` (runs build/h_pump/rec_cp_C), VCTRL 0.35 V
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| UP / DN (uA) | 22.97 / 22.91 | 18.58 / 18.59 | 30.30 / 30.23 |
+| VPRE / VL / VH (V) | 0.3501 / 0.2700 / 0.4302 | 0.3317 / 0.2564 / 0.4070 | 0.3682 / 0.2838 / 0.4526 |
+| power while presetting (uW) | 406 | 304 | 561 |
+| leakage into C1's node, PRESET low (nA) | -0.06 | 0.21 | -0.08 |
+
+Every level is within 1.5 mV of its ratio of VDD. The tables below are from the first cut (the
+pump core is unchanged; not rerun at 0.2/0.5 V or per code).
+
+### Fault tests/faults/cp_mirror.patch
+Nnc drawn with 16 fins against Nnd's 8: func_cp at tt gives UP 43.69 / DN 43.51 uA against
+22.97 / 22.91 uA without it (1.90x), mismatch 0.43 % (build/h_pump/fault_tt, scratch copy).
+
+### First-cut detector: `signoff sim signoff/pennant.toml func_pfd --corner C --at skew=K -j 1`
 Inputs 250 MHz, 20 ps edges behind 500 Ohm; outputs load the pump (code 3) into the filter.
 UP / DN widths at VDD/2 in ps, third cycle.
 
@@ -118,6 +201,12 @@ bias 21.3 uW + pump 55.4 uW (idle, code 3) + detector 2.1 uW (250 MHz) = 78.8 uW
 budgets of 150, 100 and 100 uW. The preset ladder adds 35 uW only while PRESET is high.
 
 ## Design failures, causes and fixes
+- RST port against the internal reset node RST, and NC1 against the code bank's nc1: ngspice
+  names ignore case. Fix: internal nodes renamed rs and cb0..cb2.
+- Ladder taps at ss with 74/54-fin power switches: VH 5.4 mV low (the PMOS switch's resistance
+  grows 1.55x to ss, the resistors 1.2x). Fix: 240/180 fins, within 1.5 mV at every corner.
+- func_preset at ff stopped with 'timestep too small' at REF's first edge: the comparators'
+  latches decided from their metastable start. Fix: .ic on the latches, 5 ps maximum step.
 - Pump with plain mirrors: UP/DN differed by 17 % at VCTRL 0.5 V (tt) and 18 % (ss). Cause: the
   UP source runs out of headroom near the top of the window and the mirrors' output resistance
   is finite. Widening the source, sink and switches (16 fins, slvt switches) brought tt to 9 %
@@ -152,7 +241,12 @@ budgets of 150, 100 and 100 uW. The preset ladder adds 35 uW only while PRESET i
   preset switch has no voltage across it.
 
 ## Unmet, skipped and open
-- Reset width 25-40 ps: ff measures 23.1-23.6 ps (tt 29.7-30.4, ss 39.0-39.9). The detector's
+- Reset width 25-40 ps: ff measures 23.1-23.5 ps with the RST input (tt 29.6-30.1, ss
+  38.6-39.3); first cut ff 23.1-23.6 ps (tt 29.7-30.4, ss 39.0-39.9). An inverter-chain probe
+  (build/h_pump/probe) shows no temperature inversion in any flavour on this kit (ss 125 C over
+  ff -40 C: lvt 1.89, slvt 1.81, rvt 2.02, sram 2.16), so no flavour mix helps. The constant-gm
+  NBIAS moves only 1.15x ss to ff; a stage starved from it would fit, but needs a bias port on
+  pfd (an interface change, not made). The detector's
   delays are gate delays, whose ss/ff ratio here is 1.70 while the window allows 1.60, so no
   sizing of gates fits both ends; four sizings are recorded above. A current-starved stage in
   the reset path, with its gate at a fraction of VDD, spreads less (its current moves 1.52x
@@ -161,16 +255,15 @@ budgets of 150, 100 and 100 uW. The preset ladder adds 35 uW only while PRESET i
   corner); the dead-zone itself (net charge against skew near zero) was not run.
 - Icp at code 3 is 22.98 uA at tt, 2.1 % above 22.5 uA; not trimmed.
 - Code steps are linear in fins: 18.8 % at 0 -> 1, 8.1 % at 6 -> 7 (about 12 % in the middle).
-- Preset speed: VCTRL's preset source is the ladder's 3.5 kOhm plus the TGs, but C1 charges
-  through R1, so C1's node settles with a time constant of at least R1 x C1 = 435 ns (tt),
-  longer than the 0.1 us preset step of the start sequence; at release VCTRL and C1's node can
-  differ. Not simulated here (no preset transient bench). A preset that reaches nc1 would need
-  a port on lf and cp.
+- Preset speed: settling from 0 V to within 2 mV takes 148 ns (tt), 202 ns (ss), 105 ns (ff),
+  against the 0.1 us preset step of the start budget. The ladder's own Thevenin resistance
+  (350 Ohm at VPRE) times C1 sets it: 5.2 time constants of about 29 ns at tt. Meeting 0.1 us
+  at ss needs a ladder of about 0.55 kOhm (1.2 mA) or a preset step of 0.25 us.
 - The func_pfd bench's func_ok bounds the reset width at 15..60 ps (a functional bound); the
   25-40 ps window is read from reset_w_ps above, not from func_ok.
 - Not run: Icp per code at ss and ff, mismatch (delvtrand) runs, the detector at temperatures
   other than the corners', wire_scale 2, a pump noise estimate, the detector and pump locked
-  (spur), and a preset transient.
+  (spur), func_preset at VL/VH and at the other temperature ends.
 - The detector's DC operating point can be a midpoint of its reset loop (both outputs near
   mid-supply at t = 0, seen in a scratch operating point at ff). The detector bench measures
   the third cycle, where every run above is normal; decks that include the detector should not

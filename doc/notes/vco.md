@@ -1,220 +1,209 @@
-# VCO core: vco_cell, capbank, vco_out, ip/top/vco.sp
+# VCO core: vco_cell, capbank, vco_out, injbuf, ip/top/vco.sp
 
-First cut, schematic only (no extraction), tt/25 C unless a line says otherwise. Every figure
-below names the bench run that made it; all are from ngspice transients of the transistor
-netlists under `signoff sim` (schematic).
+Every figure below is schematic (ngspice transients of the transistor netlists, estimated wire
+loads, no extraction) and names the run that made it. Runs through `signoff sim` can be repeated
+as written. Runs called "ring scratch" are a one-ring deck (three vco_cell with capbanks and the
+taps' loads, as func_vcocell, VCTRL held by a source, DAC from bias and dac7 at a fixed code
+unless a current is named) that was used to find causes and sizes and is not kept as a bench.
 
-## What is built
-- `ip/vco_cell.sp` (`vco_cell INP INN OUTP OUTN VCTRL VLB INJP INJN VDD VSS`, 20 transistors):
-  NMOS input pair (nmos_lvt l=40n) into PMOS loads. Each output's load is a diode (common mode,
-  top of the swing), a current source from the cell's bias node G (load conductance, so the
-  delay) and half of a cross-coupled pair (gain > 2 at every bias). The load bias current is
-  I_G = (DAC part, NB mirror of VLB) + (fixed part, VG/RG) + (slvt NMOS on VCTRL) - (PMOS on
-  VCTRL); the two VCTRL devices grow and shrink in opposite halves of the window, so the sum is
-  near linear over 0.20..0.50 V and the frequency rises with VCTRL. The tail is an NB mirror
-  plus the same kind of VCTRL pair. An injection pair with its own NB-mirror tail (about 8 % of
-  the main tail) adds INJP/INJN into OUTN/OUTP (INJP acts like INP).
-- `ip/capbank.sp` (`capbank NODE B0 B1 B2 VDD VSS`, 7 transistors): C(b) = K r^b factors as
-  K (1+(r-1)B0)(1+(r^2-1)B1)(1+(r^4-1)B2), i.e. seven positive caps each behind an AND of code
-  bits; the ANDs are NMOS series chains that share their first switches, so seven switches
-  decode all seven caps (no decoder gates). Every switched plate has a 200 kOhm tie to VSS.
-  **Band 0 is the highest frequency, band 7 the lowest** (a set bit adds capacitance).
-- `ip/vco_out.sp` (`vco_out INP INN CK CKB VDD VSS`, 12 transistors): per side AC coupling
-  (10 fF) into a self-biased inverter (200 kOhm feedback), then a 4+4-fin inverter; a 1-fin
-  cross-coupled inverter pair on CK/CKB. CK follows INP.
-- `ip/top/vco.sp` (`vco VCTRL VLB B0 B1 B2 CK CKB VDD VSS`): rings A and B (three vco_cell
-  each), 12 capbanks, nocg A -> npf A (filters stage A1) -> injbuf A -> injection pair of B2,
-  and B -> A2 likewise; the other four cells' injection pairs take their own inputs. vco_out on
-  A3. Route loads on every net between blocks. No m=.
-- Benches: `benches/func/vco.sp` (func_vco, the whole top) and `benches/func/vcocell.sp`
-  (func_vcocell, one ring of three cells with capbanks and vco_out).
+## How it works
 
-Transistor count of `ip/top/vco.sp`: 6 x 20 (vco_cell) + 12 x 7 (capbank) + 12 (vco_out)
-= 216 of this block's own, plus the N-path path 2 x 48 (nocg) + 2 x 12 (npf) + 2 x 2 (injbuf)
-= 124: 340 in all, over the 300 aimed at (the nocg's 48 are the largest share; see Misses).
+The oscillator is two three-stage differential rings, A and B, of `vco_cell`. Each ring's taps
+clock its own three-path N-path filter (nocg, npf), and the filter's output drives the other
+ring's injection pairs through `injbuf`. Ring A's third stage feeds `vco_out`, which squares it
+into CK/CKB. Every ring node carries a `capbank`.
 
-## Levels (measured, tt, func_vco band 0 vctrl 0.35 unless noted)
-- Ring nodes: about 0.27..0.67 V single-ended (0.40..0.42 V peak-to-peak, swing_v of every
-  func_vco run at tt), common mode about 0.47 V. Taps 60 degrees apart; PHk = k x 60 degrees
-  with a later phase a later edge: PH0..PH5 = x1p, x2p, x3p, x1n, x2n, x3n (x = a, b).
-- Injection inputs INJP/INJN: NMOS gates (10 fins, l=40n) with their own tail; common mode
-  0.40..0.55 V wanted (injbuf's output, about 0.5 V, fits), 50..300 mV peak.
-- Rings A and B settle in phase: ab_deg (B1 after A1) within 1.5 degrees and ab_drift_deg
-  under 1 degree over 8 cycles in every func_vco run at tt, from unequal starting kicks (A at
-  stage 1, B at stage 2); at ss band 7 less firmly (corner table, Misses 5).
-- CK/CKB: full swing (ck_pp_v 0.70 V at tt).
-
-## Tuning table (tt/25 C, DAC 40 uA, schematic)
-Run: `signoff sim signoff/pennant.toml func_vco --corner tt -j 1 --at band=0,1,2,3,4,5,6,7
---at vctrl=0.2,0.35 --at dv=0.15` (each run measures at vctrl and, after the step, at
-vctrl + 0.15 V; the 0.35 V point is measured twice and agrees to 0.1 %).
-
-| band | f(0.20) GHz | f(0.35) GHz (second run) | f(0.50) GHz | tuning % | Kvco/f /V | fb/fa-1 % | ab_deg | drift deg | power mW | func_ok |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 4.851 | 5.379 (5.381) | 5.933 | 22.3 | 0.67 | 0.016 | 1.4 | 0.45 | 4.24/4.52 | 1/1 |
-| 1 | 4.398 | 4.876 (4.879) | 5.379 | 22.3 | 0.67 | 0.015 | 1.1 | 0.42 | 4.23/4.52 | 1/1 |
-| 2 | 3.937 | 4.365 (4.369) | 4.817 | 22.4 | 0.67 | 0.010 | 0.7 | 0.30 | 4.22/4.51 | 1/1 |
-| 3 | 3.584 | 3.975 (3.979) | 4.388 | 22.4 | 0.67 | 0.005 | 0.3 | 0.15 | 4.22/4.50 | 1/1 |
-| 4 | 3.151 | 3.496 (3.500) | 3.862 | 22.5 | 0.68 | 0.009 | 0.6 | 0.27 | 4.21/4.49 | 1/1 |
-| 5 | 2.864 | 3.177 (3.181) | 3.509 | 22.5 | 0.68 | 0.014 | 0.8 | 0.39 | 4.20/4.48 | 1/1 |
-| 6 | 2.580 | 2.862 (2.864) | 3.160 | 22.5 | 0.68 | 0.017 | 1.0 | 0.49 | 4.19/4.47 | 1/1 |
-| 7 | 2.353 | 2.610 (2.612) | 2.882 | 22.5 | 0.68 | 0.021 | 1.2 | 0.61 | 4.19/4.47 | 1/1 |
-
-| bands | step between centres (0.35 V) % | overlap % of step |
+| instance | ring phase | note |
 |---|---|---|
-| 0/1 | 10.3 | 105 |
-| 1/2 | 11.7 | 82 |
-| 2/3 | 9.8 | 116 |
-| 3/4 | 13.7 | 58 |
-| 4/5 | 10.0 | 112 |
-| 5/6 | 11.0 | 94 |
-| 6/7 | 9.6 | 120 |
+| x1p, x2p, x3p, x1n, x2n, x3n | PH0..PH5, 60 degrees apart | a later phase is a later edge; the third stage returns crossed to the first |
+| npf A | filters A1 (0 degrees) | injects into B2, whose own input is B1 (0 degrees) |
+| npf B | filters B1 | injects into A2 |
 
-f is ring A's (fa_ghz, fa2_ghz); fb/fa-1 is |fa - fb|/fa (ring B against A); ab_deg and
-drift: the larger of the two runs; power is the whole top's supply (rings, N-path path,
-vco_out) at 0.2 / 0.35 V (first run) and 0.35 / 0.5 V (second). Overlap = (top of the lower
-band at 0.5 V - bottom of the higher band at 0.2 V) / (difference of their 0.35 V centres).
-Against the first-cut targets: lowest band at 0.20 V 2.353 GHz (<= 2.45), highest band at 0.50 V
-5.933 GHz (>= 5.75), least tuning 22.3 % (>= 15.5), least overlap 58 % of a step (>= 42),
-Kvco/f 0.67..0.68 /V in every band (0.48..0.72). The band steps are not equal: 9.6..13.7 %
-(the 3/4 step, where B2 switches the largest cap and its 86-fin switch's own capacitance, is
-the widest); see Misses.
+The other four cells' injection pairs take their own cell's inputs, so every cell has the same
+input width and every driver the same gate load.
 
-## DAC (load bias) sensitivity, band 3, VCTRL 0.35 V, tt
-Run: `signoff sim signoff/pennant.toml func_vco --corner tt -j 1 --at band=3 --at vctrl=0.35
---at idac=24e-6,32e-6,40e-6,48e-6,56e-6` (schematic).
+### vco_cell
 
-| I_DAC (uA) | 24 | 32 | 40 | 48 | 56 |
-|---|---|---|---|---|---|
-| f ring A (GHz) | 3.504 | 3.746 | 3.965 | 4.163 | 4.339 |
-| vs 40 uA (%) | -11.6 | -5.5 | 0 | +5.0 | +9.4 |
-| whole-top power (mW) | 3.74 | 4.14 | 4.50 | 4.82 | 5.10 |
+An NMOS input pair (100 fins, l=40n for flicker) steers the tail current into PMOS loads. Each
+output's load is a current source mirrored from the cell's load-bias node G (80:44), a diode
+(sets the common mode and clamps the top of the swing) and half of a cross-coupled pair (30
+fins against the diode's 50, so the gain stays above 2 without latching). The frequency follows
+the load's bias current: the capbank moves only the node capacitance, so Kvco/f is nearly the
+same in every band.
 
-The aim was about +-14 %: the first cut gives -11.6 / +9.4 % (see Misses). Ring nodes at
-24 uA: 0.31..0.68 V; at 56 uA: 0.25..0.68 V (ring_min_v, ring_max_v).
+All the cell's currents come from its own bias node NB and from VCTRL:
+- NB (NBN, 4 fins) takes 3/8 of the DAC current (NBP against dac7's 8-fin VLB diode) and a
+  CTAT current from NC1/NC2/RCA/RCB. NC1 (slvt, 8 fins) runs at about 0.2 uA, deep in weak
+  inversion, and NC2 holds its source-gate voltage across RCB, so the current is Vsg(NC1)/RCB:
+  about 14 uA at -40 C and 4.4 uA at 125 C at tt (ring scratch operating point).
+- The tail is NB x 110/4 plus a VCTRL part (NTV up, NPV down).
+- G is NB x 29/4 plus the VCTRL pair NGV (slvt, sinks more as VCTRL rises) and NGP (PMOS,
+  feeds G less as VCTRL rises), each with a 3.3 kOhm source resistor so that the resistors
+  rather than the thresholds set the slope.
+- The injection tail is NB x 10/4 (about 8 % of the main tail).
 
-## Highest frequency (for the divider's top-frequency run)
-Band 0, VCTRL = VDD, I_DAC = 56 uA (the DAC's end):
-- tt/25 C: 6.79 GHz (`signoff sim signoff/pennant.toml func_vco --corner tt -j 1 --at band=0
-  --at vctrl=0.7 --at idac=56e-6`; the bench's step goes down to 0.65 V there: 6.72 GHz).
-- ff/-40 C (0.735 V): 8.95 GHz (`... --corner ff ...` with the same --at; 8.84 GHz at 0.685 V).
-func_vco with these --at settings is the run to reuse for the divider (CK/CKB loaded by a
-2 fF inverter and 1 fF of route each).
+### capbank
 
-## Cell ring alone (func_vcocell, band 3, tt)
-Run: `signoff sim signoff/pennant.toml func_vcocell --corner tt -j 1` (schematic; one ring of
-three cells with capbanks, the taps' loads approximated, vco_out on stage 3).
+A band code B2 B1 B0 (static CMOS levels) gives C(b) = K r^b with b = 4 B2 + 2 B1 + B0, so band
+centres step by an equal ratio. This factors as K (1 + (r-1) B0)(1 + (r^2-1) B1)(1 + (r^4-1) B2),
+which expands into seven positive capacitors, each switched by an AND of code bits. The ANDs are
+NMOS series chains that share their first switches (VSS-B0-a-B1-b-B2-c, VSS-B1-d-B2-e, VSS-B2-f,
+a-B2-g), so seven switches decode all seven capacitors. Band 0 is the highest frequency.
+Each switched plate has a 200 kOhm tie to VSS, and each switch is sized for about 2 ps of RC.
 
-| VCTRL (V) | 0 | 0.1 | 0.2 | 0.25 | 0.3 | 0.35 | 0.4 | 0.45 | 0.5 | 0.6 | 0.7 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| f (GHz) | 3.424 | 3.556 | 3.716 | 3.829 | 3.970 | 4.126 | 4.282 | 4.427 | 4.554 | 4.756 | 4.898 |
+| capacitor | term | fF (this cut) | switch path |
+|---|---|---|---|
+| Cfix | fixed | 36.5 | none |
+| Csa | c0 | 9.94 | NSa (64 fins) |
+| Csd | c1 | 19.6 | NSd (85) |
+| Csf | c2 | 43.3 | NSf (100) |
+| Csb | c01 | 4.33 | NSa, NSb (20) |
+| Csg | c02 | 7.6 | NSa, NSg (18) |
+| Cse | c12 | 16.2 | NSd, NSe (33) |
+| Csc | c012 | 2.5 | NSa, NSb, NSc (11) |
 
-Monotonic over 0..VDD (mono = 1); Kvco/f 0.68 /V over 0.2..0.5 V (0.70 in the lower half,
-0.66 in the upper). Outside the window Kvco/f falls: 0.38 /V over 0..0.1 V and
-0.29 /V over 0.6..0.7 V, so the loop's tables there are flatter but never reverse.
-Power of one ring (three cells): 2.17 mW (both rings: 4.34 mW against about 4.5).
-vco_out alone: 0.016 mW (budget 0.5 mW), CK 0.00..0.70 V, duty 49.9 % at 4.1 GHz (the duty
-figure is a bench print from two .meas crossings, without a known-answer test of its own: not
-a sign-off figure).
+The values were set in two passes on the ring scratch deck at tt/-40 C. The first set r = 1.147
+for the wider span the corners need (below). The second scaled each term by the ratio of its
+target to its effective share, found from the eight band frequencies by inclusion and exclusion
+(c0 x 0.958, c1 x 0.96, c2 x 0.963, c01 x 1.32, c02 x 1.054, c12 x 1.14, c012 x 1.10): the
+switches' own capacitance makes the single terms count more and the cross terms less than
+their capacitors. Steps went from 13.9..16.2 % to 14.7..15.2 % on that deck.
 
-## Power and CPU (tt)
-- Whole `vco` top from its VDD pin (rings, both N-path paths, vco_out): 4.19..4.52 mW over
-  the table above (DAC 40 uA), 5.85 mW at VCTRL = VDD, DAC 56 uA, band 0 (8.03 mW at
-  ff/-40 C there).
-- Rings alone 4.34 mW (from func_vcocell, x 2); vco_out 0.016 mW; so the N-path path
-  (2 x nocg, npf, injbuf) is about 0.15 mW of the top's 4.50 mW at band 3 (a difference of
-  two benches at slightly different frequencies, not a separate measurement).
-- CPU: one func_vco run (20 ns transient, 1 ps maximum step, the 340-transistor top plus 5
-  bench transistors) took 94 s of user CPU (`time signoff sim signoff/pennant.toml func_vco
-  --corner tt -j 1`, band 0, VCTRL 0.35 V; one thread). That run, with the 6-period windows,
-  gave 5.378 GHz against 5.379/5.381 from the two 8-period runs of the table.
+### vco_out and injbuf
 
-## Corner ends (schematic)
-Runs: `signoff sim signoff/pennant.toml func_vco --corner ss -j 1 --at band=0,7
---at vctrl=0.2,0.35 --at dv=0.15` and the same with `--corner ff` (8-period windows); the ss
-band 7 0.2 V point again with the 6-period windows (`--corner ss --at band=7 --at vctrl=0.2
---at dv=0.15`).
+`vco_out` AC-couples each side of the tap (10 fF) into an inverter held at its own trip point
+by a 200 kOhm feedback resistor, so the duty cycle does not follow the ring's common mode, then
+drives CK or CKB through a 4+4-fin inverter; a 1-fin cross-coupled pair holds CK and CKB
+complementary. `injbuf` is an NMOS pair with resistor loads and a resistor tail: its output
+common mode depends on RL/RT only, so it does not move with rscale, and its gain is about 1
+(0.28 V peak into the injection gates for the filter's 0.2 V).
 
-| corner | band | f(0.20) GHz | f(0.35) GHz | f(0.50) GHz | Kvco/f /V | power mW | ring node V |
-|---|---|---|---|---|---|---|---|
-| ss 0.665 V 125 C | 0 | 4.107 | 4.424 / 4.433 | 4.762 | 0.49 | 3.27..3.44 | 0.27..0.63 |
-| ss 0.665 V 125 C | 7 | 1.941 | 2.096 / 2.099 | 2.260 | 0.51 | 3.24..3.40 | 0.27..0.63 |
-| ff 0.735 V -40 C | 0 | 5.841 | 6.752 / 6.750 | 7.699 | 0.92 | 5.43..5.89 | 0.30..0.72 |
-| ff 0.735 V -40 C | 7 | 2.927 | 3.372 / 3.372 | 3.837 | 0.90 | 5.37..5.81 | 0.31..0.72 |
+## Benches
 
-Rings A and B: in phase within 1 degree, drift under 0.2 degree, in the ff runs and ss band 0.
-At ss band 7 they differ by 0.15 % (fab_err_pct) with |ab_deg| 4.6 and a drift of 3.2 degrees
-over 6 cycles (0.2 V run; 3.4 degrees in the 0.35 V run). A 40 ns run of the same deck with
-VCTRL held at 0.2 V (a scratch copy of the run, not a bench) measured both rings at 1.93817 GHz
-over 30..37 ns, phase 0.67 degrees, no drift to the last digit: they lock, but at ss band 7 the
-pull-in takes longer than the bench's 8 ns start.
-Lowest band at 0.2 V: 1.94 GHz at ss, 2.93 GHz at ff (the specification's
-fout_low is at most 3.0 GHz: met at both ends, with 2 % to spare at ff); highest band at 0.5 V:
-4.76 GHz at ss, 7.70 GHz at ff (fout_high at least 4.5 GHz: met at ss with 6 % to spare).
-These are corner ends of the process and supply with their own temperature, not the
-specification's temperature crossings. Kvco/f spreads 0.49 (ss) .. 0.68 (tt) .. 0.91 (ff) /V,
-beyond the +-20 % the loop plan assumes (see Misses).
+| bench | what it runs | prints |
+|---|---|---|
+| vco (`python -m pennant.vcobench`) | per band one transient of the whole VCO with its real loads (bias, dac7 at code 64, divider, detector input, output buffer and corrector), VCTRL stepped 0.20, 0.35, 0.50 V (pennant.blocks `vco_sweep`, TMAX 5 ps); in the run at -40 C one more transient at 125 C in the band nearest 4 GHz at 0.35 V | fmin_ghz, fmax_ghz, overlap_pct (one a pair), band steps, Kvco/f a band, drift_band, drift_pct, retries_tmax4ps, cpu_s |
+| func_vco | the VCO top alone at one band, VCTRL and ideal DAC current (`--at band=, vctrl=, idac=, dv=`); VCTRL steps by dv at 12 ns through 1 kOhm | fa_ghz, fb_ghz, fa2_ghz, ab_deg, ab_drift_deg, swing, power, func_ok |
+| func_vcocell | one ring with capbanks and vco_out, VCTRL staircase 0..0.7 V | f at every step, kf_per_v, mono, swing, ring and vco_out power, func_ok |
+
+The bench's measurement code (frequency from crossings, overlap, Kvco/f, drift and the band
+table's checks) has its known-answer and failure cases in tests/test_vcobench.py.
+
+The vco bench's oscillator runs use trap at TMAX 5 ps. One of them (band 1 at tt/-40 C) stopped
+with "timestep too small" at 21.7 ns; the same deck ran through with the first cut's cell or the
+first cut's capbank, and with TMAX 4 ps, so it is a numerical stop and not a circuit fault. The
+bench retries such a run once at 4 ps and prints how many runs it retried.
+
+## Temperature drift at fixed codes
+
+The first cut ran 10 to 13 % faster at 125 C than at -40 C with an ideal DAC current. Ring
+scratch, tt, band 3, VCTRL 0.35 V:
+
+| case | -40 C GHz | 125 C GHz | drift |
+|---|---|---|---|
+| first cut, ideal 40 uA into VLB | 3.964 | 4.414 | +11.4 % |
+| first cut, G, tail and injection tail held by ideal currents (212, 668, 69 uA) | 3.799 | 4.235 | +11.5 % |
+| first cut, bias and dac7 at code 64 | 3.757 | 4.630 | +23.3 % |
+| this cut, bias and dac7 at code 64 | 3.938 | 3.945 | +0.2 % |
+
+Cause: the devices themselves. With every bias current held, the drift is the same, so the fixed
+part RG and the load-bias branch add almost nothing (I_G moved +2.6 %, the tail +6 %). At the
+balanced point the diode and cross-coupled pair carry only the difference between half the
+tail and the load source (4 uA a side at -40 C, 40 uA at 125 C), and the PMOS thresholds fall
+as it warms, so the loads get faster. On top of that, the bias's own law reaches the cell
+through VLB and NB: the constant-gm reference makes dac7's current at code 64 rise from 33.4 to
+49.2 uA at tt (26.4 to 36.2 at ss, 43.9 to 68.2 at ff; operating point of bias and dac7,
+scratch), which doubles the drift of the real chain.
+
+Sensitivities (first cut, ideal currents, ring scratch): +10 % on I_G gives +5.1 % of f at
+-40 C and +5.8 % at 125 C; +10 % on the tail gives +3.6 % and +1.8 %.
+
+Fix: RB and RG are gone, and the non-DAC part of NB is the CTAT source (Vsg of a weakly
+inverted slvt PMOS over RCB). Its current falls by about two thirds over the range (tt 13.9 to
+4.4 uA) and cancels both the devices' rise and the DAC's. Because the compensation includes
+dac7's present temperature law, a change of the bias's or the DAC's temperature law must be
+answered by re-trimming RCA/RCB here. With an ideal, temperature-flat DAC current this cell
+would run slower when hot.
+
+Drift at fixed codes (band nearest 4 GHz, VCTRL 0.35 V, DAC 64, real bias and dac7, whole VCO
+with its loads):
+
+| corner | drift -40..125 C | run |
+|---|---|---|
+| tt | +0.47 % (band 3) | vco bench, tt, temp=-40 (drift_pct) |
+| ss | -2.8 % (band 3, 2.8144 to 2.7366 GHz) | the two ss vco bench runs' band-3 waveforms, read with the bench's own windows (the runs stopped at band 6/7, see Misses) |
+| ff | +3.45 % (band 5) | vco bench, ff, temp=-40 (drift_pct) |
+
+## Tuning table (tt, DAC 64, whole VCO, schematic)
+Runs: `signoff sim signoff/pennant.toml vco --corner tt --at temp=-40` and `--at temp=125`.
+
+| band | -40 C: f(0.20/0.35/0.50) GHz | Kvco/f /V | 125 C: f(0.20/0.35/0.50) GHz | Kvco/f /V |
+|---|---|---|---|---|
+| 0 | 5.191 / 5.777 / 6.292 | 0.64 | 5.244 / 5.783 / 6.285 | 0.60 |
+| 1 | 4.536 / 5.043 / 5.494 | 0.64 | 4.586 / 5.055 / 5.496 | 0.60 |
+| 2 | 3.963 / 4.403 / 4.799 | 0.64 | 4.013 / 4.425 / 4.813 | 0.61 |
+| 3 | 3.449 / 3.834 / 4.178 | 0.64 | 3.494 / 3.853 / 4.192 | 0.61 |
+| 4 | 3.018 / 3.353 / 3.653 | 0.64 | 3.071 / 3.387 / 3.686 | 0.61 |
+| 5 | 2.637 / 2.931 / 3.193 | 0.64 | 2.678 / 2.955 / 3.218 | 0.61 |
+| 6 | 2.302 / 2.560 / 2.788 | 0.64 | 2.338 / 2.580 / 2.812 | 0.61 |
+| 7 | 2.006 / 2.232 / 2.440 | 0.65 | 2.030 / 2.242 / 2.431 | 0.61 |
+
+Steps between centres: 14.3..14.9 % at -40 C, 13.8..15.1 % at 125 C (first cut 9.6..13.7 %).
+Least overlap 37.8 % of a step at -40 C, 31.2 % at 125 C.
+
+## Corners (vco bench, DAC 64, whole VCO)
+
+| corner, temp | fmin_ghz | fmax_ghz | least overlap % | Kvco/f /V | steps % | CPU s |
+|---|---|---|---|---|---|---|
+| tt -40 | 2.006 | 6.292 | 37.8 | 0.64..0.65 | 14.3..14.9 | 854 |
+| tt 125 | 2.030 | 6.285 | 31.2 | 0.60..0.61 | 13.8..15.1 | 659 |
+| ss -40 | not reached (run stopped) | 4.693 | not reached | 0.57 (band 0) | | 1481 to the stop |
+| ss 125 | not reached (run stopped) | 4.587 | not reached | 0.60 (band 0) | | 827 to the stop |
+| ff -40 | 2.821 | 8.527 | 48.6 | 0.69..0.70 | 13.2..15.0 | 1484 (5 retries) |
+| ff 125 | 2.962 | 8.618 | 32.8 | 0.58..0.61 | 13.0..14.3 | 827 |
+
+The ss values are read from the runs' waveforms of bands 0..5 (the bench stopped before
+printing). Kvco/f over corners and ends: 0.57..0.70 /V (first cut 0.49..0.91).
+
+DAC range (func_vco, band 3, VCTRL 0.35 V, tt, ideal I_DAC, `signoff sim
+signoff/pennant.toml func_vco --corner tt -j 1 --at band=3 --at vctrl=0.35 --at
+idac=24e-6,40e-6,56e-6`): 3.254 / 3.801 / 4.254 GHz, -14.4 / +11.9 % (first cut -11.6/+9.4 %).
+Not run at ss and ff. Ring scratch at 25 C with dac7 codes 0/127 gave -13.5/+11.2 % at ss
+process and -15.1/+13.0 % at ff (an earlier sizing with 4 kOhm source resistors).
 
 ## Misses and open points
-1. Transistor count 340 against about 300 (216 of this block, 124 of the N-path path, of
-   which the two nocg take 96). Fix to try: fewer squarers in nocg (three taps instead of six)
-   is that block's choice; on this side a capbank of 5 switches (drop the two smallest cross
-   terms c012 and c01, about 1 % of C) would save 24.
-2. Band steps unequal: 9.6..13.7 % against about 10.5 % equal (B0 steps about 10 %, B1 about
-   11.3 %, the B2 step 13.7 %). Cause: the capacitor values were set from an estimate of the
-   fixed part K, and the switches' own capacitance adds to the large caps' side. Fix (not yet
-   run): c0 x 1.09 and c2 x 0.95 with the cross terms to match (c01 x 1.09, c02 x 1.036,
-   c12 x 0.95, c012 x 1.036), from the measured step ratios. The overlap still holds (least
-   58 % of a step).
-3. DAC sensitivity -11.6 / +9.4 % over I_DAC 24..56 uA against about +-14 %. Cause: RG and RB
-   carry more of the bias than planned. Fix (not yet run): RG 5 -> 6 kOhm and NG0 20 -> 24
-   fins, then re-trim the bands' fixed capacitor. The DAC's range target (>= +-10.5 % at the
-   corner of least DAC gain) is not met on the upper side at tt with this cut.
-4. Corners: only the ends (band 0 and band 7 at 0.2/0.35/0.5 V) were run at ss/125 C and
-   ff/-40 C (corner table above); the full 8 x 3 table at those corners was not run. No temperature
-   crossing (tt at -40/125 C) was run.
-5. Rings A and B are nominally identical, so equal frequency alone would not show that the
-   coupling works; what the bench shows is that from unequal starting kicks they settle in
-   phase (ab_deg within a few degrees, drift under 1 degree over the window at tt). A run with
-   one ring detuned, to measure the lock range, was not made. At ss band 7 the rings still
-   differ by 0.15 % at 8..12 ns and lock only later (40 ns scratch run: equal to 6 digits at
-   30..37 ns): the coupling is slow there. Fix to try: a stronger injection pair (10 -> 16 fins)
-   and a start window in func_vco that covers the slowest pull-in.
-6. The bench's frequency windows: the runs of the tt table, the DAC table and the top-frequency
-   runs used 8-period windows (8..12 ns and 16..20 ns); at ss band 7 (1.95 GHz) the second window
-   ran past the end of the run, the measure failed and that run printed func_ok = 0. The bench
-   now uses 6-period windows (down to 1.5 GHz) and fails (func_ok = 0) when a window runs past
-   its end; the ss band 7 0.2 V point was re-run with it (corner table). The tt table was not re-run
-   with the 6-period windows.
-7. Phase noise, ISF and the FoM were not run for this cut. No plot (PNG) was made.
-8. Kvco/f over corners: 0.49 /V at ss/125 C, 0.91 /V at ff/-40 C (tt 0.68): the loop plan
-   assumes +-20 % around 0.6. Cause: the VCTRL-to-current pair (slvt NMOS and lvt PMOS on
-   VCTRL) follows the devices' threshold and mobility. Fix to try: source resistors (rscale)
-   on NGV and NGP so the slope is set by a resistor, and re-balance.
-9. In the ss band 7 run at 0.35 V the first window's last crossing fell at 12.16 ns, just after
-   the step at 12 ns (8-period window at 2.1 GHz): that f(0.35) is slightly pulled toward the
-   next point. The 6-period windows end before the step down to 1.5 GHz.
-10. ck_duty_pct in func_vcocell has no known-answer test; it is a bench print, not a figure
-   any row uses.
+1. ss rows not measured: the vco bench stopped in band 6 (125 C) and band 7 (-40 C) with "only
+   2 rising edges" because `pennant.blocks` judges each 3 ns window by halves of 1.5 ns with at
+   least 3 edges, which fails below about 1.9 GHz. The slow bands at ss run 1.4..1.7 GHz. The
+   window (or the edge count) in pennant/blocks.py must grow to about 5 ns for the vco bench.
+2. fout_high margin at ss: 4.587 GHz at 125 C (2 %), and the loads of the bench make the whole
+   VCO about 3.6 % slower than the ring scratch. fout_low margin at ff/125 C: 2.962 GHz (1.3 %).
+3. Review R14 (N = 18 in band 0 at ss inside VL..VH with the DAC toward its end) was not run.
+   Band 0 at ss gives 4.22 GHz at 0.35 V and 4.59 GHz at 0.50 V (125 C), so at VH (0.4085 V at
+   0.665 V) it is about 4.35 GHz at code 64: N = 18 needs the DAC's upper range (+11 % at tt) and
+   is at risk on a seed with -18 % DAC gain.
+4. CPU: 659..1484 CPU-s a run against 300 s. Each of the nine transients is 23 ns of the whole
+   VCO with bias, dac7, divider with its counter, detector input, buffer and corrector at TMAX
+   5 ps; the divider's counter (fcnt) joined during this work and raised the cost by about 70 %.
+5. func_vco and func_vcocell passed at tt with this cell and the first-pass capbank (func_ok = 1
+   in both); they were not re-run after the capbank's second pass.
+6. The bench adapts blocks' divider instance to the divider's new ports (HOLD2, CNTEN, CNTCLR,
+   CNT0..9) until pennant/blocks.py carries them.
 
 ## Design failures met (cause and fix)
-1. First cell: VCTRL only on the tail, symmetric load biased straight from VLB. The frequency
-   barely moved with VCTRL (2 % over 0..0.7 V): with a symmetric load the delay is set by the
-   load's conductance, and the tail current only changes the swing. Fix: VCTRL moves the load
-   bias current (node G) and the tail together.
-2. A PMOS on VCTRL feeding the tail node (to linearise) starved the pair at low VCTRL: the
-   common mode rose to 0.64 V and the ring stopped below 0.35 V. Fix: the complementary pair
-   moved into the small bias branch (G), a fixed tail mirror carries most of the current, and a
-   cross-coupled PMOS pair restores the gain.
-3. With all of G from the DAC the frequency moved -31/+24 % over I_DAC 24..56 uA (the DAC would
-   step too coarsely). Fix: RG gives a fixed share of I_G, and RB a fixed share of the tail
-   bias, so only about half of the current follows the DAC.
-4. Kvco/f measured 1.19 /V in a ring with capbanks (func_vcocell, first sizing 5:4 and 16:8
-   VCTRL fins), twice the 0.64 /V that a scratch ring probe with ideal node capacitors (not
-   kept) had shown. Fix: VCTRL
-   devices halved (3:2 in G, 8:4 in the tail) and RG 6 -> 5 kOhm to keep the mid-window
-   current: 0.68 /V.
-5. Bench: `--at band=7,vctrl=0.5` is read by signoff as a sweep of band over {7, "vctrl=0.5"};
-   one `--at` per parameter is the form that works (`--at band=7 --at vctrl=0.5`).
-6. Bench: ngspice's parameter parser rejected `cond ? -dv : dv` ("wrongly determined
-   negation"); written as `dv*(1-2*(cond))`.
+1. First cell: VCTRL only on the tail with a symmetric load biased from VLB. f moved 2 % over
+   0..0.7 V, because the load's conductance sets the delay. Fix: VCTRL moves G and the tail.
+2. A PMOS on VCTRL feeding the tail starved the pair at low VCTRL. Fix: the complementary pair
+   moved into G, and a cross-coupled PMOS pair restores the gain.
+3. All of G from the DAC gave -31/+24 % over I_DAC 24..56 uA. Fix: part of NB is not from the DAC.
+4. Kvco/f 1.19 /V with capbanks (first VCTRL sizing). Fix: smaller VCTRL devices.
+5. Drift +11 % (ideal DAC) and +23 % (real bias): devices and the bias law, see above. Fix: the
+   CTAT part of NB. A first CTAT source with NC1 at 1 uA on 2 fins fell only 15..20 % and left
+   +12 %; at 0.2 uA on 8 fins it falls by two thirds.
+6. Kvco/f 0.49..0.91 /V: thresholds of the VCTRL devices. Fix: 3.3 kOhm source resistors (the
+   CTAT bias also moves less with process): 0.57..0.70 /V.
+7. The corners' spread at fixed temperature is wider once the drift no longer offsets it (slow
+   corner hot, fast cold), so the band plan needs a wider span: r 1.113 to 1.147, Cfix 47 to
+   36.5 fF, then each term trimmed for equal steps.
+8. Bench: `--at band=7,vctrl=0.5` reads as one sweep; use one `--at` per parameter. ngspice's
+   parser rejected `cond ? -dv : dv`, written as `dv*(1-2*(cond))`.
