@@ -113,7 +113,8 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - Rule for the logic: during the neighbour and gain steps hold the first divider cell at
        divide-by-2 and count its output (about 25 counts of difference in the same windows).
      - logic bench case over starting phases; row ``bandwidth`` from the calibrated Icp.
-     - pending (``review2_case1``)
+     - counter fcnt and HOLD2 built (func_fcnt 512 of 512 at tt and ss); logic and bandwidth
+       pending (``review2_case1``)
    * - S2
      - With tracking off or the DAC at an end code, a VCO 0.5 % slow gives windows of
        64, 64, 63, ...: lock is declared and loss of lock never raised while a cycle slips every
@@ -134,3 +135,44 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - the dac bench's fixed-seed run over all codes in frequency, held to 0..0.3 % (row
        ``dac_step``).
      - circuit fixed; row's run pending (``review2_case3``)
+   * - R11
+     - While PRESET is high the detector and pump still run and pull VCTRL up to 80 mV off the
+       tap, so every calibration count is wrong.
+     - high
+     - pfd has a reset input RST, driven by the logic's PDRST, which is high through the preset
+       and every counting step.
+     - ``func_preset`` (tt, ss, ff; schematic): with FB 4 % slow and RST high, VCTRL stays
+       within 1.63..1.71 mV of the tap (doc/notes/pump.md). The logic bench case with the pump
+       active during preset is not finished.
+     - run exists; logic case pending (``review_R11``)
+   * - R12
+     - The preset reaches C1 only through R1, so VCTRL sits on a divider with C1 for 660..870 ns
+       and the search and calibration counts are biased.
+     - high
+     - lf brings out C1's node; the pump's preset drives VCTRL and C1's node from a 1.4 kOhm
+       ladder powered only while presetting.
+     - ``func_preset`` from C1 at 0 V: within 2 mV of the tap after 148 ns (tt), 202 ns (ss),
+       105 ns (ff), over the 0.1 us preset step.
+     - run exists; settling over budget (``preset_settle``)
+   * - R13
+     - The duty corrector's offset under mismatch is 8 to 13 % of duty.
+     - high
+     - One tail, pair and mirror of 64 fins or more, no attenuation in the sense path.
+     - row ``duty_mismatch`` (duty_mc bench).
+     - pending (``bench_duty_mc``)
+   * - R14
+     - The end-band check at VH raises cal_fail at N = 18 at ss, although the band reaches
+       4.5 GHz inside the control window.
+     - med-high
+     - The sequencer steps the DAC to its end before it raises cal_fail (rtl/pennant_ctrl.sv,
+       state EDGE).
+     - logic bench case with ss tables, N = 18 and a DAC gain 11 % low. One smoke run of the
+       harness locked on band 0 with DAC 127; the named case is not finished.
+     - pending (``review_R14``)
+   * - R15
+     - A table of one run a point costs 400..770 CPU-minutes over the corners.
+     - high
+     - One transient per band and temperature that steps VCTRL through its levels.
+     - the vco bench (one transient per band, 659..1484 CPU-s a run); the model bench is not
+       run through yet.
+     - pending (``review_R15``, ``vco_bench_cpu``)

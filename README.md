@@ -13,7 +13,7 @@ generator and injected into the other ring, so the coupling carries a narrowed s
       │          └──FB── ÷N (TSPC 2/3 + 3×2/3 + ext, 8..31) ◄──────┼────────────┘
       │                                                      │      ▲ dac[6:0] (load bias)
  BIAS (constant-gm + start-up; V/R reference for the CP)      └─► WCOMP (VL, VH) ─► logic
- LOGIC (REF domain): registers, sequencer, band search, lock/LOL, drift tracking (not built yet)
+ LOGIC pennant_ctrl (rtl/, REF domain): registers, sequencer, band search, lock/LOL, drift tracking
 
  VCO:  ring A (3 x vco_cell) ─taps─► NOCG A ─► NPF A ─► INJBUF A ─► ring B's injection pairs
        ring B (3 x vco_cell) ─taps─► NOCG B ─► NPF B ─► INJBUF B ─► ring A's injection pairs
@@ -81,7 +81,7 @@ are in doc/design_review.rst; the logic's rules, ahead of its code, in doc/logic
 Tools the project needs on the machine: `signoff`, the project's sign-off command (only
 `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means every miss stands in
 signoff/pending), ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with venv,
-GNU make. Python packages (requirements.txt) go into build/venv.
+GNU make, Icarus Verilog (iverilog, vvp). Python packages (requirements.txt) go into build/venv.
 
 On a fresh machine, from the project's root:
 
@@ -90,7 +90,8 @@ On a fresh machine, from the project's root:
 
 Other targets: `make func` (every block's standalone functional bench at tt, each must print
 `func_ok = 1`; `make func-pfd CORNER=ss` for one), `make loop-swaps` (the first loop's swap
-study), `make readme` (this table from the last sign-off run).
+study), `make rtl-lint` (the logic through Verilator, Icarus and Yosys), `make reset` (the logic's
+reset test), `make readme` (this table from the last sign-off run).
 
 ## Where things are
 
@@ -100,7 +101,8 @@ study), `make readme` (this table from the last sign-off run).
 | ip/top/ | the levels above: vco.sp (rings, N-path filters), divider.sp, pll.sp (the whole loop) |
 | benches/func/ | standalone functional decks, one per block, run in both directions |
 | benches/behav/ | bench-only behavioural stand-ins used to close the first loop |
-| pennant/ | loop bench, sampled loop model, measurement code, netlist reading |
-| tests/ | pytest cases for the measurement code, the model and the netlist reading |
+| rtl/ | the control logic pennant_ctrl (SystemVerilog), doc/logic.md |
+| pennant/ | loop and vco benches, shared block measurements (blocks.py), sampled loop model, measurement code, netlist reading |
+| tests/ | pytest cases for the measurement code, the model and the netlist reading; the Icarus reset test (tests/reset/); planted faults (tests/faults/) |
 | signoff/ | sign-off configuration, the locked limits' copy, and the pending list |
 | doc/ | interfaces, design review, design notes (doc/notes/), plots |

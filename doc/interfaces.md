@@ -32,9 +32,9 @@ last two ports, `VDD VSS`. Every block is a leaf subcircuit in `ip/NAME.sp` with
 | block | ports |
 |---|---|
 | bias | EN NBIAS PBIAS ICPREF VDD VSS |
-| pfd | REF FB UP UPB DN DNB VDD VSS |
-| cp | UP UPB DN DNB VCTRL ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD VSS |
-| lf | VCTRL VSS (inside: R1 VCTRL nc1, C1 nc1 VSS, C2 VCTRL VSS) |
+| pfd | REF FB RST UP UPB DN DNB VDD VSS |
+| cp | UP UPB DN DNB VCTRL NC1 ICPREF ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VDD VSS |
+| lf | VCTRL NC1 VSS (inside: R1 VCTRL NC1, C1 NC1 VSS, C2 VCTRL VSS) |
 | vco_cell | INP INN OUTP OUTN VCTRL VLB INJP INJN VDD VSS |
 | capbank | NODE B0 B1 B2 VDD VSS |
 | nocg | PH0 PH1 PH2 PH3 PH4 PH5 S0 S1 S2 SB0 SB1 SB2 VDD VSS |
@@ -43,15 +43,19 @@ last two ports, `VDD VSS`. Every block is a leaf subcircuit in `ip/NAME.sp` with
 | vco_out | INP INN CK CKB VDD VSS |
 | dac7 | D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS |
 | wcomp | VCTRL CLK VC_HI VC_LO VDD VSS |
-| div_tspc23, div23 | CKIN CKOUT MODIN MODOUT P VDD VSS |
+| div_tspc23 | CKIN CKOUT MODIN MODOUT P HOLD VDD VSS |
+| div23 | CKIN CKOUT MODIN MODOUT P VDD VSS |
 | divext | MOD3 N4 MOD2IN FBIN FB VDD VSS |
 | obuf | CK TRIM CLK_OUT VDD VSS |
 | dcc | CLK_OUT TRIM VDD VSS |
 | vco (top) | VCTRL VLB B0 B1 B2 CK CKB VDD VSS |
-| divider (top) | CKIN FB N0 N1 N2 N3 N4 VDD VSS |
-| pll (top) | REF CLK_OUT EN N0..N4 B0 B1 B2 D0..D6 ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 VC_HI VC_LO VDD VSS |
+| fcnt | CKIN EN CLR Q0..Q9 VDD VSS |
+| divider (top) | CKIN FB N0 N1 N2 N3 N4 HOLD2 CNTEN CNTCLR CNT0..CNT9 VDD VSS |
+| pll (top) | REF CLK_OUT EN N0..N4 B0 B1 B2 D0..D6 ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 PDRST HOLD2 CNTEN CNTCLR VC_HI VC_LO CNT0..CNT9 VDD VSS |
 
 ICPREF: bias sinks a reference current V/R (VDD over a resistor that follows rscale, like R1)
 from the pump's diode-connected PMOS; the pump scales it by ICP[2:0]: 22.5 uA at code 3.
-PRESET high ties VCTRL through a transmission gate to VPRE = 0.35 V (PSEL = 00), VL = 0.27 V
-(01) or VH = 0.43 V (10), each from a resistor ratio of VDD.
+PRESET high ties VCTRL and C1's node (NC1) to VPRE = 0.35 V (PSEL = 00), VL = 0.27 V (01) or
+VH = 0.43 V (10), each from a resistor ratio of VDD; RST (the logic's PDRST) holds the detector in
+reset meanwhile. HOLD2 holds the divider's first cell at divide-by-2, and fcnt counts that cell's
+output while CNTEN is high (CNTCLR clears it); CNT0..CNT9 are static while CNTEN is low.
