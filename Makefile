@@ -36,9 +36,9 @@ test: pytest signoff
 func: $(addprefix func-,$(FUNC))
 
 # Both directions where a bench has them: REF leading and FB leading for the detector, every
-# ratio in use for the divider, at 4 GHz and at the VCO's top at tt (6.8 GHz).
+# ratio in use for the divider, at 4 GHz and at the VCO's top at tt (6.8 GHz), at both temperature ends.
 AT_pfd := --at skew=50e-12,-50e-12,1e-9,-1e-9 --at rst=0,1
-AT_div := --at ndiv=12,13,14,15,16,17,18 --at fin=4e9,6.8e9
+AT_div := --at ndiv=12,13,14,15,16,17,18 --at fin=4e9,6.8e9 --at temp=-40,125
 AT_fcnt := --at ndiv=17 --at hold=1,0
 
 $(addprefix func-,$(FUNC)): func-%: setup
@@ -58,8 +58,9 @@ readme: setup
 pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-# The logic: rtl/ through Verilator lint, Icarus and Yosys synthesis; the Icarus reset test
-.PHONY: rtl-lint reset
+# The logic: rtl/ through Verilator lint, Icarus and Yosys synthesis; the Icarus reset test; the
+# cocotb bench around the model
+.PHONY: rtl-lint reset logic
 
 rtl-lint:
 	@mkdir -p build/rtl-lint
@@ -69,3 +70,6 @@ rtl-lint:
 
 reset: setup
 	$(SIM) reset --corner tt --out build/reset
+
+logic: setup
+	$(SIM) logic --corner tt --out build/logic/bench

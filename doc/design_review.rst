@@ -26,37 +26,43 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - high
      - Icp 22.5 uA, R1 6.8 kOhm, C1 64 pF, C2 3.2 pF (5.4 MHz at tt with the half-period
        delay); the sequencer calibrates the loop gain at start-up.
-     - rows ``bandwidth``, ``peaking`` at N = 12..18 every corner; logic cases for Kvco/f 0.48
-       and 0.72. The loop bench prints ``model_bw_mhz`` from the measured Icp, Kvco and the
-       netlist's R1, C1, C2.
-     - pending (``review_R1``)
+     - rows ``bandwidth``, ``peaking`` at N = 12..18 every corner from the ICP code the RTL's
+       calibration picks (model bench): 4.74..5.89 MHz at tt and 5.35..6.31 MHz at ff with the
+       gain counted on the lock's side of VPRE (model, build/gaincal/tt1, ff1); logic cases
+       ``gain_cal_slow``, ``gain_cal_fast`` and ``gain_cal_lock_side``.
+     - tt and ff measured; ss pending (``review_R1``)
    * - R2
      - A 2.6..5.4 GHz band plan leaves no room for a +-20 % corner shift, and binary-weighted
        band capacitors give a 16 % top step that opens a gap between bands.
      - high
      - Span <= 2.45 to >= 5.75 GHz at tt; the band code decoded to seven graded capacitors for
        equal ratio steps; divider and PFD count to the VCO's top frequency.
-     - rows ``fout_low``, ``fout_high``, ``band_overlap`` (vco bench, pending); the divider's
+     - rows ``fout_low``, ``fout_high``, ``band_overlap`` (vco bench, every corner at -40 and
+       125 C; the overlap misses at ss, 14.8 % at -40 C); the divider's
        own runs: every N 8..31 counted exactly at 7.5 GHz tt (the VCO's top at tt is 6.79 GHz)
        and at 9 GHz ff/-40 C (the VCO's top there is 8.95 GHz), doc/notes/divider.md; the
        first-cut band span at tt, 2.353..5.933 GHz, doc/notes/vco.md.
-     - divider and band runs exist; rows pending (``review_R2``)
+     - runs exist; overlap and fout_low pending (``review_R2``)
    * - R3
      - Three one-sided band compares can leave lock a whole band step away, outside the control
        window, so tracking runs out of DAC range during the temperature ramp.
      - high
      - After the search, count the chosen band and its neighbour and keep the nearer.
-     - model cold start sweeping the target across a band step. The loop bench already picks
-       its band by the same search and neighbour step.
-     - pending (``review_R3``)
+     - logic bench case ``band_step_sweep`` (model cases, RTL in Icarus): locks across one band
+       step with VCTRL at lock 0.286..0.432 V. The model bench's cold starts on each corner's
+       measured tables are still to run. The loop bench picks its band by the same search and
+       neighbour step.
+     - logic case exists; corner tables pending (``review_R3``)
    * - R4
      - At an end band the search can fail without a flag; a lock rule of "equal within +-1"
        accepts a steady 58; a slow slip never raises loss of lock.
      - high
      - End band checked at the far window edge, 1024-cycle time-out to cal_fail; lock against
        the target count; loss of lock on one error of 2 or two of 1 the same way.
-     - logic bench cases (end band short by 3, 6, 9 counts; VCO pinned 1.2 % off).
-     - pending (``review_R4``)
+     - logic bench cases ``end_band_short_3``, ``_6`` and ``_9`` (short by 3 and 6 counts
+       lock, by 9 ends in cal_fail after 548 cycles) and ``lol_pinned_1p2`` (loss of lock 129
+       cycles after the VCO is pinned 1.2 % slow).
+     - exists
    * - R5
      - Starting the transistor lock run from VPRE adds a frequency step whose slow tail
        (R1 C1 = 435 ns) leaves more than 2 % of Tref at the end though the loop is sound.
@@ -79,8 +85,9 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
        REF domain can read far off and raise loss of lock.
      - medium
      - Gray-coded FB counter read through a two-flop synchroniser.
-     - logic bench case with FB on REF's edge, sampled old or new at random.
-     - pending (``review_R7``)
+     - logic bench case ``fb_on_ref_edge``: 10^4 windows with bits sampled old or new at
+       random, no false loss of lock.
+     - exists
    * - R8
      - A brick-wall VCO noise estimate hid that -82 dBc/Hz at 1 MHz gives 3.6..4.4 ps from the
        VCO alone with the loop's real error transfer.
@@ -104,17 +111,21 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
        transistors have none left (lock at 0.12 or 0.58 V at ss).
      - medium
      - VCO tables and pump I(V) over VCTRL 0..VDD; a model run that leaves them fails.
-     - ten transistor cycles from VCTRL 0.56 V at ss against the model.
-     - pending (``review_R10``)
+     - ten transistor cycles from VCTRL 0.56 V at ss against the model (loop bench ``--r10 1``,
+       doc/notes/loop-corners.md): the correction has the same sign on both, and the largest
+       difference is 8.9 % of the step (schematic against model).
+     - exists
    * - S1
      - The loop-gain step measures Kvco from about 3 counts between VPRE and VH in 64 cycles;
        one count of uncertainty moves the chosen Icp enough to push bandwidth out of 4..7 MHz.
      - high
      - Rule for the logic: during the neighbour and gain steps hold the first divider cell at
        divide-by-2 and count its output (about 25 counts of difference in the same windows).
-     - logic bench case over starting phases; row ``bandwidth`` from the calibrated Icp.
-     - counter fcnt and HOLD2 built (func_fcnt 512 of 512 at tt and ss); logic and bandwidth
-       pending (``review2_case1``)
+     - logic bench cases ``gain_cal_slow`` and ``gain_cal_fast`` over 16 starting phases (ICP 5
+       at every phase for Kvco/f 0.49 /V, ICP 0 for 0.99 /V); row ``bandwidth`` from the
+       calibrated Icp.
+     - counter fcnt and HOLD2 built (func_fcnt 512 of 512 at tt and ss); logic cases exist;
+       bandwidth row pending (``review_R1``)
    * - S2
      - With tracking off or the DAC at an end code, a VCO 0.5 % slow gives windows of
        64, 64, 63, ...: lock is declared and loss of lock never raised while a cycle slips every
@@ -123,8 +134,10 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - Rule for the logic: accumulate FB minus REF counts across windows without clearing;
        lock only while the sum stays within one count over four windows; loss of lock when it
        moves two counts from its value at lock.
-     - logic bench case with a steady 0.5 % error.
-     - pending (``review2_case2``)
+     - logic bench case ``lol_slow_slip``: loss of lock 257 cycles after a steady 0.5 % slip.
+       The planted fault tests/faults/lol_per_window.patch (the sum judged per window again)
+       is caught by it.
+     - exists
    * - S3
      - With 2-fin LSB cells and fin ratios alone, mismatch at the segment boundaries makes about
        one transition in five exceed the 0.3 % step; a nominal DC sweep would not show it.
@@ -133,8 +146,9 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
        transistor mismatch enters only as a gain error. Its functional bench draws 10 fixed
        seeds a corner: every current step stays within 0.86..1.13 of that seed's mean step.
      - the dac bench's fixed-seed run over all codes in frequency, held to 0..0.3 % (row
-       ``dac_step``).
-     - circuit fixed; row's run pending (``review2_case3``)
+       ``dac_step``, every corner at -40 and 125 C): no step is negative; the bound holds at
+       -40 C at tt and ss and is open at 125 C.
+     - run exists; bound open (``review2_case3``)
    * - R11
      - While PRESET is high the detector and pump still run and pull VCTRL up to 80 mV off the
        tap, so every calibration count is wrong.
@@ -142,18 +156,20 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - pfd has a reset input RST, driven by the logic's PDRST, which is high through the preset
        and every counting step.
      - ``func_preset`` (tt, ss, ff; schematic): with FB 4 % slow and RST high, VCTRL stays
-       within 1.63..1.71 mV of the tap (doc/notes/pump.md). The logic bench case with the pump
-       active during preset is not finished.
-     - run exists; logic case pending (``review_R11``)
+       within 1.70..1.78 mV of the tap (doc/notes/pump.md). Logic bench case
+       ``pump_in_preset``: the calibration count's error is 0.72 with PDRST against 3.1 with the
+       pump left running.
+     - exists
    * - R12
      - The preset reaches C1 only through R1, so VCTRL sits on a divider with C1 for 660..870 ns
        and the search and calibration counts are biased.
      - high
-     - lf brings out C1's node; the pump's preset drives VCTRL and C1's node from a 1.4 kOhm
-       ladder powered only while presetting.
-     - ``func_preset`` from C1 at 0 V: within 2 mV of the tap after 148 ns (tt), 202 ns (ss),
-       105 ns (ff), over the 0.1 us preset step.
-     - run exists; settling over budget (``preset_settle``)
+     - lf brings out C1's node; the pump's preset drives VCTRL and C1's node from a 0.5 kOhm
+       ladder powered only while presetting, through about 35 Ohm switches to C1's node.
+     - ``func_preset`` from C1 at 0 V: within 2 mV of the tap after 52 ns (tt), 71 ns (ss),
+       37 ns (ff) (schematic); row ``cold_start``. The ladder draws about 1 mW while PRESET is
+       high (``cp_preset_power``).
+     - exists
    * - R13
      - The duty corrector's offset under mismatch is 8 to 13 % of duty.
      - high
@@ -164,15 +180,17 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - The end-band check at VH raises cal_fail at N = 18 at ss, although the band reaches
        4.5 GHz inside the control window.
      - med-high
-     - The sequencer steps the DAC to its end before it raises cal_fail (rtl/pennant_ctrl.sv,
-       state EDGE).
-     - logic bench case with ss tables, N = 18 and a DAC gain 11 % low. One smoke run of the
-       harness locked on band 0 with DAC 127; the named case is not finished.
-     - pending (``review_R14``)
+     - The sequencer steps the DAC half-way toward its end, then to the end, before it raises
+       cal_fail, at every kept band's far count (rtl/pennant_ctrl.sv, state EDGE).
+     - logic bench cases ``slow_n18_dac_low`` (ss tables, N = 18, DAC gain 11 % low, locks with
+       the DAC at 96), ``dac_half_step``, ``dac_full_step`` and ``band_gaps_ff_hot`` (ff/125 C
+       tables). The slow case's tables are the first-cut VCO's; the band plan against VL..VH with the
+       DAC's mismatch spread on the second-cut VCO at ss is still to check.
+     - logic case exists; band plan pending (``review_R14``)
    * - R15
      - A table of one run a point costs 400..770 CPU-minutes over the corners.
      - high
      - One transient per band and temperature that steps VCTRL through its levels.
-     - the vco bench (one transient per band, 659..1484 CPU-s a run); the model bench is not
-       run through yet.
-     - pending (``review_R15``, ``vco_bench_cpu``)
+     - the vco bench (one transient for every band at each temperature end, 150..299 CPU-s a
+       run); the model bench (408..515 CPU-s a corner).
+     - model bench over its target (``review_R15``, ``model_cpu``)

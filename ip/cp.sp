@@ -54,8 +54,12 @@ Npib  DUM DUM tp VDD pmos_lvt l=40n nfin=2         $ - input tied to the output
 Nnla yb yb VSS VSS nmos_lvt l=40n nfin=2          $ mirror load
 Nnlb DUM yb VSS VSS nmos_lvt l=40n nfin=2
 * -- preset: decode (static logic)
-Nipp PRB PRESET VDD VDD pmos_lvt l=20n nfin=2     $ PRESET inverter: ladder top and T-switch
+Nipp PRB PRESET VDD VDD pmos_lvt l=20n nfin=2     $ PRESET inverter: T-switch and the drivers below
 Nipn PRB PRESET VSS VSS nmos_lvt l=20n nfin=2
+Nlbp lbg PRB VDD VDD pmos_lvt l=20n nfin=6        $ ladder switch drivers: 540 and 720 fins of gate
+Nlbn lbg PRB VSS VSS nmos_lvt l=20n nfin=4
+Nltp ltg lbg VDD VDD pmos_lvt l=20n nfin=4
+Nltn ltg lbg VSS VSS nmos_lvt l=20n nfin=6
 Nis0p S0B PSEL0 VDD VDD pmos_lvt l=20n nfin=1     $ PSEL0 inverter
 Nis0n S0B PSEL0 VSS VSS nmos_lvt l=20n nfin=1
 Nis1p S1B PSEL1 VDD VDD pmos_lvt l=20n nfin=1     $ PSEL1 inverter
@@ -76,32 +80,39 @@ Ncp1 ghb PRESET VDD VDD pmos_lvt l=20n nfin=1     $ ghb = NAND2(PRESET, PSEL1): 
 Ncp2 ghb PSEL1 VDD VDD pmos_lvt l=20n nfin=1
 Ncn1 ghb PRESET cp1 VSS nmos_lvt l=20n nfin=2
 Ncn2 cp1 PSEL1 VSS VSS nmos_lvt l=20n nfin=2
-Ngpp gp gpb VDD VDD pmos_lvt l=20n nfin=3         $ true gates: each drives 96 switch fins
-Ngpn gp gpb VSS VSS nmos_lvt l=20n nfin=2
-Nglp gl glb VDD VDD pmos_lvt l=20n nfin=3
-Ngln gl glb VSS VSS nmos_lvt l=20n nfin=2
-Nghp gh ghb VDD VDD pmos_lvt l=20n nfin=3
-Nghn gh ghb VSS VSS nmos_lvt l=20n nfin=2
-* -- preset: 1.4 kOhm ladder, 0.5 mA while PRESET is high (switches counted in Ra and Rd)
-Nlt  lt PRB VDD VDD pmos_lvt l=20n nfin=240       $ ladder top switch, about 31 Ohm
-Ra   lt VH {509*rscale}                             $ with the switch: 0.54k, 0.386 of 1.4k
-Rb   VH VPRE {160*rscale}                           $ 0.114
-Rc   VPRE VL {160*rscale}                           $ 0.114
-Rd   VL lb {510*rscale}                             $ with the switch: 0.54k, 0.386
-Nlb  lb PRESET VSS VSS nmos_lvt l=20n nfin=180     $ ladder bottom switch, about 30 Ohm
+Ngpp gp gpb VDD VDD pmos_lvt l=20n nfin=6         $ switch gate drivers: each drives 224 fins
+Ngpn gp gpb VSS VSS nmos_lvt l=20n nfin=4
+Ngqp gq gp VDD VDD pmos_lvt l=20n nfin=6
+Ngqn gq gp VSS VSS nmos_lvt l=20n nfin=4
+Nglp gl glb VDD VDD pmos_lvt l=20n nfin=6
+Ngln gl glb VSS VSS nmos_lvt l=20n nfin=4
+Ngmp gm gl VDD VDD pmos_lvt l=20n nfin=6
+Ngmn gm gl VSS VSS nmos_lvt l=20n nfin=4
+Nghp gh ghb VDD VDD pmos_lvt l=20n nfin=6
+Nghn gh ghb VSS VSS nmos_lvt l=20n nfin=4
+Ngip gi gh VDD VDD pmos_lvt l=20n nfin=6
+Ngin gi gh VSS VSS nmos_lvt l=20n nfin=4
+* -- preset: 0.5 kOhm ladder, 1.4 mA while PRESET is high (switches counted in Ra and Rd).
+*    Its 125 Ohm at VPRE and the 35 Ohm switch charge C1 with about 10 ns at tt.
+Nlt  lt ltg VDD VDD pmos_rvt l=20n nfin=720       $ ladder top switch, about 12 Ohm (rvt: leaks into DUM when off)
+Ra   lt VH {181*rscale}                             $ with the switch: 193, 0.386 of 500
+Rb   VH VPRE {57*rscale}                            $ 0.114
+Rc   VPRE VL {57*rscale}                            $ 0.114
+Rd   VL lb {182*rscale}                             $ with the switch: 193, 0.386
+Nlb  lb lbg VSS VSS nmos_rvt l=20n nfin=540       $ ladder bottom switch, about 12 Ohm
 * -- preset: one switch from each tap to C1's node, one to VCTRL (slvt TGs conduct at mid-rail)
-Nw1n VPRE gp NC1 VSS nmos_slvt l=20n nfin=64      $ C1 charges through these: about 0.1 kOhm
-Nw1p VPRE gpb NC1 VDD pmos_slvt l=20n nfin=64
-Nw2n VL gl NC1 VSS nmos_slvt l=20n nfin=64
-Nw2p VL glb NC1 VDD pmos_slvt l=20n nfin=64
-Nw3n VH gh NC1 VSS nmos_slvt l=20n nfin=64
-Nw3p VH ghb NC1 VDD pmos_slvt l=20n nfin=64
+Nw1n VPRE gp NC1 VSS nmos_slvt l=20n nfin=192     $ C1 charges through these: about 35 Ohm
+Nw1p VPRE gq NC1 VDD pmos_slvt l=20n nfin=192
+Nw2n VL gl NC1 VSS nmos_slvt l=20n nfin=192
+Nw2p VL gm NC1 VDD pmos_slvt l=20n nfin=192
+Nw3n VH gh NC1 VSS nmos_slvt l=20n nfin=192
+Nw3p VH gi NC1 VDD pmos_slvt l=20n nfin=192
 Nv1n VPRE gp VCTRL VSS nmos_slvt l=20n nfin=32    $ VCTRL: about 0.2 kOhm
-Nv1p VPRE gpb VCTRL VDD pmos_slvt l=20n nfin=32
+Nv1p VPRE gq VCTRL VDD pmos_slvt l=20n nfin=32
 Nv2n VL gl VCTRL VSS nmos_slvt l=20n nfin=32
-Nv2p VL glb VCTRL VDD pmos_slvt l=20n nfin=32
+Nv2p VL gm VCTRL VDD pmos_slvt l=20n nfin=32
 Nv3n VH gh VCTRL VSS nmos_slvt l=20n nfin=32
-Nv3p VH ghb VCTRL VDD pmos_slvt l=20n nfin=32
+Nv3p VH gi VCTRL VDD pmos_slvt l=20n nfin=32
 * PRESET low: the unpowered ladder follows DUM (= VCTRL), so no node floats and the open
 * switches see only the follower's offset
 Ntn  VPRE PRB DUM VSS nmos_lvt l=20n nfin=4      $ T-switch: carries the open ladder switches' leakage
@@ -129,14 +140,19 @@ Cw_ya ya VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
 Cw_tp tp VSS {(0.15f+0.1f)*wire_scale}            $ 0.5 um
 Cw_yb yb VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
 Cw_prb PRB VSS {(0.15f+0.4f)*wire_scale}          $ 2 um
+Cw_ltg ltg VSS {(0.15f+0.4f)*wire_scale}          $ 2 um
+Cw_lbg lbg VSS {(0.15f+0.4f)*wire_scale}          $ 2 um
 Cw_s0b S0B VSS {(0.15f+0.2f)*wire_scale}          $ 1 um
 Cw_s1b S1B VSS {(0.15f+0.2f)*wire_scale}          $ 1 um
-Cw_gpb gpb VSS {(0.15f+0.4f)*wire_scale}          $ 2 um to the switch gates, each of six
-Cw_gp gp VSS {(0.15f+0.4f)*wire_scale}
-Cw_glb glb VSS {(0.15f+0.4f)*wire_scale}
+Cw_gpb gpb VSS {(0.15f+0.1f)*wire_scale}          $ 0.5 um: NAND to its driver
+Cw_gp gp VSS {(0.15f+0.4f)*wire_scale}            $ 2 um to the switch gates, each of six
+Cw_gq gq VSS {(0.15f+0.4f)*wire_scale}
+Cw_glb glb VSS {(0.15f+0.1f)*wire_scale}
 Cw_gl gl VSS {(0.15f+0.4f)*wire_scale}
-Cw_ghb ghb VSS {(0.15f+0.4f)*wire_scale}
+Cw_gm gm VSS {(0.15f+0.4f)*wire_scale}
+Cw_ghb ghb VSS {(0.15f+0.1f)*wire_scale}
 Cw_gh gh VSS {(0.15f+0.4f)*wire_scale}
+Cw_gi gi VSS {(0.15f+0.4f)*wire_scale}
 Cw_ap1 ap1 VSS {(0.15f+0.1f)*wire_scale}          $ 0.5 um stack nodes
 Cw_ap2 ap2 VSS {(0.15f+0.1f)*wire_scale}
 Cw_bp1 bp1 VSS {(0.15f+0.1f)*wire_scale}

@@ -1,32 +1,17 @@
-* dac7: 7-bit segmented load-bias DAC of the Pennant-clock VCO.
-* I_DAC = I_OFF + LSB*code, 24 uA at code 0, 40 uA at 64, 55.75 uA at 127 (0.25 uA a code),
-* drawn from the diode Nlb (VLB) that the VCO's PMOS loads mirror.
-*
-* How it works. The weights are conductances, not transistors: a resistor network from node y
-* to VSS (offset resistor R0, seven thermometer units Ru1..Ru7 of 16 LSB, binary Rb0..Rb3) is
-* held at y = VREF by a loop (OTA Nin1/Nin2 -> sink Ns -> diode Nlb -> half-size mirror Npb
-* -> y). So I(y) = VREF * G(code), and I_DAC = 2 * I(y) (Nlb:Npb = 8:4 fins).
-* VREF = 10 uA (copied from NBIAS) * Rref, so I_DAC = 2 * 10 uA * Rref * G(code): a ratio of
-* resistors of one kind times the reference current, free of rscale.
-* Transistor mismatch enters only as a gain error (OTA offset, Nlb:Npb ratio, NBIAS copy);
-* the code steps are set by resistor ratios and by switch resistance (about 1 % of each
-* branch, sized in proportion), so every step stays positive.
-* Thermometer decode: each unit's switch is a series/parallel network of NMOS gated straight
-* by D6..D4 (t1 = D6|D5|D4, t2 = D6|D5, t3 = D6|D5&D4, t4 = D6, t5 = D6&(D5|D4), t6 = D6&D5,
-* t7 = D6&D5&D4): 17 transistors and no logic gates. A series path gets k times the fins so
-* each conducting path has about the same resistance.
-* Trim: full scale and offset together scale with Rref (I_DAC ~ Rref); the offset alone is
-* R0 (I_OFF = 2*VREF/R0); the step alone is Ru1..Ru7 and Rb0..Rb3 scaled together (every
-* branch value divided by k multiplies the code slope by k).
-* Transistors: 33.
+* dac7: 7-bit segmented load-bias DAC of the Pennant-clock VCO (doc/notes/dac7.md).
 .subckt dac7 D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS
-* ---- reference: VREF = 10 uA * Rref
-Nm1  pd   NBIAS VSS VSS nmos_lvt l=40n nfin=2   $ same model, l and fins as the NBIAS diode: 10 uA
-Np1  pd   pd    VDD VDD pmos_lvt l=40n nfin=2   $ PMOS diode, 5 uA a fin
-Np2  vr   pd    VDD VDD pmos_lvt l=40n nfin=2   $ 10 uA into Rref
-Rref vr   VSS   {40k*rscale}                    $ VREF = Np2's copy (about 9.4 uA at tt) x 40k
-Cref vr   VSS   {1p*cscale}                     $ keeps VREF quiet: 40 ns with Rref
-* ---- OTA: holds y at VREF (5 transistors, tail 10 uA)
+* ---- reference: VREF = 40 uA * Rref
+* The copies are 4x the NBIAS diode at its current density, so I_DAC keeps the bias's
+* temperature law while their mismatch halves (the DAC's own gain sigma 27.0 -> 17.0 % at
+* tt, -40 C).
+Nm1  pd   NBIAS VSS VSS nmos_lvt l=40n nfin=8   $ 4x the NBIAS diode: 40 uA
+Np1  pd   pd    VDD VDD pmos_lvt l=40n nfin=8   $ PMOS diode, 5 uA a fin
+Np2  vr   pd    VDD VDD pmos_lvt l=40n nfin=8   $ 40 uA into Rref
+Rref vr   VSS   {10k*rscale}                    $ VREF = Np2's copy (about 37.6 uA at tt) x 10k
+Cref vr   VSS   {1p*cscale}                     $ keeps VREF quiet: 10 ns with Rref
+* ---- OTA: holds y at VREF (tail 10 uA)
+* A 16-fin pair with 8-fin loads cut the gain sigma only from 17.0 to 16.6 % and raised I_DAC
+* by 3.2 % at 125 C (0.3 % at -40 C), a change of the temperature law the VCO is trimmed to.
 Nt   tl   NBIAS VSS VSS nmos_lvt l=40n nfin=2   $ tail, copy of NBIAS: 10 uA
 Nin1 o1   vr    tl  VSS nmos_slvt l=40n nfin=4  $ slvt pair: low VGS leaves the tail room at the lowest VREF (ff)
 Nin2 o2   y     tl  VSS nmos_slvt l=40n nfin=4  $ 4 fins: offset sigma 10 mV (a gain error only)
@@ -75,6 +60,14 @@ Ru7  y    a7    {203.7k*rscale}
 Nu7a a7   D4    m7a VSS nmos_lvt l=20n nfin=6   $ t7 = D6 & D5 & D4: 6 fins each
 Nu7b m7a  D5    m7b VSS nmos_lvt l=20n nfin=6
 Nu7c m7b  D6    VSS VSS nmos_lvt l=20n nfin=6
+* ---- bleeds: series-stack midpoints
+* Each midpoint is otherwise held only by two off devices when its unit is off, and .op at
+* reltol 1e-5 does not converge there at -40 C. 0.3 nA at y is under 0.3 % of an LSB.
+Rl3  m3   VSS   {1e9*rscale}
+Rl5  m5   VSS   {1e9*rscale}
+Rl6  m6   VSS   {1e9*rscale}
+Rl7a m7a  VSS   {1e9*rscale}
+Rl7b m7b  VSS   {1e9*rscale}
 * ---- wire loads: 0.15 fF + 0.2 fF/um of estimated route
 Cw_pd  pd  VSS {(0.15f+0.4f)*wire_scale}        $ 2 um
 Cw_vr  vr  VSS {(0.15f+0.8f)*wire_scale}        $ 4 um

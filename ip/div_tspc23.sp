@@ -1,9 +1,11 @@
 * div_tspc23: first 2/3 cell of the feedback divider, TSPC on CKIN's rising edge
 .subckt div_tspc23 CKIN CKOUT MODIN MODOUT P HOLD VDD VSS
 * ---- flip-flop 1: Q1b = registered NAND(Q1b, Q2b)
-Np1c  a1  CKIN VDD VDD pmos_lvt l=20n nfin=3   $ clock head of the p-latch: X1 must charge in half a 9 GHz period
-Np1a  X1  Q1b  a1  VDD pmos_lvt l=20n nfin=2   $ NAND pull-up, parallel pair
-Np1b  X1  Q2b  a1  VDD pmos_lvt l=20n nfin=2
+* The clock device sits next to X1: with it at the rail, a1's charge spilled onto a low X1
+* when Q1b fell, and Y1 leaked away through X1's 0.2 V at 125 C (cell divided by 1).
+Np1a  a1  Q1b  VDD VDD pmos_lvt l=20n nfin=2   $ NAND pull-up, parallel pair
+Np1b  a1  Q2b  VDD VDD pmos_lvt l=20n nfin=2
+Np1c  X1  CKIN a1  VDD pmos_lvt l=20n nfin=3   $ clock of the p-latch: X1 must charge in half a 9 GHz period
 Nn1a  X1  Q1b  b1  VSS nmos_lvt l=20n nfin=2   $ NAND pull-down, 2 in series
 Nn1b  b1  Q2b  VSS VSS nmos_lvt l=20n nfin=2
 Np2   Y1  CKIN VDD VDD pmos_lvt l=20n nfin=2   $ precharge of Y1 while CKIN is low
@@ -16,9 +18,9 @@ Nn3b  d1  CKIN VSS VSS nmos_lvt l=20n nfin=2   $ while Y1 is still falling
 Np4   CKOUT Q1b VDD VDD pmos_lvt l=20n nfin=3  $ P/N 3/2 for equal edges into about 1.5 fF
 Nn4   CKOUT Q1b VSS VSS nmos_lvt l=20n nfin=2
 * ---- flip-flop 2: MB = registered NAND(Q1, MODIN)
-Np5c  a2  CKIN VDD VDD pmos_lvt l=20n nfin=3   $ same p-latch as flip-flop 1
-Np5a  X2  CKOUT a2 VDD pmos_lvt l=20n nfin=2
-Np5b  X2  MODIN a2 VDD pmos_lvt l=20n nfin=2
+Np5a  a2  CKOUT VDD VDD pmos_lvt l=20n nfin=2 $ same p-latch as flip-flop 1
+Np5b  a2  MODIN VDD VDD pmos_lvt l=20n nfin=2
+Np5c  X2  CKIN a2  VDD pmos_lvt l=20n nfin=3
 Nn5a  X2  CKOUT b2 VSS nmos_lvt l=20n nfin=2
 Nn5b  b2  MODIN VSS VSS nmos_lvt l=20n nfin=2
 Np6   Y2  CKIN VDD VDD pmos_lvt l=20n nfin=2

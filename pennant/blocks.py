@@ -10,11 +10,22 @@ import numpy as np
 from . import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-TMAX = 5e-12  # every run that feeds the model or the loop: 50 steps a cycle at 4 GHz
-# chgtol 1e-16 (default 1e-14) tightens the step control at the logic edges. It does not cure
-# the stops at ff/-40 C with TMAX 5 ps (doc/notes/loop-corners.md): some decks run through with
-# it, others still stop with 'Timestep too small'.
-OPTIONS = ".options method=trap chgtol=1e-16"
+# Every run that feeds the model or the loop at a corner takes the same largest step. At ff a
+# 5 ps step crosses whole logic edges at -40 C, Newton fails on one of them and ngspice never
+# recovers (doc/notes/loop-corners.md), so ff takes 2.5 ps; elsewhere 2.5 ps costs 1.3..1.6x.
+TMAX_BY_PROCESS = {"ff": 2.5e-12}
+TMAX_OTHERS = 5e-12
+
+
+def tmax(process=None):
+    """Largest step at a process, the run's own ($SIGNOFF_PROCESS) by default."""
+    if process is None:
+        process = os.environ.get("SIGNOFF_PROCESS", "")
+    return TMAX_BY_PROCESS.get(process, TMAX_OTHERS)
+
+
+TMAX = tmax()
+OPTIONS = ".options method=trap chgtol=1e-16"  # chgtol: shorter steps at the edges, fewer retries
 SETTLE = 8e-9  # power-up until the coupled rings run steadily
 STEP_SETTLE = 3e-9  # after a VCTRL step
 WINDOW = 3e-9  # frequency window at each level

@@ -1,32 +1,4 @@
-"""pennant_ctrl in Icarus through cocotb, closed around the sampled plant; also the logic bench.
-
-API outside the simulator (the logic bench, the model bench):
-
-  result = run("tests/logic/logic_cases.py", out="build/x", testcase=None, env={"KEY": "text"}, seed=1)
-  result.tests     {test name: True if it passed}, every test of the module, in order
-  result.figures   [(test name, figure name, value)] as the tests recorded them
-  result.cpu_s     CPU seconds of the build and the simulation
-  CosimError       the simulation could not run (no RTL, no Icarus, a compile error, a crash, a
-                   test of the module missing from the results): never a failed test
-
-API inside a cocotb test (the test module imports pennant.cosim):
-
-  bench = await Harness.start(dut, plant, "name")   REF at the plant's fref; reset held, then
-                                               released; figures are recorded under the name
-  await bench.write(ADDR, value)               one write on the register port
-  value = await bench.read(ADDR)
-  await bench.cycles(n)                        n REF cycles
-  k = await bench.until(lambda b: b.status & LOCK, limit)   REF cycles taken, or None at the limit
-  bench.controls                               the logic's outputs at the last REF edge (plant.Controls)
-  bench.status                                 STATUS as read by the last read (see read_status)
-  bench.override = callable(controls) -> plant.Cycle   replaces plant.step (FB driven directly)
-  bench.figure(name, value)                    recorded for the caller, printed by the logic bench
-
-Each REF edge the harness reads the logic's outputs (ReadOnly), steps the plant one reference
-cycle, and places FB's rising edges at the times the plant gives, each high for FB_HIGH. VC_HI,
-VC_LO and CNT change OUT_DELAY after the REF edge that clocks them. A logic output that is X or Z
-after reset fails the test.
-"""
+"""pennant_ctrl in Icarus through cocotb, closed around the sampled plant; also the logic bench."""
 
 import json
 import os
@@ -108,14 +80,17 @@ def run(test_module, out, testcase=None, env=None, seed=1, sources=None, topleve
         results.unlink()
     log = out / "sim.log"
     extra = {FIGURES_ENV: str(figures_file), "COCOTB_ANSI_OUTPUT": "0", **(env or {})}
-    # the runner hands the simulator its own sys.path as PYTHONPATH
-    for folder in (str(module.parent), str(ROOT)):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
 
+    # The runner replaces PYTHONPATH by this process's sys.path, so the test module's folder and
+    # the project's root go there for the run only.
+    saved_path = list(sys.path)
+    sys.path[:0] = [folder for folder in (str(module.parent), str(ROOT)) if folder not in sys.path]
+    # Under pytest the runner exits on a failed test; without this a failed case would look
+    # like a crash there and nowhere else.
+    pytest_test = os.environ.pop("PYTEST_CURRENT_TEST", None)
     before = _children_cpu()
-    runner = get_runner("icarus")
     try:
+        runner = get_runner("icarus")
         runner.build(sources=[str(s) for s in sources], hdl_toplevel=toplevel, build_dir=str(out / "sim_build"),
                      timescale=("1ps", "1fs"), always=True, log_file=str(out / "build.log"))
         runner.test(test_module=module.stem, hdl_toplevel=toplevel, build_dir=str(out / "sim_build"),
@@ -125,6 +100,10 @@ def run(test_module, out, testcase=None, env=None, seed=1, sources=None, topleve
         raise CosimError(f"the simulation stopped (exit {error.code}); see {log}") from None
     except Exception as error:  # a failed build raises from the runner
         raise CosimError(f"the co-simulation could not run: {error}") from None
+    finally:
+        sys.path[:] = saved_path
+        if pytest_test is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = pytest_test
     cpu = _children_cpu() - before
 
     if not results.is_file():
@@ -158,6 +137,7 @@ class Harness:
         self.override = None
         self.tasks = []
         self.count = 0
+        self.released_at = 0
         self.test = ""
         self._figures = os.environ.get(FIGURES_ENV)
 
@@ -189,6 +169,11 @@ class Harness:
         bench.tasks.append(cocotb.start_soon(bench._drive()))
         await RisingEdge(dut.clk)
         dut.rst_n.value = 1
+        bench.released_at = bench.count
+
+        # The REF domain leaves reset through two flops: a write before that is lost.
+        for _ in range(2):
+            await RisingEdge(dut.clk)
         return bench
 
     def stop(self):
@@ -199,12 +184,14 @@ class Harness:
     def _read_controls(self):
         from .plant import Controls
 
+        # The simulator's bit strings are read directly, since building cocotb's LogicArray for
+        # eleven ports took a third of each cycle (cocotb 2.1, pinned in requirements.txt).
         values = {}
-        for port, field in zip(OUTPUTS, FIELDS):
-            value = getattr(self.dut, port).value
-            if not value.is_resolvable:
-                raise AssertionError(f"output {port} is {value} at cycle {self.count}")
-            values[field] = int(value)
+        for field, handle in self._outputs:
+            bits = handle._handle.get_signal_val_binstr()
+            if bits.strip("01"):
+                raise AssertionError(f"output {handle._name} is {bits} at cycle {self.count}")
+            values[field] = int(bits, 2)
         return Controls(**values)
 
     async def _drive(self):
@@ -212,28 +199,38 @@ class Harness:
         from cocotb.utils import get_sim_time
 
         dut = self.dut
+        self._outputs = [(field, getattr(dut, port)) for port, field in zip(OUTPUTS, FIELDS)]
+        inputs = {name: getattr(dut, name) for name in ("vc_hi", "vc_lo", "cnt", "fb")}
+        written = {"vc_hi": 0, "vc_lo": 0, "cnt": 0}  # as start() left them
         pending = []  # (step, order, signal, value)
         period = self.steps(self.tref)
+        out_delay, fb_high = self.steps(OUT_DELAY), self.steps(FB_HIGH)
+        edge, settled = RisingEdge(dut.clk), ReadOnly()
         while True:
-            await RisingEdge(dut.clk)
-            await ReadOnly()
+            await edge
+            await settled
             now = get_sim_time("step")
             self.controls = self._read_controls()
             cycle = self.override(self.controls) if self.override else self.plant.step(self.controls)
             self.count += 1
-            out = now + self.steps(OUT_DELAY)
-            pending += [(out, 0, "vc_hi", cycle.vc_hi), (out, 1, "vc_lo", cycle.vc_lo), (out, 2, "cnt", cycle.cnt)]
+
+            # Only changes are written: most cycles of a lock run carry one FB pulse and nothing else.
+            for order, (name, value) in enumerate((("vc_hi", cycle.vc_hi), ("vc_lo", cycle.vc_lo), ("cnt", cycle.cnt))):
+                if written[name] != value:
+                    pending.append((now + out_delay, order, name, value))
+                    written[name] = value
             for t in cycle.fb:
                 rise = now + max(1, int(round(t / self.precision)))
-                pending += [(rise, 3, "fb", 1), (rise + self.steps(FB_HIGH), 4, "fb", 0)]
+                pending += [(rise, 3, "fb", 1), (rise + fb_high, 4, "fb", 0)]
             pending.sort()
-            at = now
+            at = now  # still in ReadOnly: a Timer must come before any write
             while pending and pending[0][0] < now + period:
                 step, _, name, value = pending.pop(0)
+                step = max(step, now + 1)
                 if step > at:
                     await Timer(step - at, unit="step")
                     at = step
-                getattr(dut, name).value = value
+                inputs[name].value = value
 
     # register port
     async def write(self, addr, value):
@@ -291,19 +288,23 @@ class Harness:
 LOGIC_CASES = ROOT / "tests/logic/logic_cases.py"
 
 
-def main(argv=None):
+def main(cases=LOGIC_CASES):
     """The logic bench: every case of tests/logic/logic_cases.py; prints failures and one line a case."""
     out = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
     try:
-        result = run(LOGIC_CASES, out / "cosim")
+        result = run(cases, out / "cosim")
     except CosimError as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
     for test, name, value in result.figures:
-        print(f"{test}.{name} = {value}")
+        print(f"{test}_{name} = {value}")
     for name, passed in result.tests.items():
         print(f"fail_{name} = {0 if passed else 1}")
-    print(f"cpu_s = {result.cpu_s:.1f}")
+    missed = [name for name, passed in result.tests.items() if not passed]
+    if missed:
+        print(f"failed cases: {', '.join(missed)} (see {result.log})")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {result.cpu_s + own.ru_utime + own.ru_stime:.1f}")
     print(f"failures = {result.failures}")
     return 0
 

@@ -15,14 +15,25 @@ CODES = 128
 MID = 64
 VCTRL = 0.35
 TARGET = 4e9
-FIRST_BAND = 3  # nearest 4 GHz at tt in the VCO's tuning table (doc/notes/vco.md)
-BAND_STEP = 0.105  # about one band step of f, to guess the nearest band from a first run
-LEVELS = 5  # VLB points of the transient
+FIRST_BAND = {"tt": 3, "ss": 0, "ff": 5}  # nearest 4 GHz at VCTRL 0.35 V in the vco bench's tables (doc/notes/vco.md)
+BAND_STEP = 0.145  # about one band step of f, to guess the nearest band from a first run
+LEVELS = 4  # VLB points of the transient (a cubic through them)
 VLB_MARGIN = 0.003  # V beyond the lowest and highest VLB of every sweep
-VLB_R, VLB_C = 500, "1p"  # VLB's source: 500 Ohm and the DAC's own 1 pF to VDD (settles in the step time)
+VLB_R, VLB_C = 100, "1p"  # VLB's source: 100 Ohm and the DAC's own 1 pF to VDD (0.1 ns)
+VLB_SETTLE = 2e-9  # after a VLB step
+CELLS = 6  # vco_cells on VLB
+# Looser tolerances let single codes land off the curve: 0.04 uA at the default 1e-3, and at
+# 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md).
+SWEEP_OPTIONS = "reltol=1e-5"
+# Some seeds' sweeps stop on a singular matrix at an inner device node. 1 nS on every node
+# runs them through but moved VLB by up to 0.3 mV at single codes (ss, -40 C, seed 3), so it
+# serves only to retry a sweep that stopped.
+RETRY_OPTIONS = "reltol=1e-5 rshunt=1e9"
+SWEEP_STEP = 0.25  # codes a sweep point
 
-# Mismatch: delvtrand on every transistor of dac7, drawn from numpy's default_rng(seed), sigma
-# 10 mV x sqrt(2 / nfin). The bias block and the VCO's loads stay nominal (doc/notes/dac7.md).
+# Mismatch: delvtrand on every transistor of the sweep deck (bias, dac7 and the VCO's devices
+# on VLB), drawn from numpy's default_rng(seed), sigma 10 mV x sqrt(2 / nfin). The VCO of the
+# f(VLB) transient stays nominal.
 SEEDS = tuple(range(1, 11))
 SIGMA_2FIN = 0.010
 
@@ -72,15 +83,6 @@ def span_pct(f_codes):
     return 100 * (f[0] / f[MID] - 1), 100 * (f[-1] / f[MID] - 1)
 
 
-def narrowest(spans):
-    """The narrowest low and high span of several (low, high) pairs: the low end nearest code
-    64 (largest) and the high end nearest it (smallest), each from its own case."""
-    spans = list(spans)
-    if not spans or any(len(pair) != 2 or not all(math.isfinite(v) for v in pair) for pair in spans):
-        raise DacError("need one or more (low, high) spans of numbers")
-    return max(low for low, _ in spans), min(high for _, high in spans)
-
-
 def vlb_levels(sweeps, count=LEVELS, margin=VLB_MARGIN):
     """count VLB levels from just below the lowest to just above the highest VLB of the sweeps."""
     values = np.concatenate([np.asarray(s, float) for s in sweeps])
@@ -90,26 +92,31 @@ def vlb_levels(sweeps, count=LEVELS, margin=VLB_MARGIN):
 
 
 def read_sweep(path):
-    """(vlb, idac) of a 128-code sweep written by wrdata: columns code, VLB, code, I(Nlb)."""
+    """(vlb, idac) at every code of a sweep written by wrdata (columns code, VLB, code, I(Nlb)),
+    from its points at whole codes."""
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise DacError(f"cannot read sweep {path}: {error}") from None
-    if rows.shape != (CODES, 4) or not np.all(np.isfinite(rows)):
-        raise DacError(f"{path}: expected {CODES} rows of 4 numbers, found shape {rows.shape}")
-    if not np.allclose(rows[:, 0], np.arange(CODES)):
-        raise DacError(f"{path}: the sweep's codes are not 0..{CODES - 1}")
+    if rows.shape[1:] != (4,) or not np.all(np.isfinite(rows)):
+        raise DacError(f"{path}: expected rows of 4 numbers, found shape {rows.shape}")
+    rows = rows[np.abs(rows[:, 0] - np.round(rows[:, 0])) < 1e-6]
+    if rows.shape[0] != CODES or not np.allclose(rows[:, 0], np.arange(CODES)):
+        raise DacError(f"{path}: the sweep's whole codes are not 0..{CODES - 1}")
     return rows[:, 1], -rows[:, 3]
 
 
 def nearest_band(band, f, rising=False):
-    """The band nearest TARGET, guessed from f in one band and about BAND_STEP a band."""
-    shift = round(math.log(f / TARGET) / math.log(1 + BAND_STEP))
-    return min(7, max(0, band - shift if rising else band + shift))
+    """The band to measure: this one while f lies within one band step of TARGET, else the band
+    nearest TARGET, guessed from f and about BAND_STEP a band."""
+    shift = math.log(f / TARGET) / math.log(1 + BAND_STEP)
+    if abs(shift) <= 1:
+        return band
+    return min(7, max(0, band - round(shift) if rising else band + round(shift)))
 
 
 # ---- decks --------------------------------------------------------------------------------
-def devices(netlist_text, cell="dac7"):
+def devices(netlist_text, cell):
     """(name, nfin) of every transistor of a subcircuit."""
     found = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text)
     if not found:
@@ -120,35 +127,66 @@ def devices(netlist_text, cell="dac7"):
     return [(name.lower(), int(nfin)) for name, nfin in pairs]
 
 
-def mismatch_lines(names, seed):
+def vlb_gates(netlist_text):
+    """The vco_cell's devices whose gate is VLB, as (name, model, l, nfin)."""
+    found = re.search(r"(?ims)^\.subckt\s+vco_cell\b(.*?)^\.ends", netlist_text)
+    if not found:
+        raise DacError("no subcircuit vco_cell in the netlist")
+    gates = re.findall(r"(?im)^(N\w+)\s+\S+\s+VLB\s+\S+\s+\S+\s+(\w+)\s+l=(\S+)\s+nfin=(\d+)", found[1])
+    if not gates:
+        raise DacError("no device of vco_cell has its gate on VLB")
+    return gates
+
+
+def instances(netlist_text):
+    """Every transistor of the sweep deck as (alter path, nfin)."""
+    found = [(f"n.xbias.{name}", nfin) for name, nfin in devices(netlist_text, "bias")]
+    found += [(f"n.xdac.{name}", nfin) for name, nfin in devices(netlist_text, "dac7")]
+    found += [("npr", 8)]
+    found += [(f"nload{k}_{name.lower()}", int(nfin)) for k in range(CELLS) for name, _, _, nfin in vlb_gates(netlist_text)]
+    return found
+
+
+def mismatch_lines(paths, seed):
+    """delvtrand of every device from the seed's own draw."""
     rng = np.random.default_rng(seed)
-    return [f"alter @n.xdac.{name}[delvtrand] = {SIGMA_2FIN * math.sqrt(2 / nfin) * rng.standard_normal():.6g}"
-            for name, nfin in names]
+    return [f"alter @{path}[delvtrand] = {SIGMA_2FIN * math.sqrt(2 / nfin) * rng.standard_normal():.6g}"
+            for path, nfin in paths]
 
 
 def code_bits():
-    """The code as a bench voltage vc split into D0..D6, each through 1 kOhm."""
+    """The code as a bench voltage vc split into D0..D6, each through 1 kOhm. Between codes
+    every bit ramps from its value at floor(vc) to that at the next code, so a sweep in steps
+    under one code passes the switches through their states continuously and each point
+    starts from its neighbour."""
     lines = ["Vc vc 0 0"]
+    n, f = "floor(v(vc))", "(v(vc)-floor(v(vc)))"
     for k in range(7):
-        lines.append(f"Bd{k} d{k}_s 0 V = {{vdd}}*(floor((v(vc)+0.5)/{2 ** k}) - 2*floor((v(vc)+0.5)/{2 ** (k + 1)}))")
+        low = f"(floor({n}/{2 ** k}) - 2*floor({n}/{2 ** (k + 1)}))"
+        high = f"(floor(({n}+1)/{2 ** k}) - 2*floor(({n}+1)/{2 ** (k + 1)}))"
+        lines.append(f"Bd{k} d{k}_s 0 V = {{vdd}}*((1-{f})*{low} + {f}*{high})")
         lines.append(f"Rd{k} d{k}_s d{k} 1k")
     return "\n".join(lines)
 
 
-def vco_loads():
-    """The six vco_cells of the two rings on VLB, inputs at the ring's common mode, VCTRL 0.35 V."""
-    lines = [f"Vcl vctrl 0 {VCTRL}", "Vcm cm 0 0.47"]
-    for k in range(6):
-        lines.append(f"Xload{k} cm cm lp{k} ln{k} vctrl vlb cm cm vdd 0 vco_cell")
-    return "\n".join(lines)
+def vlb_loads(netlist_text):
+    """VLB's DC load: the gates on VLB of the rings' six vco_cells, with the route."""
+    lines = []
+    for k in range(CELLS):
+        for name, model, length, nfin in vlb_gates(netlist_text):
+            lines.append(f"Nload{k}_{name.lower()} ld{k} vlb vdd vdd {model} l={length} nfin={nfin}")
+        lines.append(f"Rld{k} ld{k} 0 10k")
+    return "\n".join(lines + [blocks.routes({"vlb"})])
 
 
-def sweep_deck(names):
-    runs = [("nominal", [])] + [(f"seed{seed}", mismatch_lines(names, seed)) for seed in SEEDS]
-    body = []
-    for tag, alters in runs:
-        body += alters
-        body += ["dc vc 0 127 1", f"wrdata dac_{tag}.txt v(vlb) @n.xdac.nlb[ids]"]
+def runs(netlist_text):
+    """(tag, alter lines) of the nominal sweep and of every seed."""
+    paths = instances(netlist_text)
+    return [("nominal", [])] + [(f"seed{seed}", mismatch_lines(paths, seed)) for seed in SEEDS]
+
+
+def sweep_deck(netlist_text, tag, alters, options=SWEEP_OPTIONS):
+    """One DC sweep over every code, written to dac_TAG.txt."""
     return f"""Vdd vdd 0 {{vdd}}
 Ven en_s 0 {{vdd}}
 Ren en_s en 10
@@ -156,14 +194,29 @@ Ren en_s en 10
 Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8
 {code_bits()}
 {blocks.dac7()}
-{vco_loads()}
+{vlb_loads(netlist_text)}
 .nodeset v(vlb)=0.3 v(xdac.y)=0.38 v(xdac.o2)=0.35
-.options reltol=1e-5 itl1=500 itl2=500
+.options {options}
 .control
 save v(vlb) @n.xdac.nlb[ids]
-{chr(10).join(body)}
+{chr(10).join(alters)}
+dc vc 0 {CODES - 1} {SWEEP_STEP}
+wrdata dac_{tag}.txt v(vlb) @n.xdac.nlb[ids]
 echo {spice.DONE}
 .endc"""
+
+
+def sweep(bench, netlist_text, tag, alters):
+    """VLB and I_DAC of every code; a sweep that stopped is run once more with RETRY_OPTIONS.
+    Returns (vlb, idac, retried)."""
+    try:
+        bench.run(sweep_deck(netlist_text, tag, alters), f"dac_{tag}", 5)
+        retried = False
+    except spice.SpiceError:
+        bench.run(sweep_deck(netlist_text, tag, alters, RETRY_OPTIONS), f"dac_{tag}_retry", 5)
+        retried = True
+    vlb, idac = read_sweep(bench.folder / f"dac_{tag}.txt")
+    return vlb, idac, retried
 
 
 def vlb_deck(bench, band, levels, steps, stop, name):
@@ -185,7 +238,7 @@ def vlb_deck(bench, band, levels, steps, stop, name):
 
 
 def vlb_sweep(bench, band, levels):
-    windows, steps = sweep_times(len(levels))
+    windows, steps = sweep_times(len(levels), step_settle=VLB_SETTLE)
     name = f"vco_vlb_b{band}"
     bench.run(vlb_deck(bench, band, levels, steps, windows[-1][1], name), name, 30)
     t, v = measure.read_columns(bench.folder / f"{name}.txt", ["ck"])["ck"]
@@ -199,14 +252,19 @@ def vlb_sweep(bench, band, levels):
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     bench = Blocks()
-    names = devices(Path(bench.cells).read_text())
+    netlist = Path(bench.cells).read_text()
 
-    bench.run(sweep_deck(names), "dac_sweeps", 20)
-    sweeps = {"nominal": read_sweep(bench.folder / "dac_nominal.txt")}
-    sweeps |= {f"seed{seed}": read_sweep(bench.folder / f"dac_seed{seed}.txt") for seed in SEEDS}
+    sweeps, retried = {}, []
+    for tag, alters in runs(netlist):
+        vlb, idac, again = sweep(bench, netlist, tag, alters)
+        sweeps[tag] = (vlb, idac)
+        retried += [tag] if again else []
 
     levels = vlb_levels([vlb for vlb, _ in sweeps.values()])
-    band = FIRST_BAND
+    process = blocks.environment("SIGNOFF_PROCESS")
+    if process not in FIRST_BAND:
+        raise DacError(f"no first band for process {process}")
+    band = FIRST_BAND[process]
     # VLB falls as the code rises, so the levels run from the highest f down
     freqs = vlb_sweep(bench, band, levels)
     f_mid = np.interp(sweeps["nominal"][0][MID], levels, freqs)
@@ -216,10 +274,11 @@ def main(argv=None):
         freqs = vlb_sweep(bench, band, levels)
 
     print(f"band = {band}")
+    print(f"sweeps_retried = {len(retried)}    ({', '.join(retried) or 'none'})")
+    print(f"mismatch_sigma_2fin_mv = {SIGMA_2FIN * 1e3:g}    (delvtrand, x sqrt(2/nfin), seeds {SEEDS[0]}..{SEEDS[-1]})")
     for level, f in zip(levels, freqs):
         print(f"f_vlb_ghz = {f / 1e9:.6g}    (VLB {level:.4f} V)")
 
-    spans = []
     nominal_fs = None
     for tag, (vlb, idac) in sweeps.items():
         f = code_frequencies(levels, freqs, vlb)
@@ -236,12 +295,10 @@ def main(argv=None):
             print(f"idac64_ua = {idac[MID] * 1e6:.6g}")
             print(f"idac127_ua = {idac[-1] * 1e6:.6g}")
         else:
-            spans.append((low, high))
+            print(f"seed_span_low_pct = {low:.6g}    ({tag})")
+            print(f"seed_span_high_pct = {high:.6g}    ({tag})")
             print(f"fullscale_err_pct = {100 * (full / nominal_fs - 1):.6g}    ({tag})")
             print(f"idac64_err_pct = {100 * (idac[MID] / nominal_i64 - 1):.6g}    ({tag})")
-    low, high = narrowest(spans)
-    print(f"seed_span_low_pct = {low:.6g}")
-    print(f"seed_span_high_pct = {high:.6g}")
     print(f"cpu_s = {bench.cpu():.1f}")
     return 0
 

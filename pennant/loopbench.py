@@ -15,7 +15,9 @@ It prints settled_err_pct, agree_err_pct and power_mw (the rows' figures) with t
 point behind them and the CPU time. Any failed simulation or measurement exits non-zero.
 
 --behav NAMES swaps the named blocks for the bench-only stand-ins in benches/behav/ (the
-swap study behind the first loop; no row reads those runs).
+swap study behind the first loop; no row reads those runs). --r10 BAND runs design review R10
+instead: ten reference cycles from VCTRL and C1's node at 0.56 V against the model (a one-off
+run at ss, recorded in doc/notes/loop-corners.md; no row reads it).
 """
 
 import argparse
@@ -34,6 +36,9 @@ VPRE = 0.35
 STEP = 0.10  # the phase step, as a share of Tref
 STOP = 300e-9  # length of the loop run after the first REF edge
 LAST = 20  # reference cycles judged for settling
+R10_START = 0.56  # review R10: where the UP source has least headroom at ss
+R10_CYCLES = 10
+R10_SLOW = 0.01  # the oscillator 1 % slow at R10_START, so that UP does the correcting
 BAND_CODES = range(8)
 BenchError = BlockError
 
@@ -41,6 +46,7 @@ BenchError = BlockError
 class Bench(blocks.Blocks):
     def __init__(self, behav=()):
         super().__init__(behav)
+        self.dac = DAC_MID
         self.state = {}  # node voltages of the settled open loop, the closed run's start
 
     def pll_text(self):
@@ -131,10 +137,11 @@ class Bench(blocks.Blocks):
         to `stop`, writing every node's voltage; "run": the closed loop from the snapshot `state`
         with VCTRL and C1's node at the lock voltage, REF's first edge at tdref."""
         held = mode in ("pre", "snap")
-        lines = [self.pll_text(), "Vdd vdd 0 {vdd}", self.pins(band),
+        lines = [self.pll_text(), "Vdd vdd 0 {vdd}", self.pins(band, self.dac),
                  f"Vref ref_s 0 PULSE(0 {{vdd}} {tdref} 15p 15p {TREF / 2 - 15e-12} {TREF})", "Rref ref_s ref 100",
                  self.pll_instance()]
-        start = [self.kick("xpll.xvco"), self.reference_ic("xpll."), self.dcc_ic("xpll."), self.supplies_ic(band)]
+        start = [self.kick("xpll.xvco"), self.reference_ic("xpll.", dac=self.dac), self.dcc_ic("xpll."),
+                 self.supplies_ic(band, self.dac)]
         c1 = c1_node((ROOT / "ip/top/pll.sp").read_text())
         if held:
             lines += [f"Vhold vctrl 0 {vlock}", f".ic v({c1})={vlock}", *start]
@@ -258,6 +265,54 @@ class Bench(blocks.Blocks):
         print(f"agree_err_pct = {agree:.5f}")
         print(f"power_mw = {power * 1e3:.5f}")
 
+    # review R10 --------------------------------------------------------------------------
+    def dac_for(self, band, vctrl, target):
+        """DAC code that puts the oscillator at `target` (Hz) at `vctrl`: two runs, codes 64 and 32,
+        and a straight line through them."""
+        (f_mid,), (f_low,) = self.vco_sweep(band, DAC_MID, [vctrl]), self.vco_sweep(band, DAC_MID - 32, [vctrl])
+        if f_mid == f_low:
+            raise BenchError(f"the DAC does not move the oscillator in band {band} at {vctrl:.3f} V")
+        code = int(round(DAC_MID - 32 * (f_mid - target) / (f_mid - f_low)))
+        if not 0 <= code <= 127:
+            raise BenchError(f"band {band} needs DAC code {code} for {target / 1e9:.4f} GHz at {vctrl:.3f} V "
+                             f"({f_low / 1e9:.4f} GHz at 32, {f_mid / 1e9:.4f} GHz at 64): choose another band")
+        return code
+
+    def start_high(self, band):
+        """Ten reference cycles from VCTRL and C1's node at R10_START, the oscillator set 1 % slow
+        there by the DAC and REF 10 % of Tref ahead of FB, against the model fed with the pump's
+        currents and the oscillator's gain measured at R10_START."""
+        self.reference_state()
+        self.dac = self.dac_for(band, R10_START, F_LOCK * (1 - R10_SLOW))
+        volts = [R10_START - 0.05, R10_START, R10_START + 0.05]
+        fit = np.polyfit(volts, self.vco_sweep(band, self.dac, volts), 2)
+        f_start, kvco = np.polyval(fit, R10_START), np.polyval(np.polyder(fit), R10_START)
+        iup, idn = self.pump(R10_START)
+        tdref = self.start_state(band, R10_START) - STEP * TREF
+        stop = tdref + (R10_CYCLES + 0.5) * TREF
+        self.run(self.loop_deck(band, R10_START, tdref, stop, "r10", "run"), "r10", 30)
+        waves = measure.read_columns(self.folder / "r10.txt", ["ref", "fb", "vctrl", "idd"])
+        ref = measure.crossings(*waves["ref"], self.vdd / 2)
+        fb = measure.crossings(*waves["fb"], self.vdd / 2)
+        errors = measure.phase_errors(ref, fb[fb > ref[0] - TREF / 2], TREF, stop)
+        if errors.size < R10_CYCLES:
+            raise BenchError(f"only {errors.size} of {R10_CYCLES} reference cycles in the R10 run")
+        r1, c1, c2 = netlist.loop_filter(Path(self.cells).read_text(), self.params)
+        loop = model.Loop(r1=r1, c1=c1, c2=c2, iup=iup, idn=idn, f0=f_start, v0=R10_START, kvco=kvco, n=N, tref=TREF)
+        modelled = loop.run(errors.size, errors[0], R10_START, R10_START)
+        t_v, v = waves["vctrl"]
+        vctrl_at_ref = np.interp(ref[:errors.size], t_v, v)
+        print(f"band = {band}")
+        print(f"dac = {self.dac}")
+        print(f"f_ghz_at_start = {f_start / 1e9:.5f}")
+        print(f"kvco_ghz_per_v = {kvco / 1e9:.5f}")
+        print(f"icp_up_ua = {iup * 1e6:.4f}")
+        print(f"icp_dn_ua = {idn * 1e6:.4f}")
+        for k, (measured, modelled_k, volts_k) in enumerate(zip(errors, modelled, vctrl_at_ref)):
+            print(f"cycle{k}: err_pct {measured / TREF * 100:.4f} model_pct {modelled_k / TREF * 100:.4f} vctrl_mv {volts_k * 1000:.3f}")
+        print(f"r10_agree_pct = {measure.agreement_pct(errors, modelled, errors[0]):.4f}")
+        print(f"r10_cpu_s = {self.cpu():.1f}")
+
 
 def pll_ports(text):
     """The port names of .subckt pll, continuation lines joined."""
@@ -279,9 +334,14 @@ def c1_node(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--behav", default="", help="blocks to swap for their bench-only stand-ins, with commas")
+    parser.add_argument("--r10", type=int, metavar="BAND", help="review R10's run in this band instead of the loop")
     args = parser.parse_args(argv)
     try:
-        Bench([name for name in args.behav.split(",") if name]).main()
+        bench = Bench([name for name in args.behav.split(",") if name])
+        if args.r10 is None:
+            bench.main()
+        else:
+            bench.start_high(args.r10)
     except (BlockError, spice.SpiceError, measure.MeasureError, netlist.NetlistError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -239,7 +239,9 @@ class Tables:
     pump_code; code k scales them by (5 + k)/(5 + pump_code)), r1_ohm, c1_f, c2_f, preset_ohm
     (the preset's resistance from the tap to each filter node), taps (VPRE, VL, VH as ratios of
     VDD), hysteresis_v (window comparators), pfd_reset_s (detector reset delay), fref_hz,
-    idac_ua (I_DAC = idac_ua[0] + idac_ua[1] x code, for a DAC gain error), name and source
+    idac_ua (I_DAC = idac_ua[0] + idac_ua[1] x code, for a DAC gain error), icp_ratio
+    [temp][code] (the pump's current at each ICP code over its current at pump_code, measured at
+    VPRE; when absent, (5 + k)/(5 + pump_code)), name and source
     (the runs the figures come from) and derived (how values no run gave were made)."""
 
     vdd_v: float
@@ -262,6 +264,7 @@ class Tables:
     pfd_reset_s: float = 30e-12
     fref_hz: float = 250e6
     idac_ua: list = dataclasses.field(default_factory=lambda: [24.0, 0.25])
+    icp_ratio: list = None
     name: str = ""
     source: dict = dataclasses.field(default_factory=dict)
     derived: list = dataclasses.field(default_factory=list)
@@ -272,6 +275,8 @@ class Tables:
             raise ValueError("temps_c must hold one temperature or two in rising order")
         shapes = {"vco_hz": (temps, 8, len(self.vco_vctrl_v)), "dac_ratio": (temps, len(self.dac_codes)),
                   "pump_up_a": (temps, len(self.pump_vctrl_v)), "pump_dn_a": (temps, len(self.pump_vctrl_v))}
+        if self.icp_ratio is not None:
+            shapes["icp_ratio"] = (temps, 8)
         for key, shape in shapes.items():
             if np.shape(getattr(self, key)) != shape:
                 raise ValueError(f"{key} has the shape {np.shape(getattr(self, key))}, not {shape}")
@@ -316,7 +321,15 @@ class Tables:
     def pump(self, vctrl, temp, code):
         """(Iup, Idn) magnitudes in A at ICP code `code`."""
         blend = self.blend(temp)
-        scale = (5 + code) / (5 + self.pump_code)
+        if code not in range(8):
+            raise TableRangeError(f"ICP code {code} is not one of 0..7")
+        if self.icp_ratio is None:
+            scale = (5 + code) / (5 + self.pump_code)
+        else:
+            row, weight = blend
+            scale = self.icp_ratio[row][code]
+            if weight:
+                scale += weight * (self.icp_ratio[row + 1][code] - scale)
         return self._up(vctrl, blend)[0] * scale, self._dn(vctrl, blend)[0] * scale
 
     def tap(self, psel):

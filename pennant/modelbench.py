@@ -1,18 +1,15 @@
 """The model bench: block tables at the corner and both temperature ends, and the loop model on them."""
 
 import argparse
-import json
-import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
 
-import cocotb
 import numpy as np
 
-# Absolute imports: cocotb loads this file as a top-level module for the tests at its end.
-from pennant import blocks, cosim, measure, model, netlist, spice
+from pennant import blocks, closedloop, cosim, measure, model, netlist, spice
 from pennant.blocks import DAC_MID, TMAX, BlockError
 
 FREF = 250e6
@@ -20,32 +17,27 @@ TREF = 1 / FREF
 TEMPS = (-40.0, 125.0)
 TAPS = {"vl": 0.27 / 0.7, "vpre": 0.35 / 0.7, "vh": 0.43 / 0.7}  # cp's ladder, ratios of VDD
 VCTRL_LEVELS = (0.0, 0.2, "vl", "vpre", "vh", 0.5, "vdd")
-SHAPE_ORDER = ("vpre", "vh", 0.5, "vdd", "vl", 0.2, 0.0)  # run order: small steps first
 DAC_ENDS = (0, 127)
 PUMP_STEP = 0.025  # V, 0..VDD
 PUMP_CODE = 3
+ICP_CODES = range(8)
+DIVIDER_N = (12, 18)  # the rows' ends
+DIVIDER_FIN = 4.5e9
 COLD_N = (12, 16, 18)
 N_ROWS = range(12, 19)
-ICP_CODES = range(8)
 RAMP_N = 16
 R3_POINTS = 5  # cold starts across one band step
 
-# table runs: settling before each window, by what changed
-SETTLE_FIRST = 7e-9
-SETTLE_BAND = 3.5e-9
-SETTLE_STEP = 2.5e-9
-WINDOW = 2e-9
-WINDOW_SLOW = 3.5e-9  # bands 4..7 at the band run: eight periods down to 2.3 GHz
-DRIFT_LIMIT = 4e-3  # largest change of frequency between the halves of a window
+# table runs
+SETTLE_FIRST = 7e-9  # the coupled rings' start rings for about 8 ns at ss (doc/notes/model.md)
+SETTLE_VCTRL = 0.8e-9  # after a step of VCTRL alone
+SETTLE_STEP = 1.3e-9  # after a step of VLB or band
+PERIODS = 4.5  # a window's length, in periods of the frequency expected there
+WINDOW = 1.5e-9  # bands 0..2 while no frequency is known: 4.5 periods down to 3 GHz
+WINDOW_SLOW = 2.65e-9  # bands 3..7: 4.5 periods down to 1.7 GHz
+DRIFT_LIMIT = 4e-3  # largest change of frequency from the first to the last periods of a window
+VC_DRIVE = "100"  # VCTRL source resistance: C2 holds VCTRL far more firmly in the loop
 VLB_R, VLB_C = "200", "1p"  # VLB drive in place of dac7, whose output node has 1 pF to VDD
-
-# cosim
-LOCK_LIMIT = 5000  # REF cycles (20 us) a cold start may take
-LOCK_SETTLE = 500  # REF cycles after the lock flag before VCTRL is taken as the lock point
-RAMP_CYCLES = 250000  # 1 ms each way
-RAMP_HOLD = 2500  # REF cycles locked before the ramp starts
-RAMP_READ = 16  # REF cycles between STATUS reads in the ramp
-CASES_ENV, TABLES_ENV = "MODELBENCH_CASES", "MODELBENCH_TABLES"
 
 
 class TableError(Exception):
@@ -54,17 +46,23 @@ class TableError(Exception):
 
 # ---- measurement code ------------------------------------------------------------------------
 def settled_frequency(t, v, level, start, end, limit=DRIFT_LIMIT):
-    """(frequency over [start, end], relative change between its halves); fails past `limit`."""
+    """(frequency over [start, end], relative change from its first to its last periods); fails
+    past `limit`, and on fewer than four rising edges or a waveform that stops short of end."""
     t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or t[-1] < end - 1e-12:
+        raise measure.MeasureError(f"the waveform ends before {end * 1e9:.3f} ns")
     inside = (t >= start) & (t <= end)
-    middle = (start + end) / 2
-    whole = measure.frequency(t[inside], v[inside], level, start, 4)
-    early = measure.frequency(t[inside & (t <= middle)], v[inside & (t <= middle)], level, start, 3)
-    late = measure.frequency(t[inside & (t >= middle)], v[inside & (t >= middle)], level, middle, 3)
-    drift = late / early - 1
+    edges = measure.crossings(t[inside], v[inside], level)
+    if edges.size < 4:
+        raise measure.MeasureError(f"only {edges.size} rising edges in {start * 1e9:.2f}..{end * 1e9:.2f} ns: "
+                                   "the clock is not running or the window is too short")
+    periods = np.diff(edges)
+    half = periods.size // 2
+    drift = periods[:half].mean() / periods[-half:].mean() - 1
     if abs(drift) > limit:
-        raise TableError(f"not settled in {start * 1e9:.2f}..{end * 1e9:.2f} ns: {early / 1e9:.4f} then {late / 1e9:.4f} GHz")
-    return whole, drift
+        raise TableError(f"not settled in {start * 1e9:.2f}..{end * 1e9:.2f} ns: "
+                         f"{1 / periods[:half].mean() / 1e9:.4f} then {1 / periods[-half:].mean() / 1e9:.4f} GHz")
+    return float(periods.size / (edges[-1] - edges[0])), float(drift)
 
 
 def schedule(settles, window=WINDOW):
@@ -120,6 +118,23 @@ def dac_ratio(vlb_by_code, vlb_points, f_points, ref_code=DAC_MID):
     return (f / f[ref_code]).tolist()
 
 
+def divider_counts(ck_edges, fb_edges, segments):
+    """The count of the last whole FB period inside each segment (start, end): CK rising edges
+    after its first FB edge up to and including its second. The ratio changes at a segment's
+    start, so the period that ends at its first FB edge may mix the old and the new ratio; a
+    segment with no whole period after that edge fails."""
+    ck_edges, fb_edges = np.asarray(ck_edges, float), np.asarray(fb_edges, float)
+    counts = []
+    for start, end in segments:
+        inside = fb_edges[(fb_edges > start) & (fb_edges <= end)]
+        if inside.size < 2:
+            raise TableError(f"only {inside.size} FB edges in {start * 1e9:.2f}..{end * 1e9:.2f} ns: the divider "
+                             "does not run, or the segment holds no whole period after the change")
+        first, second = inside[-2], inside[-1]
+        counts.append(int(np.count_nonzero((ck_edges > first) & (ck_edges <= second))))
+    return counts
+
+
 def error_pct(measured, modelled):
     """(modelled - measured) / measured in percent."""
     if not measured > 0:
@@ -162,6 +177,7 @@ class Bench(blocks.Blocks):
     def __init__(self):
         super().__init__()
         self.report = {}  # extra figures, printed after the rows
+        self.cpu_parts = {}
 
     def volts(self, level):
         """A VCTRL level: volts, a preset tap's name, or 'vdd'."""
@@ -170,6 +186,12 @@ class Bench(blocks.Blocks):
         if isinstance(level, str):
             return TAPS[level] * self.vdd
         return float(level)
+
+    def timed(self, key, work, *args):
+        before = self.cpu()
+        found = work(*args)
+        self.cpu_parts[key] = self.cpu_parts.get(key, 0.0) + self.cpu() - before
+        return found
 
     # the DAC's VLB at every code (DC)
     def dac_vlb(self, temp):
@@ -198,6 +220,74 @@ echo {spice.DONE}
             raise TableError(f"{name}: VLB does not fall with every code (the DAC's current must rise)")
         return vlb
 
+    # the pump: I(VCTRL) over 0..VDD at PUMP_CODE, and every code at VPRE (DC)
+    def pump_tables(self, temp):
+        """(levels, UP, DN over the levels at PUMP_CODE, mean of UP and DN of each code at VPRE);
+        each current positive when it flows the way it should (UP into VCTRL, DN out of it)."""
+        name = f"pump_t{temp:g}"
+        count = int(round(self.vdd / PUMP_STEP)) + 1
+        step = self.vdd / (count - 1)
+        vpre = self.volts("vpre")
+        drive = {"up": (1, 0), "dn": (0, 1)}
+        control = []
+        for side, (up, dn) in drive.items():
+            control += [f"alter vup dc = {self.vdd * up}", f"alter vupb dc = {self.vdd * (1 - up)}",
+                        f"alter vdn dc = {self.vdd * dn}", f"alter vdnb dc = {self.vdd * (1 - dn)}",
+                        f"dc vc 0 {self.vdd + step / 4:.9g} {step:.9g}", f"wrdata {name}_{side}.txt i(vc)",
+                        f"alter vc dc = {vpre:.9g}"]
+            for code in ICP_CODES:
+                control += [f"alter vicp{bit} dc = {self.vdd * (code >> bit & 1)}" for bit in range(3)]
+                control += ["op", "let current = i(vc)", f"echo pump_code {side} {code} $&current"]
+            control += [f"alter vicp{bit} dc = {self.vdd * (PUMP_CODE >> bit & 1)}" for bit in range(3)]
+        deck = "\n".join([
+            "Vdd vdd 0 {vdd}", self.pins(0, icp=PUMP_CODE),
+            "Vup up_s 0 0", "Rup up_s up 200", "Vupb upb_s 0 {vdd}", "Rupb upb_s upb 200",
+            "Vdn dn_s 0 0", "Rdn dn_s dn 200", "Vdnb dnb_s 0 {vdd}", "Rdnb dnb_s dnb 200",
+            blocks.bias(self.use("bias")), blocks.cp("vctrl", "nc1", self.use("cp")), blocks.lf("vctrl", "nc1"),
+            f"Vc vctrl 0 {vpre:.9g}", ".control", *control, f"echo {spice.DONE}", ".endc"])
+        log = self.run(deck, name, 10, temp)
+        sweeps = {}
+        for side in drive:
+            levels, current = measure.read_columns(self.folder / f"{name}_{side}.txt", ["i"])["i"]
+            if levels.size != count or np.any(np.abs(levels - np.linspace(0, self.vdd, count)) > 1e-6):
+                raise TableError(f"{name}: the {side} sweep gave {levels.size} levels, not {count} over 0..VDD")
+            sweeps[side] = current if side == "up" else -current
+        found = {(side, int(code)): float(value) for side, code, value in
+                 re.findall(r"(?m)^pump_code (up|dn) (\d) (\S+)\s*$", log)}
+        if len(found) != 2 * len(ICP_CODES):
+            raise TableError(f"{name}: {len(found)} code currents printed, not {2 * len(ICP_CODES)}")
+        codes = [(found[("up", code)] - found[("dn", code)]) / 2 for code in ICP_CODES]
+        return np.linspace(0, self.vdd, count), sweeps["up"], sweeps["dn"], codes
+
+    # the divider's count at the rows' ends
+    def divider_run(self):
+        """The count of one whole FB period at each of DIVIDER_N, the ratio stepped in one
+        transient with CK from a kit inverter at DIVIDER_FIN, at the corner's temperature."""
+        name = "divider_count"
+        tck = 1 / DIVIDER_FIN
+        lengths = [2.6 * n * tck for n in DIVIDER_N]  # a period to take the new ratio (or to start), then a whole one
+        starts = np.concatenate(([0.3e-9], 0.3e-9 + np.cumsum(lengths)[:-1]))
+        segments = [(start, start + length) for start, length in zip(starts, lengths)]
+        stop = segments[-1][1]
+        lines = ["Vdd vdd 0 PWL(0 0 100p {vdd})", f"Vck ckd 0 PULSE(0 {{vdd}} 150p 12p 12p {tck / 2 - 12e-12:.6g} {tck:.6g})",
+                 "Npd ck ckd vdd vdd pmos_lvt l=20n nfin=6", "Nnd ck ckd 0 0 nmos_lvt l=20n nfin=4"]
+        for bit in range(5):
+            levels = [self.vdd * (n >> bit & 1) for n in DIVIDER_N]
+            lines += [f"Vn{bit} n{bit}_s 0 PWL({pwl(levels, starts[1:])})", f"Rn{bit} n{bit}_s n{bit} 10"]
+        lines += ["Vhold hold2_s 0 0", "Rhold hold2_s hold2 10", "Vcnten cnten_s 0 0", "Rcnten cnten_s cnten 10",
+                  "Vcntclr cntclr_s 0 PWL(0 0 100p {vdd})", "Rcntclr cntclr_s cntclr 10",
+                  blocks.divider("ck", "fb", self.use("divider")), blocks.LOGIC_INPUT, blocks.count_loads(),
+                  "Xin_fb fb vdd 0 logic_input", blocks.routes({"ck", "fb"}), blocks.OPTIONS, ".control",
+                  "save v(ck) v(fb)", f"tran 1p {stop:.6g} 0 {TMAX} uic", f"wrdata {name}.txt v(ck) v(fb)",
+                  f"echo {spice.DONE}", ".endc"]
+        self.run("\n".join(lines), name, 10)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["ck", "fb"])
+        (t, ck), (_, fb) = waves["ck"], waves["fb"]
+        if t[-1] < stop - 1e-12:
+            raise TableError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
+        level = self.vdd / 2
+        return divider_counts(measure.crossings(t, ck, level), measure.crossings(t, fb, level), segments)
+
     # the oscillator
     def table_deck(self, points, steps, stop, name, temp):
         """The oscillator stepped through (band, vlb, vctrl) points by PWL sources on the band
@@ -216,7 +306,7 @@ echo {spice.DONE}
         start += [f"v(vlb)={points[0][1]:.9g}", f"v(vlb_s)={points[0][1]:.9g}", f"v(vdd)={self.vdd}",
                   f"v(en)={self.vdd}", f"v(en_s)={self.vdd}"]
         start += [f"v(b{bit}{end})={self.vdd * (bands[0] >> bit & 1)}" for bit in range(3) for end in ("", "_s")]
-        lines += [f"Vc vc_s 0 PWL({pwl([v for _, _, v in points], steps)})", f"Rc vc_s vctrl {blocks.VC_R}",
+        lines += [f"Vc vc_s 0 PWL({pwl([v for _, _, v in points], steps)})", f"Rc vc_s vctrl {VC_DRIVE}",
                   f"Cc vctrl 0 {blocks.VC_C}",
                   f"Vlb vlb_s 0 PWL({pwl([vlb for _, vlb, _ in points], steps)})", f"Rlb vlb_s vlb {VLB_R}",
                   f"Clb vlb vdd {VLB_C}",
@@ -226,15 +316,20 @@ echo {spice.DONE}
                   "Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}", blocks.LOGIC_INPUT,
                   blocks.obuf(self.use("obuf")), blocks.dcc(self.use("dcc")), f"Cpin clk_out 0 {blocks.PIN_LOAD}",
                   blocks.routes(nets), self.kick("xvco"), blocks.ic_lines(start), self.dcc_ic(""),
-                  ".options method=trap", ".control", "save v(ck)", f"tran 1p {stop:.6g} 0 {TMAX} uic",
+                  blocks.OPTIONS, ".control", "save v(ck)", f"tran 1p {stop:.6g} 0 {TMAX} uic",
                   f"wrdata {name}.txt v(ck)", f"echo {spice.DONE}", ".endc"]
         return "\n".join(lines)
 
-    def table_run(self, points, temp, name, lengths=None):
-        """Frequency (Hz) and drift at each (band, vlb, vctrl) point, from one transient."""
-        settles = [SETTLE_FIRST] + [SETTLE_BAND if now[0] != before[0] else SETTLE_STEP
+    def table_run(self, points, temp, name, expected=None):
+        """Frequency (Hz) at each (band, vlb, vctrl) point, from one transient; expected (Hz a
+        point) sets each window to PERIODS periods, else bands 0..2 take WINDOW and 3..7 WINDOW_SLOW."""
+        settles = [SETTLE_FIRST] + [SETTLE_VCTRL if now[:2] == before[:2] else SETTLE_STEP
                                     for before, now in zip(points, points[1:])]
-        windows, steps = schedule(settles, WINDOW if lengths is None else lengths)
+        if expected is None:
+            lengths = [WINDOW if band < 3 else WINDOW_SLOW for band, _, _ in points]
+        else:
+            lengths = [PERIODS / f for f in expected]
+        windows, steps = schedule(settles, lengths)
         self.run(self.table_deck(points, steps, windows[-1][1], name, temp), name, 30, temp)
         t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
         if t[-1] < windows[-1][1] - 1e-12:
@@ -242,154 +337,174 @@ echo {spice.DONE}
         found = []
         for (start, end), point in zip(windows, points):
             try:
-                found.append(settled_frequency(t, v, self.vdd / 2, start, end))
+                found.append(settled_frequency(t, v, self.vdd / 2, start, end)[0])
             except (TableError, measure.MeasureError) as error:
                 raise TableError(f"{name}, band {point[0]}, VLB {point[1]:.4f} V, VCTRL {point[2]:.4f} V: {error}") from None
         return found
 
+    def vco_points(self, vlb, shape_band, bands, check_band=None):
+        """Labelled points of one transient: the given bands at VPRE, first, since the rings'
+        start leaves a tail of about 0.3 % that only the search could see; then shape_band over
+        VCTRL from 0 to VDD, each step small, because a large one leaves a tail of the same
+        size for nanoseconds and Kvco comes from neighbouring levels; the DAC's ends at VPRE;
+        with check_band, the check points of the separable form (DAC code 0 and that band at VH)."""
+        v64, vpre, vh = vlb[DAC_MID], self.volts("vpre"), self.volts("vh")
+        points = [(("band", band), (band, v64, vpre)) for band in bands]
+        if shape_band is None:
+            return points
+        points += [(("level", level), (shape_band, v64, self.volts(level))) for level in VCTRL_LEVELS]
+        points += [(("dac", code), (shape_band, vlb[code], vpre)) for code in DAC_ENDS]
+        if check_band is not None:
+            points += [(("check_dac", DAC_ENDS[0]), (shape_band, vlb[DAC_ENDS[0]], vh))]
+            points += [(("check_band", check_band), (check_band, v64, vh))]
+        return points
+
+    def expected(self, first, labels, shape_band, check_band):
+        """Each point's frequency as the first temperature gave it (or its band at VPRE) for
+        the windows; below VL, three quarters of it (band 3 runs 0.82..0.84 of VPRE at 0 V)."""
+        vl = self.volts("vl")
+        found = []
+        for kind, key in labels:
+            if (kind, key) in first:
+                found.append(first[(kind, key)])
+            elif kind == "level":
+                found.append(first[("band", shape_band)] * (0.75 if self.volts(key) < vl else 1.0))
+            elif kind in ("dac", "check_dac"):
+                found.append(first[("band", shape_band)] * 0.75)
+            else:
+                found.append(first[("band", check_band)])
+        return found
+
     # the whole set of tables
     def tables(self):
-        """model.Tables at this corner, with the separability and repeat checks and the CPU of each part."""
-        cpu, checks, vlb, band_hz, shape_hz, dac_points = {}, {}, {}, {}, {}, {}
-        vpre, vh = self.volts("vpre"), self.volts("vh")
-        shape_band = None
+        """model.Tables at this corner, with the separability checks and the CPU of each part.
+        At the first temperature a transient finds the bands, and the band nearest 4 GHz is then
+        measured over VCTRL and DAC; the second temperature takes one transient."""
+        vlb, found = {}, {}
+        shape_band = check_band = None
         for temp in TEMPS:
-            before = self.cpu()
-            vlb[temp] = self.dac_vlb(temp)
-            self.reference_state(DAC_MID, temp)
-            cpu[f"dac_dc_t{temp:g}"] = self.cpu() - before
-            v64 = vlb[temp][DAC_MID]
+            vlb[temp] = self.timed("dac_dc", self.dac_vlb, temp)
+            self.timed("dac_dc", self.reference_state, DAC_MID, temp)
+            found[temp] = {}
+            if shape_band is None:
+                points = self.vco_points(vlb[temp], None, range(8))
+                freqs = self.timed("vco", self.table_run, [point for _, point in points], temp, f"bands_t{temp:g}")
+                found[temp] = dict(zip([label for label, _ in points], freqs))
+                band_hz = [found[temp][("band", band)] for band in range(8)]
+                shape_band = nearest_band(band_hz, RAMP_N * FREF)
+                check_band = nearest_band(band_hz, min(N_ROWS) * FREF)
+                points = self.vco_points(vlb[temp], shape_band, [])
+            else:
+                points = self.vco_points(vlb[temp], shape_band, [b for b in range(8) if b != shape_band], check_band)
+            labels = [label for label, _ in points]
+            expected = self.expected(found[TEMPS[0]], labels, shape_band, check_band)
+            freqs = self.timed("vco", self.table_run, [point for _, point in points], temp, f"vco_t{temp:g}", expected)
+            found[temp] |= dict(zip(labels, freqs))
+            if ("band", shape_band) in found[temp]:
+                self.report[f"table_repeat_pct_t{temp:g}"] = error_pct(found[temp][("band", shape_band)],
+                                                                       found[temp][("level", "vpre")])
+            found[temp].setdefault(("band", shape_band), found[temp][("level", "vpre")])
+            if any(("band", band) not in found[temp] for band in range(8)):
+                raise TableError(f"the table at {temp:g} C misses a band")
 
-            before = self.cpu()
-            found = self.table_run([(band, v64, vpre) for band in range(8)], temp, f"bands_t{temp:g}",
-                                   [WINDOW if band < 4 else WINDOW_SLOW for band in range(8)])
-            band_hz[temp] = [f for f, _ in found]
-            cpu[f"vco_bands_t{temp:g}"] = self.cpu() - before
-            if shape_band is None:  # the ramp's band, measured whole at both ends
-                shape_band = nearest_band(band_hz[temp], RAMP_N * FREF)
-            ends = sorted({nearest_band(band_hz[temp], n * FREF) for n in (min(N_ROWS), max(N_ROWS))} - {shape_band})
+        pump = {temp: self.timed("pump", self.pump_tables, temp) for temp in TEMPS}
+        # The model takes N exactly; a wrong count is printed here and listed as a miss of the
+        # divider, since no row of the model reads it.
+        counts = self.timed("divider", self.divider_run)
+        for n, count in zip(DIVIDER_N, counts):
+            self.report[f"divider_count_n{n}"] = count
 
-            before = self.cpu()
-            points = [(shape_band, v64, self.volts(level)) for level in SHAPE_ORDER]
-            points += [(shape_band, vlb[temp][code], vpre) for code in DAC_ENDS]
-            points += [(shape_band, vlb[temp][DAC_ENDS[0]], vh)] + [(band, v64, vh) for band in ends]
-            found = [f for f, _ in self.table_run(points, temp, f"shape_t{temp:g}")]
-            cpu[f"vco_shape_t{temp:g}"] = self.cpu() - before
-            by_level = dict(zip(SHAPE_ORDER, found))
-            shape_hz[temp] = [by_level[level] for level in VCTRL_LEVELS]
-            dac_points[temp] = ([vlb[temp][DAC_ENDS[0]], v64, vlb[temp][DAC_ENDS[1]]],
-                                [found[len(SHAPE_ORDER)], by_level["vpre"], found[len(SHAPE_ORDER) + 1]])
-            checks[temp] = {"repeat": (shape_band, by_level["vpre"], band_hz[temp][shape_band]),
-                            "dac": (shape_band, DAC_ENDS[0], found[len(SHAPE_ORDER) + 2]),
-                            "bands": [(band, f) for band, f in zip(ends, found[len(SHAPE_ORDER) + 3:])]}
-
-        before = self.cpu()
-        levels = np.linspace(0.0, self.vdd, int(round(self.vdd / PUMP_STEP)) + 1)
-        pump = {temp: self.pump_iv(levels, PUMP_CODE, temp) for temp in TEMPS}
-        codes = {code: self.pump_iv([vpre], code, TEMPS[0]) for code in (min(ICP_CODES), max(ICP_CODES))}
-        cpu["pump"] = self.cpu() - before
-
+        vpre, vh = self.volts("vpre"), self.volts("vh")
         r1, c1, c2 = netlist.loop_filter(Path(self.cells).read_text(), self.params)
         vctrl = [self.volts(level) for level in VCTRL_LEVELS]
         ref = VCTRL_LEVELS.index("vpre")
+        levels = pump[TEMPS[0]][0]
         corner = os.environ.get("SIGNOFF_CORNER", "")
+
+        def shape(temp):
+            return [found[temp][("level", level)] for level in VCTRL_LEVELS]
+
+        def dac_points(temp):
+            return ([vlb[temp][DAC_ENDS[0]], vlb[temp][DAC_MID], vlb[temp][DAC_ENDS[1]]],
+                    [found[temp][("dac", DAC_ENDS[0])], found[temp][("level", "vpre")], found[temp][("dac", DAC_ENDS[1])]])
+
         tables = model.Tables(
             vdd_v=self.vdd, temps_c=list(TEMPS), vco_vctrl_v=vctrl,
-            vco_hz=[separable_vco(band_hz[temp], shape_hz[temp], ref) for temp in TEMPS],
+            vco_hz=[separable_vco([found[temp][("band", band)] for band in range(8)], shape(temp), ref) for temp in TEMPS],
             dac_codes=list(range(128)),
-            dac_ratio=[dac_ratio(vlb[temp], *dac_points[temp]) for temp in TEMPS],
-            pump_vctrl_v=levels.tolist(), pump_up_a=[list(pump[temp][0]) for temp in TEMPS],
-            pump_dn_a=[list(pump[temp][1]) for temp in TEMPS], r1_ohm=r1, c1_f=c1, c2_f=c2,
+            dac_ratio=[dac_ratio(vlb[temp], *dac_points(temp)) for temp in TEMPS],
+            pump_vctrl_v=levels.tolist(), pump_up_a=[pump[temp][1].tolist() for temp in TEMPS],
+            pump_dn_a=[pump[temp][2].tolist() for temp in TEMPS], r1_ohm=r1, c1_f=c1, c2_f=c2,
             dac_ref=DAC_MID, pump_code=PUMP_CODE, preset_ohm=700.0 * self.params.get("rscale", 1.0),
-            taps=dict(TAPS), fref_hz=FREF, name=f"model bench at {corner}",
-            source={"vco": f"bands_t*, shape_t* (this run, schematic, TMAX {TMAX:g} s)",
-                    "dac": "dac_vlb_t* (DC sweep of dac7) and shape_t* (f at VLB of codes 0, 64, 127)",
-                    "pump": f"pump_up/dn_i{PUMP_CODE}_t* (DC, {levels.size} levels 0..VDD)",
+            taps=dict(TAPS), fref_hz=FREF,
+            icp_ratio=[(np.array(pump[temp][3]) / pump[temp][3][PUMP_CODE]).tolist() for temp in TEMPS],
+            name=f"model bench at {corner}",
+            source={"vco": f"vco_t* (this run, schematic, TMAX {TMAX:g} s)",
+                    "dac": "dac_vlb_t* (DC sweep of dac7) and vco_t* (f at the VLB of codes 0, 64, 127)",
+                    "pump": f"pump_t* (DC, code {PUMP_CODE} over {levels.size} levels 0..VDD, every code at VPRE)",
                     "filter": "lf's R1, C1, C2 from the simulated netlist at this corner's rscale and cscale",
-                    "divider": "N exactly: func_div counts N at every N 8..31 (doc/notes/divider.md)"},
+                    "divider": f"N exactly; divider_count measured {counts} at N = {DIVIDER_N} "
+                               f"({DIVIDER_FIN / 1e9:g} GHz, the corner's temperature)"},
             derived=[f"Every band's curve is its VPRE frequency times band {shape_band}'s curve over VCTRL, "
                      "normalised at VPRE (errors at the check points are printed by the bench).",
                      "The DAC's ratio f(code)/f(64) is measured in the same band at VPRE and taken for every band and VCTRL.",
-                     f"ICP code k scales the code-{PUMP_CODE} currents by (5 + k)/8 (code 0 and 7 checked at VPRE).",
                      "Preset resistance 700 ohm x rscale, detector reset 30 ps and comparator hysteresis 10 mV are "
                      "the model's defaults, not measured here."])
 
-        # checks of the separable form, through the tables themselves
+        # checks of the separable form at the hot end, through the tables themselves
+        temp = TEMPS[-1]
+        measured = found[temp][("check_dac", DAC_ENDS[0])]
+        self.report[f"sep_dac_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(shape_band, DAC_ENDS[0], vh, temp)[0])
+        band = check_band
+        measured = found[temp][("check_band", band)]
+        self.report[f"sep_band{band}_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(band, DAC_MID, vh, temp)[0])
+        step_measured = measured / found[temp][("band", band)] - 1
+        step_model = tables.vco(band, DAC_MID, vh, temp)[0] / tables.vco(band, DAC_MID, vpre, temp)[0] - 1
+        self.report[f"sep_band{band}_kvco_err_pct_t{temp:g}"] = (step_model / step_measured - 1) * 100
         for temp in TEMPS:
-            band, measured, again = checks[temp]["repeat"]
-            self.report[f"table_repeat_pct_t{temp:g}"] = error_pct(measured, again)
-            band, code, measured = checks[temp]["dac"]
-            self.report[f"sep_dac_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(band, code, vh, temp)[0])
-            for band, measured in checks[temp]["bands"]:
-                self.report[f"sep_band{band}_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(band, DAC_MID, vh, temp)[0])
-                step_measured = measured / band_hz[temp][band] - 1
-                step_model = tables.vco(band, DAC_MID, vh, temp)[0] / tables.vco(band, DAC_MID, vpre, temp)[0] - 1
-                self.report[f"sep_band{band}_kvco_err_pct_t{temp:g}"] = (step_model / step_measured - 1) * 100
-        for code, (up, dn) in codes.items():
-            expected = tables.icp(code, vpre, TEMPS[0])
-            self.report[f"icp_code{code}_ratio_err_pct"] = ((up[0] + dn[0]) / 2 / expected - 1) * 100
-        self.report |= {f"cpu_{key}_s": value for key, value in cpu.items()}
-        self.report["shape_band"] = shape_band
+            for code in ICP_CODES:
+                self.report[f"icp_ua_code{code}_t{temp:g}"] = pump[temp][3][code] * 1e6
+        self.report |= {f"cpu_{key}_s": value for key, value in self.cpu_parts.items()}
         for temp in TEMPS:
-            for band, f in enumerate(band_hz[temp]):
-                self.report[f"f_ghz_band{band}_vpre_t{temp:g}"] = f / 1e9
-            for level, f in zip(VCTRL_LEVELS, shape_hz[temp]):
+            for band in range(8):
+                self.report[f"f_ghz_band{band}_vpre_t{temp:g}"] = found[temp][("band", band)] / 1e9
+            for level, f in zip(VCTRL_LEVELS, shape(temp)):
                 self.report[f"f_ghz_shape_{level}_t{temp:g}"] = f / 1e9
         return tables
 
     # the logic around the model
     def cases(self, tables, corner_temp):
         """Cold starts: N = 12, 16, 18 at both ends; every N at the corner's temperature (the
-        bandwidth rows' ICP code); N = 16 with the oscillator scaled across one band step (R3)."""
-        cold = [{"label": f"n{n}_t{temp:g}", "n": n, "temp": temp, "scale": 1.0} for temp in TEMPS for n in COLD_N]
-        cold += [{"label": f"n{n}_t{corner_temp:g}", "n": n, "temp": corner_temp, "scale": 1.0} for n in N_ROWS
+        bandwidth rows' ICP code and lock point); N = 16 with the oscillator scaled across one
+        band step (R3)."""
+        cold = [{"label": f"n{n}_t{temp:g}", "n": n, "temp": temp} for temp in TEMPS for n in COLD_N]
+        cold += [{"label": f"n{n}_t{corner_temp:g}", "n": n, "temp": corner_temp} for n in N_ROWS
                  if not (corner_temp in TEMPS and n in COLD_N)]
-        band = nearest_band([tables.vco(b, DAC_MID, self.volts("vpre"), corner_temp)[0] for b in range(8)], RAMP_N * FREF)
-        lower = min(band + 1, 7) if band < 7 else band - 1
-        step = tables.vco(min(band, lower), DAC_MID, self.volts("vpre"), corner_temp)[0] / \
-            tables.vco(max(band, lower), DAC_MID, self.volts("vpre"), corner_temp)[0]
+        vpre = self.volts("vpre")
+        band = nearest_band([tables.vco(b, DAC_MID, vpre, corner_temp)[0] for b in range(8)], RAMP_N * FREF)
+        slower = band + 1 if band < 7 else band - 1  # band codes count down in frequency
+        step = tables.vco(min(band, slower), DAC_MID, vpre, corner_temp)[0] / \
+            tables.vco(max(band, slower), DAC_MID, vpre, corner_temp)[0]
         cold += [{"label": f"r3_{k}", "n": RAMP_N, "temp": corner_temp, "scale": step ** (k / R3_POINTS)}
                  for k in range(1, R3_POINTS + 1)]
         return cold
 
-    def logic(self, tables, cold, ramp=True):
-        """Run the cold starts and the ramp through cocotb; {label: case} and the ramp's figures."""
-        path = (self.folder / "tables.json").resolve()
-        tables.to_json(path)
-        (self.folder / "cases.json").write_text(json.dumps({"cold": cold, "ramp_cycles": RAMP_CYCLES}))
-        env = {TABLES_ENV: str(path), CASES_ENV: str((self.folder / "cases.json").resolve())}
-        wanted = ["cold_starts", "temperature_ramp"] if ramp else ["cold_starts"]
-        # cocotb's runner gives the simulator this process's sys.path as its PYTHONPATH
-        for folder in (str(blocks.ROOT), str(Path(__file__).parent)):
-            if folder not in sys.path:
-                sys.path.append(folder)
-        result = cosim.run(Path(__file__), self.folder / "cosim", testcase=wanted, env=env,
-                           sources=sorted((blocks.ROOT / "rtl").glob("*.sv")))
-        self.report["cpu_cosim_s"] = result.cpu_s
-        for name, passed in result.tests.items():
-            if not passed:
-                raise TableError(f"the cocotb test {name} failed; see {result.log}")
-        found = {value["label"]: value for test, name, value in result.figures if name == "case"}
-        missing = [case["label"] for case in cold if case["label"] not in found]
-        if missing:
-            raise TableError(f"cold starts {missing} gave no result; see {result.log}")
-        ramps = [value for test, name, value in result.figures if name == "ramp"]
-        if ramp and len(ramps) != 1:
-            raise TableError(f"the ramp gave {len(ramps)} results; see {result.log}")
-        return found, (ramps[0] if ramp else None)
-
     def main(self):
         corner_temp = float(blocks.environment("SIGNOFF_TEMP"))
         tables = self.tables()
-        cold = self.cases(tables, corner_temp)
-        found, ramp = self.logic(tables, cold)
-        problems = []
-
+        tables.to_json(self.folder / "tables.json")
         print(f"r1_ohm = {tables.r1_ohm:.6g}")
         print(f"c1_pf = {tables.c1_f * 1e12:.6g}")
         print(f"c2_pf = {tables.c2_f * 1e12:.6g}")
         for key, value in self.report.items():
             print(f"{key} = {value:.6g}")
+        sys.stdout.flush()
+
+        cold = self.cases(tables, corner_temp)
+        result = closedloop.run(self.folder / "tables.json", self.folder / "closedloop", cold=cold, ramp=True)
+        found, ramp = result["cold"], result["ramp"]
+        print(f"cpu_closedloop_s = {result['cpu_s']:.1f}")
+        problems = []
 
         # bandwidth and peaking from the calibrated ICP code at the corner's temperature
         for n in N_ROWS:
@@ -410,15 +525,20 @@ echo {spice.DONE}
             for n in COLD_N:
                 case = found[f"n{n}_t{temp:g}"]
                 state = "lock" if case["locked"] else "cal_fail" if case["cal_fail"] else "no lock flag"
-                print(f"-- cold start N {n}, {temp:g} C: {state}, band {case['band']}, DAC {case['dac']}, ICP code {case['icp']}")
-                print(f"coldstart_us = {case['cycles'] * TREF * 1e6:.4f}")
+                print(f"-- cold start N {n}, {temp:g} C: {state}, band {case['band']}, DAC {case['dac']}, "
+                      f"ICP code {case['icp']}, VCTRL {case['vctrl']:.4f} V")
+                if case["locked"]:
+                    print(f"coldstart_us = {case['coldstart_us']:.4f}")
+                else:
+                    problems.append(f"the cold start at N = {n}, {temp:g} C ended in {state} "
+                                    f"after {case['coldstart_us']:.3f} us")
 
         # R3: the target across one band step
         for k in range(1, R3_POINTS + 1):
             case = found[f"r3_{k}"]
             print(f"-- R3 case {k}: oscillator x {case['scale']:.5f}, band {case['band']}, locked {case['locked']}")
             print(f"r3_vctrl_lock_{k} = {case['vctrl']:.4f}")
-            print(f"r3_coldstart_us_{k} = {case['cycles'] * TREF * 1e6:.4f}")
+            print(f"r3_coldstart_us_{k} = {case['coldstart_us']:.4f}")
 
         # the ramp
         if not ramp["locked"]:
@@ -428,94 +548,15 @@ echo {spice.DONE}
                   f"VCTRL {ramp['vctrl_min']:.3f}..{ramp['vctrl_max']:.3f} V, {ramp['reads']} STATUS reads")
             print(f"ramp_dac_min = {ramp['dac_min']}")
             print(f"ramp_dac_max = {ramp['dac_max']}")
-            print(f"ramp_peak_err_pct = {ramp['peak_err_pct']:.4f}")
-            print(f"ramp_lol_flags = {ramp['lol_flags']}")
+            print(f"ramp_vctrl_min = {ramp['vctrl_min']:.4f}")
+            print(f"ramp_vctrl_max = {ramp['vctrl_max']:.4f}")
+            print(f"ramp_peak_err_pct = {peak_error_pct(np.load(ramp['errors_file']), 1 / tables.fref_hz):.4f}")
+            print(f"ramp_lol_flags = {flags_raised(np.load(ramp['status_file']))}")
 
         own = resource.getrusage(resource.RUSAGE_SELF)
         print(f"cpu_s = {self.cpu() + own.ru_utime + own.ru_stime:.1f}")
         if problems:
             raise TableError("; ".join(problems))
-
-
-# ---- cocotb tests (run by Bench.logic through pennant.cosim) -----------------------------------
-def bench_inputs():
-    tables = model.Tables.from_json(os.environ[TABLES_ENV])
-    return tables, json.loads(Path(os.environ[CASES_ENV]).read_text())
-
-
-async def cold_start(bench, plant_now, n, track=False):
-    """Enable at ratio n; REF cycles from the reset's release to the lock flag or cal_fail."""
-    start = bench.count
-    await bench.cycles(3)  # the logic leaves reset two REF cycles after rst_n rises
-    await bench.write(cosim.NDIV, n)
-    await bench.write(cosim.CTRL, cosim.ENABLE | (cosim.TRACK if track else 0))
-    taken = await bench.until(lambda b: b.status & (cosim.LOCK | cosim.CAL_FAIL), LOCK_LIMIT)
-    status = bench.status
-    return {"cycles": bench.count - start, "locked": bool(taken and status & cosim.LOCK),
-            "cal_fail": bool(status & cosim.CAL_FAIL)}
-
-
-async def codes(bench):
-    return {"band": await bench.read(cosim.BAND), "dac": await bench.read(cosim.DAC), "icp": await bench.read(cosim.ICP)}
-
-
-@cocotb.test()
-async def cold_starts(dut):
-    from pennant.plant import Plant
-
-    tables, cases = bench_inputs()
-    bench = None
-    for case in cases["cold"]:
-        plant_now = Plant(tables if case["scale"] == 1.0 else tables.scaled(case["scale"]), temp=case["temp"])
-        if bench is None:
-            bench = await cosim.Harness.start(dut, plant_now, "cold_starts")
-        else:  # a fresh cold plant under reset
-            dut.rst_n.value = 0
-            await bench.cycles(2)
-            bench.plant = plant_now
-            await bench.cycles(4)
-            dut.rst_n.value = 1
-        found = await cold_start(bench, plant_now, case["n"])
-        if found["locked"]:
-            await bench.cycles(LOCK_SETTLE)
-        found |= await codes(bench)
-        bench.figure("case", case | found | {"vctrl": plant_now.v2})
-
-
-@cocotb.test()
-async def temperature_ramp(dut):
-    from pennant.plant import Plant
-
-    tables, cases = bench_inputs()
-    low, high = tables.temps_c
-    half = cases["ramp_cycles"]
-    plant_now = Plant(tables, temp=low)
-    bench = await cosim.Harness.start(dut, plant_now, "temperature_ramp")
-    found = await cold_start(bench, plant_now, RAMP_N, track=True)
-    if not found["locked"]:
-        bench.figure("ramp", found)
-        return
-    await bench.cycles(RAMP_HOLD)
-    await bench.write(cosim.STATUS, cosim.LOL)
-    first = len(plant_now.errors)
-    band = (await codes(bench))["band"]
-    words, dacs, volts = [], [], []
-    for k in range(0, 2 * half, RAMP_READ):
-        share = k / half if k < half else 2 - k / half
-        plant_now.temp = low + (high - low) * share
-        word = await bench.read_status()
-        words.append(word)
-        dacs.append(bench.controls.dac)
-        volts.append(plant_now.v2)
-        if word & cosim.LOL:
-            await bench.write(cosim.STATUS, cosim.LOL)
-            await bench.cycles(RAMP_READ - 2)
-        else:
-            await bench.cycles(RAMP_READ - 1)
-    bench.figure("ramp", found | {"band": band, "reads": len(words), "lol_flags": flags_raised(words),
-                                  "peak_err_pct": peak_error_pct(plant_now.errors[first:], plant_now.tref),
-                                  "dac_min": min(dacs), "dac_max": max(dacs),
-                                  "vctrl_min": min(volts), "vctrl_max": max(volts)})
 
 
 def main(argv=None):

@@ -1,26 +1,4 @@
-"""The analog loop as the logic sees it, stepped one reference cycle at a time.
-
-API (for pennant.cosim and the model bench):
-
-  tables = model.Tables.from_json("tests/cases/model_nominal.json")
-  plant = Plant(tables, temp=25.0)            # cold: VCTRL and C1's node at 0 V, counter at 0
-  out = plant.step(Controls(en=1, n=16, ...)) # the logic's outputs as registered at this REF edge
-  out.fb        FB rising edges in this cycle, seconds after the REF edge (0 <= t < Tref)
-  out.vc_hi, out.vc_lo   the window comparators' decision at this REF edge
-  out.cnt       the frequency counter's value at this REF edge (10 bits)
-
-step() first clocks the comparators and reads the counter (both belong to the REF edge that
-starts the cycle), then advances the detector, pump, filter, oscillator, divider and counter to
-the next REF edge. Settable between steps: temp (C), pin_hz (the oscillator pinned at a
-frequency, None for the tables), pdrst_honoured (False: the detector ignores PDRST, so the pump
-runs during the preset), dac_gain. Read between steps: v1, v2 (V), time (s), cycles, errors
-(FB edge minus its nearest REF edge, s, one a FB edge while record is set), windows (the
-counter's enable intervals with their counts and mean VCTRL). A step that leaves the measured
-tables raises model.TableRangeError.
-
-The cost is a few closed-form filter propagations and a Newton solve per FB edge: about 15 us
-a cycle in locked operation on this machine (test_plant measures it).
-"""
+"""The analog loop as the logic sees it, stepped one reference cycle at a time."""
 
 import dataclasses
 import math
@@ -80,6 +58,10 @@ class Window:
 
 
 class Plant:
+    """Starts cold (VCTRL, C1's node and the counter at 0). Between steps temp, pin_hz (the
+    oscillator held at a frequency, None for the tables), pdrst_honoured and dac_gain may change;
+    a step that leaves the measured tables raises TableRangeError."""
+
     def __init__(self, tables: Tables, temp=None, dac_gain=1.0, pdrst_honoured=True, record=True):
         self.tables = tables
         self.temp = tables.temps_c[0] if temp is None else temp
@@ -132,6 +114,7 @@ class Plant:
 
     # one reference cycle
     def step(self, c: Controls) -> Cycle:
+        """The comparators and the counter as clocked at this REF edge; then the loop to the next one."""
         tables = self.tables
         vh, vl, half = tables.tap(2), tables.tap(1), tables.hysteresis_v / 2
         self.vc_hi = int(self.v2 > (vh - half if self.vc_hi else vh + half))
@@ -203,7 +186,7 @@ class Plant:
                     self.reset_left -= span
                     if self.reset_left <= 1e-18:
                         self.up = self.dn = False
-            tables.vco(c.band, c.dac, self.v2, self.temp, self.dac_gain)  # VCTRL inside the tables
+        tables.vco(c.band, c.dac, self.v2, self.temp, self.dac_gain)  # VCTRL inside the tables
 
         # frequency counter
         self.cell += gained * rate

@@ -5,19 +5,61 @@ import os
 import sys
 
 from . import measure, spice
-from .blocks import DAC_MID, LOGIC_INPUT, TMAX, BlockError, Blocks
+from .blocks import (DAC_MID, OPTIONS, PIN_LOAD, VC_C, VC_R, BlockError, Blocks, bias, dac7, dcc, ic_lines, obuf,
+                     routes, tmax, vco, vctrl_pwl, window_frequency)
 
-VCTRLS = (0.20, 0.35, 0.50)  # the control window's ends and its middle
+VCTRLS = (0.20, 0.50)  # the control window's ends
+VPRE = 0.35  # the DAC range's VCTRL
 BANDS = range(8)  # code 0 is the highest band
 TEMPS = (-40.0, 125.0)
 DRIFT_TARGET_HZ = 4.0e9
-TMAX_RETRY = 4e-12
-OLD_DIVIDER = "Xdiv ck fb n0 n1 n2 n3 n4 vdd 0 divider"
-COUNTS = [f"cnt{k}" for k in range(10)]
+DAC_ENDS = (0, 127)
+
+# Largest step. No model or loop figure comes from this bench, and the rows need f to about
+# 0.1 %, which 5 ps gives. At ff/-40 C runs stopped with 'timestep too small' at 5 and at 4 ps,
+# so ff starts at 2.5 ps; a run that stops anyway is tried once more at half its step.
+
+# settling before each window, by what changed (dac7 takes 17 to 35 ns after a code step, so
+# each DAC code gets its own run)
+SETTLE_FIRST = 8.5e-9  # power-up: ss at -40 C is still 0.1 % off at 7 ns
+SETTLE_BAND = 3.5e-9
+SETTLE_STEP = 2.5e-9
+SETTLE_DAC = 12e-9  # power-up at an end code: ff at -40 C moved 0.22 % within 7..9 ns at code 0
+
+# Each window holds PERIODS periods at the lowest frequency its band may reach at the corner's
+# process, so each half holds three rising edges or more. The floors lie about 20 % under
+# band 0 at 0.20 V at either temperature end (ss 3.83, tt 5.19, ff 6.93 GHz, vco bench runs in
+# doc/notes/vco.md), and each band is taken 16 % under the one above. An unknown process gets
+# the slow one's. A later run at known frequencies takes its windows from them.
+PERIODS = 6
+WINDOW_MIN = 1e-9
+FLOOR_TOP_HZ = {"ss": 3.2e9, "tt": 4.3e9, "ff": 5.6e9}
+FLOOR_RATIO = 1.16
+GUARD = 0.8
+
+# CK's loads past the output buffer: the divider's first cell itself, held at /2, and on its
+# output the gates of the second cell's clock pins (12 fins) and the counter's tap (2 fins) with
+# the route. The gates are MOS capacitors: an inverter there, 7 fins into its own drains only,
+# stopped trap at 4 and 5 ps with 'timestep too small' (doc/notes/vco.md).
+CK_LOADS = """Xc0 ck ck1 0 md0 vdd vdd vdd 0 div_tspc23
+Xck1 ck1 vdd 0 clock_pins
+Cw_ck1 ck1 0 {(0.15f+0.6f)*wire_scale}
+Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}
+.subckt clock_pins A VDD VSS
+Np VDD A VDD VDD pmos_lvt l=20n nfin=7
+Nn VSS A VSS VSS nmos_lvt l=20n nfin=7
+.ends clock_pins"""
+ROUTED = {"ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "vctrl"}
 
 
 class TableError(Exception):
     """A band table that the bench's figures can't be taken from."""
+
+
+# ---- measurement code ------------------------------------------------------------------------
+def centre(row):
+    """A band's centre: the middle of its range."""
+    return (row[0] + row[-1]) / 2
 
 
 def band_table(found, bands=BANDS, levels=VCTRLS):
@@ -27,15 +69,17 @@ def band_table(found, bands=BANDS, levels=VCTRLS):
     for band in bands:
         if band not in found:
             raise TableError(f"band {band} is missing from the table")
-        row = [float(f) for f in found[band]]
+        try:
+            row = [float(f) for f in found[band]]
+        except (TypeError, ValueError):
+            raise TableError(f"band {band} holds a frequency that is not a number: {found[band]}") from None
         if len(row) != len(levels):
             raise TableError(f"band {band} has {len(row)} frequencies for {len(levels)} VCTRL levels")
         if not all(math.isfinite(f) and f > 0 for f in row):
             raise TableError(f"band {band} holds a frequency that is not a positive number: {row}")
         table[band] = row
-    middle = len(levels) // 2
     for band in list(bands)[:-1]:
-        if not table[band][middle] > table[band + 1][middle]:
+        if not centre(table[band]) > centre(table[band + 1]):
             raise TableError(f"band {band + 1}'s centre is not below band {band}'s: the band order is broken")
     return table
 
@@ -43,11 +87,15 @@ def band_table(found, bands=BANDS, levels=VCTRLS):
 def overlap_pct(higher, lower):
     """Overlap of two adjacent bands as a share of the step between their centres, in percent:
     (top of the lower band - bottom of the higher band) / (higher centre - lower centre)."""
-    middle = len(higher) // 2
-    step = higher[middle] - lower[middle]
+    step = centre(higher) - centre(lower)
     if not step > 0:
-        raise TableError(f"the higher band's centre {higher[middle]:g} is not above the lower's {lower[middle]:g}")
-    return 100.0 * (lower[-1] - higher[0]) / step
+        raise TableError(f"the higher band's centre {centre(higher):g} is not above the lower's {centre(lower):g}")
+    return 100.0 * (max(lower) - min(higher)) / step
+
+
+def output_range(table):
+    """(lowest f of the lowest band, highest f of the highest band) over the window."""
+    return min(table[max(table)]), max(table[min(table)])
 
 
 def kvco_over_f(row, levels=VCTRLS):
@@ -57,42 +105,118 @@ def kvco_over_f(row, levels=VCTRLS):
     return math.log(row[-1] / row[0]) / (levels[-1] - levels[0])
 
 
-def drift_pct(f_cold, f_hot):
-    """Frequency at the hot end over the cold end, in percent (positive: faster when hot)."""
-    if not (f_cold > 0 and f_hot > 0):
-        raise TableError(f"no drift from {f_cold:g} and {f_hot:g} Hz")
-    return 100.0 * (f_hot / f_cold - 1)
+def change_pct(before, after):
+    """after over before, in percent: the drift (cold, hot) or the DAC's range (mid code, end code)."""
+    if not (before > 0 and after > 0):
+        raise TableError(f"no change from {before:g} to {after:g} Hz")
+    return 100.0 * (after / before - 1)
 
 
 def nearest_band(table, target_hz=DRIFT_TARGET_HZ):
     """The band whose centre lies nearest the target, by ratio."""
-    middle = len(VCTRLS) // 2
-    return min(table, key=lambda band: abs(math.log(table[band][middle] / target_hz)))
+    return min(table, key=lambda band: abs(math.log(centre(table[band]) / target_hz)))
 
 
+def window(lowest_hz):
+    """Window length for a level whose frequency is lowest_hz or more."""
+    if not lowest_hz > 0:
+        raise TableError(f"no window for a frequency of {lowest_hz:g} Hz")
+    return max(WINDOW_MIN, PERIODS / lowest_hz)
+
+
+def floor_hz(band, process="ss"):
+    """The lowest frequency a band may reach at a process, either temperature and any VCTRL in
+    the window."""
+    return FLOOR_TOP_HZ.get(process, FLOOR_TOP_HZ["ss"]) / FLOOR_RATIO ** band
+
+
+def schedule(points, lengths, first=SETTLE_FIRST):
+    """Windows (start, end) and step times of (band, dac, vctrl) points run in one transient,
+    each settling by what changed before it (the first from power-up for `first`)."""
+    if len(lengths) != len(points) or not points:
+        raise TableError(f"{len(lengths)} windows for {len(points)} points")
+    if len({dac for _, dac, _ in points}) > 1:
+        raise TableError("one DAC code a run: dac7 settles too slowly for a step inside one")
+    windows, steps, end = [], [], 0.0
+    for k, point in enumerate(points):
+        if k == 0:
+            settle = first
+        else:
+            steps.append(end)
+            settle = SETTLE_BAND if point[0] != points[k - 1][0] else SETTLE_STEP
+        start = end + settle
+        end = start + lengths[k]
+        windows.append((start, end))
+    return windows, steps
+
+
+def zigzag(bands=BANDS, levels=VCTRLS):
+    """Every band at every level, each band in the order that leaves VCTRL where the last ended."""
+    points = []
+    for k, band in enumerate(bands):
+        points += [(band, DAC_MID, level) for level in (levels if k % 2 == 0 else levels[::-1])]
+    return points
+
+
+# ---- the oscillator ----------------------------------------------------------------------------
 class Bench(Blocks):
-    """Blocks whose oscillator runs get one more try at a shorter maximum step."""
+    """The VCO with the bias, dac7 and its loads, stepped through (band, dac, vctrl) points."""
 
     retries = 0
 
+    def __init__(self):
+        super().__init__()
+        self.step = tmax()
+
+    def deck(self, points, steps, stop, name, temp=None):
+        """Band pins, DAC pins and VCTRL follow PWL sources through the points. CK drives the
+        divider's first cell (CK_LOADS) and the output buffer with its corrector into the pin;
+        CKB its route."""
+        first_band, first_dac, _ = points[0]
+        lines, start = ["Vdd vdd 0 {vdd}"], [f"v(vdd)={self.vdd}"]
+        for pin, level in self.levels(first_band, first_dac).items():
+            if pin == "en":
+                source = "{vdd}"
+            elif pin[0] in "bd" and pin[1:].isdigit():
+                code = 0 if pin[0] == "b" else 1
+                source = f"PWL({vctrl_pwl([self.vdd * (point[code] >> int(pin[1:]) & 1) for point in points], steps)})"
+            else:
+                continue
+            lines += [f"V{pin} {pin}_s 0 {source}", f"R{pin} {pin}_s {pin} 10"]
+            start += [f"v({pin})={self.vdd * level}", f"v({pin}_s)={self.vdd * level}"]
+        lines += [f"Vc vc_s 0 PWL({vctrl_pwl([point[2] for point in points], steps)})", f"Rc vc_s vctrl {VC_R}",
+                  f"Cc vctrl 0 {VC_C}",
+                  bias(self.use("bias")), "Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8",
+                  dac7(self.use("dac7")), vco("vctrl", self.use("vco")), CK_LOADS,
+                  obuf(self.use("obuf")), dcc(self.use("dcc")), f"Cpin clk_out 0 {PIN_LOAD}", routes(ROUTED),
+                  self.kick("xvco"), self.reference_ic("", with_pump=False, dac=first_dac, temp=temp),
+                  self.dcc_ic(""), ic_lines(start), OPTIONS,
+                  ".control", "save v(ck)", f"tran 1p {stop:.6g} 0 {self.step:g} uic", f"wrdata {name}.txt v(ck)",
+                  f"echo {spice.DONE}", ".endc"]
+        return "\n".join(lines)
+
     def run(self, deck, name, minutes=60, temp=None):
-        # ip/top/divider.sp carries HOLD2, CNTEN, CNTCLR and CNT0..9 while blocks' divider
-        # instance still has the first cut's ports: join them here, counts into logic inputs
-        if OLD_DIVIDER in deck:
-            joined = f"Xdiv ck fb n0 n1 n2 n3 n4 hold2 cnten cntclr {' '.join(COUNTS)} vdd 0 divider"
-            loads = "\n".join(f"Xin_{net} {net} vdd 0 logic_input" for net in COUNTS)
-            deck = deck.replace(OLD_DIVIDER, f"{joined}\n{LOGIC_INPUT}\n{loads}")
-        # trap at TMAX 5 ps stopped once with 'timestep too small' at tt/-40 C in band 1
-        # (doc/notes/vco.md); the same deck at 4 ps runs through
+        # A run that stops with 'timestep too small' gets one more try at half the step: the
+        # stops at ff/-40 C fall on different edges at different steps (doc/notes/vco.md).
         try:
             return super().run(deck, name, minutes, temp)
         except spice.SpiceError as error:
-            step = f" 0 {TMAX:g} uic"
+            step = f" 0 {self.step:g} uic"
             if "Timestep too small" not in str(error) or step not in deck:
                 raise
-            (self.folder / f"{name}.log").rename(self.folder / f"{name}_tmax5ps.log")
+            (self.folder / f"{name}.log").rename(self.folder / f"{name}_first.log")
             self.retries += 1
-            return super().run(deck.replace(step, f" 0 {TMAX_RETRY:g} uic"), name, minutes, temp)
+            return super().run(deck.replace(step, f" 0 {self.step / 2:g} uic"), name, minutes, temp)
+
+    def frequencies(self, points, lengths, name, temp=None, first=SETTLE_FIRST):
+        """Frequency (Hz) at each point, from one transient."""
+        windows, steps = schedule(points, lengths, first)
+        self.run(self.deck(points, steps, windows[-1][1], name, temp), name, 60, temp)
+        t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
+        if t[-1] < windows[-1][1] - 1e-12:
+            raise BlockError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {windows[-1][1] * 1e9:.3f} ns")
+        return [window_frequency(t, v, self.vdd / 2, begin, end, f"{name}, band {band}, DAC {dac}, VCTRL {level:.2f} V")
+                for (begin, end), (band, dac, level) in zip(windows, points)]
 
 
 def temperature():
@@ -105,28 +229,52 @@ def temperature():
 def main():
     bench = Bench()
     temp = temperature()
-    found = {band: bench.vco_sweep(band, DAC_MID, VCTRLS) for band in BANDS}
-    table = band_table(found)
+
+    # every band, one transient
+    points = zigzag()
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    found = bench.frequencies(points, [window(floor_hz(band, process)) for band, _, _ in points], "bands")
+    print(f"cpu_bands_s = {bench.cpu():.1f}")
+    rows = {band: [None] * len(VCTRLS) for band in BANDS}
+    for (band, _, level), freq in zip(points, found):
+        rows[band][VCTRLS.index(level)] = freq
+    table = band_table(rows)
 
     for band in BANDS:
         for level, freq in zip(VCTRLS, table[band]):
             print(f"band{band}_f{level * 100:03.0f}_ghz = {freq / 1e9:.5f}")
         print(f"band{band}_kvco_per_v = {kvco_over_f(table[band]):.4f}")
-    print(f"fmin_ghz = {table[max(BANDS)][0] / 1e9:.5f}")
-    print(f"fmax_ghz = {table[min(BANDS)][-1] / 1e9:.5f}")
+    fmin, fmax = output_range(table)
+    print(f"fmin_ghz = {fmin / 1e9:.5f}")
+    print(f"fmax_ghz = {fmax / 1e9:.5f}")
     for band in list(BANDS)[:-1]:
-        pct = overlap_pct(table[band], table[band + 1])
-        step = 100 * (table[band][1] / table[band + 1][1] - 1)
+        step = 100 * (centre(table[band]) / centre(table[band + 1]) - 1)
         print(f"band{band}_{band + 1}_step_pct = {step:.3f}")
-        print(f"overlap_pct = {pct:.3f}")
+        print(f"overlap_pct = {overlap_pct(table[band], table[band + 1]):.3f}")
 
-    # drift at fixed codes: one more run at the hot end, from the cold end's run only
+    # drift at fixed codes: the band nearest 4 GHz once more at the hot end, from the cold run only
+    near = nearest_band(table)
     if temp == TEMPS[0]:
-        band = nearest_band(table)
-        hot = bench.vco_sweep(band, DAC_MID, [VCTRLS[1]], temp=TEMPS[1])[0]
-        print(f"drift_band = {band}")
-        print(f"drift_pct = {drift_pct(table[band][1], hot):.3f}")
-    print(f"retries_tmax4ps = {bench.retries}")
+        points = [(near, DAC_MID, level) for level in VCTRLS]
+        before = bench.cpu()
+        hot = bench.frequencies(points, [window(GUARD * f) for f in table[near]], f"drift_t{TEMPS[1]:g}", TEMPS[1])
+        print(f"cpu_drift_s = {bench.cpu() - before:.1f}")
+        print(f"drift_band = {near}")
+        for level, cold, warm in zip(VCTRLS, table[near], hot):
+            print(f"drift_f{level * 100:03.0f}_pct = {change_pct(cold, warm):.3f}")
+
+    # the DAC's range in f at its end codes, asked for with --at dac_range=1
+    if float(os.environ.get("SIGNOFF_DAC_RANGE", "0")):
+        length, before = window(GUARD * min(table[near])), bench.cpu()
+        middle, *ends = [bench.frequencies([(near, code, VPRE)], [length], f"dac_d{code}", first=SETTLE_DAC)[0]
+                         for code in (DAC_MID, *DAC_ENDS)]
+        print(f"cpu_dac_s = {bench.cpu() - before:.1f}")
+        print(f"dac_band = {near}")
+        print(f"dac_f035_ghz = {middle / 1e9:.5f}")
+        for code, freq in zip(DAC_ENDS, ends):
+            print(f"dac{code}_pct = {change_pct(middle, freq):.3f}")
+
+    print(f"retries = {bench.retries}")
     print(f"cpu_s = {bench.cpu():.1f}")
 
 

@@ -55,6 +55,8 @@ module pennant_ctrl (
   localparam logic [2:0] SLOWEST_BAND  = 3'd7;
   localparam logic [6:0] DAC_MID       = 7'd64;
   localparam logic [6:0] DAC_TOP       = 7'd127;
+  localparam logic [6:0] DAC_LOW_HALF  = 7'd32;
+  localparam logic [6:0] DAC_HIGH_HALF = 7'd96;
   localparam logic [2:0] ICP_NOMINAL   = 3'd3;
   localparam logic [1:0] TAP_VPRE      = 2'b00;
   localparam logic [1:0] TAP_VL        = 2'b01;
@@ -70,8 +72,8 @@ module pennant_ctrl (
     CHOSEN    = 4'd4,
     NEIGHBOUR = 4'd5,
     EDGE      = 4'd6,
-    GAIN_LOW  = 4'd7,
-    GAIN_HIGH = 4'd8,
+    GAIN_VPRE = 4'd7,
+    GAIN_FAR  = 4'd8,
     GAIN_PICK = 4'd9,
     ACQUIRE   = 4'd10,
     RUN       = 4'd11,
@@ -106,12 +108,12 @@ module pennant_ctrl (
   logic [2:0]  search_code, search_code_next;
   logic [11:0] fb_start, fb_start_next;
   logic [9:0]  count_chosen, count_chosen_next;
-  logic [9:0]  count_low, count_low_next;
-  logic [9:0]  count_high, count_high_next;
-  logic        have_low, have_low_next;
-  logic        have_high, have_high_next;
-  logic        edge_high, edge_high_next;
-  logic        dac_stepped, dac_stepped_next;
+  logic [9:0]  count_vpre, count_vpre_next;
+  logic [9:0]  count_far, count_far_next;
+  logic        have_vpre, have_vpre_next;
+  logic        have_far, have_far_next;
+  logic        far_high, far_high_next;
+  logic [1:0]  dac_steps, dac_steps_next;
   logic [21:0] gain_product, gain_product_next;
   logic [21:0] gain_sum, gain_sum_next;
   logic [21:0] best_error, best_error_next;
@@ -212,6 +214,8 @@ module pennant_ctrl (
   logic [2:0]  pick_band;
   logic [9:0]  pick_count;
   logic [9:0]  gain_diff;
+  logic        gain_tunes;
+  logic        lock_above;
   logic [21:0] gain_step;
   logic [21:0] gain_error;
   logic [2:0]  trial_bit;
@@ -222,7 +226,9 @@ module pennant_ctrl (
 
   assign distance_chosen    = count_chosen > target ? count_chosen - target : target - count_chosen;
   assign distance_neighbour = count_value > target ? count_value - target : target - count_value;
-  assign gain_diff          = count_high - count_low;
+  assign gain_diff          = far_high ? count_far - count_vpre : count_vpre - count_far;
+  assign gain_tunes         = far_high ? count_far > count_vpre : count_far < count_vpre;
+  assign lock_above         = count_value <= target;
   assign gain_step          = {4'b0000, gain_diff, 8'h00};
   assign gain_error         = gain_sum > gain_product ? gain_sum - gain_product : gain_product - gain_sum;
   assign trial_bit          = 3'b001 << step;
@@ -238,12 +244,12 @@ module pennant_ctrl (
     search_code_next  = search_code;
     fb_start_next     = fb_start;
     count_chosen_next = count_chosen;
-    count_low_next    = count_low;
-    count_high_next   = count_high;
-    have_low_next     = have_low;
-    have_high_next    = have_high;
-    edge_high_next    = edge_high;
-    dac_stepped_next  = dac_stepped;
+    count_vpre_next   = count_vpre;
+    count_far_next    = count_far;
+    have_vpre_next    = have_vpre;
+    have_far_next     = have_far;
+    far_high_next     = far_high;
+    dac_steps_next    = dac_steps;
     gain_product_next = gain_product;
     gain_sum_next     = gain_sum;
     best_error_next   = best_error;
@@ -325,30 +331,28 @@ module pennant_ctrl (
         end
       end
 
-      // End band at the far tap, with the DAC at its end before giving up
+      // Kept band at the far tap. A miss means the lock lies beyond the window, so the DAC steps
+      // half-way toward its end and then to the end before giving up: the whole step can carry an
+      // end band's lock across the window (ff, 125 C).
       EDGE: begin
         if (count_done) begin
-          if (edge_high ? count_value >= target : count_value <= target) begin
-            if (edge_high) begin
-              count_high_next = count_value;
-              have_high_next  = 1'b1;
-            end
-            count_start_next  = 1'b1;
-            count_settle_next = TAP_SETTLE;
-            if (!have_low) begin
-              state_next = GAIN_LOW;
-            end else if (edge_high) begin
-              state_next       = GAIN_PICK;
-              timer_next       = '0;
-              count_start_next = 1'b0;
+          if (far_high ? count_value >= target : count_value <= target) begin
+            count_far_next = count_value;
+            have_far_next  = 1'b1;
+            if (have_vpre) begin
+              state_next = GAIN_PICK;
+              timer_next = '0;
             end else begin
-              state_next = GAIN_HIGH;
+              state_next        = GAIN_VPRE;
+              count_start_next  = 1'b1;
+              count_settle_next = TAP_SETTLE;
             end
-          end else if (!dac_stepped) begin
-            dac_next          = edge_high ? DAC_TOP : '0;
-            dac_stepped_next  = 1'b1;
-            have_low_next     = 1'b0;
-            have_high_next    = 1'b0;
+          end else if (dac_steps != 2'd2) begin
+            if (dac_steps == 2'd0) dac_next = far_high ? DAC_HIGH_HALF : DAC_LOW_HALF;
+            else                   dac_next = far_high ? DAC_TOP : '0;
+            dac_steps_next    = dac_steps + 2'd1;
+            have_vpre_next    = 1'b0;
+            have_far_next     = 1'b0;
             count_start_next  = 1'b1;
             count_settle_next = TAP_SETTLE;
           end else begin
@@ -357,37 +361,39 @@ module pennant_ctrl (
         end
       end
 
-      GAIN_LOW: begin
+      // After the DAC step the lock may have moved to the other side of VPRE.
+      GAIN_VPRE: begin
         if (count_done) begin
-          count_low_next = count_value;
-          have_low_next  = 1'b1;
-          if (have_high) begin
+          count_vpre_next = count_value;
+          have_vpre_next  = 1'b1;
+          if (have_far && far_high == lock_above) begin
             state_next = GAIN_PICK;
             timer_next = '0;
           end else begin
-            state_next        = GAIN_HIGH;
+            state_next        = GAIN_FAR;
+            far_high_next     = lock_above;
             count_start_next  = 1'b1;
             count_settle_next = TAP_SETTLE;
           end
         end
       end
 
-      GAIN_HIGH: begin
+      GAIN_FAR: begin
         if (count_done) begin
-          count_high_next = count_value;
-          have_high_next  = 1'b1;
-          state_next      = GAIN_PICK;
-          timer_next      = '0;
+          count_far_next = count_value;
+          have_far_next  = 1'b1;
+          state_next     = GAIN_PICK;
+          timer_next     = '0;
         end
       end
 
       // ICP code k minimising |(5 + k) x D x 256 - GAINREF x C|, one k a cycle, at VPRE
       GAIN_PICK: begin
         if (timer == 10'd0) begin
-          if (count_high <= count_low) begin
+          if (!gain_tunes) begin
             state_next = FAIL;
           end else begin
-            gain_product_next = 22'(gainref) * 22'(count_low);
+            gain_product_next = 22'(gainref) * 22'(count_vpre);
             gain_sum_next     = (gain_step << 2) + gain_step;
             best_error_next   = '1;
             best_code_next    = '0;
@@ -438,23 +444,17 @@ module pennant_ctrl (
       default: timer_next = '0;
     endcase
 
-    // Keep the nearer band; an end band that misses the target at VPRE goes to the far tap.
+    // Keep the nearer band and count it at the tap on the side where it will lock, so that the
+    // gain is the slope there. That count also checks that the lock lies inside the window.
     if (pick) begin
       band_next         = pick_band;
-      count_low_next    = pick_count;
-      have_low_next     = 1'b1;
-      have_high_next    = 1'b0;
+      count_vpre_next   = pick_count;
+      have_vpre_next    = 1'b1;
+      have_far_next     = 1'b0;
+      far_high_next     = pick_count <= target;
       count_start_next  = 1'b1;
       count_settle_next = TAP_SETTLE;
-      if (pick_band == '0 && pick_count < target) begin
-        state_next     = EDGE;
-        edge_high_next = 1'b1;
-      end else if (pick_band == SLOWEST_BAND && pick_count > target) begin
-        state_next     = EDGE;
-        edge_high_next = 1'b0;
-      end else begin
-        state_next = GAIN_HIGH;
-      end
+      state_next        = EDGE;
     end
 
     // Enable, manual and restart
@@ -468,9 +468,9 @@ module pennant_ctrl (
       band_next        = FIRST_BAND;
       dac_next         = DAC_MID;
       icp_next         = ICP_NOMINAL;
-      dac_stepped_next = 1'b0;
-      have_low_next    = 1'b0;
-      have_high_next   = 1'b0;
+      dac_steps_next   = '0;
+      have_vpre_next   = 1'b0;
+      have_far_next    = 1'b0;
     end
     if (state_next == IDLE || state_next == MANUAL) timer_next = '0;
 
@@ -492,14 +492,10 @@ module pennant_ctrl (
     case (state_next)
       IDLE:                   preset_next = 1'b0;
       CHOSEN, NEIGHBOUR:      hold2_next  = 1'b1;
-      GAIN_LOW, GAIN_PICK:    hold2_next  = 1'b1;
-      GAIN_HIGH: begin
+      GAIN_VPRE, GAIN_PICK:   hold2_next  = 1'b1;
+      GAIN_FAR, EDGE: begin
         hold2_next = 1'b1;
-        psel_next  = TAP_VH;
-      end
-      EDGE: begin
-        hold2_next = 1'b1;
-        psel_next  = edge_high_next ? TAP_VH : TAP_VL;
+        psel_next  = far_high_next ? TAP_VH : TAP_VL;
       end
       ACQUIRE, RUN, MANUAL: begin
         preset_next = 1'b0;
@@ -512,8 +508,8 @@ module pennant_ctrl (
   // Status and read-back
   assign status = {1'b0, tracking, dac == '0 || dac == DAC_TOP, refused_sticky,
                    state == BIAS || state == PRESET || state == SEARCH || state == CHOSEN ||
-                   state == NEIGHBOUR || state == EDGE || state == GAIN_LOW ||
-                   state == GAIN_HIGH || state == GAIN_PICK || (state == ACQUIRE && !lock),
+                   state == NEIGHBOUR || state == EDGE || state == GAIN_VPRE ||
+                   state == GAIN_FAR || state == GAIN_PICK || (state == ACQUIRE && !lock),
                    state == FAIL, lol_sticky, lock};
 
   always_comb begin
@@ -582,12 +578,12 @@ module pennant_ctrl (
       search_code  <= '0;
       fb_start     <= '0;
       count_chosen <= '0;
-      count_low    <= '0;
-      count_high   <= '0;
-      have_low     <= 1'b0;
-      have_high    <= 1'b0;
-      edge_high    <= 1'b0;
-      dac_stepped  <= 1'b0;
+      count_vpre   <= '0;
+      count_far    <= '0;
+      have_vpre    <= 1'b0;
+      have_far     <= 1'b0;
+      far_high     <= 1'b0;
+      dac_steps    <= '0;
       gain_product <= '0;
       gain_sum     <= '0;
       best_error   <= '0;
@@ -613,12 +609,12 @@ module pennant_ctrl (
       search_code  <= search_code_next;
       fb_start     <= fb_start_next;
       count_chosen <= count_chosen_next;
-      count_low    <= count_low_next;
-      count_high   <= count_high_next;
-      have_low     <= have_low_next;
-      have_high    <= have_high_next;
-      edge_high    <= edge_high_next;
-      dac_stepped  <= dac_stepped_next;
+      count_vpre   <= count_vpre_next;
+      count_far    <= count_far_next;
+      have_vpre    <= have_vpre_next;
+      have_far     <= have_far_next;
+      far_high     <= far_high_next;
+      dac_steps    <= dac_steps_next;
       gain_product <= gain_product_next;
       gain_sum     <= gain_sum_next;
       best_error   <= best_error_next;

@@ -111,3 +111,37 @@ def test_the_pll_instance_places_every_port(monkeypatch, tmp_path):
     assert len(words) - 3 == len(loopbench.pll_ports((ROOT / "ip/top/pll.sp").read_text()))
     assert "Cpin clk_out 0 50f" in text and "Xin_vc_hi vc_hi vdd 0 logic_input" in text
 
+
+
+def bench_with_oscillator(monkeypatch, tmp_path, hz_per_code):
+    """A loop bench whose oscillator runs at 4 GHz at DAC 64 and moves hz_per_code a code."""
+    for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7"}.items():
+        monkeypatch.setenv(name, value)
+    bench = loopbench.Bench()
+    monkeypatch.setattr(bench, "vco_sweep", lambda band, dac, vctrls: [4e9 + hz_per_code * (dac - 64) for _ in vctrls])
+    return bench
+
+
+@pytest.mark.parametrize("hz_per_code, code", [(2e6, 44), (-2e6, 84)])
+def test_dac_for_finds_the_code_either_way_round(monkeypatch, tmp_path, hz_per_code, code):
+    bench = bench_with_oscillator(monkeypatch, tmp_path, hz_per_code)
+    assert bench.dac_for(1, 0.56, 3.96e9) == code
+
+
+@pytest.mark.parametrize("hz_per_code", [0.0, 2e5])
+def test_dac_for_fails_without_gain_or_range(monkeypatch, tmp_path, hz_per_code):
+    bench = bench_with_oscillator(monkeypatch, tmp_path, hz_per_code)
+    with pytest.raises(blocks.BlockError):
+        bench.dac_for(1, 0.56, 3.96e9)
+
+
+def test_ff_takes_the_shorter_step():
+    assert blocks.tmax("ff") == 2.5e-12
+    assert blocks.tmax("tt") == 5e-12 and blocks.tmax("ss") == 5e-12
+
+
+def test_step_follows_the_run_process(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert blocks.tmax() == 2.5e-12
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    assert blocks.tmax() == 5e-12

@@ -1,5 +1,7 @@
 """The sampled loop model against answers worked out independently."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -76,3 +78,80 @@ def test_bandwidth_of_the_plan_values():
 def test_start_outside_half_a_period_is_refused():
     with pytest.raises(ValueError):
         loop().run(10, 0.6 * TREF)
+
+
+def closed_loop_direct(icp, kvco_over_f, n=16, r1=6.8e3, c1=64e-12, c2=3.2e-12, tref=TREF):
+    """-3 dB bandwidth (Hz) and peaking (dB) of the closed loop from the plain formula, with the
+    exact half-period delay exp(-s Tref/2): no python-control."""
+    kvco = kvco_over_f * n / tref
+
+    def gain(f):
+        s = 2j * np.pi * f
+        cs = c1 * c2 / (c1 + c2)
+        z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * cs))
+        g = icp * z * kvco / (n * s) * np.exp(-s * tref / 2)
+        return np.abs(g / (1 + g))
+
+    f = np.logspace(5, 9, 40001)
+    h = gain(f)
+    top = np.argmax(h)
+    above = top + np.flatnonzero(h[top:] < 2 ** -0.5)[0]
+    low, high = f[above - 1], f[above]
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if gain(middle) > 2 ** -0.5 else (low, middle)
+    return low, 20 * np.log10(h[top])
+
+
+@pytest.mark.parametrize("kvco_over_f, expected_mhz", [(0.49, 4.5), (0.60, 5.5), (0.75, 6.7), (0.91, 7.9)])
+def test_linear_view_against_the_plain_formula(kvco_over_f, expected_mhz):
+    """python-control's figures against a direct evaluation, at the ends and middle of the
+    first cut's Kvco/f spread with Icp 23 uA (the review's 4.5..7.9 MHz)."""
+    bw, peaking = closed_loop_direct(23e-6, kvco_over_f)
+    view = model.linear_view(23e-6, 6.8e3, 64e-12, 3.2e-12, kvco_over_f * 16 / TREF, 16, TREF)
+    assert bw / 1e6 == pytest.approx(expected_mhz, abs=0.06)
+    assert view["bw_hz"] == pytest.approx(bw, rel=2e-3)
+    assert view["peaking_db"] == pytest.approx(peaking, abs=0.02)
+    assert 0 < view["peaking_db"] < 1.5
+    assert 45 < view["phase_margin_deg"] < 90
+
+
+def test_linear_view_moves_with_the_loop_gain():
+    """Twice the pump current widens the loop clearly, and the bandwidth does not move with N
+    when Kvco scales with N (proportional tuning)."""
+    one = model.linear_view(22.5e-6, 6.8e3, 64e-12, 3.2e-12, 0.6 * 4e9, 16, TREF)
+    two = model.linear_view(45e-6, 6.8e3, 64e-12, 3.2e-12, 0.6 * 4e9, 16, TREF)
+    assert two["bw_hz"] > 1.6 * one["bw_hz"]
+    n12 = model.linear_view(22.5e-6, 6.8e3, 64e-12, 3.2e-12, 0.6 * 3e9, 12, TREF)
+    assert n12["bw_hz"] == pytest.approx(one["bw_hz"], rel=1e-6)
+
+
+def pump_tables(icp_ratio=None):
+    levels = [0.0, 0.35, 0.7]
+    curve = [4e9, 4.2e9, 4.4e9]
+    return model.Tables(vdd_v=0.7, temps_c=[-40.0, 125.0], vco_vctrl_v=levels, vco_hz=[[curve] * 8] * 2,
+                        dac_codes=[0, 127], dac_ratio=[[0.9, 1.1]] * 2, pump_vctrl_v=levels,
+                        pump_up_a=[[20e-6] * 3, [24e-6] * 3], pump_dn_a=[[20e-6] * 3, [24e-6] * 3],
+                        r1_ohm=6.8e3, c1_f=64e-12, c2_f=3.2e-12, icp_ratio=icp_ratio)
+
+
+def test_pump_codes_from_the_measured_ratios():
+    assert pump_tables().icp(7, 0.35, -40.0) == pytest.approx(20e-6 * 12 / 8)
+    ratios = [[0.6 + 0.1 * k for k in range(8)], [0.5 + 0.1 * k for k in range(8)]]
+    tables = pump_tables(ratios)
+    assert tables.icp(7, 0.35, -40.0) == pytest.approx(20e-6 * 1.3)
+    assert tables.icp(0, 0.35, 125.0) == pytest.approx(24e-6 * 0.5)
+    assert tables.icp(3, 0.35, 42.5) == pytest.approx(22e-6 * 0.85)  # halfway in both
+    with pytest.raises(model.TableRangeError):
+        tables.icp(8, 0.35, 25.0)
+    with pytest.raises(ValueError):
+        pump_tables([[1.0] * 7] * 2)
+
+
+def test_tables_keep_their_json_form(tmp_path):
+    tables = pump_tables([[1.0] * 8] * 2)
+    tables.to_json(tmp_path / "t.json")
+    again = model.Tables.from_json(tmp_path / "t.json")
+    assert again.icp_ratio == tables.icp_ratio
+    old = model.Tables.from_json(Path(__file__).parent / "cases" / "model_nominal.json")
+    assert old.icp_ratio is None

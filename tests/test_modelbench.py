@@ -142,3 +142,48 @@ def test_loop_figures_fail_outside_the_tables():
         mb.loop_figures(flat_tables(), case)
     with pytest.raises(model.TableRangeError):
         mb.loop_figures(flat_tables(), case | {"vctrl": 0.35, "temp": 130.0})
+
+
+def divider_edges(ratios, periods, tck=1 / 4.5e9, slip=None):
+    """CK edges every tck and FB edges every ratios[k] of them for periods[k] periods; slip
+    (period index) drops one CK edge from that FB period's count, as a divider that counts one short."""
+    ck, fb, segments, t, start = [], [], [], 0.0, 0.0
+    index = 0
+    for ratio, count in zip(ratios, periods):
+        for _ in range(count):
+            length = ratio - (1 if index == slip else 0)
+            ck += [t + (k + 1) * tck for k in range(length)]
+            t += length * tck
+            fb.append(t)
+            index += 1
+        segments.append((start, t + tck / 2))
+        start = t + tck / 2
+    return np.array(ck), np.array(fb), segments
+
+
+def test_divider_counts_known_answer_both_orders():
+    ck, fb, segments = divider_edges([12, 18], [3, 3])
+    assert mb.divider_counts(ck, fb, segments) == [12, 18]
+    ck, fb, segments = divider_edges([18, 12], [3, 3])
+    assert mb.divider_counts(ck, fb, segments) == [18, 12]
+
+
+def test_divider_counts_sees_a_short_last_period():
+    ck, fb, segments = divider_edges([12, 18], [3, 3], slip=5)
+    assert mb.divider_counts(ck, fb, segments) == [12, 17]
+
+
+def test_divider_counts_fails_without_a_whole_period():
+    ck, fb, segments = divider_edges([12, 18], [3, 3])
+    with pytest.raises(mb.TableError):
+        mb.divider_counts(ck, fb[:4], segments)
+    with pytest.raises(mb.TableError):
+        mb.divider_counts(ck, np.array([]), segments)
+
+
+def test_settled_frequency_fails_on_too_few_edges():
+    t, v = clock([2.0e9], [6e-9])
+    with pytest.raises(measure.MeasureError):  # rising edges at 2.5, 3.0 and 3.5 ns only
+        mb.settled_frequency(t, v, 0.35, 2.1e-9, 3.6e-9)
+    f, _ = mb.settled_frequency(t, v, 0.35, 2.1e-9, 4.2e-9)
+    assert f == pytest.approx(2.0e9, rel=1e-4)

@@ -1,6 +1,7 @@
 """Known answers for the vco bench's measurements, and inputs that must fail."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -21,7 +22,7 @@ def chirp(f_start, f_end, stop, dt=2e-12, vdd=0.7):
 
 def table(centres, tuning=0.2):
     """Bands with the given centres (Hz), each spanning +-tuning/2 around its centre."""
-    return {band: [f * (1 - tuning / 2), f, f * (1 + tuning / 2)] for band, f in enumerate(centres)}
+    return {band: [f * (1 - tuning / 2), f * (1 + tuning / 2)] for band, f in enumerate(centres)}
 
 
 # ---- frequency from crossings
@@ -56,17 +57,29 @@ def test_unsettled_window_fails():
 
 
 # ---- band table
+def test_centre_is_the_middle_of_the_range():
+    assert vcobench.centre([3.6e9, 4.4e9]) == pytest.approx(4.0e9)
+
+
 def test_overlap_known_answer():
-    assert vcobench.overlap_pct([4.0e9, 4.4e9, 4.8e9], [3.6e9, 4.0e9, 4.4e9]) == pytest.approx(100.0)
+    assert vcobench.overlap_pct([4.0e9, 4.8e9], [3.6e9, 4.4e9]) == pytest.approx(100.0)
+    assert vcobench.overlap_pct([4.0e9, 4.8e9], [3.7e9, 4.1e9]) == pytest.approx(100 * 0.1 / 0.5)
 
 
 def test_gap_between_bands_is_negative():
-    assert vcobench.overlap_pct([4.0e9, 4.4e9, 4.8e9], [3.5e9, 3.7e9, 3.9e9]) == pytest.approx(-100 * 0.1 / 0.7)
+    assert vcobench.overlap_pct([4.0e9, 4.8e9], [3.5e9, 3.9e9]) == pytest.approx(-100 * 0.1 / 0.7)
 
 
 def test_overlap_with_bands_swapped_fails():
     with pytest.raises(vcobench.TableError):
-        vcobench.overlap_pct([3.6e9, 4.0e9, 4.4e9], [4.0e9, 4.4e9, 4.8e9])
+        vcobench.overlap_pct([3.6e9, 4.4e9], [4.0e9, 4.8e9])
+
+
+def test_table_known_answer():
+    found = table([5e9, 4.5e9, 4e9, 3.6e9, 3.2e9, 2.9e9, 2.6e9, 2.3e9])
+    checked = vcobench.band_table(found)
+    assert checked[7] == pytest.approx([2.07e9, 2.53e9])
+    assert checked[0] == pytest.approx([4.5e9, 5.5e9])
 
 
 def test_table_with_a_missing_band_fails():
@@ -76,7 +89,7 @@ def test_table_with_a_missing_band_fails():
         vcobench.band_table(found)
 
 
-@pytest.mark.parametrize("bad", [float("nan"), 0.0, -3e9])
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -3e9, None])
 def test_table_with_a_garbled_frequency_fails(bad):
     found = table([5e9, 4.5e9, 4e9, 3.6e9, 3.2e9, 2.9e9, 2.6e9, 2.3e9])
     found[3][1] = bad
@@ -86,7 +99,7 @@ def test_table_with_a_garbled_frequency_fails(bad):
 
 def test_table_with_a_short_row_fails():
     found = table([5e9, 4.5e9, 4e9, 3.6e9, 3.2e9, 2.9e9, 2.6e9, 2.3e9])
-    found[2] = found[2][:2]
+    found[2] = found[2][:1]
     with pytest.raises(vcobench.TableError):
         vcobench.band_table(found)
 
@@ -97,26 +110,140 @@ def test_table_out_of_band_order_fails():
         vcobench.band_table(found)
 
 
-# ---- Kvco/f, drift, the drift band
+def test_output_range_known_answer_either_slope():
+    found = table([5e9, 4.5e9, 4e9, 3.6e9, 3.2e9, 2.9e9, 2.6e9, 2.3e9])
+    assert vcobench.output_range(vcobench.band_table(found)) == pytest.approx((2.07e9, 5.5e9))
+    falling = {band: row[::-1] for band, row in found.items()}
+    assert vcobench.output_range(falling) == pytest.approx((2.07e9, 5.5e9))
+
+
+# ---- Kvco/f, drift and DAC range, the drift band
 def test_kvco_over_f_known_answer():
-    assert vcobench.kvco_over_f([4e9, 4e9 * math.exp(0.09), 4e9 * math.exp(0.18)]) == pytest.approx(0.6)
+    assert vcobench.kvco_over_f([4e9, 4e9 * math.exp(0.18)]) == pytest.approx(0.6)
 
 
 def test_kvco_over_f_sign():
-    assert vcobench.kvco_over_f([4.4e9, 4.2e9, 4.0e9]) < 0
+    assert vcobench.kvco_over_f([4.4e9, 4.0e9]) < 0
 
 
-def test_drift_known_answer_and_sign():
-    assert vcobench.drift_pct(4.0e9, 4.1e9) == pytest.approx(2.5)
-    assert vcobench.drift_pct(4.1e9, 4.0e9) == pytest.approx(-100 * 0.1 / 4.1)
+def test_change_known_answer_and_sign():
+    assert vcobench.change_pct(4.0e9, 4.1e9) == pytest.approx(2.5)
+    assert vcobench.change_pct(4.1e9, 4.0e9) == pytest.approx(-100 * 0.1 / 4.1)
+    assert vcobench.change_pct(4.0e9, 3.4e9) == pytest.approx(-15.0)
 
 
-def test_drift_of_a_missing_frequency_fails():
+@pytest.mark.parametrize("before, after", [(0.0, 4.0e9), (4.0e9, 0.0), (-4.0e9, 4.0e9)])
+def test_change_of_a_missing_frequency_fails(before, after):
     with pytest.raises(vcobench.TableError):
-        vcobench.drift_pct(0.0, 4.0e9)
+        vcobench.change_pct(before, after)
 
 
 def test_nearest_band_either_order():
     assert vcobench.nearest_band(table([4.3e9, 3.9e9])) == 1
     assert vcobench.nearest_band(table([3.9e9, 3.5e9])) == 0
     assert vcobench.nearest_band(table([4.5e9, 4.1e9, 3.7e9])) == 1
+
+
+# ---- windows and the schedule
+def test_window_holds_its_periods():
+    assert vcobench.window(1.2e9) == pytest.approx(vcobench.PERIODS / 1.2e9)
+    assert vcobench.window(1.2e9) * 1.2e9 / 2 >= 3 * (1 - 1e-9)
+    assert vcobench.window(8e9) == vcobench.WINDOW_MIN
+
+
+def test_window_of_no_frequency_fails():
+    with pytest.raises(vcobench.TableError):
+        vcobench.window(0.0)
+
+
+def test_every_band_floor_gets_three_edges_a_half():
+    for process in ("ss", "tt", "ff"):
+        for band in vcobench.BANDS:
+            lowest = vcobench.floor_hz(band, process)
+            assert vcobench.window(lowest) * lowest / 2 >= 3 * (1 - 1e-9)
+    assert vcobench.floor_hz(7) < vcobench.floor_hz(0) / 2
+
+
+def test_floors_fall_from_fast_to_slow_and_unknown_is_slow():
+    assert vcobench.floor_hz(7, "ff") > vcobench.floor_hz(7, "tt") > vcobench.floor_hz(7, "ss")
+    assert vcobench.floor_hz(3, "nokit") == vcobench.floor_hz(3, "ss") == vcobench.floor_hz(3)
+
+
+@pytest.mark.parametrize("process, measured", [("ss", 1.40857e9), ("tt", 2.00626e9), ("ff", 2.82436e9)])
+def test_floor_lies_under_the_measured_band7(process, measured):
+    """band 7 at 0.20 V, the lowest of either temperature end (vco bench runs of doc/notes/vco.md)"""
+    assert vcobench.floor_hz(7, process) < 0.9 * measured
+
+
+def test_slow_clock_in_its_window_is_measured():
+    """Band 7 at its floor: the 3 ns window of the first cut held too few edges here."""
+    freq = vcobench.floor_hz(7)
+    length = vcobench.window(freq)
+    t, v = sine(freq, 2e-9 + length, dt=5e-12, delay=0.123e-9)
+    assert blocks.window_frequency(t, v, 0.35, 2e-9, 2e-9 + length) == pytest.approx(freq, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        blocks.window_frequency(t, v, 0.35, 2e-9, 5e-9)
+
+
+def test_zigzag_changes_one_thing_at_a_time():
+    points = vcobench.zigzag()
+    assert len(points) == 2 * len(vcobench.BANDS)
+    assert points[:4] == [(0, 64, 0.2), (0, 64, 0.5), (1, 64, 0.5), (1, 64, 0.2)]
+    for before, after in zip(points, points[1:]):
+        assert (before[0] != after[0]) + (before[2] != after[2]) == 1
+
+
+def test_schedule_known_answer():
+    points = [(0, 64, 0.2), (0, 64, 0.5), (1, 64, 0.5)]
+    windows, steps = vcobench.schedule(points, [2e-9, 3e-9, 4e-9])
+    first = vcobench.SETTLE_FIRST
+    second = first + 2e-9 + vcobench.SETTLE_STEP
+    third = second + 3e-9 + vcobench.SETTLE_BAND
+    assert windows == [pytest.approx((first, first + 2e-9)), pytest.approx((second, second + 3e-9)),
+                       pytest.approx((third, third + 4e-9))]
+    assert steps == pytest.approx([first + 2e-9, second + 3e-9])
+
+
+def test_schedule_with_a_dac_step_fails():
+    with pytest.raises(vcobench.TableError):
+        vcobench.schedule([(3, 64, 0.35), (3, 0, 0.35)], [2e-9, 2e-9])
+
+
+def test_schedule_with_missing_windows_fails():
+    with pytest.raises(vcobench.TableError):
+        vcobench.schedule([(0, 64, 0.2), (0, 64, 0.5)], [2e-9])
+
+
+# ---- the deck's pins and step
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "0.7", "SIGNOFF_PROCESS": "tt"}.items():
+        monkeypatch.setenv(name, value)
+    made = vcobench.Bench()
+    monkeypatch.setattr(made, "reference_ic", lambda *args, **kwargs: "")
+    return made
+
+
+def pwl_levels(deck, pin, source=None):
+    """The levels a pin's PWL source holds at each window, from the deck's text."""
+    words = re.search(rf"(?m)^V{source or pin} {pin}_s 0 PWL\(([^)]*)\)", deck)[1].split()
+    values = [float(word) for word in words[1::2]]
+    return [values[0]] + values[2::2]
+
+
+def test_deck_pins_follow_the_points(bench):
+    points = [(5, 64, 0.2), (5, 64, 0.5), (6, 64, 0.5)]
+    windows, steps = vcobench.schedule(points, [2e-9] * 3)
+    deck = bench.deck(points, steps, windows[-1][1], "x")
+    assert pwl_levels(deck, "b0") == [0.7, 0.7, 0.0]
+    assert pwl_levels(deck, "b1") == [0.0, 0.0, 0.7]
+    assert pwl_levels(deck, "b2") == [0.7, 0.7, 0.7]
+    assert pwl_levels(deck, "d6") == [0.7] * 3 and pwl_levels(deck, "d0") == [0.0] * 3
+    assert pwl_levels(deck, "vc", "c") == [0.2, 0.5, 0.5]
+    assert " 0 5e-12 uic" in deck
+
+
+def test_ff_starts_at_the_shorter_step(bench, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert vcobench.Bench().step == 2.5e-12 and bench.step == 5e-12

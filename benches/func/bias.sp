@@ -30,8 +30,8 @@ Rlo lo LO 1k
 * ---- copy A: fast ramp
 XbA ENA NBA PBA ICA VDDA 0 bias
 VmA ICA ICAp 0
-XcA LO VDDCA LO VDDCA VCA ICAp VDDCA VDDCA LO LO LO LO VDDCA 0 cp
-XlA VCA 0 lf
+XcA LO VDDCA LO VDDCA VCA NCA ICAp VDDCA VDDCA LO LO LO LO VDDCA 0 cp
+XlA VCA NCA 0 lf
 NmnA dnA NBA 0 0 nmos_lvt l=40n nfin=2
 VnA dnA h 0
 NmpA dpA PBA VDDA VDDA pmos_lvt l=40n nfin=2
@@ -42,8 +42,8 @@ Cw_ica ICA 0 {(0.15f+2f)*wire_scale}     $ 10 um
 * ---- copy B: slow ramp
 XbB ENB NBB PBB ICB VDDB 0 bias
 VmB ICB ICBp 0
-XcB LO VDDCB LO VDDCB VCB ICBp VDDCB VDDCB LO LO LO LO VDDCB 0 cp
-XlB VCB 0 lf
+XcB LO VDDCB LO VDDCB VCB NCB ICBp VDDCB VDDCB LO LO LO LO VDDCB 0 cp
+XlB VCB NCB 0 lf
 NmnB dnB NBB 0 0 nmos_lvt l=40n nfin=2
 VnB dnB h 0
 NmpB dpB PBB VDDB VDDB pmos_lvt l=40n nfin=2
@@ -100,6 +100,18 @@ let th = 0.9*a1
 meas tran ts when i(vna)=$&th fall=1
 let t_start_ns = (ts - 5e-9)*1e9
 let bad = 0
+* a failed measure keeps its sentinel: no figure from it
+let measured = 1
+if a1 = -1 or a2 = -1 or a3 = -1 or a4 = -1 or b1 = -1 or b2 = -1 or b3 = -1
+  let measured = 0
+end
+if o1 = -1 or o2 = -1 or o3 = -1 or o4 = -1
+  let measured = 0
+end
+if measured = 0
+  echo "error: func_bias: a current was not measured"
+  let bad = 1
+end
 if ts < 0
   echo "func_bias: A never reached 90 % of its current"
   let bad = 1
@@ -124,20 +136,24 @@ if abs(off_inb_ua) > 0.1 or abs(off_ipb_ua) > 0.1 or abs(off_iref_ua) > 0.1 or a
   echo "func_bias: EN low leaves a current"
   let bad = 1
 end
-echo "inb_a_ua = $&inb_a_ua"
-echo "ipb_a_ua = $&ipb_a_ua"
-echo "iref_a_ua = $&iref_a_ua"
-echo "iref_norm_a_ua = $&iref_norm_a_ua"
-echo "inb_b_ua = $&inb_b_ua"
-echo "ipb_b_ua = $&ipb_b_ua"
-echo "iref_b_ua = $&iref_b_ua"
-echo "iref_norm_b_ua = $&iref_norm_b_ua"
-echo "bias_power_uw = $&bias_power_uw"
-echo "t_start_ns = $&t_start_ns"
-echo "off_inb_ua = $&off_inb_ua"
-echo "off_ipb_ua = $&off_ipb_ua"
-echo "off_iref_ua = $&off_iref_ua"
-echo "off_supply_ua = $&off_supply_ua"
+if measured = 1
+  echo "inb_a_ua = $&inb_a_ua"
+  echo "ipb_a_ua = $&ipb_a_ua"
+  echo "iref_a_ua = $&iref_a_ua"
+  echo "iref_norm_a_ua = $&iref_norm_a_ua"
+  echo "inb_b_ua = $&inb_b_ua"
+  echo "ipb_b_ua = $&ipb_b_ua"
+  echo "iref_b_ua = $&iref_b_ua"
+  echo "iref_norm_b_ua = $&iref_norm_b_ua"
+  echo "bias_power_uw = $&bias_power_uw"
+  if ts > 0
+    echo "t_start_ns = $&t_start_ns"
+  end
+  echo "off_inb_ua = $&off_inb_ua"
+  echo "off_ipb_ua = $&off_ipb_ua"
+  echo "off_iref_ua = $&off_iref_ua"
+  echo "off_supply_ua = $&off_supply_ua"
+end
 if bad = 0
   echo "func_ok = 1"
 else

@@ -103,14 +103,14 @@ print idac vlbv > dac_codes.txt
 * ---- mismatch seeds
 set nseed = 0
 while $nseed < 10
-  alter @n.xdac.nm1[delvtrand] = 0.01000*sgauss(0)
-  alter @n.xdac.np1[delvtrand] = 0.01000*sgauss(0)
-  alter @n.xdac.np2[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nm1[delvtrand] = 0.00500*sgauss(0)
+  alter @n.xdac.np1[delvtrand] = 0.00500*sgauss(0)
+  alter @n.xdac.np2[delvtrand] = 0.00500*sgauss(0)
   alter @n.xdac.nt[delvtrand] = 0.01000*sgauss(0)
-  alter @n.xdac.nin1[delvtrand] = 0.00707*sgauss(0)
-  alter @n.xdac.nin2[delvtrand] = 0.00707*sgauss(0)
-  alter @n.xdac.npl1[delvtrand] = 0.01000*sgauss(0)
-  alter @n.xdac.npl2[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.nin1[delvtrand] = 0.00354*sgauss(0)
+  alter @n.xdac.nin2[delvtrand] = 0.00354*sgauss(0)
+  alter @n.xdac.npl1[delvtrand] = 0.00500*sgauss(0)
+  alter @n.xdac.npl2[delvtrand] = 0.00500*sgauss(0)
   alter @n.xdac.ns[delvtrand] = 0.00500*sgauss(0)
   alter @n.xdac.nlb[delvtrand] = 0.00500*sgauss(0)
   alter @n.xdac.npb[delvtrand] = 0.00707*sgauss(0)

@@ -133,6 +133,22 @@ end
 let ain = sqrt(ic_^2 + is_^2)
 let aout = sqrt(oc_^2 + os_^2)
 let ainj = sqrt(jc_^2 + js_^2)
+* a flat input, or an output below -80 dB (a dead filter or buffer, not a rejection): no gain
+if 2*ain/tw < 1e-3
+  echo "error: no tone at the filter's input"
+  echo "func_ok = 0"
+  quit 1
+end
+if aout < 1e-4*ain
+  echo "error: no tone at the filter's output"
+  echo "func_ok = 0"
+  quit 1
+end
+if ainj < 1e-4*ain
+  echo "error: no tone at the buffer's output"
+  echo "func_ok = 0"
+  quit 1
+end
 let gain_db = 20*log10(aout/ain)
 let gain_inj_db = 20*log10(ainj/ain)
 let vin_pk_mv = 1000*2*ain/tw

@@ -97,6 +97,9 @@ while k < nc
 end
 let trl = -1
 meas tran trl when v(ck)=$&vh rise=1 from=$&tp
+if trl < 0
+  let bad = 1
+end
 let duty_ck_pct = 100*hs/(trl - tfirst)
 * ---- settle: one-cycle duty in 5 ns windows
 let tw = 10n
@@ -124,9 +127,14 @@ meas tran iavg avg i(Vdd) from=$&t0 to=$&tend
 meas tran trim_v avg v(trim) from=$&t0 to=$&tend
 let power_uw = -iavg*vd*1e6
 * ---- report
-echo "duty_pct = $&duty_pct"
-echo "duty_ck_pct = $&duty_ck_pct"
-echo "settle_ns = $&settle_ns"
+* no duty or settling figure from edges that were not found
+if bad = 0
+  echo "duty_pct = $&duty_pct"
+  echo "duty_ck_pct = $&duty_ck_pct"
+  echo "settle_ns = $&settle_ns"
+else
+  echo "error: an edge of CLK_OUT or CK was not found in the last cycles"
+end
 echo "power_uw = $&power_uw"
 echo "trim_v = $&trim_v"
 let meas_ok = 1

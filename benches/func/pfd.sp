@@ -131,8 +131,8 @@ if abs(diff - sk) > 0.25*abs(sk) + 5e-12
   echo "func_pfd: pulse difference is off the skew"
   let bad = 1
 end
-if rstw < 15e-12 or rstw > 60e-12
-  echo "func_pfd: reset width outside 15..60 ps"
+if rstw < 25e-12 or rstw > 40e-12
+  echo "func_pfd: reset width outside 25..40 ps"
   let bad = 1
 end
 let up_w_ps = upw*1e12

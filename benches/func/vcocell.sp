@@ -62,26 +62,38 @@ let k = 0
 let mono = 1
 while k < 11
   let tst = tends[k] - 1.8n
+  let tq1 = -1
+  let tq5 = -1
   meas tran tq1 when d=0 rise=1 from=$&tst
   meas tran tq5 when d=0 rise=5 from=$&tst
-  let fv[k] = 4/(tq5-tq1)/1e9
-  if (tq5 gt tends[k]) | (tq1 lt tst)
-*   a period past the step's end, or a stale (failed) measure: not a valid point
+  let mv = vlev[k]*100
+  if (tq5 gt tends[k]) | (tq1 lt tst) | (tq5 le tq1)
+*   a period past the step's end, or a failed measure (its sentinel): no point
     let mono = 0
+    let fv[k] = 0
+    let vk = vlev[k]
+    echo "error: no four periods in the step to $&vk V"
+  else
+    let fv[k] = 4/(tq5-tq1)/1e9
+    let fk = fv[k]
+    echo "f_ghz_v$&mv = $&fk"
   end
   if k gt 0
     if fv[k] le fv[k-1]
       let mono = 0
     end
   end
-  let mv = vlev[k]*100
-  let fk = fv[k]
-  echo "f_ghz_v$&mv = $&fk"
   let k = k + 1
 end
-let kf_per_v = ln(fv[8]/fv[2])/0.3
-let kf_lo = ln(fv[5]/fv[2])/0.15
-let kf_hi = ln(fv[8]/fv[5])/0.15
+* slopes only from valid points
+if (fv[2] gt 0) & (fv[5] gt 0) & (fv[8] gt 0)
+  let kf_per_v = ln(fv[8]/fv[2])/0.3
+  let kf_lo = ln(fv[5]/fv[2])/0.15
+  let kf_hi = ln(fv[8]/fv[5])/0.15
+  echo "kf_per_v = $&kf_per_v"
+  echo "kf_lo = $&kf_lo"
+  echo "kf_hi = $&kf_hi"
+end
 meas tran sw pp v(p1) from=16n to=17.5n
 meas tran iddavg avg i(vdd) from=16n to=17.5n
 meas tran iddo avg i(vddo) from=16n to=17.5n
@@ -97,9 +109,6 @@ let out_mw = -iddo*vdd_cs*1e3
 let ring_mw = -iddavg*vdd_cs*1e3
 let swing_v = sw
 let idd_ma = -iddavg*1e3
-echo "kf_per_v = $&kf_per_v"
-echo "kf_lo = $&kf_lo"
-echo "kf_hi = $&kf_hi"
 echo "mono = $&mono"
 echo "swing_v = $&swing_v"
 echo "idd_ma = $&idd_ma"

@@ -81,12 +81,17 @@ let hyst_lo = (lo_trip_up - lo_trip_dn)*1000
 let ctr_hi = (hi_trip_up + hi_trip_dn)/2
 let ctr_lo = (lo_trip_up + lo_trip_dn)/2
 let pwr = -iavg*vddc*1e6
-echo "hi_trip_up_v = $&hi_trip_up"
-echo "hi_trip_dn_v = $&hi_trip_dn"
-echo "lo_trip_up_v = $&lo_trip_up"
-echo "lo_trip_dn_v = $&lo_trip_dn"
-echo "hyst_hi_mv = $&hyst_hi"
-echo "hyst_lo_mv = $&hyst_lo"
+* no figure from a trip that was not found (its sentinel)
+if lo_trip_up lt 0 or hi_trip_up lt 0 or hi_trip_dn lt 0 or lo_trip_dn lt 0
+  echo "error: a trip point was not found"
+else
+  echo "hi_trip_up_v = $&hi_trip_up"
+  echo "hi_trip_dn_v = $&hi_trip_dn"
+  echo "lo_trip_up_v = $&lo_trip_up"
+  echo "lo_trip_dn_v = $&lo_trip_dn"
+  echo "hyst_hi_mv = $&hyst_hi"
+  echo "hyst_lo_mv = $&hyst_lo"
+end
 let k1e = q1e*1e15
 let k1r = q1r*1e15
 let k2e = q2e*1e15

@@ -8,13 +8,11 @@ import cocotb
 
 from pennant import model
 from pennant.cosim import (BUSY, CAL_FAIL, CTRL, DAC, ENABLE, GAINREF, ICP, LOCK, LOCKWIN, LOL, MANUAL, NDIV,
-                           NDIV_REFUSED, RESTART, STATE, STATUS, TRACKDWELL, BAND, Harness)
+                           NDIV_REFUSED, RESTART, STATE, STATUS, TRACK, TRACKDWELL, BAND, Harness)
 from pennant.plant import Cycle, Plant
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
 COLD_START_S = 5e-6
-ACQUIRE_STATE = 10
-BAND_STEP = 1.105  # about one band step of the plan
 
 
 def tables(name):
@@ -24,12 +22,11 @@ def tables(name):
 async def enable(dut, plant, test, n=16, lockwin=None, track=False):
     """Reset, then NDIV, LOCKWIN and CTRL written; returns the bench."""
     bench = await Harness.start(dut, plant, test)
-    await bench.cycles(3)  # the REF domain leaves reset two cycles after rst_n
     if n != 16:
         await bench.write(NDIV, n)
     if lockwin is not None:
         await bench.write(LOCKWIN, lockwin)
-    await bench.write(CTRL, ENABLE | (4 if track else 0))
+    await bench.write(CTRL, ENABLE | (TRACK if track else 0))
     bench.enabled_at = bench.count
     return bench
 
@@ -86,16 +83,49 @@ async def cold_start_n18(dut):
     await check_cold_start(dut, 18)
 
 
+@cocotb.test()
+async def cold_start_second_cut(dut):
+    """N = 12, 16, 18 at -40 and 125 C on the VCO's second cut at tt (model_ramp)."""
+    table, misses = tables("ramp"), []
+    for temp in table.temps_c:
+        for n in (12, 16, 18):
+            plant = Plant(table, temp=temp)
+            bench = await enable(dut, plant, "cold_start_second_cut", n)
+            taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+            label = f"n{n}_t{temp:g}"
+            if taken is None or bench.status & CAL_FAIL:
+                misses.append(f"{label}: no lock")
+                continue
+            bench.figure(f"coldstart_us_{label}", round(taken * plant.tref * 1e6, 4))
+            bench.figure(f"band_{label}", bench.controls.band)
+            bench.figure(f"icp_{label}", bench.controls.icp)
+            good, worst = await true_lock(bench)
+            bench.figure(f"vctrl_at_lock_v_{label}", round(plant.v2, 4))
+            if not good:
+                misses.append(f"{label}: the plant's error reaches {worst * 100:.1f} % of Tref after the flag")
+    assert not misses, "; ".join(misses)
+
+
 # ---- R3: the target across one band step --------------------------------------------------------
+def band_step(table, n=16):
+    """f ratio of the band nearest N x fref at VPRE to its slower neighbour, both at VPRE."""
+    temp, vpre = table.temps_c[0], table.tap(0)
+    freqs = [table.vco(band, 64, vpre, temp)[0] for band in range(8)]
+    band = min(range(7), key=lambda b: abs(freqs[b] - n * table.fref_hz))
+    return freqs[band] / freqs[band + 1]
+
+
 @cocotb.test()
 async def band_step_sweep(dut):
     """Every VCO frequency scaled over one band step at N = 16: lock inside 0.21..0.49 V."""
     misses = []
+    step = band_step(tables("nominal"))
     for k in range(6):
-        scale = BAND_STEP ** (k / 5)
+        scale = step ** (k / 5)
         bench, taken = await cold_start(dut, "band_step_sweep", scale=scale)
         where = f"scale {scale:.4f}"
         vctrl = bench.plant.v2
+        bench.figure(f"scale_{k}", round(scale, 5))
         bench.figure(f"vctrl_at_lock_v_{k}", round(vctrl, 4))
         bench.figure(f"band_{k}", bench.controls.band)
         if taken is None or bench.status & CAL_FAIL:
@@ -117,8 +147,8 @@ async def gain_calibration(dut, name):
     codes, widths, misses = [], [], []
     for k in range(16):
         plant = Plant(table)
-        plant.phase = 16 * k / 16
-        plant.cell = k / 16
+        plant.phase = k  # VCO cycles into the divider's period at enable
+        plant.cell = k / 16  # and a share of a first-cell pulse
         bench = await enable(dut, plant, test)
         taken = await bench.until(lambda b: b.controls.pdrst == 0 or b.status & CAL_FAIL, 800, every=8)
         if taken is None or bench.status & CAL_FAIL:
@@ -151,6 +181,59 @@ async def gain_cal_slow(dut):
 @cocotb.test()
 async def gain_cal_fast(dut):
     await gain_calibration(dut, "fast")
+
+
+# ---- R1: the gain count on the lock's side of VPRE ---------------------------------------------
+BEND = 0.25  # /V; ff's curve at -40 C is 0.15 /V steeper below VPRE than above (build/model/ff2)
+SIDE_OFFSET = 0.04  # V from VPRE to the lock point
+
+
+def bent(table, bend=BEND):
+    """The tables with Kvco/f raised by `bend` below VPRE and unchanged above it."""
+    vpre = table.tap(0)
+    factors = [1 - bend * max(vpre - v, 0.0) for v in table.vco_vctrl_v]
+    values = table.to_dict()
+    values["vco_hz"] = [[[f * k for f, k in zip(band, factors)] for band in row] for row in table.vco_hz]
+    return model.Tables.from_dict(values)
+
+
+def far_taps(plant):
+    """PSEL of every fast count taken away from VPRE, in order."""
+    return [window.psel for window in plant.windows if window.hold2 and window.psel]
+
+
+def bandwidth_at_lock(table, bench, n, temp):
+    vlock, kvco = table.lock_point(bench.controls.band, bench.controls.dac, n * table.fref_hz, temp)
+    view = model.linear_view(table.icp(bench.controls.icp, vlock, temp), table.r1_ohm, table.c1_f, table.c2_f,
+                             kvco, n, 1 / table.fref_hz)
+    return view["bw_hz"], vlock
+
+
+@cocotb.test()
+async def gain_cal_lock_side(dut):
+    """Tuning curves bent steeper below VPRE, N = 16 with the lock 40 mV below and above VPRE:
+    the gain count is taken at VL and at VH, and the ICP code gives 4..7 MHz at the lock point."""
+    table = bent(tables("nominal"))
+    temp, vpre, target = table.temps_c[0], table.tap(0), 16 * table.fref_hz
+    band = min(range(8), key=lambda b: abs(table.vco(b, 64, vpre, temp)[0] - target))
+    misses = []
+    for side, offset, tap in (("below", -SIDE_OFFSET, 1), ("above", SIDE_OFFSET, 2)):
+        scaled = table.scaled(target / table.vco(band, 64, vpre + offset, temp)[0])
+        plant = Plant(scaled)
+        bench = await enable(dut, plant, "gain_cal_lock_side")
+        taken = await bench.until(lambda b: b.controls.pdrst == 0 or b.status & CAL_FAIL, 800, every=8)
+        if taken is None or bench.status & CAL_FAIL:
+            misses.append(f"{side}: no release")
+            continue
+        bw, vlock = bandwidth_at_lock(scaled, bench, 16, temp)
+        bench.figure(f"icp_{side}", bench.controls.icp)
+        bench.figure(f"vctrl_lock_v_{side}", round(vlock, 4))
+        bench.figure(f"bw_mhz_{side}", round(bw / 1e6, 3))
+        if far_taps(plant) != [tap]:
+            misses.append(f"{side}: gain counted at PSEL {far_taps(plant)}, not {tap}")
+        if not 4e6 <= bw <= 7e6:
+            misses.append(f"{side}: ICP {bench.controls.icp} gives {bw / 1e6:.2f} MHz")
+    assert not misses, "; ".join(misses)
 
 
 # ---- R4: end band short of the target ---------------------------------------------------------
@@ -187,6 +270,118 @@ async def end_band_short_6(dut):
 @cocotb.test()
 async def end_band_short_9(dut):
     await end_band_short(dut, 9)
+
+
+async def end_band_over(dut, counts, expected_taps, expected_dac):
+    """Band 7 at VPRE counts 64 + counts of 64 at N = 12, so it is checked at VL. Over by 2 it
+    passes there and locks below VPRE on that count; over by 6 it needs the DAC's half step to 32
+    and still locks below VPRE."""
+    table = tables("nominal")
+    temp = table.temps_c[0]
+    target = 12 * table.fref_hz
+    f_bottom, _ = table.vco(7, 64, table.tap(0), temp)
+    scaled = table.scaled(target * (64 + counts) / 64 / f_bottom)
+    plant = Plant(scaled)
+    bench = await enable(dut, plant, f"end_band_over_{counts}", 12)
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    assert taken is not None and bench.status & LOCK, "no lock"
+    bw, vlock = bandwidth_at_lock(scaled, bench, 12, temp)
+    taps = far_taps(plant)
+    bench.figure("cycles", taken)
+    bench.figure("dac", bench.controls.dac)
+    bench.figure("icp", bench.controls.icp)
+    bench.figure("vctrl_lock_v", round(vlock, 4))
+    bench.figure("bw_mhz", round(bw / 1e6, 3))
+    good, worst = await true_lock(bench)
+    misses = [] if good else [f"the flag says lock but the plant's error reaches {worst * 100:.1f} % of Tref"]
+    if taps != expected_taps or bench.controls.dac != expected_dac:
+        misses.append(f"far counts at PSEL {taps} with DAC {bench.controls.dac}, not {expected_taps} with {expected_dac}")
+    if taps[-1] != (1 if vlock < table.tap(0) else 2):
+        misses.append(f"lock at {vlock:.3f} V but the gain counted at PSEL {taps[-1]}")
+    if not 4e6 <= bw <= 7e6:
+        misses.append(f"ICP {bench.controls.icp} gives {bw / 1e6:.2f} MHz")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def end_band_over_2(dut):
+    await end_band_over(dut, 2, [1], 64)
+
+
+@cocotb.test()
+async def end_band_over_6(dut):
+    await end_band_over(dut, 6, [1, 1], 32)
+
+
+# ---- the DAC's steps at ff and 125 C ------------------------------------------------------------
+async def dac_step(dut, test, scale, n, expected_taps, expected_dac):
+    """ff_hot tables scaled by `scale`, at N = n: lock inside VL..VH with the far counts at
+    `expected_taps`, the DAC at `expected_dac` and 4..7 MHz at the lock point."""
+    table = tables("ff_hot")
+    table = table.scaled(scale) if scale != 1.0 else table
+    temp = table.temps_c[0]
+    plant = Plant(table)
+    bench = await enable(dut, plant, test, n)
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    assert taken is not None and bench.status & LOCK, "no lock"
+    bw, vlock = bandwidth_at_lock(table, bench, n, temp)
+    taps = far_taps(plant)
+    bench.figure("cycles", taken)
+    bench.figure("dac", bench.controls.dac)
+    bench.figure("icp", bench.controls.icp)
+    bench.figure("vctrl_lock_v", round(vlock, 4))
+    bench.figure("bw_mhz", round(bw / 1e6, 3))
+    good, worst = await true_lock(bench)
+    misses = [] if good else [f"the flag says lock but the plant's error reaches {worst * 100:.1f} % of Tref"]
+    if taps != expected_taps or bench.controls.dac != expected_dac:
+        misses.append(f"far counts at PSEL {taps} with DAC {bench.controls.dac}, not {expected_taps} with {expected_dac}")
+    if not table.tap(1) <= vlock <= table.tap(2):
+        misses.append(f"lock at {vlock:.3f} V, outside VL..VH")
+    if not 4e6 <= bw <= 7e6:
+        misses.append(f"ICP {bench.controls.icp} gives {bw / 1e6:.2f} MHz")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def dac_half_step(dut):
+    """Band 7 at ff and 125 C over the target at VL (N = 12): DAC 32 is enough, and the lock stays
+    below VPRE. The whole step to 0 would put it at 0.57 V, beyond VH."""
+    await dac_step(dut, "dac_half_step", 1.0, 12, [1, 1], 32)
+
+
+@cocotb.test()
+async def dac_full_step(dut):
+    """The same VCO 7 % faster: band 7 is still over the target at VL with DAC 32, and DAC 0 moves
+    the lock above VPRE, so the gain is counted again at VH."""
+    await dac_step(dut, "dac_full_step", 1.07, 12, [1, 1, 1, 2], 0)
+
+
+@cocotb.test()
+async def band_gaps_ff_hot(dut):
+    """N = 12..18 on the ff_hot tables, whose bands leave gaps inside VL..VH at DAC 64: every lock
+    inside VL..VH with 4..7 MHz at the lock point."""
+    table = tables("ff_hot")
+    temp, misses = table.temps_c[0], []
+    for n in range(12, 19):
+        plant = Plant(table)
+        bench = await enable(dut, plant, "band_gaps_ff_hot", n)
+        taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+        if taken is None or not bench.status & LOCK:
+            misses.append(f"N = {n}: no lock")
+            continue
+        bw, vlock = bandwidth_at_lock(table, bench, n, temp)
+        bench.figure(f"dac_n{n}", bench.controls.dac)
+        bench.figure(f"vctrl_lock_v_n{n}", round(vlock, 4))
+        bench.figure(f"bw_mhz_n{n}", round(bw / 1e6, 3))
+        bench.figure(f"cycles_n{n}", taken)
+        good, worst = await true_lock(bench)
+        if not good:
+            misses.append(f"N = {n}: the plant's error reaches {worst * 100:.1f} % of Tref after the flag")
+        if not table.tap(1) <= vlock <= table.tap(2):
+            misses.append(f"N = {n}: lock at {vlock:.3f} V, outside VL..VH")
+        if not 4e6 <= bw <= 7e6:
+            misses.append(f"N = {n}: ICP {bench.controls.icp} gives {bw / 1e6:.2f} MHz")
+    assert not misses, "; ".join(misses)
 
 
 # ---- R4, S2: loss of lock ---------------------------------------------------------------------
@@ -248,7 +443,6 @@ async def fb_on_ref_edge(dut):
 @cocotb.test()
 async def registers(dut):
     bench = await Harness.start(dut, Plant(tables("nominal")), "registers")
-    await bench.cycles(3)
     misses = []
 
     async def expect(addr, value, what):
@@ -329,6 +523,69 @@ async def pump_in_preset(dut):
     bench.figure("icp_no_pdrst", bench.controls.icp)
     assert max(abs(e) for e in right) <= 1.5, f"counts off by up to {max(abs(e) for e in right):.1f} with PDRST"
     assert max(abs(e) for e in wrong) >= 2, "the pump during the preset moved no count: the case shows nothing"
+
+
+# ---- drift tracking ---------------------------------------------------------------------------
+DRIFT = 0.08  # VCTRL crosses the window's edge at Kvco/f 0.65 /V
+DRIFT_CYCLES = 20000  # 80 us, so the drift outruns one DAC code a dwell and hold-off
+TRACK_SETTLE = 12000
+
+
+def drifting(table, drift):
+    """The tables with a second temperature row in which every VCO frequency is `drift` higher:
+    temperatures 0 and 1 stand for the drift's start and end, so that plant.temp sweeps it."""
+    values = table.to_dict()
+    values["temps_c"] = [0.0, 1.0]
+    values["vco_hz"] = [table.vco_hz[0], [[f * (1 + drift) for f in band] for band in table.vco_hz[0]]]
+    for key in ("dac_ratio", "pump_up_a", "pump_dn_a"):
+        values[key] = [values[key][0]] * 2
+    values["icp_ratio"] = None if values.get("icp_ratio") is None else [values["icp_ratio"][0]] * 2
+    return model.Tables.from_dict(values)
+
+
+async def tracking(dut, test, drift):
+    """After lock, the VCO drifts by `drift` over 80 us: the DAC steps against it, VCTRL ends
+    inside VL..VH, and lock holds with no loss-of-lock flag and the error under 10 % of Tref."""
+    plant = Plant(drifting(tables("nominal"), drift), temp=0.0)
+    bench = await enable(dut, plant, test, track=True)
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    assert taken is not None and bench.status & LOCK, "no lock before the drift"
+    await bench.write(STATUS, LOL)
+    dac_at_lock, first = bench.controls.dac, len(plant.errors)
+    words, volts = [], []
+    for k in range(0, DRIFT_CYCLES + TRACK_SETTLE, 64):
+        plant.temp = min(k / DRIFT_CYCLES, 1.0)
+        words.append(await bench.read_status())
+        volts.append(plant.v2)
+        await bench.cycles(63)
+    worst = max(abs(e) for e in plant.errors[first:]) / plant.tref
+    vl, vh = plant.tables.tap(1), plant.tables.tap(2)
+    bench.figure("dac_at_lock", dac_at_lock)
+    bench.figure("dac_end", bench.controls.dac)
+    bench.figure("vctrl_min_v", round(min(volts), 4))
+    bench.figure("vctrl_max_v", round(max(volts), 4))
+    bench.figure("vctrl_end_v", round(plant.v2, 4))
+    bench.figure("peak_err_pct", round(worst * 100, 3))
+    misses = []
+    if (bench.controls.dac - dac_at_lock) * drift >= 0:
+        misses.append(f"DAC {dac_at_lock} to {bench.controls.dac} against a drift of {drift * 100:+.0f} %")
+    if not vl <= plant.v2 <= vh:
+        misses.append(f"VCTRL {plant.v2:.3f} V outside VL..VH at the end")
+    if any(word & LOL for word in words) or not words[-1] & LOCK:
+        misses.append("loss of lock")
+    if worst >= 0.10:
+        misses.append(f"error {worst * 100:.1f} % of Tref")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def tracking_faster(dut):
+    await tracking(dut, "tracking_faster", DRIFT)
+
+
+@cocotb.test()
+async def tracking_slower(dut):
+    await tracking(dut, "tracking_slower", -DRIFT)
 
 
 # ---- R14: slow tables, N = 18, DAC gain 11 % low ----------------------------------------------

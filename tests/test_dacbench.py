@@ -1,0 +1,270 @@
+"""Known answers for the dac bench's measurements, and inputs that must fail."""
+
+import math
+
+import numpy as np
+import pytest
+
+from pennant import dacbench
+
+CODES = dacbench.CODES
+
+
+def geometric(step_pct, f0=3.5e9):
+    """f of every code rising by exactly step_pct a code."""
+    return f0 * (1 + step_pct / 100) ** np.arange(CODES)
+
+
+def write_sweep(path, vlb, idac):
+    """A sweep file as ngspice's wrdata writes it: code, VLB, code, I(Nlb) (negative: out of the drain)."""
+    codes = np.arange(CODES)
+    np.savetxt(path, np.column_stack([codes, vlb, codes, -np.asarray(idac)]))
+    return path
+
+
+# ---- steps
+def test_steps_known_answer():
+    steps = dacbench.steps_pct(geometric(0.22))
+    assert steps.shape == (CODES - 1,)
+    assert np.allclose(steps, 0.22, rtol=1e-9)
+
+
+def test_falling_frequency_gives_negative_steps():
+    steps = dacbench.steps_pct(geometric(0.22)[::-1])
+    assert np.all(steps < 0)
+    assert steps[0] == pytest.approx(100 * (1 / 1.0022 - 1), rel=1e-9)
+
+
+def test_one_large_step_is_found_in_place():
+    f = geometric(0.2)
+    f[80:] *= 1.004
+    steps = dacbench.steps_pct(f)
+    assert int(np.argmax(steps)) == 79
+    assert steps[79] == pytest.approx(100 * (1.002 * 1.004 - 1), rel=1e-9)
+    assert np.allclose(np.delete(steps, 79), 0.2, rtol=1e-9)
+
+
+@pytest.mark.parametrize("bad", [np.full(CODES - 1, 4e9), np.full(CODES, np.nan), -geometric(0.2)])
+def test_steps_of_garbled_frequencies_fail(bad):
+    with pytest.raises(dacbench.DacError):
+        dacbench.steps_pct(bad)
+
+
+# ---- span
+def test_span_known_answer():
+    f = 4e9 * (1 + 0.002 * (np.arange(CODES) - 64))
+    low, high = dacbench.span_pct(f)
+    assert low == pytest.approx(-12.8, rel=1e-9)
+    assert high == pytest.approx(12.6, rel=1e-9)
+
+
+def test_span_of_a_falling_dac_is_reversed():
+    f = 4e9 * (1 - 0.002 * (np.arange(CODES) - 64))
+    low, high = dacbench.span_pct(f)
+    assert low == pytest.approx(12.8, rel=1e-9) and high == pytest.approx(-12.6, rel=1e-9)
+
+
+def test_span_of_a_short_table_fails():
+    with pytest.raises(dacbench.DacError):
+        dacbench.span_pct(geometric(0.2)[:100])
+
+
+# ---- f of every code from f(VLB)
+def curve(v):
+    """A smooth f(VLB) of degree 3: falls as VLB rises."""
+    return 4e9 * (1 - 2.0 * (v - 0.3) + 3.0 * (v - 0.3) ** 2 - 4.0 * (v - 0.3) ** 3)
+
+
+def test_code_frequencies_known_answer():
+    levels = np.linspace(0.25, 0.35, 5)
+    vlb = np.linspace(0.34, 0.26, CODES)
+    found = dacbench.code_frequencies(levels, curve(levels), vlb)
+    assert np.allclose(found, curve(vlb), rtol=1e-9)
+
+
+def test_code_frequencies_take_levels_in_any_order():
+    levels = np.array([0.35, 0.25, 0.30, 0.275, 0.325])
+    vlb = np.linspace(0.34, 0.26, CODES)
+    assert np.allclose(dacbench.code_frequencies(levels, curve(levels), vlb), curve(vlb), rtol=1e-9)
+
+
+def test_steps_through_code_frequencies():
+    # VLB falls 0.5 mV a code on a slope of -2 /V around 0.3 V: steps of about 0.1 % of f
+    levels = np.linspace(0.25, 0.35, 5)
+    vlb = 0.332 - 0.0005 * np.arange(CODES)
+    steps = dacbench.steps_pct(dacbench.code_frequencies(levels, 4e9 * (1 - 2.0 * (levels - 0.3)), vlb))
+    assert steps[64] == pytest.approx(100 * 0.001 / (1 - 2.0 * (vlb[64] - 0.3)), rel=1e-6)
+    assert np.all(steps > 0)
+
+
+def test_codes_outside_the_levels_fail():
+    levels = np.linspace(0.27, 0.33, 5)
+    with pytest.raises(dacbench.DacError):
+        dacbench.code_frequencies(levels, curve(levels), np.linspace(0.34, 0.26, CODES))
+
+
+@pytest.mark.parametrize("levels, freqs", [
+    ([0.25, 0.35], [4e9, 3.6e9]),
+    ([0.25, 0.30, 0.30, 0.35], [4.2e9, 4e9, 4e9, 3.8e9]),
+    ([0.25, 0.30, 0.35], [4.2e9, float("nan"), 3.8e9]),
+    ([0.25, 0.30, 0.35], [4.2e9, 0.0, 3.8e9]),
+    ([0.25, 0.30, 0.35], [4.2e9, 4e9]),
+])
+def test_bad_level_tables_fail(levels, freqs):
+    with pytest.raises(dacbench.DacError):
+        dacbench.code_frequencies(levels, freqs, np.linspace(0.34, 0.26, CODES))
+
+
+# ---- sweep files and levels
+def test_read_sweep_known_answer(tmp_path):
+    vlb = np.linspace(0.33, 0.27, CODES)
+    idac = 24e-6 + 0.25e-6 * np.arange(CODES)
+    found_vlb, found_idac = dacbench.read_sweep(write_sweep(tmp_path / "s.txt", vlb, idac))
+    assert np.allclose(found_vlb, vlb) and np.allclose(found_idac, idac)
+    assert found_idac[64] == pytest.approx(40e-6)
+
+
+def test_read_sweep_cut_short_fails(tmp_path):
+    path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5))
+    path.write_text("\n".join(path.read_text().split("\n")[:100]))
+    with pytest.raises(dacbench.DacError):
+        dacbench.read_sweep(path)
+
+
+def test_read_sweep_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(dacbench.DacError):
+        dacbench.read_sweep(tmp_path / "none.txt")
+    (tmp_path / "g.txt").write_text("0 0.3 0 -3e-5\nnot numbers\n")
+    with pytest.raises(dacbench.DacError):
+        dacbench.read_sweep(tmp_path / "g.txt")
+
+
+def test_read_sweep_keeps_the_whole_codes(tmp_path):
+    codes = np.arange(0, CODES - 0.9, 0.25)
+    vlb = 0.33 - 0.0005 * codes
+    np.savetxt(tmp_path / "s.txt", np.column_stack([codes, vlb, codes, -(24e-6 + 0.25e-6 * codes)]))
+    found_vlb, found_idac = dacbench.read_sweep(tmp_path / "s.txt")
+    assert found_vlb.shape == (CODES,)
+    assert found_vlb[100] == pytest.approx(0.33 - 0.05) and found_idac[1] == pytest.approx(24.25e-6)
+
+
+def test_read_sweep_with_wrong_codes_fails(tmp_path):
+    path = tmp_path / "s.txt"
+    codes = np.arange(CODES) * 2
+    np.savetxt(path, np.column_stack([codes, np.full(CODES, 0.3), codes, np.full(CODES, -3e-5)]))
+    with pytest.raises(dacbench.DacError):
+        dacbench.read_sweep(path)
+
+
+def test_levels_cover_every_sweep():
+    levels = dacbench.vlb_levels([[0.30, 0.27], [0.33, 0.29]], count=5, margin=0.003)
+    assert levels[0] == pytest.approx(0.267) and levels[-1] == pytest.approx(0.333)
+    assert len(levels) == 5 and np.all(np.diff(levels) > 0)
+
+
+def test_levels_of_nothing_fail():
+    with pytest.raises(dacbench.DacError):
+        dacbench.vlb_levels([[]])
+
+
+# ---- band guess
+def test_nearest_band():
+    # band 0 is the highest: a band running two steps fast is two bands too high, so go to band + 2
+    step = 1 + dacbench.BAND_STEP
+    assert dacbench.nearest_band(3, 4e9) == 3
+    assert dacbench.nearest_band(3, 4e9 * step ** 0.9) == 3 and dacbench.nearest_band(3, 4e9 / step ** 0.9) == 3
+    assert dacbench.nearest_band(3, 4e9 * step ** 1.2) == 4
+    assert dacbench.nearest_band(3, 4e9 * step ** 2) == 5
+    assert dacbench.nearest_band(3, 4e9 / step ** 2) == 1
+    assert dacbench.nearest_band(3, 4e9 * step ** 2, rising=True) == 1
+    assert dacbench.nearest_band(0, 2e9) == 0 and dacbench.nearest_band(7, 9e9) == 7
+
+
+# ---- mismatch draws
+def test_mismatch_sigma_scales_with_fins():
+    paths = [(f"n.xdac.n{k}", 8) for k in range(4000)]
+    values = np.array([float(line.split("=")[1]) for line in dacbench.mismatch_lines(paths, 3)])
+    assert np.std(values) == pytest.approx(0.005, rel=0.05)
+    two = np.array([float(line.split("=")[1]) for line in dacbench.mismatch_lines([(p, 2) for p, _ in paths], 3)])
+    assert np.std(two) == pytest.approx(0.010, rel=0.05)
+
+
+def test_mismatch_draws_are_fixed_by_the_seed():
+    paths = [("n.xdac.nm1", 2), ("npr", 8)]
+    assert dacbench.mismatch_lines(paths, 4) == dacbench.mismatch_lines(paths, 4)
+    assert dacbench.mismatch_lines(paths, 4) != dacbench.mismatch_lines(paths, 5)
+    assert dacbench.mismatch_lines(paths, 4)[1].startswith("alter @npr[delvtrand] = ")
+
+
+NETLIST = """.subckt dac7 D0 NBIAS VLB VDD VSS
+Nm1  pd   NBIAS VSS VSS nmos_lvt l=40n nfin=2   $ copy
+Nlb  VLB  VLB   VDD VDD pmos_lvt l=40n nfin=8
+R0   y    s0    {31.58k*rscale}
+.ends dac7
+.subckt vco_cell INP INN OUTP OUTN VCTRL VLB INJP INJN VDD VSS
+NBP NB VLB VDD VDD pmos_lvt l=40n nfin=3
+NBN NB NB VSS VSS nmos_lvt l=40n nfin=4
+.ends vco_cell
+"""
+
+
+def test_devices_and_vlb_gates_from_a_netlist():
+    assert dacbench.devices(NETLIST, "dac7") == [("nm1", 2), ("nlb", 8)]
+    assert dacbench.vlb_gates(NETLIST) == [("NBP", "pmos_lvt", "40n", "3")]
+    with pytest.raises(dacbench.DacError):
+        dacbench.devices(NETLIST, "bias")
+    with pytest.raises(dacbench.DacError):
+        dacbench.vlb_gates(NETLIST.replace("VLB VDD VDD", "VG VDD VDD"))
+
+
+def bit_values(c):
+    """Each bit source's value (in units of vdd) at bench voltage c."""
+    values = []
+    for line in [line for line in dacbench.code_bits().split("\n") if line.startswith("Bd")]:
+        expression = line.split("= {vdd}*", 1)[1].replace("v(vc)", "c").replace("floor", "math.floor")
+        values.append(eval(expression, {"math": math, "c": c}))
+    return values
+
+
+def test_code_bits_split_the_code():
+    for c in (0, 1, 63, 64, 100, 127):
+        assert bit_values(float(c)) == pytest.approx([(c >> k) & 1 for k in range(7)])
+
+
+def test_code_bits_ramp_between_codes():
+    # 63 -> 64: bits 0..5 fall and bit 6 rises, all halfway at 63.5
+    assert bit_values(63.5) == pytest.approx([0.5] * 7)
+    assert bit_values(100.25) == pytest.approx([0.25, 0, 1, 0, 0, 1, 1])
+    assert bit_values(63.999999999) == pytest.approx([0, 0, 0, 0, 0, 0, 1], abs=1e-6)
+
+
+# ---- a sweep that stops is run once more, with the retry options
+class FakeBench:
+    def __init__(self, folder, failures):
+        self.folder, self.failures, self.decks = folder, failures, []
+
+    def run(self, deck, name, minutes):
+        self.decks.append((name, deck))
+        if len(self.decks) <= self.failures:
+            raise dacbench.spice.SpiceError(f"{name}: singular matrix")
+        write_sweep(self.folder / "dac_seed1.txt", np.linspace(0.33, 0.27, CODES), 24e-6 + 0.25e-6 * np.arange(CODES))
+
+
+def test_sweep_runs_once_when_it_succeeds(tmp_path):
+    bench = FakeBench(tmp_path, 0)
+    vlb, idac, retried = dacbench.sweep(bench, NETLIST, "seed1", ["alter @npr[delvtrand] = 0.001"])
+    assert not retried and len(bench.decks) == 1 and idac[64] == pytest.approx(40e-6)
+    assert f".options {dacbench.SWEEP_OPTIONS}\n" in bench.decks[0][1]
+    assert "alter @npr[delvtrand] = 0.001" in bench.decks[0][1]
+
+
+def test_sweep_that_stops_is_retried_once(tmp_path):
+    bench = FakeBench(tmp_path, 1)
+    _, _, retried = dacbench.sweep(bench, NETLIST, "seed1", [])
+    assert retried and len(bench.decks) == 2
+    assert f".options {dacbench.RETRY_OPTIONS}\n" in bench.decks[1][1]
+
+
+def test_sweep_that_stops_twice_fails(tmp_path):
+    with pytest.raises(dacbench.spice.SpiceError):
+        dacbench.sweep(FakeBench(tmp_path, 2), NETLIST, "seed1", [])

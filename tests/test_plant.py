@@ -1,0 +1,110 @@
+"""The plant that the logic is closed around: FB timing, errors, counts, preset and comparators."""
+
+from pathlib import Path
+
+import pytest
+
+from pennant import model
+from pennant.plant import Controls, Plant, PlantError
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREF = 250e6
+TREF = 1 / FREF
+PRESET = dict(en=1, n=16, band=3, preset=1, psel=0, pdrst=1)
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return model.Tables.from_json(CASES / "model_nominal.json")
+
+
+def fb_times(plant, controls, cycles):
+    times = []
+    for k in range(cycles):
+        times += [k * TREF + t for t in plant.step(controls).fb]
+    return times
+
+
+@pytest.mark.parametrize("n", [12, 16, 18])
+def test_pinned_oscillator_gives_fb_every_n_cycles(tables, n):
+    plant = Plant(tables)
+    plant.pin_hz = n * FREF * 1.013
+    times = fb_times(plant, Controls(**PRESET | {"n": n}), 40)
+    assert len(times) == 40  # one more edge than cycles only after 77 cycles
+    for k, t in enumerate(times, start=1):
+        assert t == pytest.approx(k * n / plant.pin_hz, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset", [+0.01, -0.01])
+def test_error_is_positive_when_fb_lags(tables, offset):
+    plant = Plant(tables)
+    plant.pin_hz = 16 * FREF * (1 + offset)
+    fb_times(plant, Controls(**PRESET), 3)
+    first = 16 / plant.pin_hz - TREF  # FB's first edge against REF's edge at one Tref
+    assert plant.errors[0] == pytest.approx(first, abs=1e-15)
+    assert (plant.errors[0] > 0) == (offset < 0)
+    assert plant.errors[1] == pytest.approx(2 * first, abs=1e-15)
+
+
+@pytest.mark.parametrize("hold2, expected", [(1, 512), (0, 4e9 * 8 / 18 * 64 * TREF)])
+def test_fast_count_of_the_first_cell(tables, hold2, expected):
+    """4 GHz over 64 REF cycles at N = 18: f/2 held at /2, else 8 first-cell pulses a FB period."""
+    plant = Plant(tables)
+    plant.pin_hz = 4e9
+    settle = Controls(**PRESET | {"n": 18, "hold2": hold2, "cntclr": 1, "cnten": 0})
+    for _ in range(5):
+        assert plant.step(settle).cnt == 0
+    count = Controls(**PRESET | {"n": 18, "hold2": hold2, "cntclr": 0, "cnten": 1})
+    for _ in range(64):
+        plant.step(count)
+    held = Controls(**PRESET | {"n": 18, "hold2": hold2, "cntclr": 0, "cnten": 0})
+    last = plant.step(held).cnt
+    assert abs(last - expected) <= 1
+    assert plant.step(held).cnt == last  # static once CNTEN is low
+    assert plant.windows[-1].cycles == 64 and plant.windows[-1].count == last
+
+
+def test_detector_reset_keeps_vctrl_at_the_tap(tables):
+    """FB 4 % slow during the preset: VCTRL stays on VPRE only while PDRST holds the detector."""
+    offsets = {}
+    for honoured in (True, False):
+        plant = Plant(tables, pdrst_honoured=honoured)
+        plant.pin_hz = 16 * FREF * 0.96
+        for _ in range(120):
+            plant.step(Controls(**PRESET))
+        offsets[honoured] = plant.v2 - tables.tap(0)
+    assert abs(offsets[True]) < 1e-3
+    assert offsets[False] > 2e-3  # UP wins while FB lags, so VCTRL rises
+
+
+@pytest.mark.parametrize("volts, hi, lo", [(0.45, 1, 0), (0.25, 0, 1), (0.35, 0, 0)])
+def test_window_comparators(tables, volts, hi, lo):
+    plant = Plant(tables)
+    plant.v1 = plant.v2 = volts
+    out = plant.step(Controls(en=0, preset=0, pdrst=1))
+    assert (out.vc_hi, out.vc_lo) == (hi, lo)
+
+
+def test_comparator_hysteresis(tables):
+    plant = Plant(tables)
+    vh, half = tables.tap(2), tables.hysteresis_v / 2
+    off = Controls(en=0, preset=0, pdrst=1)
+    for volts, expected in ((vh + 0.6 * half, 0), (vh + 1.4 * half, 1), (vh - 0.6 * half, 1), (vh - 1.4 * half, 0)):
+        plant.v1 = plant.v2 = volts
+        assert plant.step(off).vc_hi == expected, f"{volts:.4f} V"
+
+
+def test_temperature_outside_the_tables_fails(tables):
+    plant = Plant(tables, temp=tables.temps_c[0] + 50)
+    with pytest.raises(model.TableRangeError):
+        plant.step(Controls(**PRESET))
+
+
+def test_ratio_under_eight_fails(tables):
+    with pytest.raises(PlantError):
+        Plant(tables).step(Controls(**PRESET | {"n": 7}))
+
+
+def test_disabled_oscillator_gives_no_fb(tables):
+    plant = Plant(tables)
+    assert fb_times(plant, Controls(**PRESET | {"en": 0}), 20) == []

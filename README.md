@@ -68,13 +68,17 @@ model from the same state; drawn by tools/plot_lock.py from the bench's loop_cyc
 
 ## Status
 
-The whole loop, every analog block as first-cut transistors, reaches and holds lock at the
-typical corner (row `lock_typical`, loop bench, schematic). What is not met or not built yet
-stands in `signoff/pending`, each row with its reason, and CI prints it: the VCO, DAC, spur,
-duty, model and noise benches with their rows, the control logic with its bench, reset test and
-flow, the planted faults, the design-review findings whose tests come with those parts, and the
-first-cut targets some blocks miss (doc/notes/). The design review and what covers each finding
-are in doc/design_review.rst; the logic's rules, ahead of its code, in doc/logic.md.
+The whole loop, every analog block as transistors, reaches and holds lock at tt, ss and ff
+(rows `lock_typical` and `lock_corners`, loop bench, schematic). The control logic calibrates
+and tracks the loop around the sampled model (logic bench, every case passing), and the model
+bench takes its tables from block runs at each corner and both temperature ends for the
+bandwidth, peaking, cold-start and ramp rows. The vco and dac benches measure every corner at
+-40 and 125 C. Three planted faults (logic, pump mirror, DAC segment) are each caught by their
+bench. What is not met or not built yet stands in `signoff/pending`, each row with its reason
+and best figure, and CI prints it: among them the band overlap at ss, the DAC's step at 125 C,
+the loop bench's CPU time, and the spur, duty, noise and flow benches of the next steps. The
+design review and what covers each finding are in doc/design_review.rst, and the logic's rules
+are in doc/logic.md.
 
 ## Running it
 
@@ -91,7 +95,7 @@ On a fresh machine, from the project's root:
 Other targets: `make func` (every block's standalone functional bench at tt, each must print
 `func_ok = 1`; `make func-pfd CORNER=ss` for one), `make loop-swaps` (the first loop's swap
 study), `make rtl-lint` (the logic through Verilator, Icarus and Yosys), `make reset` (the logic's
-reset test), `make readme` (this table from the last sign-off run).
+reset test), `make logic` (the logic bench around the model), `make readme` (this table from the last sign-off run).
 
 ## Where things are
 
@@ -102,7 +106,7 @@ reset test), `make readme` (this table from the last sign-off run).
 | benches/func/ | standalone functional decks, one per block, run in both directions |
 | benches/behav/ | bench-only behavioural stand-ins used to close the first loop |
 | rtl/ | the control logic pennant_ctrl (SystemVerilog), doc/logic.md |
-| pennant/ | loop and vco benches, shared block measurements (blocks.py), sampled loop model, measurement code, netlist reading |
-| tests/ | pytest cases for the measurement code, the model and the netlist reading; the Icarus reset test (tests/reset/); planted faults (tests/faults/) |
+| pennant/ | loop, vco, dac and model benches, shared block measurements (blocks.py), sampled loop model (model.py, plant.py), the logic's cocotb harness (cosim.py) and closed-loop cases (closedloop.py), measurement code, netlist reading |
+| tests/ | pytest cases for the measurement code, the model and the netlist reading; the logic bench's cases (tests/logic/); the Icarus reset test (tests/reset/); model cases (tests/cases/); planted faults (tests/faults/) |
 | signoff/ | sign-off configuration, the locked limits' copy, and the pending list |
 | doc/ | interfaces, design review, design notes (doc/notes/), plots |

@@ -68,9 +68,9 @@ calibration. Busy (bit 3) is high from BIAS until the lock flag or cal_fail. Tra
 | 3 | SEARCH | 1 | 1 | 00 | 1 | 0 | three band steps on the FB count |
 | 4 | CHOSEN | 1 | 1 | 00 | 1 | 1 | fast count of the search's band |
 | 5 | NEIGHBOUR | 1 | 1 | 00 | 1 | 1 | fast count of the next code up |
-| 6 | EDGE | 1 | 1 | 10 or 01 | 1 | 1 | end band counted at the far tap |
-| 7 | GAIN_LOW | 1 | 1 | 00 | 1 | 1 | fast count at VPRE (only after an end-band DAC step) |
-| 8 | GAIN_HIGH | 1 | 1 | 10 | 1 | 1 | fast count at VH |
+| 6 | EDGE | 1 | 1 | 10 or 01 | 1 | 1 | kept band counted at the far tap, DAC steps on a miss |
+| 7 | GAIN_VPRE | 1 | 1 | 00 | 1 | 1 | fast count at VPRE (only after a DAC step) |
+| 8 | GAIN_FAR | 1 | 1 | 01 or 10 | 1 | 1 | fast count at the other tap, when a DAC step moved the lock across VPRE |
 | 9 | GAIN_PICK | 1 | 1 | 00 | 1 | 1 | ICP search, 25 cycles back at VPRE |
 | 10 | ACQUIRE | 1 | 0 | 00 | 0 | 0 | loop closed, 1024-cycle time-out |
 | 11 | RUN | 1 | 0 | 00 | 0 | 0 | lock detection and drift tracking |
@@ -107,9 +107,12 @@ so that cnt never overflows. The largest count is the neighbour band (up to one 
 576 x 1.22 = 703, and the first overflow with W = 64 would come at N = 27. With W = 32, N = 31
 gives 605 at most.
 
-**Loop-gain step** (review R1, S1). The kept band is counted again at VH after a 25-cycle tap
-settle, giving C_H, and D = C_H - C. Because VH - VPRE is 0.08 V (a fixed 0.114 of VDD), D/C is
-Kvco/f x 0.08 V: 0.048 at Kvco/f 0.6 /V, about 25 counts at N = 16. The loop gain goes with
+**Loop-gain step** (review R1, S1). The kept band is counted again after a 25-cycle tap settle,
+at the tap on the side of VPRE where the loop will lock: at VH when C is at most T (the band is
+slow at VPRE, so the loop will pull VCTRL up), and at VL when C is above T. That far count is
+C_F, and D = |C_F - C|. Both taps lie 0.08 V (a fixed 0.114 of VDD) from VPRE, so D/C is
+Kvco/f x 0.08 V over the half of the window that holds the lock point: 0.048 at Kvco/f 0.6 /V,
+about 25 counts at N = 16. The loop gain goes with
 Icp x Kvco/f, and Icp(k) = (5 + k)/8 of nominal, so we want (5 + k) x D/C to equal its value at
 the nominal point, 8 x 0.048 = 0.384. The sequencer picks the ICP code k that minimises
 
@@ -127,10 +130,22 @@ GAINREF = 0.384 x 256 = 98.3, so its reset value is 98, which centres code 3 on 
 | 0.72 | 0.0576 | 6.65 | 2 |
 | 0.91 (ff) | 0.0728 | 5.26 | 0 |
 
+We count on the lock's side because the tuning curve is not straight. At ff and -40 C the
+model bench's tables give Kvco/f 0.78 /V from VL to VPRE and 0.69 /V from VPRE to VH, and
+0.84 /V at 0.32 V, where N = 14, 16 and 18 lock. Counted from VPRE to VH, the calibration took
+the smaller slope, kept code 2 and gave 7.32 MHz there (build/model/ff2). Counted on the lock's
+side it picks code 1 and 6.31 MHz. Over N = 12..18 the model bench then gave 5.35..6.31 MHz with
+1.00..1.09 dB of peaking at ff (build/gaincal/ff1) and 4.74..5.89 MHz with 0.92..0.96 dB at tt
+(build/gaincal/tt1). At ss the bench stopped in its DAC sweep; the RTL around the tables of
+build/model/ss3 gave 4.56..5.44 MHz with 0.90..1.11 dB (doc/notes/logic.md). All are model
+figures on schematic block tables, with the RTL before the window check below; with it the
+figures at tt and at ff's -40 C are the same, and at ss 4.56..5.43 MHz with 0.90..1.10 dB
+(build/endstep/rows_ss).
+
 The taps are ratios of VDD and Icp is a fraction of VDD over a resistor of R1's kind, so D/C
 moves with VDD exactly as the loop gain does, and the rule holds across supply. Each count is
-good to one count, so D is good to about +-1 in 25 (4 %), well inside the 12 % ICP step. If C_H
-is not above C the VCO doesn't tune and the sequencer goes to FAIL. The sequencer then returns
+good to one count, so D is good to about +-1 in 25 (4 %), well inside the 12 % ICP step. If C_F
+does not lie beyond C on its side (the VCO doesn't tune), the sequencer goes to FAIL. The sequencer then returns
 the tap to VPRE for 25 cycles (the ICP search runs inside them), so that the loop starts from
 VPRE.
 
@@ -138,14 +153,41 @@ VPRE.
 windows. If no lock flag comes within 1024 cycles of the release, the sequencer goes to FAIL
 (cal_fail).
 
-## End bands and cal_fail
+## The window check, DAC steps and cal_fail
 
-When the kept band is 0 and C is below T (the top band is slow at VPRE), band 0 is counted at
-VH. A count of at least T passes, and that count is the loop-gain step's C_H. A short count
-steps the DAC to 127 first (review R14), and band 0 is counted at VH again; a pass then counts
-VPRE again for C, and a second short count ends in FAIL. Band 7 with C above T works the same
-way at VL, with a pass at a count of at most T and the DAC stepped to 0. With the DAC at its end
-the loop locks with no tracking room on that side, and STATUS bit 5 says so.
+The far count of the loop-gain step also tells whether the lock lies inside VL..VH. At VH a
+count of at least T passes (the band reaches the target before VH), and at VL a count of at most
+T. A pass is the loop-gain step's C_F and costs nothing. A miss steps the DAC half-way toward its
+end on that side (96 at VH, 32 at VL) and counts the same tap again. A second miss steps it to
+the end (127 or 0, review R14) and counts once more, and a third miss ends in FAIL. After a pass
+that followed a step, VPRE is counted again for C.
+
+The DAC's step moves the lock point, so the new C can land on the other side of T. The far
+count is then taken again at the other tap before the ICP search. For example band 7 at ff and
+125 C over the target at VL (N = 12, case dac_half_step) passes there with the DAC at 32 and
+locks at 0.354 V. Made 7 % faster (dac_full_step) it misses at 32 too, passes with the DAC at 0,
+counts under T at VPRE and is counted once more at VH. With the DAC at its end the loop locks
+with no tracking room on that side, and STATUS bit 5 says so.
+
+We step half-way first because the whole step can carry the lock across the window. At ff and
+125 C the model bench's tables (build/gaincal/ff1) give the DAC's f at code 0 as 0.823 of code
+64, and 0.916 at 32, against a window (VL to VH) of about 11 % of f. Band 7 at N = 12 misses at
+VL by 4 %, so the step to 0 put the lock at 0.568 V, beyond VH, with 2.38 MHz and 1.81 dB of
+peaking. The half step moves f by 8 %, less than the window, so a lock just beyond one tap lands
+inside it, and the step from 32 to 0 (10 %) does the same for a lock that the half step left
+outside. At -40 C and at tt the DAC's steps are smaller.
+
+The check applies to every kept band, not only the end bands, because at ff and 125 C
+neighbouring bands leave gaps inside the window at DAC 64: band 7 reaches 3.47 GHz at VH and
+band 6 starts at 3.56 GHz at VL, so at N = 14 (3.5 GHz) neither locks inside VL..VH without a
+DAC step. The same holds between bands 6 and 5 (N = 16) and 5 and 4 (N = 18).
+
+With this rule the RTL around the tables of build/gaincal/ff1 at 125 C (cold starts at N = 12..18
+with `pennant.closedloop`, build/endstep/ff1_125, model on schematic block tables) locked every N
+at VCTRL 0.335..0.363 V, inside VL..VH (0.284..0.452 V), with the DAC at 32 for N = 12, 96 for
+N = 14, 16 and 18 and 64 otherwise, and the linear view gave 5.32..5.72 MHz with 1.05..1.09 dB
+of peaking. The same tables at -40 C give the same codes and figures as before the change
+(build/endstep/ff1_m40).
 
 In FAIL the loop is held at VPRE with PDRST high, the codes stay as the sequencer left them for
 the host to read, and STATUS bit 2 is set. Restart (CTRL bit 3) starts over at BIAS.
@@ -186,8 +228,8 @@ runs. Clearing manual with enable set starts a full calibration from BIAS.
 
 ## Cold-start timing
 
-The sequencer's own steps take a fixed 474 cycles from BIAS to the release (BIAS starts one
-cycle after the CTRL write). The whole cold start
+Without a DAC step the sequencer's own steps take a fixed 474 cycles from BIAS to the release
+(BIAS starts one cycle after the CTRL write). The whole cold start
 adds the loop's acquisition and the four lock windows:
 
 | step | REF cycles | us |
@@ -196,24 +238,119 @@ adds the loop's acquisition and the four lock windows:
 | preset at VPRE | 25 | 0.10 |
 | band search, 3 x (8 + 32) | 120 | 0.48 |
 | neighbour step, 2 x (1 + 8 + 1 + 64 + 4 + 1) | 158 | 0.63 |
-| loop gain at VH, 1 + 25 + 1 + 64 + 4 + 1 | 96 | 0.38 |
+| loop gain at VL or VH, 1 + 25 + 1 + 64 + 4 + 1 | 96 | 0.38 |
 | ICP search and back at VPRE | 25 | 0.10 |
 | acquisition (the loop's; the model measures it) | up to 375 | up to 1.50 |
 | lock flag: four windows, plus part of one | 256 to 320 | 1.02 to 1.28 |
 | total | up to 1169 | up to 4.68 |
 
-An end band adds one fast count at the far tap (96 cycles), and with the DAC step two more.
+A band that passes at the far tap adds nothing, since that count is C_F. A half step adds two
+fast counts (192 cycles), and three when it moves the lock across VPRE; the step to the end adds
+one more. In the logic bench the case dac_full_step, which takes every step, reached the lock
+flag 1038 cycles (4.15 us) after the CTRL write.
 With an ideal loop (FB on REF's edge from the release) the directed checks below took 733 REF
 cycles from the CTRL write to the lock flag at every N from 12 to 18 (2.93 us: 474 to the
 release, the rest the four windows), and one window more in a case where the stand-in's first
 FB edges after the release spoiled the first window. These are not cold-start figures: the
 model bench measures those with the loop's own acquisition.
 
+## The logic bench
+
+The logic bench (`python -m pennant.cosim`, bench `logic`, row `logic_bench`) runs the RTL in
+Icarus through cocotb, closed around the sampled model of the loop (`pennant/plant.py` on the
+tables of `tests/cases/`). Every REF edge the harness reads the logic's outputs, steps the plant
+by one reference cycle, and drives FB's rising edges at the times the plant gives (each high for
+0.4 ns). VC_HI, VC_LO and CNT change 60 ps after the REF edge that clocks them in wcomp and fcnt.
+An output that is X or Z after reset fails the case. Each case is a cocotb test in
+`tests/logic/logic_cases.py`; the bench prints `fail_<case> = 0` or `1` for every case and
+`failures`, the number of failed cases, and exits non-zero only when the simulation can't run.
+
+The plant is the sampled model's loop seen from the logic: the detector (held by PDRST), the
+pump's measured I(VCTRL) at the ICP code, the filter with the preset's resistance to the tap
+while PRESET is high, the oscillator from f(band, DAC, VCTRL, T) at the DAC's gain, the divider
+(HOLD2 holds the first cell at /2, so a fast count is f/2) and the window comparators with their
+hysteresis. It fails rather than extrapolates when VCTRL or the temperature leaves the tables.
+
+The model cases are first-cut block figures: `model_nominal` (tt, 25 C), `model_slow` (ss,
+0.665 V, 125 C, Kvco/f 0.49 /V) and `model_fast` (ff, 0.735 V, -40 C, Kvco/f 0.99 /V at its lock
+point), each naming its runs in its `source` and `derived` fields, written by
+`tests/cases/model_cases.py`. The VCO's second cut spreads only 0.57..0.70 /V over the corners
+(doc/notes/vco.md), inside the first cut's, so the gain-calibration cases stay at the wider ends.
+`model_ramp` is tt at -40 and 125 C with the second cut, for the ramp. `model_ff_hot` is ff at
+125 C typed in from the model bench's tables (build/gaincal/ff1, schematic), for the DAC's steps.
+
+| case | what it checks |
+|---|---|
+| cold_start_n12, _n16, _n18 | lock or cal_fail within 5 us of the CTRL write; no cal_fail; after the flag one FB edge a REF cycle and the plant's error under 10 % of Tref |
+| cold_start_second_cut | the same at N = 12, 16, 18 at -40 and 125 C on `model_ramp` (the VCO's second cut at tt) |
+| band_step_sweep | every VCO frequency scaled in six steps across one band step at N = 16 (review R3): lock with VCTRL at lock in 0.21..0.49 V |
+| gain_cal_slow, gain_cal_fast | 16 starting phases of the divider and the fast counter at each end of the Kvco/f spread (R1, S1): the ICP code gives 4..7 MHz (python-control's closed loop) and moves by at most one code over the phases |
+| gain_cal_lock_side | nominal tuning curves made 0.25 /V steeper below VPRE (ff's are 0.15 /V steeper, build/model/ff2), N = 16 with the lock 40 mV below and 40 mV above VPRE: the far count is taken at VL and at VH, and the ICP code gives 4..7 MHz at the lock point |
+| end_band_short_3, _6, _9 | band 0 short of the target at VPRE by 3, 6 and 9 of 64 counts at N = 18 (R4): lock (a true one) or cal_fail with the loop held preset, within 5 us |
+| end_band_over_2, _6 | band 7 over the target at VPRE by 2 and 6 of 64 counts at N = 12: lock, with the far counts at VL (DAC 64) and at VL, VL (DAC 32), and 4..7 MHz at the lock point |
+| dac_half_step | `model_ff_hot`, N = 12: band 7 misses at VL with DAC 64 and passes with 32; lock inside VL..VH, 4..7 MHz |
+| dac_full_step | the same VCO 7 % faster: misses at VL with DAC 64 and 32, passes with 0, counted again at VH; lock inside VL..VH, 4..7 MHz |
+| band_gaps_ff_hot | `model_ff_hot`, N = 12..18: every lock inside VL..VH with 4..7 MHz |
+| lol_pinned_1p2, lol_slow_slip | after lock the oscillator is pinned 1.2 % and 0.5 % slow (R4, S2): loss of lock within 8 and 16 windows |
+| fb_on_ref_edge | after lock, 10^4 windows of 8 cycles with FB 1 ps before or after each REF edge at random (R7): lock held, no loss of lock |
+| registers | reset values, writes and read-back, NDIV 7, 32, 0 and 255 refused with the status bit (which clears), manual BAND, DAC, ICP |
+| restart_from_lock | CTRL.restart from lock: busy, lock dropped, a new lock, restart reads 0 |
+| pump_in_preset | every fast count against VCTRL at the tap (R11): within 1.5 counts with PDRST; with the detector not held the pump's error shows (2 counts or more) |
+| tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts 8 % up (down) over 80 us: the DAC steps against it, VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
+| slow_n18_dac_low | slow tables, N = 18, DAC gain 11 % low (R14): must lock |
+
+Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/endstep/logic1`, RTL in
+Icarus 13 around the model, so every figure here is a model figure): failures = 0 in 34.5 CPU-s.
+Cold starts took 2.93 us from the CTRL write at N = 12, 16 and 18 (bands 6, 3, 2, ICP 2), and
+the same on the second cut at both temperature ends (bands 5, 3, 2, VCTRL at lock
+0.375..0.419 V, the highest at N = 16 and -40 C, 11 mV under VH). Across the band step the
+search kept band 3 down to a VCO 5.3 % fast and band 4 from 8.0 %, with VCTRL at lock
+0.286..0.396 V (at 8.0 % band 4 missed at VH and locked at 0.363 V after the DAC's half step). The calibration picked ICP 5 at every phase on the slow case (5.29 MHz) and ICP
+0 on the fast case (6.10 MHz). On the bent curves it picked ICP 0 with the lock at 0.31 V
+(5.52 MHz) and ICP 1 at 0.39 V (4.91 MHz); the VPRE-to-VH count of the earlier rule picked ICP 2
+at 0.31 V and 7.42 MHz, and fails the case (the same case on that RTL, build/gaincal/cases_old).
+Short by 3 and 6 counts ended in lock, by 9 in cal_fail after 644 cycles. Band 7 over by 2
+locked at 0.307 V with ICP 2 (5.94 MHz), over by 6 at 0.304 V with the DAC at 32 (5.95 MHz).
+On `model_ff_hot` the half step locked at 0.354 V (DAC 32, 5.48 MHz, 846 cycles) and the full
+step at 0.417 V (DAC 0, 4.82 MHz, 1038 cycles), and N = 12..18 locked at 0.335..0.363 V with
+5.32..5.71 MHz, the DAC at 96 for N = 14, 16 and 18.
+Loss of lock came 129 and 257 cycles after the pinning. The counts were within 0.72 of the
+tap's with PDRST and 3.1 off without. Against the 8 % drifts the DAC went from 64 to 54 and to
+88, VCTRL left the window by at most 20 mV and ended at 0.276 and 0.425 V, and the error peaked
+at 1.8 % of Tref. The R14 case locked with the DAC at 96 in 925 cycles. The three new cases
+fail on the RTL before the window check (build/endstep/cases_old: lock at 0.568 V with
+2.37 MHz at N = 12, and at 0.460..0.474 V, beyond VH, at N = 14, 16 and 18).
+
+The planted fault `tests/faults/lol_per_window.patch` drops the carried sum from the lock
+detector, so each window is judged alone. With it the two loss-of-lock cases failed with no loss
+of lock (1.2 % is 0.77 counts a window, so no window is off by 2) and every other case passed:
+failures = 2 in 40.0 CPU-s (`signoff sim signoff/pennant.toml logic --corner tt` on a patched
+copy of the project). With the window check and its three cases the patch still applies, and
+the same two cases failed and no other (build/endstep/fault: the cases run by `pennant.cosim` on
+a patched copy of rtl/, 43.2 CPU-s). The [[fault]] entry `logic_lol_per_window` has signoff do
+the same in its own copy within the whole run, which was not run here.
+
+## Cold start and the ramp for the model bench
+
+`pennant/closedloop.py` holds the model bench's two cocotb tests: cold starts (power-up to the
+lock flag at chosen N, temperatures, VCO scale and DAC gain) and the temperature ramp (lock at
+the lower end with tracking on, then the temperature ramped to the upper end and back, STATUS
+read every 64 cycles). `closedloop.run(tables, out, cold, ramp, ramp_cycles)` returns their
+figures, the ramp's record of FB errors and STATUS words as .npy files, and the CPU time.
+On `model_ramp` (`closedloop.run` with the full 2 x 250000 cycles, build/logic/ramp_full) every
+cold start locked at 2.948 us from rst_n, and the ramp held lock with the DAC at 64 and FB within
+-0.46..-0.24 ps of REF; it took 87 CPU-s, 77 of them for the 500000 ramp cycles.
+
+The harness costs about 150 us a REF cycle: it writes an input only when it changes and reads
+the outputs as the simulator's bit strings, which halved the first version's 370 us.
+
 ## Checks
 
 | command | what it runs |
 |---|---|
 | `make rtl-lint` | Verilator `--lint-only -Wall` (no waivers), Icarus `-g2012`, Yosys `read_slang; synth -top pennant_ctrl; check -assert` |
+| `signoff sim signoff/pennant.toml logic --corner tt` (`make logic`) | the logic bench (row `logic_bench`), above |
+| `build/venv/bin/python -m pytest tests/test_cosim.py tests/test_plant.py` | the harness (tests/logic/harness_checks.py) and the plant against known answers |
 | `make reset` | the reset bench (row `logic_reset`): `tests/reset/run_reset.py` with `tests/reset/reset_tb.sv` |
 | `build/venv/bin/python -m pytest tests/test_reset.py` | the reset test on the logic, on a module with an undriven output and an unreset flop (8 bits), on a broken source, a wrong top and a missing simulator; and the directed checks |
 

@@ -1,8 +1,10 @@
 # dac7 and wcomp: load-bias DAC and window comparators
 
 Files: `ip/dac7.sp`, `ip/wcomp.sp`, `benches/func/dac.sp` (bench func_dac),
-`benches/func/wcomp.sp` (bench func_wcomp). All figures here are schematic, from those benches
-through `signoff sim`, at the corners named. Nothing here is extracted.
+`benches/func/wcomp.sp` (bench func_wcomp), `pennant/dacbench.py` (bench dac, row dac_step)
+with `tests/test_dacbench.py` and the planted fault `tests/faults/dac_segment.patch`. All
+figures here are schematic, from those benches through `signoff sim`, at the corners named.
+Nothing here is extracted.
 
 ## dac7 (D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS), 33 transistors
 
@@ -12,12 +14,15 @@ source VDD, gate = drain = VLB) that the VCO's loads mirror.
 How it works: the weights are conductances. A resistor network from node y to VSS (offset R0,
 seven thermometer units of 16 LSB, four binary LSBs) is held at y = VREF by a loop: a 5-transistor
 OTA drives the sink Ns, which pulls I_DAC through Nlb; a half-size copy Npb (4 fins) feeds y.
-VREF = 10 uA (copied from NBIAS) x Rref, so I_DAC = 2 x 10 uA x Rref x G(code): a ratio of
-resistors times the reference current, free of rscale. Transistor mismatch enters only as a
+VREF = 40 uA (a 4x copy of NBIAS at the diode's current density) x Rref (10 kOhm), so
+I_DAC = 2 x 40 uA x Rref x G(code): a ratio of resistors times the reference current, free of
+rscale, with the bias's temperature law (which the VCO's drift compensation counts on,
+doc/notes/vco.md). Transistor mismatch enters only as a
 gain error (NBIAS copy, PMOS copy, OTA offset, Nlb:Npb); the steps are set by resistor ratios
 and the switches' resistance (about 1.3 % of each branch, sized in proportion). The
 thermometer decode is no logic at all: each unit's switch is a series/parallel NMOS network
-gated straight by D6..D4 (17 transistors for the seven units).
+gated straight by D6..D4 (17 transistors for the seven units). Each midpoint of a series pair
+has a 1 GOhm bleed to VSS (failure 9).
 
 Trim (for the VCO's sensitivity, later):
 - full scale and offset together: Rref (I_DAC is proportional to Rref);
@@ -26,7 +31,8 @@ Trim (for the VCO's sensitivity, later):
 The unit values (200.0..203.7 kOhm) and R0 were trimmed at tt by simulation so that each
 thermometer carry equals the local LSB step (see failure 2).
 
-Results, `signoff sim signoff/pennant.toml func_dac --corner C -j 1`:
+Results of the first cut (2-fin reference copies, 10 uA into 40 kOhm), `signoff sim
+signoff/pennant.toml func_dac --corner C -j 1`, not rerun since (see below for the present cut):
 
 | corner | I_DAC code 0 | 63 | 64 | 127 | step min..max (uA) | step / mean step | VLB at 0 / 64 / 127 (V) | power at 64 |
 |---|---|---|---|---|---|---|---|---|
@@ -54,6 +60,101 @@ ss) is inside it, and no step comes near zero (0.860 at ff).
 Scratch transient at tt (a copy of the bench's run.sp in a scratch folder, not a bench, not repeated
 at ss/ff): code 63 -> 64 settles to 1 % in 28 ns with a +0.7 uA carry glitch; 0 -> 127
 overshoots to 60.5 uA and settles in 17 ns; 127 -> 0 in 35 ns.
+
+## Reference copies and the gain spread
+
+Review item dac_gain_mismatch: the first cut's full scale moved -18..+44 % over 10 seeds. We
+measured each device's share with a scratch operating point of bias and dac7 at code 64 (tt,
+-40 C, reltol 1e-4), one device at a time shifted by its own sigma (10 mV x sqrt(2/nfin)):
+
+| device | first cut: fins, % of I_DAC a sigma | this cut: fins, % a sigma |
+|---|---|---|
+| Nm1 (NBIAS copy) | 2, +15.8 | 8, +7.8 |
+| Np2 (PMOS copy into Rref) | 2, +13.7 | 8, +6.7 |
+| Np1 (PMOS diode) | 2, -12.2 | 8, -6.2 |
+| Npb (copy into y) | 4, -9.1 | 4, -9.1 |
+| Nlb (load-bias diode, interface) | 8, +6.5 | 8, +6.5 |
+| Nin1, Nin2 (OTA pair) | 4, +-2.4 | 4, +-2.4 |
+| Npl1, Npl2 (OTA load) | 2, +-2.1 | 2, +-2.1 |
+| dac7 alone, root sum of squares | 27.0 % | 17.0 % (14.4 -> 9.8 % at 125 C) |
+| bias block: Nn1, Np4, Np3, Nn2 | 2/2/2/8: -35.1, +28.3, -27.5, +10.6 | unchanged |
+
+The copies now run at the NBIAS diode's own current density (5 uA a fin, 4x the fins and the
+current), so the nominal I_DAC and its temperature law stay: 33.391 uA at code 64 at -40 C and
+49.239 uA at 125 C in the same scratch operating point, before and after. It costs 60 uA more
+from the supply (about 42 uW). Npb and Nlb now dominate the DAC's own share; Nlb is the
+interface that the VCO's NBP mirrors, so it was left. A 16-fin OTA pair with 8-fin loads was
+tried as well: it took the sigma only to 16.6 % and raised I_DAC at code 64 by 0.3 % at -40 C
+and 3.2 % at 125 C (a systematic offset that grows when hot), which would move the VCO's drift
+trim, so it was taken out again. The tables of the dac bench below were run without it.
+
+The bias block's constant-gm core is far the largest term: about 53 % of I_DAC a sigma at
+-40 C from its 2-fin Nn1, Np3 and Np4 (73 mV across Rs). In the dac bench, whose draw covers
+the bias too, I_DAC at code 64 moves -50..+101 % at tt/-40 C and -25..+28 % at tt/125 C over the
+10 seeds. That spread, not the DAC's copies, sets the low end of the span (below) and the
+largest steps at -40 C. The fix belongs in ip/bias.sp (larger core devices at the same current
+density) and is not made here.
+
+## dac bench (row dac_step)
+
+`python -m pennant.dacbench` through signoff (bench dac). One DC sweep of the code for the
+nominal circuit and for each of 10 fixed seeds gives VLB and I_DAC at all 128 codes: bias,
+dac7 and, as VLB's load, the gates on VLB of the six vco_cells with the route of ip/top/pll.sp.
+Every transistor of that deck gets delvtrand from numpy's default_rng(seed), seeds 1..10,
+sigma 10 mV x sqrt(2/nfin). Then one transient of the VCO deck of pennant.blocks (band nearest
+4 GHz, VCTRL 0.35 V, divider, detector input, buffer and corrector as loads, TMAX 5 ps) with
+VLB driven through 100 Ohm to four levels that span every sweep's VLB gives f(VLB); a
+cubic through the four points gives f at every code's VLB, and each code transition is
+printed as step_pct = 100 (f(k+1) - f(k)) / f(k). The VCO of that transient is nominal. Each
+seed also prints its span (f at codes 0 and 127 against its own code 64) and its gain error.
+
+Results (runs build/dac/g_CORNER_TEMP, `signoff sim signoff/pennant.toml dac --corner C --at
+temp=T -j 1`, this cut, five VLB levels; none of these runs retried a sweep):
+
+| corner, temp | worst step % | nominal: code 0..1 / mean / 126..127, % | worst over seeds (seed, code) | least step % | nominal span % | narrowest seed span % | I_DAC at 64, seeds' error % | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 | 0.2994 (met) | 0.219 / 0.174 / 0.139 | 0.2994 (6, 0..1) | 0.116 | -11.63 / +10.17 | -8.65 / +8.15 | 33.39 uA, -50..+101 | 216 |
+| tt 125 | 0.396 (missed) | 0.373 / 0.264 / 0.177 | 0.396 (8, 3..4) | 0.151 | -18.12 / +14.46 | -17.24 / +13.34 | 49.24 uA, -25..+28 | 209 |
+| ss -40 | 0.268 (met) | 0.200 / 0.157 / 0.125 | 0.268 (6, 0..1) | 0.105 | -10.63 / +9.13 | -8.12 / +7.42 | 26.40 uA, -50..+92 | 244 |
+| ss 125 | 0.379 (missed) | 0.352 / 0.244 / 0.163 | 0.379 (6, 1..2) | 0.137 | -16.93 / +13.19 | -15.98 / +12.16 | 36.21 uA, -24..+28 | 223 |
+| ff -40 | 0.317 (missed) | 0.231 / 0.185 / 0.149 | 0.317 (6, 0..1) | 0.123 | -12.27 / +10.91 | -9.11 / +8.66 | 43.94 uA, -50..+105 | 283 |
+| ff 125 | 0.408 (missed) | 0.359 / 0.270 / 0.187 | 0.408 (1, 15..16) | 0.165 | -18.22 / +15.17 | -17.91 / +14.19 | 68.24 uA, -26..+27 | 224 |
+
+The same six runs with the 16-fin OTA that was taken out again (runs build/dac/f_*) gave
+0.307, 0.379, 0.277, 0.369, 0.318 and 0.346 % in the same order: its larger loop gain made
+the nominal steps at 125 C more even (0.338 % largest at tt against 0.373 %).
+
+Every step of every run is positive. Two things push steps over 0.3 %:
+- At 125 C even the nominal DAC misses (0.373 % tt, 0.352 % ss, 0.359 % ff). The DAC is linear in current,
+  so its step in % of f falls from code 0 to 127 (1.6x at -40 C, 1.9..2.2x at 125 C), and the
+  VCO's f moves 1.46..1.55x more per LSB at 125 C than at -40 C (the DAC's share of the cell's NB grows as the CTAT part
+  falls, doc/notes/vco.md). At -40 C the nominal span is about the +-10.5 % the loop
+  needs or less (+10.17 % high side at tt, +9.13 % at ss), so a smaller LSB would cost span there.
+- At -40 C only seeds with the bias's current 90..105 % high come near or over 0.3 % (the DAC's share of NB is
+  larger there, so its steps grow with its gain).
+
+A law that is uniform in % of f (the thermometer segment choosing VREF taps in a ratio of about
+1.12, the binary part as mantissa) would bring the 125 C nominal maximum near the mean
+(0.25 %), but its carries then depend on the OTA's offset against VREF (15 x offset / VREF of
+an LSB), which needs an input pair of 64 fins or more. Not built: it is a new DAC and was not
+attempted here. A DAC current with less temperature slope would narrow the 1.46x as well, but
+the VCO's drift trim counts on the present law.
+
+The fault `tests/faults/dac_segment.patch` swaps two digits of unit 5's resistor (220.6k for
+202.6k), so the unit carries about 14.7 LSB and the step from code 79 to 80 turns negative.
+With the patch applied to a copy of the tree, the bench at ss/-40 C (met without it) printed
+negative steps at code 79 to 80 on the nominal DAC (-0.042 %) and every seed (down to
+-0.050 %, seed 8), 11 values outside 0..0.3 %, so dac_step missed there (copy's run folder
+build/dac/fault2_ss_-40, 212 CPU s). Signoff's own faults check was not run.
+
+CPU: 19..36 s of DC sweeps (11 sweeps of 509 points, from the run folder's file times) and
+the rest in the VCO transient; 209..283 s a run with five VLB levels, over the 240 s aimed at
+at ss/-40 C and ff/-40 C. The bench now uses four levels (a cubic): at ff/-40 C (run build/dac/h_ff_-40) it took
+161 CPU s against 283, every step moved by 0.0019 % of f at most (1.2 % of the step) against
+the five-level run, and the worst step read 0.3177 % against 0.3171 %. The other five
+corners were not rerun with four levels.
+The first band is chosen by process (3 at tt, 0 at ss, 5 at ff); the transient is repeated in
+another band only if f at code 64 lies more than one band step from 4 GHz.
 
 ## wcomp (VCTRL CLK VC_HI VC_LO VDD VSS), 54 transistors
 
@@ -121,14 +222,38 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
 8. Both benches first printed func_ok = 1 when a measure or a sweep had failed (an ngspice `if`
    on a missing vector is false). Fix: sentinels before each measure and a point count after
    each sweep, so a missing result fails.
+9. At -40 C a DC operating point at reltol 1e-5 did not converge at any code with the
+   thermometer off (tt, bias and dac7): the midpoints of the series switch pairs (m3, m5, m6,
+   m7a, m7b) are then held only by two off devices, a few fA at -40 C. Fix: a 1 GOhm bleed from
+   each midpoint to VSS (0.3 nA into y at most, under 0.3 % of an LSB). The pending row pll_op
+   (a node held only through off devices) may share this cause.
+10. The dac bench, written but never run, failed in turn: (a) the sweep above; (b) the six
+   whole vco_cells as VLB's DC load cost 11 s a sweep, so only their gates on VLB are kept (the
+   gate current does not move VLB); (c) at reltol 1e-4, code 100 landed 0.6 uA off the curve
+   at tt/125 C (a step of +0.96 uA, then -0.26 uA); (d) whole-code steps of the bits sent 30..40
+   points a sweep into gmin stepping, and some sweeps stopped (ss/-40 C, code 60). Fixes:
+   reltol 1e-5, and the bits ramp from one code to the next over the sweep's quarter-code
+   points, so every point starts from its neighbour; (e) some seeds' sweeps still stopped on a
+   singular matrix at an inner device node (bias, VLB loads). rshunt of 1 nS on every node runs
+   them, but on every sweep it moved VLB by 0.3 mV at one code (ss/-40 C, seed 3, a false step
+   of 0.19 then 0.07 %); 1 pS and 0.1 nS did not run them. Fix: a sweep that stops is run once
+   more with rshunt 1 nS, and the bench prints how many were (sweeps_retried).
+11. Steps over 0.3 % of f at 125 C in the nominal DAC, and at -40 C on seeds with a high bias
+   current (dac bench above). Open.
 
 ## Unmet, not run, open
 
-- DAC gain under mismatch: -12.5..+31.6 % at code 64 over 10 seeds at tt (sigma about 15 %),
-  from the NBIAS copy (the bias block's 2-fin diode and Nm1 at 5 uA a fin, gm/I about 18 /V)
-  and the PMOS copy. It scales I_DAC and its step alike; the VCO's band plan has to absorb it
-  as a shift of the centre frequency. Not reduced here: a stronger reference (more fins or a
-  resistor-defined VREF from the bias block) would be the fix.
+- Row dac_step is met at tt/-40 C (0.2994 %) and ss/-40 C (0.268 %); it misses at tt, ss and
+  ff at 125 C on the nominal DAC and at ff/-40 C on a seed with the bias's current far high (see
+  the dac bench above). No design change for it was made here.
+- The DAC's own gain sigma is 17.0 % (was 27.0 %); the bias block's core adds about 53 % at
+  -40 C. At the low end of the bench's spread the span in f is +8.15 % (tt/-40 C) and +7.42 %
+  (ss/-40 C) on the high side, against the +-10.5 % the loop needs; even the nominal span at
+  ss/-40 C is +9.13 %.
+- func_dac on this cut at tt only (run build/dac/func2_tt): I_DAC 24.00 / 39.45 / 39.69 /
+  55.70 uA at codes 0 / 63 / 64 / 127 as before, steps 0.239..0.259 uA, power at code 64
+  101.2 uW (was 60.8), gain error over its 10 seeds -16.0..+18.9 % (was -12.5..+31.6 %),
+  func_ok = 1. Its sigmas for Nm1, Np1 and Np2 now follow their 8 fins. Not rerun at ss or ff.
 - I_DAC at code 64 is 39.69 uA at tt, not 40 (the slope's bow, -0.8 %); code 127 is 55.70 uA
   (24 + 0.25 x 127 = 55.75, not 56).
 - At ss and ff the bench's nominal sweep shows steps scattered by up to +-11 % of the mean at
@@ -143,11 +268,12 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
 - At ss I_DAC is 6 % low at every code (22.46 uA at code 0). Not analysed; a likely cause is
   that the bench's reference is a fixed 10 uA while VREF = I x Rref rises with rscale (to about
   0.45 V, an estimate), which leaves the copy Npb little drain headroom.
-- The code-step transient (glitch, settling) was run once at tt as a scratch run, not as a
+- The code-step transient (glitch, settling) was run once at tt on the first cut as a scratch run, not as a
   bench, and not at ss/ff.
 - wcomp offset under mismatch was not simulated. Estimate: sigma about 14 mV input offset for
   the 2-fin pairs; it moves both trip points of a comparator alike (hysteresis kept), so VH
   and VL each move by that.
 - wcomp kickback was measured at three VCTRL levels and one period each, not over the ramp.
 - Wire loads doubled (`--at wire_scale=2`) not run.
-- No entry was made in signoff/pending (not a file of this block).
+- The pending rows for this block are proposed to the project (signoff/pending is not a file of
+  this block).

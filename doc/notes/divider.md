@@ -1,8 +1,11 @@
 # Feedback divider: div_tspc23, div23, divext, ip/top/divider.sp
 
-Status: first cut, schematic only. Counts exactly N for every N = 8..31 at 4.0 GHz and
-7.5 GHz (tt) and at 9 GHz (ff, -40 C) in the runs listed below; at ss only ndiv = 31 was
-run (4.5 and 6 GHz, both exact). Not yet run: a full ss sweep, the wire-load study, mismatch.
+Status: first cut, schematic only. The first sweeps below (every N = 8..31 at 4.0 and
+7.5 GHz tt at 25 C, 9 GHz ff at -40 C) were made before the fix of failure 6. With the fixed
+cell 0 the divider counts exactly N in every judged period of the runs listed under
+"Runs after the p-latch fix": tt, ss and ff at -40 and 125 C, at 4.5 GHz and at each corner's
+top VCO frequency, N = 8, 12..18 and 31 spread over them. Not yet run: every N at every
+point, the wire-load study, mismatch.
 
 ## What it is
 A Vaucher chain of four 2/3 cells and an extension stage.
@@ -11,6 +14,8 @@ A Vaucher chain of four 2/3 cells and an extension stage.
   Two TSPC flip-flops with the logic folded into the p-latch first stage:
   `Q1b+ = NAND(Q1b, NAND(MODOUT, P))` (i.e. `Q1+ = not(Q1 + MODOUT.P)`) and
   `MB+ = NAND(Q1, MODIN)`, `MODOUT = not MB`. CKOUT = Q1. 30 transistors.
+  In each p-latch the clock PMOS is next to the output node and the data PMOS at the
+  rail (failure 6).
 - `div23` (cells 1..3): static CMOS, master-slave flip-flops of transmission-gate latches
   with weak keepers (1 fin, l = 60 nm), acting on CKIN's falling edge; same equations, with
   an AOI21 for `not(Q1 + MODOUT.P)`. 38 transistors each.
@@ -101,14 +106,74 @@ The VCO's top frequency at tt is not yet in doc/notes/vco.md; 7.5 GHz is the sta
    of the crossing indicator in the window, rounded.
 5. From power-up the chain needed two FB periods to settle at ndiv = 31 (counts 7, 15, then
    31): nskip = 1 miscounted. Fix: nskip = 3.
+6. At 125 C (tt) cell 0's output followed CKIN, so the divider counted half of N: 6 at
+   N = 12 and 9 at N = 18 at 4.5 GHz (model bench, build/model/tt2; func_div
+   build/divider/r1). In a copy of the bench deck with cell 0's nodes saved, run at
+   4.0 GHz (build/divider/dbg1, N = 12), ck1 followed CKIN in every cycle from 2.0 to
+   2.9 ns. Cause: charge sharing in the p-latch. The clock PMOS sat at the rail and the
+   two data PMOS between it and X1. When CKIN rose and Q1b fell (the new state), the data
+   PMOS turned on and node a1, still at VDD, spilled its charge onto the floating low X1,
+   which rose to 0.22 V. At 125 C that is enough for the evaluate pair to drain Y1 within
+   one high phase (0.7 to 0.29 V), so Q1b climbed back to about 0.5 V and the next cycle
+   read it as high. At 25 C the evaluate device leaks far less, which is why the first
+   sweeps passed. Fix: the clock PMOS moved next to X1 (and X2 in the modulus flip-flop),
+   with the data PMOS at the rail; no size changed. With CKIN high the clock device now
+   cuts a1 off from X1. In the same copy of the deck at 4.5 GHz (build/divider/dbg2,
+   N = 12) X1's low stays within 30 mV of ground, Y1 holds 0.59 V or more where it must
+   stay high, Q1b's floating high stays at 0.57 V or more, and the divider counts 12.
 
 ## Not done / unmet
-- ss sweep over all ratios (only ndiv = 31 run), ss at -40 C, tt/ff at 125 C, wire_scale
-  study, mismatch seeds: not run. Top rate not searched (no run above 9 GHz).
+- Every N at every corner, temperature and rate: only the spread listed under "Runs after
+  the p-latch fix" was run, and 3.0 GHz only at ff/125 C with N = 13. Wire_scale study
+  and mismatch seeds: not run. Top rate not searched above 16 GHz (ff, -40 C).
 - Known-answer test of the bench's counting code: not built.
 - FB is 2 CKIN periods wide (222 ps at 9 GHz): the PFD's reset path must be shorter than
   that; not checked against the PFD.
 - In the 8..15 range cell 3 still toggles (about fin/8); no clock gating.
+
+## Runs after the p-latch fix
+Every run below is func_div on the schematic, one ngspice thread, started as
+`signoff sim signoff/pennant.toml func_div --corner C --at temp=T --at fin=F --at ndiv=A,B -j 1
+--out build/divider/NAME`. Each gave count = N in all three judged periods and func_ok = 1.
+The top rate of a corner is the VCO's highest at 125 C (doc/notes/vco.md), used at -40 C too.
+Ratios are spread so that every point has an even and an odd N (cell 0 at /2 and at /3)
+and N = 8, 12..18 and 31 each appear at least once.
+
+| NAME | corner | temp | fin | N | fb_width_ps | power_uw | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt125_45 | tt | 125 C | 4.5 GHz | 12, 17 | 440.0, 439.8 | 19.8, 20.1 | 252 |
+| tt125_top | tt | 125 C | 6.35 GHz | 18, 31 | 312.0, 311.8 | 27.1, 24.7 | 343 |
+| ttm40_45 | tt | -40 C | 4.5 GHz | 14, 15 | 442.2, 442.0 | 16.2, 15.6 | 232 |
+| ttm40_top | tt | -40 C | 6.35 GHz | 8, 13 | 311.5, 311.2 | 28.1, 23.5 | 117 |
+| ss125_45 | ss | 125 C | 4.5 GHz | 16, 13 | 437.4, 437.1 | 17.2, 15.6 | 237 |
+| ss125_top | ss | 125 C | 4.7 GHz | 18, 31 | 420.1, 419.8 | 17.0, 15.4 | 356 |
+| ssm40_45 | ss | -40 C | 4.5 GHz | 12, 15 | 438.5, 439.7 | 14.8, 13.1 | 187 |
+| ssm40_top | ss | -40 C | 4.7 GHz | 8, 17 | 419.7, 419.4 | 17.6, 15.7 | 175 |
+| ff125_45 | ff | 125 C | 4.5 GHz | 14, 8 | 443.1, 441.7 | 22.7, 27.5 | 145 |
+| ff125_top | ff | 125 C | 8.8 GHz | 12, 15 | 224.5, 225.8 | 45.3, 40.5 | 163 |
+| ffm40_45 | ff | -40 C | 4.5 GHz | 16, 17 | 442.4, 442.2 | 22.4, 21.6 | 276 |
+| ffm40_top | ff | -40 C | 8.8 GHz | 18, 13 | 226.4, 225.0 | 41.1, 39.3 | 181 |
+
+The failing case itself (tt, 125 C, 4.5 GHz, N = 12) now counts 12 (tt125_45); before the
+fix it counted 6 (build/divider/r1, 111 CPU s).
+
+Three more runs with the fixed cell, each with count = N in every judged period:
+
+- ff, 125 C, 3.0 GHz, N = 13 (ff125_3g, 152 CPU s): the longest low phase with the most
+  leakage, where a TSPC node must hold longest. fb_width_ps 663.7, power_uw 16.3.
+- ff, -40 C, 12 GHz, N = 17 (ffm40_12g, 81 CPU s): fb_width_ps 164.4, power_uw 57.3. The
+  cell before the fix also counted 17 there (fb_width_ps 164.5, build/h_fcnt).
+- func_fcnt at tt, 125 C, 4 GHz, N = 17, HOLD2 high (`signoff sim signoff/pennant.toml
+  func_fcnt --corner tt --at temp=125 --at ndiv=17 --at hold=1 -j 1`, fcnt_tt125,
+  590 CPU s): count = 512 = expected, count_late 512, FB period 16 CKIN periods as the
+  hold at /2 makes it, func_ok = 1. The hold still works with the new cell.
+
+Top rate, old against new cell: copies of the ffm40_top bench deck at ff, -40 C, N = 17,
+one with the cell from before the fix swapped in, run by hand on one thread
+(build/divider/top_old_14g and so on). Both count 17 in every judged period at 14 GHz
+(fb_width_ps 141.0 old, 140.6 new; 80 and 96 CPU s) and at 16 GHz (123.1 and 122.8; 62 and
+67 CPU s). The move of the clock device costs no top rate that these runs could see;
+neither cell's limit was searched above 16 GHz.
 
 ## Hold at /2 and the counter
 HOLD2 gates cell 0's static ratio input (`P and not HOLD`), so the cell divides by 2 and the

@@ -87,3 +87,16 @@ mismatch, an EN edge placed on ck1's rising edge (the +-1 case).
    the time step limited to tck/50 = 5 ps. With 2.5 ps and 1 ps the same deck ran (16 ns
    window, count 32 of 32). Fix: the limit is tck/100. The tt and ss runs above were made with
    tck/50.
+
+## The divider's 8..31 sweep with fcnt in place
+With the hold and fcnt in the divider top, func_div was run once over every ratio at tt
+(schematic, the deck as committed: HOLD2 and CNTEN low, CNTCLR high, every CNT bit loaded):
+`signoff sim signoff/pennant.toml func_div --corner tt -j 1 --at ndiv=8,...,31 --at fin=4e9` (every ratio listed),
+and the same with `--at fin=6.8e9` (the VCO's top at tt, as in the Makefile's AT_div).
+
+| fin | ratios | count | fb_width_ps | power_uw | CPU |
+|---|---|---|---|---|---|
+| 4.0 GHz | 8..31 | N in all 3 judged periods of every ratio | 495.6..497.2 | 14.5..18.4 | 3989 s (24 runs) |
+| 6.8 GHz | 8..31 | N in all 3 judged periods of every ratio | 289.7..291.3 | 23.9..30.5 | 2759 s (24 runs) |
+
+All 48 runs printed func_ok = 1 and no error. The ss and ff sweeps were not rerun with fcnt.

@@ -14,3 +14,103 @@ the directed checks pass (tests/reset/directed_tb.sv, Icarus).
 GAINREF x C was first written inside a concatenation, where SystemVerilog sizes the product by
 its widest operand (10 bits), so products above 1023 would have wrapped. Found on reading before
 the first run; the operands are now cast to 22 bits.
+
+## First write after the harness's start lost
+The cases waited three REF cycles after `Harness.start` before their first write, because start
+returned on the edge where rst_n rose while the REF domain leaves reset through two flops; a
+caller that wrote at once would lose its write. Fix: start returns two edges after the release,
+and tests/logic/harness_checks.py writes NDIV and LOCKWIN at once and reads them back
+(tests/test_cosim.py).
+
+## A failed case looked like a crash under pytest
+cocotb's runner calls sys.exit when a test fails, but only when PYTEST_CURRENT_TEST is set, so
+a failed case became a CosimError in pytest and a counted failure everywhere else. Fix: cosim.run
+hides that variable from the runner for the run; the harness checks hold one test that fails on
+purpose and must come back as a failure.
+
+## The caller's sys.path kept the test module's folder
+The runner hands the simulator this process's sys.path as PYTHONPATH, so cosim.run put the test
+module's folder and the project's root on it, and left them there for the rest of the caller's
+run (a module called model or plant in that folder would shadow others). Fix: restored after the
+run, and a test compares sys.path before and after.
+
+## The ramp cost 185 CPU-s a corner
+The first harness wrote VC_HI, VC_LO and CNT every cycle and built cocotb's LogicArray for each
+of the eleven outputs, about 370 us a REF cycle, so 2 x 250000 ramp cycles would take about
+185 CPU-s at every corner and again under the model fault. Fix: inputs are written only when
+they change, the outputs are read as the simulator's bit strings, the plant checks the table
+range once a cycle, and the ramp reads STATUS every 64 cycles: about 150 us a cycle, 77 CPU-s
+for the ramp (build/logic/ramp_full).
+
+## Bandwidth 7.32 MHz at ff: the loop gain counted on the wrong side of VPRE
+The model bench at ff (build/model/ff2, model on schematic tables) gave 7.31..7.32 MHz at N = 14,
+16 and 18 against the 4.0..7.0 MHz of the bandwidth row. Those N lock near VCTRL 0.32 V, below
+VPRE, with ICP code 2. The tuning curve at ff and -40 C bends: Kvco/f is 0.78 /V from VL to VPRE,
+0.69 /V from VPRE to VH and 0.84 /V at 0.32 V. The calibration always counted from VPRE to VH,
+so below VPRE it saw the smaller slope and kept a code too high. Fix: the far count is taken on
+the side of VPRE where the loop will lock, at VH when the kept band's VPRE count is at most the
+target and at VL when it is above. An end band's check at its far tap is that same count, and
+after an end band's DAC step the side is decided again from the new VPRE count. The rule and its
+reasons are in doc/logic.md.
+
+The new logic case gain_cal_lock_side bends the nominal curves 0.25 /V steeper below VPRE. On the
+earlier RTL it fails (ICP 2, 7.42 MHz with the lock at 0.31 V, build/gaincal/cases_old), and on
+the new one it passes (ICP 0, 5.52 MHz). end_band_over_2 and _6 cover the end band counted at VL
+and the side changed by the DAC step. The logic bench gave failures = 0 (build/gaincal/logic1).
+
+Model bench figures, bandwidth and peaking over N = 12..18 at the corner's temperature:
+
+| corner | run | bandwidth | peaking | ICP codes |
+|---|---|---|---|---|
+| ff, -40 C | build/gaincal/ff1 | 5.35..6.31 MHz | 1.00..1.09 dB | 1 (N = 12, 13, 14, 16, 18), 2 (15, 17) |
+| tt, 25 C | build/gaincal/tt1 | 4.74..5.89 MHz | 0.92..0.96 dB | 2, and 3 at N = 12 |
+| ss, 125 C | build/gaincal/rows_ss (see below) | 4.56..5.44 MHz | 0.90..1.11 dB | 2 (N = 13, 18), 3 |
+
+The model bench at ss stopped twice in its DAC sweep (build/gaincal/ss1 and ss2, dac_vlb_t-40:
+timestep too small at node en, with the dac7 netlist then in the tree), so the ss figures are
+the RTL run around the tables of the earlier run build/model/ss3 with the bench's own cold starts
+and loop_figures (build/gaincal/rows_ss, no simulation of the blocks). There the DAC step of N =
+18 moves the lock below VPRE (0.236 V with DAC 127), and the gain is counted again at VL. The
+model bench's runs took 515 CPU-s at ff and 481 at tt.
+
+## The DAC's end step overshoots at ff and 125 C
+On the tables of build/gaincal/ff1 at 125 C, N = 12 keeps band 7, which counts over the target
+even at VL, so the DAC steps to 0. The DAC's span at code 0 is now 0.823 of code 64 (0.867 in
+build/model/ff2), so the loop locks at VCTRL 0.568 V, beyond VH, with 2.38 MHz and 1.81 dB of
+peaking (model). The earlier RTL gives the same lock point, so the gain rule is not the cause.
+The bandwidth row is taken at the corner's own temperature (-40 C at ff) and is met, but this
+loop is outside the window it was calibrated in until tracking moves the DAC. The fix is in the
+next section.
+
+## Half step first, and the window check on every band
+The same tables showed a second miss at 125 C: N = 14, 16 and 18 locked at 0.466, 0.474 and
+0.460 V, beyond VH (0.452 V), with 4.17..5.01 MHz and up to 1.26 dB. There the bands leave gaps
+inside VL..VH at DAC 64 (band 7 ends at 3.47 GHz at VH, band 6 starts at 3.56 GHz at VL), and only
+the end bands' far counts were checked. Fix: the far count of every kept band is the window
+check, and a miss steps the DAC half-way toward the end on that side (32 or 96), then to the end
+(0 or 127), each followed by a new count at the same tap, before cal_fail. The half step moves f
+by 8 % at ff and 125 C and the rest by 10 %, both under the window's 11 %, so neither carries a
+lock across the window.
+
+Cold starts at N = 12..18 at 125 C around build/gaincal/ff1's tables (`pennant.closedloop`,
+model on schematic block tables), before (build/gaincal/ends_ff1_125) and after
+(build/endstep/ff1_125):
+
+| N | before: DAC, VCTRL, bandwidth, peaking | after: DAC, VCTRL, bandwidth, peaking |
+|---|---|---|
+| 12 | 0, 0.568 V, 2.38 MHz, 1.81 dB | 32, 0.354 V, 5.49 MHz, 1.07 dB |
+| 13 | 64, 0.342 V, 5.66 MHz, 1.06 dB | the same |
+| 14 | 64, 0.466 V, 5.01 MHz, 1.13 dB | 96, 0.340 V, 5.68 MHz, 1.06 dB |
+| 15 | 64, 0.363 V, 5.32 MHz, 1.09 dB | the same |
+| 16 | 64, 0.474 V, 4.17 MHz, 1.26 dB | 96, 0.347 V, 5.60 MHz, 1.06 dB |
+| 17 | 64, 0.362 V, 5.34 MHz, 1.09 dB | the same |
+| 18 | 64, 0.460 V, 4.37 MHz, 1.22 dB | 96, 0.335 V, 5.72 MHz, 1.05 dB |
+
+At ff and -40 C the codes and figures did not change (build/endstep/ff1_m40). On build/model/ss3's
+tables at 125 C the check also moved N = 12, 16 and 18, which had locked at 0.245, 0.254 and
+0.236 V, below VL (0.257 V), to 0.369, 0.378 and 0.322 V with the DAC at 32, 32 and 96, and
+4.56..5.43 MHz with 0.90..1.10 dB over N = 12..18 (build/endstep/rows_ss). The logic bench has
+three new cases on `model_ff_hot`, these tables typed in at 125 C: dac_half_step, dac_full_step
+and band_gaps_ff_hot. All three fail on the earlier RTL (build/endstep/cases_old) and pass on the
+new one, and the bench gave failures = 0 (build/endstep/logic1). end_band_over_6 now locks with
+the DAC at 32 instead of 0, so its expected codes were changed to match.

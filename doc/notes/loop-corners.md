@@ -1,50 +1,123 @@
 # The loop bench at the corners
 
-Runs of `signoff sim signoff/pennant.toml loop --corner C` (schematic). Since the shared block
-module (pennant/blocks.py) every run that feeds the loop and the model uses a largest step of
-5 ps, and the oscillator deck has every output loaded by its next stage: FB by its route and the
-real detector (REF held low), CKB by its route, CLK_OUT by the buffer, corrector and 50 fF, the
-bias's ICPREF by the pump's reference diode. In the loop deck VC_HI and VC_LO (and CNT0..9 once
-the pll brings them out) each drive a logic input (an inverter of 2 + 2 fins with 5 um of route).
+Runs of `signoff sim signoff/pennant.toml loop --corner C -j 1` (schematic). Every run that
+feeds the loop and the model uses the same largest step, now 2.5 ps (pennant/blocks.py TMAX),
+and the oscillator deck has every output loaded by its next stage: FB by its route and the real
+detector (REF held low), CKB by its route, CLK_OUT by the buffer, corrector and 50 fF, the
+bias's ICPREF by the pump's reference diode. In the loop deck VC_HI, VC_LO and CNT0..9 each
+drive a logic input (an inverter of 2 + 2 fins with 5 um of route).
 
-## tt (0.7 V, 25 C): locks
-Run build/h_loop/loop_tt, tree of 08:25 (the VCO owner's edits in progress, pfd, cp, lf and
-the divider still with their old ports): band 3 chosen (3.811 GHz at VPRE), lock at VCTRL
-0.424 V, Kvco 2.49 GHz/V (0.62 /V), pump 22.50 / 22.52 uA, model bandwidth 5.57 MHz;
-settled_err_pct 0.520 % of Tref (limit 2), agree_err_pct 11.26 % (limit 20), power 4.64 mW.
-A final run with the new ports of pfd, cp, lf and the divider was not made.
+## Results
+Tree of 16:09 for tt and ff, 16:59 for ss (other blocks' owners were editing cells in the same
+tree; each run took the cells as they stood when it started, so the edits of dac7, div_tspc23,
+cp and pfd made between 17:13 and 17:36 are in none of these runs):
 
-## ff (0.735 V, -40 C): the runs stop
-With FB loaded the oscillator decks still stop at ff with 'Timestep too small' (node named: a
-static pin, n0 or en, which is only the first node of the deck). What was found:
+| | tt (0.7 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) |
+|---|---|---|---|
+| run | build/loop/tt2 | build/loop/ss2 | build/loop/ff2 |
+| band (f at VPRE = 0.35 V) | 3 (3.834 GHz) | 0 (4.260 GHz) | 5 (4.080 GHz) |
+| VCTRL at lock | 0.414 V | 0.250 V | 0.325 V |
+| Kvco, Kvco/f | 2.510 GHz/V, 0.627 /V | 2.457 GHz/V, 0.614 /V | 3.276 GHz/V, 0.819 /V |
+| pump UP / DN (ICP code 3) | 22.45 / 22.39 uA | 17.43 / 17.22 uA | 30.50 / 30.52 uA |
+| model bandwidth | 5.60 MHz | 4.95 MHz | 8.07 MHz |
+| settled_err_pct (limit 2) | 0.746 % | 1.289 % | 0.560 % |
+| agree_err_pct (limit 20) | 5.51 % | 23.98 % (missed) | 1.49 % |
+| power_mw | 4.67 mW | 2.86 mW | 6.38 mW |
+| CPU | 2648 s | 2878 s | 2962 s |
 
-| deck, change | result |
-|---|---|
-| band 4, 3 levels, TMAX 5 ps | stops at 9.38 ns |
-| same, KLU, itl4=60, abstol 1e-9, vntol 1e-5, gear | stops at 9.38..9.43 ns (the same moment) |
-| same, TMAX 4 ps | stops at 5.67 ns |
-| same, TMAX 3 ps and 2 ps | run through 12 ns |
-| band 6, one level, TMAX 2.5 ps | runs through 40 ns (136 CPU-s) |
-| band 4, TMAX 5 ps, chgtol 1e-16 | runs through 23 ns |
-| band 6, TMAX 5 ps, chgtol 1e-16 (loop bench ff) | stops at 6.93 ns |
-| a short case (reltol 2e-4) stopping at 0.16 ns, cshunt 1e-18..1e-16 | runs through 3 ns |
-| band 6 / band 4, TMAX 5 ps, chgtol 1e-16 and cshunt 1e-18 | runs through / stops at 6.33 ns |
-| band 4, divider swapped for its stand-in | stops at 6.65 ns |
+## ss: the model disagrees by 24 %
+At ss the loop locks (1.29 % of Tref over the last 20 cycles) but agree_err_pct is 23.98 %,
+over its 20 % limit. The likely cause: band 0 reaches 4.0 GHz only at 0.250 V, below the three levels the
+bench measures (0.30, 0.35, 0.40 V), so the lock voltage and Kvco come from extrapolating the
+quadratic through them. The transistors show it: VCTRL settles at 0.255 V, not 0.250 V, so the
+run starts with the oscillator slightly slow and the error first grows (9.80 % of Tref to 10.19 %
+at cycle 2) while the model's falls at once (9.47 %); the model then leads by 2.0 to 2.35 %
+of Tref from cycle 10 on (2.35 % is the 24 %). The fix is in the bench, not the circuit: when
+the lock voltage falls outside the measured levels, measure again at three levels around it (one more 23 ns run, about 200 s at
+ss), as review R10 asks of the model. Not made yet: the rerun takes 48 minutes at ss. At tt the
+lock voltage (0.414 V) lies 14 mV outside the levels too, and the agreement there is 5.5 %.
 
-Every stop falls on a logic edge (a divider cell's output or a stack node of its NAND, a
-detector or N-path clock edge) and the last accepted point is sane: no node outside the rails.
-Tighter tolerances move nothing, so the simulator does not recover once Newton fails at one
-step; a smaller largest step avoids that first failure. The tested cure is TMAX 2.5 ps at ff
-for the oscillator runs and the loop alike (both then use the same step), at about twice the
-CPU time of 5 ps; it is not built in yet, and no ff loop has run.
+The ff bandwidth is the uncalibrated one at ICP code 3; the loop-gain calibration picks the
+code (row bandwidth, model bench). An earlier ss run at TMAX 5 ps (build/loop/ss1, tree of
+15:38, the pump before its last edit) chose band 0, locked at 0.269 V and gave settled 0.153 %,
+agreement 9.67 %, 2.82 mW in 1632 CPU-s.
 
-A plain `.op` of the whole pll: the dummy tap loads of nocg (d1, d3, d5, held only by
-capacitors) had no DC path; Rd1, Rd3, Rd5 (200 kOhm, as the squarers' Rf) now give them one, and
-a structural check finds no other node without a DC path. `.op` then solves at ss, and still
-fails at tt and ff: gmin and source stepping fail inside the divider and the VCO (each 2/3
-cell alone converges), and with rshunt 1e8 it converges, so some node is held only through
-devices that are off. Not found yet.
+## Why ff stopped at TMAX 5 ps
+Run build/loop/ff1 (TMAX 5 ps): the band search's deck for band 5 stopped at 6.091 ns with
+'Timestep too small ... trouble with node "pdrst"'. Its copy with `save all` (build/loop/dbg1)
+showed what happens:
 
-## ss (0.665 V, 125 C)
-Not run with the shared module. The first loop's figures (TMAX 2 ps): band 1, lock at 0.385 V,
-settled 0.344 %, agreement 7.36 %, 3.66 mW.
+- The last accepted steps are 5 ps long and each carries a logic edge through half its swing
+  (divider cell 2: MD2 0.05 to 0.39 V and MB 0.31 to 0.06 V in one step). Over the run the
+  N-path clocks cross 0.52 V and the divider cells' inner nodes 0.4 V in one step. Every node is
+  inside the rails.
+- ngspice then cut the step eightfold ten times, to 6e-24 s, and failed at every one. The
+  2.5 ps runs converge at every such edge, so a 0.6 ps step from the last accepted point should
+  too: the retries evidently start from the failed Newton iterate, not from that point.
+- The named node is only the first in node order: with the divider's instance moved to the top
+  of the deck the name became xdiv.xc0.a1 (its first node) and the stop moved to 10.02 ns. Every
+  node fails at the end, and the moment depends on rounding.
+- The kit's BSIM-CMG source ($PDK_ROOT/asap7/bsimcmg) holds no $limit, so Newton's steps on
+  its devices are not limited.
+
+So the cause is the step, not a node: at ff/-40 C the logic edges last about 4 to 8 ps, a 5 ps
+step spans a whole edge, Newton fails on one of them sooner or later, and the simulator does not
+recover. The FB load cured the one truly open output; no other node lacks its real load (every
+node of every cell carries a wire estimate or a gate). The same deck over 11 ns:
+
+| change | ff | tt |
+|---|---|---|
+| TMAX 5 ps (as before) | stops at 6.09 ns (36 s) | runs through, 57 s |
+| TMAX 3 ps | runs through, 70 s | |
+| TMAX 2.5 ps | runs through, 67 s | runs through, 73 s |
+| TMAX 2.5 ps without chgtol 1e-16 | runs through, 80 s | runs through, 80 s |
+| TMAX 5 ps, trtol 1 / trtol 3 | runs through, 148 s / 114 s | |
+| TMAX 5 ps, cshunt 10 aF on every node | runs through, 69 s | |
+
+Fix: TMAX 2.5 ps for every run that feeds the loop and the model, at every corner (one step, so
+the oscillator's measured frequency and the loop's agree). It costs nothing at ff and 1.3x at
+tt on an oscillator deck (doc/notes/cpu.md). cshunt would be cheaper but is no real load, and
+one passing deck proves little for a stop that moves with rounding. With 2.5 ps the whole ff
+bench ran through: every band search deck, the open loop and the 300 ns closed loop.
+
+## A plain .op of the whole pll
+Not solved at tt. The deck is the bench's closed-loop deck with `op` (build/loop/op):
+
+- At tt it fails (gmin stepping, source stepping and the transient op) in 190 CPU-s; with
+  rshunt 1e11 or 1e8 it converges in 8 s. Nodes that move between those two shunts are held
+  only through off devices: VCTRL and C1's node (pump idle), the preset ladder (off), the
+  N-path filter capacitors (through open switches) and the window comparator's sampled nodes.
+- A 100 GOhm resistor to VSS on every node of every cell, of ip/top/vco.sp and divider.sp, on
+  the pll's nets and on VCTRL did not make it solve, nor did linear capacitors in place of
+  obuf's MOS capacitors (which the singular-matrix warnings name). So the missing path is not
+  on a netlist node.
+- At the solved point (rshunt 1e11) CK sits at 0.337 V, the rings' balanced point, so the
+  divider's first cell is half open: Q1B, X1 and Y1 at 0.32..0.38 V. div_tspc23 alone with
+  CKIN held low does not solve either (its dynamic nodes Q1B and MB and its stack nodes are
+  held only through off devices); it solves with CKIN high, or with a 100 GOhm path on every
+  one of its nodes, but not with paths on Q1B and MB alone.
+
+The pending row pll_op keeps this; the next step is to find which model-internal node rshunt
+reaches that the resistors don't, or to hold the VCO off its balanced point in DC.
+
+## Review R10 at ss
+A one-off run of the loop bench with `--r10 1` (build/loop/r10/run.sh: signoff's ss header and
+the leaf netlists of 16:09, run by hand, not in CI; 946 CPU-s, schematic against the model).
+Band 1 with the DAC at code 48 puts the oscillator 1 % slow at 0.56 V (3.957 GHz), so UP does
+the correcting where its source has least headroom. There the oscillator's gain has fallen to
+1.31 GHz/V and the pump gives 11.37 uA UP and 13.57 uA DN (against 18.06 / 16.72 uA at 0.27 V
+in run ss1). VCTRL and C1's node start at 0.56 V, REF 10 % of Tref ahead of FB; the model is
+fed with the gain and the currents measured at 0.56 V.
+
+| cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error, transistors (% of Tref) | 9.80 | 10.71 | 11.59 | 12.52 | 13.37 | 14.16 | 14.94 | 15.69 | 16.41 | 17.11 |
+| error, model | 9.80 | 10.86 | 11.87 | 12.85 | 13.79 | 14.70 | 15.57 | 16.41 | 17.21 | 17.98 |
+| VCTRL at REF, transistors (mV) | 560.0 | 561.1 | 562.2 | 563.2 | 564.2 | 565.2 | 566.1 | 567.0 | 567.8 | 568.6 |
+
+Both correct the same way: VCTRL rises, and the error's growth a cycle slows (transistors
+0.91 to 0.69 % of Tref, model 1.06 to 0.77 %). The largest difference is 0.87 % of Tref at
+cycle 9, 8.9 % of the start error, and most of it is the first cycle's growth (model 1.06,
+transistors 0.91 % of Tref): the model's oscillator is the open-loop measurement, 1.1 % slow.
+A model with a linear pump at the lock voltage's currents would have pushed UP with about
+18 uA here, 1.6 times the transistors' 11.4 uA.

@@ -22,11 +22,21 @@ the clock's rising edge with X high pulls Y low, so UP (not Y) rises. rs pulls X
 pulls Y high and ends the pulse; UP stays low until the clock has fallen and X has precharged
 again. Weak keepers on Y leave no floating node. The reset is an AOI21 and an inverter:
 rs = AND(u1, d1) OR RST. The external RST enters only through a PMOS in series with the AOI's
-pull-up and a one-fin NMOS on r1, so the normal reset loop u1 -> r1 -> rs -> X -> Y is as fast
-as before (the loop sets both pulses' width at zero skew, about 30 ps at tt, so the pump turns
-fully on before the reset removes it). RST high holds both flip-flops in reset: UP = DN = 0 for
-as long as it is high (review R11). UP comes from u1 through an always-on transmission gate and
-UPB through an inverter, so the pair crosses together.
+pull-up and a one-fin NMOS on r1, so it adds nothing to the normal reset loop
+u1 -> r1 -> rs -> X -> Y -> u1. That loop sets both pulses' width at zero skew (about 32 ps at
+tt), so the pump turns fully on before the reset removes it. RST high holds both flip-flops in
+reset: UP = DN = 0 for as long as it is high (review R11). UP comes from u1 through an
+always-on transmission gate and UPB through an inverter, so the pair crosses together.
+
+Gate delays alone spread 1.7x from ss (hot) to ff (cold), more than the 25-40 ps window
+allows, so one step of the loop is held to a current instead. rs pulls X low through a
+two-fin slvt device whose gate is the diode of a small constant-gm core inside the detector
+(a copy of the bias block's core, about 10 uA). That current moves only about 1.15x from ss
+to ff, as the bias block's NBIAS does, so this step spreads far less than a gate delay. At one
+process the core's current rises about 2x from -40 to 125 C; the mirror is slvt against the
+lvt diode, which takes out most of that slope, so the crossings (ss cold, ff hot) stay inside
+too. The other steps of the loop were made faster to leave room for the starved one. The width
+then stays within 26..39 ps at all four ends of process and temperature.
 
 The pump's reference diode carries ICPREF; a code bank copies it with 5 + ICP fins against the
 diode's 8 into an NMOS diode, so Icp = (5+code)/8 x 2 x ICPREF (22.5 uA at code 3). That diode
@@ -36,14 +46,17 @@ DUM, which two unity-gain followers (NMOS and PMOS input) hold at VCTRL. A repli
 copies of source, both switches and sink, with a two-half amplifier) sets the sinks' gate so
 that DN equals UP at the present VCTRL.
 
-The preset (review R12) drives both VCTRL and C1's node NC1. PRESET high powers a 1.4 kOhm
-ladder of VDD (0.5 mA at tt, only while presetting; taps VL 0.386, VPRE 0.5 and VH 0.614 of
-VDD). The ladder switches (240 and 180 fins of lvt, about 30 Ohm each) are counted in the end
-resistors. Static gates decode PRESET and PSEL (00 VPRE, 01 VL, 10 and 11 VH) into one-hot
-gate pairs, and each tap has its own slvt transmission gate to NC1 (64 + 64 fins, about
-0.1 kOhm at mid-rail, 0.15 kOhm at ss) and to VCTRL (32 + 32 fins, about 0.2 kOhm). With
-PRESET low the ladder is unpowered and a small T-switch ties it to DUM, so no node floats and
-the open switches see only the follower's offset. The loop filter is R1 6.8 kOhm in series with
+The preset (review R12) drives both VCTRL and C1's node NC1. PRESET high powers a 0.5 kOhm
+ladder of VDD (1.4 mA at tt, only while presetting; taps VL 0.386, VPRE 0.5 and VH 0.614 of
+VDD). Its Thevenin resistance (125 Ohm at VPRE) and the switch to NC1 (about 35 Ohm) charge C1
+with a time constant of about 10 ns at tt, so both nodes are within 2 mV of the tap about
+50 ns after PRESET rises. The ladder switches (720 and 540 fins of rvt, about 12 Ohm each) are
+counted in the end resistors; they are rvt because their leakage flows into DUM while PRESET
+is low. Static gates decode PRESET and PSEL (00 VPRE, 01 VL, 10 and 11 VH) into one-hot gate
+pairs, buffered, and each tap has its own slvt transmission gate to NC1 (192 + 192 fins) and
+to VCTRL (32 + 32 fins, about 0.2 kOhm). With PRESET low the ladder is unpowered and a small
+T-switch ties it to DUM, so no node floats and the open switches see only the follower's
+offset. The loop filter is R1 6.8 kOhm in series with
 C1 64 pF (zero 366 kHz) and C2 3.2 pF across VCTRL (pole 7.7 MHz); the model reads R1, C1 and
 C2 by name.
 
@@ -55,17 +68,19 @@ C2 by name.
   top of Rref (17.4 kOhm x rscale) at VR = 2/7 VDD (divider of the same resistor kind), so the
   reference is a fraction of VDD over a resistor of R1's kind: Icp*R1 does not move with rscale.
   EN low pulls PBIAS to VDD, NBIAS and the follower's gate to VSS, and opens the divider.
-- `ip/pfd.sp` (36 transistors): two dynamic true-single-phase flip-flops (D = VDD) with weak
-  keepers, AOI21 + inverter reset with the RST input; UP/UPB and DN/DNB from one node each.
-- `ip/cp.sp` (85 transistors): reference diode (8 fins) and a code bank of 5 + ICP fins
+- `ip/pfd.sp` (44 transistors): two dynamic true-single-phase flip-flops (D = VDD) with weak
+  keepers, AOI21 + inverter reset with the RST input, X's reset pull-down starved from a local
+  constant-gm core (6 transistors, 7.3 kOhm, 560 kOhm start-up); UP/UPB and DN/DNB from one
+  node each.
+- `ip/cp.sp` (95 transistors): reference diode (8 fins) and a code bank of 5 + ICP fins
   (Icp = (5+code)/8 x 2 x ICPREF); UP source and DN sink steered by slvt switches into VCTRL or
   a dummy node DUM held at VCTRL by two parallel unity-gain 5-transistor amplifiers (NMOS and
   PMOS input); a replica loop (half-size copy of source, both switches and sink, plus a
   two-half amplifier) sets the sinks' gate so that DN equals UP at the present VCTRL. Preset:
-  1.4 kOhm ladder powered only while PRESET is high, one-hot decode, a TG from each tap to NC1
-  and one to VCTRL; with PRESET low a T-switch ties the ladder to DUM.
+  0.5 kOhm ladder powered only while PRESET is high, one-hot decode with buffered gates, a TG
+  from each tap to NC1 and one to VCTRL; with PRESET low a T-switch ties the ladder to DUM.
 - `ip/lf.sp`: R1 6.8 kOhm, C1 64 pF, C2 3.2 pF (rscale/cscale), names as the model reads them.
-- Transistor count of the path: 20 + 36 + 85 = 141.
+- Transistor count of the path: 20 + 44 + 95 = 159.
 
 ## Figures
 
@@ -85,51 +100,60 @@ Copy A from a 100 ps supply ramp, copy B from a 2 us ramp; each ICPREF loaded by
 
 ICPREF's R-free part moves 1.1 % over the corners, so Icp*R1 moves with VDD only (+-5 %).
 
-### Detector with the RST input (schematic)
-Runs of the final detector: `func_pfd --corner tt --at skew=50e-12,-50e-12 --at rst=0,1`
-(build/h_pump/rec_pfd_tt), `--corner tt --at skew=1e-9,-1e-9` (rec_pfd_tt_1n), `--corner ff
---at skew=1e-9,-1e-9` (rec_pfd_ff_1n), `--corner ss|ff --at rst=1` (rec_pfd_ss_rst,
-rec_pfd_ff_rst), and ss/ff at +-50 ps from a scratch copy with the same netlist (pfd2_ss,
-pfd2_ff). func_ok = 1 in every run. UP / DN widths in ps:
+### Detector: `signoff sim signoff/pennant.toml func_pfd -j 1 --corner C --at skew=50e-12,-50e-12,1e-9,-1e-9 --at rst=0,1`
+The make target's sweep (AT_pfd), runs build/pump/pfd_C_final; the crossings with `--corner ss
+--at temp=-40` and `--corner ff --at temp=125` at +-50 ps (build/pump/pfd_ss_cold,
+pfd_ff_hot). Schematic, func_ok = 1 in all 28 runs. UP / DN widths in ps:
 
-| skew | tt | ss | ff |
-|---|---|---|---|
-| +50 ps | 84.6 / 29.6 | 95.5 / 38.6 | 76.8 / 23.1 |
-| -50 ps | 30.0 / 86.2 | 39.3 / 98.4 | 23.5 / 78.1 |
-| +1 ns | 1035.2 / 30.1 | not rerun | 1027.0 / 23.4 |
-| -1 ns | 29.6 / 1036.7 | not rerun | 23.3 / 1028.6 |
+| skew | tt | ss | ff | ss at -40 C | ff at 125 C |
+|---|---|---|---|---|---|
+| +50 ps | 84.9 / 32.0 | 92.0 / 37.7 | 79.0 / 27.2 | 91.4 / 38.3 | 78.7 / 26.0 |
+| -50 ps | 32.4 / 86.3 | 38.3 / 94.8 | 27.6 / 80.1 | 38.6 / 92.4 | 26.4 / 80.8 |
+| +1 ns | 1035.3 / 32.5 | 1041.4 / 38.4 | 1029.3 / 27.4 | not run | not run |
+| -1 ns | 32.0 / 1036.5 | 37.6 / 1043.3 | 27.4 / 1030.5 | not run | not run |
+| reset width (shorter pulse) | 32.0-32.5 | 37.6-38.4 | 27.2-27.6 | 38.3-38.6 | 26.0-26.4 |
+| detector power (uW) | 17.6 | 15.9-16.0 | 19.8-19.9 | 11.5-11.6 | 30.0 |
+| CPU (s, one thread, all runs) | 342 | 317 | 324 | 89 | 99 |
 
-With RST high neither output leaves 0 (largest 0.19 mV tt, 0.25 mV ss, 0.20 mV ff). A NAND2 in
-place of the reset inverter (first cut of the RST input) loaded rs and put ss at 40.2-41.1 ps;
-the AOI21 on r1 keeps rs's load and gives ss 38.6-39.3 ps.
+With RST high neither output leaves 0 (largest 0.13 mV tt, 0.19 mV ss, 0.16 mV ff). The local
+bias adds about 15 uW to the detector's 2 to 2.5 uW. The first-cut widths are in the table
+further down; a NAND2 in place of the reset inverter (first cut of the RST input) loaded rs and
+put ss at 40.2-41.1 ps, and the AOI21 on r1 keeps rs's load.
 
 ### Preset: `signoff sim signoff/pennant.toml func_preset --corner C` (schematic)
 Bias, detector (RST high), pump (PRESET high, PSEL 00), filter, the window comparators and the
 VCTRL devices of the VCO's six cells; REF 250 MHz and FB 4 % slow behind 500 Ohm with 20 ps
-edges; VCTRL and C1's node start at 0 V; 500 ns window. Runs build/h_pump/rec_pre_C.
+edges; VCTRL and C1's node start at 0 V; 500 ns window. Runs build/pump/pre_C_2 (0.5 kOhm
+ladder, first-cut detector in the deck).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| tap (V) | 0.35013 | 0.33170 | 0.36819 |
-| preset_settle_ns (both within 2 mV) | 148.1 | 201.8 | 105.0 |
-| preset_err_mv (after settling) | 1.66 | 1.63 | 1.71 |
-| VCTRL peak to peak, last 100 ns (mV) | 0.043 | 0.040 | 0.062 |
-| CPU (s, one thread) | 211 | 212 | 218 |
+| tap (V) | 0.35045 | 0.33193 | 0.36859 |
+| preset_settle_ns (both within 2 mV) | 52.4 | 71.4 | 37.1 |
+| preset_err_mv (after settling) | 1.74 | 1.70 | 1.78 |
+| VCTRL peak to peak, last 100 ns (mV) | 0.044 | 0.032 | 0.061 |
+| CPU (s, one thread) | 270 | 251 | 238 |
 | func_ok | 1 | 1 | 1 |
 
-The VCO's gate load (about 10 fF) is the four VCTRL devices of each cell with their drains at
-the cell's operating nodes, because the oscillating rings would cost a hundred times the CPU.
+With the final detector at tt (build/pump/pre_tt_3, 274 CPU-s) every figure is the same to
+0.01 ns and 0.01 mV. The 1.4 kOhm ladder before it settled in 148 ns (tt), 202 ns (ss) and 105 ns (ff)
+(build/h_pump/rec_pre_C). The VCO's gate load (about 10 fF) is the four VCTRL devices of each
+cell with their drains at the cell's operating nodes, because the oscillating rings would cost
+a hundred times the CPU.
 
-### Pump with the new preset: `func_cp --corner C` (runs build/h_pump/rec_cp_C), VCTRL 0.35 V
+### Pump with the 0.5 kOhm preset: `func_cp --corner C` (runs build/pump/cp_C_2), VCTRL 0.35 V
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| UP / DN (uA) | 22.97 / 22.91 | 18.58 / 18.59 | 30.30 / 30.23 |
-| VPRE / VL / VH (V) | 0.3501 / 0.2700 / 0.4302 | 0.3317 / 0.2564 / 0.4070 | 0.3682 / 0.2838 / 0.4526 |
-| power while presetting (uW) | 406 | 304 | 561 |
-| leakage into C1's node, PRESET low (nA) | -0.06 | 0.21 | -0.08 |
+| UP / DN (uA) | 22.96 / 22.91 | 18.58 / 18.60 | 30.30 / 30.23 |
+| VPRE / VL / VH (V) | 0.3504 / 0.2705 / 0.4304 | 0.3319 / 0.2569 / 0.4069 | 0.3686 / 0.2842 / 0.4530 |
+| pump power, PRESET low (uW) | 55.4 | 43.2 | 76.8 |
+| power while presetting (uW) | 1037 | 772 | 1437 |
+| leakage into C1's node, PRESET low (nA) | -0.19 | 0.24 | -0.25 |
+| func_ok | 1 | 1 | 1 |
 
-Every level is within 1.5 mV of its ratio of VDD. The tables below are from the first cut (the
+Every level is within 1 mV of its ratio of VDD. With PRESET low the pump draws what it drew
+with the 1.4 kOhm ladder (55.4, 42.9 and 76.8 uW). The tables below are from the first cut (the
 pump core is unchanged; not rerun at 0.2/0.5 V or per code).
 
 ### Fault tests/faults/cp_mirror.patch
@@ -196,9 +220,17 @@ pump's diode): tt 55.4 uW, ss 42.9 uW, ff 76.8 uW (VCTRL 0.35 V); while presetti
 ladder on: tt 90.5 uW, ss 69.0 uW, ff 125.3 uW (the ff figure is over the 0.1 mW budget, but
 only while PRESET is high).
 
+### Stand-ins with the RST and NC1 ports
+benches/behav/pfd.sp takes RST into its reset through an OR after the 29 ps AND (30 ps in
+all), and benches/behav/cp.sp has the NC1 port, unused. `signoff sim signoff/pennant.toml
+loop_swap0 -j 1 --corner tt` (both stand-ins, build/pump/swap0_tt): locked, settled_err_pct
+0.887, agree_err_pct 0.248, 52 CPU-s in all. A scratch deck of pfd_behav alone at +50 ps
+(build/pump/behav_rst) gives UP 90 ps and DN 40 ps with RST low, and both at 0 V with RST high.
+
 ### Power at tt
-bias 21.3 uW + pump 55.4 uW (idle, code 3) + detector 2.1 uW (250 MHz) = 78.8 uW, against
-budgets of 150, 100 and 100 uW. The preset ladder adds 35 uW only while PRESET is high.
+bias 21.3 uW + pump 55.4 uW (idle, code 3) + detector 17.6 uW (250 MHz, with its local bias)
+= 94.3 uW, against budgets of 150, 100 and 100 uW. The preset ladder adds about 0.98 mW only
+while PRESET is high.
 
 ## Design failures, causes and fixes
 - RST port against the internal reset node RST, and NC1 against the code bank's nc1: ngspice
@@ -230,7 +262,24 @@ budgets of 150, 100 and 100 uW. The preset ladder adds 35 uW only while PRESET i
   precharge devices (1 fin, l=40n); the bench now also fails on any second rise of an output.
 - Reset width: NAND + three inverters gave 63 ps (tt); NAND + one inverter 47 ps; upsized 35
   ps tt / 48 ps ss; slvt reset loop 29.9 ps tt / 39.0-39.9 ps ss / 23.1-23.6 ps ff. Weaker
-  keepers (l=120n) moved ff by 0.6 ps. See Unmet.
+  keepers (l=120n) moved ff by 0.6 ps.
+- Reset width 23.1-23.6 ps at ff against 25-40 ps. Cause: every step of the reset loop was a
+  gate delay, and gate delays spread 1.70x from ss (125 C) to ff (-40 C) where the window
+  allows 1.60x. Attempts, each func_pfd at +50 ps on a scratch copy (build/pump/try):
+  1. A step starved from a resistor divider (rvt or lvt NMOS with its gate at 0.40..0.47 of
+     VDD, in the AOI's pull-down, above it, or under X's reset pull-down). Near threshold its
+     current grows with temperature, so ff and ss came in at 26.9 and 38.0 ps (rvt, 40 fins,
+     0.44 VDD under X), but the crossings broke: 82.7 ps at ss/-40 C, 23.6 ps at ff/125 C
+     (the first cut gives 34.2 and 25.9 there). Rejected, since it fails inside the range.
+  2. X's reset pull-down starved from the bias block's NBIAS (a port that pfd doesn't have;
+     the deck's instance was edited in the scratch copy): 26.3 ps ff, 39.3 ps ss, 38.0 ps
+     ss/-40 C, 26.3 ps ff/125 C with 6 lvt fins. It works but changes the interface.
+  3. The same starved step from a constant-gm core inside pfd (the bias block's core copied,
+     10 uA): with an lvt mirror 27.8 ps ff and 37.1 ps ss, but 24.9 ps at ff/125 C and 39.6
+     ps at ss/-40 C, since the core's current rises about 2x from -40 to 125 C. Fix: the
+     mirror device is slvt (2 fins, l=40n) against the lvt diode, which takes out most of that
+     slope, and the AOI, rs's pull-up and the u1/d1 inverters were made faster to leave room
+     for the starved step. Figures in the detector table above.
 - Preset ladder first cut (7 kOhm, 8/6-fin switches): VL read 0.286 V and VH 0.412 V. Cause:
   each ladder switch dropped 75 mV (about 0.95 kOhm). Fix: 14 kOhm ladder, 16/12-fin switches,
   their resistance counted in the end resistors: within 3 mV at every corner.
@@ -239,31 +288,35 @@ budgets of 150, 100 and 100 uW. The preset ladder adds 35 uW only while PRESET i
   (it had only run with a 1 GOhm node shunt option, since removed from the benches). Fix: a
   T-switch ties the mux output to DUM while PRESET is low, so no node floats and the open
   preset switch has no voltage across it.
+- Preset settling 148 ns (tt), 202 ns (ss), 105 ns (ff) against the 0.1 us preset step. Cause:
+  the 1.4 kOhm ladder's Thevenin resistance (350 Ohm at VPRE) and the 0.1 kOhm switch with C1,
+  about 29 ns at tt, 5.2 time constants to 2 mV. Fix: a 0.5 kOhm ladder (1.4 mA while
+  presetting) and 192-fin switches to NC1: 52 ns (tt), 71 ns (ss), 37 ns (ff).
+- With that ladder's lvt power switches (640/480 fins) C1's node leaked 2.6 nA at ss with
+  PRESET low (func_cp at ss, build/pump/cp_ss_1; the bench allows 1 nA). Cause: the top
+  switch's leakage at 125 C flows through the T-switch into DUM, which the followers then held
+  27 mV off VCTRL, and the wide NC1 switches leak with that across them. Fix: rvt switches
+  (720/540 fins), 5x less leakage for 16 % more resistance: 0.24 nA, DUM 5.5 mV off VCTRL.
 
 ## Unmet, skipped and open
-- Reset width 25-40 ps: ff measures 23.1-23.5 ps with the RST input (tt 29.6-30.1, ss
-  38.6-39.3); first cut ff 23.1-23.6 ps (tt 29.7-30.4, ss 39.0-39.9). An inverter-chain probe
-  (build/h_pump/probe) shows no temperature inversion in any flavour on this kit (ss 125 C over
-  ff -40 C: lvt 1.89, slvt 1.81, rvt 2.02, sram 2.16), so no flavour mix helps. The constant-gm
-  NBIAS moves only 1.15x ss to ff; a stage starved from it would fit, but needs a bias port on
-  pfd (an interface change, not made). The detector's
-  delays are gate delays, whose ss/ff ratio here is 1.70 while the window allows 1.60, so no
-  sizing of gates fits both ends; four sizings are recorded above. A current-starved stage in
-  the reset path, with its gate at a fraction of VDD, spreads less (its current moves 1.52x
-  ss to ff in a DC probe), but it would have to carry at least 8 ps of the ff delay with the
-  logic loop cut to 17 ps; not tried. The pump still receives a full pulse (func_ok at every
-  corner); the dead-zone itself (net charge against skew near zero) was not run.
+- Reset width: inside 25-40 ps at tt, ss and ff and at the two crossings, with about 1 ps to
+  spare at ff/125 C (26.0 ps) and ss/-40 C (38.6 ps). tt at -40 and 125 C, wire_scale 2 and
+  mismatch were not run; the starved step rests on one 2-fin mirror, so mismatch will spread
+  the width. The dead zone itself (net charge against skew near zero) was not run.
 - Icp at code 3 is 22.98 uA at tt, 2.1 % above 22.5 uA; not trimmed.
 - Code steps are linear in fins: 18.8 % at 0 -> 1, 8.1 % at 6 -> 7 (about 12 % in the middle).
-- Preset speed: settling from 0 V to within 2 mV takes 148 ns (tt), 202 ns (ss), 105 ns (ff),
-  against the 0.1 us preset step of the start budget. The ladder's own Thevenin resistance
-  (350 Ohm at VPRE) times C1 sets it: 5.2 time constants of about 29 ns at tt. Meeting 0.1 us
-  at ss needs a ladder of about 0.55 kOhm (1.2 mA) or a preset step of 0.25 us.
-- The func_pfd bench's func_ok bounds the reset width at 15..60 ps (a functional bound); the
-  25-40 ps window is read from reset_w_ps above, not from func_ok.
-- Not run: Icp per code at ss and ff, mismatch (delvtrand) runs, the detector at temperatures
-  other than the corners', wire_scale 2, a pump noise estimate, the detector and pump locked
-  (spur), func_preset at VL/VH and at the other temperature ends.
+- While presetting the pump draws 1.04 mW (tt), 0.77 mW (ss) and 1.44 mW (ff), ten times its
+  0.1 mW budget, for the 0.1 us preset step and the counts that follow it with PRESET high.
+  With PRESET low it draws what it did before.
+- func_pfd's func_ok now also requires the reset width inside 25..40 ps (it was 15..60 ps when
+  the runs above were made; every width above is inside the new bound).
+- The measurements of func_pfd, func_cp and func_preset (their .control sections) run in
+  tests/test_funcmeas.py on B-source and PWL circuits of known answer, with wrong, swapped and
+  missing inputs that must print func_ok = 0.
+- Not run: Icp per code at ss and ff, mismatch (delvtrand) runs, the detector at tt's
+  temperature ends and at +-1 ns at the crossings, wire_scale 2, a pump noise estimate, the detector and pump locked
+  (spur), func_preset at VL/VH and at the other temperature ends, func_preset at ss and ff
+  with the final detector (only tt was rerun; its reset holds both outputs at 0 either way).
 - The detector's DC operating point can be a midpoint of its reset loop (both outputs near
   mid-supply at t = 0, seen in a scratch operating point at ff). The detector bench measures
   the third cycle, where every run above is normal; decks that include the detector should not

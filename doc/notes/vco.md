@@ -82,17 +82,85 @@ common mode depends on RL/RT only, so it does not move with rscale, and its gain
 
 | bench | what it runs | prints |
 |---|---|---|
-| vco (`python -m pennant.vcobench`) | per band one transient of the whole VCO with its real loads (bias, dac7 at code 64, divider, detector input, output buffer and corrector), VCTRL stepped 0.20, 0.35, 0.50 V (pennant.blocks `vco_sweep`, TMAX 5 ps); in the run at -40 C one more transient at 125 C in the band nearest 4 GHz at 0.35 V | fmin_ghz, fmax_ghz, overlap_pct (one a pair), band steps, Kvco/f a band, drift_band, drift_pct, retries_tmax4ps, cpu_s |
+| vco (`python -m pennant.vcobench`) | one transient of the whole VCO with bias, dac7 at code 64 and its loads (below) through every band at both ends of the control window; in the run at -40 C one more transient at 125 C in the band nearest 4 GHz; with `--at dac_range=1` three short runs at codes 64, 0 and 127 | fmin_ghz, fmax_ghz, overlap_pct (one a pair), band steps, Kvco/f a band, drift_band, drift_f020_pct, drift_f050_pct, dac_band, dac0_pct, dac127_pct, retries, cpu_s and its parts |
 | func_vco | the VCO top alone at one band, VCTRL and ideal DAC current (`--at band=, vctrl=, idac=, dv=`); VCTRL steps by dv at 12 ns through 1 kOhm | fa_ghz, fb_ghz, fa2_ghz, ab_deg, ab_drift_deg, swing, power, func_ok |
 | func_vcocell | one ring with capbanks and vco_out, VCTRL staircase 0..0.7 V | f at every step, kf_per_v, mono, swing, ring and vco_out power, func_ok |
 
-The bench's measurement code (frequency from crossings, overlap, Kvco/f, drift and the band
-table's checks) has its known-answer and failure cases in tests/test_vcobench.py.
+The bench's measurement code (frequency from crossings, band centres, overlap, Kvco/f, drift
+and DAC range, window lengths, the run's schedule and the band table's checks) has its
+known-answer and failure cases in tests/test_vcobench.py.
 
-The vco bench's oscillator runs use trap at TMAX 5 ps. One of them (band 1 at tt/-40 C) stopped
-with "timestep too small" at 21.7 ns; the same deck ran through with the first cut's cell or the
-first cut's capbank, and with TMAX 4 ps, so it is a numerical stop and not a circuit fault. The
-bench retries such a run once at 4 ps and prints how many runs it retried.
+### The vco bench
+
+The rows need each band's lowest and highest frequency over the control window, so the bench
+measures every band at VCTRL 0.20 and 0.50 V and nothing else. A band's centre is the middle
+of its range, and the overlap of two adjacent bands is the top of the lower band minus the
+bottom of the higher one, over the difference of their centres. For example, bands of
+4.0..4.8 GHz and 3.7..4.1 GHz overlap by 0.1 GHz on a 0.5 GHz step, which is 20 %.
+
+All sixteen points run in one transient. The band pins, the DAC pins and VCTRL follow PWL
+sources (the pins through 10 Ohm, VCTRL through 1 kOhm with 0.3 pF), and the bands are visited
+in a zigzag (band 0 at 0.20 then 0.50 V, band 1 at 0.50 then 0.20 V, and so on) so that only
+one thing changes at each step. Each window waits for the oscillator to settle by what changed:
+8.5 ns from power-up, 3.5 ns after a band change and 2.5 ns after a VCTRL step. At tt/-40 C
+(run tt_m40_b) the frequency was within 0.05 % of its window's value 1.1..3.2 ns after a band change and
+1.2..2.6 ns after a VCTRL step; from power-up, ss at -40 C was still 0.1 % off at 7 ns (run
+ss_m40_a). A window must hold six periods at the lowest frequency its band can reach at
+the corner's process, so that each half holds three rising edges or more; the frequency counts
+only when its two halves agree to 0.2 %. The floors lie about 20 % under the measured band 0
+(ss 3.2 GHz, tt 4.3 GHz, ff 5.6 GHz at band 0, 16 % less for each band below), which makes
+the windows 1.1..5.3 ns. The first cut's fixed 3 ns windows held too few edges below about
+1.9 GHz and stopped the bench at ss, where band 7 runs at 1.42 GHz.
+
+The drift at fixed codes comes from the run at -40 C: one more transient at 125 C in the band
+nearest 4 GHz at both VCTRL levels, compared with the cold table. The DAC's range is not part
+of the rows and costs about 120 CPU-s a run, so it runs only when asked for with
+`--at dac_range=1`: one run each at codes 64, 0 and 127 in the band nearest 4 GHz at VCTRL
+0.35 V, each starting from its own operating point, because dac7 takes 17..35 ns to settle
+after a code step (doc/notes/dac7.md).
+
+The largest step is 5 ps at tt and ss and 2.5 ps at ff. No model or loop figure comes from
+this bench, and the rows need f to about 0.1 %. At ff/-40 C runs stopped with "timestep too
+small" at 5 ps and at 4 ps (see Misses), so ff starts at 2.5 ps. A run that stops anyway is
+tried once more at half its step, and the bench prints how many runs it retried.
+
+### What the bench's loads stand for
+
+The VCO sees its loads only through CK and CKB, and CK through vco_out's output inverter. We
+keep every device whose gate sits on CK, as it switches in the loop, and cut the chain one
+stage further on.
+
+| net | in the PLL (ip/top/pll.sp) | in the vco bench |
+|---|---|---|
+| CK | route (15 um), the divider's first cell div_tspc23 (20 gate fins), obuf's input stage (12 gate fins) | the same route, div_tspc23 itself held at /2 (MODIN low, P and HOLD high), obuf with dcc and the 50 fF pin |
+| ck1, the first cell's output | the second div23 cell's clock pins (12 gate fins), fcnt's tap (2 fins), 3 um route | MOS-gate capacitors of 7 + 7 fins with S and D on the rails, and the same route |
+| CKB | its 5 um route | the same |
+| VLB, NBIAS, PBIAS, ICPREF | dac7, bias, the pump's reference input | dac7 and bias themselves, an 8-fin PMOS diode for the pump's input, the routes |
+| VCTRL | the loop filter and pump | a PWL source through 1 kOhm with 0.3 pF, and the route |
+
+Cells 1..3 of the divider, divext, fcnt and the detector are left out: none of them has a gate
+on CK, and the first cell's clock pins are the same devices whether it divides by 2 or 3. The
+cut is worth it because fcnt alone has 168 transistors. On the same header (tt, -40 C,
+earlier dac7), band 3 at VCTRL 0.20 V ran at 3.44962 GHz with the loop's deck
+(`pennant.blocks` `vco_sweep`, the whole divider with its counter and the detector) and at
+3.45000 GHz with this bench's loads, 0.011 % apart, for 43.2 and 19.9 CPU-s (scratch runs
+from one run folder, not kept).
+
+### CPU
+
+| run (see Runs) | bands transient | drift run | CPU-s a CI run |
+|---|---|---|---|
+| tt_m40_d | 185.3 s | 22.9 s | 208.1 s |
+| tt_125_d | 150.5 s | | 150.5 s |
+| ss_m40_d | 169.0 s | 25.0 s | 194.0 s |
+| ss_125_d | 151.2 s | | 151.2 s |
+| ff_m40_e | 263.5 s | 35.9 s | 299.4 s |
+| ff_125_e | 238.6 s | | 238.6 s |
+
+The six runs of one CI pass add 1242 CPU-s (first cut: 659..1484 s a run, nine 23 ns
+transients with the whole divider and detector). The same run repeated on a busier machine
+took 176.0 s against 150.5 s (tt_125_f against tt_125_d, same figures to the last digit), so
+ff/-40 C can pass 300 s. The DAC runs, when asked for, add 102..136 s (runs ss_*_c and ff_*_d).
 
 ## Temperature drift at fixed codes
 
@@ -125,70 +193,151 @@ dac7's present temperature law, a change of the bias's or the DAC's temperature 
 answered by re-trimming RCA/RCB here. With an ideal, temperature-flat DAC current this cell
 would run slower when hot.
 
-Drift at fixed codes (band nearest 4 GHz, VCTRL 0.35 V, DAC 64, real bias and dac7, whole VCO
-with its loads):
+Drift at fixed codes from the vco bench's runs at -40 C (band nearest 4 GHz, DAC 64, real bias
+and dac7, whole VCO with its loads), at VCTRL 0.20 and 0.50 V:
 
-| corner | drift -40..125 C | run |
-|---|---|---|
-| tt | +0.47 % (band 3) | vco bench, tt, temp=-40 (drift_pct) |
-| ss | -2.8 % (band 3, 2.8144 to 2.7366 GHz) | the two ss vco bench runs' band-3 waveforms, read with the bench's own windows (the runs stopped at band 6/7, see Misses) |
-| ff | +3.45 % (band 5) | vco bench, ff, temp=-40 (drift_pct) |
+| corner | band | earlier dac7 (2-fin reference copies, Rref 40k) | dac7 with 4x reference copies (Rref 10k) |
+|---|---|---|---|
+| tt | 3 | +1.23 / +0.20 % (run tt_m40_b) | +2.57 / +1.22 % (run tt_m40_d) |
+| ss | 1 | -3.25 / -2.39 % (run ss_m40_a) | -2.43 / -1.75 % (run ss_m40_d) |
+| ff | 5 | no run | +7.83 / +4.22 % (run ff_m40_e) |
 
-## Tuning table (tt, DAC 64, whole VCO, schematic)
-Runs: `signoff sim signoff/pennant.toml vco --corner tt --at temp=-40` and `--at temp=125`.
+The first cut's bench gave +0.47 % at tt and +3.45 % at ff at 0.35 V. The dac7 with 4x
+reference copies, changed during this work, raises I_DAC when hot (VLB at code 64, ff/125 C:
+0.3012 V against 0.3080 V with the earlier dac7, operating point of the bench's reference
+deck), which moves every hot figure up: ff/125 C band 7 at 0.20 V runs at 3.0357 GHz with it
+and 2.9619 GHz with the earlier dac7 (one-window scratch runs from run ff_125_a's folder). The
+CTAT trim (RCA/RCB) was made against the earlier dac7.
 
-| band | -40 C: f(0.20/0.35/0.50) GHz | Kvco/f /V | 125 C: f(0.20/0.35/0.50) GHz | Kvco/f /V |
+## Runs
+
+Every run below is `signoff sim signoff/pennant.toml vco --corner C --at temp=T --out
+build/vco/NAME` on the schematic; runs ss_*_a, ff_*_a, ss_*_c and ff_*_d added `--at
+dac_range=1`.
+
+| name | tree | step | windows | notes |
 |---|---|---|---|---|
-| 0 | 5.191 / 5.777 / 6.292 | 0.64 | 5.244 / 5.783 / 6.285 | 0.60 |
-| 1 | 4.536 / 5.043 / 5.494 | 0.64 | 4.586 / 5.055 / 5.496 | 0.60 |
-| 2 | 3.963 / 4.403 / 4.799 | 0.64 | 4.013 / 4.425 / 4.813 | 0.61 |
-| 3 | 3.449 / 3.834 / 4.178 | 0.64 | 3.494 / 3.853 / 4.192 | 0.61 |
-| 4 | 3.018 / 3.353 / 3.653 | 0.64 | 3.071 / 3.387 / 3.686 | 0.61 |
-| 5 | 2.637 / 2.931 / 3.193 | 0.64 | 2.678 / 2.955 / 3.218 | 0.61 |
-| 6 | 2.302 / 2.560 / 2.788 | 0.64 | 2.338 / 2.580 / 2.812 | 0.61 |
-| 7 | 2.006 / 2.232 / 2.440 | 0.65 | 2.030 / 2.242 / 2.431 | 0.61 |
+| tt_m40_b, tt_125_b | earlier dac7 | 5 ps | ss floors, 2 ns least | first settle 7 ns |
+| ss_m40_a, ss_125_a | earlier dac7 | 5 ps | ss floors, 2 ns least | first settle 7 ns; DAC range |
+| ff_m40_a, ff_125_a | dac7 with 4x copies | 5 ps, retry at 4 ps | ss floors, 2 ns least | first settle 7 ns; ff_m40_a's band transient stopped at 5 ps and ran at 4 ps, and its code-0 DAC run then failed the settling check (0.22 % within 7..9 ns) |
+| ss_m40_c, ss_125_c | dac7 with 4x copies | 2.5 ps | ss floors, 2 ns least | DAC range |
+| ff_m40_d, ff_125_d | dac7 with 4x copies | 2.5 ps | ff floors, 2 ns least | DAC range |
+| tt_m40_d, tt_125_d, ss_m40_d, ss_125_d, ff_m40_e, ff_125_e, tt_125_f | dac7 with 4x copies | as the bench | as the bench | the bench as it stands |
 
-Steps between centres: 14.3..14.9 % at -40 C, 13.8..15.1 % at 125 C (first cut 9.6..13.7 %).
-Least overlap 37.8 % of a step at -40 C, 31.2 % at 125 C.
+## Corners (vco bench, DAC 64, whole VCO, schematic)
 
-## Corners (vco bench, DAC 64, whole VCO)
+Runs tt_*_d, ss_*_d and ff_*_e, the bench as it stands, with dac7's 4x reference copies:
 
 | corner, temp | fmin_ghz | fmax_ghz | least overlap % | Kvco/f /V | steps % | CPU s |
 |---|---|---|---|---|---|---|
-| tt -40 | 2.006 | 6.292 | 37.8 | 0.64..0.65 | 14.3..14.9 | 854 |
-| tt 125 | 2.030 | 6.285 | 31.2 | 0.60..0.61 | 13.8..15.1 | 659 |
-| ss -40 | not reached (run stopped) | 4.693 | not reached | 0.57 (band 0) | | 1481 to the stop |
-| ss 125 | not reached (run stopped) | 4.587 | not reached | 0.60 (band 0) | | 827 to the stop |
-| ff -40 | 2.821 | 8.527 | 48.6 | 0.69..0.70 | 13.2..15.0 | 1484 (5 retries) |
-| ff 125 | 2.962 | 8.618 | 32.8 | 0.58..0.61 | 13.0..14.3 | 827 |
+| tt -40 | 2.009 | 6.295 | 37.7 | 0.634..0.641 | 14.36..14.81 | 208.1 |
+| tt 125 | 2.061 | 6.345 | 28.1 (miss) | 0.586..0.607 | 13.84..15.01 | 150.5 |
+| ss -40 | 1.456 | 4.694 | 14.8 (miss) | 0.566..0.582 | 14.16..16.00 | 194.0 |
+| ss 125 | 1.424 | 4.616 | 20.7 (miss) | 0.590..0.621 | 13.54..16.15 | 151.2 |
+| ff -40 | 2.826 | 8.534 | 47.8 | 0.690..0.696 | 13.14..15.03 | 299.4 |
+| ff 125 | 3.038 (miss) | 8.786 | 27.6 (miss) | 0.564..0.585 | 12.98..14.36 | 238.6 |
 
-The ss values are read from the runs' waveforms of bands 0..5 (the bench stopped before
-printing). Kvco/f over corners and ends: 0.57..0.70 /V (first cut 0.49..0.91).
+With the earlier dac7 (runs tt_*_b and ss_*_a): tt -40 C 2.006 / 6.289 GHz / 38.1 %, tt 125 C
+2.030 / 6.279 GHz / 30.8 %, ss -40 C 1.455 / 4.690 GHz / 15.0 %, ss 125 C 1.409 / 4.582 GHz /
+22.4 %.
 
-DAC range (func_vco, band 3, VCTRL 0.35 V, tt, ideal I_DAC, `signoff sim
-signoff/pennant.toml func_vco --corner tt -j 1 --at band=3 --at vctrl=0.35 --at
-idac=24e-6,40e-6,56e-6`): 3.254 / 3.801 / 4.254 GHz, -14.4 / +11.9 % (first cut -11.6/+9.4 %).
-Not run at ss and ff. Ring scratch at 25 C with dac7 codes 0/127 gave -13.5/+11.2 % at ss
-process and -15.1/+13.0 % at ff (an earlier sizing with 4 kOhm source resistors).
+## Tuning table (tt, DAC 64, whole VCO, schematic)
+Runs tt_m40_d and tt_125_d.
+
+| band | -40 C: f(0.20 / 0.50 V) GHz | Kvco/f /V | 125 C: f(0.20 / 0.50 V) GHz | Kvco/f /V |
+|---|---|---|---|---|
+| 0 | 5.195 / 6.295 | 0.640 | 5.322 / 6.345 | 0.586 |
+| 1 | 4.547 / 5.499 | 0.634 | 4.659 / 5.556 | 0.587 |
+| 2 | 3.969 / 4.802 | 0.635 | 4.077 / 4.862 | 0.587 |
+| 3 | 3.457 / 4.183 | 0.636 | 3.550 / 4.239 | 0.591 |
+| 4 | 3.021 / 3.655 | 0.635 | 3.117 / 3.725 | 0.594 |
+| 5 | 2.640 / 3.196 | 0.637 | 2.719 / 3.255 | 0.599 |
+| 6 | 2.305 / 2.790 | 0.636 | 2.373 / 2.842 | 0.601 |
+| 7 | 2.009 / 2.435 | 0.641 | 2.061 / 2.473 | 0.607 |
+
+Steps between centres: 14.36..14.81 % at -40 C, 13.84..15.01 % at 125 C. Least overlap 37.7 %
+of a step at -40 C, 28.1 % at 125 C (30.8 % with the earlier dac7, run tt_125_b).
+
+## DAC range (whole VCO, dac7 codes 0 and 127 against 64, band nearest 4 GHz, VCTRL 0.35 V)
+
+| corner, temp | band | f at code 64 | code 0 | code 127 | run |
+|---|---|---|---|---|---|
+| ss -40 | 1 | 3.767 GHz | -10.74 % | +9.26 % (short of +10.5) | ss_m40_c |
+| ss 125 | 0 | 4.262 GHz | -17.01 % | +13.41 % | ss_125_c |
+| ff -40 | 5 | 4.080 GHz | -12.30 % | +10.97 % | ff_m40_d |
+| ff 125 | 6 | 3.789 GHz | -13.90 % | +14.65 % | ff_125_d |
+
+With the earlier dac7, ss gave -10.81 / +9.23 % at -40 C and -17.01 / +13.21 % at 125 C (runs
+ss_m40_a, ss_125_a). At tt the range was measured only on the cell with an ideal current
+(func_vco, band 3, VCTRL 0.35 V, tt, I_DAC 24 / 40 / 56 uA: 3.254 / 3.801 / 4.254 GHz, -14.4 /
++11.9 %). The DAC moves f least when cold, because the CTAT part of NB is largest then (about
+14 uA at -40 C against 4.4 uA at 125 C at tt) and the DAC's share of NB smallest. So the upper
+range misses at ss/-40 C, and the lower range is widest hot.
 
 ## Misses and open points
-1. ss rows not measured: the vco bench stopped in band 6 (125 C) and band 7 (-40 C) with "only
-   2 rising edges" because `pennant.blocks` judges each 3 ns window by halves of 1.5 ns with at
-   least 3 edges, which fails below about 1.9 GHz. The slow bands at ss run 1.4..1.7 GHz. The
-   window (or the edge count) in pennant/blocks.py must grow to about 5 ns for the vco bench.
-2. fout_high margin at ss: 4.587 GHz at 125 C (2 %), and the loads of the bench make the whole
-   VCO about 3.6 % slower than the ring scratch. fout_low margin at ff/125 C: 2.962 GHz (1.3 %).
-3. Review R14 (N = 18 in band 0 at ss inside VL..VH with the DAC toward its end) was not run.
-   Band 0 at ss gives 4.22 GHz at 0.35 V and 4.59 GHz at 0.50 V (125 C), so at VH (0.4085 V at
-   0.665 V) it is about 4.35 GHz at code 64: N = 18 needs the DAC's upper range (+11 % at tt) and
-   is at risk on a seed with -18 % DAC gain.
-4. CPU: 659..1484 CPU-s a run against 300 s. Each of the nine transients is 23 ns of the whole
-   VCO with bias, dac7, divider with its counter, detector input, buffer and corrector at TMAX
-   5 ps; the divider's counter (fcnt) joined during this work and raised the cost by about 70 %.
-5. func_vco and func_vcocell passed at tt with this cell and the first-pass capbank (func_ok = 1
+1. `band_overlap` misses at ss at both ends (14.8 % at -40 C, 20.7 % at 125 C) and, with the
+   dac7's 4x reference copies, at tt/125 C (28.1 %) and ff/125 C (27.6 %). Two corner
+   effects meet at ss. Kvco/f is lowest there (0.57 /V at -40 C against 0.64 at tt), because
+   RGV and RGP, which set the slope, follow rscale (1.2 at ss). The steps are largest there
+   (up to 16.2 %, 15.0 % at tt), because the bank's capacitors follow cscale (1.1 at ss) while
+   the devices' own capacitance does not. At ss and tt the step from band 2 to 3 is among the
+   largest and from 3 to 4 the smallest (ss/-40 C: 16.0 and 14.2 %); at ff it is the other way
+   round (13.4 and 15.0 %), so the bank's cross terms are trimmed for tt only. With bands of equal
+   ratio, 30 % needs Kvco/f of at least 0.57, 0.61, 0.64 /V for steps of 14, 15, 16 %, and
+   0.59, 0.63, 0.67 /V for 35 %. The fix is in the cells and was not made here (attempts
+   below): more slope, or a slope that does not follow rscale, the bank's terms trimmed at ss
+   for equal steps, and the DAC's share of NB raised so that its range holds (item 3).
+2. `fout_low` misses at ff/125 C with dac7's 4x reference copies: 3.038 GHz (2.962 GHz with
+   the earlier dac7). Its raised hot current (Temperature drift above) makes the whole band
+   plan 2.5 % faster there. Either that dac7 keeps the earlier one's temperature law, or the
+   CTAT trim here must follow it.
+3. DAC range at ss/-40 C: +9.26 % against the +10.5 % the tracking needs.
+4. Review R14 (N = 18 in band 0 at ss inside VL..VH with the DAC toward its end) was not run.
+   Band 0 at ss/125 C gives 3.87 GHz at 0.20 V and 4.62 GHz at 0.50 V (run ss_125_d), about
+   4.38 GHz at VH (0.4085 V at 0.665 V) at code 64, so N = 18 needs the DAC's upper range
+   (+13.4 % there) and is at risk on a seed with -18 % DAC gain.
+5. ff/-40 C stops: with the bench's loads, runs stopped with "timestep too small" at 5 ps (at
+   46.1 ns of the band transient, run ff_m40_a, and at 10.2 ns of a two-point scratch) and at
+   4 ps (5.7 ns of the scratch). The same scratch ran through at 5 ps with either div_tspc23 or
+   obuf and dcc replaced by MOS-gate capacitors, so the stop needs both; its node was not
+   found. The last accepted points before the stop held only ordinary edges (nocg's q2, CKB).
+   ff runs at 2.5 ps.
+6. func_vco and func_vcocell passed at tt with this cell and the first-pass capbank (func_ok = 1
    in both); they were not re-run after the capbank's second pass.
-6. The bench adapts blocks' divider instance to the divider's new ports (HOLD2, CNTEN, CNTCLR,
-   CNT0..9) until pennant/blocks.py carries them.
+7. The drift run's hot frequencies sit 0.13 % under the same points of the hot run's own table
+   (tt band 3: 3.5456 against 3.5501 GHz at 0.20 V and 4.2337 against 4.2390 GHz at 0.50 V,
+   runs tt_m40_d and tt_125_d). One starts from power-up in band 3, the other reaches band 3
+   after 40 ns of other bands. The cause was not found; it moves an overlap by about one point.
+
+### Attempts on band_overlap
+
+Scratch runs of the bench itself (`pennant.vcobench` on a copy of a run folder's cells.spice
+with the change and that run's header: ss_m40_c for ss/-40 C, ss_125_d, tt_*_d and ff_*_e;
+not kept). ip/vco_cell.sp is unchanged. Each attempt changes RGV and RGP together, which set
+Kvco/f.
+
+| attempt | corner, temp | Kvco/f /V | least overlap % | fmin / fmax GHz | drift 0.20 / 0.50 V | DAC 0 / 127 |
+|---|---|---|---|---|---|---|
+| 3.3 kOhm (as drawn) | ss -40 | 0.566..0.582 | 14.8 | 1.456 / 4.694 | -2.43 / -1.75 % | -10.74 / +9.26 % |
+| 3.3 kOhm (as drawn) | tt 125 | 0.586..0.607 | 28.1 | 2.061 / 6.345 | | |
+| 1: 2.4 kOhm | ss -40 | 0.619..0.637 | 25.8 | 1.451 / 4.755 | -2.42 / -1.70 % | |
+| 1: 2.4 kOhm | tt 125 | 0.640..0.661 | 39.9 | 2.054 / 6.424 | | |
+| 2: 1.6 kOhm | ss -40 | 0.685..0.705 | 39.4 | 1.445 / 4.831 | -2.39 / -1.66 % | -10.65 / +9.16 % |
+| 2: 1.6 kOhm | ff -40 | 0.816..0.833 | 74.4 | 2.793 / 8.776 | +8.11 / +4.11 % | |
+| 2: 1.6 kOhm | ss 125 | 0.710..0.747 | 45.7 | 1.415 / 4.756 | | |
+| 2: 1.6 kOhm | ff 125 | 0.679..0.700 | 52.6 | 3.011 / 9.011 | | |
+| 2: 1.6 kOhm | tt -40 | 0.758..0.768 | 64.8 | 1.990 / 6.474 | +2.74 / +1.20 % | |
+| 2: 1.6 kOhm | tt 125 | 0.702..0.727 | 54.3 | 2.046 / 6.523 | | |
+
+Attempt 2 meets the overlap at every corner and both ends (39.4 % at worst, ss/-40 C) and
+leaves the drift and the DAC's range where they were. It raises Kvco/f by about 20 % at every
+corner (0.68..0.83 /V against 0.56..0.70), with the same spread, so the pump's calibration, the
+model's tables and the loop move with it, and the top of band 0 at 0.50 V reaches 9.01 GHz at
+ff/125 C, which the divider must count; above 0.50 V it goes higher still, which was not run.
+It does not cure `fout_low` at ff/125 C (3.011 GHz). It is not applied here: the loop and model
+benches were being measured on this cell, func_vco and func_vcocell were not run with it, and
+the DAC's upper range at ss/-40 C (item 3) and the new dac7 (item 2) want the same cell's CTAT
+trim in the same pass.
 
 ## Design failures met (cause and fix)
 1. First cell: VCTRL only on the tail with a symmetric load biased from VLB. f moved 2 % over
@@ -207,3 +356,11 @@ process and -15.1/+13.0 % at ff (an earlier sizing with 4 kOhm source resistors)
    36.5 fF, then each term trimmed for equal steps.
 8. Bench: `--at band=7,vctrl=0.5` reads as one sweep; use one `--at` per parameter. ngspice's
    parser rejected `cond ? -dv : dv`, written as `dv*(1-2*(cond))`.
+9. Bench: the first stand-in for the divider's second stage was an inverter of 7 + 7 fins
+   whose output carried only its own drains. The band transient stopped with "timestep too
+   small" at tt/-40 C at 5 ps (12.4 ns) and at 4 ps (4.2 ns, run tt_m40_a). With MOS-gate
+   capacitors of the same fins in its place the same deck ran through at both steps.
+10. Bench: at ss the first cut's 3 ns windows held only two rising edges a half in bands 6 and
+    7 (1.4..1.7 GHz), so the bench stopped there. Fix: windows sized from the process's floor,
+    six periods at the lowest frequency a band can reach.
+11. Design, not fixed: `band_overlap` misses at ss (Misses, item 1).
