@@ -27,10 +27,11 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - Icp 22.5 uA, R1 6.8 kOhm, C1 64 pF, C2 3.2 pF (5.4 MHz at tt with the half-period
        delay); the sequencer calibrates the loop gain at start-up.
      - rows ``bandwidth``, ``peaking`` at N = 12..18 every corner from the ICP code the RTL's
-       calibration picks (model bench): 4.74..5.89 MHz at tt and 5.35..6.31 MHz at ff with the
-       gain counted on the lock's side of VPRE (model, build/gaincal/tt1, ff1); logic cases
-       ``gain_cal_slow``, ``gain_cal_fast`` and ``gain_cal_lock_side``.
-     - tt and ff measured; ss pending (``review_R1``)
+       calibration picks (model bench), with the gain counted on the lock's side of VPRE:
+       4.77..5.87 MHz at tt and 5.35..6.31 MHz at ff (clean-clone CI run), 4.29..5.26 MHz at ss
+       (build/lead/model_ss); peaking at most 1.09 dB (model); logic cases ``gain_cal_slow``,
+       ``gain_cal_fast`` and ``gain_cal_lock_side``.
+     - exists
    * - R2
      - A 2.6..5.4 GHz band plan leaves no room for a +-20 % corner shift, and binary-weighted
        band capacitors give a 16 % top step that opens a gap between bands.
@@ -38,11 +39,11 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - Span <= 2.45 to >= 5.75 GHz at tt; the band code decoded to seven graded capacitors for
        equal ratio steps; divider and PFD count to the VCO's top frequency.
      - rows ``fout_low``, ``fout_high``, ``band_overlap`` (vco bench, every corner at -40 and
-       125 C; the overlap misses at ss, 14.8 % at -40 C); the divider's
+       125 C; both ends met, the overlap misses at ss, 15.1 % at -40 C); the divider's
        own runs: every N 8..31 counted exactly at 7.5 GHz tt (the VCO's top at tt is 6.79 GHz)
        and at 9 GHz ff/-40 C (the VCO's top there is 8.95 GHz), doc/notes/divider.md; the
        first-cut band span at tt, 2.353..5.933 GHz, doc/notes/vco.md.
-     - runs exist; overlap and fout_low pending (``review_R2``)
+     - runs exist; overlap at ss pending (``review_R2``)
    * - R3
      - Three one-sided band compares can leave lock a whole band step away, outside the control
        window, so tracking runs out of DAC range during the temperature ramp.

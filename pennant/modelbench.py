@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pennant import blocks, closedloop, cosim, measure, model, netlist, spice
+from pennant import blocks, closedloop, cosim, dacbench, measure, model, netlist, spice
 from pennant.blocks import DAC_MID, TMAX, BlockError
 
 FREF = 250e6
@@ -21,6 +21,7 @@ DAC_ENDS = (0, 127)
 PUMP_STEP = 0.025  # V, 0..VDD
 PUMP_CODE = 3
 ICP_CODES = range(8)
+CODE_STEP = 0.25  # DAC sweep step, in codes
 DIVIDER_N = (12, 18)  # the rows' ends
 DIVIDER_FIN = 4.5e9
 COLD_N = (12, 16, 18)
@@ -196,24 +197,33 @@ class Bench(blocks.Blocks):
     # the DAC's VLB at every code (DC)
     def dac_vlb(self, temp):
         name = f"dac_vlb_t{temp:g}"
-        bits = "\n".join(f"Bd{k} s{k} 0 V = {{vdd}}*(floor((v(vc)+0.5)/{2 ** k}) - 2*floor((v(vc)+0.5)/{2 ** (k + 1)}))\n"
-                         f"Rd{k} s{k} d{k} 1k" for k in range(7))
-        deck = f"""Vdd vdd 0 {{vdd}}
+
+        def deck(options):
+            return f"""Vdd vdd 0 {{vdd}}
 Ven en_s 0 {{vdd}}
 Ren en_s en 10
-Vc vc 0 0
-{bits}
+{dacbench.code_bits()}
 {blocks.bias(self.use("bias"))}
 Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8
 {blocks.dac7(self.use("dac7"))}
 Cvlb vlb 0 1f
+.options {options}
 .control
-dc vc 0 127 1
+dc vc 0 127 {CODE_STEP}
 wrdata {name}.txt v(vlb)
 echo {spice.DONE}
 .endc"""
-        self.run(deck, name, 10, temp)
+
+        # the dac bench's own sweep: bits ramp between codes, and a sweep that stops is run once
+        # more with rshunt (at ss/-40 C the plain sweep stops at code 21)
+        try:
+            self.run(deck(dacbench.SWEEP_OPTIONS), name, 10, temp)
+        except spice.SpiceError:
+            self.run(deck(dacbench.RETRY_OPTIONS), f"{name}_retry", 10, temp)
+            print(f"dac_sweep_retried_t{temp:g} = 1")
         code, vlb = measure.read_columns(self.folder / f"{name}.txt", ["vlb"])["vlb"]
+        per_code = int(round(1 / CODE_STEP))
+        code, vlb = code[::per_code], vlb[::per_code]
         if code.size != 128 or np.any(np.abs(code - np.arange(128)) > 1e-6):
             raise TableError(f"{name}: the sweep gave {code.size} codes, not 0..127")
         if not np.all(np.diff(vlb) < 0):

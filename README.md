@@ -23,18 +23,18 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `signoff run signoff/pennant.toml (the whole CI run, .ci/run on a clean clone)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run (signoff run signoff/pennant.toml) before the model bench's DAC sweep fix` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.settled_err_pct | at most 2 | 0.85293 % of Tref | tt | met on the schematic | schematic |
-| lock_corners | loop.settled_err_pct | at most 2 | - | - | not measured | schematic |
-| model_agreement | loop.agree_err_pct | at most 20 | - | - | not measured | model |
-| power | loop.power_mw | at most 20 | 4.8434 mW | tt | met on the schematic | schematic |
-| fout_low | vco.fmin_ghz | at most 3 | - | - | not measured | schematic |
-| fout_high | vco.fmax_ghz | at least 4.5 | - | - | not measured | schematic |
-| band_overlap | vco.overlap_pct | at least 30 | - | - | not measured | schematic |
-| dac_step | dac.step_pct | at least 0, at most 0.3 | - | - | not measured | schematic |
+| lock_typical | loop.settled_err_pct | at most 2 | 0.73669 % of Tref | tt | met on the schematic | schematic |
+| lock_corners | loop.settled_err_pct | at most 2 | 0.73669 % of Tref | tt | met on the schematic | schematic |
+| model_agreement | loop.agree_err_pct | at most 20 | 12.838 % | ss | met on the schematic | model |
+| power | loop.power_mw | at most 20 | 4.6834 mW | tt | met on the schematic | schematic |
+| fout_low | vco.fmin_ghz | at most 3 | 2.9648 GHz | ff temp=125 | met on the schematic | schematic |
+| fout_high | vco.fmax_ghz | at least 4.5 | 4.5816 GHz | ss temp=125 | met on the schematic | schematic |
+| band_overlap | vco.overlap_pct | at least 30 | 15.1 % of a step | ss temp=-40 | missed on the schematic | schematic |
+| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.4085 % of f | ff temp=125 | missed on the schematic | schematic |
 | ref_spur | spur.ref_spur_dbc | at most -33 | - | - | not measured | schematic |
 | duty | duty.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
 | duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
@@ -46,14 +46,21 @@ Figures from `signoff run signoff/pennant.toml (the whole CI run, .ci/run on a c
 | jitter | noise.jitter_ps | at most 5 | - | - | not measured | model |
 | jitter_stretch | noise.jitter_ps | at most 3.5 | - | - | not measured (stretch) | model |
 | vco_fom | noise.vco_fom_db | at most -150 | - | - | not measured (stretch) | schematic |
-| logic_bench | logic.failures | at most 0 | - | - | not measured | logic |
-| logic_reset | reset.unknown_outputs | at most 0 | - | - | not measured | logic |
+| logic_bench | logic.failures | at most 0 | 0 cases | tt | met | logic |
+| logic_reset | reset.unknown_outputs | at most 0 | 0 outputs | tt | met | logic |
 | flow_routed | flow.route_violations | at most 0 | - | - | not measured | logic |
 | flow_setup_slow | flow.setup_slack_slow_ns | at least 0 | - | - | not measured | logic |
 | flow_hold_slow | flow.hold_slack_slow_ns | at least 0 | - | - | not measured | logic |
 | flow_setup_fast | flow.setup_slack_fast_ns | at least 0 | - | - | not measured | logic |
 | flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | - | - | not measured | logic |
 <!-- results:end -->
+
+The model rows read 'not measured' above because that run's model bench stopped at ss in its
+DAC sweep (doc/notes/model.md). After the fix, `signoff sim signoff/pennant.toml model` at each
+corner (model on schematic block tables, runs build/lead/model_tt, model_ss, model_ff) met them
+all: bandwidth 4.29..6.30 MHz over N = 12..18 (worst low 4.29 at ss, high 6.30 at ff), peaking
+at most 1.09 dB (ff), cold start at most 4.1 us (ff), ramp peak error at most 2.80 % of Tref
+(ff), and no loss-of-lock flag.
 
 In the same run the loop bench also gave, at ss: settled_err_pct 0.344 % and agree_err_pct
 7.36 % (schematic and model against schematic); at tt agree_err_pct was 9.59 %. Rows

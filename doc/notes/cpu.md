@@ -6,21 +6,30 @@ and the probe), cpu_loop_s (the 300 ns closed loop) and cpu_total_s, all from th
 it started.
 
 ## The loop bench at each corner
-Runs of `signoff sim signoff/pennant.toml loop --corner C -j 1` (schematic, every leaf block as
-transistors, TMAX 2.5 ps unless named):
+The largest step is 5 ps at tt and ss and 2.5 ps at ff (pennant/blocks.py, `tmax`), the same
+for every run that feeds the model and the loop at that corner. Figures of the clean-clone CI
+run (`bash .ci/run` on a fresh clone, 8 cores, schematic, every leaf block as transistors):
 
-| corner | run | TMAX | blocks | start | loop | total |
-|---|---|---|---|---|---|---|
-| tt | build/loop/tt2 | 2.5 ps | 308 s | 219 s | 2121 s | 2648 s (44.1 min) |
-| ss | build/loop/ss2 | 2.5 ps | 393 s | 220 s | 2265 s | 2878 s (48.0 min) |
-| ff | build/loop/ff2 | 2.5 ps | 352 s | 245 s | 2365 s | 2962 s (49.4 min) |
-| ss | build/loop/ss1 | 5 ps | 204 s | 117 s | 1311 s | 1632 s (27.2 min) |
-| tt | build/lead/loop_tt (the lead's last run) | 5 ps | | | 1428 s | 1813 s (30.2 min) |
+| corner | TMAX | blocks | start | loop | total |
+|---|---|---|---|---|---|
+| tt | 5 ps | 274 s | 191 s | 1789 s | 2253 s (37.6 min) |
+| ss | 5 ps | 252 s | 144 s | 1364 s | 1760 s (29.3 min) |
+| ff | 2.5 ps | 369 s | 273 s | 2291 s | 2933 s (48.9 min) |
 
-The target of 20 CPU-minutes a corner is missed at every corner. At TMAX 5 ps tt took 30 and ss
-27 minutes, and ff stopped (doc/notes/loop-corners.md); at 2.5 ps, the step that runs at ff,
-the bench takes 44 to 49 minutes a corner, 8488 CPU-s (2.4 hours) for the three corners. The
-one-off R10 run at ss (doc/notes/loop-corners.md) took 946 s.
+Earlier runs of `signoff sim signoff/pennant.toml loop -j 1` at 2.5 ps everywhere took 2648 s at
+tt (build/loop/tt2) and 2878 s at ss (build/loop/ss2), and ss there missed model_agreement
+(23.98 %, its lock voltage below the measured levels); at 5 ps ss gives 12.84 % in the CI run.
+The target of 20 CPU-minutes a corner is missed at every corner. The one-off R10 run at ss
+(doc/notes/loop-corners.md) took 946 s.
+
+## The whole of CI
+The same CI run took 3422 s of wall time (57 min, over the 45-minute aim) on 8 cores, set by
+the loop at ff. CPU by bench, as each printed it: pytest 60 s, loop 6946 s, vco 1408 s (six
+runs), dac 819 s (six runs), model 863 s (tt and ff; ss stopped, 342 s in the fixed bench's
+run), logic 33 s, and the faults' reruns 1475 s (dac_segment six runs 732 s, cp_mirror tt and
+ff 706 s, logic 37 s). That is about 11,600 CPU-s (194 CPU-minutes), and about 205 with the
+model bench at ss and cp_mirror's ss rerun, inside the 220 CPU-minute budget: a 2-core machine
+would need about 105 minutes of the 120.
 
 ## How it scales
 Linear in the devices (926 in the loop deck, 168 of them the first-cell counter) and in the

@@ -121,3 +121,19 @@ cycle 9, 8.9 % of the start error, and most of it is the first cycle's growth (m
 transistors 0.91 % of Tref): the model's oscillator is the open-loop measurement, 1.1 % slow.
 A model with a linear pump at the lock voltage's currents would have pushed UP with about
 18 uA here, 1.6 times the transistors' 11.4 uA.
+
+## Every corner in the clean-clone CI run
+The step went back to 5 ps at tt and ss and stays 2.5 ps at ff only (pennant/blocks.py,
+`tmax`), because 2.5 ps cost 1.5x at tt and ss and the ff stop is the only reason for it. In the
+clean-clone CI run of `.ci/run` (schematic, with the new pump ladder, the detector's reset
+pulse, the DAC's reference copies and the divider's latch fix) the loop locked at every corner:
+
+| corner | settled_err_pct | agree_err_pct | power |
+|---|---|---|---|
+| tt | 0.737 % | 7.52 % | 4.68 mW |
+| ss | 0.324 % | 12.84 % | 2.86 mW |
+| ff | 0.665 % | 2.21 % | 6.40 mW |
+
+The ss run at 5 ps locks inside the bench's measured levels, so the extrapolation that gave
+23.98 % at 2.5 ps (build/loop/ss2) does not arise there; the bench still does not measure again
+around a lock voltage outside its levels.

@@ -91,3 +91,13 @@ temperature brought the tables to 293 CPU-s (tt4). The shared TMAX then went fro
 bench took 444 CPU-s at tt (tt9), 408 at ss (ss3) and 460 at ff (ff2), two runs at a time on a
 loaded machine: the VCO tables 248..291, the closed loop 92..107 (77 of them the 1 ms ramp),
 the divider's count 36..45, pump and DAC 16..21.
+
+## The DAC sweep stopped at ss, -40 C
+In the clean-clone CI run the model bench stopped at ss in its DAC table (`dac_vlb_t-40`):
+the DC sweep of the code failed at code 21 ("timestep too small", node en), so no row at ss
+was measured. The deck switched every bit at once between integer codes. It now takes the dac
+bench's own sweep (`dacbench.code_bits`: each bit ramps between codes, steps of a quarter code,
+reltol 1e-5, and one retry with rshunt if it still stops) and keeps the integer codes. With it
+the bench ran through at ss (`signoff sim signoff/pennant.toml model --corner ss`,
+build/lead/model_ss, schematic tables, model rows): bandwidth 4.29..5.26 MHz, peaking at most
+1.05 dB, cold start 3.72 us, ramp 0.068 % of Tref with no loss-of-lock flag, 342 CPU-s.
