@@ -29,7 +29,7 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - rows ``bandwidth``, ``peaking`` at N = 12..18 every corner from the ICP code the RTL's
        calibration picks (model bench), with the gain counted on the lock's side of VPRE:
        4.77..5.87 MHz at tt and 5.35..6.31 MHz at ff (clean-clone CI run), 4.29..5.26 MHz at ss
-       (build/lead/model_ss); peaking at most 1.09 dB (model); logic cases ``gain_cal_slow``,
+       (build/bench/model_ss); peaking at most 1.09 dB (model); logic cases ``gain_cal_slow``,
        ``gain_cal_fast`` and ``gain_cal_lock_side``.
      - exists
    * - R2

@@ -1,7 +1,4 @@
-* Behavioural stand-in for the VCO top (bench only, never in ip/): frequency
-* f = fnom + kvco*(V(VCTRL) - v0), with the phase kept as its deviation from fnom*time so that
-* the integrator node holds a small number (cycles) at full precision. Band and VLB are ignored:
-* fnom, v0 and kvco are fitted to the transistor VCO at the lock band by the loop bench.
+* Behavioural stand-in for the VCO top (bench only, never in ip/)
 .subckt vco_behav VCTRL VLB B0 B1 B2 CK CKB VDD VSS fnom=4e9 v0=0.35 kvco=2.4e9
 * dphase/dt = kvco*(V(VCTRL)-v0) cycles/s into 1 F: V(dph) is the phase deviation in cycles
 * (an integrator has no DC solution: the bench holds dph at 0 for the operating point by .ic)

@@ -1,17 +1,4 @@
 * func_bias: start-up of the bias from a fast and from a slow supply ramp, its currents, and EN
-* Two copies, each with its own supply behind 10 Ohm: A ramps 0 -> VDD in 100 ps at 5 ns, B over
-* 2 us from 5 ns. EN follows each supply through 1 kOhm (enabled at power-on); A's EN falls at
-* 3.6 us (200 ps edge). Each copy's ICPREF is loaded by the pump (its next stage, code 3) into the
-* loop filter; NBIAS and PBIAS by a consumer mirror of the interface's size (nfin=2, l=40n),
-* drain held at 0.35 V through a 0 V ammeter.
-* (ammeter currents are read with the sign that makes a flowing reference positive)
-* Figures: inb_*_ua, ipb_*_ua (the mirrored NBIAS and PBIAS currents), iref_*_ua (ICPREF),
-* iref_norm_*_ua = iref * rscale * 0.7 V / VDD (the V/R reference's R-free part: 11.25 at every
-* corner if Icp*R1 holds), bias_power_uw (A's own supply, the PMOS consumer's current taken
-* off), t_start_ns (A: from the ramp's start until NBIAS's mirror reaches 90 % of its settled
-* value), and the same currents for A after EN fell (off_*).
-* func_ok = 1 when both copies settle with inb and ipb within 7..13 uA and iref_norm within
-* 10.1..12.4 uA, A starts within 500 ns, and with EN low every current of A is under 0.1 uA.
 .param tsim=5u
 Vsa sa 0 PWL(0 0 5n 0 5.1n {vdd})
 Rsa sa VDDA 10

@@ -1,17 +1,4 @@
 * func_dac: load-bias DAC dac7, I_DAC and VLB at all 128 codes (DC sweep of the code)
-* NBIAS comes from a bench-only diode (nmos_lvt nfin=2 l=40n) fed by a 10 uA source. The code
-* is a swept bench voltage vc, split into bits by bench-only B-sources that drive the D pins
-* through 1 kOhm. VLB is loaded as in the VCO: 12 PMOS loads (pmos_lvt nfin=4 l=40n) on 20 fF.
-* I_DAC is read from the load-bias diode itself (xdac.nlb).
-* Printed: each step (dac_step_ua), each step over the mean step of the sweep (dac_step_rel),
-* I_DAC and VLB at codes 0/63/64/127, the DAC's own supply power at code 64.
-* Then 10 mismatch seeds: every transistor of dac7 and the NBIAS diode gets delvtrand drawn
-* from sgauss (seeded by signoff's .option seed), sigma 10 mV * sqrt(2/nfin); each seed
-* prints its worst steps over its own mean step (mc_rel_min, mc_rel_max) and its gain error at
-* code 64 (mc_gain_pct). A DAC gain error scales every step and I_DAC alike, so the VCO's step
-* in % of f is unchanged by it to first order: the step criterion is relative to the mean step.
-* func_ok: nominal and every seed monotonic (every step > 0) and no step above 1.36 mean steps
-* (the specification's 0.3 % step bound over the nominal 0.22 %).
 .options reltol=1e-5
 Vdd   vdd  0 {vdd}
 Vddd  vddd 0 {vdd}

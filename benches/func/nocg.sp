@@ -1,17 +1,4 @@
 * func_nocg: the non-overlapping clock generator from a six-phase ring-level source.
-* Six-phase source at fclk, PHk at k*60 degrees, at the ring's common mode and swing
-* (doc/notes/vco.md: 0.5 V, 0.3 V peak-to-peak single-ended), each phase behind 2 kOhm (about a
-* ring cell's output) with 1 fF at the tap. The nocg drives its own npf (fed from taps PH0/PH3,
-* as in the VCO), whose output drives an injbuf loaded like three injection pairs.
-* Measured over one clock period after 4 ns (the squarers' bias has settled), for each k:
-*   duty_sk: width of Sk at VDD/2 over the period.
-*   gap_k: the gap between transmission gate k turning off and gate k+1 turning on, at VDD/2:
-*          max(Sk fall, SBk rise) to min(S(k+1) rise, SB(k+1) fall).
-*   nov_k: the same at 20 % of the drive from the off rail (S at 0.2 VDD, SB at 0.8 VDD), below
-*          either device's threshold: must be > 0 (no overlap).
-*   fs_ghz: the pulse rate of S0 (one pulse a clock period).
-* func_ok: every duty within 0.25..0.345 (1/3 less the gap), every gap within 5..10 ps, every
-* nov > 0, fs within 1 % of fclk.
 .param fclk=3e9
 .param vcm=0.5 vamp=0.15 rsrc=2k
 .param tm=4n

@@ -1,15 +1,4 @@
 * func_npf: design review R6. The N-path filter clocked by the nocg, fed a tone at ring levels.
-* Six-phase clock source at fclk and the tone at ftone, both at the ring's common mode and swing
-* (doc/notes/vco.md: 0.5 V common mode, 0.3 V peak-to-peak single-ended), each behind 2 kOhm of
-* source impedance (about a ring cell's output) with 1 fF at the tap. The filter's output drives
-* the injection buffer, loaded like three injection pairs (0.3 fF a gate) and 2 um of route.
-* Printed: gain_db, the filter's differential gain at ftone from its input pins to its output
-* pins (a single-bin Fourier sum over a whole number of periods of both fclk and ftone after the
-* filter has settled); gain_inj_db, the same to the buffer's output; vin_pk_mv and vinj_pk_mv,
-* the differential peak at the filter's input and the buffer's output; npf_cm_v and inj_cm_v,
-* the mean of OUTP at the filter and at the buffer; power of each block.
-* func_ok: a tone at the clock (|ftone/fclk - 1| < 1 %) must pass, gain_db >= -6 dB; a tone at
-* 10 % or more off the clock must be rejected, gain_db <= -12 dB. Any other ftone: func_ok = 0.
 .param fclk=3e9 ftone=3e9
 .param vcm=0.5 vamp=0.15 rsrc=2k
 * settle: the filter's envelope time constant is 3 R C = 2.4 ns; 15 ns is 6 of them (the run

@@ -272,6 +272,23 @@ async def end_band_short_9(dut):
     await end_band_short(dut, 9)
 
 
+async def stepped_lock(bench, plant, table, n, temp, expected_taps, expected_dac):
+    """Lock, its figures, and the misses of a case that expects far counts at `expected_taps`
+    with the DAC at `expected_dac`. Returns (bandwidth, VCTRL at lock, far taps, misses)."""
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    assert taken is not None and bench.status & LOCK, "no lock"
+    bw, vlock = bandwidth_at_lock(table, bench, n, temp)
+    taps = far_taps(plant)
+    for name, value in (("cycles", taken), ("dac", bench.controls.dac), ("icp", bench.controls.icp),
+                        ("vctrl_lock_v", round(vlock, 4)), ("bw_mhz", round(bw / 1e6, 3))):
+        bench.figure(name, value)
+    good, worst = await true_lock(bench)
+    misses = [] if good else [f"the flag says lock but the plant's error reaches {worst * 100:.1f} % of Tref"]
+    if taps != expected_taps or bench.controls.dac != expected_dac:
+        misses.append(f"far counts at PSEL {taps} with DAC {bench.controls.dac}, not {expected_taps} with {expected_dac}")
+    return bw, vlock, taps, misses
+
+
 async def end_band_over(dut, counts, expected_taps, expected_dac):
     """Band 7 at VPRE counts 64 + counts of 64 at N = 12, so it is checked at VL. Over by 2 it
     passes there and locks below VPRE on that count; over by 6 it needs the DAC's half step to 32
@@ -283,19 +300,7 @@ async def end_band_over(dut, counts, expected_taps, expected_dac):
     scaled = table.scaled(target * (64 + counts) / 64 / f_bottom)
     plant = Plant(scaled)
     bench = await enable(dut, plant, f"end_band_over_{counts}", 12)
-    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
-    assert taken is not None and bench.status & LOCK, "no lock"
-    bw, vlock = bandwidth_at_lock(scaled, bench, 12, temp)
-    taps = far_taps(plant)
-    bench.figure("cycles", taken)
-    bench.figure("dac", bench.controls.dac)
-    bench.figure("icp", bench.controls.icp)
-    bench.figure("vctrl_lock_v", round(vlock, 4))
-    bench.figure("bw_mhz", round(bw / 1e6, 3))
-    good, worst = await true_lock(bench)
-    misses = [] if good else [f"the flag says lock but the plant's error reaches {worst * 100:.1f} % of Tref"]
-    if taps != expected_taps or bench.controls.dac != expected_dac:
-        misses.append(f"far counts at PSEL {taps} with DAC {bench.controls.dac}, not {expected_taps} with {expected_dac}")
+    bw, vlock, taps, misses = await stepped_lock(bench, plant, scaled, 12, temp, expected_taps, expected_dac)
     if taps[-1] != (1 if vlock < table.tap(0) else 2):
         misses.append(f"lock at {vlock:.3f} V but the gain counted at PSEL {taps[-1]}")
     if not 4e6 <= bw <= 7e6:
@@ -322,19 +327,7 @@ async def dac_step(dut, test, scale, n, expected_taps, expected_dac):
     temp = table.temps_c[0]
     plant = Plant(table)
     bench = await enable(dut, plant, test, n)
-    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
-    assert taken is not None and bench.status & LOCK, "no lock"
-    bw, vlock = bandwidth_at_lock(table, bench, n, temp)
-    taps = far_taps(plant)
-    bench.figure("cycles", taken)
-    bench.figure("dac", bench.controls.dac)
-    bench.figure("icp", bench.controls.icp)
-    bench.figure("vctrl_lock_v", round(vlock, 4))
-    bench.figure("bw_mhz", round(bw / 1e6, 3))
-    good, worst = await true_lock(bench)
-    misses = [] if good else [f"the flag says lock but the plant's error reaches {worst * 100:.1f} % of Tref"]
-    if taps != expected_taps or bench.controls.dac != expected_dac:
-        misses.append(f"far counts at PSEL {taps} with DAC {bench.controls.dac}, not {expected_taps} with {expected_dac}")
+    bw, vlock, taps, misses = await stepped_lock(bench, plant, table, n, temp, expected_taps, expected_dac)
     if not table.tap(1) <= vlock <= table.tap(2):
         misses.append(f"lock at {vlock:.3f} V, outside VL..VH")
     if not 4e6 <= bw <= 7e6:

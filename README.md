@@ -57,7 +57,7 @@ Figures from `the clean-clone CI run of .ci/run (signoff run signoff/pennant.tom
 
 The model rows read 'not measured' above because that run's model bench stopped at ss in its
 DAC sweep (doc/notes/model.md). After the fix, `signoff sim signoff/pennant.toml model` at each
-corner (model on schematic block tables, runs build/lead/model_tt, model_ss, model_ff) met them
+corner (model on schematic block tables, runs build/bench/model_tt, model_ss, model_ff) met them
 all: bandwidth 4.29..6.30 MHz over N = 12..18 (worst low 4.29 at ss, high 6.30 at ff), peaking
 at most 1.09 dB (ff), cold start at most 4.1 us (ff), ramp peak error at most 2.80 % of Tref
 (ff), and no loss-of-lock flag.

@@ -37,7 +37,7 @@ steps, at about 12 to 14 us a device a step. Halving TMAX costs 1.3x on an oscil
 tt (57 s at 5 ps, 73 s at 2.5 ps for 11 ns) and nothing at ff (69 s and 67 s): there the 5 ps
 run accepts 3164 points against 4516 at 2.5 ps for the same CPU, so it spends its time in
 Newton iterations and retries at the edges. The closed loop at tt took 2121 s at 2.5 ps against
-1428 s in the lead's last run at 5 ps (1.49x). chgtol 1e-16 is cheaper than the default there (67 s against 80 s at ff, 73 s
+1428 s in an earlier run at 5 ps (1.49x). chgtol 1e-16 is cheaper than the default there (67 s against 80 s at ff, 73 s
 against 80 s at tt), because it cuts the steps at an edge before Newton fails on them.
 
 ## Where the time could come from

@@ -99,5 +99,5 @@ was measured. The deck switched every bit at once between integer codes. It now 
 bench's own sweep (`dacbench.code_bits`: each bit ramps between codes, steps of a quarter code,
 reltol 1e-5, and one retry with rshunt if it still stops) and keeps the integer codes. With it
 the bench ran through at ss (`signoff sim signoff/pennant.toml model --corner ss`,
-build/lead/model_ss, schematic tables, model rows): bandwidth 4.29..5.26 MHz, peaking at most
+build/bench/model_ss, schematic tables, model rows): bandwidth 4.29..5.26 MHz, peaking at most
 1.05 dB, cold start 3.72 us, ramp 0.068 % of Tref with no loss-of-lock flag, 342 CPU-s.
