@@ -1,6 +1,6 @@
 # Pennant-clock: set-up, benches, tests and sign-off.
 #   make setup       Python packages into build/venv (numpy, scipy, control, matplotlib, pytest)
-#   make lock        the main job: the whole transistor loop at tt (loop bench) and its plot
+#   make lock        the main job: the whole transistor loop at ss (loop bench) and its plot
 #   make test        the tests: pytest, then the whole sign-off run (its own verdict decides)
 #   make func        every block's standalone functional bench at tt (each must print func_ok = 1)
 #   make loop-swaps  the first loop's swap study at tt: stand-ins swapped for transistors
@@ -19,9 +19,11 @@ build/venv/.done: requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# ss is the corner whose loop bench runs the whole transistor loop (tt and ff take two runs)
+LOCK_CORNER ?= ss
 lock: setup
-	$(SIM) loop --corner $(CORNER) --out build/lock/$(CORNER)
-	$(PY) tools/plot_lock.py build/lock/$(CORNER)/spec/loop/$(CORNER)/loop_cycles.csv doc/img/lock_$(CORNER).png
+	$(SIM) loop --corner $(LOCK_CORNER) --out build/lock/$(LOCK_CORNER)
+	$(PY) tools/plot_lock.py build/lock/$(LOCK_CORNER)/spec/loop/$(LOCK_CORNER)/loop_cycles.csv doc/img/lock_$(LOCK_CORNER).png
 
 pytest: setup
 	$(PY) -m pytest -q tests

@@ -39,11 +39,12 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - Span <= 2.45 to >= 5.75 GHz at tt; the band code decoded to seven graded capacitors for
        equal ratio steps; divider and PFD count to the VCO's top frequency.
      - rows ``fout_low``, ``fout_high``, ``band_overlap`` (vco bench, every corner at -40 and
-       125 C; both ends met, the overlap misses at ss, 15.1 % at -40 C); the divider's
+       125 C; with RGV/RGP at 1.6 kOhm all three met at all six points, overlap 39.6 % at worst,
+       ss/-40 C, runs build/vco/r16_*); the divider's
        own runs: every N 8..31 counted exactly at 7.5 GHz tt (the VCO's top at tt is 6.79 GHz)
        and at 9 GHz ff/-40 C (the VCO's top there is 8.95 GHz), doc/notes/divider.md; the
        first-cut band span at tt, 2.353..5.933 GHz, doc/notes/vco.md.
-     - runs exist; overlap at ss pending (``review_R2``)
+     - exists
    * - R3
      - Three one-sided band compares can leave lock a whole band step away, outside the control
        window, so tracking runs out of DAC range during the temperature ramp.

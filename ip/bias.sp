@@ -1,9 +1,9 @@
 * bias: constant-gm (beta-multiplier) reference of Pennant-clock with a start-up branch, and the
 * charge pump's V/R reference current.
-* Core: Nn1 (2 fins) and Nn2 (8 fins, K = 4) carry equal currents set by the PMOS mirror Np3/Np4;
-* Rs takes up their gate-source difference, so gm1 ~ 1/Rs and the current is about 10 uA at tt.
-* NBIAS is Nn1's gate (diode nmos_lvt nfin=2 l=40n, 10 uA), PBIAS is Np3's gate (diode
-* pmos_lvt nfin=2 l=40n, 10 uA), as the interface defines them.
+* Core: Nn1 (8 fins) and Nn2 (32 fins, K = 4) carry equal currents set by the PMOS mirror
+* Np3/Np4; Rs takes up their gate-source difference, so gm1 ~ 1/Rs and the current is about
+* 40 uA at tt. NBIAS and PBIAS sit where a 2-fin diode at 10 uA would put them, as the
+* interface defines them: the core is four such diodes in parallel, for matching.
 * Start-up: with the core off NBIAS sits at VSS, so Nsd does not pull ST down, Rst holds ST
 * high and Nst pulls PBIAS low, which turns the mirror on; once NBIAS carries current Nsd
 * (a 10 uA mirror) overpowers Rst's 1.2 uA and Nst is off.
@@ -18,11 +18,11 @@
 Npe  ENB EN  VDD VDD pmos_lvt l=20n nfin=1   $ static logic, minimum size
 Nne  ENB EN  VSS VSS nmos_lvt l=20n nfin=1
 * -- constant-gm core
-Nn1  NBIAS NBIAS VSS VSS nmos_lvt l=40n nfin=2  $ the 10 uA NBIAS diode that consumers mirror
-Nn2  PBIAS NBIAS ns VSS nmos_lvt l=40n nfin=8      $ K = 4 wider: its Vgs is smaller by I*Rs
-Rs   ns VSS {7.3k*rscale}                        $ sets I: about 73 mV across it at 10 uA, tt
-Np3  PBIAS PBIAS VDD VDD pmos_lvt l=40n nfin=2  $ the 10 uA PBIAS diode, drain is Nn2's
-Np4  NBIAS PBIAS VDD VDD pmos_lvt l=40n nfin=2  $ 1:1 copy into the NBIAS diode
+Nn1  NBIAS NBIAS VSS VSS nmos_lvt l=40n nfin=8  $ NBIAS diode, 5 uA a fin; 4x for matching
+Nn2  PBIAS NBIAS ns VSS nmos_lvt l=40n nfin=32     $ K = 4 wider: its Vgs is smaller by I*Rs
+Rs   ns VSS {1825*rscale}                        $ sets I: about 73 mV across it at 40 uA, tt
+Np3  PBIAS PBIAS VDD VDD pmos_lvt l=40n nfin=8  $ PBIAS diode, 5 uA a fin, drain is Nn2's
+Np4  NBIAS PBIAS VDD VDD pmos_lvt l=40n nfin=8  $ 1:1 copy into the NBIAS diode
 Cw_ns ns VSS {(0.15f+0.2f)*wire_scale}           $ 1 um
 * -- start-up
 Npsu nsu ENB VDD VDD pmos_lvt l=20n nfin=1      $ enables the pull-up

@@ -23,9 +23,9 @@ NBN NB NB VSS VSS nmos_lvt l=40n nfin=4
 NG0 G NB VSS VSS nmos_lvt l=40n nfin=29
 * VCTRL to current; the source resistors set the slope
 NGV G VCTRL gv VSS nmos_slvt l=40n nfin=4
-RGV gv VSS {3.3k*rscale}
+RGV gv VSS {1.6k*rscale}             $ 1.6k: Kvco/f 0.68..0.83 /V, band overlap at ss
 NGP G VCTRL gp VDD pmos_lvt l=40n nfin=3
-RGP VDD gp {3.3k*rscale}
+RGP VDD gp {1.6k*rscale}
 NGD G G VDD VDD pmos_lvt l=40n nfin=44
 
 * loads: current source 80:44 of G, diode, cross-coupled pair

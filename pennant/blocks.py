@@ -275,10 +275,12 @@ echo {spice.DONE}
         return f".ic v({prefix}trim)=0.247 v({prefix}xdcc.o1)=0.341 v({prefix}xdcc.sp)=0.42"
 
     # ---- the oscillator with its real loads ------------------------------------------------
-    def vco_deck(self, band, dac, levels, steps, stop, name, temp=None):
+    def vco_deck(self, band, dac, levels, steps, stop, name, temp=None, probes=("ck",)):
         """VCO with bias and DAC; CK into the divider (FB into the detector's input, REF held
         low) and the output buffer with its corrector into the pin; CKB into its route. The
-        detector's outputs carry their routes. VCTRL follows a PWL source through 1 kOhm."""
+        detector's outputs carry their routes. VCTRL follows a PWL source through 1 kOhm.
+        probes: the nets written to name.txt, in order."""
+        saved = " ".join(f"v({net})" for net in probes)
         nets = {"fb", "ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "up", "upb", "dn", "dnb", "vctrl", "ref"}
         return f"""Vdd vdd 0 {{vdd}}
 {self.pins(band, dac)}
@@ -305,9 +307,9 @@ Cpin clk_out 0 {PIN_LOAD}
 {self.supplies_ic(band, dac)}
 {OPTIONS}
 .control
-save v(ck)
+save {saved}
 tran 1p {stop:.6g} 0 {TMAX} uic
-wrdata {name}.txt v(ck)
+wrdata {name}.txt {saved}
 echo {spice.DONE}
 .endc"""
 

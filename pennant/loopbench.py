@@ -14,6 +14,12 @@ $SIGNOFF_DIR). Steps:
 It prints settled_err_pct, agree_err_pct and power_mw (the rows' figures) with the operating
 point behind them and the CPU time. Any failed simulation or measurement exits non-zero.
 
+Where the whole loop takes over 30 CPU-minutes at a process (TWO_RUNS), two runs take its place:
+the settling run (steps 3 to 5 with the oscillator and divider as stand-ins fitted at the corner)
+gives settled_err_pct and agree_err_pct, and ten reference cycles of the whole transistor loop,
+started in lock with REF a little ahead of FB, give the count, the correction's sign and
+power_mw. A wrong count or sign exits non-zero.
+
 --behav NAMES swaps the named blocks for the bench-only stand-ins in benches/behav/ (the
 swap study behind the first loop; no row reads those runs). --r10 BAND runs design review R10
 instead: ten reference cycles from VCTRL and C1's node at 0.56 V against the model (a one-off
@@ -28,7 +34,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, model, netlist, spice
-from .blocks import DAC_MID, ICP_CODE, ROOT, SETTLE, TMAX, BlockError, ic_lines, node_voltages
+from .blocks import DAC_MID, ICP_CODE, ROOT, SETTLE, TMAX, BlockError, environment, ic_lines, node_voltages
 
 FREF, N, TREF = 250e6, 16, 4e-9
 F_LOCK = N * FREF
@@ -42,12 +48,46 @@ R10_SLOW = 0.01  # the oscillator 1 % slow at R10_START, so that UP does the cor
 BAND_CODES = range(8)
 BenchError = BlockError
 
+# CPU of the whole-loop bench by process in the clean-clone CI run (doc/notes/cpu.md): where it
+# passes 30 minutes the corner takes the two-run form.
+WHOLE_LOOP_CPU_S = {"tt": 2253, "ss": 1760, "ff": 2933}
+TWO_RUNS = {process for process, seconds in WHOLE_LOOP_CPU_S.items() if seconds > 30 * 60}
+# VLB, CK's loads and the comparators' sampling don't reach the stand-in's phase; the comparators
+# (a quarter of the settling run's devices) stay transistors in the ten cycles.
+SETTLE_STANDINS = ["vco", "divider", "dac7", "wcomp", "obuf", "dcc"]
+TEN_CYCLES = 10
+TEN_STEP = 0.05  # REF ahead of FB in the ten cycles, as a share of Tref
+TEN_POWER_CYCLES = 5
+SNAP_AT = SETTLE + 5e-9  # the ten cycles' start state
+LEAST_ERROR = 0.002 * TREF  # smallest trend of the error that counts as a correction
+LEAST_VCTRL = 0.2e-3  # V, the same for VCTRL
+STANDIN_OVERHEAD = 11.7e-12  # CK to FB of the stand-in divider at tff = 0 (8 tff on top)
+
+
+def two_runs(process):
+    """True where the corner's process takes the two-run form; a process not in the table fails."""
+    if process not in WHOLE_LOOP_CPU_S:
+        raise BenchError(f"process {process!r} has no CPU figure in the loop bench's table {sorted(WHOLE_LOOP_CPU_S)}")
+    return process in TWO_RUNS
+
 
 class Bench(blocks.Blocks):
     def __init__(self, behav=()):
         super().__init__(behav)
         self.dac = DAC_MID
         self.state = {}  # node voltages of the settled open loop, the closed run's start
+
+    def levels(self, band, dac=DAC_MID, ndiv=16, icp=ICP_CODE):
+        """As Blocks.levels, with any pin the bench holds otherwise (pin_override)."""
+        return blocks.Blocks.levels(band, dac, ndiv, icp) | getattr(self, "pin_override", {})
+
+    def use(self, block):
+        """As Blocks.use, with the fitted curvature of the oscillator and delay of the divider."""
+        if block == "vco" and "vco" in self.behav and "kcurve" in self.standin:
+            return f"{super().use(block)} kcurve={self.standin['kcurve']}"
+        if block == "divider" and "divider" in self.behav and "tff" in self.standin:
+            return f"divider_behav tff={self.standin['tff']}"
+        return super().use(block)
 
     def pll_text(self):
         """ip/top/pll.sp as pll_bench, with VCTRL brought out as a last port (the open-loop start
@@ -135,8 +175,9 @@ class Bench(blocks.Blocks):
         """The whole loop. mode "pre": from power-up with VCTRL held at the lock voltage by a
         bench source (open loop) and REF free-running, saving REF and FB; "snap": the same run up
         to `stop`, writing every node's voltage; "run": the closed loop from the snapshot `state`
-        with VCTRL and C1's node at the lock voltage, REF's first edge at tdref."""
-        held = mode in ("pre", "snap")
+        with VCTRL and C1's node at the lock voltage, REF's first edge at tdref; "quiet": as
+        "snap", with FB written too (on the coarse grid of the snapshot's points)."""
+        held = mode in ("pre", "snap", "quiet")
         lines = [self.pll_text(), "Vdd vdd 0 {vdd}", self.pins(band, self.dac),
                  f"Vref ref_s 0 PULSE(0 {{vdd}} {tdref} 15p 15p {TREF / 2 - 15e-12} {TREF})", "Rref ref_s ref 100",
                  self.pll_instance()]
@@ -154,10 +195,13 @@ class Bench(blocks.Blocks):
             lines.append(ic_lines(pairs))
         if mode == "snap":
             control = [f"tran {stop / 200} {stop} 0 {TMAX} uic", "set filetype=ascii", f"write {name}.raw"]
+        elif mode == "quiet":
+            control = [f"tran {stop / 400} {stop} 0 {TMAX} uic", "set filetype=ascii", f"write {name}.raw",
+                       f"wrdata {name}.txt v(xpll.fb)"]
         else:
             control = ["save v(ref) v(xpll.fb) v(vctrl) i(vdd)", f"tran 1p {stop} 0 {TMAX} uic",
                        f"wrdata {name}.txt v(ref) v(xpll.fb) v(vctrl) i(vdd)"]
-        options = blocks.OPTIONS + " interp" * (mode == "snap")
+        options = blocks.OPTIONS + " interp" * (mode in ("snap", "quiet"))
         return "\n".join([*lines, options, ".control", *control, f"echo {spice.DONE}", ".endc"])
 
     def start_state(self, band, vlock):
@@ -168,7 +212,9 @@ class Bench(blocks.Blocks):
             # XSPICE flip-flops restart their state in every run, so no snapshot can hold them:
             # these stand-in runs start from power-up (the stand-in VCO needs no settling).
             return self.first_edge(band, vlock)
-        length = SETTLE + 6e-9
+        # FB's phase against REF is whatever the rings' start-up leaves, so the first pair within
+        # half a period can come after a 6 ns window: the open loop runs 10 ns past SETTLE.
+        length = SETTLE + 10e-9
         self.run(self.loop_deck(band, vlock, 2e-9, length, "loop_pre", "pre"), "loop_pre")
         waves = measure.read_columns(self.folder / "loop_pre.txt", ["ref", "fb", "vctrl", "idd"])
         ref = measure.crossings(*waves["ref"], self.vdd / 2)
@@ -198,6 +244,11 @@ class Bench(blocks.Blocks):
         return float(fb[0])
 
     def main(self):
+        if not self.behav and two_runs(environment("SIGNOFF_PROCESS")):
+            return self.two_run_form()
+        return self.whole_loop()
+
+    def whole_loop(self):
         if "vco" in self.behav:  # the stand-in takes its gain from the transistor VCO's bench where it exists
             self.standin |= {"fnom": F_LOCK, "v0": VPRE, "kvco": 0.6 * F_LOCK}
         if "cp" in self.behav:
@@ -264,6 +315,204 @@ class Bench(blocks.Blocks):
         print(f"settled_err_pct = {settled:.5f}")
         print(f"agree_err_pct = {agree:.5f}")
         print(f"power_mw = {power * 1e3:.5f}")
+
+    # the two-run form ---------------------------------------------------------------------
+    def lock_fit(self, band):
+        """As lock_point, with the quadratic itself and the divider's CK-to-FB delay from the same
+        run: FB's rising edge less the last rising CK edge before it, median and spread."""
+        volts = [VPRE - 0.05, VPRE, VPRE + 0.05]
+        windows, steps = blocks.sweep_times(len(volts))
+        name = f"vco_fit_b{band}"
+        deck = self.vco_deck(band, DAC_MID, volts, steps, windows[-1][1], name, probes=("ck", "fb"))
+        self.run(deck, name)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["ck", "fb"])
+        t, v = waves["ck"]
+        if t[-1] < windows[-1][1] - 1e-12:
+            raise BenchError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {windows[-1][1] * 1e9:.3f} ns")
+        freqs = [blocks.window_frequency(t, v, self.vdd / 2, start, end, f"{name} at {level:.3f} V")
+                 for (start, end), level in zip(windows, volts)]
+        if not (freqs[0] < freqs[1] < freqs[2]):
+            raise BenchError(f"the oscillator's frequency does not rise with VCTRL in band {band}: {freqs}")
+        fit = np.polyfit(volts, freqs, 2)
+        roots = [r.real for r in np.roots(fit - np.array([0, 0, F_LOCK])) if abs(r.imag) < 1e-12 and 0 <= r.real <= self.vdd]
+        if not roots:
+            raise BenchError(f"4.0 GHz is not reached in band {band} over VCTRL 0..VDD (fit {freqs})")
+        vlock = min(roots, key=lambda r: abs(r - VPRE))
+        kvco = np.polyval(np.polyder(fit), vlock)
+
+        # The same delay at every level (each its own CK period) shows that no period is hidden in it.
+        ck = measure.crossings(t, v, self.vdd / 2)
+        fb = measure.crossings(*waves["fb"], self.vdd / 2)
+        fb = fb[(fb > windows[0][0]) & (fb > ck[0])]
+        if fb.size < 2:
+            raise BenchError(f"{name}: only {fb.size} FB edges after {windows[0][0] * 1e9:.1f} ns")
+        delays = [edge - ck[ck <= edge][-1] for edge in fb]
+        return vlock, kvco, fit, dict(zip(volts, freqs)), (float(np.median(delays)), float(np.ptp(delays)))
+
+    def settling_run(self, band, vlock, kvco, fit, iup, idn):
+        """Steps 3 to 5 with the oscillator and divider as stand-ins: phase errors, model and VCTRL."""
+        self.behav = list(SETTLE_STANDINS)
+        self.references = {}  # the stand-in DAC has none of the transistor DAC's nodes
+        self.reference_state()
+        t_fb = self.start_state(band, vlock)
+        tdref = t_fb - STEP * TREF
+        if tdref < 0.05e-9:
+            raise BenchError(f"the first FB edge of the settling run comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
+        stop = tdref + STOP
+        name = "settle"
+        deck = self.loop_deck(band, vlock, tdref, stop, name, "run")
+        deck = deck.replace("save v(ref) v(xpll.fb) v(vctrl) i(vdd)", "save v(ref) v(xpll.fb) v(vctrl) v(xpll.ck)")
+        deck = deck.replace(f"wrdata {name}.txt v(ref) v(xpll.fb) v(vctrl) i(vdd)", f"wrdata {name}.txt v(ref) v(xpll.fb) v(vctrl) v(xpll.ck)")
+        if "v(xpll.ck)" not in deck:
+            raise BenchError("the settling run's deck does not write CK")
+        self.run(deck, name, 30)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "ck"])
+        ref = measure.crossings(*waves["ref"], self.vdd / 2)
+        fb = measure.crossings(*waves["fb"], self.vdd / 2)
+        if waves["ref"][0][-1] < stop - 1e-12:
+            raise BenchError(f"the settling run ends at {waves['ref'][0][-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
+        errors = measure.phase_errors(ref, fb[fb > ref[0] - TREF / 2], TREF, stop)
+        settled = measure.settled_error_pct(errors, TREF, LAST, int(round(STOP / TREF)))
+        ck = measure.crossings(*waves["ck"], self.vdd / 2)
+        late = fb[fb > ref[0]]
+        delay = float(np.median([edge - ck[ck <= edge][-1] for edge in late]))
+
+        r1, c1, c2 = netlist.loop_filter(Path(self.cells).read_text(), self.params)
+        loop = model.Loop(r1=r1, c1=c1, c2=c2, iup=iup, idn=idn, f0=F_LOCK, v0=vlock, kvco=kvco, n=N, tref=TREF)
+        modelled = loop.run(errors.size, errors[0], vlock, vlock)
+        agree = measure.agreement_pct(errors, modelled, errors[0])
+        t_v, v = waves["vctrl"]
+        vctrl_at_ref = np.interp(ref[:errors.size], t_v, v)
+        np.savetxt(self.folder / "settle_cycles.csv", np.column_stack([ref[:errors.size], errors, modelled, vctrl_at_ref]),
+                   delimiter=",", header="t_ref_s,err_s,model_err_s,vctrl_v", comments="")
+        self.behav = []
+        self.references = {}
+        return errors, settled, agree, vctrl_at_ref, delay, (r1, c1, c2, loop)
+
+    def ten_start(self, band, vlock):
+        """The open loop with REF held low and the detector held in reset (PDRST high), so that
+        it is idle at any moment, settled for SNAP_AT and taken as the start state in one run.
+        Returns the time of the closed run's first FB edge: the open loop's last FB edge plus
+        one reference period (the oscillator at 4.0 GHz at the lock voltage), within one point
+        of the snapshot's grid."""
+        self.pin_override = {"pdrst": 1}
+        try:
+            self.run(self.loop_deck(band, vlock, 1e-6, SNAP_AT, "ten_snap", "quiet"), "ten_snap")
+        finally:
+            self.pin_override = {}
+        last = spice.last_point(self.folder / "ten_snap.raw")
+        self.state = {name: value for name, value in node_voltages(last).items() if "#" not in name}
+        if len(self.state) < 10:
+            raise BenchError(f"the snapshot holds only {len(self.state)} of the loop's nodes")
+        self.state |= {"pdrst": 0.0, "pdrst_s": 0.0}
+        fb = measure.crossings(*measure.read_columns(self.folder / "ten_snap.txt", ["fb"])["fb"], self.vdd / 2)
+        fb = fb[fb > SETTLE]
+        if fb.size == 0:
+            raise BenchError(f"no FB edge in the open loop from {SETTLE * 1e9:.0f} to {SNAP_AT * 1e9:.0f} ns")
+        t_fb = float(fb[-1] + TREF - SNAP_AT)
+        return t_fb + TREF if t_fb < TEN_STEP * TREF + 0.1e-9 else t_fb
+
+    def ten_cycles(self, band, vlock):
+        """The whole transistor loop from the settled snapshot, REF TEN_STEP of Tref ahead of FB,
+        for TEN_CYCLES reference cycles: the count, the correction's sign and the power."""
+        t_fb = self.ten_start(band, vlock)
+        tdref = t_fb - TEN_STEP * TREF
+        if tdref < 0.05e-9:
+            raise BenchError(f"the first FB edge comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
+        stop = tdref + TEN_CYCLES * TREF + 0.2e-9  # to REF's edge after the last cycle, which ends the power window
+        name = "ten"
+        self.run(self.loop_deck(band, vlock, tdref, stop, name, "run"), name, 30)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "idd"])
+        t, idd = waves["idd"]
+        if t[-1] < stop - 1e-12:
+            raise BenchError(f"the ten-cycle run ends at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
+        ref = measure.crossings(*waves["ref"], self.vdd / 2)
+        fb = measure.crossings(*waves["fb"], self.vdd / 2)
+        if ref.size < TEN_CYCLES + 1:
+            raise BenchError(f"only {ref.size} REF edges in the ten-cycle run")
+        slips = measure.cycle_slips(ref, fb, TREF, TEN_CYCLES)
+        result = {"slips": slips, "t_fb": t_fb}
+        power = measure.average_power(t, idd, self.vdd, ref[TEN_CYCLES - TEN_POWER_CYCLES], ref[TEN_CYCLES])
+        result["power"] = power
+        if slips:
+            return result
+        errors = measure.phase_errors(ref[:TEN_CYCLES], fb, TREF)
+        t_v, v = waves["vctrl"]
+        vctrl = np.interp(ref[:TEN_CYCLES] + TREF / 2, t_v, v)  # half a period on: the pump idle
+        wrong, error_change, vctrl_change = measure.correction_signs(errors, vctrl, LEAST_ERROR, LEAST_VCTRL)
+        np.savetxt(self.folder / "ten_cycles.csv", np.column_stack([ref[:TEN_CYCLES], errors, vctrl]),
+                   delimiter=",", header="t_ref_s,err_s,vctrl_mid_v", comments="")
+        result |= {"errors": errors, "vctrl": vctrl, "wrong": wrong, "error_change": error_change, "vctrl_change": vctrl_change}
+        return result
+
+    def two_run_form(self):
+        self.reference_state()
+        band, seen = self.lock_band()
+        vlock, kvco, fit, table, (div_delay, div_spread) = self.lock_fit(band)
+        iup, idn = self.pump(vlock)
+        cpu_blocks = self.cpu()
+
+        # stand-ins fitted at this corner: the quadratic's value, slope and curvature at VPRE
+        slope = np.polyval(np.polyder(fit), VPRE)
+        self.standin |= {"fnom": float(np.polyval(fit, VPRE)), "v0": VPRE, "kvco": float(slope), "kcurve": float(fit[0])}
+        self.standin["tff"] = max(0.5e-12, (div_delay - STANDIN_OVERHEAD) / 8)
+        errors, settled, agree, vctrl_at_ref, standin_delay, (r1, c1, c2, loop) = self.settling_run(band, vlock, kvco, fit, iup, idn)
+        cpu_settle = self.cpu() - cpu_blocks
+        bw, _ = model.bandwidth(loop)
+
+        ten = self.ten_cycles(band, vlock)
+        cpu_ten = self.cpu() - cpu_blocks - cpu_settle
+
+        print("form: two runs (settling run with stand-in oscillator and divider, then ten reference cycles on transistors)")
+        for code, freq in sorted(seen.items()):
+            print(f"f_ghz_band{code}_at_vpre = {freq / 1e9:.5f}")
+        print(f"band = {band}")
+        for volts, freq in sorted(table.items()):
+            print(f"f_ghz_at_{volts * 1000:.0f}mv = {freq / 1e9:.5f}")
+        print(f"vlock = {vlock:.5f}")
+        print(f"kvco_ghz_per_v = {kvco / 1e9:.5f}")
+        print(f"kvco_over_f = {kvco / F_LOCK:.5f}")
+        print(f"icp_up_ua = {iup * 1e6:.4f}")
+        print(f"icp_dn_ua = {idn * 1e6:.4f}")
+        print(f"r1_ohm = {r1:.6g}")
+        print(f"c1_pf = {c1 * 1e12:.6g}")
+        print(f"c2_pf = {c2 * 1e12:.6g}")
+        print(f"model_bw_mhz = {bw / 1e6:.4f}")
+        print(f"standin_f_ghz_at_vpre = {self.standin['fnom'] / 1e9:.5f}")
+        print(f"standin_kvco_ghz_per_v_at_vpre = {self.standin['kvco'] / 1e9:.5f}")
+        print(f"standin_kcurve_ghz_per_v2 = {self.standin['kcurve'] / 1e9:.5f}")
+        print(f"div_delay_ps = {div_delay * 1e12:.2f}")
+        print(f"div_delay_spread_ps = {div_spread * 1e12:.2f}")
+        print(f"standin_tff_ps = {self.standin['tff'] * 1e12:.3f}")
+        print("settling run (stand-in oscillator and divider, every other block transistors):")
+        print(f"settle_div_delay_ps = {standin_delay * 1e12:.2f}")
+        print(f"settle_start_err_pct = {errors[0] / TREF * 100:.4f}")
+        print(f"settle_cycles = {errors.size}")
+        print(f"settle_vctrl_drift_mv = {(vctrl_at_ref[-1] - vctrl_at_ref[0]) * 1000:.4f}")
+        print(f"settled_err_pct = {settled:.5f}")
+        print(f"agree_err_pct = {agree:.5f}")
+        print("ten cycles (the whole loop on transistors, started in lock):")
+        print(f"ten_first_fb_ns = {ten['t_fb'] * 1e9:.4f}")
+        print(f"ten_slips = {ten['slips']}")
+        if "errors" in ten:
+            for k, (error, volts) in enumerate(zip(ten["errors"], ten["vctrl"])):
+                print(f"ten_cycle{k}: err_pct {error / TREF * 100:.4f} vctrl_mv {volts * 1000:.3f}")
+            print(f"ten_start_err_pct = {ten['errors'][0] / TREF * 100:.4f}")
+            print(f"ten_err_change_pct = {ten['error_change'] / TREF * 100:.4f}")
+            print(f"ten_vctrl_change_mv = {ten['vctrl_change'] * 1000:.4f}")
+            print(f"ten_wrong_sign = {ten['wrong']}")
+        print(f"power_mw = {ten['power'] * 1e3:.5f}")
+        print(f"cpu_blocks_s = {cpu_blocks:.1f}")
+        print(f"cpu_settle_s = {cpu_settle:.1f}")
+        print(f"cpu_ten_s = {cpu_ten:.1f}")
+        print(f"cpu_total_s = {self.cpu():.1f}")
+        if ten["slips"]:
+            raise BenchError(f"the ten cycles on transistors slipped: {ten['slips']} FB edges unpaired with REF")
+        if ten["errors"][0] <= 0:
+            raise BenchError(f"FB did not lag REF at the start of the ten cycles ({ten['errors'][0] / TREF * 100:.3f} % of Tref)")
+        if ten["wrong"]:
+            raise BenchError(f"the ten cycles on transistors corrected the wrong way: error moved {ten['error_change'] / TREF * 100:.3f} % "
+                             f"of Tref, VCTRL {ten['vctrl_change'] * 1000:.3f} mV")
 
     # review R10 --------------------------------------------------------------------------
     def dac_for(self, band, vctrl, target):

@@ -108,3 +108,53 @@ def frequency(t, v, level, t_from, least_edges=5):
     if edges.size < least_edges:
         raise MeasureError(f"only {edges.size} rising edges after {t_from:g} s: the clock is not running")
     return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def cycle_slips(ref_edges, fb_edges, tref, cycles):
+    """FB edges that fail to pair one to one with the first `cycles` REF edges: 0 when right.
+
+    Each REF edge owns the window of half a period either side of it, and every window must hold
+    exactly one FB edge. A window with two edges (FB a cycle fast) or none (a cycle slow) adds
+    one, so a slip of one cycle gives 1.
+    """
+    ref, fb = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    if cycles < 1:
+        raise MeasureError("the count needs one reference cycle or more")
+    if ref.size < cycles:
+        raise MeasureError(f"only {ref.size} REF edges for a count over {cycles} cycles")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
+        raise MeasureError("an edge time is not a number")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
+        raise MeasureError("edge times must rise")
+    spacing = np.diff(ref[:cycles + 1])
+    if spacing.size and np.any(np.abs(spacing / tref - 1) > 0.01):
+        raise MeasureError("the REF edges are not one reference period apart")
+    ref = ref[:cycles]
+    inside = (fb[None, :] >= ref[:, None] - tref / 2) & (fb[None, :] < ref[:, None] + tref / 2)
+    return int(np.sum(np.abs(inside.sum(axis=1) - 1)))
+
+
+def correction_signs(errors, vctrl, least_error, least_vctrl, rises=True):
+    """How many of the two corrections go the wrong way: 0 when both lead toward lock.
+
+    errors: phase error of each reference cycle (s, positive when FB lags); vctrl: the control
+    voltage once each cycle. With FB lagging, the error must fall and VCTRL must move the way
+    that speeds the oscillator (up when the frequency rises with VCTRL). Each trend is the
+    least-squares slope times the span; a trend smaller than least_error (s) or least_vctrl (V)
+    is undecided and counts as wrong. Returns (wrong, error change, VCTRL change).
+    """
+    errors, vctrl = np.asarray(errors, float), np.asarray(vctrl, float)
+    if errors.size < 3 or errors.size != vctrl.size:
+        raise MeasureError(f"{errors.size} errors and {vctrl.size} VCTRL samples: need equal counts of three or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(vctrl))):
+        raise MeasureError("a phase error or a VCTRL sample is not a number")
+    if errors[0] == 0:
+        raise MeasureError("a zero start error leaves no direction to correct")
+    cycles = np.arange(errors.size)
+    span = errors.size - 1
+    error_change = float(np.polyfit(cycles, errors, 1)[0] * span)
+    vctrl_change = float(np.polyfit(cycles, vctrl, 1)[0] * span)
+    lag = np.sign(errors[0])
+    speed = 1.0 if rises else -1.0
+    wrong = int(-lag * error_change < least_error) + int(lag * speed * vctrl_change < least_vctrl)
+    return wrong, error_change, vctrl_change

@@ -192,6 +192,21 @@ class Filter:
         return v1_end, v2_end, area
 
 
+# ---- the load-bias DAC's law ---------------------------------------------------------------
+DAC_CODES = 128
+
+
+def dac_law_ua(mid_ua=39.69, offset=125.19, growth=(0.0845, 0.1567, 0.3245, 0.7198), carry=0.8467):
+    """I_DAC (uA) at every code as dac7 is trimmed (tt, 25 C). In segment s = code >> 3 each
+    code adds L m(s), with m(s) = 1 + growth . (D3, D4, D5, D6); the step into segment s is
+    L (m(s - 1) + carry (m(s) - m(s - 1))); code 0 is offset x L. L follows from
+    I_DAC(64) = mid_ua."""
+    m = [1 + sum(a * (s >> k & 1) for k, a in enumerate(growth)) for s in range(16)]
+    starts = np.cumsum([offset] + [8 * m[s - 1] + carry * (m[s] - m[s - 1]) for s in range(1, 16)])
+    levels = np.array([starts[c >> 3] + (c & 7) * m[c >> 3] for c in range(DAC_CODES)])
+    return (levels * mid_ua / levels[64]).tolist()
+
+
 # ---- measured tables -----------------------------------------------------------------------
 def _resample(x, y, step=GRID_V):
     """y(x) on a uniform grid from x[0] to x[-1] by monotone cubic (PCHIP) interpolation."""
@@ -239,7 +254,7 @@ class Tables:
     pump_code; code k scales them by (5 + k)/(5 + pump_code)), r1_ohm, c1_f, c2_f, preset_ohm
     (the preset's resistance from the tap to each filter node), taps (VPRE, VL, VH as ratios of
     VDD), hysteresis_v (window comparators), pfd_reset_s (detector reset delay), fref_hz,
-    idac_ua (I_DAC = idac_ua[0] + idac_ua[1] x code, for a DAC gain error), icp_ratio
+    idac_ua (I_DAC in uA at every code 0..127, for a DAC gain error), icp_ratio
     [temp][code] (the pump's current at each ICP code over its current at pump_code, measured at
     VPRE; when absent, (5 + k)/(5 + pump_code)), name and source
     (the runs the figures come from) and derived (how values no run gave were made)."""
@@ -263,7 +278,7 @@ class Tables:
     hysteresis_v: float = 0.010
     pfd_reset_s: float = 30e-12
     fref_hz: float = 250e6
-    idac_ua: list = dataclasses.field(default_factory=lambda: [24.0, 0.25])
+    idac_ua: list = dataclasses.field(default_factory=lambda: dac_law_ua())
     icp_ratio: list = None
     name: str = ""
     source: dict = dataclasses.field(default_factory=dict)
@@ -289,6 +304,10 @@ class Tables:
         pump = self.pump_vctrl_v
         self._up = _Grid(pump[0], pump[-1], [_resample(pump, row) for row in self.pump_up_a], "VCTRL (pump)")
         self._dn = _Grid(pump[0], pump[-1], [_resample(pump, row) for row in self.pump_dn_a], "VCTRL (pump)")
+        self._idac = np.asarray(self.idac_ua, float)
+        idac = self._idac
+        if idac.shape != (DAC_CODES,) or not np.all(np.isfinite(idac)) or idac[0] <= 0 or np.any(np.diff(idac) <= 0):
+            raise ValueError(f"idac_ua must hold a positive, rising I_DAC for each of the {DAC_CODES} codes")
         codes = self.dac_codes
         self._dac = _Grid(codes[0], codes[-1], [_resample(codes, row, 1.0) for row in self.dac_ratio], "DAC code")
 
@@ -305,9 +324,17 @@ class Tables:
         return 0, (temp - t[0]) / (t[1] - t[0])
 
     def dac_equivalent(self, code, gain=1.0):
-        """The nominal code whose current a DAC of this gain gives at `code`."""
-        offset, step = self.idac_ua
-        return (gain * (offset + step * code) - offset) / step
+        """The nominal code whose current a DAC of this gain gives at `code`, interpolated in
+        idac_ua (and beyond its ends along the end step, for the range check to catch)."""
+        idac = self._idac
+        if not 0 <= code <= DAC_CODES - 1:
+            raise TableRangeError(f"DAC code {code} is not one of 0..{DAC_CODES - 1}")
+        current = gain * np.interp(code, np.arange(DAC_CODES), idac)
+        if current < idac[0]:
+            return float((current - idac[0]) / (idac[1] - idac[0]))
+        if current > idac[-1]:
+            return float(DAC_CODES - 1 + (current - idac[-1]) / (idac[-1] - idac[-2]))
+        return float(np.interp(current, idac, np.arange(DAC_CODES)))
 
     def vco(self, band, dac, vctrl, temp, dac_gain=1.0):
         """(f in Hz, df/dVCTRL in Hz/V)."""

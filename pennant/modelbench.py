@@ -20,6 +20,10 @@ VCTRL_LEVELS = (0.0, 0.2, "vl", "vpre", "vh", 0.5, "vdd")
 DAC_ENDS = (0, 127)
 PUMP_STEP = 0.025  # V, 0..VDD
 PUMP_CODE = 3
+# preset resistance a unit of rscale, fitted to func_preset's settling (runs build/pump/pre_*_2)
+PRESET_OHM = 160.0
+# detector reset pulse by process: func_pfd's shorter pulse (runs build/pump/pfd_*_final)
+PFD_RESET_S = {"tt": 32.3e-12, "ss": 38.0e-12, "ff": 27.4e-12}
 ICP_CODES = range(8)
 CODE_STEP = 0.25  # DAC sweep step, in codes
 DIVIDER_N = (12, 18)  # the rows' ends
@@ -430,6 +434,9 @@ echo {spice.DONE}
         ref = VCTRL_LEVELS.index("vpre")
         levels = pump[TEMPS[0]][0]
         corner = os.environ.get("SIGNOFF_CORNER", "")
+        process = os.environ.get("SIGNOFF_PROCESS", "")
+        if process not in PFD_RESET_S:
+            raise BlockError(f"no detector reset pulse measured for process '{process}'")
 
         def shape(temp):
             return [found[temp][("level", level)] for level in VCTRL_LEVELS]
@@ -445,7 +452,8 @@ echo {spice.DONE}
             dac_ratio=[dac_ratio(vlb[temp], *dac_points(temp)) for temp in TEMPS],
             pump_vctrl_v=levels.tolist(), pump_up_a=[pump[temp][1].tolist() for temp in TEMPS],
             pump_dn_a=[pump[temp][2].tolist() for temp in TEMPS], r1_ohm=r1, c1_f=c1, c2_f=c2,
-            dac_ref=DAC_MID, pump_code=PUMP_CODE, preset_ohm=700.0 * self.params.get("rscale", 1.0),
+            dac_ref=DAC_MID, pump_code=PUMP_CODE, preset_ohm=PRESET_OHM * self.params.get("rscale", 1.0),
+            pfd_reset_s=PFD_RESET_S[process],
             taps=dict(TAPS), fref_hz=FREF,
             icp_ratio=[(np.array(pump[temp][3]) / pump[temp][3][PUMP_CODE]).tolist() for temp in TEMPS],
             name=f"model bench at {corner}",
@@ -458,8 +466,9 @@ echo {spice.DONE}
             derived=[f"Every band's curve is its VPRE frequency times band {shape_band}'s curve over VCTRL, "
                      "normalised at VPRE (errors at the check points are printed by the bench).",
                      "The DAC's ratio f(code)/f(64) is measured in the same band at VPRE and taken for every band and VCTRL.",
-                     "Preset resistance 700 ohm x rscale, detector reset 30 ps and comparator hysteresis 10 mV are "
-                     "the model's defaults, not measured here."])
+                     f"Preset resistance {PRESET_OHM:g} ohm x rscale and detector reset {PFD_RESET_S[process] * 1e12:g} ps are "
+                     "fitted to func_preset and func_pfd at this process; comparator hysteresis 10 mV is "
+                     "the model's default, not measured here."])
 
         # checks of the separable form at the hot end, through the tables themselves
         temp = TEMPS[-1]

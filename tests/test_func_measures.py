@@ -808,12 +808,34 @@ def test_bias_wrong_current_slow_start_or_leak_fails(tmp_path, case, message):
         assert "inb_a_ua" not in values
 
 
-# ---- func_dac: I_DAC through the load-bias diode at every code, steps over the mean step ----
+# ---- func_dac: I_DAC through the load-bias diode at every code, steps in % of I_DAC over the mean ----
+RATIO = 64 / 24  # I_DAC(127) / I_DAC(0) of the known law
+GROWTH = RATIO ** (1 / 127)
+
+
+def law_steps():
+    """Steps (A) of a law uniform in % of I_DAC, from 24 uA at code 0 to 64 uA at code 127."""
+    levels = [24e-6 * GROWTH ** code for code in range(128)]
+    return [levels[code + 1] - levels[code] for code in range(127)]
+
+
+def levels_of(steps):
+    return [24e-6 + sum(steps[:code]) for code in range(128)]
+
+
+def relative(steps):
+    """Each step in % of the level below it, over the mean step of a law uniform in %."""
+    levels = levels_of(steps)
+    mean = math.log(levels[127] / levels[0]) / 127
+    return [step / levels[code] / mean for code, step in enumerate(steps)]
+
+
 def dac_case(steps=None):
-    """I_DAC = 24 uA + the sum of `steps` (0.25 uA each by default) up to the code, forced through
-    the load-bias diode nlb; VLB = 0.3 V + 1 mV a code; the DAC's supply carries I_DAC + 10 uA."""
-    steps = [0.25e-6] * 127 if steps is None else steps
-    table = ", ".join(f"{code}, {24e-6 + sum(steps[:code]):.9g}" for code in range(128))
+    """I_DAC = 24 uA + the sum of `steps` (the uniform law by default) up to the code, forced
+    through the load-bias diode nlb; VLB = 0.3 V + 1 mV a code; the DAC's supply carries
+    I_DAC + 10 uA."""
+    steps = law_steps() if steps is None else steps
+    table = ", ".join(f"{code}, {level:.9g}" for code, level in enumerate(levels_of(steps)))
     names = re.findall(r"(?im)^\s*alter @n\.xdac\.(\w+)\[", control("dac.sp"))
     assert "nlb" in names
     others = "\n".join(f"{name} vss vss vss vss nmos_lvt l=20n nfin=2" for name in names if name != "nlb")
@@ -841,38 +863,50 @@ def dac_run(tmp_path, steps=None):
 
 def test_dac_steps_levels_power_and_seeds(tmp_path):
     values, _ = dac_run(tmp_path)
-    assert values["dac_step_ua"] == pytest.approx([0.25] * 127, abs=2e-3)
-    assert values["dac_step_rel"] == pytest.approx([1] * 127, abs=5e-3)
-    for name, current in (("idac0_ua", 24), ("idac63_ua", 39.75), ("idac64_ua", 40), ("idac127_ua", 55.75)):
-        assert one(values, name) == pytest.approx(current, abs=2e-3)
+    steps = law_steps()
+    uniform = (GROWTH - 1) / math.log(GROWTH)
+    assert values["dac_step_ua"] == pytest.approx([step * 1e6 for step in steps], abs=2e-3)
+    assert values["dac_step_rel"] == pytest.approx([uniform] * 127, abs=5e-3)
+    levels = levels_of(steps)
+    for name, code in (("idac0_ua", 0), ("idac63_ua", 63), ("idac64_ua", 64), ("idac127_ua", 127)):
+        assert one(values, name) == pytest.approx(levels[code] * 1e6, abs=2e-3)
     for name, level in (("vlb0_v", 0.3), ("vlb64_v", 0.364), ("vlb127_v", 0.427)):
         assert one(values, name) == pytest.approx(level, abs=1e-6)
-    assert one(values, "pdac64_uw") == pytest.approx(50 * VDD, rel=1e-3)
-    assert values["mc_rel_min"] == pytest.approx([1] * 10, abs=5e-3)
-    assert values["mc_rel_max"] == pytest.approx([1] * 10, abs=5e-3)
+    assert one(values, "pdac64_uw") == pytest.approx((levels[64] + 10e-6) * 1e6 * VDD, rel=1e-3)
+    assert values["mc_rel_min"] == pytest.approx([uniform] * 10, abs=5e-3)
+    assert values["mc_rel_max"] == pytest.approx([uniform] * 10, abs=5e-3)
     assert values["mc_gain_pct"] == pytest.approx([0] * 10, abs=0.01)
     assert passed(values)
 
 
+def test_dac_linear_law_judged_in_percent(tmp_path):
+    """A linear law's first step is 1.56 mean steps in % of I_DAC: a factor the old mean-uA
+    bound did not see."""
+    steps = [0.25e-6] * 127
+    values, lines = dac_run(tmp_path, steps)
+    assert values["dac_step_rel"] == pytest.approx(relative(steps), abs=5e-3)
+    assert values["dac_step_rel"][0] == pytest.approx(1.56, abs=0.01)
+    assert failed(values, lines)
+
+
 @pytest.mark.parametrize("code", [5, 120])
 def test_dac_worst_step_found_at_either_end(tmp_path, code):
-    steps = [0.25e-6] * 127
-    steps[code - 1] = 0.32e-6
-    steps[127 - code] = 0.20e-6
+    steps = law_steps()
+    steps[code - 1] *= 1.3
+    steps[127 - code] *= 0.8
     values, _ = dac_run(tmp_path, steps)
-    mean = sum(steps) / 127
-    assert values["dac_step_rel"][code - 1] == pytest.approx(0.32e-6 / mean, abs=5e-3)
-    assert values["dac_step_rel"][127 - code] == pytest.approx(0.20e-6 / mean, abs=5e-3)
-    assert values["mc_rel_max"] == pytest.approx([0.32e-6 / mean] * 10, abs=5e-3)
-    assert values["mc_rel_min"] == pytest.approx([0.20e-6 / mean] * 10, abs=5e-3)
+    expected = relative(steps)
+    assert values["dac_step_rel"][code - 1] == pytest.approx(expected[code - 1], abs=5e-3)
+    assert values["dac_step_rel"][127 - code] == pytest.approx(expected[127 - code], abs=5e-3)
+    assert values["mc_rel_max"] == pytest.approx([max(expected)] * 10, abs=5e-3)
+    assert values["mc_rel_min"] == pytest.approx([min(expected)] * 10, abs=5e-3)
     assert passed(values)
 
 
-@pytest.mark.parametrize("code, step", [(64, 0.37e-6), (64, -0.05e-6), (1, 0.0), (127, 0.5e-6)])
-def test_dac_large_negative_or_missing_step_fails(tmp_path, code, step):
-    steps = [0.25e-6] * 127
-    steps[code - 1] = step
+@pytest.mark.parametrize("code, scale", [(64, 1.5), (64, -0.2), (1, 0.0), (127, 2.0)])
+def test_dac_large_negative_or_missing_step_fails(tmp_path, code, scale):
+    steps = law_steps()
+    steps[code - 1] *= scale
     values, lines = dac_run(tmp_path, steps)
-    mean = sum(steps) / 127
-    assert values["dac_step_rel"][code - 1] == pytest.approx(step / mean, abs=5e-3)
+    assert values["dac_step_rel"][code - 1] == pytest.approx(relative(steps)[code - 1], abs=5e-3)
     assert failed(values, lines)

@@ -155,3 +155,72 @@ def test_tables_keep_their_json_form(tmp_path):
     assert again.icp_ratio == tables.icp_ratio
     old = model.Tables.from_json(Path(__file__).parent / "cases" / "model_nominal.json")
     assert old.icp_ratio is None
+
+
+# ---- the DAC law and a DAC gain error
+LINEAR = [24.0 + 0.25 * code for code in range(128)]
+
+
+def dac_tables(idac_ua):
+    tables = pump_tables()
+    return model.Tables.from_dict(tables.to_dict() | {"idac_ua": idac_ua})
+
+
+def test_dac_law_known_answer():
+    # m(s) = 1 + s/2, so segment s starts at 100 + 8 s + 2 s (s - 1) LSBs: code 64 at 276
+    law = model.dac_law_ua(mid_ua=27.6, offset=100, growth=(0.5, 1.0, 2.0, 4.0), carry=0.0)
+    assert len(law) == 128 and law[64] == pytest.approx(27.6)
+    assert law[0] == pytest.approx(10.0) and law[127] == pytest.approx(69.95)
+    assert law[1] - law[0] == pytest.approx(0.1) and law[9] - law[8] == pytest.approx(0.15)
+    assert law[127] - law[126] == pytest.approx(0.85)
+    assert law[8] - law[7] == pytest.approx(0.1)  # carry 0: the step of the segment below
+    carried = model.dac_law_ua(mid_ua=27.6, offset=100, growth=(0.5, 1.0, 2.0, 4.0), carry=1.0)
+    assert carried[80] - carried[79] == pytest.approx(carried[81] - carried[80])
+
+
+def test_dac_law_default_is_the_trimmed_dac():
+    # the trim's targets in the dac bench's deck (tt, 25 C): 24.38 / 40.52 / 65.13 uA at codes 0, 64, 127
+    law = np.array(model.dac_law_ua())
+    assert law[0] / law[64] == pytest.approx(24.38 / 40.52, rel=2e-3)
+    assert law[127] / law[64] == pytest.approx(65.13 / 40.52, rel=2e-3)
+    assert np.all(np.diff(law) > 0)
+    relative = np.diff(law) / law[:-1]
+    assert relative.max() < 1.25 * relative.mean()
+
+
+def test_dac_gain_error_on_a_linear_law():
+    tables = dac_tables(LINEAR)
+    assert tables.dac_equivalent(64) == pytest.approx(64)
+    assert tables.dac_equivalent(64, 0.89) == pytest.approx((0.89 * 40 - 24) / 0.25)
+    assert tables.dac_equivalent(64, 1.1) == pytest.approx(80) and tables.dac_equivalent(64, 0.9) == pytest.approx(48)
+    assert tables.dac_equivalent(0, 2.0) == pytest.approx(96)
+
+
+def test_dac_gain_error_follows_the_table():
+    law = model.dac_law_ua()
+    tables = dac_tables(law)
+    assert tables.dac_equivalent(64, law[80] / law[64]) == pytest.approx(80)
+    assert tables.dac_equivalent(64, law[40] / law[64]) == pytest.approx(40)
+    assert tables.dac_equivalent(100, (law[100] + law[101]) / 2 / law[100]) == pytest.approx(100.5)
+
+
+def test_dac_gain_error_beyond_the_table():
+    tables = dac_tables(LINEAR)
+    assert tables.dac_equivalent(0, 0.5) == pytest.approx(-48)
+    assert tables.dac_equivalent(127, 1.5) == pytest.approx(127 + 0.5 * 55.75 / 0.25)
+    with pytest.raises(model.TableRangeError):
+        tables.vco(3, 0, 0.35, -40.0, dac_gain=0.5)
+    with pytest.raises(model.TableRangeError):
+        tables.dac_equivalent(128)
+
+
+@pytest.mark.parametrize("idac", [
+    LINEAR[:100],
+    LINEAR[:64] + [float("nan")] + LINEAR[65:],
+    LINEAR[:10] + [LINEAR[11], LINEAR[10]] + LINEAR[12:],
+    [0.0] + LINEAR[1:],
+    [24.0, 0.25],
+])
+def test_bad_dac_tables_fail(idac):
+    with pytest.raises(ValueError):
+        dac_tables(idac)

@@ -23,7 +23,7 @@ def main(source, target):
     top.axhspan(-2, 2, color="0.9", zorder=0, label="lock_typical limit, +-2 %")
     top.set_ylabel("phase error, % of Tref")
     top.legend(fontsize=7)
-    top.set_title("Pennant-clock lock transient at 4.0 GHz (N = 16), 10 % phase step", fontsize=9)
+    top.set_title("Pennant-clock lock transient at 4.0 GHz (N = 16), 10 % phase step, whole loop", fontsize=9)
     bottom.plot(t, data["vctrl_v"] * 1000, "-", lw=1)
     bottom.set_ylabel("VCTRL at REF edges, mV")
     bottom.set_xlabel("time after the first REF edge, ns")

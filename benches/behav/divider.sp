@@ -1,11 +1,12 @@
 * Behavioural stand-in for the feedback divider (bench only): divide by 16 from four toggle
-* flip-flops (XSPICE, delays set to 5 ps; their 1 ns default would be wrong). It ignores
-* N4..N0 and serves only the loop bench, which runs at N = 16.
+* flip-flops (XSPICE). It ignores N4..N0 and serves only the loop bench, which runs at N = 16.
 .subckt divider_behav CKIN FB N0 N1 N2 N3 N4 HOLD2 CNTEN CNTCLR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6
-+ CNT7 CNT8 CNT9 VDD VSS
++ CNT7 CNT8 CNT9 VDD VSS tff=5e-12
+* tff sets every flip-flop delay (their 1 ns default would be wrong). CK to FB takes about
+* 8*tff + 12 ps (measured at a 5 ps step).
 .model div_adc adc_bridge(in_low={vdd*0.45} in_high={vdd*0.55} rise_delay=1e-12 fall_delay=1e-12)
 .model div_dac dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12)
-.model div_tff d_tff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=5e-12 fall_delay=5e-12)
+.model div_tff d_tff(clk_delay={tff} set_delay={tff} reset_delay={tff} rise_delay={tff} fall_delay={tff})
 .model div_one d_pullup(load=0)
 .model div_zero d_pulldown(load=0)
 Aone one div_one

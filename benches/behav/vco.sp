@@ -1,8 +1,9 @@
 * Behavioural stand-in for the VCO top (bench only, never in ip/)
-.subckt vco_behav VCTRL VLB B0 B1 B2 CK CKB VDD VSS fnom=4e9 v0=0.35 kvco=2.4e9
-* dphase/dt = kvco*(V(VCTRL)-v0) cycles/s into 1 F: V(dph) is the phase deviation in cycles
+.subckt vco_behav VCTRL VLB B0 B1 B2 CK CKB VDD VSS fnom=4e9 v0=0.35 kvco=2.4e9 kcurve=0
+* dphase/dt = kvco*(V(VCTRL)-v0) + kcurve*(V(VCTRL)-v0)^2 cycles/s into 1 F: V(dph) is the
+* phase deviation in cycles
 * (an integrator has no DC solution: the bench holds dph at 0 for the operating point by .ic)
-Bdph VSS dph I = {kvco}*(V(VCTRL) - {v0})
+Bdph VSS dph I = {kvco}*(V(VCTRL) - {v0}) + {kcurve}*(V(VCTRL) - {v0})^2
 Cdph dph VSS 1
 Rdph dph VSS 1e15
 * square-ish clock with about 5 ps edges, through a 100 ohm output impedance

@@ -6,13 +6,14 @@ Iref  vdd  nbias 10u
 Nref  nbias nbias 0 0 nmos_lvt l=40n nfin=2
 Cnb   nbias 0 50f
 Vc    vc 0 0
-Bd0 s0 0 V = {vdd}*(floor((v(vc)+0.5)/1)  - 2*floor((v(vc)+0.5)/2))
-Bd1 s1 0 V = {vdd}*(floor((v(vc)+0.5)/2)  - 2*floor((v(vc)+0.5)/4))
-Bd2 s2 0 V = {vdd}*(floor((v(vc)+0.5)/4)  - 2*floor((v(vc)+0.5)/8))
-Bd3 s3 0 V = {vdd}*(floor((v(vc)+0.5)/8)  - 2*floor((v(vc)+0.5)/16))
-Bd4 s4 0 V = {vdd}*(floor((v(vc)+0.5)/16) - 2*floor((v(vc)+0.5)/32))
-Bd5 s5 0 V = {vdd}*(floor((v(vc)+0.5)/32) - 2*floor((v(vc)+0.5)/64))
-Bd6 s6 0 V = {vdd}*(floor((v(vc)+0.5)/64) - 2*floor((v(vc)+0.5)/128))
+* between codes each bit ramps to its next value, so every point starts from its neighbour
+Bd0 s0 0 V = {vdd}*((1-(v(vc)-floor(v(vc))))*(floor(floor(v(vc))/1) - 2*floor(floor(v(vc))/2)) + (v(vc)-floor(v(vc)))*(floor((floor(v(vc))+1)/1) - 2*floor((floor(v(vc))+1)/2)))
+Bd1 s1 0 V = {vdd}*((1-(v(vc)-floor(v(vc))))*(floor(floor(v(vc))/2) - 2*floor(floor(v(vc))/4)) + (v(vc)-floor(v(vc)))*(floor((floor(v(vc))+1)/2) - 2*floor((floor(v(vc))+1)/4)))
+Bd2 s2 0 V = {vdd}*((1-(v(vc)-floor(v(vc))))*(floor(floor(v(vc))/4) - 2*floor(floor(v(vc))/8)) + (v(vc)-floor(v(vc)))*(floor((floor(v(vc))+1)/4) - 2*floor((floor(v(vc))+1)/8)))
+Bd3 s3 0 V = {vdd}*((1-(v(vc)-floor(v(vc))))*(floor(floor(v(vc))/8) - 2*floor(floor(v(vc))/16)) + (v(vc)-floor(v(vc)))*(floor((floor(v(vc))+1)/8) - 2*floor((floor(v(vc))+1)/16)))
+Bd4 s4 0 V = {vdd}*((1-(v(vc)-floor(v(vc))))*(floor(floor(v(vc))/16) - 2*floor(floor(v(vc))/32)) + (v(vc)-floor(v(vc)))*(floor((floor(v(vc))+1)/16) - 2*floor((floor(v(vc))+1)/32)))
+Bd5 s5 0 V = {vdd}*((1-(v(vc)-floor(v(vc))))*(floor(floor(v(vc))/32) - 2*floor(floor(v(vc))/64)) + (v(vc)-floor(v(vc)))*(floor((floor(v(vc))+1)/32) - 2*floor((floor(v(vc))+1)/64)))
+Bd6 s6 0 V = {vdd}*((1-(v(vc)-floor(v(vc))))*(floor(floor(v(vc))/64) - 2*floor(floor(v(vc))/128)) + (v(vc)-floor(v(vc)))*(floor((floor(v(vc))+1)/64) - 2*floor((floor(v(vc))+1)/128)))
 Rd0 s0 d0 1k
 Rd1 s1 d1 1k
 Rd2 s2 d2 1k
@@ -42,23 +43,36 @@ Rvld vld 0 1k
 save all @n.xdac.nlb[ids]
 set nbad = 0
 * ---- nominal
-dc vc 0 127 1
-let idac = -@n.xdac.nlb[ids]*1e6
-* a sweep that stopped short fails (the sentinel stays 0 if idac is missing)
+dc vc 0 127 0.25
+let iall = -@n.xdac.nlb[ids]*1e6
+let vall = v(vlb)
+let pall = -i(vddd)*vddc*1e6
+* a sweep that stopped short fails (the sentinel stays 0 if the vector is missing)
 let npts = 0
-let npts = length(idac)
-if npts ne 128
+let npts = length(iall)
+if npts ne 509
   let tmp = $nbad + 1
   set nbad = "$&tmp"
 end
-let vlbv = v(vlb)
-let pdac = -i(vddd)*vddc*1e6
-let mean = (idac[127] - idac[0])/127
+let idac = vector(128)
+let vlbv = vector(128)
+let pdac = vector(128)
+let k = 0
+while k < 128
+  if npts eq 509
+    let idac[k] = iall[4*k]
+    let vlbv[k] = vall[4*k]
+    let pdac[k] = pall[4*k]
+  end
+  let k = k + 1
+end
+* steps judged in % of I_DAC against the mean step of a law uniform in %
+let mean = 100*ln(idac[127]/idac[0])/127
 set nsteps = 0
 let k = 1
 while k < 128
   let st = idac[k] - idac[k-1]
-  let rel = st/mean
+  let rel = 100*(st/idac[k-1])/mean
   echo "dac_step_ua = $&st"
   echo "dac_step_rel = $&rel"
   if rel le 0 or rel gt 1.36
@@ -94,10 +108,10 @@ while $nseed < 10
   alter @n.xdac.np1[delvtrand] = 0.00500*sgauss(0)
   alter @n.xdac.np2[delvtrand] = 0.00500*sgauss(0)
   alter @n.xdac.nt[delvtrand] = 0.01000*sgauss(0)
-  alter @n.xdac.nin1[delvtrand] = 0.00354*sgauss(0)
-  alter @n.xdac.nin2[delvtrand] = 0.00354*sgauss(0)
-  alter @n.xdac.npl1[delvtrand] = 0.00500*sgauss(0)
-  alter @n.xdac.npl2[delvtrand] = 0.00500*sgauss(0)
+  alter @n.xdac.nin1[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.nin2[delvtrand] = 0.00707*sgauss(0)
+  alter @n.xdac.npl1[delvtrand] = 0.01000*sgauss(0)
+  alter @n.xdac.npl2[delvtrand] = 0.01000*sgauss(0)
   alter @n.xdac.ns[delvtrand] = 0.00500*sgauss(0)
   alter @n.xdac.nlb[delvtrand] = 0.00500*sgauss(0)
   alter @n.xdac.npb[delvtrand] = 0.00707*sgauss(0)
@@ -106,6 +120,21 @@ while $nseed < 10
   alter @n.xdac.nb1[delvtrand] = 0.01414*sgauss(0)
   alter @n.xdac.nb2[delvtrand] = 0.01414*sgauss(0)
   alter @n.xdac.nb3[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng03[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng04[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng05[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng06[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng13[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng14[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng15[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng16[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng23[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng24[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng25[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng26[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng34[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng35[delvtrand] = 0.01414*sgauss(0)
+  alter @n.xdac.ng36[delvtrand] = 0.01414*sgauss(0)
   alter @n.xdac.nu1a[delvtrand] = 0.01000*sgauss(0)
   alter @n.xdac.nu1b[delvtrand] = 0.01000*sgauss(0)
   alter @n.xdac.nu1c[delvtrand] = 0.01000*sgauss(0)
@@ -124,20 +153,28 @@ while $nseed < 10
   alter @n.xdac.nu7b[delvtrand] = 0.00577*sgauss(0)
   alter @n.xdac.nu7c[delvtrand] = 0.00577*sgauss(0)
   alter @nref[delvtrand] = 0.01000*sgauss(0)
-  dc vc 0 127 1
-  let idac = -@n.xdac.nlb[ids]*1e6
+  dc vc 0 127 0.25
+  let iall = -@n.xdac.nlb[ids]*1e6
   let npts = 0
-  let npts = length(idac)
-  if npts ne 128
+  let npts = length(iall)
+  if npts ne 509
     let tmp = $nbad + 1
     set nbad = "$&tmp"
   end
-  let mean = (idac[127] - idac[0])/127
+  let idac = vector(128)
+  let k = 0
+  while k < 128
+    if npts eq 509
+      let idac[k] = iall[4*k]
+    end
+    let k = k + 1
+  end
+  let mean = 100*ln(idac[127]/idac[0])/127
   let rmin = 1e9
   let rmax = -1e9
   let k = 1
   while k < 128
-    let rel = (idac[k] - idac[k-1])/mean
+    let rel = 100*((idac[k] - idac[k-1])/idac[k-1])/mean
     if rel lt rmin
       let rmin = rel
     end

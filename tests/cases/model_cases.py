@@ -18,6 +18,8 @@ CELL_V = [0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7]
 CELL_F = [3.424, 3.556, 3.716, 3.829, 3.970, 4.126, 4.282, 4.427, 4.554, 4.756, 4.898]
 # func_vco, band 3, 0.35 V, tt: f (GHz) at I_DAC 24, 32, 40, 48, 56 uA, codes 0, 32, 64, 96, 128
 DAC_F = [3.504, 3.746, 3.965, 4.163, 4.339]
+# the DAC law those ratios were measured under (the first dac7, linear): I_DAC of every code in uA
+IDAC_FIRST = [24.0 + 0.25 * code for code in range(128)]
 # func_cp: UP and DN (uA) at VCTRL 0.20, 0.35, 0.50 V, ICP code 3 (doc/notes/pump.md)
 PUMP = {"tt": ([23.54, 22.98, 21.36], [23.46, 22.93, 21.52]),
         "ss": ([19.36, 18.59, 15.88], [19.31, 18.61, 16.87]),
@@ -144,7 +146,7 @@ def case(name):
         "r1_ohm": 6.8e3 * rscale, "c1_f": 64e-12 * cscale, "c2_f": 3.2e-12 * cscale,
         "preset_ohm": 700.0 * rscale,
         "taps": {"vpre": 0.5, "vl": 0.27 / 0.7, "vh": 0.43 / 0.7},
-        "hysteresis_v": 0.010 * vdd / 0.7, "pfd_reset_s": RESET_PS[corner] * 1e-12, "fref_hz": 250e6, "idac_ua": [24.0, 0.25],
+        "hysteresis_v": 0.010 * vdd / 0.7, "pfd_reset_s": RESET_PS[corner] * 1e-12, "fref_hz": 250e6, "idac_ua": IDAC_FIRST,
     }
 
 
@@ -187,7 +189,7 @@ def ff_hot_case():
         "icp_ratio": [FF_HOT_ICP],
         "r1_ohm": 5440.0, "c1_f": 57.6e-12, "c2_f": 2.88e-12, "preset_ohm": 560.0,
         "taps": {"vpre": 0.5, "vl": 0.27 / 0.7, "vh": 0.43 / 0.7},
-        "hysteresis_v": 0.010, "pfd_reset_s": 30e-12, "fref_hz": 250e6, "idac_ua": [24.0, 0.25],
+        "hysteresis_v": 0.010, "pfd_reset_s": 30e-12, "fref_hz": 250e6, "idac_ua": IDAC_FIRST,
     }
 
 

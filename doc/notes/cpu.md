@@ -1,14 +1,17 @@
 # CPU time of the loop bench
 
-Measured here, one ngspice thread a run. The bench prints cpu_blocks_s (the band search, the
-three-level oscillator run and the pump's I(V)), cpu_start_s (open-loop settling, its snapshot
-and the probe), cpu_loop_s (the 300 ns closed loop) and cpu_total_s, all from the simulator runs
-it started.
+Measured here, one ngspice thread a run, from the simulator runs that the bench started. In the
+whole-loop form the bench prints cpu_blocks_s (the band search, the three-level oscillator run
+and the pump's I(V)), cpu_start_s (open-loop settling, its snapshot and the probe), cpu_loop_s
+(the 300 ns closed loop) and cpu_total_s. In the two-run form it prints cpu_blocks_s,
+cpu_settle_s (the settling run with its operating point and probe), cpu_ten_s (the ten
+transistor cycles with their snapshot) and cpu_total_s.
 
-## The loop bench at each corner
+## The whole loop at each corner
 The largest step is 5 ps at tt and ss and 2.5 ps at ff (pennant/blocks.py, `tmax`), the same
-for every run that feeds the model and the loop at that corner. Figures of the clean-clone CI
-run (`bash .ci/run` on a fresh clone, 8 cores, schematic, every leaf block as transistors):
+for every run that feeds the model and the loop at that corner. Figures of the last clean-clone
+CI run (`bash .ci/run` on a fresh clone, 8 cores, schematic, every leaf block as transistors),
+before the two-run form existed:
 
 | corner | TMAX | blocks | start | loop | total |
 |---|---|---|---|---|---|
@@ -16,11 +19,26 @@ run (`bash .ci/run` on a fresh clone, 8 cores, schematic, every leaf block as tr
 | ss | 5 ps | 252 s | 144 s | 1364 s | 1760 s (29.3 min) |
 | ff | 2.5 ps | 369 s | 273 s | 2291 s | 2933 s (48.9 min) |
 
-Earlier runs of `signoff sim signoff/pennant.toml loop -j 1` at 2.5 ps everywhere took 2648 s at
-tt (build/loop/tt2) and 2878 s at ss (build/loop/ss2), and ss there missed model_agreement
-(23.98 %, its lock voltage below the measured levels); at 5 ps ss gives 12.84 % in the CI run.
-The target of 20 CPU-minutes a corner is missed at every corner. The one-off R10 run at ss
-(doc/notes/loop-corners.md) took 946 s.
+These are the figures of the bench's table `WHOLE_LOOP_CPU_S`: tt and ff pass 30 minutes and
+take the two-run form, ss keeps the whole loop.
+
+## The two-run form
+Runs build/loop/l2_tt2, l2_ff2 and l2_ss2 (doc/notes/loop-corners.md), with the VCO cell's
+RGV/RGP at 1.6k and the bias core 4x wider, three runs side by side on 8 cores:
+
+| corner | form | blocks | settling run | ten cycles | total |
+|---|---|---|---|---|---|
+| tt | two runs | 209 s | 238 s | 261 s | 708 s (11.8 min) |
+| ff | two runs | 292 s | 263 s | 365 s | 919 s (15.3 min) |
+| ss | whole loop | 182 s | 132 s start | 1067 s loop | 1381 s (23.0 min) |
+
+The first runs of the same kind (l2_tt, l2_ff, l2_ss, with an earlier dac7) took 746 s, 955 s
+and 1516 s. The settling run is 159 transistors (detector, pump, bias) around the stand-ins and
+accepts about 110,000 points in 300 ns at tt, about 2.2 ms a point. The ten cycles cost about
+55 ns of the whole loop: 13 ns of open-loop settling, taken as the snapshot in the same run, and
+about 42 ns of closed loop up to REF's eleventh edge. The three loop runs together take about
+3000 CPU-s against 6946 s in the CI run. The 20-minute target is met at tt and ff and missed at
+ss (1381 s, whole loop).
 
 ## The whole of CI
 The same CI run took 3422 s of wall time (57 min, over the 45-minute aim) on 8 cores, set by
@@ -29,7 +47,10 @@ runs), dac 819 s (six runs), model 863 s (tt and ff; ss stopped, 342 s in the fi
 run), logic 33 s, and the faults' reruns 1475 s (dac_segment six runs 732 s, cp_mirror tt and
 ff 706 s, logic 37 s). That is about 11,600 CPU-s (194 CPU-minutes), and about 205 with the
 model bench at ss and cp_mirror's ss rerun, inside the 220 CPU-minute budget: a 2-core machine
-would need about 105 minutes of the 120.
+would need about 105 minutes of the 120. With the two-run form at tt and ff and the loop
+figures of the l2 runs in place of the CI run's, the loop bench drops from 6946 to about 3000
+CPU-s, so the same CI would take about 130 CPU-minutes, and its wall time on 8 cores would no
+longer be set by the loop at ff (that is an estimate from these runs; CI has not run it).
 
 ## How it scales
 Linear in the devices (926 in the loop deck, 168 of them the first-cell counter) and in the
@@ -41,10 +62,7 @@ Newton iterations and retries at the edges. The closed loop at tt took 2121 s at
 against 80 s at tt), because it cuts the steps at an edge before Newton fails on them.
 
 ## Where the time could come from
-Only a shorter closed loop or fewer devices would bring a corner near 20 minutes. The error has
-settled about 180 ns after the step at tt (doc/img/lock_tt.png), so a 240 ns run would still
-judge 20 settled cycles and save about a fifth; the plan fixes 300 ns, so this was not changed.
-Dropping the probe run (the first FB edge can be read from the open-loop run) would save about
-40 s a corner. Where a corner stays over 30 minutes, the specification's two-run form
-(behavioural oscillator and dividers fitted at that corner, plus ten transistor cycles started
-in lock) is the way to hold CI's budget; it is not built.
+At ss only a shorter closed loop or fewer devices would bring the whole loop near 20 minutes.
+The error has settled about 180 ns after the step at tt (doc/img/lock_tt.png), so a 240 ns run
+would still judge 20 settled cycles and save about a fifth; the plan fixes 300 ns, so this was
+not changed.

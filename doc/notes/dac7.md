@@ -6,60 +6,73 @@ with `tests/test_dacbench.py` and the planted fault `tests/faults/dac_segment.pa
 figures here are schematic, from those benches through `signoff sim`, at the corners named.
 Nothing here is extracted.
 
-## dac7 (D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS), 33 transistors
+## dac7 (D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS), 48 transistors
 
-I_DAC = 24 uA + 0.25 uA x code is drawn from the load-bias diode Nlb (pmos_lvt nfin=8 l=40n,
-source VDD, gate = drain = VLB) that the VCO's loads mirror.
+dac7 draws I_DAC from the load-bias diode Nlb (pmos_lvt nfin=8 l=40n, source VDD, gate = drain =
+VLB) that the VCO's loads mirror. Its law is nearly uniform in % of I_DAC: 24.4 uA at code 0,
+40.5 uA at code 64 and 65.1 uA at code 127 in the dac bench's deck at tt, 25 C, each code about
+0.8 % above the one before (about 0.3 % of f at 125 C and 0.2 % at -40 C, dac bench below).
 
-How it works: the weights are conductances. A resistor network from node y to VSS (offset R0,
-seven thermometer units of 16 LSB, four binary LSBs) is held at y = VREF by a loop: a 5-transistor
-OTA drives the sink Ns, which pulls I_DAC through Nlb; a half-size copy Npb (4 fins) feeds y.
-VREF = 40 uA (a 4x copy of NBIAS at the diode's current density) x Rref (10 kOhm), so
-I_DAC = 2 x 40 uA x Rref x G(code): a ratio of resistors times the reference current, free of
-rscale, with the bias's temperature law (which the VCO's drift compensation counts on,
-doc/notes/vco.md). Transistor mismatch enters only as a
-gain error (NBIAS copy, PMOS copy, OTA offset, Nlb:Npb); the steps are set by resistor ratios
-and the switches' resistance (about 1.3 % of each branch, sized in proportion). The
-thermometer decode is no logic at all: each unit's switch is a series/parallel NMOS network
-gated straight by D6..D4 (17 transistors for the seven units). Each midpoint of a series pair
-has a 1 GOhm bleed to VSS (failure 9).
+How it works: the weights are conductances. A resistor network from node y to VSS is held at
+y = VREF by a loop: a 5-transistor OTA drives the sink Ns, which pulls I_DAC through Nlb; a
+half-size copy Npb (4 fins) feeds y. VREF = 40 uA (a 4x copy of NBIAS at the diode's current
+density) x Rref (10 kOhm), so I_DAC = 2 x 40 uA x Rref x G(code): a ratio of resistors times the
+reference current, free of rscale, with the bias's temperature law (which the VCO's drift
+compensation counts on, doc/notes/vco.md). Transistor mismatch enters only as a gain error
+(NBIAS copy, PMOS copy, OTA offset, Nlb:Npb); the steps are set by resistor ratios and the
+switches' resistance.
 
-Trim (for the VCO's sensitivity, later):
-- full scale and offset together: Rref (I_DAC is proportional to Rref);
-- offset alone: R0 (I_OFF = 2 VREF / R0, 24 uA at 31.58 kOhm);
-- slope alone: divide Rb0..Rb3 and Ru1..Ru7 together by k to multiply 0.25 uA/code by k.
-The unit values (200.0..203.7 kOhm) and R0 were trimmed at tt by simulation so that each
-thermometer carry equals the local LSB step (see failure 2).
+The network has 16 segments of 8 codes (s = code >> 3). Within segment s every code adds
+L m(s), where L is the weight of D0 (0.097 uA of I(y)) and m(s) = 1 + 0.0845 D3 + 0.1567 D4 +
+0.3245 D5 + 0.7198 D6 grows from 1 to 2.28. We get m(s) with resistors only:
 
-Results of the first cut (2-fin reference copies, 10 uA into 40 kOhm), `signoff sim
-signoff/pennant.toml func_dac --corner C -j 1`, not rerun since (see below for the present cut):
-
-| corner | I_DAC code 0 | 63 | 64 | 127 | step min..max (uA) | step / mean step | VLB at 0 / 64 / 127 (V) | power at 64 |
-|---|---|---|---|---|---|---|---|---|
-| tt | 24.00 uA | 39.45 | 39.69 | 55.70 | 0.239..0.259 | 0.958..1.038 | 0.335 / 0.291 / 0.255 | 60.8 uW |
-| ss | 22.46 uA | 37.57 | 37.82 | 53.89 | 0.228..0.263 | 0.921..1.064 | 0.310 / 0.247 / 0.194 | 54.3 uW |
-| ff | 24.80 uA | 40.37 | 40.62 | 56.36 | 0.222..0.265 | 0.892..1.066 | 0.368 / 0.336 / 0.311 | 65.5 uW |
-
-Power is the DAC's own supply (I_DAC itself, 28 uW of it at tt, plus 20 uA into y and 30 uA of
-reference and OTA). Every step is positive at every corner (func_ok = 1).
-
-Mismatch (same bench, 10 seeds a corner): every transistor of dac7 and the bench's NBIAS diode
-gets delvtrand from sgauss (seeded by signoff's .option seed), sigma 10 mV x sqrt(2/nfin).
-
-| corner | worst step / mean step, min..max | gain error at code 64 |
+| branch | switch | weight |
 |---|---|---|
-| tt | 0.924 .. 1.072 | -12.5 .. +31.6 % |
-| ss | 0.870 .. 1.134 | -10.8 .. +19.2 % |
-| ff | 0.860 .. 1.122 | -17.8 .. +44.4 % |
+| R0 | Ns0, always on | 125.2 L (code 0) |
+| Rb0..Rb2 | D0..D2 | L, 2 L, 4 L |
+| Rg03..Rg26 (twelve) | D3..D6, in series with the switch of D0..D2 | 2^i L a_j |
+| Rb3, Rg34..Rg36 | D3, and D4..D6 in series with it | 8 L m(s) of the even segment below, plus the carry |
+| Ru1..Ru7 | thermometer of D6..D4 | the 16 codes below each unit, 1.6 uA (Ru1) to 3.0 uA (Ru7) of I(y) |
 
-The steps are judged against the seed's own mean step: a gain error scales I_DAC and its step
-alike, so to first order the VCO's step in % of f does not move with it. The bound used is
-1.36 mean steps (the specification's 0.3 % over the nominal 0.22 %); the worst seed (1.134 at
-ss) is inside it, and no step comes near zero (0.860 at ff).
+Each growth resistor has its own switch gated by its segment bit and shares the switch of its
+binary bit, so bit i of segment s weighs 2^i L m(s) with no decoding logic. The carries follow
+the law's own rule: the step into segment s is L (m(s-1) + 0.8467 (m(s) - m(s-1))), between the
+steps on either side. The thermometer decode of the units is the first cut's series/parallel
+NMOS networks gated straight by D6..D4, with a 1 GOhm bleed on each stack midpoint (failure 9).
+Every switch of the network is rvt (failure 12). The law is coded as `model.dac_law_ua`, which
+the model uses for a DAC gain error.
 
-Scratch transient at tt (a copy of the bench's run.sp in a scratch folder, not a bench, not repeated
-at ss/ff): code 63 -> 64 settles to 1 % in 28 ns with a +0.7 uA carry glitch; 0 -> 127
-overshoots to 60.5 uA and settles in 17 ns; 127 -> 0 in 35 ns.
+Why not linear: with the first cut's linear law (24 + 0.25 x code uA) the step in % of f fell
+about 2x from code 0 to 127, and the VCO moves 1.46..1.55x more per LSB at 125 C than at -40 C,
+so the low codes missed 0.3 % at 125 C (0.372 % nominal at tt, run e3_base_tt_125) while
+-40 C already used the whole span.
+
+Trim (tt, 25 C, nominal, scratch sweeps of the dac bench's own deck with each trial's
+resistors written into a copy of dac7): the branch weights were fitted to the sweep by least
+squares over all 128 codes, every resistor was scaled by target over fitted weight, and then
+each unit and the four D3 branches were set so that every carry equals its target step times
+the measured steps either side. I_DAC at code 64 was held at 40.52 uA, what the first cut gave in that deck with the bias
+block (func_dac's ideal 10 uA reference gives about 2 % less, see below), so f at code 64 and its
+temperature law stay: 33.39 / 49.11 uA at tt, -40 / 125 C against 33.39 / 49.24 with the first
+cut. The trim left every step within 0.988..1.025 of its target; the largest errors are a slow
+bow of the copy Npb against Nlb (failure 2), +2 % in the first segments.
+
+To move the law: R0 alone sets code 0; all of Rb, Rg and Ru divided by k multiply the slope by k;
+Rref scales everything.
+
+Results of func_dac at tt with this law (`signoff sim signoff/pennant.toml func_dac --corner tt`,
+run build/dac/f4_func_tt, its ideal 10 uA reference in place of the bias block): I_DAC 23.90 /
+39.68 / 63.70 uA at codes 0 / 64 / 127, VLB 0.335 / 0.291 / 0.239 V, steps 0.195..0.440 uA,
+each 0.90..1.07 of the mean step in % of I_DAC (the law's own 0.89..1.07), power at code 64
+101.1 uW, gain error over its ten seeds -19.4..+22.5 %, every seed's steps 0.89..1.08 of the
+mean, func_ok = 1. The deck judges each step in % of I_DAC against the mean step of a law
+uniform in % (bound 0..1.36, as before), takes the bits through the dac bench's ramp between
+codes in quarter-code steps, and draws every one of dac7's 48 devices in its seeds. Its first
+run on this law (e3_func_tt) printed func_ok = 0: the deck still held the linear law's bound
+in uA (1.40 mean uA steps), the old device list, and whole-code sweeps, one of which stopped at
+code 55. Not run at ss or ff. The first cut's func_dac tables (tt, ss, ff, step 0.239..0.259
+uA) and its scratch transient (code 63 -> 64 settled to 1 % in 28 ns, 0 -> 127 in 17 ns, 127 ->
+0 in 35 ns, tt) are superseded and were not repeated on this law.
 
 ## Reference copies and the gain spread
 
@@ -88,12 +101,12 @@ tried as well: it took the sigma only to 16.6 % and raised I_DAC at code 64 by 0
 and 3.2 % at 125 C (a systematic offset that grows when hot), which would move the VCO's drift
 trim, so it was taken out again. The tables of the dac bench below were run without it.
 
-The bias block's constant-gm core is far the largest term: about 53 % of I_DAC a sigma at
--40 C from its 2-fin Nn1, Np3 and Np4 (73 mV across Rs). In the dac bench, whose draw covers
-the bias too, I_DAC at code 64 moves -50..+101 % at tt/-40 C and -25..+28 % at tt/125 C over the
-10 seeds. That spread, not the DAC's copies, sets the low end of the span (below) and the
-largest steps at -40 C. The fix belongs in ip/bias.sp (larger core devices at the same current
-density) and is not made here.
+The bias block's constant-gm core was the largest term: about 53 % of I_DAC a sigma at -40 C
+from its 2-fin Nn1, Np3 and Np4, when the dac bench's seeds moved I_DAC at code 64 by
+-50..+101 % at tt/-40 C. With the core 4x wider in ip/bias.sp, the same seeds move it by
+-35..+62 % at tt/-40 C and -21..+20 % at tt/125 C (runs e3_d_tt_-40, e3_d_tt_125, this dac7).
+That spread, not the DAC's copies, still sets the low end of the span and the largest steps at
+-40 C (dac bench below).
 
 ## dac bench (row dac_step)
 
@@ -107,54 +120,67 @@ VLB driven through 100 Ohm to four levels that span every sweep's VLB gives f(VL
 cubic through the four points gives f at every code's VLB, and each code transition is
 printed as step_pct = 100 (f(k+1) - f(k)) / f(k). The VCO of that transient is nominal. Each
 seed also prints its span (f at codes 0 and 127 against its own code 64) and its gain error.
-
-Results (runs build/dac/g_CORNER_TEMP, `signoff sim signoff/pennant.toml dac --corner C --at
-temp=T -j 1`, this cut, five VLB levels; none of these runs retried a sweep):
-
-| corner, temp | worst step % | nominal: code 0..1 / mean / 126..127, % | worst over seeds (seed, code) | least step % | nominal span % | narrowest seed span % | I_DAC at 64, seeds' error % | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt -40 | 0.2994 (met) | 0.219 / 0.174 / 0.139 | 0.2994 (6, 0..1) | 0.116 | -11.63 / +10.17 | -8.65 / +8.15 | 33.39 uA, -50..+101 | 216 |
-| tt 125 | 0.396 (missed) | 0.373 / 0.264 / 0.177 | 0.396 (8, 3..4) | 0.151 | -18.12 / +14.46 | -17.24 / +13.34 | 49.24 uA, -25..+28 | 209 |
-| ss -40 | 0.268 (met) | 0.200 / 0.157 / 0.125 | 0.268 (6, 0..1) | 0.105 | -10.63 / +9.13 | -8.12 / +7.42 | 26.40 uA, -50..+92 | 244 |
-| ss 125 | 0.379 (missed) | 0.352 / 0.244 / 0.163 | 0.379 (6, 1..2) | 0.137 | -16.93 / +13.19 | -15.98 / +12.16 | 36.21 uA, -24..+28 | 223 |
-| ff -40 | 0.317 (missed) | 0.231 / 0.185 / 0.149 | 0.317 (6, 0..1) | 0.123 | -12.27 / +10.91 | -9.11 / +8.66 | 43.94 uA, -50..+105 | 283 |
-| ff 125 | 0.408 (missed) | 0.359 / 0.270 / 0.187 | 0.408 (1, 15..16) | 0.165 | -18.22 / +15.17 | -17.91 / +14.19 | 68.24 uA, -26..+27 | 224 |
-
-The same six runs with the 16-fin OTA that was taken out again (runs build/dac/f_*) gave
-0.307, 0.379, 0.277, 0.369, 0.318 and 0.346 % in the same order: its larger loop gain made
-the nominal steps at 125 C more even (0.338 % largest at tt against 0.373 %).
-
-Every step of every run is positive. Two things push steps over 0.3 %:
-- At 125 C even the nominal DAC misses (0.373 % tt, 0.352 % ss, 0.359 % ff). The DAC is linear in current,
-  so its step in % of f falls from code 0 to 127 (1.6x at -40 C, 1.9..2.2x at 125 C), and the
-  VCO's f moves 1.46..1.55x more per LSB at 125 C than at -40 C (the DAC's share of the cell's NB grows as the CTAT part
-  falls, doc/notes/vco.md). At -40 C the nominal span is about the +-10.5 % the loop
-  needs or less (+10.17 % high side at tt, +9.13 % at ss), so a smaller LSB would cost span there.
-- At -40 C only seeds with the bias's current 90..105 % high come near or over 0.3 % (the DAC's share of NB is
-  larger there, so its steps grow with its gain).
-
-A law that is uniform in % of f (the thermometer segment choosing VREF taps in a ratio of about
-1.12, the binary part as mantissa) would bring the 125 C nominal maximum near the mean
-(0.25 %), but its carries then depend on the OTA's offset against VREF (15 x offset / VREF of
-an LSB), which needs an input pair of 64 fins or more. Not built: it is a new DAC and was not
-attempted here. A DAC current with less temperature slope would narrow the 1.46x as well, but
-the VCO's drift trim counts on the present law.
-
-The fault `tests/faults/dac_segment.patch` swaps two digits of unit 5's resistor (220.6k for
-202.6k), so the unit carries about 14.7 LSB and the step from code 79 to 80 turns negative.
-With the patch applied to a copy of the tree, the bench at ss/-40 C (met without it) printed
-negative steps at code 79 to 80 on the nominal DAC (-0.042 %) and every seed (down to
--0.050 %, seed 8), 11 values outside 0..0.3 %, so dac_step missed there (copy's run folder
-build/dac/fault2_ss_-40, 212 CPU s). Signoff's own faults check was not run.
-
-CPU: 19..36 s of DC sweeps (11 sweeps of 509 points, from the run folder's file times) and
-the rest in the VCO transient; 209..283 s a run with five VLB levels, over the 240 s aimed at
-at ss/-40 C and ff/-40 C. The bench now uses four levels (a cubic): at ff/-40 C (run build/dac/h_ff_-40) it took
-161 CPU s against 283, every step moved by 0.0019 % of f at most (1.2 % of the step) against
-the five-level run, and the worst step read 0.3177 % against 0.3171 %. The other five
-corners were not rerun with four levels.
 The first band is chosen by process (3 at tt, 0 at ss, 5 at ff); the transient is repeated in
 another band only if f at code 64 lies more than one band step from 4 GHz.
+
+Results of this cut (schematic, runs build/dac/e3_d_CORNER_TEMP, `signoff sim
+signoff/pennant.toml dac --corner C --at temp=T -j 1`, with the bias core and the VCO cell as
+they stand in the tree):
+
+| corner, temp | worst step % | nominal: largest (code) / mean / code 0..1 / 126..127 % | worst seed (seed, code) | least step % | nominal span % | narrowest seed span % | I_DAC(64), seeds' error % | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 | 0.2629 (met) | 0.2246 (71) / 0.2049 / 0.1745 / 0.2100 | 0.2629 (6, 71..72) | 0.1451 | -11.59 / +14.65 | -10.17 / +12.99 | 33.39 uA, -35..+62 | 215.2 |
+| tt 125 | 0.3461 (missed) | 0.3288 (64) / 0.3016 / 0.3073 / 0.2510 | 0.3461 (1, 64..65) | 0.2068 | -17.93 / +20.31 | -17.17 / +18.89 | 49.11 uA, -21..+20 | 100.3 |
+| ss -40 | 0.2402 (met) | 0.2008 (71) / 0.1845 / 0.1587 / 0.1894 | 0.2402 (8, 63..64) | 0.1345 | -10.52 / +13.08 | -9.34 / +11.64 | 26.38 uA, -35..+57 | 155.1 |
+| ss 125 | 0.3172 (missed) | 0.3018 (64) / 0.2773 / 0.2865 / 0.2277 | 0.3172 (1, 64..65) | 0.1816 | -16.69 / +18.42 | -15.83 / +17.01 | 36.11 uA, -20..+19 | 84.4 |
+| ff -40 | 0.2831 (met) | 0.2396 (87) / 0.2188 / 0.1849 / 0.2263 | 0.2831 (6, 71..72) | 0.1529 | -12.28 / +15.78 | -10.74 / +13.95 | 43.95 uA, -35..+64 | 281.4 |
+| ff 125 | 0.3615 (missed) | 0.3422 (64) / 0.3112 / 0.2970 / 0.2695 | 0.3615 (1, 64..65) | 0.2287 | -18.09 / +21.55 | -17.76 / +20.27 | 68.07 uA, -21..+20 | 165.8 |
+
+Every step of every run is positive. One sweep was run again with rshunt (ss -40 C, seed 8); no
+other sweep was retried.
+
+At 125 C the nominal DAC still misses, by 0.6 % (ss) to 14 % (ff). The cause is a conflict between the two ends
+of the temperature range, not the shape of the law. With I_DAC(64) fixed (the band plan) the
+low half of the range must span about -10.5 % of f at ss/-40 C, where the VCO moves only about
+0.2 x the relative change of I_DAC at the low codes (the CTAT part of NB is largest there), so
+I_DAC(0) can't rise above about 24.4 uA (tt, 25 C units). At 125 C the same ratio 40.5/24.4,
+spread over 64 codes, is already about 0.31 % a code on the mean at tt (f moves 0.36..0.41 x
+the relative change of I_DAC there), so no law with these end points meets 0.3 % nominal at 125 C.
+Measured from the runs above and e3_base_*, e3_a_*, e3_b_*, the elasticity d(ln f)/d(ln I_DAC)
+is a function of I_DAC alone at each corner and temperature (0.36..0.39 at tt/125 C, 0.38..0.41
+at ff/125 C, 0.21 rising to 0.28 at ss/-40 C), to within 0.0006 rms, whatever the law. The
+high half of the range has room to spare (+13.1 % at ss/-40 C against +10.5 %), but it only
+sets the steps above code 64.
+
+Seeds add about 5 % at 125 C, at the same codes, so the worst seed lies 0.015..0.019 % above
+the nominal maximum. At -40 C the worst seeds are those with a high bias current (seed 6 at tt
+and ff, I_DAC(64) +45 %, seed 8 at ss, +57 %).
+
+Figures of the earlier laws of this rework, same bench (schematic):
+
+| law | runs | tt/125 C nominal / worst % | ff/125 C nominal / worst % | ss/-40 C span % | CPU s |
+|---|---|---|---|---|---|
+| first cut, linear | e3_base_tt_125, e3_base_ss_-40 | 0.3717 / 0.3925 | not run | -10.48 / +9.07 | 108.5, 126.2 |
+| 8 segments, m = 1 + 0.16 s, lvt switches | e3_a_tt_125, e3_a_ss_-40 | 0.3093 / 0.3306 | not run | -9.40 / +11.68 | 127.7, 213.9 |
+| 8 segments, fitted m, rvt switches, stacked pairs | e3_b_tt_125, e3_b_ss_-40, e3_b_ff_125 | 0.3235 / 0.3370 | 0.3286 / 0.3459 | -10.39 / +10.98 | 198.1, 293.4, 261.2 |
+| 16 segments (this law's form, its span not met) | e3_c1_tt_125 | 0.3188 / 0.3332 | not run | not run | 110.1 |
+
+The first rework (the first direction worked out for it: 8 segments, m(s) = 1 + 0.16 s,
+offset 140.2 L, I_DAC(64) 39.69 uA in the bench's deck) cut the largest step at tt/125 C from
+0.372 to 0.309 %, but its span at ss/-40 C fell to -9.40 % and its I_DAC sat 2 % under the
+first cut's in that deck (failure 14).
+
+The fault `tests/faults/dac_segment.patch` writes unit 6's resistor 193.8k for 139.8k (two
+digits swapped), so the unit carries about 72 % of its current and the step from code 95 to 96
+turns negative. With the patch applied to a copy of the tree (never the work tree), the bench at
+tt/-40 C (met without it) printed -0.706 % at code 95 to 96 on the nominal DAC and -0.630 ..
+-0.811 % on the seeds (worst seed 6), 11 values outside 0..0.3 %, so dac_step missed there
+(copy's run folder build/dac/e3_fault_tt_-40, 219.2 CPU s). Signoff's own faults check was not
+run.
+
+CPU: the transient takes about 60..130 s. The sweeps take 2 s each at 125 C but 10..14 s each at -40 C,
+where about 100 points of every sweep go through gmin stepping (failure 13), so the runs at -40
+C take 155..281 CPU s against 100..166 s at 125 C.
 
 ## wcomp (VCTRL CLK VC_HI VC_LO VDD VSS), 54 transistors
 
@@ -238,38 +264,49 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
    them, but on every sweep it moved VLB by 0.3 mV at one code (ss/-40 C, seed 3, a false step
    of 0.19 then 0.07 %); 1 pS and 0.1 nS did not run them. Fix: a sweep that stops is run once
    more with rshunt 1 nS, and the bench prints how many were (sweeps_retried).
-11. Steps over 0.3 % of f at 125 C in the nominal DAC, and at -40 C on seeds with a high bias
-   current (dac bench above). Open.
+11. Steps over 0.3 % of f at 125 C (0.372 % nominal at tt with the first cut): a DAC linear in
+   current moves f about 2x more per code at code 0 than at 127. Three attempts, each run in
+   the dac bench (table of earlier laws above): (a) 8 segments with m(s) = 1 + 0.16 s: largest
+   step 0.309 % at tt/125 C, but the span at ss/-40 C fell to -9.40 %; (b) a law fitted to both
+   temperature ends with rvt switches: 0.3235 % at tt/125 C and -10.39 % at ss/-40 C; (c) 16
+   segments of 8 codes with I_DAC(0) lowered for the span (this cut): -10.52 % at ss/-40 C, and
+   0.329 / 0.302 / 0.342 % nominal at tt / ss / ff, 125 C. Cause of what is left: the span
+   needed at ss/-40 C and the step allowed at 125 C fix the same ratio I_DAC(64)/I_DAC(0) from
+   both sides and don't meet (dac bench above). Open: it needs I_DAC larger against the VCO's
+   CTAT part of NB (about 1.35x, with the VCO retuned to keep f at code 64), or a DAC current
+   with less temperature slope and a drift trim made with it.
+12. With lvt switches, steps of the segmented law at 125 C rose by up to 10 % at the codes where
+   several bits switch at once (3 -> 4, 7 -> 8), and the carry into segment 1 fell by 8 %
+   (run e3_a_tt_125): a 1-fin lvt leaks about 3 nA at 125 C with VREF across it (0.15 nA at
+   25 C, when the trim is made), against weights of 7..15 nA for the smallest branches, and
+   the three parallel 2-fin switches of unit 1 leak 18 nA. Fix: rvt switches (0.43 nA a fin at
+   125 C, scratch operating point); the pattern was gone in run e3_b_tt_125.
+13. With a series pair of switches of its own on every growth branch, each DC sweep of the code
+   took 15..20 s with about 100 points in gmin stepping (ss/-40 C, run e3_b_ss_-40, 293 CPU s).
+   Fix: each growth resistor shares its bit's switch, which leaves no stack midpoint (sweeps
+   about 2 s at 125 C, runs e3_c1_tt_125 and e3_d_tt_125, 110 and 100 CPU s). At -40 C the sweeps still take 10..14 s
+   with about 100 points in gmin stepping. Scratch sweeps at ff/-40 C show it comes from the
+   rvt switches of D0 and D1 (lvt there: 15 such points, 2.2 s), but lvt (l=40n) on D0 alone stopped
+   the nominal sweep at ss/-40 C and brought nothing at tt/-40 C, and lvt brings back the
+   leakage of failure 12, so it stays open.
+14. The first rework's I_DAC sat 2 % under the first cut's in the dac bench (49.1 against
+   49.3 uA at code 64, tt/125 C): it had been trimmed to 39.69 uA at code 64 in the bench's deck
+   with the bias block, where the first cut gives 40.52 uA (39.69 is func_dac's figure, with an
+   ideal 10 uA reference). Fix: trim to 40.52 uA in that deck; I_DAC(64) is now 33.39 / 49.11 uA
+   at tt, -40 / 125 C against 33.39 / 49.24 for the first cut.
 
 ## Unmet, not run, open
 
-- Row dac_step is met at tt/-40 C (0.2994 %) and ss/-40 C (0.268 %); it misses at tt, ss and
-  ff at 125 C on the nominal DAC and at ff/-40 C on a seed with the bias's current far high (see
-  the dac bench above). No design change for it was made here.
-- The DAC's own gain sigma is 17.0 % (was 27.0 %); the bias block's core adds about 53 % at
-  -40 C. At the low end of the bench's spread the span in f is +8.15 % (tt/-40 C) and +7.42 %
-  (ss/-40 C) on the high side, against the +-10.5 % the loop needs; even the nominal span at
-  ss/-40 C is +9.13 %.
-- func_dac on this cut at tt only (run build/dac/func2_tt): I_DAC 24.00 / 39.45 / 39.69 /
-  55.70 uA at codes 0 / 63 / 64 / 127 as before, steps 0.239..0.259 uA, power at code 64
-  101.2 uW (was 60.8), gain error over its 10 seeds -16.0..+18.9 % (was -12.5..+31.6 %),
-  func_ok = 1. Its sigmas for Nm1, Np1 and Np2 now follow their 8 fins. Not rerun at ss or ff.
-- I_DAC at code 64 is 39.69 uA at tt, not 40 (the slope's bow, -0.8 %); code 127 is 55.70 uA
-  (24 + 0.25 x 127 = 55.75, not 56).
-- At ss and ff the bench's nominal sweep shows steps scattered by up to +-11 % of the mean at
-  codes 0..15 (0.222 and 0.265 uA for the same D0 toggle at ff), with the same scatter in VLB;
-  at tt it is +-4 % and smooth. It is the sweep's tolerance, not the circuit: a scratch rerun of
-  the ff nominal sweep with reltol 1e-7 (copy of the bench's run.sp in a scratch folder, seeds left
-  out, 26 s) gives steps 0.2437..0.2517 uA (0.981..1.013 mean steps) and the same I_DAC at
-  codes 0/63/64/127 to 4 digits. The bench still runs at reltol 1e-5 (1e-7 costs about 6x per
-  sweep and was not run over the seeds or at tt/ss), so the ss/ff step figures and the ss/ff
-  seed figures above carry this scatter and are pessimistic. Every step stays positive and
-  under 1.36 mean steps.
-- At ss I_DAC is 6 % low at every code (22.46 uA at code 0). Not analysed; a likely cause is
-  that the bench's reference is a fixed 10 uA while VREF = I x Rref rises with rscale (to about
-  0.45 V, an estimate), which leaves the copy Npb little drain headroom.
-- The code-step transient (glitch, settling) was run once at tt on the first cut as a scratch run, not as a
-  bench, and not at ss/ff.
+- Row dac_step is met at -40 C at every corner (0.263 tt, 0.240 ss, 0.283 % ff, worst seed) and
+  missed at 125 C (0.346 tt, 0.317 ss, 0.362 % ff, worst seed; 0.329, 0.302, 0.342 % nominal),
+  runs e3_d_*. See failure 11.
+- The span at ss/-40 C is -10.52 / +13.08 % in the dac bench (nominal); the whole-VCO figure of
+  the vco bench (`--at dac_range=1`) was not rerun with this law. The narrowest seed spans are
+  -9.34 / +11.64 % at ss/-40 C and -10.17 / +12.99 % at tt/-40 C (the bias's spread).
+- func_dac was run at tt only (func_ok = 1, run f4_func_tt).
+- CPU of the dac bench at -40 C is 155..281 s (failure 13), over the 110..175 s aimed at.
+- The trim and every figure here are from the schematic. Nothing was extracted.
+- The code-step transient (glitch, settling) was not run on this law.
 - wcomp offset under mismatch was not simulated. Estimate: sigma about 14 mV input offset for
   the 2-fin pairs; it moves both trip points of a comparator alike (hysteresis kept), so VH
   and VL each move by that.

@@ -1,13 +1,111 @@
 # The loop bench at the corners
 
-Runs of `signoff sim signoff/pennant.toml loop --corner C -j 1` (schematic). Every run that
-feeds the loop and the model uses the same largest step, now 2.5 ps (pennant/blocks.py TMAX),
-and the oscillator deck has every output loaded by its next stage: FB by its route and the real
-detector (REF held low), CKB by its route, CLK_OUT by the buffer, corrector and 50 fF, the
-bias's ICPREF by the pump's reference diode. In the loop deck VC_HI, VC_LO and CNT0..9 each
-drive a logic input (an inverter of 2 + 2 fins with 5 um of route).
+Runs of `signoff sim signoff/pennant.toml loop --corner C` (schematic). Every run that feeds the
+loop and the model at a corner uses the same largest step, 5 ps at tt and ss and 2.5 ps at ff
+(pennant/blocks.py, `tmax`), and the oscillator deck has every output loaded by its next stage:
+FB by its route and the real detector (REF held low), CKB by its route, CLK_OUT by the buffer,
+corrector and 50 fF, the bias's ICPREF by the pump's reference diode. In the loop deck VC_HI,
+VC_LO and CNT0..9 each drive a logic input (an inverter of 2 + 2 fins with 5 um of route).
 
-## Results
+## Two runs in place of the whole loop at tt and ff
+The whole transistor loop took 37.6 CPU-minutes at tt and 48.9 at ff in the last clean-clone CI
+run, so at those two processes the bench takes the specification's two-run form. The choice is
+a fixed table in pennant/loopbench.py (`WHOLE_LOOP_CPU_S`, the CI run's CPU by process, and
+`TWO_RUNS`, those over 30 minutes); ss (29.3 minutes) keeps the whole loop. The block
+measurements are the same in both forms: the band search, f(VCTRL) at three levels and the
+pump's I(V), all on transistors.
+
+The settling run is the whole-loop run with the oscillator and the divider replaced by the
+stand-ins in benches/behav/. The detector, pump, filter and bias stay transistors. The DAC, the
+output buffer with its corrector and the window comparators are stand-ins too, because the
+stand-in oscillator ignores VLB and nothing on CK or VCTRL's sampling reaches its phase (the
+comparators are a quarter of the run's devices). It starts as the whole loop does, from preset
+codes with VCTRL and C1's node at the lock voltage and REF 10 % of Tref ahead of FB, and runs
+300 ns. settled_err_pct and agree_err_pct come from it, the model fed exactly as in the whole
+loop.
+
+What is fitted at the corner, and what is assumed:
+
+| stand-in | fitted | assumed |
+|---|---|---|
+| oscillator | f(VCTRL) as the quadratic through the three transistor levels (value, slope and curvature at 0.35 V) | the phase follows VCTRL at once; band and DAC fixed |
+| divider | CK-to-FB delay: the flip-flop delay `tff` set so that the stand-in's delay matches the transistor divider's in the same three-level run | divide by 16 exactly; edges on the simulator's time grid |
+
+The transistor divider's delay is read as FB's rising edge less the last rising CK edge before
+it. It is the same at all three levels to 0.06 ps although CK's period differs by 11 ps between
+them, so no whole CK period hides in it.
+
+The ten cycles run the whole transistor deck from a settled open-loop snapshot: VCTRL held at
+the lock voltage, REF held low and PDRST high (the detector held in reset, so it is idle at any
+moment), 13 ns from power-up. The closed run starts from every node of that snapshot with VCTRL
+and C1's node at the lock voltage and REF placed 5 % of Tref ahead of the next FB edge, so the
+pump must push UP. Over ten reference cycles the bench prints:
+
+- ten_slips: FB edges that fail to pair one to one with REF edges, each REF edge owning half a
+  period either side (0 when right, 1 for a slip of one cycle);
+- ten_wrong_sign: how many of the two corrections go the wrong way (0 when right). The error's
+  trend must fall by at least 0.2 % of Tref and VCTRL, sampled half a period after each REF
+  edge, must rise by at least 0.2 mV. A smaller trend counts as wrong;
+- power_mw over the last five cycles, locked at 4.0 GHz.
+
+A slip or a wrong sign exits non-zero after the figures are printed. The bench's output names
+the run of every figure on plain lines ("settling run (...)", "ten cycles (...)"), which
+signoff does not read. Figures of the settling run start with settle_, of the ten cycles with
+ten_, and settled_err_pct and agree_err_pct follow the settling line.
+
+### Runs with RGV/RGP at 1.6k in the VCO cell and the bias core 4x wider
+Runs of `signoff sim signoff/pennant.toml loop --corner C --out build/loop/l2_C2`, three side
+by side on 8 cores, with the other cells as they stood at 22:05 (dac7 was being edited
+meanwhile). The ss run is the whole loop (schematic throughout). tt and ff are the two-run form,
+the settling run partly stand-in (oscillator, divider, DAC, buffer, comparators) and the ten
+cycles schematic.
+
+| | tt | ff | ss (whole loop) |
+|---|---|---|---|
+| run | build/loop/l2_tt2 | build/loop/l2_ff2 | build/loop/l2_ss2 |
+| band, VCTRL at lock | 3, 0.395 V | 5, 0.322 V | 0, 0.268 V |
+| Kvco, Kvco/f | 3.107 GHz/V, 0.777 /V | 3.863 GHz/V, 0.966 /V | 3.049 GHz/V, 0.762 /V |
+| pump UP / DN | 22.59 / 22.55 uA | 30.52 / 30.53 uA | 17.44 / 17.09 uA |
+| stand-in: f, slope at 0.35 V, curvature | 3.858 GHz, 3.179 GHz/V, -0.797 GHz/V^2 | 4.108 GHz, 3.788 GHz/V, -1.340 GHz/V^2 | |
+| divider delay: transistors, stand-in | 81.4 ps, 80.0 ps | 60.8 ps, 59.4 ps | |
+| settled_err_pct (limit 2) | 0.535 % (settling run) | 0.558 % (settling run) | 0.526 % |
+| agree_err_pct (limit 20) | 2.22 % (settling run) | 1.92 % (settling run) | 14.14 % |
+| ten cycles: start error, change | 5.21 %, -3.10 % of Tref | 5.34 %, -4.39 % of Tref | |
+| ten cycles: VCTRL change | +3.28 mV | +1.78 mV | |
+| ten_slips, ten_wrong_sign | 0, 0 | 0, 0 | |
+| power_mw (limit 20 at tt) | 4.73 mW (ten cycles) | 6.48 mW (ten cycles) | 2.91 mW |
+| CPU: blocks, settling, ten cycles | 209, 238, 261 s | 292, 263, 365 s | 182 s blocks, 132 s start, 1067 s loop |
+| CPU total | 708 s (11.8 min) | 919 s (15.3 min) | 1381 s (23.0 min) |
+
+The earlier runs (build/loop/l2_tt and l2_ff from 21:45, l2_ss from 21:20, dac7 before its
+last edit) gave the same figures at tt and ff to within 0.01 % of Tref in settled_err_pct,
+0.08 % in agree_err_pct and 0.01 mW, in 746 s (tt) and 955 s (ff). ss, with its open-loop run
+still 6 ns past SETTLE, gave 0.160 %, 9.25 % and 2.91 mW in 1516 s. Between the two ss runs
+both the DAC's edit and the longer open-loop run changed. Kvco at the same band moved from 3.136
+to 3.049 GHz/V, which the open-loop run can't do, so the DAC's edit moved at least the
+oscillator; which change moved the agreement from 9.25 to 14.14 % was not separated.
+
+In both ten-cycle runs the error falls every cycle (tt from 5.21 to 2.17 % of Tref, ff from
+5.34 to 1.15 %) while VCTRL first rises by 3.7 mV (tt) and 3.6 mV (ff) and then eases back as
+the error shrinks, so the fitted trend of VCTRL stays positive. The settling runs agree closely
+with the model because the stand-in oscillator has no delay and the model's linear Kvco is
+taken at the lock point of the same quadratic. The whole loop at tt and ff gave 7.52 % and
+2.21 % in the last CI run (below), with the VCO cell and bias before that change.
+
+### No REF and FB pair in the open loop's window
+The first two-run attempts at tt and ff (the new VCO cell and bias, dac7 as it stood then)
+stopped before the ten cycles with "the open loop gave no REF and FB edge within half a period
+of each other from 8 to 14 ns (1 REF, 1 FB)". The open-loop run that precedes the snapshot has REF's edges at 2 ns + k Tref, and FB's
+phase against them is whatever the rings' start-up leaves. In the later runs FB came at 3.34,
+7.33 and 11.33 ns (tt) and 3.36, 7.35 and 11.36 ns (ss), 1.33 ns after REF's edge at 10 ns, so
+a start-up some 0.7 ns later puts the first pair past 14 ns. The failed runs' folders were
+overwritten, so the FB edges of that cell set are not recorded. Fix: the ten cycles' start now
+holds the detector in reset and needs no pair at all, and the whole loop's open-loop run (ss)
+runs 10 ns past SETTLE instead of 6 ns. Where a pair lies inside the old window, the longer run
+picks the same pair.
+
+## The first runs at every corner (TMAX 2.5 ps)
+These runs are behind the two notes that follow; the tables above supersede their figures.
 Tree of 16:09 for tt and ff, 16:59 for ss (other blocks' owners were editing cells in the same
 tree; each run took the cells as they stood when it started, so the edits of dac7, div_tspc23,
 cp and pfd made between 17:13 and 17:36 are in none of these runs):
@@ -122,8 +220,9 @@ transistors 0.91 % of Tref): the model's oscillator is the open-loop measurement
 A model with a linear pump at the lock voltage's currents would have pushed UP with about
 18 uA here, 1.6 times the transistors' 11.4 uA.
 
-## Every corner in the clean-clone CI run
-The step went back to 5 ps at tt and ss and stays 2.5 ps at ff only (pennant/blocks.py,
+## The whole loop at every corner in the last clean-clone CI run
+These are the last whole-loop figures at tt and ff, with the VCO cell and bias before the
+change above. The step went back to 5 ps at tt and ss and stays 2.5 ps at ff only (pennant/blocks.py,
 `tmax`), because 2.5 ps cost 1.5x at tt and ss and the ff stop is the only reason for it. In the
 clean-clone CI run of `.ci/run` (schematic, with the new pump ladder, the detector's reset
 pulse, the DAC's reference copies and the divider's latch fix) the loop locked at every corner:

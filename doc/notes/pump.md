@@ -86,17 +86,25 @@ C2 by name.
 
 ### Bias: `signoff sim signoff/pennant.toml func_bias --corner C -j 1`
 Copy A from a 100 ps supply ramp, copy B from a 2 us ramp; each ICPREF loaded by the pump.
+Runs build/pump/bias4x_C, with the core four times wider (Nn1 8, Nn2 32, Np3 and Np4 8 fins,
+Rs 1825 Ohm, 40 uA at tt). The 2-fin core's figures follow in brackets where they differ.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| NBIAS mirror, A / B (uA) | 10.16 / 10.16 | 9.37 / 9.37 | 10.82 / 10.82 |
-| PBIAS mirror, A / B (uA) | 10.32 / 10.32 | 9.68 / 9.68 | 10.88 / 10.88 |
-| ICPREF (uA) | 11.21 | 8.98 | 14.72 |
-| ICPREF x rscale x 0.7 V/VDD (uA) | 11.21 | 11.34 | 11.21 |
-| start-up after the fast ramp (ns, to 90 %) | 0.69 | 1.03 | 0.62 |
-| bias power, own supply (uW) | 21.3 | 18.2 | 24.8 |
-| with EN low: supply current (uA) | 0.0015 | 0.044 | 0.0001 |
+| NBIAS mirror, A / B (uA) | 10.15 / 10.15 (10.16) | 9.36 / 9.36 (9.37) | 10.82 / 10.82 |
+| PBIAS mirror, A / B (uA) | 10.31 / 10.31 (10.32) | 9.67 / 9.67 (9.68) | 10.88 / 10.88 |
+| ICPREF (uA) | 11.20 (11.21) | 8.97 (8.98) | 14.71 (14.72) |
+| ICPREF x rscale x 0.7 V/VDD (uA) | 11.20 | 11.33 | 11.20 |
+| start-up after the fast ramp (ns, to 90 %) | 0.48 (0.69) | 0.41 (1.03) | 0.43 (0.62) |
+| bias power, own supply (uW) | 64.9 (21.3) | 57.7 (18.2) | 72.8 (24.8) |
+| with EN low: supply current (uA) | 0.0030 (0.0015) | 0.080 (0.044) | 0.0004 (0.0001) |
 | func_ok | 1 | 1 | 1 |
+
+The core is four of the interface's 2-fin, 10 uA diodes in parallel, so every consumer sees
+the same NBIAS and PBIAS, and the mismatch of Nn1, Nn2, Np3 and Np4 moves the current half as
+much (about 53 % a sigma at -40 C with 2 fins, doc/notes/dac7.md). Eight times wider was tried
+first: the disabled supply current at ss reached 0.128 uA, past the deck's 0.1 uA, from the
+leakage of Nn2 and Np4.
 
 ICPREF's R-free part moves 1.1 % over the corners, so Icp*R1 moves with VDD only (+-5 %).
 
