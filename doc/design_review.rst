@@ -104,9 +104,11 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - high
      - About 400 transistors, 300 ns from the lock state, each bench only its own points; the
        loop bench prints its CPU time.
-     - the loop bench's ``cpu_loop_s`` and ``cpu_blocks_s``: 27.0 to 33.1 minutes for the 300 ns
-       run at tt over three runs, over its 25-minute target (listed as ``loop_cpu``);
-       doc/notes/cpu.md.
+     - the loop bench's printed CPU by part: the whole loop at ss 1381 CPU-s (build/loop/l2_ss2,
+       over its 20-minute target, ``loop_cpu``); tt and ff, whose whole loop took 37.6 and 48.9
+       minutes, take the specification's two-run form (stand-in oscillator and divider for the
+       settling, ten transistor cycles from lock): 708 and 919 CPU-s (build/loop/l2_tt2,
+       l2_ff2); doc/notes/cpu.md.
      - exists
    * - R10
      - A model whose tables stop at the window extrapolates full pump current where the

@@ -148,10 +148,8 @@ class Bench(blocks.Blocks):
             code = other
         return code, seen
 
-    def lock_point(self, band):
-        """Lock voltage and Kvco from one run at VPRE and 50 mV to either side."""
-        volts = [VPRE - 0.05, VPRE, VPRE + 0.05]
-        freqs = self.vco_sweep(band, DAC_MID, volts)
+    def lock_curve(self, band, volts, freqs):
+        """The quadratic through three levels, the lock voltage nearest VPRE and Kvco there."""
         if not (freqs[0] < freqs[1] < freqs[2]):
             raise BenchError(f"the oscillator's frequency does not rise with VCTRL in band {band}: {freqs}")
         fit = np.polyfit(volts, freqs, 2)
@@ -159,7 +157,13 @@ class Bench(blocks.Blocks):
         if not roots:
             raise BenchError(f"4.0 GHz is not reached in band {band} over VCTRL 0..VDD (fit {freqs})")
         vlock = min(roots, key=lambda r: abs(r - VPRE))
-        kvco = np.polyval(np.polyder(fit), vlock)
+        return fit, vlock, np.polyval(np.polyder(fit), vlock)
+
+    def lock_point(self, band):
+        """Lock voltage and Kvco from one run at VPRE and 50 mV to either side."""
+        volts = [VPRE - 0.05, VPRE, VPRE + 0.05]
+        freqs = self.vco_sweep(band, DAC_MID, volts)
+        _, vlock, kvco = self.lock_curve(band, volts, freqs)
         return vlock, kvco, dict(zip(volts, freqs))
 
     # 2. the pump -----------------------------------------------------------------------
@@ -291,20 +295,7 @@ class Bench(blocks.Blocks):
 
         np.savetxt(self.folder / "loop_cycles.csv", np.column_stack([ref[:errors.size], errors, modelled, vctrl_at_ref]),
                    delimiter=",", header="t_ref_s,err_s,model_err_s,vctrl_v", comments="")
-        for code, freq in sorted(seen.items()):
-            print(f"f_ghz_band{code}_at_vpre = {freq / 1e9:.5f}")
-        print(f"band = {band}")
-        for volts, freq in sorted(table.items()):
-            print(f"f_ghz_at_{volts * 1000:.0f}mv = {freq / 1e9:.5f}")
-        print(f"vlock = {vlock:.5f}")
-        print(f"kvco_ghz_per_v = {kvco / 1e9:.5f}")
-        print(f"kvco_over_f = {kvco / F_LOCK:.5f}")
-        print(f"icp_up_ua = {iup * 1e6:.4f}")
-        print(f"icp_dn_ua = {idn * 1e6:.4f}")
-        print(f"r1_ohm = {r1:.6g}")
-        print(f"c1_pf = {c1 * 1e12:.6g}")
-        print(f"c2_pf = {c2 * 1e12:.6g}")
-        print(f"model_bw_mhz = {bw / 1e6:.4f}")
+        operating_point(seen, band, table, vlock, kvco, (iup, idn), (r1, c1, c2), bw)
         print(f"start_err_pct = {errors[0] / TREF * 100:.4f}")
         print(f"cycles = {errors.size}")
         print(f"vctrl_drift_mv = {(vctrl_at_ref[-1] - vctrl_at_ref[0]) * 1000:.4f}")
@@ -331,14 +322,7 @@ class Bench(blocks.Blocks):
             raise BenchError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {windows[-1][1] * 1e9:.3f} ns")
         freqs = [blocks.window_frequency(t, v, self.vdd / 2, start, end, f"{name} at {level:.3f} V")
                  for (start, end), level in zip(windows, volts)]
-        if not (freqs[0] < freqs[1] < freqs[2]):
-            raise BenchError(f"the oscillator's frequency does not rise with VCTRL in band {band}: {freqs}")
-        fit = np.polyfit(volts, freqs, 2)
-        roots = [r.real for r in np.roots(fit - np.array([0, 0, F_LOCK])) if abs(r.imag) < 1e-12 and 0 <= r.real <= self.vdd]
-        if not roots:
-            raise BenchError(f"4.0 GHz is not reached in band {band} over VCTRL 0..VDD (fit {freqs})")
-        vlock = min(roots, key=lambda r: abs(r - VPRE))
-        kvco = np.polyval(np.polyder(fit), vlock)
+        fit, vlock, kvco = self.lock_curve(band, volts, freqs)
 
         # The same delay at every level (each its own CK period) shows that no period is hidden in it.
         ck = measure.crossings(t, v, self.vdd / 2)
@@ -464,20 +448,7 @@ class Bench(blocks.Blocks):
         cpu_ten = self.cpu() - cpu_blocks - cpu_settle
 
         print("form: two runs (settling run with stand-in oscillator and divider, then ten reference cycles on transistors)")
-        for code, freq in sorted(seen.items()):
-            print(f"f_ghz_band{code}_at_vpre = {freq / 1e9:.5f}")
-        print(f"band = {band}")
-        for volts, freq in sorted(table.items()):
-            print(f"f_ghz_at_{volts * 1000:.0f}mv = {freq / 1e9:.5f}")
-        print(f"vlock = {vlock:.5f}")
-        print(f"kvco_ghz_per_v = {kvco / 1e9:.5f}")
-        print(f"kvco_over_f = {kvco / F_LOCK:.5f}")
-        print(f"icp_up_ua = {iup * 1e6:.4f}")
-        print(f"icp_dn_ua = {idn * 1e6:.4f}")
-        print(f"r1_ohm = {r1:.6g}")
-        print(f"c1_pf = {c1 * 1e12:.6g}")
-        print(f"c2_pf = {c2 * 1e12:.6g}")
-        print(f"model_bw_mhz = {bw / 1e6:.4f}")
+        operating_point(seen, band, table, vlock, kvco, (iup, idn), (r1, c1, c2), bw)
         print(f"standin_f_ghz_at_vpre = {self.standin['fnom'] / 1e9:.5f}")
         print(f"standin_kvco_ghz_per_v_at_vpre = {self.standin['kvco'] / 1e9:.5f}")
         print(f"standin_kcurve_ghz_per_v2 = {self.standin['kcurve'] / 1e9:.5f}")
@@ -562,6 +533,24 @@ class Bench(blocks.Blocks):
         print(f"r10_agree_pct = {measure.agreement_pct(errors, modelled, errors[0]):.4f}")
         print(f"r10_cpu_s = {self.cpu():.1f}")
 
+
+def operating_point(seen, band, table, vlock, kvco, pump, filter_values, bw):
+    """Print the lock point that both forms of the bench share."""
+    for code, freq in sorted(seen.items()):
+        print(f"f_ghz_band{code}_at_vpre = {freq / 1e9:.5f}")
+    print(f"band = {band}")
+    for volts, freq in sorted(table.items()):
+        print(f"f_ghz_at_{volts * 1000:.0f}mv = {freq / 1e9:.5f}")
+    print(f"vlock = {vlock:.5f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.5f}")
+    print(f"kvco_over_f = {kvco / F_LOCK:.5f}")
+    print(f"icp_up_ua = {pump[0] * 1e6:.4f}")
+    print(f"icp_dn_ua = {pump[1] * 1e6:.4f}")
+    r1, c1, c2 = filter_values
+    print(f"r1_ohm = {r1:.6g}")
+    print(f"c1_pf = {c1 * 1e12:.6g}")
+    print(f"c2_pf = {c2 * 1e12:.6g}")
+    print(f"model_bw_mhz = {bw / 1e6:.4f}")
 
 def pll_ports(text):
     """The port names of .subckt pll, continuation lines joined."""

@@ -23,26 +23,26 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `the clean-clone CI run of .ci/run (signoff run signoff/pennant.toml) before the model bench's DAC sweep fix` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run on commit 547bb2e (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.settled_err_pct | at most 2 | 0.73669 % of Tref | tt | met on the schematic | schematic |
-| lock_corners | loop.settled_err_pct | at most 2 | 0.73669 % of Tref | tt | met on the schematic | schematic |
-| model_agreement | loop.agree_err_pct | at most 20 | 12.838 % | ss | met on the schematic | model |
-| power | loop.power_mw | at most 20 | 4.6834 mW | tt | met on the schematic | schematic |
-| fout_low | vco.fmin_ghz | at most 3 | 2.9648 GHz | ff temp=125 | met on the schematic | schematic |
-| fout_high | vco.fmax_ghz | at least 4.5 | 4.5816 GHz | ss temp=125 | met on the schematic | schematic |
-| band_overlap | vco.overlap_pct | at least 30 | 15.1 % of a step | ss temp=-40 | missed on the schematic | schematic |
-| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.4085 % of f | ff temp=125 | missed on the schematic | schematic |
+| lock_typical | loop.settled_err_pct | at most 2 | 0.53497 % of Tref | tt | met on the schematic | schematic |
+| lock_corners | loop.settled_err_pct | at most 2 | 0.55759 % of Tref | ff | met on the schematic | schematic |
+| model_agreement | loop.agree_err_pct | at most 20 | 14.139 % | ss | met on the schematic | model |
+| power | loop.power_mw | at most 20 | 4.726 mW | tt | met on the schematic | schematic |
+| fout_low | vco.fmin_ghz | at most 3 | 2.9343 GHz | ff temp=125 | met on the schematic | schematic |
+| fout_high | vco.fmax_ghz | at least 4.5 | 4.7174 GHz | ss temp=125 | met on the schematic | schematic |
+| band_overlap | vco.overlap_pct | at least 30 | 39.551 % of a step | ss temp=-40 | met on the schematic | schematic |
+| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.36151 % of f | ff temp=125 | missed on the schematic | schematic |
 | ref_spur | spur.ref_spur_dbc | at most -33 | - | - | not measured | schematic |
 | duty | duty.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
 | duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
-| bandwidth | model.bw_mhz | at least 4, at most 7 | - | - | not measured | model |
-| peaking | model.peaking_db | at most 1.5 | - | - | not measured | model |
-| cold_start | model.coldstart_us | at most 5 | - | - | not measured | model |
-| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | - | - | not measured | model |
-| ramp_lol_flags | model.ramp_lol_flags | at most 0 | - | - | not measured | model |
+| bandwidth | model.bw_mhz | at least 4, at most 7 | 6.4737 MHz | ff | met on the schematic | model |
+| peaking | model.peaking_db | at most 1.5 | 1.1017 dB | ss | met on the schematic | model |
+| cold_start | model.coldstart_us | at most 5 | 4.1 us | ss | met on the schematic | model |
+| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 3.5441 % of Tref | ff | met on the schematic | model |
+| ramp_lol_flags | model.ramp_lol_flags | at most 0 | 0 flags | tt | met on the schematic | model |
 | jitter | noise.jitter_ps | at most 5 | - | - | not measured | model |
 | jitter_stretch | noise.jitter_ps | at most 3.5 | - | - | not measured (stretch) | model |
 | vco_fom | noise.vco_fom_db | at most -150 | - | - | not measured (stretch) | schematic |
@@ -55,37 +55,37 @@ Figures from `the clean-clone CI run of .ci/run (signoff run signoff/pennant.tom
 | flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | - | - | not measured | logic |
 <!-- results:end -->
 
-The model rows read 'not measured' above because that run's model bench stopped at ss in its
-DAC sweep (doc/notes/model.md). After the fix, `signoff sim signoff/pennant.toml model` at each
-corner (model on schematic block tables, runs build/bench/model_tt, model_ss, model_ff) met them
-all: bandwidth 4.29..6.30 MHz over N = 12..18 (worst low 4.29 at ss, high 6.30 at ff), peaking
-at most 1.09 dB (ff), cold start at most 4.1 us (ff), ramp peak error at most 2.80 % of Tref
-(ff), and no loss-of-lock flag.
+That run (42 minutes of wall time on 8 cores, 185 CPU-minutes, faults' reruns included) met
+every row it measured except dac_step, which misses at 125 C at every corner (0.36 % of f at
+worst, ff) and is met at -40 C. The loop rows come from two forms of the loop bench. At ss the
+whole transistor loop runs 300 ns after a 10 % phase step (settled 0.53 % of Tref, model
+agreement 14.1 %). At tt and ff, where the whole loop took 38 and 49 minutes, the
+specification's two-run form serves: a settling run with the oscillator and divider as
+stand-ins fitted at the corner (settled 0.53 % and 0.56 %, agreement 2.2 % and 1.9 %), and ten
+reference cycles of the whole transistor loop started in lock, which show no slipped cycle and
+a correction toward lock in the phase error and VCTRL. Power (4.73 mW at tt) comes from those
+ten transistor cycles. doc/notes/loop-corners.md has each run's figures.
 
-In the same run the loop bench also gave, at ss: settled_err_pct 0.344 % and agree_err_pct
-7.36 % (schematic and model against schematic); at tt agree_err_pct was 9.59 %. Rows
-lock_corners and model_agreement stay 'not measured' because the bench's runs stop at ff
-(doc/notes/loop-corners.md); both stand in signoff/pending.
-
-The lock transient of the whole transistor loop at tt (loop bench, schematic, with the sampled
-model from the same state; drawn by tools/plot_lock.py from the bench's loop_cycles.csv, as
+The lock transient of the whole transistor loop at ss (loop bench, schematic, with the sampled
+model from the same state; drawn by tools/plot_lock.py from that run's loop_cycles.csv, as
 `make lock` does):
 
-![lock transient](doc/img/lock_tt.png)
+![lock transient](doc/img/lock_ss.png)
 
 ## Status
 
-The whole loop, every analog block as transistors, reaches and holds lock at tt, ss and ff
-(rows `lock_typical` and `lock_corners`, loop bench, schematic). The control logic calibrates
-and tracks the loop around the sampled model (logic bench, every case passing), and the model
-bench takes its tables from block runs at each corner and both temperature ends for the
-bandwidth, peaking, cold-start and ramp rows. The vco and dac benches measure every corner at
--40 and 125 C. Three planted faults (logic, pump mirror, DAC segment) are each caught by their
-bench. What is not met or not built yet stands in `signoff/pending`, each row with its reason
-and best figure, and CI prints it: among them the band overlap at ss, the DAC's step at 125 C,
-the loop bench's CPU time, and the spur, duty, noise and flow benches of the next steps. The
-design review and what covers each finding are in doc/design_review.rst, and the logic's rules
-are in doc/logic.md.
+The whole loop, every analog block as transistors, reaches and holds lock at ss, and at tt and
+ff in the two-run form (rows `lock_typical` and `lock_corners`, loop bench, schematic). The
+control logic calibrates and tracks the loop around the sampled model (logic bench, every case
+passing), and the model bench takes its tables from block runs at each corner and both
+temperature ends for the bandwidth, peaking, cold-start and ramp rows. The vco and dac benches
+measure every corner at -40 and 125 C. Of the four planted faults, three are caught by their
+benches (the logic's loss-of-lock rule, a pump mirror ratio, a band capacitor). The fourth, a
+DAC segment weight, makes negative steps but can't be judged while dac_step fails without it.
+What is not met or not built yet stands in `signoff/pending`, each row with its reason and best
+figure, and CI prints it: among them the DAC's step at 125 C, the whole loop's CPU time at ss,
+and the spur, duty, noise and flow benches of the next steps. The design review and what covers
+each finding are in doc/design_review.rst, and the logic's rules are in doc/logic.md.
 
 ## Running it
 
@@ -96,7 +96,7 @@ GNU make, Icarus Verilog (iverilog, vvp). Python packages (requirements.txt) go 
 
 On a fresh machine, from the project's root:
 
-- the main job, the whole transistor loop locking at tt and its plot: `make lock`
+- the main job, the whole transistor loop locking at ss and its plot: `make lock`
 - the tests, as CI runs them (pytest, then the whole sign-off run): `bash .ci/run`
 
 Other targets: `make func` (every block's standalone functional bench at tt, each must print

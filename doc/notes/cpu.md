@@ -41,16 +41,25 @@ about 42 ns of closed loop up to REF's eleventh edge. The three loop runs togeth
 ss (1381 s, whole loop).
 
 ## The whole of CI
-The same CI run took 3422 s of wall time (57 min, over the 45-minute aim) on 8 cores, set by
-the loop at ff. CPU by bench, as each printed it: pytest 60 s, loop 6946 s, vco 1408 s (six
-runs), dac 819 s (six runs), model 863 s (tt and ff; ss stopped, 342 s in the fixed bench's
-run), logic 33 s, and the faults' reruns 1475 s (dac_segment six runs 732 s, cp_mirror tt and
-ff 706 s, logic 37 s). That is about 11,600 CPU-s (194 CPU-minutes), and about 205 with the
-model bench at ss and cp_mirror's ss rerun, inside the 220 CPU-minute budget: a 2-core machine
-would need about 105 minutes of the 120. With the two-run form at tt and ff and the loop
-figures of the l2 runs in place of the CI run's, the loop bench drops from 6946 to about 3000
-CPU-s, so the same CI would take about 130 CPU-minutes, and its wall time on 8 cores would no
-longer be set by the loop at ff (that is an estimate from these runs; CI has not run it).
+The clean-clone CI run of commit 547bb2e (`bash .ci/run` on a fresh clone with an empty HOME,
+8 cores, timed by /usr/bin/time) took 42 min 9 s of wall time and 11,117 CPU-s (185
+CPU-minutes: 11,075 s user, 42 s system), faults' reruns included. The sign-off's spec check
+took 1683 s of wall time, set by the whole loop at ss, and the faults 758 s after it. CPU by
+bench, as each printed it in that run:
+
+| bench | runs | CPU-s |
+|---|---|---|
+| loop | tt two runs 847 (blocks 299, settling 269, ten cycles 279), ss whole loop 1679 (blocks 271, start 176, loop 1231), ff two runs 1076 (398, 280, 398) | 3602 |
+| vco | six, 190..354 | 1540 |
+| dac | six, 105..310 | 1203 |
+| model | tt 371, ss 310, ff 428 | 1109 |
+| logic, reset | one each | about 40 |
+| pytest | | 69 s of wall |
+
+The faults' reruns (cp_mirror's model bench at three corners, capbank_cross's vco bench and
+dac_segment's dac bench at six points each, the logic fault's bench) make up most of the rest.
+Side by side on 8 cores each run took 5..25 % more CPU than alone (the l2 runs above). A 2-core
+machine would need about 95 minutes of the 120.
 
 ## How it scales
 Linear in the devices (926 in the loop deck, 168 of them the first-cell counter) and in the
@@ -63,6 +72,6 @@ against 80 s at tt), because it cuts the steps at an edge before Newton fails on
 
 ## Where the time could come from
 At ss only a shorter closed loop or fewer devices would bring the whole loop near 20 minutes.
-The error has settled about 180 ns after the step at tt (doc/img/lock_tt.png), so a 240 ns run
+The error has settled about 200 ns after the step at ss (doc/img/lock_ss.png), so a 240 ns run
 would still judge 20 settled cycles and save about a fifth; the plan fixes 300 ns, so this was
 not changed.

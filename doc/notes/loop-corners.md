@@ -92,6 +92,19 @@ with the model because the stand-in oscillator has no delay and the model's line
 taken at the lock point of the same quadratic. The whole loop at tt and ff gave 7.52 % and
 2.21 % in the last CI run (below), with the VCO cell and bias before that change.
 
+### The clean-clone CI run of commit 547bb2e
+The same cells with the finished dac7, in `signoff run` (schematic; tt and ff in the two-run
+form, ss the whole loop; the runs' CPU grew 5..25 % side by side with the other benches):
+
+| | tt | ff | ss (whole loop) |
+|---|---|---|---|
+| band, VCTRL at lock, Kvco/f | 3, 0.395 V, 0.777 /V | 5, 0.322 V, 0.966 /V | 0, 0.268 V, 0.762 /V |
+| settled_err_pct | 0.535 % (settling run) | 0.558 % (settling run) | 0.526 % |
+| agree_err_pct | 2.22 % (settling run) | 1.92 % (settling run) | 14.14 % |
+| ten_slips, ten_wrong_sign | 0, 0 | 0, 0 | |
+| power_mw | 4.73 mW (ten cycles) | 6.48 mW (ten cycles) | 2.91 mW |
+| CPU total | 847 s | 1076 s | 1679 s |
+
 ### No REF and FB pair in the open loop's window
 The first two-run attempts at tt and ff (the new VCO cell and bias, dac7 as it stood then)
 stopped before the ten cycles with "the open loop gave no REF and FB edge within half a period
@@ -220,7 +233,7 @@ transistors 0.91 % of Tref): the model's oscillator is the open-loop measurement
 A model with a linear pump at the lock voltage's currents would have pushed UP with about
 18 uA here, 1.6 times the transistors' 11.4 uA.
 
-## The whole loop at every corner in the last clean-clone CI run
+## The whole loop at every corner in the clean-clone CI run of ffa1f57
 These are the last whole-loop figures at tt and ff, with the VCO cell and bias before the
 change above. The step went back to 5 ps at tt and ss and stays 2.5 ps at ff only (pennant/blocks.py,
 `tmax`), because 2.5 ps cost 1.5x at tt and ss and the ff stop is the only reason for it. In the

@@ -49,11 +49,18 @@ after its lock flag, with that ICP code's measured current. Cold start and the r
 pennant_ctrl in Icarus around the plant on the same tables (pennant/closedloop.py): cold start
 at N = 12, 16, 18 at both ends, the ramp at N = 16 from -40 to 125 C and back, 1 ms each way.
 
-| corner (run) | bandwidth | peaking | cold start | ramp error | LOL flags |
+In the clean-clone CI run of commit 547bb2e (model on schematic tables; the VCO cell's slope
+resistors 1.6 kOhm, the bias core 4x, the segmented dac7, the measured preset and detector
+reset):
+
+| corner | bandwidth | peaking | cold start | ramp error | LOL flags |
 |---|---|---|---|---|---|
-| tt (tt9) | 4.85..6.43 MHz | 0.98 dB | 2.95 us | 0.05 % | 0 |
-| ss (ss3) | 4.56..5.43 MHz | 1.10 dB | 3.72 us | 2.86 % | 0 |
-| ff (ff2) | 5.82..7.32 MHz | 1.04 dB | 3.78 us | 2.50 % | 0 |
+| tt | 5.27..6.02 MHz | 0.93 dB | 2.95 us | 0.05 % | 0 |
+| ss | 4.66..5.42 MHz | 1.10 dB | 4.10 us | 0.06 % | 0 |
+| ff | 5.75..6.47 MHz | 1.05 dB | 3.40 us | 3.54 % | 0 |
+
+The first runs of this bench (tt9, ss3, ff2, before the loop-gain count moved to the lock's
+side) gave 4.85..6.43, 4.56..5.43 and 5.82..7.32 MHz.
 
 The ICP code the calibration picks moves between 2 and 3 from one N to the next at tt, which
 spreads the bandwidth over 4.85..6.43 MHz there.
