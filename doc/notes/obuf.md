@@ -127,7 +127,85 @@ over the table above).
    4e9 and "dutyin=0.5"; the second run failed. Fix: one --at per parameter
    (`--at fin=3e9 --at dutyin=0.4`).
 
+## Duty bench (row duty)
+
+The duty bench (`python -m pennant.dutybench`, bench `duty` in signoff/pennant.toml) runs
+vco_out, obuf and dcc together into the 50 fF pin, so the row sees the whole output path from
+the ring's tap. Ring A's third stage is replaced by two trapezoid sources at the tap's common
+mode and swing (0.5 V, 0.3 V peak-to-peak, as the nocg and npf benches use), each behind 2 kOhm
+(about a ring cell's output) with the ring node's 4 um route. INN is the complement of INP, so
+the differential input crosses zero exactly dutyin of a period apart. Each ramp takes a fifth of
+the period, since a ring tap is nearly a sine. Every output carries its next stage. CK drives
+the divider's first cell held at /2 with the second cell's clock pins on its output (the vco
+bench's loads, doc/notes/vco.md), obuf's input and its 15 um route. CKB has its 5 um route,
+TRIM its 5 um route, and CLK_OUT the 50 fF pin and a 20 um route (as in func_obuf).
+
+The run starts from the operating point, where vco_out's self-biased inverters hold CK near
+mid-supply and the integrator sits between its rails, as in the whole PLL before the rings
+start. The transient lasts 200 ns (250 ns at ss) with a 2 ps largest step. The judged duty_pct
+is the mean duty of the pin over the last 30 ns (rising to falling crossing of VDD/2, whole
+cycles only). It is only printed when the corrector has settled: settle_ns (the end of the last
+cycle more than 0.5 % from that figure) must fall before the last 30 ns, and the two halves of
+that window must agree within 0.1 %. Otherwise the bench fails. The source's own duty
+(duty_in_pct, measured on the source nodes by the same code) must read dutyin within 0.2 % and
+its rate fout within 0.1 %, or the bench fails. duty_tap_pct is the duty at vco_out's input pins
+behind the source impedance, and duty_ck_pct is CK's duty, which is the duty before correction
+that obuf receives.
+
+signoff runs the command once for every fout and dutyin of the row, four runs a corner, each in
+its own folder with $SIGNOFF_FOUT and $SIGNOFF_DUTYIN set (the header carries them as .params
+too). `signoff sim signoff/pennant.toml duty --corner tt` runs all four, and `--at fout=3e9 --at
+dutyin=0.4` runs one. The measurement code has its own tests (tests/test_dutybench.py): known
+duty at 40 and 60 %, a known skew between the edges in both signs, an inverted clock (swapped
+edges reads 60 for 40), a truncated waveform, a stuck clock, a missing or extra edge, and the
+settling time from either side.
+
+### Figures (schematic, bench duty)
+Runs `signoff sim signoff/pennant.toml duty --corner tt -j 3 --out build/duty/d2_tt` and
+`... --corner ss,ff -j 3 --out build/duty/d3_ssff`, three runs side by side on 8 cores.
+
+| corner | fout | dutyin | duty_pct | duty_tap_pct | duty_ck_pct | settle_ns | trim_v | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 GHz | 0.4 | 49.886 | 39.735 | 46.840 | 19.1 | 0.2664 | 94.6 |
+| tt | 4.5 GHz | 0.4 | 49.900 | 39.799 | 46.912 | 28.6 | 0.2584 | 108.7 |
+| tt | 3.0 GHz | 0.6 | 49.896 | 60.265 | 53.628 | 16.8 | 0.2352 | 99.9 |
+| tt | 4.5 GHz | 0.6 | 49.904 | 60.200 | 53.285 | 41.7 | 0.2385 | 99.9 |
+| ss | 3.0 GHz | 0.4 | 49.865 | 39.831 | 46.305 | 33.8 | 0.2357 | 132.9 |
+| ss | 4.5 GHz | 0.4 | 49.956 | 39.865 | 46.511 | 42.8 | 0.2275 | 144.1 |
+| ss | 3.0 GHz | 0.6 | 49.905 | 60.169 | 53.389 | 38.2 | 0.1979 | 127.9 |
+| ss | 4.5 GHz | 0.6 | 49.974 | 60.135 | 52.610 | 50.0 | 0.2044 | 134.7 |
+| ff | 3.0 GHz | 0.4 | 49.916 | 39.562 | 47.216 | 12.5 | 0.2836 | 100.8 |
+| ff | 4.5 GHz | 0.4 | 49.887 | 39.684 | 47.194 | 18.8 | 0.2762 | 106.4 |
+| ff | 3.0 GHz | 0.6 | 49.919 | 60.435 | 53.782 | 15.8 | 0.2569 | 105.4 |
+| ff | 4.5 GHz | 0.6 | 49.895 | 60.315 | 53.675 | 32.6 | 0.2586 | 116.0 |
+
+Every point meets the row (49.865..49.974 % against 47.5..52.5 %). The systematic error is
+-0.14 % at worst, inside the 1 % budget. The 12 runs take 1371 CPU-s (about 23 CPU-minutes),
+at most 144 s a run. duty_in_pct read 40.000 and 60.000 in every run.
+
+Two further runs were made outside signoff from a copy of a point's header and cells, with the
+bench's code and one value changed in the running module (scratch folders under build/duty,
+schematic, not committed):
+
+| case | change | duty_pct | settle_ns | cpu_s |
+|---|---|---|---|---|
+| tt, 3.0 GHz, 0.4 | largest step 1 ps | 49.889 (49.886 at 2 ps) | 19.8 | 173.8 |
+| ss, 4.5 GHz, 0.6 | largest step 1 ps | 49.977 (49.974 at 2 ps) | 50.0 | 216.1 |
+| ss, 4.5 GHz, 0.6 | start with TRIM at VDD and the first stage's output at 0 V (.ic), 500 ns | 49.974 | 186.8 | 244.2 |
+
+So the 2 ps step moves the figure by 0.003 %. From the integrator at its rail the corrector
+takes 187 ns at ss, against 50 ns from the operating point, and ends at the same duty.
+
+Note that vco_out already pulls a 40 % tap to about 47 % at CK and a 60 % tap to about 53 %.
+Its inverters are AC-coupled and biased at their own trip point through Rf, so the mean of each
+gate settles where the output's mean equals it, and a slow tap edge then crosses the trip point
+off its middle. The corrector therefore trims only about 3 to 4 % here. func_obuf still shows
+that obuf and dcc alone correct CK at 40 and 60 % (table above).
+
 ## Unmet, not run, or open
+- Not run on the duty bench: wire_scale 2, the temperature crossings, and the mismatch run
+  (bench duty_mc, row duty_mismatch, not built). The tap's common mode and swing are fixed at
+  the typical ring's values at every corner, not taken from the VCO at that corner.
 - Not run: the mismatch run (delvtrand seeds; the specification's duty row covers it), the
   other temperature crossings (only ss at -40 C was run, above), supply steps, jitter of the
   trim stage (its slow X ramps add noise; no estimate made), and the block inside the loop deck.
@@ -137,9 +215,9 @@ over the table above).
 - The bench's control-section meas lines print their intermediate values (trx, tfx, trl, try,
   iavg) as `name = number`; signoff shows them in its summary line. No row reads func_obuf, but
   they are noise in that line.
-- The duty measuring code is checked inside the bench only (CK's known duty, both orders, and
-  missing crossings fail meas_ok); there is no separate pytest case for it here (tests/ is not
-  among this block's files).
+- func_obuf's own duty measuring code (in the deck's control section) is checked inside that
+  bench only (CK's known duty, both orders, and missing crossings fail meas_ok). The duty bench's
+  measurement is Python with pytest cases (tests/test_dutybench.py).
 - A large start error leaves the loop slow where obuf's trim curve is flat (TRIM above about
   0.4 V): 145 ns from a cold start at tt. Inside the 1 us goal, but a clamp on TRIM's top
   would shorten it; not built.
