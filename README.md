@@ -23,7 +23,7 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `the clean-clone CI run of .ci/run on commit 547bb2e (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run on commit 4de08a4 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Figures from `the clean-clone CI run of .ci/run on commit 547bb2e (signoff run s
 | band_overlap | vco.overlap_pct | at least 30 | 39.551 % of a step | ss temp=-40 | met on the schematic | schematic |
 | dac_step | dac.step_pct | at least 0, at most 0.3 | 0.36151 % of f | ff temp=125 | missed on the schematic | schematic |
 | ref_spur | spur.ref_spur_dbc | at most -33 | - | - | not measured | schematic |
-| duty | duty.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
+| duty | duty.duty_pct | at least 47.5, at most 52.5 | 49.865 % | ss dutyin=0.4 fout=3000000000.0 | met on the schematic | schematic |
 | duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
 | bandwidth | model.bw_mhz | at least 4, at most 7 | 6.4737 MHz | ff | met on the schematic | model |
 | peaking | model.peaking_db | at most 1.5 | 1.1017 dB | ss | met on the schematic | model |
@@ -55,16 +55,18 @@ Figures from `the clean-clone CI run of .ci/run on commit 547bb2e (signoff run s
 | flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | - | - | not measured | logic |
 <!-- results:end -->
 
-That run (42 minutes of wall time on 8 cores, 185 CPU-minutes, faults' reruns included) met
-every row it measured except dac_step, which misses at 125 C at every corner (0.36 % of f at
-worst, ff) and is met at -40 C. The loop rows come from two forms of the loop bench. At ss the
+That run (45 minutes of wall time on 8 cores, with another worker's simulations on up to three
+of them for part of it, and 198 CPU-minutes, faults' reruns included) met every row it measured
+except dac_step, which misses at 125 C at every corner (0.36 % of f at worst, ff) and is met at
+-40 C. The duty row holds 49.87..49.97 % at the pin over every corner, both frequencies and both
+input duties (doc/notes/obuf.md). The loop rows come from two forms of the loop bench. At ss the
 whole transistor loop runs 300 ns after a 10 % phase step (settled 0.53 % of Tref, model
 agreement 14.1 %). At tt and ff, where the whole loop took 38 and 49 minutes, the
-specification's two-run form serves: a settling run with the oscillator and divider as
-stand-ins fitted at the corner (settled 0.53 % and 0.56 %, agreement 2.2 % and 1.9 %), and ten
-reference cycles of the whole transistor loop started in lock, which show no slipped cycle and
-a correction toward lock in the phase error and VCTRL. Power (4.73 mW at tt) comes from those
-ten transistor cycles. doc/notes/loop-corners.md has each run's figures.
+specification's two-run form serves: a settling run with the oscillator and divider as stand-ins
+fitted at the corner (settled 0.53 % and 0.56 %, agreement 2.2 % and 1.9 %), and ten reference
+cycles of the whole transistor loop started in lock, which show no slipped cycle and a
+correction toward lock in the phase error and VCTRL. Power (4.73 mW at tt) comes from those ten
+transistor cycles. doc/notes/loop-corners.md has each run's figures.
 
 The lock transient of the whole transistor loop at ss (loop bench, schematic, with the sampled
 model from the same state; drawn by tools/plot_lock.py from that run's loop_cycles.csv, as
@@ -79,7 +81,8 @@ ff in the two-run form (rows `lock_typical` and `lock_corners`, loop bench, sche
 control logic calibrates and tracks the loop around the sampled model (logic bench, every case
 passing), and the model bench takes its tables from block runs at each corner and both
 temperature ends for the bandwidth, peaking, cold-start and ramp rows. The vco and dac benches
-measure every corner at -40 and 125 C. Of the four planted faults, three are caught by their
+measure every corner at -40 and 125 C, and the duty bench drives the output path from ring taps
+of 40 and 60 % duty. Of the four planted faults, three are caught by their
 benches (the logic's loss-of-lock rule, a pump mirror ratio, a band capacitor). The fourth, a
 DAC segment weight, makes negative steps but can't be judged while dac_step fails without it.
 What is not met or not built yet stands in `signoff/pending`, each row with its reason and best
@@ -113,7 +116,7 @@ reset test), `make logic` (the logic bench around the model), `make readme` (thi
 | benches/func/ | standalone functional decks, one per block, run in both directions |
 | benches/behav/ | bench-only behavioural stand-ins used to close the first loop |
 | rtl/ | the control logic pennant_ctrl (SystemVerilog), doc/logic.md |
-| pennant/ | loop, vco, dac and model benches, shared block measurements (blocks.py), sampled loop model (model.py, plant.py), the logic's cocotb harness (cosim.py) and closed-loop cases (closedloop.py), measurement code, netlist reading |
+| pennant/ | loop, vco, dac, duty and model benches, shared block measurements (blocks.py), sampled loop model (model.py, plant.py), the logic's cocotb harness (cosim.py) and closed-loop cases (closedloop.py), measurement code, netlist reading |
 | tests/ | pytest cases for the measurement code, the model and the netlist reading; the logic bench's cases (tests/logic/); the Icarus reset test (tests/reset/); model cases (tests/cases/); planted faults (tests/faults/) |
 | signoff/ | sign-off configuration, the locked limits' copy, and the pending list |
 | doc/ | interfaces, design review, design notes (doc/notes/), plots |

@@ -61,6 +61,12 @@ dac_segment's dac bench at six points each, the logic fault's bench) make up mos
 Side by side on 8 cores each run took 5..25 % more CPU than alone (the l2 runs above). A 2-core
 machine would need about 95 minutes of the 120.
 
+The next clean-clone CI run, of commit 4de08a4 with the duty bench added, took 45 min 16 s of
+wall time and 11,890 CPU-s (198 CPU-minutes). Another worker's simulations shared the machine
+on up to three cores for about its first half, which stretched its spec check to 1893 s. The
+duty bench added 1284 CPU-s (twelve runs of 92..128 s); the loop took 845 / 1586 / 1054 s at
+tt / ss / ff.
+
 ## How it scales
 Linear in the devices (926 in the loop deck, 168 of them the first-cell counter) and in the
 steps, at about 12 to 14 us a device a step. Halving TMAX costs 1.3x on an oscillator deck at
