@@ -1,12 +1,4 @@
-* dcc: duty-cycle corrector of Pennant-clock. Senses CLK_OUT at the pin, averages it against a
-* mid-supply replica and integrates the difference onto TRIM (read by obuf's trim stage).
-* Sense: SP = 0.8*avg(CLK_OUT) + 0.2*VDD through a 1:4 ratio and CF (2 ns). Replica:
-* REF = 0.6*VDD from a 2:3 ratio, i.e. the value SP has at 50 % duty; both ratios follow
-* rscale alike. The common mode 0.6*VDD leaves the NMOS pair above triode at 0.665 V, 125 C.
-* Integrator: 5-transistor OTA into a PMOS common-source stage with CC as a Miller capacitor
-* (two stages, so the duty error left by the finite gain is small; measured systematic error in
-* doc/notes/obuf.md).
-* Duty high -> SP above REF -> TRIM falls -> obuf's rising edge later -> duty down.
+* dcc: duty-cycle corrector onto obuf's TRIM
 .subckt dcc CLK_OUT TRIM VDD VSS
 * -- sense and replica
 RS1   CLK_OUT SP  {100k*rscale}              $ high: loads the pin with 4 uA at most

@@ -1,14 +1,4 @@
-* div23: static CMOS 2/3 cell of Pennant-clock's feedback divider (cells 1..3 of the chain),
-* acting on CKIN's falling edge (the previous cell's CKOUT = its Q1 falling).
-* Two master-slave flip-flops of transmission-gate latches with weak keepers:
-*   state  : Q1+ = AOI21(MODOUT, P, Q1) = not(Q1 + MODOUT.P)
-*   modulus: MB+ = NAND(Q1, MODIN),       MODOUT = not MB   i.e. MODOUT+ = Q1.MODIN
-* Q1 (= CKOUT) is high for one CKIN period per output period; with MODOUT.P high the next
-* edge keeps Q1 low once more (divide by 3 once per divider cycle), else the cell divides by 2.
-* MODOUT is high for one CKIN period per divider cycle; it changes just after the CKIN edge
-* that ends the previous cell's Q1 high phase, so the previous cell samples it a whole period
-* later (hold is the only race). Static: it holds state at any input rate down to DC.
-* Latch: master transparent while CKIN is high, slave while CKIN is low.
+* div23: static CMOS 2/3 cell of the feedback divider
 .subckt div23 CKIN CKOUT MODIN MODOUT P VDD VSS
 * ---- local clock complement
 Npk   ckb CKIN VDD VDD pmos_lvt l=20n nfin=2   $ drives 8 transmission-gate fins

@@ -1,12 +1,4 @@
-* divext: range extension and output stage of Pennant-clock's feedback divider.
-* Ports: MOD3 (cell 3's MODOUT), N4 (ratio bit 4), MOD2IN (to cell 2's MODIN),
-*        FBIN (cell 1's MODOUT), FB (to the PFD).
-* MOD2IN = MOD3 + not N4: with N4 low, cell 2 sees its modulus input always active and the
-* chain ends at cell 2, so the ratio is 8 + 4 N2 + 2 N1 + N0 (8..15; cell 3 still toggles,
-* its output unused); with N4 high the four cells give 16 + 8 N3 + 4 N2 + 2 N1 + N0.
-* FB = FBIN through two inverters: cell 1's modulus output, one pulse per divider cycle,
-* 2 or 3 CKIN periods wide, retimed by cell 0's output; the buffer isolates the PFD's input
-* and route from the chain.
+* divext: range extension and output stage of the feedback divider
 .subckt divext MOD3 N4 MOD2IN FBIN FB VDD VSS
 Npi   m3b MOD3 VDD VDD pmos_lvt l=20n nfin=1   $ at most fin/8: minimum devices
 Nni   m3b MOD3 VSS VSS nmos_lvt l=20n nfin=1

@@ -1,21 +1,4 @@
-* nocg: non-overlapping three-phase clock generator for the N-path filter.
-* From the ring's taps (PHk at k*60 degrees, low-swing differential ring levels) it makes three
-* 1/3-duty full-swing pulses S0, S1, S2 (high 0..120, 120..240, 240..360 degrees) and their
-* complements SB0..SB2 for the filter's transmission gates.
-*   Qk = tap k squared (k = 0, 2, 4): AC coupling (the ring's common mode is not the inverter's
-*        trip point) into a self-biased inverter, then one more inverter; Qk rises with PHk.
-*   S0 = NOR(S2, Q2)   S1 = NOR(S0, Q4)   S2 = NOR(S1, Q0)   SBk = NOT Sk
-* Each pulse ends on a ring edge (S0 when Q2 rises at 120 degrees, through the NOR's parallel
-* NMOS: fast) and the next starts only after its predecessor has fallen through the threshold
-* of a higher-threshold PMOS (series pull-up: one gate delay later). So the pulses never
-* overlap by construction, the gap is a gate delay (ps, not a share of the period), and every
-* pulse is 120 degrees less one gap: its width comes from rising ring edges 120 degrees apart,
-* whatever the squarers' duty. SBk lags Sk by one inverter, which the NOR's delay covers: the
-* gap is counted from the later of Sk/SBk turning gate k off to the earlier turning gate k+1 on.
-* The NOR loop can't run on its own: Q0, Q2, Q4 (50 % duty, 120 degrees apart) are never all
-* low, so one NOR is always held low.
-* PH1, PH3, PH5 are not needed; each carries a passive dummy equal to a squarer's input so all
-* six ring taps are loaded alike.
+* nocg: non-overlapping three-phase clock for the N-path filter
 .subckt nocg PH0 PH1 PH2 PH3 PH4 PH5 S0 S1 S2 SB0 SB1 SB2 VDD VSS
 
 * ---- three tap squarers (identical) ------------------------------------------------------

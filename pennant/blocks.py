@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +41,15 @@ STANDINS = {"pfd": "pfd.sp", "cp": "cp.sp", "vco": "vco.sp", "divider": "divider
 
 class BlockError(Exception):
     """A block measurement can't establish its figures."""
+
+
+def run_bench(main, name, *errors):
+    """A bench's entry: a failure it knows prints its reason and exits 1."""
+    try:
+        sys.exit(main())
+    except (BlockError, measure.MeasureError, spice.SpiceError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def environment(name):

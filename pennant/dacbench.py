@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -304,8 +303,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BlockError, DacError, spice.SpiceError, measure.MeasureError) as error:
-        print(f"dac bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_bench(main, "dac", DacError)

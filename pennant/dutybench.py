@@ -1,11 +1,10 @@
 """The duty bench: vco_out, obuf and dcc into the 50 fF pin, from ring taps of known duty."""
 
 import os
-import sys
 
 import numpy as np
 
-from . import measure, spice
+from . import blocks, measure, spice
 from .blocks import OPTIONS, PIN_LOAD, BlockError, Blocks, dcc, obuf, routes
 from .vcobench import CK_LOADS
 
@@ -192,8 +191,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BlockError, DutyError, measure.MeasureError, spice.SpiceError) as error:
-        print(f"duty bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_bench(main, "duty", DutyError)

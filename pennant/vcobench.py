@@ -2,9 +2,8 @@
 
 import math
 import os
-import sys
 
-from . import measure, spice
+from . import blocks, measure, spice
 from .blocks import (DAC_MID, OPTIONS, PIN_LOAD, VC_C, VC_R, BlockError, Blocks, bias, dac7, dcc, ic_lines, obuf,
                      routes, tmax, vco, vctrl_pwl, window_frequency)
 
@@ -279,8 +278,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BlockError, TableError, measure.MeasureError, spice.SpiceError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_bench(main, "vco", TableError)

@@ -145,3 +145,21 @@ def test_step_follows_the_run_process(monkeypatch):
     assert blocks.tmax() == 2.5e-12
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     assert blocks.tmax() == 5e-12
+
+
+def test_run_bench_exits_one_on_a_known_failure(capsys):
+    def failing():
+        raise blocks.BlockError("no edge")
+
+    with pytest.raises(SystemExit) as stop:
+        blocks.run_bench(failing, "dac")
+    assert stop.value.code == 1
+    assert "dac bench failed: no edge" in capsys.readouterr().err
+
+
+def test_run_bench_passes_other_errors_and_exits_zero_on_success():
+    with pytest.raises(SystemExit) as stop:
+        blocks.run_bench(lambda: None, "vco")
+    assert stop.value.code is None
+    with pytest.raises(KeyError):
+        blocks.run_bench(lambda: {}["missing"], "vco")

@@ -79,3 +79,19 @@ than 0.5 %), power_uw (VDD supply over the last ncyc cycles), trim_v (TRIM's mea
 start). Defaults: 4.0 GHz, 50 %; the four duty cases are --at fin=3e9 (or 4.5e9) --at dutyin=0.4 (or
 0.6). trim0 and o1_0 set the start; --at trim0=0.247 --at o1_0=0.341 is the settled state at tt, 4.0
 GHz.
+
+## func_wcomp (benches/func/wcomp.sp)
+VCTRL: a bench PWL source through 10 kOhm onto 3.2 pF (the loop filter's C2), then through a
+100 Ohm route resistor (Rkick) into the pin. It ramps slowly (0.5 mV a clock) through +-20 mV
+around each threshold and fast in between: 0.20 -> 0.50 -> 0.20 V. CLK: a 250 MHz bench
+pulse with 40 ps edges through 100 Ohm. Each output drives a logic input (a 2-fin inverter)
+and 2 fF. Trip points are VCTRL when the output crosses VDD/2; resolution 0.5 mV. All VCTRL
+levels scale with VDD/0.7 V, as the thresholds do.
+Kickback: charge through Rkick (its voltage over 100 Ohm, integrated) in the evaluation half
+(CLK high) and in the reset half of one period, at three VCTRL levels (about 0.25, 0.43 and
+0.49 V); the net charge of a period is the sum of the two.
+func_ok: the four trips measured, VC_LO high and VC_HI low at 0.20 V, both low at 0.35 V,
+VC_HI high and VC_LO low at 0.50 V, each hysteresis 5..15 mV, each threshold centre within
+10 mV of VH and VL (0.43 V and 0.27 V at 0.7 V; ratios of VDD, so 0.95 of that at ss).
+cshunt: 1 fF from every node (numerical aid, about one wire load); with none or 0.1 fF ngspice
+stops with a time step too small at some latch decisions

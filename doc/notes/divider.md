@@ -192,3 +192,25 @@ Cost in top frequency: at ff, -40 C, N = 17, both the old divider (from the last
 the new one count 17 exactly at 12 GHz (fb_width_ps 164.6 and 164.5). The hold adds no load to
 cell 0's clocked nodes and the tap adds 2 gate fins on ck1, so no loss was seen at the highest
 rate tried; the top rate itself was not searched.
+
+## How div23 works (ip/div23.sp)
+acting on CKIN's falling edge (the previous cell's CKOUT = its Q1 falling).
+Two master-slave flip-flops of transmission-gate latches with weak keepers:
+  state  : Q1+ = AOI21(MODOUT, P, Q1) = not(Q1 + MODOUT.P)
+  modulus: MB+ = NAND(Q1, MODIN),       MODOUT = not MB   i.e. MODOUT+ = Q1.MODIN
+Q1 (= CKOUT) is high for one CKIN period per output period; with MODOUT.P high the next
+edge keeps Q1 low once more (divide by 3 once per divider cycle), else the cell divides by 2.
+MODOUT is high for one CKIN period per divider cycle; it changes just after the CKIN edge
+that ends the previous cell's Q1 high phase, so the previous cell samples it a whole period
+later (hold is the only race). Static: it holds state at any input rate down to DC.
+Latch: master transparent while CKIN is high, slave while CKIN is low.
+
+## How divext works (ip/divext.sp)
+Ports: MOD3 (cell 3's MODOUT), N4 (ratio bit 4), MOD2IN (to cell 2's MODIN),
+       FBIN (cell 1's MODOUT), FB (to the PFD).
+MOD2IN = MOD3 + not N4: with N4 low, cell 2 sees its modulus input always active and the
+chain ends at cell 2, so the ratio is 8 + 4 N2 + 2 N1 + N0 (8..15; cell 3 still toggles,
+its output unused); with N4 high the four cells give 16 + 8 N3 + 4 N2 + 2 N1 + N0.
+FB = FBIN through two inverters: cell 1's modulus output, one pulse per divider cycle,
+2 or 3 CKIN periods wide, retimed by cell 0's output; the buffer isolates the PFD's input
+and route from the chain.

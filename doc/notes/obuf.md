@@ -221,3 +221,13 @@ that obuf and dcc alone correct CK at 40 and 60 % (table above).
 - A large start error leaves the loop slow where obuf's trim curve is flat (TRIM above about
   0.4 V): 145 ns from a cold start at tt. Inside the 1 us goal, but a clamp on TRIM's top
   would shorten it; not built.
+
+## How dcc works (ip/dcc.sp)
+mid-supply replica and integrates the difference onto TRIM (read by obuf's trim stage).
+Sense: SP = 0.8*avg(CLK_OUT) + 0.2*VDD through a 1:4 ratio and CF (2 ns). Replica:
+REF = 0.6*VDD from a 2:3 ratio, i.e. the value SP has at 50 % duty; both ratios follow
+rscale alike. The common mode 0.6*VDD leaves the NMOS pair above triode at 0.665 V, 125 C.
+Integrator: 5-transistor OTA into a PMOS common-source stage with CC as a Miller capacitor
+(two stages, so the duty error left by the finite gain is small; measured systematic error in
+doc/notes/obuf.md).
+Duty high -> SP above REF -> TRIM falls -> obuf's rising edge later -> duty down.

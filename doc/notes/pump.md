@@ -329,3 +329,19 @@ while PRESET is high.
   mid-supply at t = 0, seen in a scratch operating point at ff). The detector bench measures
   the third cycle, where every run above is normal; decks that include the detector should not
   measure its first cycle.
+
+## How bias works (ip/bias.sp)
+charge pump's V/R reference current.
+Core: Nn1 (8 fins) and Nn2 (32 fins, K = 4) carry equal currents set by the PMOS mirror
+Np3/Np4; Rs takes up their gate-source difference, so gm1 ~ 1/Rs and the current is about
+40 uA at tt. NBIAS and PBIAS sit where a 2-fin diode at 10 uA would put them, as the
+interface defines them: the core is four such diodes in parallel, for matching.
+Start-up: with the core off NBIAS sits at VSS, so Nsd does not pull ST down, Rst holds ST
+high and Nst pulls PBIAS low, which turns the mirror on; once NBIAS carries current Nsd
+(a 10 uA mirror) overpowers Rst's 1.2 uA and Nst is off.
+ICPREF: a PMOS-input amplifier (Npa/Npb, mirror load Nla/Nlb, tail Npt from PBIAS) holds the
+top of Rref at VR = VDD*Rd2/(Rd1+Rd2) through the follower Nf, so the follower's drain sinks
+VR/Rref = 0.196/17.4k = 11.25 uA from the pump's diode at tt. Rref, Rd1 and Rd2 follow rscale as
+R1 does, so Icp*R1 does not move with rscale; Icp follows VDD.
+EN low: ENB high; PBIAS is pulled to VDD, NBIAS and NG to VSS, ST to VSS, the divider's
+top switch opens: every branch carries only leakage.
