@@ -23,7 +23,7 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `the clean-clone CI run of .ci/run on commit 4de08a4 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run on commit 5b25841 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
@@ -55,18 +55,17 @@ Figures from `the clean-clone CI run of .ci/run on commit 4de08a4 (signoff run s
 | flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | - | - | not measured | logic |
 <!-- results:end -->
 
-That run (45 minutes of wall time on 8 cores, with another worker's simulations on up to three
-of them for part of it, and 198 CPU-minutes, faults' reruns included) met every row it measured
-except dac_step, which misses at 125 C at every corner (0.36 % of f at worst, ff) and is met at
--40 C. The duty row holds 49.87..49.97 % at the pin over every corner, both frequencies and both
-input duties (doc/notes/obuf.md). The loop rows come from two forms of the loop bench. At ss the
-whole transistor loop runs 300 ns after a 10 % phase step (settled 0.53 % of Tref, model
-agreement 14.1 %). At tt and ff, where the whole loop took 38 and 49 minutes, the
-specification's two-run form serves: a settling run with the oscillator and divider as stand-ins
-fitted at the corner (settled 0.53 % and 0.56 %, agreement 2.2 % and 1.9 %), and ten reference
-cycles of the whole transistor loop started in lock, which show no slipped cycle and a
-correction toward lock in the phase error and VCTRL. Power (4.73 mW at tt) comes from those ten
-transistor cycles. doc/notes/loop-corners.md has each run's figures.
+That run (39 minutes of wall time on 8 cores and 191 CPU-minutes, faults' reruns included) met
+every row it measured except dac_step, which misses at 125 C at every corner (0.36 % of f at
+worst, ff) and is met at -40 C. The duty row holds 49.87..49.97 % at the pin over every corner,
+both frequencies and both input duties (doc/notes/obuf.md). The loop rows come from two forms of
+the loop bench. At ss the whole transistor loop runs 300 ns after a 10 % phase step (settled
+0.53 % of Tref, model agreement 14.1 %). At tt and ff, where the whole loop took 38 and 49
+minutes, the specification's two-run form serves: a settling run with the oscillator and divider
+as stand-ins fitted at the corner (settled 0.53 % and 0.56 %, agreement 2.2 % and 1.9 %), and
+ten reference cycles of the whole transistor loop started in lock, which show no slipped cycle
+and a correction toward lock in the phase error and VCTRL. Power (4.73 mW at tt) comes from
+those ten transistor cycles. doc/notes/loop-corners.md has each run's figures.
 
 The lock transient of the whole transistor loop at ss (loop bench, schematic, with the sampled
 model from the same state; drawn by tools/plot_lock.py from that run's loop_cycles.csv, as

@@ -67,6 +67,10 @@ on up to three cores for about its first half, which stretched its spec check to
 duty bench added 1284 CPU-s (twelve runs of 92..128 s); the loop took 845 / 1586 / 1054 s at
 tt / ss / ff.
 
+The clean-clone CI run of commit 5b25841 (the same benches, the machine to itself) took 38 min
+58 s of wall time and 11,466 CPU-s (191 CPU-minutes); its spec check took 1466 s and the faults
+767 s.
+
 ## How it scales
 Linear in the devices (926 in the loop deck, 168 of them the first-cell counter) and in the
 steps, at about 12 to 14 us a device a step. Halving TMAX costs 1.3x on an oscillator deck at
