@@ -1,4 +1,5 @@
 * nocg: non-overlapping three-phase clock for the N-path filter
+.include ip/junction.sp
 .subckt nocg PH0 PH1 PH2 PH3 PH4 PH5 S0 S1 S2 SB0 SB1 SB2 VDD VSS
 
 * ---- three tap squarers (identical) ------------------------------------------------------
@@ -10,22 +11,22 @@
 * First inverter 1+1 fins: light load on the tap; second 3+3 fins drives one NOR input.
 Cc0 PH0 g0 {8f*cscale}
 Rf0 g0 a0 {200k*rscale}
-Nmp10 a0 g0 VDD VDD pmos_lvt l=20n nfin=1
-Nmn10 a0 g0 VSS VSS nmos_lvt l=20n nfin=1
-Nmp20 q0 a0 VDD VDD pmos_lvt l=20n nfin=3
-Nmn20 q0 a0 VSS VSS nmos_lvt l=20n nfin=3
+Nmp10 a0 g0 VDD VDD pmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nmn10 a0 g0 VSS VSS nmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nmp20 q0 a0 VDD VDD pmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmn20 q0 a0 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Cc2 PH2 g2 {8f*cscale}
 Rf2 g2 a2 {200k*rscale}
-Nmp12 a2 g2 VDD VDD pmos_lvt l=20n nfin=1
-Nmn12 a2 g2 VSS VSS nmos_lvt l=20n nfin=1
-Nmp22 q2 a2 VDD VDD pmos_lvt l=20n nfin=3
-Nmn22 q2 a2 VSS VSS nmos_lvt l=20n nfin=3
+Nmp12 a2 g2 VDD VDD pmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nmn12 a2 g2 VSS VSS nmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nmp22 q2 a2 VDD VDD pmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmn22 q2 a2 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Cc4 PH4 g4 {8f*cscale}
 Rf4 g4 a4 {200k*rscale}
-Nmp14 a4 g4 VDD VDD pmos_lvt l=20n nfin=1
-Nmn14 a4 g4 VSS VSS nmos_lvt l=20n nfin=1
-Nmp24 q4 a4 VDD VDD pmos_lvt l=20n nfin=3
-Nmn24 q4 a4 VSS VSS nmos_lvt l=20n nfin=3
+Nmp14 a4 g4 VDD VDD pmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nmn14 a4 g4 VSS VSS nmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+Nmp24 q4 a4 VDD VDD pmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmn24 q4 a4 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 * dummy tap loads on PH1, PH3, PH5: Cc in series with 0.18 fF, which presents 0.18 fF at the
 * tap, as a squarer does (0.18 fF at 4 GHz, tt: doc/notes/npf.md). Rd gives the inner node a DC
 * path, as Rf does in a squarer (without it .op is singular); its corner is near 100 MHz.
@@ -44,26 +45,26 @@ Rd5 d5 VSS {200k*rscale}
 * inverter and 0.75 fF of route. Series PMOS 6 fins: the ring-side device (Qk, on VDD) is
 * already on, so only the predecessor's device (next to the output; pmos_rvt, which turns on
 * later than lvt and so sets the gap) switches. Parallel NMOS 3 fins: fast fall.
-Nmps0a ns0 q2 VDD VDD pmos_lvt l=20n nfin=6
-Nmps0b S0 S2 ns0 VDD pmos_rvt l=20n nfin=6
-Nmns0a S0 S2 VSS VSS nmos_lvt l=20n nfin=3
-Nmns0b S0 q2 VSS VSS nmos_lvt l=20n nfin=3
-Nmps1a ns1 q4 VDD VDD pmos_lvt l=20n nfin=6
-Nmps1b S1 S0 ns1 VDD pmos_rvt l=20n nfin=6
-Nmns1a S1 S0 VSS VSS nmos_lvt l=20n nfin=3
-Nmns1b S1 q4 VSS VSS nmos_lvt l=20n nfin=3
-Nmps2a ns2 q0 VDD VDD pmos_lvt l=20n nfin=6
-Nmps2b S2 S1 ns2 VDD pmos_rvt l=20n nfin=6
-Nmns2a S2 S1 VSS VSS nmos_lvt l=20n nfin=3
-Nmns2b S2 q0 VSS VSS nmos_lvt l=20n nfin=3
+Nmps0a ns0 q2 VDD VDD pmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj/2} psej={6*pj} pdej={6*pj/2}
+Nmps0b S0 S2 ns0 VDD pmos_rvt l=20n nfin=6 asej={6*aj/2} adej={6*aj} psej={6*pj/2} pdej={6*pj}
+Nmns0a S0 S2 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmns0b S0 q2 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmps1a ns1 q4 VDD VDD pmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj/2} psej={6*pj} pdej={6*pj/2}
+Nmps1b S1 S0 ns1 VDD pmos_rvt l=20n nfin=6 asej={6*aj/2} adej={6*aj} psej={6*pj/2} pdej={6*pj}
+Nmns1a S1 S0 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmns1b S1 q4 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmps2a ns2 q0 VDD VDD pmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj/2} psej={6*pj} pdej={6*pj/2}
+Nmps2b S2 S1 ns2 VDD pmos_rvt l=20n nfin=6 asej={6*aj/2} adej={6*aj} psej={6*pj/2} pdej={6*pj}
+Nmns2a S2 S1 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmns2b S2 q0 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 * ---- complements: SB drives the PMOS gates of two transmission gates (2 x 4 fins) and route;
 * a strong pull-up (10 fins) so that gate k's PMOS turns off soon after its NMOS.
-Nmpb0 SB0 S0 VDD VDD pmos_lvt l=20n nfin=10
-Nmnb0 SB0 S0 VSS VSS nmos_lvt l=20n nfin=2
-Nmpb1 SB1 S1 VDD VDD pmos_lvt l=20n nfin=10
-Nmnb1 SB1 S1 VSS VSS nmos_lvt l=20n nfin=2
-Nmpb2 SB2 S2 VDD VDD pmos_lvt l=20n nfin=10
-Nmnb2 SB2 S2 VSS VSS nmos_lvt l=20n nfin=2
+Nmpb0 SB0 S0 VDD VDD pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Nmnb0 SB0 S0 VSS VSS nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nmpb1 SB1 S1 VDD VDD pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Nmnb1 SB1 S1 VSS VSS nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nmpb2 SB2 S2 VDD VDD pmos_lvt l=20n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+Nmnb2 SB2 S2 VSS VSS nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 
 * ---- wire loads (0.15 fF + 0.2 fF/um of estimated route, times wire_scale) ---------------
 * gk, ak: 0.5 um; qk: 1.5 um (to one NOR); nsk: stack midpoint, 0.2 um.

@@ -1,4 +1,5 @@
 * npf: differential three-path band-pass N-path filter, clocked by nocg.
+.include ip/junction.sp
 * Each side: a series resistor R from the input into the switched node (the output), and three
 * paths of transmission gate + capacitor to VSS; path k is on while Sk is high (SBk low).
 * The ring's common mode (0.45..0.55 V) is where an NMOS switch driven to VDD barely conducts,
@@ -21,18 +22,18 @@ Rp INP OUTP {45k*rscale}
 Rn INN OUTN {45k*rscale}
 * Transmission gates: NMOS 3 fins, PMOS 4 fins. On-resistance about 2.6 kOhm at 0.5 V (PMOS
 * 10.6 kOhm a fin there, the NMOS has 0.2 V of drive), 2.3 kOhm at 0.3 V, 1.8 kOhm at 0.7 V.
-Nmnp0 OUTP S0 cp0 VSS nmos_lvt l=20n nfin=3
-Nmpp0 OUTP SB0 cp0 VDD pmos_lvt l=20n nfin=4
-Nmnp1 OUTP S1 cp1 VSS nmos_lvt l=20n nfin=3
-Nmpp1 OUTP SB1 cp1 VDD pmos_lvt l=20n nfin=4
-Nmnp2 OUTP S2 cp2 VSS nmos_lvt l=20n nfin=3
-Nmpp2 OUTP SB2 cp2 VDD pmos_lvt l=20n nfin=4
-Nmnn0 OUTN S0 cn0 VSS nmos_lvt l=20n nfin=3
-Nmpn0 OUTN SB0 cn0 VDD pmos_lvt l=20n nfin=4
-Nmnn1 OUTN S1 cn1 VSS nmos_lvt l=20n nfin=3
-Nmpn1 OUTN SB1 cn1 VDD pmos_lvt l=20n nfin=4
-Nmnn2 OUTN S2 cn2 VSS nmos_lvt l=20n nfin=3
-Nmpn2 OUTN SB2 cn2 VDD pmos_lvt l=20n nfin=4
+Nmnp0 OUTP S0 cp0 VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmpp0 OUTP SB0 cp0 VDD pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nmnp1 OUTP S1 cp1 VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmpp1 OUTP SB1 cp1 VDD pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nmnp2 OUTP S2 cp2 VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmpp2 OUTP SB2 cp2 VDD pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nmnn0 OUTN S0 cn0 VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmpn0 OUTN SB0 cn0 VDD pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nmnn1 OUTN S1 cn1 VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmpn1 OUTN SB1 cn1 VDD pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nmnn2 OUTN S2 cn2 VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+Nmpn2 OUTN SB2 cn2 VDD pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 * Path capacitors: 18 fF sets f_bb above; far above the switches' channel charge (about 0.3 fF,
 * partly cancelled between the NMOS and the PMOS) and the output node's own 1..2 fF.
 Cp0 cp0 VSS {18f*cscale}

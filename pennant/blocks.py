@@ -139,6 +139,11 @@ def obuf(cell="obuf"):
     return f"Xobuf ck trim clk_out vdd 0 {cell}"
 
 
+def junctions(nfin):
+    """A bench transistor's source and drain junctions: nfin fins of ip/junction.sp's aj and pj."""
+    return f"asej={{{nfin}*aj}} adej={{{nfin}*aj}} psej={{{nfin}*pj}} pdej={{{nfin}*pj}}"
+
+
 def dcc(cell="dcc"):
     return f"Xdcc clk_out trim vdd 0 {cell}"
 
@@ -146,8 +151,8 @@ def dcc(cell="dcc"):
 # A logic input as a load on an analog output (VC_HI, VC_LO, CNTk): an inverter of 2 + 2 fins
 # and 5 um of route.
 LOGIC_INPUT = """.subckt logic_input A VDD VSS
-Np y A VDD VDD pmos_lvt l=20n nfin=2
-Nn y A VSS VSS nmos_lvt l=20n nfin=2
+Np y A VDD VDD pmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nn y A VSS VSS nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Cw_a A VSS {(0.15f+1f)*wire_scale}
 Cw_y y VSS {(0.15f+0.2f)*wire_scale}
 .ends logic_input"""
@@ -300,7 +305,7 @@ Vc vc_s 0 PWL({vctrl_pwl(levels, steps)})
 Rc vc_s vctrl {VC_R}
 Cc vctrl 0 {VC_C}
 {bias(self.use("bias"))}
-Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8
+Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}
 {dac7(self.use("dac7"))}
 {vco("vctrl", self.use("vco"))}
 {divider("ck", "fb", self.use("divider"))}

@@ -173,7 +173,7 @@ def vlb_loads(netlist_text):
     lines = []
     for k in range(CELLS):
         for name, model, length, nfin in vlb_gates(netlist_text):
-            lines.append(f"Nload{k}_{name.lower()} ld{k} vlb vdd vdd {model} l={length} nfin={nfin}")
+            lines.append(f"Nload{k}_{name.lower()} ld{k} vlb vdd vdd {model} l={length} nfin={nfin} {blocks.junctions(nfin)}")
         lines.append(f"Rld{k} ld{k} 0 10k")
     return "\n".join(lines + [blocks.routes({"vlb"})])
 
@@ -190,7 +190,7 @@ def sweep_deck(netlist_text, tag, alters, options=SWEEP_OPTIONS):
 Ven en_s 0 {{vdd}}
 Ren en_s en 10
 {blocks.bias()}
-Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8
+Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {blocks.junctions(8)}
 {code_bits()}
 {blocks.dac7()}
 {vlb_loads(netlist_text)}

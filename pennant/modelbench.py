@@ -208,7 +208,7 @@ Ven en_s 0 {{vdd}}
 Ren en_s en 10
 {dacbench.code_bits()}
 {blocks.bias(self.use("bias"))}
-Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8
+Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {blocks.junctions(8)}
 {blocks.dac7(self.use("dac7"))}
 Cvlb vlb 0 1f
 .options {options}
@@ -284,7 +284,7 @@ echo {spice.DONE}
         segments = [(start, start + length) for start, length in zip(starts, lengths)]
         stop = segments[-1][1]
         lines = ["Vdd vdd 0 PWL(0 0 100p {vdd})", f"Vck ckd 0 PULSE(0 {{vdd}} 150p 12p 12p {tck / 2 - 12e-12:.6g} {tck:.6g})",
-                 "Npd ck ckd vdd vdd pmos_lvt l=20n nfin=6", "Nnd ck ckd 0 0 nmos_lvt l=20n nfin=4"]
+                 "Npd ck ckd vdd vdd pmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}", "Nnd ck ckd 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}"]
         for bit in range(5):
             levels = [self.vdd * (n >> bit & 1) for n in DIVIDER_N]
             lines += [f"Vn{bit} n{bit}_s 0 PWL({pwl(levels, starts[1:])})", f"Rn{bit} n{bit}_s n{bit} 10"]
@@ -324,7 +324,7 @@ echo {spice.DONE}
                   f"Cc vctrl 0 {blocks.VC_C}",
                   f"Vlb vlb_s 0 PWL({pwl([vlb for _, vlb, _ in points], steps)})", f"Rlb vlb_s vlb {VLB_R}",
                   f"Clb vlb vdd {VLB_C}",
-                  blocks.bias(self.use("bias")), "Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8",
+                  blocks.bias(self.use("bias")), "Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}",
                   blocks.vco("vctrl", self.use("vco")),
                   "Xc0 ck ck1 0 md0 vdd vdd vdd 0 div_tspc23", "Xin_ck1 ck1 vdd 0 logic_input",
                   "Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}", blocks.LOGIC_INPUT,

@@ -45,8 +45,8 @@ Xck1 ck1 vdd 0 clock_pins
 Cw_ck1 ck1 0 {(0.15f+0.6f)*wire_scale}
 Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}
 .subckt clock_pins A VDD VSS
-Np VDD A VDD VDD pmos_lvt l=20n nfin=7
-Nn VSS A VSS VSS nmos_lvt l=20n nfin=7
+Np VDD A VDD VDD pmos_lvt l=20n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj}
+Nn VSS A VSS VSS nmos_lvt l=20n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj}
 .ends clock_pins"""
 ROUTED = {"ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "vctrl"}
 
@@ -185,7 +185,7 @@ class Bench(Blocks):
             start += [f"v({pin})={self.vdd * level}", f"v({pin}_s)={self.vdd * level}"]
         lines += [f"Vc vc_s 0 PWL({vctrl_pwl([point[2] for point in points], steps)})", f"Rc vc_s vctrl {VC_R}",
                   f"Cc vctrl 0 {VC_C}",
-                  bias(self.use("bias")), "Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8",
+                  bias(self.use("bias")), "Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}",
                   dac7(self.use("dac7")), vco("vctrl", self.use("vco")), CK_LOADS,
                   obuf(self.use("obuf")), dcc(self.use("dcc")), f"Cpin clk_out 0 {PIN_LOAD}", routes(ROUTED),
                   self.kick("xvco"), self.reference_ic("", with_pump=False, dac=first_dac, temp=temp),

@@ -19,9 +19,9 @@ XbA ENA NBA PBA ICA VDDA 0 bias
 VmA ICA ICAp 0
 XcA LO VDDCA LO VDDCA VCA NCA ICAp VDDCA VDDCA LO LO LO LO VDDCA 0 cp
 XlA VCA NCA 0 lf
-NmnA dnA NBA 0 0 nmos_lvt l=40n nfin=2
+NmnA dnA NBA 0 0 nmos_lvt l=40n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 VnA dnA h 0
-NmpA dpA PBA VDDA VDDA pmos_lvt l=40n nfin=2
+NmpA dpA PBA VDDA VDDA pmos_lvt l=40n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 VpA dpA h 0
 Cw_nba NBA 0 {(0.15f+4f)*wire_scale}     $ 20 um, as at the PLL level
 Cw_pba PBA 0 {(0.15f+1f)*wire_scale}     $ 5 um
@@ -31,9 +31,9 @@ XbB ENB NBB PBB ICB VDDB 0 bias
 VmB ICB ICBp 0
 XcB LO VDDCB LO VDDCB VCB NCB ICBp VDDCB VDDCB LO LO LO LO VDDCB 0 cp
 XlB VCB NCB 0 lf
-NmnB dnB NBB 0 0 nmos_lvt l=40n nfin=2
+NmnB dnB NBB 0 0 nmos_lvt l=40n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 VnB dnB h 0
-NmpB dpB PBB VDDB VDDB pmos_lvt l=40n nfin=2
+NmpB dpB PBB VDDB VDDB pmos_lvt l=40n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 VpB dpB h 0
 Cw_nbb NBB 0 {(0.15f+4f)*wire_scale}
 Cw_pbb PBB 0 {(0.15f+1f)*wire_scale}

@@ -3,7 +3,7 @@
 Vdd   vdd  0 {vdd}
 Vddd  vddd 0 {vdd}
 Iref  vdd  nbias 10u
-Nref  nbias nbias 0 0 nmos_lvt l=40n nfin=2
+Nref  nbias nbias 0 0 nmos_lvt l=40n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Cnb   nbias 0 50f
 Vc    vc 0 0
 * between codes each bit ramps to its next value, so every point starts from its neighbour
@@ -24,18 +24,18 @@ Rd6 s6 d6 1k
 xdac d0 d1 d2 d3 d4 d5 d6 nbias vlb vddd 0 dac7
 * the VCO's load devices on VLB (about 20 fF with their route)
 Cvlb vlb 0 8f
-Nl1  vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl2  vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl3  vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl4  vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl5  vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl6  vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl7  vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl8  vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl9  vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl10 vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl11 vld vlb vdd vdd pmos_lvt l=40n nfin=4
-Nl12 vld vlb vdd vdd pmos_lvt l=40n nfin=4
+Nl1  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl2  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl3  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl4  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl5  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl6  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl7  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl8  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl9  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl10 vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl11 vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nl12 vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Rvld vld 0 1k
 * the supply as a control-language vector (a bare vdd there is the node's voltage)
 .csparam vddc = {vdd}

@@ -10,8 +10,8 @@ Vddb VDDB 0 PWL(0 0 100p {vdd})
 Vss VSS 0 0
 * ---- clock: source with real edges, then a kit inverter as the VCO's output stage
 Vck ckd 0 PULSE(0 {vdd} 150p {tedge} {tedge} {tck/2-tedge} {tck})
-Npd CKIN ckd VDDB VDDB pmos_lvt l=20n nfin=6
-Nnd CKIN ckd VSS VSS nmos_lvt l=20n nfin=4
+Npd CKIN ckd VDDB VDDB pmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
+Nnd CKIN ckd VSS VSS nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Cw_ck CKIN 0 {(0.15f+0.4f)*wire_scale}        $ 2 um from the VCO's output stage
 * ---- ratio bits, static, through 100 Ohm
 Vb0 b0 0 {vdd*(ndiv-2*floor(ndiv/2))}
@@ -35,8 +35,8 @@ Xdiv CKIN FB N0 N1 N2 N3 N4 HOLD2 CNTEN CNTCLR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT
 + VDD VSS divider
 * ---- counter outputs: a logic input each
 .subckt logic_in A VDD VSS
-Np y A VDD VDD pmos_lvt l=20n nfin=2
-Nn y A VSS VSS nmos_lvt l=20n nfin=2
+Np y A VDD VDD pmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nn y A VSS VSS nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Cw_a A VSS {(0.15f+1f)*wire_scale}
 Cw_y y VSS {(0.15f+0.2f)*wire_scale}
 .ends logic_in
@@ -52,8 +52,8 @@ Xl8 CNT8 VDDB VSS logic_in
 Xl9 CNT9 VDDB VSS logic_in
 * ---- FB load: route and the PFD's input inverter
 Cw_fb FB 0 1f
-Npl fbl FB VDDB VDDB pmos_lvt l=20n nfin=2
-Nnl fbl FB VSS VSS nmos_lvt l=20n nfin=2
+Npl fbl FB VDDB VDDB pmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nnl fbl FB VSS VSS nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Cl fbl 0 0.5f
 * ---- parameter probes for the control section
 Vpn pn 0 {ndiv}

@@ -54,8 +54,8 @@ Xv4 VCTRL VDD 0 vco_vctrl_load
 Xv5 VCTRL VDD 0 vco_vctrl_load
 Xv6 VCTRL VDD 0 vco_vctrl_load
 .subckt logic_input A VDD VSS
-Np y A VDD VDD pmos_lvt l=20n nfin=2
-Nn y A VSS VSS nmos_lvt l=20n nfin=2
+Np y A VDD VDD pmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nn y A VSS VSS nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 Cw_a A VSS {(0.15f+1f)*wire_scale}
 Cw_y y VSS {(0.15f+0.2f)*wire_scale}
 .ends logic_input
@@ -63,11 +63,11 @@ Cw_y y VSS {(0.15f+0.2f)*wire_scale}
 * tail T (low impedance, about 0.28 V) and the load bias G (its diode and RG). The gates are
 * what VCTRL sees; the oscillating rings would cost a hundred times the CPU.
 .subckt vco_vctrl_load VCTRL VDD VSS
-NTV T VCTRL VSS VSS nmos_slvt l=40n nfin=8
-NPV T VCTRL VDD VDD pmos_lvt l=40n nfin=4
-NGV G VCTRL VSS VSS nmos_slvt l=40n nfin=3
-NGP G VCTRL VDD VDD pmos_lvt l=40n nfin=2
-NGD G G VDD VDD pmos_lvt l=40n nfin=44
+NTV T VCTRL VSS VSS nmos_slvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+NPV T VCTRL VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+NGV G VCTRL VSS VSS nmos_slvt l=40n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+NGP G VCTRL VDD VDD pmos_lvt l=40n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+NGD G G VDD VDD pmos_lvt l=40n nfin=44 asej={44*aj} adej={44*aj} psej={44*pj} pdej={44*pj}
 RG G VSS {5k*rscale}
 Vt ts VSS 0.28
 Rt ts T 100

@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 * VLB: a diode pmos_lvt nfin=8 l=40n fed by the DAC current, as in dac7
 Idac vlb 0 {idac}
-Ndac vlb vlb vddb vddb pmos_lvt l=40n nfin=8
+Ndac vlb vlb vddb vddb pmos_lvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 * ---- VCTRL: real source through 1 kOhm, 0.3 pF at the pin, 100 ps edge at 12 ns
 Vc vcs 0 pwl(0 {vctrl} 12n {vctrl} 12.1n {vctrl+dvc})
 Rc vcs vctrl {1k}
@@ -27,10 +27,10 @@ Rb2 b2s b2 1k
 XV vctrl vlb b0 b1 b2 ck ckb vdd 0 vco
 * ---- loads on CK/CKB: the divider's first cell and the output buffer, each an input of
 * about 2 fF: one 4+4-fin inverter (bench-only) and 1 fF of route each
-NLp1 ld1 ck vddb vddb pmos_lvt l=20n nfin=4
-NLn1 ld1 ck 0 0 nmos_lvt l=20n nfin=4
-NLp2 ld2 ckb vddb vddb pmos_lvt l=20n nfin=4
-NLn2 ld2 ckb 0 0 nmos_lvt l=20n nfin=4
+NLp1 ld1 ck vddb vddb pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+NLn1 ld1 ck 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+NLp2 ld2 ckb vddb vddb pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+NLn2 ld2 ckb 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Cl1 ld1 0 1f
 Cl2 ld2 0 1f
 Cr1 ck 0 1f

@@ -3,7 +3,7 @@
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Idac vlb 0 {idac}
-Ndac vlb vlb vddb vddb pmos_lvt l=40n nfin=8
+Ndac vlb vlb vddb vddb pmos_lvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 Vc vcs 0 pwl(0 0 5n 0 5.05n 0.1 7.5n 0.1 7.55n 0.2 10n 0.2 10.05n 0.25 12.5n 0.25 12.55n 0.3
 + 15n 0.3 15.05n 0.35 17.5n 0.35 17.55n 0.4 20n 0.4 20.05n 0.45 22.5n 0.45 22.55n 0.5
 + 25n 0.5 25.05n 0.6 27.5n 0.6 27.55n 0.7)
@@ -40,10 +40,10 @@ Cf2 fn 0 80f
 * by one 4+4-fin inverter (about 2 fF, bench-only) and 1 fF of route on each output
 Vddo vddo 0 {vdd}
 XO p3 n3 ck ckb vddo 0 vco_out
-NLp1 ld1 ck vddb vddb pmos_lvt l=20n nfin=4
-NLn1 ld1 ck 0 0 nmos_lvt l=20n nfin=4
-NLp2 ld2 ckb vddb vddb pmos_lvt l=20n nfin=4
-NLn2 ld2 ckb 0 0 nmos_lvt l=20n nfin=4
+NLp1 ld1 ck vddb vddb pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+NLn1 ld1 ck 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+NLp2 ld2 ckb vddb vddb pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+NLn2 ld2 ckb 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 Cl1 ld1 0 1f
 Cl2 ld2 0 1f
 Cr1 ck 0 1f

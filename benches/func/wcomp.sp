@@ -19,10 +19,10 @@ Chil  hil 0 1f
 Cpin  vpin 0 1f
 Clo   vc_lo 0 2f
 Clol  lol 0 1f
-Nhl1  hil vc_hi vdd vdd pmos_lvt l=20n nfin=2
-Nhl2  hil vc_hi 0 0 nmos_lvt l=20n nfin=2
-Nll1  lol vc_lo vdd vdd pmos_lvt l=20n nfin=2
-Nll2  lol vc_lo 0 0 nmos_lvt l=20n nfin=2
+Nhl1  hil vc_hi vdd vdd pmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nhl2  hil vc_hi 0 0 nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nll1  lol vc_lo vdd vdd pmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+Nll2  lol vc_lo 0 0 nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 * the set-reset latches start decided (a cross-coupled pair has a metastable operating point)
 .ic v(vc_hi)=0 v(xw.hb)={vdd} v(vc_lo)=0 v(xw.lb)={vdd}
 * the supply as a control-language vector (a bare vdd there is the node's voltage)
