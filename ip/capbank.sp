@@ -1,10 +1,11 @@
 * capbank: band capacitor bank on one ring node (band 0 highest)
 .include ip/junction.sp
 .subckt capbank NODE B0 B1 B2 VDD VSS
-* fixed part: sets band 0
-Cfix NODE VSS {36.5f*cscale}
+* fixed part: sets band 0 (the ring's own junctions add about 8 fF beside it)
+Cfix NODE VSS {19f*cscale}
 
-* switches, about 2 ps of RC each (5.3 kOhm a fin)
+* switches, about 2 ps of RC each (5.3 kOhm a fin); an open one leaves its plate's
+* junctions in series with the capacitor, about 8 % of it
 NSa a B0 VSS VSS nmos_lvt l=20n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj}
 NSb b B1 a VSS nmos_lvt l=20n nfin=20 asej={20*aj} adej={20*aj} psej={20*pj} pdej={20*pj}
 NSc c B2 b VSS nmos_lvt l=20n nfin=11 asej={11*aj} adej={11*aj} psej={11*pj} pdej={11*pj}
@@ -14,13 +15,13 @@ NSf f B2 VSS VSS nmos_lvt l=20n nfin=100 asej={100*aj} adej={100*aj} psej={100*p
 NSg g B2 a VSS nmos_lvt l=20n nfin=18 asej={18*aj} adej={18*aj} psej={18*pj} pdej={18*pj}
 
 * graded capacitors: c0 c01 c012 c1 c12 c2 c02
-Csa NODE a {9.94f*cscale}
-Csb NODE b {4.33f*cscale}
-Csc NODE c {2.5f*cscale}
-Csd NODE d {19.6f*cscale}
-Cse NODE e {16.2f*cscale}
-Csf NODE f {43.3f*cscale}
-Csg NODE g {7.6f*cscale}
+Csa NODE a {12.4f*cscale}
+Csb NODE b {4.7f*cscale}
+Csc NODE c {2.82f*cscale}
+Csd NODE d {23.11f*cscale}
+Cse NODE e {17.99f*cscale}
+Csf NODE f {46.91f*cscale}
+Csg NODE g {8.68f*cscale}
 
 * ties of the switched plates
 Rta a VSS {200k*rscale}

@@ -10,14 +10,14 @@ NTB T NB VSS VSS nmos_lvt l=40n nfin=110 asej={110*aj} adej={110*aj} psej={110*p
 NTV T VCTRL VSS VSS nmos_slvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 NPV T VCTRL VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 
-* bias NB: DAC part, 3:8 of the VLB diode
-NBP NB VLB VDD VDD pmos_lvt l=40n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+* bias NB: DAC part, 4:8 of the VLB diode (about 20 uA, flat in temperature)
+NBP NB VLB VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 * CTAT part, Vsg(NC1)/RCB: NC1 runs deep in subthreshold (about 0.2 uA on 8 slvt fins), so
-* the current falls by two thirds from -40 to 125 C and cancels the devices' and the DAC's rise
+* the current falls by two thirds from -40 to 125 C and cancels the devices' own speed-up
 NC1 ca cb VDD VDD pmos_slvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 RCA ca VSS {1000k*rscale}
 NC2 NB ca cb VDD pmos_lvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-RCB VDD cb {11k*rscale}
+RCB VDD cb {23k*rscale}             $ 6.7 uA at -40 C: drift within 1 % at tt
 NBN NB NB VSS VSS nmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 
 * load bias G

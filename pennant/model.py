@@ -196,15 +196,11 @@ class Filter:
 DAC_CODES = 128
 
 
-def dac_law_ua(mid_ua=39.69, offset=125.19, growth=(0.0845, 0.1567, 0.3245, 0.7198), carry=0.8467):
-    """I_DAC (uA) at every code as dac7 is trimmed (tt, 25 C). In segment s = code >> 3 each
-    code adds L m(s), with m(s) = 1 + growth . (D3, D4, D5, D6); the step into segment s is
-    L (m(s - 1) + carry (m(s) - m(s - 1))); code 0 is offset x L. L follows from
-    I_DAC(64) = mid_ua."""
-    m = [1 + sum(a * (s >> k & 1) for k, a in enumerate(growth)) for s in range(16)]
-    starts = np.cumsum([offset] + [8 * m[s - 1] + carry * (m[s] - m[s - 1]) for s in range(1, 16)])
-    levels = np.array([starts[c >> 3] + (c & 7) * m[c >> 3] for c in range(DAC_CODES)])
-    return (levels * mid_ua / levels[64]).tolist()
+def dac_law_ua(mid_ua=40.18, ratio=1.529):
+    """I_DAC (uA) at every code as dac7 is trimmed: linear, I_DAC(127) = ratio x I_DAC(0), and
+    I_DAC(64) = mid_ua (the dac bench's deck at tt/125 C)."""
+    law = 1 + (ratio - 1) * np.arange(DAC_CODES) / (DAC_CODES - 1)
+    return (law * mid_ua / law[64]).tolist()
 
 
 # ---- measured tables -----------------------------------------------------------------------

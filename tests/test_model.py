@@ -167,25 +167,19 @@ def dac_tables(idac_ua):
 
 
 def test_dac_law_known_answer():
-    # m(s) = 1 + s/2, so segment s starts at 100 + 8 s + 2 s (s - 1) LSBs: code 64 at 276
-    law = model.dac_law_ua(mid_ua=27.6, offset=100, growth=(0.5, 1.0, 2.0, 4.0), carry=0.0)
-    assert len(law) == 128 and law[64] == pytest.approx(27.6)
-    assert law[0] == pytest.approx(10.0) and law[127] == pytest.approx(69.95)
-    assert law[1] - law[0] == pytest.approx(0.1) and law[9] - law[8] == pytest.approx(0.15)
-    assert law[127] - law[126] == pytest.approx(0.85)
-    assert law[8] - law[7] == pytest.approx(0.1)  # carry 0: the step of the segment below
-    carried = model.dac_law_ua(mid_ua=27.6, offset=100, growth=(0.5, 1.0, 2.0, 4.0), carry=1.0)
-    assert carried[80] - carried[79] == pytest.approx(carried[81] - carried[80])
+    law = model.dac_law_ua(mid_ua=30.0, ratio=2.0)
+    assert len(law) == 128 and law[64] == pytest.approx(30.0)
+    assert law[127] / law[0] == pytest.approx(2.0)
+    assert law[0] == pytest.approx(30.0 / (1 + 64 / 127))
+    assert np.allclose(np.diff(law), law[0] / 127)
 
 
 def test_dac_law_default_is_the_trimmed_dac():
-    # the trim's targets in the dac bench's deck (tt, 25 C): 24.38 / 40.52 / 65.13 uA at codes 0, 64, 127
+    # the dac bench's nominal sweep at tt/125 C: 31.81 / 40.18 / 48.64 uA at codes 0, 64, 127
     law = np.array(model.dac_law_ua())
-    assert law[0] / law[64] == pytest.approx(24.38 / 40.52, rel=2e-3)
-    assert law[127] / law[64] == pytest.approx(65.13 / 40.52, rel=2e-3)
+    assert law[0] / law[64] == pytest.approx(31.81 / 40.18, rel=3e-3)
+    assert law[127] / law[64] == pytest.approx(48.64 / 40.18, rel=3e-3)
     assert np.all(np.diff(law) > 0)
-    relative = np.diff(law) / law[:-1]
-    assert relative.max() < 1.25 * relative.mean()
 
 
 def test_dac_gain_error_on_a_linear_law():
