@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -31,6 +32,8 @@ SETTLE = 8e-9  # power-up until the coupled rings run steadily
 STEP_SETTLE = 3e-9  # after a VCTRL step
 WINDOW = 3e-9  # frequency window at each level
 SETTLED = 2e-3  # largest change of frequency between the halves of a window
+WINDOW_PERIODS = 6  # a window sized from a measured rate: three periods a half
+RATE_GUARD = 0.8  # the rate a sized window is planned for, as a share of the rate measured
 VC_EDGE = 100e-12
 VC_R, VC_C = "1k", "0.3p"  # VCTRL source impedance and pin capacitance in the oscillator deck
 DAC_MID = 64
@@ -69,12 +72,24 @@ def node_voltages(point):
     return {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in point.items() if name.startswith("v(")}
 
 
-def sweep_times(count, settle=SETTLE, step_settle=STEP_SETTLE, window=WINDOW):
-    """(start, end) of the frequency window of each of `count` VCTRL levels, and the step times.
-    Level 0 runs from power-up; level k > 0 starts with a step and waits step_settle."""
-    steps = [settle + window + k * (step_settle + window) for k in range(count - 1)]
-    starts = [settle] + [step + step_settle for step in steps]
-    return [(start, start + window) for start in starts], steps
+def timeline(settles, lengths):
+    """Windows (start, end) and step times of points run in one transient: point k settles for
+    settles[k] after its step (the first from power-up), then is measured for lengths[k]."""
+    if len(lengths) != len(settles) or not settles:
+        raise BlockError(f"{len(lengths)} windows for {len(settles)} points")
+    windows, steps, end = [], [], 0.0
+    for k, settle in enumerate(settles):
+        if k:
+            steps.append(end)
+        start = end + settle
+        end = start + lengths[k]
+        windows.append((start, end))
+    return windows, steps
+
+
+def sweep_settles(count, settle=SETTLE, step_settle=STEP_SETTLE):
+    """Settling of each of `count` VCTRL levels: level 0 from power-up, each later one after its step."""
+    return [settle] + [step_settle] * (count - 1)
 
 
 def vctrl_pwl(levels, steps, edge=VC_EDGE):
@@ -96,6 +111,71 @@ def window_frequency(t, v, level, start, end, name=""):
         raise BlockError(f"{name}: the oscillator has not settled in {start * 1e9:.1f}..{end * 1e9:.1f} ns "
                          f"({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
     return whole
+
+
+def span_rate(t, v, level, begin, end, name=""):
+    """Mean rate of rising edges over [begin, end]; fewer than two edges there fail."""
+    inside = (t >= begin) & (t <= end)
+    edges = measure.crossings(t[inside], v[inside], level) if np.count_nonzero(inside) > 1 else np.array([])
+    if edges.size < 2:
+        raise BlockError(f"{name}: {edges.size} rising edge(s) in its whole span {begin * 1e9:.2f}..{end * 1e9:.2f} ns "
+                         "(settling and window): the clock is not running")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+class Sized(NamedTuple):
+    freqs: list  # Hz, a point
+    windows: list  # (start, end) of each point in the run that measured it
+    resized: bool  # the first points were measured again in name_resized
+
+
+def sized_frequencies(run, name, settles, lengths, labels, level, measure_window=window_frequency,
+                      periods=WINDOW_PERIODS):
+    """Frequency at each point of one transient, with its windows checked against the rate the
+    run itself shows. run(windows, steps, name) simulates the first len(windows) points and
+    returns the clock (t, v). When a window is too short for measure_window, the points up to
+    the last short one run once more as name_resized, each window at least `periods` periods at
+    RATE_GUARD of the rate over its point's whole span (settling and window). The later points
+    keep their first measurement, because nothing before them changes their own settling. A span
+    with fewer than two rising edges fails, and so does a window still too short in the repeat."""
+    if len(labels) != len(settles):
+        raise BlockError(f"{len(labels)} labels for {len(settles)} points")
+
+    def clock(windows, steps, run_name):
+        t, v = run(windows, steps, run_name)
+        if t[-1] < windows[-1][1] - 1e-12:
+            raise BlockError(f"{run_name}: the run ends at {t[-1] * 1e9:.3f} ns, "
+                             f"short of {windows[-1][1] * 1e9:.3f} ns")
+        return t, v
+
+    windows, steps = timeline(settles, lengths)
+    t, v = clock(windows, steps, name)
+    found, short = [], []
+    for k, ((start, end), label) in enumerate(zip(windows, labels)):
+        try:
+            found.append(measure_window(t, v, level, start, end, label))
+        except measure.MeasureError:
+            found.append(None)
+            short.append(k)
+    if not short:
+        return Sized(found, windows, False)
+
+    # Every window of the repeat is sized, not only the short ones: the repeat moves each later
+    # window against the clock's phase, and one that was just long enough can come out short.
+    count = short[-1] + 1
+    spans = [0.0, *steps]
+    lengths = [max(lengths[k], periods / (RATE_GUARD * span_rate(t, v, level, spans[k], windows[k][1], labels[k])))
+               for k in range(count)]
+    windows[:count], steps = timeline(settles[:count], lengths)
+    t, v = clock(windows[:count], steps, f"{name}_resized")
+    for k in range(count):
+        start, end = windows[k]
+        try:
+            found[k] = measure_window(t, v, level, start, end, labels[k])
+        except measure.MeasureError as error:
+            raise BlockError(f"{labels[k]}: {error} (window {(end - start) * 1e9:.2f} ns, "
+                             "sized from the first run's rate)") from None
+    return Sized(found, windows, True)
 
 
 # ---- instance lines, in the port order of ip/*.sp and ip/top/*.sp (one place each) --------
@@ -174,6 +254,7 @@ class Blocks:
     """Block decks at one corner, from signoff's environment; results stay in the run folder."""
 
     band_rises_with_code = False  # band code 0 is the highest band (ip/capbank.sp)
+    resized_runs = 0  # oscillator runs repeated with windows sized from their own rate
 
     def __init__(self, behav=()):
         self.header = environment("SIGNOFF_HEADER")
@@ -333,16 +414,24 @@ echo {spice.DONE}
         vctrls = [float(v) for v in vctrls]
         if not vctrls:
             raise BlockError("vco_sweep needs one VCTRL level or more")
-        windows, steps = sweep_times(len(vctrls))
         name = f"vco_b{band}_d{dac}_" + "_".join(f"{v * 1000:.0f}" for v in vctrls) + (f"_t{temp:g}" if temp is not None else "")
         if len(name) > 80:
             name = f"vco_b{band}_d{dac}_{len(vctrls)}lv_{vctrls[0] * 1000:.0f}_{vctrls[-1] * 1000:.0f}" + (f"_t{temp:g}" if temp is not None else "")
-        self.run(self.vco_deck(band, dac, vctrls, steps, windows[-1][1], name, temp), name, 60, temp)
-        t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
-        if t[-1] < windows[-1][1] - 1e-12:
-            raise BlockError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {windows[-1][1] * 1e9:.3f} ns")
-        return [window_frequency(t, v, self.vdd / 2, start, end, f"{name} at {level:.3f} V")
-                for (start, end), level in zip(windows, vctrls)]
+        return self.sized_run(lambda steps, stop, run: self.vco_deck(band, dac, vctrls, steps, stop, run, temp), name,
+                              sweep_settles(len(vctrls)), [WINDOW] * len(vctrls),
+                              [f"{name} at {level:.3f} V" for level in vctrls], temp=temp).freqs
+
+    def sized_run(self, deck, name, settles, lengths, labels, minutes=60, temp=None, probes=("ck",), **options):
+        """sized_frequencies on this bench's runs: deck(steps, stop, run_name) is each run's deck,
+        whose wrdata file holds the probes, the clock first."""
+
+        def run(windows, steps, run_name):
+            self.run(deck(steps, windows[-1][1], run_name), run_name, minutes, temp)
+            return measure.read_columns(self.folder / f"{run_name}.txt", list(probes))[probes[0]]
+
+        found = sized_frequencies(run, name, settles, lengths, labels, self.vdd / 2, **options)
+        self.resized_runs += int(found.resized)
+        return found
 
     # ---- the pump --------------------------------------------------------------------------
     def pump_iv(self, vctrls, icp=ICP_CODE, temp=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, spice
-from .blocks import BlockError, Blocks, vctrl_pwl, sweep_times, window_frequency
+from .blocks import WINDOW, BlockError, Blocks, sweep_settles, vctrl_pwl
 
 CODES = 128
 MID = 64
@@ -237,14 +237,10 @@ def vlb_deck(bench, band, levels, steps, stop, name):
 
 
 def vlb_sweep(bench, band, levels):
-    windows, steps = sweep_times(len(levels), step_settle=VLB_SETTLE)
     name = f"vco_vlb_b{band}"
-    bench.run(vlb_deck(bench, band, levels, steps, windows[-1][1], name), name, 30)
-    t, v = measure.read_columns(bench.folder / f"{name}.txt", ["ck"])["ck"]
-    if t[-1] < windows[-1][1] - 1e-12:
-        raise DacError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {windows[-1][1] * 1e9:.3f} ns")
-    return [window_frequency(t, v, bench.vdd / 2, start, end, f"{name} at VLB {level:.4f} V")
-            for (start, end), level in zip(windows, levels)]
+    return bench.sized_run(lambda steps, stop, run: vlb_deck(bench, band, levels, steps, stop, run), name,
+                           sweep_settles(len(levels), step_settle=VLB_SETTLE), [WINDOW] * len(levels),
+                           [f"{name} at VLB {level:.4f} V" for level in levels], 30).freqs
 
 
 # ---- the bench ----------------------------------------------------------------------------
@@ -273,6 +269,7 @@ def main(argv=None):
         freqs = vlb_sweep(bench, band, levels)
 
     print(f"band = {band}")
+    print(f"resized_runs = {bench.resized_runs}")
     print(f"sweeps_retried = {len(retried)}    ({', '.join(retried) or 'none'})")
     print(f"mismatch_sigma_2fin_mv = {SIGMA_2FIN * 1e3:g}    (delvtrand, x sqrt(2/nfin), seeds {SEEDS[0]}..{SEEDS[-1]})")
     for level, f in zip(levels, freqs):

@@ -299,6 +299,7 @@ class Bench(blocks.Blocks):
         print(f"start_err_pct = {errors[0] / TREF * 100:.4f}")
         print(f"cycles = {errors.size}")
         print(f"vctrl_drift_mv = {(vctrl_at_ref[-1] - vctrl_at_ref[0]) * 1000:.4f}")
+        print(f"resized_runs = {self.resized_runs}")
         print(f"cpu_blocks_s = {cpu_blocks:.1f}")
         print(f"cpu_start_s = {cpu_start:.1f}")
         print(f"cpu_loop_s = {cpu_loop:.1f}")
@@ -312,16 +313,14 @@ class Bench(blocks.Blocks):
         """As lock_point, with the quadratic itself and the divider's CK-to-FB delay from the same
         run: FB's rising edge less the last rising CK edge before it, median and spread."""
         volts = [VPRE - 0.05, VPRE, VPRE + 0.05]
-        windows, steps = blocks.sweep_times(len(volts))
         name = f"vco_fit_b{band}"
-        deck = self.vco_deck(band, DAC_MID, volts, steps, windows[-1][1], name, probes=("ck", "fb"))
-        self.run(deck, name)
-        waves = measure.read_columns(self.folder / f"{name}.txt", ["ck", "fb"])
+        probes = ("ck", "fb")
+        found = self.sized_run(lambda steps, stop, run: self.vco_deck(band, DAC_MID, volts, steps, stop, run, probes=probes),
+                               name, blocks.sweep_settles(len(volts)), [blocks.WINDOW] * len(volts),
+                               [f"{name} at {level:.3f} V" for level in volts], probes=probes)
+        windows, freqs = found.windows, found.freqs
+        waves = measure.read_columns(self.folder / f"{name}.txt", list(probes))  # the first run covers every level
         t, v = waves["ck"]
-        if t[-1] < windows[-1][1] - 1e-12:
-            raise BenchError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {windows[-1][1] * 1e9:.3f} ns")
-        freqs = [blocks.window_frequency(t, v, self.vdd / 2, start, end, f"{name} at {level:.3f} V")
-                 for (start, end), level in zip(windows, volts)]
         fit, vlock, kvco = self.lock_curve(band, volts, freqs)
 
         # The same delay at every level (each its own CK period) shows that no period is hidden in it.
@@ -473,6 +472,7 @@ class Bench(blocks.Blocks):
             print(f"ten_vctrl_change_mv = {ten['vctrl_change'] * 1000:.4f}")
             print(f"ten_wrong_sign = {ten['wrong']}")
         print(f"power_mw = {ten['power'] * 1e3:.5f}")
+        print(f"resized_runs = {self.resized_runs}")
         print(f"cpu_blocks_s = {cpu_blocks:.1f}")
         print(f"cpu_settle_s = {cpu_settle:.1f}")
         print(f"cpu_ten_s = {cpu_ten:.1f}")

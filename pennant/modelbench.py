@@ -70,20 +70,12 @@ def settled_frequency(t, v, level, start, end, limit=DRIFT_LIMIT):
     return float(periods.size / (edges[-1] - edges[0])), float(drift)
 
 
-def schedule(settles, window=WINDOW):
-    """Windows (start, end) and step times of levels each settling settles[k] after its step;
-    window is one length for all or a length a level."""
-    lengths = window if np.ndim(window) else [window] * len(settles)
-    if len(lengths) != len(settles):
-        raise TableError(f"{len(lengths)} windows for {len(settles)} levels")
-    windows, steps, end = [], [], 0.0
-    for k, settle in enumerate(settles):
-        if k:
-            steps.append(end)
-        start = end + settle
-        end = start + lengths[k]
-        windows.append((start, end))
-    return windows, steps
+def table_frequency(t, v, level, start, end, label):
+    """A table point's settled frequency, for blocks.sized_frequencies."""
+    try:
+        return settled_frequency(t, v, level, start, end)[0]
+    except TableError as error:
+        raise TableError(f"{label}: {error}") from None
 
 
 def nearest_band(band_hz, target):
@@ -336,25 +328,19 @@ echo {spice.DONE}
 
     def table_run(self, points, temp, name, expected=None):
         """Frequency (Hz) at each (band, vlb, vctrl) point, from one transient; expected (Hz a
-        point) sets each window to PERIODS periods, else bands 0..2 take WINDOW and 3..7 WINDOW_SLOW."""
+        point) sets each window to PERIODS periods, else bands 0..2 take WINDOW and 3..7 WINDOW_SLOW.
+        A window too short for the rate the run shows is sized from it and the run repeated once."""
         settles = [SETTLE_FIRST] + [SETTLE_VCTRL if now[:2] == before[:2] else SETTLE_STEP
                                     for before, now in zip(points, points[1:])]
         if expected is None:
             lengths = [WINDOW if band < 3 else WINDOW_SLOW for band, _, _ in points]
         else:
             lengths = [PERIODS / f for f in expected]
-        windows, steps = schedule(settles, lengths)
-        self.run(self.table_deck(points, steps, windows[-1][1], name, temp), name, 30, temp)
-        t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
-        if t[-1] < windows[-1][1] - 1e-12:
-            raise TableError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {windows[-1][1] * 1e9:.3f} ns")
-        found = []
-        for (start, end), point in zip(windows, points):
-            try:
-                found.append(settled_frequency(t, v, self.vdd / 2, start, end)[0])
-            except (TableError, measure.MeasureError) as error:
-                raise TableError(f"{name}, band {point[0]}, VLB {point[1]:.4f} V, VCTRL {point[2]:.4f} V: {error}") from None
-        return found
+        labels = [f"{name}, band {band}, VLB {vlb:.4f} V, VCTRL {vctrl:.4f} V" for band, vlb, vctrl in points]
+        found = self.sized_run(lambda steps, stop, run: self.table_deck(points, steps, stop, run, temp), name,
+                               settles, lengths, labels, 30, temp, measure_window=table_frequency, periods=PERIODS)
+        self.report["resized_runs"] = self.resized_runs
+        return found.freqs
 
     def vco_points(self, vlb, shape_band, bands, check_band=None):
         """Labelled points of one transient: the given bands at VPRE, first, since the rings'

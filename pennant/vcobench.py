@@ -2,10 +2,11 @@
 
 import math
 import os
+import tomllib
 
 from . import blocks, measure, spice
-from .blocks import (DAC_MID, OPTIONS, PIN_LOAD, VC_C, VC_R, BlockError, Blocks, bias, dac7, dcc, ic_lines, obuf,
-                     routes, tmax, vco, vctrl_pwl, window_frequency)
+from .blocks import (DAC_MID, OPTIONS, PIN_LOAD, ROOT, VC_C, VC_R, BlockError, Blocks, bias, dac7, dcc, ic_lines,
+                     obuf, routes, tmax, vco, vctrl_pwl)
 
 VCTRLS = (0.20, 0.50)  # the control window's ends
 VPRE = 0.35  # the DAC range's VCTRL
@@ -25,16 +26,23 @@ SETTLE_BAND = 3.5e-9
 SETTLE_STEP = 2.5e-9
 SETTLE_DAC = 12e-9  # power-up at an end code: ff at -40 C moved 0.22 % within 7..9 ns at code 0
 
-# Each window holds PERIODS periods at the lowest frequency its band may reach at the corner's
-# process, so each half holds three rising edges or more. The floors lie about 20 % under
-# band 0 at 0.20 V at either temperature end (ss 3.83, tt 5.19, ff 6.93 GHz, vco bench runs in
-# doc/notes/vco.md), and each band is taken 16 % under the one above. An unknown process gets
-# the slow one's. A later run at known frequencies takes its windows from them.
-PERIODS = 6
+# The first plan gives each window PERIODS periods at the lowest frequency its band reached at
+# the corner's process on the bare schematic: floors about 20 % under band 0 at 0.20 V at either
+# temperature end (ss 3.83, tt 5.19, ff 6.93 GHz, vco bench runs in doc/notes/vco.md), each band
+# 16 % under the one above, and the slow one's for an unknown process. When a window then holds
+# too few edges, the run is repeated up to it with windows sized from the rates it measured
+# (blocks.sized_frequencies). Later runs take their windows from the band table.
+PERIODS = blocks.WINDOW_PERIODS
 WINDOW_MIN = 1e-9
 FLOOR_TOP_HZ = {"ss": 3.2e9, "tt": 4.3e9, "ff": 5.6e9}
 FLOOR_RATIO = 1.16
-GUARD = 0.8
+GUARD = blocks.RATE_GUARD
+
+# the locked rows whose margins the bench prints: (row, figure it judges, margin's name, in % of the limit)
+LIMITS = ROOT / "signoff/pennant.limits.toml"
+MARGINS = (("fout_low", "vco.fmin_ghz", "fmin_margin_pct", True),
+           ("fout_high", "vco.fmax_ghz", "fmax_margin_pct", True),
+           ("band_overlap", "vco.overlap_pct", "overlap_margin_pts", False))
 
 # CK's loads past the output buffer: the divider's first cell itself, held at /2, and on its
 # output the gates of the second cell's clock pins (12 fins) and the counter's tap (2 fins) with
@@ -129,24 +137,45 @@ def floor_hz(band, process="ss"):
     return FLOOR_TOP_HZ.get(process, FLOOR_TOP_HZ["ss"]) / FLOOR_RATIO ** band
 
 
-def schedule(points, lengths, first=SETTLE_FIRST):
-    """Windows (start, end) and step times of (band, dac, vctrl) points run in one transient,
-    each settling by what changed before it (the first from power-up for `first`)."""
-    if len(lengths) != len(points) or not points:
-        raise TableError(f"{len(lengths)} windows for {len(points)} points")
+def settles(points, first=SETTLE_FIRST):
+    """Settling before each (band, dac, vctrl) point of one transient, by what changed before it
+    (the first from power-up for `first`)."""
+    if not points:
+        raise TableError("no points to run")
     if len({dac for _, dac, _ in points}) > 1:
         raise TableError("one DAC code a run: dac7 settles too slowly for a step inside one")
-    windows, steps, end = [], [], 0.0
-    for k, point in enumerate(points):
-        if k == 0:
-            settle = first
-        else:
-            steps.append(end)
-            settle = SETTLE_BAND if point[0] != points[k - 1][0] else SETTLE_STEP
-        start = end + settle
-        end = start + lengths[k]
-        windows.append((start, end))
-    return windows, steps
+    return [first] + [SETTLE_BAND if now[0] != before[0] else SETTLE_STEP for before, now in zip(points, points[1:])]
+
+
+def limit_rows(names, path=LIMITS):
+    """{name: row} of the named [[spec]] rows of a limits file; a row missing there fails."""
+    try:
+        with open(path, "rb") as file:
+            rows = tomllib.load(file).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read the limits {path}: {error}") from None
+    found = {row.get("name"): row for row in rows if isinstance(row, dict)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise TableError(f"{path} has no row {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def margin(row, figure, value, relative=True):
+    """How far value lies inside the row's limit, positive when met: in % of the limit
+    (relative) or in the figure's own unit. The row must judge that figure; with both a min and
+    a max the nearer one counts."""
+    if row.get("figure") != figure:
+        raise TableError(f"row {row.get('name')} judges {row.get('figure')}, not {figure}")
+    if not math.isfinite(value):
+        raise TableError(f"no margin for {figure} = {value}")
+    inside = [(value - row["min"], row["min"])] if "min" in row else []
+    inside += [(row["max"] - value, row["max"])] if "max" in row else []
+    if not inside:
+        raise TableError(f"row {row.get('name')} has neither min nor max")
+    if relative and any(limit == 0 for _, limit in inside):
+        raise TableError(f"row {row.get('name')}'s limit is 0: no margin in % of it")
+    return min(100 * room / abs(limit) if relative else room for room, limit in inside)
 
 
 def zigzag(bands=BANDS, levels=VCTRLS):
@@ -208,14 +237,10 @@ class Bench(Blocks):
             return super().run(deck.replace(step, f" 0 {self.step / 2:g} uic"), name, minutes, temp)
 
     def frequencies(self, points, lengths, name, temp=None, first=SETTLE_FIRST):
-        """Frequency (Hz) at each point, from one transient."""
-        windows, steps = schedule(points, lengths, first)
-        self.run(self.deck(points, steps, windows[-1][1], name, temp), name, 60, temp)
-        t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
-        if t[-1] < windows[-1][1] - 1e-12:
-            raise BlockError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {windows[-1][1] * 1e9:.3f} ns")
-        return [window_frequency(t, v, self.vdd / 2, begin, end, f"{name}, band {band}, DAC {dac}, VCTRL {level:.2f} V")
-                for (begin, end), (band, dac, level) in zip(windows, points)]
+        """Frequency (Hz) at each point from one transient (its first points again if a window was short)."""
+        labels = [f"{name}, band {band}, DAC {dac}, VCTRL {level:.2f} V" for band, dac, level in points]
+        return self.sized_run(lambda steps, stop, run: self.deck(points, steps, stop, run, temp),
+                              name, settles(points, first), lengths, labels, temp=temp).freqs
 
 
 def temperature():
@@ -228,6 +253,7 @@ def temperature():
 def main():
     bench = Bench()
     temp = temperature()
+    limits = limit_rows([row for row, _, _, _ in MARGINS])
 
     # every band, one transient
     points = zigzag()
@@ -246,10 +272,14 @@ def main():
     fmin, fmax = output_range(table)
     print(f"fmin_ghz = {fmin / 1e9:.5f}")
     print(f"fmax_ghz = {fmax / 1e9:.5f}")
+    overlaps = []
     for band in list(BANDS)[:-1]:
         step = 100 * (centre(table[band]) / centre(table[band + 1]) - 1)
+        overlaps.append(overlap_pct(table[band], table[band + 1]))
         print(f"band{band}_{band + 1}_step_pct = {step:.3f}")
-        print(f"overlap_pct = {overlap_pct(table[band], table[band + 1]):.3f}")
+        print(f"overlap_pct = {overlaps[-1]:.3f}")
+    for (row, figure, label, relative), value in zip(MARGINS, (fmin / 1e9, fmax / 1e9, min(overlaps))):
+        print(f"{label} = {margin(limits[row], figure, value, relative):.3f}")
 
     # drift at fixed codes: the band nearest 4 GHz once more at the hot end, from the cold run only
     near = nearest_band(table)
@@ -274,6 +304,7 @@ def main():
             print(f"dac{code}_pct = {change_pct(middle, freq):.3f}")
 
     print(f"retries = {bench.retries}")
+    print(f"resized_runs = {bench.resized_runs}")
     print(f"cpu_s = {bench.cpu():.1f}")
 
 

@@ -268,3 +268,26 @@ def test_sweep_that_stops_is_retried_once(tmp_path):
 def test_sweep_that_stops_twice_fails(tmp_path):
     with pytest.raises(dacbench.spice.SpiceError):
         dacbench.sweep(FakeBench(tmp_path, 2), NETLIST, "seed1", [])
+
+
+# ---- f(VLB): windows sized from the run's own rate
+def test_vlb_windows_are_resized_for_a_slow_clock(signoff_env, oscillator):
+    bench = dacbench.Blocks()
+    made = oscillator(bench, 1.3e9)
+    levels = [0.28, 0.30, 0.32, 0.34]
+    assert dacbench.vlb_sweep(bench, 3, levels) == pytest.approx([1.3e9] * 4, rel=1e-3)
+    assert [name for name, _ in made.runs] == ["vco_vlb_b3", "vco_vlb_b3_resized"] and bench.resized_runs == 1
+
+
+def test_vlb_windows_of_the_plan_run_once(signoff_env, oscillator):
+    bench = dacbench.Blocks()
+    made = oscillator(bench, 3.3e9)
+    assert dacbench.vlb_sweep(bench, 3, [0.28, 0.30, 0.32, 0.34]) == pytest.approx([3.3e9] * 4, rel=1e-3)
+    assert len(made.runs) == 1 and bench.resized_runs == 0
+
+
+def test_vlb_sweep_of_a_stopped_clock_fails(signoff_env, oscillator):
+    bench = dacbench.Blocks()
+    oscillator(bench, 3.3e9, stops=0.5)
+    with pytest.raises(dacbench.BlockError, match="vco_vlb_b3(_resized)? at VLB"):
+        dacbench.vlb_sweep(bench, 3, [0.28, 0.30, 0.32, 0.34])

@@ -170,3 +170,14 @@ def test_a_wrong_count_or_sign_fails_after_printing(monkeypatch, tmp_path, capsy
     with pytest.raises(blocks.BlockError):
         two_run_bench(monkeypatch, tmp_path, ten).main()
     assert figure in capsys.readouterr().out
+
+
+# ---- the oscillator's fit: windows sized from the run's own rate ------------------------------
+def test_the_fit_of_a_slow_oscillator_is_resized_and_measured_right(signoff_env, oscillator):
+    bench = loopbench.Bench()
+    made = oscillator(bench, lambda level, run: 1.5e9 + 10e9 * (level("Vc") - 0.35))
+    vlock, kvco, _, freqs, (delay, _) = bench.lock_fit(3)
+    assert list(freqs.values()) == pytest.approx([1.0e9, 1.5e9, 2.0e9], rel=1e-3)
+    assert vlock == pytest.approx(0.60, abs=1e-3) and kvco == pytest.approx(10e9, rel=1e-2)
+    assert [name for name, _ in made.runs] == ["vco_fit_b3", "vco_fit_b3_resized"] and bench.resized_runs == 1
+    assert 0 <= delay < 1 / 1.0e9

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from pennant import cosim, measure, model
+from pennant import blocks, cosim, measure, model
 from pennant import modelbench as mb
 
 
@@ -36,12 +36,6 @@ def test_settled_frequency_fails_on_a_stopped_or_cut_clock():
     t, v = clock([4.0e9], [3e-9])
     with pytest.raises(measure.MeasureError):
         mb.settled_frequency(t, v, 0.35, 2e-9, 4e-9)
-
-
-def test_schedule():
-    windows, steps = mb.schedule([7e-9, 2e-9, 3e-9], 1e-9)
-    assert windows == [pytest.approx((7e-9, 8e-9)), pytest.approx((10e-9, 11e-9)), pytest.approx((14e-9, 15e-9))]
-    assert steps == pytest.approx([8e-9, 11e-9])
 
 
 def test_nearest_band_both_orders():
@@ -187,3 +181,34 @@ def test_settled_frequency_fails_on_too_few_edges():
         mb.settled_frequency(t, v, 0.35, 2.1e-9, 3.6e-9)
     f, _ = mb.settled_frequency(t, v, 0.35, 2.1e-9, 4.2e-9)
     assert f == pytest.approx(2.0e9, rel=1e-4)
+
+
+# ---- table windows sized from the run's own rate
+@pytest.mark.parametrize("rate, runs", [(4.0e9, 1), (2.8e9, 2)])
+def test_table_windows_planned_for_4ghz(rate, runs):
+    """4.5 periods at 4 GHz hold four edges at 4 GHz, and too few at 2.8 GHz until resized."""
+    calls = []
+
+    def run(windows, steps, name):
+        calls.append(name)
+        return clock([rate], [windows[-1][1] + 1e-12], step=2e-12)
+
+    found = blocks.sized_frequencies(run, "vco_t125", [7e-9, 1.3e-9], [mb.PERIODS / 4e9] * 2, ["a", "b"], 0.35,
+                                     mb.table_frequency, mb.PERIODS)
+    assert found.freqs == pytest.approx([rate] * 2, rel=1e-3) and len(calls) == runs
+
+
+def test_a_table_point_still_moving_names_itself():
+    t, v = clock([4.0e9, 4.1e9], [3e-9, 3e-9])
+    with pytest.raises(mb.TableError, match="band 3 at VH"):
+        mb.table_frequency(t, v, 0.35, 2e-9, 4e-9, "band 3 at VH")
+
+
+def test_table_run_reports_its_resized_run(signoff_env, oscillator, monkeypatch):
+    bench = mb.Bench()
+    monkeypatch.setattr(bench, "reference_state", lambda *args: {})
+    made = oscillator(bench, 1.2e9)
+    points = [(7, 0.30, 0.35), (7, 0.30, 0.43)]
+    assert bench.table_run(points, -40.0, "bands_t-40") == pytest.approx([1.2e9] * 2, rel=1e-3)
+    assert [name for name, _ in made.runs] == ["bands_t-40", "bands_t-40_resized"]
+    assert bench.report["resized_runs"] == 1

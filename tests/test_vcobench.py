@@ -171,7 +171,8 @@ def test_floors_fall_from_fast_to_slow_and_unknown_is_slow():
 
 @pytest.mark.parametrize("process, measured", [("ss", 1.40857e9), ("tt", 2.00626e9), ("ff", 2.82436e9)])
 def test_floor_lies_under_the_measured_band7(process, measured):
-    """band 7 at 0.20 V, the lowest of either temperature end (vco bench runs of doc/notes/vco.md)"""
+    """band 7 at 0.20 V, the lowest of either temperature end on the bare schematic, which the
+    first plan is made for (vco bench runs r16_* of doc/notes/vco.md)"""
     assert vcobench.floor_hz(7, process) < 0.9 * measured
 
 
@@ -195,7 +196,7 @@ def test_zigzag_changes_one_thing_at_a_time():
 
 def test_schedule_known_answer():
     points = [(0, 64, 0.2), (0, 64, 0.5), (1, 64, 0.5)]
-    windows, steps = vcobench.schedule(points, [2e-9, 3e-9, 4e-9])
+    windows, steps = blocks.timeline(vcobench.settles(points), [2e-9, 3e-9, 4e-9])
     first = vcobench.SETTLE_FIRST
     second = first + 2e-9 + vcobench.SETTLE_STEP
     third = second + 3e-9 + vcobench.SETTLE_BAND
@@ -206,12 +207,12 @@ def test_schedule_known_answer():
 
 def test_schedule_with_a_dac_step_fails():
     with pytest.raises(vcobench.TableError):
-        vcobench.schedule([(3, 64, 0.35), (3, 0, 0.35)], [2e-9, 2e-9])
+        vcobench.settles([(3, 64, 0.35), (3, 0, 0.35)])
 
 
-def test_schedule_with_missing_windows_fails():
+def test_schedule_of_no_points_fails():
     with pytest.raises(vcobench.TableError):
-        vcobench.schedule([(0, 64, 0.2), (0, 64, 0.5)], [2e-9])
+        vcobench.settles([])
 
 
 # ---- the deck's pins and step
@@ -234,7 +235,7 @@ def pwl_levels(deck, pin, source=None):
 
 def test_deck_pins_follow_the_points(bench):
     points = [(5, 64, 0.2), (5, 64, 0.5), (6, 64, 0.5)]
-    windows, steps = vcobench.schedule(points, [2e-9] * 3)
+    windows, steps = blocks.timeline(vcobench.settles(points), [2e-9] * 3)
     deck = bench.deck(points, steps, windows[-1][1], "x")
     assert pwl_levels(deck, "b0") == [0.7, 0.7, 0.0]
     assert pwl_levels(deck, "b1") == [0.0, 0.0, 0.7]
@@ -244,6 +245,148 @@ def test_deck_pins_follow_the_points(bench):
     assert " 0 5e-12 uic" in deck
 
 
+def test_a_deck_of_the_first_points_only(bench):
+    """A repeat runs the first points: the deck follows as many points as it has steps, plus one."""
+    points = [(5, 64, 0.2), (5, 64, 0.5), (6, 64, 0.5)]
+    windows, steps = blocks.timeline(vcobench.settles(points[:2]), [2e-9] * 2)
+    deck = bench.deck(points, steps, windows[-1][1], "x")
+    assert pwl_levels(deck, "vc", "c") == [0.2, 0.5] and pwl_levels(deck, "b1") == [0.0, 0.0]
+    assert f"tran 1p {windows[-1][1]:.6g} " in deck
+
+
 def test_ff_starts_at_the_shorter_step(bench, monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
     assert vcobench.Bench().step == 2.5e-12 and bench.step == 5e-12
+
+
+# ---- windows sized from the run's own rate (a synthetic clock in ngspice's place)
+POINTS = [(3, 64, 0.2), (3, 64, 0.5)]
+PLANNED = [vcobench.window(4e9)] * 2
+
+
+def test_windows_planned_for_4ghz_that_meet_2p8ghz_are_resized(bench, oscillator):
+    made = oscillator(bench, 2.8e9)
+    assert bench.frequencies(POINTS, PLANNED, "bands") == pytest.approx([2.8e9] * 2, rel=1e-3)
+    assert [name for name, _ in made.runs] == ["bands", "bands_resized"]
+    assert bench.resized_runs == 1
+    assert made.runs[1][1] > made.runs[0][1] + 2 * (vcobench.PERIODS / 2.8e9 - PLANNED[0])
+
+
+def test_a_clock_at_the_plan_runs_once(bench, oscillator):
+    made = oscillator(bench, 4.3e9)
+    assert bench.frequencies(POINTS, PLANNED, "bands") == pytest.approx([4.3e9] * 2, rel=1e-3)
+    assert len(made.runs) == 1 and bench.resized_runs == 0
+
+
+def test_the_rate_follows_vctrl_through_a_resized_run(bench, oscillator):
+    oscillator(bench, lambda level, run: 2.0e9 + 2.0e9 * (level("Vc") - 0.2))
+    assert bench.frequencies(POINTS, PLANNED, "bands") == pytest.approx([2.0e9, 2.6e9], rel=1e-3)
+
+
+@pytest.mark.parametrize("stops", [0.5, 0.9])
+def test_a_clock_that_stops_halfway_fails(bench, oscillator, stops):
+    made = oscillator(bench, 4.3e9, stops=stops)
+    with pytest.raises(blocks.BlockError, match="bands(_resized)?, band 3, DAC 64, VCTRL"):
+        bench.frequencies(POINTS, PLANNED, "bands")
+    assert len(made.runs) <= 2
+
+
+def test_a_truncated_waveform_fails(bench, oscillator):
+    oscillator(bench, 4.3e9, cut=0.95)
+    with pytest.raises(blocks.BlockError, match="the run ends at"):
+        bench.frequencies(POINTS, PLANNED, "bands")
+
+
+# ---- margins against the locked rows
+def limits_file(path, rows):
+    path.write_text("".join(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{bound} = {value}\n\n'
+                            for name, figure, bound, value in rows))
+    return path
+
+
+def test_the_project_limits_hold_the_three_rows():
+    rows = vcobench.limit_rows([row for row, _, _, _ in vcobench.MARGINS])
+    assert (rows["fout_low"]["max"], rows["fout_high"]["min"], rows["band_overlap"]["min"]) == (3.0, 4.5, 30)
+
+
+@pytest.mark.parametrize("value, expected", [(2.9, 100 * 0.1 / 3.0), (3.15, -100 * 0.15 / 3.0)])
+def test_fmin_margin_under_the_fout_low_limit(value, expected):
+    row = {"name": "fout_low", "figure": "vco.fmin_ghz", "max": 3.0}
+    assert vcobench.margin(row, "vco.fmin_ghz", value) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value, expected", [(4.95, 10.0), (4.05, -10.0)])
+def test_fmax_margin_over_the_fout_high_limit(value, expected):
+    row = {"name": "fout_high", "figure": "vco.fmax_ghz", "min": 4.5}
+    assert vcobench.margin(row, "vco.fmax_ghz", value) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value, expected", [(39.6, 9.6), (24.0, -6.0)])
+def test_overlap_margin_in_points(value, expected):
+    row = {"name": "band_overlap", "figure": "vco.overlap_pct", "min": 30}
+    assert vcobench.margin(row, "vco.overlap_pct", value, relative=False) == pytest.approx(expected)
+
+
+def test_a_two_sided_row_takes_the_nearer_limit():
+    row = {"name": "duty", "figure": "duty.duty_pct", "min": 47.5, "max": 52.5}
+    assert vcobench.margin(row, "duty.duty_pct", 48.0, relative=False) == pytest.approx(0.5)
+    assert vcobench.margin(row, "duty.duty_pct", 52.0, relative=False) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("row, figure", [
+    ({"name": "fout_low", "figure": "vco.fmax_ghz", "max": 3.0}, "vco.fmin_ghz"),
+    ({"name": "fout_low", "figure": "vco.fmin_ghz"}, "vco.fmin_ghz"),
+    ({"name": "fout_low", "figure": "vco.fmin_ghz", "max": 0}, "vco.fmin_ghz"),
+])
+def test_a_margin_from_a_wrong_row_fails(row, figure):
+    with pytest.raises(vcobench.TableError):
+        vcobench.margin(row, figure, 2.9)
+
+
+def test_a_margin_of_no_number_fails():
+    with pytest.raises(vcobench.TableError):
+        vcobench.margin({"name": "fout_low", "figure": "vco.fmin_ghz", "max": 3.0}, "vco.fmin_ghz", float("nan"))
+
+
+def test_limits_from_a_file(tmp_path):
+    path = limits_file(tmp_path / "limits.toml", [("fout_low", "vco.fmin_ghz", "max", 3.0),
+                                                 ("band_overlap", "vco.overlap_pct", "min", 30)])
+    assert vcobench.limit_rows(["fout_low"], path)["fout_low"]["max"] == 3.0
+
+
+def test_a_limits_file_without_the_row_fails(tmp_path):
+    path = limits_file(tmp_path / "limits.toml", [("fout_low", "vco.fmin_ghz", "max", 3.0),
+                                                 ("band_overlap", "vco.overlap_pct", "min", 30)])
+    with pytest.raises(vcobench.TableError, match="no row fout_high"):
+        vcobench.limit_rows(["fout_low", "fout_high", "band_overlap"], path)
+
+
+@pytest.mark.parametrize("text", [None, "[[spec]\nname = ", ""])
+def test_a_missing_or_garbled_limits_file_fails(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(vcobench.TableError):
+        vcobench.limit_rows(["fout_low"], path)
+
+
+def test_the_bench_sizes_its_windows_and_prints_its_margins(bench, oscillator, monkeypatch, capsys):
+    """Every band a quarter under the first plan's floors: one resized run, and margins from the figures."""
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setattr(vcobench, "Bench", lambda: bench)
+
+    def rate(level, run):
+        band = sum((level(f"Vb{bit}") > 0.35) << bit for bit in range(3))
+        return 0.75 * 5.2e9 / 1.15 ** band * (1 + 0.75 * (level("Vc") - 0.2))
+
+    made = oscillator(bench, rate)
+    vcobench.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    fmin, fmax = 0.75 * 5.2 / 1.15 ** 7, 0.75 * 5.2 * 1.225
+    assert float(figures["fmin_ghz"]) == pytest.approx(fmin, rel=1e-4)
+    assert float(figures["fmax_ghz"]) == pytest.approx(fmax, rel=1e-4)
+    assert float(figures["fmin_margin_pct"]) == pytest.approx(100 * (3.0 - fmin) / 3.0, abs=2e-3)
+    assert float(figures["fmax_margin_pct"]) == pytest.approx(100 * (fmax - 4.5) / 4.5, abs=2e-3)
+    overlap = 100 * (1.225 / 1.15 - 1) / (2.225 / 2 * (1 - 1 / 1.15))  # 44.94 % at every pair
+    assert float(figures["overlap_margin_pts"]) == pytest.approx(overlap - 30, abs=0.05)
+    assert figures["resized_runs"] == "1" and len(made.runs) == 2

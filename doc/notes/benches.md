@@ -9,6 +9,18 @@ Its frequency is f = fnom + kvco*(V(VCTRL) - v0), with the phase kept as its dev
 integrator node holds a small number (cycles) at full precision. Band and VLB are ignored: fnom, v0
 and kvco are fitted to the transistor VCO at the lock band by the loop bench.
 
+## Oscillator windows in the command benches
+
+The dac bench's f(VLB) transient and the loop bench's oscillator runs (the band search, the lock
+point and the two-run form's fit) measure the VCO through `pennant.blocks` with 8 ns from
+power-up, a settling time after each step (2 ns after a VLB step, 3 ns after a VCTRL step) and a
+3 ns window a level. The 3 ns is only a plan. If a window holds fewer than three rising edges in
+either half, the transient runs once more as far as the last short window, each window of the
+repeat lengthened to at least six periods at 0.8 of the rate measured over its point's settling
+and window, as in the vco bench (doc/notes/vco.md). A point whose clock has stopped fails the
+bench with its name. Both benches print resized_runs. When no window is short, the deck is the
+one the fixed windows gave, and so are its figures.
+
 ## benches/func/bias.sp
 
 Two copies, each with its own supply behind 10 Ohm: A ramps 0 -> VDD in 100 ps at 5 ns, B over 2 us

@@ -24,7 +24,14 @@ through 100 Ohm, and a window waits 0.8 ns after a VCTRL step and 1.3 ns after a
 step. With the 1 kOhm drive of the first version the frequency needed 2.5 ns, which was the
 source's RC (about 0.3 ns), not the VCO. A window holds 4.5 periods (the first temperature's
 frequency sets the second's windows), and a window whose first and last periods differ by more
-than 0.4 % fails the run.
+than 0.4 % fails the run. The first transient knows no frequency yet, so it plans 1.5 ns for
+bands 0..2 and 2.65 ns for bands 3..7 (4.5 periods down to 3 and 1.7 GHz). Neither plan can stop
+the bench when the oscillator is slower than expected. If a window holds fewer than the four
+rising edges the measurement needs, the transient runs once more as far as the last short
+window, each window of the repeat lengthened to at least 4.5 periods at 0.8 of the rate
+measured over its point's settling and window (the vco bench's rule, doc/notes/vco.md). A point
+with fewer than two edges over that span fails the run, and so does a window still short in the
+repeat. The bench prints resized_runs.
 
 Two slow effects of the coupled rings set the order of the points. From the kick the
 frequency rings for about 8 ns at ss (band 1 at 0 V: 3.17, 3.08, 3.14 GHz at 2, 4 and 6 ns,

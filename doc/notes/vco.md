@@ -82,13 +82,15 @@ common mode depends on RL/RT only, so it does not move with rscale, and its gain
 
 | bench | what it runs | prints |
 |---|---|---|
-| vco (`python -m pennant.vcobench`) | one transient of the whole VCO with bias, dac7 at code 64 and its loads (below) through every band at both ends of the control window; in the run at -40 C one more transient at 125 C in the band nearest 4 GHz; with `--at dac_range=1` three short runs at codes 64, 0 and 127 | fmin_ghz, fmax_ghz, overlap_pct (one a pair), band steps, Kvco/f a band, drift_band, drift_f020_pct, drift_f050_pct, dac_band, dac0_pct, dac127_pct, retries, cpu_s and its parts |
+| vco (`python -m pennant.vcobench`) | one transient of the whole VCO with bias, dac7 at code 64 and its loads (below) through every band at both ends of the control window; in the run at -40 C one more transient at 125 C in the band nearest 4 GHz; with `--at dac_range=1` three short runs at codes 64, 0 and 127 | fmin_ghz, fmax_ghz, overlap_pct (one a pair), band steps, Kvco/f a band, fmin_margin_pct, fmax_margin_pct, overlap_margin_pts, drift_band, drift_f020_pct, drift_f050_pct, dac_band, dac0_pct, dac127_pct, retries, resized_runs, cpu_s and its parts |
 | func_vco | the VCO top alone at one band, VCTRL and ideal DAC current (`--at band=, vctrl=, idac=, dv=`); VCTRL steps by dv at 12 ns through 1 kOhm | fa_ghz, fb_ghz, fa2_ghz, ab_deg, ab_drift_deg, swing, power, func_ok |
 | func_vcocell | one ring with capbanks and vco_out, VCTRL staircase 0..0.7 V | f at every step, kf_per_v, mono, swing, ring and vco_out power, func_ok |
 
 The bench's measurement code (frequency from crossings, band centres, overlap, Kvco/f, drift
-and DAC range, window lengths, the run's schedule and the band table's checks) has its
-known-answer and failure cases in tests/test_vcobench.py.
+and DAC range, window lengths, the run's schedule, windows resized from the measured rate, the
+band table's checks, and the margins with the limits file) has its known-answer and failure
+cases in tests/test_vcobench.py, and the shared window code (pennant/blocks.py) in
+tests/test_blocks.py.
 
 ### The vco bench
 
@@ -105,12 +107,42 @@ one thing changes at each step. Each window waits for the oscillator to settle b
 8.5 ns from power-up, 3.5 ns after a band change and 2.5 ns after a VCTRL step. At tt/-40 C
 (run tt_m40_b) the frequency was within 0.05 % of its window's value 1.1..3.2 ns after a band change and
 1.2..2.6 ns after a VCTRL step; from power-up, ss at -40 C was still 0.1 % off at 7 ns (run
-ss_m40_a). A window must hold six periods at the lowest frequency its band can reach at
-the corner's process, so that each half holds three rising edges or more; the frequency counts
-only when its two halves agree to 0.2 %. The floors lie about 20 % under the measured band 0
-(ss 3.2 GHz, tt 4.3 GHz, ff 5.6 GHz at band 0, 16 % less for each band below), which makes
-the windows 1.1..5.3 ns. The first cut's fixed 3 ns windows held too few edges below about
-1.9 GHz and stopped the bench at ss, where band 7 runs at 1.42 GHz.
+ss_m40_a). Each half of a window must hold three rising edges or more, and the frequency
+counts only when the two halves agree to 0.2 %.
+
+The windows come from the rate the run itself measures. The bench first plans each window as
+six periods at a floor for its band and process, about 20 % under what the bare schematic gave
+(ss 3.2 GHz, tt 4.3 GHz, ff 5.6 GHz at band 0, 16 % less for each band below), which makes the
+windows 1.1..5.3 ns. If any window of that run holds too few edges, the bench runs the
+transient once more, but only as far as the last short window. Each window of the repeat is
+lengthened to at least six periods at 0.8 of the rate measured over its point's whole span
+(its settling and its window) in the first run. Every window of the repeat is resized, not only
+the short ones, because the repeat moves each later window against the clock's phase. The
+points after the last short window keep their first measurement, since a longer window before
+them changes nothing in their own settling. The bench prints how many runs it repeated as
+resized_runs. A point whose span holds fewer than two rising edges has a stopped clock, so the
+bench fails and names it, and a window that is still short in the repeat fails too. The drift
+and DAC runs take their windows from the band table and go through the same check.
+
+We do it this way because a fixed assumption about the rate stops the bench whenever the
+oscillator moves by a fifth. The first cut's fixed 3 ns windows held too few edges below about
+1.9 GHz and stopped the bench at ss, where band 7 runs at 1.42 GHz. The floors' windows then
+stopped it at tt and ss at both temperature ends once every device had junction areas, which
+slow the oscillator by up to a quarter ("only 2 rising edges after 9.2e-09 s"). When the
+oscillator runs at or above its floors the bench still runs once and costs what it did, and a
+slower one costs the repeated part on top. At tt/125 C with the junction areas (run bw_tt_125,
+`--out build/bw/vco_tt_125`, schematic) band 0 ran at 4.007 GHz at 0.20 V against its 4.3 GHz
+floor, and the windows of bands 0 and 1 at 0.20 V were short. The first four points ran again
+(24.1 ns against 92.7 ns for the whole transient), and the run took 243 CPU-s on a loaded
+machine. It gave fmin 1.912 GHz, fmax 4.976 GHz and a least overlap of 55.4 % (bands 3 and 4).
+
+Besides its figures the bench prints each corner's margins against the locked rows, which it
+reads from the project's copy of the limits (signoff/pennant.limits.toml, rows fout_low,
+fout_high and band_overlap). A row missing there fails the bench before it simulates.
+fmin_margin_pct is how far fmin lies under fout_low's limit and fmax_margin_pct how far fmax
+lies over fout_high's, both in % of the limit, and overlap_margin_pts is the least overlap over
+band_overlap's limit in points of a step. A negative margin is a miss. Run bw_tt_125 (above)
+printed fmin_margin_pct = 36.256, fmax_margin_pct = 10.587 and overlap_margin_pts = 25.405.
 
 The drift at fixed codes comes from the run at -40 C: one more transient at 125 C in the band
 nearest 4 GHz at both VCTRL levels, compared with the cold table. The DAC's range is not part
