@@ -150,9 +150,9 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
        transistor mismatch enters only as a gain error. Its functional bench draws 10 fixed
        seeds a corner: every current step stays within 0.86..1.13 of that seed's mean step.
      - the dac bench's fixed-seed run over all codes in frequency, held to 0..0.3 % (row
-       ``dac_step``, every corner at -40 and 125 C): no step is negative; the bound holds at
-       -40 C at tt and ss and is open at 125 C.
-     - run exists; bound open (``review2_case3``)
+       ``dac_step``, every corner at -40 and 125 C): no step is negative, and since the DAC's
+       VDD-ratio reference and linear law every step lies within 0.098..0.194 %.
+     - exists
    * - R11
      - While PRESET is high the detector and pump still run and pull VCTRL up to 80 mV off the
        tap, so every calibration count is wrong.
@@ -198,3 +198,49 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - the vco bench (one transient for every band at each temperature end, 150..299 CPU-s a
        run); the model bench (408..515 CPU-s a corner).
      - model bench over its target (``review_R15``, ``model_cpu``)
+
+Review after the logic, model and corners (R16 to R29)
+------------------------------------------------------
+
+Three readers took the netlists, benches, logic and model as they stood after the corners, and
+one more took the plan as changed by their findings. The rows below are those answered so far;
+R18 to R25, R28 and R29 belong to the model and logic repairs that come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 24 8
+
+   * - #
+     - failing case
+     - sev.
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - R16
+     - No device had junction areas, so no source or drain junction loaded any node: with them
+       the vco bench at ss/125 C ran the top band at 0.77x and ``fout_high`` missed by 19 %.
+     - high
+     - Area and perimeter a fin from the design rules (27 x 34 nm, 68 nm; doc/notes/junctions.md)
+       on every device of ip/ and the benches as expressions of nfin, series stacks halved;
+       the capbank, the VCO's trim and the DAC redesigned on them.
+     - tests/test_junctions.py on every device line; rows ``fout_low``, ``fout_high``,
+       ``band_overlap`` in the vco bench at every corner and both temperature ends.
+     - exists
+   * - R26
+     - Junctions are a fixed capacitance that compresses the band plan's ratio to 0.81 while the
+       corners set the span; steps grown to restore it leave about 12 % overlap.
+     - high
+     - Less fixed capacitance rather than a faster ring: Cfix 36.5 to 19 fF and the switched
+       terms re-solved for equal steps, with the corners' spread narrowed by the flat DAC and
+       the new trim, so the tuning over the window and the ICP range stay (doc/notes/vco.md).
+     - row ``band_overlap`` at every corner and both ends, and the vco bench's printed margins
+       (``fmin_margin_pct``, ``fmax_margin_pct``, ``overlap_margin_pts``).
+     - exists
+   * - R27
+     - The DAC's reference and the VCO's CTAT trim were planned last, after every row they move.
+     - high
+     - Designed with the range on junctions: VREF a resistor ratio of VDD (I_DAC flat in
+       temperature), NB's DAC share 4:8 with RCB 23k (drift under 1 % at fixed codes), and a
+       linear 1.53x law (doc/notes/dac7.md).
+     - row ``dac_step`` at every corner and both ends, nominal and ten seeds.
+     - exists

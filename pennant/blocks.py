@@ -238,6 +238,19 @@ Cw_y y VSS {(0.15f+0.2f)*wire_scale}
 .ends logic_input"""
 PIN_LOAD = "50f"  # CLK_OUT: the ADC's sampling pin
 
+# CK's loads past the output buffer: the divider's first cell itself, held at /2, and on its
+# output the gates of the second cell's clock pins (12 fins) and the counter's tap (2 fins) with
+# the route. The gates are MOS capacitors: an inverter there, 7 fins into its own drains only,
+# stopped trap at 4 and 5 ps with 'timestep too small' (doc/notes/vco.md).
+CK_LOADS = """Xc0 ck ck1 0 md0 vdd vdd vdd 0 div_tspc23
+Xck1 ck1 vdd 0 clock_pins
+Cw_ck1 ck1 0 {(0.15f+0.6f)*wire_scale}
+Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}
+.subckt clock_pins A VDD VSS
+Np VDD A VDD VDD pmos_lvt l=20n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj}
+Nn VSS A VSS VSS nmos_lvt l=20n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj}
+.ends clock_pins"""
+
 
 def routes(nets):
     """ip/top/pll.sp's route loads on the given nets, as bench lines (VSS as 0)."""
@@ -371,17 +384,23 @@ echo {spice.DONE}
         return f".ic v({prefix}trim)=0.247 v({prefix}xdcc.o1)=0.341 v({prefix}xdcc.sp)=0.42"
 
     # ---- the oscillator with its real loads ------------------------------------------------
-    def vco_deck(self, band, dac, levels, steps, stop, name, temp=None, probes=("ck",)):
+    def vco_deck(self, band, dac, levels, steps, stop, name, temp=None, probes=("ck",), whole_divider=True):
         """VCO with bias and DAC; CK into the divider (FB into the detector's input, REF held
         low) and the output buffer with its corrector into the pin; CKB into its route. The
         detector's outputs carry their routes. VCTRL follows a PWL source through 1 kOhm.
-        probes: the nets written to name.txt, in order."""
+        probes: the nets written to name.txt, in order. For a frequency alone, whole_divider=False
+        keeps only the divider's first cell with its output's loads (CK_LOADS), as the vco bench
+        does: 0.011 % from the whole divider at tt for less than half the CPU (doc/notes/vco.md)."""
         saved = " ".join(f"v({net})" for net in probes)
-        nets = {"fb", "ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "up", "upb", "dn", "dnb", "vctrl", "ref"}
+        nets = {"ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "vctrl"}
+        if whole_divider:
+            nets |= {"fb", "up", "upb", "dn", "dnb", "ref"}
+            loads = "\n".join([divider("ck", "fb", self.use("divider")), LOGIC_INPUT, count_loads(),
+                               "Vref ref_s 0 0", "Rref ref_s ref 100", pfd("ref", "fb", self.use("pfd"))])
+        else:
+            loads = CK_LOADS
         return f"""Vdd vdd 0 {{vdd}}
 {self.pins(band, dac)}
-Vref ref_s 0 0
-Rref ref_s ref 100
 Vc vc_s 0 PWL({vctrl_pwl(levels, steps)})
 Rc vc_s vctrl {VC_R}
 Cc vctrl 0 {VC_C}
@@ -389,10 +408,7 @@ Cc vctrl 0 {VC_C}
 Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}
 {dac7(self.use("dac7"))}
 {vco("vctrl", self.use("vco"))}
-{divider("ck", "fb", self.use("divider"))}
-{LOGIC_INPUT}
-{count_loads()}
-{pfd("ref", "fb", self.use("pfd"))}
+{loads}
 {obuf(self.use("obuf"))}
 {dcc(self.use("dcc"))}
 Cpin clk_out 0 {PIN_LOAD}
@@ -417,7 +433,8 @@ echo {spice.DONE}
         name = f"vco_b{band}_d{dac}_" + "_".join(f"{v * 1000:.0f}" for v in vctrls) + (f"_t{temp:g}" if temp is not None else "")
         if len(name) > 80:
             name = f"vco_b{band}_d{dac}_{len(vctrls)}lv_{vctrls[0] * 1000:.0f}_{vctrls[-1] * 1000:.0f}" + (f"_t{temp:g}" if temp is not None else "")
-        return self.sized_run(lambda steps, stop, run: self.vco_deck(band, dac, vctrls, steps, stop, run, temp), name,
+        return self.sized_run(lambda steps, stop, run: self.vco_deck(band, dac, vctrls, steps, stop, run, temp,
+                                                                     whole_divider=False), name,
                               sweep_settles(len(vctrls)), [WINDOW] * len(vctrls),
                               [f"{name} at {level:.3f} V" for level in vctrls], temp=temp).freqs
 

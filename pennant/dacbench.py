@@ -219,8 +219,9 @@ def sweep(bench, netlist_text, tag, alters):
 
 
 def vlb_deck(bench, band, levels, steps, stop, name):
-    """The VCO deck of pennant.blocks with VLB from a PWL source in place of the DAC."""
-    text = bench.vco_deck(band, MID, [VCTRL] * len(levels), steps, stop, name)
+    """The VCO deck of pennant.blocks (the divider's first cell as CK's load) with VLB from a PWL
+    source in place of the DAC."""
+    text = bench.vco_deck(band, MID, [VCTRL] * len(levels), steps, stop, name, whole_divider=False)
     kept = []
     for line in text.split("\n"):
         if line.lower().startswith("xdac "):

@@ -5,8 +5,7 @@ import os
 import numpy as np
 
 from . import blocks, measure, spice
-from .blocks import OPTIONS, PIN_LOAD, BlockError, Blocks, dcc, obuf, routes
-from .vcobench import CK_LOADS
+from .blocks import CK_LOADS, OPTIONS, PIN_LOAD, BlockError, Blocks, dcc, obuf, routes
 
 # ring A's third stage as vco_out sees it (doc/notes/benches.md)
 TAP_CM = 0.5

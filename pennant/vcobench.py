@@ -5,7 +5,7 @@ import os
 import tomllib
 
 from . import blocks, measure, spice
-from .blocks import (DAC_MID, OPTIONS, PIN_LOAD, ROOT, VC_C, VC_R, BlockError, Blocks, bias, dac7, dcc, ic_lines,
+from .blocks import (CK_LOADS, DAC_MID, OPTIONS, PIN_LOAD, ROOT, VC_C, VC_R, BlockError, Blocks, bias, dac7, dcc, ic_lines,
                      obuf, routes, tmax, vco, vctrl_pwl)
 
 VCTRLS = (0.20, 0.50)  # the control window's ends
@@ -21,15 +21,15 @@ DAC_ENDS = (0, 127)
 
 # settling before each window, by what changed (dac7 takes 17 to 35 ns after a code step, so
 # each DAC code gets its own run)
-SETTLE_FIRST = 8.5e-9  # power-up: ss at -40 C is still 0.1 % off at 7 ns
+SETTLE_FIRST = 12e-9  # power-up: on junctions ss at 125 C still drifts 0.15 % a ns at 10 ns
 SETTLE_BAND = 3.5e-9
 SETTLE_STEP = 2.5e-9
 SETTLE_DAC = 12e-9  # power-up at an end code: ff at -40 C moved 0.22 % within 7..9 ns at code 0
 
 # The first plan gives each window PERIODS periods at the lowest frequency its band reached at
-# the corner's process on the bare schematic: floors about 20 % under band 0 at 0.20 V at either
-# temperature end (ss 3.83, tt 5.19, ff 6.93 GHz, vco bench runs in doc/notes/vco.md), each band
-# 16 % under the one above, and the slow one's for an unknown process. When a window then holds
+# the corner's process: floors about 20 % under band 0 at 0.20 V at either temperature end (ss
+# 3.95, tt 5.13, ff 6.72 GHz on junctions, doc/notes/vco.md), each band 16 % under the one
+# above, and the slow one's for an unknown process. When a window then holds
 # too few edges, the run is repeated up to it with windows sized from the rates it measured
 # (blocks.sized_frequencies). Later runs take their windows from the band table.
 PERIODS = blocks.WINDOW_PERIODS
@@ -44,18 +44,6 @@ MARGINS = (("fout_low", "vco.fmin_ghz", "fmin_margin_pct", True),
            ("fout_high", "vco.fmax_ghz", "fmax_margin_pct", True),
            ("band_overlap", "vco.overlap_pct", "overlap_margin_pts", False))
 
-# CK's loads past the output buffer: the divider's first cell itself, held at /2, and on its
-# output the gates of the second cell's clock pins (12 fins) and the counter's tap (2 fins) with
-# the route. The gates are MOS capacitors: an inverter there, 7 fins into its own drains only,
-# stopped trap at 4 and 5 ps with 'timestep too small' (doc/notes/vco.md).
-CK_LOADS = """Xc0 ck ck1 0 md0 vdd vdd vdd 0 div_tspc23
-Xck1 ck1 vdd 0 clock_pins
-Cw_ck1 ck1 0 {(0.15f+0.6f)*wire_scale}
-Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}
-.subckt clock_pins A VDD VSS
-Np VDD A VDD VDD pmos_lvt l=20n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj}
-Nn VSS A VSS VSS nmos_lvt l=20n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj}
-.ends clock_pins"""
 ROUTED = {"ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "vctrl"}
 
 

@@ -808,30 +808,25 @@ def test_bias_wrong_current_slow_start_or_leak_fails(tmp_path, case, message):
         assert "inb_a_ua" not in values
 
 
-# ---- func_dac: I_DAC through the load-bias diode at every code, steps in % of I_DAC over the mean ----
-RATIO = 64 / 24  # I_DAC(127) / I_DAC(0) of the known law
-GROWTH = RATIO ** (1 / 127)
-
-
+# ---- func_dac: I_DAC through the load-bias diode at every code, each step over the mean step ----
 def law_steps():
-    """Steps (A) of a law uniform in % of I_DAC, from 24 uA at code 0 to 64 uA at code 127."""
-    levels = [24e-6 * GROWTH ** code for code in range(128)]
-    return [levels[code + 1] - levels[code] for code in range(127)]
+    """Steps (A) of a law linear in I_DAC, from 32 uA at code 0 to 48 uA at code 127."""
+    return [16e-6 / 127] * 127
 
 
 def levels_of(steps):
-    return [24e-6 + sum(steps[:code]) for code in range(128)]
+    return [32e-6 + sum(steps[:code]) for code in range(128)]
 
 
 def relative(steps):
-    """Each step in % of the level below it, over the mean step of a law uniform in %."""
+    """Each step over the mean step of the sweep, in current."""
     levels = levels_of(steps)
-    mean = math.log(levels[127] / levels[0]) / 127
-    return [step / levels[code] / mean for code, step in enumerate(steps)]
+    mean = (levels[127] - levels[0]) / 127
+    return [step / mean for step in steps]
 
 
 def dac_case(steps=None):
-    """I_DAC = 24 uA + the sum of `steps` (the uniform law by default) up to the code, forced
+    """I_DAC = 32 uA + the sum of `steps` (the linear law by default) up to the code, forced
     through the load-bias diode nlb; VLB = 0.3 V + 1 mV a code; the DAC's supply carries
     I_DAC + 10 uA."""
     steps = law_steps() if steps is None else steps
@@ -864,29 +859,28 @@ def dac_run(tmp_path, steps=None):
 def test_dac_steps_levels_power_and_seeds(tmp_path):
     values, _ = dac_run(tmp_path)
     steps = law_steps()
-    uniform = (GROWTH - 1) / math.log(GROWTH)
     assert values["dac_step_ua"] == pytest.approx([step * 1e6 for step in steps], abs=2e-3)
-    assert values["dac_step_rel"] == pytest.approx([uniform] * 127, abs=5e-3)
+    assert values["dac_step_rel"] == pytest.approx([1.0] * 127, abs=5e-3)
     levels = levels_of(steps)
     for name, code in (("idac0_ua", 0), ("idac63_ua", 63), ("idac64_ua", 64), ("idac127_ua", 127)):
         assert one(values, name) == pytest.approx(levels[code] * 1e6, abs=2e-3)
     for name, level in (("vlb0_v", 0.3), ("vlb64_v", 0.364), ("vlb127_v", 0.427)):
         assert one(values, name) == pytest.approx(level, abs=1e-6)
     assert one(values, "pdac64_uw") == pytest.approx((levels[64] + 10e-6) * 1e6 * VDD, rel=1e-3)
-    assert values["mc_rel_min"] == pytest.approx([uniform] * 10, abs=5e-3)
-    assert values["mc_rel_max"] == pytest.approx([uniform] * 10, abs=5e-3)
+    assert values["mc_rel_min"] == pytest.approx([1.0] * 10, abs=5e-3)
+    assert values["mc_rel_max"] == pytest.approx([1.0] * 10, abs=5e-3)
     assert values["mc_gain_pct"] == pytest.approx([0] * 10, abs=0.01)
     assert passed(values)
 
 
-def test_dac_linear_law_judged_in_percent(tmp_path):
-    """A linear law's first step is 1.56 mean steps in % of I_DAC: a factor the old mean-uA
-    bound did not see."""
-    steps = [0.25e-6] * 127
-    values, lines = dac_run(tmp_path, steps)
-    assert values["dac_step_rel"] == pytest.approx(relative(steps), abs=5e-3)
-    assert values["dac_step_rel"][0] == pytest.approx(1.56, abs=0.01)
-    assert failed(values, lines)
+def test_dac_step_judged_against_the_mean_step(tmp_path):
+    """A step of 1.4 mean steps fails the deck's bound of 1.36; one of 1.3 passes."""
+    for scale, ok in ((1.4, False), (1.3, True)):
+        steps = law_steps()
+        steps[10] *= scale
+        values, lines = dac_run(tmp_path, steps)
+        assert values["dac_step_rel"][10] == pytest.approx(relative(steps)[10], abs=5e-3)
+        assert (passed(values) if ok else failed(values, lines))
 
 
 @pytest.mark.parametrize("code", [5, 120])

@@ -66,13 +66,13 @@ while k < 128
   end
   let k = k + 1
 end
-* steps judged in % of I_DAC against the mean step of a law uniform in %
-let mean = 100*ln(idac[127]/idac[0])/127
+* steps judged against the mean step of the linear law
+let mean = (idac[127] - idac[0])/127
 set nsteps = 0
 let k = 1
 while k < 128
   let st = idac[k] - idac[k-1]
-  let rel = 100*(st/idac[k-1])/mean
+  let rel = st/mean
   echo "dac_step_ua = $&st"
   echo "dac_step_rel = $&rel"
   if rel le 0 or rel gt 1.36
@@ -104,9 +104,6 @@ print idac vlbv > dac_codes.txt
 * ---- mismatch seeds
 set nseed = 0
 while $nseed < 10
-  alter @n.xdac.nm1[delvtrand] = 0.00500*sgauss(0)
-  alter @n.xdac.np1[delvtrand] = 0.00500*sgauss(0)
-  alter @n.xdac.np2[delvtrand] = 0.00500*sgauss(0)
   alter @n.xdac.nt[delvtrand] = 0.01000*sgauss(0)
   alter @n.xdac.nin1[delvtrand] = 0.00707*sgauss(0)
   alter @n.xdac.nin2[delvtrand] = 0.00707*sgauss(0)
@@ -120,21 +117,6 @@ while $nseed < 10
   alter @n.xdac.nb1[delvtrand] = 0.01414*sgauss(0)
   alter @n.xdac.nb2[delvtrand] = 0.01414*sgauss(0)
   alter @n.xdac.nb3[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng03[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng04[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng05[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng06[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng13[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng14[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng15[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng16[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng23[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng24[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng25[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng26[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng34[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng35[delvtrand] = 0.01414*sgauss(0)
-  alter @n.xdac.ng36[delvtrand] = 0.01414*sgauss(0)
   alter @n.xdac.nu1a[delvtrand] = 0.01000*sgauss(0)
   alter @n.xdac.nu1b[delvtrand] = 0.01000*sgauss(0)
   alter @n.xdac.nu1c[delvtrand] = 0.01000*sgauss(0)
@@ -169,12 +151,12 @@ while $nseed < 10
     end
     let k = k + 1
   end
-  let mean = 100*ln(idac[127]/idac[0])/127
+  let mean = (idac[127] - idac[0])/127
   let rmin = 1e9
   let rmax = -1e9
   let k = 1
   while k < 128
-    let rel = 100*((idac[k] - idac[k-1])/idac[k-1])/mean
+    let rel = (idac[k] - idac[k-1])/mean
     if rel lt rmin
       let rmin = rel
     end

@@ -6,107 +6,65 @@ with `tests/test_dacbench.py` and the planted fault `tests/faults/dac_segment.pa
 figures here are schematic, from those benches through `signoff sim`, at the corners named.
 Nothing here is extracted.
 
-## dac7 (D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS), 48 transistors
+## dac7 (D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS), 30 transistors
 
 dac7 draws I_DAC from the load-bias diode Nlb (pmos_lvt nfin=8 l=40n, source VDD, gate = drain =
-VLB) that the VCO's loads mirror. Its law is nearly uniform in % of I_DAC: 24.4 uA at code 0,
-40.5 uA at code 64 and 65.1 uA at code 127 in the dac bench's deck at tt, 25 C, each code about
-0.8 % above the one before (about 0.3 % of f at 125 C and 0.2 % at -40 C, dac bench below).
+VLB) that the VCO's loads mirror. Its law is linear: 31.8 uA at code 0, 40.2 uA at code 64 and
+48.6 uA at code 127 in the dac bench's deck at tt (I_DAC(127) = 1.53 I_DAC(0)), the same at
+every temperature, and each code moves f by 0.10..0.19 % (dac bench below).
 
 How it works: the weights are conductances. A resistor network from node y to VSS is held at
-y = VREF by a loop: a 5-transistor OTA drives the sink Ns, which pulls I_DAC through Nlb; a
-half-size copy Npb (4 fins) feeds y. VREF = 40 uA (a 4x copy of NBIAS at the diode's current
-density) x Rref (10 kOhm), so I_DAC = 2 x 40 uA x Rref x G(code): a ratio of resistors times the
-reference current, free of rscale, with the bias's temperature law (which the VCO's drift
-compensation counts on, doc/notes/vco.md). Transistor mismatch enters only as a gain error
-(NBIAS copy, PMOS copy, OTA offset, Nlb:Npb); the steps are set by resistor ratios and the
-switches' resistance.
-
-The network has 16 segments of 8 codes (s = code >> 3). Within segment s every code adds
-L m(s), where L is the weight of D0 (0.097 uA of I(y)) and m(s) = 1 + 0.0845 D3 + 0.1567 D4 +
-0.3245 D5 + 0.7198 D6 grows from 1 to 2.28. We get m(s) with resistors only:
+y = VREF by a loop: a 5-transistor OTA drives the sink Ns, which pulls I_DAC through Nlb, and a
+half-size copy Npb (4 fins) feeds y. VREF is a resistor ratio of the supply, 0.537 VDD from a
+100 kOhm divider (7 uA) with 2 pF on its tap, so I_DAC = 2 x 0.537 VDD x G(code). Ideal
+resistors have no temperature law, so I_DAC is flat from -40 to 125 C; it follows VDD/rscale
+over the corners (31.7 uA at ss, 52.2 uA at ff at code 64). The OTA's tail is still a copy of
+NBIAS, which only sets its bias. Transistor mismatch enters only as a gain error (Npb against
+Nlb, the OTA's offset); the steps are set by resistor ratios and the switches' resistance.
 
 | branch | switch | weight |
 |---|---|---|
-| R0 | Ns0, always on | 125.2 L (code 0) |
-| Rb0..Rb2 | D0..D2 | L, 2 L, 4 L |
-| Rg03..Rg26 (twelve) | D3..D6, in series with the switch of D0..D2 | 2^i L a_j |
-| Rb3, Rg34..Rg36 | D3, and D4..D6 in series with it | 8 L m(s) of the even segment below, plus the carry |
-| Ru1..Ru7 | thermometer of D6..D4 | the 16 codes below each unit, 1.6 uA (Ru1) to 3.0 uA (Ru7) of I(y) |
+| R0 | Ns0, always on | 254 L (code 0) |
+| Rb0..Rb3 | D0..D3 | L, 2 L, 4 L, 8 L |
+| Ru1..Ru7 | thermometer of D6..D4 | 16 L each |
 
-Each growth resistor has its own switch gated by its segment bit and shares the switch of its
-binary bit, so bit i of segment s weighs 2^i L m(s) with no decoding logic. The carries follow
-the law's own rule: the step into segment s is L (m(s-1) + 0.8467 (m(s) - m(s-1))), between the
-steps on either side. The thermometer decode of the units is the first cut's series/parallel
-NMOS networks gated straight by D6..D4, with a 1 GOhm bleed on each stack midpoint (failure 9).
-Every switch of the network is rvt (failure 12). The law is coded as `model.dac_law_ua`, which
-the model uses for a DAC gain error.
+L is 0.063 uA of I(y), 0.125 uA of I_DAC. The thermometer decode of the units is the first cut's
+series/parallel NMOS networks gated straight by D6..D4, with a 1 GOhm bleed on each stack
+midpoint (failure 9). Every switch of the network is rvt (failure 12). The law is coded as
+`model.dac_law_ua`, which the model uses for a DAC gain error.
 
-Why not linear: with the first cut's linear law (24 + 0.25 x code uA) the step in % of f fell
-about 2x from code 0 to 127, and the VCO moves 1.46..1.55x more per LSB at 125 C than at -40 C,
-so the low codes missed 0.3 % at 125 C (0.372 % nominal at tt, run e3_base_tt_125) while
--40 C already used the whole span.
+Why linear again: the segmented law of the second cut (nearly uniform in % of I_DAC, 2.67x
+from code 0 to 127) was needed while I_DAC followed the constant-gm reference up with
+temperature and the VCO's sensitivity to it fell at the low codes. With a flat reference and
+the VCO's CTAT trim redone (doc/notes/vco.md), f moves 0.39..0.46 % for 1 % of I_DAC at every
+code, corner and temperature end, and the drift the DAC must follow at fixed codes is under
+1 % (vco bench). The span now needs about +-4 % of f (drift plus the 3 % spent pulling the lock
+point inside VL..VH), so a 1.53x linear law gives -8.4..-10.2 / +7.6..+9.1 % with steps of
+0.10..0.19 %, far from 0.3 %. The sixteen growth branches and their switches are gone.
 
-Trim (tt, 25 C, nominal, scratch sweeps of the dac bench's own deck with each trial's
-resistors written into a copy of dac7): the branch weights were fitted to the sweep by least
-squares over all 128 codes, every resistor was scaled by target over fitted weight, and then
-each unit and the four D3 branches were set so that every carry equals its target step times
-the measured steps either side. I_DAC at code 64 was held at 40.52 uA, what the first cut gave in that deck with the bias
-block (func_dac's ideal 10 uA reference gives about 2 % less, see below), so f at code 64 and its
-temperature law stay: 33.39 / 49.11 uA at tt, -40 / 125 C against 33.39 / 49.24 with the first
-cut. The trim left every step within 0.988..1.025 of its target; the largest errors are a slow
-bow of the copy Npb against Nlb (failure 2), +2 % in the first segments.
+Trim (tt, nominal, scratch runs of the dac bench on a copy of the tree): the resistors were
+scaled from the second cut's weights to L = 0.063 uA of I(y), then the units and Rb3 were set
+from the carries of the first sweep (units 386k to 389k, +0.8 %; Rb3 778.5k to 776k). The
+largest nominal step at tt/125 C fell from 0.192 to 0.180 %. To move the law: R0 alone sets
+code 0; all of Rb and Ru divided by k multiply the slope by k; the divider's ratio scales
+everything.
 
-To move the law: R0 alone sets code 0; all of Rb, Rg and Ru divided by k multiply the slope by k;
-Rref scales everything.
+func_dac at tt (`signoff sim signoff/pennant.toml func_dac --corner tt`, run build/dac/j_func_tt,
+schematic, its ideal 10 uA NBIAS reference): I_DAC 31.75 / 39.95 / 48.20 uA at codes 0 / 64 /
+127, VLB 0.312 / 0.290 / 0.271 V, steps 0.112..0.139 uA (0.87..1.07 of the mean step; the copy
+Npb's bow against Nlb, failure 2), power at code 64 52.5 uW (the second cut drew 101 uW), gain
+error over its ten seeds -12.3..+16.2 %, every seed's steps 0.86..1.09 of its mean, func_ok = 1.
+The deck now judges each step against the mean step of the linear law in uA (bound 0..1.36)
+and draws all 30 devices of dac7 in its seeds. Not run at ss or ff.
 
-Results of func_dac at tt with this law (`signoff sim signoff/pennant.toml func_dac --corner tt`,
-run build/dac/f4_func_tt, its ideal 10 uA reference in place of the bias block): I_DAC 23.90 /
-39.68 / 63.70 uA at codes 0 / 64 / 127, VLB 0.335 / 0.291 / 0.239 V, steps 0.195..0.440 uA,
-each 0.90..1.07 of the mean step in % of I_DAC (the law's own 0.89..1.07), power at code 64
-101.1 uW, gain error over its ten seeds -19.4..+22.5 %, every seed's steps 0.89..1.08 of the
-mean, func_ok = 1. The deck judges each step in % of I_DAC against the mean step of a law
-uniform in % (bound 0..1.36, as before), takes the bits through the dac bench's ramp between
-codes in quarter-code steps, and draws every one of dac7's 48 devices in its seeds. Its first
-run on this law (e3_func_tt) printed func_ok = 0: the deck still held the linear law's bound
-in uA (1.40 mean uA steps), the old device list, and whole-code sweeps, one of which stopped at
-code 55. Not run at ss or ff. The first cut's func_dac tables (tt, ss, ff, step 0.239..0.259
-uA) and its scratch transient (code 63 -> 64 settled to 1 % in 28 ns, 0 -> 127 in 17 ns, 127 ->
-0 in 35 ns, tt) are superseded and were not repeated on this law.
+## The gain spread
 
-## Reference copies and the gain spread
-
-Review item dac_gain_mismatch: the first cut's full scale moved -18..+44 % over 10 seeds. We
-measured each device's share with a scratch operating point of bias and dac7 at code 64 (tt,
--40 C, reltol 1e-4), one device at a time shifted by its own sigma (10 mV x sqrt(2/nfin)):
-
-| device | first cut: fins, % of I_DAC a sigma | this cut: fins, % a sigma |
-|---|---|---|
-| Nm1 (NBIAS copy) | 2, +15.8 | 8, +7.8 |
-| Np2 (PMOS copy into Rref) | 2, +13.7 | 8, +6.7 |
-| Np1 (PMOS diode) | 2, -12.2 | 8, -6.2 |
-| Npb (copy into y) | 4, -9.1 | 4, -9.1 |
-| Nlb (load-bias diode, interface) | 8, +6.5 | 8, +6.5 |
-| Nin1, Nin2 (OTA pair) | 4, +-2.4 | 4, +-2.4 |
-| Npl1, Npl2 (OTA load) | 2, +-2.1 | 2, +-2.1 |
-| dac7 alone, root sum of squares | 27.0 % | 17.0 % (14.4 -> 9.8 % at 125 C) |
-| bias block: Nn1, Np4, Np3, Nn2 | 2/2/2/8: -35.1, +28.3, -27.5, +10.6 | unchanged |
-
-The copies now run at the NBIAS diode's own current density (5 uA a fin, 4x the fins and the
-current), so the nominal I_DAC and its temperature law stay: 33.391 uA at code 64 at -40 C and
-49.239 uA at 125 C in the same scratch operating point, before and after. It costs 60 uA more
-from the supply (about 42 uW). Npb and Nlb now dominate the DAC's own share; Nlb is the
-interface that the VCO's NBP mirrors, so it was left. A 16-fin OTA pair with 8-fin loads was
-tried as well: it took the sigma only to 16.6 % and raised I_DAC at code 64 by 0.3 % at -40 C
-and 3.2 % at 125 C (a systematic offset that grows when hot), which would move the VCO's drift
-trim, so it was taken out again. The tables of the dac bench below were run without it.
-
-The bias block's constant-gm core was the largest term: about 53 % of I_DAC a sigma at -40 C
-from its 2-fin Nn1, Np3 and Np4, when the dac bench's seeds moved I_DAC at code 64 by
--50..+101 % at tt/-40 C. With the core 4x wider in ip/bias.sp, the same seeds move it by
--35..+62 % at tt/-40 C and -21..+20 % at tt/125 C (runs e3_d_tt_-40, e3_d_tt_125, this dac7).
-That spread, not the DAC's copies, still sets the low end of the span and the largest steps at
--40 C (dac bench below).
+With the constant-gm reference, the bias block's core set the DAC's gain spread: the dac
+bench's seeds moved I_DAC(64) by -35..+62 % at tt/-40 C. The VDD-ratio reference takes the bias
+out of it. In the same bench the seeds now move I_DAC(64) by -13.1..+24.8 % at -40 C and
+-9.8..+14.9 % at 125 C (runs d2_*, below). What is left is mainly Npb against Nlb and the
+OTA's offset, both in moderate inversion, and larger when cold. The narrowest seed span is
+-7.9 / +7.1 % (ss/-40 C), which still holds the +-4 % the tracking needs.
 
 ## dac bench (row dac_step)
 
@@ -115,72 +73,41 @@ nominal circuit and for each of 10 fixed seeds gives VLB and I_DAC at all 128 co
 dac7 and, as VLB's load, the gates on VLB of the six vco_cells with the route of ip/top/pll.sp.
 Every transistor of that deck gets delvtrand from numpy's default_rng(seed), seeds 1..10,
 sigma 10 mV x sqrt(2/nfin). Then one transient of the VCO deck of pennant.blocks (band nearest
-4 GHz, VCTRL 0.35 V, divider, detector input, buffer and corrector as loads, TMAX 5 ps) with
-VLB driven through 100 Ohm to four levels that span every sweep's VLB gives f(VLB); a
-cubic through the four points gives f at every code's VLB, and each code transition is
-printed as step_pct = 100 (f(k+1) - f(k)) / f(k). The VCO of that transient is nominal. Each
-seed also prints its span (f at codes 0 and 127 against its own code 64) and its gain error.
-The first band is chosen by process (3 at tt, 0 at ss, 5 at ff); the transient is repeated in
-another band only if f at code 64 lies more than one band step from 4 GHz.
+4 GHz, VCTRL 0.35 V, divider, detector input, buffer and corrector as loads) with VLB driven
+through 100 Ohm to four levels that span every sweep's VLB gives f(VLB); a cubic through the
+four points gives f at every code's VLB, and each code transition is printed as step_pct =
+100 (f(k+1) - f(k)) / f(k). The VCO of that transient is nominal. Each seed also prints its span
+(f at codes 0 and 127 against its own code 64) and its gain error. The first band is chosen by
+process (3 at tt, 1 at ss, 5 at ff); the transient is repeated in another band only if f at
+code 64 lies more than one band step from 4 GHz.
 
-Results of this cut (schematic, runs build/dac/e3_d_CORNER_TEMP, `signoff sim
-signoff/pennant.toml dac --corner C --at temp=T -j 1`, with the bias core and the VCO cell as
-they stand in the tree):
+Results of this cut (schematic, scratch runs d2_CORNER_TEMP of the bench on a copy of the tree
+whose ip/ is this commit's, `signoff sim signoff/pennant.toml dac --corner C --at temp=T`; CI's
+run of record is in doc/notes/cpu.md and the README):
 
-| corner, temp | worst step % | nominal: largest (code) / mean / code 0..1 / 126..127 % | worst seed (seed, code) | least step % | nominal span % | narrowest seed span % | I_DAC(64), seeds' error % | CPU s |
+| corner, temp | worst step % (seed, code) | nominal: largest (code) / mean % | least step % (seed, code) | nominal span % | narrowest seed span % | I_DAC(64), seeds' error % | band | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt -40 | 0.2629 (met) | 0.2246 (71) / 0.2049 / 0.1745 / 0.2100 | 0.2629 (6, 71..72) | 0.1451 | -11.59 / +14.65 | -10.17 / +12.99 | 33.39 uA, -35..+62 | 215.2 |
-| tt 125 | 0.3461 (missed) | 0.3288 (64) / 0.3016 / 0.3073 / 0.2510 | 0.3461 (1, 64..65) | 0.2068 | -17.93 / +20.31 | -17.17 / +18.89 | 49.11 uA, -21..+20 | 100.3 |
-| ss -40 | 0.2402 (met) | 0.2008 (71) / 0.1845 / 0.1587 / 0.1894 | 0.2402 (8, 63..64) | 0.1345 | -10.52 / +13.08 | -9.34 / +11.64 | 26.38 uA, -35..+57 | 155.1 |
-| ss 125 | 0.3172 (missed) | 0.3018 (64) / 0.2773 / 0.2865 / 0.2277 | 0.3172 (1, 64..65) | 0.1816 | -16.69 / +18.42 | -15.83 / +17.01 | 36.11 uA, -20..+19 | 84.4 |
-| ff -40 | 0.2831 (met) | 0.2396 (87) / 0.2188 / 0.1849 / 0.2263 | 0.2831 (6, 71..72) | 0.1529 | -12.28 / +15.78 | -10.74 / +13.95 | 43.95 uA, -35..+64 | 281.4 |
-| ff 125 | 0.3615 (missed) | 0.3422 (64) / 0.3112 / 0.2970 / 0.2695 | 0.3615 (1, 64..65) | 0.2287 | -18.09 / +21.55 | -17.76 / +20.27 | 68.07 uA, -21..+20 | 165.8 |
+| tt -40 | 0.1815 (seed5, 12) | 0.1640 (0) / 0.1370 | 0.0998 (seed1, 93) | -9.07 / +8.20 | -8.55 / +7.64 | 39.87 uA, -13.0..+24.2 | 3 | 251.5 |
+| tt 125 | 0.1864 (seed10, 1) | 0.1797 (1) / 0.1458 | 0.1126 (seed2, 125) | -9.75 / +8.59 | -9.26 / +8.11 | 40.12 uA, -9.6..+14.4 | 3 | 119.4 |
+| ss -40 | 0.1653 (seed5, 6) | 0.1515 (0) / 0.1268 | 0.0984 (seed5, 108) | -8.39 / +7.60 | -7.92 / +7.14 | 31.66 uA, -12.9..+23.4 | 1 | 148.7 |
+| ss 125 | 0.1760 (seed10, 1) | 0.1698 (0) / 0.1368 | 0.1047 (seed2, 125) | -9.20 / +8.01 | -8.72 / +7.54 | 31.86 uA, -9.8..+13.7 | 1 | 102.4 |
+| ff -40 | 0.1759 (seed10, 0) | 0.1732 (0) / 0.1456 | 0.1144 (seed2, 126) | -9.59 / +8.75 | -9.08 / +8.16 | 52.16 uA, -13.1..+24.8 | 5 | 207.8 |
+| ff 125 | 0.1943 (seed10, 1) | 0.1881 (1) / 0.1536 | 0.1185 (seed2, 125) | -10.23 / +9.09 | -9.77 / +8.59 | 52.50 uA, -9.7..+14.9 | 5 | 166.8 |
 
-Every step of every run is positive. One sweep was run again with rshunt (ss -40 C, seed 8); no
-other sweep was retried.
+Every step of every run is positive, and the worst lies at 0.194 % (ff/125 C), so row dac_step
+is met at every corner and both ends. The largest steps sit at the lowest codes, as a linear law
+in current puts them; hot and cold now differ by 5..10 % where they differed by 1.5x. A first
+run at tt/125 C before the unit trim gave 0.197 % (run d1_tt_125). In run d1_ss_-40 seed 10 read
+0.065 % then 0.189 % at codes 43..45 (one sweep point off the curve, the pair summing to two
+ordinary steps); the same seed read 0.13 % there in run d2_ss_-40, so we take it as the sweep's
+convergence, not the circuit.
 
-At 125 C the nominal DAC still misses, by 0.6 % (ss) to 14 % (ff). The cause is a conflict between the two ends
-of the temperature range, not the shape of the law. With I_DAC(64) fixed (the band plan) the
-low half of the range must span about -10.5 % of f at ss/-40 C, where the VCO moves only about
-0.2 x the relative change of I_DAC at the low codes (the CTAT part of NB is largest there), so
-I_DAC(0) can't rise above about 24.4 uA (tt, 25 C units). At 125 C the same ratio 40.5/24.4,
-spread over 64 codes, is already about 0.31 % a code on the mean at tt (f moves 0.36..0.41 x
-the relative change of I_DAC there), so no law with these end points meets 0.3 % nominal at 125 C.
-Measured from the runs above and e3_base_*, e3_a_*, e3_b_*, the elasticity d(ln f)/d(ln I_DAC)
-is a function of I_DAC alone at each corner and temperature (0.36..0.39 at tt/125 C, 0.38..0.41
-at ff/125 C, 0.21 rising to 0.28 at ss/-40 C), to within 0.0006 rms, whatever the law. The
-high half of the range has room to spare (+13.1 % at ss/-40 C against +10.5 %), but it only
-sets the steps above code 64.
+The fault `tests/faults/dac_segment.patch` writes unit 6's resistor 839k for 389k (two digits
+swapped), so the unit carries about 46 % of its current and the step from code 95 to 96 turns
+negative (about -7.6 LSB).
 
-Seeds add about 5 % at 125 C, at the same codes, so the worst seed lies 0.015..0.019 % above
-the nominal maximum. At -40 C the worst seeds are those with a high bias current (seed 6 at tt
-and ff, I_DAC(64) +45 %, seed 8 at ss, +57 %).
-
-Figures of the earlier laws of this rework, same bench (schematic):
-
-| law | runs | tt/125 C nominal / worst % | ff/125 C nominal / worst % | ss/-40 C span % | CPU s |
-|---|---|---|---|---|---|
-| first cut, linear | e3_base_tt_125, e3_base_ss_-40 | 0.3717 / 0.3925 | not run | -10.48 / +9.07 | 108.5, 126.2 |
-| 8 segments, m = 1 + 0.16 s, lvt switches | e3_a_tt_125, e3_a_ss_-40 | 0.3093 / 0.3306 | not run | -9.40 / +11.68 | 127.7, 213.9 |
-| 8 segments, fitted m, rvt switches, stacked pairs | e3_b_tt_125, e3_b_ss_-40, e3_b_ff_125 | 0.3235 / 0.3370 | 0.3286 / 0.3459 | -10.39 / +10.98 | 198.1, 293.4, 261.2 |
-| 16 segments (this law's form, its span not met) | e3_c1_tt_125 | 0.3188 / 0.3332 | not run | not run | 110.1 |
-
-The first rework (the first direction worked out for it: 8 segments, m(s) = 1 + 0.16 s,
-offset 140.2 L, I_DAC(64) 39.69 uA in the bench's deck) cut the largest step at tt/125 C from
-0.372 to 0.309 %, but its span at ss/-40 C fell to -9.40 % and its I_DAC sat 2 % under the
-first cut's in that deck (failure 14).
-
-The fault `tests/faults/dac_segment.patch` writes unit 6's resistor 193.8k for 139.8k (two
-digits swapped), so the unit carries about 72 % of its current and the step from code 95 to 96
-turns negative. With the patch applied to a copy of the tree (never the work tree), the bench at
-tt/-40 C (met without it) printed -0.706 % at code 95 to 96 on the nominal DAC and -0.630 ..
--0.811 % on the seeds (worst seed 6), 11 values outside 0..0.3 %, so dac_step missed there
-(copy's run folder build/dac/e3_fault_tt_-40, 219.2 CPU s). Signoff's own faults check was not
-run.
-
-CPU: the transient takes about 60..130 s. The sweeps take 2 s each at 125 C but 10..14 s each at -40 C,
-where about 100 points of every sweep go through gmin stepping (failure 13), so the runs at -40
-C take 155..281 CPU s against 100..166 s at 125 C.
+CPU: 102..252 s a run. About 22 points of the nominal sweep at ss/-40 C still go through gmin
+stepping (failure 13), against about 100 with the growth branches.
 
 ## wcomp (VCTRL CLK VC_HI VC_LO VDD VSS), 54 transistors
 
@@ -266,15 +193,17 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
    more with rshunt 1 nS, and the bench prints how many were (sweeps_retried).
 11. Steps over 0.3 % of f at 125 C (0.372 % nominal at tt with the first cut): a DAC linear in
    current moves f about 2x more per code at code 0 than at 127. Three attempts, each run in
-   the dac bench (table of earlier laws above): (a) 8 segments with m(s) = 1 + 0.16 s: largest
+   the dac bench of the second cut: (a) 8 segments with m(s) = 1 + 0.16 s: largest
    step 0.309 % at tt/125 C, but the span at ss/-40 C fell to -9.40 %; (b) a law fitted to both
    temperature ends with rvt switches: 0.3235 % at tt/125 C and -10.39 % at ss/-40 C; (c) 16
-   segments of 8 codes with I_DAC(0) lowered for the span (this cut): -10.52 % at ss/-40 C, and
-   0.329 / 0.302 / 0.342 % nominal at tt / ss / ff, 125 C. Cause of what is left: the span
+   segments of 8 codes with I_DAC(0) lowered for the span: -10.52 % at ss/-40 C, and
+   0.329 / 0.302 / 0.342 % nominal at tt / ss / ff, 125 C. Cause: the span
    needed at ss/-40 C and the step allowed at 125 C fix the same ratio I_DAC(64)/I_DAC(0) from
-   both sides and don't meet (dac bench above). Open: it needs I_DAC larger against the VCO's
-   CTAT part of NB (about 1.35x, with the VCO retuned to keep f at code 64), or a DAC current
-   with less temperature slope and a drift trim made with it.
+   both sides and didn't meet. Fourth attempt, with the devices on junctions: VREF from a
+   resistor ratio of VDD, so I_DAC is flat in temperature, the VCO's CTAT part of NB cut to
+   6.7 uA at -40 C (RCB 23k) with NBP 4:8, and a linear law of 1.53x. The drift at fixed codes
+   fell under 1 %, the span needed fell with it, and the worst step is 0.194 % (ff/125 C, runs
+   d2_*): met at every corner and both ends.
 12. With lvt switches, steps of the segmented law at 125 C rose by up to 10 % at the codes where
    several bits switch at once (3 -> 4, 7 -> 8), and the carry into segment 1 fell by 8 %
    (run e3_a_tt_125): a 1-fin lvt leaks about 3 nA at 125 C with VREF across it (0.15 nA at
@@ -297,14 +226,16 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
 
 ## Unmet, not run, open
 
-- Row dac_step is met at -40 C at every corner (0.263 tt, 0.240 ss, 0.283 % ff, worst seed) and
-  missed at 125 C (0.346 tt, 0.317 ss, 0.362 % ff, worst seed; 0.329, 0.302, 0.342 % nominal),
-  runs e3_d_*. See failure 11.
-- The span at ss/-40 C is -10.52 / +13.08 % in the dac bench (nominal); the whole-VCO figure of
-  the vco bench (`--at dac_range=1`) was not rerun with this law. The narrowest seed spans are
-  -9.34 / +11.64 % at ss/-40 C and -10.17 / +12.99 % at tt/-40 C (the bias's spread).
-- func_dac was run at tt only (func_ok = 1, run f4_func_tt).
-- CPU of the dac bench at -40 C is 155..281 s (failure 13), over the 110..175 s aimed at.
+- Row dac_step is met at every corner and both ends (0.165..0.194 % worst over nominal and ten
+  seeds, scratch runs d2_*); CI's run of record is in the README.
+- The supply reaches I_DAC directly: f moves 0.84 % for 1 % of VDD at tt (band 3, VCTRL 0.35 V,
+  code 64; scratch runs of one VCO point at 0.693, 0.700 and 0.707 V), of which about 0.44 %
+  comes through VREF (the DAC's own elasticity). Cref's 3 MHz pole filters supply ripple above
+  it; below it the loop has to take it out. Neither the spur nor the noise bench models a supply
+  path yet.
+- The whole-VCO span of the vco bench (`--at dac_range=1`) was not rerun on this cut; the dac
+  bench's spans above are from the whole VCO at four VLB levels.
+- func_dac was run at tt only (func_ok = 1, run j_func_tt).
 - The trim and every figure here are from the schematic. Nothing was extracted.
 - The code-step transient (glitch, settling) was not run on this law.
 - wcomp offset under mismatch was not simulated. Estimate: sigma about 14 mV input offset for
@@ -312,5 +243,3 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
   and VL each move by that.
 - wcomp kickback was measured at three VCTRL levels and one period each, not over the ramp.
 - Wire loads doubled (`--at wire_scale=2`) not run.
-- The pending rows for this block are proposed to the project (signoff/pending is not a file of
-  this block).

@@ -249,3 +249,24 @@ pulse, the DAC's reference copies and the divider's latch fix) the loop locked a
 The ss run at 5 ps locks inside the bench's measured levels, so the extrapolation that gave
 23.98 % at 2.5 ps (build/loop/ss2) does not arise there; the bench still does not measure again
 around a lock voltage outside its levels.
+
+## On junction areas (runs k1_tt, k1_ss, k1_ff)
+`signoff sim signoff/pennant.toml loop --corner C --out build/loop/k1_C` on the tree with junction
+areas, the capbank retrimmed, dac7 on its VDD-ratio reference and the VCO's trim redone (schematic;
+the three runs side by side with the model bench and the divider's runs, 8 to 10 simulations on 8
+cores). The loop itself is unchanged: the oscillator's gain at the lock point is 0.77 /V at tt,
+0.80 at ss and 0.95 at ff (Kvco/f over the 0.20..0.50 V window 0.70..0.84 /V, as before), and the
+ICP codes the model bench's calibration picks lie at 1..2 (ss) to 4 (ff) of 0..7.
+
+| corner | form | band, lock voltage | settled_err_pct | agree_err_pct | power | CPU |
+|---|---|---|---|---|---|---|
+| tt | two runs | 3, 0.418 V | 0.598 % | 2.54 % | 4.69 mW | 1018 s |
+| ss | whole loop | 1, 0.413 V | 0.193 % | 14.70 % | 3.19 mW | 2079 s |
+| ff | two runs | 5, 0.337 V | 0.667 % | 2.26 % | 6.53 mW | 1245 s |
+
+Every loop row is met. The whole loop at ss took 1645 CPU-s for its 300 ns against 1231 s in the
+clean-clone CI run of 547bb2e, partly the junctions' own evaluation and partly the shared machine.
+At tt and ss the band that the search keeps puts the lock point 10..20 mV under VH; tracking would
+step the DAC from there. The ten transistor cycles at tt and ff show no slipped cycle and a
+correction toward lock, as before.
+

@@ -32,10 +32,11 @@ the load's bias current: the capbank moves only the node capacitance, so Kvco/f 
 same in every band.
 
 All the cell's currents come from its own bias node NB and from VCTRL:
-- NB (NBN, 4 fins) takes 3/8 of the DAC current (NBP against dac7's 8-fin VLB diode) and a
-  CTAT current from NC1/NC2/RCA/RCB. NC1 (slvt, 8 fins) runs at about 0.2 uA, deep in weak
-  inversion, and NC2 holds its source-gate voltage across RCB, so the current is Vsg(NC1)/RCB:
-  about 14 uA at -40 C and 4.4 uA at 125 C at tt (ring scratch operating point).
+- NB (NBN, 4 fins) takes 4/8 of the DAC current (NBP against dac7's 8-fin VLB diode, about
+  20 uA at code 64 and flat in temperature) and a CTAT current from NC1/NC2/RCA/RCB. NC1 (slvt,
+  8 fins) runs at about 0.2 uA, deep in weak inversion, and NC2 holds its source-gate voltage
+  across RCB, so the current is Vsg(NC1)/RCB: with RCB 23k about 6.7 uA at -40 C and 2.1 uA at
+  125 C at tt (from the Vsg of 153 and 48 mV that the second cut's operating point gave).
 - The tail is NB x 110/4 plus a VCTRL part (NTV up, NPV down).
 - G is NB x 29/4 plus the VCTRL pair NGV (slvt, sinks more as VCTRL rises) and NGP (PMOS,
   feeds G less as VCTRL rises), each with a 1.6 kOhm source resistor so that the resistors
@@ -51,23 +52,25 @@ NMOS series chains that share their first switches (VSS-B0-a-B1-b-B2-c, VSS-B1-d
 a-B2-g), so seven switches decode all seven capacitors. Band 0 is the highest frequency.
 Each switched plate has a 200 kOhm tie to VSS, and each switch is sized for about 2 ps of RC.
 
-| capacitor | term | fF (this cut) | switch path |
-|---|---|---|---|
-| Cfix | fixed | 36.5 | none |
-| Csa | c0 | 9.94 | NSa (64 fins) |
-| Csd | c1 | 19.6 | NSd (85) |
-| Csf | c2 | 43.3 | NSf (100) |
-| Csb | c01 | 4.33 | NSa, NSb (20) |
-| Csg | c02 | 7.6 | NSa, NSg (18) |
-| Cse | c12 | 16.2 | NSd, NSe (33) |
-| Csc | c012 | 2.5 | NSa, NSb, NSc (11) |
+| capacitor | term | fF (this cut, on junctions) | fF (bare schematic) | switch path |
+|---|---|---|---|---|
+| Cfix | fixed | 19.0 | 36.5 | none |
+| Csa | c0 | 12.4 | 9.94 | NSa (64 fins) |
+| Csd | c1 | 23.11 | 19.6 | NSd (85) |
+| Csf | c2 | 46.91 | 43.3 | NSf (100) |
+| Csb | c01 | 4.7 | 4.33 | NSa, NSb (20) |
+| Csg | c02 | 8.68 | 7.6 | NSa, NSg (18) |
+| Cse | c12 | 17.99 | 16.2 | NSd, NSe (33) |
+| Csc | c012 | 2.82 | 2.5 | NSa, NSb, NSc (11) |
 
 The values were set in two passes on the ring scratch deck at tt/-40 C. The first set r = 1.147
 for the wider span the corners need (below). The second scaled each term by the ratio of its
 target to its effective share, found from the eight band frequencies by inclusion and exclusion
 (c0 x 0.958, c1 x 0.96, c2 x 0.963, c01 x 1.32, c02 x 1.054, c12 x 1.14, c012 x 1.10): the
 switches' own capacitance makes the single terms count more and the cross terms less than
-their capacitors. Steps went from 13.9..16.2 % to 14.7..15.2 % on that deck.
+their capacitors. Steps went from 13.9..16.2 % to 14.7..15.2 % on that deck. The values on
+junctions came from three more passes of the same rule on the vco bench's band centres at
+tt/-40 C (section "Junctions and the band plan").
 
 ### vco_out and injbuf
 
@@ -241,6 +244,25 @@ deck), which moves every hot figure up: ff/125 C band 7 at 0.20 V runs at 3.0357
 and 2.9619 GHz with the earlier dac7 (one-window scratch runs from run ff_125_a's folder). The
 CTAT trim (RCA/RCB) was made against the earlier dac7.
 
+### The trim on junctions, with a flat DAC
+
+dac7 now takes its reference from a resistor ratio of VDD (doc/notes/dac7.md), so I_DAC no longer
+rises with temperature, and only the devices' own speed-up (+11.5 % with every current held) is
+left to cancel. With NBP still 3:8 and RCB 29k, NB lost a quarter of its current at 25 C. We took
+NBP to 4:8 (the DAC part of NB about 20 uA, flat) and set RCB from scratch runs of the whole VCO
+at band 3, DAC 64, VCTRL 0.20 / 0.50 V, both ends in one run (schematic, a copy of the tree with
+the capbank not yet retrimmed):
+
+| RCB | tt drift | ss drift | ff drift |
+|---|---|---|---|
+| 29k | +3.05 / +1.53 % | not run | not run |
+| 21k | -0.78 / -1.23 % | -1.33 / -0.44 % | -0.56 / -2.35 % |
+
+RCB 23k centres the three corners. The vco bench then gave (band nearest 4 GHz, DAC 64, scratch
+runs b3_C_-40 on the final netlist): tt +0.51 / -0.23 % (band 3), ss -0.11 / +0.26 % (band 1),
+ff +0.92 / -0.83 % (band 5). Every corner now drifts less than 1 % at fixed codes, where the
+second cut drifted up to +5.65 % at ff; that is what lets the DAC's span and step shrink.
+
 ## Runs
 
 Every run below is `signoff sim signoff/pennant.toml vco --corner C --at temp=T --out
@@ -256,6 +278,45 @@ dac_range=1`.
 | ff_m40_d, ff_125_d | dac7 with 4x copies | 2.5 ps | ff floors, 2 ns least | DAC range |
 | tt_m40_d, tt_125_d, ss_m40_d, ss_125_d, ff_m40_e, ff_125_e, tt_125_f | dac7 with 4x copies | as the bench | as the bench | RGV/RGP 3.3 kOhm |
 | r16_C_T (tt, ss, ff at -40 and 125 C) | dac7 under rework, bias core 4x | as the bench | as the bench | RGV/RGP 1.6 kOhm, the bench as it stands |
+
+## Junctions and the band plan
+
+With junction areas on every device (doc/notes/junctions.md) the second cut's band 0 ran at
+0.77x and band 7 at 0.95x of the bare schematic (vco bench on junctions, runs j0_ff_* and j1_*:
+ff/125 C 2.78 / 6.83 GHz against 2.94 / 8.87, ss/-40 C top 3.73 GHz). Both ends move by the
+same fixed capacitance. Each ring node gains about 8.4 fF of drain junctions (270 fins), and in
+band 0 every open capbank switch leaves its plate's junctions (18..102 fins) in series with its
+capacitor, about 11 fF more. From the band centres (1/f against capacitance, calibrated on the
+bare schematic) band 0 held about 65 fF a node before and 85 fF after, band 7 about 169 and
+178 fF. A faster ring would move both ends together and leave the ratio at 0.81 of what the
+corners need. Growing the steps alone would eat the overlap, because the tuning over the window
+stays at Kvco/f 0.70..0.84 /V.
+
+We took the fixed capacitor down instead, so that band 0's total is back where it was, and
+re-solved the switched terms for equal steps by the inclusion and exclusion rule above. The
+DAC's flat reference and the new CTAT trim also narrowed the spread between corners: ss now
+runs as fast hot as cold, and at ff the bottom band runs 0.7 % faster hot than cold (5 % in the
+bare second cut). So the
+bare schematic's ratio, about 1.15 a step at tt, covers the range again, with no change to the
+tuning, the slope resistors or the loop's ICP range. Each pass below is a set of vco bench runs
+on a copy of the tree (first settle 14 ns and floors 0.7x, as the bench then stood; schematic):
+
+| pass | Cfix fF | ss fmax GHz | ff fmin GHz | least overlap % | note |
+|---|---|---|---|---|---|
+| second cut on junctions | 36.5 | 3.73 (ss/-40) | 2.65 (ff/-40) | 45.6 (ss/-40) | runs j0_ff_*, j1_* |
+| b1 | 15.3 | 5.26 (ss/-40) | 2.83 (ff/-40) | 25.8 (ss/-40) | steps 13.2..18.7 % at ss: the c0 term too large |
+| b2 | 16.5 | 5.14 (ss/125) | 2.79 (ff/-40) | 35.4 (ss/-40) | even steps at tt, 14.9..15.5 % |
+| b3 | 19.0 | 4.90 (ss/-40) | 2.75 (ff/-40) | 37.0 (ss/-40) | the top pulled down 4 % and the bottom 1.5 % to balance the margins |
+
+Pass b3 is the netlist as committed. Its margins are +8.8 % on fout_high (ss), 7.8 % on
+fout_low (ff/125 C) and 7.0 points on band_overlap (ss/-40 C). The doubled wire loads of the
+wire-load study add fixed capacitance, so they will cost some of the top margin and give back
+overlap. The steps are 14.4..16.7 % at ss, 14.9..15.5 % at tt and 13.3..14.3 % at ff: the bank's
+capacitors follow cscale while the junctions and gates do not.
+
+The VCO's highest rate, which the divider must count, is 9.86 GHz (ff/-40 C, band 0, VCTRL at
+the 0.735 V rail, DAC code 127; 9.59 GHz at VCTRL 0.60 V; scratch run of the whole VCO deck,
+schematic).
 
 ## Corners (vco bench, DAC 64, whole VCO, schematic)
 
