@@ -19,11 +19,11 @@ build/venv/.done: requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# ss is the corner whose loop bench runs the whole transistor loop (tt and ff take two runs)
+# the whole transistor loop at ss, which CI's loop bench replaces by two runs (over 30 minutes)
 LOCK_CORNER ?= ss
 lock: setup
-	$(SIM) loop --corner $(LOCK_CORNER) --out build/lock/$(LOCK_CORNER)
-	$(PY) tools/plot_lock.py build/lock/$(LOCK_CORNER)/spec/loop/$(LOCK_CORNER)/loop_cycles.csv doc/img/lock_$(LOCK_CORNER).png
+	$(SIM) loop_whole --corner $(LOCK_CORNER) --out build/lock/$(LOCK_CORNER)
+	$(PY) tools/plot_lock.py build/lock/$(LOCK_CORNER)/spec/loop_whole/$(LOCK_CORNER)/loop_cycles.csv doc/img/lock_$(LOCK_CORNER).png
 
 pytest: setup
 	$(PY) -m pytest -q tests

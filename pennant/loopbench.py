@@ -20,7 +20,8 @@ gives settled_err_pct and agree_err_pct, and ten reference cycles of the whole t
 started in lock with REF a little ahead of FB, give the count, the correction's sign and
 power_mw. A wrong count or sign exits non-zero.
 
---behav NAMES swaps the named blocks for the bench-only stand-ins in benches/behav/ (the
+--whole runs the whole loop at any process (make lock). --behav NAMES swaps the named blocks
+for the bench-only stand-ins in benches/behav/ (the
 swap study behind the first loop; no row reads those runs). --r10 BAND runs design review R10
 instead: ten reference cycles from VCTRL and C1's node at 0.56 V against the model (a one-off
 run at ss, recorded in doc/notes/loop-corners.md; no row reads it).
@@ -48,9 +49,9 @@ R10_SLOW = 0.01  # the oscillator 1 % slow at R10_START, so that UP does the cor
 BAND_CODES = range(8)
 BenchError = BlockError
 
-# CPU of the whole-loop bench by process in the clean-clone CI run (doc/notes/cpu.md): where it
-# passes 30 minutes the corner takes the two-run form.
-WHOLE_LOOP_CPU_S = {"tt": 2253, "ss": 1760, "ff": 2933}
+# CPU of the whole-loop bench by process in the clean-clone CI runs (doc/notes/cpu.md; ss on
+# junction areas): where it passes 30 minutes the corner takes the two-run form.
+WHOLE_LOOP_CPU_S = {"tt": 2253, "ss": 1844, "ff": 2933}
 TWO_RUNS = {process for process, seconds in WHOLE_LOOP_CPU_S.items() if seconds > 30 * 60}
 # VLB, CK's loads and the comparators' sampling don't reach the stand-in's phase; the comparators
 # (a quarter of the settling run's devices) stay transistors in the ten cycles.
@@ -247,8 +248,8 @@ class Bench(blocks.Blocks):
             raise BenchError("no FB edge in the first 6 ns of the closed loop")
         return float(fb[0])
 
-    def main(self):
-        if not self.behav and two_runs(environment("SIGNOFF_PROCESS")):
+    def main(self, whole=False):
+        if not whole and not self.behav and two_runs(environment("SIGNOFF_PROCESS")):
             return self.two_run_form()
         return self.whole_loop()
 
@@ -573,11 +574,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--behav", default="", help="blocks to swap for their bench-only stand-ins, with commas")
     parser.add_argument("--r10", type=int, metavar="BAND", help="review R10's run in this band instead of the loop")
+    parser.add_argument("--whole", action="store_true", help="the whole transistor loop at any process")
     args = parser.parse_args(argv)
     try:
         bench = Bench([name for name in args.behav.split(",") if name])
         if args.r10 is None:
-            bench.main()
+            bench.main(args.whole)
         else:
             bench.start_high(args.r10)
     except (BlockError, spice.SpiceError, measure.MeasureError, netlist.NetlistError, ValueError) as error:

@@ -9,8 +9,9 @@ TREF = 4e-9
 REF = 1e-9 + TREF * np.arange(12)
 
 
-def test_the_form_follows_the_cpu_table():
-    assert loopbench.two_runs("tt") and loopbench.two_runs("ff")
+def test_the_form_follows_the_cpu_table(monkeypatch):
+    assert loopbench.two_runs("tt") and loopbench.two_runs("ff") and loopbench.two_runs("ss")
+    monkeypatch.setattr(loopbench, "TWO_RUNS", {"tt", "ff"})
     assert not loopbench.two_runs("ss")
     with pytest.raises(blocks.BlockError):
         loopbench.two_runs("sf")
@@ -20,7 +21,7 @@ def test_the_table_chooses_by_thirty_minutes():
     assert loopbench.TWO_RUNS == {p for p, s in loopbench.WHOLE_LOOP_CPU_S.items() if s > 1800}
 
 
-def test_the_swap_study_keeps_the_whole_loop(monkeypatch, tmp_path):
+def test_the_swap_study_and_make_lock_keep_the_whole_loop(monkeypatch, tmp_path):
     for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7",
                         "SIGNOFF_PROCESS": "tt"}.items():
         monkeypatch.setenv(name, value)
@@ -33,7 +34,8 @@ def test_the_swap_study_keeps_the_whole_loop(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "whole_loop", lambda: called.append("whole"))
     monkeypatch.setattr(bench, "two_run_form", lambda: called.append("two"))
     bench.main()
-    assert called == ["whole", "two"]
+    bench.main(whole=True)
+    assert called == ["whole", "two", "whole"]
 
 
 def test_fitted_standins_carry_curvature_and_delay(monkeypatch, tmp_path):

@@ -85,3 +85,28 @@ At ss only a shorter closed loop or fewer devices would bring the whole loop nea
 The error has settled about 200 ns after the step at ss (doc/img/lock_ss.png), so a 240 ns run
 would still judge 20 settled cycles and save about a fifth; the plan fixes 300 ns, so this was
 not changed.
+
+## On junction areas: the clean-clone CI run of 6b49582
+`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, timed by /usr/bin/time, with the
+divider's own runs sharing the machine on two cores throughout: 48 min 36 s of wall time and
+12,257 CPU-s (204 CPU-minutes: 12,218 s user, 40 s system), exit 0, SIGNOFF OPEN. The spec check
+took 2041 s of wall time, set by the whole loop at ss, and the faults 786 s (all four caught).
+CPU by bench, as each printed it:
+
+| bench | runs | CPU-s |
+|---|---|---|
+| loop | tt two runs 946 (blocks 223, settling 342, ten cycles 381), ss whole loop 1844 (blocks 139, start 188, loop 1516), ff two runs 1139 (303, 333, 504) | 3929 |
+| vco | tt 304 / 230, ss 279 / 202, ff 388 / 276 (-40 / 125 C) | 1677 |
+| dac | tt 199 / 63, ss 102 / 56, ff 115 / 81 | 615 |
+| model | tt 454, ss 400, ff 530 (VCO tables 230..350 of them) | 1383 |
+| duty | twelve, 103..139 | 1438 |
+
+Against the run of 5b25841 (191 CPU-minutes, 39 min) the dac bench fell by about half (no
+growth branches, the oscillator on the first divider cell's loads), and the loop, model and duty
+benches rose by 10..30 %: every transistor now evaluates its junctions, and the whole loop at ss
+took 1516 CPU-s for its 300 ns against 1231 s. That run passed 30 minutes, so by the
+specification's rule ss now takes the two-run form too (pennant/loopbench.py's table carries
+its 1844 s), and `make lock` runs the whole loop there on purpose (bench loop_whole). The run
+of record for the whole transistor loop at ss is this one: settled 0.150 % of Tref, model
+agreement 16.2 %, 3.19 mW (doc/img/lock_ss.png is drawn from its loop_cycles.csv).
+

@@ -233,8 +233,10 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
   comes through VREF (the DAC's own elasticity). Cref's 3 MHz pole filters supply ripple above
   it; below it the loop has to take it out. Neither the spur nor the noise bench models a supply
   path yet.
-- The whole-VCO span of the vco bench (`--at dac_range=1`) was not rerun on this cut; the dac
-  bench's spans above are from the whole VCO at four VLB levels.
+- The whole-VCO span of the vco bench (`--at dac_range=1`) was run at ss/-40 C only, where the
+  second cut was shortest: codes 0 and 127 move f by -8.25 / +7.43 % from code 64 (band 1,
+  3.814 GHz at VCTRL 0.35 V; run build/vco/m1_ss_-40_dac, schematic), against the +-4 % the
+  tracking needs.
 - func_dac was run at tt only (func_ok = 1, run j_func_tt).
 - The trim and every figure here are from the schematic. Nothing was extracted.
 - The code-step transient (glitch, settling) was not run on this law.

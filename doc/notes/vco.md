@@ -365,6 +365,12 @@ of a step at -40 C, 57.3 % at 125 C.
 
 ## DAC range (whole VCO, dac7 codes 0 and 127 against 64, band nearest 4 GHz, VCTRL 0.35 V)
 
+On junctions, with dac7's flat reference and linear law, the one run made gives -8.25 / +7.43 %
+at ss/-40 C (band 1, 3.814 GHz at code 64; run build/vco/m1_ss_-40_dac, schematic), where the
+second cut below was shortest. The tracking now needs about +-4 % (drift under 1 % plus the 3 %
+spent pulling the lock point inside VL..VH). The table below is the second cut's, on the bare
+schematic:
+
 | corner, temp | band | f at code 64 | code 0 | code 127 | run |
 |---|---|---|---|---|---|
 | ss -40 | 1 | 3.767 GHz | -10.74 % | +9.26 % (short of +10.5) | ss_m40_c |
@@ -380,33 +386,25 @@ ss_m40_a, ss_125_a). At tt the range was measured only on the cell with an ideal
 range misses at ss/-40 C, and the lower range is widest hot.
 
 ## Misses and open points
-1. `band_overlap` missed at ss at both ends (14.8 % at -40 C, 20.7 % at 125 C) and, with the
-   dac7's 4x reference copies, at tt/125 C (28.1 %) and ff/125 C (27.6 %). Two corner
-   effects meet at ss. Kvco/f is lowest there (0.57 /V at -40 C against 0.64 at tt), because
-   RGV and RGP, which set the slope, follow rscale (1.2 at ss). The steps are largest there
-   (up to 16.2 %, 15.0 % at tt), because the bank's capacitors follow cscale (1.1 at ss) while
-   the devices' own capacitance does not. With bands of equal ratio, 30 % needs Kvco/f of at
-   least 0.57, 0.61, 0.64 /V for steps of 14, 15, 16 %. Fixed by more slope: RGV and RGP are
-   now 1.6 kOhm (attempt 2 below), and the overlap is 39.6 % or more everywhere (Corners).
-2. `fout_low` read 3.038 GHz at ff/125 C with dac7's 4x reference copies at 5 ps. With
-   1.6 kOhm and the bench's 2.5 ps step at ff it reads 2.939 GHz (run r16_ff_125), met.
-3. DAC range at ss/-40 C: +9.26 % against the +10.5 % the tracking needs.
-4. Review R14 (N = 18 in band 0 at ss inside VL..VH with the DAC toward its end) was not run.
-   Band 0 at ss/125 C gives 3.87 GHz at 0.20 V and 4.62 GHz at 0.50 V (run ss_125_d), about
-   4.38 GHz at VH (0.4085 V at 0.665 V) at code 64, so N = 18 needs the DAC's upper range
-   (+13.4 % there) and is at risk on a seed with -18 % DAC gain.
+Items 1 to 4 were the second cut's on the bare schematic and are closed: the overlap by RGV and
+RGP at 1.6 kOhm (attempts below), fout_low at ff/125 C by the same and by the band plan on
+junctions, the DAC range at ss/-40 C by the flat DAC and the new trim (DAC range above), and
+R14's band 0 at ss, which now reaches about 4.59 GHz at VH at code 64 (4.90 GHz at 0.50 V).
 5. ff/-40 C stops: with the bench's loads, runs stopped with "timestep too small" at 5 ps (at
    46.1 ns of the band transient, run ff_m40_a, and at 10.2 ns of a two-point scratch) and at
    4 ps (5.7 ns of the scratch). The same scratch ran through at 5 ps with either div_tspc23 or
    obuf and dcc replaced by MOS-gate capacitors, so the stop needs both; its node was not
    found. The last accepted points before the stop held only ordinary edges (nocg's q2, CKB).
    ff runs at 2.5 ps.
-6. func_vco and func_vcocell passed at tt with this cell and the first-pass capbank (func_ok = 1
-   in both); they were not re-run after the capbank's second pass.
-7. The drift run's hot frequencies sit 0.13 % under the same points of the hot run's own table
-   (tt band 3: 3.5456 against 3.5501 GHz at 0.20 V and 4.2337 against 4.2390 GHz at 0.50 V,
-   runs tt_m40_d and tt_125_d). One starts from power-up in band 3, the other reaches band 3
-   after 40 ns of other bands. The cause was not found; it moves an overlap by about one point.
+6. func_vco and func_vcocell were last run at tt with the first-pass capbank; they were not run
+   on junctions.
+7. The drift run's hot frequencies sat 0.13 % under the same points of the hot run's own table
+   on the second cut (tt band 3, runs tt_m40_d and tt_125_d). The cause was not found; it moves
+   an overlap by about one point.
+8. At ss/125 C on junctions the frequency still drifts about 0.15 % a ns 10 ns after power-up
+   (band 0, VCTRL 0.20 V; a probe of the bench's deck showed the bias nodes settled in 2 ns and
+   the duty corrector's trim making no difference), so the bench's first settle is 12 ns; the
+   slow part, about 1 % over 10 ns, was not traced.
 
 ### Attempts on band_overlap
 
@@ -461,3 +459,14 @@ the bench confirm it (Corners). func_vco and func_vcocell were not re-run with i
     7 (1.4..1.7 GHz), so the bench stopped there. Fix: windows sized from the process's floor,
     six periods at the lowest frequency a band can reach.
 11. Design: `band_overlap` missed at ss (Misses, item 1). Fix: RGV/RGP 1.6 kOhm.
+12. Design: with junction areas on every device the top band fell to 0.77x and the bottom to
+    0.95x (fout_high 3.73 GHz at ss/-40 C), because the junctions are a fixed capacitance on
+    every ring node and behind every open capbank switch. Fix: Cfix 36.5 to 19 fF and the
+    switched terms re-solved for equal steps (Junctions and the band plan).
+13. Bench: on junctions the floors of item 10 stopped the bench at tt and ss ("only 2 rising
+    edges"). Fix: a window too short for the rate the run shows is sized from that rate and the
+    run repeated up to it (blocks.sized_frequencies); a clock that stops still fails.
+14. Bench: at ss/125 C the first window failed its settling check from power-up at 8.5 ns
+    (Misses, item 8). Fix: first settle 12 ns.
+15. Design: the first trim on a flat DAC (NBP 3:8, RCB 29k) left NB a quarter short at 25 C
+    and the drift at +3 %. Fix: NBP 4:8 and RCB 23k.
