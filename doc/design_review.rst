@@ -188,8 +188,10 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
        cal_fail, at every kept band's far count (rtl/pennant_ctrl.sv, state EDGE).
      - logic bench cases ``slow_n18_dac_low`` (ss tables, N = 18, DAC gain 11 % low, locks with
        the DAC at 96), ``dac_half_step``, ``dac_full_step`` and ``band_gaps_ff_hot`` (ff/125 C
-       tables). The slow case's tables are the first-cut VCO's; the band plan against VL..VH with the
-       DAC's mismatch spread on the second-cut VCO at ss is still to check.
+       tables). The slow case's tables are the first-cut VCO's. On junctions band 0 at ss reaches
+       about 4.59 GHz at VH at code 64, 4.36 GHz on a seed with the DAC's gain 13 % low and
+       4.67 GHz after that seed's +7.1 % span (vco and dac benches); the logic case on this
+       VCO's tables is still to run.
      - logic case exists; band plan pending (``review_R14``)
    * - R15
      - A table of one run a point costs 400..770 CPU-minutes over the corners.

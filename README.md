@@ -23,25 +23,25 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `the clean-clone CI run of .ci/run on commit 5b25841 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run on commit c017a88 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.settled_err_pct | at most 2 | 0.53497 % of Tref | tt | met on the schematic | schematic |
-| lock_corners | loop.settled_err_pct | at most 2 | 0.55759 % of Tref | ff | met on the schematic | schematic |
-| model_agreement | loop.agree_err_pct | at most 20 | 14.139 % | ss | met on the schematic | model |
-| power | loop.power_mw | at most 20 | 4.726 mW | tt | met on the schematic | schematic |
-| fout_low | vco.fmin_ghz | at most 3 | 2.9343 GHz | ff temp=125 | met on the schematic | schematic |
-| fout_high | vco.fmax_ghz | at least 4.5 | 4.7174 GHz | ss temp=125 | met on the schematic | schematic |
-| band_overlap | vco.overlap_pct | at least 30 | 39.551 % of a step | ss temp=-40 | met on the schematic | schematic |
-| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.36151 % of f | ff temp=125 | missed on the schematic | schematic |
+| lock_typical | loop.settled_err_pct | at most 2 | 0.59805 % of Tref | tt | met on the schematic | schematic |
+| lock_corners | loop.settled_err_pct | at most 2 | 0.66726 % of Tref | ff | met on the schematic | schematic |
+| model_agreement | loop.agree_err_pct | at most 20 | 4.5188 % | ss | met on the schematic | model |
+| power | loop.power_mw | at most 20 | 4.6906 mW | tt | met on the schematic | schematic |
+| fout_low | vco.fmin_ghz | at most 3 | 2.7637 GHz | ff temp=125 | met on the schematic | schematic |
+| fout_high | vco.fmax_ghz | at least 4.5 | 4.8939 GHz | ss temp=125 | met on the schematic | schematic |
+| band_overlap | vco.overlap_pct | at least 30 | 37.224 % of a step | ss temp=-40 | met on the schematic | schematic |
+| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.098237 % of f | ss temp=-40 | met on the schematic | schematic |
 | ref_spur | spur.ref_spur_dbc | at most -33 | - | - | not measured | schematic |
-| duty | duty.duty_pct | at least 47.5, at most 52.5 | 49.865 % | ss dutyin=0.4 fout=3000000000.0 | met on the schematic | schematic |
+| duty | duty.duty_pct | at least 47.5, at most 52.5 | 49.876 % | ss dutyin=0.4 fout=3000000000.0 | met on the schematic | schematic |
 | duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
-| bandwidth | model.bw_mhz | at least 4, at most 7 | 6.4737 MHz | ff | met on the schematic | model |
-| peaking | model.peaking_db | at most 1.5 | 1.1017 dB | ss | met on the schematic | model |
-| cold_start | model.coldstart_us | at most 5 | 4.1 us | ss | met on the schematic | model |
-| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 3.5441 % of Tref | ff | met on the schematic | model |
+| bandwidth | model.bw_mhz | at least 4, at most 7 | 4.6324 MHz | ss | met on the schematic | model |
+| peaking | model.peaking_db | at most 1.5 | 1.1531 dB | ss | met on the schematic | model |
+| cold_start | model.coldstart_us | at most 5 | 3.716 us | ss | met on the schematic | model |
+| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 0.066 % of Tref | ss | met on the schematic | model |
 | ramp_lol_flags | model.ramp_lol_flags | at most 0 | 0 flags | tt | met on the schematic | model |
 | jitter | noise.jitter_ps | at most 5 | - | - | not measured | model |
 | jitter_stretch | noise.jitter_ps | at most 3.5 | - | - | not measured (stretch) | model |
@@ -55,39 +55,42 @@ Figures from `the clean-clone CI run of .ci/run on commit 5b25841 (signoff run s
 | flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | - | - | not measured | logic |
 <!-- results:end -->
 
-That run (39 minutes of wall time on 8 cores and 191 CPU-minutes, faults' reruns included) met
-every row it measured except dac_step, which misses at 125 C at every corner (0.36 % of f at
-worst, ff) and is met at -40 C. The duty row holds 49.87..49.97 % at the pin over every corner,
-both frequencies and both input duties (doc/notes/obuf.md). The loop rows come from two forms of
-the loop bench. At ss the whole transistor loop runs 300 ns after a 10 % phase step (settled
-0.53 % of Tref, model agreement 14.1 %). At tt and ff, where the whole loop took 38 and 49
-minutes, the specification's two-run form serves: a settling run with the oscillator and divider
-as stand-ins fitted at the corner (settled 0.53 % and 0.56 %, agreement 2.2 % and 1.9 %), and
-ten reference cycles of the whole transistor loop started in lock, which show no slipped cycle
-and a correction toward lock in the phase error and VCTRL. Power (4.73 mW at tt) comes from
-those ten transistor cycles. doc/notes/loop-corners.md has each run's figures.
+That run (36 minutes of wall time on 8 cores and 168 CPU-minutes, faults' reruns included) met
+every row it measured, on devices that carry their junction areas. The oscillator covers 2.76 to
+4.89 GHz at the worst corners, about 8 % inside each end of the 3.0..4.5 GHz rows, with 37 % of
+band overlap at worst (doc/notes/vco.md). Every DAC step lies within 0.098..0.195 % of f,
+nominal and ten seeds at every corner and both ends (doc/notes/dac7.md). The duty row holds
+49.88..49.98 % at the pin. The loop rows come from the specification's two-run form at every
+corner: a settling run with the oscillator and divider as stand-ins fitted at the corner
+(settled 0.60 / 0.43 / 0.67 % of Tref at tt / ss / ff, agreement 2.5 / 4.5 / 2.3 %), and ten
+reference cycles of the whole transistor loop started in lock, which show no slipped cycle and
+a correction toward lock. The whole loop at ss took 1844 CPU-s in the clean-clone CI run of
+6b49582, over the 30 minutes the two-run form allows; in that run it settled to 0.15 % of Tref
+with 16.2 % model agreement, and `make lock` repeats it. Power (4.69 mW at tt) comes from the ten
+transistor cycles. doc/notes/loop-corners.md and doc/notes/cpu.md have each run's figures.
 
-The lock transient of the whole transistor loop at ss (loop bench, schematic, with the sampled
-model from the same state; drawn by tools/plot_lock.py from that run's loop_cycles.csv, as
-`make lock` does):
+The lock transient of the whole transistor loop at ss (the CI run of 6b49582, schematic, with
+the sampled model from the same state; drawn by tools/plot_lock.py from that run's
+loop_cycles.csv, as `make lock` does):
 
 ![lock transient](doc/img/lock_ss.png)
 
 ## Status
 
-The whole loop, every analog block as transistors, reaches and holds lock at ss, and at tt and
-ff in the two-run form (rows `lock_typical` and `lock_corners`, loop bench, schematic). The
-control logic calibrates and tracks the loop around the sampled model (logic bench, every case
-passing), and the model bench takes its tables from block runs at each corner and both
-temperature ends for the bandwidth, peaking, cold-start and ramp rows. The vco and dac benches
-measure every corner at -40 and 125 C, and the duty bench drives the output path from ring taps
-of 40 and 60 % duty. Of the four planted faults, three are caught by their
-benches (the logic's loss-of-lock rule, a pump mirror ratio, a band capacitor). The fourth, a
-DAC segment weight, makes negative steps but can't be judged while dac_step fails without it.
-What is not met or not built yet stands in `signoff/pending`, each row with its reason and best
-figure, and CI prints it: among them the DAC's step at 125 C, the whole loop's CPU time at ss,
-and the spur, duty, noise and flow benches of the next steps. The design review and what covers
-each finding are in doc/design_review.rst, and the logic's rules are in doc/logic.md.
+Every transistor carries its source and drain junctions (doc/notes/junctions.md), and the
+oscillator, its temperature trim, the DAC's reference and the band plan were redesigned on them.
+The loop reaches and holds lock on transistors at every corner in the specification's two-run
+form (rows `lock_typical` and `lock_corners`, loop bench, schematic), and `make lock` runs the
+whole transistor loop at ss. The control logic calibrates and tracks the loop around the sampled
+model (logic bench, every case passing), and the model bench takes its tables from block runs
+at each corner and both temperature ends for the bandwidth, peaking, cold-start and ramp rows.
+The vco and dac benches measure every corner at -40 and 125 C, and the duty bench drives the
+output path from ring taps of 40 and 60 % duty. All four planted faults are caught by their
+benches (the logic's loss-of-lock rule, a pump mirror ratio, a band capacitor, a DAC segment
+weight). What is not met or not built yet stands in `signoff/pending`, each row with its reason
+and best figure, and CI prints it: among them the whole loop's CPU time, the ICP range's end code
+at ff, and the spur, duty, noise and flow benches of the next steps. The design review and what
+covers each finding are in doc/design_review.rst, and the logic's rules are in doc/logic.md.
 
 ## Running it
 

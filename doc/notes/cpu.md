@@ -110,3 +110,20 @@ its 1844 s), and `make lock` runs the whole loop there on purpose (bench loop_wh
 of record for the whole transistor loop at ss is this one: settled 0.150 % of Tref, model
 agreement 16.2 %, 3.19 mW (doc/img/lock_ss.png is drawn from its loop_cycles.csv).
 
+## The clean-clone CI run of c017a88: every corner in two runs
+The same benches with ss in the two-run form, `bash .ci/run` on a fresh clone with an empty
+HOME, 8 cores, the divider's runs on two cores for most of it: 35 min 45 s of wall time and
+10,109 CPU-s (168 CPU-minutes: 10,072 s user, 37 s system), exit 0, SIGNOFF OPEN. The spec
+check took 1269 s and the faults 791 s (all four caught). Both stay under the 191 CPU-minutes
+and 39 minutes of the run of 5b25841.
+
+| bench | runs | CPU-s |
+|---|---|---|
+| loop | tt 777 (blocks 185, settling 291, ten cycles 301), ss 689 (168, 280, 242), ff 948 (246, 288, 414) | 2414 |
+| vco | six | 1447 |
+| dac | six | 514 |
+| model | three | 1160 |
+| duty | twelve | 1313 |
+
+The rest, about 3200 CPU-s, is the faults' reruns, pytest and the logic benches.
+

@@ -270,3 +270,10 @@ At tt and ss the band that the search keeps puts the lock point 10..20 mV under 
 step the DAC from there. The ten transistor cycles at tt and ff show no slipped cycle and a
 correction toward lock, as before.
 
+In the clean-clone CI run of 6b49582 the three corners gave the figures above to the last digit
+at tt and ff, and the whole loop at ss settled to 0.150 % with 16.2 % agreement and 3.19 mW
+(1844 CPU-s). Because that passed 30 minutes, ss now takes the two-run form; in the clean-clone
+CI run of c017a88 it gave settled 0.428 %, agreement 4.52 %, 3.20 mW, and its ten transistor
+cycles no slip and a correction toward lock (error 4.68 to 3.57 % of Tref, VCTRL up 4.7 mV;
+689 CPU-s).
+

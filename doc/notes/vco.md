@@ -183,19 +183,18 @@ from one run folder, not kept).
 
 ### CPU
 
-| run (see Runs) | bands transient | drift run | CPU-s a run |
-|---|---|---|---|
-| r16_tt_-40 | 180.5 s | 23.7 s | 204.2 s |
-| r16_tt_125 | 147.0 s | | 147.0 s |
-| r16_ss_-40 | 159.1 s | 21.1 s | 180.2 s |
-| r16_ss_125 | 145.5 s | | 145.5 s |
-| r16_ff_-40 | 235.4 s | 36.0 s | 271.4 s |
-| r16_ff_125 | 212.6 s | | 212.6 s |
+On junctions, in the clean-clone CI run of 6b49582 (eight benches side by side on 8 cores):
 
-The six runs add 1161 CPU-s, three at a time on 8 cores with two other workers' runs (first cut: 659..1484 s a run, nine 23 ns
-transients with the whole divider and detector). The same run repeated on a busier machine
-took 176.0 s against 150.5 s (tt_125_f against tt_125_d, same figures to the last digit), so
-ff/-40 C can pass 300 s. The DAC runs, when asked for, add 102..136 s (runs ss_*_c and ff_*_d).
+| corner | -40 C: bands transient + drift run | 125 C: bands transient |
+|---|---|---|
+| tt | 304.1 s | 229.5 s |
+| ss | 278.5 s | 201.7 s |
+| ff | 387.7 s | 275.8 s |
+
+The six runs add 1677 CPU-s. The second cut on the bare schematic took 145..271 s a run (runs
+r16_C_T, 1161 s in all); the 12 ns first settle, the junctions' own evaluation and the shared
+machine make the difference. The DAC runs, when asked for, add about 100 s (98 s at ss/-40 C,
+run m1_ss_-40_dac).
 
 ## Temperature drift at fixed codes
 
@@ -263,6 +262,13 @@ runs b3_C_-40 on the final netlist): tt +0.51 / -0.23 % (band 3), ss -0.11 / +0.
 ff +0.92 / -0.83 % (band 5). Every corner now drifts less than 1 % at fixed codes, where the
 second cut drifted up to +5.65 % at ff; that is what lets the DAC's span and step shrink.
 
+The price is a supply path: VREF, and so I_DAC, follows VDD. At tt (band 3, DAC 64, VCTRL held
+at 0.35 V) f is 3.75599 / 3.78845 / 3.81932 GHz at 0.693 / 0.700 / 0.707 V, 0.84 % of f for
+1 % of VDD (4.5 GHz/V), of which about 0.44 % comes through I_DAC (the DAC's elasticity, dac
+bench) and the rest from the ring's own loads (scratch runs of one VCO point, schematic). dac7's
+2 pF on its divider tap puts a 3 MHz pole on that path; below it the loop must take supply
+ripple out like any other disturbance. Neither the spur nor the noise bench models it yet.
+
 ## Runs
 
 Every run below is `signoff sim signoff/pennant.toml vco --corner C --at temp=T --out
@@ -320,48 +326,48 @@ schematic).
 
 ## Corners (vco bench, DAC 64, whole VCO, schematic)
 
-Runs r16_C_T (`signoff sim signoff/pennant.toml vco --corner C --at temp=T --out
-build/vco/r16_C_T`), the bench as it stands, with RGV/RGP at 1.6 kOhm and the bias core 4x
-wide. dac7 was being reworked at the same time (its current at code 64 kept), so CI's run is the
-one of record.
+The clean-clone CI run of 6b49582 (`bash .ci/run`, its `signoff run`), on junction areas with
+the capbank of pass b3, dac7 on its VDD-ratio reference and RCB 23k. The margins are the bench's
+own prints: fmin under 3.0 GHz and fmax over 4.5 GHz in % of the limit, the least overlap over
+30 % in points.
 
-| corner, temp | fmin_ghz | fmax_ghz | least overlap % | Kvco/f /V | steps % | CPU s |
-|---|---|---|---|---|---|---|
-| tt -40 | 1.987 | 6.471 | 65.2 | 0.760..0.770 | 14.34..14.64 and 5 more | 204.2 |
-| tt 125 | 2.016 | 6.459 | 57.3 | 0.717..0.741 | 14.15..14.36 and 5 more | 147.0 |
-| ss -40 | 1.444 | 4.827 | 39.6 | 0.686..0.706 | 15.21..15.40 and 5 more | 180.2 |
-| ss 125 | 1.400 | 4.722 | 47.5 | 0.722..0.758 | 14.98..15.30 and 5 more | 145.5 |
-| ff -40 | 2.790 | 8.772 | 74.6 | 0.817..0.834 | 13.18..14.01 and 5 more | 271.4 |
-| ff 125 | 2.939 | 8.866 | 57.0 | 0.701..0.723 | 12.97..13.65 and 5 more | 212.6 |
+| corner, temp | fmin_ghz | fmax_ghz | least overlap % | margins fmin / fmax / overlap | Kvco/f /V | steps % | drift 0.20 / 0.50 V | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 | 1.951 | 6.474 | 64.4 | 35.0 % / 43.9 % / 34.4 | 0.763..0.777 | 14.73..14.96 | +0.43 / -0.18 % | 304.1 |
+| tt 125 | 1.962 | 6.402 | 60.0 | 34.6 % / 42.3 % / 30.0 | 0.734..0.758 | 14.30..15.06 | | 229.5 |
+| ss -40 | 1.412 | 4.898 | 37.2 | 52.9 % / 8.8 % / 7.2 | 0.700..0.713 | 14.46..16.65 | -0.13 / +0.21 % | 278.5 |
+| ss 125 | 1.417 | 4.894 | 42.1 | 52.8 % / 8.8 % / 12.1 | 0.711..0.737 | 14.04..16.28 | | 201.7 |
+| ff -40 | 2.744 | 8.615 | 74.4 | 8.5 % / 91.4 % / 44.4 | 0.818..0.828 | 13.15..15.13 | +0.92 / -0.84 % | 387.7 |
+| ff 125 | 2.764 | 8.404 | 65.1 | 7.9 % / 86.8 % / 35.1 | 0.737..0.768 | 12.73..14.65 | | 275.8 |
 
-Every row is met at all six points: fout_low (2.939 GHz worst, ff/125 C), fout_high (4.722 GHz
-worst, ss/125 C) and band_overlap (39.6 % worst, ss/-40 C). With 3.3 kOhm (runs tt_*_d,
-ss_*_d, ff_*_e) the least overlap was 14.8 % at ss/-40 C, 20.7 % at ss/125 C, 28.1 % at
-tt/125 C and 27.6 % at ff/125 C, and fout_low read 3.038 GHz at ff/125 C at 5 ps.
+Every row is met at all six points with about 8 % of margin at each end: fout_low 2.764 GHz at
+worst (ff/125 C), fout_high 4.894 GHz (ss/125 C), band_overlap 37.2 % (ss/-40 C). The drift is
+the band nearest 4 GHz at fixed codes from -40 to 125 C (bands 3, 1, 5). No run was resized.
+The second cut's table on the bare schematic (runs r16_C_T, fmin 2.939 GHz at ff/125 C, fmax
+4.722 GHz at ss/125 C, overlap 39.6 % at ss/-40 C) is superseded.
 
 ## The band-capacitor fault
-tests/faults/capbank_cross.patch writes Cse, the term of bands 6 and 7, as 61.2 fF for 16.2 fF
-(two digits swapped). On a patched copy of the tree the vco bench at tt/125 C gave a least
-overlap of -33.46 % (a gap between bands 5 and 6) and fout_high 6.442 GHz, so band_overlap
-fails; without the patch the same point gives 57.3 % (run r16_tt_125). The fault reruns the vco
-bench at every corner in `signoff run`, about 1160 CPU-s.
+tests/faults/capbank_cross.patch writes Cse, the term of bands 6 and 7, as 71.99 fF for
+17.99 fF (two digits swapped). On a patched copy of the tree the vco bench at tt/125 C gave a
+least overlap of -34.91 % (a gap between bands 5 and 6) and fout_high 6.388 GHz, so
+band_overlap fails; without the patch the same point gives 60.0 %. In the clean-clone CI run of
+6b49582 signoff's faults check caught it.
 
 ## Tuning table (tt, DAC 64, whole VCO, schematic)
-Runs r16_tt_-40 and r16_tt_125.
+The clean-clone CI run of 6b49582.
 
 | band | -40 C: f(0.20 / 0.50 V) GHz | Kvco/f /V | 125 C: f(0.20 / 0.50 V) GHz | Kvco/f /V |
 |---|---|---|---|---|
-| 0 | 5.136 / 6.471 | 0.770 | 5.205 / 6.459 | 0.720 |
-| 1 | 4.500 / 5.652 | 0.760 | 4.562 / 5.656 | 0.717 |
-| 2 | 3.925 / 4.930 | 0.760 | 3.989 / 4.947 | 0.717 |
-| 3 | 3.421 / 4.296 | 0.760 | 3.477 / 4.316 | 0.721 |
-| 4 | 2.987 / 3.753 | 0.760 | 3.049 / 3.792 | 0.727 |
-| 5 | 2.613 / 3.282 | 0.760 | 2.661 / 3.314 | 0.732 |
-| 6 | 2.280 / 2.864 | 0.761 | 2.320 / 2.893 | 0.736 |
-| 7 | 1.987 / 2.501 | 0.766 | 2.016 / 2.518 | 0.741 |
+| 0 | 5.128 / 6.474 | 0.777 | 5.136 / 6.402 | 0.735 |
+| 1 | 4.467 / 5.626 | 0.769 | 4.484 / 5.589 | 0.734 |
+| 2 | 3.893 / 4.902 | 0.768 | 3.917 / 4.887 | 0.738 |
+| 3 | 3.393 / 4.268 | 0.765 | 3.414 / 4.263 | 0.740 |
+| 4 | 2.958 / 3.719 | 0.763 | 2.985 / 3.732 | 0.745 |
+| 5 | 2.574 / 3.237 | 0.764 | 2.595 / 3.247 | 0.747 |
+| 6 | 2.242 / 2.820 | 0.765 | 2.259 / 2.832 | 0.753 |
+| 7 | 1.951 / 2.457 | 0.769 | 1.962 / 2.463 | 0.758 |
 
-Steps between centres: 14.34..14.75 % at -40 C, 13.93..14.97 % at 125 C. Least overlap 65.2 %
-of a step at -40 C, 57.3 % at 125 C.
+Steps between centres: 14.73..14.96 % at -40 C, 14.30..15.06 % at 125 C.
 
 ## DAC range (whole VCO, dac7 codes 0 and 127 against 64, band nearest 4 GHz, VCTRL 0.35 V)
 
