@@ -228,6 +228,16 @@ R18 to R25, R28 and R29 belong to the model and logic repairs that come next.
      - tests/test_junctions.py on every device line; rows ``fout_low``, ``fout_high``,
        ``band_overlap`` in the vco bench at every corner and both temperature ends.
      - exists
+   * - R17
+     - The TSPC first cell never ran below 3.0 GHz, where its Q1b floats for half a CK period at
+       the band search's low trials; junctions also slow the cells at the VCO's top rate.
+     - medium
+     - None needed on junctions: the floating nodes hold by charge sharing (Q1b at 0.519 V or
+       more through a 417 ps low phase at ss/125 C), and every ratio counts at both ends.
+     - func_div on junctions, N = 8, 12..18 and 31: ss/125 C at 1.2, 1.6, 2.0 and 2.5 GHz and
+       ff/-40 C at 9.0, 9.5 and 10 GHz (the VCO's top is 9.86 GHz), every count exact;
+       ``make func-div-low`` and ``make func-div-top`` repeat them (doc/notes/divider.md).
+     - exists
    * - R26
      - Junctions are a fixed capacitance that compresses the band plan's ratio to 0.81 while the
        corners set the span; steps grown to restore it leave about 12 % overlap.
