@@ -51,6 +51,22 @@ $(addprefix func-,$(FUNC)): func-%: setup
 	  for log in $$logs; do grep -Eq '^func_ok = 1$$' $$log && ! grep -Eq '^func_ok = [^1]' $$log \
 	    || { echo "func_$*: func_ok is not 1 in $$log"; exit 1; }; done; echo "func_$*: func_ok = 1 at $(CORNER)"
 
+# The divider at both ends of its rate: the band search's low trials at ss, 125 C and the VCO's
+# top at ff, -40 C, every ratio in use and both ends of the range (about 3 CPU-hours and 30 CPU-minutes)
+DIV_N := 8,12,13,14,15,16,17,18,31
+AT_div-low := --corner ss --at temp=125 --at fin=1.2e9,1.6e9,2e9,2.5e9 --at ndiv=$(DIV_N)
+AT_div-top := --corner ff --at temp=-40 --at fin=9e9,9.5e9,10e9 --at ndiv=$(DIV_N)
+DIV_JOBS ?= 2
+DIV_OUT ?= build/func
+.PHONY: func-div-low func-div-top
+func-div-low func-div-top: func-div-%: setup
+	@mkdir -p $(DIV_OUT)
+	$(SIM) func_div $(AT_div-$*) -j $(DIV_JOBS) --out $(DIV_OUT)/div-$* | tee $(DIV_OUT)/div-$*.txt; \
+	  test $${PIPESTATUS[0]} -eq 0 || { echo "func_div-$*: a run failed"; exit 1; }
+	@logs=$$(find $(DIV_OUT)/div-$*/spec -name run.log); test -n "$$logs" || { echo "func_div-$*: no run log"; exit 1; }; \
+	  for log in $$logs; do grep -Eq '^func_ok = 1$$' $$log && ! grep -Eq '^func_ok = [^1]' $$log \
+	    || { echo "func_div-$*: func_ok is not 1 in $$log"; exit 1; }; done; echo "func_div-$*: func_ok = 1"
+
 loop-swaps: setup
 	for n in 0 1 2 3 4; do $(SIM) loop_swap$$n --corner tt --out build/swaps/$$n | tee build/swaps/swap$$n.txt; done
 

@@ -4,8 +4,10 @@ Status: first cut, schematic only. The first sweeps below (every N = 8..31 at 4.
 7.5 GHz tt at 25 C, 9 GHz ff at -40 C) were made before the fix of failure 6. With the fixed
 cell 0 the divider counts exactly N in every judged period of the runs listed under
 "Runs after the p-latch fix": tt, ss and ff at -40 and 125 C, at 4.5 GHz and at each corner's
-top VCO frequency, N = 8, 12..18 and 31 spread over them. Not yet run: every N at every
-point, the wire-load study, mismatch.
+top VCO frequency, N = 8, 12..18 and 31 spread over them. With junctions on every device,
+every N of 8, 12..18 and 31 counts exactly from 1.2 GHz at ss, 125 C up to 29 GHz at ff, -40 C
+("Both ends of the rate, on junctions"). Not yet run: every N at every point, the middle of
+the rate on junctions, the wire-load study, mismatch.
 
 ## What it is
 A Vaucher chain of four 2/3 cells and an extension stage.
@@ -63,8 +65,9 @@ and ndiv is within 8..31. Also `fb_width_ps` (FB high time of the first judged p
 the driving inverter, not counted). The `tfa`, `tfb`, `tw`, `iavg` lines are the measures
 behind these figures.
 
-The counting code has no known-answer test of its own yet (a deck with a source-made FB of
-known period, and one with a missing FB edge): not built.
+The counting code's known-answer tests (FB from a source with known periods, a long, a short
+and a missed period, missing edges, a ratio out of range, a flat clock) are in
+tests/test_func_measures.py.
 
 ## Results (schematic, all 24 ratios in each sweep)
 | run | command | result |
@@ -124,9 +127,9 @@ The VCO's top frequency at tt is not yet in doc/notes/vco.md; 7.5 GHz is the sta
 
 ## Not done / unmet
 - Every N at every corner, temperature and rate: only the spread listed under "Runs after
-  the p-latch fix" was run, and 3.0 GHz only at ff/125 C with N = 13. Wire_scale study
-  and mismatch seeds: not run. Top rate not searched above 16 GHz (ff, -40 C).
-- Known-answer test of the bench's counting code: not built.
+  the p-latch fix" was run, without junctions. On junctions only the two ends were run
+  (ss, 125 C at 1.2..2.5 GHz and ff, -40 C at 9..10 and 29 GHz, N = 8, 12..18, 31).
+  Wire_scale study and mismatch seeds: not run.
 - FB is 2 CKIN periods wide (222 ps at 9 GHz): the PFD's reset path must be shorter than
   that; not checked against the PFD.
 - In the 8..15 range cell 3 still toggles (about fin/8); no clock gating.
@@ -192,6 +195,66 @@ Cost in top frequency: at ff, -40 C, N = 17, both the old divider (from the last
 the new one count 17 exactly at 12 GHz (fb_width_ps 164.6 and 164.5). The hold adds no load to
 cell 0's clocked nodes and the tap adds 2 gate fins on ck1, so no loss was seen at the highest
 rate tried; the top rate itself was not searched.
+
+## Both ends of the rate, on junctions
+With every device carrying its junctions (doc/notes/junctions.md) we ran func_div at the two
+ends of the rate that the loop can ask for. At ss, 125 C the band search's first trial runs
+band 4 at VPRE (about 2.5 GHz) and lower bands go down to about 1.3 GHz, so cell 0 sees CK low
+phases of up to 417 ps, where its Q1b floats (review R17). At ff, -40 C the VCO's highest rate
+is about 9 to 10 GHz (review R2). The bench ran unchanged at 1.2 GHz (194 ns at N = 31). Each
+rate is one command with N = 8, 12..18 and 31:
+
+    signoff sim signoff/pennant.toml func_div --corner ss --at temp=125 --at fin=F
+        --at ndiv=8,12,13,14,15,16,17,18,31 -j 2 --out build/div13/NAME
+
+and `--corner ff --at temp=-40` for the top. `make func-div-low` and `make func-div-top` repeat
+the two sets in one command each. Every run below is schematic, on one ngspice thread; its CPU
+is the time from deck to last log line, given in the order of N. Each run printed count = N in
+all three judged periods and func_ok = 1.
+
+| NAME | corner | fin | fb_width_ps | power_uw | CPU s for N = 8, 12..18, 31 |
+|---|---|---|---|---|---|
+| ss125_1g2 | ss, 125 C | 1.2 GHz | 1657.7..1659.4 | 5.8..7.1 | 195, 280, 288, 322, 379, 394, 427, 435, 766 |
+| ss125_1g6 | ss, 125 C | 1.6 GHz | 1241.0..1242.7 | 7.3..9.0 | 164, 237, 258, 279, 309, 387, 401, 388, 695 |
+| ss125_2g0 | ss, 125 C | 2.0 GHz | 991.0..992.7 | 8.8..11.0 | 163, 237, 233, 239, 255, 273, 283, 317, 545 |
+| ss125_2g5 | ss, 125 C | 2.5 GHz | 791.0..792.7 | 10.7..13.4 | 100, 153, 186, 195, 212, 240, 272, 257, 431 |
+| ffm40_9g0 | ff, -40 C | 9.0 GHz | 219.6..220.8 | 46.0..59.3 | 38, 54, 58, 64, 72, 77, 81, 89, 137 |
+| ffm40_9g5 | ff, -40 C | 9.5 GHz | 207.9..209.1 | 48.6..62.6 | 35, 53, 60, 64, 66, 70, 71, 75, 133 |
+| ffm40_10g | ff, -40 C | 10 GHz | 197.4..198.6 | 51.1..65.9 | 37, 55, 56, 57, 60, 64, 70, 81, 135 |
+| ffm40_29g | ff, -40 C | 29 GHz | 66.3..67.7 | 146.5..189.9 | 17, 23, 29, 30, 31, 30, 38, 36, 60 |
+
+The ss set took 11199 CPU s (187 minutes) and the ff set at 9..10 GHz 1926 s. A run's cost
+follows the number of edges more than its length, so 1.2 GHz costs only 1.7 times 2.5 GHz.
+`make func-div-top` (build/div13/make/div-top, 1945 CPU s) printed the same counts, widths and
+power as the three ff runs above, to the last digit, and `make func-div-low`
+(build/div13/make/div-low, 9406 CPU s) the same as the four ss runs. Both ended with
+func_ok = 1 in every run log.
+
+Nothing failed in either set, so no cell was changed. Every N of the set counted exactly from
+1.2 GHz (ss, 125 C, the lowest rate run) up to 29 GHz (ff, -40 C, the highest). Not run: the
+ratios 9..11 and 19..30 at these ends, rates below 1.2 GHz, and the top at ss or tt.
+
+Cell 0's floating nodes at the low end were read in copies of the bench deck that write its
+nodes (build/div13/dbg/ss12_13, N = 13 at 1.2 GHz, ss, 125 C, 0.665 V). Q1b's floating high
+holds at 0.519 V or more through the whole low phase, MB's at 0.484 V, and Y1 keeps 0.593 V
+where it must stay high. These levels are set by charge sharing, not by leakage. As CK falls
+and Y1 precharges, Nn3a turns on and Q1b shares its charge with the stack node d1, which was at
+ground: Q1b drops about 0.145 V within 100 ps and then stays flat within 3 mV, so a longer
+phase costs nothing at this corner. The same copy at ff, 125 C (build/div13/dbg/ff125_12_13,
+0.735 V), the leakiest corner, gives 0.593 V for Q1b and 0.633 V for Y1, and func_div counts
+13 there (xtra_ff125_1g2, 317 CPU s) and at tt, 125 C (xtra_tt125_1g2, 317 CPU s). Note
+that X1 can be left at 0.30 V for a whole CK high phase in the cycle where Q2b falls just
+after CK rises. That is harmless, because Y1 has already evaluated low by then.
+
+The divider's own top was searched at ff, -40 C with N = 13 and 17 (20, 22, 24, 26, 27, 28, 29
+GHz: all exact; 26..42 CPU s a run), then with the whole set at 29 GHz (above). At 30 GHz
+N = 13 counted 15 and N = 17 counted 19 in every judged period (ffm40_up2), and at 34 and 38 GHz
+FB gave fewer than four edges. In a copy of the 30 GHz deck (build/div13/dbg/ff30_13) cell 0
+still divides correctly but cell 1 takes three ck1 periods once per divider cycle although
+N1 = 0. In that period its state flip-flop's slave, open for only about 26 ps of ck1 low and
+switching together with the modulus flip-flop, has not passed the new state when ck1 rises, so
+the cell misses a toggle. So the top is set by cell 1's static flip-flop at about 3 times the
+VCO's highest rate. The bench's CKIN still swings rail to rail at 30 GHz.
 
 ## How div23 works (ip/div23.sp)
 acting on CKIN's falling edge (the previous cell's CKOUT = its Q1 falling).
