@@ -105,7 +105,7 @@ On a fresh machine, from the project's root:
 - the tests, as CI runs them (pytest, then the whole sign-off run): `bash .ci/run`
 
 Other targets: `make func` (every block's standalone functional bench at tt, each must print
-`func_ok = 1`; `make func-pfd CORNER=ss` for one), `make loop-swaps` (the first loop's swap
+`func_ok = 1`; `make func-pfd CORNER=ss` for one), `make func-div-low` and `make func-div-top` (the divider at ss/125 C from 1.2 GHz and at ff/-40 C up to 10 GHz), `make loop-swaps` (the first loop's swap
 study), `make rtl-lint` (the logic through Verilator, Icarus and Yosys), `make reset` (the logic's
 reset test), `make logic` (the logic bench around the model), `make readme` (this table from the last sign-off run).
 
