@@ -104,11 +104,11 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - high
      - About 400 transistors, 300 ns from the lock state, each bench only its own points; the
        loop bench prints its CPU time.
-     - the loop bench's printed CPU by part: the whole loop at ss 1381 CPU-s (build/loop/l2_ss2,
-       over its 20-minute target, ``loop_cpu``); tt and ff, whose whole loop took 37.6 and 48.9
-       minutes, take the specification's two-run form (stand-in oscillator and divider for the
-       settling, ten transistor cycles from lock): 708 and 919 CPU-s (build/loop/l2_tt2,
-       l2_ff2); doc/notes/cpu.md.
+     - the loop bench's printed CPU by part. On junction areas the whole loop at ss took 1844
+       CPU-s in the clean-clone CI run of 6b49582, over 30 minutes, so every corner now takes the
+       specification's two-run form (stand-in oscillator and divider for the settling, ten
+       transistor cycles from lock): 777 / 689 / 948 CPU-s at tt / ss / ff in the run of
+       c017a88 (doc/notes/cpu.md); ``make lock`` runs the whole loop at ss (``loop_cpu``).
      - exists
    * - R10
      - A model whose tables stop at the window extrapolates full pump current where the
@@ -197,8 +197,9 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - A table of one run a point costs 400..770 CPU-minutes over the corners.
      - high
      - One transient per band and temperature that steps VCTRL through its levels.
-     - the vco bench (one transient for every band at each temperature end, 150..299 CPU-s a
-       run); the model bench (408..515 CPU-s a corner).
+     - the vco bench (one transient for every band at each temperature end, 202..388 CPU-s a
+       run on junctions); the model bench (400..530 CPU-s a corner), clean-clone CI run of
+       6b49582.
      - model bench over its target (``review_R15``, ``model_cpu``)
 
 Review after the logic, model and corners (R16 to R29)

@@ -1,8 +1,4 @@
-* Pennant-clock: the whole loop. REF 250 MHz -> PFD -> pump -> loop filter -> VCTRL -> N-path
-* enhanced ring VCO -> output buffer with duty-cycle corrector -> CLK_OUT; VCO -> divider -> FB.
-* Leaf blocks are in ip/*.sp, the VCO and divider levels in ip/top/vco.sp and ip/top/divider.sp.
-* Route loads of the nets between blocks are estimates at 0.2 fF/um over the floorplan's
-* distances (named beside each), times wire_scale.
+* pll: the whole Pennant-clock loop
 .subckt pll REF CLK_OUT EN N0 N1 N2 N3 N4 B0 B1 B2 D0 D1 D2 D3 D4 D5 D6 ICP0 ICP1 ICP2
 + PRESET PSEL0 PSEL1 PDRST HOLD2 CNTEN CNTCLR VC_HI VC_LO CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8
 + CNT9 VDD VSS

@@ -16,8 +16,17 @@ last two ports, `VDD VSS`. Every block is a leaf subcircuit in `ip/NAME.sp` with
 - Resistors and capacitors are ideal and follow the corner: `R1 a b {6.8k*rscale}`,
   `C1 a b {64p*cscale}`. No ideal source, switch, delay or amplifier inside a block.
 - Parameters vdd, rscale, cscale and wire_scale come from the corner (signoff's header).
+- Every transistor carries its source and drain junctions as expressions of its fin count with
+  the parameters of `ip/junction.sp`, which the leaf includes: `asej={4*aj} adej={4*aj}
+  psej={4*pj} pdej={4*pj}`, halved on a node shared by a series stack
+  (doc/notes/junctions.md).
 
 ## Shared levels
+`ip/top/pll.sp` joins the loop: REF into the detector, the pump into the loop filter and VCTRL,
+the VCO into the output buffer with its corrector and into the divider, whose FB returns to the
+detector. The route loads of the nets between blocks are estimates at 0.2 fF per um over the
+floorplan's distances, named beside each, times wire_scale.
+
 - Ring nodes of the VCO: 0.27..0.68 V at tt, common mode about 0.47 V, about 0.40 V peak-to-peak
   (doc/notes/vco.md). Band code 0 is the highest band, 7 the lowest.
 - NBIAS: gate of a diode-connected nmos_lvt, nfin=2, l=40n, carrying 10 uA (source at VSS).
