@@ -34,6 +34,20 @@ def settling(freq, start, final, tau, stop, dt=0.5e-12, edge=10e-12):
     return t, np.interp(t, corners_t, corners_v)
 
 
+def ringing(freq, final, amplitude, ring, tau, stop, dt=0.5e-12, edge=10e-12):
+    """A clock whose duty rings about final (0..1): amplitude * exp(-t/tau) * cos(2 pi t/ring)."""
+    period = 1 / freq
+    corners_t, corners_v = [0.0], [0.0]
+    for k in range(1, int(stop / period) + 1):
+        time = k * period
+        duty = final + amplitude * np.exp(-time / tau) * np.cos(2 * np.pi * time / ring)
+        rise, fall = time, time + duty * period
+        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    t = np.arange(0.0, stop + dt / 2, dt)
+    return t, np.interp(t, corners_t, corners_v)
+
+
 # ---- known duty and skew
 @pytest.mark.parametrize("duty", [0.40, 0.60])
 def test_known_duty(duty):
@@ -99,6 +113,24 @@ def test_settle_time_picks_the_last_cycle_off_in_both_orders():
 
 def test_settled_from_the_first_cycle():
     assert dutybench.settle_time([0.0, 1e-9, 2e-9], [50.1, 49.9, 50.0], 50.0) == 0.0
+
+
+@pytest.mark.parametrize("amplitude", [0.01, -0.01])
+def test_ringing_duty_settles_at_the_last_swing_out(amplitude):
+    # 1 % ringing, 40 ns period, 40 ns decay: the swing near 20 ns still reaches 0.5 % until
+    # about 23 ns, and by 200 ns the mean lies within 0.01 % of 50
+    t, v = ringing(4e9, 0.50, amplitude, 40e-9, 40e-9, 200e-9)
+    duty, settle = dutybench.settled_duty(t, v, HALF, 200e-9)
+    assert duty == pytest.approx(50.0, abs=0.01)
+    assert settle == pytest.approx(23e-9, abs=0.5e-9)
+
+
+@pytest.mark.parametrize("amplitude", [0.01, -0.01])
+def test_ringing_inside_the_window_fails(amplitude):
+    # the same ringing cut at 100 ns: the window's halves differ by about 0.12 %
+    t, v = ringing(4e9, 0.50, amplitude, 40e-9, 40e-9, 100e-9)
+    with pytest.raises(dutybench.DutyError, match="not settled"):
+        dutybench.settled_duty(t, v, HALF, 100e-9)
 
 
 def test_unsettled_duty_fails():
