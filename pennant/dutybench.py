@@ -16,8 +16,10 @@ EDGE = 0.2  # of a period, 0 to 100 %: a ring tap is nearly a sine
 # Every run starts from the operating point, where vco_out's self-biased inverters hold CK near
 # mid-supply and the corrector's integrator sits between its rails, as in the whole PLL before
 # the rings start. The settling time is counted from there.
-STOP = {"ss": 250e-9, "tt": 200e-9, "ff": 200e-9}
-STEP = 2e-12
+# The judged window starts once the corrector's ringing has died to 0.02 % at every point of the
+# corner (about 105 ns at ss, 85 ns at tt, 55 ns at ff in 250 and 200 ns runs, doc/notes/obuf.md).
+STOP = {"ss": 135e-9, "tt": 115e-9, "ff": 90e-9}
+STEP = 4e-12  # 55 steps a cycle at 4.5 GHz; 2 ps costs 1.6x for 0.01 %
 WINDOW = 30e-9  # the judged duty: the mean over the run's last 30 ns
 TOLERANCE = 0.5  # % of duty: settled once every later cycle lies this close to the final figure
 DRIFT = 0.1  # % of duty between the window's halves
