@@ -17,9 +17,9 @@ EDGE = 0.2  # of a period, 0 to 100 %: a ring tap is nearly a sine
 # mid-supply and the corrector's integrator sits between its rails, as in the whole PLL before
 # the rings start. The settling time is counted from there.
 # The judged window starts 10 ns after the corrector's ringing has died to 0.02 % at every point
-# of the corner (by about 105 ns at ss, 85 ns at tt, 58 ns at ff, doc/notes/obuf.md).
+# of the corner (by about 103 ns at ss, 83 ns at tt, 59 ns at ff, doc/notes/obuf.md).
 STOP = {"ss": 145e-9, "tt": 125e-9, "ff": 100e-9}
-STEP = 4e-12  # 55 steps a cycle at 4.5 GHz; 2 ps costs 1.6x for 0.01 %
+STEP = 4e-12  # 55 steps a cycle at 4.5 GHz; reads up to 0.025 % low against 1 ps
 WINDOW = 30e-9  # the judged duty: the mean over the run's last 30 ns
 TOLERANCE = 0.5  # % of duty: settled once every later cycle lies this close to the final figure
 DRIFT = 0.1  # % of duty between the window's halves

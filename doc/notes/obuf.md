@@ -142,59 +142,92 @@ TRIM its 5 um route, and CLK_OUT the 50 fF pin and a 20 um route (as in func_obu
 
 The run starts from the operating point, where vco_out's self-biased inverters hold CK near
 mid-supply and the integrator sits between its rails, as in the whole PLL before the rings
-start. The transient lasts 200 ns (250 ns at ss) with a 2 ps largest step. The judged duty_pct
-is the mean duty of the pin over the last 30 ns (rising to falling crossing of VDD/2, whole
-cycles only). It is only printed when the corrector has settled: settle_ns (the end of the last
-cycle more than 0.5 % from that figure) must fall before the last 30 ns, and the two halves of
-that window must agree within 0.1 %. Otherwise the bench fails. The source's own duty
-(duty_in_pct, measured on the source nodes by the same code) must read dutyin within 0.2 % and
-its rate fout within 0.1 %, or the bench fails. duty_tap_pct is the duty at vco_out's input pins
-behind the source impedance, and duty_ck_pct is CK's duty, which is the duty before correction
-that obuf receives.
+start. The transient lasts 145 ns at ss, 125 ns at tt and 100 ns at ff with a 4 ps largest step
+(see Run length and step below). The judged duty_pct is the mean duty of the pin over the last
+30 ns (rising to falling crossing of VDD/2, whole cycles only). It is only printed when the
+corrector has settled: settle_ns (the end of the last cycle more than 0.5 % from that figure)
+must fall before the last 30 ns, and the two halves of that window must agree within 0.1 %.
+Otherwise the bench fails. The source's own duty (duty_in_pct, measured on the source nodes by
+the same code) must read dutyin within 0.2 % and its rate fout within 0.1 %, or the bench
+fails. duty_tap_pct is the duty at vco_out's input pins behind the source impedance, and
+duty_ck_pct is CK's duty, which is the duty before correction that obuf receives.
 
 signoff runs the command once for every fout and dutyin of the row, four runs a corner, each in
 its own folder with $SIGNOFF_FOUT and $SIGNOFF_DUTYIN set (the header carries them as .params
 too). `signoff sim signoff/pennant.toml duty --corner tt` runs all four, and `--at fout=3e9 --at
 dutyin=0.4` runs one. The measurement code has its own tests (tests/test_dutybench.py): known
 duty at 40 and 60 %, a known skew between the edges in both signs, an inverted clock (swapped
-edges reads 60 for 40), a truncated waveform, a stuck clock, a missing or extra edge, and the
-settling time from either side.
+edges reads 60 for 40), a truncated waveform, a stuck clock, a missing or extra edge, the
+settling time from either side, and a duty that rings about its final figure (1 %, 40 ns
+period and decay, either sign), which settles at about 23 ns in a 200 ns run and fails when it
+is cut at 100 ns, where the window's halves differ by about 0.12 %.
 
 ### Figures (schematic, bench duty)
-Runs `signoff sim signoff/pennant.toml duty --corner tt -j 3 --out build/duty/d2_tt` and
-`... --corner ss,ff -j 3 --out build/duty/d3_ssff`, three runs side by side on 8 cores.
+Run `signoff sim signoff/pennant.toml duty --corner ss,tt,ff -j 2 --out build/duty14/final`,
+two runs side by side on 8 cores that other workers' simulations kept loaded (load average
+8..10). The column before is run build/duty14/base, the same command with `-j 1` on the bench
+as it was before the run length and step below were changed (200 ns, 250 ns at ss, 2 ps), on
+the current cells. Its CPU figures were taken on a machine that was idle at its start and
+loaded by its end.
 
-| corner | fout | dutyin | duty_pct | duty_tap_pct | duty_ck_pct | settle_ns | trim_v | cpu_s |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3.0 GHz | 0.4 | 49.886 | 39.735 | 46.840 | 19.1 | 0.2664 | 94.6 |
-| tt | 4.5 GHz | 0.4 | 49.900 | 39.799 | 46.912 | 28.6 | 0.2584 | 108.7 |
-| tt | 3.0 GHz | 0.6 | 49.896 | 60.265 | 53.628 | 16.8 | 0.2352 | 99.9 |
-| tt | 4.5 GHz | 0.6 | 49.904 | 60.200 | 53.285 | 41.7 | 0.2385 | 99.9 |
-| ss | 3.0 GHz | 0.4 | 49.865 | 39.831 | 46.305 | 33.8 | 0.2357 | 132.9 |
-| ss | 4.5 GHz | 0.4 | 49.956 | 39.865 | 46.511 | 42.8 | 0.2275 | 144.1 |
-| ss | 3.0 GHz | 0.6 | 49.905 | 60.169 | 53.389 | 38.2 | 0.1979 | 127.9 |
-| ss | 4.5 GHz | 0.6 | 49.974 | 60.135 | 52.610 | 50.0 | 0.2044 | 134.7 |
-| ff | 3.0 GHz | 0.4 | 49.916 | 39.562 | 47.216 | 12.5 | 0.2836 | 100.8 |
-| ff | 4.5 GHz | 0.4 | 49.887 | 39.684 | 47.194 | 18.8 | 0.2762 | 106.4 |
-| ff | 3.0 GHz | 0.6 | 49.919 | 60.435 | 53.782 | 15.8 | 0.2569 | 105.4 |
-| ff | 4.5 GHz | 0.6 | 49.895 | 60.315 | 53.675 | 32.6 | 0.2586 | 116.0 |
+| corner | fout | dutyin | duty_pct | before | change | duty_ck_pct | settle_ns | trim_v | cpu_s | before |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 GHz | 0.4 | 49.893 | 49.887 | +0.006 | 46.820 | 6.1 | 0.2603 | 36.1 | 98.9 |
+| tt | 4.5 GHz | 0.4 | 49.909 | 49.901 | +0.008 | 47.049 | 38.6 | 0.2556 | 40.1 | 97.2 |
+| tt | 3.0 GHz | 0.6 | 49.882 | 49.894 | -0.012 | 53.573 | 16.2 | 0.2317 | 37.5 | 96.3 |
+| tt | 4.5 GHz | 0.6 | 49.882 | 49.903 | -0.021 | 53.078 | 42.6 | 0.2359 | 42.5 | 98.4 |
+| ss | 3.0 GHz | 0.4 | 49.870 | 49.876 | -0.006 | 46.344 | 21.2 | 0.2281 | 38.9 | 114.6 |
+| ss | 4.5 GHz | 0.4 | 49.959 | 49.963 | -0.004 | 46.749 | 44.2 | 0.2236 | 41.8 | 121.9 |
+| ss | 3.0 GHz | 0.6 | 49.910 | 49.911 | -0.001 | 53.244 | 34.9 | 0.1936 | 40.0 | 117.8 |
+| ss | 4.5 GHz | 0.6 | 49.972 | 49.981 | -0.009 | 52.270 | 50.6 | 0.2014 | 42.0 | 117.8 |
+| ff | 3.0 GHz | 0.4 | 49.898 | 49.911 | -0.013 | 47.185 | 10.5 | 0.2791 | 33.0 | 110.4 |
+| ff | 4.5 GHz | 0.4 | 49.872 | 49.889 | -0.017 | 47.221 | 24.8 | 0.2743 | 37.3 | 113.9 |
+| ff | 3.0 GHz | 0.6 | 49.902 | 49.912 | -0.010 | 53.765 | 16.5 | 0.2545 | 32.1 | 107.8 |
+| ff | 4.5 GHz | 0.6 | 49.883 | 49.895 | -0.012 | 53.603 | 32.6 | 0.2567 | 37.4 | 105.2 |
 
-Every point meets the row (49.865..49.974 % against 47.5..52.5 %). The systematic error is
--0.14 % at worst, inside the 1 % budget. The 12 runs take 1371 CPU-s (about 23 CPU-minutes),
-at most 144 s a run. duty_in_pct read 40.000 and 60.000 in every run.
+Every point meets the row (49.870..49.972 % against 47.5..52.5 %). The systematic error is
+-0.13 % at worst, inside the 1 % budget. The 12 runs take 459 CPU-s (7.6 CPU-minutes) against
+1300 s before, at most 42.5 s a run against the 60 s budget. duty_in_pct read 40.000 and 60.000
+in every run. The figures moved by -0.021..+0.008 %, nearly all of it the longer step (below).
 
-Two further runs were made outside signoff from a copy of a point's header and cells, with the
-bench's code and one value changed in the running module (scratch folders under build/duty,
-schematic, not committed):
+### Run length and step
+Profile of run build/duty14/base: 89 % of the accepted steps at ss 3.0 GHz (84 % at 4.5 GHz)
+were the 2 ps largest step, so the CPU follows the run's length over the step almost exactly,
+and the source's breakpoints and the output's edges add only 7 to 10 % more points. The fixed
+part (operating point and start) is about 1 s, from runs of 145 and 250 ns at the same point
+and step (ss, 4.5 GHz, 60 %, below).
 
-| case | change | duty_pct | settle_ns | cpu_s |
+The corrector reaches 0.5 % of its final duty in 6..51 ns from the operating point (settle_ns),
+but it rings after that: at ss, 4.5 GHz, 40 % the 10 ns means swing 51.2, 50.3, 49.6, 49.9,
+50.06 % over 30..80 ns before they hold at 49.96 %. A 30 ns window ending at 100 ns there reads
+0.027 % off the 250 ns figure. We therefore place the window after the ringing rather than
+after settle_ns. The 10 ns means come within 0.02 % of the final figure by 103 ns at ss, 83 ns
+at tt and 55 ns (run base) or 59 ns (run final) at ff, at the worst point of each corner. Each
+corner's run is that time, 10 ns of margin and the 30 ns window: 145, 125 and 100 ns. The
+window, the 0.5 % settling tolerance and the 0.1 % drift between the window's halves are
+unchanged.
+
+The step was compared at single points outside signoff, from a copy of a point's header and
+cells with the bench's step and run length changed in the running module (scratch folders
+under build/duty14, schematic, not committed):
+
+| case | largest step | run | duty_pct | cpu_s |
 |---|---|---|---|---|
-| tt, 3.0 GHz, 0.4 | largest step 1 ps | 49.889 (49.886 at 2 ps) | 19.8 | 173.8 |
-| ss, 4.5 GHz, 0.6 | largest step 1 ps | 49.977 (49.974 at 2 ps) | 50.0 | 216.1 |
-| ss, 4.5 GHz, 0.6 | start with TRIM at VDD and the first stage's output at 0 V (.ic), 500 ns | 49.974 | 186.8 | 244.2 |
+| tt, 4.5 GHz, 0.6 | 1 ps | 200 ns | 49.906 | 176.8 |
+| tt, 4.5 GHz, 0.6 | 2 ps (run base) | 200 ns | 49.903 | 98.4 |
+| tt, 4.5 GHz, 0.6 | 4 ps | 200 ns | 49.881 | 65.7 |
+| ss, 4.5 GHz, 0.6 | 2 ps (run base) | 250 ns | 49.981 | 117.8 |
+| ss, 4.5 GHz, 0.6 | 4 ps | 250 ns | 49.971 | 71.4 |
 
-So the 2 ps step moves the figure by 0.003 %. From the integrator at its rail the corrector
-takes 187 ns at ss, against 50 ns from the operating point, and ends at the same duty.
+So the 4 ps step reads up to 0.025 % low against 1 ps, and 2 ps costs 1.5 to 1.65x more. The
+4 ps step still gives 55 steps a cycle at 4.5 GHz. The two 4 ps runs at full length agree with
+the short runs of build/duty14/final within 0.002 %, so the shorter run adds no error of its own.
+
+Earlier runs on the deck before the junction areas (scratch folders under build/duty, schematic,
+not committed) gave 49.889 % at 1 ps against 49.886 % at 2 ps (tt, 3.0 GHz, 0.4), and from the
+integrator at its rail (TRIM at VDD and the first stage's output at 0 V by .ic, ss, 4.5 GHz,
+0.6, 500 ns) the corrector took 187 ns against 50 ns from the operating point and ended at the
+same duty.
 
 Note that vco_out already pulls a 40 % tap to about 47 % at CK and a 60 % tap to about 53 %.
 Its inverters are AC-coupled and biased at their own trip point through Rf, so the mean of each
@@ -206,6 +239,9 @@ that obuf and dcc alone correct CK at 40 and 60 % (table above).
 - Not run on the duty bench: wire_scale 2, the temperature crossings, and the mismatch run
   (bench duty_mc, row duty_mismatch, not built). The tap's common mode and swing are fixed at
   the typical ring's values at every corner, not taken from the VCO at that corner.
+- The duty bench's run length is fixed at each corner, set from these runs. A corrector that
+  settles or rings down more slowly fails the bench (settling inside the window, or halves
+  apart by more than 0.1 %) rather than passing. A run that sets its own length is not built.
 - Not run: the mismatch run (delvtrand seeds; the specification's duty row covers it), the
   other temperature crossings (only ss at -40 C was run, above), supply steps, jitter of the
   trim stage (its slow X ramps add noise; no estimate made), and the block inside the loop deck.
