@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, spice
-from .blocks import WINDOW, BlockError, Blocks, sweep_settles, vctrl_pwl
+from .blocks import BlockError, Blocks, sweep_settles, vctrl_pwl
 
 CODES = 128
 MID = 64
@@ -19,7 +19,9 @@ BAND_STEP = 0.145  # about one band step of f, to guess the nearest band from a 
 LEVELS = 4  # VLB points of the transient (a cubic through them)
 VLB_MARGIN = 0.003  # V beyond the lowest and highest VLB of every sweep
 VLB_R, VLB_C = 100, "1p"  # VLB's source: 100 Ohm and the DAC's own 1 pF to VDD (0.1 ns)
-VLB_SETTLE = 2e-9  # after a VLB step
+VLB_POWER_UP = 5e-9  # rings running, f within 0.3 % of its level
+VLB_SETTLE = 1e-9  # after a VLB step
+VLB_WINDOW = 2e-9  # three periods a half at the lowest level (3.2 GHz)
 CELLS = 6  # vco_cells on VLB
 # Looser tolerances let single codes land off the curve: 0.04 uA at the default 1e-3, and at
 # 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md).
@@ -28,7 +30,12 @@ SWEEP_OPTIONS = "reltol=1e-5"
 # runs them through but moved VLB by up to 0.3 mV at single codes (ss, -40 C, seed 3), so it
 # serves only to retry a sweep that stopped.
 RETRY_OPTIONS = "reltol=1e-5 rshunt=1e9"
-SWEEP_STEP = 0.25  # codes a sweep point
+# At -40 C a bit whose switch turns on within one sweep point (D0's and D1's 1-fin rvt, behind
+# 6.2 and 3.1 MOhm) sends Newton's first step on its drain far below VSS, where the drain
+# junction conducts, and the point ends in gmin stepping: about one point a code at quarter-code
+# steps, still 68 a sweep at eighths. At sixteenths the gate moves 44 mV a point and no point
+# of the sweep needs it (doc/notes/dac7.md, failure 15).
+SWEEP_STEP = 1 / 16  # codes a sweep point
 
 # Mismatch: delvtrand on every transistor of the sweep deck (bias, dac7 and the VCO's devices
 # on VLB), drawn from numpy's default_rng(seed), sigma 10 mV x sqrt(2 / nfin). The VCO of the
@@ -199,23 +206,28 @@ Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {blocks.junctions(8)}
 .control
 save v(vlb) @n.xdac.nlb[ids]
 {chr(10).join(alters)}
-dc vc 0 {CODES - 1} {SWEEP_STEP}
+dc vc 0 {CODES - 1} {SWEEP_STEP:g}
 wrdata dac_{tag}.txt v(vlb) @n.xdac.nlb[ids]
 echo {spice.DONE}
 .endc"""
 
 
+def gmin_steppings(log):
+    """Points of a run that ngspice solved only through gmin stepping."""
+    return len(re.findall(r"(?m)^Note: Starting dynamic gmin stepping", log))
+
+
 def sweep(bench, netlist_text, tag, alters):
     """VLB and I_DAC of every code; a sweep that stopped is run once more with RETRY_OPTIONS.
-    Returns (vlb, idac, retried)."""
+    Returns (vlb, idac, retried, gmin steppings of the run that finished)."""
     try:
-        bench.run(sweep_deck(netlist_text, tag, alters), f"dac_{tag}", 5)
+        log = bench.run(sweep_deck(netlist_text, tag, alters), f"dac_{tag}", 5)
         retried = False
     except spice.SpiceError:
-        bench.run(sweep_deck(netlist_text, tag, alters, RETRY_OPTIONS), f"dac_{tag}_retry", 5)
+        log = bench.run(sweep_deck(netlist_text, tag, alters, RETRY_OPTIONS), f"dac_{tag}_retry", 5)
         retried = True
     vlb, idac = read_sweep(bench.folder / f"dac_{tag}.txt")
-    return vlb, idac, retried
+    return vlb, idac, retried, gmin_steppings(log)
 
 
 def vlb_deck(bench, band, levels, steps, stop, name):
@@ -240,7 +252,7 @@ def vlb_deck(bench, band, levels, steps, stop, name):
 def vlb_sweep(bench, band, levels):
     name = f"vco_vlb_b{band}"
     return bench.sized_run(lambda steps, stop, run: vlb_deck(bench, band, levels, steps, stop, run), name,
-                           sweep_settles(len(levels), step_settle=VLB_SETTLE), [WINDOW] * len(levels),
+                           sweep_settles(len(levels), VLB_POWER_UP, VLB_SETTLE), [VLB_WINDOW] * len(levels),
                            [f"{name} at VLB {level:.4f} V" for level in levels], 30).freqs
 
 
@@ -250,11 +262,13 @@ def main(argv=None):
     bench = Blocks()
     netlist = Path(bench.cells).read_text()
 
-    sweeps, retried = {}, []
+    sweeps, retried, steppings = {}, [], []
     for tag, alters in runs(netlist):
-        vlb, idac, again = sweep(bench, netlist, tag, alters)
+        vlb, idac, again, stepped = sweep(bench, netlist, tag, alters)
         sweeps[tag] = (vlb, idac)
         retried += [tag] if again else []
+        steppings.append(stepped)
+    sweeps_cpu = bench.cpu()
 
     levels = vlb_levels([vlb for vlb, _ in sweeps.values()])
     process = blocks.environment("SIGNOFF_PROCESS")
@@ -272,6 +286,8 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"resized_runs = {bench.resized_runs}")
     print(f"sweeps_retried = {len(retried)}    ({', '.join(retried) or 'none'})")
+    # the first point of each sweep is an operating point from nothing, and counts here too
+    print(f"sweep_gmin_steppings = {sum(steppings)}    ({len(steppings)} sweeps, most {max(steppings)})")
     print(f"mismatch_sigma_2fin_mv = {SIGMA_2FIN * 1e3:g}    (delvtrand, x sqrt(2/nfin), seeds {SEEDS[0]}..{SEEDS[-1]})")
     for level, f in zip(levels, freqs):
         print(f"f_vlb_ghz = {f / 1e9:.6g}    (VLB {level:.4f} V)")
@@ -296,6 +312,7 @@ def main(argv=None):
             print(f"seed_span_high_pct = {high:.6g}    ({tag})")
             print(f"fullscale_err_pct = {100 * (full / nominal_fs - 1):.6g}    ({tag})")
             print(f"idac64_err_pct = {100 * (idac[MID] / nominal_i64 - 1):.6g}    ({tag})")
+    print(f"cpu_sweeps_s = {sweeps_cpu:.1f}")
     print(f"cpu_s = {bench.cpu():.1f}")
     return 0
 

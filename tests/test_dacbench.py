@@ -248,21 +248,35 @@ class FakeBench:
         if len(self.decks) <= self.failures:
             raise dacbench.spice.SpiceError(f"{name}: singular matrix")
         write_sweep(self.folder / "dac_seed1.txt", np.linspace(0.33, 0.27, CODES), 24e-6 + 0.25e-6 * np.arange(CODES))
+        return "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 
 
 def test_sweep_runs_once_when_it_succeeds(tmp_path):
     bench = FakeBench(tmp_path, 0)
-    vlb, idac, retried = dacbench.sweep(bench, NETLIST, "seed1", ["alter @npr[delvtrand] = 0.001"])
-    assert not retried and len(bench.decks) == 1 and idac[64] == pytest.approx(40e-6)
+    vlb, idac, retried, stepped = dacbench.sweep(bench, NETLIST, "seed1", ["alter @npr[delvtrand] = 0.001"])
+    assert not retried and len(bench.decks) == 1 and idac[64] == pytest.approx(40e-6) and stepped == 1
     assert f".options {dacbench.SWEEP_OPTIONS}\n" in bench.decks[0][1]
     assert "alter @npr[delvtrand] = 0.001" in bench.decks[0][1]
 
 
 def test_sweep_that_stops_is_retried_once(tmp_path):
     bench = FakeBench(tmp_path, 1)
-    _, _, retried = dacbench.sweep(bench, NETLIST, "seed1", [])
+    _, _, retried, _ = dacbench.sweep(bench, NETLIST, "seed1", [])
     assert retried and len(bench.decks) == 2
     assert f".options {dacbench.RETRY_OPTIONS}\n" in bench.decks[1][1]
+
+
+def test_sweep_steps_sixteen_points_a_code(tmp_path):
+    bench = FakeBench(tmp_path, 0)
+    dacbench.sweep(bench, NETLIST, "seed1", [])
+    assert f"dc vc 0 {CODES - 1} 0.0625\n" in bench.decks[0][1]
+
+
+def test_gmin_steppings_are_counted():
+    log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "No. of Data Rows : 2033\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert dacbench.gmin_steppings(log) == 2
+    assert dacbench.gmin_steppings("No. of Data Rows : 2033\n") == 0
 
 
 def test_sweep_that_stops_twice_fails(tmp_path):
