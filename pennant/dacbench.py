@@ -24,12 +24,15 @@ VLB_SETTLE = 1e-9  # after a VLB step
 VLB_WINDOW = 2e-9  # three periods a half at the lowest level (3.2 GHz)
 CELLS = 6  # vco_cells on VLB
 # Looser tolerances let single codes land off the curve: 0.04 uA at the default 1e-3, and at
-# 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md).
-SWEEP_OPTIONS = "reltol=1e-5"
+# 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md). At the default pivrel (1e-3) a sweep
+# that starts at code 36 after gmin stepping kept a pivot order that solved VDD 49 uV low at
+# every later point (VLB 43 uV low, tt/-40 C); pivrel 0.1 solves it exactly.
+SWEEP_OPTIONS = "reltol=1e-5 pivrel=0.1"
 # Some seeds' sweeps stop on a singular matrix at an inner device node. 1 nS on every node
 # runs them through but moved VLB by up to 0.3 mV at single codes (ss, -40 C, seed 3), so it
 # serves only to retry a sweep that stopped.
-RETRY_OPTIONS = "reltol=1e-5 rshunt=1e9"
+RETRY_OPTIONS = "reltol=1e-5 pivrel=0.1 rshunt=1e9"
+SUPPLY_TOLERANCE = 1e-6  # of VDD, at every point of a sweep
 # At -40 C a bit whose switch turns on within one sweep point (D0's and D1's 1-fin rvt, behind
 # 6.2 and 3.1 MOhm) sends Newton's first step on its drain far below VSS, where the drain
 # junction conducts, and the point ends in gmin stepping: about one point a code at quarter-code
@@ -97,15 +100,20 @@ def vlb_levels(sweeps, count=LEVELS, margin=VLB_MARGIN):
     return np.linspace(values.min() - margin, values.max() + margin, count)
 
 
-def read_sweep(path):
-    """(vlb, idac) at every code of a sweep written by wrdata (columns code, VLB, code, I(Nlb)),
-    from its points at whole codes."""
+def read_sweep(path, vdd):
+    """(vlb, idac) at every code of a sweep written by wrdata (columns code, VLB, code, I(Nlb),
+    code, VDD), from its points at whole codes. Every point must hold VDD at vdd, or the sweep's
+    solution is not to be trusted."""
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise DacError(f"cannot read sweep {path}: {error}") from None
-    if rows.shape[1:] != (4,) or not np.all(np.isfinite(rows)):
-        raise DacError(f"{path}: expected rows of 4 numbers, found shape {rows.shape}")
+    if rows.shape[1:] != (6,) or not np.all(np.isfinite(rows)):
+        raise DacError(f"{path}: expected rows of 6 numbers, found shape {rows.shape}")
+    supply = np.abs(rows[:, 5] / vdd - 1)
+    if supply.max() > SUPPLY_TOLERANCE:
+        worst = int(np.argmax(supply))
+        raise DacError(f"{path}: VDD solved as {rows[worst, 5]:.9g} V at code {rows[worst, 0]:g}, not {vdd:g} V")
     rows = rows[np.abs(rows[:, 0] - np.round(rows[:, 0])) < 1e-6]
     if rows.shape[0] != CODES or not np.allclose(rows[:, 0], np.arange(CODES)):
         raise DacError(f"{path}: the sweep's whole codes are not 0..{CODES - 1}")
@@ -204,10 +212,10 @@ Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {blocks.junctions(8)}
 .nodeset v(vlb)=0.3 v(xdac.y)=0.38 v(xdac.o2)=0.35
 .options {options}
 .control
-save v(vlb) @n.xdac.nlb[ids]
+save v(vlb) @n.xdac.nlb[ids] v(vdd)
 {chr(10).join(alters)}
 dc vc 0 {CODES - 1} {SWEEP_STEP:g}
-wrdata dac_{tag}.txt v(vlb) @n.xdac.nlb[ids]
+wrdata dac_{tag}.txt v(vlb) @n.xdac.nlb[ids] v(vdd)
 echo {spice.DONE}
 .endc"""
 
@@ -226,7 +234,7 @@ def sweep(bench, netlist_text, tag, alters):
     except spice.SpiceError:
         log = bench.run(sweep_deck(netlist_text, tag, alters, RETRY_OPTIONS), f"dac_{tag}_retry", 5)
         retried = True
-    vlb, idac = read_sweep(bench.folder / f"dac_{tag}.txt")
+    vlb, idac = read_sweep(bench.folder / f"dac_{tag}.txt", bench.vdd)
     return vlb, idac, retried, gmin_steppings(log)
 
 

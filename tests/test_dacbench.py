@@ -15,10 +15,14 @@ def geometric(step_pct, f0=3.5e9):
     return f0 * (1 + step_pct / 100) ** np.arange(CODES)
 
 
-def write_sweep(path, vlb, idac):
-    """A sweep file as ngspice's wrdata writes it: code, VLB, code, I(Nlb) (negative: out of the drain)."""
+VDD = 0.7
+
+
+def write_sweep(path, vlb, idac, vdd=VDD):
+    """A sweep file as ngspice's wrdata writes it: code, VLB, code, I(Nlb) (negative: out of the
+    drain), code, VDD."""
     codes = np.arange(CODES)
-    np.savetxt(path, np.column_stack([codes, vlb, codes, -np.asarray(idac)]))
+    np.savetxt(path, np.column_stack([codes, vlb, codes, -np.asarray(idac), codes, np.broadcast_to(vdd, codes.shape)]))
     return path
 
 
@@ -119,7 +123,7 @@ def test_bad_level_tables_fail(levels, freqs):
 def test_read_sweep_known_answer(tmp_path):
     vlb = np.linspace(0.33, 0.27, CODES)
     idac = 24e-6 + 0.25e-6 * np.arange(CODES)
-    found_vlb, found_idac = dacbench.read_sweep(write_sweep(tmp_path / "s.txt", vlb, idac))
+    found_vlb, found_idac = dacbench.read_sweep(write_sweep(tmp_path / "s.txt", vlb, idac), VDD)
     assert np.allclose(found_vlb, vlb) and np.allclose(found_idac, idac)
     assert found_idac[64] == pytest.approx(40e-6)
 
@@ -128,32 +132,52 @@ def test_read_sweep_cut_short_fails(tmp_path):
     path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5))
     path.write_text("\n".join(path.read_text().split("\n")[:100]))
     with pytest.raises(dacbench.DacError):
-        dacbench.read_sweep(path)
+        dacbench.read_sweep(path, VDD)
 
 
 def test_read_sweep_missing_or_garbled_fails(tmp_path):
     with pytest.raises(dacbench.DacError):
-        dacbench.read_sweep(tmp_path / "none.txt")
-    (tmp_path / "g.txt").write_text("0 0.3 0 -3e-5\nnot numbers\n")
+        dacbench.read_sweep(tmp_path / "none.txt", VDD)
+    (tmp_path / "g.txt").write_text("0 0.3 0 -3e-5 0 0.7\nnot numbers\n")
     with pytest.raises(dacbench.DacError):
-        dacbench.read_sweep(tmp_path / "g.txt")
+        dacbench.read_sweep(tmp_path / "g.txt", VDD)
+    (tmp_path / "four.txt").write_text("0 0.3 0 -3e-5\n")
+    with pytest.raises(dacbench.DacError):
+        dacbench.read_sweep(tmp_path / "four.txt", VDD)
 
 
 def test_read_sweep_keeps_the_whole_codes(tmp_path):
     codes = np.arange(0, CODES - 0.9, 0.25)
     vlb = 0.33 - 0.0005 * codes
-    np.savetxt(tmp_path / "s.txt", np.column_stack([codes, vlb, codes, -(24e-6 + 0.25e-6 * codes)]))
-    found_vlb, found_idac = dacbench.read_sweep(tmp_path / "s.txt")
+    np.savetxt(tmp_path / "s.txt", np.column_stack([codes, vlb, codes, -(24e-6 + 0.25e-6 * codes), codes, np.full(codes.shape, VDD)]))
+    found_vlb, found_idac = dacbench.read_sweep(tmp_path / "s.txt", VDD)
     assert found_vlb.shape == (CODES,)
     assert found_vlb[100] == pytest.approx(0.33 - 0.05) and found_idac[1] == pytest.approx(24.25e-6)
+
+
+@pytest.mark.parametrize("error", [-4.9e-5, 4.9e-5, 1e-6])
+def test_read_sweep_with_vdd_off_fails(tmp_path, error):
+    # as met at tt/-40 C: VDD solved 49 uV low; 1 uV is over the 0.7 uV tolerance too
+    supply = np.full(CODES, VDD)
+    supply[41] += error
+    path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5), supply)
+    with pytest.raises(dacbench.DacError, match="code 41"):
+        dacbench.read_sweep(path, VDD)
+
+
+def test_read_sweep_with_vdd_exact_to_the_tolerance_passes(tmp_path):
+    supply = np.full(CODES, VDD)
+    supply[41] += 0.5e-6
+    path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5), supply)
+    assert dacbench.read_sweep(path, VDD)[0].shape == (CODES,)
 
 
 def test_read_sweep_with_wrong_codes_fails(tmp_path):
     path = tmp_path / "s.txt"
     codes = np.arange(CODES) * 2
-    np.savetxt(path, np.column_stack([codes, np.full(CODES, 0.3), codes, np.full(CODES, -3e-5)]))
+    np.savetxt(path, np.column_stack([codes, np.full(CODES, 0.3), codes, np.full(CODES, -3e-5), codes, np.full(CODES, VDD)]))
     with pytest.raises(dacbench.DacError):
-        dacbench.read_sweep(path)
+        dacbench.read_sweep(path, VDD)
 
 
 def test_levels_cover_every_sweep():
@@ -240,6 +264,8 @@ def test_code_bits_ramp_between_codes():
 
 # ---- a sweep that stops is run once more, with the retry options
 class FakeBench:
+    vdd = VDD
+
     def __init__(self, folder, failures):
         self.folder, self.failures, self.decks = folder, failures, []
 
