@@ -19,26 +19,30 @@ BAND_STEP = 0.145  # about one band step of f, to guess the nearest band from a 
 LEVELS = 4  # VLB points of the transient (a cubic through them)
 VLB_MARGIN = 0.003  # V beyond the lowest and highest VLB of every sweep
 VLB_R, VLB_C = 100, "1p"  # VLB's source: 100 Ohm and the DAC's own 1 pF to VDD (0.1 ns)
-VLB_POWER_UP = 5e-9  # rings running, f within 0.3 % of its level
+VLB_POWER_UP = 6e-9  # rings running: halves of the first window within 0.2 % (0.18 % at 5 ns, ss/125 C)
 VLB_SETTLE = 1e-9  # after a VLB step
 VLB_WINDOW = 2e-9  # three periods a half at the lowest level (3.2 GHz)
 CELLS = 6  # vco_cells on VLB
 # Looser tolerances let single codes land off the curve: 0.04 uA at the default 1e-3, and at
-# 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md). At the default pivrel (1e-3) a sweep
-# that starts at code 36 after gmin stepping kept a pivot order that solved VDD 49 uV low at
-# every later point (VLB 43 uV low, tt/-40 C); pivrel 0.1 solves it exactly.
-SWEEP_OPTIONS = "reltol=1e-5 pivrel=0.1"
+# 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md).
+SWEEP_OPTIONS = "reltol=1e-5"
 # Some seeds' sweeps stop on a singular matrix at an inner device node. 1 nS on every node
 # runs them through but moved VLB by up to 0.3 mV at single codes (ss, -40 C, seed 3), so it
 # serves only to retry a sweep that stopped.
-RETRY_OPTIONS = "reltol=1e-5 pivrel=0.1 rshunt=1e9"
-SUPPLY_TOLERANCE = 1e-6  # of VDD, at every point of a sweep
-# At -40 C a bit whose switch turns on within one sweep point (D0's and D1's 1-fin rvt, behind
-# 6.2 and 3.1 MOhm) sends Newton's first step on its drain far below VSS, where the drain
-# junction conducts, and the point ends in gmin stepping: about one point a code at quarter-code
-# steps, still 68 a sweep at eighths. At sixteenths the gate moves 44 mV a point and no point
-# of the sweep needs it (doc/notes/dac7.md, failure 15).
-SWEEP_STEP = 1 / 16  # codes a sweep point
+RETRY_OPTIONS = "reltol=1e-5 rshunt=1e9"
+# The supply comes through its grid. Straight from an ideal source, the source's branch was
+# pivoted so badly that VDD came out 49 uV low for a whole sweep (tt/-40 C) and one sweep
+# stopped on a singular matrix at VDD's branch (ff/-40 C, seed 3, code 31.6).
+SUPPLY_R = 0.1  # Ohm
+SUPPLY_TOLERANCE = 1e-6  # of VDD, at the source, every point of a sweep
+# A bit whose switch turns on within one sweep point (D0's and D1's 1-fin rvt, behind 6.2 and
+# 3.1 MOhm) sends Newton's first step on its drain far below VSS, where the drain junction
+# conducts, and the point ends in gmin stepping. The sharper the turn-on, the finer the ramp
+# must be: at -40 C about one point a code still did at eighths (68 a sweep) and none at
+# sixteenths, at 25 C 19 a sweep at quarters and none at eighths, and from 60 C none at
+# quarters (tt, seed 1; doc/notes/dac7.md, failure 15).
+STEPS_BY_TEMPERATURE = ((0, 1 / 16), (60, 1 / 8), (math.inf, 1 / 4))  # (below C, codes a point)
+
 
 # Mismatch: delvtrand on every transistor of the sweep deck (bias, dac7 and the VCO's devices
 # on VLB), drawn from numpy's default_rng(seed), sigma 10 mV x sqrt(2 / nfin). The VCO of the
@@ -102,8 +106,8 @@ def vlb_levels(sweeps, count=LEVELS, margin=VLB_MARGIN):
 
 def read_sweep(path, vdd):
     """(vlb, idac) at every code of a sweep written by wrdata (columns code, VLB, code, I(Nlb),
-    code, VDD), from its points at whole codes. Every point must hold VDD at vdd, or the sweep's
-    solution is not to be trusted."""
+    code, VDD at its source), from its points at whole codes. Every point must hold the source
+    at vdd, or the sweep's solution is not to be trusted."""
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -199,9 +203,15 @@ def runs(netlist_text):
     return [("nominal", [])] + [(f"seed{seed}", mismatch_lines(paths, seed)) for seed in SEEDS]
 
 
-def sweep_deck(netlist_text, tag, alters, options=SWEEP_OPTIONS):
+def sweep_step(temp):
+    """Codes a sweep point at temp (C)."""
+    return next(step for below, step in STEPS_BY_TEMPERATURE if temp < below)
+
+
+def sweep_deck(netlist_text, tag, alters, step, options=SWEEP_OPTIONS):
     """One DC sweep over every code, written to dac_TAG.txt."""
-    return f"""Vdd vdd 0 {{vdd}}
+    return f"""Vdd vdd_s 0 {{vdd}}
+Rvdd vdd_s vdd {SUPPLY_R:g}
 Ven en_s 0 {{vdd}}
 Ren en_s en 10
 {blocks.bias()}
@@ -212,10 +222,10 @@ Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {blocks.junctions(8)}
 .nodeset v(vlb)=0.3 v(xdac.y)=0.38 v(xdac.o2)=0.35
 .options {options}
 .control
-save v(vlb) @n.xdac.nlb[ids] v(vdd)
+save v(vlb) @n.xdac.nlb[ids] v(vdd_s)
 {chr(10).join(alters)}
-dc vc 0 {CODES - 1} {SWEEP_STEP:g}
-wrdata dac_{tag}.txt v(vlb) @n.xdac.nlb[ids] v(vdd)
+dc vc 0 {CODES - 1} {step:g}
+wrdata dac_{tag}.txt v(vlb) @n.xdac.nlb[ids] v(vdd_s)
 echo {spice.DONE}
 .endc"""
 
@@ -225,14 +235,14 @@ def gmin_steppings(log):
     return len(re.findall(r"(?m)^Note: Starting dynamic gmin stepping", log))
 
 
-def sweep(bench, netlist_text, tag, alters):
+def sweep(bench, netlist_text, tag, alters, step):
     """VLB and I_DAC of every code; a sweep that stopped is run once more with RETRY_OPTIONS.
     Returns (vlb, idac, retried, gmin steppings of the run that finished)."""
     try:
-        log = bench.run(sweep_deck(netlist_text, tag, alters), f"dac_{tag}", 5)
+        log = bench.run(sweep_deck(netlist_text, tag, alters, step), f"dac_{tag}", 5)
         retried = False
     except spice.SpiceError:
-        log = bench.run(sweep_deck(netlist_text, tag, alters, RETRY_OPTIONS), f"dac_{tag}_retry", 5)
+        log = bench.run(sweep_deck(netlist_text, tag, alters, step, RETRY_OPTIONS), f"dac_{tag}_retry", 5)
         retried = True
     vlb, idac = read_sweep(bench.folder / f"dac_{tag}.txt", bench.vdd)
     return vlb, idac, retried, gmin_steppings(log)
@@ -270,9 +280,10 @@ def main(argv=None):
     bench = Blocks()
     netlist = Path(bench.cells).read_text()
 
+    step = sweep_step(float(blocks.environment("SIGNOFF_TEMP")))
     sweeps, retried, steppings = {}, [], []
     for tag, alters in runs(netlist):
-        vlb, idac, again, stepped = sweep(bench, netlist, tag, alters)
+        vlb, idac, again, stepped = sweep(bench, netlist, tag, alters, step)
         sweeps[tag] = (vlb, idac)
         retried += [tag] if again else []
         steppings.append(stepped)
@@ -293,6 +304,7 @@ def main(argv=None):
 
     print(f"band = {band}")
     print(f"resized_runs = {bench.resized_runs}")
+    print(f"sweep_points_a_code = {round(1 / step)}")
     print(f"sweeps_retried = {len(retried)}    ({', '.join(retried) or 'none'})")
     # the first point of each sweep is an operating point from nothing, and counts here too
     print(f"sweep_gmin_steppings = {sum(steppings)}    ({len(steppings)} sweeps, most {max(steppings)})")

@@ -279,7 +279,7 @@ class FakeBench:
 
 def test_sweep_runs_once_when_it_succeeds(tmp_path):
     bench = FakeBench(tmp_path, 0)
-    vlb, idac, retried, stepped = dacbench.sweep(bench, NETLIST, "seed1", ["alter @npr[delvtrand] = 0.001"])
+    vlb, idac, retried, stepped = dacbench.sweep(bench, NETLIST, "seed1", ["alter @npr[delvtrand] = 0.001"], 1 / 16)
     assert not retried and len(bench.decks) == 1 and idac[64] == pytest.approx(40e-6) and stepped == 1
     assert f".options {dacbench.SWEEP_OPTIONS}\n" in bench.decks[0][1]
     assert "alter @npr[delvtrand] = 0.001" in bench.decks[0][1]
@@ -287,15 +287,23 @@ def test_sweep_runs_once_when_it_succeeds(tmp_path):
 
 def test_sweep_that_stops_is_retried_once(tmp_path):
     bench = FakeBench(tmp_path, 1)
-    _, _, retried, _ = dacbench.sweep(bench, NETLIST, "seed1", [])
+    _, _, retried, _ = dacbench.sweep(bench, NETLIST, "seed1", [], 1 / 16)
     assert retried and len(bench.decks) == 2
     assert f".options {dacbench.RETRY_OPTIONS}\n" in bench.decks[1][1]
 
 
-def test_sweep_steps_sixteen_points_a_code(tmp_path):
+def test_sweep_deck_steps_and_supply(tmp_path):
     bench = FakeBench(tmp_path, 0)
-    dacbench.sweep(bench, NETLIST, "seed1", [])
-    assert f"dc vc 0 {CODES - 1} 0.0625\n" in bench.decks[0][1]
+    dacbench.sweep(bench, NETLIST, "seed1", [], 1 / 16)
+    deck = bench.decks[0][1]
+    assert f"dc vc 0 {CODES - 1} 0.0625\n" in deck
+    assert "Vdd vdd_s 0 {vdd}\nRvdd vdd_s vdd 0.1\n" in deck
+    assert "wrdata dac_seed1.txt v(vlb) @n.xdac.nlb[ids] v(vdd_s)\n" in deck
+
+
+@pytest.mark.parametrize("temp, points", [(-40, 16), (-0.1, 16), (0, 8), (25, 8), (59.9, 8), (60, 4), (125, 4)])
+def test_sweep_step_by_temperature(temp, points):
+    assert dacbench.sweep_step(temp) == 1 / points
 
 
 def test_gmin_steppings_are_counted():
@@ -307,7 +315,7 @@ def test_gmin_steppings_are_counted():
 
 def test_sweep_that_stops_twice_fails(tmp_path):
     with pytest.raises(dacbench.spice.SpiceError):
-        dacbench.sweep(FakeBench(tmp_path, 2), NETLIST, "seed1", [])
+        dacbench.sweep(FakeBench(tmp_path, 2), NETLIST, "seed1", [], 1 / 16)
 
 
 # ---- f(VLB): windows sized from the run's own rate
