@@ -24,15 +24,17 @@ VLB_SETTLE = 1e-9  # after a VLB step
 VLB_WINDOW = 2e-9  # three periods a half at the lowest level (3.2 GHz)
 CELLS = 6  # vco_cells on VLB
 # Looser tolerances let single codes land off the curve: 0.04 uA at the default 1e-3, and at
-# 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md).
-SWEEP_OPTIONS = "reltol=1e-5"
+# 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md). So did the default pivrel (1e-3):
+# ngspice's solution is the linear solve's, and with pivots that weak VLB of single codes came
+# out 110 uV off (tt/-40 C, seed 7). pivrel 0.01, 0.1 and 0.3 agree to 2 nV.
+SWEEP_OPTIONS = "reltol=1e-5 pivrel=0.1"
 # Some seeds' sweeps stop on a singular matrix at an inner device node. 1 nS on every node
 # runs them through but moved VLB by up to 0.3 mV at single codes (ss, -40 C, seed 3), so it
 # serves only to retry a sweep that stopped.
-RETRY_OPTIONS = "reltol=1e-5 rshunt=1e9"
-# The supply comes through its grid. Straight from an ideal source, the source's branch was
-# pivoted so badly that VDD came out 49 uV low for a whole sweep (tt/-40 C) and one sweep
-# stopped on a singular matrix at VDD's branch (ff/-40 C, seed 3, code 31.6).
+RETRY_OPTIONS = "reltol=1e-5 pivrel=0.1 rshunt=1e9"
+# The supply comes through its grid. Straight from an ideal source, VDD came out 49 uV low for
+# a whole sweep (tt/-40 C, pivrel 1e-3), and a sweep stopped on a singular matrix at the
+# source's branch (ff/-40 C, seed 3, code 31.6, pivrel 0.1).
 SUPPLY_R = 0.1  # Ohm
 SUPPLY_TOLERANCE = 1e-6  # of VDD, at the source, every point of a sweep
 # A bit whose switch turns on within one sweep point (D0's and D1's 1-fin rvt, behind 6.2 and
