@@ -24,19 +24,25 @@ VLB_SETTLE = 1e-9  # after a VLB step
 VLB_WINDOW = 2e-9  # three periods a half at the lowest level (3.2 GHz)
 CELLS = 6  # vco_cells on VLB
 # Looser tolerances let single codes land off the curve: 0.04 uA at the default 1e-3, and at
-# 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md). So did the default pivrel (1e-3):
-# ngspice's solution is the linear solve's, and with pivots that weak VLB of single codes came
-# out 110 uV off (tt/-40 C, seed 7). pivrel 0.01, 0.1 and 0.3 agree to 2 nV.
-SWEEP_OPTIONS = "reltol=1e-5 pivrel=0.1"
+# 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md).
+SWEEP_OPTIONS = "reltol=1e-5"
 # Some seeds' sweeps stop on a singular matrix at an inner device node. 1 nS on every node
 # runs them through but moved VLB by up to 0.3 mV at single codes (ss, -40 C, seed 3), so it
-# serves only to retry a sweep that stopped.
-RETRY_OPTIONS = "reltol=1e-5 pivrel=0.1 rshunt=1e9"
-# The supply comes through its grid. Straight from an ideal source, VDD came out 49 uV low for
-# a whole sweep (tt/-40 C, pivrel 1e-3), and a sweep stopped on a singular matrix at the
-# source's branch (ff/-40 C, seed 3, code 31.6, pivrel 0.1).
+# serves only to retry a sweep that stopped at every pivrel.
+RETRY_OPTIONS = "reltol=1e-5 rshunt=1e9"
+# ngspice's Newton solves for the node voltages themselves, so the linear solve's error stays
+# in the solution. With weak pivots VDD's grid node came out 60..120 uV off at single points,
+# and VLB with it (0.05 % of f); which pivrel does it changes from sweep to sweep (tt/-40 C
+# seed 7 at the default, ss/-40 C seed 9 at 0.1). Through SUPPLY_R such an error moves the
+# supply current by 0.6 mA or more, against 13 uA at most between two good points, so a sweep
+# whose supply current jumps is run again at the next pivrel (failure 16).
+PIVRELS = (0.01, 0.1, 0.5)
+SUPPLY_JUMP = 50e-6  # A, largest change of I(Vdd) between neighbouring sweep points
+# The supply comes through its grid. Straight from an ideal source VDD itself came out 49 uV
+# low for a whole sweep (tt/-40 C, default pivrel), and a sweep stopped on a singular matrix at
+# the source's branch (ff/-40 C, seed 3, code 31.6, pivrel 0.1).
 SUPPLY_R = 0.1  # Ohm
-SUPPLY_TOLERANCE = 1e-6  # of VDD, at the source, every point of a sweep
+SUPPLY_TOLERANCE = 1e-6  # V, of the source, every point of a sweep
 # A bit whose switch turns on within one sweep point (D0's and D1's 1-fin rvt, behind 6.2 and
 # 3.1 MOhm) sends Newton's first step on its drain far below VSS, where the drain junction
 # conducts, and the point ends in gmin stepping. The sharper the turn-on, the finer the ramp
@@ -106,21 +112,33 @@ def vlb_levels(sweeps, count=LEVELS, margin=VLB_MARGIN):
     return np.linspace(values.min() - margin, values.max() + margin, count)
 
 
+class SolveError(DacError):
+    """A sweep's solution breaks the supply's own equations: the linear solve was not exact."""
+
+
 def read_sweep(path, vdd):
     """(vlb, idac) at every code of a sweep written by wrdata (columns code, VLB, code, I(Nlb),
-    code, VDD at its source), from its points at whole codes. Every point must hold the source
-    at vdd, or the sweep's solution is not to be trusted."""
+    code, VDD's source, code, VDD's grid node, code, I(Vdd)), from its points at whole codes.
+    The source must sit at vdd and deliver current at every point, and the current must not
+    jump between points, or the solution is not trusted."""
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise DacError(f"cannot read sweep {path}: {error}") from None
-    if rows.shape[1:] != (6,) or not np.all(np.isfinite(rows)):
-        raise DacError(f"{path}: expected rows of 6 numbers, found shape {rows.shape}")
-    supply = np.abs(rows[:, 5] / vdd - 1)
-    if supply.max() > SUPPLY_TOLERANCE:
-        worst = int(np.argmax(supply))
-        raise DacError(f"{path}: VDD solved as {rows[worst, 5]:.9g} V at code {rows[worst, 0]:g}, not {vdd:g} V")
-    rows = rows[np.abs(rows[:, 0] - np.round(rows[:, 0])) < 1e-6]
+    if rows.shape[1:] != (10,) or rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
+        raise DacError(f"{path}: expected rows of 10 numbers, found shape {rows.shape}")
+    codes, source, current = rows[:, 0], rows[:, 5], rows[:, 9]
+    worst = int(np.argmax(np.abs(source - vdd)))
+    if abs(source[worst] - vdd) > SUPPLY_TOLERANCE:
+        raise SolveError(f"{path}: VDD's source at {source[worst]:.9g} V at code {codes[worst]:g}, not {vdd:g} V")
+    if current.max() >= 0:
+        raise SolveError(f"{path}: VDD's source takes {current.max() * 1e6:.4g} uA in at code {codes[np.argmax(current)]:g}")
+    jumps = np.abs(np.diff(current))
+    worst = int(np.argmax(jumps))
+    if jumps[worst] > SUPPLY_JUMP:
+        raise SolveError(f"{path}: the supply current jumps {jumps[worst] * 1e6:.4g} uA from code {codes[worst]:g} "
+                         f"to {codes[worst + 1]:g}")
+    rows = rows[np.abs(codes - np.round(codes)) < 1e-6]
     if rows.shape[0] != CODES or not np.allclose(rows[:, 0], np.arange(CODES)):
         raise DacError(f"{path}: the sweep's whole codes are not 0..{CODES - 1}")
     return rows[:, 1], -rows[:, 3]
@@ -210,8 +228,8 @@ def sweep_step(temp):
     return next(step for below, step in STEPS_BY_TEMPERATURE if temp < below)
 
 
-def sweep_deck(netlist_text, tag, alters, step, options=SWEEP_OPTIONS):
-    """One DC sweep over every code, written to dac_TAG.txt."""
+def sweep_deck(netlist_text, name, alters, step, options):
+    """One DC sweep over every code, written to NAME.txt."""
     return f"""Vdd vdd_s 0 {{vdd}}
 Rvdd vdd_s vdd {SUPPLY_R:g}
 Ven en_s 0 {{vdd}}
@@ -224,10 +242,10 @@ Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {blocks.junctions(8)}
 .nodeset v(vlb)=0.3 v(xdac.y)=0.38 v(xdac.o2)=0.35
 .options {options}
 .control
-save v(vlb) @n.xdac.nlb[ids] v(vdd_s)
+save v(vlb) @n.xdac.nlb[ids] v(vdd_s) v(vdd) i(vdd)
 {chr(10).join(alters)}
 dc vc 0 {CODES - 1} {step:g}
-wrdata dac_{tag}.txt v(vlb) @n.xdac.nlb[ids] v(vdd_s)
+wrdata {name}.txt v(vlb) @n.xdac.nlb[ids] v(vdd_s) v(vdd) i(vdd)
 echo {spice.DONE}
 .endc"""
 
@@ -238,16 +256,23 @@ def gmin_steppings(log):
 
 
 def sweep(bench, netlist_text, tag, alters, step):
-    """VLB and I_DAC of every code; a sweep that stopped is run once more with RETRY_OPTIONS.
-    Returns (vlb, idac, retried, gmin steppings of the run that finished)."""
-    try:
-        log = bench.run(sweep_deck(netlist_text, tag, alters, step), f"dac_{tag}", 5)
-        retried = False
-    except spice.SpiceError:
-        log = bench.run(sweep_deck(netlist_text, tag, alters, step, RETRY_OPTIONS), f"dac_{tag}_retry", 5)
-        retried = True
-    vlb, idac = read_sweep(bench.folder / f"dac_{tag}.txt", bench.vdd)
-    return vlb, idac, retried, gmin_steppings(log)
+    """VLB and I_DAC of every code. A sweep that stops, or whose supply shows an inexact solve,
+    runs again at the next of PIVRELS, and after the last once more with RETRY_OPTIONS.
+    Returns (vlb, idac, the runs' names that failed, gmin steppings of the run that passed)."""
+    tries = [(f"dac_{tag}" + (f"_p{k}" if k else ""), f"{SWEEP_OPTIONS} pivrel={pivrel:g}")
+             for k, pivrel in enumerate(PIVRELS)]
+    tries.append((f"dac_{tag}_retry", f"{RETRY_OPTIONS} pivrel={PIVRELS[-1]:g}"))
+    failed = []
+    for name, options in tries:
+        try:
+            log = bench.run(sweep_deck(netlist_text, name, alters, step, options), name, 5)
+            vlb, idac = read_sweep(bench.folder / f"{name}.txt", bench.vdd)
+        except (spice.SpiceError, SolveError) as error:
+            failed.append(name)
+            last = error
+            continue
+        return vlb, idac, failed, gmin_steppings(log)
+    raise DacError(f"every sweep of {tag} failed; the last: {last}")
 
 
 def vlb_deck(bench, band, levels, steps, stop, name):
@@ -285,9 +310,9 @@ def main(argv=None):
     step = sweep_step(float(blocks.environment("SIGNOFF_TEMP")))
     sweeps, retried, steppings = {}, [], []
     for tag, alters in runs(netlist):
-        vlb, idac, again, stepped = sweep(bench, netlist, tag, alters, step)
+        vlb, idac, failed, stepped = sweep(bench, netlist, tag, alters, step)
         sweeps[tag] = (vlb, idac)
-        retried += [tag] if again else []
+        retried += failed
         steppings.append(stepped)
     sweeps_cpu = bench.cpu()
 
@@ -307,7 +332,7 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"resized_runs = {bench.resized_runs}")
     print(f"sweep_points_a_code = {round(1 / step)}")
-    print(f"sweeps_retried = {len(retried)}    ({', '.join(retried) or 'none'})")
+    print(f"sweeps_retried = {len(retried)}    (failed: {', '.join(retried) or 'none'})")
     # the first point of each sweep is an operating point from nothing, and counts here too
     print(f"sweep_gmin_steppings = {sum(steppings)}    ({len(steppings)} sweeps, most {max(steppings)})")
     print(f"mismatch_sigma_2fin_mv = {SIGMA_2FIN * 1e3:g}    (delvtrand, x sqrt(2/nfin), seeds {SEEDS[0]}..{SEEDS[-1]})")

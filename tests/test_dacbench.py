@@ -1,6 +1,7 @@
 """Known answers for the dac bench's measurements, and inputs that must fail."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -18,11 +19,13 @@ def geometric(step_pct, f0=3.5e9):
 VDD = 0.7
 
 
-def write_sweep(path, vlb, idac, vdd=VDD):
+def write_sweep(path, vlb, idac, vdd=VDD, supply=-250e-6, codes=None):
     """A sweep file as ngspice's wrdata writes it: code, VLB, code, I(Nlb) (negative: out of the
-    drain), code, VDD."""
-    codes = np.arange(CODES)
-    np.savetxt(path, np.column_stack([codes, vlb, codes, -np.asarray(idac), codes, np.broadcast_to(vdd, codes.shape)]))
+    drain), code, VDD's source, code, VDD's grid node, code, I(Vdd) (negative: delivered)."""
+    codes = np.arange(CODES) if codes is None else codes
+    supply = np.broadcast_to(supply, codes.shape)
+    np.savetxt(path, np.column_stack([codes, vlb, codes, -np.asarray(idac), codes, np.broadcast_to(vdd, codes.shape),
+                                      codes, vdd + dacbench.SUPPLY_R * supply, codes, supply]))
     return path
 
 
@@ -138,10 +141,10 @@ def test_read_sweep_cut_short_fails(tmp_path):
 def test_read_sweep_missing_or_garbled_fails(tmp_path):
     with pytest.raises(dacbench.DacError):
         dacbench.read_sweep(tmp_path / "none.txt", VDD)
-    (tmp_path / "g.txt").write_text("0 0.3 0 -3e-5 0 0.7\nnot numbers\n")
+    (tmp_path / "g.txt").write_text("0 0.3 0 -3e-5 0 0.7 0 0.69997 0 -2.5e-4\nnot numbers\n")
     with pytest.raises(dacbench.DacError):
         dacbench.read_sweep(tmp_path / "g.txt", VDD)
-    (tmp_path / "four.txt").write_text("0 0.3 0 -3e-5\n")
+    (tmp_path / "four.txt").write_text("0 0.3 0 -3e-5\n1 0.3 1 -3e-5\n")
     with pytest.raises(dacbench.DacError):
         dacbench.read_sweep(tmp_path / "four.txt", VDD)
 
@@ -149,33 +152,54 @@ def test_read_sweep_missing_or_garbled_fails(tmp_path):
 def test_read_sweep_keeps_the_whole_codes(tmp_path):
     codes = np.arange(0, CODES - 0.9, 0.25)
     vlb = 0.33 - 0.0005 * codes
-    np.savetxt(tmp_path / "s.txt", np.column_stack([codes, vlb, codes, -(24e-6 + 0.25e-6 * codes), codes, np.full(codes.shape, VDD)]))
+    write_sweep(tmp_path / "s.txt", vlb, 24e-6 + 0.25e-6 * codes, codes=codes)
     found_vlb, found_idac = dacbench.read_sweep(tmp_path / "s.txt", VDD)
     assert found_vlb.shape == (CODES,)
     assert found_vlb[100] == pytest.approx(0.33 - 0.05) and found_idac[1] == pytest.approx(24.25e-6)
 
 
-@pytest.mark.parametrize("error", [-4.9e-5, 4.9e-5, 1e-6])
-def test_read_sweep_with_vdd_off_fails(tmp_path, error):
-    # as met at tt/-40 C: VDD solved 49 uV low; 1 uV is over the 0.7 uV tolerance too
-    supply = np.full(CODES, VDD)
-    supply[41] += error
-    path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5), supply)
-    with pytest.raises(dacbench.DacError, match="code 41"):
+@pytest.mark.parametrize("error", [-4.9e-5, 4.9e-5, 1.1e-6])
+def test_read_sweep_with_the_source_off_fails(tmp_path, error):
+    # as met at tt/-40 C: VDD's source solved 49 uV low
+    source = np.full(CODES, VDD)
+    source[41] += error
+    path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5), source)
+    with pytest.raises(dacbench.SolveError, match="code 41"):
         dacbench.read_sweep(path, VDD)
 
 
-def test_read_sweep_with_vdd_exact_to_the_tolerance_passes(tmp_path):
-    supply = np.full(CODES, VDD)
-    supply[41] += 0.5e-6
-    path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5), supply)
+def test_read_sweep_with_a_supply_current_taken_in_fails(tmp_path):
+    # as met at ss/-40 C, seed 9: the grid node 39 uV above the source
+    supply = np.full(CODES, -250e-6)
+    supply[2] = 390e-6
+    path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5), supply=supply)
+    with pytest.raises(dacbench.SolveError, match="code 2"):
+        dacbench.read_sweep(path, VDD)
+
+
+@pytest.mark.parametrize("jump", [-60e-6, 60e-6])
+def test_read_sweep_with_a_supply_jump_fails(tmp_path, jump):
+    supply = np.full(CODES, -250e-6)
+    supply[41] += jump
+    path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5), supply=supply)
+    with pytest.raises(dacbench.SolveError, match="jumps 60 uA from code 40 to 41"):
+        dacbench.read_sweep(path, VDD)
+
+
+def test_read_sweep_takes_real_supply_changes(tmp_path):
+    # 0.5 uV on the source, and 40 uA between two points (13 uA seen at code 63.4)
+    source = np.full(CODES, VDD)
+    source[41] += 0.5e-6
+    supply = np.full(CODES, -250e-6)
+    supply[64:] -= 40e-6
+    path = write_sweep(tmp_path / "s.txt", np.linspace(0.33, 0.27, CODES), np.full(CODES, 3e-5), source, supply)
     assert dacbench.read_sweep(path, VDD)[0].shape == (CODES,)
 
 
 def test_read_sweep_with_wrong_codes_fails(tmp_path):
     path = tmp_path / "s.txt"
     codes = np.arange(CODES) * 2
-    np.savetxt(path, np.column_stack([codes, np.full(CODES, 0.3), codes, np.full(CODES, -3e-5), codes, np.full(CODES, VDD)]))
+    write_sweep(path, np.full(CODES, 0.3), np.full(CODES, 3e-5), codes=codes)
     with pytest.raises(dacbench.DacError):
         dacbench.read_sweep(path, VDD)
 
@@ -264,41 +288,60 @@ def test_code_bits_ramp_between_codes():
 
 # ---- a sweep that stops is run once more, with the retry options
 class FakeBench:
+    """Stands for Blocks: the first `stops` runs stop, the next `inexact` runs write a sweep
+    whose supply takes current in, and the rest write a good sweep."""
+
     vdd = VDD
 
-    def __init__(self, folder, failures):
-        self.folder, self.failures, self.decks = folder, failures, []
+    def __init__(self, folder, stops=0, inexact=0):
+        self.folder, self.stops, self.inexact, self.decks = folder, stops, inexact, []
 
     def run(self, deck, name, minutes):
         self.decks.append((name, deck))
-        if len(self.decks) <= self.failures:
+        if len(self.decks) <= self.stops:
             raise dacbench.spice.SpiceError(f"{name}: singular matrix")
-        write_sweep(self.folder / "dac_seed1.txt", np.linspace(0.33, 0.27, CODES), 24e-6 + 0.25e-6 * np.arange(CODES))
+        output = re.search(r"(?m)^wrdata (\S+) ", deck)[1]
+        supply = 1e-3 if len(self.decks) <= self.stops + self.inexact else -250e-6
+        write_sweep(self.folder / output, np.linspace(0.33, 0.27, CODES), 24e-6 + 0.25e-6 * np.arange(CODES), supply=supply)
         return "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 
 
 def test_sweep_runs_once_when_it_succeeds(tmp_path):
-    bench = FakeBench(tmp_path, 0)
-    vlb, idac, retried, stepped = dacbench.sweep(bench, NETLIST, "seed1", ["alter @npr[delvtrand] = 0.001"], 1 / 16)
-    assert not retried and len(bench.decks) == 1 and idac[64] == pytest.approx(40e-6) and stepped == 1
-    assert f".options {dacbench.SWEEP_OPTIONS}\n" in bench.decks[0][1]
+    bench = FakeBench(tmp_path)
+    vlb, idac, failed, stepped = dacbench.sweep(bench, NETLIST, "seed1", ["alter @npr[delvtrand] = 0.001"], 1 / 16)
+    assert failed == [] and len(bench.decks) == 1 and idac[64] == pytest.approx(40e-6) and stepped == 1
+    assert f".options {dacbench.SWEEP_OPTIONS} pivrel=0.01\n" in bench.decks[0][1]
     assert "alter @npr[delvtrand] = 0.001" in bench.decks[0][1]
 
 
-def test_sweep_that_stops_is_retried_once(tmp_path):
-    bench = FakeBench(tmp_path, 1)
-    _, _, retried, _ = dacbench.sweep(bench, NETLIST, "seed1", [], 1 / 16)
-    assert retried and len(bench.decks) == 2
-    assert f".options {dacbench.RETRY_OPTIONS}\n" in bench.decks[1][1]
+def test_sweep_that_stops_runs_at_the_next_pivrel(tmp_path):
+    bench = FakeBench(tmp_path, stops=1)
+    _, _, failed, _ = dacbench.sweep(bench, NETLIST, "seed1", [], 1 / 16)
+    assert failed == ["dac_seed1"] and [name for name, _ in bench.decks] == ["dac_seed1", "dac_seed1_p1"]
+    assert f".options {dacbench.SWEEP_OPTIONS} pivrel=0.1\n" in bench.decks[1][1]
+    assert "wrdata dac_seed1_p1.txt " in bench.decks[1][1]
+
+
+def test_inexact_sweeps_run_again_down_to_the_retry(tmp_path):
+    bench = FakeBench(tmp_path, stops=1, inexact=2)
+    _, _, failed, _ = dacbench.sweep(bench, NETLIST, "seed1", [], 1 / 16)
+    assert failed == ["dac_seed1", "dac_seed1_p1", "dac_seed1_p2"]
+    assert bench.decks[-1][0] == "dac_seed1_retry"
+    assert f".options {dacbench.RETRY_OPTIONS} pivrel=0.5\n" in bench.decks[-1][1]
+
+
+def test_sweep_that_never_passes_fails(tmp_path):
+    with pytest.raises(dacbench.DacError, match="every sweep of seed1 failed"):
+        dacbench.sweep(FakeBench(tmp_path, stops=2, inexact=2), NETLIST, "seed1", [], 1 / 16)
 
 
 def test_sweep_deck_steps_and_supply(tmp_path):
-    bench = FakeBench(tmp_path, 0)
+    bench = FakeBench(tmp_path)
     dacbench.sweep(bench, NETLIST, "seed1", [], 1 / 16)
     deck = bench.decks[0][1]
     assert f"dc vc 0 {CODES - 1} 0.0625\n" in deck
     assert "Vdd vdd_s 0 {vdd}\nRvdd vdd_s vdd 0.1\n" in deck
-    assert "wrdata dac_seed1.txt v(vlb) @n.xdac.nlb[ids] v(vdd_s)\n" in deck
+    assert "wrdata dac_seed1.txt v(vlb) @n.xdac.nlb[ids] v(vdd_s) v(vdd) i(vdd)\n" in deck
 
 
 @pytest.mark.parametrize("temp, points", [(-40, 16), (-0.1, 16), (0, 8), (25, 8), (59.9, 8), (60, 4), (125, 4)])
@@ -311,11 +354,6 @@ def test_gmin_steppings_are_counted():
            "No. of Data Rows : 2033\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
     assert dacbench.gmin_steppings(log) == 2
     assert dacbench.gmin_steppings("No. of Data Rows : 2033\n") == 0
-
-
-def test_sweep_that_stops_twice_fails(tmp_path):
-    with pytest.raises(dacbench.spice.SpiceError):
-        dacbench.sweep(FakeBench(tmp_path, 2), NETLIST, "seed1", [], 1 / 16)
 
 
 # ---- f(VLB): windows sized from the run's own rate
