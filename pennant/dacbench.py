@@ -19,7 +19,7 @@ BAND_STEP = 0.145  # about one band step of f, to guess the nearest band from a 
 LEVELS = 4  # VLB points of the transient (a cubic through them)
 VLB_MARGIN = 0.003  # V beyond the lowest and highest VLB of every sweep
 VLB_R, VLB_C = 100, "1p"  # VLB's source: 100 Ohm and the DAC's own 1 pF to VDD (0.1 ns)
-VLB_POWER_UP = 6e-9  # rings running: halves of the first window within 0.2 % (0.18 % at 5 ns, ss/125 C)
+VLB_POWER_UP = 6e-9  # rings settled (at 5 ns the first window's halves differ 0.18 %, ss/125 C)
 VLB_SETTLE = 1e-9  # after a VLB step
 VLB_WINDOW = 2e-9  # three periods a half at the lowest level (3.2 GHz)
 CELLS = 6  # vco_cells on VLB
@@ -30,12 +30,10 @@ SWEEP_OPTIONS = "reltol=1e-5"
 # runs them through but moved VLB by up to 0.3 mV at single codes (ss, -40 C, seed 3), so it
 # serves only to retry a sweep that stopped at every pivrel.
 RETRY_OPTIONS = "reltol=1e-5 rshunt=1e9"
-# ngspice's Newton solves for the node voltages themselves, so the linear solve's error stays
-# in the solution. With weak pivots VDD's grid node came out 60..120 uV off at single points,
-# and VLB with it (0.05 % of f); which pivrel does it changes from sweep to sweep (tt/-40 C
-# seed 7 at the default, ss/-40 C seed 9 at 0.1). Through SUPPLY_R such an error moves the
-# supply current by 0.6 mA or more, against 13 uA at most between two good points, so a sweep
-# whose supply current jumps is run again at the next pivrel (failure 16).
+# The linear solve's error stays in ngspice's solution. With weak pivots VDD's grid node came
+# out 60..120 uV off at single points and VLB with it (0.05 % of f), at a pivrel that changes
+# from sweep to sweep. Through SUPPLY_R that moves the supply current by 0.6 mA or more
+# (13 uA between good points), so such a sweep runs again at the next pivrel (failure 16).
 PIVRELS = (0.01, 0.1, 0.5)
 SUPPLY_JUMP = 50e-6  # A, largest change of I(Vdd) between neighbouring sweep points
 # The supply comes through its grid. Straight from an ideal source VDD itself came out 49 uV
@@ -43,12 +41,10 @@ SUPPLY_JUMP = 50e-6  # A, largest change of I(Vdd) between neighbouring sweep po
 # the source's branch (ff/-40 C, seed 3, code 31.6, pivrel 0.1).
 SUPPLY_R = 0.1  # Ohm
 SUPPLY_TOLERANCE = 1e-6  # V, of the source, every point of a sweep
-# A bit whose switch turns on within one sweep point (D0's and D1's 1-fin rvt, behind 6.2 and
-# 3.1 MOhm) sends Newton's first step on its drain far below VSS, where the drain junction
-# conducts, and the point ends in gmin stepping. The sharper the turn-on, the finer the ramp
-# must be: at -40 C about one point a code still did at eighths (68 a sweep) and none at
-# sixteenths, at 25 C 19 a sweep at quarters and none at eighths, and from 60 C none at
-# quarters (tt, seed 1; doc/notes/dac7.md, failure 15).
+# A switch that turns on within one sweep point (D0's and D1's 1-fin rvt, behind 6.2 and
+# 3.1 MOhm) sends Newton's first step on its drain below VSS, into the drain junction, and the
+# point ends in gmin stepping. The colder, the sharper the turn-on and the finer the ramp must
+# be (failure 15).
 STEPS_BY_TEMPERATURE = ((0, 1 / 16), (60, 1 / 8), (math.inf, 1 / 4))  # (below C, codes a point)
 
 
@@ -333,7 +329,7 @@ def main(argv=None):
     print(f"resized_runs = {bench.resized_runs}")
     print(f"sweep_points_a_code = {round(1 / step)}")
     print(f"sweeps_retried = {len(retried)}    (failed: {', '.join(retried) or 'none'})")
-    # the first point of each sweep is an operating point from nothing, and counts here too
+    # the first point of each sweep, an operating point from nothing, counts too
     print(f"sweep_gmin_steppings = {sum(steppings)}    ({len(steppings)} sweeps, most {max(steppings)})")
     print(f"mismatch_sigma_2fin_mv = {SIGMA_2FIN * 1e3:g}    (delvtrand, x sqrt(2/nfin), seeds {SEEDS[0]}..{SEEDS[-1]})")
     for level, f in zip(levels, freqs):

@@ -62,52 +62,79 @@ and draws all 30 devices of dac7 in its seeds. Not run at ss or ff.
 With the constant-gm reference, the bias block's core set the DAC's gain spread: the dac
 bench's seeds moved I_DAC(64) by -35..+62 % at tt/-40 C. The VDD-ratio reference takes the bias
 out of it. In the same bench the seeds now move I_DAC(64) by -13.1..+24.8 % at -40 C and
--9.8..+14.9 % at 125 C (runs d2_*, below). What is left is mainly Npb against Nlb and the
+-9.8..+14.9 % at 125 C (runs i_*, below). What is left is mainly Npb against Nlb and the
 OTA's offset, both in moderate inversion, and larger when cold. The narrowest seed span is
--7.9 / +7.1 % (ss/-40 C), which still holds the +-4 % the tracking needs.
+-8.0 / +7.2 % (ss/-40 C), which still holds the +-4 % the tracking needs.
 
 ## dac bench (row dac_step)
 
 `python -m pennant.dacbench` through signoff (bench dac). One DC sweep of the code for the
 nominal circuit and for each of 10 fixed seeds gives VLB and I_DAC at all 128 codes: bias,
-dac7 and, as VLB's load, the gates on VLB of the six vco_cells with the route of ip/top/pll.sp.
-Every transistor of that deck gets delvtrand from numpy's default_rng(seed), seeds 1..10,
-sigma 10 mV x sqrt(2/nfin). Then one transient of the VCO deck of pennant.blocks (band nearest
-4 GHz, VCTRL 0.35 V, divider, detector input, buffer and corrector as loads) with VLB driven
-through 100 Ohm to four levels that span every sweep's VLB gives f(VLB); a cubic through the
-four points gives f at every code's VLB, and each code transition is printed as step_pct =
-100 (f(k+1) - f(k)) / f(k). The VCO of that transient is nominal. Each seed also prints its span
-(f at codes 0 and 127 against its own code 64) and its gain error. The first band is chosen by
-process (3 at tt, 1 at ss, 5 at ff); the transient is repeated in another band only if f at
-code 64 lies more than one band step from 4 GHz.
+dac7 and, as VLB's load, the gates on VLB of the six vco_cells with the route of ip/top/pll.sp,
+all on a supply that comes through 0.1 Ohm of grid. Every transistor of that deck gets
+delvtrand from numpy's default_rng(seed), seeds 1..10, sigma 10 mV x sqrt(2/nfin). Then one
+transient of the VCO deck of pennant.blocks (band nearest 4 GHz, VCTRL 0.35 V, the divider's
+first cell, buffer and corrector as loads) with VLB driven through 100 Ohm to four levels that
+span every sweep's VLB gives f(VLB); a cubic through the four points gives f at every code's
+VLB, and each code transition is printed as step_pct = 100 (f(k+1) - f(k)) / f(k). The VCO of
+that transient is nominal. Each seed also prints its span (f at codes 0 and 127 against its own
+code 64) and its gain error. The first band is chosen by process (3 at tt, 1 at ss, 5 at ff);
+the transient is repeated in another band only if f at code 64 lies more than one band step
+from 4 GHz.
 
-Results of this cut (schematic, scratch runs d2_CORNER_TEMP of the bench on a copy of the tree
-whose ip/ is this commit's, `signoff sim signoff/pennant.toml dac --corner C --at temp=T`; CI's
-run of record is in doc/notes/cpu.md and the README):
+The sweep moves the bits from one code to the next over its points between whole codes, so each
+point starts from its neighbour. It takes 16 points a code below 0 C, 8 up to 60 C and 4 above
+(failure 15), and ngspice runs it at pivrel 0.01. A sweep whose supply misbehaves (the source
+off VDD by more than 1 uV, current taken into the source, or the supply current jumping more
+than 50 uA between two points) is not trusted and runs again at pivrel 0.1, then 0.5, then with
+rshunt (failure 16). The bench prints the sweep points a code, how many sweeps ran again
+(sweeps_retried) and how many points ngspice solved through gmin stepping (the first point of
+each sweep, an operating point from nothing, among them). The transient lets the rings run for
+6 ns, then measures each level over 2 ns, 1 ns after its step.
 
-| corner, temp | worst step % (seed, code) | nominal: largest (code) / mean % | least step % (seed, code) | nominal span % | narrowest seed span % | I_DAC(64), seeds' error % | band | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt -40 | 0.1815 (seed5, 12) | 0.1640 (0) / 0.1370 | 0.0998 (seed1, 93) | -9.07 / +8.20 | -8.55 / +7.64 | 39.87 uA, -13.0..+24.2 | 3 | 251.5 |
-| tt 125 | 0.1864 (seed10, 1) | 0.1797 (1) / 0.1458 | 0.1126 (seed2, 125) | -9.75 / +8.59 | -9.26 / +8.11 | 40.12 uA, -9.6..+14.4 | 3 | 119.4 |
-| ss -40 | 0.1653 (seed5, 6) | 0.1515 (0) / 0.1268 | 0.0984 (seed5, 108) | -8.39 / +7.60 | -7.92 / +7.14 | 31.66 uA, -12.9..+23.4 | 1 | 148.7 |
-| ss 125 | 0.1760 (seed10, 1) | 0.1698 (0) / 0.1368 | 0.1047 (seed2, 125) | -9.20 / +8.01 | -8.72 / +7.54 | 31.86 uA, -9.8..+13.7 | 1 | 102.4 |
-| ff -40 | 0.1759 (seed10, 0) | 0.1732 (0) / 0.1456 | 0.1144 (seed2, 126) | -9.59 / +8.75 | -9.08 / +8.16 | 52.16 uA, -13.1..+24.8 | 5 | 207.8 |
-| ff 125 | 0.1943 (seed10, 1) | 0.1881 (1) / 0.1536 | 0.1185 (seed2, 125) | -10.23 / +9.09 | -9.77 / +8.59 | 52.50 uA, -9.7..+14.9 | 5 | 166.8 |
+Results (schematic, runs i_CORNER_TEMP of the bench in this worktree,
+`signoff sim signoff/pennant.toml dac --corner C --at temp=T`, two at a time on a machine
+shared with other simulations, load average about 10 on 8 cores):
 
-Every step of every run is positive, and the worst lies at 0.194 % (ff/125 C), so row dac_step
-is met at every corner and both ends. The largest steps sit at the lowest codes, as a linear law
-in current puts them; hot and cold now differ by 5..10 % where they differed by 1.5x. A first
-run at tt/125 C before the unit trim gave 0.197 % (run d1_tt_125). In run d1_ss_-40 seed 10 read
-0.065 % then 0.189 % at codes 43..45 (one sweep point off the curve, the pair summing to two
-ordinary steps); the same seed read 0.13 % there in run d2_ss_-40, so we take it as the sweep's
-convergence, not the circuit.
+| corner, temp | worst step % (seed, code) | nominal: largest (code) / mean % | least step % (seed, code) | nominal span % | narrowest seed span % | I_DAC(64), seeds' error % | band | gmin points | CPU s (sweeps / run) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 | 0.1692 (seed10, 0) | 0.1642 (0) / 0.1371 | 0.1094 (seed2, 123) | -9.06 / +8.22 | -8.55 / +7.71 | 39.87 uA, -13.0..+24.2 | 3 | 17 | 22.0 / 57.8 |
+| tt 125 | 0.1857 (seed10, 1) | 0.1801 (1) / 0.1469 | 0.1131 (seed2, 125) | -9.81 / +8.67 | -9.34 / +8.18 | 40.12 uA, -9.6..+14.4 | 3 | 18 | 8.2 / 39.7 |
+| ss -40 | 0.1554 (seed10, 0) | 0.1520 (0) / 0.1282 | 0.1030 (seed2, 123) | -8.46 / +7.70 | -8.01 / +7.24 | 31.66 uA, -12.9..+23.4 | 1 | 18 | 20.4 / 49.9 |
+| ss 125 | 0.1760 (seed10, 1) | 0.1704 (0) / 0.1380 | 0.1056 (seed2, 125) | -9.27 / +8.10 | -8.79 / +7.62 | 31.86 uA, -9.8..+13.7 | 1 | 16 | 7.3 / 32.5 |
+| ff -40 | 0.1758 (seed10, 0) | 0.1731 (0) / 0.1456 | 0.1145 (seed2, 126) | -9.59 / +8.76 | -9.08 / +8.16 | 52.16 uA, -13.1..+24.8 | 5 | 14 | 20.9 / 64.6 |
+| ff 125 | 0.1942 (seed10, 1) | 0.1879 (1) / 0.1534 | 0.1184 (seed2, 125) | -10.22 / +9.08 | -9.75 / +8.58 | 52.50 uA, -9.7..+14.9 | 5 | 19 | 8.5 / 47.2 |
+
+No sweep of these runs ran again. Every step of every run is positive, and the worst lies at
+0.194 % (ff/125 C), so row dac_step is met at every corner and both ends. The largest steps sit
+at the lowest codes, as a linear law in current puts them. Away from the carries into each
+16-code unit, the second difference of the steps (s(k-1) - 2 s(k) + s(k+1)) stays under 0.009 %
+of f in every seed and run, against 0.07 % in run base_tt_-40 and 0.18..0.21 % in runs g_tt_-40
+and h_ss_-40 (failures 15 and 16).
+
+Against the runs before this bench's sweep was mended (run base_tt_-40 at tt/-40 C, the same
+tree with quarter-code sweeps, and the scratch runs d2_* at the other points), the nominal
+curves agree: largest and mean step 0.1642 / 0.1371 % against 0.1641 / 0.1372 % at tt/-40 C,
+and the mean step within -0.1..+1.1 % of the d2_* runs' elsewhere (0.1469 against 0.1458 % at
+tt/125 C). That is about what the slow drift the oscillator still shows in its windows allows
+(f falls 0.03..0.06 % a ns at every level, tt/-40 C): each window now runs 1..3 ns after its
+step (6..8 ns after the start for the first) where it ran 2..5 ns (8..11 ns).
+
+The seeds' extremes moved more, because the old ones were the sweep's: 0.1818 % (seed5, code 12)
+and 0.1000 % (seed1, code 93) at tt/-40 C and 0.1653 % (seed5, code 6) at ss/-40 C were pairs
+of steps around one code off the curve, summing to two ordinary steps, at points solved through
+gmin stepping. The mended sweep reads those steps 0.158, 0.122 and 0.150 %.
 
 The fault `tests/faults/dac_segment.patch` writes unit 6's resistor 839k for 389k (two digits
 swapped), so the unit carries about 46 % of its current and the step from code 95 to 96 turns
-negative (about -7.6 LSB).
+negative (about -7.6 LSB). On a copy of this tree with the patch applied, the bench at ss/125 C
+(run fault_ss_125) missed row dac_step at -0.971 % of f, 11 values outside.
 
-CPU: 102..252 s a run. About 22 points of the nominal sweep at ss/-40 C still go through gmin
-stepping (failure 13), against about 100 with the growth branches.
+CPU: 32.5..64.6 s a run (runs i_*), against 155 s at tt/-40 C before (run base_tt_-40, 100
+gmin points in some sweeps, one sweep stopped and ran again) and 102..252 s in the d2_* runs.
+The sweeps take 7..9 s a run at 125 C and 20..22 s at -40 C, the transient the rest (about
+36 s at tt and 44 s at ff, -40 C, where the step is 2.5 ps). ff/-40 C is over the 60 s of
+the budget on this machine, and tt/-40 C under it by 2 s.
 
 ## wcomp (VCTRL CLK VC_HI VC_LO VDD VSS), 54 transistors
 
@@ -217,17 +244,53 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
    with about 100 points in gmin stepping. Scratch sweeps at ff/-40 C show it comes from the
    rvt switches of D0 and D1 (lvt there: 15 such points, 2.2 s), but lvt (l=40n) on D0 alone stopped
    the nominal sweep at ss/-40 C and brought nothing at tt/-40 C, and lvt brings back the
-   leakage of failure 12, so it stays open.
+   leakage of failure 12, so it stayed open. The cause was the sweep, not the switches
+   (failure 15).
 14. The first rework's I_DAC sat 2 % under the first cut's in the dac bench (49.1 against
    49.3 uA at code 64, tt/125 C): it had been trimmed to 39.69 uA at code 64 in the bench's deck
    with the bias block, where the first cut gives 40.52 uA (39.69 is func_dac's figure, with an
    ideal 10 uA reference). Fix: trim to 40.52 uA in that deck; I_DAC(64) is now 33.39 / 49.11 uA
    at tt, -40 / 125 C against 33.39 / 49.24 for the first cut.
+15. At -40 C about one point a code of every DC sweep of the dac bench went through gmin
+   stepping (100 in a sweep at tt, seed 1, 13 s a sweep; the bench took 155 CPU s, run
+   base_tt_-40), and some points solved that way landed off the curve. Cause: a bit whose switch
+   turns on within one sweep point. Holding D0 and D1 at 0 left 4 such points, the first point's
+   among them (1.1 s), so it is their 1-fin rvt switches, behind 6.2 and 3.1 MOhm. A lone D0
+   branch (6.23 MOhm and Nb0 from a 0.38 V source) shows it at -40 C: a sweep of its gate needs
+   gmin stepping at 0.175 V steps and not at 0.07 V, nor without the drain junction, and its
+   operating point with the switch on needs it at -40 C and not at 27 C. Newton's first step
+   from the off state takes the drain far below VSS, where the drain junction conducts, and it
+   does not come back; raising itl2 to 200 changed nothing. Fix, in the bench: a finer ramp where the turn-on is
+   sharper. At -40 C there were still 68 such points a sweep at 8 points a code and none at 16
+   (1.8 s a sweep), at 25 C 19 at 4 and none at 8, at 60 and 125 C none at 4 (tt, seed 1, scratch
+   sweeps, the first point's operating point aside). The sweep takes 16 points a code below 0 C, 8 up to 60 C and 4 above. One point a
+   sweep still needs it in some sweeps, where D5 rises as D0..D4 fall (code 31.6).
+16. With the finer sweep single codes still landed off the curve: VLB of seed 7 at codes 2, 17,
+   20 and 28 sat 110 uV above its neighbours' line at tt/-40 C (steps of 0.22 and 0.09 %, run
+   g_tt_-40), and seed 9 at ss/-40 C did the same (run h_ss_-40). Cause: ngspice's Newton
+   solves for the node voltages themselves, so the error of the linear solve stays in the
+   solution, and the pivots ngspice kept were weak. Straight from an ideal source VDD itself
+   came out 49 uV low for a whole sweep started at code 36 (default pivrel); through 0.1 Ohm
+   the grid node came out 60..120 uV off at single points, once above the source, and VLB
+   followed through VREF. Which pivrel does it changes from sweep to sweep (tt/-40 C seed 7 at
+   the default 1e-3, ss/-40 C seed 9 at 0.1), while 0.01, 0.1 and 0.3 gave the same VLB within
+   2 nV where they all solved well (tt/-40 C, seed 7, through 0.1 Ohm). An ideal supply also stopped one sweep on a singular
+   matrix at the source's branch (ff/-40 C, seed 3, code 31.6, pivrel 0.1). Fix: the supply
+   through 0.1 Ohm, pivrel 0.01, and a check on the supply of every sweep. Through 0.1 Ohm a
+   bad solve moves the supply current by 0.6 mA or more, where two good points of seed 9's sweep
+   at ss/-40 C differ by 13 uA at most, so a sweep whose current jumps by over 50 uA, or flows into the source, or whose
+   source is off VDD, runs again at pivrel 0.1, then 0.5, then with rshunt. In the six runs
+   i_* none had to.
 
 ## Unmet, not run, open
 
-- Row dac_step is met at every corner and both ends (0.165..0.194 % worst over nominal and ten
-  seeds, scratch runs d2_*); CI's run of record is in the README.
+- Row dac_step is met at every corner and both ends (0.155..0.194 % worst over nominal and ten
+  seeds, runs i_*); CI's run of record is in the README.
+- The dac bench takes 64.6 CPU s at ff/-40 C (run i_ff_-40, on a shared machine), over the 60 s
+  of its budget; the other five points take 32.5..57.8 s. The oscillator's transient is most of
+  it at -40 C. dac_cpu stays on the pending list until CI's own run shows every point under 60 s.
+- The supply check of the sweep sees a bad solve at VDD's nodes only. A bad solve elsewhere
+  would show as a pair of steps off the curve, as in failure 16, and is not checked.
 - The supply reaches I_DAC directly: f moves 0.84 % for 1 % of VDD at tt (band 3, VCTRL 0.35 V,
   code 64; scratch runs of one VCO point at 0.693, 0.700 and 0.707 V), of which about 0.44 %
   comes through VREF (the DAC's own elasticity). Cref's 3 MHz pole filters supply ripple above
