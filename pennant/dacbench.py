@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, spice
-from .blocks import WINDOW, BlockError, Blocks, sweep_settles, vctrl_pwl
+from .blocks import BlockError, Blocks, sweep_settles, vctrl_pwl
 
 CODES = 128
 MID = 64
@@ -19,16 +19,34 @@ BAND_STEP = 0.145  # about one band step of f, to guess the nearest band from a 
 LEVELS = 4  # VLB points of the transient (a cubic through them)
 VLB_MARGIN = 0.003  # V beyond the lowest and highest VLB of every sweep
 VLB_R, VLB_C = 100, "1p"  # VLB's source: 100 Ohm and the DAC's own 1 pF to VDD (0.1 ns)
-VLB_SETTLE = 2e-9  # after a VLB step
+VLB_POWER_UP = 6e-9  # rings settled (at 5 ns the first window's halves differ 0.18 %, ss/125 C)
+VLB_SETTLE = 1e-9  # after a VLB step
+VLB_WINDOW = 2e-9  # three periods a half at the lowest level (3.2 GHz)
 CELLS = 6  # vco_cells on VLB
 # Looser tolerances let single codes land off the curve: 0.04 uA at the default 1e-3, and at
 # 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md).
 SWEEP_OPTIONS = "reltol=1e-5"
 # Some seeds' sweeps stop on a singular matrix at an inner device node. 1 nS on every node
 # runs them through but moved VLB by up to 0.3 mV at single codes (ss, -40 C, seed 3), so it
-# serves only to retry a sweep that stopped.
+# serves only to retry a sweep that stopped at every pivrel.
 RETRY_OPTIONS = "reltol=1e-5 rshunt=1e9"
-SWEEP_STEP = 0.25  # codes a sweep point
+# The linear solve's error stays in ngspice's solution. With weak pivots VDD's grid node came
+# out 60..120 uV off at single points and VLB with it (0.05 % of f), at a pivrel that changes
+# from sweep to sweep. Through SUPPLY_R that moves the supply current by 0.6 mA or more
+# (13 uA between good points), so such a sweep runs again at the next pivrel (failure 16).
+PIVRELS = (0.01, 0.1, 0.5)
+SUPPLY_JUMP = 50e-6  # A, largest change of I(Vdd) between neighbouring sweep points
+# The supply comes through its grid. Straight from an ideal source VDD itself came out 49 uV
+# low for a whole sweep (tt/-40 C, default pivrel), and a sweep stopped on a singular matrix at
+# the source's branch (ff/-40 C, seed 3, code 31.6, pivrel 0.1).
+SUPPLY_R = 0.1  # Ohm
+SUPPLY_TOLERANCE = 1e-6  # V, of the source, every point of a sweep
+# A switch that turns on within one sweep point (D0's and D1's 1-fin rvt, behind 6.2 and
+# 3.1 MOhm) sends Newton's first step on its drain below VSS, into the drain junction, and the
+# point ends in gmin stepping. The colder, the sharper the turn-on and the finer the ramp must
+# be (failure 15).
+STEPS_BY_TEMPERATURE = ((0, 1 / 16), (60, 1 / 8), (math.inf, 1 / 4))  # (below C, codes a point)
+
 
 # Mismatch: delvtrand on every transistor of the sweep deck (bias, dac7 and the VCO's devices
 # on VLB), drawn from numpy's default_rng(seed), sigma 10 mV x sqrt(2 / nfin). The VCO of the
@@ -90,16 +108,33 @@ def vlb_levels(sweeps, count=LEVELS, margin=VLB_MARGIN):
     return np.linspace(values.min() - margin, values.max() + margin, count)
 
 
-def read_sweep(path):
-    """(vlb, idac) at every code of a sweep written by wrdata (columns code, VLB, code, I(Nlb)),
-    from its points at whole codes."""
+class SolveError(DacError):
+    """A sweep's solution breaks the supply's own equations: the linear solve was not exact."""
+
+
+def read_sweep(path, vdd):
+    """(vlb, idac) at every code of a sweep written by wrdata (columns code, VLB, code, I(Nlb),
+    code, VDD's source, code, VDD's grid node, code, I(Vdd)), from its points at whole codes.
+    The source must sit at vdd and deliver current at every point, and the current must not
+    jump between points, or the solution is not trusted."""
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise DacError(f"cannot read sweep {path}: {error}") from None
-    if rows.shape[1:] != (4,) or not np.all(np.isfinite(rows)):
-        raise DacError(f"{path}: expected rows of 4 numbers, found shape {rows.shape}")
-    rows = rows[np.abs(rows[:, 0] - np.round(rows[:, 0])) < 1e-6]
+    if rows.shape[1:] != (10,) or rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
+        raise DacError(f"{path}: expected rows of 10 numbers, found shape {rows.shape}")
+    codes, source, current = rows[:, 0], rows[:, 5], rows[:, 9]
+    worst = int(np.argmax(np.abs(source - vdd)))
+    if abs(source[worst] - vdd) > SUPPLY_TOLERANCE:
+        raise SolveError(f"{path}: VDD's source at {source[worst]:.9g} V at code {codes[worst]:g}, not {vdd:g} V")
+    if current.max() >= 0:
+        raise SolveError(f"{path}: VDD's source takes {current.max() * 1e6:.4g} uA in at code {codes[np.argmax(current)]:g}")
+    jumps = np.abs(np.diff(current))
+    worst = int(np.argmax(jumps))
+    if jumps[worst] > SUPPLY_JUMP:
+        raise SolveError(f"{path}: the supply current jumps {jumps[worst] * 1e6:.4g} uA from code {codes[worst]:g} "
+                         f"to {codes[worst + 1]:g}")
+    rows = rows[np.abs(codes - np.round(codes)) < 1e-6]
     if rows.shape[0] != CODES or not np.allclose(rows[:, 0], np.arange(CODES)):
         raise DacError(f"{path}: the sweep's whole codes are not 0..{CODES - 1}")
     return rows[:, 1], -rows[:, 3]
@@ -184,9 +219,15 @@ def runs(netlist_text):
     return [("nominal", [])] + [(f"seed{seed}", mismatch_lines(paths, seed)) for seed in SEEDS]
 
 
-def sweep_deck(netlist_text, tag, alters, options=SWEEP_OPTIONS):
-    """One DC sweep over every code, written to dac_TAG.txt."""
-    return f"""Vdd vdd 0 {{vdd}}
+def sweep_step(temp):
+    """Codes a sweep point at temp (C)."""
+    return next(step for below, step in STEPS_BY_TEMPERATURE if temp < below)
+
+
+def sweep_deck(netlist_text, name, alters, step, options):
+    """One DC sweep over every code, written to NAME.txt."""
+    return f"""Vdd vdd_s 0 {{vdd}}
+Rvdd vdd_s vdd {SUPPLY_R:g}
 Ven en_s 0 {{vdd}}
 Ren en_s en 10
 {blocks.bias()}
@@ -197,25 +238,37 @@ Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {blocks.junctions(8)}
 .nodeset v(vlb)=0.3 v(xdac.y)=0.38 v(xdac.o2)=0.35
 .options {options}
 .control
-save v(vlb) @n.xdac.nlb[ids]
+save v(vlb) @n.xdac.nlb[ids] v(vdd_s) v(vdd) i(vdd)
 {chr(10).join(alters)}
-dc vc 0 {CODES - 1} {SWEEP_STEP}
-wrdata dac_{tag}.txt v(vlb) @n.xdac.nlb[ids]
+dc vc 0 {CODES - 1} {step:g}
+wrdata {name}.txt v(vlb) @n.xdac.nlb[ids] v(vdd_s) v(vdd) i(vdd)
 echo {spice.DONE}
 .endc"""
 
 
-def sweep(bench, netlist_text, tag, alters):
-    """VLB and I_DAC of every code; a sweep that stopped is run once more with RETRY_OPTIONS.
-    Returns (vlb, idac, retried)."""
-    try:
-        bench.run(sweep_deck(netlist_text, tag, alters), f"dac_{tag}", 5)
-        retried = False
-    except spice.SpiceError:
-        bench.run(sweep_deck(netlist_text, tag, alters, RETRY_OPTIONS), f"dac_{tag}_retry", 5)
-        retried = True
-    vlb, idac = read_sweep(bench.folder / f"dac_{tag}.txt")
-    return vlb, idac, retried
+def gmin_steppings(log):
+    """Points of a run that ngspice solved only through gmin stepping."""
+    return len(re.findall(r"(?m)^Note: Starting dynamic gmin stepping", log))
+
+
+def sweep(bench, netlist_text, tag, alters, step):
+    """VLB and I_DAC of every code. A sweep that stops, or whose supply shows an inexact solve,
+    runs again at the next of PIVRELS, and after the last once more with RETRY_OPTIONS.
+    Returns (vlb, idac, the runs' names that failed, gmin steppings of the run that passed)."""
+    tries = [(f"dac_{tag}" + (f"_p{k}" if k else ""), f"{SWEEP_OPTIONS} pivrel={pivrel:g}")
+             for k, pivrel in enumerate(PIVRELS)]
+    tries.append((f"dac_{tag}_retry", f"{RETRY_OPTIONS} pivrel={PIVRELS[-1]:g}"))
+    failed = []
+    for name, options in tries:
+        try:
+            log = bench.run(sweep_deck(netlist_text, name, alters, step, options), name, 5)
+            vlb, idac = read_sweep(bench.folder / f"{name}.txt", bench.vdd)
+        except (spice.SpiceError, SolveError) as error:
+            failed.append(name)
+            last = error
+            continue
+        return vlb, idac, failed, gmin_steppings(log)
+    raise DacError(f"every sweep of {tag} failed; the last: {last}")
 
 
 def vlb_deck(bench, band, levels, steps, stop, name):
@@ -240,7 +293,7 @@ def vlb_deck(bench, band, levels, steps, stop, name):
 def vlb_sweep(bench, band, levels):
     name = f"vco_vlb_b{band}"
     return bench.sized_run(lambda steps, stop, run: vlb_deck(bench, band, levels, steps, stop, run), name,
-                           sweep_settles(len(levels), step_settle=VLB_SETTLE), [WINDOW] * len(levels),
+                           sweep_settles(len(levels), VLB_POWER_UP, VLB_SETTLE), [VLB_WINDOW] * len(levels),
                            [f"{name} at VLB {level:.4f} V" for level in levels], 30).freqs
 
 
@@ -250,11 +303,14 @@ def main(argv=None):
     bench = Blocks()
     netlist = Path(bench.cells).read_text()
 
-    sweeps, retried = {}, []
+    step = sweep_step(float(blocks.environment("SIGNOFF_TEMP")))
+    sweeps, retried, steppings = {}, [], []
     for tag, alters in runs(netlist):
-        vlb, idac, again = sweep(bench, netlist, tag, alters)
+        vlb, idac, failed, stepped = sweep(bench, netlist, tag, alters, step)
         sweeps[tag] = (vlb, idac)
-        retried += [tag] if again else []
+        retried += failed
+        steppings.append(stepped)
+    sweeps_cpu = bench.cpu()
 
     levels = vlb_levels([vlb for vlb, _ in sweeps.values()])
     process = blocks.environment("SIGNOFF_PROCESS")
@@ -271,7 +327,10 @@ def main(argv=None):
 
     print(f"band = {band}")
     print(f"resized_runs = {bench.resized_runs}")
-    print(f"sweeps_retried = {len(retried)}    ({', '.join(retried) or 'none'})")
+    print(f"sweep_points_a_code = {round(1 / step)}")
+    print(f"sweeps_retried = {len(retried)}    (failed: {', '.join(retried) or 'none'})")
+    # the first point of each sweep, an operating point from nothing, counts too
+    print(f"sweep_gmin_steppings = {sum(steppings)}    ({len(steppings)} sweeps, most {max(steppings)})")
     print(f"mismatch_sigma_2fin_mv = {SIGMA_2FIN * 1e3:g}    (delvtrand, x sqrt(2/nfin), seeds {SEEDS[0]}..{SEEDS[-1]})")
     for level, f in zip(levels, freqs):
         print(f"f_vlb_ghz = {f / 1e9:.6g}    (VLB {level:.4f} V)")
@@ -296,6 +355,7 @@ def main(argv=None):
             print(f"seed_span_high_pct = {high:.6g}    ({tag})")
             print(f"fullscale_err_pct = {100 * (full / nominal_fs - 1):.6g}    ({tag})")
             print(f"idac64_err_pct = {100 * (idac[MID] / nominal_i64 - 1):.6g}    ({tag})")
+    print(f"cpu_sweeps_s = {sweeps_cpu:.1f}")
     print(f"cpu_s = {bench.cpu():.1f}")
     return 0
 
