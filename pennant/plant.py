@@ -107,10 +107,11 @@ class Plant:
         return c.n & ~1 if c.hold2 else c.n
 
     def cell_rate(self, c, ratio):
-        """First-cell pulses a VCO cycle: /2 while HOLD2 holds it, else 8 (4 under 16) a FB period."""
+        """First-cell pulses a VCO cycle: /2 while HOLD2 holds it, else N/2 rounded down a FB period
+        (the cell divides by 3 once a period when N is odd)."""
         if c.hold2:
             return 0.5
-        return (8 if ratio >= 16 else 4) / ratio
+        return (ratio // 2) / ratio
 
     # one reference cycle
     def step(self, c: Controls) -> Cycle:

@@ -1,11 +1,12 @@
 // One count of the divider's fast counter: clear, count for a window, read once static.
+// A start while a count runs stops it and starts over, clearing once CNTEN is low.
 module fine_count (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       active,
   input  logic       start,
   input  logic [4:0] settle,
-  input  logic       window_long,
+  input  logic [9:0] window_last,
   input  logic [9:0] cnt,
   output logic       cnten,
   output logic       cntclr,
@@ -22,21 +23,18 @@ module fine_count (
   } phase_t;
 
   // The count bits are static once CNTEN is low: wait two cycles, then two synchroniser flops.
-  localparam logic [6:0] READ_CYCLES = 7'd4;
+  localparam logic [9:0] READ_CYCLES = 10'd4;
 
   phase_t     phase, phase_next;
-  logic [6:0] timer, timer_next;
-  logic [6:0] window_last;
+  logic [9:0] timer, timer_next;
   logic [9:0] cnt_meta, cnt_sync;
   logic       done_next;
   logic [9:0] value_next;
 
-  assign window_last = window_long ? 7'd63 : 7'd31;
-
   // Sequence
   always_comb begin
     phase_next = phase;
-    timer_next = timer + 7'd1;
+    timer_next = timer + 10'd1;
     done_next  = 1'b0;
     value_next = value;
 
@@ -46,7 +44,7 @@ module fine_count (
         if (start) phase_next = SETTLING;
       end
       SETTLING: begin
-        if (timer >= {2'b00, settle} - 7'd1) begin
+        if (timer >= {5'b00000, settle} - 10'd1) begin
           phase_next = ARMED;
           timer_next = '0;
         end
@@ -62,7 +60,7 @@ module fine_count (
         end
       end
       READING: begin
-        if (timer == READ_CYCLES - 7'd1) begin
+        if (timer == READ_CYCLES - 10'd1) begin
           phase_next = STOPPED;
           timer_next = '0;
           done_next  = 1'b1;
@@ -71,6 +69,12 @@ module fine_count (
       end
       default: phase_next = STOPPED;
     endcase
+
+    if (start) begin
+      phase_next = SETTLING;
+      timer_next = '0;
+      done_next  = 1'b0;
+    end
 
     if (!active) begin
       phase_next = STOPPED;
@@ -95,7 +99,8 @@ module fine_count (
       done     <= done_next;
       value    <= value_next;
       cnten    <= phase_next == COUNTING;
-      cntclr   <= phase_next == STOPPED || phase_next == SETTLING;
+      // CNTCLR rises only once CNTEN is already low (a count stopped or restarted early).
+      cntclr   <= (phase_next == STOPPED || phase_next == SETTLING) && phase != COUNTING;
       cnt_meta <= cnt;
       cnt_sync <= cnt_meta;
     end

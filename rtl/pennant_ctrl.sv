@@ -47,6 +47,7 @@ module pennant_ctrl (
   localparam logic [9:0] SEARCH_WINDOW  = 10'd32;
   localparam logic [4:0] BAND_SETTLE    = 5'd8;
   localparam logic [4:0] TAP_SETTLE     = 5'd25;
+  localparam logic [4:0] CHECK_SETTLE   = 5'd2;
   localparam logic [9:0] ACQUIRE_CYCLES = 10'd1023;
   localparam logic [8:0] HOLDOFF_CYCLES = 9'd500;
 
@@ -136,14 +137,20 @@ module pennant_ctrl (
   logic       count_done;
   logic [9:0] count_value;
   logic       window_long;
+  logic       fine_active, fine_start;
+  logic [4:0] fine_settle;
+  logic [9:0] fine_last;
   logic [9:0] target;
   logic [11:0] fb_count;
   logic        fb_arst_n;
   logic [11:0] search_count;
 
   // Lock detector
-  logic loop_closed;
-  logic lock, lol;
+  logic       loop_closed;
+  logic       lock, lol;
+  logic       check_start, check_counting;
+  logic [9:0] check_last;
+  logic       calibrating;
 
   // Registered outputs
   logic       en_next, preset_next, pdrst_next, hold2_next;
@@ -162,13 +169,19 @@ module pennant_ctrl (
     .count     (fb_count)
   );
 
+  // The fast counter serves the calibration's counts and, with the loop closed, the lock checks.
+  assign fine_active = hold2_next || (loop_closed && check_counting);
+  assign fine_start  = count_start || check_start;
+  assign fine_settle = loop_closed ? CHECK_SETTLE : count_settle;
+  assign fine_last   = loop_closed ? check_last : (window_long ? 10'd63 : 10'd31);
+
   fine_count fine_count (
     .clk         (clk),
     .rst_n       (clk_rst_n),
-    .active      (hold2_next),
-    .start       (count_start),
-    .settle      (count_settle),
-    .window_long (window_long),
+    .active      (fine_active),
+    .start       (fine_start),
+    .settle      (fine_settle),
+    .window_last (fine_last),
     .cnt         (cnt),
     .cnten       (cnten),
     .cntclr      (cntclr),
@@ -177,16 +190,27 @@ module pennant_ctrl (
   );
 
   lock_detect lock_detect (
-    .clk      (clk),
-    .rst_n    (clk_rst_n),
-    .active   (loop_closed),
-    .fb_count (fb_count),
-    .lockwin  (lockwin),
-    .lock     (lock),
-    .lol      (lol)
+    .clk        (clk),
+    .rst_n      (clk_rst_n),
+    .active     (loop_closed),
+    .fb_count   (fb_count),
+    .lockwin    (lockwin),
+    .half_ratio (ndiv[4:1]),
+    .fine_done  (count_done),
+    .fine_value (count_value),
+    .fine_start (check_start),
+    .fine_last  (check_last),
+    .counting   (check_counting),
+    .lock       (lock),
+    .lol        (lol)
   );
 
   assign loop_closed = state == ACQUIRE || state == RUN || state == MANUAL;
+
+  // NDIV is refused from BIAS until the loop is released, so that a count never changes its target.
+  assign calibrating = state == BIAS || state == PRESET || state == SEARCH || state == CHOSEN ||
+                       state == NEIGHBOUR || state == EDGE || state == GAIN_VPRE || state == GAIN_FAR ||
+                       state == GAIN_PICK || state == ACQUIRE;
 
   // Fast-count window of 64 REF cycles up to N = 18, 32 above, so that cnt never overflows.
   assign window_long  = ndiv <= LONG_WINDOW_N;
@@ -552,7 +576,7 @@ module pennant_ctrl (
             restart     <= wdata[3];
           end
           ADDR_NDIV: begin
-            if (wdata[7:5] == 3'b000 && wdata[4:3] != 2'b00) ndiv <= wdata[4:0];
+            if (wdata[7:5] == 3'b000 && wdata[4:3] != 2'b00 && !calibrating) ndiv <= wdata[4:0];
             else                                             refused_sticky <= 1'b1;
           end
           ADDR_STATUS: begin

@@ -46,9 +46,9 @@ def test_error_is_positive_when_fb_lags(tables, offset):
     assert plant.errors[1] == pytest.approx(2 * first, abs=1e-15)
 
 
-@pytest.mark.parametrize("hold2, expected", [(1, 512), (0, 4e9 * 8 / 18 * 64 * TREF)])
+@pytest.mark.parametrize("hold2, expected", [(1, 512), (0, 4e9 * 9 / 18 * 64 * TREF)])
 def test_fast_count_of_the_first_cell(tables, hold2, expected):
-    """4 GHz over 64 REF cycles at N = 18: f/2 held at /2, else 8 first-cell pulses a FB period."""
+    """4 GHz over 64 REF cycles at N = 18: f/2 held at /2, else 9 (N/2) first-cell pulses a FB period."""
     plant = Plant(tables)
     plant.pin_hz = 4e9
     settle = Controls(**PRESET | {"n": 18, "hold2": hold2, "cntclr": 1, "cnten": 0})
