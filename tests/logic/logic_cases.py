@@ -399,6 +399,68 @@ async def lol_slow_slip(dut):
     await pinned(dut, "lol_slow_slip", -0.005, 16)
 
 
+async def watch_lock(bench, cycles, every=16):
+    """STATUS every `every` cycles for `cycles`: (times the lock flag rose, reads with loss of lock,
+    cycles to the first read without lock or None)."""
+    rises, lol_reads, dropped_at = 0, 0, None
+    locked = bool(bench.status & LOCK)
+    start = bench.count
+    for _ in range(cycles // every):
+        status = await bench.read_status()
+        if status & LOCK and not locked:
+            rises += 1
+        if not status & LOCK and dropped_at is None:
+            dropped_at = bench.count - start
+        lol_reads += bool(status & LOL)
+        locked = bool(status & LOCK)
+        await bench.cycles(every - 1)
+    return rises, lol_reads, dropped_at
+
+
+async def pinned_no_relock(dut, test, offset, windows=200):
+    """After lock at N = 16 the oscillator is pinned `offset` off the target for `windows`
+    windows: lock drops and the flag never rises again."""
+    bench, taken = await cold_start(dut, test)
+    assert taken is not None and bench.status & LOCK, "no lock before the pinning"
+    bench.plant.pin_hz = 16 * bench.plant.tables.fref_hz * (1 + offset)
+    rises, _, dropped_at = await watch_lock(bench, windows * 64)
+    bench.figure("lock_rises", rises)
+    bench.figure("cycles_to_drop", -1 if dropped_at is None else dropped_at)
+    assert dropped_at is not None, f"lock held through {windows} windows of a {offset * 100:+.1f} % error"
+    assert rises == 0, f"the lock flag rose {rises} times on a {offset * 100:+.1f} % slip"
+
+
+@cocotb.test()
+async def pinned_0p3_no_relock(dut):
+    await pinned_no_relock(dut, "pinned_0p3_no_relock", +0.003)
+
+
+@cocotb.test()
+async def pinned_0p5_no_relock(dut):
+    await pinned_no_relock(dut, "pinned_0p5_no_relock", -0.005)
+
+
+@cocotb.test()
+async def slip_after_calibration(dut):
+    """The oscillator pinned 0.5 % slow from the release at N = 16: no lock flag, and the
+    acquisition's time-out ends in cal_fail."""
+    plant = Plant(tables("nominal"))
+    bench = await enable(dut, plant, "slip_after_calibration")
+    taken = await bench.until(lambda b: b.controls.pdrst == 0 or b.status & CAL_FAIL, 1000)
+    assert taken is not None and not bench.status & CAL_FAIL, "no release"
+    plant.pin_hz = 16 * plant.tables.fref_hz * (1 - 0.005)
+    rises, seen = 0, 0
+    while not bench.status & CAL_FAIL and seen < 1200:
+        status = await bench.read_status()
+        rises += bool(status & LOCK)
+        await bench.cycles(7)
+        seen += 8
+    bench.figure("lock_reads", rises)
+    bench.figure("cycles_to_cal_fail", seen if bench.status & CAL_FAIL else -1)
+    assert rises == 0, f"lock read {rises} times on a loop slipping 0.5 %"
+    assert bench.status & CAL_FAIL, "no cal_fail after the acquisition's time-out"
+
+
 # ---- R7: FB on REF's edge ---------------------------------------------------------------------
 @cocotb.test()
 async def fb_on_ref_edge(dut):
@@ -468,6 +530,103 @@ async def registers(dut):
         if getattr(bench.controls, port) != value:
             misses.append(f"output {port} is {getattr(bench.controls, port)} after a manual {value}")
     await expect(STATE, 13, "STATE in manual")
+    assert not misses, "; ".join(misses)
+
+
+# ---- R20: register writes while the logic runs --------------------------------------------------
+async def wait_for(bench, condition, limit):
+    """REF cycles until condition(dut) holds just after an edge; then the port can be driven."""
+    from cocotb.triggers import ReadOnly, RisingEdge, Timer
+
+    for taken in range(limit):
+        await RisingEdge(bench.dut.clk)
+        await ReadOnly()
+        if condition(bench.dut):
+            await Timer(1, unit="step")
+            return taken
+    raise AssertionError(f"the condition never held in {limit} cycles")
+
+
+@cocotb.test()
+async def lockwin_write_locked(dut):
+    """LOCKWIN 64 to 32 while locked with the window timer at 40: lock held, no loss of lock."""
+    bench, taken = await cold_start(dut, "lockwin_write_locked")
+    assert taken is not None and bench.status & LOCK, "no lock before the write"
+    await wait_for(bench, lambda d: int(d.lock_detect.timer.value) == 40, 200)
+    await bench.write(LOCKWIN, 32)
+    rises, lol_reads, dropped_at = await watch_lock(bench, 100 * 32)
+    good, worst = await true_lock(bench)
+    bench.figure("lol_reads", lol_reads)
+    bench.figure("err_pct", round(worst * 100, 3))
+    assert dropped_at is None and lol_reads == 0, f"lock dropped after {dropped_at} cycles, {lol_reads} reads of loss of lock"
+    assert good, f"the plant's error reaches {worst * 100:.1f} % of Tref"
+
+
+async def ndiv_refused(bench, n_before, n_written):
+    """The write is refused with its status bit, and the loop locks at the first N."""
+    await bench.write(NDIV, n_written)
+    misses = []
+    if await bench.read(NDIV) != n_before:
+        misses.append(f"NDIV took {n_written} during the calibration")
+    if not await bench.read_status() & NDIV_REFUSED:
+        misses.append("no refusal flag")
+    taken = await lock_or_fail(bench, int(COLD_START_S / bench.tref))
+    bench.figure("cycles", -1 if taken is None else taken)
+    bench.figure("dac", bench.controls.dac)
+    if taken is None or not bench.status & LOCK:
+        misses.append("no lock")
+    else:
+        good, worst = await true_lock(bench)
+        if not good or bench.controls.n != n_before:
+            misses.append(f"N = {bench.controls.n}, error {worst * 100:.1f} % of Tref after the flag")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def ndiv_write_fast_count(dut):
+    """NDIV 18 to 20 during the first fast count, its timer at 40."""
+    bench = await enable(dut, Plant(tables("nominal")), "ndiv_write_fast_count", 18)
+    await wait_for(bench, lambda d: int(d.fine_count.phase.value) == 3 and int(d.fine_count.timer.value) == 40, 1000)
+    await ndiv_refused(bench, 18, 20)
+
+
+@cocotb.test()
+async def ndiv_write_search(dut):
+    """NDIV 12 to 18 during the band search."""
+    bench = await enable(dut, Plant(tables("nominal")), "ndiv_write_search", 12)
+    await wait_for(bench, lambda d: int(d.state.value) == 3, 200)
+    await bench.cycles(20)
+    await ndiv_refused(bench, 12, 18)
+
+
+# ---- R21: a target beyond every band and the DAC's reach ------------------------------------------
+@cocotb.test()
+async def cal_fail_beyond_reach(dut):
+    """Band 0 with the DAC at 127 and VCTRL at VDD 10 % short of the target at N = 18: cal_fail
+    within 5 us, then the loop held at VPRE with the detector reset, for 1000 cycles."""
+    table = tables("nominal")
+    temp = table.temps_c[0]
+    top, _ = table.vco(0, 127, table.vdd_v, temp)
+    plant = Plant(table.scaled(0.9 * 18 * table.fref_hz / top))
+    bench = await enable(dut, plant, "cal_fail_beyond_reach", 18)
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    assert taken is not None, f"neither lock nor cal_fail within {COLD_START_S * 1e6} us"
+    bench.figure("cycles", taken)
+    bench.figure("band", bench.controls.band)
+    bench.figure("dac", bench.controls.dac)
+    assert bench.status & CAL_FAIL and not bench.status & LOCK, f"STATUS {bench.status:#04x}"
+    misses = []
+    for _ in range(20):
+        await bench.cycles(49)
+        state = await bench.read(STATE)
+        c = bench.controls
+        held = (c.en, c.preset, c.pdrst, c.psel, c.hold2, state)
+        if held != (1, 1, 1, 0, 0, 12):
+            misses.append(f"EN, PRESET, PDRST, PSEL, HOLD2, STATE = {held}")
+            break
+    status = await bench.read_status()
+    if status & (LOCK | CAL_FAIL) != CAL_FAIL:
+        misses.append(f"STATUS {status:#04x} after the hold")
     assert not misses, "; ".join(misses)
 
 
