@@ -153,7 +153,7 @@ def test_tables_keep_their_json_form(tmp_path):
     tables.to_json(tmp_path / "t.json")
     again = model.Tables.from_json(tmp_path / "t.json")
     assert again.icp_ratio == tables.icp_ratio
-    old = model.Tables.from_json(Path(__file__).parent / "cases" / "model_nominal.json")
+    old = model.Tables.from_dict({key: value for key, value in tables.to_dict().items() if key != "icp_ratio"})
     assert old.icp_ratio is None
 
 

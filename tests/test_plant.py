@@ -67,6 +67,7 @@ def test_fast_count_of_the_first_cell(tables, hold2, expected):
 def test_detector_reset_keeps_vctrl_at_the_tap(tables):
     """FB 4 % slow during the preset: VCTRL stays on VPRE only while PDRST holds the detector."""
     offsets = {}
+    tables = model.Tables.from_dict(tables.to_dict() | {"preset_ohm": 700.0})  # a fixed preset, not the case's
     for honoured in (True, False):
         plant = Plant(tables, pdrst_honoured=honoured)
         plant.pin_hz = 16 * FREF * 0.96

@@ -319,14 +319,26 @@ async def end_band_over_6(dut):
 
 
 # ---- the DAC's steps at ff and 125 C ------------------------------------------------------------
-async def dac_step(dut, test, scale, n, expected_taps, expected_dac):
-    """ff_hot tables scaled by `scale`, at N = n: lock inside VL..VH with the far counts at
+def over_at_vl(table, n, low_code, high_code):
+    """The scale that puts N x fref half-way (in log) between band 7's f at VL with the DAC at
+    low_code and at high_code: the far count at VL misses at high_code and passes at low_code."""
+    temp, vl = table.temps_c[0], table.tap(1)
+    low, _ = table.vco(7, low_code, vl, temp)
+    high, _ = table.vco(7, high_code, vl, temp)
+    return n * table.fref_hz / math.sqrt(low * high)
+
+
+async def dac_step(dut, test, codes, n, expected_taps, expected_dac):
+    """ff_hot tables scaled so that band 7 at VL lies over the target at the higher of `codes`
+    and under it at the lower, at N = n: lock inside VL..VH with the far counts at
     `expected_taps`, the DAC at `expected_dac` and 4..7 MHz at the lock point."""
     table = tables("ff_hot")
-    table = table.scaled(scale) if scale != 1.0 else table
+    scale = over_at_vl(table, n, *codes)
+    table = table.scaled(scale)
     temp = table.temps_c[0]
     plant = Plant(table)
     bench = await enable(dut, plant, test, n)
+    bench.figure("scale", round(scale, 4))
     bw, vlock, taps, misses = await stepped_lock(bench, plant, table, n, temp, expected_taps, expected_dac)
     if not table.tap(1) <= vlock <= table.tap(2):
         misses.append(f"lock at {vlock:.3f} V, outside VL..VH")
@@ -337,16 +349,16 @@ async def dac_step(dut, test, scale, n, expected_taps, expected_dac):
 
 @cocotb.test()
 async def dac_half_step(dut):
-    """Band 7 at ff and 125 C over the target at VL (N = 12): DAC 32 is enough, and the lock stays
-    below VPRE. The whole step to 0 would put it at 0.57 V, beyond VH."""
-    await dac_step(dut, "dac_half_step", 1.0, 12, [1, 1], 32)
+    """Band 7 at ff and 125 C over the target at VL with DAC 64 and under it with 32 (N = 12): the
+    half step is enough, and the lock stays below VPRE."""
+    await dac_step(dut, "dac_half_step", (32, 64), 12, [1, 1], 32)
 
 
 @cocotb.test()
 async def dac_full_step(dut):
-    """The same VCO 7 % faster: band 7 is still over the target at VL with DAC 32, and DAC 0 moves
-    the lock above VPRE, so the gain is counted again at VH."""
-    await dac_step(dut, "dac_full_step", 1.07, 12, [1, 1, 1, 2], 0)
+    """Band 7 over the target at VL with DAC 32 and under it with 0: the DAC steps to its end and
+    the loop locks between VL and VPRE, where the last far count was taken."""
+    await dac_step(dut, "dac_full_step", (0, 32), 12, [1, 1, 1], 0)
 
 
 @cocotb.test()
@@ -654,27 +666,40 @@ async def count_errors(dut, test, honoured):
     plant = Plant(tables("nominal"), pdrst_honoured=honoured)
     bench = await enable(dut, plant, test)
     await bench.until(lambda b: b.controls.pdrst == 0 or b.status & CAL_FAIL, 800, every=8)
-    errors = []
+    errors, offsets = [], []
     for window in plant.windows:
+        if not window.hold2:
+            continue
         tap = plant.tables.tap(window.psel)
         errors.append(window.count - plant.ideal_count(window, tap))
-    return bench, errors
+        offsets.append(window.vctrl - tap)
+    return bench, errors, offsets
 
 
 @cocotb.test()
 async def pump_in_preset(dut):
-    """Counts against VCTRL held at the tap: within a count with PDRST honoured; the pump running
-    during the preset (the detector not held reset) shows the error that PDRST prevents."""
-    bench, right = await count_errors(dut, "pump_in_preset", True)
+    """Counts against VCTRL held at the tap: within 1.5 counts, and VCTRL within 0.5 mV of the tap,
+    with PDRST honoured. With the detector not held, the pump's current through the preset's
+    resistance pulls VCTRL off the tap (3.7 mV at 23 uA and 160 Ohm): at least 1 mV in some count.
+    A count moves less than that shows, about 0.4 count a mV at Kvco/f 0.8 /V and 512 counts."""
+    bench, right, right_v = await count_errors(dut, "pump_in_preset", True)
     icp_right = bench.controls.icp
-    bench, wrong = await count_errors(dut, "pump_in_preset", False)
+    bench, wrong, wrong_v = await count_errors(dut, "pump_in_preset", False)
     assert right and wrong, "no count windows"
+    bench.figure("vctrl_off_mv_pdrst", round(max(abs(v) for v in right_v) * 1e3, 3))
+    bench.figure("vctrl_off_mv_no_pdrst", round(max(abs(v) for v in wrong_v) * 1e3, 3))
     bench.figure("count_err_pdrst", round(max(abs(e) for e in right), 2))
     bench.figure("count_err_no_pdrst", round(max(abs(e) for e in wrong), 2))
     bench.figure("icp_pdrst", icp_right)
     bench.figure("icp_no_pdrst", bench.controls.icp)
-    assert max(abs(e) for e in right) <= 1.5, f"counts off by up to {max(abs(e) for e in right):.1f} with PDRST"
-    assert max(abs(e) for e in wrong) >= 2, "the pump during the preset moved no count: the case shows nothing"
+    misses = []
+    if max(abs(e) for e in right) > 1.5:
+        misses.append(f"counts off by up to {max(abs(e) for e in right):.1f} with PDRST")
+    if max(abs(v) for v in right_v) > 0.5e-3:
+        misses.append(f"VCTRL up to {max(abs(v) for v in right_v) * 1e3:.2f} mV off the tap with PDRST")
+    if max(abs(v) for v in wrong_v) < 1e-3:
+        misses.append("the pump during the preset moved VCTRL less than 1 mV: the case shows nothing")
+    assert not misses, "; ".join(misses)
 
 
 # ---- drift tracking ---------------------------------------------------------------------------

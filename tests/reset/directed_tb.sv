@@ -56,11 +56,17 @@ module directed_tb;
     end
   end
 
-  // Fast counter: f/2 counted while CNTEN is high
+  // Fast counter: f/2 counted while CNTEN is high, or N/2 a FB period with the loop closed
   realtime count_begin;
 
   always @(posedge cnten) count_begin = $realtime;
-  always @(negedge cnten) #0.1 cnt = 10'($rtoi(($realtime - 0.1 - count_begin) * vco_ghz() / 2.0));
+  always @(negedge cnten) begin
+    #0.1;
+    if (!preset && !pdrst && !hold2)
+      cnt = 10'($rtoi(($realtime - 0.1 - count_begin) * 0.25 * (1.0 + closed_offset) * (n / 2) + 0.5));
+    else
+      cnt = 10'($rtoi(($realtime - 0.1 - count_begin) * vco_ghz() / 2.0));
+  end
   always @(posedge cntclr) cnt = 10'd0;
 
   // Register port: one write cycle, read data one cycle after the address
