@@ -35,27 +35,33 @@ cal_fail with the loop held at the preset, never in a hang.
 | cnt | in | 10 | fast counter value, static while cnten is low; read through two flops |
 
 Every output comes straight from a flop, and every flop is reset by rst_n. The REF domain
-leaves reset two cycles after rst_n rises, so a write in those two cycles is lost. In a lock
-run the outputs stand at PRESET 0, PDRST 0, HOLD2 0, CNTEN 0, CNTCLR 1.
+leaves reset two cycles after rst_n rises, so a write in those two cycles is lost. Once locked
+the outputs stand at PRESET 0, PDRST 0, HOLD2 0, CNTEN 0, CNTCLR 1; before lock the fast
+counter runs the lock checks below with HOLD2 low.
 
 ## Registers
 
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
 | 0 | CTRL | r/w | 0x00 | 0 enable, 1 manual, 2 track enable, 3 restart (a pulse, reads 0) |
-| 1 | NDIV | r/w | 16 | N[4:0]; a write outside 8..31 is refused, changes nothing and sets STATUS bit 4 |
+| 1 | NDIV | r/w | 16 | N[4:0]; a write outside 8..31, or any write from BIAS to the end of ACQUIRE, is refused, changes nothing and sets STATUS bit 4 |
 | 2 | BAND | r/w | 4 | band in use; a write is taken only while CTRL.manual is set |
 | 3 | DAC | r/w | 64 | DAC code in use; written as BAND |
 | 4 | ICP | r/w | 3 | ICP code in use; written as BAND |
 | 5 | STATUS | r, write 1 to clear | 0x00 | 0 lock, 1 loss of lock (sticky), 2 cal_fail, 3 busy, 4 NDIV refused (sticky), 5 DAC at 0 or 127, 6 tracking active |
-| 6 | LOCKWIN | r/w | 64 | REF cycles a lock window (values under 8 act as 8) |
+| 6 | LOCKWIN | r/w | 64 | REF cycles a lock window (values under 8 act as 8), taken at the next window's start |
 | 7 | TRACKDWELL | r/w | 64 | REF cycles a comparator must hold before a DAC step |
 | 8 | GAINREF | r/w | 98 | target of the loop-gain calibration, below |
 | 9 | STATE | r | 0 | sequencer state, below |
 
 Writing 1s to STATUS clears bits 1 and 4 where written; a new event in the same cycle wins.
-Writes to BAND, DAC and ICP outside manual mode are ignored, so that the host can't disturb a
-calibration. Busy (bit 3) is high from BIAS until the lock flag or cal_fail. Tracking active
+Writes to BAND, DAC and ICP outside manual mode are ignored, and NDIV is refused (with bit 4
+set) from BIAS until the loop has locked or the acquisition has timed out, so that the host
+can't disturb a calibration. Before this rule a write of 20 over 18 during a fast count made
+that window 160 cycles long and wrapped the counter, and a write during the band search ended
+in cal_fail with the DAC at 127. To change N the host writes NDIV in IDLE, RUN, FAIL or MANUAL
+and then restarts (CTRL bit 3). The windows of the lock detector and the fast counts take their
+lengths when they start, so a LOCKWIN write while locked lands at the next window. Busy (bit 3) is high from BIAS until the lock flag or cal_fail. Tracking active
 (bit 6) means that tracking is enabled and the loop is locked in RUN.
 
 ## States
@@ -151,7 +157,7 @@ VPRE.
 
 **Release and lock.** PRESET, PDRST and HOLD2 fall together and the lock detector starts its
 windows. If no lock flag comes within 1024 cycles of the release, the sequencer goes to FAIL
-(cal_fail).
+(cal_fail). That leaves room for six windows and two failed fast-count checks at LOCKWIN 64.
 
 ## The window check, DAC steps and cal_fail
 
@@ -203,14 +209,43 @@ timing, FB is a clock of its own, as fast as the VCO's top over N = 8 (8.95 GHz 
 first flop. The FB domain is reset by rst_n and held in reset while EN is low.
 
 Each window of LOCKWIN cycles gives e = FB count - LOCKWIN. We keep the sum of e since a
-reference point, without clearing it between windows (review R4, S2). Lock is declared after
-four windows in a row with every |e| <= 1 and the sum within one count of the reference; the
-reference is then moved to the sum at lock. Locked, one window with |e| >= 2 or a sum two counts
-from its value at lock raises loss of lock: STATUS bit 1 (sticky) is set and lock drops. The
-detector keeps watching, so lock can return while bit 1 stays set for the host. A steady 0.5 %
-slip moves the sum one count every 3.1 windows: it may be flagged locked for a few windows
-before it raises loss of lock. Note that with LOCKWIN above about 200, four windows no longer
-fit the 1024-cycle acquisition time-out.
+reference point, without clearing it between windows (review R4, S2). A window is good when
+|e| <= 1 and the sum is within one count of the reference. Locked, one window that is not good
+(|e| >= 2, or a sum two counts from its value at lock) raises loss of lock: STATUS bit 1 (sticky)
+is set and lock drops. The detector keeps watching, so lock can return while bit 1 stays set for
+the host.
+
+The FB count resolves one Tref, which is too coarse to declare lock on. Over four windows a
+frequency error of 0.2 % moves FB by 0.51 Tref, so a loop slipping 0.5 % used to pass the four
+windows with the sum within one count now and then: pinned 0.5 % slow after lock at N = 16, the
+flag rose 21 times in 200 windows (review R19, R29). So lock is declared on a second, finer
+rule. With HOLD2 low the first divider cell gives N/2 pulses (rounded down) every FB period,
+and the fast counter counts them. After two good windows (the lead, in which the detector's
+pull-in of up to one Tref at the release dies down) the next four windows are gated as one
+fast count of W = 4 x LOCKWIN - 10 cycles; the other 10 cycles clear, arm and read the counter.
+Lock is declared at the end of the fourth window when all four were good and the count is
+within t of (N/2) x W, modulo the counter's 1024:
+
+| N | N/2 | t (counts) | phase moved that passes (Tref) | 0.2 % over W = 246 (counts) |
+|---|---|---|---|---|
+| 12, 13 | 6 | 1 | under 0.33 | 2.95 |
+| 14, 15 | 7 | 2 | under 0.43 | 3.44 |
+| 16, 17 | 8 | 2 | under 0.38 | 3.94 |
+| 18, 19 | 9 | 2 | under 0.33 | 4.43 |
+
+The tolerance is t = (N/2 + 1) / 4, rounded down, so it stays near a third of Tref. A count is
+good to one pulse (the gate's ends), so a 0.2 % slip always fails: at N = 12 it reads at least
+2 against t = 1, and at N = 16 at least 3 against 2. A check that fails starts another over the
+next four windows while the FB rule holds, and a window that is not good ends the check and the
+lead starts again. One count over all four windows is needed because the counter is read only
+while it stands still: four gated counts would each lose up to one pulse at their gaps, and a
+slow slip can lose one at every gap.
+
+Locked, the fast counter stops (CNTEN 0, CNTCLR 1) and only the FB rule watches, so a steady
+0.5 % slip still shows as locked for up to about 450 cycles before loss of lock, but the flag
+can't rise again while it slips. Below LOCKWIN 64 the gate is shorter and the smallest slip
+that fails grows as 1/W (0.4 % at LOCKWIN 32). Above LOCKWIN 170, six windows no longer fit the
+1024-cycle acquisition time-out.
 
 ## Drift tracking
 
@@ -230,7 +265,7 @@ runs. Clearing manual with enable set starts a full calibration from BIAS.
 
 Without a DAC step the sequencer's own steps take a fixed 474 cycles from BIAS to the release
 (BIAS starts one cycle after the CTRL write). The whole cold start
-adds the loop's acquisition and the four lock windows:
+adds the loop's acquisition and the six lock windows:
 
 | step | REF cycles | us |
 |---|---|---|
@@ -241,18 +276,18 @@ adds the loop's acquisition and the four lock windows:
 | loop gain at VL or VH, 1 + 25 + 1 + 64 + 4 + 1 | 96 | 0.38 |
 | ICP search and back at VPRE | 25 | 0.10 |
 | acquisition (the loop's; the model measures it) | up to 375 | up to 1.50 |
-| lock flag: four windows, plus part of one | 256 to 320 | 1.02 to 1.28 |
-| total | up to 1169 | up to 4.68 |
+| lock flag: two lead windows and a four-window check, plus part of one | 384 to 448 | 1.54 to 1.79 |
+| total | up to 1297 | up to 5.19 |
 
 A band that passes at the far tap adds nothing, since that count is C_F. A half step adds two
 fast counts (192 cycles), and three when it moves the lock across VPRE; the step to the end adds
-one more. In the logic bench the case dac_full_step, which takes every step, reached the lock
-flag 1038 cycles (4.15 us) after the CTRL write.
-With an ideal loop (FB on REF's edge from the release) the directed checks below took 733 REF
-cycles from the CTRL write to the lock flag at every N from 12 to 18 (2.93 us: 474 to the
-release, the rest the four windows), and one window more in a case where the stand-in's first
-FB edges after the release spoiled the first window. These are not cold-start figures: the
-model bench measures those with the loop's own acquisition.
+one more. The acquisition and the lead windows overlap when the loop starts near its lock point,
+as every case of the logic bench does: there the lock flag came 387 cycles after the release
+(861 cycles, 3.44 us, from the CTRL write), and the case dac_full_step, which takes both DAC
+steps, reached it after 1070 cycles (4.28 us). The total in the table adds the worst of each
+step and is not met by a loop that needs all of the acquisition's 375 cycles before its lead
+windows; a failed check adds four windows more. The model bench measures the cold start with
+the loop's own acquisition (row cold_start).
 
 ## The logic bench
 
@@ -271,13 +306,28 @@ while PRESET is high, the oscillator from f(band, DAC, VCTRL, T) at the DAC's ga
 (HOLD2 holds the first cell at /2, so a fast count is f/2) and the window comparators with their
 hysteresis. It fails rather than extrapolates when VCTRL or the temperature leaves the tables.
 
-The model cases are first-cut block figures: `model_nominal` (tt, 25 C), `model_slow` (ss,
-0.665 V, 125 C, Kvco/f 0.49 /V) and `model_fast` (ff, 0.735 V, -40 C, Kvco/f 0.99 /V at its lock
-point), each naming its runs in its `source` and `derived` fields, written by
-`tests/cases/model_cases.py`. The VCO's second cut spreads only 0.57..0.70 /V over the corners
-(doc/notes/vco.md), inside the first cut's, so the gain-calibration cases stay at the wider ends.
-`model_ramp` is tt at -40 and 125 C with the second cut, for the ramp. `model_ff_hot` is ff at
-125 C typed in from the model bench's tables (build/gaincal/ff1, schematic), for the DAC's steps.
+The model cases are the model bench's own tables (`tables.json` in the run folder of
+`signoff sim signoff/pennant.toml model --corner C`, schematic block runs), written by
+`tests/cases/model_cases.py` from one run at each corner:
+
+    build/venv/bin/python tests/cases/model_cases.py TT/tables.json SS/tables.json FF/tables.json
+
+| case | corner | temperature |
+|---|---|---|
+| `model_nominal` | tt | 25 C, the linear blend of the -40 and 125 C rows, as `model.Tables` reads between them |
+| `model_slow` | ss | 125 C |
+| `model_fast` | ff | -40 C |
+| `model_ramp` | tt | -40 and 125 C, the tables whole |
+| `model_ff_hot` | ff | 125 C, where the bands leave gaps inside VL..VH at DAC 64 |
+
+The generator carries every key of the tables and takes one temperature's row of every list
+that has one entry a temperature, so a parameter the model bench adds comes along without a
+change here. Each file names its run in `name` and `source.run`, and says in `derived` that it
+is generated and from what. The files in the tree come from build/model/k1_tt, k1_ss and k1_ff
+(preset 160 Ohm x rscale, detector reset 32.3, 38.0 and 27.4 ps, hysteresis 10 mV, as the
+model bench had them). The gain-calibration cases see Kvco/f 0.79 /V (ss) and 0.98 /V (ff) at
+their lock points. Cases that need a condition of the tables (band 7 over the target at VL for
+the DAC's steps) derive their scale from the tables rather than from a typed-in figure.
 
 | case | what it checks |
 |---|---|
@@ -288,14 +338,20 @@ point), each naming its runs in its `source` and `derived` fields, written by
 | gain_cal_lock_side | nominal tuning curves made 0.25 /V steeper below VPRE (ff's are 0.15 /V steeper, build/model/ff2), N = 16 with the lock 40 mV below and 40 mV above VPRE: the far count is taken at VL and at VH, and the ICP code gives 4..7 MHz at the lock point |
 | end_band_short_3, _6, _9 | band 0 short of the target at VPRE by 3, 6 and 9 of 64 counts at N = 18 (R4): lock (a true one) or cal_fail with the loop held preset, within 5 us |
 | end_band_over_2, _6 | band 7 over the target at VPRE by 2 and 6 of 64 counts at N = 12: lock, with the far counts at VL (DAC 64) and at VL, VL (DAC 32), and 4..7 MHz at the lock point |
-| dac_half_step | `model_ff_hot`, N = 12: band 7 misses at VL with DAC 64 and passes with 32; lock inside VL..VH, 4..7 MHz |
-| dac_full_step | the same VCO 7 % faster: misses at VL with DAC 64 and 32, passes with 0, counted again at VH; lock inside VL..VH, 4..7 MHz |
+| dac_half_step | `model_ff_hot` scaled so that N = 12 lies between band 7's f at VL with DAC 32 and 64: misses at VL with DAC 64 and passes with 32; lock inside VL..VH, 4..7 MHz |
+| dac_full_step | scaled between DAC 0 and 32 the same way: misses at VL with DAC 64 and 32, passes with 0; lock inside VL..VH, 4..7 MHz |
 | band_gaps_ff_hot | `model_ff_hot`, N = 12..18: every lock inside VL..VH with 4..7 MHz |
 | lol_pinned_1p2, lol_slow_slip | after lock the oscillator is pinned 1.2 % and 0.5 % slow (R4, S2): loss of lock within 8 and 16 windows |
+| pinned_0p3_no_relock, pinned_0p5_no_relock | after lock at N = 16 the oscillator is pinned 0.3 % fast and 0.5 % slow for 200 windows (R19, R29): lock drops and the flag never rises again (STATUS read every 16 cycles) |
+| slip_after_calibration | the oscillator pinned 0.5 % slow from the release at N = 16: no lock flag, cal_fail at the acquisition's time-out |
+| lockwin_write_locked | LOCKWIN 64 to 32 while locked, with the window timer at 40 (R20): no loss of lock over 100 windows, the plant's error under 10 % of Tref |
+| ndiv_write_fast_count | NDIV 18 to 20 during the first fast count, its timer at 40 (R20): refused with STATUS bit 4, a true lock at N = 18 |
+| ndiv_write_search | NDIV 12 to 18 during the band search (R20): refused with STATUS bit 4, a true lock at N = 12 |
+| cal_fail_beyond_reach | N = 18 with band 0 at DAC 127 and VCTRL at VDD 10 % short of the target (R21): cal_fail within 5 us, then EN 1, PRESET 1, PDRST 1, PSEL 00, HOLD2 0 and STATE 12 at every read over 1000 cycles, and never lock |
 | fb_on_ref_edge | after lock, 10^4 windows of 8 cycles with FB 1 ps before or after each REF edge at random (R7): lock held, no loss of lock |
 | registers | reset values, writes and read-back, NDIV 7, 32, 0 and 255 refused with the status bit (which clears), manual BAND, DAC, ICP |
 | restart_from_lock | CTRL.restart from lock: busy, lock dropped, a new lock, restart reads 0 |
-| pump_in_preset | every fast count against VCTRL at the tap (R11): within 1.5 counts with PDRST; with the detector not held the pump's error shows (2 counts or more) |
+| pump_in_preset | every fast count against VCTRL at the tap (R11): within 1.5 counts and VCTRL within 0.5 mV of the tap with PDRST; with the detector not held the pump pulls VCTRL at least 1 mV off the tap in some count |
 | tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts 8 % up (down) over 80 us: the DAC steps against it, VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
 | slow_n18_dac_low | slow tables, N = 18, DAC gain 11 % low (R14): must lock |
 
