@@ -355,36 +355,47 @@ the DAC's steps) derive their scale from the tables rather than from a typed-in 
 | tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts 8 % up (down) over 80 us: the DAC steps against it, VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
 | slow_n18_dac_low | slow tables, N = 18, DAC gain 11 % low (R14): must lock |
 
-Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/endstep/logic1`, RTL in
-Icarus 13 around the model, so every figure here is a model figure): failures = 0 in 34.5 CPU-s.
-Cold starts took 2.93 us from the CTRL write at N = 12, 16 and 18 (bands 6, 3, 2, ICP 2), and
-the same on the second cut at both temperature ends (bands 5, 3, 2, VCTRL at lock
-0.375..0.419 V, the highest at N = 16 and -40 C, 11 mV under VH). Across the band step the
-search kept band 3 down to a VCO 5.3 % fast and band 4 from 8.0 %, with VCTRL at lock
-0.286..0.396 V (at 8.0 % band 4 missed at VH and locked at 0.363 V after the DAC's half step). The calibration picked ICP 5 at every phase on the slow case (5.29 MHz) and ICP
-0 on the fast case (6.10 MHz). On the bent curves it picked ICP 0 with the lock at 0.31 V
-(5.52 MHz) and ICP 1 at 0.39 V (4.91 MHz); the VPRE-to-VH count of the earlier rule picked ICP 2
-at 0.31 V and 7.42 MHz, and fails the case (the same case on that RTL, build/gaincal/cases_old).
-Short by 3 and 6 counts ended in lock, by 9 in cal_fail after 644 cycles. Band 7 over by 2
-locked at 0.307 V with ICP 2 (5.94 MHz), over by 6 at 0.304 V with the DAC at 32 (5.95 MHz).
-On `model_ff_hot` the half step locked at 0.354 V (DAC 32, 5.48 MHz, 846 cycles) and the full
-step at 0.417 V (DAC 0, 4.82 MHz, 1038 cycles), and N = 12..18 locked at 0.335..0.363 V with
-5.32..5.71 MHz, the DAC at 96 for N = 14, 16 and 18.
-Loss of lock came 129 and 257 cycles after the pinning. The counts were within 0.72 of the
-tap's with PDRST and 3.1 off without. Against the 8 % drifts the DAC went from 64 to 54 and to
-88, VCTRL left the window by at most 20 mV and ended at 0.276 and 0.425 V, and the error peaked
-at 1.8 % of Tref. The R14 case locked with the DAC at 96 in 925 cycles. The three new cases
-fail on the RTL before the window check (build/endstep/cases_old: lock at 0.568 V with
-2.37 MHz at N = 12, and at 0.460..0.474 V, beyond VH, at N = 14, 16 and 18).
+Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/lg/logic1`, RTL in
+Icarus 13 around the model on the tables of build/model/k1_tt, k1_ss and k1_ff, so every figure
+here is a model figure on schematic block tables): failures = 2 in 51.8 CPU-s, the two tracking
+cases (below). Cold starts took 3.44 us from the CTRL write at N = 12, 16 and 18 (bands 5, 3, 2,
+ICP 1, VCTRL at lock 0.372..0.400 V), and the same at both temperature ends of `model_ramp`
+(0.370..0.403 V). Across the band step the search kept band 3 up to a VCO 8.4 % fast and band 4
+from 11.3 %, with VCTRL at lock 0.304..0.400 V. The calibration picked ICP 1 or 2 over the
+phases on the slow case (4.68..5.35 MHz) and ICP 0 on the fast case (6.20 MHz). On the bent
+curves it picked ICP 0 with the lock at 0.31 V (6.67 MHz) and ICP 1 at 0.39 V (5.08 MHz). Short
+by 3 and 6 counts ended in lock, by 9 in cal_fail after 644 cycles. Band 7 over by 2 locked at
+0.315 V with the DAC at 64, over by 6 at 0.300 V with the DAC at 32 (6.10 MHz). The half step
+locked at 0.313 V (DAC 32, 5.15 MHz, 1038 cycles) and the full step at 0.316 V (DAC 0,
+5.17 MHz, 1070 cycles, 4.28 us). On k1_ff's tables at 125 C the bands leave no gap inside VL..VH
+at DAC 64, so band_gaps_ff_hot locked every N from 12 to 18 at 0.304..0.419 V with the DAC at 64
+(5.33..6.29 MHz), and no case now takes a DAC step that moves the lock across VPRE (the DAC's
+step from 32 to 0 is 5.2 % of f there, VL to VPRE 7.3 %), so the count at the other tap after a
+DAC step (GAIN_FAR) has no case on these tables.
 
-The planted fault `tests/faults/lol_per_window.patch` drops the carried sum from the lock
-detector, so each window is judged alone. With it the two loss-of-lock cases failed with no loss
-of lock (1.2 % is 0.77 counts a window, so no window is off by 2) and every other case passed:
-failures = 2 in 40.0 CPU-s (`signoff sim signoff/pennant.toml logic --corner tt` on a patched
-copy of the project). With the window check and its three cases the patch still applies, and
-the same two cases failed and no other (build/endstep/fault: the cases run by `pennant.cosim` on
-a patched copy of rtl/, 43.2 CPU-s). The [[fault]] entry `logic_lol_per_window` has signoff do
-the same in its own copy within the whole run, which was not run here.
+Loss of lock came 193 and 449 cycles after the pinning at 1.2 % and 0.5 %. Pinned 0.3 % fast and
+0.5 % slow after lock, the flag dropped after 385 and 449 cycles and never rose again in 200
+windows; pinned 0.5 % slow from the release, it never rose, and the acquisition's time-out gave
+cal_fail 1032 cycles after the release. LOCKWIN written to 32 while locked gave no loss of
+lock, and both NDIV writes were refused and the loop locked at the first N in 861 cycles. With
+the target beyond every band and the DAC, the sequencer failed after 644 cycles with band 0 and
+the DAC at 127 and held its outputs. With PDRST the counts were within 0.56 of the tap's and
+VCTRL within 0.001 mV of it; without, VCTRL was 3.27 mV off (the counts 1.58). The R14 case
+locked with the DAC at 96 in 1053 cycles, now on k1_ss's tables.
+
+The tracking cases fail on these tables. The oscillator's Kvco/f is 0.80 /V at tt where the
+first cut had 0.65, and N = 16 locks at 0.400 V, so the 8 % drift up moves VCTRL only to 0.308 V,
+inside the window, and the DAC never steps. The 8 % drift down carries VCTRL to 0.474 V, and
+the DAC steps from 64 to 110, but at the case's end VCTRL is still 1.5 mV over VH (0.4315 V)
+with VC_HI held, since one code is 0.14 % of f here and tracking steps once a dwell and hold-off
+(564 cycles). The same cases fail the same way on the RTL before this change (build/lg/old_new_tables).
+They stay in as they are.
+
+The six new cases of the lock rule and the register writes fail on the RTL before this change
+(main's rtl/ with these tables, cases run by `pennant.cosim`, build/lg/old_new_tables): the flag
+rose 19 and 21 times in the pinned cases and was read 80 times on the loop slipping from the
+release, the LOCKWIN write gave 184 reads of loss of lock, and both NDIV writes were taken.
+cal_fail_beyond_reach passes there too.
 
 ## Cold start and the ramp for the model bench
 
@@ -418,7 +429,7 @@ unknown_outputs = 0 (`signoff sim signoff/pennant.toml reset --corner tt`, RTL i
 
 The directed checks (`tests/reset/directed_tb.sv`) run the logic against a crude stand-in of
 the loop (eight bands in 10 % steps, Kvco/f set per case, the DAC +-10 %, FB on REF's edge once
-the loop is closed). They cover reset values, refused NDIV writes, manual mode, cold starts at
+the loop is closed, and the fast counter N/2 pulses a FB period then). They cover reset values, refused NDIV writes, manual mode, cold starts at
 N = 12..18 (band, DAC 64, ICP 3), ICP codes 5 and 2 at Kvco/f 0.48 and 0.72, a held VC_HI
 stepping the DAC once per hold-off, VC_LO, a broken VC_HI that never steps, loss of lock on a
 1.2 % and a 0.5 % slip, the acquisition time-out, the top end band reached only with DAC 127

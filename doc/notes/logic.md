@@ -114,3 +114,55 @@ three new cases on `model_ff_hot`, these tables typed in at 125 C: dac_half_step
 and band_gaps_ff_hot. All three fail on the earlier RTL (build/endstep/cases_old) and pass on the
 new one, and the bench gave failures = 0 (build/endstep/logic1). end_band_over_6 now locks with
 the DAC at 32 instead of 0, so its expected codes were changed to match.
+
+## Lock declared on a loop that slips 0.5 %
+The lock rule took four windows with every |e| <= 1 and the sum within one count. Over four
+windows of 64 a slip of 0.2 % moves FB by 0.51 Tref, which one FB count can't resolve, so a
+loop slipping 0.5 % passed now and then: pinned 0.5 % slow after lock at N = 16, the flag rose
+21 times in 200 windows, and pinned 0.3 % fast 19 times (review R19, R29). Drift tracking and
+the move to RUN both act on that flag. Fix: lock now also needs the last four of six good
+windows to pass as one gated count of the first divider cell (N/2 pulses a FB period), within
+(N/2 + 1)/4 counts, about a third of Tref; doc/logic.md has the rule and its resolution. Four
+separate counts would not do: the counter is read only while it stands still, and each gap can
+lose a pulse, at every gap on a slow slip. The cases pinned_0p3_no_relock, pinned_0p5_no_relock
+and slip_after_calibration fail on main's RTL (build/lg/old_new_tables) and pass on the new one
+(build/lg/logic1).
+
+## The first check failed on the pull-in at the release
+The first version started the gated count with the first window after the release. At N = 16
+and 18 it read 943 against 936 (seven pulses, 0.9 Tref): the detector pulls in up to one Tref
+of phase in the first few tens of cycles after the release, which the FB windows don't see. Lock
+then came a check later, at 3.96 us, and dac_full_step (4.15 us before) ran past 5 us, as did
+N = 16 in band_gaps_ff_hot through the acquisition's time-out (build/lg/try2, on the earlier
+typed-in tables). Fix: two good windows lead each check. Every cold start of the logic bench then
+locked on its first check, 861 cycles (3.44 us) after the CTRL write (build/lg/try3).
+
+## Register writes while the logic ran
+Window ends were compared for equality with LOCKWIN read live, and NDIV was taken in every
+state. LOCKWIN written from 64 to 32 at window timer 40 ran the timer past 32 to 255 and raised
+loss of lock on a locked loop, and NDIV written during the first fast count or the band search
+changed the count's target halfway. Fix: the lock detector latches each window's length at its
+start and ends it on reaching or passing it, and NDIV writes are refused (STATUS bit 4) from
+BIAS until the loop has locked or timed out. lockwin_write_locked, ndiv_write_fast_count and
+ndiv_write_search fail on main's RTL (184 reads of loss of lock, both NDIV writes taken;
+build/lg/old_new_tables) and pass on the new one (build/lg/logic1).
+
+## The plant's first cell counted 8 pulses a FB period
+`Plant.cell_rate` gave 8 first-cell pulses a FB period for N of 16 and up and 4 below, where a
+2/3 chain's first cell gives N/2 rounded down (func_fcnt judges the same). Nothing counted with
+HOLD2 low before the lock checks, so no figure moved. Fix: (N // 2) / N pulses a VCO cycle, with
+tests/test_plant.py's known answer at N = 18 changed from 8 to 9 pulses a period.
+
+## pump_in_preset on the measured preset
+With the preset's measured 160 Ohm x rscale the arm without PDRST moved the counts by only
+1.58 at most (k1_tt's tables), where the case asked for 2. The pump's current through the
+preset's resistance pulls VCTRL off the tap by I x R, about 3.7 mV at 23 uA, which a count
+shows only as about 1.5 counts. Fix: the case judges VCTRL's mean over each count against the
+tap: within 0.5 mV with PDRST (0.001 mV), at least 1 mV without (3.27 mV, build/lg/logic1).
+The counts with PDRST are still judged within 1.5 (0.56).
+
+## Tracking cases on the generated tables
+On k1_tt's tables both tracking cases fail, on this RTL and on main's: the 8 % drift up leaves
+VCTRL inside the window (0.400 to 0.308 V at Kvco/f 0.80 /V) so the DAC never steps, and the
+8 % drift down ends with VCTRL 1.5 mV over VH while the DAC is still stepping (64 to 110, one
+code 0.14 % of f, one step each 564 cycles). Open: the cases stay as they are and are listed.
