@@ -154,7 +154,7 @@ module lock_detect (
         fine_start   <= 1'b1;
         fine_last    <= gate_last;
         expected     <= expected_next;
-        tolerance    <= 3'((half_ratio + 4'd1) >> 2);
+        tolerance    <= 3'(({1'b0, half_ratio} + 5'd1) >> 2);
         fine_ready   <= 1'b0;
         counting     <= 1'b1;
       end
