@@ -418,6 +418,7 @@ the outputs as the simulator's bit strings, which halved the first version's 370
 | `make rtl-lint` | Verilator `--lint-only -Wall` (no waivers), Icarus `-g2012`, Yosys `read_slang; synth -top pennant_ctrl; check -assert` |
 | `signoff sim signoff/pennant.toml logic --corner tt` (`make logic`) | the logic bench (row `logic_bench`), above |
 | `build/venv/bin/python -m pytest tests/test_cosim.py tests/test_plant.py` | the harness (tests/logic/harness_checks.py) and the plant against known answers |
+| `build/venv/bin/python -m pytest tests/test_model_cases.py` | the case generator on small tables of its own, and that the committed cases say they are generated |
 | `make reset` | the reset bench (row `logic_reset`): `tests/reset/run_reset.py` with `tests/reset/reset_tb.sv` |
 | `build/venv/bin/python -m pytest tests/test_reset.py` | the reset test on the logic, on a module with an undriven output and an unreset flop (8 bits), on a broken source, a wrong top and a missing simulator; and the directed checks |
 

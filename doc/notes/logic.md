@@ -126,7 +126,11 @@ windows to pass as one gated count of the first divider cell (N/2 pulses a FB pe
 separate counts would not do: the counter is read only while it stands still, and each gap can
 lose a pulse, at every gap on a slow slip. The cases pinned_0p3_no_relock, pinned_0p5_no_relock
 and slip_after_calibration fail on main's RTL (build/lg/old_new_tables) and pass on the new one
-(build/lg/logic1).
+(build/lg/logic1). Loss of lock still runs on the FB rule alone, so lol_slow_slip keeps its
+figure: 449 cycles on both RTLs on the generated tables (build/lg/old_slip, build/lg/logic1),
+257 on both on the earlier typed-in ones (build/lg/try3). The price is two windows: the logic
+bench's cold starts went from 2.93 to 3.44 us, and the model bench's cold_start row at tt from
+2.948 to 3.46 us (build/lg/model_tt, R3 starts up to 4.23 us where the DAC takes its half step).
 
 ## The first check failed on the pull-in at the release
 The first version started the gated count with the first window after the release. At N = 16
