@@ -406,7 +406,14 @@ read every 64 cycles). `closedloop.run(tables, out, cold, ramp, ramp_cycles)` re
 figures, the ramp's record of FB errors and STATUS words as .npy files, and the CPU time.
 On `model_ramp` (`closedloop.run` with the full 2 x 250000 cycles, build/logic/ramp_full) every
 cold start locked at 2.948 us from rst_n, and the ramp held lock with the DAC at 64 and FB within
--0.46..-0.24 ps of REF; it took 87 CPU-s, 77 of them for the 500000 ramp cycles.
+-0.46..-0.24 ps of REF; it took 87 CPU-s, 77 of them for the 500000 ramp cycles. That was the
+lock rule of four windows. With the two lead windows and the gated count the model bench's row
+cold_start (`signoff sim signoff/pennant.toml model --corner C`, model on schematic block tables)
+gave 3.46 us at tt (build/lg/model_tt), 4.228 us at ss (build/lg/model_ss, where N = 12 and 16
+take the DAC's half step) and 3.716 us at ff (build/lg/model_ff), against 2.948, 3.716 and
+3.204 us with the earlier rule (build/model/k1_tt, k1_ss, k1_ff): two windows (0.51 us) more at
+every corner. Every R3 start locked, and the ramp rows were as before (0.0578, 0.066 and
+0.0184 % of Tref, no loss-of-lock flag).
 
 The harness costs about 150 us a REF cycle: it writes an input only when it changes and reads
 the outputs as the simulator's bit strings, which halved the first version's 370 us.

@@ -130,7 +130,9 @@ and slip_after_calibration fail on main's RTL (build/lg/old_new_tables) and pass
 figure: 449 cycles on both RTLs on the generated tables (build/lg/old_slip, build/lg/logic1),
 257 on both on the earlier typed-in ones (build/lg/try3). The price is two windows: the logic
 bench's cold starts went from 2.93 to 3.44 us, and the model bench's cold_start row at tt from
-2.948 to 3.46 us (build/lg/model_tt, R3 starts up to 4.23 us where the DAC takes its half step).
+2.948 to 3.46 us (build/lg/model_tt, R3 starts up to 4.23 us where the DAC takes its half step),
+at ss from 3.716 to 4.228 us (build/lg/model_ss) and at ff from 3.204 to 3.716 us
+(build/lg/model_ff). The model bench took 396, 325 and 442 CPU-s.
 
 ## The first check failed on the pull-in at the release
 The first version started the gated count with the first window after the release. At N = 16
