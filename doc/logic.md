@@ -397,6 +397,16 @@ rose 19 and 21 times in the pinned cases and was read 80 times on the loop slipp
 release, the LOCKWIN write gave 184 reads of loss of lock, and both NDIV writes were taken.
 cal_fail_beyond_reach passes there too.
 
+The planted fault `tests/faults/lol_per_window.patch` drops the carried sum from the lock
+detector, so each window is judged alone. On a patched copy of the project
+(`signoff sim signoff/pennant.toml logic --corner tt` in it, build/lg/faultproj/build/fault) the
+bench gave failures = 6 in 56.7 CPU-s: lol_pinned_1p2, lol_slow_slip, pinned_0p3_no_relock and
+pinned_0p5_no_relock held lock through the slip (1.2 % is 0.77 counts a window, so no window is
+off by 2), and the two tracking cases failed as they do without the fault. Since those two fail
+either way, the row logic_bench alone no longer tells the fault apart; the four loss-of-lock
+cases do. The [[fault]] entry `logic_lol_per_window` has signoff do the same in its own copy
+within the whole run, which was not run here.
+
 ## Cold start and the ramp for the model bench
 
 `pennant/closedloop.py` holds the model bench's two cocotb tests: cold starts (power-up to the
