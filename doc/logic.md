@@ -57,11 +57,13 @@ counter runs the lock checks below with HOLD2 low.
 Writing 1s to STATUS clears bits 1 and 4 where written; a new event in the same cycle wins.
 Writes to BAND, DAC and ICP outside manual mode are ignored, and NDIV is refused (with bit 4
 set) from BIAS until the loop has locked or the acquisition has timed out, so that the host
-can't disturb a calibration. Before this rule a write of 20 over 18 during a fast count made
-that window 160 cycles long and wrapped the counter, and a write during the band search ended
-in cal_fail with the DAC at 127. To change N the host writes NDIV in IDLE, RUN, FAIL or MANUAL
-and then restarts (CTRL bit 3). The windows of the lock detector and the fast counts take their
-lengths when they start, so a LOCKWIN write while locked lands at the next window. Busy (bit 3) is high from BIAS until the lock flag or cal_fail. Tracking active
+can't disturb a calibration. Before this rule NDIV written from 18 to 20 during a fast count
+and from 12 to 18 during the band search were both taken halfway through the calibration
+(cases ndiv_write_fast_count and ndiv_write_search on the earlier RTL, build/lg/old_new_tables).
+To change N the host writes NDIV in IDLE, RUN, FAIL or MANUAL and then restarts (CTRL bit 3).
+The windows of the lock detector and the fast counts take their lengths when they start, so a
+LOCKWIN write while locked lands at the next window. Busy (bit 3) is high from BIAS until the
+lock flag or cal_fail. Tracking active
 (bit 6) means that tracking is enabled and the loop is locked in RUN.
 
 ## States
@@ -226,7 +228,7 @@ fast count of W = 4 x LOCKWIN - 10 cycles; the other 10 cycles clear, arm and re
 Lock is declared at the end of the fourth window when all four were good and the count is
 within t of (N/2) x W, modulo the counter's 1024:
 
-| N | N/2 | t (counts) | phase moved that passes (Tref) | 0.2 % over W = 246 (counts) |
+| N | N/2 | t (counts) | largest phase move that can pass (Tref) | 0.2 % over W = 246 (counts) |
 |---|---|---|---|---|
 | 12, 13 | 6 | 1 | under 0.33 | 2.95 |
 | 14, 15 | 7 | 2 | under 0.43 | 3.44 |
@@ -244,7 +246,7 @@ slow slip can lose one at every gap.
 Locked, the fast counter stops (CNTEN 0, CNTCLR 1) and only the FB rule watches, so a steady
 0.5 % slip still shows as locked for up to about 450 cycles before loss of lock, but the flag
 can't rise again while it slips. Below LOCKWIN 64 the gate is shorter and the smallest slip
-that fails grows as 1/W (0.4 % at LOCKWIN 32). Above LOCKWIN 170, six windows no longer fit the
+that surely fails grows as 1/W (about 0.3 % at LOCKWIN 32). Above LOCKWIN 170, six windows no longer fit the
 1024-cycle acquisition time-out.
 
 ## Drift tracking
