@@ -357,9 +357,9 @@ the DAC's steps) derive their scale from the tables rather than from a typed-in 
 | tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts 8 % up (down) over 80 us: the DAC steps against it, VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
 | slow_n18_dac_low | slow tables, N = 18, DAC gain 11 % low (R14): must lock |
 
-Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/lg/logic1`, RTL in
+Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/lg/logic2`, RTL in
 Icarus 13 around the model on the tables of build/model/k1_tt, k1_ss and k1_ff, so every figure
-here is a model figure on schematic block tables): failures = 2 in 51.8 CPU-s, the two tracking
+here is a model figure on schematic block tables): failures = 2 in 48.8 CPU-s, the two tracking
 cases (below). Cold starts took 3.44 us from the CTRL write at N = 12, 16 and 18 (bands 5, 3, 2,
 ICP 1, VCTRL at lock 0.372..0.400 V), and the same at both temperature ends of `model_ramp`
 (0.370..0.403 V). Across the band step the search kept band 3 up to a VCO 8.4 % fast and band 4
