@@ -319,21 +319,32 @@ async def end_band_over_6(dut):
 
 
 # ---- the DAC's steps at ff and 125 C ------------------------------------------------------------
-def over_at_vl(table, n, low_code, high_code):
-    """The scale that puts N x fref half-way (in log) between band 7's f at VL with the DAC at
-    low_code and at high_code: the far count at VL misses at high_code and passes at low_code."""
+def over_at_vl(table, n, low_code, high_code, share=0.5):
+    """The scale that puts N x fref `share` of the way (in log) from band 7's f at VL with the DAC
+    at low_code to its f with high_code: the far count at VL misses at high_code and passes at
+    low_code."""
     temp, vl = table.temps_c[0], table.tap(1)
     low, _ = table.vco(7, low_code, vl, temp)
     high, _ = table.vco(7, high_code, vl, temp)
-    return n * table.fref_hz / math.sqrt(low * high)
+    return n * table.fref_hz / (low ** (1 - share) * high ** share)
 
 
-async def dac_step(dut, test, codes, n, expected_taps, expected_dac):
-    """ff_hot tables scaled so that band 7 at VL lies over the target at the higher of `codes`
-    and under it at the lower, at N = n: lock inside VL..VH with the far counts at
-    `expected_taps`, the DAC at `expected_dac` and 4..7 MHz at the lock point."""
-    table = tables("ff_hot")
-    scale = over_at_vl(table, n, *codes)
+FIRST_CUT_DAC_END = 0.823  # f at code 0 over code 64 at ff and 125 C (build/gaincal/ff1)
+
+
+def wider_dac(table, end=FIRST_CUT_DAC_END):
+    """The tables with every DAC ratio raised to the power that puts code 0 at `end`."""
+    power = math.log(end) / math.log(table.dac_ratio[0][0])
+    values = table.to_dict()
+    values["dac_ratio"] = [[ratio ** power for ratio in row] for row in table.dac_ratio]
+    return model.Tables.from_dict(values)
+
+
+async def dac_step(dut, test, table, codes, n, expected_taps, expected_dac, share=0.5):
+    """`table` scaled so that band 7 at VL lies over the target at the higher of `codes` and
+    under it at the lower, at N = n: lock inside VL..VH with the far counts at `expected_taps`,
+    the DAC at `expected_dac` and 4..7 MHz at the lock point."""
+    scale = over_at_vl(table, n, *codes, share)
     table = table.scaled(scale)
     temp = table.temps_c[0]
     plant = Plant(table)
@@ -351,14 +362,16 @@ async def dac_step(dut, test, codes, n, expected_taps, expected_dac):
 async def dac_half_step(dut):
     """Band 7 at ff and 125 C over the target at VL with DAC 64 and under it with 32 (N = 12): the
     half step is enough, and the lock stays below VPRE."""
-    await dac_step(dut, "dac_half_step", (32, 64), 12, [1, 1], 32)
+    await dac_step(dut, "dac_half_step", tables("ff_hot"), (32, 64), 12, [1, 1], 32)
 
 
 @cocotb.test()
 async def dac_full_step(dut):
-    """Band 7 over the target at VL with DAC 32 and under it with 0: the DAC steps to its end and
-    the loop locks between VL and VPRE, where the last far count was taken."""
-    await dac_step(dut, "dac_full_step", (0, 32), 12, [1, 1, 1], 0)
+    """Band 7 over the target at VL with DAC 32 and under it with 0, on a DAC as wide as the
+    first cut's at ff and 125 C: the step from 32 to 0 (10 % of f) moves the lock above VPRE, so
+    the gain is counted again at VH. The model bench's DAC at ff steps 32 to 0 by 5 %, less than
+    VL to VPRE, and can't take this path."""
+    await dac_step(dut, "dac_full_step", wider_dac(tables("ff_hot")), (0, 32), 12, [1, 1, 1, 2], 0, share=0.8)
 
 
 @cocotb.test()

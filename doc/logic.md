@@ -286,7 +286,7 @@ fast counts (192 cycles), and three when it moves the lock across VPRE; the step
 one more. The acquisition and the lead windows overlap when the loop starts near its lock point,
 as every case of the logic bench does: there the lock flag came 387 cycles after the release
 (861 cycles, 3.44 us, from the CTRL write), and the case dac_full_step, which takes both DAC
-steps, reached it after 1070 cycles (4.28 us). The total in the table adds the worst of each
+steps and the count at the other tap, reached it after 1166 cycles (4.66 us). The total in the table adds the worst of each
 step and is not met by a loop that needs all of the acquisition's 375 cycles before its lead
 windows; a failed check adds four windows more. The model bench measures the cold start with
 the loop's own acquisition (row cold_start).
@@ -341,7 +341,7 @@ the DAC's steps) derive their scale from the tables rather than from a typed-in 
 | end_band_short_3, _6, _9 | band 0 short of the target at VPRE by 3, 6 and 9 of 64 counts at N = 18 (R4): lock (a true one) or cal_fail with the loop held preset, within 5 us |
 | end_band_over_2, _6 | band 7 over the target at VPRE by 2 and 6 of 64 counts at N = 12: lock, with the far counts at VL (DAC 64) and at VL, VL (DAC 32), and 4..7 MHz at the lock point |
 | dac_half_step | `model_ff_hot` scaled so that N = 12 lies between band 7's f at VL with DAC 32 and 64: misses at VL with DAC 64 and passes with 32; lock inside VL..VH, 4..7 MHz |
-| dac_full_step | scaled between DAC 0 and 32 the same way: misses at VL with DAC 64 and 32, passes with 0; lock inside VL..VH, 4..7 MHz |
+| dac_full_step | the DAC's ratios widened to put code 0 at 0.823 of code 64 (the first cut's at ff and 125 C, build/gaincal/ff1), scaled 0.8 of the way from DAC 0 to 32: misses at VL with DAC 64 and 32, passes with 0, counted again at VH; lock inside VL..VH, 4..7 MHz |
 | band_gaps_ff_hot | `model_ff_hot`, N = 12..18: every lock inside VL..VH with 4..7 MHz |
 | lol_pinned_1p2, lol_slow_slip | after lock the oscillator is pinned 1.2 % and 0.5 % slow (R4, S2): loss of lock within 8 and 16 windows |
 | pinned_0p3_no_relock, pinned_0p5_no_relock | after lock at N = 16 the oscillator is pinned 0.3 % fast and 0.5 % slow for 200 windows (R19, R29): lock drops and the flag never rises again (STATUS read every 16 cycles) |
@@ -357,9 +357,9 @@ the DAC's steps) derive their scale from the tables rather than from a typed-in 
 | tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts 8 % up (down) over 80 us: the DAC steps against it, VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
 | slow_n18_dac_low | slow tables, N = 18, DAC gain 11 % low (R14): must lock |
 
-Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/lg/logic2`, RTL in
+Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/lg/logic3`, RTL in
 Icarus 13 around the model on the tables of build/model/k1_tt, k1_ss and k1_ff, so every figure
-here is a model figure on schematic block tables): failures = 2 in 48.8 CPU-s, the two tracking
+here is a model figure on schematic block tables): failures = 2 in 51.1 CPU-s, the two tracking
 cases (below). Cold starts took 3.44 us from the CTRL write at N = 12, 16 and 18 (bands 5, 3, 2,
 ICP 1, VCTRL at lock 0.372..0.400 V), and the same at both temperature ends of `model_ramp`
 (0.370..0.403 V). Across the band step the search kept band 3 up to a VCO 8.4 % fast and band 4
@@ -368,12 +368,13 @@ phases on the slow case (4.68..5.35 MHz) and ICP 0 on the fast case (6.20 MHz). 
 curves it picked ICP 0 with the lock at 0.31 V (6.67 MHz) and ICP 1 at 0.39 V (5.08 MHz). Short
 by 3 and 6 counts ended in lock, by 9 in cal_fail after 644 cycles. Band 7 over by 2 locked at
 0.315 V with the DAC at 64, over by 6 at 0.300 V with the DAC at 32 (6.10 MHz). The half step
-locked at 0.313 V (DAC 32, 5.15 MHz, 1038 cycles) and the full step at 0.316 V (DAC 0,
-5.17 MHz, 1070 cycles, 4.28 us). On k1_ff's tables at 125 C the bands leave no gap inside VL..VH
-at DAC 64, so band_gaps_ff_hot locked every N from 12 to 18 at 0.304..0.419 V with the DAC at 64
-(5.33..6.29 MHz), and no case now takes a DAC step that moves the lock across VPRE (the DAC's
-step from 32 to 0 is 5.2 % of f there, VL to VPRE 7.3 %), so the count at the other tap after a
-DAC step (GAIN_FAR) has no case on these tables.
+locked at 0.313 V (DAC 32, 5.15 MHz, 1038 cycles) and the full step at 0.381 V, above VPRE
+after the count at VH (DAC 0, 5.72 MHz, 1166 cycles, 4.66 us, the longest start in the bench).
+k1_ff's own DAC steps from 32 to 0 by 5.2 % of f at 125 C, less than VL to VPRE (7.3 %), so no
+DAC step on these tables moves the lock across VPRE; the full-step case widens the DAC to the
+first cut's span for that reason. On k1_ff's tables at 125 C the bands leave no gap inside
+VL..VH at DAC 64, so band_gaps_ff_hot locked every N from 12 to 18 at 0.304..0.419 V with the
+DAC at 64 (5.33..6.29 MHz).
 
 Loss of lock came 193 and 449 cycles after the pinning at 1.2 % and 0.5 %. Pinned 0.3 % fast and
 0.5 % slow after lock, the flag dropped after 385 and 449 cycles and never rose again in 200

@@ -126,8 +126,8 @@ windows to pass as one gated count of the first divider cell (N/2 pulses a FB pe
 separate counts would not do: the counter is read only while it stands still, and each gap can
 lose a pulse, at every gap on a slow slip. The cases pinned_0p3_no_relock, pinned_0p5_no_relock
 and slip_after_calibration fail on main's RTL (build/lg/old_new_tables) and pass on the new one
-(build/lg/logic2). Loss of lock still runs on the FB rule alone, so lol_slow_slip keeps its
-figure: 449 cycles on both RTLs on the generated tables (build/lg/old_slip, build/lg/logic2),
+(build/lg/logic3). Loss of lock still runs on the FB rule alone, so lol_slow_slip keeps its
+figure: 449 cycles on both RTLs on the generated tables (build/lg/old_slip, build/lg/logic3),
 257 on both on the earlier typed-in ones (build/lg/try3). The price is two windows: the logic
 bench's cold starts went from 2.93 to 3.44 us, and the model bench's cold_start row at tt from
 2.948 to 3.46 us (build/lg/model_tt, R3 starts up to 4.23 us where the DAC takes its half step),
@@ -151,7 +151,7 @@ changed the count's target halfway. Fix: the lock detector latches each window's
 start and ends it on reaching or passing it, and NDIV writes are refused (STATUS bit 4) from
 BIAS until the loop has locked or timed out. lockwin_write_locked, ndiv_write_fast_count and
 ndiv_write_search fail on main's RTL (184 reads of loss of lock, both NDIV writes taken;
-build/lg/old_new_tables) and pass on the new one (build/lg/logic2).
+build/lg/old_new_tables) and pass on the new one (build/lg/logic3).
 
 ## The plant's first cell counted 8 pulses a FB period
 `Plant.cell_rate` gave 8 first-cell pulses a FB period for N of 16 and up and 4 below, where a
@@ -164,7 +164,7 @@ With the preset's measured 160 Ohm x rscale the arm without PDRST moved the coun
 1.58 at most (k1_tt's tables), where the case asked for 2. The pump's current through the
 preset's resistance pulls VCTRL off the tap by I x R, about 3.7 mV at 23 uA, which a count
 shows only as about 1.5 counts. Fix: the case judges VCTRL's mean over each count against the
-tap: within 0.5 mV with PDRST (0.001 mV), at least 1 mV without (3.27 mV, build/lg/logic2).
+tap: within 0.5 mV with PDRST (0.001 mV), at least 1 mV without (3.27 mV, build/lg/logic3).
 The counts with PDRST are still judged within 1.5 (0.56).
 
 ## Tracking cases on the generated tables
@@ -172,3 +172,13 @@ On k1_tt's tables both tracking cases fail, on this RTL and on main's: the 8 % d
 VCTRL inside the window (0.400 to 0.308 V at Kvco/f 0.80 /V) so the DAC never steps, and the
 8 % drift down ends with VCTRL 1.5 mV over VH while the DAC is still stepping (64 to 110, one
 code 0.14 % of f, one step each 564 cycles). Open: the cases stay as they are and are listed.
+
+## No DAC step crosses VPRE on the generated tables
+The DAC cases were scaled for build/gaincal/ff1's tables, on which band 7 at N = 12 missed at
+VL. On k1_ff's tables at 125 C it passes at DAC 64, so both cases now take their scale from the
+tables (the target placed between band 7's f at VL with the two DAC codes). k1_ff's DAC steps
+from 32 to 0 by 5.2 % of f, less than VL to VPRE (7.3 %), so no step moves the lock across VPRE
+and the count at the other tap after a DAC step (GAIN_FAR) lost its case. Fix: dac_full_step
+widens the DAC to the first cut's span at ff and 125 C (code 0 at 0.823 of code 64) and keeps
+its four far counts (VL, VL, VL, VH); it locked at 0.381 V with the DAC at 0 in 1166 cycles
+(4.66 us, build/lg/logic3).
