@@ -403,7 +403,7 @@ cal_fail_beyond_reach passes there too.
 The planted fault `tests/faults/lol_per_window.patch` drops the carried sum from the lock
 detector, so each window is judged alone. On a patched copy of the project
 (`signoff sim signoff/pennant.toml logic --corner tt` in it, build/lg/faultproj/build/fault) the
-bench gave failures = 6 in 56.7 CPU-s: lol_pinned_1p2, lol_slow_slip, pinned_0p3_no_relock and
+bench gave failures = 6 in 54.7 CPU-s: lol_pinned_1p2, lol_slow_slip, pinned_0p3_no_relock and
 pinned_0p5_no_relock held lock through the slip (1.2 % is 0.77 counts a window, so no window is
 off by 2), and the two tracking cases failed as they do without the fault. Since those two fail
 either way, the row logic_bench alone no longer tells the fault apart; the four loss-of-lock
