@@ -46,9 +46,9 @@ def test_error_is_positive_when_fb_lags(tables, offset):
     assert plant.errors[1] == pytest.approx(2 * first, abs=1e-15)
 
 
-@pytest.mark.parametrize("hold2, expected", [(1, 512), (0, 4e9 * 8 / 18 * 64 * TREF)])
+@pytest.mark.parametrize("hold2, expected", [(1, 512), (0, 4e9 * 9 / 18 * 64 * TREF)])
 def test_fast_count_of_the_first_cell(tables, hold2, expected):
-    """4 GHz over 64 REF cycles at N = 18: f/2 held at /2, else 8 first-cell pulses a FB period."""
+    """4 GHz over 64 REF cycles at N = 18: f/2 held at /2, else 9 (N/2) first-cell pulses a FB period."""
     plant = Plant(tables)
     plant.pin_hz = 4e9
     settle = Controls(**PRESET | {"n": 18, "hold2": hold2, "cntclr": 1, "cnten": 0})
@@ -67,6 +67,7 @@ def test_fast_count_of_the_first_cell(tables, hold2, expected):
 def test_detector_reset_keeps_vctrl_at_the_tap(tables):
     """FB 4 % slow during the preset: VCTRL stays on VPRE only while PDRST holds the detector."""
     offsets = {}
+    tables = model.Tables.from_dict(tables.to_dict() | {"preset_ohm": 700.0})  # a fixed preset, not the case's
     for honoured in (True, False):
         plant = Plant(tables, pdrst_honoured=honoured)
         plant.pin_hz = 16 * FREF * 0.96

@@ -319,14 +319,37 @@ async def end_band_over_6(dut):
 
 
 # ---- the DAC's steps at ff and 125 C ------------------------------------------------------------
-async def dac_step(dut, test, scale, n, expected_taps, expected_dac):
-    """ff_hot tables scaled by `scale`, at N = n: lock inside VL..VH with the far counts at
-    `expected_taps`, the DAC at `expected_dac` and 4..7 MHz at the lock point."""
-    table = tables("ff_hot")
-    table = table.scaled(scale) if scale != 1.0 else table
+def over_at_vl(table, n, low_code, high_code, share=0.5):
+    """The scale that puts N x fref `share` of the way (in log) from band 7's f at VL with the DAC
+    at low_code to its f with high_code: the far count at VL misses at high_code and passes at
+    low_code."""
+    temp, vl = table.temps_c[0], table.tap(1)
+    low, _ = table.vco(7, low_code, vl, temp)
+    high, _ = table.vco(7, high_code, vl, temp)
+    return n * table.fref_hz / (low ** (1 - share) * high ** share)
+
+
+FIRST_CUT_DAC_END = 0.823  # f at code 0 over code 64 at ff and 125 C (build/gaincal/ff1)
+
+
+def wider_dac(table, end=FIRST_CUT_DAC_END):
+    """The tables with every DAC ratio raised to the power that puts code 0 at `end`."""
+    power = math.log(end) / math.log(table.dac_ratio[0][0])
+    values = table.to_dict()
+    values["dac_ratio"] = [[ratio ** power for ratio in row] for row in table.dac_ratio]
+    return model.Tables.from_dict(values)
+
+
+async def dac_step(dut, test, table, codes, n, expected_taps, expected_dac, share=0.5):
+    """`table` scaled so that band 7 at VL lies over the target at the higher of `codes` and
+    under it at the lower, at N = n: lock inside VL..VH with the far counts at `expected_taps`,
+    the DAC at `expected_dac` and 4..7 MHz at the lock point."""
+    scale = over_at_vl(table, n, *codes, share)
+    table = table.scaled(scale)
     temp = table.temps_c[0]
     plant = Plant(table)
     bench = await enable(dut, plant, test, n)
+    bench.figure("scale", round(scale, 4))
     bw, vlock, taps, misses = await stepped_lock(bench, plant, table, n, temp, expected_taps, expected_dac)
     if not table.tap(1) <= vlock <= table.tap(2):
         misses.append(f"lock at {vlock:.3f} V, outside VL..VH")
@@ -337,16 +360,18 @@ async def dac_step(dut, test, scale, n, expected_taps, expected_dac):
 
 @cocotb.test()
 async def dac_half_step(dut):
-    """Band 7 at ff and 125 C over the target at VL (N = 12): DAC 32 is enough, and the lock stays
-    below VPRE. The whole step to 0 would put it at 0.57 V, beyond VH."""
-    await dac_step(dut, "dac_half_step", 1.0, 12, [1, 1], 32)
+    """Band 7 at ff and 125 C over the target at VL with DAC 64 and under it with 32 (N = 12): the
+    half step is enough, and the lock stays below VPRE."""
+    await dac_step(dut, "dac_half_step", tables("ff_hot"), (32, 64), 12, [1, 1], 32)
 
 
 @cocotb.test()
 async def dac_full_step(dut):
-    """The same VCO 7 % faster: band 7 is still over the target at VL with DAC 32, and DAC 0 moves
-    the lock above VPRE, so the gain is counted again at VH."""
-    await dac_step(dut, "dac_full_step", 1.07, 12, [1, 1, 1, 2], 0)
+    """Band 7 over the target at VL with DAC 32 and under it with 0, on a DAC as wide as the
+    first cut's at ff and 125 C: the step from 32 to 0 (10 % of f) moves the lock above VPRE, so
+    the gain is counted again at VH. The model bench's DAC at ff steps 32 to 0 by 5 %, less than
+    VL to VPRE, and can't take this path."""
+    await dac_step(dut, "dac_full_step", wider_dac(tables("ff_hot")), (0, 32), 12, [1, 1, 1, 2], 0, share=0.8)
 
 
 @cocotb.test()
@@ -397,6 +422,68 @@ async def lol_pinned_1p2(dut):
 @cocotb.test()
 async def lol_slow_slip(dut):
     await pinned(dut, "lol_slow_slip", -0.005, 16)
+
+
+async def watch_lock(bench, cycles, every=16):
+    """STATUS every `every` cycles for `cycles`: (times the lock flag rose, reads with loss of lock,
+    cycles to the first read without lock or None)."""
+    rises, lol_reads, dropped_at = 0, 0, None
+    locked = bool(bench.status & LOCK)
+    start = bench.count
+    for _ in range(cycles // every):
+        status = await bench.read_status()
+        if status & LOCK and not locked:
+            rises += 1
+        if not status & LOCK and dropped_at is None:
+            dropped_at = bench.count - start
+        lol_reads += bool(status & LOL)
+        locked = bool(status & LOCK)
+        await bench.cycles(every - 1)
+    return rises, lol_reads, dropped_at
+
+
+async def pinned_no_relock(dut, test, offset, windows=200):
+    """After lock at N = 16 the oscillator is pinned `offset` off the target for `windows`
+    windows: lock drops and the flag never rises again."""
+    bench, taken = await cold_start(dut, test)
+    assert taken is not None and bench.status & LOCK, "no lock before the pinning"
+    bench.plant.pin_hz = 16 * bench.plant.tables.fref_hz * (1 + offset)
+    rises, _, dropped_at = await watch_lock(bench, windows * 64)
+    bench.figure("lock_rises", rises)
+    bench.figure("cycles_to_drop", -1 if dropped_at is None else dropped_at)
+    assert dropped_at is not None, f"lock held through {windows} windows of a {offset * 100:+.1f} % error"
+    assert rises == 0, f"the lock flag rose {rises} times on a {offset * 100:+.1f} % slip"
+
+
+@cocotb.test()
+async def pinned_0p3_no_relock(dut):
+    await pinned_no_relock(dut, "pinned_0p3_no_relock", +0.003)
+
+
+@cocotb.test()
+async def pinned_0p5_no_relock(dut):
+    await pinned_no_relock(dut, "pinned_0p5_no_relock", -0.005)
+
+
+@cocotb.test()
+async def slip_after_calibration(dut):
+    """The oscillator pinned 0.5 % slow from the release at N = 16: no lock flag, and the
+    acquisition's time-out ends in cal_fail."""
+    plant = Plant(tables("nominal"))
+    bench = await enable(dut, plant, "slip_after_calibration")
+    taken = await bench.until(lambda b: b.controls.pdrst == 0 or b.status & CAL_FAIL, 1000)
+    assert taken is not None and not bench.status & CAL_FAIL, "no release"
+    plant.pin_hz = 16 * plant.tables.fref_hz * (1 - 0.005)
+    rises, seen = 0, 0
+    while not bench.status & CAL_FAIL and seen < 1200:
+        status = await bench.read_status()
+        rises += bool(status & LOCK)
+        await bench.cycles(7)
+        seen += 8
+    bench.figure("lock_reads", rises)
+    bench.figure("cycles_to_cal_fail", seen if bench.status & CAL_FAIL else -1)
+    assert rises == 0, f"lock read {rises} times on a loop slipping 0.5 %"
+    assert bench.status & CAL_FAIL, "no cal_fail after the acquisition's time-out"
 
 
 # ---- R7: FB on REF's edge ---------------------------------------------------------------------
@@ -471,6 +558,103 @@ async def registers(dut):
     assert not misses, "; ".join(misses)
 
 
+# ---- R20: register writes while the logic runs --------------------------------------------------
+async def wait_for(bench, condition, limit):
+    """REF cycles until condition(dut) holds just after an edge; then the port can be driven."""
+    from cocotb.triggers import ReadOnly, RisingEdge, Timer
+
+    for taken in range(limit):
+        await RisingEdge(bench.dut.clk)
+        await ReadOnly()
+        if condition(bench.dut):
+            await Timer(1, unit="step")
+            return taken
+    raise AssertionError(f"the condition never held in {limit} cycles")
+
+
+@cocotb.test()
+async def lockwin_write_locked(dut):
+    """LOCKWIN 64 to 32 while locked with the window timer at 40: lock held, no loss of lock."""
+    bench, taken = await cold_start(dut, "lockwin_write_locked")
+    assert taken is not None and bench.status & LOCK, "no lock before the write"
+    await wait_for(bench, lambda d: int(d.lock_detect.timer.value) == 40, 200)
+    await bench.write(LOCKWIN, 32)
+    rises, lol_reads, dropped_at = await watch_lock(bench, 100 * 32)
+    good, worst = await true_lock(bench)
+    bench.figure("lol_reads", lol_reads)
+    bench.figure("err_pct", round(worst * 100, 3))
+    assert dropped_at is None and lol_reads == 0, f"lock dropped after {dropped_at} cycles, {lol_reads} reads of loss of lock"
+    assert good, f"the plant's error reaches {worst * 100:.1f} % of Tref"
+
+
+async def ndiv_refused(bench, n_before, n_written):
+    """The write is refused with its status bit, and the loop locks at the first N."""
+    await bench.write(NDIV, n_written)
+    misses = []
+    if await bench.read(NDIV) != n_before:
+        misses.append(f"NDIV took {n_written} during the calibration")
+    if not await bench.read_status() & NDIV_REFUSED:
+        misses.append("no refusal flag")
+    taken = await lock_or_fail(bench, int(COLD_START_S / bench.tref))
+    bench.figure("cycles", -1 if taken is None else taken)
+    bench.figure("dac", bench.controls.dac)
+    if taken is None or not bench.status & LOCK:
+        misses.append("no lock")
+    else:
+        good, worst = await true_lock(bench)
+        if not good or bench.controls.n != n_before:
+            misses.append(f"N = {bench.controls.n}, error {worst * 100:.1f} % of Tref after the flag")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def ndiv_write_fast_count(dut):
+    """NDIV 18 to 20 during the first fast count, its timer at 40."""
+    bench = await enable(dut, Plant(tables("nominal")), "ndiv_write_fast_count", 18)
+    await wait_for(bench, lambda d: int(d.fine_count.phase.value) == 3 and int(d.fine_count.timer.value) == 40, 1000)
+    await ndiv_refused(bench, 18, 20)
+
+
+@cocotb.test()
+async def ndiv_write_search(dut):
+    """NDIV 12 to 18 during the band search."""
+    bench = await enable(dut, Plant(tables("nominal")), "ndiv_write_search", 12)
+    await wait_for(bench, lambda d: int(d.state.value) == 3, 200)
+    await bench.cycles(20)
+    await ndiv_refused(bench, 12, 18)
+
+
+# ---- R21: a target beyond every band and the DAC's reach ------------------------------------------
+@cocotb.test()
+async def cal_fail_beyond_reach(dut):
+    """Band 0 with the DAC at 127 and VCTRL at VDD 10 % short of the target at N = 18: cal_fail
+    within 5 us, then the loop held at VPRE with the detector reset, for 1000 cycles."""
+    table = tables("nominal")
+    temp = table.temps_c[0]
+    top, _ = table.vco(0, 127, table.vdd_v, temp)
+    plant = Plant(table.scaled(0.9 * 18 * table.fref_hz / top))
+    bench = await enable(dut, plant, "cal_fail_beyond_reach", 18)
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    assert taken is not None, f"neither lock nor cal_fail within {COLD_START_S * 1e6} us"
+    bench.figure("cycles", taken)
+    bench.figure("band", bench.controls.band)
+    bench.figure("dac", bench.controls.dac)
+    assert bench.status & CAL_FAIL and not bench.status & LOCK, f"STATUS {bench.status:#04x}"
+    misses = []
+    for _ in range(20):
+        await bench.cycles(49)
+        state = await bench.read(STATE)
+        c = bench.controls
+        held = (c.en, c.preset, c.pdrst, c.psel, c.hold2, state)
+        if held != (1, 1, 1, 0, 0, 12):
+            misses.append(f"EN, PRESET, PDRST, PSEL, HOLD2, STATE = {held}")
+            break
+    status = await bench.read_status()
+    if status & (LOCK | CAL_FAIL) != CAL_FAIL:
+        misses.append(f"STATUS {status:#04x} after the hold")
+    assert not misses, "; ".join(misses)
+
+
 # ---- restart from lock -------------------------------------------------------------------------
 @cocotb.test()
 async def restart_from_lock(dut):
@@ -495,27 +679,40 @@ async def count_errors(dut, test, honoured):
     plant = Plant(tables("nominal"), pdrst_honoured=honoured)
     bench = await enable(dut, plant, test)
     await bench.until(lambda b: b.controls.pdrst == 0 or b.status & CAL_FAIL, 800, every=8)
-    errors = []
+    errors, offsets = [], []
     for window in plant.windows:
+        if not window.hold2:
+            continue
         tap = plant.tables.tap(window.psel)
         errors.append(window.count - plant.ideal_count(window, tap))
-    return bench, errors
+        offsets.append(window.vctrl - tap)
+    return bench, errors, offsets
 
 
 @cocotb.test()
 async def pump_in_preset(dut):
-    """Counts against VCTRL held at the tap: within a count with PDRST honoured; the pump running
-    during the preset (the detector not held reset) shows the error that PDRST prevents."""
-    bench, right = await count_errors(dut, "pump_in_preset", True)
+    """Counts against VCTRL held at the tap: within 1.5 counts, and VCTRL within 0.5 mV of the tap,
+    with PDRST honoured. With the detector not held, the pump's current through the preset's
+    resistance pulls VCTRL off the tap (3.7 mV at 23 uA and 160 Ohm): at least 1 mV in some count.
+    A count moves less than that shows, about 0.4 count a mV at Kvco/f 0.8 /V and 512 counts."""
+    bench, right, right_v = await count_errors(dut, "pump_in_preset", True)
     icp_right = bench.controls.icp
-    bench, wrong = await count_errors(dut, "pump_in_preset", False)
+    bench, wrong, wrong_v = await count_errors(dut, "pump_in_preset", False)
     assert right and wrong, "no count windows"
+    bench.figure("vctrl_off_mv_pdrst", round(max(abs(v) for v in right_v) * 1e3, 3))
+    bench.figure("vctrl_off_mv_no_pdrst", round(max(abs(v) for v in wrong_v) * 1e3, 3))
     bench.figure("count_err_pdrst", round(max(abs(e) for e in right), 2))
     bench.figure("count_err_no_pdrst", round(max(abs(e) for e in wrong), 2))
     bench.figure("icp_pdrst", icp_right)
     bench.figure("icp_no_pdrst", bench.controls.icp)
-    assert max(abs(e) for e in right) <= 1.5, f"counts off by up to {max(abs(e) for e in right):.1f} with PDRST"
-    assert max(abs(e) for e in wrong) >= 2, "the pump during the preset moved no count: the case shows nothing"
+    misses = []
+    if max(abs(e) for e in right) > 1.5:
+        misses.append(f"counts off by up to {max(abs(e) for e in right):.1f} with PDRST")
+    if max(abs(v) for v in right_v) > 0.5e-3:
+        misses.append(f"VCTRL up to {max(abs(v) for v in right_v) * 1e3:.2f} mV off the tap with PDRST")
+    if max(abs(v) for v in wrong_v) < 1e-3:
+        misses.append("the pump during the preset moved VCTRL less than 1 mV: the case shows nothing")
+    assert not misses, "; ".join(misses)
 
 
 # ---- drift tracking ---------------------------------------------------------------------------

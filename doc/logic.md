@@ -35,27 +35,35 @@ cal_fail with the loop held at the preset, never in a hang.
 | cnt | in | 10 | fast counter value, static while cnten is low; read through two flops |
 
 Every output comes straight from a flop, and every flop is reset by rst_n. The REF domain
-leaves reset two cycles after rst_n rises, so a write in those two cycles is lost. In a lock
-run the outputs stand at PRESET 0, PDRST 0, HOLD2 0, CNTEN 0, CNTCLR 1.
+leaves reset two cycles after rst_n rises, so a write in those two cycles is lost. Once locked
+the outputs stand at PRESET 0, PDRST 0, HOLD2 0, CNTEN 0, CNTCLR 1; before lock the fast
+counter runs the lock checks below with HOLD2 low.
 
 ## Registers
 
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
 | 0 | CTRL | r/w | 0x00 | 0 enable, 1 manual, 2 track enable, 3 restart (a pulse, reads 0) |
-| 1 | NDIV | r/w | 16 | N[4:0]; a write outside 8..31 is refused, changes nothing and sets STATUS bit 4 |
+| 1 | NDIV | r/w | 16 | N[4:0]; a write outside 8..31, or any write from BIAS to the end of ACQUIRE, is refused, changes nothing and sets STATUS bit 4 |
 | 2 | BAND | r/w | 4 | band in use; a write is taken only while CTRL.manual is set |
 | 3 | DAC | r/w | 64 | DAC code in use; written as BAND |
 | 4 | ICP | r/w | 3 | ICP code in use; written as BAND |
 | 5 | STATUS | r, write 1 to clear | 0x00 | 0 lock, 1 loss of lock (sticky), 2 cal_fail, 3 busy, 4 NDIV refused (sticky), 5 DAC at 0 or 127, 6 tracking active |
-| 6 | LOCKWIN | r/w | 64 | REF cycles a lock window (values under 8 act as 8) |
+| 6 | LOCKWIN | r/w | 64 | REF cycles a lock window (values under 8 act as 8), taken at the next window's start |
 | 7 | TRACKDWELL | r/w | 64 | REF cycles a comparator must hold before a DAC step |
 | 8 | GAINREF | r/w | 98 | target of the loop-gain calibration, below |
 | 9 | STATE | r | 0 | sequencer state, below |
 
 Writing 1s to STATUS clears bits 1 and 4 where written; a new event in the same cycle wins.
-Writes to BAND, DAC and ICP outside manual mode are ignored, so that the host can't disturb a
-calibration. Busy (bit 3) is high from BIAS until the lock flag or cal_fail. Tracking active
+Writes to BAND, DAC and ICP outside manual mode are ignored, and NDIV is refused (with bit 4
+set) from BIAS until the loop has locked or the acquisition has timed out, so that the host
+can't disturb a calibration. Before this rule NDIV written from 18 to 20 during a fast count
+and from 12 to 18 during the band search were both taken halfway through the calibration
+(cases ndiv_write_fast_count and ndiv_write_search on the earlier RTL, build/lg/old_new_tables).
+To change N the host writes NDIV in IDLE, RUN, FAIL or MANUAL and then restarts (CTRL bit 3).
+The windows of the lock detector and the fast counts take their lengths when they start, so a
+LOCKWIN write while locked lands at the next window. Busy (bit 3) is high from BIAS until the
+lock flag or cal_fail. Tracking active
 (bit 6) means that tracking is enabled and the loop is locked in RUN.
 
 ## States
@@ -151,7 +159,7 @@ VPRE.
 
 **Release and lock.** PRESET, PDRST and HOLD2 fall together and the lock detector starts its
 windows. If no lock flag comes within 1024 cycles of the release, the sequencer goes to FAIL
-(cal_fail).
+(cal_fail). That leaves room for six windows and two failed fast-count checks at LOCKWIN 64.
 
 ## The window check, DAC steps and cal_fail
 
@@ -203,14 +211,43 @@ timing, FB is a clock of its own, as fast as the VCO's top over N = 8 (8.95 GHz 
 first flop. The FB domain is reset by rst_n and held in reset while EN is low.
 
 Each window of LOCKWIN cycles gives e = FB count - LOCKWIN. We keep the sum of e since a
-reference point, without clearing it between windows (review R4, S2). Lock is declared after
-four windows in a row with every |e| <= 1 and the sum within one count of the reference; the
-reference is then moved to the sum at lock. Locked, one window with |e| >= 2 or a sum two counts
-from its value at lock raises loss of lock: STATUS bit 1 (sticky) is set and lock drops. The
-detector keeps watching, so lock can return while bit 1 stays set for the host. A steady 0.5 %
-slip moves the sum one count every 3.1 windows: it may be flagged locked for a few windows
-before it raises loss of lock. Note that with LOCKWIN above about 200, four windows no longer
-fit the 1024-cycle acquisition time-out.
+reference point, without clearing it between windows (review R4, S2). A window is good when
+|e| <= 1 and the sum is within one count of the reference. Locked, one window that is not good
+(|e| >= 2, or a sum two counts from its value at lock) raises loss of lock: STATUS bit 1 (sticky)
+is set and lock drops. The detector keeps watching, so lock can return while bit 1 stays set for
+the host.
+
+The FB count resolves one Tref, which is too coarse to declare lock on. Over four windows a
+frequency error of 0.2 % moves FB by 0.51 Tref, so a loop slipping 0.5 % used to pass the four
+windows with the sum within one count now and then: pinned 0.5 % slow after lock at N = 16, the
+flag rose 21 times in 200 windows (review R19, R29). So lock is declared on a second, finer
+rule. With HOLD2 low the first divider cell gives N/2 pulses (rounded down) every FB period,
+and the fast counter counts them. After two good windows (the lead, in which the detector's
+pull-in of up to one Tref at the release dies down) the next four windows are gated as one
+fast count of W = 4 x LOCKWIN - 10 cycles; the other 10 cycles clear, arm and read the counter.
+Lock is declared at the end of the fourth window when all four were good and the count is
+within t of (N/2) x W, modulo the counter's 1024:
+
+| N | N/2 | t (counts) | largest phase move that can pass (Tref) | 0.2 % over W = 246 (counts) |
+|---|---|---|---|---|
+| 12, 13 | 6 | 1 | under 0.33 | 2.95 |
+| 14, 15 | 7 | 2 | under 0.43 | 3.44 |
+| 16, 17 | 8 | 2 | under 0.38 | 3.94 |
+| 18, 19 | 9 | 2 | under 0.33 | 4.43 |
+
+The tolerance is t = (N/2 + 1) / 4, rounded down, so it stays near a third of Tref. A count is
+good to one pulse (the gate's ends), so a 0.2 % slip always fails: at N = 12 it reads at least
+2 against t = 1, and at N = 16 at least 3 against 2. A check that fails starts another over the
+next four windows while the FB rule holds, and a window that is not good ends the check and the
+lead starts again. One count over all four windows is needed because the counter is read only
+while it stands still: four gated counts would each lose up to one pulse at their gaps, and a
+slow slip can lose one at every gap.
+
+Locked, the fast counter stops (CNTEN 0, CNTCLR 1) and only the FB rule watches, so a steady
+0.5 % slip still shows as locked for up to about 450 cycles before loss of lock, but the flag
+can't rise again while it slips. Below LOCKWIN 64 the gate is shorter and the smallest slip
+that surely fails grows as 1/W (about 0.3 % at LOCKWIN 32). Above LOCKWIN 170, six windows no longer fit the
+1024-cycle acquisition time-out.
 
 ## Drift tracking
 
@@ -230,7 +267,7 @@ runs. Clearing manual with enable set starts a full calibration from BIAS.
 
 Without a DAC step the sequencer's own steps take a fixed 474 cycles from BIAS to the release
 (BIAS starts one cycle after the CTRL write). The whole cold start
-adds the loop's acquisition and the four lock windows:
+adds the loop's acquisition and the six lock windows:
 
 | step | REF cycles | us |
 |---|---|---|
@@ -241,18 +278,18 @@ adds the loop's acquisition and the four lock windows:
 | loop gain at VL or VH, 1 + 25 + 1 + 64 + 4 + 1 | 96 | 0.38 |
 | ICP search and back at VPRE | 25 | 0.10 |
 | acquisition (the loop's; the model measures it) | up to 375 | up to 1.50 |
-| lock flag: four windows, plus part of one | 256 to 320 | 1.02 to 1.28 |
-| total | up to 1169 | up to 4.68 |
+| lock flag: two lead windows and a four-window check, plus part of one | 384 to 448 | 1.54 to 1.79 |
+| total | up to 1297 | up to 5.19 |
 
 A band that passes at the far tap adds nothing, since that count is C_F. A half step adds two
 fast counts (192 cycles), and three when it moves the lock across VPRE; the step to the end adds
-one more. In the logic bench the case dac_full_step, which takes every step, reached the lock
-flag 1038 cycles (4.15 us) after the CTRL write.
-With an ideal loop (FB on REF's edge from the release) the directed checks below took 733 REF
-cycles from the CTRL write to the lock flag at every N from 12 to 18 (2.93 us: 474 to the
-release, the rest the four windows), and one window more in a case where the stand-in's first
-FB edges after the release spoiled the first window. These are not cold-start figures: the
-model bench measures those with the loop's own acquisition.
+one more. The acquisition and the lead windows overlap when the loop starts near its lock point,
+as every case of the logic bench does: there the lock flag came 387 cycles after the release
+(861 cycles, 3.44 us, from the CTRL write), and the case dac_full_step, which takes both DAC
+steps and the count at the other tap, reached it after 1166 cycles (4.66 us). The total in the table adds the worst of each
+step and is not met by a loop that needs all of the acquisition's 375 cycles before its lead
+windows; a failed check adds four windows more. The model bench measures the cold start with
+the loop's own acquisition (row cold_start).
 
 ## The logic bench
 
@@ -271,13 +308,28 @@ while PRESET is high, the oscillator from f(band, DAC, VCTRL, T) at the DAC's ga
 (HOLD2 holds the first cell at /2, so a fast count is f/2) and the window comparators with their
 hysteresis. It fails rather than extrapolates when VCTRL or the temperature leaves the tables.
 
-The model cases are first-cut block figures: `model_nominal` (tt, 25 C), `model_slow` (ss,
-0.665 V, 125 C, Kvco/f 0.49 /V) and `model_fast` (ff, 0.735 V, -40 C, Kvco/f 0.99 /V at its lock
-point), each naming its runs in its `source` and `derived` fields, written by
-`tests/cases/model_cases.py`. The VCO's second cut spreads only 0.57..0.70 /V over the corners
-(doc/notes/vco.md), inside the first cut's, so the gain-calibration cases stay at the wider ends.
-`model_ramp` is tt at -40 and 125 C with the second cut, for the ramp. `model_ff_hot` is ff at
-125 C typed in from the model bench's tables (build/gaincal/ff1, schematic), for the DAC's steps.
+The model cases are the model bench's own tables (`tables.json` in the run folder of
+`signoff sim signoff/pennant.toml model --corner C`, schematic block runs), written by
+`tests/cases/model_cases.py` from one run at each corner:
+
+    build/venv/bin/python tests/cases/model_cases.py TT/tables.json SS/tables.json FF/tables.json
+
+| case | corner | temperature |
+|---|---|---|
+| `model_nominal` | tt | 25 C, the linear blend of the -40 and 125 C rows, as `model.Tables` reads between them |
+| `model_slow` | ss | 125 C |
+| `model_fast` | ff | -40 C |
+| `model_ramp` | tt | -40 and 125 C, the tables whole |
+| `model_ff_hot` | ff | 125 C, where the bands leave gaps inside VL..VH at DAC 64 |
+
+The generator carries every key of the tables and takes one temperature's row of every list
+that has one entry a temperature, so a parameter the model bench adds comes along without a
+change here. Each file names its run in `name` and `source.run`, and says in `derived` that it
+is generated and from what. The files in the tree come from build/model/k1_tt, k1_ss and k1_ff
+(preset 160 Ohm x rscale, detector reset 32.3, 38.0 and 27.4 ps, hysteresis 10 mV, as the
+model bench had them). The gain-calibration cases see Kvco/f 0.79 /V (ss) and 0.98 /V (ff) at
+their lock points. Cases that need a condition of the tables (band 7 over the target at VL for
+the DAC's steps) derive their scale from the tables rather than from a typed-in figure.
 
 | case | what it checks |
 |---|---|
@@ -288,47 +340,75 @@ point), each naming its runs in its `source` and `derived` fields, written by
 | gain_cal_lock_side | nominal tuning curves made 0.25 /V steeper below VPRE (ff's are 0.15 /V steeper, build/model/ff2), N = 16 with the lock 40 mV below and 40 mV above VPRE: the far count is taken at VL and at VH, and the ICP code gives 4..7 MHz at the lock point |
 | end_band_short_3, _6, _9 | band 0 short of the target at VPRE by 3, 6 and 9 of 64 counts at N = 18 (R4): lock (a true one) or cal_fail with the loop held preset, within 5 us |
 | end_band_over_2, _6 | band 7 over the target at VPRE by 2 and 6 of 64 counts at N = 12: lock, with the far counts at VL (DAC 64) and at VL, VL (DAC 32), and 4..7 MHz at the lock point |
-| dac_half_step | `model_ff_hot`, N = 12: band 7 misses at VL with DAC 64 and passes with 32; lock inside VL..VH, 4..7 MHz |
-| dac_full_step | the same VCO 7 % faster: misses at VL with DAC 64 and 32, passes with 0, counted again at VH; lock inside VL..VH, 4..7 MHz |
+| dac_half_step | `model_ff_hot` scaled so that N = 12 lies between band 7's f at VL with DAC 32 and 64: misses at VL with DAC 64 and passes with 32; lock inside VL..VH, 4..7 MHz |
+| dac_full_step | the DAC's ratios widened to put code 0 at 0.823 of code 64 (the first cut's at ff and 125 C, build/gaincal/ff1), scaled 0.8 of the way from DAC 0 to 32: misses at VL with DAC 64 and 32, passes with 0, counted again at VH; lock inside VL..VH, 4..7 MHz |
 | band_gaps_ff_hot | `model_ff_hot`, N = 12..18: every lock inside VL..VH with 4..7 MHz |
 | lol_pinned_1p2, lol_slow_slip | after lock the oscillator is pinned 1.2 % and 0.5 % slow (R4, S2): loss of lock within 8 and 16 windows |
+| pinned_0p3_no_relock, pinned_0p5_no_relock | after lock at N = 16 the oscillator is pinned 0.3 % fast and 0.5 % slow for 200 windows (R19, R29): lock drops and the flag never rises again (STATUS read every 16 cycles) |
+| slip_after_calibration | the oscillator pinned 0.5 % slow from the release at N = 16: no lock flag, cal_fail at the acquisition's time-out |
+| lockwin_write_locked | LOCKWIN 64 to 32 while locked, with the window timer at 40 (R20): no loss of lock over 100 windows, the plant's error under 10 % of Tref |
+| ndiv_write_fast_count | NDIV 18 to 20 during the first fast count, its timer at 40 (R20): refused with STATUS bit 4, a true lock at N = 18 |
+| ndiv_write_search | NDIV 12 to 18 during the band search (R20): refused with STATUS bit 4, a true lock at N = 12 |
+| cal_fail_beyond_reach | N = 18 with band 0 at DAC 127 and VCTRL at VDD 10 % short of the target (R21): cal_fail within 5 us, then EN 1, PRESET 1, PDRST 1, PSEL 00, HOLD2 0 and STATE 12 at every read over 1000 cycles, and never lock |
 | fb_on_ref_edge | after lock, 10^4 windows of 8 cycles with FB 1 ps before or after each REF edge at random (R7): lock held, no loss of lock |
 | registers | reset values, writes and read-back, NDIV 7, 32, 0 and 255 refused with the status bit (which clears), manual BAND, DAC, ICP |
 | restart_from_lock | CTRL.restart from lock: busy, lock dropped, a new lock, restart reads 0 |
-| pump_in_preset | every fast count against VCTRL at the tap (R11): within 1.5 counts with PDRST; with the detector not held the pump's error shows (2 counts or more) |
+| pump_in_preset | every fast count against VCTRL at the tap (R11): within 1.5 counts and VCTRL within 0.5 mV of the tap with PDRST; with the detector not held the pump pulls VCTRL at least 1 mV off the tap in some count |
 | tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts 8 % up (down) over 80 us: the DAC steps against it, VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
 | slow_n18_dac_low | slow tables, N = 18, DAC gain 11 % low (R14): must lock |
 
-Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/endstep/logic1`, RTL in
-Icarus 13 around the model, so every figure here is a model figure): failures = 0 in 34.5 CPU-s.
-Cold starts took 2.93 us from the CTRL write at N = 12, 16 and 18 (bands 6, 3, 2, ICP 2), and
-the same on the second cut at both temperature ends (bands 5, 3, 2, VCTRL at lock
-0.375..0.419 V, the highest at N = 16 and -40 C, 11 mV under VH). Across the band step the
-search kept band 3 down to a VCO 5.3 % fast and band 4 from 8.0 %, with VCTRL at lock
-0.286..0.396 V (at 8.0 % band 4 missed at VH and locked at 0.363 V after the DAC's half step). The calibration picked ICP 5 at every phase on the slow case (5.29 MHz) and ICP
-0 on the fast case (6.10 MHz). On the bent curves it picked ICP 0 with the lock at 0.31 V
-(5.52 MHz) and ICP 1 at 0.39 V (4.91 MHz); the VPRE-to-VH count of the earlier rule picked ICP 2
-at 0.31 V and 7.42 MHz, and fails the case (the same case on that RTL, build/gaincal/cases_old).
-Short by 3 and 6 counts ended in lock, by 9 in cal_fail after 644 cycles. Band 7 over by 2
-locked at 0.307 V with ICP 2 (5.94 MHz), over by 6 at 0.304 V with the DAC at 32 (5.95 MHz).
-On `model_ff_hot` the half step locked at 0.354 V (DAC 32, 5.48 MHz, 846 cycles) and the full
-step at 0.417 V (DAC 0, 4.82 MHz, 1038 cycles), and N = 12..18 locked at 0.335..0.363 V with
-5.32..5.71 MHz, the DAC at 96 for N = 14, 16 and 18.
-Loss of lock came 129 and 257 cycles after the pinning. The counts were within 0.72 of the
-tap's with PDRST and 3.1 off without. Against the 8 % drifts the DAC went from 64 to 54 and to
-88, VCTRL left the window by at most 20 mV and ended at 0.276 and 0.425 V, and the error peaked
-at 1.8 % of Tref. The R14 case locked with the DAC at 96 in 925 cycles. The three new cases
-fail on the RTL before the window check (build/endstep/cases_old: lock at 0.568 V with
-2.37 MHz at N = 12, and at 0.460..0.474 V, beyond VH, at N = 14, 16 and 18).
+Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/lg/logic3`, RTL in
+Icarus 13 around the model on the tables of build/model/k1_tt, k1_ss and k1_ff, so every figure
+here is a model figure on schematic block tables): failures = 2 in 51.1 CPU-s, the two tracking
+cases (below). Cold starts took 3.44 us from the CTRL write at N = 12, 16 and 18 (bands 5, 3, 2,
+ICP 1, VCTRL at lock 0.372..0.400 V), and the same at both temperature ends of `model_ramp`
+(0.370..0.403 V). Across the band step the search kept band 3 up to a VCO 8.4 % fast and band 4
+from 11.3 %, with VCTRL at lock 0.304..0.400 V. The calibration picked ICP 1 or 2 over the
+phases on the slow case (4.68..5.35 MHz) and ICP 0 on the fast case (6.20 MHz). On the bent
+curves it picked ICP 0 with the lock at 0.31 V (6.67 MHz) and ICP 1 at 0.39 V (5.08 MHz). Short
+by 3 and 6 counts ended in lock, by 9 in cal_fail after 644 cycles. Band 7 over by 2 locked at
+0.315 V with the DAC at 64, over by 6 at 0.300 V with the DAC at 32 (6.10 MHz). The half step
+locked at 0.313 V (DAC 32, 5.15 MHz, 1038 cycles) and the full step at 0.381 V, above VPRE
+after the count at VH (DAC 0, 5.72 MHz, 1166 cycles, 4.66 us, the longest start in the bench).
+k1_ff's own DAC steps from 32 to 0 by 5.2 % of f at 125 C, less than VL to VPRE (7.3 %), so no
+DAC step on these tables moves the lock across VPRE; the full-step case widens the DAC to the
+first cut's span for that reason. On k1_ff's tables at 125 C the bands leave no gap inside
+VL..VH at DAC 64, so band_gaps_ff_hot locked every N from 12 to 18 at 0.304..0.419 V with the
+DAC at 64 (5.33..6.29 MHz).
+
+Loss of lock came 193 and 449 cycles after the pinning at 1.2 % and 0.5 %. Pinned 0.3 % fast and
+0.5 % slow after lock, the flag dropped after 385 and 449 cycles and never rose again in 200
+windows; pinned 0.5 % slow from the release, it never rose, and the acquisition's time-out gave
+cal_fail 1032 cycles after the release. LOCKWIN written to 32 while locked gave no loss of
+lock, and both NDIV writes were refused and the loop locked at the first N in 861 cycles. With
+the target beyond every band and the DAC, the sequencer failed after 644 cycles with band 0 and
+the DAC at 127 and held its outputs. With PDRST the counts were within 0.56 of the tap's and
+VCTRL within 0.001 mV of it; without, VCTRL was 3.27 mV off (the counts 1.58). The R14 case
+locked with the DAC at 96 in 1053 cycles, now on k1_ss's tables.
+
+The tracking cases fail on these tables. The oscillator's Kvco/f is 0.80 /V at tt where the
+first cut had 0.65, and N = 16 locks at 0.400 V, so the 8 % drift up moves VCTRL only to 0.308 V,
+inside the window, and the DAC never steps. The 8 % drift down carries VCTRL to 0.474 V, and
+the DAC steps from 64 to 110, but at the case's end VCTRL is still 1.5 mV over VH (0.4315 V)
+with VC_HI held, since one code is 0.14 % of f here and tracking steps once a dwell and hold-off
+(564 cycles). The same cases fail the same way on the RTL before this change (build/lg/old_new_tables).
+They stay in as they are.
+
+The six new cases of the lock rule and the register writes fail on the RTL before this change
+(main's rtl/ with these tables, cases run by `pennant.cosim`, build/lg/old_new_tables): the flag
+rose 19 and 21 times in the pinned cases and was read 80 times on the loop slipping from the
+release, the LOCKWIN write gave 184 reads of loss of lock, and both NDIV writes were taken.
+cal_fail_beyond_reach passes there too.
 
 The planted fault `tests/faults/lol_per_window.patch` drops the carried sum from the lock
-detector, so each window is judged alone. With it the two loss-of-lock cases failed with no loss
-of lock (1.2 % is 0.77 counts a window, so no window is off by 2) and every other case passed:
-failures = 2 in 40.0 CPU-s (`signoff sim signoff/pennant.toml logic --corner tt` on a patched
-copy of the project). With the window check and its three cases the patch still applies, and
-the same two cases failed and no other (build/endstep/fault: the cases run by `pennant.cosim` on
-a patched copy of rtl/, 43.2 CPU-s). The [[fault]] entry `logic_lol_per_window` has signoff do
-the same in its own copy within the whole run, which was not run here.
+detector, so each window is judged alone. On a patched copy of the project
+(`signoff sim signoff/pennant.toml logic --corner tt` in it, build/lg/faultproj/build/fault) the
+bench gave failures = 6 in 54.7 CPU-s: lol_pinned_1p2, lol_slow_slip, pinned_0p3_no_relock and
+pinned_0p5_no_relock held lock through the slip (1.2 % is 0.77 counts a window, so no window is
+off by 2), and the two tracking cases failed as they do without the fault. Since those two fail
+either way, the row logic_bench alone no longer tells the fault apart; the four loss-of-lock
+cases do. The [[fault]] entry `logic_lol_per_window` has signoff do the same in its own copy
+within the whole run, which was not run here.
 
 ## Cold start and the ramp for the model bench
 
@@ -339,7 +419,14 @@ read every 64 cycles). `closedloop.run(tables, out, cold, ramp, ramp_cycles)` re
 figures, the ramp's record of FB errors and STATUS words as .npy files, and the CPU time.
 On `model_ramp` (`closedloop.run` with the full 2 x 250000 cycles, build/logic/ramp_full) every
 cold start locked at 2.948 us from rst_n, and the ramp held lock with the DAC at 64 and FB within
--0.46..-0.24 ps of REF; it took 87 CPU-s, 77 of them for the 500000 ramp cycles.
+-0.46..-0.24 ps of REF; it took 87 CPU-s, 77 of them for the 500000 ramp cycles. That was the
+lock rule of four windows. With the two lead windows and the gated count the model bench's row
+cold_start (`signoff sim signoff/pennant.toml model --corner C`, model on schematic block tables)
+gave 3.46 us at tt (build/lg/model_tt), 4.228 us at ss (build/lg/model_ss, where N = 12 and 16
+take the DAC's half step) and 3.716 us at ff (build/lg/model_ff), against 2.948, 3.716 and
+3.204 us with the earlier rule (build/model/k1_tt, k1_ss, k1_ff): two windows (0.51 us) more at
+every corner. Every R3 start locked, and the ramp rows were as before (0.0578, 0.066 and
+0.0184 % of Tref, no loss-of-lock flag).
 
 The harness costs about 150 us a REF cycle: it writes an input only when it changes and reads
 the outputs as the simulator's bit strings, which halved the first version's 370 us.
@@ -351,6 +438,7 @@ the outputs as the simulator's bit strings, which halved the first version's 370
 | `make rtl-lint` | Verilator `--lint-only -Wall` (no waivers), Icarus `-g2012`, Yosys `read_slang; synth -top pennant_ctrl; check -assert` |
 | `signoff sim signoff/pennant.toml logic --corner tt` (`make logic`) | the logic bench (row `logic_bench`), above |
 | `build/venv/bin/python -m pytest tests/test_cosim.py tests/test_plant.py` | the harness (tests/logic/harness_checks.py) and the plant against known answers |
+| `build/venv/bin/python -m pytest tests/test_model_cases.py` | the case generator on small tables of its own, and that the committed cases say they are generated |
 | `make reset` | the reset bench (row `logic_reset`): `tests/reset/run_reset.py` with `tests/reset/reset_tb.sv` |
 | `build/venv/bin/python -m pytest tests/test_reset.py` | the reset test on the logic, on a module with an undriven output and an unreset flop (8 bits), on a broken source, a wrong top and a missing simulator; and the directed checks |
 
@@ -362,7 +450,7 @@ unknown_outputs = 0 (`signoff sim signoff/pennant.toml reset --corner tt`, RTL i
 
 The directed checks (`tests/reset/directed_tb.sv`) run the logic against a crude stand-in of
 the loop (eight bands in 10 % steps, Kvco/f set per case, the DAC +-10 %, FB on REF's edge once
-the loop is closed). They cover reset values, refused NDIV writes, manual mode, cold starts at
+the loop is closed, and the fast counter N/2 pulses a FB period then). They cover reset values, refused NDIV writes, manual mode, cold starts at
 N = 12..18 (band, DAC 64, ICP 3), ICP codes 5 and 2 at Kvco/f 0.48 and 0.72, a held VC_HI
 stepping the DAC once per hold-off, VC_LO, a broken VC_HI that never steps, loss of lock on a
 1.2 % and a 0.5 % slip, the acquisition time-out, the top end band reached only with DAC 127
