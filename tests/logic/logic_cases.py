@@ -716,7 +716,7 @@ async def pump_in_preset(dut):
 
 
 # ---- drift tracking ---------------------------------------------------------------------------
-DRIFT = 0.08  # VCTRL crosses the window's edge at Kvco/f 0.65 /V
+TRACK_CODES = 16  # DAC codes the drift asks beyond the window's edge
 DRIFT_CYCLES = 20000  # 80 us, so the drift outruns one DAC code a dwell and hold-off
 TRACK_SETTLE = 12000
 
@@ -733,13 +733,28 @@ def drifting(table, drift):
     return model.Tables.from_dict(values)
 
 
+def drift_past_edge(plant, controls, faster):
+    """The drift that takes VCTRL from its lock point past the window's edge (VL when the VCO
+    runs faster, VH when slower) and then asks TRACK_CODES DAC codes, from the tables there."""
+    table, temp = plant.tables, plant.temp
+    f, slope = table.vco(controls.band, controls.dac, plant.v2, temp)
+    edge = table.tap(1) - table.hysteresis_v / 2 if faster else table.tap(2) + table.hysteresis_v / 2
+    code = controls.dac - 1 if faster else controls.dac + 1  # the way tracking steps
+    f_code, _ = table.vco(controls.band, code, plant.v2, temp)
+    return slope / f * abs(plant.v2 - edge) + TRACK_CODES * abs(f_code / f - 1)
+
+
 async def tracking(dut, test, drift):
-    """After lock, the VCO drifts by `drift` over 80 us: the DAC steps against it, VCTRL ends
-    inside VL..VH, and lock holds with no loss-of-lock flag and the error under 10 % of Tref."""
-    plant = Plant(drifting(tables("nominal"), drift), temp=0.0)
+    """After lock, the VCO drifts over 80 us (sign of `drift`) past the window's edge and on by
+    TRACK_CODES DAC codes: the DAC steps against it, VCTRL ends inside VL..VH, and lock holds
+    with no loss-of-lock flag and the error under 10 % of Tref."""
+    plant = Plant(tables("nominal"))
     bench = await enable(dut, plant, test, track=True)
     taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
     assert taken is not None and bench.status & LOCK, "no lock before the drift"
+    drift = math.copysign(drift_past_edge(plant, bench.controls, drift > 0), drift)
+    plant.tables, plant.temp = drifting(plant.tables, drift), 0.0
+    bench.figure("drift_pct", round(drift * 100, 3))
     await bench.write(STATUS, LOL)
     dac_at_lock, first = bench.controls.dac, len(plant.errors)
     words, volts = [], []
@@ -770,12 +785,12 @@ async def tracking(dut, test, drift):
 
 @cocotb.test()
 async def tracking_faster(dut):
-    await tracking(dut, "tracking_faster", DRIFT)
+    await tracking(dut, "tracking_faster", +1)
 
 
 @cocotb.test()
 async def tracking_slower(dut):
-    await tracking(dut, "tracking_slower", -DRIFT)
+    await tracking(dut, "tracking_slower", -1)
 
 
 # ---- R14: slow tables, N = 18, DAC gain 11 % low ----------------------------------------------

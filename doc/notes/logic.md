@@ -168,10 +168,14 @@ tap: within 0.5 mV with PDRST (0.001 mV), at least 1 mV without (3.27 mV, build/
 The counts with PDRST are still judged within 1.5 (0.56).
 
 ## Tracking cases on the generated tables
-On k1_tt's tables both tracking cases fail, on this RTL and on main's: the 8 % drift up leaves
-VCTRL inside the window (0.400 to 0.308 V at Kvco/f 0.80 /V) so the DAC never steps, and the
-8 % drift down ends with VCTRL 1.5 mV over VH while the DAC is still stepping (64 to 110, one
-code 0.14 % of f, one step each 564 cycles). Open: the cases stay as they are and are listed.
+On k1_tt's tables both tracking cases failed, on this RTL and on main's (build/lg/logic3). The
+8 % drift was chosen for Kvco/f 0.65 /V: at 0.80 /V the drift up left VCTRL inside the window
+(0.400 to 0.308 V) so the DAC never stepped, and the drift down ended with VCTRL 1.5 mV over VH
+while the DAC was still stepping (64 to 110, one code 0.14 % of f, one step each 564 cycles).
+Fix: each case takes its drift from the tables at its own lock point, enough to carry VCTRL
+past the window's edge (VL when faster, VH when slower, half the hysteresis beyond) and then
+16 DAC codes more. On the k1 tables that is +12.2 % and -4.9 %. Both pass, with the DAC at
+64 to 57 and 64 to 88 and VCTRL ending at 0.275 V and 0.424 V (build/lead/logic2).
 
 ## No DAC step crosses VPRE on the generated tables
 The DAC cases were scaled for build/gaincal/ff1's tables, on which band 7 at N = 12 missed at
