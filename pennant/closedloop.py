@@ -13,6 +13,7 @@ from pennant.plant import Plant
 TABLES_ENV = "PENNANT_TABLES"
 COLD_ENV = "PENNANT_COLD"
 RAMP_ENV = "PENNANT_RAMP_CYCLES"
+RAMPS_ENV = "PENNANT_RAMPS"
 COLD_N = (12, 16, 18)
 RAMP_N = 16
 LOCK_LIMIT = 2500  # REF cycles (10 us) from power-up
@@ -20,16 +21,19 @@ LOCK_SETTLE = 500  # REF cycles after the flag before VCTRL is taken as the lock
 RAMP_CYCLES = 250000  # 1 ms each way
 RAMP_HOLD = 2500  # REF cycles locked, tracking on, before the ramp
 RAMP_READ = 64  # REF cycles between STATUS reads (LOL is sticky, and four windows apart at least)
-ERRORS_FILE = "ramp_errors.npy"
-STATUS_FILE = "ramp_status.npy"
+ERRORS_FILE = "ramp_errors_{label}.npy"
+STATUS_FILE = "ramp_status_{label}.npy"
 
 
-def run(tables, out, cold=None, ramp=True, ramp_cycles=RAMP_CYCLES):
-    """Cold starts and (with ramp) the ramp on `tables` (a path to their JSON, or model.Tables).
+def run(tables, out, cold=None, ramp=True, ramp_cycles=RAMP_CYCLES, ramps=None):
+    """Cold starts and (with ramp) the ramps on `tables` (a path to their JSON, or model.Tables).
+    ramps lists each ramp as {"label", "n", "from", "to"} and may name other "tables" (a path);
+    by default one ramp at RAMP_N from the cold end to the hot end and back.
 
-    Returns {"cold": {label: case}, "ramp": figures or None, "cpu_s": seconds}. Raises
-    cosim.CosimError when the simulation can't run or a test of it fails (the tables left, a
-    crash); a loop that never locks is a figure (locked False), not an error."""
+    Returns {"cold": {label: case}, "ramp": the first ramp's figures or None, "ramps": {label:
+    figures}, "cpu_s": seconds}. Raises cosim.CosimError when the simulation can't run or a test
+    of it fails (the tables left, a crash); a loop that never locks is a figure (locked False),
+    not an error."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     if isinstance(tables, model.Tables):
@@ -41,6 +45,15 @@ def run(tables, out, cold=None, ramp=True, ramp_cycles=RAMP_CYCLES):
     env = {TABLES_ENV: str(path), RAMP_ENV: str(int(ramp_cycles))}
     if cold is not None:
         env[COLD_ENV] = json.dumps(list(cold))
+    if ramps is not None:
+        written = []
+        for item in ramps:
+            item = dict(item)
+            if isinstance(item.get("tables"), model.Tables):
+                item["tables"].to_json(out / f"tables_{item['label']}.json")
+                item["tables"] = str(out / f"tables_{item['label']}.json")
+            written.append(item)
+        env[RAMPS_ENV] = json.dumps(written)
     wanted = ["cold_starts", "temperature_ramp"] if ramp else ["cold_starts"]
     result = cosim.run(Path(__file__), out / "cosim", testcase=wanted, env=env)
 
@@ -52,11 +65,32 @@ def run(tables, out, cold=None, ramp=True, ramp_cycles=RAMP_CYCLES):
     missing = [label for label in asked if label not in found]
     if missing:
         raise cosim.CosimError(f"cold starts {missing} gave no result; see {result.log}")
-    ramps = [value for test, name, value in result.figures if name == "ramp"]
-    if ramp and len(ramps) != 1:
-        raise cosim.CosimError(f"the ramp gave {len(ramps)} results; see {result.log}")
-    return {"cold": {label: found[label] for label in asked}, "ramp": ramps[0] if ramp else None,
+    asked_ramps = [item["label"] for item in ramp_cases(model.Tables.from_json(path), json.loads(env[RAMPS_ENV]) if ramps else None)]
+    found_ramps = {value["label"]: value for test, name, value in result.figures if name == "ramp"}
+    if ramp and sorted(found_ramps) != sorted(asked_ramps):
+        raise cosim.CosimError(f"the ramps gave {sorted(found_ramps)}, not {sorted(asked_ramps)}; see {result.log}")
+    return {"cold": {label: found[label] for label in asked},
+            "ramp": found_ramps[asked_ramps[0]] if ramp else None,
+            "ramps": {label: found_ramps[label] for label in asked_ramps} if ramp else {},
             "cpu_s": result.cpu_s}
+
+
+def ramp_cases(tables, ramps=None):
+    """The ramps asked for, each {"label", "n", "from", "to", "back", "tables"}: by default one
+    at RAMP_N from the tables' first temperature to the last and back."""
+    if ramps is None:
+        low, high = tables.temps_c[0], tables.temps_c[-1]
+        return [{"label": "ramp", "n": RAMP_N, "from": low, "to": high, "back": True, "tables": None}]
+    cases = []
+    for item in ramps:
+        unknown = set(item) - {"label", "n", "from", "to", "back", "tables"}
+        if unknown or not {"label", "n", "from", "to"} <= set(item):
+            raise ValueError(f"a ramp needs label, n, from and to (and may give back, tables): {item}")
+        cases.append({"back": False, "tables": None, **item})
+    labels = [item["label"] for item in cases]
+    if len(set(labels)) != len(labels):
+        raise ValueError("two ramps share a label")
+    return cases
 
 
 def cold_cases(tables, cold=None):
@@ -114,14 +148,23 @@ async def cold_starts(dut):
 @cocotb.test()
 async def temperature_ramp(dut):
     tables, _, half = inputs()
-    if len(tables.temps_c) != 2:
-        raise ValueError(f"the ramp needs tables at two temperatures, not {tables.temps_c}")
-    low, high = tables.temps_c
+    ramps = json.loads(os.environ[RAMPS_ENV]) if os.environ.get(RAMPS_ENV) else None
+    for item in ramp_cases(tables, ramps):
+        table = tables if not item["tables"] else model.Tables.from_json(item["tables"])
+        if len(table.temps_c) != 2:
+            raise ValueError(f"a ramp needs tables at two temperatures, not {table.temps_c}")
+        await one_ramp(dut, table, item, half)
+
+
+async def one_ramp(dut, tables, item, half):
+    """Lock at item["from"] with tracking on, hold, then move the temperature to item["to"] over
+    `half` REF cycles (and back over as many with item["back"]), reading STATUS every RAMP_READ."""
+    label, low, high = item["label"], item["from"], item["to"]
     plant = Plant(tables, temp=low)
-    bench = await cosim.Harness.start(dut, plant, "temperature_ramp")
-    found = await power_up(bench, RAMP_N, track=True)
+    bench = await cosim.Harness.start(dut, plant, f"temperature_ramp_{label}")
+    found = await power_up(bench, item["n"], track=True)
     if not found["locked"]:
-        bench.figure("ramp", found | codes(bench))
+        bench.figure("ramp", found | codes(bench) | {"label": label, "n": item["n"]})
         return
     await bench.cycles(RAMP_HOLD)
     await bench.write(cosim.STATUS, cosim.LOL)
@@ -129,7 +172,8 @@ async def temperature_ramp(dut):
     band = bench.controls.band
     words, dacs, volts = [], [], []
     start = bench.count
-    while bench.count - start < 2 * half:
+    length = 2 * half if item["back"] else half
+    while bench.count - start < length:
         done = bench.count - start
         plant.temp = low + (high - low) * (done / half if done < half else 2 - done / half)
         word = await bench.read_status()
@@ -144,13 +188,15 @@ async def temperature_ramp(dut):
 
     errors = np.array(plant.errors[first:])
     folder = Path(os.environ[cosim.FIGURES_ENV]).parent
-    np.save(folder / ERRORS_FILE, errors)
-    np.save(folder / STATUS_FILE, np.array(words, dtype=np.int64))
+    errors_file, status_file = folder / ERRORS_FILE.format(label=label), folder / STATUS_FILE.format(label=label)
+    np.save(errors_file, errors)
+    np.save(status_file, np.array(words, dtype=np.int64))
     bench.figure("ramp", found | {
+        "label": label, "n": item["n"], "from": low, "to": high,
         "band": band, "cycles_ramped": bench.count - start, "reads": len(words),
         "lol_reads": sum(1 for word in words if word & cosim.LOL),
         "err_min_s": float(errors.min()) if errors.size else None,
         "err_max_s": float(errors.max()) if errors.size else None,
-        "errors_file": str(folder / ERRORS_FILE), "status_file": str(folder / STATUS_FILE),
+        "errors_file": str(errors_file), "status_file": str(status_file),
         "dac_min": min(dacs), "dac_max": max(dacs), "dac_end": bench.controls.dac,
         "vctrl_min": min(volts), "vctrl_max": max(volts)})

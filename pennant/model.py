@@ -249,11 +249,14 @@ class Tables:
     for every band), pump_vctrl_v, pump_up_a and pump_dn_a [temp][level] (magnitudes at ICP code
     pump_code; code k scales them by (5 + k)/(5 + pump_code)), r1_ohm, c1_f, c2_f, preset_ohm
     (the preset's resistance from the tap to each filter node), taps (VPRE, VL, VH as ratios of
-    VDD), hysteresis_v (window comparators), pfd_reset_s (detector reset delay), fref_hz,
-    idac_ua (I_DAC in uA at every code 0..127, for a DAC gain error), icp_ratio
-    [temp][code] (the pump's current at each ICP code over its current at pump_code, measured at
-    VPRE; when absent, (5 + k)/(5 + pump_code)), name and source
-    (the runs the figures come from) and derived (how values no run gave were made)."""
+    VDD), tap_v (measured preset taps in V, {name: [temp]}, in place of taps), thresholds_v (the
+    window comparators' centres in V, {"vh": [temp], "vl": [temp]}; the taps when absent),
+    hysteresis_v (window comparators), pfd_reset_s (detector reset delay), fref_hz, idac_ua
+    (I_DAC in uA at every code 0..127, for a DAC gain error), icp_ratio [temp][code] (the pump's
+    current at each ICP code over its current at pump_code, measured at VPRE; when absent,
+    (5 + k)/(5 + pump_code)), name and source (the runs the figures come from) and derived (how
+    values no run gave were made). preset_ohm, hysteresis_v and pfd_reset_s are one number, or
+    one a temperature."""
 
     vdd_v: float
     temps_c: list
@@ -273,6 +276,8 @@ class Tables:
     taps: dict = dataclasses.field(default_factory=lambda: {"vpre": 0.5, "vl": 0.27 / 0.7, "vh": 0.43 / 0.7})
     hysteresis_v: float = 0.010
     pfd_reset_s: float = 30e-12
+    tap_v: dict = None
+    thresholds_v: dict = None
     fref_hz: float = 250e6
     idac_ua: list = dataclasses.field(default_factory=lambda: dac_law_ua())
     icp_ratio: list = None
@@ -291,6 +296,17 @@ class Tables:
         for key, shape in shapes.items():
             if np.shape(getattr(self, key)) != shape:
                 raise ValueError(f"{key} has the shape {np.shape(getattr(self, key))}, not {shape}")
+        for key in ("preset_ohm", "hysteresis_v", "pfd_reset_s"):
+            value = getattr(self, key)
+            if isinstance(value, (list, tuple)) and np.shape(value) != (temps,):
+                raise ValueError(f"{key} holds {len(value)} values for {temps} temperatures")
+            if not np.all(np.asarray(value, float) > 0):
+                raise ValueError(f"{key} must be positive")
+        for key, names in (("tap_v", ("vpre", "vl", "vh")), ("thresholds_v", ("vl", "vh"))):
+            value = getattr(self, key)
+            if value is not None and (set(value) != set(names) or
+                                      any(np.shape(value[name]) != (temps,) for name in names)):
+                raise ValueError(f"{key} must hold {names}, each with one value a temperature")
         for key in ("vco_vctrl_v", "pump_vctrl_v", "dac_codes"):
             if np.any(np.diff(getattr(self, key)) <= 0):
                 raise ValueError(f"{key} must rise")
@@ -306,6 +322,7 @@ class Tables:
             raise ValueError(f"idac_ua must hold a positive, rising I_DAC for each of the {DAC_CODES} codes")
         codes = self.dac_codes
         self._dac = _Grid(codes[0], codes[-1], [_resample(codes, row, 1.0) for row in self.dac_ratio], "DAC code")
+        self._equivalent = {}
 
     # lookups
     def blend(self, temp):
@@ -322,6 +339,12 @@ class Tables:
     def dac_equivalent(self, code, gain=1.0):
         """The nominal code whose current a DAC of this gain gives at `code`, interpolated in
         idac_ua (and beyond its ends along the end step, for the range check to catch)."""
+        key = (code, gain)
+        if key not in self._equivalent:
+            self._equivalent[key] = self._dac_equivalent(code, gain)
+        return self._equivalent[key]
+
+    def _dac_equivalent(self, code, gain):
         idac = self._idac
         if not 0 <= code <= DAC_CODES - 1:
             raise TableRangeError(f"DAC code {code} is not one of 0..{DAC_CODES - 1}")
@@ -355,10 +378,25 @@ class Tables:
                 scale += weight * (self.icp_ratio[row + 1][code] - scale)
         return self._up(vctrl, blend)[0] * scale, self._dn(vctrl, blend)[0] * scale
 
-    def tap(self, psel):
-        """Preset tap (V) for PSEL[1:0]: 00 VPRE, 01 VL, 10 and 11 VH."""
+    def at(self, value, temp):
+        """A constant at temp: the number itself, or linear between the temperatures' values."""
+        if not isinstance(value, (list, tuple)):
+            return value
+        row, weight = self.blend(temp)
+        return value[row] + weight * (value[row + 1] - value[row]) if weight else value[row]
+
+    def tap(self, psel, temp=None):
+        """Preset tap (V) for PSEL[1:0]: 00 VPRE, 01 VL, 10 and 11 VH; measured where tap_v holds it."""
         key = "vpre" if psel == 0 else "vl" if psel == 1 else "vh"
-        return self.taps[key] * self.vdd_v
+        if self.tap_v is None:
+            return self.taps[key] * self.vdd_v
+        return self.at(self.tap_v[key], self.temps_c[0] if temp is None else temp)
+
+    def threshold(self, name, temp):
+        """Centre (V) of window comparator "vh" or "vl"; the preset's tap when none was measured."""
+        if self.thresholds_v is None:
+            return self.tap(2 if name == "vh" else 1, temp)
+        return self.at(self.thresholds_v[name], temp)
 
     def icp(self, code, vctrl, temp):
         """Mean of the UP and DN currents (A) at an ICP code."""

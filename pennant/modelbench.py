@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from pennant import blocks, closedloop, cosim, dacbench, measure, model, netlist, spice
 from pennant.blocks import DAC_MID, TMAX, BlockError
@@ -20,10 +21,16 @@ VCTRL_LEVELS = (0.0, 0.2, "vl", "vpre", "vh", 0.5, "vdd")
 DAC_ENDS = (0, 127)
 PUMP_STEP = 0.025  # V, 0..VDD
 PUMP_CODE = 3
-# preset resistance a unit of rscale, fitted to func_preset's settling (runs build/pump/pre_*_2)
-PRESET_OHM = 160.0
-# detector reset pulse by process: func_pfd's shorter pulse (runs build/pump/pfd_*_final)
-PFD_RESET_S = {"tt": 32.3e-12, "ss": 38.0e-12, "ff": 27.4e-12}
+# preset, detector and comparator runs
+PRESET_STOP = 150e-9  # C1 settles through the preset in about 50 ns at ss
+PRESET_TMAX = 200e-12  # an RC transient with static gates: no edge to resolve
+PRESET_SHARE = 0.02  # settled within this share of the start's distance from the final level
+PFD_SKEW = 50e-12  # REF leads in the first cycle, FB in the second
+TRIP_SPAN = 0.012  # V past the ideal threshold, where a trip must have come
+TRIP_START = 0.002  # V short of the ideal threshold, where a ramp starts
+TRIP_STEP = 0.001  # V a REF cycle
+TRIP_HOLD = 2  # REF cycles at the start of each ramp
+TRIP_TMAX = 20e-12  # 5 ps gave the same trips to 1 uV at tt (2.5x the CPU); 50 ps stopped on REF's edge
 ICP_CODES = range(8)
 CODE_STEP = 0.25  # DAC sweep step, in codes
 DIVIDER_N = (12, 18)  # the rows' ends
@@ -32,6 +39,7 @@ COLD_N = (12, 16, 18)
 N_ROWS = range(12, 19)
 RAMP_N = 16
 R3_POINTS = 5  # cold starts across one band step
+FAR_LOCK = 0.140  # V from VPRE, where the window check lets it
 
 # table runs
 SETTLE_FIRST = 7e-9  # the coupled rings' start rings for about 8 ns at ss (doc/notes/model.md)
@@ -47,6 +55,9 @@ VLB_R, VLB_C = "200", "1p"  # VLB drive in place of dac7, whose output node has 
 
 class TableError(Exception):
     """A table measurement or a case that can't give its figure."""
+
+
+LOOP_ERRORS = (BlockError, spice.SpiceError, measure.MeasureError, netlist.NetlistError)
 
 
 # ---- measurement code ------------------------------------------------------------------------
@@ -78,6 +89,122 @@ def table_frequency(t, v, level, start, end, label):
         raise TableError(f"{label}: {error}") from None
 
 
+def pulse_width(t, v, level, start, end):
+    """Width (s) of the first pulse above level that rises and falls inside [start, end]."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        raise TableError(f"no waveform in {start * 1e9:.2f}..{end * 1e9:.2f} ns")
+    rises = measure.crossings(t[inside], v[inside], level)
+    falls = measure.crossings(t[inside], v[inside], level, rising=False)
+    if rises.size == 0 or not np.any(falls > rises[0]):
+        raise TableError(f"no whole pulse in {start * 1e9:.2f}..{end * 1e9:.2f} ns")
+    return float(falls[falls > rises[0]][0] - rises[0])
+
+
+def reset_width(up, dn, skew):
+    """The detector's reset pulse from one comparison: the shorter of UP and DN. The leading
+    input's pulse must be the longer one by the skew (within a quarter and 5 ps), or the
+    detector is phase-blind and the figure means nothing; skew > 0 when REF leads."""
+    difference = up - dn
+    if np.sign(difference) != np.sign(skew) or abs(difference - skew) > 0.25 * abs(skew) + 5e-12:
+        raise TableError(f"UP {up * 1e12:.1f} ps and DN {dn * 1e12:.1f} ps do not differ by the "
+                         f"{skew * 1e12:+.0f} ps of the inputs")
+    return min(up, dn)
+
+
+def trip_level(vin, decided, rising):
+    """Input level at which a clocked comparator's output first changes from its start state:
+    the mean of the inputs at the last edge before the change and the first after it. vin is
+    the input at each clock edge, decided the output after it (0/1); rising says which way the
+    output goes. Fails when it starts in the wrong state or never changes."""
+    vin, decided = np.asarray(vin, float), np.asarray(decided, int)
+    if vin.size < 2 or vin.shape != decided.shape:
+        raise TableError("a trip needs two or more matching samples")
+    start, end = (0, 1) if rising else (1, 0)
+    if decided[0] != start:
+        raise TableError(f"the output starts at {decided[0]}, not {start}: the ramp starts past the trip")
+    changed = np.flatnonzero(decided == end)
+    if changed.size == 0:
+        raise TableError(f"the output never changed over {vin.min():.4f}..{vin.max():.4f} V")
+    k = changed[0]
+    return float((vin[k - 1] + vin[k]) / 2)
+
+
+def comparator_figures(hi_up, hi_down, lo_down, lo_up):
+    """(VH centre, VL centre, hysteresis of HI, hysteresis of LO) from the four trips: HI rises
+    at VH + h/2 and falls at VH - h/2, LO rises (VCTRL falling) at VL - h/2 and falls at VL + h/2."""
+    hyst_hi, hyst_lo = hi_up - hi_down, lo_up - lo_down
+    if not (hyst_hi > 0 and hyst_lo > 0):
+        raise TableError(f"hysteresis {hyst_hi * 1e3:.2f} mV (HI) and {hyst_lo * 1e3:.2f} mV (LO): "
+                         "a trip that comes before its return is not a hysteresis")
+    return (hi_up + hi_down) / 2, (lo_up + lo_down) / 2, hyst_hi, hyst_lo
+
+
+def settle_time(t, v, share):
+    """Time after which v stays within share of its start's distance from its last value."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 3 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise TableError("a settling waveform needs three or more finite points")
+    band = share * abs(v[0] - v[-1])
+    if band <= 0:
+        raise TableError("the waveform does not move")
+    outside = np.flatnonzero(np.abs(v - v[-1]) > band)
+    if outside.size == 0:
+        return float(t[0])
+    k = outside[-1]
+    if k + 1 >= t.size:
+        raise TableError("the waveform has not settled by its end")
+    # interpolate the last exit from the band
+    d0, d1 = abs(v[k] - v[-1]) - band, abs(v[k + 1] - v[-1]) - band
+    return float(t[k] + d0 / (d0 - d1) * (t[k + 1] - t[k]))
+
+
+def preset_model_settle(rpre, tap, r1, c1, c2, share=PRESET_SHARE, stop=None):
+    """Settling time of model.Filter's preset from 0 V on both nodes: the later of C2's node
+    (VCTRL) and C1's node, with settle_time's rule."""
+    network = model.Filter(r1, c1, c2, rpre)
+    stop = stop or 20 * rpre * (c1 + c2)
+    t = np.linspace(0, stop, 4001)
+    nodes = np.array([network.propagate(0.0, 0.0, 0.0, dt, tap)[:2] for dt in t])
+    return max(settle_time(t, nodes[:, 1], share), settle_time(t, nodes[:, 0], share))
+
+
+def fit_preset_ohm(measured_s, tap, r1, c1, c2, share=PRESET_SHARE):
+    """The preset resistance (ohm) for which the model settles in measured_s."""
+    if not measured_s > 0:
+        raise TableError(f"a preset settling time of {measured_s} s can't be fitted")
+    low, high = 1.0, 1e5
+    gap = [preset_model_settle(r, tap, r1, c1, c2, share) - measured_s for r in (low, high)]
+    if gap[0] > 0 or gap[1] < 0:
+        raise TableError(f"no preset resistance in {low:g}..{high:g} ohm settles in {measured_s * 1e9:.2f} ns")
+    return float(brentq(lambda r: preset_model_settle(r, tap, r1, c1, c2, share) - measured_s, low, high, rtol=1e-4))
+
+
+def drift_pct(tables, band, n, low, high):
+    """|f(high)/f(low) - 1| in % at DAC 64 and the VCTRL where N locks at the low end (or VPRE)."""
+    target = n * tables.fref_hz
+    try:
+        vctrl, _ = tables.lock_point(band, tables.dac_ref, target, low)
+    except model.TableRangeError:
+        vctrl = tables.tap(0, low)
+    return abs(tables.vco(band, tables.dac_ref, vctrl, high)[0] / tables.vco(band, tables.dac_ref, vctrl, low)[0] - 1) * 100
+
+
+def ramp_choice(tables, n_rows):
+    """(N, band) of the largest drift at fixed codes: each N with the band nearest its target
+    at VPRE at the cold end."""
+    low, high = tables.temps_c[0], tables.temps_c[-1]
+    vpre = tables.tap(0, low)
+    best = None
+    for n in n_rows:
+        band = nearest_band([tables.vco(b, tables.dac_ref, vpre, low)[0] for b in range(8)], n * tables.fref_hz)
+        drift = drift_pct(tables, band, n, low, high)
+        if best is None or drift > best[2] + 1e-9:
+            best = (n, band, drift)
+    return best
+
+
 def nearest_band(band_hz, target):
     """The band whose frequency lies nearest the target."""
     if len(band_hz) != 8:
@@ -95,10 +222,11 @@ def separable_vco(band_hz, shape_hz, ref_index):
     return (band_hz[:, None] * shape_hz[None, :] / shape_hz[ref_index]).tolist()
 
 
-def dac_ratio(vlb_by_code, vlb_points, f_points, ref_code=DAC_MID):
+def dac_ratio(vlb_by_code, vlb_points, f_points, ref_code=DAC_MID, ref_vlb=None):
     """f(code) / f(ref_code) for every code: f(VLB) through the measured points (a parabola
-    through three), VLB of each code from the DAC's own sweep. A code whose VLB lies outside the
-    measured points fails."""
+    through three), VLB of each code from the DAC's own sweep. With ref_vlb the ratio is taken
+    to f at that VLB instead (a mismatched DAC against the nominal one's reference code). A code
+    whose VLB lies outside the measured points fails."""
     vlb_by_code = np.asarray(vlb_by_code, float)
     vlb_points, f_points = np.asarray(vlb_points, float), np.asarray(f_points, float)
     if vlb_points.shape != (3,) or f_points.shape != (3,) or not np.all(f_points > 0):
@@ -112,7 +240,7 @@ def dac_ratio(vlb_by_code, vlb_points, f_points, ref_code=DAC_MID):
                          f"{low:.4f}..{high:.4f} V")
     fit = np.polyfit(vlb_points, f_points, 2)
     f = np.polyval(fit, vlb_by_code)
-    return (f / f[ref_code]).tolist()
+    return (f / (f[ref_code] if ref_vlb is None else np.polyval(fit, ref_vlb))).tolist()
 
 
 def divider_counts(ck_edges, fb_edges, segments):
@@ -164,6 +292,24 @@ def loop_figures(tables, case):
 
 
 # ---- block tables ----------------------------------------------------------------------------
+# The VCTRL devices of ip/vco_cell.sp with their drains at the cell's operating nodes (the tail
+# T and the load bias G): what VCTRL sees of the oscillator, without the rings.
+VCTRL_LOAD = """.subckt vco_vctrl_load VCTRL VDD VSS
+NTV T VCTRL VSS VSS nmos_slvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+NPV T VCTRL VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+NGV G VCTRL gv VSS nmos_slvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+RGV gv VSS {1.6k*rscale}
+NGP G VCTRL gp VDD pmos_lvt l=40n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
+RGP VDD gp {1.6k*rscale}
+NGD G G VDD VDD pmos_lvt l=40n nfin=44 asej={44*aj} adej={44*aj} psej={44*pj} pdej={44*pj}
+RG G VSS {5k*rscale}
+Vt ts VSS 0.28
+Rt ts T 100
+Cw_T T VSS {(0.15f+0.4f)*wire_scale}
+Cw_G G VSS {(0.15f+0.4f)*wire_scale}
+.ends vco_vctrl_load"""
+
+
 def pwl(values, steps):
     return blocks.vctrl_pwl(values, steps)
 
@@ -294,6 +440,151 @@ echo {spice.DONE}
         level = self.vdd / 2
         return divider_counts(measure.crossings(t, ck, level), measure.crossings(t, fb, level), segments)
 
+
+    # the preset onto VCTRL and C1 through cp, and its taps
+    def static_pins(self, **levels):
+        bits = self.levels(0, icp=PUMP_CODE) | levels
+        return "\n".join(f"V{name} {name}_s 0 {{vdd*{level}}}\nR{name} {name}_s {name} 10" for name, level in bits.items())
+
+    def preset_run(self, temp):
+        """(preset resistance fitted to the settling, settling time, {tap: V}, label) at temp:
+        PRESET high with PSEL 00 and the detector's outputs off, VCTRL and C1's node from 0 V."""
+        name = f"preset_t{temp:g}"
+        deck = "\n".join([
+            "Vdd vdd 0 {vdd}", self.static_pins(preset=1, pdrst=1),
+            "Vup up_s 0 0", "Rup up_s up 200", "Vupb upb_s 0 {vdd}", "Rupb upb_s upb 200",
+            "Vdn dn_s 0 0", "Rdn dn_s dn 200", "Vdnb dnb_s 0 {vdd}", "Rdnb dnb_s dnb 200",
+            "Vclk clk_s 0 0", "Rclk clk_s ref 100",
+            blocks.bias(self.use("bias")), blocks.cp("vctrl", "nc1", self.use("cp")), blocks.lf("vctrl", "nc1"),
+            "Xwc vctrl ref vc_hi vc_lo vdd 0 wcomp", "Xin_hi vc_hi vdd 0 logic_input", "Xin_lo vc_lo vdd 0 logic_input",
+            *[f"Xvl{k} vctrl vdd 0 vco_vctrl_load" for k in range(6)], VCTRL_LOAD, blocks.LOGIC_INPUT,
+            blocks.routes({"vctrl", "nc1", "icpref", "nbias", "pbias", "up", "upb", "dn", "dnb", "ref"}),
+            ".ic v(vctrl)=0 v(nc1)=0 v(vc_lo)={vdd} v(xwc.lb)=0 v(vc_hi)=0 v(xwc.hb)={vdd}",
+            blocks.OPTIONS, ".control", "save v(vctrl) v(nc1) v(xcp.vpre) v(xcp.vl) v(xcp.vh)",
+            f"tran 0.1n {PRESET_STOP:g} 0 {PRESET_TMAX:g}",
+            f"wrdata {name}.txt v(vctrl) v(nc1) v(xcp.vpre) v(xcp.vl) v(xcp.vh)", f"echo {spice.DONE}", ".endc"])
+        self.run(deck, name, 10, temp)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["vctrl", "nc1", "vpre", "vl", "vh"])
+        (t, vctrl), (_, nc1) = waves["vctrl"], waves["nc1"]
+        if t[-1] < PRESET_STOP * 0.999:
+            raise TableError(f"{name}: the run ends at {t[-1] * 1e9:.1f} ns")
+        tail = t > 0.8 * PRESET_STOP
+        for node, v in (("VCTRL", vctrl), ("C1's node", nc1)):
+            if np.ptp(v[tail]) > 1e-3:
+                raise TableError(f"{name}: {node} still moves {np.ptp(v[tail]) * 1e3:.2f} mV over the last fifth")
+        settle = max(settle_time(t, vctrl, PRESET_SHARE), settle_time(t, nc1, PRESET_SHARE))
+        taps = {key: float(waves[key][1][-1]) for key in ("vpre", "vl", "vh")}
+        r1, c1, c2 = netlist.loop_filter(Path(self.cells).read_text(), self.params)
+        rpre = fit_preset_ohm(settle, taps["vpre"], r1, c1, c2)
+        return rpre, settle, taps
+
+    # the detector's reset pulse into the pump
+    def pfd_run(self, temp):
+        """(reset pulse with REF leading, with FB leading) in s, from one comparison each way."""
+        name = f"pfd_t{temp:g}"
+        period, edge, first = TREF, 20e-12, 1e-9
+        second = first + period
+        fb = [(0, 0), (first + PFD_SKEW, 0), (first + PFD_SKEW + edge, 1), (first + PFD_SKEW + period / 2, 1),
+              (first + PFD_SKEW + period / 2 + edge, 0), (second - PFD_SKEW, 0), (second - PFD_SKEW + edge, 1),
+              (second - PFD_SKEW + period / 2, 1), (second - PFD_SKEW + period / 2 + edge, 0)]
+        stop = second + period * 0.6
+        vpre = self.volts("vpre")
+        deck = "\n".join([
+            "Vdd vdd 0 {vdd}", self.static_pins(),
+            f"Vref ref_s 0 PULSE(0 {{vdd}} {first:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})", "Rref ref_s ref 500",
+            "Vfb fb_s 0 PWL(" + " ".join(f"{t:.6g} {{vdd*{v}}}" for t, v in fb) + ")", "Rfb fb_s fb 500",
+            blocks.pfd("ref", "fb", self.use("pfd")), blocks.bias(self.use("bias")),
+            blocks.cp("vctrl", "nc1", self.use("cp")), blocks.lf("vctrl", "nc1"),
+            *[f"Xvl{k} vctrl vdd 0 vco_vctrl_load" for k in range(6)], VCTRL_LOAD,
+            blocks.routes({"vctrl", "nc1", "icpref", "nbias", "pbias", "up", "upb", "dn", "dnb", "ref", "fb", "pdrst"}),
+            f".ic v(vctrl)={vpre:.6g} v(nc1)={vpre:.6g}", blocks.OPTIONS, ".control", "save v(up) v(dn)",
+            f"tran 1p {stop:.6g} 0 {TMAX}", f"wrdata {name}.txt v(up) v(dn)", f"echo {spice.DONE}", ".endc"])
+        self.run(deck, name, 10, temp)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["up", "dn"])
+        (t, up), (_, dn) = waves["up"], waves["dn"]
+        level = self.vdd / 2
+        found = []
+        for start, skew in ((first - 0.2e-9, PFD_SKEW), (second - 0.2e-9 - PFD_SKEW, -PFD_SKEW)):
+            end = start + period / 2
+            found.append(reset_width(pulse_width(t, up, level, start, end), pulse_width(t, dn, level, start, end), skew))
+        return found
+
+    # the window comparators' trips from a slow ramp
+    def wcomp_run(self, temp):
+        """The four trips (HI up, HI down, LO down, LO up) in V: VCTRL ramps TRIP_STEP a REF cycle
+        across each ideal threshold and back, through 100 ohm onto C2."""
+        name = f"wcomp_t{temp:g}"
+        vh, vl = self.volts("vh"), self.volts("vl")
+        cycles = int(round((TRIP_SPAN + TRIP_START) / TRIP_STEP))
+        # Each ramp starts TRIP_START short of its threshold, on the side the output then holds:
+        # the hysteresis keeps it there, and a trip before the start fails the measure.
+        ramps = [(vh - TRIP_START, vh + TRIP_SPAN), (vh + TRIP_START, vh - TRIP_SPAN),
+                 (vl + TRIP_START, vl - TRIP_SPAN), (vl - TRIP_START, vl + TRIP_SPAN)]
+        levels, segments = [], []
+        for begin, end in ramps:
+            levels += [begin] * TRIP_HOLD
+            first = len(levels)
+            levels += list(np.linspace(begin, end, cycles + 1))[1:]
+            segments.append((first - 1, len(levels)))
+        period, edge, delay = TREF, 20e-12, 2e-9
+        edges = delay + period * np.arange(len(levels))
+        # the input moves between edges, half a period before each
+        points = [(0.0, levels[0])]
+        for k in range(1, len(levels)):
+            points += [(edges[k] - period / 2, levels[k - 1]), (edges[k] - period / 2 + 0.2e-9, levels[k])]
+        stop = edges[-1] + period * 0.75
+        deck = "\n".join([
+            "Vdd vdd 0 {vdd}",
+            f"Vck ck_s 0 PULSE(0 {{vdd}} {delay:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})", "Rck ck_s ref 100",
+            "Vin vin_s 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")", "Rin vin_s vctrl 100",
+            "Cin vctrl 0 {3.2p*cscale}", "Xwc vctrl ref vc_hi vc_lo vdd 0 wcomp",
+            "Xin_hi vc_hi vdd 0 logic_input", "Xin_lo vc_lo vdd 0 logic_input", blocks.LOGIC_INPUT,
+            blocks.routes({"vctrl", "ref"}),
+            ".ic v(vc_hi)=0 v(xwc.hb)={vdd} v(vc_lo)=0 v(xwc.lb)={vdd}", blocks.OPTIONS, ".control",
+            "save v(vctrl) v(vc_hi) v(vc_lo)", f"tran 1p {stop:.6g} 0 {TRIP_TMAX:g}",
+            f"wrdata {name}.txt v(vctrl) v(vc_hi) v(vc_lo)", f"echo {spice.DONE}", ".endc"])
+        self.run(deck, name, 15, temp)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["vctrl", "hi", "lo"])
+        t = waves["vctrl"][0]
+        if t[-1] < stop - 1e-12:
+            raise TableError(f"{name}: the run ends at {t[-1] * 1e9:.1f} ns")
+        vin = np.interp(edges + edge / 2, t, waves["vctrl"][1])
+        after = edges + period / 2
+        hi = (np.interp(after, t, waves["hi"][1]) > self.vdd / 2).astype(int)
+        lo = (np.interp(after, t, waves["lo"][1]) > self.vdd / 2).astype(int)
+        trips = []
+        for (a, b), out, rising in zip(segments, (hi, hi, lo, lo), (True, False, True, False)):
+            try:
+                trips.append(trip_level(vin[a:b], out[a:b], rising))
+            except TableError as error:
+                raise TableError(f"{name}: {error}") from None
+        return trips
+
+    # the parameters around the tables, at each temperature
+    def parameters(self, temps):
+        found = {key: [] for key in ("preset_ohm", "preset_settle_s", "pfd_reset_s", "vh", "vl", "hysteresis_v",
+                                     "tap_vpre", "tap_vl", "tap_vh")}
+        for temp in temps:
+            rpre, settle, taps = self.timed("preset", self.preset_run, temp)
+            widths = self.timed("pfd", self.pfd_run, temp)
+            hi_up, hi_down, lo_down, lo_up = self.timed("wcomp", self.wcomp_run, temp)
+            vh, vl, hyst_hi, hyst_lo = comparator_figures(hi_up, hi_down, lo_down, lo_up)
+            tag = f"t{temp:g}"
+            self.report |= {f"preset_ohm_{tag}": rpre, f"preset_settle_ns_{tag}": settle * 1e9,
+                            f"tap_vpre_v_{tag}": taps["vpre"], f"tap_vl_v_{tag}": taps["vl"], f"tap_vh_v_{tag}": taps["vh"],
+                            f"pfd_reset_ps_ref_leads_{tag}": widths[0] * 1e12, f"pfd_reset_ps_fb_leads_{tag}": widths[1] * 1e12,
+                            f"wcomp_vh_v_{tag}": vh, f"wcomp_vl_v_{tag}": vl,
+                            f"wcomp_hyst_hi_mv_{tag}": hyst_hi * 1e3, f"wcomp_hyst_lo_mv_{tag}": hyst_lo * 1e3}
+            found["preset_ohm"].append(rpre)
+            found["preset_settle_s"].append(settle)
+            found["pfd_reset_s"].append(float(np.mean(widths)))
+            found["vh"].append(vh)
+            found["vl"].append(vl)
+            found["hysteresis_v"].append((hyst_hi + hyst_lo) / 2)
+            for key in ("vpre", "vl", "vh"):
+                found[f"tap_{key}"].append(taps[key])
+        return found
+
     # the oscillator
     def table_deck(self, points, steps, stop, name, temp):
         """The oscillator stepped through (band, vlb, vctrl) points by PWL sources on the band
@@ -342,7 +633,7 @@ echo {spice.DONE}
         self.report["resized_runs"] = self.resized_runs
         return found.freqs
 
-    def vco_points(self, vlb, shape_band, bands, check_band=None):
+    def vco_points(self, vlb, shape_band, bands, check_band=None, ends=None):
         """Labelled points of one transient: the given bands at VPRE, first, since the rings'
         start leaves a tail of about 0.3 % that only the search could see; then shape_band over
         VCTRL from 0 to VDD, each step small, because a large one leaves a tail of the same
@@ -353,7 +644,8 @@ echo {spice.DONE}
         if shape_band is None:
             return points
         points += [(("level", level), (shape_band, v64, self.volts(level))) for level in VCTRL_LEVELS]
-        points += [(("dac", code), (shape_band, vlb[code], vpre)) for code in DAC_ENDS]
+        ends = ends or (vlb[DAC_ENDS[0]], vlb[DAC_ENDS[1]])
+        points += [(("dac", code), (shape_band, end, vpre)) for code, end in zip(DAC_ENDS, ends)]
         if check_band is not None:
             points += [(("check_dac", DAC_ENDS[0]), (shape_band, vlb[DAC_ENDS[0]], vh))]
             points += [(("check_band", check_band), (check_band, v64, vh))]
@@ -375,16 +667,74 @@ echo {spice.DONE}
                 found.append(first[("band", check_band)])
         return found
 
+    # a mismatched DAC: the dac bench's own sweep deck and seeds
+    def seed_vlb_mid(self, temp):
+        """VLB (V) at the reference code of the nominal DAC and of every seed of the dac bench."""
+        name = f"seed_vlb_t{temp:g}"
+        text = Path(self.cells).read_text()
+        paths = dacbench.instances(text)
+        deck = dacbench.sweep_deck(text, "unused", [])
+        control = [f"alter vc dc = {DAC_MID}"]
+        for tag, alters in [("nominal", [f"alter @{path}[delvtrand] = 0" for path, _ in paths])] + \
+                [(f"seed{seed}", dacbench.mismatch_lines(paths, seed)) for seed in dacbench.SEEDS]:
+            control += [*alters, "op", "let found = v(vlb)", f"echo seed_vlb {tag} $&found"]
+        head, _, tail = deck.partition(".control\n")
+        deck = head + ".control\n" + "\n".join(control) + f"\necho {spice.DONE}\n.endc"
+        log = self.run(deck, name, 5, temp)
+        found = {tag: float(value) for tag, value in re.findall(r"(?m)^seed_vlb (\w+) (\S+)\s*$", log)}
+        if len(found) != len(dacbench.SEEDS) + 1:
+            raise TableError(f"{name}: {len(found)} VLB values printed, not {len(dacbench.SEEDS) + 1}")
+        return found
+
+    def worst_seed(self, temps):
+        """The seed whose VLB at the reference code moves most over temperature against the
+        nominal DAC's own move, and its VLB at every code at each temperature (the dac bench's sweep)."""
+        mid = {temp: self.seed_vlb_mid(temp) for temp in temps}
+        low, high = temps[0], temps[-1]
+        moves = {tag: (mid[high][tag] - mid[low][tag]) - (mid[high]["nominal"] - mid[low]["nominal"])
+                 for tag in mid[low] if tag != "nominal"}
+        for tag, move in moves.items():
+            self.report[f"seed_vlb64_move_mv_{tag}"] = move * 1e3
+        tag = max(moves, key=lambda key: abs(moves[key]))
+        text = Path(self.cells).read_text()
+        alters = dict(dacbench.runs(text))[tag]
+        sweeps = {}
+        for temp in temps:
+            name = f"dac_{tag}_t{temp:g}"
+            try:
+                self.run(dacbench.sweep_deck(text, f"{tag}_t{temp:g}", alters), name, 5, temp)
+            except spice.SpiceError:
+                self.run(dacbench.sweep_deck(text, f"{tag}_t{temp:g}", alters, dacbench.RETRY_OPTIONS), f"{name}_retry", 5, temp)
+            vlb, _ = dacbench.read_sweep(self.folder / f"{name}.txt")
+            if not np.all(np.diff(vlb) < 0):
+                raise TableError(f"{name}: VLB does not fall with every code")
+            sweeps[temp] = vlb
+        return tag, sweeps
+
     # the whole set of tables
-    def tables(self):
-        """model.Tables at this corner, with the separability checks and the CPU of each part.
-        At the first temperature a transient finds the bands, and the band nearest 4 GHz is then
-        measured over VCTRL and DAC; the second temperature takes one transient."""
+    def tables(self, temps=TEMPS, seed=None):
+        """model.Tables at this corner at each of temps (one or two), with the separability
+        checks and the CPU of each part. At the first temperature a transient finds the bands,
+        and the band nearest 4 GHz is then measured over VCTRL and DAC; a second temperature
+        takes one transient. With seed (a dict) and two temperatures, seed["tables"] gets the same
+        tables with the DAC ratio of the dac bench's worst mismatch seed."""
+        temps = tuple(float(temp) for temp in temps)
+        if len(temps) not in (1, 2):
+            raise TableError(f"tables at {len(temps)} temperatures: one or two")
         vlb, found = {}, {}
-        shape_band = check_band = None
-        for temp in TEMPS:
+        for temp in temps:
             vlb[temp] = self.timed("dac_dc", self.dac_vlb, temp)
             self.timed("dac_dc", self.reference_state, DAC_MID, temp)
+        seed_tag, seed_vlb = (None, None)
+        if seed is not None and len(temps) == 2:
+            seed_tag, seed_vlb = self.timed("dac_seed", self.worst_seed, temps)
+        # VCO points at the DAC's ends, widened to hold the seed's codes too
+        ends = {temp: (vlb[temp][DAC_ENDS[0]] if seed_vlb is None else max(vlb[temp][0], seed_vlb[temp][0]),
+                       vlb[temp][DAC_ENDS[1]] if seed_vlb is None else min(vlb[temp][-1], seed_vlb[temp][-1]))
+                for temp in temps}
+
+        shape_band = check_band = None
+        for temp in temps:
             found[temp] = {}
             if shape_band is None:
                 points = self.vco_points(vlb[temp], None, range(8))
@@ -393,11 +743,12 @@ echo {spice.DONE}
                 band_hz = [found[temp][("band", band)] for band in range(8)]
                 shape_band = nearest_band(band_hz, RAMP_N * FREF)
                 check_band = nearest_band(band_hz, min(N_ROWS) * FREF)
-                points = self.vco_points(vlb[temp], shape_band, [])
+                points = self.vco_points(vlb[temp], shape_band, [], ends=ends[temp])
             else:
-                points = self.vco_points(vlb[temp], shape_band, [b for b in range(8) if b != shape_band], check_band)
+                points = self.vco_points(vlb[temp], shape_band, [b for b in range(8) if b != shape_band], check_band,
+                                         ends=ends[temp])
             labels = [label for label, _ in points]
-            expected = self.expected(found[TEMPS[0]], labels, shape_band, check_band)
+            expected = self.expected(found[temps[0]], labels, shape_band, check_band)
             freqs = self.timed("vco", self.table_run, [point for _, point in points], temp, f"vco_t{temp:g}", expected)
             found[temp] |= dict(zip(labels, freqs))
             if ("band", shape_band) in found[temp]:
@@ -407,7 +758,8 @@ echo {spice.DONE}
             if any(("band", band) not in found[temp] for band in range(8)):
                 raise TableError(f"the table at {temp:g} C misses a band")
 
-        pump = {temp: self.timed("pump", self.pump_tables, temp) for temp in TEMPS}
+        pump = {temp: self.timed("pump", self.pump_tables, temp) for temp in temps}
+        measured = self.parameters(temps)
         # The model takes N exactly; a wrong count is printed here and listed as a miss of the
         # divider, since no row of the model reads it.
         counts = self.timed("divider", self.divider_run)
@@ -418,59 +770,70 @@ echo {spice.DONE}
         r1, c1, c2 = netlist.loop_filter(Path(self.cells).read_text(), self.params)
         vctrl = [self.volts(level) for level in VCTRL_LEVELS]
         ref = VCTRL_LEVELS.index("vpre")
-        levels = pump[TEMPS[0]][0]
+        levels = pump[temps[0]][0]
         corner = os.environ.get("SIGNOFF_CORNER", "")
-        process = os.environ.get("SIGNOFF_PROCESS", "")
-        if process not in PFD_RESET_S:
-            raise BlockError(f"no detector reset pulse measured for process '{process}'")
 
         def shape(temp):
             return [found[temp][("level", level)] for level in VCTRL_LEVELS]
 
         def dac_points(temp):
-            return ([vlb[temp][DAC_ENDS[0]], vlb[temp][DAC_MID], vlb[temp][DAC_ENDS[1]]],
+            return ([ends[temp][0], vlb[temp][DAC_MID], ends[temp][1]],
                     [found[temp][("dac", DAC_ENDS[0])], found[temp][("level", "vpre")], found[temp][("dac", DAC_ENDS[1])]])
 
+        ramp = "tables hold one temperature" if len(temps) == 1 else f"{temps[0]:g} and {temps[1]:g} C"
         tables = model.Tables(
-            vdd_v=self.vdd, temps_c=list(TEMPS), vco_vctrl_v=vctrl,
-            vco_hz=[separable_vco([found[temp][("band", band)] for band in range(8)], shape(temp), ref) for temp in TEMPS],
+            vdd_v=self.vdd, temps_c=list(temps), vco_vctrl_v=vctrl,
+            vco_hz=[separable_vco([found[temp][("band", band)] for band in range(8)], shape(temp), ref) for temp in temps],
             dac_codes=list(range(128)),
-            dac_ratio=[dac_ratio(vlb[temp], *dac_points(temp)) for temp in TEMPS],
-            pump_vctrl_v=levels.tolist(), pump_up_a=[pump[temp][1].tolist() for temp in TEMPS],
-            pump_dn_a=[pump[temp][2].tolist() for temp in TEMPS], r1_ohm=r1, c1_f=c1, c2_f=c2,
-            dac_ref=DAC_MID, pump_code=PUMP_CODE, preset_ohm=PRESET_OHM * self.params.get("rscale", 1.0),
-            pfd_reset_s=PFD_RESET_S[process],
+            dac_ratio=[dac_ratio(vlb[temp], *dac_points(temp)) for temp in temps],
+            pump_vctrl_v=levels.tolist(), pump_up_a=[pump[temp][1].tolist() for temp in temps],
+            pump_dn_a=[pump[temp][2].tolist() for temp in temps], r1_ohm=r1, c1_f=c1, c2_f=c2,
+            dac_ref=DAC_MID, pump_code=PUMP_CODE, preset_ohm=measured["preset_ohm"],
+            pfd_reset_s=measured["pfd_reset_s"], hysteresis_v=measured["hysteresis_v"],
+            tap_v={key: measured[f"tap_{key}"] for key in ("vpre", "vl", "vh")},
+            thresholds_v={"vh": measured["vh"], "vl": measured["vl"]},
             taps=dict(TAPS), fref_hz=FREF,
-            icp_ratio=[(np.array(pump[temp][3]) / pump[temp][3][PUMP_CODE]).tolist() for temp in TEMPS],
+            icp_ratio=[(np.array(pump[temp][3]) / pump[temp][3][PUMP_CODE]).tolist() for temp in temps],
             name=f"model bench at {corner}",
-            source={"vco": f"vco_t* (this run, schematic, TMAX {TMAX:g} s)",
-                    "dac": "dac_vlb_t* (DC sweep of dac7) and vco_t* (f at the VLB of codes 0, 64, 127)",
+            source={"vco": f"bands_t*, vco_t* (this run, schematic, TMAX {TMAX:g} s)",
+                    "dac": "dac_vlb_t* (DC sweep of dac7) and vco_t* (f at VLB of codes 0, 64, 127, or the seed's ends)",
                     "pump": f"pump_t* (DC, code {PUMP_CODE} over {levels.size} levels 0..VDD, every code at VPRE)",
                     "filter": "lf's R1, C1, C2 from the simulated netlist at this corner's rscale and cscale",
+                    "preset": f"preset_t* (cp and lf from 0 V, PSEL 00): the taps, and the resistance that settles "
+                              f"the model to {PRESET_SHARE:g} of the step in the same time",
+                    "detector": f"pfd_t* (pfd into cp, {PFD_SKEW * 1e12:g} ps each way): the mean of the two shorter pulses",
+                    "comparators": f"wcomp_t* (VCTRL ramped {TRIP_STEP * 1e3:g} mV a REF cycle): centres and the mean "
+                                   "hysteresis of HI and LO",
                     "divider": f"N exactly; divider_count measured {counts} at N = {DIVIDER_N} "
                                f"({DIVIDER_FIN / 1e9:g} GHz, the corner's temperature)"},
             derived=[f"Every band's curve is its VPRE frequency times band {shape_band}'s curve over VCTRL, "
                      "normalised at VPRE (errors at the check points are printed by the bench).",
                      "The DAC's ratio f(code)/f(64) is measured in the same band at VPRE and taken for every band and VCTRL.",
-                     f"Preset resistance {PRESET_OHM:g} ohm x rscale and detector reset {PFD_RESET_S[process] * 1e12:g} ps are "
-                     "fitted to func_preset and func_pfd at this process; comparator hysteresis 10 mV is "
-                     "the model's default, not measured here."])
+                     f"Temperatures: {ramp}; the model is linear in temperature between two."])
+        if seed_vlb is not None:
+            values = tables.to_dict() | {
+                "dac_ratio": [dac_ratio(seed_vlb[temp], *dac_points(temp), ref_vlb=vlb[temp][DAC_MID]) for temp in temps],
+                "name": f"model bench at {corner}, dac bench {seed_tag}",
+                "derived": tables.derived + [f"The DAC's VLB is that of the dac bench's {seed_tag} (dac_{seed_tag}_t*), "
+                                             "its ratio taken to the nominal DAC's code 64."]}
+            seed["tables"], seed["tag"] = model.Tables.from_dict(values), seed_tag
 
         # checks of the separable form at the hot end, through the tables themselves
-        temp = TEMPS[-1]
-        measured = found[temp][("check_dac", DAC_ENDS[0])]
-        self.report[f"sep_dac_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(shape_band, DAC_ENDS[0], vh, temp)[0])
-        band = check_band
-        measured = found[temp][("check_band", band)]
-        self.report[f"sep_band{band}_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(band, DAC_MID, vh, temp)[0])
-        step_measured = measured / found[temp][("band", band)] - 1
-        step_model = tables.vco(band, DAC_MID, vh, temp)[0] / tables.vco(band, DAC_MID, vpre, temp)[0] - 1
-        self.report[f"sep_band{band}_kvco_err_pct_t{temp:g}"] = (step_model / step_measured - 1) * 100
-        for temp in TEMPS:
+        if len(temps) == 2:
+            temp = temps[-1]
+            measured_f = found[temp][("check_dac", DAC_ENDS[0])]
+            self.report[f"sep_dac_err_pct_t{temp:g}"] = error_pct(measured_f, tables.vco(shape_band, DAC_ENDS[0], vh, temp)[0])
+            band = check_band
+            measured_f = found[temp][("check_band", band)]
+            self.report[f"sep_band{band}_err_pct_t{temp:g}"] = error_pct(measured_f, tables.vco(band, DAC_MID, vh, temp)[0])
+            step_measured = measured_f / found[temp][("band", band)] - 1
+            step_model = tables.vco(band, DAC_MID, vh, temp)[0] / tables.vco(band, DAC_MID, vpre, temp)[0] - 1
+            self.report[f"sep_band{band}_kvco_err_pct_t{temp:g}"] = (step_model / step_measured - 1) * 100
+        for temp in temps:
             for code in ICP_CODES:
                 self.report[f"icp_ua_code{code}_t{temp:g}"] = pump[temp][3][code] * 1e6
         self.report |= {f"cpu_{key}_s": value for key, value in self.cpu_parts.items()}
-        for temp in TEMPS:
+        for temp in temps:
             for band in range(8):
                 self.report[f"f_ghz_band{band}_vpre_t{temp:g}"] = found[temp][("band", band)] / 1e9
             for level, f in zip(VCTRL_LEVELS, shape(temp)):
@@ -481,33 +844,49 @@ echo {spice.DONE}
     def cases(self, tables, corner_temp):
         """Cold starts: N = 12, 16, 18 at both ends; every N at the corner's temperature (the
         bandwidth rows' ICP code and lock point); N = 16 with the oscillator scaled across one
-        band step (R3)."""
+        band step (R3); and N = 18 with band 0 scaled so that the lock lies FAR_LOCK from VPRE."""
         cold = [{"label": f"n{n}_t{temp:g}", "n": n, "temp": temp} for temp in TEMPS for n in COLD_N]
         cold += [{"label": f"n{n}_t{corner_temp:g}", "n": n, "temp": corner_temp} for n in N_ROWS
                  if not (corner_temp in TEMPS and n in COLD_N)]
-        vpre = self.volts("vpre")
+        vpre = tables.tap(0, corner_temp)
         band = nearest_band([tables.vco(b, DAC_MID, vpre, corner_temp)[0] for b in range(8)], RAMP_N * FREF)
         slower = band + 1 if band < 7 else band - 1  # band codes count down in frequency
         step = tables.vco(min(band, slower), DAC_MID, vpre, corner_temp)[0] / \
             tables.vco(max(band, slower), DAC_MID, vpre, corner_temp)[0]
         cold += [{"label": f"r3_{k}", "n": RAMP_N, "temp": corner_temp, "scale": step ** (k / R3_POINTS)}
                  for k in range(1, R3_POINTS + 1)]
-        return cold
+        far = min(FAR_LOCK, tables.threshold("vh", corner_temp) - vpre - 0.002)
+        scale = max(N_ROWS) * FREF / tables.vco(0, DAC_MID, vpre + far, corner_temp)[0]
+        cold.append({"label": "far_lock", "n": max(N_ROWS), "temp": corner_temp, "scale": scale})
+        return cold, far
+
+    def ramps(self, tables, seed):
+        """The ramps: both ways at the N and band of the largest drift at fixed codes, and the
+        first way again on the worst mismatch seed's tables."""
+        n, band, drift = ramp_choice(tables, N_ROWS)
+        low, high = tables.temps_c
+        self.report |= {"ramp_n": n, "ramp_band": band, "ramp_drift_pct": drift}
+        items = [{"label": "up", "n": n, "from": low, "to": high}, {"label": "down", "n": n, "from": high, "to": low}]
+        if seed.get("tables") is not None:
+            items.append({"label": f"up_{seed['tag']}", "n": n, "from": low, "to": high, "tables": seed["tables"]})
+        return items
 
     def main(self):
         corner_temp = float(blocks.environment("SIGNOFF_TEMP"))
-        tables = self.tables()
+        seed = {}
+        tables = self.tables(TEMPS, seed=seed)
         tables.to_json(self.folder / "tables.json")
         print(f"r1_ohm = {tables.r1_ohm:.6g}")
         print(f"c1_pf = {tables.c1_f * 1e12:.6g}")
         print(f"c2_pf = {tables.c2_f * 1e12:.6g}")
+        ramps = self.ramps(tables, seed)
         for key, value in self.report.items():
             print(f"{key} = {value:.6g}")
         sys.stdout.flush()
 
-        cold = self.cases(tables, corner_temp)
-        result = closedloop.run(self.folder / "tables.json", self.folder / "closedloop", cold=cold, ramp=True)
-        found, ramp = result["cold"], result["ramp"]
+        cold, far = self.cases(tables, corner_temp)
+        result = closedloop.run(self.folder / "tables.json", self.folder / "closedloop", cold=cold, ramp=True, ramps=ramps)
+        found = result["cold"]
         print(f"cpu_closedloop_s = {result['cpu_s']:.1f}")
         problems = []
 
@@ -525,18 +904,20 @@ echo {spice.DONE}
             print(f"bw_mhz = {bw:.4f}")
             print(f"peaking_db = {peaking:.4f}")
 
-        # cold start at 3.0, 4.0 and 4.5 GHz at both ends
-        for temp in TEMPS:
-            for n in COLD_N:
-                case = found[f"n{n}_t{temp:g}"]
-                state = "lock" if case["locked"] else "cal_fail" if case["cal_fail"] else "no lock flag"
-                print(f"-- cold start N {n}, {temp:g} C: {state}, band {case['band']}, DAC {case['dac']}, "
-                      f"ICP code {case['icp']}, VCTRL {case['vctrl']:.4f} V")
-                if case["locked"]:
-                    print(f"coldstart_us = {case['coldstart_us']:.4f}")
-                else:
-                    problems.append(f"the cold start at N = {n}, {temp:g} C ended in {state} "
-                                    f"after {case['coldstart_us']:.3f} us")
+        # cold start at 3.0, 4.0 and 4.5 GHz at both ends, and with the lock far from VPRE
+        starts = [(f"n{n}_t{temp:g}", f"cold start N {n}, {temp:g} C") for temp in TEMPS for n in COLD_N]
+        starts.append(("far_lock", f"cold start N {max(N_ROWS)}, band 0 scaled for a lock {far * 1e3:.0f} mV from VPRE"))
+        for label, title in starts:
+            case = found[label]
+            state = "lock" if case["locked"] else "cal_fail" if case["cal_fail"] else "no lock flag"
+            print(f"-- {title}: {state}, band {case['band']}, DAC {case['dac']}, "
+                  f"ICP code {case['icp']}, VCTRL {case['vctrl']:.4f} V")
+            if case["locked"]:
+                print(f"coldstart_us = {case['coldstart_us']:.4f}")
+            else:
+                problems.append(f"the {title} ended in {state} after {case['coldstart_us']:.3f} us")
+        vpre = tables.tap(0, corner_temp)
+        print(f"far_lock_from_vpre_mv = {(found['far_lock']['vctrl'] - vpre) * 1e3:.2f}")
 
         # R3: the target across one band step
         for k in range(1, R3_POINTS + 1):
@@ -544,17 +925,21 @@ echo {spice.DONE}
             print(f"-- R3 case {k}: oscillator x {case['scale']:.5f}, band {case['band']}, locked {case['locked']}")
             print(f"r3_vctrl_lock_{k} = {case['vctrl']:.4f}")
             print(f"r3_coldstart_us_{k} = {case['coldstart_us']:.4f}")
+            if not case["locked"]:
+                state = "cal_fail" if case["cal_fail"] else "no lock flag"
+                problems.append(f"R3 case {k} (oscillator x {case['scale']:.5f}) ended in {state}")
 
-        # the ramp
-        if not ramp["locked"]:
-            problems.append(f"the ramp's cold start at N = {RAMP_N}, {TEMPS[0]:g} C did not lock")
-        else:
-            print(f"-- ramp N {RAMP_N}: band {ramp['band']}, DAC {ramp['dac_min']}..{ramp['dac_max']}, "
-                  f"VCTRL {ramp['vctrl_min']:.3f}..{ramp['vctrl_max']:.3f} V, {ramp['reads']} STATUS reads")
-            print(f"ramp_dac_min = {ramp['dac_min']}")
-            print(f"ramp_dac_max = {ramp['dac_max']}")
-            print(f"ramp_vctrl_min = {ramp['vctrl_min']:.4f}")
-            print(f"ramp_vctrl_max = {ramp['vctrl_max']:.4f}")
+        # the ramps
+        for label, ramp in result["ramps"].items():
+            if not ramp["locked"]:
+                problems.append(f"the ramp {label}'s cold start at N = {ramp['n']} did not lock")
+                continue
+            print(f"-- ramp {label}, N {ramp['n']}, {ramp['from']:g} to {ramp['to']:g} C: band {ramp['band']}, "
+                  f"DAC {ramp['dac_min']}..{ramp['dac_max']}, VCTRL {ramp['vctrl_min']:.3f}..{ramp['vctrl_max']:.3f} V, "
+                  f"{ramp['reads']} STATUS reads")
+            print(f"ramp_dac_steps_{label} = {ramp['dac_max'] - ramp['dac_min']}")
+            print(f"ramp_vctrl_min_{label} = {ramp['vctrl_min']:.4f}")
+            print(f"ramp_vctrl_max_{label} = {ramp['vctrl_max']:.4f}")
             print(f"ramp_peak_err_pct = {peak_error_pct(np.load(ramp['errors_file']), 1 / tables.fref_hz):.4f}")
             print(f"ramp_lol_flags = {flags_raised(np.load(ramp['status_file']))}")
 

@@ -70,7 +70,7 @@ class Plant:
         self.record = record
         self.pin_hz = None
         self.tref = 1 / tables.fref_hz
-        self.filter = Filter(tables.r1_ohm, tables.c1_f, tables.c2_f, tables.preset_ohm)
+        self._filters = {}
         self.v1 = self.v2 = 0.0
         self.phase = 0.0  # oscillator cycles since the last FB edge
         self.cell = 0.0  # first-cell pulses not yet counted (fraction)
@@ -84,6 +84,15 @@ class Plant:
         self.errors = []
         self.windows = []
         self._window = None
+
+    @property
+    def filter(self):
+        """The loop filter with the preset's resistance at the present temperature."""
+        rpre = self.tables.at(self.tables.preset_ohm, self.temp)
+        if rpre not in self._filters:
+            tables = self.tables
+            self._filters[rpre] = Filter(tables.r1_ohm, tables.c1_f, tables.c2_f, rpre)
+        return self._filters[rpre]
 
     # oscillator and pump at the present state
     def frequency(self, c, v2):
@@ -116,20 +125,23 @@ class Plant:
     def step(self, c: Controls) -> Cycle:
         """The comparators and the counter as clocked at this REF edge; then the loop to the next one."""
         tables = self.tables
-        vh, vl, half = tables.tap(2), tables.tap(1), tables.hysteresis_v / 2
+        vh, vl = tables.threshold("vh", self.temp), tables.threshold("vl", self.temp)
+        half = tables.at(tables.hysteresis_v, self.temp) / 2
+        reset = tables.at(tables.pfd_reset_s, self.temp)
         self.vc_hi = int(self.v2 > (vh - half if self.vc_hi else vh + half))
         self.vc_lo = int(self.v2 < (vl + half if self.vc_lo else vl - half))
         out = Cycle([], self.vc_hi, self.vc_lo, self.count)
 
         held = bool(c.pdrst) and self.pdrst_honoured
-        tap = tables.tap(c.psel) if c.preset else None
+        tap = tables.tap(c.psel, self.temp) if c.preset else None
+        network = self.filter
         if held:
             self.up = self.dn = False
             self.reset_left = 0.0
         else:
             self.up = True
             if self.dn:
-                self.reset_left = tables.pfd_reset_s
+                self.reset_left = reset
         ratio = self.ratio(c)
         rate = self.cell_rate(c, ratio)
         gained = 0.0
@@ -147,7 +159,7 @@ class Plant:
             v1, v2, v_start = self.v1, self.v2, self.v2
 
             def advance(dt):
-                a1, a2, area = self.filter.propagate(v1, v2, current, dt, tap)
+                a1, a2, area = network.propagate(v1, v2, current, dt, tap)
                 return a1, a2, f * dt + k * (area - v_start * dt)
 
             a1, a2, turns = advance(span)
@@ -174,7 +186,7 @@ class Plant:
                     self.reset_left -= dt
                 if not held:
                     if self.up and not self.dn:
-                        self.reset_left = tables.pfd_reset_s
+                        self.reset_left = reset
                     self.dn = True
                 ratio = self.ratio(c)
                 rate = self.cell_rate(c, ratio)

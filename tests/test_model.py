@@ -218,3 +218,36 @@ def test_dac_gain_error_beyond_the_table():
 def test_bad_dac_tables_fail(idac):
     with pytest.raises(ValueError):
         dac_tables(idac)
+
+
+# ---- constants measured at each temperature
+def test_per_temperature_constants_blend_linearly():
+    values = pump_tables().to_dict() | {"preset_ohm": [150.0, 190.0], "pfd_reset_s": [40e-12, 30e-12],
+                                        "hysteresis_v": [0.011, 0.009]}
+    tables = model.Tables.from_dict(values)
+    assert tables.at(tables.preset_ohm, -40.0) == pytest.approx(150.0)
+    assert tables.at(tables.preset_ohm, 42.5) == pytest.approx(170.0)
+    assert tables.at(tables.pfd_reset_s, 125.0) == pytest.approx(30e-12)
+    assert tables.at(tables.pfd_reset_s, 42.5) == pytest.approx(35e-12)
+    assert pump_tables().at(pump_tables().preset_ohm, 42.5) == 700.0
+    with pytest.raises(model.TableRangeError):
+        tables.at(tables.preset_ohm, 130.0)
+    with pytest.raises(ValueError):
+        model.Tables.from_dict(values | {"preset_ohm": [150.0]})
+    with pytest.raises(ValueError):
+        model.Tables.from_dict(values | {"pfd_reset_s": [40e-12, -30e-12]})
+
+
+def test_measured_taps_and_thresholds_in_place_of_the_ratios():
+    tables = pump_tables()
+    assert tables.tap(2) == pytest.approx(0.43)
+    assert tables.threshold("vl", 25.0) == pytest.approx(0.27)
+    values = tables.to_dict() | {"tap_v": {"vpre": [0.349, 0.351], "vl": [0.27, 0.272], "vh": [0.428, 0.432]},
+                                 "thresholds_v": {"vh": [0.425, 0.435], "vl": [0.265, 0.275]}}
+    measured = model.Tables.from_dict(values)
+    assert measured.tap(0, -40.0) == pytest.approx(0.349)
+    assert measured.tap(2, 125.0) == pytest.approx(0.432)
+    assert measured.threshold("vh", 42.5) == pytest.approx(0.430)
+    assert measured.threshold("vl", -40.0) == pytest.approx(0.265)
+    with pytest.raises(ValueError):
+        model.Tables.from_dict(values | {"thresholds_v": {"vh": [0.43, 0.43]}})

@@ -212,3 +212,145 @@ def test_table_run_reports_its_resized_run(signoff_env, oscillator, monkeypatch)
     assert bench.table_run(points, -40.0, "bands_t-40") == pytest.approx([1.2e9] * 2, rel=1e-3)
     assert [name for name, _ in made.runs] == ["bands_t-40", "bands_t-40_resized"]
     assert bench.report["resized_runs"] == 1
+
+
+# ---- the detector's reset, the comparators' trips, the preset
+def pulses(spans, step=0.5e-12, stop=4e-9):
+    """0..0.7 V with a pulse (rise, fall) for each span, 10 ps edges."""
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for rise, fall in spans:
+        v = np.maximum(v, np.clip(np.minimum((t - rise) / 10e-12, (fall - t) / 10e-12 + 1), 0, 1) * 0.7)
+    return t, v
+
+
+def test_pulse_width_known_answer():
+    t, v = pulses([(1e-9, 1.032e-9), (3e-9, 3.5e-9)])
+    assert mb.pulse_width(t, v, 0.35, 0.5e-9, 2e-9) == pytest.approx(32e-12, abs=0.2e-12)
+    assert mb.pulse_width(t, v, 0.35, 2.5e-9, 3.9e-9) == pytest.approx(500e-12, abs=0.2e-12)
+    with pytest.raises(mb.TableError):  # the pulse does not fall inside the window
+        mb.pulse_width(t, v, 0.35, 2.5e-9, 3.2e-9)
+    with pytest.raises(mb.TableError):
+        mb.pulse_width(t, np.zeros_like(t), 0.35, 0.5e-9, 2e-9)
+
+
+def test_reset_width_takes_the_shorter_pulse_either_way():
+    assert mb.reset_width(82e-12, 32e-12, 50e-12) == pytest.approx(32e-12)
+    assert mb.reset_width(33e-12, 83e-12, -50e-12) == pytest.approx(33e-12)
+    with pytest.raises(mb.TableError):  # REF led but DN is the longer pulse: a swapped detector
+        mb.reset_width(32e-12, 82e-12, 50e-12)
+    with pytest.raises(mb.TableError):  # both short: phase-blind
+        mb.reset_width(33e-12, 32e-12, 50e-12)
+    with pytest.raises(mb.TableError):  # twice the skew
+        mb.reset_width(132e-12, 32e-12, 50e-12)
+
+
+def test_trip_level_known_answer_both_ways():
+    up = np.linspace(0.428, 0.442, 15)  # 1 mV a cycle
+    assert mb.trip_level(up, (up > 0.4348).astype(int), True) == pytest.approx(0.4345)
+    down = up[::-1]
+    assert mb.trip_level(down, (down > 0.4302).astype(int), False) == pytest.approx(0.4305)
+    with pytest.raises(mb.TableError):  # starts past its trip
+        mb.trip_level(up, np.ones(15, int), True)
+    with pytest.raises(mb.TableError):  # never changes
+        mb.trip_level(up, np.zeros(15, int), True)
+    with pytest.raises(mb.TableError):
+        mb.trip_level(up, np.zeros(14, int), True)
+
+
+def test_comparator_figures_known_answer_and_swapped_trips():
+    vh, vl, hyst_hi, hyst_lo = mb.comparator_figures(0.435, 0.425, 0.265, 0.275)
+    assert (vh, vl) == pytest.approx((0.430, 0.270))
+    assert (hyst_hi, hyst_lo) == pytest.approx((0.010, 0.010))
+    vh, vl, hyst_hi, hyst_lo = mb.comparator_figures(0.436, 0.428, 0.262, 0.274)
+    assert (hyst_hi, hyst_lo) == pytest.approx((0.008, 0.012))
+    with pytest.raises(mb.TableError):
+        mb.comparator_figures(0.425, 0.435, 0.265, 0.275)
+    with pytest.raises(mb.TableError):
+        mb.comparator_figures(0.435, 0.425, 0.275, 0.265)
+
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 200e-9, 20001)
+    tau = 10e-9
+    v = 0.35 * (1 - np.exp(-t / tau))
+    v[-1] = 0.35
+    assert mb.settle_time(t, v, 0.02) == pytest.approx(tau * np.log(50), rel=1e-3)
+    assert mb.settle_time(t, 0.35 - v, 0.02) == pytest.approx(tau * np.log(50), rel=1e-3)
+    with pytest.raises(mb.TableError):
+        mb.settle_time(t, np.full_like(t, 0.35), 0.02)
+    with pytest.raises(mb.TableError):
+        mb.settle_time(t[:2], v[:2], 0.02)
+
+
+def test_fit_preset_ohm_returns_the_resistance_it_was_made_with():
+    settle = mb.preset_model_settle(160.0, 0.35, 6.8e3, 64e-12, 3.2e-12)
+    assert 30e-9 < settle < 60e-9  # C1 through Rpre: about 4 time constants of 10 ns
+    assert mb.fit_preset_ohm(settle, 0.35, 6.8e3, 64e-12, 3.2e-12) == pytest.approx(160.0, rel=1e-3)
+    twice = mb.preset_model_settle(320.0, 0.35, 6.8e3, 64e-12, 3.2e-12)
+    assert mb.fit_preset_ohm(twice, 0.35, 6.8e3, 64e-12, 3.2e-12) == pytest.approx(320.0, rel=1e-3)
+    with pytest.raises(mb.TableError):
+        mb.fit_preset_ohm(0.0, 0.35, 6.8e3, 64e-12, 3.2e-12)
+    with pytest.raises(mb.TableError):  # faster than any resistance could settle it
+        mb.fit_preset_ohm(1e-15, 0.35, 6.8e3, 64e-12, 3.2e-12)
+
+
+def drifting_tables(drifts):
+    """Bands at 5.6 GHz x 0.87^band at -40 C, each drifting by drifts[band] to 125 C."""
+    levels = [0.0, 0.35, 0.7]
+    cold = [[5.6e9 * 0.87 ** band * (1 + 0.8 * (v - 0.35)) for v in levels] for band in range(8)]
+    hot = [[f * (1 + drifts[band]) for f in row] for band, row in enumerate(cold)]
+    return model.Tables(vdd_v=0.7, temps_c=[-40.0, 125.0], vco_vctrl_v=levels, vco_hz=[cold, hot],
+                        dac_codes=[0, 127], dac_ratio=[[0.9, 1.1]] * 2, pump_vctrl_v=levels,
+                        pump_up_a=[[22e-6] * 3] * 2, pump_dn_a=[[22e-6] * 3] * 2, r1_ohm=6.8e3, c1_f=64e-12,
+                        c2_f=3.2e-12, dac_ref=64)
+
+
+def test_ramp_choice_takes_the_band_of_the_largest_drift_either_sign():
+    flat = drifting_tables([0.0] * 8)
+    bands = [mb.nearest_band([flat.vco(b, 64, 0.35, -40.0)[0] for b in range(8)], n * 250e6) for n in range(12, 19)]
+    assert bands[0] != bands[-1]
+    drifts = [0.0] * 8
+    drifts[bands[0]] = -0.03  # N = 12's band
+    n, band, drift = mb.ramp_choice(drifting_tables(drifts), range(12, 19))
+    assert (n, band, drift) == (bands.index(bands[0]) + 12, bands[0], pytest.approx(3.0, rel=1e-6))
+    drifts[bands[-1]] = 0.05  # N = 18's band, the other sign
+    n, band, drift = mb.ramp_choice(drifting_tables(drifts), range(12, 19))
+    assert (n, band, drift) == (bands.index(bands[-1]) + 12, bands[-1], pytest.approx(5.0, rel=1e-6))
+
+
+# ---- tables at the corner's temperature alone
+def test_tables_at_one_temperature(signoff_env, monkeypatch):
+    (signoff_env / "cells.spice").write_text(".subckt lf VCTRL NC1 VSS\nR1 VCTRL NC1 {6.8k*rscale}\n"
+                                             "C1 NC1 VSS {64p*cscale}\nC2 VCTRL VSS {3.2p*cscale}\n.ends lf\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(signoff_env / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1")
+    bench = mb.Bench()
+    temps = []
+    monkeypatch.setattr(bench, "dac_vlb", lambda temp: temps.append(temp) or np.linspace(0.40, 0.30, 128))
+    monkeypatch.setattr(bench, "reference_state", lambda *args: {})
+
+    def table_run(points, temp, name, expected=None):
+        temps.append(temp)
+        return [5.6e9 * 0.87 ** band * (1 + 0.8 * (vctrl - 0.35)) * (1 - (vlb - 0.35)) for band, vlb, vctrl in points]
+
+    monkeypatch.setattr(bench, "table_run", table_run)
+    levels = np.linspace(0, 0.7, 29)
+    monkeypatch.setattr(bench, "pump_tables", lambda temp: temps.append(temp) or
+                        (levels, np.full(29, 22e-6), np.full(29, 22e-6), [(5 + k) / 8 * 22e-6 for k in range(8)]))
+    monkeypatch.setattr(bench, "parameters", lambda temps_asked: temps.extend(temps_asked) or
+                        {"preset_ohm": [165.0], "preset_settle_s": [40e-9], "pfd_reset_s": [38e-12], "vh": [0.430],
+                         "vl": [0.270], "hysteresis_v": [0.0095], "tap_vpre": [0.350], "tap_vl": [0.2707], "tap_vh": [0.4295]})
+    monkeypatch.setattr(bench, "divider_run", lambda: [12, 18])
+    tables = bench.tables(temps=(25.0,))
+    assert set(temps) == {25.0}
+    assert tables.temps_c == [25.0]
+    assert np.shape(tables.vco_hz) == (1, 8, len(mb.VCTRL_LEVELS))
+    assert np.shape(tables.dac_ratio) == (1, 128) and tables.dac_ratio[0][64] == pytest.approx(1.0)
+    assert tables.vco(3, 64, 0.35, 25.0)[0] == pytest.approx(5.6e9 * 0.87 ** 3, rel=1e-3)
+    assert tables.icp_ratio[0][3] == pytest.approx(1.0)
+    assert tables.threshold("vh", 25.0) == pytest.approx(0.430)
+    assert tables.at(tables.preset_ohm, 25.0) == pytest.approx(165.0)
+    with pytest.raises(model.TableRangeError):
+        tables.vco(3, 64, 0.35, 26.0)

@@ -108,3 +108,27 @@ def test_ratio_under_eight_fails(tables):
 def test_disabled_oscillator_gives_no_fb(tables):
     plant = Plant(tables)
     assert fb_times(plant, Controls(**PRESET | {"en": 0}), 20) == []
+
+
+def test_comparators_at_their_measured_thresholds(tables):
+    hot = tables.temps_c[-1]
+    values = tables.to_dict() | {"thresholds_v": {"vh": [0.440] * len(tables.temps_c), "vl": [0.260] * len(tables.temps_c)},
+                                 "hysteresis_v": [0.004] * len(tables.temps_c)}
+    measured = model.Tables.from_dict(values)
+    plant = Plant(measured, temp=hot)
+    off = Controls(en=0, preset=0, pdrst=1)
+    for volts, hi, lo in ((0.441, 0, 0), (0.443, 1, 0), (0.439, 1, 0), (0.437, 0, 0), (0.259, 0, 0), (0.257, 0, 1)):
+        plant.v1 = plant.v2 = volts
+        out = plant.step(off)
+        assert (out.vc_hi, out.vc_lo) == (hi, lo), f"{volts:.3f} V"
+
+
+def test_preset_resistance_at_the_plant_temperature(tables):
+    slow = model.Tables.from_dict(tables.to_dict() | {"preset_ohm": [2 * tables.preset_ohm] * len(tables.temps_c)})
+    moved = []
+    for table in (tables, slow):
+        plant = Plant(table)
+        for _ in range(3):
+            plant.step(Controls(**PRESET))
+        moved.append(plant.v1)
+    assert 0 < moved[1] < moved[0]
