@@ -26,9 +26,9 @@ PRESET_STOP = 150e-9  # C1 settles through the preset in about 50 ns at ss
 PRESET_TMAX = 200e-12  # an RC transient with static gates: no edge to resolve
 PRESET_SHARE = 0.02  # settled within this share of the start's distance from the final level
 PFD_SKEW = 50e-12  # REF leads in the first cycle, FB in the second
-TRIP_SPAN = 0.012  # V past the ideal threshold, where a trip must have come
-TRIP_START = 0.002  # V short of the ideal threshold, where a ramp starts
-TRIP_STEP = 0.001  # V a REF cycle
+TRIP_SPAN = 0.009  # V past the ideal threshold, where a trip must have come
+TRIP_START = 0.001  # V short of the ideal threshold, where a ramp starts
+TRIP_STEP = 0.0005  # V a REF cycle: each trip is good to a quarter of it
 TRIP_HOLD = 2  # REF cycles at the start of each ramp
 TRIP_TMAX = 20e-12  # 5 ps gave the same trips to 1 uV at tt (2.5x the CPU); 50 ps stopped on REF's edge
 ICP_CODES = range(8)
@@ -40,6 +40,7 @@ N_ROWS = range(12, 19)
 RAMP_N = 16
 R3_POINTS = 5  # cold starts across one band step
 FAR_LOCK = 0.140  # V from VPRE, where the window check lets it
+EDGE_MARGIN = 0.003  # V inside the preset's tap: about 1.5 counts of the window check at N = 16
 
 # table runs
 SETTLE_FIRST = 7e-9  # the coupled rings' start rings for about 8 ns at ss (doc/notes/model.md)
@@ -189,6 +190,25 @@ def drift_pct(tables, band, n, low, high):
     except model.TableRangeError:
         vctrl = tables.tap(0, low)
     return abs(tables.vco(band, tables.dac_ref, vctrl, high)[0] / tables.vco(band, tables.dac_ref, vctrl, low)[0] - 1) * 100
+
+
+def edge_choice(tables):
+    """(label, from, to, band, lock VCTRL, drift %) of the ramp that drives VCTRL out of its
+    window fastest from a lock at the window's edge. Only an end band can hold a lock at an
+    edge (band 0 near VH with its target above it at VPRE, band 7 near VL); the ramp goes the
+    way in which its drift moves VCTRL toward that edge."""
+    low, high = tables.temps_c[0], tables.temps_c[-1]
+    best = None
+    for label, start, end in (("up", low, high), ("down", high, low)):
+        for band, tap, toward in ((0, 2, -1), (7, 1, +1)):
+            vctrl = tables.tap(tap, start) + toward * EDGE_MARGIN
+            drift = tables.vco(band, tables.dac_ref, vctrl, end)[0] / tables.vco(band, tables.dac_ref, vctrl, start)[0] - 1
+            # band 0 needs f to fall (VCTRL rises toward VH), band 7 to rise
+            if drift * toward > 0 and (best is None or abs(drift) > abs(best[5]) / 100):
+                best = (label, start, end, band, vctrl, abs(drift) * 100)
+    if best is None:
+        raise TableError("no end band drifts toward its window edge either way")
+    return best
 
 
 def ramp_choice(tables, n_rows):
@@ -869,6 +889,14 @@ echo {spice.DONE}
         items = [{"label": "up", "n": n, "from": low, "to": high}, {"label": "down", "n": n, "from": high, "to": low}]
         if seed.get("tables") is not None:
             items.append({"label": f"up_{seed['tag']}", "n": n, "from": low, "to": high, "tables": seed["tables"]})
+        # The compensated oscillator drifts too little for a lock near VPRE to leave the
+        # window, so one more ramp starts from a lock at the window's edge.
+        way, start, end, band, vctrl, drift = edge_choice(tables)
+        scale = RAMP_N * FREF / tables.vco(band, DAC_MID, vctrl, start)[0]
+        self.report |= {"ramp_edge_band": band, "ramp_edge_vctrl": vctrl, "ramp_edge_scale": scale,
+                        "ramp_edge_drift_pct": drift}
+        items.append({"label": f"edge_{way}", "n": RAMP_N, "from": start, "to": end,
+                      "tables": tables.scaled(scale, f"{tables.name}, band {band} locked at the window's edge")})
         return items
 
     def main(self):

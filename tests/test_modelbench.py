@@ -354,3 +354,20 @@ def test_tables_at_one_temperature(signoff_env, monkeypatch):
     assert tables.at(tables.preset_ohm, 25.0) == pytest.approx(165.0)
     with pytest.raises(model.TableRangeError):
         tables.vco(3, 64, 0.35, 26.0)
+
+
+def test_edge_choice_goes_the_way_that_drives_vctrl_out():
+    # band 0 slower when hot: VCTRL rises toward VH on the way up
+    drifts = [-0.01] + [0.0] * 6 + [0.002]
+    way, start, end, band, vctrl, drift = mb.edge_choice(drifting_tables(drifts))
+    assert (way, start, end, band) == ("up", -40.0, 125.0, 0)
+    assert vctrl == pytest.approx(0.43 - mb.EDGE_MARGIN) and drift == pytest.approx(1.0, rel=1e-6)
+    # band 0 faster when hot: the way down; band 7 faster and larger: the way up at VL
+    drifts = [0.01] + [0.0] * 6 + [0.02]
+    way, start, end, band, vctrl, drift = mb.edge_choice(drifting_tables(drifts))
+    assert (way, band) == ("up", 7) and vctrl == pytest.approx(0.27 + mb.EDGE_MARGIN)
+    drifts = [0.03] + [0.0] * 6 + [0.02]
+    way, start, end, band, vctrl, drift = mb.edge_choice(drifting_tables(drifts))
+    assert (way, start, end, band) == ("down", 125.0, -40.0, 0)
+    with pytest.raises(mb.TableError):
+        mb.edge_choice(drifting_tables([0.0] * 8))
