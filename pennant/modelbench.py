@@ -30,7 +30,9 @@ TRIP_SPAN = 0.009  # V past the ideal threshold, where a trip must have come
 TRIP_START = 0.001  # V short of the ideal threshold, where a ramp starts
 TRIP_STEP = 0.0005  # V a REF cycle: each trip is good to a quarter of it
 TRIP_HOLD = 2  # REF cycles at the start of each ramp
-TRIP_TMAX = 20e-12  # 5 ps gave the same trips to 1 uV at tt (2.5x the CPU); 50 ps stopped on REF's edge
+# 5 ps gave the same trips to 1 uV at tt for 2.5x the CPU. 50 ps stopped on REF's edge at tt,
+# and 20 ps at ff/-40 C near a trip, unless every node has 1 fF (cshunt, as func_wcomp has it).
+TRIP_TMAX = 20e-12
 ICP_CODES = range(8)
 CODE_STEP = 0.25  # DAC sweep step, in codes
 DIVIDER_N = (12, 18)  # the rows' ends
@@ -560,10 +562,15 @@ echo {spice.DONE}
             "Cin vctrl 0 {3.2p*cscale}", "Xwc vctrl ref vc_hi vc_lo vdd 0 wcomp",
             "Xin_hi vc_hi vdd 0 logic_input", "Xin_lo vc_lo vdd 0 logic_input", blocks.LOGIC_INPUT,
             blocks.routes({"vctrl", "ref"}),
-            ".ic v(vc_hi)=0 v(xwc.hb)={vdd} v(vc_lo)=0 v(xwc.lb)={vdd}", blocks.OPTIONS, ".control",
-            "save v(vctrl) v(vc_hi) v(vc_lo)", f"tran 1p {stop:.6g} 0 {TRIP_TMAX:g}",
+            ".ic v(vc_hi)=0 v(xwc.hb)={vdd} v(vc_lo)=0 v(xwc.lb)={vdd}", blocks.OPTIONS + " cshunt=1e-15", ".control",
+            "save v(vctrl) v(vc_hi) v(vc_lo)", f"tran 1p {stop:.6g} 0 STEP",
             f"wrdata {name}.txt v(vctrl) v(vc_hi) v(vc_lo)", f"echo {spice.DONE}", ".endc"])
-        self.run(deck, name, 15, temp)
+        # a run that stops is repeated once at the corner's own largest step
+        try:
+            self.run(deck.replace("STEP", f"{TRIP_TMAX:g}"), name, 15, temp)
+        except spice.SpiceError:
+            self.run(deck.replace("STEP", f"{TMAX:g}"), name, 30, temp)
+            self.report[f"wcomp_retried_t{temp:g}"] = 1
         waves = measure.read_columns(self.folder / f"{name}.txt", ["vctrl", "hi", "lo"])
         t = waves["vctrl"][0]
         if t[-1] < stop - 1e-12:
