@@ -1,7 +1,8 @@
 # Model bench: block tables, loop figures and the logic around the model
 
-Status: the bench `model` (pennant/modelbench.py) runs through at tt, ss and ff; the figures
-below name their runs (build/model/, schematic blocks, the sampled model, the RTL through
+Status: the bench `model` (pennant/modelbench.py) runs through at tt, ss and ff and meets its
+rows there; it takes 400..560 CPU-s a run against 300 (see CPU below). The figures below name
+their runs (build/model/ and build/m14/, schematic blocks, the sampled model, the RTL through
 cocotb).
 
 ## What it measures
@@ -17,6 +18,10 @@ through signoff's header and netlist. The model is linear in temperature between
 | pump I(VCTRL), UP and DN, ICP code 3 | `pump_t*` (DC sweep) | 0..VDD in 25 mV |
 | pump current of every ICP code at VPRE | `pump_t*` | 8 |
 | divider count at N = 12 and 18, 4.5 GHz, the corner's temperature | `divider_count` | 2 |
+| preset: the taps, and C1's node and VCTRL from 0 V with PRESET high | `preset_t*` (transient, 150 ns) | 1 |
+| detector reset: pfd into cp, REF 50 ps ahead, then FB 50 ps ahead | `pfd_t*` (transient, 7.4 ns) | 2 |
+| window comparators: VCTRL ramped 0.5 mV a REF cycle across VH and VL, up and down | `wcomp_t*` (transient, 354 ns) | 4 trips |
+| the dac bench's seeds: VLB at code 64, then every code of the one that moves most | `seed_vlb_t*`, `dac_seedK_t*` | 11, 128 |
 
 At -40 C a first transient steps through the bands at VPRE, and the band nearest 4 GHz is then
 measured over VCTRL and at the DAC's ends; at 125 C one transient does both. VCTRL is driven
@@ -48,23 +53,87 @@ end against the tables (`sep_*` figures): the step from VPRE to VH of the band o
 0.5 % (tt9), 1.5 % (ss3) and 1.4 % (ff2) smaller in the tables than measured, and DAC code 0 at
 VH 1.2..1.6 % low.
 
+## Measured constants
+Nothing of the model is typed in any more: the preset, the detector's reset and the window
+comparators are measured at the corner at both temperature ends, and the tables carry one value
+a temperature (`model.Tables.at`, linear in between), which the plant takes at its own
+temperature.
+
+The preset run holds UP and DN off and raises PRESET with PSEL 00, from VCTRL and C1's node at
+0 V, with the comparators and the VCTRL devices of the six oscillator cells on VCTRL. The taps
+are read at the end. The model's one resistance from the tap to each filter node is the one for
+which `model.Filter` comes within 2 % of the step as late as the slower of the two nodes did
+(`fit_preset_ohm`). The detector run applies one comparison each way into the pump, checks
+that the leading input's pulse is the longer by the 50 ps skew, and takes the shorter pulse
+(the reset). The model takes the mean of the two ways. The comparator run starts each ramp 1 mV
+short of the ideal threshold on the side the output holds, so a trip before it fails the run.
+Each trip is the mean of VCTRL at the REF edges before and after the output changed (good to
+0.25 mV). The centre and hysteresis of each comparator follow, and the model takes the mean of
+the two hysteresis values.
+
+| corner, temp | preset | settle to 2 % | taps VPRE / VL / VH | reset, REF / FB leading | VH / VL centre | hysteresis HI / LO |
+|---|---|---|---|---|---|---|
+| tt -40 | 159.4 Ohm | 39.0 ns | 0.3507 / 0.2704 / 0.4311 V | 38.3 / 38.9 ps | 0.4303 / 0.2695 V | 9.0 / 9.5 mV |
+| tt 125 | 165.6 Ohm | 40.5 ns | 0.3501 / 0.2707 / 0.4295 V | 37.3 / 37.9 ps | 0.4303 / 0.2695 V | 9.0 / 9.5 mV |
+| ss -40 | 195.4 Ohm | 52.6 ns | 0.3329 / 0.2568 / 0.4090 V | 46.9 / 47.3 ps | 0.4088 / 0.2560 V | 9.0 / 8.5 mV |
+| ss 125 | 202.9 Ohm | 54.6 ns | 0.3319 / 0.2569 / 0.4069 V | 46.3 / 47.2 ps | 0.4088 / 0.2560 V | 9.0 / 8.5 mV |
+| ff -40 | 126.7 Ohm | 27.9 ns | 0.3686 / 0.2842 / 0.4530 V | 31.6 / 32.1 ps | 0.4518 / 0.2830 V | 10.0 / 10.5 mV |
+| ff 125 | 131.6 Ohm | 29.0 ns | 0.3683 / 0.2849 / 0.4518 V | 30.6 / 31.0 ps | 0.4518 / 0.2830 V | 10.0 / 10.5 mV |
+
+Runs build/m14/tt2, build/m14/ss2 and build/m14/ff2 (`signoff sim signoff/pennant.toml model --corner C`,
+schematic). The typed-in values they replace were 160 Ohm x rscale, 32.3 / 38.0 / 27.4 ps
+(func_pfd before the junction areas), the ideal ladder ratios and 10 mV. The detector's reset
+is 5..9 ps longer than that func_pfd figure at every corner.
+
 ## Rows
 Bandwidth and peaking come from python-control (`model.linear_view`, the third-order loop with
 the half-period sampling delay as a sixth-order Pade approximant). They are taken at every
 N = 12..18 from the band, DAC, ICP code and VCTRL that the RTL's calibration left 500 REF cycles
 after its lock flag, with that ICP code's measured current. Cold start and the ramp are
 pennant_ctrl in Icarus around the plant on the same tables (pennant/closedloop.py): cold start
-at N = 12, 16, 18 at both ends, the ramp at N = 16 from -40 to 125 C and back, 1 ms each way.
+at N = 12, 16, 18 at both ends, and at N = 18 with band 0 scaled so that the lock lies as far
+from VPRE as the window check lets it (`far_lock`). A start that does not lock joins the bench's
+problems, the five R3 starts across one band step too.
 
-In the clean-clone CI run of commit 547bb2e (model on schematic tables; the VCO cell's slope
-resistors 1.6 kOhm, the bias core 4x, the segmented dac7, the measured preset and detector
-reset):
+Each ramp locks at one end with tracking on, holds 10 us and moves the temperature to the
+other end in 1 ms. There are four of them. Two go both ways at the N (12..18) whose band, at
+the VCTRL where N locks, drifts most at fixed codes (`ramp_choice`). One goes up on the tables
+of the dac bench's seed whose VLB at code 64 moves most over temperature against the nominal
+DAC (the dac bench's own sweep deck and seeds, at both ends; the VCO's f(VLB) points widened
+to hold that seed's codes). The compensated oscillator drifts too little for any of these to
+leave the window at tt and ss, so the fourth starts from a lock 3 mV inside the preset's tap at
+the edge toward which an end band drifts (`edge_choice`: band 0 near VH or band 7 near VL, the
+oscillator scaled for N = 16). The row's figures are the worst of the four. Each ramp prints the
+DAC's codes and the VCTRL range:
 
-| corner | bandwidth | peaking | cold start | ramp error | LOL flags |
+| corner | N, band (drift) | up | down | seed | edge |
 |---|---|---|---|---|---|
-| tt | 5.27..6.02 MHz | 0.93 dB | 2.95 us | 0.05 % | 0 |
-| ss | 4.66..5.42 MHz | 1.10 dB | 4.10 us | 0.06 % | 0 |
-| ff | 5.75..6.47 MHz | 1.05 dB | 3.40 us | 3.54 % | 0 |
+| tt | 13, 4 (0.60 %) | DAC 64..64, 0.306..0.314 V | 64..64, 0.306..0.314 V | seed1: 64..64, 0.348..0.354 V | band 0 up (1.20 %): 64..74, 0.424..0.435 V |
+| ss | 12, 3 (0.51 %) | 96..96, 0.364..0.374 V | 96..96, 0.364..0.374 V | seed1: 64..64, 0.272..0.277 V | band 7 up (0.81 %): 58..63, 0.252..0.261 V |
+| ff | 17, 5 (0.97 %) | 64..64, 0.406..0.418 V | 64..64, 0.406..0.418 V | seed1: 64..74, 0.446..0.457 V | band 0 up (2.38 %): 66..81, 0.446..0.457 V |
+
+The DAC steps in the edge ramp at every corner and in the seed's ramp at ff. At ss the edge ramp
+holds band 7 scaled by 2.71 (the end band that drifts toward its edge there), at tt and ff band 0
+scaled by 0.64 and 0.48. Each step of the DAC moves the phase: the ramp's peak error is 2.0 % of
+Tref at tt and ff in the edge ramp
+against 0.02..0.09 % where the DAC holds still; at ss the edge ramp gives 1.84 %.
+
+| corner | bandwidth | peaking | cold start | ramp error | LOL flags | run |
+|---|---|---|---|---|---|---|
+| tt | 5.10..6.11 MHz | 0.94 dB | 2.95 us | 2.00 % | 0 | build/m14/tt2 |
+| ss | 4.63..5.40 MHz | 1.09 dB | 3.72 us | 1.84 % | 0 | build/m14/ss2 |
+| ff | 5.05..6.30 MHz | 1.12 dB | 2.95 us | 1.97 % | 0 | build/m14/ff2 |
+
+The far-lock start locked 78 mV (tt), 75 mV (ss) and 81 mV (ff) above VPRE and took 2.95 us. The
+specification's case asks for a lock 140 mV from the preset, which this calibration never
+leaves: its window check counts at the preset's VL and VH taps (80 mV either side of VPRE at
+tt) and steps the DAC whenever the lock lies beyond one of them, so every lock it accepts lies
+within 80 mV (84 mV at ff) of VPRE. A start from 140 mV needs a case that bypasses the
+calibration, which this bench does not have.
+
+In the clean-clone CI run of commit 547bb2e (before the constants were measured, one ramp up
+and back at N = 16) the figures were 5.27..6.02, 4.66..5.42 and 5.75..6.47 MHz, 0.93..1.10 dB,
+2.95..4.10 us and 0.05..3.54 % at tt, ss and ff.
 
 The first runs of this bench (tt9, ss3, ff2, before the loop-gain count moved to the lock's
 side) gave 4.85..6.43, 4.56..5.43 and 5.82..7.32 MHz.
@@ -73,10 +142,25 @@ The ICP code the calibration picks moves between 2 and 3 from one N to the next 
 spreads the bandwidth over 4.85..6.43 MHz there.
 
 The planted pump slip (tests/faults/cp_mirror.patch, Icp x1.9) moves the bandwidth at tt to
-8.58..10.72 MHz and the peaking to 2.78 dB (run fault_tt2, a copy of the tree with the patch
-applied): the calibration measures Kvco, not Icp, so nothing takes the slip up.
+8.97..10.40 MHz and the peaking to 2.60 dB (run build/m14/fault_tt, a copy of this tree with the
+patch applied, `signoff sim ... model --corner tt`; not run at ss or ff): the calibration
+measures Kvco, not Icp, so nothing takes the slip up.
 
 ## Failures met
+
+### The ramps left the DAC at its code
+Runs tt1 and ss1 (build/m14/): the ramps both ways at the N of the largest drift (0.60 % at tt,
+0.51 % at ss over 165 C) and the ramp on the worst seed moved VCTRL by 5..10 mV and never
+stepped the DAC. Cause: the oscillator is compensated, and a lock near VPRE sits 35 mV or more
+inside the window, while the seeds add at most 5 mV of VLB over temperature. Fix: the fourth
+ramp from a lock at the window's edge in the end band that drifts toward it (tt2, ss2, ff2), which
+steps the DAC 5..15 codes at every corner.
+
+### The comparators' ramp stopped at ff
+Run ff1: `wcomp_t-40` stopped at 302 ns with 'timestep too small' on REF, at the 20 ps step, with
+VCTRL near the LO trip. Cause: a near-balanced latch decision with the step that coarse. Fix:
+1 fF on every node (cshunt, as func_wcomp has it); at ff/-40 C the trips are then the same to
+1 uV as at 10 ps without it, and a run that still stops is repeated once at the corner's step.
 
 ### Bandwidth 7.32 MHz at ff
 Runs ff1 and ff2: N = 14, 16 and 18 lock at VCTRL 0.32 V with ICP code 2 and give 7.31..7.32
@@ -105,6 +189,34 @@ temperature brought the tables to 293 CPU-s (tt4). The shared TMAX then went fro
 bench took 444 CPU-s at tt (tt9), 408 at ss (ss3) and 460 at ff (ff2), two runs at a time on a
 loaded machine: the VCO tables 248..291, the closed loop 92..107 (77 of them the 1 ms ramp),
 the divider's count 36..45, pump and DAC 16..21.
+
+### CPU over the 300 s a run
+Issue 14 asks at most 300 CPU-s a run at every corner. The measured constants and the ramps
+made it longer, and it is still over. CPU-s as the bench prints them (runs build/m14/tt2, ss2,
+ff2, two runs at a time on the shared machine):
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| VCO tables (three transients) | 216 | 180 | 282 |
+| closed loop (17 starts, four 1 ms ramps) | 180 | 183 | 179 |
+| divider count | 27 | 23 | 37 |
+| comparators, both ends | 25 | 24 | 26 |
+| the dac bench's seeds | 15 | 5 | 5 |
+| pump, DAC, preset, detector | 30 | 22 | 26 |
+| whole bench (cpu_s) | 496 | 440 | 557 |
+
+The comparators' ramps started as 122 REF cycles at the corner's 5 ps step (55 CPU-s a
+temperature). Each ramp now starts 1 mV short of its threshold, so 88 cycles do, and they run at
+20 ps with 1 fF on every node (12 s). The ramp at 50 ps stopped on REF's edge at tt, and at 20 ps
+without the 1 fF it stopped at ff/-40 C near a trip. The plant's lookups of the DAC's
+equivalent code are cached (34 us a REF cycle, from 79). The closed loop spends about 190 us a
+REF cycle, of which the plant takes 34, so the rest is the cocotb harness around the RTL. The
+oscillator transients take about 2.5 CPU-s a simulated nanosecond, and their 110 ns are three
+starts of 7 ns, 33 points with 0.8..1.3 ns of settling and windows of 4.5 periods. Per-period
+analysis of tt2's runs shows VCTRL steps settling to 0.1 % in 0.8..1 ns and band steps in
+1.3..2.5 ns, so the settles have no slack to give. What remains is to start the second and third
+transients from a state of the first (the start's 7 ns, three times) and a cheaper harness
+loop for the ramps; neither is done, and the bench stands over budget.
 
 ## The DAC sweep stopped at ss, -40 C
 In the clean-clone CI run the model bench stopped at ss in its DAC table (`dac_vlb_t-40`):
