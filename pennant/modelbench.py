@@ -555,7 +555,7 @@ echo {spice.DONE}
         for k in range(1, len(levels)):
             points += [(edges[k] - period / 2, levels[k - 1]), (edges[k] - period / 2 + 0.2e-9, levels[k])]
         stop = edges[-1] + period * 0.75
-        deck = "\n".join([
+        lines = [
             "Vdd vdd 0 {vdd}",
             f"Vck ck_s 0 PULSE(0 {{vdd}} {delay:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})", "Rck ck_s ref 100",
             "Vin vin_s 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")", "Rin vin_s vctrl 100",
@@ -563,13 +563,17 @@ echo {spice.DONE}
             "Xin_hi vc_hi vdd 0 logic_input", "Xin_lo vc_lo vdd 0 logic_input", blocks.LOGIC_INPUT,
             blocks.routes({"vctrl", "ref"}),
             ".ic v(vc_hi)=0 v(xwc.hb)={vdd} v(vc_lo)=0 v(xwc.lb)={vdd}", blocks.OPTIONS + " cshunt=1e-15", ".control",
-            "save v(vctrl) v(vc_hi) v(vc_lo)", f"tran 1p {stop:.6g} 0 STEP",
-            f"wrdata {name}.txt v(vctrl) v(vc_hi) v(vc_lo)", f"echo {spice.DONE}", ".endc"])
+            "save v(vctrl) v(vc_hi) v(vc_lo)"]
+
+        def deck(step):
+            return "\n".join([*lines, f"tran 1p {stop:.6g} 0 {step:g}", f"wrdata {name}.txt v(vctrl) v(vc_hi) v(vc_lo)",
+                              f"echo {spice.DONE}", ".endc"])
+
         # a run that stops is repeated once at the corner's own largest step
         try:
-            self.run(deck.replace("STEP", f"{TRIP_TMAX:g}"), name, 15, temp)
+            self.run(deck(TRIP_TMAX), name, 15, temp)
         except spice.SpiceError:
-            self.run(deck.replace("STEP", f"{TMAX:g}"), name, 30, temp)
+            self.run(deck(TMAX), name, 30, temp)
             self.report[f"wcomp_retried_t{temp:g}"] = 1
         waves = measure.read_columns(self.folder / f"{name}.txt", ["vctrl", "hi", "lo"])
         t = waves["vctrl"][0]
