@@ -251,7 +251,7 @@ def gmin_steppings(log):
     return len(re.findall(r"(?m)^Note: Starting dynamic gmin stepping", log))
 
 
-def sweep(bench, netlist_text, tag, alters, step):
+def sweep(bench, netlist_text, tag, alters, step, temp=None):
     """VLB and I_DAC of every code. A sweep that stops, or whose supply shows an inexact solve,
     runs again at the next of PIVRELS, and after the last once more with RETRY_OPTIONS.
     Returns (vlb, idac, the runs' names that failed, gmin steppings of the run that passed)."""
@@ -261,7 +261,7 @@ def sweep(bench, netlist_text, tag, alters, step):
     failed = []
     for name, options in tries:
         try:
-            log = bench.run(sweep_deck(netlist_text, name, alters, step, options), name, 5)
+            log = bench.run(sweep_deck(netlist_text, name, alters, step, options), name, 5, temp)
             vlb, idac = read_sweep(bench.folder / f"{name}.txt", bench.vdd)
         except (spice.SpiceError, SolveError) as error:
             failed.append(name)

@@ -34,7 +34,6 @@ TRIP_HOLD = 2  # REF cycles at the start of each ramp
 # and 20 ps at ff/-40 C near a trip, unless every node has 1 fF (cshunt, as func_wcomp has it).
 TRIP_TMAX = 20e-12
 ICP_CODES = range(8)
-CODE_STEP = 0.25  # DAC sweep step, in codes
 DIVIDER_N = (12, 18)  # the rows' ends
 DIVIDER_FIN = 4.5e9
 COLD_N = (12, 16, 18)
@@ -359,39 +358,15 @@ class Bench(blocks.Blocks):
         return found
 
     # the DAC's VLB at every code (DC)
-    def dac_vlb(self, temp):
-        name = f"dac_vlb_t{temp:g}"
-
-        def deck(options):
-            return f"""Vdd vdd 0 {{vdd}}
-Ven en_s 0 {{vdd}}
-Ren en_s en 10
-{dacbench.code_bits()}
-{blocks.bias(self.use("bias"))}
-Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {blocks.junctions(8)}
-{blocks.dac7(self.use("dac7"))}
-Cvlb vlb 0 1f
-.options {options}
-.control
-dc vc 0 127 {CODE_STEP}
-wrdata {name}.txt v(vlb)
-echo {spice.DONE}
-.endc"""
-
-        # the dac bench's own sweep: bits ramp between codes, and a sweep that stops is run once
-        # more with rshunt (at ss/-40 C the plain sweep stops at code 21)
-        try:
-            self.run(deck(dacbench.SWEEP_OPTIONS), name, 10, temp)
-        except spice.SpiceError:
-            self.run(deck(dacbench.RETRY_OPTIONS), f"{name}_retry", 10, temp)
-            print(f"dac_sweep_retried_t{temp:g} = 1")
-        code, vlb = measure.read_columns(self.folder / f"{name}.txt", ["vlb"])["vlb"]
-        per_code = int(round(1 / CODE_STEP))
-        code, vlb = code[::per_code], vlb[::per_code]
-        if code.size != 128 or np.any(np.abs(code - np.arange(128)) > 1e-6):
-            raise TableError(f"{name}: the sweep gave {code.size} codes, not 0..127")
+    def dac_vlb(self, temp, tag="nominal"):
+        """VLB at every code from the dac bench's own sweep at temp, of the nominal DAC or a seed."""
+        text = Path(self.cells).read_text()
+        alters = dict(dacbench.runs(text))[tag]
+        vlb, _, failed, stepped = dacbench.sweep(self, text, f"{tag}_t{temp:g}", alters, dacbench.sweep_step(temp), temp)
+        self.report[f"dac_sweep_retries_{tag}_t{temp:g}"] = len(failed)
+        self.report[f"dac_sweep_gmin_points_{tag}_t{temp:g}"] = stepped
         if not np.all(np.diff(vlb) < 0):
-            raise TableError(f"{name}: VLB does not fall with every code (the DAC's current must rise)")
+            raise TableError(f"the DAC sweep of {tag} at {temp:g} C: VLB does not fall with every code (the DAC's current must rise)")
         return vlb
 
     # the pump: I(VCTRL) over 0..VDD at PUMP_CODE, and every code at VPRE (DC)
@@ -704,7 +679,7 @@ echo {spice.DONE}
         name = f"seed_vlb_t{temp:g}"
         text = Path(self.cells).read_text()
         paths = dacbench.instances(text)
-        deck = dacbench.sweep_deck(text, "unused", [])
+        deck = dacbench.sweep_deck(text, "unused", [], 1, dacbench.SWEEP_OPTIONS)
         control = [f"alter vc dc = {DAC_MID}"]
         for tag, alters in [("nominal", [f"alter @{path}[delvtrand] = 0" for path, _ in paths])] + \
                 [(f"seed{seed}", dacbench.mismatch_lines(paths, seed)) for seed in dacbench.SEEDS]:
@@ -727,19 +702,7 @@ echo {spice.DONE}
         for tag, move in moves.items():
             self.report[f"seed_vlb64_move_mv_{tag}"] = move * 1e3
         tag = max(moves, key=lambda key: abs(moves[key]))
-        text = Path(self.cells).read_text()
-        alters = dict(dacbench.runs(text))[tag]
-        sweeps = {}
-        for temp in temps:
-            name = f"dac_{tag}_t{temp:g}"
-            try:
-                self.run(dacbench.sweep_deck(text, f"{tag}_t{temp:g}", alters), name, 5, temp)
-            except spice.SpiceError:
-                self.run(dacbench.sweep_deck(text, f"{tag}_t{temp:g}", alters, dacbench.RETRY_OPTIONS), f"{name}_retry", 5, temp)
-            vlb, _ = dacbench.read_sweep(self.folder / f"{name}.txt")
-            if not np.all(np.diff(vlb) < 0):
-                raise TableError(f"{name}: VLB does not fall with every code")
-            sweeps[temp] = vlb
+        sweeps = {temp: self.dac_vlb(temp, tag) for temp in temps}
         return tag, sweeps
 
     # the whole set of tables
@@ -993,7 +956,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         Bench().main()
-    except (BlockError, TableError, spice.SpiceError, measure.MeasureError, netlist.NetlistError,
+    except (BlockError, TableError, dacbench.DacError, spice.SpiceError, measure.MeasureError, netlist.NetlistError,
             model.TableRangeError, cosim.CosimError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

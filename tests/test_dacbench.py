@@ -296,7 +296,7 @@ class FakeBench:
     def __init__(self, folder, stops=0, inexact=0):
         self.folder, self.stops, self.inexact, self.decks = folder, stops, inexact, []
 
-    def run(self, deck, name, minutes):
+    def run(self, deck, name, minutes, temp=None):
         self.decks.append((name, deck))
         if len(self.decks) <= self.stops:
             raise dacbench.spice.SpiceError(f"{name}: singular matrix")
