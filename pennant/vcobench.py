@@ -5,8 +5,8 @@ import os
 import tomllib
 
 from . import blocks, measure, spice
-from .blocks import (CK_LOADS, DAC_MID, OPTIONS, PIN_LOAD, ROOT, VC_C, VC_R, BlockError, Blocks, bias, dac7, dcc, ic_lines,
-                     obuf, routes, tmax, vco, vctrl_pwl)
+from .blocks import (CK_LOADS, DAC_MID, PIN_LOAD, ROOT, VC_C, VC_R, BlockError, Blocks, bias, dac7, dcc, ic_lines,
+                     junctions, obuf, routes, vco, vctrl_pwl)
 
 VCTRLS = (0.20, 0.50)  # the control window's ends
 VPRE = 0.35  # the DAC range's VCTRL
@@ -15,27 +15,35 @@ TEMPS = (-40.0, 125.0)
 DRIFT_TARGET_HZ = 4.0e9
 DAC_ENDS = (0, 127)
 
-# Largest step. No model or loop figure comes from this bench, and the rows need f to about
-# 0.1 %, which 5 ps gives. At ff/-40 C runs stopped with 'timestep too small' at 5 and at 4 ps,
-# so ff starts at 2.5 ps; a run that stops anyway is tried once more at half its step.
+# Largest step and options. No model or loop figure comes from this bench, and the rows need f
+# to about 0.1 %. Each process takes about 40 steps a period of its fastest point (band 0 at
+# 0.50 V: ss 4.9, tt 6.5, ff 8.6 GHz). chgtol stays at its default: 1e-16 (blocks.OPTIONS)
+# rejected a third of the points here. At tt a 5 ps step then put band 0 at 0.50 V 0.15 % low,
+# 4 ps 0.002 %; at ff 3.3 ps 0.14 % and 3 ps 0.09 %. A run that stops with 'timestep too
+# small' is tried once more at half its step.
+STEP_BY_PROCESS = {"ss": 5e-12, "tt": 4e-12, "ff": 3e-12}
+STEP_OTHERS = 3e-12
+OPTIONS = ".options method=trap"
 
 # settling before each window, by what changed (dac7 takes 17 to 35 ns after a code step, so
 # each DAC code gets its own run)
-SETTLE_FIRST = 12e-9  # power-up: on junctions ss at 125 C still drifts 0.15 % a ns at 10 ns
-SETTLE_BAND = 3.5e-9
-SETTLE_STEP = 2.5e-9
+SETTLE_FIRST = 7e-9  # power-up with the N-path filters preset to the ring's common mode
+SETTLE_BAND = 1.2e-9
+SETTLE_STEP = 2.5e-9  # VCTRL through 1 kOhm and 0.3 pF
 SETTLE_DAC = 12e-9  # power-up at an end code: ff at -40 C moved 0.22 % within 7..9 ns at code 0
 
-# The first plan gives each window PERIODS periods at the lowest frequency its band reached at
-# the corner's process: floors about 20 % under band 0 at 0.20 V at either temperature end (ss
-# 3.95, tt 5.13, ff 6.72 GHz on junctions, doc/notes/vco.md), each band 16 % under the one
-# above, and the slow one's for an unknown process. When a window then holds
+# The first plan gives each window PERIODS periods at the lowest frequency its band and level
+# reached at the corner's process: floors about 12 % under the junction runs at either
+# temperature end (band 0 at 0.20 V ss 3.97, tt 5.13, ff 6.72 GHz, doc/notes/vco.md), each band
+# a process's ratio under the one above, 0.50 V above 0.20 V by less than the least Kvco/f
+# (0.68 /V) gives, and the slow process's floors for an unknown one. When a window then holds
 # too few edges, the run is repeated up to it with windows sized from the rates it measured
 # (blocks.sized_frequencies). Later runs take their windows from the band table.
 PERIODS = blocks.WINDOW_PERIODS
 WINDOW_MIN = 1e-9
-FLOOR_TOP_HZ = {"ss": 3.2e9, "tt": 4.3e9, "ff": 5.6e9}
-FLOOR_RATIO = 1.16
+FLOOR_TOP_HZ = {"ss": 3.55e9, "tt": 4.6e9, "ff": 6.05e9}
+FLOOR_RATIO = {"ss": 1.165, "tt": 1.155, "ff": 1.145}
+FLOOR_SLOPE = 0.6  # 1/V
 GUARD = blocks.RATE_GUARD
 
 # the locked rows whose margins the bench prints: (row, figure it judges, margin's name, in % of the limit)
@@ -45,6 +53,10 @@ MARGINS = (("fout_low", "vco.fmin_ghz", "fmin_margin_pct", True),
            ("band_overlap", "vco.overlap_pct", "overlap_margin_pts", False))
 
 ROUTED = {"ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "vctrl"}
+
+# the N-path filters' capacitors and outputs in ip/top/vco.sp
+FILTER_NODES = ([f"xvco.{filt}.{side}{k}" for filt in ("xfa", "xfb") for side in ("cp", "cn") for k in range(3)]
+                + ["xvco.fap", "xvco.fan", "xvco.fbp", "xvco.fbn"])
 
 
 class TableError(Exception):
@@ -119,10 +131,11 @@ def window(lowest_hz):
     return max(WINDOW_MIN, PERIODS / lowest_hz)
 
 
-def floor_hz(band, process="ss"):
-    """The lowest frequency a band may reach at a process, either temperature and any VCTRL in
-    the window."""
-    return FLOOR_TOP_HZ.get(process, FLOOR_TOP_HZ["ss"]) / FLOOR_RATIO ** band
+def floor_hz(band, process="ss", level=VCTRLS[0]):
+    """The lowest frequency a band may reach at a process and VCTRL level, at either temperature."""
+    if process not in FLOOR_TOP_HZ:
+        process = "ss"
+    return FLOOR_TOP_HZ[process] / FLOOR_RATIO[process] ** band * math.exp(FLOOR_SLOPE * (level - VCTRLS[0]))
 
 
 def settles(points, first=SETTLE_FIRST):
@@ -166,12 +179,10 @@ def margin(row, figure, value, relative=True):
     return min(100 * room / abs(limit) if relative else room for room, limit in inside)
 
 
-def zigzag(bands=BANDS, levels=VCTRLS):
-    """Every band at every level, each band in the order that leaves VCTRL where the last ended."""
-    points = []
-    for k, band in enumerate(bands):
-        points += [(band, DAC_MID, level) for level in (levels if k % 2 == 0 else levels[::-1])]
-    return points
+def sweep(bands=BANDS, levels=VCTRLS):
+    """Every band at the first level, then every band in reverse at the second: one VCTRL step,
+    since a band settles faster than VCTRL."""
+    return [(band, DAC_MID, levels[0]) for band in bands] + [(band, DAC_MID, levels[1]) for band in reversed(bands)]
 
 
 # ---- the oscillator ----------------------------------------------------------------------------
@@ -182,7 +193,41 @@ class Bench(Blocks):
 
     def __init__(self):
         super().__init__()
-        self.step = tmax()
+        self.step = STEP_BY_PROCESS.get(os.environ.get("SIGNOFF_PROCESS", ""), STEP_OTHERS)
+        self.states = {}  # (dac, temp): operating point under the bench's loads
+
+    def state(self, dac=DAC_MID, temp=None):
+        """Operating point of bias, dac7 and one vco_cell with its inputs on its outputs, under
+        the bench's own loads (VCTRL at the window's bottom): {node: V}, with the rings' balanced
+        level as "m"."""
+        key = (dac, temp)
+        if key in self.states:
+            return self.states[key]
+        name = f"state_d{dac}" + (f"_t{temp:g}" if temp is not None else "")
+        deck = "\n".join([
+            "Vdd vdd 0 {vdd}", self.pins(0, dac), bias(self.use("bias")),
+            f"Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}", dac7(self.use("dac7")),
+            "Xcell m m m m vctrl vlb m m vdd 0 vco_cell", f"Vc vctrl 0 {VCTRLS[0]}",
+            ".control", "op", "set filetype=ascii", f"write {name}.raw", f"echo {spice.DONE}", ".endc"])
+        self.run(deck, name, 10, temp)
+        nodes = blocks.node_voltages(spice.last_point(self.folder / f"{name}.raw"))
+        found = {node: value for node, value in nodes.items()
+                 if "#" not in node and (node.split(".")[0] in ("xbias", "xdac") and "." in node
+                                         or node in ("nbias", "pbias", "icpref", "vlb", "m"))}
+        missing = {"nbias", "pbias", "icpref", "vlb", "m"} - set(found)
+        if missing or not all(math.isfinite(value) and -0.1 < value < self.vdd + 0.1 for value in found.values()):
+            raise BlockError(f"{name}: no usable operating point (missing {sorted(missing)})")
+        self.states[key] = found
+        return found
+
+    def state_ic(self, dac=DAC_MID, temp=None):
+        """.ic lines for bias and dac7 at their operating point, and the N-path filters at the
+        rings' balanced level. From zero the filters charge through 45 kOhm into 3 x 18 fF
+        (2.4 ns), and from the shared reference point (the pump's input in place of the bench's
+        diode) NBIAS steps 3 mV at the start, which sets dac7's loop ringing for 10 ns."""
+        nodes = self.state(dac, temp)
+        pairs = [f"v({node})={value:.9g}" for node, value in sorted(nodes.items()) if node != "m"]
+        return ic_lines(pairs + [f"v({node})={nodes['m']:.6g}" for node in FILTER_NODES])
 
     def deck(self, points, steps, stop, name, temp=None):
         """Band pins, DAC pins and VCTRL follow PWL sources through the points. CK drives the
@@ -205,7 +250,7 @@ class Bench(Blocks):
                   bias(self.use("bias")), "Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}",
                   dac7(self.use("dac7")), vco("vctrl", self.use("vco")), CK_LOADS,
                   obuf(self.use("obuf")), dcc(self.use("dcc")), f"Cpin clk_out 0 {PIN_LOAD}", routes(ROUTED),
-                  self.kick("xvco"), self.reference_ic("", with_pump=False, dac=first_dac, temp=temp),
+                  self.kick("xvco"), self.state_ic(first_dac, temp),
                   self.dcc_ic(""), ic_lines(start), OPTIONS,
                   ".control", "save v(ck)", f"tran 1p {stop:.6g} 0 {self.step:g} uic", f"wrdata {name}.txt v(ck)",
                   f"echo {spice.DONE}", ".endc"]
@@ -244,9 +289,9 @@ def main():
     limits = limit_rows([row for row, _, _, _ in MARGINS])
 
     # every band, one transient
-    points = zigzag()
+    points = sweep()
     process = os.environ.get("SIGNOFF_PROCESS", "")
-    found = bench.frequencies(points, [window(floor_hz(band, process)) for band, _, _ in points], "bands")
+    found = bench.frequencies(points, [window(floor_hz(band, process, level)) for band, _, level in points], "bands")
     print(f"cpu_bands_s = {bench.cpu():.1f}")
     rows = {band: [None] * len(VCTRLS) for band in BANDS}
     for (band, _, level), freq in zip(points, found):
@@ -269,16 +314,18 @@ def main():
     for (row, figure, label, relative), value in zip(MARGINS, (fmin / 1e9, fmax / 1e9, min(overlaps))):
         print(f"{label} = {margin(limits[row], figure, value, relative):.3f}")
 
-    # drift at fixed codes: the band nearest 4 GHz once more at the hot end, from the cold run only
+    # drift at fixed codes: the band nearest 4 GHz at the other temperature end, one level a run
+    # (0.20 V from the cold run, 0.50 V from the hot one), so that each run pays one power-up
     near = nearest_band(table)
-    if temp == TEMPS[0]:
-        points = [(near, DAC_MID, level) for level in VCTRLS]
+    if temp in TEMPS:
+        other, level = (TEMPS[1], VCTRLS[0]) if temp == TEMPS[0] else (TEMPS[0], VCTRLS[1])
+        own = table[near][VCTRLS.index(level)]
         before = bench.cpu()
-        hot = bench.frequencies(points, [window(GUARD * f) for f in table[near]], f"drift_t{TEMPS[1]:g}", TEMPS[1])
+        found = bench.frequencies([(near, DAC_MID, level)], [window(GUARD * own)], f"drift_t{other:g}", other)[0]
+        cold, hot = (own, found) if temp == TEMPS[0] else (found, own)
         print(f"cpu_drift_s = {bench.cpu() - before:.1f}")
         print(f"drift_band = {near}")
-        for level, cold, warm in zip(VCTRLS, table[near], hot):
-            print(f"drift_f{level * 100:03.0f}_pct = {change_pct(cold, warm):.3f}")
+        print(f"drift_f{level * 100:03.0f}_pct = {change_pct(cold, hot):.3f}")
 
     # the DAC's range in f at its end codes, asked for with --at dac_range=1
     if float(os.environ.get("SIGNOFF_DAC_RANGE", "0")):

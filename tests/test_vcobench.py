@@ -6,7 +6,8 @@ import re
 import numpy as np
 import pytest
 
-from pennant import blocks, measure, vcobench
+from conftest import Oscillator
+from pennant import blocks, measure, spice, vcobench
 
 
 def sine(freq, stop, dt=2e-12, vdd=0.7, delay=0.0):
@@ -169,11 +170,17 @@ def test_floors_fall_from_fast_to_slow_and_unknown_is_slow():
     assert vcobench.floor_hz(3, "nokit") == vcobench.floor_hz(3, "ss") == vcobench.floor_hz(3)
 
 
-@pytest.mark.parametrize("process, measured", [("ss", 1.40857e9), ("tt", 2.00626e9), ("ff", 2.82436e9)])
-def test_floor_lies_under_the_measured_band7(process, measured):
-    """band 7 at 0.20 V, the lowest of either temperature end on the bare schematic, which the
-    first plan is made for (vco bench runs r16_* of doc/notes/vco.md)"""
-    assert vcobench.floor_hz(7, process) < 0.9 * measured
+@pytest.mark.parametrize("process, band, level, measured", [
+    ("ss", 7, 0.2, 1.412e9), ("tt", 7, 0.2, 1.951e9), ("ff", 7, 0.2, 2.744e9),
+    ("ss", 0, 0.5, 4.894e9), ("tt", 0, 0.5, 6.402e9), ("ff", 0, 0.5, 8.404e9)])
+def test_floor_lies_under_the_measured_band(process, band, level, measured):
+    """bands 7 and 0 at their window's ends, the lowest of either temperature end on junctions
+    (clean-clone CI run of 6b49582, doc/notes/vco.md)"""
+    assert vcobench.floor_hz(band, process, level) < 0.9 * measured
+
+
+def test_floor_rises_with_vctrl():
+    assert vcobench.floor_hz(3, "tt", 0.5) == pytest.approx(vcobench.floor_hz(3, "tt", 0.2) * math.exp(0.6 * 0.3))
 
 
 def test_slow_clock_in_its_window_is_measured():
@@ -186,12 +193,14 @@ def test_slow_clock_in_its_window_is_measured():
         blocks.window_frequency(t, v, 0.35, 2e-9, 5e-9)
 
 
-def test_zigzag_changes_one_thing_at_a_time():
-    points = vcobench.zigzag()
+def test_sweep_changes_one_thing_at_a_time():
+    points = vcobench.sweep()
     assert len(points) == 2 * len(vcobench.BANDS)
-    assert points[:4] == [(0, 64, 0.2), (0, 64, 0.5), (1, 64, 0.5), (1, 64, 0.2)]
+    assert points[:2] == [(0, 64, 0.2), (1, 64, 0.2)] and points[7:10] == [(7, 64, 0.2), (7, 64, 0.5), (6, 64, 0.5)]
+    assert sorted(points) == sorted((band, 64, level) for band in vcobench.BANDS for level in vcobench.VCTRLS)
     for before, after in zip(points, points[1:]):
         assert (before[0] != after[0]) + (before[2] != after[2]) == 1
+    assert sum(before[2] != after[2] for before, after in zip(points, points[1:])) == 1
 
 
 def test_schedule_known_answer():
@@ -223,6 +232,7 @@ def bench(monkeypatch, tmp_path):
         monkeypatch.setenv(name, value)
     made = vcobench.Bench()
     monkeypatch.setattr(made, "reference_ic", lambda *args, **kwargs: "")
+    monkeypatch.setattr(made, "state", lambda dac=64, temp=None: {"nbias": 0.36, "vlb": 0.28, "m": 0.45})
     return made
 
 
@@ -242,21 +252,65 @@ def test_deck_pins_follow_the_points(bench):
     assert pwl_levels(deck, "b2") == [0.7, 0.7, 0.7]
     assert pwl_levels(deck, "d6") == [0.7] * 3 and pwl_levels(deck, "d0") == [0.0] * 3
     assert pwl_levels(deck, "vc", "c") == [0.2, 0.5, 0.5]
-    assert " 0 5e-12 uic" in deck
+    assert " 0 4e-12 uic" in deck and "\n.options method=trap\n" in deck
+    preset = re.findall(r"v\((xvco\.\S+)\)=0\.45\b", deck)
+    assert sorted(preset) == sorted(vcobench.FILTER_NODES) and len(preset) == 16
+    assert "v(nbias)=0.36 " in deck and "v(vlb)=0.28" in deck and "v(m)" not in deck
 
 
-def test_a_deck_of_the_first_points_only(bench):
-    """A repeat runs the first points: the deck follows as many points as it has steps, plus one."""
-    points = [(5, 64, 0.2), (5, 64, 0.5), (6, 64, 0.5)]
-    windows, steps = blocks.timeline(vcobench.settles(points[:2]), [2e-9] * 2)
-    deck = bench.deck(points, steps, windows[-1][1], "x")
-    assert pwl_levels(deck, "vc", "c") == [0.2, 0.5] and pwl_levels(deck, "b1") == [0.0, 0.0]
-    assert f"tran 1p {windows[-1][1]:.6g} " in deck
+# ---- the operating point under the bench's loads
+def raw_file(path, values, points=1):
+    """An ngspice ASCII raw file of an operating point."""
+    names = "".join(f"\t{k}\tv({name})\tvoltage\n" for k, name in enumerate(values))
+    rows = "".join(f" {n}" + "".join(f"\t{value}\n" for value in values.values()) for n in range(points))
+    path.write_text(f"Title: x\nPlotname: Operating Point\nFlags: real\nNo. Variables: {len(values)}\n"
+                    f"No. Points: {points}\nVariables:\n{names}Values:\n{rows}")
 
 
-def test_ff_starts_at_the_shorter_step(bench, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
-    assert vcobench.Bench().step == 2.5e-12 and bench.step == 5e-12
+STATE = {"vdd": 0.7, "nbias": 0.3595, "pbias": 0.3305, "icpref": 0.41, "vlb": 0.317, "m": 0.4617,
+         "xdac.x1": 0.2, "xbias.nc": 0.5, "xcell.ca": 0.22, "n.xbias.np#dbody": 0.1, "vctrl": 0.2}
+
+
+def state_bench(folder, monkeypatch, values):
+    made = vcobench.Bench()
+    asked = []
+
+    def run(deck, name, minutes, temp):
+        asked.append((deck, name, temp))
+        raw_file(folder / f"{name}.raw", values)
+        return ""
+
+    monkeypatch.setattr(made, "run", run)
+    return made, asked
+
+
+def test_state_known_answer(signoff_env, monkeypatch):
+    made, asked = state_bench(signoff_env, monkeypatch, STATE)
+    found = made.state(0, 125.0)
+    assert found == {"nbias": 0.3595, "pbias": 0.3305, "icpref": 0.41, "vlb": 0.317, "m": 0.4617,
+                     "xdac.x1": 0.2, "xbias.nc": 0.5}
+    assert made.state(0, 125.0) is found and len(asked) == 1 and asked[0][1:] == ("state_d0_t125", 125.0)
+    assert "Xcell m m m m vctrl vlb m m vdd 0 vco_cell" in asked[0][0] and "Vd6 d6_s 0 {vdd*0}" in asked[0][0]
+    lines = made.state_ic(0, 125.0)
+    assert "v(xvco.xfb.cn2)=0.4617" in lines and "v(xdac.x1)=0.2 " in lines and "v(m)" not in lines
+
+
+@pytest.mark.parametrize("change", [{"m": None}, {"vlb": None}, {"nbias": "nan"}, {"m": 0.9}, {"pbias": -0.5}])
+def test_a_missing_or_garbled_state_fails(signoff_env, monkeypatch, change):
+    values = {name: value for name, value in {**STATE, **change}.items() if value is not None}
+    made, _ = state_bench(signoff_env, monkeypatch, values)
+    with pytest.raises(blocks.BlockError):
+        made.state()
+
+
+def test_a_state_cut_short_fails(signoff_env, monkeypatch):
+    raw_file(signoff_env / "state_d64.raw", STATE)
+    path = signoff_env / "state_d64.raw"
+    path.write_text(path.read_text().rsplit("\t", 3)[0])
+    made = vcobench.Bench()
+    monkeypatch.setattr(made, "run", lambda *args: "")
+    with pytest.raises(spice.SpiceError):
+        made.state()
 
 
 # ---- windows sized from the run's own rate (a synthetic clock in ngspice's place)
@@ -371,7 +425,7 @@ def test_a_missing_or_garbled_limits_file_fails(tmp_path, text):
 
 
 def test_the_bench_sizes_its_windows_and_prints_its_margins(bench, oscillator, monkeypatch, capsys):
-    """Every band a quarter under the first plan's floors: one resized run, and margins from the figures."""
+    """Every band under the first plan's floors: one resized run, and margins from the figures."""
     monkeypatch.setenv("SIGNOFF_TEMP", "125")
     monkeypatch.setattr(vcobench, "Bench", lambda: bench)
 
@@ -389,4 +443,36 @@ def test_the_bench_sizes_its_windows_and_prints_its_margins(bench, oscillator, m
     assert float(figures["fmax_margin_pct"]) == pytest.approx(100 * (fmax - 4.5) / 4.5, abs=2e-3)
     overlap = 100 * (1.225 / 1.15 - 1) / (2.225 / 2 * (1 - 1 / 1.15))  # 44.94 % at every pair
     assert float(figures["overlap_margin_pts"]) == pytest.approx(overlap - 30, abs=0.05)
-    assert figures["resized_runs"] == "1" and len(made.runs) == 2
+    assert figures["resized_runs"] == "1" and [name for name, _ in made.runs] == ["bands", "bands_resized", "drift_t-40"]
+    assert "drift_f020_pct" not in figures and float(figures["drift_f050_pct"]) == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("temp, other, level", [("-40", 125.0, 0.2), ("125", -40.0, 0.5)])
+def test_drift_from_the_other_end_known_answer_and_sign(bench, oscillator, monkeypatch, capsys, temp, other, level):
+    """The band nearest 4 GHz (band 4, 3.82 GHz at its centre) runs 2 % faster hot than cold:
+    +2 % from either end's run."""
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setattr(vcobench, "Bench", lambda: bench)
+    asked = []
+    cold = {"drift_t125": 1.02, "drift_t-40": 1 / 1.02}  # the other end's rate over this run's
+
+    def rate(level_of, run):
+        band = sum((level_of(f"Vb{bit}") > 0.35) << bit for bit in range(3))
+        return 6.0e9 / 1.15 ** band * (1 + 0.75 * (level_of("Vc") - 0.2))
+
+    oscillator(bench, rate)
+    run = bench.run
+
+    def counted(deck, name, minutes=60, temp=None):
+        asked.append((name, temp))
+        if name.startswith("drift"):
+            return Oscillator(bench.folder, lambda level_of, count: cold[name] * rate(level_of, count))(deck, name)
+        return run(deck, name, minutes, temp)
+
+    monkeypatch.setattr(bench, "run", counted)
+    vcobench.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert asked[-1] == (f"drift_t{other:g}", other)
+    assert figures["drift_band"] == "4"
+    assert float(figures[f"drift_f{level * 100:03.0f}_pct"]) == pytest.approx(2.0, abs=0.02)
+    assert len([key for key in figures if key.startswith("drift_f")]) == 1
