@@ -18,9 +18,9 @@ DAC_ENDS = (0, 127)
 # Largest step and options. No model or loop figure comes from this bench, and the rows need f
 # to about 0.1 %. Each process takes about 40 steps a period of its fastest point (band 0 at
 # 0.50 V: ss 4.9, tt 6.5, ff 8.6 GHz). chgtol stays at its default: 1e-16 (blocks.OPTIONS)
-# rejected a third of the points here. At tt a 5 ps step then put band 0 at 0.50 V 0.15 % low,
-# 4 ps 0.002 %; at ff 3.3 ps 0.14 % and 3 ps 0.09 %. A run that stops with 'timestep too
-# small' is tried once more at half its step.
+# rejected 30 % as many points as it accepted here. At tt a 5 ps step then put band 0 at
+# 0.50 V 0.15 % low and 4 ps 0.002 %; at ff 3.3 ps 0.14 % and 3 ps 0.09 %. A run that stops
+# with 'timestep too small' is tried once more at half its step.
 STEP_BY_PROCESS = {"ss": 5e-12, "tt": 4e-12, "ff": 3e-12}
 STEP_OTHERS = 3e-12
 OPTIONS = ".options method=trap"

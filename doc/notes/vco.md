@@ -85,7 +85,7 @@ common mode depends on RL/RT only, so it does not move with rscale, and its gain
 
 | bench | what it runs | prints |
 |---|---|---|
-| vco (`python -m pennant.vcobench`) | one transient of the whole VCO with bias, dac7 at code 64 and its loads (below) through every band at both ends of the control window; in the run at -40 C one more transient at 125 C in the band nearest 4 GHz; with `--at dac_range=1` three short runs at codes 64, 0 and 127 | fmin_ghz, fmax_ghz, overlap_pct (one a pair), band steps, Kvco/f a band, fmin_margin_pct, fmax_margin_pct, overlap_margin_pts, drift_band, drift_f020_pct, drift_f050_pct, dac_band, dac0_pct, dac127_pct, retries, resized_runs, cpu_s and its parts |
+| vco (`python -m pennant.vcobench`) | one transient of the whole VCO with bias, dac7 at code 64 and its loads (below) through every band at both ends of the control window; one more transient at the other temperature end in the band nearest 4 GHz, at 0.20 V from the run at -40 C and at 0.50 V from the run at 125 C; with `--at dac_range=1` three short runs at codes 64, 0 and 127 | fmin_ghz, fmax_ghz, overlap_pct (one a pair), band steps, Kvco/f a band, fmin_margin_pct, fmax_margin_pct, overlap_margin_pts, drift_band, drift_f020_pct, drift_f050_pct, dac_band, dac0_pct, dac127_pct, retries, resized_runs, cpu_s and its parts |
 | func_vco | the VCO top alone at one band, VCTRL and ideal DAC current (`--at band=, vctrl=, idac=, dv=`); VCTRL steps by dv at 12 ns through 1 kOhm | fa_ghz, fb_ghz, fa2_ghz, ab_deg, ab_drift_deg, swing, power, func_ok |
 | func_vcocell | one ring with capbanks and vco_out, VCTRL staircase 0..0.7 V | f at every step, kf_per_v, mono, swing, ring and vco_out power, func_ok |
 
@@ -104,19 +104,34 @@ bottom of the higher one, over the difference of their centres. For example, ban
 4.0..4.8 GHz and 3.7..4.1 GHz overlap by 0.1 GHz on a 0.5 GHz step, which is 20 %.
 
 All sixteen points run in one transient. The band pins, the DAC pins and VCTRL follow PWL
-sources (the pins through 10 Ohm, VCTRL through 1 kOhm with 0.3 pF), and the bands are visited
-in a zigzag (band 0 at 0.20 then 0.50 V, band 1 at 0.50 then 0.20 V, and so on) so that only
-one thing changes at each step. Each window waits for the oscillator to settle by what changed:
-8.5 ns from power-up, 3.5 ns after a band change and 2.5 ns after a VCTRL step. At tt/-40 C
-(run tt_m40_b) the frequency was within 0.05 % of its window's value 1.1..3.2 ns after a band change and
-1.2..2.6 ns after a VCTRL step; from power-up, ss at -40 C was still 0.1 % off at 7 ns (run
-ss_m40_a). Each half of a window must hold three rising edges or more, and the frequency
-counts only when the two halves agree to 0.2 %.
+sources (the pins through 10 Ohm, VCTRL through 1 kOhm with 0.3 pF). The bench visits every
+band at 0.20 V from band 0 to band 7, steps VCTRL once, and comes back from band 7 to band 0 at
+0.50 V, so that only one thing changes at each step and VCTRL, the slower of the two, changes
+once. Each window waits for the oscillator to settle by what changed: 7 ns from power-up,
+1.2 ns after a band change and 2.5 ns after the VCTRL step. A band change settles faster than a
+VCTRL step because VCTRL moves through its own RC (about 0.4 ns). On the zigzag order that the
+bench used before (3.5 ns after a band change), moving each window 2.25 ns earlier after a band
+change moved its frequency by +0.02..+0.11 % at tt and ff at -40 C (runs base_tt_m40 and
+base_ff_m40), always upwards. Each half of a window must hold three rising edges or more,
+and the frequency counts only when the two halves agree to 0.2 %.
+
+The transient starts from an operating point of bias, dac7 and one vco_cell with its inputs on
+its outputs, under the bench's own loads (the pump's input as the bench's 8-fin diode, VCTRL at
+0.20 V). Bias and dac7 start at that point, and the N-path filters' capacitors and outputs at
+the cell's balanced level. From zero the filters charge through 45 kOhm into 3 x 18 fF (2.4 ns),
+and the rate followed them for about 10 ns, so the bench needed 12 ns from power-up. Starting
+from the references' shared operating point, which has the pump in place of the diode, NBIAS
+stepped by 3 mV in the first 0.5 ns at ff. What the presets leave is a swing of about 1 % that
+dies in 5 ns and a slow wobble of about +-0.2 % with a period of 5..8 ns, which the
+references, the filters' level and the duty corrector's trim do not change (scratch runs w1..w3
+at ff/-40 C, from run n3_ff_m40). The first windows after power-up carry that wobble.
 
 The windows come from the rate the run itself measures. The bench first plans each window as
-six periods at a floor for its band and process, about 20 % under what the bare schematic gave
-(ss 3.2 GHz, tt 4.3 GHz, ff 5.6 GHz at band 0, 16 % less for each band below), which makes the
-windows 1.1..5.3 ns. If any window of that run holds too few edges, the bench runs the
+six periods at a floor for its band, level and process, about 12 % under what the junction
+runs gave at either temperature end (band 0 at 0.20 V: ss 3.55 GHz, tt 4.6 GHz, ff 6.05 GHz;
+16.5, 15.5 and 14.5 % less for each band below; 0.50 V 20 % above 0.20 V, less than the least
+Kvco/f of 0.68 /V gives), which makes the
+windows 1.0..4.9 ns. If any window of that run holds too few edges, the bench runs the
 transient once more, but only as far as the last short window. Each window of the repeat is
 lengthened to at least six periods at 0.8 of the rate measured over its point's whole span
 (its settling and its window) in the first run. Every window of the repeat is resized, not only
@@ -147,17 +162,27 @@ lies over fout_high's, both in % of the limit, and overlap_margin_pts is the lea
 band_overlap's limit in points of a step. A negative margin is a miss. Run bw_tt_125 (above)
 printed fmin_margin_pct = 36.256, fmax_margin_pct = 10.587 and overlap_margin_pts = 25.405.
 
-The drift at fixed codes comes from the run at -40 C: one more transient at 125 C in the band
-nearest 4 GHz at both VCTRL levels, compared with the cold table. The DAC's range is not part
+The drift at fixed codes comes from one more transient at the other temperature end in the band
+nearest 4 GHz, one level a run: the run at -40 C measures 0.20 V at 125 C and prints
+drift_f020_pct, the run at 125 C measures 0.50 V at -40 C and prints drift_f050_pct, each as
+hot over cold. Each run then pays one power-up more, not the -40 C run two levels. Both runs
+print drift_band, and the two figures belong together only when it is the same band.
+The DAC's range is not part
 of the rows and costs about 120 CPU-s a run, so it runs only when asked for with
 `--at dac_range=1`: one run each at codes 64, 0 and 127 in the band nearest 4 GHz at VCTRL
 0.35 V, each starting from its own operating point, because dac7 takes 17..35 ns to settle
 after a code step (doc/notes/dac7.md).
 
-The largest step is 5 ps at tt and ss and 2.5 ps at ff. No model or loop figure comes from
-this bench, and the rows need f to about 0.1 %. At ff/-40 C runs stopped with "timestep too
-small" at 5 ps and at 4 ps (see Misses), so ff starts at 2.5 ps. A run that stops anyway is
-tried once more at half its step, and the bench prints how many runs it retried.
+The largest step is 5 ps at ss, 4 ps at tt and 3 ps at ff, about 40 steps a period of each
+process's fastest point (band 0 at 0.50 V: 4.9, 6.5 and 8.6 GHz). No model or loop figure comes
+from this bench, and the rows need f to about 0.1 %. The bench keeps chgtol at its default
+instead of the 1e-16 of the other benches (blocks.OPTIONS): with 1e-16 a 12 ns scratch at tt
+rejected 939 points for 3075 accepted, and without it the transients accept one point a step. The step was set from
+one-point scratch runs of the bench's deck at -40 C against 1e-16 at the old steps: band 0 at
+0.50 V ran 0.15 % low at tt with 5 ps and 0.002 % low with 4 ps, and 0.14 % low at ff with
+3.3 ps, 0.09 % with 3 ps and 0.06 % with 2.8 ps. At ff/-40 C runs had stopped with "timestep
+too small" at 5 ps and at 4 ps with chgtol 1e-16 (see Misses). A run that stops anyway is tried
+once more at half its step, and the bench prints how many runs it retried.
 
 ### What the bench's loads stand for
 
@@ -183,18 +208,87 @@ from one run folder, not kept).
 
 ### CPU
 
-On junctions, in the clean-clone CI run of 6b49582 (eight benches side by side on 8 cores):
+Each run now takes 105..144 CPU-s against a budget of 150. The runs below are this bench as
+committed, each `signoff sim signoff/pennant.toml vco --corner C --at temp=T --out
+build/vco14/NAME` (schematic), two at a time on a machine that other simulations shared at a
+load of 8..10 on 8 cores, so they run high by the 5..25 % such sharing costs.
 
-| corner | -40 C: bands transient + drift run | 125 C: bands transient |
-|---|---|---|
-| tt | 304.1 s | 229.5 s |
-| ss | 278.5 s | 201.7 s |
-| ff | 387.7 s | 275.8 s |
+| corner | -40 C: run, bands + drift = CPU-s | 125 C: run, bands + drift = CPU-s | before (CI run of 6b49582), -40 / 125 C |
+|---|---|---|---|
+| tt | n4_tt_m40, 110.8 + 15.1 = 125.9 | f_tt_125, 106.0 + 17.4 = 123.4 | 304.1 / 229.5 |
+| ss | f_ss_-40, 97.0 + 12.7 = 109.7 | f_ss_125, 91.7 + 13.0 = 104.8 | 278.5 / 201.7 |
+| ff | n4_ff_m40, 124.6 + 19.4 = 144.0 | f_ff_125, 118.3 + 23.1 = 141.4 | 387.7 / 275.8 |
 
-The six runs add 1677 CPU-s. The second cut on the bare schematic took 145..271 s a run (runs
-r16_C_T, 1161 s in all); the 12 ns first settle, the junctions' own evaluation and the shared
-machine make the difference. The DAC runs, when asked for, add about 100 s (98 s at ss/-40 C,
-run m1_ss_-40_dac).
+The six add 749 CPU-s, against 1677 s in the CI run of 6b49582 and 1447 s in that of c017a88.
+No run was retried or resized. ff is the dearest, and it is 4..6 % under the budget on this
+machine, not the 20 % we aimed for.
+
+Where the time went, before the change (runs base_tt_m40 and base_ff_m40, the bench as it was,
+tt and ff at -40 C): at tt the band transient ran 96.2 ns and accepted 23,232 points (4.1 ps
+on a 5 ps limit) for 198 CPU-s, and the drift run 32 s. Of the 96 ns, 56.5 were settling (12 ns
+from power-up, seven band changes of 3.5 ns and eight VCTRL steps of 2.5 ns) and 34 were
+windows. At ff, 87 ns took 36,146 points, every one at the 2.5 ps limit, and 253 s. Device
+evaluation is 92 % of the time (a 10 ns scratch of the ff deck: matrix load 39.1 of 42.5 s), so
+a solver change buys nothing (KLU 33.1 s against 30.9 s at tt), and the cost follows the points
+and the Newton iterations on them. With chgtol 1e-16 that scratch took 17,254 iterations for
+4183 points and rejected 409; with the default, 15,519 for 4020 and rejected one. At ff the cost
+hardly moves with the step (37..38 CPU-s for 10 ns at 2.0, 2.5 and 3.3 ps with chgtol 1e-16),
+because a longer step takes more iterations.
+
+What each change gave, at -40 C (runs in build/vco14):
+
+| run | change | tt CPU-s | ff CPU-s |
+|---|---|---|---|
+| base_tt_m40, base_ff_m40 | the bench as it was | 230.0 | 297.6 |
+| n1 | filters preset, one VCTRL step, settles 7 / 1.5 / 2.5 ns, floors by level | 177.2 | 213.5 |
+| n2 | default chgtol, ff at 3.3 ps | 115.4 | 146.8 |
+| n3 | tt at 4 ps, ff at 3 ps, band settle 1.2 ns, drift one level a run | 125.0 | 143.9 |
+| n4 | bias and dac7 preset from the bench's own operating point (as committed) | 125.9 | 144.0 |
+
+Run n2 put band 0 at 0.50 V 0.23 % low at tt (5 ps) and 0.15 % low at ff (3.3 ps), which set
+the smaller steps of n3. The DAC runs, when asked for, still start 12 ns from power-up and were
+not run again (98 s at ss/-40 C before, run m1_ss_-40_dac).
+
+### What the faster bench gives
+
+Against the bench as it was at the same points (runs base_tt_m40 and base_ff_m40 for each
+frequency, the CI run of 6b49582 for the other four points' summary figures):
+
+| corner, temp | fmin GHz | fmax GHz | least overlap % | drift % |
+|---|---|---|---|---|
+| tt -40 | 1.95168 (+0.035 %) | 6.46803 (-0.092 %) | 63.0 (-1.4, pair 4-5) | f020 +0.314 (was +0.432) |
+| tt 125 | 1.96255 (+0.03 %) | 6.40716 (+0.08 %) | 58.4 (-1.6) | f050 -0.015 (was -0.178 from the cold run) |
+| ss -40 | 1.41177 (0.0 %) | 4.89247 (-0.11 %) | 36.9 (-0.3, pair 2-3) | f020 +0.110 (was -0.13) |
+| ss 125 | 1.41743 (+0.03 %) | 4.89846 (+0.09 %) | 39.7 (-2.4, pair 0-1) | f050 +0.334 (was +0.21 from the cold run) |
+| ff -40 | 2.74361 (-0.016 %) | 8.60840 (-0.078 %) | 74.6 (+0.2, pair 3-4) | f020 +0.848 (was +0.916) |
+| ff 125 | 2.76383 (0.0 %) | 8.39660 (-0.09 %) | 65.1 (0.0, pair 3-4) | f050 -0.876 (was -0.843 from the cold run) |
+
+At tt and ff at -40 C, where both runs printed every band, the sixteen frequencies moved by
+-0.09..+0.23 % at tt and -0.08..+0.12 % at ff, and the overlaps by -1.8..+0.3 points. Every row
+is met at all six points with the margins the bench printed: fout_low 7.87 % at worst (ff/125 C),
+fout_high 8.72 % (ss/-40 C), band_overlap 6.88 points (ss/-40 C).
+
+These differences are the bench's accuracy, and it is poorer than the 0.1 % its step was set
+for, on the old schedule as on the new. Two slow tails set it:
+- After power-up the rate wobbles by about +-0.2 % for 10 ns and more (above), so the first
+  window of each transient and the drift run's one point carry up to about 0.3 %. At ss the rate
+  still fell 0.1 % a ns 7..8 ns after power-up (run f_ss_125, band 0 at 0.20 V).
+- After a band change the rate settles in about 2 ns when the band steps up in frequency and in
+  about 7 ns when it steps down. At ss/-40 C (scratch runs up and dn from run g_ss_-40's deck,
+  band 2 at 0.20 V, 30 ns after the step) band 2 entered from band 3 was 0.22 % low at 0.4 ns
+  and within 0.03 % from 1.9 ns; entered from band 1 it was 0.32 % high at 0.4 ns, 0.12 % at
+  3.9 ns and within 0.01 % from 6.9 ns. The committed order steps down in frequency at 0.20 V and
+  up at 0.50 V. Swept the other way (runs g_ss_-40 and g_ss_125), every 0.20 V frequency at
+  ss/-40 C fell by 0.13..0.44 %, the 0.50 V frequencies moved by -0.02..+0.30 %, and the
+  overlaps rose by 1.8..4.6 points. The committed order's overlaps therefore lie low by about
+  as much as the other order's lie high, which errs on the safe side of band_overlap. The old
+  zigzag stepped down in frequency at every band change and waited 3.5 ns, so its frequencies
+  sat about 0.05..0.1 % high at both levels.
+
+An order that enters every band from below at both levels (0.20 V from band 7 up, then a
+settle of about 7 ns at band 7 and 0.50 V, then up again) would keep each point within about
+0.05 % for about 4.5 ns more a run, about 10 CPU-s at ff, which ff's margin does not hold. It was
+not built.
 
 ## Temperature drift at fixed codes
 
@@ -283,7 +377,11 @@ dac_range=1`.
 | ss_m40_c, ss_125_c | dac7 with 4x copies | 2.5 ps | ss floors, 2 ns least | DAC range |
 | ff_m40_d, ff_125_d | dac7 with 4x copies | 2.5 ps | ff floors, 2 ns least | DAC range |
 | tt_m40_d, tt_125_d, ss_m40_d, ss_125_d, ff_m40_e, ff_125_e, tt_125_f | dac7 with 4x copies | as the bench | as the bench | RGV/RGP 3.3 kOhm |
-| r16_C_T (tt, ss, ff at -40 and 125 C) | dac7 under rework, bias core 4x | as the bench | as the bench | RGV/RGP 1.6 kOhm, the bench as it stands |
+| r16_C_T (tt, ss, ff at -40 and 125 C) | dac7 under rework, bias core 4x | as the bench | as the bench | RGV/RGP 1.6 kOhm, the bench as it then stood |
+| base_tt_m40, base_ff_m40 | as committed before the bench's CPU work | 5 / 2.5 ps | floors by process | the bench before the change, in build/vco14 |
+| n1..n4 at tt and ff, -40 C | the same | see CPU | floors by level | steps of the bench's CPU work (CPU) |
+| n4_tt_m40, n4_ff_m40, f_tt_125, f_ff_125, f_ss_-40, f_ss_125 | the same | 4 / 3 / 5 ps | floors by level | the bench as committed (CPU) |
+| g_ss_-40, g_ss_125 | the same | 5 ps | floors by level | bands entered from below at 0.20 V and from above at 0.50 V (CPU) |
 
 ## Junctions and the band plan
 
@@ -401,16 +499,19 @@ R14's band 0 at ss, which now reaches about 4.59 GHz at VH at code 64 (4.90 GHz 
    4 ps (5.7 ns of the scratch). The same scratch ran through at 5 ps with either div_tspc23 or
    obuf and dcc replaced by MOS-gate capacitors, so the stop needs both; its node was not
    found. The last accepted points before the stop held only ordinary edges (nocg's q2, CKB).
-   ff runs at 2.5 ps.
+   ff ran at 2.5 ps. With chgtol at its default the bench runs ff at 3 ps; no run at 3 ps has
+   stopped so far (CPU), and a 10 ns scratch of the band deck ran through at 4 ps.
 6. func_vco and func_vcocell were last run at tt with the first-pass capbank; they were not run
    on junctions.
 7. The drift run's hot frequencies sat 0.13 % under the same points of the hot run's own table
    on the second cut (tt band 3, runs tt_m40_d and tt_125_d). The cause was not found; it moves
    an overlap by about one point.
-8. At ss/125 C on junctions the frequency still drifts about 0.15 % a ns 10 ns after power-up
-   (band 0, VCTRL 0.20 V; a probe of the bench's deck showed the bias nodes settled in 2 ns and
-   the duty corrector's trim making no difference), so the bench's first settle is 12 ns; the
-   slow part, about 1 % over 10 ns, was not traced.
+8. At ss/125 C on junctions the frequency still drifted about 0.15 % a ns 10 ns after power-up
+   (band 0, VCTRL 0.20 V), so the bench's first settle was 12 ns. Part of it was the N-path
+   filters charging from zero; the bench now presets them (The vco bench) and settles 7 ns. At
+   ss the rate still falls about 0.1 % a ns 7..8 ns after power-up (run f_ss_125), alike with
+   the trim held by a source and with the cells' bias nodes preset (scratch runs k6 and s1 from
+   that run's deck), while VLB rises 0.4 mV over 4..8 ns. Its cause was not found.
 
 ### Attempts on band_overlap
 
@@ -476,3 +577,8 @@ the bench confirm it (Corners). func_vco and func_vcocell were not re-run with i
     (Misses, item 8). Fix: first settle 12 ns.
 15. Design: the first trim on a flat DAC (NBP 3:8, RCB 29k) left NB a quarter short at 25 C
     and the drift at +3 %. Fix: NBP 4:8 and RCB 23k.
+16. Bench: 202..388 CPU-s a run on junctions against a budget of 150 (issue 14). Cause: 12 ns
+    from power-up in two transients of the run at -40 C, 3.5 ns after each band change and
+    2.5 ns after each of eight VCTRL steps, and chgtol 1e-16, which rejected a third of the
+    points. Fix: the presets and the order above, the default chgtol with a step for each
+    process, and the drift one level a run (CPU).
