@@ -28,8 +28,9 @@ OPTIONS = ".options method=trap"
 # settling before each window, by what changed (dac7 takes 17 to 35 ns after a code step, so
 # each DAC code gets its own run)
 SETTLE_FIRST = 7e-9  # power-up with the N-path filters preset to the ring's common mode
-SETTLE_BAND = 1.2e-9
+SETTLE_BAND = 1.0e-9  # one band up in frequency
 SETTLE_STEP = 2.5e-9  # VCTRL through 1 kOhm and 0.3 pF
+SETTLE_RESET = 6e-9  # from band 0 at the bottom of the window to band 7 at its top
 SETTLE_DAC = 12e-9  # power-up at an end code: ff at -40 C moved 0.22 % within 7..9 ns at code 0
 
 # The first plan gives each window PERIODS periods at the lowest frequency its band and level
@@ -145,7 +146,11 @@ def settles(points, first=SETTLE_FIRST):
         raise TableError("no points to run")
     if len({dac for _, dac, _ in points}) > 1:
         raise TableError("one DAC code a run: dac7 settles too slowly for a step inside one")
-    return [first] + [SETTLE_BAND if now[0] != before[0] else SETTLE_STEP for before, now in zip(points, points[1:])]
+    found = [first]
+    for before, now in zip(points, points[1:]):
+        band, level = now[0] != before[0], now[2] != before[2]
+        found.append(SETTLE_RESET if band and level else SETTLE_BAND if band else SETTLE_STEP)
+    return found
 
 
 def limit_rows(names, path=LIMITS):
@@ -180,9 +185,10 @@ def margin(row, figure, value, relative=True):
 
 
 def sweep(bands=BANDS, levels=VCTRLS):
-    """Every band at the first level, then every band in reverse at the second: one VCTRL step,
-    since a band settles faster than VCTRL."""
-    return [(band, DAC_MID, levels[0]) for band in bands] + [(band, DAC_MID, levels[1]) for band in reversed(bands)]
+    """Every band at each level in turn, from the lowest band up. A band entered from the band
+    above it still runs 0.1 % fast 4 ns later, one entered from below is within 0.03 % after
+    2 ns, so only the jump between the levels comes from above."""
+    return [(band, DAC_MID, level) for level in levels for band in reversed(bands)]
 
 
 # ---- the oscillator ----------------------------------------------------------------------------

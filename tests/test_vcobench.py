@@ -193,14 +193,14 @@ def test_slow_clock_in_its_window_is_measured():
         blocks.window_frequency(t, v, 0.35, 2e-9, 5e-9)
 
 
-def test_sweep_changes_one_thing_at_a_time():
+def test_sweep_enters_every_band_from_below_but_one():
     points = vcobench.sweep()
     assert len(points) == 2 * len(vcobench.BANDS)
-    assert points[:2] == [(0, 64, 0.2), (1, 64, 0.2)] and points[7:10] == [(7, 64, 0.2), (7, 64, 0.5), (6, 64, 0.5)]
+    assert points[:2] == [(7, 64, 0.2), (6, 64, 0.2)] and points[7:10] == [(0, 64, 0.2), (7, 64, 0.5), (6, 64, 0.5)]
     assert sorted(points) == sorted((band, 64, level) for band in vcobench.BANDS for level in vcobench.VCTRLS)
-    for before, after in zip(points, points[1:]):
-        assert (before[0] != after[0]) + (before[2] != after[2]) == 1
-    assert sum(before[2] != after[2] for before, after in zip(points, points[1:])) == 1
+    steps = list(zip(points, points[1:]))
+    assert sum(after[0] == before[0] - 1 and after[2] == before[2] for before, after in steps) == len(steps) - 1
+    assert vcobench.settles(points)[1:] == [vcobench.SETTLE_BAND] * 7 + [vcobench.SETTLE_RESET] + [vcobench.SETTLE_BAND] * 7
 
 
 def test_schedule_known_answer():
@@ -212,6 +212,13 @@ def test_schedule_known_answer():
     assert windows == [pytest.approx((first, first + 2e-9)), pytest.approx((second, second + 3e-9)),
                        pytest.approx((third, third + 4e-9))]
     assert steps == pytest.approx([first + 2e-9, second + 3e-9])
+
+
+def test_settle_by_what_changed():
+    points = [(3, 64, 0.2), (2, 64, 0.2), (2, 64, 0.5), (7, 64, 0.2)]
+    assert vcobench.settles(points, first=1e-9) == [1e-9, vcobench.SETTLE_BAND, vcobench.SETTLE_STEP,
+                                                    vcobench.SETTLE_RESET]
+    assert vcobench.SETTLE_BAND < vcobench.SETTLE_STEP < vcobench.SETTLE_RESET < vcobench.SETTLE_FIRST + 1e-12
 
 
 def test_schedule_with_a_dac_step_fails():
