@@ -105,15 +105,12 @@ bottom of the higher one, over the difference of their centres. For example, ban
 
 All sixteen points run in one transient. The band pins, the DAC pins and VCTRL follow PWL
 sources (the pins through 10 Ohm, VCTRL through 1 kOhm with 0.3 pF). The bench visits every
-band at 0.20 V from band 0 to band 7, steps VCTRL once, and comes back from band 7 to band 0 at
-0.50 V, so that only one thing changes at each step and VCTRL, the slower of the two, changes
-once. Each window waits for the oscillator to settle by what changed: 7 ns from power-up,
-1.2 ns after a band change and 2.5 ns after the VCTRL step. A band change settles faster than a
-VCTRL step because VCTRL moves through its own RC (about 0.4 ns). On the zigzag order that the
-bench used before (3.5 ns after a band change), moving each window 2.25 ns earlier after a band
-change moved its frequency by +0.02..+0.11 % at tt and ff at -40 C (runs base_tt_m40 and
-base_ff_m40), always upwards. Each half of a window must hold three rising edges or more,
-and the frequency counts only when the two halves agree to 0.2 %.
+band at 0.20 V from band 7 up to band 0, then jumps to band 7 at 0.50 V and climbs to band 0
+again, so that every band but one is entered from the band below it. Each window waits for the
+oscillator to settle by what changed: 7 ns from power-up, 1 ns after a band change and 6 ns
+after the jump. The direction matters because the rate settles in about 2 ns after a step up in
+frequency and in about 7 ns after a step down (Accuracy). Each half of a window must hold
+three rising edges or more, and the frequency counts only when the two halves agree to 0.2 %.
 
 The transient starts from an operating point of bias, dac7 and one vco_cell with its inputs on
 its outputs, under the bench's own loads (the pump's input as the bench's 8-fin diode, VCTRL at
@@ -208,20 +205,21 @@ from one run folder, not kept).
 
 ### CPU
 
-Each run now takes 105..144 CPU-s against a budget of 150. The runs below are this bench as
+Each run now takes 104..133 CPU-s against a budget of 150. The runs below are this bench as
 committed, each `signoff sim signoff/pennant.toml vco --corner C --at temp=T --out
 build/vco14/NAME` (schematic), two at a time on a machine that other simulations shared at a
-load of 8..10 on 8 cores, so they run high by the 5..25 % such sharing costs.
+load of 5..10 on 8 cores, so they run high by the 5..25 % such sharing costs.
 
 | corner | -40 C: run, bands + drift = CPU-s | 125 C: run, bands + drift = CPU-s | before (CI run of 6b49582), -40 / 125 C |
 |---|---|---|---|
-| tt | n4_tt_m40, 110.8 + 15.1 = 125.9 | f_tt_125, 106.0 + 17.4 = 123.4 | 304.1 / 229.5 |
-| ss | f_ss_-40, 97.0 + 12.7 = 109.7 | f_ss_125, 91.7 + 13.0 = 104.8 | 278.5 / 201.7 |
-| ff | n4_ff_m40, 124.6 + 19.4 = 144.0 | f_ff_125, 118.3 + 23.1 = 141.4 | 387.7 / 275.8 |
+| tt | h_tt_-40, 100.3 + 14.8 = 115.1 | h_tt_125, 96.9 + 15.1 = 111.9 | 304.1 / 229.5 |
+| ss | h_ss_-40, 91.4 + 12.6 = 104.0 | h_ss_125, 93.0 + 12.4 = 105.4 | 278.5 / 201.7 |
+| ff | h_ff_-40, 113.6 + 19.2 = 132.8 | h_ff_125, 109.6 + 20.2 = 129.8 | 387.7 / 275.8 |
 
-The six add 749 CPU-s, against 1677 s in the CI run of 6b49582 and 1447 s in that of c017a88.
-No run was retried or resized. ff is the dearest, and it is 4..6 % under the budget on this
-machine, not the 20 % we aimed for.
+The six add 699 CPU-s, against 1677 s in the CI run of 6b49582 and 1447 s in that of c017a88.
+No run was retried or resized. ff is the dearest, 11 % under the budget on this machine rather
+than the 20 % we aimed for; the same code at ff took 141..144 s when the machine's load was
+8..10 (runs n4_ff_m40 and f_ff_125 below, with the older band order).
 
 Where the time went, before the change (runs base_tt_m40 and base_ff_m40, the bench as it was,
 tt and ff at -40 C): at tt the band transient ran 96.2 ns and accepted 23,232 points (4.1 ps
@@ -243,52 +241,55 @@ What each change gave, at -40 C (runs in build/vco14):
 | n1 | filters preset, one VCTRL step, settles 7 / 1.5 / 2.5 ns, floors by level | 177.2 | 213.5 |
 | n2 | default chgtol, ff at 3.3 ps | 115.4 | 146.8 |
 | n3 | tt at 4 ps, ff at 3 ps, band settle 1.2 ns, drift one level a run | 125.0 | 143.9 |
-| n4 | bias and dac7 preset from the bench's own operating point (as committed) | 125.9 | 144.0 |
+| n4 | bias and dac7 preset from the bench's own operating point | 125.9 | 144.0 |
+| h | every band entered from below, 1 ns after a band and 6 ns after the jump (as committed) | 115.1 | 132.8 |
 
 Run n2 put band 0 at 0.50 V 0.23 % low at tt (5 ps) and 0.15 % low at ff (3.3 ps), which set
-the smaller steps of n3. The DAC runs, when asked for, still start 12 ns from power-up and were
-not run again (98 s at ss/-40 C before, run m1_ss_-40_dac).
+the smaller steps of n3. Runs n1..n4 stepped down in frequency through the bands at 0.20 V and
+up at 0.50 V. The DAC runs, when asked for, still start 12 ns from power-up and were not run
+again (98 s at ss/-40 C before, run m1_ss_-40_dac).
 
 ### What the faster bench gives
 
-Against the bench as it was at the same points (runs base_tt_m40 and base_ff_m40 for each
-frequency, the CI run of 6b49582 for the other four points' summary figures):
+Against the bench as it was at the same points (runs base_tt_m40 and base_ff_m40 at -40 C, the
+CI run of 6b49582 for the other four points' summary figures):
 
 | corner, temp | fmin GHz | fmax GHz | least overlap % | drift % |
 |---|---|---|---|---|
-| tt -40 | 1.95168 (+0.035 %) | 6.46803 (-0.092 %) | 63.0 (-1.4, pair 4-5) | f020 +0.314 (was +0.432) |
-| tt 125 | 1.96255 (+0.03 %) | 6.40716 (+0.08 %) | 58.4 (-1.6) | f050 -0.015 (was -0.178 from the cold run) |
-| ss -40 | 1.41177 (0.0 %) | 4.89247 (-0.11 %) | 36.9 (-0.3, pair 2-3) | f020 +0.110 (was -0.13) |
-| ss 125 | 1.41743 (+0.03 %) | 4.89846 (+0.09 %) | 39.7 (-2.4, pair 0-1) | f050 +0.334 (was +0.21 from the cold run) |
-| ff -40 | 2.74361 (-0.016 %) | 8.60840 (-0.078 %) | 74.6 (+0.2, pair 3-4) | f020 +0.848 (was +0.916) |
-| ff 125 | 2.76383 (0.0 %) | 8.39660 (-0.09 %) | 65.1 (0.0, pair 3-4) | f050 -0.876 (was -0.843 from the cold run) |
+| tt -40 | 1.95150 (+0.03 %) | 6.46785 (-0.10 %) | 64.8 (+0.4, pair 4-5) | f020 +0.561 (was +0.432) |
+| tt 125 | 1.95943 (-0.13 %) | 6.40680 (+0.08 %) | 61.0 (+1.0, pair 4-5) | f050 +0.017 (was -0.178 from the cold run) |
+| ss -40 | 1.40904 (-0.21 %) | 4.89224 (-0.12 %) | 38.5 (+1.3, pair 0-1) | f020 +0.437 (was -0.13) |
+| ss 125 | 1.41749 (+0.03 %) | 4.89861 (+0.09 %) | 41.0 (-1.1, pair 0-1) | f050 +0.337 (was +0.21 from the cold run) |
+| ff -40 | 2.74315 (-0.03 %) | 8.60631 (-0.10 %) | 75.1 (+0.7, pair 3-4) | f020 +0.982 (was +0.916) |
+| ff 125 | 2.76072 (-0.12 %) | 8.39674 (-0.09 %) | 64.7 (-0.4, pair 3-4) | f050 -0.897 (was -0.843 from the cold run) |
 
 At tt and ff at -40 C, where both runs printed every band, the sixteen frequencies moved by
--0.09..+0.23 % at tt and -0.08..+0.12 % at ff, and the overlaps by -1.8..+0.3 points. Every row
-is met at all six points with the margins the bench printed: fout_low 7.87 % at worst (ff/125 C),
-fout_high 8.72 % (ss/-40 C), band_overlap 6.88 points (ss/-40 C).
+-0.19..+0.03 % at tt and -0.15..-0.01 % at ff, and the overlaps by +0.15..+1.5 points. Every
+row is met at all six points with the margins the bench printed: fout_low 7.98 % at worst
+(ff/125 C), fout_high 8.72 % (ss/-40 C), band_overlap 8.55 points (ss/-40 C).
 
-These differences are the bench's accuracy, and it is poorer than the 0.1 % its step was set
-for, on the old schedule as on the new. Two slow tails set it:
-- After power-up the rate wobbles by about +-0.2 % for 10 ns and more (above), so the first
-  window of each transient and the drift run's one point carry up to about 0.3 %. At ss the rate
-  still fell 0.1 % a ns 7..8 ns after power-up (run f_ss_125, band 0 at 0.20 V).
+### Accuracy
+
+The differences above are the bench's accuracy, which is poorer than the 0.1 % its step was
+set for, on the old schedule as on the new. Two slow tails set it:
 - After a band change the rate settles in about 2 ns when the band steps up in frequency and in
   about 7 ns when it steps down. At ss/-40 C (scratch runs up and dn from run g_ss_-40's deck,
   band 2 at 0.20 V, 30 ns after the step) band 2 entered from band 3 was 0.22 % low at 0.4 ns
   and within 0.03 % from 1.9 ns; entered from band 1 it was 0.32 % high at 0.4 ns, 0.12 % at
-  3.9 ns and within 0.01 % from 6.9 ns. The committed order steps down in frequency at 0.20 V and
-  up at 0.50 V. Swept the other way (runs g_ss_-40 and g_ss_125), every 0.20 V frequency at
-  ss/-40 C fell by 0.13..0.44 %, the 0.50 V frequencies moved by -0.02..+0.30 %, and the
-  overlaps rose by 1.8..4.6 points. The committed order's overlaps therefore lie low by about
-  as much as the other order's lie high, which errs on the safe side of band_overlap. The old
-  zigzag stepped down in frequency at every band change and waited 3.5 ns, so its frequencies
-  sat about 0.05..0.1 % high at both levels.
+  3.9 ns and within 0.01 % from 6.9 ns. After the jump from band 0 at 0.20 V to band 7 at
+  0.50 V (scratch run reset) band 7 ran 0.20 % fast in a window 4..7 ns after it, 0.10 % 6..9 ns
+  after and 0.02 % 8..11 ns after. The old zigzag stepped down at every band change and waited
+  3.5 ns, so its frequencies sat about 0.1 % high; the order of runs n4 and f_*, which
+  stepped down at 0.20 V after 1.2 ns, put the 0.20 V frequencies at ss/-40 C 0.13..0.44 % above this bench's
+  (runs f_ss_-40 and h_ss_-40) and the overlaps 1.5..2.8 points low.
+- After power-up the rate wobbles by about +-0.2 % for 10 ns and more (The vco bench), so the
+  first window of each transient (band 7 at 0.20 V, fmin) and the drift run's one point carry
+  up to about 0.3 %. The drift figures therefore hold to about 0.3 points; they moved by
+  -0.05..+0.57 points here.
 
-An order that enters every band from below at both levels (0.20 V from band 7 up, then a
-settle of about 7 ns at band 7 and 0.50 V, then up again) would keep each point within about
-0.05 % for about 4.5 ns more a run, about 10 CPU-s at ff, which ff's margin does not hold. It was
-not built.
+Band 7 at 0.50 V, the point after the jump, feeds the overlap of bands 6 and 7 and sits about
+0.1 % high (0.15 % at ss/-40 C against run f_ss_-40, which entered it from below), which
+raises that overlap by about one point. Waiting 8 ns there would cost about 5 CPU-s at ff.
 
 ## Temperature drift at fixed codes
 
@@ -379,9 +380,9 @@ dac_range=1`.
 | tt_m40_d, tt_125_d, ss_m40_d, ss_125_d, ff_m40_e, ff_125_e, tt_125_f | dac7 with 4x copies | as the bench | as the bench | RGV/RGP 3.3 kOhm |
 | r16_C_T (tt, ss, ff at -40 and 125 C) | dac7 under rework, bias core 4x | as the bench | as the bench | RGV/RGP 1.6 kOhm, the bench as it then stood |
 | base_tt_m40, base_ff_m40 | as committed before the bench's CPU work | 5 / 2.5 ps | floors by process | the bench before the change, in build/vco14 |
-| n1..n4 at tt and ff, -40 C | the same | see CPU | floors by level | steps of the bench's CPU work (CPU) |
-| n4_tt_m40, n4_ff_m40, f_tt_125, f_ff_125, f_ss_-40, f_ss_125 | the same | 4 / 3 / 5 ps | floors by level | the bench as committed (CPU) |
-| g_ss_-40, g_ss_125 | the same | 5 ps | floors by level | bands entered from below at 0.20 V and from above at 0.50 V (CPU) |
+| n1..n4 at tt and ff, -40 C; f_tt_125, f_ff_125, f_ss_-40, f_ss_125 | the same | see CPU | floors by level | steps of the bench's CPU work; n4 and f_* down through the bands at 0.20 V, up at 0.50 V |
+| g_ss_-40, g_ss_125 | the same | 5 ps | floors by level | up through the bands at 0.20 V, down at 0.50 V |
+| h_C_T (tt, ss, ff at -40 and 125 C) | the same | 4 / 5 / 3 ps | floors by level | the bench as committed (CPU) |
 
 ## Junctions and the band plan
 
@@ -442,7 +443,8 @@ Every row is met at all six points with about 8 % of margin at each end: fout_lo
 worst (ff/125 C), fout_high 4.894 GHz (ss/125 C), band_overlap 37.2 % (ss/-40 C). The drift is
 the band nearest 4 GHz at fixed codes from -40 to 125 C (bands 3, 1, 5). No run was resized.
 The second cut's table on the bare schematic (runs r16_C_T, fmin 2.939 GHz at ff/125 C, fmax
-4.722 GHz at ss/125 C, overlap 39.6 % at ss/-40 C) is superseded.
+4.722 GHz at ss/125 C, overlap 39.6 % at ss/-40 C) is superseded. The bench as it now stands gave the
+figures of What the faster bench gives (runs h_C_T), within the bench's accuracy of these.
 
 ## The band-capacitor fault
 tests/faults/capbank_cross.patch writes Cse, the term of bands 6 and 7, as 71.99 fF for
@@ -450,6 +452,15 @@ tests/faults/capbank_cross.patch writes Cse, the term of bands 6 and 7, as 71.99
 least overlap of -34.91 % (a gap between bands 5 and 6) and fout_high 6.388 GHz, so
 band_overlap fails; without the patch the same point gives 60.0 %. In the clean-clone CI run of
 6b49582 signoff's faults check caught it.
+
+On the bench as it now stands (a copy of the tree with the patch applied, `signoff sim
+signoff/pennant.toml vco --corner tt --at temp=125 --out build/fault_h_tt_125` in
+build/vco14/fault_tree) the least overlap was -34.42 % (bands 5 and 6) and band_overlap missed,
+with fmin 1.544 GHz. Bands 6 and 7 ran under their floors, so the run was resized once and took
+134.0 CPU-s. The committed order of runs n4 and f_* did not get that far: it stepped down from
+band 5 to band 6 at 0.20 V, and band 6 failed its settling check 1.2 ns later (1.7572 then
+1.7527 GHz, run build/fault_tt_125 in the same copy), so the rows were not measured. The faults
+check of signoff (six runs) was not run.
 
 ## Tuning table (tt, DAC 64, whole VCO, schematic)
 The clean-clone CI run of 6b49582.
@@ -582,3 +593,8 @@ the bench confirm it (Corners). func_vco and func_vcocell were not re-run with i
     2.5 ns after each of eight VCTRL steps, and chgtol 1e-16, which rejected a third of the
     points. Fix: the presets and the order above, the default chgtol with a step for each
     process, and the drift one level a run (CPU).
+17. Bench: stepping down through the bands with 1.2 ns to settle put the 0.20 V frequencies at
+    ss/-40 C 0.13..0.44 % high and the overlaps 1.5..2.8 points low, and with the capbank_cross
+    fault band 6 failed its settling check. Cause: the rate settles in about 7 ns after a step
+    down in frequency and in about 2 ns after a step up. Fix: every band entered from below,
+    with one jump between the levels (Accuracy).
