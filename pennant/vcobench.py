@@ -230,7 +230,7 @@ class Bench(Blocks):
         """.ic lines for bias and dac7 at their operating point, and the N-path filters at the
         rings' balanced level. From zero the filters charge through 45 kOhm into 3 x 18 fF
         (2.4 ns), and from the shared reference point (the pump's input in place of the bench's
-        diode) NBIAS steps 3 mV at the start, which sets dac7's loop ringing for 10 ns."""
+        diode) NBIAS stepped 3 mV at the start."""
         nodes = self.state(dac, temp)
         pairs = [f"v({node})={value:.9g}" for node, value in sorted(nodes.items()) if node != "m"]
         return ic_lines(pairs + [f"v({node})={nodes['m']:.6g}" for node in FILTER_NODES])

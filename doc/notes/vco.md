@@ -120,8 +120,9 @@ and the rate followed them for about 10 ns, so the bench needed 12 ns from power
 from the references' shared operating point, which has the pump in place of the diode, NBIAS
 stepped by 3 mV in the first 0.5 ns at ff. What the presets leave is a swing of about 1 % that
 dies in 5 ns and a slow wobble of about +-0.2 % with a period of 5..8 ns, which the
-references, the filters' level and the duty corrector's trim do not change (scratch runs w1..w3
-at ff/-40 C, from run n3_ff_m40). The first windows after power-up carry that wobble.
+references' preset, the filters' level and the duty corrector's trim do not change (runs
+n3_ff_m40 and n4_ff_m40, scratch run w2 from n3_ff_m40's deck with the filters at 0.496 V in
+place of 0.462 V, and scratch run k6 from f_ss_125's deck with the trim held by a source). The first windows after power-up carry that wobble.
 
 The windows come from the rate the run itself measures. The bench first plans each window as
 six periods at a floor for its band, level and process, about 12 % under what the junction
