@@ -679,7 +679,8 @@ class Bench(blocks.Blocks):
         name = f"seed_vlb_t{temp:g}"
         text = Path(self.cells).read_text()
         paths = dacbench.instances(text)
-        deck = dacbench.sweep_deck(text, "unused", [], 1, dacbench.SWEEP_OPTIONS)
+        # pivrel as the dac bench's first sweep: without it seed 4's point at tt/-40 C fails
+        deck = dacbench.sweep_deck(text, "unused", [], 1, f"{dacbench.SWEEP_OPTIONS} pivrel={dacbench.PIVRELS[0]:g}")
         control = [f"alter vc dc = {DAC_MID}"]
         for tag, alters in [("nominal", [f"alter @{path}[delvtrand] = 0" for path, _ in paths])] + \
                 [(f"seed{seed}", dacbench.mismatch_lines(paths, seed)) for seed in dacbench.SEEDS]:
