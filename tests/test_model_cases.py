@@ -61,7 +61,7 @@ def test_a_new_per_temperature_key_is_carried():
     assert values["hysteresis_by_temp_v"] == [0.012] and "hysteresis_by_temp_v" in sliced
     nested = tables() | {"taps": {"vl": [0.38, 0.39], "vpre": 0.5}}
     values, _ = model_cases.slice_tables(nested, [-40.0])
-    assert values["taps"] == {"vl": 0.38, "vpre": 0.5}
+    assert values["taps"] == {"vl": [0.38], "vpre": 0.5}
 
 
 def test_a_temperature_outside_the_tables_fails():

@@ -68,7 +68,7 @@ def slice_tables(tables, temps):
             values[key] = at_temperature(value, temps_c, temps[0])
             sliced.append(key)
         elif isinstance(value, dict) and any(per_temperature(k, v, len(temps_c)) for k, v in value.items()):
-            values[key] = {k: at_temperature(v, temps_c, temps[0])[0] if per_temperature(k, v, len(temps_c)) else v
+            values[key] = {k: at_temperature(v, temps_c, temps[0]) if per_temperature(k, v, len(temps_c)) else v
                            for k, v in value.items()}
             sliced.append(key)
         else:

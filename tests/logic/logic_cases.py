@@ -727,9 +727,12 @@ def drifting(table, drift):
     values = table.to_dict()
     values["temps_c"] = [0.0, 1.0]
     values["vco_hz"] = [table.vco_hz[0], [[f * (1 + drift) for f in band] for band in table.vco_hz[0]]]
-    for key in ("dac_ratio", "pump_up_a", "pump_dn_a"):
-        values[key] = [values[key][0]] * 2
-    values["icp_ratio"] = None if values.get("icp_ratio") is None else [values["icp_ratio"][0]] * 2
+    for key in ("dac_ratio", "pump_up_a", "pump_dn_a", "icp_ratio", "preset_ohm", "hysteresis_v", "pfd_reset_s"):
+        if isinstance(values.get(key), list):
+            values[key] = [values[key][0]] * 2
+    for key in ("tap_v", "thresholds_v"):
+        if values.get(key) is not None:
+            values[key] = {name: [row[0]] * 2 for name, row in values[key].items()}
     return model.Tables.from_dict(values)
 
 
@@ -738,7 +741,8 @@ def drift_past_edge(plant, controls, faster):
     runs faster, VH when slower) and then asks TRACK_CODES DAC codes, from the tables there."""
     table, temp = plant.tables, plant.temp
     f, slope = table.vco(controls.band, controls.dac, plant.v2, temp)
-    edge = table.tap(1) - table.hysteresis_v / 2 if faster else table.tap(2) + table.hysteresis_v / 2
+    half = table.at(table.hysteresis_v, temp) / 2
+    edge = table.threshold("vl", temp) - half if faster else table.threshold("vh", temp) + half
     code = controls.dac - 1 if faster else controls.dac + 1  # the way tracking steps
     f_code, _ = table.vco(controls.band, code, plant.v2, temp)
     return slope / f * abs(plant.v2 - edge) + TRACK_CODES * abs(f_code / f - 1)
@@ -764,7 +768,7 @@ async def tracking(dut, test, drift):
         volts.append(plant.v2)
         await bench.cycles(63)
     worst = max(abs(e) for e in plant.errors[first:]) / plant.tref
-    vl, vh = plant.tables.tap(1), plant.tables.tap(2)
+    vl, vh = plant.tables.threshold("vl", plant.temp), plant.tables.threshold("vh", plant.temp)
     bench.figure("dac_at_lock", dac_at_lock)
     bench.figure("dac_end", bench.controls.dac)
     bench.figure("vctrl_min_v", round(min(volts), 4))
