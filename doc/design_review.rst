@@ -206,8 +206,8 @@ Review after the logic, model and corners (R16 to R29)
 ------------------------------------------------------
 
 Three readers took the netlists, benches, logic and model as they stood after the corners, and
-one more took the plan as changed by their findings. The rows below are those answered so far;
-R18 to R25, R28 and R29 belong to the model and logic repairs that come next.
+one more took the plan as changed by their findings. R25 (the corrector's offset under mismatch)
+belongs to the duty_mc bench, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -256,4 +256,69 @@ R18 to R25, R28 and R29 belong to the model and logic repairs that come next.
        temperature), NB's DAC share 4:8 with RCB 23k (drift under 1 % at fixed codes), and a
        linear 1.53x law (doc/notes/dac7.md).
      - row ``dac_step`` at every corner and both ends, nominal and ten seeds.
+     - exists
+   * - R19
+     - Lock after four 64-cycle windows within one FB count resolved 0.39 %: pinned 0.5 % slow
+       after lock the flag rose 21 times in 200 windows, and tracking steps the DAC on it.
+     - high
+     - Lock also needs the last four of six good windows to pass as one gated count of the first
+       divider cell (N/2 pulses a FB period), within (N/2 + 1)/4 counts; loss of lock keeps the
+       FB rule (doc/logic.md, doc/notes/logic.md).
+     - logic bench cases pinned_0p3_no_relock, pinned_0p5_no_relock and slip_after_calibration:
+       they fail on the earlier RTL and pass (build/lg/old_new_tables, build/lead/logic4);
+       lol_slow_slip keeps its figure.
+     - exists
+   * - R29
+     - A fast-count rule held within one count asks the phase settled to 2/N of Tref, which
+       would push the cold start over 5 us.
+     - high
+     - The gated sum is held within about a third of Tref, and two lead windows take the
+       detector's pull-in after the release. The first lock moves 0.51 us later at every corner.
+     - row ``cold_start`` at every corner: 3.46 us tt, 4.23 us ss, 3.46 us ff at worst (model,
+       runs build/model/k14_*). The start with the lock point 140 mV from the preset can't be
+       reached through calibration, because the window check holds every accepted lock within
+       75..81 mV of VPRE. The far_lock case locks at that edge in 3.46 us.
+     - pending (``cold_start_140mv``)
+   * - R20
+     - Window ends compared for equality with lengths read live, and NDIV taken in every state.
+     - high
+     - Each window's length is latched at its start and the window ends on reaching or passing
+       it. NDIV writes are refused from BIAS to the end of ACQUIRE and set STATUS bit 4.
+     - logic bench cases lockwin_write_locked, ndiv_write_fast_count and ndiv_write_search,
+       each failing on the earlier RTL (build/lg/old_new_tables).
+     - exists
+   * - R21
+     - The one calibration-cannot-succeed case passed on lock or cal_fail and checked PRESET only.
+     - medium
+     - A case whose target lies beyond every band and the DAC's reach.
+     - logic bench case cal_fail_beyond_reach: cal_fail after 644 cycles with EN, PRESET,
+       PDRST, PSEL, HOLD2 and STATE checked at their held values (build/lead/logic4).
+     - exists
+   * - R23
+     - The model bench typed in the preset resistance, the detector reset, the comparators'
+       thresholds and hysteresis, and left pfd and wcomp out of its cells.
+     - medium
+     - Each is measured in the model bench at the corner and both temperature ends and carried
+       per temperature in the tables, with pfd and wcomp among its cells. The logic bench's
+       cases are written by tests/cases/model_cases.py from the model bench's tables.
+     - the model bench's printed constants (runs build/model/k14_*; preset 159..166 Ohm tt,
+       195..203 ss, 127..132 ff; detector reset 37..39, 46..47 and 31..32 ps); the logic bench
+       on the generated cases (build/lead/logic4).
+     - exists
+   * - R24
+     - The ramp row was met while the DAC never stepped at tt and ss.
+     - medium
+     - Ramps both ways at the N and band of largest drift at fixed codes, one on the worst
+       mismatch seed's DAC, and one from a lock 3 mV inside the window's edge in the end band
+       that drifts toward it. The row takes the worst.
+     - rows ``ramp_phase_error`` and ``ramp_lol_flags`` with the codes printed. The DAC stepped
+       at every corner: 64..74 tt, 58..63 ss (edge ramp), 64..74 and 66..81 ff (seed and edge
+       ramps). The largest-drift ramps held their codes, because the oscillator drifts only
+       0.5..1 % over the range. Peak error 1.84..1.99 % of Tref, no flag (runs build/model/k14_*).
+     - exists
+   * - R3 starts
+     - The model bench's five R3 cold starts printed whether they locked but never failed it.
+     - medium
+     - A start that does not lock joins the bench's problems, as the far_lock start does.
+     - the model bench at every corner: every R3 start locked (runs build/model/k14_*).
      - exists
