@@ -376,13 +376,14 @@ echo {spice.DONE}
         return found
 
     # the whole set of tables
-    def tables(self):
-        """model.Tables at this corner, with the separability checks and the CPU of each part.
-        At the first temperature a transient finds the bands, and the band nearest 4 GHz is then
-        measured over VCTRL and DAC; the second temperature takes one transient."""
+    def tables(self, temps=TEMPS):
+        """model.Tables at this corner at the given temperatures (both ends by default), with the
+        separability checks and the CPU of each part. At the first temperature a transient finds
+        the bands, and the band nearest 4 GHz is then measured over VCTRL and DAC; a second
+        temperature takes one transient, with the check points of the separable form."""
         vlb, found = {}, {}
         shape_band = check_band = None
-        for temp in TEMPS:
+        for temp in temps:
             vlb[temp] = self.timed("dac_dc", self.dac_vlb, temp)
             self.timed("dac_dc", self.reference_state, DAC_MID, temp)
             found[temp] = {}
@@ -397,7 +398,7 @@ echo {spice.DONE}
             else:
                 points = self.vco_points(vlb[temp], shape_band, [b for b in range(8) if b != shape_band], check_band)
             labels = [label for label, _ in points]
-            expected = self.expected(found[TEMPS[0]], labels, shape_band, check_band)
+            expected = self.expected(found[temps[0]], labels, shape_band, check_band)
             freqs = self.timed("vco", self.table_run, [point for _, point in points], temp, f"vco_t{temp:g}", expected)
             found[temp] |= dict(zip(labels, freqs))
             if ("band", shape_band) in found[temp]:
@@ -407,7 +408,7 @@ echo {spice.DONE}
             if any(("band", band) not in found[temp] for band in range(8)):
                 raise TableError(f"the table at {temp:g} C misses a band")
 
-        pump = {temp: self.timed("pump", self.pump_tables, temp) for temp in TEMPS}
+        pump = {temp: self.timed("pump", self.pump_tables, temp) for temp in temps}
         # The model takes N exactly; a wrong count is printed here and listed as a miss of the
         # divider, since no row of the model reads it.
         counts = self.timed("divider", self.divider_run)
@@ -418,7 +419,7 @@ echo {spice.DONE}
         r1, c1, c2 = netlist.loop_filter(Path(self.cells).read_text(), self.params)
         vctrl = [self.volts(level) for level in VCTRL_LEVELS]
         ref = VCTRL_LEVELS.index("vpre")
-        levels = pump[TEMPS[0]][0]
+        levels = pump[temps[0]][0]
         corner = os.environ.get("SIGNOFF_CORNER", "")
         process = os.environ.get("SIGNOFF_PROCESS", "")
         if process not in PFD_RESET_S:
@@ -432,16 +433,16 @@ echo {spice.DONE}
                     [found[temp][("dac", DAC_ENDS[0])], found[temp][("level", "vpre")], found[temp][("dac", DAC_ENDS[1])]])
 
         tables = model.Tables(
-            vdd_v=self.vdd, temps_c=list(TEMPS), vco_vctrl_v=vctrl,
-            vco_hz=[separable_vco([found[temp][("band", band)] for band in range(8)], shape(temp), ref) for temp in TEMPS],
+            vdd_v=self.vdd, temps_c=list(temps), vco_vctrl_v=vctrl,
+            vco_hz=[separable_vco([found[temp][("band", band)] for band in range(8)], shape(temp), ref) for temp in temps],
             dac_codes=list(range(128)),
-            dac_ratio=[dac_ratio(vlb[temp], *dac_points(temp)) for temp in TEMPS],
-            pump_vctrl_v=levels.tolist(), pump_up_a=[pump[temp][1].tolist() for temp in TEMPS],
-            pump_dn_a=[pump[temp][2].tolist() for temp in TEMPS], r1_ohm=r1, c1_f=c1, c2_f=c2,
+            dac_ratio=[dac_ratio(vlb[temp], *dac_points(temp)) for temp in temps],
+            pump_vctrl_v=levels.tolist(), pump_up_a=[pump[temp][1].tolist() for temp in temps],
+            pump_dn_a=[pump[temp][2].tolist() for temp in temps], r1_ohm=r1, c1_f=c1, c2_f=c2,
             dac_ref=DAC_MID, pump_code=PUMP_CODE, preset_ohm=PRESET_OHM * self.params.get("rscale", 1.0),
             pfd_reset_s=PFD_RESET_S[process],
             taps=dict(TAPS), fref_hz=FREF,
-            icp_ratio=[(np.array(pump[temp][3]) / pump[temp][3][PUMP_CODE]).tolist() for temp in TEMPS],
+            icp_ratio=[(np.array(pump[temp][3]) / pump[temp][3][PUMP_CODE]).tolist() for temp in temps],
             name=f"model bench at {corner}",
             source={"vco": f"vco_t* (this run, schematic, TMAX {TMAX:g} s)",
                     "dac": "dac_vlb_t* (DC sweep of dac7) and vco_t* (f at the VLB of codes 0, 64, 127)",
@@ -457,20 +458,22 @@ echo {spice.DONE}
                      "the model's default, not measured here."])
 
         # checks of the separable form at the hot end, through the tables themselves
-        temp = TEMPS[-1]
-        measured = found[temp][("check_dac", DAC_ENDS[0])]
-        self.report[f"sep_dac_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(shape_band, DAC_ENDS[0], vh, temp)[0])
-        band = check_band
-        measured = found[temp][("check_band", band)]
-        self.report[f"sep_band{band}_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(band, DAC_MID, vh, temp)[0])
-        step_measured = measured / found[temp][("band", band)] - 1
-        step_model = tables.vco(band, DAC_MID, vh, temp)[0] / tables.vco(band, DAC_MID, vpre, temp)[0] - 1
-        self.report[f"sep_band{band}_kvco_err_pct_t{temp:g}"] = (step_model / step_measured - 1) * 100
-        for temp in TEMPS:
+        temp = temps[-1]
+        checked = len(temps) > 1
+        measured = found[temp][("check_dac", DAC_ENDS[0])] if checked else None
+        if checked:
+            self.report[f"sep_dac_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(shape_band, DAC_ENDS[0], vh, temp)[0])
+            band = check_band
+            measured = found[temp][("check_band", band)]
+            self.report[f"sep_band{band}_err_pct_t{temp:g}"] = error_pct(measured, tables.vco(band, DAC_MID, vh, temp)[0])
+            step_measured = measured / found[temp][("band", band)] - 1
+            step_model = tables.vco(band, DAC_MID, vh, temp)[0] / tables.vco(band, DAC_MID, vpre, temp)[0] - 1
+            self.report[f"sep_band{band}_kvco_err_pct_t{temp:g}"] = (step_model / step_measured - 1) * 100
+        for temp in temps:
             for code in ICP_CODES:
                 self.report[f"icp_ua_code{code}_t{temp:g}"] = pump[temp][3][code] * 1e6
         self.report |= {f"cpu_{key}_s": value for key, value in self.cpu_parts.items()}
-        for temp in TEMPS:
+        for temp in temps:
             for band in range(8):
                 self.report[f"f_ghz_band{band}_vpre_t{temp:g}"] = found[temp][("band", band)] / 1e9
             for level, f in zip(VCTRL_LEVELS, shape(temp)):
