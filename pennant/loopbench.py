@@ -1,47 +1,19 @@
-"""The loop bench: the whole transistor loop at N = 16 against the sampled model.
-
-Run by signoff as a command bench at each corner (it reads $SIGNOFF_HEADER for the models,
-temperature and corner parameters, and $SIGNOFF_NETLIST for the leaf cells, and works in
-$SIGNOFF_DIR). Steps:
-  1. the oscillator with its real loads (pennant.blocks): band chosen as the start-up
-     sequencer's binary search and neighbour step would choose it at VPRE = 0.35 V, then one
-     run stepping VCTRL through three levels: the lock voltage and Kvco there;
-  2. the pump's UP and DN currents at the lock voltage;
-  3. a short run of the whole loop with REF held low, which gives the first FB edge; REF is then
-     placed 10 % of Tref ahead of it (FB lags: the pump pushes UP);
-  4. the whole loop for 300 ns from VCTRL and C1's node at the lock voltage (design review R5);
-  5. the model from the same state, and the comparison.
-It prints settled_err_pct, agree_err_pct and power_mw (the rows' figures) with the operating
-point behind them and the CPU time. Any failed simulation or measurement exits non-zero.
-
-Where the whole loop takes over 30 CPU-minutes at a process (TWO_RUNS), two runs take its place:
-the settling run (steps 3 to 5 with the oscillator and divider as stand-ins fitted at the corner)
-gives settled_err_pct and agree_err_pct, and ten reference cycles of the whole transistor loop,
-started in lock with REF a little ahead of FB, give the count, the correction's sign and
-power_mw. A wrong count or sign exits non-zero.
-
---whole runs the whole loop at any process (make lock). --behav NAMES swaps the named blocks
-for the bench-only stand-ins in benches/behav/ (the
-swap study behind the first loop; no row reads those runs). --r10 BAND runs design review R10
-instead: ten reference cycles from VCTRL and C1's node at 0.56 V against the model (a one-off
-run at ss, recorded in doc/notes/loop-corners.md; no row reads it).
-"""
+"""The loop bench: the loop at N = 16 on transistors against the plant on the model bench's tables."""
 
 import argparse
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model, netlist, spice
+from . import blocks, measure, model, modelbench, netlist, plant, spice
 from .blocks import DAC_MID, ICP_CODE, ROOT, SETTLE, TMAX, BlockError, environment, ic_lines, node_voltages
 
 FREF, N, TREF = 250e6, 16, 4e-9
 F_LOCK = N * FREF
-VPRE = 0.35
 STEP = 0.10  # the phase step, as a share of Tref
-STOP = 300e-9  # length of the loop run after the first REF edge
 LAST = 20  # reference cycles judged for settling
 R10_START = 0.56  # review R10: where the UP source has least headroom at ss
 R10_CYCLES = 10
@@ -49,13 +21,15 @@ R10_SLOW = 0.01  # the oscillator 1 % slow at R10_START, so that UP does the cor
 BAND_CODES = range(8)
 BenchError = BlockError
 
-# CPU of the whole-loop bench by process in the clean-clone CI runs (doc/notes/cpu.md; ss on
-# junction areas): where it passes 30 minutes the corner takes the two-run form.
-WHOLE_LOOP_CPU_S = {"tt": 2253, "ss": 1844, "ff": 2933}
-TWO_RUNS = {process for process, seconds in WHOLE_LOOP_CPU_S.items() if seconds > 30 * 60}
-# VLB, CK's loads and the comparators' sampling don't reach the stand-in's phase; the comparators
-# (a quarter of the settling run's devices) stay transistors in the ten cycles.
-SETTLE_STANDINS = ["vco", "divider", "dac7", "wcomp", "obuf", "dcc"]
+# run length
+SETTLED_SPREAD = 0.1  # % of Tref: the most that settled cycles' errors may spread
+PLANT_CYCLES = 250  # plant cycles searched for the settling cycle
+MARGIN = 6  # cycles run past the plant's settling and the judged cycles
+
+# The form is fixed: every corner takes two runs. The whole loop on junction areas took 1844
+# CPU-s at ss in CI run 6b49582, the cheapest process, over the 30 minutes a corner past which
+# the specification lets two runs serve. --whole (make lock) still runs it.
+SETTLE_STANDINS = ["vco", "divider"]
 TEN_CYCLES = 10
 TEN_STEP = 0.05  # REF ahead of FB in the ten cycles, as a share of Tref
 TEN_POWER_CYCLES = 5
@@ -63,18 +37,117 @@ SNAP_AT = SETTLE + 5e-9  # the ten cycles' start state
 LEAST_ERROR = 0.002 * TREF  # smallest trend of the error that counts as a correction
 LEAST_VCTRL = 0.2e-3  # V, the same for VCTRL
 STANDIN_OVERHEAD = 11.7e-12  # CK to FB of the stand-in divider at tff = 0 (8 tff on top)
+FIT_SPAN = 0.05  # V either side of the lock voltage for the stand-in's quadratic
 
 
-def two_runs(process):
-    """True where the corner's process takes the two-run form; a process not in the table fails."""
-    if process not in WHOLE_LOOP_CPU_S:
-        raise BenchError(f"process {process!r} has no CPU figure in the loop bench's table {sorted(WHOLE_LOOP_CPU_S)}")
-    return process in TWO_RUNS
+# ---- measurement code ------------------------------------------------------------------------
+def sequencer_band(frequency):
+    """Band as the start-up sequencer picks it: a 3-step binary search on frequency(band) against
+    4.0 GHz (band code 0 is the highest), then the neighbour if it lies nearer. Returns the code
+    and {band: Hz} of the bands looked at."""
+    seen = {}
+
+    def f(band):
+        if band not in seen:
+            seen[band] = float(frequency(band))
+            if not seen[band] > 0:
+                raise BenchError(f"band {band} gives {seen[band]} Hz")
+        return seen[band]
+
+    code = 0
+    for bit in (4, 2, 1):
+        if f(code | bit) > F_LOCK:
+            code |= bit
+    other = code + 1 if f(code) >= F_LOCK else code - 1
+    if other in BAND_CODES and abs(f(other) - F_LOCK) < abs(f(code) - F_LOCK):
+        code = other
+    return code, seen
+
+
+def spread_pct(errors, tref):
+    """Largest less smallest phase error, in % of Tref."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"{errors.size} phase errors, or errors that are not numbers: no spread")
+    return float((errors.max() - errors.min()) / tref * 100)
+
+
+def settling_cycle(errors, tref, last=LAST, spread=SETTLED_SPREAD):
+    """First cycle k from which every window of `last` cycles spreads by at most `spread` % of
+    Tref. The last window must be settled, else the errors have not settled and it fails."""
+    errors = np.asarray(errors, float)
+    if errors.size < last:
+        raise measure.MeasureError(f"only {errors.size} cycles, fewer than the {last} of a window")
+    windows = [spread_pct(errors[k:k + last], tref) for k in range(errors.size - last + 1)]
+    unsettled = [k for k, value in enumerate(windows) if value > spread]
+    if unsettled and unsettled[-1] == len(windows) - 1:
+        raise measure.MeasureError(f"the errors have not settled in {errors.size} cycles: the last {last} "
+                                   f"spread {windows[-1]:.3f} % of Tref")
+    return unsettled[-1] + 1 if unsettled else 0
+
+
+def ck_to_fb(ck_edges, fb_edges):
+    """(median, spread) of FB's rising edge less the last rising CK edge before it (s)."""
+    ck, fb = np.asarray(ck_edges, float), np.asarray(fb_edges, float)
+    fb = fb[fb > ck[0]] if ck.size else fb[:0]
+    if fb.size < 2:
+        raise measure.MeasureError(f"{fb.size} FB edges after the first CK edge: no CK-to-FB delay")
+    delays = np.array([edge - ck[ck < edge][-1] for edge in fb])
+    return float(np.median(delays)), float(np.ptp(delays))
+
+
+def standin_fit(tables, band, vlock, temp, span=FIT_SPAN):
+    """The stand-in oscillator's quadratic about the lock voltage, from the tables: fnom, v0,
+    kvco, kcurve as benches/behav/vco.sp takes them."""
+    volts = np.linspace(vlock - span, vlock + span, 21)
+    freqs = [tables.vco(band, DAC_MID, v, temp)[0] for v in volts]
+    curve, slope, value = np.polyfit(volts - vlock, freqs, 2)
+    if not (value > 0 and slope > 0):
+        raise BenchError(f"the tables' band {band} gives {value:.4g} Hz and {slope:.4g} Hz/V at {vlock:.4f} V")
+    return {"fnom": float(value), "v0": float(vlock), "kvco": float(slope), "kcurve": float(curve)}
+
+
+def plant_errors(tables, temp, band, vlock, e0, cycles, icp=ICP_CODE):
+    """Phase errors (s) of the plant over `cycles` reference cycles: VCTRL and C1's node at
+    vlock, the controls of the run, and the first FB edge e0 after the first REF edge (FB
+    lagging). The start phase is found by stepping the first cycle until its FB edge lands there."""
+    if not 0 < e0 < TREF / 2:
+        raise BenchError(f"the plant starts with FB lagging by under half a period, not {e0 / TREF * 100:.3f} % of Tref")
+    controls = plant.Controls(n=N, band=band, dac=DAC_MID, icp=icp)
+    try:
+        f = tables.vco(band, DAC_MID, vlock, temp)[0]
+        phase = N - f * e0
+        for _ in range(30):
+            trial = plant.Plant(tables, temp=temp).start(vlock, vlock, phase)
+            edges = trial.step(controls).fb
+            if not edges:
+                raise BenchError("the plant's first cycle has no FB edge")
+            miss = edges[0] - e0
+            if abs(miss) < 1e-16:
+                break
+            phase += f * miss  # a late edge wants more of the period behind it
+        else:
+            raise BenchError(f"the plant's first FB edge did not land on {e0 * 1e12:.3f} ps")
+        run = plant.Plant(tables, temp=temp).start(vlock, vlock, phase)
+        for _ in range(cycles):
+            run.step(controls)
+    except (plant.PlantError, model.TableRangeError) as error:
+        raise BenchError(f"the plant from {vlock:.4f} V: {error}") from None
+    errors = np.array(run.errors[:cycles])
+    if errors.size < cycles:
+        raise BenchError(f"the plant gave {errors.size} FB edges in {cycles} cycles")
+    return errors
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 class Bench(blocks.Blocks):
     def __init__(self, behav=()):
         super().__init__(behav)
+        self.table_report = {}
         self.dac = DAC_MID
         self.state = {}  # node voltages of the settled open loop, the closed run's start
 
@@ -125,49 +198,39 @@ class Bench(blocks.Blocks):
         return "\n".join([f"Xpll {' '.join(nets)} vctrl pll_bench", f"Cpin clk_out 0 {blocks.PIN_LOAD}",
                           blocks.LOGIC_INPUT, *loads])
 
-    # 1. the oscillator at the lock band -------------------------------------------------
-    def frequency(self, band, vctrl):
-        return self.vco_sweep(band, DAC_MID, [vctrl])[0]
 
-    def lock_band(self):
-        """Band as the sequencer picks it: a 3-step binary search at VPRE, then the neighbour."""
-        seen = {}
+    # tables and lock point ---------------------------------------------------------------
+    def tables(self):
+        """The model bench's tables at the corner's own temperature, and that temperature."""
+        temp = float(environment("SIGNOFF_TEMP"))
+        source = modelbench.Bench()
+        tables = source.tables(temps=(temp,))
+        tables.to_json(self.folder / "tables.json")
+        self.table_report = dict(source.report)
+        return tables, temp
 
-        def f(band):
-            if band not in seen:
-                seen[band] = self.frequency(band, VPRE)
-            return seen[band]
+    def lock_point(self, tables, temp):
+        """Band (the sequencer's choice at VPRE), lock voltage, Kvco, pump currents and the
+        stand-in oscillator's fit, all from the tables."""
+        vpre = tables.tap(0)
+        try:
+            band, seen = sequencer_band(lambda code: tables.vco(code, DAC_MID, vpre, temp)[0])
+            vlock, kvco = tables.lock_point(band, DAC_MID, F_LOCK, temp)
+            iup, idn = tables.pump(vlock, temp, ICP_CODE)
+            fit = standin_fit(tables, band, vlock, temp)
+        except model.TableRangeError as error:
+            raise BenchError(f"the tables at {temp:g} C: {error}") from None
+        if not (iup > 0 and idn > 0):
+            raise BenchError(f"the tables' pump currents have the wrong sign: UP {iup:.3g} A, DN {idn:.3g} A")
+        return {"band": band, "seen": seen, "vpre": vpre, "vlock": vlock, "kvco": kvco, "iup": iup, "idn": idn, "fit": fit}
 
-        rising = self.band_rises_with_code
-        code = 0
-        for bit in (4, 2, 1):
-            trial = code | bit
-            if (f(trial) <= F_LOCK) == rising:
-                code = trial
-        other = code + 1 if (f(code) < F_LOCK) == rising else code - 1
-        if other in BAND_CODES and abs(f(other) - F_LOCK) < abs(f(code) - F_LOCK):
-            code = other
-        return code, seen
+    def plan(self, tables, temp, point):
+        """Cycles of the closed run: the plant's settling cycle from the nominal step, then the
+        judged cycles and a margin."""
+        errors = plant_errors(tables, temp, point["band"], point["vlock"], STEP * TREF, PLANT_CYCLES)
+        settling = settling_cycle(errors, TREF)
+        return settling, settling + LAST + MARGIN
 
-    def lock_curve(self, band, volts, freqs):
-        """The quadratic through three levels, the lock voltage nearest VPRE and Kvco there."""
-        if not (freqs[0] < freqs[1] < freqs[2]):
-            raise BenchError(f"the oscillator's frequency does not rise with VCTRL in band {band}: {freqs}")
-        fit = np.polyfit(volts, freqs, 2)
-        roots = [r.real for r in np.roots(fit - np.array([0, 0, F_LOCK])) if abs(r.imag) < 1e-12 and 0 <= r.real <= self.vdd]
-        if not roots:
-            raise BenchError(f"4.0 GHz is not reached in band {band} over VCTRL 0..VDD (fit {freqs})")
-        vlock = min(roots, key=lambda r: abs(r - VPRE))
-        return fit, vlock, np.polyval(np.polyder(fit), vlock)
-
-    def lock_point(self, band):
-        """Lock voltage and Kvco from one run at VPRE and 50 mV to either side."""
-        volts = [VPRE - 0.05, VPRE, VPRE + 0.05]
-        freqs = self.vco_sweep(band, DAC_MID, volts)
-        _, vlock, kvco = self.lock_curve(band, volts, freqs)
-        return vlock, kvco, dict(zip(volts, freqs))
-
-    # 2. the pump -----------------------------------------------------------------------
     def pump(self, vlock):
         """UP and DN currents (A, magnitudes) into VCTRL held at the lock voltage."""
         (iup,), (idn,) = self.pump_iv([vlock], ICP_CODE)
@@ -248,130 +311,79 @@ class Bench(blocks.Blocks):
             raise BenchError("no FB edge in the first 6 ns of the closed loop")
         return float(fb[0])
 
+
+    # the closed loop from the phase step -----------------------------------------------------
+    def closed_run(self, band, vlock, cycles, name, minutes):
+        """The loop from its start state, REF STEP of Tref ahead of the first FB edge, for
+        `cycles` reference cycles."""
+        t_fb = self.start_state(band, vlock)
+        tdref = t_fb - STEP * TREF
+        if tdref < 0.05e-9:
+            raise BenchError(f"the first FB edge of run {name} comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
+        stop = tdref + cycles * TREF
+        deck = self.loop_deck(band, vlock, tdref, stop, name, "run")
+        if deck.count("v(ref) v(xpll.fb) v(vctrl) i(vdd)") != 2:
+            raise BenchError("the loop deck's save and wrdata lines have changed")
+        deck = deck.replace("v(ref) v(xpll.fb) v(vctrl) i(vdd)", "v(ref) v(xpll.fb) v(vctrl) i(vdd) v(xpll.ck)")
+        self.run(deck, name, minutes)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "idd", "ck"])
+        if waves["ref"][0][-1] < stop - 1e-12:
+            raise BenchError(f"run {name} ends at {waves['ref'][0][-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
+        ref = measure.crossings(*waves["ref"], self.vdd / 2)
+        fb = measure.crossings(*waves["fb"], self.vdd / 2)
+        errors = measure.phase_errors(ref, fb[fb > ref[0] - TREF / 2], TREF, stop)
+        settled = measure.settled_error_pct(errors, TREF, LAST, cycles)
+        vctrl = np.interp(ref[:errors.size], *waves["vctrl"])
+        delay = ck_to_fb(measure.crossings(*waves["ck"], self.vdd / 2), fb[fb > ref[0]])
+        return {"errors": errors, "settled": settled, "vctrl": vctrl, "ref": ref, "delay": delay, "waves": waves,
+                "spread": spread_pct(errors[-LAST:], TREF)}
+
+    def compare(self, tables, temp, point, run, name):
+        """The plant on the tables from the run's own start (the row's figure), and model.Loop
+        at the lock point (a second figure)."""
+        errors, band, vlock = run["errors"], point["band"], point["vlock"]
+        modelled = plant_errors(tables, temp, band, vlock, errors[0], errors.size)
+        loop = model.Loop(r1=tables.r1_ohm, c1=tables.c1_f, c2=tables.c2_f, iup=point["iup"], idn=point["idn"],
+                          f0=F_LOCK, v0=vlock, kvco=point["kvco"], n=N, tref=TREF)
+        linear = loop.run(errors.size, errors[0], vlock, vlock)
+        np.savetxt(self.folder / f"{name}_cycles.csv",
+                   np.column_stack([run["ref"][:errors.size], errors, modelled, linear, run["vctrl"]]),
+                   delimiter=",", header="t_ref_s,err_s,plant_err_s,loop_model_err_s,vctrl_v", comments="")
+        return {"agree": measure.agreement_pct(errors, modelled, errors[0]),
+                "loop_agree": measure.agreement_pct(errors, linear, errors[0]),
+                "bw": model.bandwidth(loop)[0], "settling": settling_cycle(errors, TREF) if run["spread"] <= SETTLED_SPREAD else None}
+
     def main(self, whole=False):
-        if not whole and not self.behav and two_runs(environment("SIGNOFF_PROCESS")):
-            return self.two_run_form()
-        return self.whole_loop()
+        if whole or self.behav:
+            return self.whole_loop()
+        return self.two_run_form()
 
     def whole_loop(self):
-        if "vco" in self.behav:  # the stand-in takes its gain from the transistor VCO's bench where it exists
-            self.standin |= {"fnom": F_LOCK, "v0": VPRE, "kvco": 0.6 * F_LOCK}
+        tables, temp = self.tables()
+        point = self.lock_point(tables, temp)
+        if "vco" in self.behav:
+            self.standin |= point["fit"]
         if "cp" in self.behav:
-            self.standin |= {"icp": 22.5e-6}
+            self.standin |= {"icp": (point["iup"] + point["idn"]) / 2}
+        predicted, cycles = self.plan(tables, temp, point)
+        cpu_tables = self.cpu()
         self.reference_state()
-        band, seen = self.lock_band()
-        vlock, kvco, table = self.lock_point(band)
-        iup, idn = self.pump(vlock)
-        cpu_blocks = self.cpu()
-        t_fb = self.start_state(band, vlock)
-        cpu_start = self.cpu() - cpu_blocks
-        tdref = t_fb - STEP * TREF
-        if tdref < 0.05e-9:
-            raise BenchError(f"the first FB edge comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
-        stop = tdref + STOP
-        name = "loop"
-        before = self.cpu()
-        self.run(self.loop_deck(band, vlock, tdref, stop, name, "run"), name, 70)
-        cpu_loop = self.cpu() - before
-        waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "idd"])
-        ref = measure.crossings(*waves["ref"], self.vdd / 2)
-        fb = measure.crossings(*waves["fb"], self.vdd / 2)
-        errors = measure.phase_errors(ref, fb[fb > ref[0] - TREF / 2], TREF, stop)
-        expected = int(round(STOP / TREF))
-        settled = measure.settled_error_pct(errors, TREF, LAST, expected)
-        t, idd = waves["idd"]
-        if t[-1] < stop - 1e-12:
-            raise BenchError(f"the loop run ends at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
-        power = measure.average_power(t, idd, self.vdd, t[-1] - 100e-9, t[-1])
-        t_v, v = waves["vctrl"]
-        vctrl_at_ref = np.interp(ref[:errors.size], t_v, v)
+        run = self.closed_run(point["band"], point["vlock"], cycles, "loop", 70)
+        cpu_loop = self.cpu() - cpu_tables
+        t, idd = run["waves"]["idd"]
+        ref = run["ref"]
+        power = measure.average_power(t, idd, self.vdd, ref[cycles - LAST - 1], ref[cycles - 1])
+        found = self.compare(tables, temp, point, run, "loop")
 
-        r1, c1, c2 = netlist.loop_filter(Path(self.cells).read_text(), self.params)
-        if "lf" in self.behav:
-            raise BenchError("the loop filter has no stand-in")
-        loop = model.Loop(r1=r1, c1=c1, c2=c2, iup=iup, idn=idn, f0=F_LOCK, v0=vlock, kvco=kvco, n=N, tref=TREF)
-        modelled = loop.run(errors.size, errors[0], vlock, vlock)
-        agree = measure.agreement_pct(errors, modelled, errors[0])
-        bw, peaking = model.bandwidth(loop)
-
-        np.savetxt(self.folder / "loop_cycles.csv", np.column_stack([ref[:errors.size], errors, modelled, vctrl_at_ref]),
-                   delimiter=",", header="t_ref_s,err_s,model_err_s,vctrl_v", comments="")
-        operating_point(seen, band, table, vlock, kvco, (iup, idn), (r1, c1, c2), bw)
-        print(f"start_err_pct = {errors[0] / TREF * 100:.4f}")
-        print(f"cycles = {errors.size}")
-        print(f"vctrl_drift_mv = {(vctrl_at_ref[-1] - vctrl_at_ref[0]) * 1000:.4f}")
-        print(f"resized_runs = {self.resized_runs}")
-        print(f"cpu_blocks_s = {cpu_blocks:.1f}")
-        print(f"cpu_start_s = {cpu_start:.1f}")
-        print(f"cpu_loop_s = {cpu_loop:.1f}")
-        print(f"cpu_total_s = {self.cpu():.1f}")
-        print(f"settled_err_pct = {settled:.5f}")
-        print(f"agree_err_pct = {agree:.5f}")
+        print("form: the whole loop" + (f" with stand-ins for {', '.join(self.behav)}" if self.behav else " on transistors"))
+        operating_point(point, tables, found["bw"], self.table_report)
+        print_settling(predicted, cycles, run, found)
         print(f"power_mw = {power * 1e3:.5f}")
-
-    # the two-run form ---------------------------------------------------------------------
-    def lock_fit(self, band):
-        """As lock_point, with the quadratic itself and the divider's CK-to-FB delay from the same
-        run: FB's rising edge less the last rising CK edge before it, median and spread."""
-        volts = [VPRE - 0.05, VPRE, VPRE + 0.05]
-        name = f"vco_fit_b{band}"
-        probes = ("ck", "fb")
-        found = self.sized_run(lambda steps, stop, run: self.vco_deck(band, DAC_MID, volts, steps, stop, run, probes=probes),
-                               name, blocks.sweep_settles(len(volts)), [blocks.WINDOW] * len(volts),
-                               [f"{name} at {level:.3f} V" for level in volts], probes=probes)
-        windows, freqs = found.windows, found.freqs
-        waves = measure.read_columns(self.folder / f"{name}.txt", list(probes))  # the first run covers every level
-        t, v = waves["ck"]
-        fit, vlock, kvco = self.lock_curve(band, volts, freqs)
-
-        # The same delay at every level (each its own CK period) shows that no period is hidden in it.
-        ck = measure.crossings(t, v, self.vdd / 2)
-        fb = measure.crossings(*waves["fb"], self.vdd / 2)
-        fb = fb[(fb > windows[0][0]) & (fb > ck[0])]
-        if fb.size < 2:
-            raise BenchError(f"{name}: only {fb.size} FB edges after {windows[0][0] * 1e9:.1f} ns")
-        delays = [edge - ck[ck <= edge][-1] for edge in fb]
-        return vlock, kvco, fit, dict(zip(volts, freqs)), (float(np.median(delays)), float(np.ptp(delays)))
-
-    def settling_run(self, band, vlock, kvco, fit, iup, idn):
-        """Steps 3 to 5 with the oscillator and divider as stand-ins: phase errors, model and VCTRL."""
-        self.behav = list(SETTLE_STANDINS)
-        self.references = {}  # the stand-in DAC has none of the transistor DAC's nodes
-        self.reference_state()
-        t_fb = self.start_state(band, vlock)
-        tdref = t_fb - STEP * TREF
-        if tdref < 0.05e-9:
-            raise BenchError(f"the first FB edge of the settling run comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
-        stop = tdref + STOP
-        name = "settle"
-        deck = self.loop_deck(band, vlock, tdref, stop, name, "run")
-        deck = deck.replace("save v(ref) v(xpll.fb) v(vctrl) i(vdd)", "save v(ref) v(xpll.fb) v(vctrl) v(xpll.ck)")
-        deck = deck.replace(f"wrdata {name}.txt v(ref) v(xpll.fb) v(vctrl) i(vdd)", f"wrdata {name}.txt v(ref) v(xpll.fb) v(vctrl) v(xpll.ck)")
-        if "v(xpll.ck)" not in deck:
-            raise BenchError("the settling run's deck does not write CK")
-        self.run(deck, name, 30)
-        waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "ck"])
-        ref = measure.crossings(*waves["ref"], self.vdd / 2)
-        fb = measure.crossings(*waves["fb"], self.vdd / 2)
-        if waves["ref"][0][-1] < stop - 1e-12:
-            raise BenchError(f"the settling run ends at {waves['ref'][0][-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
-        errors = measure.phase_errors(ref, fb[fb > ref[0] - TREF / 2], TREF, stop)
-        settled = measure.settled_error_pct(errors, TREF, LAST, int(round(STOP / TREF)))
-        ck = measure.crossings(*waves["ck"], self.vdd / 2)
-        late = fb[fb > ref[0]]
-        delay = float(np.median([edge - ck[ck <= edge][-1] for edge in late]))
-
-        r1, c1, c2 = netlist.loop_filter(Path(self.cells).read_text(), self.params)
-        loop = model.Loop(r1=r1, c1=c1, c2=c2, iup=iup, idn=idn, f0=F_LOCK, v0=vlock, kvco=kvco, n=N, tref=TREF)
-        modelled = loop.run(errors.size, errors[0], vlock, vlock)
-        agree = measure.agreement_pct(errors, modelled, errors[0])
-        t_v, v = waves["vctrl"]
-        vctrl_at_ref = np.interp(ref[:errors.size], t_v, v)
-        np.savetxt(self.folder / "settle_cycles.csv", np.column_stack([ref[:errors.size], errors, modelled, vctrl_at_ref]),
-                   delimiter=",", header="t_ref_s,err_s,model_err_s,vctrl_v", comments="")
-        self.behav = []
-        self.references = {}
-        return errors, settled, agree, vctrl_at_ref, delay, (r1, c1, c2, loop)
+        print(f"cpu_tables_s = {cpu_tables:.1f}")
+        print(f"cpu_loop_s = {cpu_loop:.1f}")
+        print(f"cpu_python_s = {own_cpu():.1f}")
+        print(f"cpu_total_s = {self.cpu() + own_cpu():.1f}")
+        check_settled(run)
 
     def ten_start(self, band, vlock):
         """The open loop with REF held low and the detector held in reset (PDRST high), so that
@@ -396,17 +408,23 @@ class Bench(blocks.Blocks):
         t_fb = float(fb[-1] + TREF - SNAP_AT)
         return t_fb + TREF if t_fb < TEN_STEP * TREF + 0.1e-9 else t_fb
 
+
     def ten_cycles(self, band, vlock):
         """The whole transistor loop from the settled snapshot, REF TEN_STEP of Tref ahead of FB,
-        for TEN_CYCLES reference cycles: the count, the correction's sign and the power."""
+        for TEN_CYCLES reference cycles: the count, the correction's sign, the power and the
+        divider's CK-to-FB delay."""
         t_fb = self.ten_start(band, vlock)
         tdref = t_fb - TEN_STEP * TREF
         if tdref < 0.05e-9:
             raise BenchError(f"the first FB edge comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
         stop = tdref + TEN_CYCLES * TREF + 0.2e-9  # to REF's edge after the last cycle, which ends the power window
         name = "ten"
-        self.run(self.loop_deck(band, vlock, tdref, stop, name, "run"), name, 30)
-        waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "idd"])
+        deck = self.loop_deck(band, vlock, tdref, stop, name, "run")
+        if deck.count("v(ref) v(xpll.fb) v(vctrl) i(vdd)") != 2:
+            raise BenchError("the loop deck's save and wrdata lines have changed")
+        deck = deck.replace("v(ref) v(xpll.fb) v(vctrl) i(vdd)", "v(ref) v(xpll.fb) v(vctrl) i(vdd) v(xpll.ck)")
+        self.run(deck, name, 30)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "idd", "ck"])
         t, idd = waves["idd"]
         if t[-1] < stop - 1e-12:
             raise BenchError(f"the ten-cycle run ends at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
@@ -416,8 +434,8 @@ class Bench(blocks.Blocks):
             raise BenchError(f"only {ref.size} REF edges in the ten-cycle run")
         slips = measure.cycle_slips(ref, fb, TREF, TEN_CYCLES)
         result = {"slips": slips, "t_fb": t_fb}
-        power = measure.average_power(t, idd, self.vdd, ref[TEN_CYCLES - TEN_POWER_CYCLES], ref[TEN_CYCLES])
-        result["power"] = power
+        result["power"] = measure.average_power(t, idd, self.vdd, ref[TEN_CYCLES - TEN_POWER_CYCLES], ref[TEN_CYCLES])
+        result["delay"] = ck_to_fb(measure.crossings(*waves["ck"], self.vdd / 2), fb)
         if slips:
             return result
         errors = measure.phase_errors(ref[:TEN_CYCLES], fb, TREF)
@@ -430,40 +448,41 @@ class Bench(blocks.Blocks):
         return result
 
     def two_run_form(self):
+        tables, temp = self.tables()
+        point = self.lock_point(tables, temp)
+        band, vlock = point["band"], point["vlock"]
+        predicted, cycles = self.plan(tables, temp, point)
+        cpu_tables = self.cpu()
+
         self.reference_state()
-        band, seen = self.lock_band()
-        vlock, kvco, fit, table, (div_delay, div_spread) = self.lock_fit(band)
-        iup, idn = self.pump(vlock)
-        cpu_blocks = self.cpu()
-
-        # stand-ins fitted at this corner: the quadratic's value, slope and curvature at VPRE
-        slope = np.polyval(np.polyder(fit), VPRE)
-        self.standin |= {"fnom": float(np.polyval(fit, VPRE)), "v0": VPRE, "kvco": float(slope), "kcurve": float(fit[0])}
-        self.standin["tff"] = max(0.5e-12, (div_delay - STANDIN_OVERHEAD) / 8)
-        errors, settled, agree, vctrl_at_ref, standin_delay, (r1, c1, c2, loop) = self.settling_run(band, vlock, kvco, fit, iup, idn)
-        cpu_settle = self.cpu() - cpu_blocks
-        bw, _ = model.bandwidth(loop)
-
         ten = self.ten_cycles(band, vlock)
-        cpu_ten = self.cpu() - cpu_blocks - cpu_settle
+        cpu_ten = self.cpu() - cpu_tables
+        ten_plant = None
+        if "errors" in ten and ten["errors"][0] > 0:
+            modelled = plant_errors(tables, temp, band, vlock, ten["errors"][0], TEN_CYCLES)
+            ten_plant = measure.agreement_pct(ten["errors"], modelled, ten["errors"][0])
 
-        print("form: two runs (settling run with stand-in oscillator and divider, then ten reference cycles on transistors)")
-        operating_point(seen, band, table, vlock, kvco, (iup, idn), (r1, c1, c2), bw)
-        print(f"standin_f_ghz_at_vpre = {self.standin['fnom'] / 1e9:.5f}")
-        print(f"standin_kvco_ghz_per_v_at_vpre = {self.standin['kvco'] / 1e9:.5f}")
+        # settling run: the oscillator and the divider as stand-ins, every other block transistors
+        self.standin |= point["fit"]
+        self.standin["tff"] = max(0.5e-12, (ten["delay"][0] - STANDIN_OVERHEAD) / 8)
+        self.behav, self.state = list(SETTLE_STANDINS), {}
+        try:
+            run = self.closed_run(band, vlock, cycles, "settle", 40)
+        finally:
+            self.behav = []
+        cpu_settle = self.cpu() - cpu_tables - cpu_ten
+        found = self.compare(tables, temp, point, run, "settle")
+
+        print(f"form: two runs (settling run with stand-ins for {' and '.join(SETTLE_STANDINS)} alone, "
+              "then ten reference cycles on transistors)")
+        operating_point(point, tables, found["bw"], self.table_report)
+        print(f"standin_f_ghz = {self.standin['fnom'] / 1e9:.5f}")
+        print(f"standin_kvco_ghz_per_v = {self.standin['kvco'] / 1e9:.5f}")
         print(f"standin_kcurve_ghz_per_v2 = {self.standin['kcurve'] / 1e9:.5f}")
-        print(f"div_delay_ps = {div_delay * 1e12:.2f}")
-        print(f"div_delay_spread_ps = {div_spread * 1e12:.2f}")
-        print(f"standin_tff_ps = {self.standin['tff'] * 1e12:.3f}")
-        print("settling run (stand-in oscillator and divider, every other block transistors):")
-        print(f"settle_div_delay_ps = {standin_delay * 1e12:.2f}")
-        print(f"settle_start_err_pct = {errors[0] / TREF * 100:.4f}")
-        print(f"settle_cycles = {errors.size}")
-        print(f"settle_vctrl_drift_mv = {(vctrl_at_ref[-1] - vctrl_at_ref[0]) * 1000:.4f}")
-        print(f"settled_err_pct = {settled:.5f}")
-        print(f"agree_err_pct = {agree:.5f}")
         print("ten cycles (the whole loop on transistors, started in lock):")
         print(f"ten_first_fb_ns = {ten['t_fb'] * 1e9:.4f}")
+        print(f"ten_div_delay_ps = {ten['delay'][0] * 1e12:.2f}")
+        print(f"ten_div_delay_spread_ps = {ten['delay'][1] * 1e12:.2f}")
         print(f"ten_slips = {ten['slips']}")
         if "errors" in ten:
             for k, (error, volts) in enumerate(zip(ten["errors"], ten["vctrl"])):
@@ -472,12 +491,18 @@ class Bench(blocks.Blocks):
             print(f"ten_err_change_pct = {ten['error_change'] / TREF * 100:.4f}")
             print(f"ten_vctrl_change_mv = {ten['vctrl_change'] * 1000:.4f}")
             print(f"ten_wrong_sign = {ten['wrong']}")
+            if ten_plant is not None:
+                print(f"ten_plant_diff_pct = {ten_plant:.4f}")
         print(f"power_mw = {ten['power'] * 1e3:.5f}")
-        print(f"resized_runs = {self.resized_runs}")
-        print(f"cpu_blocks_s = {cpu_blocks:.1f}")
-        print(f"cpu_settle_s = {cpu_settle:.1f}")
+        print(f"settling run (stand-ins for {' and '.join(SETTLE_STANDINS)}, every other block transistors):")
+        print(f"standin_tff_ps = {self.standin['tff'] * 1e12:.3f}")
+        print(f"settle_div_delay_ps = {run['delay'][0] * 1e12:.2f}")
+        print_settling(predicted, cycles, run, found)
+        print(f"cpu_tables_s = {cpu_tables:.1f}")
         print(f"cpu_ten_s = {cpu_ten:.1f}")
-        print(f"cpu_total_s = {self.cpu():.1f}")
+        print(f"cpu_settle_s = {cpu_settle:.1f}")
+        print(f"cpu_python_s = {own_cpu():.1f}")
+        print(f"cpu_total_s = {self.cpu() + own_cpu():.1f}")
         if ten["slips"]:
             raise BenchError(f"the ten cycles on transistors slipped: {ten['slips']} FB edges unpaired with REF")
         if ten["errors"][0] <= 0:
@@ -485,6 +510,7 @@ class Bench(blocks.Blocks):
         if ten["wrong"]:
             raise BenchError(f"the ten cycles on transistors corrected the wrong way: error moved {ten['error_change'] / TREF * 100:.3f} % "
                              f"of Tref, VCTRL {ten['vctrl_change'] * 1000:.3f} mV")
+        check_settled(run)
 
     # review R10 --------------------------------------------------------------------------
     def dac_for(self, band, vctrl, target):
@@ -535,23 +561,49 @@ class Bench(blocks.Blocks):
         print(f"r10_cpu_s = {self.cpu():.1f}")
 
 
-def operating_point(seen, band, table, vlock, kvco, pump, filter_values, bw):
-    """Print the lock point that both forms of the bench share."""
-    for code, freq in sorted(seen.items()):
+
+
+def operating_point(point, tables, bw, table_report):
+    """Print the lock point that both forms of the bench share, from the tables."""
+    print(f"tables_vpre_v = {point['vpre']:.4f}")
+    for code, freq in sorted(point["seen"].items()):
         print(f"f_ghz_band{code}_at_vpre = {freq / 1e9:.5f}")
-    print(f"band = {band}")
-    for volts, freq in sorted(table.items()):
-        print(f"f_ghz_at_{volts * 1000:.0f}mv = {freq / 1e9:.5f}")
-    print(f"vlock = {vlock:.5f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.5f}")
-    print(f"kvco_over_f = {kvco / F_LOCK:.5f}")
-    print(f"icp_up_ua = {pump[0] * 1e6:.4f}")
-    print(f"icp_dn_ua = {pump[1] * 1e6:.4f}")
-    r1, c1, c2 = filter_values
-    print(f"r1_ohm = {r1:.6g}")
-    print(f"c1_pf = {c1 * 1e12:.6g}")
-    print(f"c2_pf = {c2 * 1e12:.6g}")
+    print(f"band = {point['band']}")
+    print(f"vlock = {point['vlock']:.5f}")
+    print(f"kvco_ghz_per_v = {point['kvco'] / 1e9:.5f}")
+    print(f"kvco_over_f = {point['kvco'] / F_LOCK:.5f}")
+    print(f"icp_up_ua = {point['iup'] * 1e6:.4f}")
+    print(f"icp_dn_ua = {point['idn'] * 1e6:.4f}")
+    print(f"r1_ohm = {tables.r1_ohm:.6g}")
+    print(f"c1_pf = {tables.c1_f * 1e12:.6g}")
+    print(f"c2_pf = {tables.c2_f * 1e12:.6g}")
+    print(f"pfd_reset_ps = {tables.pfd_reset_s * 1e12:.2f}")
     print(f"model_bw_mhz = {bw / 1e6:.4f}")
+    for key, value in table_report.items():
+        print(f"tables_{key} = {value:.6g}")
+
+
+def print_settling(predicted, cycles, run, found):
+    """Print the closed run's length, its settling and the rows' figures."""
+    errors = run["errors"]
+    print(f"plant_settling_cycle = {predicted}")
+    print(f"run_cycles = {cycles}")
+    print(f"start_err_pct = {errors[0] / TREF * 100:.4f}")
+    print(f"vctrl_drift_mv = {(run['vctrl'][-1] - run['vctrl'][0]) * 1000:.4f}")
+    print(f"judged_spread_pct = {run['spread']:.4f}")
+    if found["settling"] is not None:
+        print(f"settling_cycle = {found['settling']}")
+    print(f"settled_err_pct = {run['settled']:.5f}")
+    print(f"agree_err_pct = {found['agree']:.5f}")
+    print(f"loop_model_agree_pct = {found['loop_agree']:.5f}")
+
+
+def check_settled(run):
+    """The judged cycles must have settled: a run cut short of settling fails."""
+    if run["spread"] > SETTLED_SPREAD:
+        raise BenchError(f"the last {LAST} cycles had not settled: their errors spread {run['spread']:.3f} % of Tref, "
+                         f"over {SETTLED_SPREAD} %")
+
 
 def pll_ports(text):
     """The port names of .subckt pll, continuation lines joined."""
@@ -582,7 +634,8 @@ def main(argv=None):
             bench.main(args.whole)
         else:
             bench.start_high(args.r10)
-    except (BlockError, spice.SpiceError, measure.MeasureError, netlist.NetlistError, ValueError) as error:
+    except (BlockError, spice.SpiceError, measure.MeasureError, netlist.NetlistError, modelbench.TableError,
+            ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -210,6 +210,12 @@ class Plant:
         self.cycles += 1
         return out
 
+    def start(self, v1, v2, phase=0.0):
+        """In place of the cold start: C1's node at v1, VCTRL at v2 and `phase` oscillator
+        cycles since the last FB edge."""
+        self.v1, self.v2, self.phase = float(v1), float(v2), float(phase)
+        return self
+
     # truth for the checks
     def ideal_count(self, window: Window, vctrl):
         """The count a HOLD2 window would give with VCTRL held at vctrl (no phase quantisation)."""

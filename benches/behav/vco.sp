@@ -11,4 +11,11 @@ Bck ck0 VSS V = V(VDD)/2*(1 + tanh(8*sin(2*pi*({fnom}*time + V(dph)))))
 Bckb ckb0 VSS V = V(VDD)/2*(1 - tanh(8*sin(2*pi*({fnom}*time + V(dph)))))
 Rck ck0 CK 100
 Rckb ckb0 CKB 100
+* VLB's load: the six cells' NB sources (4 fins, l 40 nm), here as MOS capacitors to VDD
+Nlb1 VDD VLB VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlb2 VDD VLB VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlb3 VDD VLB VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlb4 VDD VLB VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlb5 VDD VLB VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+Nlb6 VDD VLB VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 .ends vco_behav
