@@ -38,6 +38,10 @@ LEAST_ERROR = 0.002 * TREF  # smallest trend of the error that counts as a corre
 LEAST_VCTRL = 0.2e-3  # V, the same for VCTRL
 STANDIN_OVERHEAD = 11.7e-12  # CK to FB of the stand-in divider at tff = 0 (8 tff on top)
 FIT_SPAN = 0.05  # V either side of the lock voltage for the stand-in's quadratic
+# The stand-in oscillator's phase is the integral of VCTRL, which the step at the transistors'
+# edges does not reach: chgtol 1e-15 costs 0.59x of 1e-16 there and moved ten cycles' errors by
+# 0.02 % of Tref at tt. On the transistor ring the same change moved them by up to 0.34 %.
+STANDIN_OPTIONS = ".options method=trap chgtol=1e-15"
 
 
 # ---- measurement code ------------------------------------------------------------------------
@@ -269,7 +273,7 @@ class Bench(blocks.Blocks):
         else:
             control = ["save v(ref) v(xpll.fb) v(vctrl) i(vdd)", f"tran 1p {stop} 0 {TMAX} uic",
                        f"wrdata {name}.txt v(ref) v(xpll.fb) v(vctrl) i(vdd)"]
-        options = blocks.OPTIONS + " interp" * (mode in ("snap", "quiet"))
+        options = (STANDIN_OPTIONS if "vco" in self.behav else blocks.OPTIONS) + " interp" * (mode in ("snap", "quiet"))
         return "\n".join([*lines, options, ".control", *control, f"echo {spice.DONE}", ".endc"])
 
     def start_state(self, band, vlock):

@@ -336,3 +336,13 @@ def test_the_settling_run_swaps_the_oscillator_and_divider_alone(signoff_env):
         {"Xdac": "dac7", "Xwc": "wcomp", "Xobuf": "obuf", "Xdcc": "dcc", "Xpfd": "pfd", "Xcp": "cp", "Xbias": "bias"}
     includes = bench.includes()
     assert "benches/behav/vco.sp" in includes and "benches/behav/divider.sp" in includes and "others.sp" not in includes
+
+
+def test_only_the_standin_oscillator_relaxes_the_charge_tolerance(signoff_env):
+    bench = loopbench.Bench(loopbench.SETTLE_STANDINS)
+    bench.standin |= {"fnom": 4e9, "v0": 0.4, "kvco": 3e9, "kcurve": -1e9, "tff": 9e-12}
+    bench.references[(64, None)] = {"xbias.nb": 0.3}
+    assert loopbench.STANDIN_OPTIONS in bench.loop_deck(3, 0.4, 2e-9, 40e-9, "settle", "run")
+    bench = loopbench.Bench()
+    bench.references[(64, None)] = {"xbias.nb": 0.3}
+    assert blocks.OPTIONS in bench.loop_deck(3, 0.4, 2e-9, 40e-9, "ten", "run")
