@@ -346,3 +346,26 @@ def test_only_the_standin_oscillator_relaxes_the_charge_tolerance(signoff_env):
     bench = loopbench.Bench()
     bench.references[(64, None)] = {"xbias.nb": 0.3}
     assert blocks.OPTIONS in bench.loop_deck(3, 0.4, 2e-9, 40e-9, "ten", "run")
+
+
+def test_the_whole_loop_judges_its_last_cycles_and_fails_unsettled(monkeypatch, signoff_env, capsys):
+    bench = loopbench.Bench()
+    point = {"band": 3, "seen": {3: 3.86e9}, "vpre": 0.35, "vlock": 0.395, "kvco": 3.1e9, "iup": 22.5e-6, "idn": 22.5e-6,
+             "fit": {}}
+    t = np.linspace(0, 400e-9, 4001)
+    ref = 1e-9 + TREF * np.arange(90)
+    run = {"errors": np.full(90, 0.005 * TREF), "settled": 0.5, "vctrl": np.full(90, 0.395), "ref": ref,
+           "delay": (80e-12, 0.1e-12), "spread": 0.05, "waves": {"idd": (t, np.where(t > ref[68] + 2e-9, -5e-3, -1.0))}}
+    monkeypatch.setattr(bench, "tables", lambda: (synthetic_tables(), 25.0))
+    monkeypatch.setattr(bench, "lock_point", lambda tables, temp: point)
+    monkeypatch.setattr(bench, "plan", lambda tables, temp, point: (64, 90))
+    monkeypatch.setattr(bench, "reference_state", lambda *args: {})
+    monkeypatch.setattr(bench, "closed_run", lambda *args: run)
+    monkeypatch.setattr(bench, "compare", lambda *args: {"agree": 2.0, "loop_agree": 3.0, "bw": 6e6, "settling": 40})
+    bench.main(whole=True)
+    out = capsys.readouterr().out
+    assert "power_mw = 3.50000" in out and "run_cycles = 90" in out and "form: the whole loop on transistors" in out
+    run["spread"] = 0.3
+    with pytest.raises(blocks.BlockError):
+        bench.main(whole=True)
+    assert "judged_spread_pct = 0.3000" in capsys.readouterr().out

@@ -7,51 +7,102 @@ FB by its route and the real detector (REF held low), CKB by its route, CLK_OUT 
 corrector and 50 fF, the bias's ICPREF by the pump's reference diode. In the loop deck VC_HI,
 VC_LO and CNT0..9 each drive a logic input (an inverter of 2 + 2 fins with 5 um of route).
 
-## Two runs in place of the whole loop at tt and ff
-The whole transistor loop took 37.6 CPU-minutes at tt and 48.9 at ff in the last clean-clone CI
-run, so at those two processes the bench takes the specification's two-run form. The choice is
-a fixed table in pennant/loopbench.py (`WHOLE_LOOP_CPU_S`, the CI run's CPU by process, and
-`TWO_RUNS`, those over 30 minutes); ss (29.3 minutes) keeps the whole loop. The block
-measurements are the same in both forms: the band search, f(VCTRL) at three levels and the
-pump's I(V), all on transistors.
+## How the bench runs
+Every corner takes two runs, by a fixed rule: the whole transistor loop on junction areas took
+1844 CPU-s at ss in the clean-clone CI run of 6b49582, and ss is the cheapest process, so the
+whole loop passes the 30 minutes a corner past which the specification lets two runs serve. The
+rule is a constant in pennant/loopbench.py, not a table of earlier CPU times. `--whole` (bench
+loop_whole, make lock) still runs the whole loop, on the same tables, plant and run length.
 
-The settling run is the whole-loop run with the oscillator and the divider replaced by the
-stand-ins in benches/behav/. The detector, pump, filter and bias stay transistors. The DAC, the
-output buffer with its corrector and the window comparators are stand-ins too, because the
-stand-in oscillator ignores VLB and nothing on CK or VCTRL's sampling reaches its phase (the
-comparators are a quarter of the run's devices). It starts as the whole loop does, from preset
-codes with VCTRL and C1's node at the lock voltage and REF 10 % of Tref ahead of FB, and runs
-300 ns. settled_err_pct and agree_err_pct come from it, the model fed exactly as in the whole
-loop.
+### Tables, lock point and plant
+The bench measures no block of its own. It runs the model bench's table code at the corner's
+own temperature (`modelbench.Bench().tables(temps=(T,))`), which gives a model.Tables at that one
+temperature: the bands at VPRE and one band's curve over VCTRL, the DAC's ratio, the pump's
+I(VCTRL) and ICP ratios, and R1, C1, C2 from the netlist. From those tables we take:
 
-What is fitted at the corner, and what is assumed:
+- the band, as the start-up sequencer picks it at the VPRE tap (0.5 VDD): a three-step binary
+  search against 4.0 GHz, then the neighbour if it lies nearer;
+- the lock voltage at 4.0 GHz in that band at DAC code 64, and Kvco there;
+- the stand-in oscillator's quadratic, a least-squares fit to the tables over the lock voltage
+  +-50 mV (benches/behav/vco.sp's fnom, v0, kvco, kcurve);
+- the pump's UP and DN currents at the lock voltage and ICP code 3.
 
-| stand-in | fitted | assumed |
-|---|---|---|
-| oscillator | f(VCTRL) as the quadratic through the three transistor levels (value, slope and curvature at 0.35 V) | the phase follows VCTRL at once; band and DAC fixed |
-| divider | CK-to-FB delay: the flip-flop delay `tff` set so that the stand-in's delay matches the transistor divider's in the same three-level run | divide by 16 exactly; edges on the simulator's time grid |
+Plant (pennant/plant.py) is then stepped on the same tables from the run's own start: VCTRL and
+C1's node at the lock voltage, the same band, DAC 64 and ICP code 3, PRESET, PDRST and HOLD2 low
+as the run holds them, and the first FB edge at the run's measured first error.
+`Plant.start(v1, v2, phase)` sets the filter's nodes and the oscillator's phase in place of the
+cold start, and the bench searches the phase so that the plant's first FB edge lands on the
+measured one to 0.1 fs. agree_err_pct (row model_agreement) is the largest difference between
+the transistor run's phase errors and the plant's, as a share of the first error.
+model.Loop at the lock point (constant Kvco and pump currents, instant reset) is printed beside
+it as loop_model_agree_pct, and no row reads it.
 
-The transistor divider's delay is read as FB's rising edge less the last rising CK edge before
-it. It is the same at all three levels to 0.06 ps although CK's period differs by 11 ps between
-them, so no whole CK period hides in it.
+### Run length
+No length is fixed. Before any transistor run the plant runs 250 cycles from the nominal step
+(FB 10 % of Tref behind), and its settling cycle is the first from which every window of 20
+cycles spreads (largest less smallest error) by at most 0.1 % of Tref, a twentieth of the row's
+limit. The settling run lasts that many cycles, then the 20 judged cycles, then 6 more. The
+judged cycles of the transistor run must spread by at most the same 0.1 %, otherwise the bench
+fails after printing its figures: a run cut short of settling is never a pass. The bench prints
+plant_settling_cycle, run_cycles, judged_spread_pct and the run's own settling_cycle.
 
-The ten cycles run the whole transistor deck from a settled open-loop snapshot: VCTRL held at
-the lock voltage, REF held low and PDRST high (the detector held in reset, so it is idle at any
-moment), 13 ns from power-up. The closed run starts from every node of that snapshot with VCTRL
-and C1's node at the lock voltage and REF placed 5 % of Tref ahead of the next FB edge, so the
-pump must push UP. Over ten reference cycles the bench prints:
+What settles slowly is the tail. After its overshoot (-1.4 to -1.7 % of Tref near cycles 28..35) the
+error creeps back toward zero with the filter's zero (R1 C1 = 435 ns at tt), about 0.02 % of
+Tref every five cycles at cycle 70. So the plant's settling cycle is 58 at tt, 69 at ss and 66
+at ff, and the runs (84, 95 and 92 cycles) are longer than the 300 ns (75 cycles) used before.
+
+### The two runs
+The ten cycles run first: the whole transistor loop from a settled open-loop snapshot (VCTRL held
+at the lock voltage, REF held low and PDRST high, so the detector is idle at any moment, 13 ns
+from power-up), then closed with VCTRL and C1's node at the lock voltage and REF 5 % of Tref
+ahead of the next FB edge, so the pump must push UP. Over ten reference cycles the bench prints:
 
 - ten_slips: FB edges that fail to pair one to one with REF edges, each REF edge owning half a
   period either side (0 when right, 1 for a slip of one cycle);
 - ten_wrong_sign: how many of the two corrections go the wrong way (0 when right). The error's
   trend must fall by at least 0.2 % of Tref and VCTRL, sampled half a period after each REF
   edge, must rise by at least 0.2 mV. A smaller trend counts as wrong;
-- power_mw over the last five cycles, locked at 4.0 GHz.
+- power_mw over the last five cycles, locked at 4.0 GHz (row power);
+- ten_div_delay_ps, the transistor divider's CK-to-FB delay (FB's rising edge less the last
+  rising CK edge before it), which sets the stand-in divider's flip-flop delay;
+- ten_plant_diff_pct, the plant from the same start against these ten cycles (no row reads
+  it). This is the one place where the tables' oscillator meets the transistor oscillator in
+  closed loop.
 
-A slip or a wrong sign exits non-zero after the figures are printed. The bench's output names
-the run of every figure on plain lines ("settling run (...)", "ten cycles (...)"), which
-signoff does not read. Figures of the settling run start with settle_, of the ten cycles with
-ten_, and settled_err_pct and agree_err_pct follow the settling line.
+The settling run swaps the oscillator and the divider alone for stand-ins (benches/behav/vco.sp
+and divider.sp). Bias, detector, pump, filter, dac7, wcomp, obuf and dcc are transistors: wcomp
+samples VCTRL on REF, dac7 drives VLB into the six cells' NB gates (in the stand-in as MOS
+capacitors of 4 fins and 40 nm), and the stand-in's CK drives obuf and its corrector through
+100 ohm with edges of about 5 ps, as the VCO's output stage would. It starts from preset codes
+with VCTRL and C1's node at the lock voltage and REF 10 % of Tref ahead of FB, and gives
+settled_err_pct (rows lock_typical, lock_corners) and agree_err_pct.
+
+| stand-in | fitted at the corner | assumed |
+|---|---|---|
+| oscillator | f(VCTRL) as a quadratic about the lock voltage, from the model bench's tables | the phase follows VCTRL at once; band and DAC fixed |
+| divider | flip-flop delay from the ten cycles' CK-to-FB delay | divide by 16 exactly; edges on the simulator's time points |
+
+The settling run takes chgtol 1e-15 where every other run takes 1e-16. The stand-in's phase
+is the integral of VCTRL, which the step at the transistors' edges does not reach. On a 40 ns
+copy of the tt settling deck (build/l14/probe, pA and pE) 1e-15 took 54 CPU-s against 92 s and
+moved the ten errors by at most 0.02 % of Tref. On the whole transistor loop the same change
+moved the ten cycles' errors by up to 0.34 % of Tref (tenE against a_tt's ten), so the ten
+cycles keep 1e-16. Raising TMAX to 10 ps instead saved nothing (96 s), because the edges and not
+TMAX set the step there.
+
+A slip, a wrong sign or unsettled judged cycles exit non-zero after the figures are printed.
+The output names the run of every figure on plain lines ("ten cycles (...)", "settling run
+(...)"), which signoff does not read.
+
+The swap study (loop_swap0..4, make loop-swaps) runs the whole-loop path with its stand-ins,
+and its lock point now also comes from the tables, which need the VCO, DAC and divider cells
+that those benches' cell lists leave out. It has not been run since.
+
+## The two-run form before issue 14
+Until issue 14 the bench measured its own blocks (the band search, f(VCTRL) at three levels and
+the pump's I(V) on transistors), chose the form from a table of earlier CI runs' CPU, swapped
+the DAC, the comparators, the buffer and its corrector for stand-ins in the settling run besides
+the oscillator and divider, and ran it 300 ns. The runs below were made that way.
 
 ### Runs with RGV/RGP at 1.6k in the VCO cell and the bias core 4x wider
 Runs of `signoff sim signoff/pennant.toml loop --corner C --out build/loop/l2_C2`, three side
