@@ -88,7 +88,7 @@ def test_window_comparators(tables, volts, hi, lo):
 
 def test_comparator_hysteresis(tables):
     plant = Plant(tables)
-    vh, half = tables.tap(2), tables.hysteresis_v / 2
+    vh, half = tables.threshold("vh", plant.temp), tables.at(tables.hysteresis_v, plant.temp) / 2
     off = Controls(en=0, preset=0, pdrst=1)
     for volts, expected in ((vh + 0.6 * half, 0), (vh + 1.4 * half, 1), (vh - 0.6 * half, 1), (vh - 1.4 * half, 0)):
         plant.v1 = plant.v2 = volts
@@ -125,7 +125,7 @@ def test_comparators_at_their_measured_thresholds(tables):
 
 
 def test_preset_resistance_at_the_plant_temperature(tables):
-    slow = model.Tables.from_dict(tables.to_dict() | {"preset_ohm": [2 * tables.preset_ohm] * len(tables.temps_c)})
+    slow = model.Tables.from_dict(tables.to_dict() | {"preset_ohm": [2 * tables.at(tables.preset_ohm, t) for t in tables.temps_c]})
     moved = []
     for table in (tables, slow):
         plant = Plant(table)
