@@ -581,7 +581,7 @@ def operating_point(point, tables, bw, table_report):
     print(f"r1_ohm = {tables.r1_ohm:.6g}")
     print(f"c1_pf = {tables.c1_f * 1e12:.6g}")
     print(f"c2_pf = {tables.c2_f * 1e12:.6g}")
-    print(f"pfd_reset_ps = {tables.pfd_reset_s * 1e12:.2f}")
+    print(f"pfd_reset_ps = {tables.at(tables.pfd_reset_s, tables.temps_c[0]) * 1e12:.2f}")
     print(f"model_bw_mhz = {bw / 1e6:.4f}")
     for key, value in table_report.items():
         print(f"tables_{key} = {value:.6g}")
