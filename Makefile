@@ -91,3 +91,14 @@ reset: setup
 
 logic: setup
 	$(SIM) logic --corner tt --out build/logic/bench
+
+# The logic bench's cases from the model bench's tables, one run a corner (tt, ss, ff)
+MODEL_RUNS ?= build/model/k14_tt build/model/k14_ss build/model/k14_ff
+.PHONY: model-cases
+model-cases: setup
+	@mkdir -p build/model
+	for corner in tt ss ff; do \
+	  run=$$(echo $(MODEL_RUNS) | tr ' ' '\n' | grep "_$$corner$$"); \
+	  test -f $$run/spec/model/$$corner/tables.json || $(SIM) model --corner $$corner --out $$run || exit 1; \
+	done
+	build/venv/bin/python tests/cases/model_cases.py $(foreach run,$(MODEL_RUNS),$(run)/spec/model/$(lastword $(subst _, ,$(run)))/tables.json)

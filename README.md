@@ -81,16 +81,23 @@ Every transistor carries its source and drain junctions (doc/notes/junctions.md)
 oscillator, its temperature trim, the DAC's reference and the band plan were redesigned on them.
 The loop reaches and holds lock on transistors at every corner in the specification's two-run
 form (rows `lock_typical` and `lock_corners`, loop bench, schematic), and `make lock` runs the
-whole transistor loop at ss. The control logic calibrates and tracks the loop around the sampled
-model (logic bench, every case passing), and the model bench takes its tables from block runs
-at each corner and both temperature ends for the bandwidth, peaking, cold-start and ramp rows.
-The vco and dac benches measure every corner at -40 and 125 C, and the duty bench drives the
-output path from ring taps of 40 and 60 % duty. All four planted faults are caught by their
-benches (the logic's loss-of-lock rule, a pump mirror ratio, a band capacitor, a DAC segment
-weight). What is not met or not built yet stands in `signoff/pending`, each row with its reason
-and best figure, and CI prints it: among them the whole loop's CPU time, the ICP range's end code
-at ff, and the spur, duty, noise and flow benches of the next steps. The design review and what
-covers each finding are in doc/design_review.rst, and the logic's rules are in doc/logic.md.
+whole transistor loop at ss. The loop bench builds its lock point and its stand-in oscillator from
+the model bench's tables at the corner's own temperature, and row `model_agreement` compares the
+transistors with the model's plant on those tables from the same start. The control logic
+calibrates and tracks the loop around the sampled model (logic bench, every case passing, on
+cases generated from the model bench's tables by tests/cases/model_cases.py). Lock is judged on
+the first divider cell's count as well as on FB, so a loop that slips 0.2 % never shows lock,
+and register writes can't disturb a running window or calibration (doc/logic.md). The model
+bench measures every constant of the model at each corner and both temperature ends (preset,
+detector reset, comparator trips), and its ramps step the DAC at every corner. The vco and dac
+benches measure every corner at -40 and 125 C, and the duty bench drives the output path from
+ring taps of 40 and 60 % duty. All four planted faults are caught by their benches (the logic's
+loss-of-lock rule, a pump mirror ratio, a band capacitor, a DAC segment weight). What is not met
+or not built yet stands in `signoff/pending`, each row with its reason and best figure, and CI
+prints it: among them the CPU of the loop and model benches against their budgets, the ICP
+range's end code at ff, and the spur, duty, noise and flow benches of the next steps. The design
+review and what covers each finding are in doc/design_review.rst, and the logic's rules are in
+doc/logic.md.
 
 ## Running it
 
@@ -107,7 +114,7 @@ On a fresh machine, from the project's root:
 Other targets: `make func` (every block's standalone functional bench at tt, each must print
 `func_ok = 1`; `make func-pfd CORNER=ss` for one), `make func-div-low` and `make func-div-top` (the divider at ss/125 C from 1.2 GHz and at ff/-40 C up to 10 GHz), `make loop-swaps` (the first loop's swap
 study), `make rtl-lint` (the logic through Verilator, Icarus and Yosys), `make reset` (the logic's
-reset test), `make logic` (the logic bench around the model), `make readme` (this table from the last sign-off run).
+reset test), `make logic` (the logic bench around the model), `make model-cases` (the logic bench's cases from the model bench's tables at tt, ss and ff, run first where MODEL_RUNS holds none), `make readme` (this table from the last sign-off run).
 
 ## Where things are
 
