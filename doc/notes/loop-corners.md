@@ -95,8 +95,8 @@ The output names the run of every figure on plain lines ("ten cycles (...)", "se
 (...)"), which signoff does not read.
 
 The swap study (loop_swap0..4, make loop-swaps) runs the whole-loop path with its stand-ins,
-and its lock point now also comes from the tables, which need the VCO, DAC and divider cells
-that those benches' cell lists leave out. It has not been run since.
+and its lock point now also comes from the tables, so every one of those benches lists every
+cell. It has not been run since.
 
 ## The two-run form before issue 14
 Until issue 14 the bench measured its own blocks (the band search, f(VCTRL) at three levels and
