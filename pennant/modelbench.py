@@ -675,23 +675,32 @@ class Bench(blocks.Blocks):
 
     # a mismatched DAC: the dac bench's own sweep deck and seeds
     def seed_vlb_mid(self, temp):
-        """VLB (V) at the reference code of the nominal DAC and of every seed of the dac bench."""
-        name = f"seed_vlb_t{temp:g}"
+        """VLB (V) at the reference code of the nominal DAC and of every seed of the dac bench.
+        A run whose point fails is run again at the dac bench's next pivrel, then with rshunt
+        (each setting fails a different seed's point at -40 C somewhere)."""
         text = Path(self.cells).read_text()
         paths = dacbench.instances(text)
-        # pivrel as the dac bench's first sweep: without it seed 4's point at tt/-40 C fails
-        deck = dacbench.sweep_deck(text, "unused", [], 1, f"{dacbench.SWEEP_OPTIONS} pivrel={dacbench.PIVRELS[0]:g}")
         control = [f"alter vc dc = {DAC_MID}"]
         for tag, alters in [("nominal", [f"alter @{path}[delvtrand] = 0" for path, _ in paths])] + \
                 [(f"seed{seed}", dacbench.mismatch_lines(paths, seed)) for seed in dacbench.SEEDS]:
             control += [*alters, "op", "let found = v(vlb)", f"echo seed_vlb {tag} $&found"]
-        head, _, tail = deck.partition(".control\n")
-        deck = head + ".control\n" + "\n".join(control) + f"\necho {spice.DONE}\n.endc"
-        log = self.run(deck, name, 5, temp)
-        found = {tag: float(value) for tag, value in re.findall(r"(?m)^seed_vlb (\w+) (\S+)\s*$", log)}
-        if len(found) != len(dacbench.SEEDS) + 1:
-            raise TableError(f"{name}: {len(found)} VLB values printed, not {len(dacbench.SEEDS) + 1}")
-        return found
+        tries = [f"{dacbench.SWEEP_OPTIONS} pivrel={pivrel:g}" for pivrel in dacbench.PIVRELS]
+        tries.append(f"{dacbench.RETRY_OPTIONS} pivrel={dacbench.PIVRELS[-1]:g}")
+        failed = []
+        for k, options in enumerate(tries):
+            name = f"seed_vlb_t{temp:g}" + (f"_p{k}" if k else "")
+            head, _, _ = dacbench.sweep_deck(text, "unused", [], 1, options).partition(".control\n")
+            try:
+                log = self.run(head + ".control\n" + "\n".join(control) + f"\necho {spice.DONE}\n.endc", name, 5, temp)
+            except spice.SpiceError as error:
+                failed.append(f"{name}: {error}")
+                continue
+            found = {tag: float(value) for tag, value in re.findall(r"(?m)^seed_vlb (\w+) (\S+)\s*$", log)}
+            if len(found) != len(dacbench.SEEDS) + 1:
+                raise TableError(f"{name}: {len(found)} VLB values printed, not {len(dacbench.SEEDS) + 1}")
+            self.report[f"seed_vlb_retries_t{temp:g}"] = k
+            return found
+        raise TableError("every run of the seeds' VLB failed: " + "; ".join(failed))
 
     def worst_seed(self, temps):
         """The seed whose VLB at the reference code moves most over temperature against the
