@@ -197,10 +197,10 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - A table of one run a point costs 400..770 CPU-minutes over the corners.
      - high
      - One transient per band and temperature that steps VCTRL through its levels.
-     - the vco bench (one transient for every band at each temperature end, 202..388 CPU-s a
-       run on junctions); the model bench (400..530 CPU-s a corner), clean-clone CI run of
-       6b49582.
-     - model bench over its target (``review_R15``, ``model_cpu``)
+     - the vco bench (every band at one level and then the other, 104..135 CPU-s a run in the
+       clean-clone CI run of 2d2eb91, 149..189 s in that of e882dc2); the model bench (531..670
+       CPU-s a corner in that of e882dc2).
+     - model bench over its target (``model_cpu``, ``vco_cpu``)
 
 Review after the logic, model and corners (R16 to R29)
 ------------------------------------------------------
@@ -257,6 +257,17 @@ belongs to the duty_mc bench, which is not built yet.
        linear 1.53x law (doc/notes/dac7.md).
      - row ``dac_step`` at every corner and both ends, nominal and ten seeds.
      - exists
+   * - R18
+     - The settling run swapped dac7, wcomp, obuf and dcc for stand-ins besides the oscillator
+       and divider, while its label named only those two.
+     - medium
+     - Only the oscillator and the divider are stand-ins. dac7 drives VLB into the stand-in's
+       NB gates, wcomp samples VCTRL, and the stand-in's CK drives obuf and dcc with real edges.
+       The form is a fixed rule: two runs at every corner, since the whole loop took 1844 CPU-s
+       at ss, the cheapest process (doc/notes/loop-corners.md).
+     - the loop bench's printed stand-ins and rows ``lock_typical``, ``lock_corners`` at every
+       corner: settled 0.58 / 0.53 / 0.58 % of Tref at tt / ss / ff (the clean-clone CI run of e882dc2).
+     - exists
    * - R19
      - Lock after four 64-cycle windows within one FB count resolved 0.39 %: pinned 0.5 % slow
        after lock the flag rose 21 times in 200 windows, and tracking steps the DAC on it.
@@ -294,6 +305,18 @@ belongs to the duty_mc bench, which is not built yet.
      - logic bench case cal_fail_beyond_reach: cal_fail after 644 cycles with EN, PRESET,
        PDRST, PSEL, HOLD2 and STATE checked at their held values (build/lead/logic4).
      - exists
+   * - R22
+     - ``model_agreement`` compared model.Loop with the transistors, while the rows use the
+       tables and Plant.
+     - high
+     - The loop bench measures nothing of its own. It runs the model bench's table code at its
+       corner's temperature, and steps Plant on those tables from the run's own start. model.Loop
+       is printed beside it as loop_model_agree_pct.
+     - row ``model_agreement`` at every corner: 2.63 / 5.04 / 3.05 % at tt / ss / ff (the clean-clone CI run of e882dc2). In the
+       two-run form the stand-in oscillator is fitted to the same tables, so the oscillator
+       itself meets the model only in the ten transistor cycles (ten_plant_diff_pct 6.7..17.3 %,
+       no row).
+     - exists
    * - R23
      - The model bench typed in the preset resistance, the detector reset, the comparators'
        thresholds and hysteresis, and left pfd and wcomp out of its cells.
@@ -316,6 +339,16 @@ belongs to the duty_mc bench, which is not built yet.
        ramps). The largest-drift ramps held their codes, because the oscillator drifts only
        0.5..1 % over the range. Peak error 1.84..1.99 % of Tref, no flag (runs build/model/k14_*).
      - exists
+   * - R28
+     - CPU would reach about 245 CPU-minutes with the benches still to come, against about 220.
+     - high
+     - The loop bench's block runs replaced by the table code. The vco bench sweeps the bands at
+       one level then the other and starts from its own operating point, the dac bench's sweeps
+       no longer fall into gmin stepping, the duty bench runs as long as its corrector rings,
+       and the loop runs as long as the plant says it needs to settle.
+     - doc/notes/cpu.md, from the clean-clone CI run of e882dc2: 178 CPU-minutes in all, faults included.
+       The loop, model, dac and vco benches print more than their budgets there (signoff/pending).
+     - pending (``loop_cpu``, ``model_cpu``, ``dac_cpu``, ``vco_cpu``, ``ci_cpu``)
    * - R3 starts
      - The model bench's five R3 cold starts printed whether they locked but never failed it.
      - medium

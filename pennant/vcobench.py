@@ -278,8 +278,18 @@ class Bench(Blocks):
     def frequencies(self, points, lengths, name, temp=None, first=SETTLE_FIRST):
         """Frequency (Hz) at each point from one transient (its first points again if a window was short)."""
         labels = [f"{name}, band {band}, DAC {dac}, VCTRL {level:.2f} V" for band, dac, level in points]
+        try:
+            return self.sized_run(lambda steps, stop, run: self.deck(points, steps, stop, run, temp),
+                                  name, settles(points, first), lengths, labels, temp=temp).freqs
+        except blocks.BlockError as error:
+            if "has not settled" not in str(error):
+                raise
+        # A ring slower to settle than the schedule allows (a band's capacitor off its value) is
+        # run once more with every settle doubled; it must settle then.
+        self.unsettled_reruns = getattr(self, "unsettled_reruns", 0) + 1
         return self.sized_run(lambda steps, stop, run: self.deck(points, steps, stop, run, temp),
-                              name, settles(points, first), lengths, labels, temp=temp).freqs
+                              f"{name}_slow", [2 * settle for settle in settles(points, first)], lengths, labels,
+                              temp=temp).freqs
 
 
 def temperature():
@@ -346,6 +356,7 @@ def main():
 
     print(f"retries = {bench.retries}")
     print(f"resized_runs = {bench.resized_runs}")
+    print(f"unsettled_reruns = {getattr(bench, 'unsettled_reruns', 0)}")
     print(f"cpu_s = {bench.cpu():.1f}")
 
 

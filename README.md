@@ -23,25 +23,25 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `the clean-clone CI run of .ci/run on commit c017a88 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run on commit e882dc2 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.settled_err_pct | at most 2 | 0.59805 % of Tref | tt | met on the schematic | schematic |
-| lock_corners | loop.settled_err_pct | at most 2 | 0.66726 % of Tref | ff | met on the schematic | schematic |
-| model_agreement | loop.agree_err_pct | at most 20 | 4.5188 % | ss | met on the schematic | model |
-| power | loop.power_mw | at most 20 | 4.6906 mW | tt | met on the schematic | schematic |
-| fout_low | vco.fmin_ghz | at most 3 | 2.7637 GHz | ff temp=125 | met on the schematic | schematic |
-| fout_high | vco.fmax_ghz | at least 4.5 | 4.8939 GHz | ss temp=125 | met on the schematic | schematic |
-| band_overlap | vco.overlap_pct | at least 30 | 37.224 % of a step | ss temp=-40 | met on the schematic | schematic |
-| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.098237 % of f | ss temp=-40 | met on the schematic | schematic |
+| lock_typical | loop.settled_err_pct | at most 2 | 0.57857 % of Tref | tt | met on the schematic | schematic |
+| lock_corners | loop.settled_err_pct | at most 2 | 0.57857 % of Tref | tt | met on the schematic | schematic |
+| model_agreement | loop.agree_err_pct | at most 20 | 5.0395 % | ss | met on the schematic | model |
+| power | loop.power_mw | at most 20 | 4.6898 mW | tt | met on the schematic | schematic |
+| fout_low | vco.fmin_ghz | at most 3 | 2.7607 GHz | ff temp=125 | met on the schematic | schematic |
+| fout_high | vco.fmax_ghz | at least 4.5 | 4.8922 GHz | ss temp=-40 | met on the schematic | schematic |
+| band_overlap | vco.overlap_pct | at least 30 | 38.547 % of a step | ss temp=-40 | met on the schematic | schematic |
+| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.10301 % of f | ss temp=-40 | met on the schematic | schematic |
 | ref_spur | spur.ref_spur_dbc | at most -33 | - | - | not measured | schematic |
-| duty | duty.duty_pct | at least 47.5, at most 52.5 | 49.876 % | ss dutyin=0.4 fout=3000000000.0 | met on the schematic | schematic |
+| duty | duty.duty_pct | at least 47.5, at most 52.5 | 49.87 % | ss dutyin=0.4 fout=3000000000.0 | met on the schematic | schematic |
 | duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
-| bandwidth | model.bw_mhz | at least 4, at most 7 | 4.6324 MHz | ss | met on the schematic | model |
-| peaking | model.peaking_db | at most 1.5 | 1.1531 dB | ss | met on the schematic | model |
-| cold_start | model.coldstart_us | at most 5 | 3.716 us | ss | met on the schematic | model |
-| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 0.066 % of Tref | ss | met on the schematic | model |
+| bandwidth | model.bw_mhz | at least 4, at most 7 | 4.6785 MHz | ss | met on the schematic | model |
+| peaking | model.peaking_db | at most 1.5 | 1.1485 dB | ss | met on the schematic | model |
+| cold_start | model.coldstart_us | at most 5 | 4.228 us | ss | met on the schematic | model |
+| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 1.9885 % of Tref | tt | met on the schematic | model |
 | ramp_lol_flags | model.ramp_lol_flags | at most 0 | 0 flags | tt | met on the schematic | model |
 | jitter | noise.jitter_ps | at most 5 | - | - | not measured | model |
 | jitter_stretch | noise.jitter_ps | at most 3.5 | - | - | not measured (stretch) | model |

@@ -7,6 +7,40 @@ and the pump's I(V)), cpu_start_s (open-loop settling, its snapshot and the prob
 cpu_settle_s (the settling run with its operating point and probe), cpu_ten_s (the ten
 transistor cycles with their snapshot) and cpu_total_s.
 
+
+## Budgets after issue 14
+Each bench's CPU a run as it printed it, in two clean-clone CI runs (`bash .ci/run` on a fresh
+clone with an empty HOME, 8 cores). The run of 2d2eb91 finished its spec check except the model
+bench at ff, which stopped on a failed operating point of the DAC's seeds at -40 C, and was then
+stopped before its faults. The run of e882dc2 has that point mended and is the run of record.
+During the first 9 minutes of its spec check one more model bench ran beside it. Its benches
+printed 20 to 45 % more CPU than the same benches in the run before, on the same code (vco
+149..189 s against 104..135 s), so the machine's load moves these figures by that much.
+
+| bench | runs | budget a run | run of 2d2eb91 | run of e882dc2 |
+|---|---|---|---|---|
+| loop (two runs each) | tt, ss, ff | 800 s | 960, 842, 1358 s | 1224, 1070, 1606 s |
+| vco | six | 150 s | 104..135 s | 149..189 s |
+| dac | six | 60 s | 32..69 s | 41..87 s |
+| model | tt, ss, ff | 300 s | 480, 438 s (ff stopped) | 568, 531, 670 s |
+| duty | twelve | 60 s | 31..43 s | 41..52 s |
+| logic | one | - | 46 s | 61 s |
+
+The loop's parts in the run of e882dc2 (tables, ten cycles, settling run): tt 218, 403, 599 s;
+ss 177, 320, 569 s; ff 302, 545, 756 s. The settling run now has 263 transistors instead of 159
+(dac7, wcomp, obuf and dcc are no longer stand-ins) and runs 84..95 reference cycles, as long as
+the plant says the error needs to settle, where 75 were run before. The tables are the model
+bench's own code at the corner's temperature and replace the bench's own block runs.
+
+The model bench takes its oscillator tables (164..255 s in runs k14_*) and the closed loop's
+cold starts and four 1 ms ramps (about 174 s, most of it the cocotb harness at about 190 us a
+REF cycle). The vco bench sweeps every band at one control level and then the other, starting
+from its own operating point (doc/notes/vco.md). The dac bench's sweeps no longer fall into gmin
+stepping (doc/notes/dac7.md), and the duty bench runs as long as its corrector rings
+(doc/notes/obuf.md).
+
+The clean-clone CI run of e882dc2 took 47 minutes of wall time and 10,708 CPU-s (178 CPU-minutes: 10,669 s user, 40 s system), faults' reruns included, and exited 2. That is over the 150 CPU-minutes this issue sets. Its spec check met every row it measured, but its faults check failed: capbank_cross stopped unsettled at three points instead of missing band_overlap (doc/notes/vco.md has the cause and the fix, made after that run).
+
 ## The whole loop at each corner
 The largest step is 5 ps at tt and ss and 2.5 ps at ff (pennant/blocks.py, `tmax`), the same
 for every run that feeds the model and the loop at that corner. Figures of the last clean-clone

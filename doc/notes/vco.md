@@ -599,3 +599,13 @@ the bench confirm it (Corners). func_vco and func_vcocell were not re-run with i
     fault band 6 failed its settling check. Cause: the rate settles in about 7 ns after a step
     down in frequency and in about 2 ns after a step up. Fix: every band entered from below,
     with one jump between the levels (Accuracy).
+
+## capbank_cross undecided at three points
+In the clean-clone CI run of e882dc2 the capbank_cross fault was not caught as signoff counts
+it: at ff/-40 C, ss/-40 C and ss/125 C the faulty copy's vco bench stopped with "the oscillator
+has not settled" (band 7 after power-up at ff, band 5 at ss, 0.2 % between the window's halves)
+instead of printing an overlap, so band_overlap had no value there. The swapped capacitor makes
+the ring slower to settle than the bench's shortened schedule allows. Fix: a transient whose
+window has not settled is run once more with every settle doubled and must settle then; the
+bench prints unsettled_reruns. A healthy run never takes the second transient, so its CPU is
+unchanged.
