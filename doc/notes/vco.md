@@ -609,3 +609,7 @@ the ring slower to settle than the bench's shortened schedule allows. Fix: a tra
 window has not settled is run once more with every settle doubled and must settle then; the
 bench prints unsettled_reruns. A healthy run never takes the second transient, so its CPU is
 unchanged.
+With the fix, the faulty copy at the three points (runs /tmp/fv/build/f_ss_-40, f_ff_-40,
+f_ss_125 of `signoff sim ... vco`, the patch applied to a copy) took the second transient once
+each and missed band_overlap at -47.6, -32.2 and -38.6 % (274..378 CPU-s). The other three
+points and signoff's faults check were not rerun after the fix.
