@@ -222,7 +222,7 @@ frequency error of 0.2 % moves FB by 0.51 Tref, so a loop slipping 0.5 % used to
 windows with the sum within one count now and then: pinned 0.5 % slow after lock at N = 16, the
 flag rose 21 times in 200 windows (review R19, R29). So lock is declared on a second, finer
 rule. With HOLD2 low the first divider cell gives N/2 pulses (rounded down) every FB period,
-and the fast counter counts them. After two good windows (the lead, in which the detector's
+and the fast counter counts them. After two good windows (the leading pair, in which the detector's
 pull-in of up to one Tref at the release dies down) the next four windows are gated as one
 fast count of W = 4 x LOCKWIN - 10 cycles; the other 10 cycles clear, arm and read the counter.
 Lock is declared at the end of the fourth window when all four were good and the count is
@@ -239,7 +239,7 @@ The tolerance is t = (N/2 + 1) / 4, rounded down, so it stays near a third of Tr
 good to one pulse (the gate's ends), so a 0.2 % slip always fails: at N = 12 it reads at least
 2 against t = 1, and at N = 16 at least 3 against 2. A check that fails starts another over the
 next four windows while the FB rule holds, and a window that is not good ends the check and the
-lead starts again. One count over all four windows is needed because the counter is read only
+leading pair starts again. One count over all four windows is needed because the counter is read only
 while it stands still: four gated counts would each lose up to one pulse at their gaps, and a
 slow slip can lose one at every gap.
 
@@ -278,16 +278,16 @@ adds the loop's acquisition and the six lock windows:
 | loop gain at VL or VH, 1 + 25 + 1 + 64 + 4 + 1 | 96 | 0.38 |
 | ICP search and back at VPRE | 25 | 0.10 |
 | acquisition (the loop's; the model measures it) | up to 375 | up to 1.50 |
-| lock flag: two lead windows and a four-window check, plus part of one | 384 to 448 | 1.54 to 1.79 |
+| lock flag: two leading windows and a four-window check, plus part of one | 384 to 448 | 1.54 to 1.79 |
 | total | up to 1297 | up to 5.19 |
 
 A band that passes at the far tap adds nothing, since that count is C_F. A half step adds two
 fast counts (192 cycles), and three when it moves the lock across VPRE; the step to the end adds
-one more. The acquisition and the lead windows overlap when the loop starts near its lock point,
+one more. The acquisition and the leading windows overlap when the loop starts near its lock point,
 as every case of the logic bench does: there the lock flag came 387 cycles after the release
 (861 cycles, 3.44 us, from the CTRL write), and the case dac_full_step, which takes both DAC
 steps and the count at the other tap, reached it after 1166 cycles (4.66 us). The total in the table adds the worst of each
-step and is not met by a loop that needs all of the acquisition's 375 cycles before its lead
+step and is not met by a loop that needs all of the acquisition's 375 cycles before its leading
 windows; a failed check adds four windows more. The model bench measures the cold start with
 the loop's own acquisition (row cold_start).
 
@@ -420,7 +420,7 @@ figures, the ramp's record of FB errors and STATUS words as .npy files, and the 
 On `model_ramp` (`closedloop.run` with the full 2 x 250000 cycles, build/logic/ramp_full) every
 cold start locked at 2.948 us from rst_n, and the ramp held lock with the DAC at 64 and FB within
 -0.46..-0.24 ps of REF; it took 87 CPU-s, 77 of them for the 500000 ramp cycles. That was the
-lock rule of four windows. With the two lead windows and the gated count the model bench's row
+lock rule of four windows. With the two leading windows and the gated count the model bench's row
 cold_start (`signoff sim signoff/pennant.toml model --corner C`, model on schematic block tables)
 gave 3.46 us at tt (build/lg/model_tt), 4.228 us at ss (build/lg/model_ss, where N = 12 and 16
 take the DAC's half step) and 3.716 us at ff (build/lg/model_ff), against 2.948, 3.716 and

@@ -8,7 +8,7 @@ cpu_settle_s (the settling run with its operating point and probe), cpu_ten_s (t
 transistor cycles with their snapshot) and cpu_total_s.
 
 
-## Budgets after issue 14
+## CPU budgets by bench
 Each bench's CPU a run as it printed it, in two clean-clone CI runs (`bash .ci/run` on a fresh
 clone with an empty HOME, 8 cores). The run of 2d2eb91 finished its spec check except the model
 bench at ff, which stopped on a failed operating point of the DAC's seeds at -40 C, and was then

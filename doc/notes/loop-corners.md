@@ -98,8 +98,8 @@ The swap study (loop_swap0..4, make loop-swaps) runs the whole-loop path with it
 and its lock point now also comes from the tables, so every one of those benches lists every
 cell. It has not been run since.
 
-## The two-run form before issue 14
-Until issue 14 the bench measured its own blocks (the band search, f(VCTRL) at three levels and
+## The two-run form before the bench took the model's tables
+Until then the bench measured its own blocks (the band search, f(VCTRL) at three levels and
 the pump's I(V) on transistors), chose the form from a table of earlier CI runs' CPU, swapped
 the DAC, the comparators, the buffer and its corrector for stand-ins in the settling run besides
 the oscillator and divider, and ran it 300 ns. The runs below were made that way.

@@ -191,7 +191,7 @@ loaded machine: the VCO tables 248..291, the closed loop 92..107 (77 of them the
 the divider's count 36..45, pump and DAC 16..21.
 
 ### CPU over the 300 s a run
-Issue 14 asks at most 300 CPU-s a run at every corner. The measured constants and the ramps
+The budget is at most 300 CPU-s a run at every corner. The measured constants and the ramps
 made it longer, and it is still over. CPU-s as the bench prints them (runs build/m14/tt2, ss2,
 ff2, two runs at a time on the shared machine):
 

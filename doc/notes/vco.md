@@ -589,7 +589,7 @@ the bench confirm it (Corners). func_vco and func_vcocell were not re-run with i
     (Misses, item 8). Fix: first settle 12 ns.
 15. Design: the first trim on a flat DAC (NBP 3:8, RCB 29k) left NB a quarter short at 25 C
     and the drift at +3 %. Fix: NBP 4:8 and RCB 23k.
-16. Bench: 202..388 CPU-s a run on junctions against a budget of 150 (issue 14). Cause: 12 ns
+16. Bench: 202..388 CPU-s a run on junctions against a budget of 150. Cause: 12 ns
     from power-up in two transients of the run at -40 C, 3.5 ns after each band change and
     2.5 ns after each of eight VCTRL steps, and chgtol 1e-16, which rejected a third of the
     points. Fix: the presets and the order above, the default chgtol with a step for each
