@@ -13,12 +13,18 @@ FREF = 250e6
 TREF = 1 / FREF
 HARMONICS = (1, 2, 3)
 
-# oscillator points: VPRE and a tenth of a volt either side (scaled with VDD), so that the
-# lock voltage of the band nearest VPRE lies between them
-SPAN = 0.1 / 0.7
-# Band plan: the vco bench's floors lie about 12 % under its runs, and each band is the
-# floor's ratio above the next. It names the first band to try; the measured frequency at VPRE
-# then picks a neighbour if that one lies nearer fout.
+# Oscillator levels about VPRE, in V at 0.7 V (scaled with VDD). A band step is about 0.2 V of
+# VCTRL, so fout between two bands locks about 0.1 V from VPRE in either (ss at 3.0 GHz: 0.23 V
+# in band 2, 0.43 V in band 3). The cubic through four levels gives Kvco at the lock voltage:
+# the quadratic through VPRE and 0.15 V either side read 6 % under the one through 0.1 V either
+# side at ss (runs g_ss_4.5e9 and b_ss45), since the curve bends the other way above 0.43 V.
+LEVELS = (-0.15, -0.05, 0.05, 0.15)
+FIRST_SETTLE = 6e-9  # from power-up, the filters preset: the start's 1 % swing dies in about 5 ns
+STEP_SETTLE = 1.5e-9  # after a VCTRL step through 1 kOhm and 0.3 pF: 5 time constants
+# Band plan: the vco bench's floors lie about 12 to 16 % under the runs here, and each band is
+# the floor's ratio above the next. It names the first band to try; the measured frequency at
+# VPRE then has a neighbour measured too if that one should lie nearer fout. Of the bands
+# measured, the one whose lock voltage lies nearest VPRE is kept.
 PLAN_SHARE = {"tt": 0.86, "ss": 0.88, "ff": 0.84}  # runs a4, a5, b_ss45, b_ff45 (doc/notes/spur.md)
 PLAN_SHARE_OTHERS = 0.86
 BAND_TRIES = 3
@@ -26,9 +32,13 @@ BAND_TRIES = 3
 # The spur needs Kvco to a few %, not f to 0.1 %: twice the vco bench's step moved Kvco by 1.6 %
 # and f by 0.35 % at tt, for half the CPU.
 VCO_STEP_SCALE = 2
+# The halves of a frequency window must agree within 1 %, where the vco bench asks 0.2 %: the
+# rate still wobbles by about 0.2 % 7 ns after power-up at ss, and 1 % of f moves the lock
+# voltage by about 10 mV and the spur by well under 1 dB.
+RATE_AGREE = 0.01
 
 # the loop run
-SETTLE_CYCLES = 36
+SETTLE_CYCLES = 20  # every run settled within 0.1 ps of its offset by cycle 20
 WINDOW_CYCLES = 8  # judged: whole reference periods, two halves of four
 TMAX_LOOP = 100e-12  # no 4 GHz waveform: the steps follow REF's and FB's edges
 FB_SHARPNESS = 100  # tanh(K sin): 10..90 % in 0.35/K of a period, 14 ps at 250 MHz
@@ -36,6 +46,7 @@ FB_R = 200  # the divider's output stage
 REF_R = 100
 REF_EDGE = 15e-12
 START = 1e-9  # REF's first edge: the references' and the replica loop's settling before it
+START_OFFSET = -12e-12  # FB less REF at the start, near where the runs settle
 # Step marks: breakpoints every MARK_STEP from MARK_EARLY before each REF edge to MARK_LATE after
 # it, where FB's edges fall. FB is a B-source with no breakpoints of its own, and a 100 ps step
 # that jumps across its edge moved single phase errors by up to 7 ps.
@@ -199,13 +210,15 @@ def pulse_current(t, current, pulses, reach=PULSE_REACH):
 
 
 def marks(stop, start=START, period=TREF):
-    """PWL points of the step marks up to stop: 0 V, and 1 mV at each mark inside a REF edge's span."""
+    """PWL points of the step marks up to stop: 0 V, and 1 mV at every other mark, in the span of
+    each REF edge, rising and falling (FB falls with REF, and a step across its falling edge
+    stopped a run at ff with 'timestep too small')."""
     points = [(0.0, 0.0)]
+    count = int(round((MARK_EARLY + MARK_LATE) / MARK_STEP))
     begin = start - MARK_EARLY
     while begin + MARK_EARLY + MARK_LATE < stop:
-        count = int(round((MARK_EARLY + MARK_LATE) / MARK_STEP))
         points += [(begin + k * MARK_STEP, 1e-3 * (k % 2)) for k in range(count + 1)]
-        begin += period
+        begin += period / 2
     return " ".join(f"{t:.6g} {v:g}" for t, v in points)
 
 
@@ -222,6 +235,19 @@ def check_marked(ref_edges, fb_edges, period=TREF, early=MARK_EARLY, late=MARK_L
                         f"marks from {-early * 1e12:g} to {late * 1e12:g} ps)")
 
 
+def rate(t, v, level, start, end, name=""):
+    """Frequency over [start, end], failing if its two halves differ by more than RATE_AGREE."""
+    inside = (t >= start) & (t <= end)
+    middle = (start + end) / 2
+    whole = measure.frequency(t[inside], v[inside], level, start, 3)
+    early = measure.frequency(t[inside & (t <= middle)], v[inside & (t <= middle)], level, start, 3)
+    late = measure.frequency(t[inside & (t >= middle)], v[inside & (t >= middle)], level, middle, 3)
+    if abs(late / early - 1) > RATE_AGREE:
+        raise SpurError(f"{name}: the oscillator has not settled in {start * 1e9:.1f}..{end * 1e9:.1f} ns "
+                        f"({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
+    return whole
+
+
 # ---- the oscillator ----------------------------------------------------------------------------
 def band_guess(fout, process, vpre):
     """The band whose VPRE frequency by the band plan lies nearest fout (band 0 highest)."""
@@ -230,14 +256,14 @@ def band_guess(fout, process, vpre):
 
 
 def lock_point(levels, freqs, fout):
-    """(lock voltage, Kvco there) from the quadratic through three (VCTRL, f) points; the lock
-    voltage must lie within the measured levels."""
+    """(lock voltage, Kvco there) from the polynomial through three or more (VCTRL, f) points;
+    the lock voltage must lie within the measured levels."""
     levels, freqs = np.asarray(levels, float), np.asarray(freqs, float)
-    if levels.size != 3 or freqs.size != 3 or not np.all(np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0):
-        raise SpurError(f"{freqs.size} frequencies that do not rise with VCTRL: no lock point")
-    curve = np.polyfit(levels, freqs, 2)
-    roots = [float(root.real) for root in np.roots(curve - [0, 0, fout]) if abs(root.imag) < 1e-12]
-    inside = [root for root in roots if levels[0] - 1e-9 <= root <= levels[-1] + 1e-9]
+    if levels.size < 3 or freqs.size != levels.size or not np.all(np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0):
+        raise SpurError(f"{freqs.size} frequencies at {levels.size} levels that do not rise with VCTRL: no lock point")
+    curve = np.polyfit(levels, freqs, levels.size - 1)
+    roots = [float(root.real) for root in np.roots(curve - np.eye(levels.size)[-1] * fout) if abs(root.imag) < 1e-9]
+    inside = sorted(root for root in roots if levels[0] - 1e-9 <= root <= levels[-1] + 1e-9)
     if not inside:
         raise SpurError(f"{fout / 1e9:g} GHz lies outside {freqs[0] / 1e9:.4f}..{freqs[-1] / 1e9:.4f} GHz of the band")
     vlock = inside[0]
@@ -252,40 +278,61 @@ class Bench(vcobench.Bench):
         self.process = os.environ.get("SIGNOFF_PROCESS", "")
         self.step *= VCO_STEP_SCALE
         self.vpre = TAPS["vpre"] * self.vdd
-        self.levels_v = [self.vpre - SPAN * self.vdd, self.vpre, self.vpre + SPAN * self.vdd]
+        self.levels_v = [self.vpre + offset * self.vdd / 0.7 for offset in LEVELS]
 
     def oscillator(self, fout):
-        """Band, frequencies at the three levels, lock voltage and Kvco at fout."""
+        """Band, frequencies at the levels, lock voltage and Kvco at fout."""
         band = band_guess(fout, self.process, self.vpre)
         ratio = vcobench.FLOOR_RATIO.get(self.process, vcobench.FLOOR_RATIO["ss"])
         tried = {}
-        for _ in range(BAND_TRIES):
-            points = [(band, DAC_MID, level) for level in self.levels_v]
-            length = vcobench.window(0.75 * fout)
-            tried[band] = self.frequencies(points, [length] * 3, f"vco_b{band}")
-            at_vpre = tried[band][1]
+        while len(tried) < BAND_TRIES:
+            tried[band] = self.sweep(band, fout)
+            at_vpre = float(np.polyval(np.polyfit(self.levels_v, tried[band], len(LEVELS) - 1), self.vpre))
             nearest = min((band - 1, band, band + 1), key=lambda code: abs(at_vpre * ratio ** (band - code) - fout))
             if nearest == band or nearest not in vcobench.BANDS or nearest in tried:
                 break
             band = nearest
-        else:
-            raise SpurError(f"no band settled as nearest {fout / 1e9:g} GHz at VPRE in {BAND_TRIES} runs ({sorted(tried)})")
-        vlock, kvco = lock_point(self.levels_v, tried[band], fout)
+        found = {}
+        for code, freqs in tried.items():
+            try:
+                found[code] = lock_point(self.levels_v, freqs, fout)
+            except SpurError:
+                continue
+        if not found:
+            raise SpurError(f"{fout / 1e9:g} GHz lies outside every band measured: " + ", ".join(
+                f"band {code} {freqs[0] / 1e9:.4f}..{freqs[-1] / 1e9:.4f} GHz" for code, freqs in sorted(tried.items())))
+        band = min(found, key=lambda code: abs(found[code][0] - self.vpre))
+        vlock, kvco = found[band]
         return {"band": band, "freqs": tried[band], "vlock": vlock, "kvco": kvco, "runs": len(tried)}
+
+    def sweep(self, band, fout):
+        """Frequency at each level in a band, from one transient."""
+        points = [(band, DAC_MID, level) for level in self.levels_v]
+        name = f"vco_b{band}"
+        labels = [f"{name} at {level:.3f} V" for level in self.levels_v]
+        return self.sized_run(lambda steps, stop, run: self.deck(points, steps, stop, run), name,
+                              [FIRST_SETTLE] + [STEP_SETTLE] * (len(points) - 1),
+                              [vcobench.window(0.8 * fout)] * len(points), labels,
+                              measure_window=rate).freqs
 
     # ---- the locked loop ---------------------------------------------------------------------
     def loop_deck(self, n, vlock, kvco, stop, name):
         """Detector, pump, bias, filter and comparators on transistors; the oscillator and divider
         as FB's phase, integrated from VCTRL (cycles of FB in V(dph)). REF's first edge and FB's
-        meet at START, VCTRL and C1 at the lock voltage."""
+        edge comes at START, FB's START_OFFSET from it. The run starts from an operating point
+        with VCTRL and C1 held at the lock voltage and the references at Blocks.reference_state.
+        (With uic every node without a linear capacitor started wrong, and the devices' charges
+        took 0.62 mV off VCTRL in the first step at ss.) The detector's and comparators' latches
+        are held at their idle state for it, since the detector's operating point can lie at the
+        middle of its reset loop."""
         pins = {"en": 1, "preset": 0, "psel0": 0, "psel1": 0, "pdrst": 0} | {f"icp{k}": ICP_CODE >> k & 1 for k in range(3)}
         state = {node: value for node, value in self.reference_state().items()
-                 if node.split(".")[0] in ("xbias", "xcp") and "." in node or node in ("nbias", "pbias", "icpref")}
+                 if node.startswith("xbias.") or node in ("nbias", "pbias", "icpref")}
         start = [f"v({node})={value:.9g}" for node, value in sorted(state.items())]
-        start += [f"v(vdd)={self.vdd}", f"v(vctrl)={vlock:.9g}", f"v(nc1)={vlock:.9g}", "v(dph)=0",
-                  "v(vc_hi)=0", f"v(xwc.hb)={self.vdd}", "v(vc_lo)=0", f"v(xwc.lb)={self.vdd}"]
-        start += [f"v({pin}{end})={self.vdd * level}" for pin, level in pins.items() for end in ("", "_s")]
-        phase = f"{FREF:.9g}*(time-{START:g})+V(dph)"
+        start += [f"v(vctrl)={vlock:.9g}", f"v(nc1)={vlock:.9g}", "v(dph)=0",
+                  "v(vc_hi)=0", f"v(xwc.hb)={self.vdd}", "v(vc_lo)=0", f"v(xwc.lb)={self.vdd}",
+                  f"v(xpfd.yu)={self.vdd}", "v(xpfd.u1)=0", f"v(xpfd.yd)={self.vdd}", "v(xpfd.d1)=0"]
+        phase = f"{FREF:.9g}*(time-{START + START_OFFSET:g})+V(dph)"
         saved = " ".join([f"v({net})" for net in PROBES[:5]] + [CURRENTS[key] for key in PROBES[5:]])
         return "\n".join([
             "Vdd vdd 0 {vdd}",
@@ -308,7 +355,7 @@ class Bench(vcobench.Bench):
             "Rmark mark 0 1k",
             blocks.routes({"vctrl", "nc1", "icpref", "nbias", "pbias", "up", "upb", "dn", "dnb", "ref", "fb", "pdrst"}),
             ic_lines(start), blocks.OPTIONS, ".control", f"save {saved}",
-            f"tran 1p {stop:.6g} 0 {TMAX_LOOP:g} uic", f"wrdata {name}.txt {saved}", f"echo {spice.DONE}", ".endc"])
+            f"tran 1p {stop:.6g} 0 {TMAX_LOOP:g}", f"wrdata {name}.txt {saved}", f"echo {spice.DONE}", ".endc"])
 
     def loop(self, n, vlock, kvco):
         name = "loop"
@@ -358,6 +405,7 @@ def main():
     print(f"n = {n}")
     print(f"band = {osc['band']}")
     print(f"band_runs = {osc['runs']}")
+    print(f"resized_runs = {bench.resized_runs}")
     for level, freq in zip(bench.levels_v, osc["freqs"]):
         print(f"f_ghz_at_{level * 1000:.0f}mv = {freq / 1e9:.5f}")
     print(f"vlock = {osc['vlock']:.5f}")

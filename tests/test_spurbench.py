@@ -224,6 +224,18 @@ def test_lock_point_known():
     assert kvco == pytest.approx(3e9 + 4e9 * dv, rel=1e-9)
 
 
+def test_lock_point_cubic():
+    levels = [0.2, 0.3, 0.4, 0.5]
+
+    def f(v):
+        return 4.0e9 + 3e9 * (v - 0.35) + 2e9 * (v - 0.35) ** 2 - 8e9 * (v - 0.35) ** 3
+
+    vlock, kvco = spurbench.lock_point(levels, [f(v) for v in levels], 4.2e9)
+    dv = vlock - 0.35
+    assert f(vlock) == pytest.approx(4.2e9, rel=1e-9)
+    assert kvco == pytest.approx(3e9 + 4e9 * dv - 24e9 * dv ** 2, rel=1e-6)
+
+
 def test_lock_point_outside_fails():
     with pytest.raises(SpurError, match="outside"):
         spurbench.lock_point([0.25, 0.35, 0.45], [3.7e9, 4.0e9, 4.3e9], 4.5e9)
@@ -249,9 +261,34 @@ def test_marks_cover_each_ref_edge():
     points = [float(word) for word in spurbench.marks(3 * TREF + START).split()]
     times = np.array(points[0::2])
     assert np.all(np.diff(times) > 0)
-    for k in range(3):
-        edge = START + k * TREF
+    for k in range(6):
+        edge = START + k * TREF / 2
         inside = times[(times >= edge - spurbench.MARK_EARLY - 1e-15) & (times <= edge + spurbench.MARK_LATE + 1e-15)]
         assert inside[0] == pytest.approx(edge - spurbench.MARK_EARLY)
         assert inside[-1] == pytest.approx(edge + spurbench.MARK_LATE)
         assert np.max(np.diff(inside)) <= spurbench.MARK_STEP * (1 + 1e-9)
+
+
+# ---- the oscillator's rate over a window
+def square(freq, stop, step=1e-12, change_at=None, factor=1.0):
+    t = np.arange(0, stop, step)
+    phase = freq * t if change_at is None else np.where(t < change_at, freq * t, freq * change_at + factor * freq * (t - change_at))
+    return t, 0.35 * (1 + np.tanh(20 * np.sin(2 * np.pi * phase)))
+
+
+def test_rate_known():
+    t, v = square(4e9, 5e-9)
+    assert spurbench.rate(t, v, 0.35, 1e-9, 4e-9) == pytest.approx(4e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("factor", [1.02, 0.98])
+def test_rate_unsettled_fails(factor):
+    t, v = square(4e9, 5e-9, change_at=2.5e-9, factor=factor)
+    with pytest.raises(SpurError, match="not settled"):
+        spurbench.rate(t, v, 0.35, 1e-9, 4e-9)
+
+
+def test_rate_short_window_is_a_measure_error():
+    t, v = square(4e9, 5e-9)
+    with pytest.raises(spurbench.measure.MeasureError):
+        spurbench.rate(t, v, 0.35, 1e-9, 1.5e-9)
