@@ -20,7 +20,7 @@ HARMONICS = (1, 2, 3)
 # side at ss (runs g_ss_4.5e9 and b_ss45), since the curve bends the other way above 0.43 V.
 LEVELS = (-0.15, -0.05, 0.05, 0.15)
 FIRST_SETTLE = 6e-9  # from power-up, the filters preset: the start's 1 % swing dies in about 5 ns
-STEP_SETTLE = 1.5e-9  # after a VCTRL step through 1 kOhm and 0.3 pF: 5 time constants
+STEP_SETTLE = 1.0e-9  # after a VCTRL step through 1 kOhm and 0.3 pF: 3 time constants
 # Band plan: the vco bench's floors lie about 12 to 16 % under the runs here, and each band is
 # the floor's ratio above the next. It names the first band to try; the measured frequency at
 # VPRE then has a neighbour measured too if that one should lie nearer fout. Of the bands
@@ -38,9 +38,9 @@ VCO_STEP_SCALE = 2
 RATE_AGREE = 0.01
 
 # the loop run
-SETTLE_CYCLES = 20  # every run settled within 0.1 ps of its offset by cycle 20
+SETTLE_CYCLES = 16  # every run settled within 0.3 ps of its offset by cycle 16
 WINDOW_CYCLES = 8  # judged: whole reference periods, two halves of four
-TMAX_LOOP = 100e-12  # no 4 GHz waveform: the steps follow REF's and FB's edges
+TMAX_LOOP = 200e-12  # no 4 GHz waveform: the steps follow REF's and FB's edges
 FB_SHARPNESS = 100  # tanh(K sin): 10..90 % in 0.35/K of a period, 14 ps at 250 MHz
 FB_R = 200  # the divider's output stage
 REF_R = 100
@@ -50,8 +50,8 @@ START_OFFSET = -12e-12  # FB less REF at the start, near where the runs settle
 # Step marks: breakpoints every MARK_STEP from MARK_EARLY before each REF edge to MARK_LATE after
 # it, where FB's edges fall. FB is a B-source with no breakpoints of its own, and a 100 ps step
 # that jumps across its edge moved single phase errors by up to 7 ps.
-MARK_EARLY = 50e-12
-MARK_LATE = 30e-12
+MARK_EARLY = 40e-12
+MARK_LATE = 20e-12
 MARK_STEP = 10e-12
 MARK_GUARD = 10e-12  # FB's crossing this far inside the marked span: its whole edge is marked
 
