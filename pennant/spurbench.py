@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 
 import numpy as np
 
@@ -30,7 +31,7 @@ PLAN_SHARE_OTHERS = 0.86
 BAND_TRIES = 3
 
 # The spur needs Kvco to a few %, not f to 0.1 %: twice the vco bench's step moved Kvco by 1.6 %
-# and f by 0.35 % at tt, for half the CPU.
+# and f by 0.35 % at tt, for half the CPU (runs a2 and a5).
 VCO_STEP_SCALE = 2
 # The halves of a frequency window must agree within 1 %, where the vco bench asks 0.2 %: the
 # rate still wobbles by about 0.2 % 7 ns after power-up at ss, and 1 % of f moves the lock
@@ -45,7 +46,7 @@ FB_SHARPNESS = 100  # tanh(K sin): 10..90 % in 0.35/K of a period, 14 ps at 250 
 FB_R = 200  # the divider's output stage
 REF_R = 100
 REF_EDGE = 15e-12
-START = 1e-9  # REF's first edge: the references' and the replica loop's settling before it
+START = 1e-9  # REF's first edge
 START_OFFSET = -12e-12  # FB less REF at the start, near where the runs settle
 # Step marks: breakpoints every MARK_STEP from MARK_EARLY before each REF edge to MARK_LATE after
 # it, where FB's edges fall. FB is a B-source with no breakpoints of its own, and a 100 ps step
@@ -318,8 +319,8 @@ class Bench(vcobench.Bench):
     # ---- the locked loop ---------------------------------------------------------------------
     def loop_deck(self, n, vlock, kvco, stop, name):
         """Detector, pump, bias, filter and comparators on transistors; the oscillator and divider
-        as FB's phase, integrated from VCTRL (cycles of FB in V(dph)). REF's first edge and FB's
-        edge comes at START, FB's START_OFFSET from it. The run starts from an operating point
+        as FB's phase, integrated from VCTRL (cycles of FB in V(dph)). REF's first edge comes at
+        START and FB's START_OFFSET from it. The run starts from an operating point
         with VCTRL and C1 held at the lock voltage and the references at Blocks.reference_state.
         (With uic every node without a linear capacitor started wrong, and the devices' charges
         took 0.62 mV off VCTRL in the first step at ss.) The detector's and comparators' latches
@@ -428,7 +429,9 @@ def main():
     print(f"dn_on_ps = {qdn / idn_dc * 1e12:.2f}")
     print(f"cpu_vco_s = {cpu_vco:.1f}")
     print(f"cpu_loop_s = {cpu_loop:.1f}")
-    print(f"cpu_s = {bench.cpu():.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_python_s = {own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {bench.cpu() + own.ru_utime + own.ru_stime:.1f}")
     check_settled(halves)
     for k, amplitude in zip(HARMONICS, amplitudes):
         print(f"ref_spur_dbc = {sideband_dbc(amplitude, osc['kvco'], k):.3f}")
