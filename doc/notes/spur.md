@@ -92,9 +92,11 @@ through each switch from 60 ps before to 60 ps after the pulse as a width at the
 
 ## Figures
 
-Runs r_C_F, each `signoff sim signoff/pennant.toml spur --corner C --at fout=F --out
-build/h/spur/r_C_F` on commit dc6dd36 (schematic, two runs side by side). Every row point is
-met, the worst at ff and 4.5 GHz, about 43 dB inside the limit of -33 dBc.
+Runs s_C_F, each `signoff sim signoff/pennant.toml spur --corner C --at fout=F --out
+build/h/spur/s_C_F` on commit f0a6481 (schematic, two runs side by side). Runs r_C_F on
+dc6dd36, which left the bench's own Python CPU out of cpu_s, printed the same figures to the
+last digit. Every row point is met, the worst at ff and 4.5 GHz, about 43 dB inside the limit
+of -33 dBc.
 
 | corner | fout | band (runs) | lock voltage | Kvco | static offset | ripple p-p | tone k = 1, 2, 3 | sideband k = 1, 2, 3 |
 |---|---|---|---|---|---|---|---|---|
@@ -134,16 +136,17 @@ settling cycles in place of 16 it reads -75.631 dBc (run x_settle48_ff_4.5e9).
 
 ## CPU
 
-Each run's cpu_s is every simulator run it started, one thread each, with two runs side by
-side on a machine that the other benches' runs shared:
+Each run's cpu_s is every simulator run it started (one thread each) and the bench's own
+Python, with two runs side by side on a machine that the other benches' runs shared (runs
+s_C_F):
 
-| corner | 3.0 GHz: oscillator + loop = total | 4.5 GHz: oscillator + loop = total |
+| corner | 3.0 GHz: oscillator + loop + Python = total | 4.5 GHz: oscillator + loop + Python = total |
 |---|---|---|
-| tt | 22.0 + 15.1 = 37.0 s | 18.7 + 19.5 = 38.1 s |
-| ss | 34.0 + 13.5 = 47.5 s (two bands) | 13.5 + 12.6 = 26.1 s |
-| ff | 28.2 + 15.4 = 43.6 s | 24.0 + 15.8 = 39.8 s |
+| tt | 20.2 + 14.9 + 1.5 = 36.6 s | 17.4 + 18.4 + 1.5 = 37.3 s |
+| ss | 33.7 + 13.0 + 1.7 = 48.4 s (two bands) | 18.0 + 15.1 + 2.4 = 35.6 s |
+| ff | 26.8 + 16.5 + 1.6 = 44.9 s | 23.1 + 16.9 + 1.6 = 41.6 s |
 
-The six add 232 CPU-s, all under 60 s a run. The loop's part holds the pump's I(V), the
+The six add 244 CPU-s, all under 60 s a run. The loop's part holds the pump's I(V), the
 references' operating point and the loop run (24 reference cycles, 3300 to 3600 points, about
 4 ms a point). The oscillator run is one transient of the whole VCO, 15.7 ns at 4.5 GHz and
 19 ns at 3.0 GHz. With 36 settling cycles at a 100 ps step and oscillator settles of 7 and
