@@ -129,7 +129,7 @@ its DC current over more than the pulse's width, so the pump is fully on inside 
 pulse at every corner. The peaks above DC come in the first picoseconds of the pulse, as the
 switch turns on. At ss UP and DN differ by 8 to 10 % at these lock voltages (0.38 and 0.43 V).
 
-Two scratch runs at the worst point (ff, 4.5 GHz, the same commit with one constant changed, not
+Two scratch runs at the worst point (ff, 4.5 GHz, commit dc6dd36 with one constant changed, not
 kept as benches) show what the run's length and step do to the figure: with a 20 ps largest
 step the fundamental reads -75.685 dBc against -75.686 (run x_tmax20_ff_4.5e9), and with 48
 settling cycles in place of 16 it reads -75.631 dBc (run x_settle48_ff_4.5e9).
