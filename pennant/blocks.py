@@ -377,11 +377,14 @@ echo {spice.DONE}
         return f".ic v({prefix}.a1p)=0.52 v({prefix}.a1n)=0.48 v({prefix}.b2p)=0.48 v({prefix}.b2n)=0.52"
 
     def dcc_ic(self, prefix):
-        """The duty-cycle corrector's integrator near its settled state at 4 GHz and 50 % input
-        duty (tt, doc/notes/obuf.md): from cold it takes about 145 ns, half the loop run."""
+        """The duty-cycle corrector's integrator near its settled state at tt and 50 % input duty
+        (3.0..4.5 GHz, doc/notes/obuf.md). The duty benches hold it in their operating point:
+        with the integrator free, the operating point of its loop through obuf failed at ff."""
         if "dcc" in self.behav:
             return ""
-        return f".ic v({prefix}trim)=0.247 v({prefix}xdcc.o1)=0.341 v({prefix}xdcc.sp)=0.42"
+        # CZ too: with uic a node left out starts at zero, and CC would start charged 0.5 V wrong
+        return (f".ic v({prefix}trim)=0.246 v({prefix}xdcc.o1)=0.507 v({prefix}xdcc.cz)=0.507 "
+                f"v({prefix}xdcc.sp)={self.vdd / 2:.4g}")
 
     # ---- the oscillator with its real loads ------------------------------------------------
     def vco_deck(self, band, dac, levels, steps, stop, name, temp=None, probes=("ck",), whole_divider=True):

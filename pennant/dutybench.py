@@ -13,12 +13,14 @@ TAP_SWING = 0.3
 TAP_R = "2k"
 EDGE = 0.2  # of a period, 0 to 100 %: a ring tap is nearly a sine
 
-# Every run starts from the operating point, where vco_out's self-biased inverters hold CK near
-# mid-supply and the corrector's integrator sits between its rails, as in the whole PLL before
-# the rings start. The settling time is counted from there.
-# The judged window starts 10 ns after the corrector's ringing has died to 0.02 % at every point
-# of the corner (by about 103 ns at ss, 83 ns at tt, 59 ns at ff, doc/notes/obuf.md).
-STOP = {"ss": 145e-9, "tt": 125e-9, "ff": 100e-9}
+# Every run starts from the operating point with the corrector's integrator held near its
+# settled state at tt (Blocks.dcc_ic), as the loop and vco benches start it. With the integrator
+# free, the operating point of the high-gain loop through obuf failed at ff. The settling time
+# is counted from there.
+# The judged window starts 10 ns after the 10 ns means of the duty have come within 0.02 % of
+# their final figure at every point of the corner (by about 40 ns at ss, 22 ns at tt, 12 ns at
+# ff, doc/notes/obuf.md).
+STOP = {"ss": 80e-9, "tt": 65e-9, "ff": 55e-9}
 STEP = 4e-12  # 55 steps a cycle at 4.5 GHz; reads up to 0.025 % low against 1 ps
 WINDOW = 30e-9  # the judged duty: the mean over the run's last 30 ns
 TOLERANCE = 0.5  # % of duty: settled once every later cycle lies this close to the final figure
@@ -127,8 +129,9 @@ def source(name, fout, dutyin, inverted=False):
             f"Cw_{name} {name} 0 {{(0.15f+0.8f)*wire_scale}}")
 
 
-def deck(fout, dutyin, stop, name, step=STEP):
-    saved = " ".join(f"v({net})" for net in PROBES)
+def deck(fout, dutyin, stop, name, step=STEP, probes=PROBES, start=""):
+    """The output path from the two taps; start: .ic lines for the operating point."""
+    saved = " ".join(f"v({net})" for net in probes)
     return f"""Vdd vdd 0 {{vdd}}
 {source("inp", fout, dutyin)}
 {source("inn", fout, dutyin, inverted=True)}
@@ -139,6 +142,7 @@ Xout inp inn ck ckb vdd 0 vco_out
 Cpin clk_out 0 {PIN_LOAD}
 Cw_out clk_out 0 {{(0.15f+4f)*wire_scale}}
 {routes({"ck", "ckb", "trim"})}
+{start}
 {OPTIONS}
 .control
 save {saved}
@@ -162,7 +166,7 @@ def main():
     process = os.environ.get("SIGNOFF_PROCESS", "")
     stop = STOP.get(process, max(STOP.values()))
     name = "duty"
-    bench.run(deck(fout, dutyin, stop, name), name, 30)
+    bench.run(deck(fout, dutyin, stop, name, start=bench.dcc_ic("")), name, 30)
     waves = measure.read_columns(bench.folder / f"{name}.txt", list(PROBES))
     t = waves["clk_out"][0]
     half = bench.vdd / 2

@@ -1,5 +1,5 @@
 * func_obuf: obuf + dcc closed duty loop driving the 50 fF sampling pin
-.param fin=4e9 dutyin=0.5 tsim=400n ncyc=20 trim0=0.3 o1_0={0.5*vdd}
+.param fin=4e9 dutyin=0.5 tsim=400n ncyc=20 trim0=0.3 o1_0={0.72*vdd}
 .param tck={1/fin} tedge=20p
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -18,7 +18,7 @@ Vpd pd 0 {dutyin}
 Vpv pv 0 {vdd}
 Vpt pt 0 {tsim}
 Vpn pn 0 {ncyc}
-.ic v(TRIM)={trim0} v(xdcc.o1)={o1_0} v(xdcc.sp)={0.6*vdd}
+.ic v(TRIM)={trim0} v(xdcc.o1)={o1_0} v(xdcc.sp)={0.5*vdd}
 .options method=trap
 .tran 1p {tsim} 0 1p
 .control

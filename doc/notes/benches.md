@@ -82,14 +82,14 @@ other ftone: func_ok = 0.
 
 CK comes from a trapezoid source with 20 ps edges behind 1 kOhm (the vco_out stage's output
 resistance order); its duty at VDD/2 is dutyin. The loop starts from a fixed mid state, the same for
-every case (.ic below: TRIM = trim0 = 0.3 V, the first stage's output o1_0 at VDD/2, the sense node
+every case (.ic below: TRIM = trim0 = 0.3 V, the first stage's output o1_0 at 0.72*VDD, the sense node
 at its 50 % value), not from the case's answer (TRIM settles between about 0.17 and 0.35 V over the
 cases), so settle_ns is a real settle from a common start. Figures: duty_pct of CLK_OUT (rising to
 falling crossing of VDD/2, mean of the last ncyc cycles), duty_ck_pct of CK by the same code (known
 answer 100*dutyin), settle_ns (last 5 ns window whose one-cycle duty is off the final figure by more
 than 0.5 %), power_uw (VDD supply over the last ncyc cycles), trim_v (TRIM's mean there: the settled
 start). Defaults: 4.0 GHz, 50 %; the four duty cases are --at fin=3e9 (or 4.5e9) --at dutyin=0.4 (or
-0.6). trim0 and o1_0 set the start; --at trim0=0.247 --at o1_0=0.341 is the settled state at tt, 4.0
+0.6). trim0 and o1_0 set the start; --at trim0=0.247 --at o1_0=0.507 is near the settled state at tt, 4.0
 GHz.
 
 ## func_wcomp (benches/func/wcomp.sp)
