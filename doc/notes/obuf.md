@@ -28,16 +28,26 @@ follow, so CLK_OUT is in phase with CK.
 - The ramp capacitance is the gates of an NMOS/PMOS pair (l=100n, nfin=12 each), not an ideal C:
   on this kit's corners a gate's capacitance falls at ss (about 0.8x) and rises at ff (about
   1.3x) while R follows rscale (1.2x, 0.8x), so RP*C holds within a few percent over corners.
-**dcc** (`ip/dcc.sp`, 9 transistors).
-- Sense: SP = 0.8*avg(CLK_OUT) + 0.2*VDD (100k:400k, 25 fF, 2 ns). Replica: REF = 0.6*VDD
-  (200k:300k), the value of SP at 50 % duty; both ratios follow rscale alike.
-- Integrator: source-degenerated NMOS pair (RD = 60k, l=100n), PMOS mirror, PMOS
-  common-source second stage at twice the mirror's current with twice its fins (its balance
-  point is the mirror's), Miller capacitor CC = 500 fF from TRIM to the first stage's output.
-  Bias: about 7 uA from RB = 60k into an nmos_lvt diode (a design estimate, not measured alone).
+**dcc** (`ip/dcc.sp`, 8 transistors, all lvt at l=100n).
+- Sense: SP = avg(CLK_OUT) through RS = 100k into CF = 25 fF (2.5 ns). SP loads only a gate, so
+  the pin carries no DC current. Replica: REF = VDD/2 from two 200k resistors with the same
+  25 fF, the value of SP at 50 % duty. Both follow rscale and cscale alike.
+- Integrator: an NMOS pair of 64 fins on one tail, a PMOS mirror of 64 fins, and a PMOS
+  common-source second stage of 256 fins at four times the mirror's current (equal current
+  density, so its balance point is the mirror's). CC = 400 fF in series with RZ = 7.5k closes
+  it from TRIM to the first stage's output.
+- Bias: about 4 uA from RB = 110k into an 8-fin diode. The tail copies it (2 uA a side, weak
+  inversion), and the second stage takes 8 uA (design estimates from the kit's curves, not
+  measured alone).
 - Loop sign: duty high -> SP above REF -> TRIM falls -> obuf's rising edge later -> duty down.
 
 ## Figures (schematic, bench func_obuf)
+The table below is of the corrector before its rework for mismatch (below). On the current
+corrector, `signoff sim signoff/pennant.toml func_obuf --corner tt -j 1` (4.0 GHz, 50 %, run
+build/h/duty/fobuf, with CC = 750 fF, the value before the last step of the rework) reads duty
+50.00 %, settle_ns = 20, power 153.9 uW, trim_v 0.247 V, func_ok = 1. The other points were not
+rerun.
+
 Each line is one run of
 `signoff sim signoff/pennant.toml func_obuf --corner C -j 1 --at fin=F --at dutyin=D`
 (400 ns transient at 1 ps; duty is the mean of the last 20 cycles, rising to falling crossing of
@@ -90,15 +100,14 @@ netlists of the runs are the current ones (compared line by line, comments aside
 (`...` is `signoff sim signoff/pennant.toml func_obuf -j 1`.)
 
 ## Settled start for the loop run
-At tt, 4.0 GHz, CK duty 50 % the settled state is V(TRIM) = 0.247 V, V(xdcc.O1) = 0.341 V,
-V(xdcc.SP) = 0.42 V (0.6*VDD; measured 0.4193 V in the cold run above; REF is a divider and
-needs no .ic). With
-`signoff sim signoff/pennant.toml func_obuf --corner tt -j 1 --at trim0=0.247 --at o1_0=0.341`
-(defaults fin = 4e9, dutyin = 0.5) the bench reads duty 49.92 %, settle_ns = 15 (the first
-windows after t = 0), func_ok = 1. So the loop run should set
-`.ic v(TRIM)=0.247 v(xdcc.o1)=0.341 v(xdcc.sp)=0.42` (with the loop's own instance names);
-for another frequency, corner or CK duty, take trim_v from func_obuf at that case (0.15..0.33 V
-over the table above).
+At tt, 50 % taps, the duty bench's deck settles to V(TRIM) = 0.248 V, V(xdcc.o1) = 0.507 V and
+V(xdcc.sp) = 0.350 V at both 3.0 and 4.5 GHz (scratch runs of the bench's deck with the nodes
+probed, schematic, not committed). REF is a divider and needs no .ic. Blocks.dcc_ic gives the
+loop, vco and model benches this start (TRIM 0.246 V, O1 and CZ 0.507 V, SP at VDD/2), and the
+duty and duty_mc benches hold it in their operating point. CZ must be given with O1: those
+benches start with uic, where a node left out starts at zero, and CC would start charged 0.5 V
+from its settled voltage. The obuf functional deck starts from
+TRIM = trim0, O1 = o1_0 (0.72*VDD) and SP at VDD/2.
 
 ## Design failures met (cause and fix)
 1. Fixed edge from a weak PMOS (nfin=1, l=40n) into an ideal 3 fF: the spare range of the
@@ -126,6 +135,37 @@ over the table above).
 6. `--at fin=4e9,dutyin=0.5` (one option) is read by signoff as a sweep of fin over the values
    4e9 and "dutyin=0.5"; the second run failed. Fix: one --at per parameter
    (`--at fin=3e9 --at dutyin=0.4`).
+7. The corrector's own offset decided row duty_mismatch (design review R13 and R25). The
+   review found that one sigma of delvtrand on each device in turn at tt moved the duty 2.5 %
+   for Np1, 2.4 % for Np2, 1.7 % for Nt2, 1.5 % for Nt1 and 1.3 % for N1 and N2, 4.5 % sigma
+   in all, with 109 of 200 seeded draws outside 47.5..52.5 %. Cause: the split 2-fin tails put
+   their current difference across the 60k degeneration, the mirror's error was referred to the
+   input through the degenerated gm, the 4-fin devices carried 7 mV each, and the 0.8 sense
+   attenuation left only 5.6 mV at SP for 1 % of duty. Fix: one tail, pair and mirror of 64 fins
+   in weak inversion, and SP at full scale (7 mV for 1 %). The corrector alone now moves the
+   duty by 0.49 % sigma (Offset under mismatch, below).
+8. Limit cycle in the first cut of that rework (1 uA a side, second stage at 2 uA with 128
+   fins, bare CC = 500 fF): at tt, 4.5 GHz, 60 % TRIM swung 0.17..0.31 V with a 50 ns period
+   (run build/h/duty/v1_tt), and the operating point failed at ff. Cause: the weak second stage
+   (gm about 60 uS) put the right-half-plane zero gm/CC near 19 MHz, inside the loop's
+   crossing. Fix: RZ in series with CC, above 1/gm of Np3 at every corner.
+9. Slow tail with RZ = 30k: the duty reached 0.5 % within 10 ns but crept the last 0.5 % with
+   a 13 ns time constant at tt, 3.0 GHz, and doubling the first stage's current did not change
+   it (CZ followed O1 at that rate). Cause: above its zero the integrator acts as a proportional
+   stage, which takes most of a step at once, and the rest settles with (RZ - 1/gm)*CC plus the
+   integral time, and with RZ = 30k the first part alone was 6.5..11 ns. Fix: the second stage
+   at 8 uA (1/gm about 4k) and RZ = 7.5k, which leave about 1.3 ns at tt (estimate).
+10. The duty bench's operating point failed at ff ('timestep too small' after gmin and source
+    stepping) with the corrector's integrator free, at two of three design steps. Cause: the DC
+    loop through obuf's inverter chain and the two-stage integrator has a very high gain.
+    Fix: the duty bench holds the integrator at Blocks.dcc_ic in the operating point, as the
+    loop and vco benches already start them, and duty_mc does the same.
+11. With CC = 750 fF, seed 1 of duty_mc at 3.0 GHz had not settled in 40 ns (the halves of
+    its window read 50.03 and 50.14 %, run build/h/duty/mc1). Cause: the integral time at tt,
+    3.0 GHz was about 5 ns (from the 7 ns tail, estimate), and vco_out's start moves SP by 20..38 mV in the first 2.5 ns.
+    Fix: CC = 400 fF, which halves the integral time. The ff points, where the trim curve is
+    steepest, overshoot once (51.2 % at 5 ns from 40 % taps, 4.5 GHz) and are within 0.02 % by
+    12 ns.
 
 ## Duty bench (row duty)
 
@@ -140,14 +180,14 @@ the divider's first cell held at /2 with the second cell's clock pins on its out
 bench's loads, doc/notes/vco.md), obuf's input and its 15 um route. CKB has its 5 um route,
 TRIM its 5 um route, and CLK_OUT the 50 fF pin and a 20 um route (as in func_obuf).
 
-The run starts from the operating point, where vco_out's self-biased inverters hold CK near
-mid-supply and the integrator sits between its rails, as in the whole PLL before the rings
-start. The transient lasts 145 ns at ss, 125 ns at tt and 100 ns at ff with a 4 ps largest step
-(see Run length and step below). The judged duty_pct is the mean duty of the pin over the last
-30 ns (rising to falling crossing of VDD/2, whole cycles only). It is only printed when the
-corrector has settled: settle_ns (the end of the last cycle more than 0.5 % from that figure)
-must fall before the last 30 ns, and the two halves of that window must agree within 0.1 %.
-Otherwise the bench fails. The source's own duty (duty_in_pct, measured on the source nodes by
+The run starts from the operating point with the corrector's integrator held near its settled
+state at tt (TRIM, O1, CZ and SP by .ic, Blocks.dcc_ic), where vco_out's self-biased inverters
+hold CK near mid-supply. The transient lasts 80 ns at ss, 65 ns at tt and 55 ns at ff with a
+4 ps largest step (see Run length and step below). The judged duty_pct is the mean duty of the
+pin over the last 30 ns (rising to falling crossing of VDD/2, whole cycles only). It is only
+printed when the corrector has settled: settle_ns (the end of the last cycle more than 0.5 %
+from that figure) must fall before the last 30 ns, and the two halves of that window must agree
+within 0.1 %. Otherwise the bench fails. The source's own duty (duty_in_pct, measured on the source nodes by
 the same code) must read dutyin within 0.2 % and its rate fout within 0.1 %, or the bench
 fails. duty_tap_pct is the duty at vco_out's input pins behind the source impedance, and
 duty_ck_pct is CK's duty, which is the duty before correction that obuf receives.
@@ -163,34 +203,39 @@ period and decay, either sign), which settles at about 23 ns in a 200 ns run and
 is cut at 100 ns, where the window's halves differ by about 0.12 %.
 
 ### Figures (schematic, bench duty)
-Run `signoff sim signoff/pennant.toml duty --corner ss,tt,ff -j 2 --out build/duty14/final`,
-two runs side by side on 8 cores that other workers' simulations kept loaded (load average
-8..10). The column before is run build/duty14/base, the same command with `-j 1` on the bench
-as it was before the run length and step below were changed (200 ns, 250 ns at ss, 2 ps), on
-the current cells. Its CPU figures were taken on a machine that was idle at its start and
-loaded by its end.
+Run `signoff sim signoff/pennant.toml duty --corner tt,ss,ff -j 1 --out build/h/duty/final`, on
+the reworked corrector and the run lengths above, while other simulations shared the machine
+(load average about 3 on 8 cores). The columns marked before are run build/duty14/final, the corrector before
+its rework with runs of 145, 125 and 100 ns from the free operating point.
 
-| corner | fout | dutyin | duty_pct | before | change | duty_ck_pct | settle_ns | trim_v | cpu_s | before |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.0 GHz | 0.4 | 49.893 | 49.887 | +0.006 | 46.820 | 6.1 | 0.2603 | 36.1 | 98.9 |
-| tt | 4.5 GHz | 0.4 | 49.909 | 49.901 | +0.008 | 47.049 | 38.6 | 0.2556 | 40.1 | 97.2 |
-| tt | 3.0 GHz | 0.6 | 49.882 | 49.894 | -0.012 | 53.573 | 16.2 | 0.2317 | 37.5 | 96.3 |
-| tt | 4.5 GHz | 0.6 | 49.882 | 49.903 | -0.021 | 53.078 | 42.6 | 0.2359 | 42.5 | 98.4 |
-| ss | 3.0 GHz | 0.4 | 49.870 | 49.876 | -0.006 | 46.344 | 21.2 | 0.2281 | 38.9 | 114.6 |
-| ss | 4.5 GHz | 0.4 | 49.959 | 49.963 | -0.004 | 46.749 | 44.2 | 0.2236 | 41.8 | 121.9 |
-| ss | 3.0 GHz | 0.6 | 49.910 | 49.911 | -0.001 | 53.244 | 34.9 | 0.1936 | 40.0 | 117.8 |
-| ss | 4.5 GHz | 0.6 | 49.972 | 49.981 | -0.009 | 52.270 | 50.6 | 0.2014 | 42.0 | 117.8 |
-| ff | 3.0 GHz | 0.4 | 49.898 | 49.911 | -0.013 | 47.185 | 10.5 | 0.2791 | 33.0 | 110.4 |
-| ff | 4.5 GHz | 0.4 | 49.872 | 49.889 | -0.017 | 47.221 | 24.8 | 0.2743 | 37.3 | 113.9 |
-| ff | 3.0 GHz | 0.6 | 49.902 | 49.912 | -0.010 | 53.765 | 16.5 | 0.2545 | 32.1 | 107.8 |
-| ff | 4.5 GHz | 0.6 | 49.883 | 49.895 | -0.012 | 53.603 | 32.6 | 0.2567 | 37.4 | 105.2 |
+| corner | fout | dutyin | duty_pct | before | duty_ck_pct | settle_ns | trim_v | cpu_s | before |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 GHz | 0.4 | 50.006 | 49.893 | 46.829 | 10.2 | 0.2639 | 20.9 | 36.1 |
+| tt | 4.5 GHz | 0.4 | 50.022 | 49.909 | 47.045 | 12.1 | 0.2583 | 20.3 | 40.1 |
+| tt | 3.0 GHz | 0.6 | 49.981 | 49.882 | 53.578 | 11.9 | 0.2341 | 19.8 | 37.5 |
+| tt | 4.5 GHz | 0.6 | 50.029 | 49.882 | 53.076 | 14.4 | 0.2386 | 24.4 | 42.5 |
+| ss | 3.0 GHz | 0.4 | 50.163 | 49.870 | 46.353 | 20.2 | 0.2333 | 22.3 | 38.9 |
+| ss | 4.5 GHz | 0.4 | 50.265 | 49.959 | 46.744 | 23.9 | 0.2271 | 26.1 | 41.8 |
+| ss | 3.0 GHz | 0.6 | 50.167 | 49.910 | 53.246 | 20.6 | 0.1976 | 23.5 | 40.0 |
+| ss | 4.5 GHz | 0.6 | 50.250 | 49.972 | 52.267 | 27.3 | 0.2051 | 32.6 | 42.0 |
+| ff | 3.0 GHz | 0.4 | 49.902 | 49.898 | 47.190 | 5.5 | 0.2819 | 22.3 | 33.0 |
+| ff | 4.5 GHz | 0.4 | 49.910 | 49.872 | 47.197 | 7.2 | 0.2754 | 23.3 | 37.3 |
+| ff | 3.0 GHz | 0.6 | 49.907 | 49.902 | 53.765 | 8.8 | 0.2561 | 17.9 | 32.1 |
+| ff | 4.5 GHz | 0.6 | 49.903 | 49.883 | 53.608 | 8.6 | 0.2579 | 21.6 | 37.4 |
 
-Every point meets the row (49.870..49.972 % against 47.5..52.5 %). The systematic error is
--0.13 % at worst, inside the 1 % budget. The 12 runs take 459 CPU-s (7.6 CPU-minutes) against
-1300 s before, at most 42.5 s a run against the 60 s budget. duty_in_pct read 40.000 and 60.000
-in every run. The figures moved by -0.021..+0.008 %, nearly all of it the longer step (below).
+Every point meets the row (49.902..50.265 % against 47.5..52.5 %). The systematic error is
++0.27 % at worst (ss, 4.5 GHz), inside the 1 % budget. It is positive at ss and slightly
+negative at ff, where the corrector before the rework read -0.13 % at worst. The 12 runs take
+275 CPU-s (4.6 CPU-minutes) against 459 s before, at most 32.6 s a run against the 60 s budget.
 
 ### Run length and step
+On the current corrector the 10 ns means of the pin's duty come within 0.02 % of the final
+figure by 36..40 ns at ss, 18..22 ns at tt and 8..12 ns at ff (run build/h/duty/v5_all, the
+same deck with the earlier run lengths of 145, 125 and 100 ns, schematic). Each corner's run is
+the worst of these, 10 ns of margin and the 30 ns window: 80, 65 and 55 ns. The window, the
+0.5 % settling tolerance and the 0.1 % drift between the window's halves are unchanged. The
+rest of this section is the study of the corrector before its rework, which set the step.
+
 Profile of run build/duty14/base: 89 % of the accepted steps at ss 3.0 GHz (84 % at 4.5 GHz)
 were the 2 ps largest step, so the CPU follows the run's length over the step almost exactly,
 and the source's breakpoints and the output's edges add only 7 to 10 % more points. The fixed
@@ -235,16 +280,72 @@ gate settles where the output's mean equals it, and a slow tap edge then crosses
 off its middle. The corrector therefore trims only about 3 to 4 % here. func_obuf still shows
 that obuf and dcc alone correct CK at 40 and 60 % (table above).
 
+## Offset under mismatch (row duty_mismatch)
+The kit has no mismatch models, so the duty_mc bench (`python -m pennant.dutymc`, bench
+`duty_mc`) draws its own. It copies the cells' netlist into each seed's run folder with a
+delvtrand on every transistor of vco_out, obuf and dcc (31 devices), drawn from numpy's
+default_rng(seed) with sigma 10 mV x sqrt(2/nfin), and nothing else of the deck drawn. Seeds 1
+to 20 run at each fout of the row (tt only), each one transient of the duty bench's deck with
+50 % taps. We use 50 % because the corrector's own offset is the question here, and the 40 and
+60 % taps are row duty's.
+
+A seed starts with the corrector held near its settled state (Blocks.dcc_ic) in the operating
+point, so only the seed's offset and vco_out's start are left to settle. vco_out's inputs are
+AC-coupled, and CK runs near 58 % for the first 2.5 ns, which pushes SP 20..38 mV off. The
+nominal duty is back within 0.05 % by 25 ns at 3.0 GHz and 20 ns at 4.5 GHz, so the runs last
+40 and 35 ns and judge the last 15 ns with the duty bench's code and its settling and drift
+checks. The largest step is 6 ps at 3.0 GHz and 5 ps at 4.5 GHz (55 and 44 steps a cycle).
+Each seed prints duty_pct, settle_ns and offset_mv, which is the time-weighted mean of SP minus
+REF over the judged window, the corrector's input offset once it has settled. signoff judges
+every seed's duty_pct.
+
+Run `signoff sim signoff/pennant.toml duty_mc --corner tt -j 2 --out build/h/duty/mc2`
+(schematic):
+
+| fout | duty_pct, 20 seeds | worst | sigma | offset_mv | offset sigma | settle_ns | cpu_s |
+|---|---|---|---|---|---|---|---|
+| 3.0 GHz | 49.288..50.485 % | 49.288 % (seed 7) | 0.330 % | -5.04..3.39 | 2.29 mV | 8.8..13.5 | 228.8 |
+| 4.5 GHz | 49.325..50.512 % | 49.325 % (seed 7) | 0.321 % | -4.96..3.49 | 2.28 mV | 10.4..16.2 | 246.5 |
+
+Every seed meets the row, with 2.2 % of margin at the worst. The two runs take 475 CPU-s
+against 600. This run and run build/h/duty/final were made before CZ joined Blocks.dcc_ic.
+In the operating point CZ equals O1 through RZ anyway, and the duty bench's point at tt,
+3.0 GHz, 40 % run again with it (build/h/duty/final_cz) read the same 50.006 % and 10.2 ns.
+
+The sensitivity of the duty to each device of dcc, one sigma of delvtrand (positive) on that
+device alone, came from single runs of the bench's seed code at tt with 50 % taps (scratch
+runs under build/h/duty/sens, schematic, not committed), against the same run with no draw
+(49.984 % and -0.24 mV at 3.0 GHz, 50.003 % and -0.12 mV at 4.5 GHz):
+
+| device | nfin | sigma | duty at 3.0 GHz | offset | duty at 4.5 GHz | offset |
+|---|---|---|---|---|---|---|
+| N1 (pair) | 64 | 1.77 mV | -0.255 % | -1.73 mV | -0.254 % | -1.77 mV |
+| N2 (pair) | 64 | 1.77 mV | +0.249 % | +1.81 mV | +0.253 % | +1.77 mV |
+| Np1 (mirror diode) | 64 | 1.77 mV | +0.229 % | +1.67 mV | +0.232 % | +1.63 mV |
+| Np2 (mirror) | 64 | 1.77 mV | -0.237 % | -1.62 mV | -0.236 % | -1.65 mV |
+| Nt (tail) | 8 | 5 mV | +0.011 % | +0.10 mV | +0.009 % | +0.07 mV |
+| Nb (bias) | 8 | 5 mV | -0.002 % | +0.04 mV | -0.002 % | +0.01 mV |
+| Np3 (second stage) | 256 | 0.88 mV | +0.002 % | +0.05 mV | +0.003 % | +0.02 mV |
+| N3 (second stage) | 16 | 3.5 mV | -0.006 % | -0.01 mV | +0.004 % | -0.02 mV |
+| root-sum-square | | | 0.486 % | 3.42 mV | 0.488 % | 3.41 mV |
+
+The corrector before the rework had 4.5 % sigma by the design review's count (failure 7 above).
+The pair and the mirror now carry nearly all of it, and 1 % of duty is 7 mV at SP. The 20
+seeds' offsets spread less (2.29 mV) than the sensitivities predict (3.42 mV). Each seed's
+offset at 3.0 GHz agrees within 0.3 mV with the sum of the sensitivities times its own draws on
+dcc, so the lower spread belongs to this set of draws, and everything else (vco_out's and obuf's
+draws, second-order terms) moves the offset by 0.3 mV (0.04 % of duty) at most.
+
 ## Unmet, not run, or open
-- Not run on the duty bench: wire_scale 2, the temperature crossings, and the mismatch run
-  (bench duty_mc, row duty_mismatch, not built). The tap's common mode and swing are fixed at
+- Not run on the duty bench: wire_scale 2 and the temperature crossings. The tap's common mode and swing are fixed at
   the typical ring's values at every corner, not taken from the VCO at that corner.
 - The duty bench's run length is fixed at each corner, set from these runs. A corrector that
   settles or rings down more slowly fails the bench (settling inside the window, or halves
   apart by more than 0.1 %) rather than passing. A run that sets its own length is not built.
-- Not run: the mismatch run (delvtrand seeds; the specification's duty row covers it), the
-  other temperature crossings (only ss at -40 C was run, above), supply steps, jitter of the
-  trim stage (its slow X ramps add noise; no estimate made), and the block inside the loop deck.
+- Not run on the current corrector: func_obuf except at tt, 4.0 GHz, 50 % (above), the
+  temperature crossings, supply steps, jitter of the trim stage (its slow X ramps add noise; no
+  estimate made), the cold start, and the block inside the loop deck. The mismatch run is at tt
+  only (the row's corner), at 50 % taps.
 - Not run in a project bench: the open-loop duty-vs-TRIM sweeps and the pin edge rates
   (tt, TRIM = 0.247 V, 4.0 GHz, 54 fF: 18.4 ps 20-80 % rise, 20.1 ps 80-20 % fall) come from
   local ngspice decks of obuf alone under a scratch folder (schematic; not committed).
@@ -254,16 +355,28 @@ that obuf and dcc alone correct CK at 40 and 60 % (table above).
 - func_obuf's own duty measuring code (in the deck's control section) is checked inside that
   bench only (CK's known duty, both orders, and missing crossings fail meas_ok). The duty bench's
   measurement is Python with pytest cases (tests/test_dutybench.py).
-- A large start error leaves the loop slow where obuf's trim curve is flat (TRIM above about
-  0.4 V): 145 ns from a cold start at tt. Inside the 1 us goal, but a clamp on TRIM's top
-  would shorten it; not built.
+- On the corrector before its rework, a large start error left the loop slow where obuf's
+  trim curve is flat (TRIM above about 0.4 V): 145 ns from a cold start at tt. A clamp on
+  TRIM's top would shorten it; not built, and the cold start was not rerun.
 
 ## How dcc works (ip/dcc.sp)
-mid-supply replica and integrates the difference onto TRIM (read by obuf's trim stage).
-Sense: SP = 0.8*avg(CLK_OUT) + 0.2*VDD through a 1:4 ratio and CF (2 ns). Replica:
-REF = 0.6*VDD from a 2:3 ratio, i.e. the value SP has at 50 % duty; both ratios follow
-rscale alike. The common mode 0.6*VDD leaves the NMOS pair above triode at 0.665 V, 125 C.
-Integrator: 5-transistor OTA into a PMOS common-source stage with CC as a Miller capacitor
-(two stages, so the duty error left by the finite gain is small; measured systematic error in
-doc/notes/obuf.md).
+The corrector compares the pin's mean with half the supply and integrates the difference onto
+TRIM, which obuf's trim stage reads. SP is the pin through 100k into 25 fF, so at 50 % duty its
+mean is VDD/2 and 1 % of duty moves it 7 mV. REF is VDD/2 from two equal resistors with the same
+capacitor, so a supply step reaches both alike.
+
+The pair sits at VDD/2 on one tail. At 2 uA a side its 64-fin lvt devices are in weak
+inversion, with about 0.2 V of Vgs at tt (the kit's curves), which leaves the tail about 0.15 V
+at tt, 0.14 V at ff (-40 C, where the threshold is highest) and more at ss (0.665 V, 125 C,
+where it is lowest). The mirror is in weak inversion too, so the pair
+and the mirror add about equal parts of the offset, 1.8 mV each at one sigma. The tail and the
+bias carry common-mode current only, and the second stage's own offset is divided by the first
+stage's gain, so they add almost nothing (Offset under mismatch, below).
+
+The second stage is a PMOS common source at 8 uA. CC from TRIM back to O1 makes the two stages
+an integrator, and RZ in series with CC moves the right-half-plane zero of the Miller loop into
+the left half plane, where it adds phase near the crossing. The loop's gain follows obuf's trim
+slope, which is steepest at ff and 4.5 GHz and flattest at ss and 3.0 GHz. CC = 400 fF keeps the
+ff points to one overshoot and lets ss settle in about 40 ns.
+
 Duty high -> SP above REF -> TRIM falls -> obuf's rising edge later -> duty down.
