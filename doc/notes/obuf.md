@@ -90,7 +90,7 @@ netlists of the runs are the current ones (compared line by line, comments aside
   (a scratch folder, plain ngspice, not committed; not a signoff run). Most of it is TRIM leaving
   the flat top of the trim curve, where the error signal is small.
 
-## Extra checks run (schematic, func_obuf, current deck)
+## Extra checks run (schematic, func_obuf, the corrector before its rework)
 | case | command | duty_pct | settle_ns | power_uw | func_ok |
 |---|---|---|---|---|---|
 | ff, 3.0 GHz, 40 %, wire_scale 2 | `... --corner ff --at fin=3e9 --at dutyin=0.4 --at wire_scale=2` | 49.91 | 25 | 153.1 | 1 |
