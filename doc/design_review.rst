@@ -178,8 +178,10 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - The duty corrector's offset under mismatch is 8 to 13 % of duty.
      - high
      - One tail, pair and mirror of 64 fins or more, no attenuation in the sense path.
-     - row ``duty_mismatch`` (duty_mc bench).
-     - pending (``bench_duty_mc``)
+     - row ``duty_mismatch`` (duty_mc bench): 49.29..50.51 % over 20 seeds at tt, 3.0 and
+       4.5 GHz (run build/h/duty/mc2, schematic); the corrector's own offset printed per seed,
+       2.28..2.29 mV sigma over the same seeds.
+     - exists
    * - R14
      - The end-band check at VH raises cal_fail at N = 18 at ss, although the band reaches
        4.5 GHz inside the control window.
@@ -207,7 +209,7 @@ Review after the logic, model and corners (R16 to R29)
 
 Three readers took the netlists, benches, logic and model as they stood after the corners, and
 one more took the plan as changed by their findings. R25 (the corrector's offset under mismatch)
-belongs to the duty_mc bench, which is not built yet.
+is answered by R13's fix and the duty_mc bench.
 
 .. list-table::
    :header-rows: 1
@@ -338,6 +340,16 @@ belongs to the duty_mc bench, which is not built yet.
        at every corner: 64..74 tt, 58..63 ss (edge ramp), 64..74 and 66..81 ff (seed and edge
        ramps). The largest-drift ramps held their codes, because the oscillator drifts only
        0.5..1 % over the range. Peak error 1.84..1.99 % of Tref, no flag (runs build/model/k14_*).
+     - exists
+   * - R25
+     - The corrector as it stood had 4.5 % sigma of duty at tt (Np1 2.5 %, Np2 2.4 %, Nt2
+       1.7 %, Nt1 1.5 %, N1 and N2 1.3 %), and 109 of 200 draws fell outside 47.5..52.5 %.
+     - high
+     - R13's fix: one 8-fin tail, a 64-fin NMOS pair and 64-fin PMOS mirror, the pin's average
+       sensed at full scale against VDD/2, the second stage at 8 uA with RZ in the integrator.
+     - one sigma on each device in turn at tt moves the duty 0.25 % for N1 and N2, 0.23 % for
+       Np1 and Np2 and 0.011 % or less for the rest: 0.49 % root-sum-square (runs
+       build/h/duty/sens); row ``duty_mismatch`` 49.29..50.51 % over 20 seeds (build/h/duty/mc2).
      - exists
    * - R28
      - CPU would reach about 245 CPU-minutes with the benches still to come, against about 220.
