@@ -4,13 +4,15 @@
 #   make test        the tests: pytest, then the whole sign-off run (its own verdict decides)
 #   make func        every block's standalone functional bench at tt (each must print func_ok = 1)
 #   make loop-swaps  the first loop's swap study at tt: stand-ins swapped for transistors
+#   make noise       the noise bench at ss and its plot of phase noise by source
+#   make noise-noinj the same estimate at tt with the VCO's N-path coupling off (no row)
 SHELL := /bin/bash
 PY := build/venv/bin/python
 SIM := signoff sim signoff/pennant.toml
 CORNER ?= tt
 FUNC := bias pfd cp preset div fcnt vco vcocell npf nocg dac wcomp obuf
 
-.PHONY: setup lock test pytest signoff func $(addprefix func-,$(FUNC)) loop-swaps readme pending
+.PHONY: setup lock test pytest signoff func $(addprefix func-,$(FUNC)) loop-swaps readme pending noise noise-noinj
 
 setup: build/venv/.done
 
@@ -24,6 +26,15 @@ LOCK_CORNER ?= ss
 lock: setup
 	$(SIM) loop_whole --corner $(LOCK_CORNER) --out build/lock/$(LOCK_CORNER)
 	$(PY) tools/plot_lock.py build/lock/$(LOCK_CORNER)/spec/loop_whole/$(LOCK_CORNER)/loop_cycles.csv doc/img/lock_$(LOCK_CORNER).png
+
+# phase noise by source at ss (estimate) and the coupling's worth at tt
+NOISE_CORNER ?= ss
+noise: setup
+	$(SIM) noise --corner $(NOISE_CORNER) --out build/noise/$(NOISE_CORNER)
+	$(PY) tools/plot_noise.py build/noise/$(NOISE_CORNER)/spec/noise/$(NOISE_CORNER)/noise_spectra.csv doc/img/phase_noise_$(NOISE_CORNER).png
+
+noise-noinj: setup
+	$(SIM) noise_noinj --corner tt --out build/noise/noinj_tt
 
 pytest: setup
 	$(PY) -m pytest -q tests

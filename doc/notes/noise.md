@@ -1,0 +1,146 @@
+# Phase noise and jitter (noise bench)
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so every
+figure here is an estimate. The bench (`python -m pennant.noisebench`, bench `noise`) builds it
+from three measured parts: the oscillator's impulse sensitivity function (ISF) from charge kicks
+in one transient, the device noise into the ring nodes from `.noise` at bias points of the
+cycle, and the loop's transfer from the linear model with the corner's own gains. The other
+sources (pump, R1, bias and DAC, divider and detector, reference, output buffer) are added
+through the same loop. Rows `jitter` and `jitter_stretch` read it at ss, `vco_fom` at tt.
+
+## Tuning to 4.0 GHz
+
+The bench runs the whole VCO as the vco bench does (bias, dac7 at code 64, CK into the
+divider's first cell and the output buffer with its corrector), one transient at VL, VPRE and
+VH. It starts from a band guessed for the process (tt 3, ss 0, ff 5) and moves one band while
+f(VPRE) lies more than 7.5 % from 4.0 GHz, then keeps the band nearest by ratio. VCTRL for
+4.0 GHz and Kvco come from a parabola through the three points. The ICP code follows the
+logic's loop-gain rule (GAIN_PICK in rtl/pennant_ctrl.sv, doc/logic.md): the fast counts
+floor(f/2 x 64 x Tref) at VPRE and at the tap on the lock's side give C and D, and k minimises
+|(5 + k) D 256 - 98 C|. The pump's current at that code and VCTRL comes from Blocks.pump_iv,
+and R1, C1 and C2 are ip/lf.sp's values with the corner's rscale and cscale.
+
+## The ISF
+
+One transient at the tuned VCTRL, trap, a largest step of a 200th of a period (1.25 ps),
+carries 28 current pulses of 1 fC (2 ps edges, 6 ps flat) every 8 periods: eight phases on each
+of a1p, a2p and a3p, and four of them kicked again at 2 fC right after for linearity. The
+phase is read on the differential a3p - a3n. For each kick, the rising and falling zero
+crossings from 3 periods before to 5..7.5 periods after are fitted together: one line for each
+edge direction with a common slope and curvature (the oscillator's slow drift) and one shift of
+every edge after the kick. The shift gives dphi and so h(theta) = dphi/dq, with theta counted
+from a rising crossing. After a kick the two rings' relative phase settles with a time constant
+of about 1.4 periods: in the first run at tt the edges read 2..4 periods after a kick gave steps up to 20 % larger
+than those read 5.5..7.5 periods after, and the window from 5 periods leaves about 2 % of it.
+A straight line (no curvature) was not enough: a drift of 0.2 % in 3 ns moves an edge 6
+periods on by about 0.9 ps, against 0.1..0.5 ps from a kick (the pytest case
+`test_phase_step_under_drift` holds this).
+
+The bench prints each class's h rms and mean (rad/fC), the worst difference of a 2 fC kick's h
+from the class's curve at the same phase in % of the class's rms h (isf_linearity_pct_of_rms),
+and a step read where no kick was, after the last slot (isf_null_step_mrad),
+beside the rms step of the kicks (isf_kick_step_rms_mrad). The normalised ISF (h times qmax) is
+not formed, because qmax cancels in the estimate.
+
+Node classes and symmetry. a1 taps the N-path filter and the clock generator, a2 takes the
+other ring's injection, a3 drives vco_out. Ring B's cells carry the same loads and injection as
+ring A's, so b1, b2 and b3 take a1, a2 and a3's ISF and noise (b3 lacks only vco_out's
+input, two 10 fF coupling capacitors). Every n node is its p node half a cycle later, and
+every sum below averages over the whole cycle, so each class stands for four nodes. With the
+coupling off (below) ring B never reaches CK and each class stands for two.
+
+## Device noise at the cycle's bias points
+
+At eight instants of one steady cycle before the first kick, the twelve ring nodes, the four
+injection gates (iap, ian, ibp, ibn) and CK and CKB are held by voltage sources at their values
+in the transient, VCTRL and VLB by sources at their operating values. `.noise` (SPARSE, never
+KLU) then gives the short-circuit noise current into a1p, a2p and a3p through a CCVS on each
+holding source, ten points a decade from 10 kHz to 1 GHz. The white part S_w(theta) is the
+value at 1 GHz, and the flicker part is the excess over it at each frequency. Per class:
+
+    white    S_phi(f) = n mean_theta[h^2 S_w] / (2 pi f)^2
+    flicker  S_phi(f) = n (mean_theta[h sqrt(S_i(f) - S_w)])^2 / (2 pi f)^2
+
+summed over the classes (n nodes each), and L = S_phi / 2. Note that the blocks behind AC
+coupling (the clock generators' squarers, vco_out) and the N-path filters' capacitors take
+their DC operating point there, not their state at the instant; with the injection gates and
+CK held, only the filters' 45 kOhm resistors and these couplings tie them to the ring nodes.
+The injection buffers' own noise goes into their holding sources and is left out. Every node
+has 1 GOhm to ground in this deck (rshunt), which is noiseless in ngspice.
+
+## The other sources
+
+| source | how | shaped by |
+|---|---|---|
+| DAC and bias | `.noise` of VLB with VLB free, at the first instant; the oscillator's VLB gain from a 2 uA step into VLB at the end of the ISF run | (2 pi Kvlb)^2 S_vlb / (2 pi f)^2, then 1/(1 + G) |
+| pump | `.noise` of the current into VCTRL held at the lock point, UP and DN both on, times the reset pulse over Tref (the detector's reset from the model bench's pfd_run) | 2 pi Kvco Z(s)/s / (1 + G) |
+| R1 | 4kTR1 in series with C1, through C2 to VCTRL | 2 pi Kvco/s / (1 + G) |
+| reference | assumed flat -150 dBc/Hz at 250 MHz, times N^2 (not simulated) | G / (1 + G) |
+| divider and detector | estimated: 12 gates, each sqrt(kT/C) over its slew with C = 1 fF and VDD in 15 ps, white at Tref | G / (1 + G) |
+| output buffer | estimated: 6 gates (vco_out, obuf, dcc) as above, white at the carrier | added after the loop |
+
+G(s) is model.open_loop with that Icp, Kvco, R1, C1, C2, N = 16 and Tref = 4 ns. The spectra
+by source go to noise_spectra.csv in the run folder, and `make noise` draws doc/img/phase_noise_ss.png
+from it with tools/plot_noise.py. Jitter is sqrt(2 int L df)/(2 pi f0) over 10 kHz..100 MHz,
+exact for a power law between the grid points. vco_fom_db is L(1 MHz) of the free-running
+oscillator - 20 log10(f0/1 MHz) + 10 log10(P_vco/1 mW), where P_vco is the vco subcircuit's own
+supply: rings, capbanks, the N-path filters with their clock generators and injection buffers,
+and vco_out.
+
+## Results
+
+Runs build/h/noise/t4 (tt), s4 (ss) and n4 (tt, coupling off), `signoff sim signoff/pennant.toml
+noise` (and `noise_noinj`) at the corner, schematic with junctions, every figure an estimate.
+The runs t3, s3 and n3 of the same deck gave the same figures to the last digit.
+
+| figure | tt | ss | tt, coupling off |
+|---|---|---|---|
+| band, VCTRL for 4.0 GHz | 3, 0.420 V | 1, 0.414 V | 3, 0.385 V |
+| f0 in the ISF run | 4.0081 GHz | 4.0055 GHz | 4.0093 GHz |
+| Kvco, Kvlb | 2.98, -14.5 GHz/V | 2.97, -12.2 GHz/V | 3.12, -16.8 GHz/V |
+| ICP code, Icp, detector reset | 1, 17.1 uA, 38.7 ps | 1, 12.2 uA, 46.7 ps | 1, 17.3 uA, 38.7 ps |
+| jitter, 10 kHz..100 MHz | 8.54 ps | 13.44 ps | 9.73 ps |
+| oscillator | 5.83 ps (47 %) | 9.06 ps (45 %) | 6.68 ps (47 %) |
+| DAC and bias (VLB) | 6.17 ps (52 %) | 9.85 ps (54 %) | 7.01 ps (52 %) |
+| R1 | 0.86 ps (1.0 %) | 1.17 ps (0.8 %) | 0.88 ps |
+| pump | 0.27 ps | 0.37 ps | 0.28 ps |
+| reference, divider and detector, buffer | 0.07, 0.03, 0.02 ps | 0.07, 0.04, 0.03 ps | 0.07, 0.03, 0.02 ps |
+| L(1 MHz), free-running | -78.3 dBc/Hz | -75.3 dBc/Hz | -77.0 dBc/Hz |
+| P_vco | 4.32 mW | 2.89 mW | 4.21 mW |
+| vco_fom_db | -144.0 dB | -142.8 dB | -142.8 dB |
+| flicker's share of L(1 MHz) | 2.2 % | 0.7 % | 1.2 % |
+| h rms a1, a2, a3 (rad/fC) | 0.0133, 0.0141, 0.0120 | 0.0203, 0.0273, 0.0214 | 0.0204, 0.0197, 0.0196 |
+| worst h(2q) - h(q), of the class's rms | 9.5 % | 9.3 % | 4.4 % |
+| null step against the kicks' rms step | 0.84 against 13.2 mrad | 0.67 against 23.2 mrad | 0.05 against 19.9 mrad |
+| CPU (tuning, ISF, .noise, pump) | 535 s (70, 436, 24, 5) | 579 s (107, 441, 26, 5) | 544 s |
+
+Row `jitter` (at most 5 ps at ss) is missed by 2.7x and `jitter_stretch` (3.5 ps) by 3.8x;
+`vco_fom` (at most -150 dB at tt) is missed by 6 dB. The oscillator and the noise on VLB share
+the jitter about evenly, and everything else stays under 1.2 ps. Inside the loop's bandwidth
+(5.1 MHz at tt and 4.3 MHz at ss with these gains, from model.linear_view) the oscillator's
+own noise is suppressed, so the total peaks at -79.7 dBc/Hz near 1.6 MHz at ss
+(doc/img/phase_noise_ss.png, drawn from run s4). The coupling buys 1.3 dB of
+L(1 MHz) at tt and 1.2 dB of FoM, 1.2 ps of jitter.
+
+![phase noise by source at ss](../img/phase_noise_ss.png)
+
+The DAC's share comes through the oscillator's large VLB gain (3.6 times f a volt, against
+0.74 for VCTRL) and VLB's noise from the DAC and the bias behind it, 14 nV/rtHz at 1 MHz at
+tt and 24 nV/rtHz at ss. Meeting 5 ps at ss needs both halves down by about 9 dB: a
+filter on VLB (its 1 pF to VDD with a series resistance, or a larger capacitor) for the DAC's
+half, and more oscillator power (the plan's 8 mW against 2.9 mW at ss, out of the 20 mW budget)
+for the other. Neither is designed here.
+
+## Problems met
+
+- `.noise` at held bias points: ngspice's gmin and source stepping found no operating point
+  from the second instant on, first on the clock generators' AC-coupled squarers and then on the MOS
+  capacitors on CK's loads (obuf's and the divider cell's clock pins, singular in DC); its
+  transient op then stopped with a step too small. Holding CK, CKB and the injection gates as
+  well, with rshunt 1 GOhm, solves every instant in about 3 CPU-s.
+- Band 1 at ss moved 0.22 % within 8..11 ns of power-up, so the sweep's first level failed its
+  settling check; the sweep now settles 12 ns before its first window.
+- Kicks of 0.2 fC (runs t2, s2, n2) gave steps of about 0.6 mrad rms against 0.16 mrad read
+  where no kick was (numerical edge noise at a 1.25 ps step, and the last kick's tail), and the
+  pairs' h(2q)/h(q) ranged 0.43..1.29. The kicks are now 1 fC, and each pair is compared with
+  the class's curve at the pair's own phase, because a pair lands about 0.015 cycles apart.
