@@ -66,7 +66,8 @@ coupling (the clock generators' squarers, vco_out) and the N-path filters' capac
 their DC operating point there, not their state at the instant; with the injection gates and
 CK held, only the filters' 45 kOhm resistors and these couplings tie them to the ring nodes.
 The injection buffers' own noise goes into their holding sources and is left out. Every node
-has 1 GOhm to ground in this deck (rshunt), which is noiseless in ngspice.
+has 1 GOhm to ground in this deck (rshunt), which adds no noise in ngspice (10 kOhm of it left
+a small test deck's .noise output unchanged).
 
 ## The other sources
 
@@ -127,20 +128,20 @@ L(1 MHz) at tt and 1.2 dB of FoM, 1.2 ps of jitter.
 The DAC's share comes through the oscillator's large VLB gain (3.6 times f a volt, against
 0.74 for VCTRL) and VLB's noise from the DAC and the bias behind it, 14 nV/rtHz at 1 MHz at
 tt and 24 nV/rtHz at ss. Meeting 5 ps at ss needs both halves down by about 9 dB: a
-filter on VLB (its 1 pF to VDD with a series resistance, or a larger capacitor) for the DAC's
+filter on VLB (a series resistance before dac7's 1 pF, or a larger capacitor) for the DAC's
 half, and more oscillator power (the plan's 8 mW against 2.9 mW at ss, out of the 20 mW budget)
 for the other. Neither is designed here.
 
 ## Problems met
 
 - `.noise` at held bias points: ngspice's gmin and source stepping found no operating point
-  from the second instant on, first on the clock generators' AC-coupled squarers and then on the MOS
-  capacitors on CK's loads (obuf's and the divider cell's clock pins, singular in DC); its
-  transient op then stopped with a step too small. Holding CK, CKB and the injection gates as
+  from the second instant on. Its messages named the MOS capacitors on CK's loads (obuf's and
+  the divider cell's clock pins, singular in DC), and its transient op then stopped with a step
+  too small on the clock generator's squarer input (xvco.xga.g0). Holding CK, CKB and the injection gates as
   well, with rshunt 1 GOhm, solves every instant in about 3 CPU-s.
 - Band 1 at ss moved 0.22 % within 8..11 ns of power-up, so the sweep's first level failed its
   settling check; the sweep now settles 12 ns before its first window.
-- Kicks of 0.2 fC (runs t2, s2, n2) gave steps of about 0.6 mrad rms against 0.16 mrad read
-  where no kick was (numerical edge noise at a 1.25 ps step, and the last kick's tail), and the
+- Kicks of 0.2 fC (the first runs, among them t2, s2 and n2) gave steps of about 0.6 mrad rms
+  at tt against 0.16 mrad read where no kick was (numerical edge noise at a 1.25 ps step, and the last kick's tail), and the
   pairs' h(2q)/h(q) ranged 0.43..1.29. The kicks are now 1 fC, and each pair is compared with
   the class's curve at the pair's own phase, because a pair lands about 0.015 cycles apart.
