@@ -206,6 +206,22 @@ def vco_spectrum(f, classes):
     return white, flicker
 
 
+def linearity(isf, pairs):
+    """Worst |h(2q) - h(q)| over the class's rms h, h(q) read off the class's curve at the
+    pair's own phase (a pair lands about 0.015 cycles apart, where h can move by a tenth of
+    its rms). isf: {class: {'phases', 'h'}}; pairs: [(class, phase, h(2q))]."""
+    if not pairs:
+        raise NoiseError("no kick pairs to judge linearity by")
+    worst = 0.0
+    for name, theta, h in pairs:
+        curve = np.asarray(isf[name]["h"], float)
+        if curve.size < 2 or not np.all(np.isfinite(curve)) or not np.any(curve):
+            raise NoiseError(f"class {name}: no ISF to judge its pair by")
+        single = float(periodic_interp(theta, isf[name]["phases"], curve))
+        worst = max(worst, abs(h - single) / math.sqrt(np.mean(curve ** 2)))
+    return worst
+
+
 def fast_count(freq):
     """The logic's fast count of the first divider cell (f/2) over COUNT_WINDOW REF cycles."""
     return math.floor(freq / 2 * COUNT_WINDOW * TREF)
@@ -609,15 +625,10 @@ echo {spice.DONE}
             h = np.array(isf[name]["h"]) * 1e-15
             print(f"isf_rms_rad_per_fc_{name} = {math.sqrt(np.mean(h ** 2)):.5g}")
             print(f"isf_dc_rad_per_fc_{name} = {np.mean(h):.5g}")
-        # h(2q) against h(q) read off the class's curve at the same phase: a pair lands about
-        # 0.015 cycles apart, where h can move by a tenth of its rms
-        worst = 0.0
         for name, theta, h in linear:
-            curve = np.array(isf[name]["h"])
-            single = float(periodic_interp(theta, isf[name]["phases"], curve))
-            deviation = (h - single) / math.sqrt(np.mean(curve ** 2))
+            single = float(periodic_interp(theta, isf[name]["phases"], isf[name]["h"]))
             print(f"# linearity: {name} at phase {theta:.3f}, h(2q) {h * 1e-15:.5f} and h(q) {single * 1e-15:.5f} rad/fC")
-            worst = max(worst, abs(deviation))
+        worst = linearity(isf, linear)
 
         # the extraction's own floor: a step read where no kick was, after the last kick's slot
         null, _ = phase_step(rising, falling, kicks[-1][3] + SLOT * period, period)

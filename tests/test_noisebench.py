@@ -230,3 +230,18 @@ def test_phase_step_under_drift():
     rising, falling = edges(t, 0.15 * np.sin(phase))
     found, _ = noisebench.phase_step(rising, falling, t_kick, period)
     assert found == pytest.approx(0.005, abs=2e-4)
+
+
+def test_linearity_worst_in_both_orders():
+    phases = np.arange(8) / 8
+    isf = {"a": {"phases": phases, "h": np.cos(2 * np.pi * phases)}}
+    rms = math.sqrt(0.5)
+    near = ("a", 0.0, 1.05)  # 5 % of h off at a peak
+    far = ("a", 0.25, 0.2)  # 0.2 off where h crosses zero
+    for pairs in ([near, far], [far, near]):
+        assert noisebench.linearity(isf, pairs) == pytest.approx(0.2 / rms, rel=1e-9)
+    assert noisebench.linearity(isf, [near]) == pytest.approx(0.05 / rms, rel=1e-9)
+    with pytest.raises(NoiseError):
+        noisebench.linearity(isf, [])
+    with pytest.raises(NoiseError):
+        noisebench.linearity({"a": {"phases": phases, "h": np.zeros(8)}}, [near])
