@@ -96,8 +96,11 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - high
      - Budget L(1 MHz) <= -88 dBc/Hz at ss/125 C with the 1/f^3 corner <= 300 kHz; VCO power
        8 mW.
-     - row ``jitter`` at ss with each source printed (noise bench).
-     - pending (``review_R8``)
+     - row ``jitter`` at ss with each source printed (noise bench, estimate): 13.44 ps at ss
+       (8.54 ps at tt), the VCO 9.06 ps at L(1 MHz) -75.3 dBc/Hz and 2.89 mW, and the noise
+       on VLB 9.85 ps, a source R8's budget did not hold (the VCO's VLB gain is -12..-14.5
+       GHz/V). The budget's -88 dBc/Hz is missed by about 13 dB.
+     - test exists; row ``jitter`` unmet (``pennant:spec:jitter``)
    * - R9
      - A 500-transistor loop at 1 ps steps for 400 ns, after a full VCO table, would take an
        hour or more a corner, and CI several times its 30-minute aim.
