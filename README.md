@@ -91,13 +91,43 @@ and register writes can't disturb a running window or calibration (doc/logic.md)
 bench measures every constant of the model at each corner and both temperature ends (preset,
 detector reset, comparator trips), and its ramps step the DAC at every corner. The vco and dac
 benches measure every corner at -40 and 125 C, and the duty bench drives the output path from
-ring taps of 40 and 60 % duty. All four planted faults are caught by their benches (the logic's
-loss-of-lock rule, a pump mirror ratio, a band capacitor, a DAC segment weight). What is not met
-or not built yet stands in `signoff/pending`, each row with its reason and best figure, and CI
-prints it: among them the CPU of the loop and model benches against their budgets, the ICP
-range's end code at ff, and the spur, duty, noise and flow benches of the next steps. The design
+ring taps of 40 and 60 % duty. The duty corrector was reworked for its offset under mismatch
+(one tail, a 64-fin pair and mirror, the pin sensed at full scale), and the duty_mc bench runs
+the duty bench over 20 fixed seeds of threshold mismatch on every transistor of the output path
+(doc/notes/obuf.md). The spur bench holds the detector, pump, bias, filter and comparators locked
+on transistors around FB's phase, with the VCO's gain measured at each corner and fout
+(doc/notes/spur.md). The noise bench estimates the jitter from the oscillator's impulse
+sensitivity function and `.noise` at the cycle's bias points, with every other source through
+the linear loop (doc/notes/noise.md). Its estimate misses the jitter row by 2.7x at ss: the
+oscillator and the noise on the DAC's load bias each give about 9 ps. All four planted faults
+are caught by their benches (the logic's loss-of-lock rule, a pump mirror ratio, a band
+capacitor, a DAC segment weight). What is not met or not built yet stands in `signoff/pending`,
+each row with its reason and best figure, and CI prints it: among them the jitter row and the two
+stretch rows, the CPU of the loop and model benches against their budgets, the ICP range's end
+code at ff, and the logic's flow. The design
 review and what covers each finding are in doc/design_review.rst, and the logic's rules are in
 doc/logic.md.
+
+## Phase noise and what the N-path coupling buys
+
+Phase noise by source at ss and 4.0 GHz, an estimate from the noise bench (run build/h/noise/s4,
+schematic, drawn by tools/plot_noise.py from the run's noise_spectra.csv, as `make noise` does):
+
+![phase noise by source](doc/img/phase_noise_ss.png)
+
+The same estimate on a bench copy of the VCO whose injection buffers are cut off from the other
+ring (bench `noise_noinj`, `make noise-noinj`; nothing in ip/ changes), both retuned to
+4.0 GHz at tt (runs build/h/noise/t4 and n4, schematic, estimates):
+
+| at tt, 4.0 GHz | coupled rings | coupling off |
+|---|---|---|
+| L(1 MHz), free-running | -78.3 dBc/Hz | -77.0 dBc/Hz |
+| VCO power | 4.32 mW | 4.21 mW |
+| figure of merit at 1 MHz | -144.0 dB | -142.8 dB |
+| jitter, 10 kHz..100 MHz | 8.54 ps | 9.73 ps |
+
+The N-path coupling buys 1.3 dB of phase noise at 1 MHz, 1.2 dB of figure of merit and 1.2 ps
+of jitter at about the same power.
 
 ## Running it
 
@@ -114,7 +144,7 @@ On a fresh machine, from the project's root:
 Other targets: `make func` (every block's standalone functional bench at tt, each must print
 `func_ok = 1`; `make func-pfd CORNER=ss` for one), `make func-div-low` and `make func-div-top` (the divider at ss/125 C from 1.2 GHz and at ff/-40 C up to 10 GHz), `make loop-swaps` (the first loop's swap
 study), `make rtl-lint` (the logic through Verilator, Icarus and Yosys), `make reset` (the logic's
-reset test), `make logic` (the logic bench around the model), `make model-cases` (the logic bench's cases from the model bench's tables at tt, ss and ff, run first where MODEL_RUNS holds none), `make readme` (this table from the last sign-off run).
+reset test), `make logic` (the logic bench around the model), `make model-cases` (the logic bench's cases from the model bench's tables at tt, ss and ff, run first where MODEL_RUNS holds none), `make noise` (the noise bench at ss and its plot of phase noise by source, an estimate), `make noise-noinj` (the same estimate at tt with the VCO's N-path coupling off), `make readme` (this table from the last sign-off run).
 
 ## Where things are
 
@@ -125,7 +155,7 @@ reset test), `make logic` (the logic bench around the model), `make model-cases`
 | benches/func/ | standalone functional decks, one per block, run in both directions |
 | benches/behav/ | bench-only behavioural stand-ins used to close the first loop |
 | rtl/ | the control logic pennant_ctrl (SystemVerilog), doc/logic.md |
-| pennant/ | loop, vco, dac, duty and model benches, shared block measurements (blocks.py), sampled loop model (model.py, plant.py), the logic's cocotb harness (cosim.py) and closed-loop cases (closedloop.py), measurement code, netlist reading |
+| pennant/ | loop, vco, dac, duty, duty_mc, spur, noise and model benches, shared block measurements (blocks.py), sampled loop model (model.py, plant.py), the logic's cocotb harness (cosim.py) and closed-loop cases (closedloop.py), measurement code, netlist reading |
 | tests/ | pytest cases for the measurement code, the model and the netlist reading; the logic bench's cases (tests/logic/); the Icarus reset test (tests/reset/); model cases (tests/cases/); planted faults (tests/faults/) |
 | signoff/ | sign-off configuration, the locked limits' copy, and the pending list |
 | doc/ | interfaces, design review, design notes (doc/notes/), plots |
