@@ -41,6 +41,21 @@ stepping (doc/notes/dac7.md), and the duty bench runs as long as its corrector r
 
 The clean-clone CI run of e882dc2 took 47 minutes of wall time and 10,708 CPU-s (178 CPU-minutes: 10,669 s user, 40 s system), faults' reruns included, and exited 2. That is over the 150 CPU-minutes this issue sets. Its spec check met every row it measured, but its faults check failed: capbank_cross stopped unsettled at three points instead of missing band_overlap (doc/notes/vco.md has the cause and the fix, made after that run).
 
+## The spur, duty_mc and noise benches
+Each was first run alone, with other benches' runs sharing the machine, as `signoff sim` at one
+point at a time. The reworked corrector settles in 12..40 ns, so the duty bench's runs are
+shorter too.
+
+| bench | runs in CI | budget a run | CPU-s a run | runs |
+|---|---|---|---|---|
+| spur | tt, ss, ff at 3.0 and 4.5 GHz | 60 s | 35.6..48.4 s, 244 s in all | build/h/spur/s_* |
+| duty_mc | tt at 3.0 and 4.5 GHz, 20 seeds each | 300 s | 228.8, 246.5 s | build/h/duty/mc2 |
+| noise | tt, ss | 900 s | 535, 579 s (the ISF transient 436..441 s) | build/h/noise/t4, s4 |
+| duty | twelve | 60 s | 17.9..32.6 s, 275 s in all (459 s before the rework) | build/h/duty/final |
+
+Together they add about 1530 CPU-s (26 CPU-minutes) to CI, and the duty bench gives back about
+180 s, against the 40 CPU-minutes planned for them.
+
 ## The whole loop at each corner
 The largest step is 5 ps at tt and ss and 2.5 ps at ff (pennant/blocks.py, `tmax`), the same
 for every run that feeds the model and the loop at that corner. Figures of the last clean-clone
