@@ -100,14 +100,14 @@ def vctrl_pwl(levels, steps, edge=VC_EDGE):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def window_frequency(t, v, level, start, end, name=""):
-    """Frequency over [start, end], failing if its two halves differ by more than SETTLED."""
+def window_frequency(t, v, level, start, end, name="", settled=SETTLED):
+    """Frequency over [start, end], failing if its two halves differ by more than `settled`."""
     inside = (t >= start) & (t <= end)
     middle = (start + end) / 2
     whole = measure.frequency(t[inside], v[inside], level, start, 3)
     early = measure.frequency(t[inside & (t <= middle)], v[inside & (t <= middle)], level, start, 3)
     late = measure.frequency(t[inside & (t >= middle)], v[inside & (t >= middle)], level, middle, 3)
-    if abs(late / early - 1) > SETTLED:
+    if abs(late / early - 1) > settled:
         raise BlockError(f"{name}: the oscillator has not settled in {start * 1e9:.1f}..{end * 1e9:.1f} ns "
                          f"({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
     return whole

@@ -238,15 +238,10 @@ def check_marked(ref_edges, fb_edges, period=TREF, early=MARK_EARLY, late=MARK_L
 
 def rate(t, v, level, start, end, name=""):
     """Frequency over [start, end], failing if its two halves differ by more than RATE_AGREE."""
-    inside = (t >= start) & (t <= end)
-    middle = (start + end) / 2
-    whole = measure.frequency(t[inside], v[inside], level, start, 3)
-    early = measure.frequency(t[inside & (t <= middle)], v[inside & (t <= middle)], level, start, 3)
-    late = measure.frequency(t[inside & (t >= middle)], v[inside & (t >= middle)], level, middle, 3)
-    if abs(late / early - 1) > RATE_AGREE:
-        raise SpurError(f"{name}: the oscillator has not settled in {start * 1e9:.1f}..{end * 1e9:.1f} ns "
-                        f"({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
-    return whole
+    try:
+        return blocks.window_frequency(t, v, level, start, end, name, settled=RATE_AGREE)
+    except BlockError as error:
+        raise SpurError(str(error)) from None
 
 
 # ---- the oscillator ----------------------------------------------------------------------------
