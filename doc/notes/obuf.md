@@ -344,8 +344,11 @@ draws, second-order terms) moves the offset by 0.3 mV (0.04 % of duty) at most.
   apart by more than 0.1 %) rather than passing. A run that sets its own length is not built.
 - Not run on the current corrector: func_obuf except at tt, 4.0 GHz, 50 % (above), the
   temperature crossings, supply steps, jitter of the trim stage (its slow X ramps add noise; no
-  estimate made), the cold start, and the block inside the loop deck. The mismatch run is at tt
-  only (the row's corner), at 50 % taps.
+  estimate made) and the cold start. The mismatch run is at tt only (the row's corner), at 50 %
+  taps. Inside the loop deck the reworked corrector ran in the loop bench at tt and ff (runs
+  build/h/lead/loop_tt and loop_ff, schematic): settled 0.587 and 0.577 % of Tref, model
+  agreement 2.71 and 3.09 %, power 4.684 mW at tt (4.690 mW with the old corrector), 1144 and
+  1589 CPU-s.
 - Not run in a project bench: the open-loop duty-vs-TRIM sweeps and the pin edge rates
   (tt, TRIM = 0.247 V, 4.0 GHz, 54 fF: 18.4 ps 20-80 % rise, 20.1 ps 80-20 % fall) come from
   local ngspice decks of obuf alone under a scratch folder (schematic; not committed).
