@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import blocks, measure, model, modelbench, spice
+from . import blocks, measure, model, modelbench, netlist, spice
 from .blocks import CK_LOADS, DAC_MID, PIN_LOAD, ROOT, BlockError, bias, dac7, dcc, junctions, obuf, routes
 
 F_TARGET = 4.0e9
@@ -63,6 +63,13 @@ RING_NODES = [f"{ring}{stage}{side}" for ring in "ab" for stage in "123" for sid
 INJECTION_NODES = ["iap", "ian", "ibp", "ibn"]  # the injection pairs' gates
 HELD = RING_NODES + INJECTION_NODES
 CLOCK_NODES = ["ck", "ckb"]  # held too: the MOS capacitors on CK's loads are singular in DC
+
+# study on bench copies: the VCO's cells scaled, a filter on VLB
+SCALED_CELLS = ("vco_cell", "capbank", "nocg", "npf", "injbuf")
+JUNCTION = re.compile(r"\b(asej|adej|psej|pdej)=\{([^{}]*)\}")
+# With the filter the step goes into its capacitor on the VCO's side, which ramps (2 mV/ns at
+# 20 uA into 10 pF), and each window's rate is paired with that window's mean VLB.
+VLB_STEP_FILTERED = 20e-6
 
 # the other sources
 REF_FLOOR_DBC = -150.0  # assumed reference phase noise at 250 MHz, flat (not simulated)
@@ -275,8 +282,62 @@ def db(x):
     return 10 * np.log10(np.maximum(x, 1e-300))
 
 
+def scale_cell(text, factor, name):
+    """One cell's netlist as subcircuit NAME with every transistor's nfin and junctions times
+    factor, every capacitor times factor and every resistor over it; wire loads (Cw_) stay."""
+    lines, scaled = [], 0
+    for line in text.split("\n"):
+        body = line.split(" $")[0].strip()
+        words = body.split()
+        if not words or body.startswith("*"):
+            lines.append(line)
+            continue
+        head = words[0].lower()
+        if head == ".include":
+            continue
+        if head in (".subckt", ".ends") and len(words) >= 2:
+            lines.append(" ".join([words[0], name, *words[2:]]))
+            continue
+        if head.startswith("cw_"):
+            lines.append(body)
+            continue
+        if head[0] == "n" and len(re.findall(r"\bnfin=\d+\b", body)) == 1 and len(JUNCTION.findall(body)) == 4:
+            body = re.sub(r"\bnfin=(\d+)\b", lambda m: f"nfin={int(m[1]) * factor}", body)
+            lines.append(JUNCTION.sub(lambda m: f"{m[1]}={{{factor}*({m[2]})}}", body))
+        elif head[0] in "cr" and len(words) == 4 and "=" not in words[3]:
+            value = words[3][1:-1] if words[3].startswith("{") and words[3].endswith("}") else words[3]
+            if not value or "{" in value or "}" in value:
+                raise BlockError(f"cannot scale the value of {body!r}")
+            words[3] = f"{{{factor}*({value})}}" if head[0] == "c" else f"{{({value})/{factor}}}"
+            lines.append(" ".join(words))
+        else:
+            raise BlockError(f"cannot scale the line {body!r} of {name}")
+        scaled += 1
+    if not scaled:
+        raise BlockError(f"no device to scale in {name}")
+    return "\n".join(lines)
+
+
+def scaled_cells(factor):
+    """The VCO's own cells scaled by factor, each renamed CELL_kFACTOR."""
+    return "\n".join(scale_cell((ROOT / f"ip/{cell}.sp").read_text(), factor, f"{cell}_k{factor}")
+                     for cell in SCALED_CELLS)
+
+
+def parse_filter(text):
+    """(R in Ohm, C in F) from 'R,C' with SPICE suffixes (160k,10p)."""
+    parts = text.split(",")
+    try:
+        r, c = (netlist.spice_value(part, {}) for part in parts) if len(parts) == 2 else (0, 0)
+    except netlist.NetlistError:
+        r = c = 0
+    if not (r > 0 and c > 0):
+        raise argparse.ArgumentTypeError(f"--vlb-filter takes R,C (as 160k,10p), not {text!r}")
+    return r, c
+
+
 # ---- the bench -----------------------------------------------------------------------------
-def vco_copy(injection=True):
+def vco_copy(injection=True, scale=1):
     """ip/top/vco.sp as subcircuit vco, and again as vco_probe with the twelve ring nodes as
     ports; without injection each injection buffer takes one filter output on both inputs, so
     its outputs carry the common mode and no signal."""
@@ -285,23 +346,34 @@ def vco_copy(injection=True):
         text, count = re.subn(r"(?m)^(XI[AB] )(f[ab]p) f[ab]n ", r"\1\2 \2 ", text)
         if count != 2:
             raise BlockError(f"found {count} injection buffers in ip/top/vco.sp, not 2")
+    cells = ""
+    if scale != 1:
+        text, count = re.subn(rf"(?m)^(X\S+ .* )({'|'.join(SCALED_CELLS)})$", rf"\1\2_k{scale}", text)
+        if count != 24:
+            raise BlockError(f"found {count} instances of {', '.join(SCALED_CELLS)} in ip/top/vco.sp, not 24")
+        cells = scaled_cells(scale) + "\n"
     head = ".subckt vco VCTRL VLB B0 B1 B2 CK CKB VDD VSS"
     if head not in text or ".ends vco" not in text:
         raise BlockError("ip/top/vco.sp no longer opens with its known port list")
     probe = text.replace(head, head.replace("vco", "vco_probe") + " " + " ".join(HELD))
     probe = probe.replace(".ends vco", ".ends vco_probe")
     note = "* the bench's copy of ip/top/vco.sp" + ("" if injection else ", injection buffers' inputs joined")
-    return f"{note}\n{text}\n{probe}\n"
+    if scale != 1:
+        note += f", its cells scaled by {scale}"
+    return f"{note}\n{cells}{text}\n{probe}\n"
 
 
 class Bench(modelbench.Bench):
-    def __init__(self, injection=True):
+    def __init__(self, injection=True, scale=1, vlb_filter=None):
         super().__init__()
         self.injection = injection
+        self.scale = scale
+        self.vlb_filter = vlb_filter
+        self.vlb = "vlbf" if vlb_filter else "vlb"  # the VCO's VLB pin
         self.temp = float(blocks.environment("SIGNOFF_TEMP"))
         self.process = blocks.environment("SIGNOFF_PROCESS")
-        self.copy = self.folder / ("vco_noinj.sp" if not injection else "vco_copy.sp")
-        self.copy.write_text(vco_copy(injection))
+        self.copy = self.folder / ("vco_noinj.sp" if not injection else "vco_copy.sp" if scale == 1 else f"vco_k{scale}.sp")
+        self.copy.write_text(vco_copy(injection, scale))
         self.parts = {}
 
     def includes(self):
@@ -355,12 +427,22 @@ Vvco vdd vddv 0
 {bias(self.use("bias"))}
 Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}
 {dac7(self.use("dac7"))}
-Xvco vctrl vlb b0 b1 b2 ck ckb vddv 0{ports} {cell}
+{self.filter_lines()}
+Xvco vctrl {self.vlb} b0 b1 b2 ck ckb vddv 0{ports} {cell}
 {CK_LOADS}
 {obuf(self.use("obuf"))}
 {dcc(self.use("dcc"))}
 Cpin clk_out 0 {PIN_LOAD}
 {routes({"ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "vctrl"})}"""
+
+    def filter_lines(self):
+        """The study's RC on VLB: R from dac7's output, C to VDD on the VCO's side."""
+        if not self.vlb_filter:
+            return ""
+        r, c = self.vlb_filter
+        return f"""Rflt vlb vlbf {{{r:g}*rscale}}
+Cflt vlbf vdd {{{c:g}*cscale}}
+Cw_vlbf vlbf 0 {{(0.15f+0.4f)*wire_scale}}"""
 
     def kicks(self, period):
         """[(class, phase, charge factor, nominal time)] of the ISF run."""
@@ -388,7 +470,10 @@ Cpin clk_out 0 {PIN_LOAD}
                            f"{t + 2 * KICK_RISE + KICK_FLAT:.6e} 0"]
             sources.append(f"Ik_{name} 0 {name} PWL({' '.join(points)})")
         name = "isf" if self.injection else "isf_noinj"
-        saved = (["v(a3p)", "v(a3n)", "v(vlb)", "i(vvco)"] + [f"v({node})" for node in HELD if node not in ("a3p", "a3n")]
+        step = VLB_STEP_FILTERED if self.vlb_filter else VLB_STEP
+        # the filter's node starts at dac7's settled output; its time constant is microseconds
+        start_filter = f".ic v(vlbf)={self.reference_state()['vlb']:.9g}" if self.vlb_filter else ""
+        saved = (["v(a3p)", "v(a3n)", f"v({self.vlb})", "i(vvco)"] + [f"v({node})" for node in HELD if node not in ("a3p", "a3n")]
                  + [f"v({node})" for node in CLOCK_NODES])
         kick = ".ic v(a1p)=0.52 v(a1n)=0.48 v(b2p)=0.48 v(b2n)=0.52"
         deck = f"""{self.deck_common(self.band)}
@@ -396,9 +481,10 @@ Vc vc_s 0 {self.vctrl:.6g}
 Rc vc_s vctrl {blocks.VC_R}
 Cc vctrl 0 {blocks.VC_C}
 {chr(10).join(sources)}
-Ivlb 0 vlb PWL(0 0 {vlb_at:.6e} 0 {vlb_at + 100e-12:.6e} {VLB_STEP:.3e})
+Ivlb 0 {self.vlb} PWL(0 0 {vlb_at:.6e} 0 {vlb_at + 100e-12:.6e} {step:.3e})
 {kick}
 {self.reference_ic("", with_pump=False)}
+{start_filter}
 {self.dcc_ic("")}
 {self.supplies_ic(self.band)}
 .ic v(vctrl)={self.vctrl:.6g} v(vc_s)={self.vctrl:.6g}
@@ -430,14 +516,14 @@ echo {spice.DONE}
                           f"wrdata {name}_i{j}_{node}.txt onoise_spectrum"]
         lines += [f"alter vh_{node} dc = {values[node][0]:.6g}" for node in HELD + CLOCK_NODES]
         plot += 2
-        lines += ["alter rh_vlb = 1e12", f"noise v(vlb) vh_vlb {grid}", f"setplot noise{plot - 1}",
+        lines += ["alter rh_vlb = 1e12", f"noise v({self.vlb}) vh_vlb {grid}", f"setplot noise{plot - 1}",
                   f"wrdata {name}_vlb.txt onoise_spectrum"]
         deck = f"""{self.deck_common(self.band)}
 Vhc vctrl 0 {self.vctrl:.6g}
 {held}
 {senses}
 Vh_vlb vlb_h 0 {vlb:.6g} ac 1
-Rh_vlb vlb vlb_h 1m
+Rh_vlb {self.vlb} vlb_h 1m
 {SHUNT}
 .control
 {chr(10).join(lines)}
@@ -514,7 +600,7 @@ echo {spice.DONE}
         times = t0 + instants * period
         values = {node: np.interp(times, *waves[node]) for node in HELD + CLOCK_NODES}
         window = (t >= steady[0]) & (t <= steady[-1])
-        vlb_mean = float(np.mean(waves["vlb"][1][window]))
+        vlb_mean = float(np.mean(waves[self.vlb][1][window]))
         current = waves["vvco"][1][window]
         power = self.vdd * float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(t[window])) / (t[window][-1] - t[window][0]))
         (spectra, (f_vlb, s_vlb)) = self.timed("noise", self.noise_run, instants, values, vlb_mean)
@@ -527,7 +613,7 @@ echo {spice.DONE}
             return (edges.size - 1) / (edges[-1] - edges[0])
 
         def window_mean(start, end):
-            tv, v = waves["vlb"]
+            tv, v = waves[self.vlb]
             inside = (tv >= start) & (tv <= end)
             return float(np.mean(v[inside]))
 
@@ -614,6 +700,19 @@ echo {spice.DONE}
             print(f"jitter_ps_{key} = {value * 1e12:.4f}")
             print(f"share_pct_{key} = {100 * value ** 2 / jitter_total ** 2:.2f}")
         print(f"jitter_free_vco_ps = {free * 1e12:.4f}")
+        print(f"vlb_noise_nv_rthz_10khz = {1e9 * math.sqrt(np.interp(4.0, np.log10(f), s_vlb)):.2f}")
+        print(f"vlb_noise_nv_rthz_1mhz = {1e9 * math.sqrt(np.interp(6.0, np.log10(f), s_vlb)):.2f}")
+        if self.vlb_filter:
+            # the filter's resistor alone: 4kTR through its RC, dac7's own output resistance left out
+            r = self.vlb_filter[0] * self.params.get("rscale", 1.0)
+            c = self.vlb_filter[1] * self.params.get("cscale", 1.0)
+            s_r = 4 * BOLTZMANN * temp_k * r / (1 + (2 * math.pi * f * r * c) ** 2)
+            part = (2 * math.pi * k_vlb) ** 2 * s_r / (2 * math.pi * f) ** 2 * rest
+            print(f"# study: VLB through {r / 1e3:.1f} kOhm and {c * 1e12:.2f} pF (pole {1e-3 / (2 * math.pi * r * c):.1f} kHz); "
+                  "the resistor's part below is inside jitter_ps_dac_bias")
+            print(f"vlb_filter_pole_khz = {1e-3 / (2 * math.pi * r * c):.2f}")
+            print(f"jitter_ps_vlb_filter_r = {jitter_s(fj, db(part[judged] / 2), f0) * 1e12:.4f}")
+        print(f"vco_scale = {self.scale}")
         print("# estimate: the free-running oscillator; P_vco is the vco subcircuit's own supply "
               "(rings, capbanks, N-path coupling and its output stage vco_out)")
         print(f"l_1mhz_dbc = {l_1mhz:.2f}")
@@ -644,8 +743,15 @@ echo {spice.DONE}
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-injection", action="store_true", help="the bench's copy of the VCO with its coupling off")
+    parser.add_argument("--vco-scale", type=int, default=1, metavar="K",
+                        help="study: the bench's copy of the VCO's cells with K times the fins and capacitance")
+    parser.add_argument("--vlb-filter", type=parse_filter, metavar="R,C",
+                        help="study: R from dac7's VLB output to the VCO's VLB pin, C from that pin to VDD")
     args = parser.parse_args(argv)
-    blocks.run_bench(lambda: Bench(injection=not args.no_injection).main(), "noise", NoiseError, modelbench.TableError)
+    if args.vco_scale < 1:
+        parser.error("--vco-scale takes a whole number from 1")
+    blocks.run_bench(lambda: Bench(injection=not args.no_injection, scale=args.vco_scale, vlb_filter=args.vlb_filter).main(),
+                     "noise", NoiseError, modelbench.TableError)
 
 
 if __name__ == "__main__":

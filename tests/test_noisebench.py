@@ -1,11 +1,14 @@
 """Known answers for the noise bench's integration, ISF and loop-gain code, and inputs that must fail."""
 
+import argparse
 import math
+import re
 
 import numpy as np
 import pytest
 
-from pennant import noisebench
+from pennant import netlist, noisebench
+from pennant.blocks import BlockError
 from pennant.noisebench import NoiseError
 
 F0 = 4.0e9
@@ -245,3 +248,58 @@ def test_linearity_worst_in_both_orders():
         noisebench.linearity(isf, [])
     with pytest.raises(NoiseError):
         noisebench.linearity({"a": {"phases": phases, "h": np.zeros(8)}}, [near])
+
+
+# ---- study copies: the VCO's cells scaled --------------------------------------------------
+def test_scale_cell_known_lines():
+    cell = """* test cell
+.include ip/junction.sp
+.subckt demo A B VDD VSS
+NN1 B A VSS VSS nmos_lvt l=40n nfin=100 asej={100*aj} adej={100*aj} psej={100*pj} pdej={6*pj/2}
+Cfix A VSS {19f*cscale}
+Cg B VSS 0.18f
+RCB VDD B {23k*rscale}             $ label
+Cw_A A VSS {(0.15f+0.4f)*wire_scale}
+.ends demo"""
+    lines = noisebench.scale_cell(cell, 3, "demo_k3").split("\n")
+    assert lines[1] == ".subckt demo_k3 A B VDD VSS"
+    assert lines[2] == ("NN1 B A VSS VSS nmos_lvt l=40n nfin=300 asej={3*(100*aj)} adej={3*(100*aj)} "
+                        "psej={3*(100*pj)} pdej={3*(6*pj/2)}")
+    assert lines[3:7] == ["Cfix A VSS {3*(19f*cscale)}", "Cg B VSS {3*(0.18f)}", "RCB VDD B {(23k*rscale)/3}",
+                          "Cw_A A VSS {(0.15f+0.4f)*wire_scale}"]
+    assert lines[7] == ".ends demo_k3"
+
+
+def test_scaled_cells_values():
+    text = noisebench.scaled_cells(2)
+    original = sum(int(n) for cell in noisebench.SCALED_CELLS
+                   for n in re.findall(r"nfin=(\d+)", (noisebench.ROOT / f"ip/{cell}.sp").read_text()))
+    assert sum(int(n) for n in re.findall(r"nfin=(\d+)", text)) == 2 * original
+    params = {"aj": 1.0, "pj": 1.0, "cscale": 1.0, "rscale": 1.0}
+    npf = netlist.subcircuit(text, "npf_k2")
+    assert netlist.spice_value(next(l for l in npf if l.startswith("Rp ")).split()[3], params) == pytest.approx(22.5e3)
+    assert netlist.spice_value(next(l for l in npf if l.startswith("Cp0 ")).split()[3], params) == pytest.approx(36e-15)
+
+
+@pytest.mark.parametrize("line", ["NN1 B A VSS VSS nmos_lvt l=40n nfin=4",
+                                  "NN1 B A VSS VSS nmos_lvt l=40n nf=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}",
+                                  "Cc A B 1f m=2", "Xsub A B cell", "+ nfin=2", "Ll A B 1n"])
+def test_scale_cell_unparsable_fails(line):
+    with pytest.raises(BlockError):
+        noisebench.scale_cell(f".subckt demo A B\n{line}\n.ends demo", 2, "demo_k2")
+
+
+def test_vco_copy_scaled_instances():
+    text = noisebench.vco_copy(True, 4)
+    assert text.count("VSS vco_cell_k4\n") == 12 and text.count("VSS capbank_k4\n") == 24  # vco and vco_probe
+    assert ".subckt injbuf_k4 " in text and " vco_out\n" in text
+
+
+@pytest.mark.parametrize("text", ["160k", "160k,", "160k,10p,1", "abc,10p", "-1k,10p", "160k,0"])
+def test_parse_filter_fails(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        noisebench.parse_filter(text)
+
+
+def test_parse_filter_known():
+    assert noisebench.parse_filter("160k,10p") == pytest.approx((160e3, 10e-12))
