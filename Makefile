@@ -6,13 +6,14 @@
 #   make loop-swaps  the first loop's swap study at tt: stand-ins swapped for transistors
 #   make noise       the noise bench at ss and its plot of phase noise by source
 #   make noise-noinj the same estimate at tt with the VCO's N-path coupling off (no row)
+#   make noise-study the estimate at ss on bench copies: VCO scaled, VLB filtered (no row)
 SHELL := /bin/bash
 PY := build/venv/bin/python
 SIM := signoff sim signoff/pennant.toml
 CORNER ?= tt
 FUNC := bias pfd cp preset div fcnt vco vcocell npf nocg dac wcomp obuf
 
-.PHONY: setup lock test pytest signoff func $(addprefix func-,$(FUNC)) loop-swaps readme pending noise noise-noinj
+.PHONY: setup lock test pytest signoff func $(addprefix func-,$(FUNC)) loop-swaps readme pending noise noise-noinj noise-study
 
 setup: build/venv/.done
 
@@ -35,6 +36,10 @@ noise: setup
 
 noise-noinj: setup
 	$(SIM) noise_noinj --corner tt --out build/noise/noinj_tt
+
+STUDY := k1 k2 k4 k3_20p k4_20p k6_20p
+noise-study: setup
+	for b in $(STUDY); do $(SIM) noise_study_$$b --corner ss --out build/noise/study_$$b || exit 1; done
 
 pytest: setup
 	$(PY) -m pytest -q tests

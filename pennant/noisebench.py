@@ -370,6 +370,9 @@ class Bench(modelbench.Bench):
         self.scale = scale
         self.vlb_filter = vlb_filter
         self.vlb = "vlbf" if vlb_filter else "vlb"  # the VCO's VLB pin
+        # The kicks follow the ring nodes' capacitance: at 1 fC on the copy scaled by 2 the null
+        # step was 7 % of the kicks' rms step, against 2.3 % unscaled.
+        self.kick_charge = KICK_CHARGE * scale
         self.temp = float(blocks.environment("SIGNOFF_TEMP"))
         self.process = blocks.environment("SIGNOFF_PROCESS")
         self.copy = self.folder / ("vco_noinj.sp" if not injection else "vco_copy.sp" if scale == 1 else f"vco_k{scale}.sp")
@@ -460,7 +463,7 @@ Cw_vlbf vlbf 0 {{(0.15f+0.4f)*wire_scale}}"""
         kicks = self.kicks(period)
         vlb_at = kicks[-1][3] + SLOT * period + VLB_BEFORE
         stop = vlb_at + VLB_SETTLE + VLB_WINDOW
-        current = KICK_CHARGE / (KICK_FLAT + KICK_RISE)
+        current = self.kick_charge / (KICK_FLAT + KICK_RISE)
         sources = []
         for name in KICK_CLASSES:
             points = ["0 0"]
@@ -587,7 +590,7 @@ echo {spice.DONE}
         linear = []
         for name, _, size, t_kick in kicks:
             step, theta = phase_step(rising, falling, t_kick + KICK_RISE + KICK_FLAT / 2, period)
-            h = step / (size * KICK_CHARGE)
+            h = step / (size * self.kick_charge)
             if size == 1:
                 isf[name]["phases"].append(theta)
                 isf[name]["h"].append(h)
@@ -733,7 +736,7 @@ echo {spice.DONE}
         null, _ = phase_step(rising, falling, kicks[-1][3] + SLOT * period, period)
         print(f"isf_linearity_pct_of_rms = {100 * worst:.2f}")
         print(f"isf_null_step_mrad = {1e3 * null:.4f}")
-        print(f"isf_kick_step_rms_mrad = {1e3 * KICK_CHARGE * math.sqrt(np.mean(np.concatenate([isf[n]['h'] for n in KICK_CLASSES]) ** 2)):.4f}")
+        print(f"isf_kick_step_rms_mrad = {1e3 * self.kick_charge * math.sqrt(np.mean(np.concatenate([isf[n]['h'] for n in KICK_CLASSES]) ** 2)):.4f}")
         for key, value in self.parts.items():
             print(f"cpu_{key}_s = {value:.1f}")
         print(f"cpu_s = {self.cpu():.1f}")
