@@ -153,7 +153,7 @@ does count it. The bench also prints R's own part (4kTR through the RC, dac7's o
 left out) as jitter_ps_vlb_filter_r, which is inside jitter_ps_dac_bias.
 
 The runs are `signoff sim signoff/pennant.toml BENCH --corner ss --out build/h/study/RUN -j 1`
-with the benches noise_study_k1, noise_study_k2, noise_study_k4 (160 kOhm, 10 pF) and
+(RUN as in the table below) with the benches noise_study_k1, noise_study_k2, noise_study_k4 (160 kOhm, 10 pF) and
 noise_study_k3_20p, noise_study_k4_20p, noise_study_k6_20p (320 kOhm, 20 pF), and `make
 noise-study` runs them all. At ss (rscale 1.2, cscale 1.1) the poles are 75 kHz and 19 kHz.
 Every figure is a schematic estimate of the noise bench, with junctions.
