@@ -99,7 +99,9 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - row ``jitter`` at ss with each source printed (noise bench, estimate): 13.44 ps at ss
        (8.54 ps at tt), the VCO 9.06 ps at L(1 MHz) -75.3 dBc/Hz and 2.89 mW, and the noise
        on VLB 9.85 ps, a source R8's budget did not hold (the VCO's VLB gain is -12..-14.5
-       GHz/V). The budget's -88 dBc/Hz is missed by about 13 dB.
+       GHz/V). The budget's -88 dBc/Hz is missed by about 13 dB. A study on bench copies
+       (noise_study_*, doc/notes/noise.md) gives 4.68 ps with the VCO's cells scaled by 3 and
+       4.14 ps scaled by 4 (8.4 and 11.1 mW of VCO at ss), each with 320 kOhm and 20 pF on VLB.
      - test exists; row ``jitter`` unmet (``pennant:spec:jitter``)
    * - R9
      - A 500-transistor loop at 1 ps steps for 400 ns, after a full VCO table, would take an

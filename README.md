@@ -99,7 +99,9 @@ on transistors around FB's phase, with the VCO's gain measured at each corner an
 (doc/notes/spur.md). The noise bench estimates the jitter from the oscillator's impulse
 sensitivity function and `.noise` at the cycle's bias points, with every other source through
 the linear loop (doc/notes/noise.md). Its estimate misses the jitter row by 2.7x at ss: the
-oscillator and the noise on the DAC's load bias each give about 9 ps. All four planted faults
+oscillator and the noise on the DAC's load bias each give about 9 ps. A study on bench copies
+shows what the row needs: an RC of about 320 kOhm and 20 pF on VLB and the VCO's current scaled
+by 3 to 4 (4.68 and 4.14 ps at ss), which is not yet designed into the cells. All four planted faults
 are caught by their benches (the logic's loss-of-lock rule, a pump mirror ratio, a band
 capacitor, a DAC segment weight). What is not met or not built yet stands in `signoff/pending`,
 each row with its reason and best figure, and CI prints it: among them the jitter row and the two
@@ -144,7 +146,7 @@ On a fresh machine, from the project's root:
 Other targets: `make func` (every block's standalone functional bench at tt, each must print
 `func_ok = 1`; `make func-pfd CORNER=ss` for one), `make func-div-low` and `make func-div-top` (the divider at ss/125 C from 1.2 GHz and at ff/-40 C up to 10 GHz), `make loop-swaps` (the first loop's swap
 study), `make rtl-lint` (the logic through Verilator, Icarus and Yosys), `make reset` (the logic's
-reset test), `make logic` (the logic bench around the model), `make model-cases` (the logic bench's cases from the model bench's tables at tt, ss and ff, run first where MODEL_RUNS holds none), `make noise` (the noise bench at ss and its plot of phase noise by source, an estimate), `make noise-noinj` (the same estimate at tt with the VCO's N-path coupling off), `make readme` (this table from the last sign-off run).
+reset test), `make logic` (the logic bench around the model), `make model-cases` (the logic bench's cases from the model bench's tables at tt, ss and ff, run first where MODEL_RUNS holds none), `make noise` (the noise bench at ss and its plot of phase noise by source, an estimate), `make noise-noinj` (the same estimate at tt with the VCO's N-path coupling off), `make noise-study` (the estimate at ss on bench copies with the VCO's cells scaled and an RC on VLB, no row), `make readme` (this table from the last sign-off run).
 
 ## Where things are
 
