@@ -96,9 +96,9 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - high
      - Budget L(1 MHz) <= -88 dBc/Hz at ss/125 C with the 1/f^3 corner <= 300 kHz; VCO power
        8 mW.
-     - row ``jitter`` at ss with each source printed (noise bench, estimate): 13.44 ps at ss
-       (8.54 ps at tt), the VCO 9.06 ps at L(1 MHz) -75.3 dBc/Hz and 2.89 mW, and the noise
-       on VLB 9.85 ps, a source R8's budget did not hold (the VCO's VLB gain is -12..-14.5
+     - row ``jitter`` at ss with each source printed (noise bench, estimate, the clean-clone CI
+       run of ad28a2a): 12.73 ps at ss (8.61 ps at tt), the VCO 8.62 ps at L(1 MHz)
+       -75.4 dBc/Hz and 2.89 mW, and the noise on VLB 9.29 ps, a source R8's budget did not hold (the VCO's VLB gain is -12..-14.5
        GHz/V). The budget's -88 dBc/Hz is missed by about 13 dB. A study on bench copies
        (noise_study_*, doc/notes/noise.md) gives 4.68 ps with the VCO's cells scaled by 3 and
        4.14 ps scaled by 4 (8.4 and 11.1 mW of VCO at ss), each with 320 kOhm and 20 pF on VLB.

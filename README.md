@@ -98,8 +98,8 @@ the duty bench over 20 fixed seeds of threshold mismatch on every transistor of 
 on transistors around FB's phase, with the VCO's gain measured at each corner and fout
 (doc/notes/spur.md). The noise bench estimates the jitter from the oscillator's impulse
 sensitivity function and `.noise` at the cycle's bias points, with every other source through
-the linear loop (doc/notes/noise.md). Its estimate misses the jitter row by 2.7x at ss: the
-oscillator and the noise on the DAC's load bias each give about 9 ps. A study on bench copies
+the linear loop (doc/notes/noise.md). Its estimate misses the jitter row by 2.5x at ss (12.7 ps):
+the oscillator and the noise on the DAC's load bias each give about 9 ps. A study on bench copies
 shows what the row needs: an RC of about 320 kOhm and 20 pF on VLB and the VCO's current scaled
 by 3 to 4 (4.68 and 4.14 ps at ss), which is not yet designed into the cells. All four planted faults
 are caught by their benches (the logic's loss-of-lock rule, a pump mirror ratio, a band

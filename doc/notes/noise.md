@@ -132,6 +132,24 @@ filter on VLB (a series resistance before dac7's 1 pF, or a larger capacitor) fo
 half, and more oscillator power (the plan's 8 mW against 2.9 mW at ss, out of the 20 mW budget)
 for the other. Neither is designed here.
 
+### In CI
+The runs above were made before the duty corrector's rework. The clean-clone CI run of ad28a2a
+(`bash .ci/run`, the same bench on the reworked corrector, schematic, estimates) gives the
+figures of record:
+
+| figure | tt | ss |
+|---|---|---|
+| band, ICP code | 3, 1 | 1, 2 |
+| jitter, 10 kHz..100 MHz | 8.61 ps | 12.73 ps |
+| oscillator, DAC and bias (VLB) | 5.93, 6.18 ps | 8.62, 9.29 ps |
+| R1, pump | 0.86, 0.27 ps | 1.09, 0.36 ps |
+| L(1 MHz), free-running | -78.15 dBc/Hz | -75.37 dBc/Hz |
+| P_vco, vco_fom_db | 4.32 mW, -143.86 dB | 2.89 mW, -142.82 dB |
+| cpu_s | 586 | 626 |
+
+At ss the loop-gain rule picks code 2 there, where run s4 picked 1 on nearly the same counts, so
+the loop is a little wider and the oscillator's part a little smaller.
+
 ## Study: oscillator power and a filter on VLB (bench copies)
 
 This is an attempt at row `jitter` on bench copies only: nothing in ip/ changed. The noise bench
