@@ -56,6 +56,32 @@ shorter too.
 Together they add about 1530 CPU-s (26 CPU-minutes) to CI, and the duty bench gives back about
 180 s, against the 40 CPU-minutes planned for them.
 
+## The clean-clone CI run of ad28a2a: spur, duty_mc and noise in CI
+`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, timed by /usr/bin/time: 60 min 54 s
+of wall time and 14,579 CPU-s (243 CPU-minutes: 14,529 s user, 49 s system), exit 0, SIGNOFF
+OPEN, faults 4 of 4 caught. A study's noise runs (doc/notes/noise.md) shared the machine on
+three cores for its first 45 minutes, and one more noise run for its last 14, so eleven
+simulations ran on eight cores through most of the spec check. The spec check took 2203 s of
+wall time, set by the loop bench at ff (about 2200 s from its start), and the faults 1328 s.
+
+| bench | runs | budget a run | CPU-s a run |
+|---|---|---|---|
+| loop | tt, ss, ff | 800 s | 1277, 1151, 1713 |
+| vco | six | 150 s | 140..191 |
+| dac | six | 60 s | 48..99 |
+| model | tt, ss, ff | 300 s | 645, 565, 749 |
+| duty | twelve | 60 s | 24..36 |
+| duty_mc | two | 300 s | 257, 279 |
+| spur | six | 60 s | 36..60 |
+| noise | tt, ss | 900 s | 586, 626 |
+| logic | one | | 61 |
+
+The spec check's benches add up to about 9,950 CPU-s, and the faults' reruns (the model bench at
+three corners for cp_mirror, the vco and dac benches at six points each, the logic bench) to
+about 3,300 s. Against the 190 CPU-minutes and 45 minutes of wall time this part of the plan
+sets, the run is over on both (signoff/pending, ci_cpu). The new benches met their own budgets,
+spur at ss and 3.0 GHz by 0.3 s.
+
 ## The whole loop at each corner
 The largest step is 5 ps at tt and ss and 2.5 ps at ff (pennant/blocks.py, `tmax`), the same
 for every run that feeds the model and the loop at that corner. Figures of the last clean-clone
