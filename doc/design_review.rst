@@ -290,7 +290,7 @@ is answered by R13's fix and the duty_mc bench.
      - A fast-count rule held within one count asks the phase settled to 2/N of Tref, which
        would push the cold start over 5 us.
      - high
-     - The gated sum is held within about a third of Tref, and two lead windows take the
+     - The gated sum is held within about a third of Tref, and two leading windows take the
        detector's pull-in after the release. The first lock moves 0.51 us later at every corner.
      - row ``cold_start`` at every corner: 3.46 us tt, 4.23 us ss, 3.46 us ff at worst (model,
        runs build/model/k14_*). The start with the lock point 140 mV from the preset can't be

@@ -39,7 +39,7 @@ from its own operating point (doc/notes/vco.md). The dac bench's sweeps no longe
 stepping (doc/notes/dac7.md), and the duty bench runs as long as its corrector rings
 (doc/notes/obuf.md).
 
-The clean-clone CI run of e882dc2 took 47 minutes of wall time and 10,708 CPU-s (178 CPU-minutes: 10,669 s user, 40 s system), faults' reruns included, and exited 2. That is over the 150 CPU-minutes this issue sets. Its spec check met every row it measured, but its faults check failed: capbank_cross stopped unsettled at three points instead of missing band_overlap (doc/notes/vco.md has the cause and the fix, made after that run).
+The clean-clone CI run of e882dc2 took 47 minutes of wall time and 10,708 CPU-s (178 CPU-minutes: 10,669 s user, 40 s system), faults' reruns included, and exited 2. That is over the 150 CPU-minutes set for it in the plan. Its spec check met every row it measured, but its faults check failed: capbank_cross stopped unsettled at three points instead of missing band_overlap (doc/notes/vco.md has the cause and the fix, made after that run).
 
 ## The spur, duty_mc and noise benches
 Each was first run alone, with other benches' runs sharing the machine, as `signoff sim` at one

@@ -346,7 +346,7 @@ draws, second-order terms) moves the offset by 0.3 mV (0.04 % of duty) at most.
   temperature crossings, supply steps, jitter of the trim stage (its slow X ramps add noise; no
   estimate made) and the cold start. The mismatch run is at tt only (the row's corner), at 50 %
   taps. Inside the loop deck the reworked corrector ran in the loop bench at tt and ff (runs
-  build/h/lead/loop_tt and loop_ff, schematic): settled 0.587 and 0.577 % of Tref, model
+  build/h/check/loop_tt and loop_ff, schematic): settled 0.587 and 0.577 % of Tref, model
   agreement 2.71 and 3.09 %, power 4.684 mW at tt (4.690 mW with the old corrector), 1144 and
   1589 CPU-s.
 - Not run in a project bench: the open-loop duty-vs-TRIM sweeps and the pin edge rates
