@@ -23,29 +23,29 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `the clean-clone CI run of .ci/run on commit e882dc2 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run on commit 1b495e0 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.settled_err_pct | at most 2 | 0.57857 % of Tref | tt | met on the schematic | schematic |
-| lock_corners | loop.settled_err_pct | at most 2 | 0.57857 % of Tref | tt | met on the schematic | schematic |
-| model_agreement | loop.agree_err_pct | at most 20 | 5.0395 % | ss | met on the schematic | model |
-| power | loop.power_mw | at most 20 | 4.6898 mW | tt | met on the schematic | schematic |
-| fout_low | vco.fmin_ghz | at most 3 | 2.7607 GHz | ff temp=125 | met on the schematic | schematic |
+| lock_typical | loop.settled_err_pct | at most 2 | 0.58654 % of Tref | tt | met on the schematic | schematic |
+| lock_corners | loop.settled_err_pct | at most 2 | 0.58654 % of Tref | tt | met on the schematic | schematic |
+| model_agreement | loop.agree_err_pct | at most 20 | 4.9007 % | ss | met on the schematic | model |
+| power | loop.power_mw | at most 20 | 4.6836 mW | tt | met on the schematic | schematic |
+| fout_low | vco.fmin_ghz | at most 3 | 2.7608 GHz | ff temp=125 | met on the schematic | schematic |
 | fout_high | vco.fmax_ghz | at least 4.5 | 4.8922 GHz | ss temp=-40 | met on the schematic | schematic |
-| band_overlap | vco.overlap_pct | at least 30 | 38.547 % of a step | ss temp=-40 | met on the schematic | schematic |
-| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.10301 % of f | ss temp=-40 | met on the schematic | schematic |
-| ref_spur | spur.ref_spur_dbc | at most -33 | - | - | not measured | schematic |
-| duty | duty.duty_pct | at least 47.5, at most 52.5 | 49.87 % | ss dutyin=0.4 fout=3000000000.0 | met on the schematic | schematic |
-| duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | - | - | not measured | schematic |
-| bandwidth | model.bw_mhz | at least 4, at most 7 | 4.6785 MHz | ss | met on the schematic | model |
-| peaking | model.peaking_db | at most 1.5 | 1.1485 dB | ss | met on the schematic | model |
+| band_overlap | vco.overlap_pct | at least 30 | 38.544 % of a step | ss temp=-40 | met on the schematic | schematic |
+| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.10302 % of f | ss temp=-40 | met on the schematic | schematic |
+| ref_spur | spur.ref_spur_dbc | at most -33 | -75.689 dBc | ff fout=4500000000.0 | met on the schematic | schematic |
+| duty | duty.duty_pct | at least 47.5, at most 52.5 | 50.265 % | ss dutyin=0.4 fout=4500000000.0 | met on the schematic | schematic |
+| duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | 49.288 % | tt fout=3000000000.0 | met on the schematic | schematic |
+| bandwidth | model.bw_mhz | at least 4, at most 7 | 4.6769 MHz | ss | met on the schematic | model |
+| peaking | model.peaking_db | at most 1.5 | 1.1474 dB | ss | met on the schematic | model |
 | cold_start | model.coldstart_us | at most 5 | 4.228 us | ss | met on the schematic | model |
-| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 1.9885 % of Tref | tt | met on the schematic | model |
+| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 1.9813 % of Tref | tt | met on the schematic | model |
 | ramp_lol_flags | model.ramp_lol_flags | at most 0 | 0 flags | tt | met on the schematic | model |
-| jitter | noise.jitter_ps | at most 5 | - | - | not measured | model |
-| jitter_stretch | noise.jitter_ps | at most 3.5 | - | - | not measured (stretch) | model |
-| vco_fom | noise.vco_fom_db | at most -150 | - | - | not measured (stretch) | schematic |
+| jitter | noise.jitter_ps | at most 5 | 12.73 ps | ss | missed on the schematic | model |
+| jitter_stretch | noise.jitter_ps | at most 3.5 | 12.73 ps | ss | missed on the schematic (stretch) | model |
+| vco_fom | noise.vco_fom_db | at most -150 | -143.86 dB | tt | missed on the schematic (stretch) | schematic |
 | logic_bench | logic.failures | at most 0 | 0 cases | tt | met | logic |
 | logic_reset | reset.unknown_outputs | at most 0 | 0 outputs | tt | met | logic |
 | flow_routed | flow.route_violations | at most 0 | - | - | not measured | logic |
@@ -55,19 +55,22 @@ Figures from `the clean-clone CI run of .ci/run on commit e882dc2 (signoff run s
 | flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | - | - | not measured | logic |
 <!-- results:end -->
 
-That run (36 minutes of wall time on 8 cores and 168 CPU-minutes, faults' reruns included) met
-every row it measured, on devices that carry their junction areas. The oscillator covers 2.76 to
-4.89 GHz at the worst corners, about 8 % inside each end of the 3.0..4.5 GHz rows, with 37 % of
-band overlap at worst (doc/notes/vco.md). Every DAC step lies within 0.098..0.195 % of f,
-nominal and ten seeds at every corner and both ends (doc/notes/dac7.md). The duty row holds
-49.88..49.98 % at the pin. The loop rows come from the specification's two-run form at every
-corner: a settling run with the oscillator and divider as stand-ins fitted at the corner
-(settled 0.60 / 0.43 / 0.67 % of Tref at tt / ss / ff, agreement 2.5 / 4.5 / 2.3 %), and ten
-reference cycles of the whole transistor loop started in lock, which show no slipped cycle and
-a correction toward lock. The whole loop at ss took 1844 CPU-s in the clean-clone CI run of
-6b49582, over the 30 minutes the two-run form allows; in that run it settled to 0.15 % of Tref
-with 16.2 % model agreement, and `make lock` repeats it. Power (4.69 mW at tt) comes from the ten
-transistor cycles. doc/notes/loop-corners.md and doc/notes/cpu.md have each run's figures.
+That run met every row it measured except the jitter row and the two stretch rows, on devices
+that carry their junction areas, and its faults check caught all four planted faults. The run of
+ad28a2a before it gave the same figures. The oscillator covers 2.76 to 4.89 GHz at the worst
+corners, about 8 % inside each end of the 3.0..4.5 GHz rows, with 38.5 % of band overlap at
+worst (doc/notes/vco.md). Every DAC step lies within 0.103..0.194 % of f, nominal and ten seeds
+at every corner and both ends (doc/notes/dac7.md). The duty row holds 49.90..50.27 % at the pin,
+and 49.29..50.51 % over 20 mismatch seeds at tt (doc/notes/obuf.md). The reference spur is
+-75.7 dBc at worst (ff, 4.5 GHz, doc/notes/spur.md). The loop rows come from the specification's
+two-run form at every corner: a settling run with the oscillator and divider as stand-ins on the
+model bench's tables (settled 0.59 / 0.52 / 0.58 % of Tref at tt / ss / ff, agreement with the
+model's plant 2.7 / 4.9 / 3.1 %), and ten reference cycles of the whole transistor loop started
+in lock, which show no slipped cycle and a correction toward lock. Power (4.68 mW at tt) comes
+from the ten transistor cycles. The jitter estimate is 12.7 ps at ss against 5 ps (below). The
+whole loop at ss took 1844 CPU-s in the clean-clone CI run of 6b49582, over the 30 minutes the
+two-run form allows; in that run it settled to 0.15 % of Tref with 16.2 % model agreement, and
+`make lock` repeats it. doc/notes/loop-corners.md and doc/notes/cpu.md have each run's figures.
 
 The lock transient of the whole transistor loop at ss (the CI run of 6b49582, schematic, with
 the sampled model from the same state; drawn by tools/plot_lock.py from that run's

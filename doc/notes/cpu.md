@@ -56,6 +56,29 @@ shorter too.
 Together they add about 1530 CPU-s (26 CPU-minutes) to CI, and the duty bench gives back about
 180 s, against the 40 CPU-minutes planned for them.
 
+## The clean-clone CI run of 1b495e0: the machine to itself
+The same benches (the commits after ad28a2a add a study option to the noise bench and docs),
+`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running: 46 min 39 s
+of wall time and 12,802 CPU-s (213 CPU-minutes: 12,761 s user, 41 s system), exit 0, SIGNOFF
+OPEN, faults 4 of 4 caught, every figure the same as in the run of ad28a2a. The spec check took
+1559 s, set by the loop bench at ff, and the faults 1137 s.
+
+| bench | runs | budget a run | CPU-s a run |
+|---|---|---|---|
+| loop | tt, ss, ff | 800 s | 1137, 997, 1557 |
+| vco | six | 150 s | 124..156 |
+| dac | six | 60 s | 33..73 |
+| model | tt, ss, ff | 300 s | 563, 523, 671 |
+| duty | twelve | 60 s | 22..26 |
+| duty_mc | two | 300 s | 235, 251 |
+| spur | six | 60 s | 36..59 |
+| noise | tt, ss | 900 s | 546, 563 |
+| logic | one | | 49 |
+
+This is the run of record. It is 23 CPU-minutes over the 190 and 1.7 minutes over the 45 minutes
+of wall time. The loop and model benches carry most of the excess (loop_cpu, model_cpu), and
+the wall time is the loop bench at ff plus the faults' reruns of the model bench.
+
 ## The clean-clone CI run of ad28a2a: spur, duty_mc and noise in CI
 `bash .ci/run` on a fresh clone with an empty HOME, 8 cores, timed by /usr/bin/time: 60 min 54 s
 of wall time and 14,579 CPU-s (243 CPU-minutes: 14,529 s user, 49 s system), exit 0, SIGNOFF
