@@ -37,9 +37,10 @@ noise: setup
 noise-noinj: setup
 	$(SIM) noise_noinj --corner tt --out build/noise/noinj_tt
 
-STUDY := k1 k2 k4 k3_20p k4_20p k6_20p
+STUDY := 1:160k,10p 2:160k,10p 4:160k,10p 3:320k,20p 4:320k,20p 6:320k,20p
 noise-study: setup
-	for b in $(STUDY); do $(SIM) noise_study_$$b --corner ss --out build/noise/study_$$b || exit 1; done
+	for point in $(STUDY); do scale=$${point%%:*}; filter=$${point#*:}; \
+	  $(SIM) noise_study -D study_scale=$$scale -D study_filter=$$filter --corner ss --out build/noise/study_k$${scale}_$${filter/,/_} || exit 1; done
 
 pytest: setup
 	$(PY) -m pytest -q tests

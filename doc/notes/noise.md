@@ -170,10 +170,11 @@ there with the hold released, so R's thermal noise comes in through .noise. A sm
 does count it. The bench also prints R's own part (4kTR through the RC, dac7's output resistance
 left out) as jitter_ps_vlb_filter_r, which is inside jitter_ps_dac_bias.
 
-The runs are `signoff sim signoff/pennant.toml BENCH --corner ss --out build/h/study/RUN -j 1`
-(RUN as in the table below) with the benches noise_study_k1, noise_study_k2, noise_study_k4 (160 kOhm, 10 pF) and
-noise_study_k3_20p, noise_study_k4_20p, noise_study_k6_20p (320 kOhm, 20 pF), and `make
-noise-study` runs them all. At ss (rscale 1.2, cscale 1.1) the poles are 75 kHz and 19 kHz.
+The runs are `signoff sim signoff/pennant.toml noise_study -D study_scale=K -D
+study_filter=R,C --corner ss --out build/h/study/RUN -j 1` (RUN as in the table below), with K
+of 1, 2 and 4 at 160 kOhm and 10 pF and K of 3, 4 and 6 at 320 kOhm and 20 pF, and `make
+noise-study` runs them all. (They were made as six bench entries of these fixed settings, now
+the one bench with its two variables.) At ss (rscale 1.2, cscale 1.1) the poles are 75 kHz and 19 kHz.
 Every figure is a schematic estimate of the noise bench, with junctions.
 
 | run | K, filter | jitter | oscillator | VLB (R's part) | R1 | L(1 MHz) | P_vco | vco_fom_db |
@@ -187,7 +188,7 @@ Every figure is a schematic estimate of the noise bench, with junctions.
 | k6c | 6, 320k 20p | 3.39 ps | 3.07 ps | 0.73 (0.69) ps | 1.17 ps | -84.6 dBc/Hz | 16.55 mW | -144.4 dB |
 | k4ct (tt) | 4, 320k 20p | 2.70 ps | 2.42 ps | 0.74 (0.72) ps | 0.87 ps | -85.8 dBc/Hz | 16.71 mW | -145.6 dB |
 
-Run k4ct is noise_study_k4_20p at tt (band 3, pole 25 kHz), for the figure of merit and the
+Run k4ct is the study at K = 4, 320 kOhm and 20 pF at tt (band 3, pole 25 kHz), for the figure of merit and the
 power at the corner where rows `vco_fom` and `power` are judged.
 
 Every run at ss tuned to band 1, as the unscaled VCO does. VCTRL for 4.0 GHz falls with K (0.414,
