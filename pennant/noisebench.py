@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -47,13 +48,9 @@ AFTER = (5.0, 7.5)  # periods after a kick: the rings' relative phase has settle
 VLB_STEP = 2e-6  # A into VLB at the end of the run, for the oscillator's VLB gain
 VLB_BEFORE, VLB_SETTLE, VLB_WINDOW = 2.5e-9, 4e-9, 3e-9
 
-# node classes and how many ring nodes each stands for. With the coupling, ring B's cells are
-# loaded as ring A's and driven alike, so b1 and b2 take a1 and a2's ISF and noise, and b3
-# takes a3's (b3 lacks only the output stage's input gates). Each differential node's n side
-# is its p side half a cycle later, and the sums below average over the whole cycle.
-COUNTS = {"a1p": 4, "a2p": 4, "a3p": 4}
-# without the coupling ring B never reaches CK: only ring A's six nodes count
-COUNTS_NOINJ = {"a1p": 2, "a2p": 2, "a3p": 2}
+# Every ring node takes its stage's ISF: an n side is its p side half a cycle later, and ring
+# B's stages take ring A's at B's own measured lag. Without the coupling ring B never reaches
+# CK, so its nodes weigh nothing.
 INSTANTS = 8  # bias points a cycle
 # The AC-coupled squarers (nocg, vco_out) and the output stage's cross-coupled pair leave
 # gmin and source stepping without a solution at most held bias points; 1 GOhm from every
@@ -62,7 +59,15 @@ SHUNT = ".options rshunt=1e9"
 RING_NODES = [f"{ring}{stage}{side}" for ring in "ab" for stage in "123" for side in "pn"]
 INJECTION_NODES = ["iap", "ian", "ibp", "ibn"]  # the injection pairs' gates
 HELD = RING_NODES + INJECTION_NODES
-CLOCK_NODES = ["ck", "ckb"]  # held too: the MOS capacitors on CK's loads are singular in DC
+CLOCK_NODES = ["ck", "ckb"]  # held: the MOS capacitors on CK's loads are singular in DC
+# The injection gates reach their instant's voltage through 1 kH, open above a few Hz, so the
+# filters' resistors and the buffers' noise reach the injection pairs.
+GATE_CHOKE = 1e3
+GAIN_UNIT = 1e-15  # the sums' gains are h in rad/fC
+COUPLING = ("xga", "xgb", "xfa", "xfb", "xia", "xib")  # nocg, npf, injbuf inside the vco
+FLICKER_PARTS = ("1overf", "flicker", "fn")
+NB_STEP = 20e-6  # A into each cell's nbf, which ramps about 1 mV/ns
+NBF_NODES = [f"xvco.x{ring}{stage}.nbf" for ring in "ab" for stage in "123"]  # the mirror gates
 
 # study on bench copies: the VCO's cells scaled, a filter on VLB
 SCALED_CELLS = ("vco_cell", "capbank", "nocg", "npf", "injbuf")
@@ -191,26 +196,170 @@ def periodic_interp(theta, phases, values):
     return np.interp(np.mod(theta, 1.0), np.concatenate([phases - 1, phases, phases + 1]), np.tile(values, 3))
 
 
-def vco_spectrum(f, classes):
-    """One-sided phase noise S_phi (rad^2/Hz) of the free-running oscillator at f from its node
-    classes, each {'count', 'phases', 'h' (rad/C at each phase), 'instants' (phases of the bias
-    points), 'psd' (A^2/Hz, instants x len(f)), 'white' (A^2/Hz at each instant)}. White part:
-    count mean[h^2 S_w] / w^2; flicker part, correlated over the cycle: count (mean[h sqrt(S_f)])^2 / w^2.
-    Returns (white, flicker)."""
+def node_isf(isf, theta, lags=None):
+    """h (rad/C) of every ring node at phase theta (cycles). A p side takes its stage's curve
+    (isf['a1p'], ...), an n side the same curve half a cycle later, and ring B's stage s ring A's
+    at B's lag lags[s] (cycles behind A); without lags ring B weighs nothing."""
+    found = {}
+    for ring in "ab":
+        for stage in "123":
+            curve = isf[f"a{stage}p"]
+            for side, half in (("p", 0.0), ("n", 0.5)):
+                node = f"{ring}{stage}{side}"
+                if ring == "b" and lags is None:
+                    found[node] = 0.0
+                    continue
+                shift = 0.0 if ring == "a" else lags[stage]
+                found[node] = float(periodic_interp(theta - shift + half, curve["phases"], curve["h"]))
+    return found
+
+
+def lag_cycles(reference, edges, period):
+    """Circular mean lag (cycles, 0..1) of each edge behind the last reference edge before it."""
+    reference, edges = np.asarray(reference, float), np.asarray(edges, float)
+    angles = []
+    for t in edges:
+        before = reference[reference <= t]
+        if before.size and t - before[-1] < 1.5 * period:
+            angles.append(2 * math.pi * (t - before[-1]) / period)
+    if len(angles) < 3:
+        raise NoiseError(f"{len(angles)} edges to take a lag from, three or more needed")
+    mean = np.mean(np.exp(1j * np.array(angles)))
+    if abs(mean) < 0.95:
+        raise NoiseError(f"the lag spreads over the cycle (circular mean {abs(mean):.3f}): the rings are not locked together")
+    return float((np.angle(mean) / (2 * math.pi)) % 1.0)
+
+
+def sum_lines(tag, sources, gains, scale=GAIN_UNIT):
+    """Netlist lines making v(TAG) the sum of gains[k] times the current in each holding source
+    (through a CCVS each, ns_SOURCE) or, for a source name starting with 'v(', its voltage:
+    a chain of linear E sources, so the correlation between the terms is kept."""
+    if len(sources) != len(gains) or not sources:
+        raise NoiseError(f"{len(sources)} terms and {len(gains)} gains for the sum {tag}")
+    lines, previous = [], "0"
+    for k, (source, gain) in enumerate(zip(sources, gains)):
+        if not math.isfinite(gain):
+            raise NoiseError(f"the sum {tag}: gain of {source} is not finite")
+        node = tag if k == len(sources) - 1 else f"{tag}_{k}"
+        sense = source[2:-1] if source.startswith("v(") else f"ns_{source}"
+        lines.append(f"E{tag}_{k} {node} {previous} {sense} 0 {gain * scale:.9g}")
+        previous = node
+    return lines
+
+
+def sense_lines(sources):
+    """A CCVS on each holding source Vh_NAME: v(ns_NAME) = i(Vh_NAME), the current the circuit pushes into the node."""
+    return [f"Hs_{name} ns_{name} 0 Vh_{name} 1" for name in sources]
+
+
+def ring_group(device):
+    """Part of a device in the ring's sums: the coupling path (nocg, npf and injbuf inside the
+    vco) or the oscillator."""
+    path = device.lower().split(".")
+    if "xvco" in path[:-1] and path[path.index("xvco") + 1] in COUPLING:
+        return "coupling"
+    return "vco"
+
+
+def slow_group(device):
+    """Part of a device in the slow node's noise: the NB filters' resistors, the VLB filter's
+    resistor (the cell vlbf's Rf, or the study's Rflt), the vco's own devices, or VLB's source
+    (DAC, bias and the rest)."""
+    path = device.lower().split(".")
+    inside = "xvco" in path[:-1]
+    if inside and path[-1] == "rnb":
+        return "nb_filter_r"
+    if (inside and path[-1] == "rf" and "xvf" in path) or path[-1] == "rflt":
+        return "vlb_filter_r"
+    return "vco" if inside else "dac_bias"
+
+
+def read_noise_raw(path):
+    """(f, {vector: density}) from an ngspice ASCII raw file of a .noise spectrum plot."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NoiseError(f"cannot read noise spectra {path}: {error}") from None
+    head, _, body = text.partition("\nValues:\n")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+[^\n]*$", head.partition("\nVariables:\n")[2])
+    if not (count and points and body) or len(names) != int(count[1]) or names[0].lower() != "frequency":
+        raise NoiseError(f"{path} is not an ASCII raw file of a noise spectrum")
+    numbers = body.split()
+    width = len(names) + 1
+    if len(numbers) != width * int(points[1]) or int(points[1]) < 2:
+        raise NoiseError(f"{path}: {len(numbers)} numbers for {points[1]} points of {len(names)} variables: cut short or garbled")
+    try:
+        table = np.array(numbers, float).reshape(int(points[1]), width)
+    except ValueError:
+        raise NoiseError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] < 0):
+        raise NoiseError(f"{path}: non-finite or negative densities")
+    if not np.array_equal(table[:, 0], np.arange(int(points[1]))):
+        raise NoiseError(f"{path}: the points are not numbered in order")
+    # a device can list one part twice (BSIM-CMG's id, igd and igs): each copy is kept, as NAME#2
+    vectors, seen = {}, {}
+    for k, name in enumerate(names[1:]):
+        name = name.lower()
+        seen[name] = seen.get(name, 0) + 1
+        vectors[name if seen[name] == 1 else f"{name}#{seen[name]}"] = table[:, k + 2]
+    return table[:, 1], vectors
+
+
+def device_parts(vectors, rel=1e-3):
+    """(total PSD, {device: (white PSD, flicker PSD)}) from a .noise plot's vectors (densities):
+    onoise_spectrum and each device's components (DEVICE_thermal, DEVICE_id, DEVICE_1overf, ...).
+    The components, not the devices' own totals, must add up to onoise_spectrum."""
+    if "onoise_spectrum" not in vectors:
+        raise NoiseError("no onoise_spectrum in the noise plot")
+    total = vectors["onoise_spectrum"] ** 2
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    parts = {}
+    for name in names:
+        if name in devices:
+            continue
+        owner = max((d for d in devices if name.startswith(d + "_")), key=len, default=None)
+        if owner is None:
+            raise NoiseError(f"noise vector {name} belongs to no device")
+        white, flicker = parts.setdefault(owner[7:], [np.zeros(total.size), np.zeros(total.size)])
+        (flicker if name[len(owner) + 1:].split("#")[0] in FLICKER_PARTS else white)[:] += vectors[name] ** 2
+    if not parts:
+        raise NoiseError("no device's noise in the noise plot: ptspersum missing")
+    summed = sum(w + fl for w, fl in parts.values())
+    if not np.allclose(summed, total, rtol=rel, atol=0):
+        worst = float(np.max(np.abs(summed / np.maximum(total, 1e-300) - 1)))
+        raise NoiseError(f"the devices' noise components add up to the total only within {100 * worst:.2f} %")
+    return total, {device: (white, flicker) for device, (white, flicker) in parts.items()}
+
+
+def cyclo_spectrum(f, instants, group):
+    """One-sided S (unit^2/Hz, over (2 pi f)^2: rad^2/Hz for a phase rate) by group from the
+    weighted sum's device parts at each instant of the cycle, [{device: (white, flicker)}].
+    White noise is cyclostationary: its power averages over the cycle. A slow source (flicker)
+    sees the cycle's mean of its transfer, (mean h)^2, which the magnitudes alone bound from
+    above: (mean |h|)^2, taken here, exact when a device's transfer keeps its sign. Returns
+    {group: (white, flicker)}."""
     f = np.asarray(f, float)
     omega2 = (2 * math.pi * f) ** 2
-    white, flicker = np.zeros(f.size), np.zeros(f.size)
-    for name, cls in classes.items():
-        h = periodic_interp(cls["instants"], cls["phases"], cls["h"])
-        psd = np.asarray(cls["psd"], float)
-        floor = np.asarray(cls["white"], float)
-        if psd.shape != (len(cls["instants"]), f.size) or np.any(~np.isfinite(psd)) or np.any(psd < 0):
-            raise NoiseError(f"class {name}: noise spectra of shape {psd.shape} for {len(cls['instants'])} "
-                             f"instants and {f.size} frequencies, or not finite and positive")
-        white += cls["count"] * np.mean(h ** 2 * floor) / omega2
-        excess = np.sqrt(np.clip(psd - floor[:, None], 0, None))
-        flicker += cls["count"] * np.mean(h[:, None] * excess, axis=0) ** 2 / omega2
-    return white, flicker
+    if not instants:
+        raise NoiseError("no instants")
+    devices = set(instants[0])
+    found = {}
+    for parts in instants:
+        if set(parts) != devices:
+            raise NoiseError("the instants' noise plots list different devices")
+    for device in devices:
+        key = group(device)
+        white = np.mean([parts[device][0] for parts in instants], axis=0)
+        flicker = np.mean([np.sqrt(parts[device][1]) for parts in instants], axis=0) ** 2
+        if white.shape != f.shape:
+            raise NoiseError(f"{device}: {white.size} noise points for {f.size} frequencies")
+        sums = found.setdefault(key, [np.zeros(f.size), np.zeros(f.size)])
+        sums[0] += white / omega2
+        sums[1] += flicker / omega2
+    return {key: (white, flicker) for key, (white, flicker) in found.items()}
 
 
 def linearity(isf, pairs):
@@ -337,10 +486,18 @@ def parse_filter(text):
 
 
 # ---- the bench -----------------------------------------------------------------------------
+def vco_ports(text):
+    """The vco subcircuit's ports (upper case) as ip/top/vco.sp lists them."""
+    found = re.search(r"(?mi)^\.subckt vco ([^\n]+)$", text)
+    if not found:
+        raise BlockError("ip/top/vco.sp holds no .subckt vco line")
+    return found[1].upper().split()
+
+
 def vco_copy(injection=True, scale=1):
-    """ip/top/vco.sp as subcircuit vco, and again as vco_probe with the twelve ring nodes as
-    ports; without injection each injection buffer takes one filter output on both inputs, so
-    its outputs carry the common mode and no signal."""
+    """ip/top/vco.sp as subcircuit vco, and again as vco_probe with the twelve ring nodes and
+    the four injection gates as ports; without injection each injection buffer takes one filter
+    output on both inputs, so its outputs carry the common mode and no signal."""
     text = (ROOT / "ip/top/vco.sp").read_text()
     if not injection:
         text, count = re.subn(r"(?m)^(XI[AB] )(f[ab]p) f[ab]n ", r"\1\2 \2 ", text)
@@ -352,10 +509,10 @@ def vco_copy(injection=True, scale=1):
         if count != 24:
             raise BlockError(f"found {count} instances of {', '.join(SCALED_CELLS)} in ip/top/vco.sp, not 24")
         cells = scaled_cells(scale) + "\n"
-    head = ".subckt vco VCTRL VLB B0 B1 B2 CK CKB VDD VSS"
-    if head not in text or ".ends vco" not in text:
-        raise BlockError("ip/top/vco.sp no longer opens with its known port list")
-    probe = text.replace(head, head.replace("vco", "vco_probe") + " " + " ".join(HELD))
+    head = re.search(r"(?mi)^\.subckt vco [^\n]+$", text)
+    if not head or ".ends vco" not in text:
+        raise BlockError("ip/top/vco.sp holds no .subckt vco ... .ends vco")
+    probe = text.replace(head[0], head[0].replace(" vco ", " vco_probe ", 1) + " " + " ".join(HELD))
     probe = probe.replace(".ends vco", ".ends vco_probe")
     note = "* the bench's copy of ip/top/vco.sp" + ("" if injection else ", injection buffers' inputs joined")
     if scale != 1:
@@ -377,6 +534,11 @@ class Bench(modelbench.Bench):
         self.process = blocks.environment("SIGNOFF_PROCESS")
         self.copy = self.folder / ("vco_noinj.sp" if not injection else "vco_copy.sp" if scale == 1 else f"vco_k{scale}.sp")
         self.copy.write_text(vco_copy(injection, scale))
+        self.ports = vco_ports((ROOT / "ip/top/vco.sp").read_text())
+        # the design's own filters: an RC on NB in every cell, an RC on VLB (cell vlbf)
+        self.filters = "FBYP" in self.ports
+        if self.filters and "nbf" not in (ROOT / "ip/vco_cell.sp").read_text():
+            raise BlockError("the vco has FBYP but vco_cell no node nbf")
         self.parts = {}
 
     def includes(self):
@@ -431,12 +593,43 @@ Vvco vdd vddv 0
 Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}
 {dac7(self.use("dac7"))}
 {self.filter_lines()}
-Xvco vctrl {self.vlb} b0 b1 b2 ck ckb vddv 0{ports} {cell}
+Xvco {self.vco_nets()}{ports} {cell}
 {CK_LOADS}
 {obuf(self.use("obuf"))}
 {dcc(self.use("dcc"))}
 Cpin clk_out 0 {PIN_LOAD}
 {routes({"ck", "ckb", "vlb", "nbias", "pbias", "icpref", "trim", "vctrl"})}"""
+
+    def vco_nets(self):
+        """The deck's nets on the vco's ports, in its own order."""
+        nets = {"VCTRL": "vctrl", "VLB": self.vlb, "FBYP": "fbyp", "B0": "b0", "B1": "b1", "B2": "b2", "CK": "ck",
+                "CKB": "ckb", "VDD": "vddv", "VSS": "0"}
+        unknown = [port for port in self.ports if port not in nets]
+        if unknown:
+            raise BlockError(f"the vco's ports {unknown} have no net in the noise bench")
+        return " ".join(nets[port] for port in self.ports)
+
+    def filter_state(self):
+        """Settled voltages of the filters' capacitors (nbf in each cell, vlbf): an operating point
+        with the ring nodes, the injection gates and CK held at mid-supply. No DC current flows
+        in either resistor, so nbf sits at NB and vlbf at VLB."""
+        nodes = NBF_NODES + ["xvco.vlbf"]
+        held = "\n".join(f"Vh_{node} {node} 0 {self.vdd / 2:.6g}" for node in HELD + CLOCK_NODES)
+        deck = f"""{self.deck_common(self.band)}
+Vhc vctrl 0 {self.vctrl:.6g}
+{held}
+{SHUNT}
+.control
+op
+print {" ".join(f"v({node})" for node in nodes)}
+echo {spice.DONE}
+.endc"""
+        log = self.run(deck, "filter_op", 10)
+        found = spice.values(log)
+        missing = [node for node in nodes if f"v({node})" not in found]
+        if missing:
+            raise NoiseError(f"filter_op printed no voltage for {missing}")
+        return {node: found[f"v({node})"] for node in nodes}
 
     def filter_lines(self):
         """The study's RC on VLB: R from dac7's output, C to VDD on the VCO's side."""
@@ -473,18 +666,28 @@ Cw_vlbf vlbf 0 {{(0.15f+0.4f)*wire_scale}}"""
                            f"{t + 2 * KICK_RISE + KICK_FLAT:.6e} 0"]
             sources.append(f"Ik_{name} 0 {name} PWL({' '.join(points)})")
         name = "isf" if self.injection else "isf_noinj"
-        step = VLB_STEP_FILTERED if self.vlb_filter else VLB_STEP
-        # the filter's node starts at dac7's settled output; its time constant is microseconds
-        start_filter = f".ic v(vlbf)={self.reference_state()['vlb']:.9g}" if self.vlb_filter else ""
         saved = (["v(a3p)", "v(a3n)", f"v({self.vlb})", "i(vvco)"] + [f"v({node})" for node in HELD if node not in ("a3p", "a3n")]
                  + [f"v({node})" for node in CLOCK_NODES])
+        if self.filters:
+            # the filters' capacitors start settled (time constants of microseconds); the gain
+            # step goes into every cell's nbf at once
+            state = self.filter_state()
+            start_filter = ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items())
+            step_lines = "\n".join(f"Inb{k} 0 {node} PWL(0 0 {vlb_at:.6e} 0 {vlb_at + 100e-12:.6e} {NB_STEP:.3e})"
+                                   for k, node in enumerate(NBF_NODES))
+            saved += [f"v({node})" for node in NBF_NODES]
+        else:
+            step = VLB_STEP_FILTERED if self.vlb_filter else VLB_STEP
+            # the study's filter node starts at dac7's settled output; its time constant is microseconds
+            start_filter = f".ic v(vlbf)={self.reference_state()['vlb']:.9g}" if self.vlb_filter else ""
+            step_lines = f"Ivlb 0 {self.vlb} PWL(0 0 {vlb_at:.6e} 0 {vlb_at + 100e-12:.6e} {step:.3e})"
         kick = ".ic v(a1p)=0.52 v(a1n)=0.48 v(b2p)=0.48 v(b2n)=0.52"
         deck = f"""{self.deck_common(self.band)}
 Vc vc_s 0 {self.vctrl:.6g}
 Rc vc_s vctrl {blocks.VC_R}
 Cc vctrl 0 {blocks.VC_C}
 {chr(10).join(sources)}
-Ivlb 0 {self.vlb} PWL(0 0 {vlb_at:.6e} 0 {vlb_at + 100e-12:.6e} {step:.3e})
+{step_lines}
 {kick}
 {self.reference_ic("", with_pump=False)}
 {start_filter}
@@ -500,44 +703,66 @@ echo {spice.DONE}
 .endc"""
         self.run(deck, name, 60)
         columns = measure.read_columns(self.folder / f"{name}.txt", [s[2:-1] for s in saved])
+        if self.filters:
+            columns["nbf"] = (columns[NBF_NODES[0]][0], np.mean([columns[node][1] for node in NBF_NODES], axis=0))
         return kicks, vlb_at, stop, columns
 
-    def noise_run(self, instants, values, vlb):
-        """Short-circuit noise current (A^2/Hz) into each kicked class at each instant, with the
-        ring nodes held at their values, VCTRL and VLB held; and VLB's noise voltage (V^2/Hz)
-        with VLB free at the first instant."""
+    def noise_run(self, values, gains):
+        """.noise at each instant of the weighted sum of the ring nodes' held currents (gains: one
+        {node: h in rad/C} an instant), with the injection gates free above a few Hz; then, at the
+        first instant, of the slow node (v(slow): VLB, or the sum of the six cells' nbf) with its
+        hold released. Every plot keeps each device's part. Returns ([{device: (white, flicker)}]
+        an instant, f, {device: (white, flicker)} of the slow node); densities squared."""
         name = "noise_ops" if self.injection else "noise_ops_noinj"
-        held = "\n".join(f"Vh_{node} {node} 0 {values[node][0]:.6g} ac 1" for node in HELD + CLOCK_NODES)
-        senses = "\n".join(f"Hs_{node} ns_{node} 0 Vh_{node} 1" for node in KICK_CLASSES)
-        grid = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}"
-        lines, plot = [], 0
-        for j in range(len(instants)):
-            lines += [f"alter vh_{node} dc = {values[node][j]:.6g}" for node in HELD + CLOCK_NODES]
-            for node in KICK_CLASSES:
-                plot += 2
-                lines += [f"noise v(ns_{node}) vh_{node} {grid}", f"setplot noise{plot - 1}",
-                          f"wrdata {name}_i{j}_{node}.txt onoise_spectrum"]
-        lines += [f"alter vh_{node} dc = {values[node][0]:.6g}" for node in HELD + CLOCK_NODES]
+        fixed = RING_NODES + CLOCK_NODES
+        held = [f"Vh_{node} {node} 0 {values[node][0]:.6g} ac 1" for node in fixed]
+        held += [f"Vh_{node} {node}_h 0 {values[node][0]:.6g}\nLh_{node} {node}_h {node} {GATE_CHOKE:g}"
+                 for node in INJECTION_NODES]
+        held += [f"Vh_vlb vlb_h 0 {values['vlb'][0]:.6g}", f"Rh_vlb {self.vlb} vlb_h 1m"]
+        release = ["alter rh_vlb = 1e12"]
+        if self.filters:
+            # the mirror gates held in the ring's sums: their noise is the slow node's
+            held += [f"Vh_nbf{k} nbf{k}_h 0 {values['nbf'][0]:.6g}\nRh_nbf{k} {node} nbf{k}_h 1m"
+                     for k, node in enumerate(NBF_NODES)]
+            release += [f"alter rh_nbf{k} = 1e12" for k in range(len(NBF_NODES))]
+            slow_lines = sum_lines("slow", [f"v({node})" for node in NBF_NODES], [1.0] * len(NBF_NODES), scale=1.0)
+        else:
+            slow_lines = sum_lines("slow", [f"v({self.vlb})"], [1.0], scale=1.0)
+        sums = []
+        for j, gain in enumerate(gains):
+            sums += sum_lines(f"ph{j}", RING_NODES, [gain[node] for node in RING_NODES])
+        grid = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g} 1"  # 1: each device's part kept
+        lines, plot = ["set filetype=ascii"], 0
+        for j in range(len(gains)):
+            lines += [f"alter vh_{node} dc = {values[node][j]:.6g}" for node in fixed + INJECTION_NODES]
+            plot += 2
+            lines += [f"noise v(ph{j}) vh_a1p {grid}", f"setplot noise{plot - 1}", f"write {name}_i{j}.raw"]
+        lines += [f"alter vh_{node} dc = {values[node][0]:.6g}" for node in fixed + INJECTION_NODES]
         plot += 2
-        lines += ["alter rh_vlb = 1e12", f"noise v({self.vlb}) vh_vlb {grid}", f"setplot noise{plot - 1}",
-                  f"wrdata {name}_vlb.txt onoise_spectrum"]
+        lines += release + [f"noise v(slow) vh_a1p {grid}", f"setplot noise{plot - 1}", f"write {name}_slow.raw"]
         deck = f"""{self.deck_common(self.band)}
 Vhc vctrl 0 {self.vctrl:.6g}
-{held}
-{senses}
-Vh_vlb vlb_h 0 {vlb:.6g} ac 1
-Rh_vlb {self.vlb} vlb_h 1m
+{chr(10).join(held)}
+{chr(10).join(sense_lines(RING_NODES))}
+{chr(10).join(sums)}
+{chr(10).join(slow_lines)}
 {SHUNT}
 .control
 {chr(10).join(lines)}
 echo {spice.DONE}
 .endc"""
         self.run(deck, name, 30)
-        found = {}
-        for node in KICK_CLASSES:
-            spectra = [read_spectrum(self.folder / f"{name}_i{j}_{node}.txt") for j in range(len(instants))]
-            found[node] = (spectra[0][0], np.array([s for _, s in spectra]))
-        return found, read_spectrum(self.folder / f"{name}_vlb.txt")
+        instants, f = [], None
+        for j in range(len(gains)):
+            fj, vectors = read_noise_raw(self.folder / f"{name}_i{j}.raw")
+            if f is not None and (fj.shape != f.shape or not np.allclose(fj, f)):
+                raise NoiseError(f"instant {j}: its .noise grid differs from the first's")
+            f = fj
+            instants.append(device_parts(vectors)[1])
+        fs, vectors = read_noise_raw(self.folder / f"{name}_slow.raw")
+        if fs.shape != f.shape or not np.allclose(fs, f):
+            raise NoiseError("the slow node's .noise grid differs from the ring's")
+        return instants, f, device_parts(vectors)[1]
 
     def pump_noise(self, code):
         """Noise current (A^2/Hz) of the pump into VCTRL held at the lock point, UP and DN both on
@@ -597,33 +822,52 @@ echo {spice.DONE}
             else:
                 linear.append((name, theta, h))
 
+        # ring B's lag behind ring A, stage by stage, in the steady cycles
+        lags = None
+        if self.injection:
+            lags = {}
+            for stage in "123":
+                edges = {}
+                for ring in "ab":
+                    tr, vr = waves[f"{ring}{stage}p"]
+                    edges[ring] = measure.crossings(tr, vr - np.interp(tr, *waves[f"{ring}{stage}n"]), 0.0)
+                    edges[ring] = edges[ring][(edges[ring] > SETTLE) & (edges[ring] < first - period)]
+                lags[stage] = lag_cycles(edges["a"], edges["b"], period)
+
         # bias points: INSTANTS phases of one steady cycle, before the first kick
         t0 = steady[-2]
         instants = np.arange(INSTANTS) / INSTANTS
         times = t0 + instants * period
         values = {node: np.interp(times, *waves[node]) for node in HELD + CLOCK_NODES}
         window = (t >= steady[0]) & (t <= steady[-1])
-        vlb_mean = float(np.mean(waves[self.vlb][1][window]))
+        values["vlb"] = [float(np.mean(waves[self.vlb][1][window]))]
+        if self.filters:
+            values["nbf"] = [float(np.mean(waves["nbf"][1][window]))]
+        gains = [node_isf(isf, theta, lags) for theta in instants]
         current = waves["vvco"][1][window]
         power = self.vdd * float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(t[window])) / (t[window][-1] - t[window][0]))
-        (spectra, (f_vlb, s_vlb)) = self.timed("noise", self.noise_run, instants, values, vlb_mean)
+        ring_parts, f, slow_parts = self.timed("noise", self.noise_run, values, gains)
 
-        # the oscillator's VLB gain from the step at the end
+        # the oscillator's gain from the slow node (VLB, or the cells' nbf), from the step at the end
         def window_rate(start, end):
             edges = rising[(rising >= start) & (rising <= end)]
             if edges.size < 5:
                 raise NoiseError(f"{edges.size} rising edges in {start * 1e9:.2f}..{end * 1e9:.2f} ns")
             return (edges.size - 1) / (edges[-1] - edges[0])
 
+        slow_node = "nbf" if self.filters else self.vlb
+
         def window_mean(start, end):
-            tv, v = waves[self.vlb]
+            tv, v = waves[slow_node]
             inside = (tv >= start) & (tv <= end)
             return float(np.mean(v[inside]))
 
         before = (vlb_at - VLB_BEFORE, vlb_at)
         after = (vlb_at + VLB_SETTLE, vlb_at + VLB_SETTLE + VLB_WINDOW)
         dv = window_mean(*after) - window_mean(*before)
-        k_vlb = (window_rate(*after) - window_rate(*before)) / dv
+        k_slow = (window_rate(*after) - window_rate(*before)) / dv
+        # all six nbf moved together: one cell's gain is a sixth (the cells' resistors are independent)
+        k_cell = k_slow / len(NBF_NODES) if self.filters else k_slow
 
         # the loop at this corner
         f_vpre = freqs[1]
@@ -637,19 +881,26 @@ echo {spice.DONE}
         on_time = float(np.mean(widths))
         f_pump, s_pump = self.timed("pump", self.pump_noise, code)
 
-        # spectra by source at the output, one-sided S_phi in rad^2/Hz
-        f = f_vlb
-        classes = {}
-        counts = COUNTS if self.injection else COUNTS_NOINJ
-        for name in KICK_CLASSES:
-            fn, psd = spectra[name]
-            if fn.shape != f.shape or not np.allclose(fn, f):
-                raise NoiseError(f"class {name}: its .noise grid differs from VLB's")
-            classes[name] = {"count": counts[name], "phases": isf[name]["phases"], "h": isf[name]["h"],
-                             "instants": instants, "psd": psd, "white": psd[:, -1]}
-        white, flicker = vco_spectrum(f, classes)
-        vco_free = white + flicker
-        dac_free = (2 * math.pi * k_vlb) ** 2 * s_vlb / (2 * math.pi * f) ** 2
+        # free-running oscillator by part, one-sided S_phi in rad^2/Hz
+        ring = cyclo_spectrum(f, ring_parts, ring_group)
+        ring = {key: (white / GAIN_UNIT ** 2, flicker / GAIN_UNIT ** 2) for key, (white, flicker) in ring.items()}
+        slow = {key: ((2 * math.pi * k_cell) ** 2 * white, (2 * math.pi * k_cell) ** 2 * flicker)
+                for key, (white, flicker) in cyclo_spectrum(f, [slow_parts], slow_group).items()}
+        zero = (np.zeros(f.size), np.zeros(f.size))
+        free = {"vco": tuple(ring.get("vco", zero)[k] + slow.get("vco", zero)[k] for k in (0, 1)),
+                "coupling": ring.get("coupling", zero)}
+        extra = set(ring) - {"vco", "coupling"}
+        if extra:
+            raise NoiseError(f"ring parts {sorted(extra)} have no source")
+        for key in ("nb_filter_r", "vlb_filter_r", "dac_bias"):
+            if key in slow:
+                free[key] = slow[key]
+        vco_keys = [key for key in free if key != "dac_bias"]  # the vco subcircuit's own
+        vco_free = sum(free[key][0] + free[key][1] for key in vco_keys)
+        flicker_free = sum(free[key][1] for key in vco_keys)
+        if not np.all(vco_free > 0):
+            raise NoiseError("the oscillator's estimate is not positive at every frequency")
+
         rest, passed, pump_gain, r1_gain = loop_shapes(f, icp, r1, c1, c2, kvco)
         temp_k = self.temp + 273.15
         s_ref = 2 * 10 ** (REF_FLOOR_DBC / 10) * N ** 2 * np.ones(f.size)
@@ -658,9 +909,8 @@ echo {spice.DONE}
         carrier = 2 * math.pi * f0
         if not np.allclose(f_pump, f):
             raise NoiseError("the pump's .noise grid differs from the oscillator's")
-        sources = {
-            "vco": vco_free * rest,
-            "dac_bias": dac_free * rest,
+        sources = {key: (white + flicker) * rest for key, (white, flicker) in free.items()}
+        sources |= {
             "pump": s_pump * on_time / TREF * pump_gain,
             "r1": 4 * BOLTZMANN * temp_k * r1 * np.ones(f.size) * r1_gain,
             "reference": s_ref * passed,
@@ -672,8 +922,10 @@ echo {spice.DONE}
         fj = f[judged]
         jitter = {key: jitter_s(fj, db(value[judged] / 2), f0) for key, value in sources.items()}
         jitter_total = jitter_s(fj, db(total[judged] / 2), f0)
-        free = jitter_s(fj, db(vco_free[judged] / 2), f0)
+        free_jitter = jitter_s(fj, db(vco_free[judged] / 2), f0)
         l_1mhz = float(np.interp(6.0, np.log10(f), db(vco_free / 2)))
+        with_vlb = vco_free + sum(free["dac_bias"]) if "dac_bias" in free else vco_free
+        l_1mhz_vlb = float(np.interp(6.0, np.log10(f), db(with_vlb / 2)))
         fom = l_1mhz - 20 * math.log10(f0 / 1e6) + 10 * math.log10(power / 1e-3)
 
         # spectra by source
@@ -688,12 +940,18 @@ echo {spice.DONE}
         print("# noise bench: every figure is an estimate (ISF from charge kicks in one transient, device")
         print("# noise from .noise at the cycle's bias points, loop from the linear model), not a simulated jitter")
         print(f"# oscillator {'with' if self.injection else 'without'} the N-path coupling, band {self.band}, "
-              f"DAC {DAC_MID}, VCTRL {self.vctrl:.4f} V, ICP code {code}")
+              f"DAC {DAC_MID}, VCTRL {self.vctrl:.4f} V, ICP code {code}"
+              + (", filters on NB and VLB active (FBYP low)" if self.filters else ""))
         print(f"f0_ghz = {f0 / 1e9:.5f}")
         print(f"band = {self.band}")
         print(f"vctrl_v = {self.vctrl:.5f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-        print(f"kvlb_mhz_per_v = {k_vlb / 1e6:.2f}")
+        if self.filters:
+            print(f"knbf_mhz_per_v = {k_slow / 1e6:.2f}")
+        else:
+            print(f"kvlb_mhz_per_v = {k_slow / 1e6:.2f}")
+        if lags:
+            print("# ring B's lag behind ring A by stage (cycles): " + ", ".join(f"{lags[s]:.4f}" for s in "123"))
         print(f"icp_code = {code}")
         print(f"icp_ua = {icp * 1e6:.3f}")
         print(f"pump_on_ps = {on_time * 1e12:.2f}")
@@ -702,27 +960,33 @@ echo {spice.DONE}
         for key, value in jitter.items():
             print(f"jitter_ps_{key} = {value * 1e12:.4f}")
             print(f"share_pct_{key} = {100 * value ** 2 / jitter_total ** 2:.2f}")
-        print(f"jitter_free_vco_ps = {free * 1e12:.4f}")
-        print(f"vlb_noise_nv_rthz_10khz = {1e9 * math.sqrt(np.interp(4.0, np.log10(f), s_vlb)):.2f}")
-        print(f"vlb_noise_nv_rthz_1mhz = {1e9 * math.sqrt(np.interp(6.0, np.log10(f), s_vlb)):.2f}")
+        print(f"jitter_free_vco_ps = {free_jitter * 1e12:.4f}")
+        slow_name = "nbf_sum" if self.filters else "vlb"
+        slow_psd = sum(white + flicker for white, flicker in slow_parts.values())
+        for decade, label in ((4.0, "10khz"), (6.0, "1mhz")):
+            density = math.sqrt(np.interp(decade, np.log10(f), slow_psd))
+            print(f"{slow_name}_noise_nv_rthz_{label} = {1e9 * density:.2f}")
         if self.vlb_filter:
-            # the filter's resistor alone: 4kTR through its RC, dac7's own output resistance left out
             r = self.vlb_filter[0] * self.params.get("rscale", 1.0)
             c = self.vlb_filter[1] * self.params.get("cscale", 1.0)
-            s_r = 4 * BOLTZMANN * temp_k * r / (1 + (2 * math.pi * f * r * c) ** 2)
-            part = (2 * math.pi * k_vlb) ** 2 * s_r / (2 * math.pi * f) ** 2 * rest
-            print(f"# study: VLB through {r / 1e3:.1f} kOhm and {c * 1e12:.2f} pF (pole {1e-3 / (2 * math.pi * r * c):.1f} kHz); "
-                  "the resistor's part below is inside jitter_ps_dac_bias")
+            print(f"# study: VLB through {r / 1e3:.1f} kOhm and {c * 1e12:.2f} pF (pole {1e-3 / (2 * math.pi * r * c):.1f} kHz)")
             print(f"vlb_filter_pole_khz = {1e-3 / (2 * math.pi * r * c):.2f}")
-            print(f"jitter_ps_vlb_filter_r = {jitter_s(fj, db(part[judged] / 2), f0) * 1e12:.4f}")
         print(f"vco_scale = {self.scale}")
         print("# estimate: the free-running oscillator; P_vco is the vco subcircuit's own supply "
               "(rings, capbanks, N-path coupling and its output stage vco_out)")
         print(f"l_1mhz_dbc = {l_1mhz:.2f}")
+        print(f"l_1mhz_with_vlb_dbc = {l_1mhz_vlb:.2f}")
         print(f"p_vco_mw = {power * 1e3:.4f}")
         print(f"vco_fom_db = {fom:.2f}")
-        flicker_share = float(np.interp(6.0, np.log10(f), flicker / vco_free))
-        print(f"flicker_share_1mhz_pct = {100 * flicker_share:.1f}")
+        print("# flicker: each device's part bounded from above by the cycle's mean of its magnitude")
+        print(f"flicker_share_1mhz_pct = {100 * float(np.interp(6.0, np.log10(f), flicker_free / vco_free)):.1f}")
+        bounded = sum(flicker for _, flicker in ring.values())  # the ring's; the slow node's is exact
+        low = total - bounded * rest
+        white_l = float(np.interp(6.0, np.log10(f), db((vco_free - bounded) / 2)))
+        print(f"# the oscillator's flicker at its lower bound (none): jitter {jitter_s(fj, db(low[judged] / 2), f0) * 1e12:.4f} ps, "
+              f"L(1 MHz) {white_l:.2f} dBc/Hz")
+        coupling_1mhz = float(np.interp(6.0, np.log10(f), sum(free["coupling"]) / vco_free))
+        print(f"coupling_share_l_1mhz_pct = {100 * coupling_1mhz:.1f}")
         for name in KICK_CLASSES:
             h = np.array(isf[name]["h"]) * 1e-15
             print(f"isf_rms_rad_per_fc_{name} = {math.sqrt(np.mean(h ** 2)):.5g}")

@@ -3,6 +3,7 @@
 import argparse
 import math
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -122,51 +123,155 @@ def test_phase_step_missing_edges_fail():
         noisebench.phase_step(rising[gap], falling, t_kick, period)
 
 
-# ---- oscillator spectrum from the ISF --------------------------------------------------------
-def test_white_spectrum_known():
-    f = grid(1e4, 1e9)
-    h0, white = 2e12, 1e-22  # rad/C, A^2/Hz
-    cls = {"count": 4, "phases": np.arange(8) / 8, "h": np.full(8, h0), "instants": np.arange(8) / 8,
-           "psd": np.full((8, f.size), white), "white": np.full(8, white)}
-    w, fl = noisebench.vco_spectrum(f, {"x": cls})
-    assert w == pytest.approx(4 * h0 ** 2 * white / (2 * np.pi * f) ** 2, rel=1e-12)
-    assert np.all(fl == 0)
+# ---- held nodes summed with their ISF -----------------------------------------------------
+KT = 1.380649e-23 * 300.15  # ngspice's default 27 C
 
 
-def test_flicker_follows_isf_dc():
-    f = grid(1e4, 1e9)
-    phases = np.arange(16) / 16
-    white = 1e-22
-    psd = white + 1e-16 / f
-    # an ISF without dc upconverts no flicker; a constant one does, as its square
-    for h, dc in ((2e12 * np.cos(2 * np.pi * phases), 0.0), (np.full(16, 1e12), 1e12)):
-        cls = {"count": 1, "phases": phases, "h": h, "instants": phases, "psd": np.tile(psd, (16, 1)),
-               "white": np.full(16, white)}
-        _, fl = noisebench.vco_spectrum(f, {"x": cls})
-        assert fl == pytest.approx(dc ** 2 * (psd - white) / (2 * np.pi * f) ** 2, rel=1e-9, abs=1e-20)
+def held_pair_noise(folder, topology, gains):
+    """Output PSD (V^2/Hz) of the bench's weighted sum over two held nodes x and y, by ngspice."""
+    deck = "\n".join(["* two held nodes", topology, "Vh_x x 0 0 ac 1", "Vh_y y 0 0",
+                      *noisebench.sense_lines(["x", "y"]), *noisebench.sum_lines("ph", ["x", "y"], gains, scale=1.0),
+                      ".control", "set filetype=ascii", "noise v(ph) vh_x dec 1 1e4 1e6 1", "setplot noise1",
+                      "write pair.raw", ".endc", ".end"])
+    (folder / "pair.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    f, vectors = noisebench.read_noise_raw(folder / "pair.raw")
+    total, parts = noisebench.device_parts(vectors)
+    assert f.size == 3 and set(parts) == {"rm"}
+    return total
 
 
-def test_isf_sign_matters_for_flicker():
-    f = grid(1e4, 1e9)
-    phases = np.arange(8) / 8
-    psd = 1e-22 + 1e-16 / f
-    positive = np.full(8, 1e12)
-    mixed = np.where(np.arange(8) < 4, 1e12, -1e12)
-    found = []
-    for h in (positive, mixed):
-        cls = {"count": 1, "phases": phases, "h": h, "instants": phases, "psd": np.tile(psd, (8, 1)),
-               "white": np.full(8, 1e-22)}
-        found.append(noisebench.vco_spectrum(f, {"x": cls}))
-    assert found[0][0] == pytest.approx(found[1][0])  # white part alike
-    assert np.all(found[1][1] < 1e-6 * found[0][1])
+# Rm's noise current splits evenly into x and y (in phase); across x and y it goes into one and out of the other
+CORRELATED = "Rm m 0 10k\nRxm x m 1 noisy=0\nRym y m 1 noisy=0"
+ANTICORRELATED = "Rm x y 10k"
 
 
-def test_bad_noise_shape_fails():
-    f = grid(1e4, 1e9)
-    cls = {"count": 1, "phases": [0, 0.5], "h": [1, 1], "instants": [0, 0.5], "psd": np.ones((2, 3)),
-           "white": [1, 1]}
+@pytest.mark.parametrize("topology, gains, expected", [
+    (CORRELATED, (1.0, 1.0), 1.0),  # i/2 + i/2; powers would give 0.5
+    (CORRELATED, (1.0, -1.0), 0.0),  # powers would give 0.5
+    (CORRELATED, (2.0, 2.0), 4.0),  # h twice: four times the power
+    (CORRELATED, (3.0, 1.0), 4.0),
+    (ANTICORRELATED, (1.0, 1.0), 0.0),  # powers would give 2
+    (ANTICORRELATED, (1.0, -1.0), 4.0),  # powers would give 2
+    (ANTICORRELATED, (2.0, -2.0), 16.0),
+])
+def test_held_nodes_summed_as_currents(tmp_path, topology, gains, expected):
+    total = held_pair_noise(tmp_path, topology, gains)
+    assert total == pytest.approx(np.full(3, expected * 4 * KT / 1e4), rel=1e-3, abs=1e-6 * 4 * KT / 1e4)
+
+
+def test_sum_lines_checks():
+    lines = noisebench.sum_lines("ph0", ["a1p", "v(xvco.xa1.nbf)"], [2e12, -1e12])
+    assert lines == ["Eph0_0 ph0_0 0 ns_a1p 0 0.002", "Eph0_1 ph0 ph0_0 xvco.xa1.nbf 0 -0.001"]
     with pytest.raises(NoiseError):
-        noisebench.vco_spectrum(f, {"x": cls})
+        noisebench.sum_lines("ph0", ["a1p"], [1.0, 2.0])
+    with pytest.raises(NoiseError):
+        noisebench.sum_lines("ph0", ["a1p"], [math.nan])
+
+
+def test_node_isf_sides_and_rings():
+    phases = np.arange(16) / 16
+    isf = {f"a{s}p": {"phases": phases, "h": k * np.cos(2 * np.pi * phases)} for k, s in zip((1.0, 2.0, 3.0), "123")}
+    found = noisebench.node_isf(isf, 0.0, {"1": 0.25, "2": 0.25, "3": 0.5})
+    assert found["a1p"] == pytest.approx(1.0) and found["a1n"] == pytest.approx(-1.0)
+    assert found["a3p"] == pytest.approx(3.0)
+    # ring B a quarter cycle behind: its p side at theta takes A's curve at theta - 0.25
+    assert found["b1p"] == pytest.approx(0.0, abs=1e-12) and found["b3p"] == pytest.approx(-3.0)
+    at = noisebench.node_isf(isf, 0.25, {"1": 0.25, "2": 0.25, "3": 0.5})
+    assert at["b2p"] == pytest.approx(2.0) and at["b2n"] == pytest.approx(-2.0)
+    alone = noisebench.node_isf(isf, 0.0)
+    assert all(alone[f"b{s}{side}"] == 0.0 for s in "123" for side in "pn") and alone["a2p"] == pytest.approx(2.0)
+
+
+def test_lag_cycles_known():
+    period = 250e-12
+    reference = np.arange(20) * period
+    assert noisebench.lag_cycles(reference, reference + 0.3 * period, period) == pytest.approx(0.3)
+    assert noisebench.lag_cycles(reference, reference + 0.95 * period, period) == pytest.approx(0.95)
+    wobble = reference + period * np.where(np.arange(20) % 2, 0.98, 0.02)  # about the wrap
+    assert noisebench.lag_cycles(reference, wobble, period) == pytest.approx(0.0, abs=1e-9) or \
+        noisebench.lag_cycles(reference, wobble, period) == pytest.approx(1.0, abs=1e-9)
+    with pytest.raises(NoiseError):
+        noisebench.lag_cycles(reference, reference + period * np.random.default_rng(1).random(20), period)
+    with pytest.raises(NoiseError):
+        noisebench.lag_cycles(reference, reference[:2], period)
+
+
+def test_cyclo_spectrum_white_and_flicker():
+    f = grid(1e4, 1e9)
+    omega2 = (2 * np.pi * f) ** 2
+    white = [1e-22, 3e-22]  # two instants
+    flicker = [4e-16 / f, 1e-16 / f]  # magnitudes 2 and 1 (times sqrt(1e-16 / f))
+    instants = [{"n.xvco.xa1.nn1": (np.full(f.size, w), fl), "r.xvco.xfa.rp": (np.full(f.size, w / 2), 0 * f)}
+                for w, fl in zip(white, flicker)]
+    found = noisebench.cyclo_spectrum(f, instants, noisebench.ring_group)
+    assert found["vco"][0] == pytest.approx(2e-22 / omega2, rel=1e-12)
+    assert found["vco"][1] == pytest.approx(1.5 ** 2 * 1e-16 / f / omega2, rel=1e-12)
+    assert found["coupling"][0] == pytest.approx(1e-22 / omega2, rel=1e-12)
+    assert np.all(found["coupling"][1] == 0)
+    with pytest.raises(NoiseError):
+        noisebench.cyclo_spectrum(f, [instants[0], {"n.xvco.xa1.nn1": instants[1]["n.xvco.xa1.nn1"]}], noisebench.ring_group)
+    with pytest.raises(NoiseError):
+        noisebench.cyclo_spectrum(f[:-1], instants, noisebench.ring_group)
+
+
+def test_device_parts_add_up():
+    vectors = {"onoise_spectrum": np.array([5.0, 5.0]), "onoise_rm": np.array([3.0, 3.0]),
+               "onoise_rm_thermal": np.array([3.0, 3.0]), "onoise_rm_1overf": np.array([0.0, 0.0]),
+               "onoise_n.x1.m1": np.array([4.0, 4.0]), "onoise_n.x1.m1_id": np.array([0.0, 4.0]),
+               "onoise_n.x1.m1_1overf": np.array([4.0, 0.0])}
+    total, parts = noisebench.device_parts(vectors)
+    assert total == pytest.approx([25.0, 25.0])
+    assert parts["n.x1.m1"][1] == pytest.approx([16.0, 0.0]) and parts["n.x1.m1"][0] == pytest.approx([0.0, 16.0])
+    assert parts["rm"][0] == pytest.approx([9.0, 9.0])
+    with pytest.raises(NoiseError):
+        noisebench.device_parts({**vectors, "onoise_spectrum": np.array([5.0, 6.0])})
+    with pytest.raises(NoiseError):
+        noisebench.device_parts({key: value for key, value in vectors.items() if key != "onoise_spectrum"})
+    with pytest.raises(NoiseError):
+        noisebench.device_parts({"onoise_spectrum": np.array([5.0, 5.0])})
+
+
+def test_read_noise_raw_garbled(tmp_path):
+    good = """Title: t
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_r1\tvoltage-density
+\t2\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1e4
+\t2e-9
+\t2e-9
+
+ 1\t1e5
+\t2e-9
+\t2e-9
+"""
+    path = tmp_path / "n.raw"
+    path.write_text(good)
+    f, vectors = noisebench.read_noise_raw(path)
+    assert f == pytest.approx([1e4, 1e5]) and vectors["onoise_spectrum"] == pytest.approx([2e-9, 2e-9])
+    for bad in (good.replace("\t2e-9\n\n", "\tx\n\n"), good[:-8], good.replace("No. Points: 2", "No. Points: 3"),
+                good.replace("frequency\tfrequency", "time\ttime"), good.replace(" 1\t1e5\n\t2e-9", " 1\t1e5\n\t-2e-9")):
+        path.write_text(bad)
+        with pytest.raises(NoiseError):
+            noisebench.read_noise_raw(path)
+    with pytest.raises(NoiseError):
+        noisebench.read_noise_raw(tmp_path / "missing.raw")
+
+
+@pytest.mark.parametrize("device, ring, slow", [
+    ("n.xvco.xa1.nn1", "vco", "vco"), ("r.xvco.xfa.rp", "coupling", "vco"), ("n.xvco.xib.nm1", "coupling", "vco"),
+    ("r.xvco.xb3.rnb", "vco", "nb_filter_r"), ("r.xvco.xvf.rf", "vco", "vlb_filter_r"), ("rflt", "vco", "vlb_filter_r"),
+    ("n.xdac.m1", "vco", "dac_bias"), ("rvlb", "vco", "dac_bias"),
+])
+def test_device_groups(device, ring, slow):
+    assert noisebench.ring_group(device) == ring and noisebench.slow_group(device) == slow
 
 
 def test_periodic_interp_wraps():
@@ -218,7 +323,7 @@ def test_read_spectrum_garbled(tmp_path):
 def test_vco_copy_without_injection():
     text = noisebench.vco_copy(injection=False)
     assert "XIA fap fap iap ian" in text and "XIB fbp fbp ibp ibn" in text
-    assert ".subckt vco_probe VCTRL VLB B0 B1 B2 CK CKB VDD VSS a1p a1n" in text
+    assert ".subckt vco_probe VCTRL VLB B0 B1 B2 CK CKB VDD VSS a1p a1n" in text and text.endswith("iap ian ibp ibn\n" + text.split("iap ian ibp ibn\n", 2)[-1])
     assert "XIA fap fan iap ian" in noisebench.vco_copy(injection=True)
 
 
