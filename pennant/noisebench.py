@@ -286,14 +286,16 @@ def read_noise_raw(path):
     names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+[^\n]*$", head.partition("\nVariables:\n")[2])
     if not (count and points and body) or len(names) != int(count[1]) or names[0].lower() != "frequency":
         raise NoiseError(f"{path} is not an ASCII raw file of a noise spectrum")
-    numbers = body.split()
     width = len(names) + 1
-    if len(numbers) != width * int(points[1]) or int(points[1]) < 2:
-        raise NoiseError(f"{path}: {len(numbers)} numbers for {points[1]} points of {len(names)} variables: cut short or garbled")
     try:
-        table = np.array(numbers, float).reshape(int(points[1]), width)
+        numbers = np.fromstring(body, sep=" ")
     except ValueError:
         raise NoiseError(f"{path}: a value is not a number") from None
+    if numbers.size != len(body.split()):
+        raise NoiseError(f"{path}: a value is not a number")
+    if numbers.size != width * int(points[1]) or int(points[1]) < 2:
+        raise NoiseError(f"{path}: {numbers.size} numbers for {points[1]} points of {len(names)} variables: cut short or garbled")
+    table = numbers.reshape(int(points[1]), width)
     if not np.all(np.isfinite(table)) or np.any(table[:, 1:] < 0):
         raise NoiseError(f"{path}: non-finite or negative densities")
     if not np.array_equal(table[:, 0], np.arange(int(points[1]))):
@@ -315,12 +317,14 @@ def device_parts(vectors, rel=1e-3):
         raise NoiseError("no onoise_spectrum in the noise plot")
     total = vectors["onoise_spectrum"] ** 2
     names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
-    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    prefixes = {name.rsplit("_", k)[0] for name in names for k in range(1, name.count("_") + 1)}
+    devices = prefixes.intersection(names)
     parts = {}
     for name in names:
         if name in devices:
             continue
-        owner = max((d for d in devices if name.startswith(d + "_")), key=len, default=None)
+        owner = next((name.rsplit("_", k)[0] for k in range(1, name.count("_") + 1)
+                      if name.rsplit("_", k)[0] in devices), None)
         if owner is None:
             raise NoiseError(f"noise vector {name} belongs to no device")
         white, flicker = parts.setdefault(owner[7:], [np.zeros(total.size), np.zeros(total.size)])
@@ -541,6 +545,14 @@ class Bench(modelbench.Bench):
             raise BlockError("the vco has FBYP but vco_cell no node nbf")
         self.parts = {}
 
+    @staticmethod
+    def levels(band, dac=DAC_MID, ndiv=16, icp=blocks.ICP_CODE):
+        """The lock state's control levels: FBYP low, the VCO's bias filters active."""
+        bits = modelbench.Bench.levels(band, dac, ndiv, icp)
+        if "fbyp" in bits:
+            bits["fbyp"] = 0
+        return bits
+
     def includes(self):
         return "\n".join([f'.include "{self.cells}"', f'.include "{ROOT / "ip/top/divider.sp"}"',
                           f'.include "{self.copy}"'])
@@ -609,28 +621,6 @@ Cpin clk_out 0 {PIN_LOAD}
             raise BlockError(f"the vco's ports {unknown} have no net in the noise bench")
         return " ".join(nets[port] for port in self.ports)
 
-    def filter_state(self):
-        """Settled voltages of the filters' capacitors (nbf in each cell, vlbf): an operating point
-        with the ring nodes, the injection gates and CK held at mid-supply. No DC current flows
-        in either resistor, so nbf sits at NB and vlbf at VLB."""
-        nodes = NBF_NODES + ["xvco.vlbf"]
-        held = "\n".join(f"Vh_{node} {node} 0 {self.vdd / 2:.6g}" for node in HELD + CLOCK_NODES)
-        deck = f"""{self.deck_common(self.band)}
-Vhc vctrl 0 {self.vctrl:.6g}
-{held}
-{SHUNT}
-.control
-op
-print {" ".join(f"v({node})" for node in nodes)}
-echo {spice.DONE}
-.endc"""
-        log = self.run(deck, "filter_op", 10)
-        found = spice.values(log)
-        missing = [node for node in nodes if f"v({node})" not in found]
-        if missing:
-            raise NoiseError(f"filter_op printed no voltage for {missing}")
-        return {node: found[f"v({node})"] for node in nodes}
-
     def filter_lines(self):
         """The study's RC on VLB: R from dac7's output, C to VDD on the VCO's side."""
         if not self.vlb_filter:
@@ -671,8 +661,7 @@ Cw_vlbf vlbf 0 {{(0.15f+0.4f)*wire_scale}}"""
         if self.filters:
             # the filters' capacitors start settled (time constants of microseconds); the gain
             # step goes into every cell's nbf at once
-            state = self.filter_state()
-            start_filter = ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items())
+            start_filter = self.filter_ic("xvco")
             step_lines = "\n".join(f"Inb{k} 0 {node} PWL(0 0 {vlb_at:.6e} 0 {vlb_at + 100e-12:.6e} {NB_STEP:.3e})"
                                    for k, node in enumerate(NBF_NODES))
             saved += [f"v({node})" for node in NBF_NODES]
@@ -722,7 +711,7 @@ echo {spice.DONE}
         release = ["alter rh_vlb = 1e12"]
         if self.filters:
             # the mirror gates held in the ring's sums: their noise is the slow node's
-            held += [f"Vh_nbf{k} nbf{k}_h 0 {values['nbf'][0]:.6g}\nRh_nbf{k} {node} nbf{k}_h 1m"
+            held += [f"Vh_nbf{k} nbf{k}_h 0 {values[node][0]:.6g}\nRh_nbf{k} {node} nbf{k}_h 1m"
                      for k, node in enumerate(NBF_NODES)]
             release += [f"alter rh_nbf{k} = 1e12" for k in range(len(NBF_NODES))]
             slow_lines = sum_lines("slow", [f"v({node})" for node in NBF_NODES], [1.0] * len(NBF_NODES), scale=1.0)
@@ -842,7 +831,7 @@ echo {spice.DONE}
         window = (t >= steady[0]) & (t <= steady[-1])
         values["vlb"] = [float(np.mean(waves[self.vlb][1][window]))]
         if self.filters:
-            values["nbf"] = [float(np.mean(waves["nbf"][1][window]))]
+            values |= {node: [float(np.mean(waves[node][1][window]))] for node in NBF_NODES}
         gains = [node_isf(isf, theta, lags) for theta in instants]
         current = waves["vvco"][1][window]
         power = self.vdd * float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(t[window])) / (t[window][-1] - t[window][0]))
