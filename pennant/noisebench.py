@@ -214,6 +214,14 @@ def node_isf(isf, theta, lags=None):
     return found
 
 
+def isf_parts(phases, h, points=64):
+    """rms of a stage's common part (h(theta) + h(theta + 1/2)) / 2, which common-mode noise
+    (both sides of a node in phase) sees, and of its difference part (h(theta) - h(theta + 1/2)) / 2."""
+    theta = np.arange(points) / points
+    here, half = periodic_interp(theta, phases, h), periodic_interp(theta + 0.5, phases, h)
+    return float(np.sqrt(np.mean(((here + half) / 2) ** 2))), float(np.sqrt(np.mean(((here - half) / 2) ** 2)))
+
+
 def lag_cycles(reference, edges, period):
     """Circular mean lag (cycles, 0..1) of each edge behind the last reference edge before it."""
     reference, edges = np.asarray(reference, float), np.asarray(edges, float)
@@ -976,6 +984,9 @@ echo {spice.DONE}
               f"L(1 MHz) {white_l:.2f} dBc/Hz")
         coupling_1mhz = float(np.interp(6.0, np.log10(f), sum(free["coupling"]) / vco_free))
         print(f"coupling_share_l_1mhz_pct = {100 * coupling_1mhz:.1f}")
+        for name in KICK_CLASSES:
+            common, difference = isf_parts(isf[name]["phases"], isf[name]["h"])
+            print(f"isf_common_pct_of_difference_{name[:2]} = {100 * common / difference:.1f}")
         for name in KICK_CLASSES:
             h = np.array(isf[name]["h"]) * 1e-15
             print(f"isf_rms_rad_per_fc_{name} = {math.sqrt(np.mean(h ** 2)):.5g}")

@@ -184,6 +184,14 @@ def test_node_isf_sides_and_rings():
     assert all(alone[f"b{s}{side}"] == 0.0 for s in "123" for side in "pn") and alone["a2p"] == pytest.approx(2.0)
 
 
+def test_isf_parts_known():
+    phases = np.arange(16) / 16
+    h = 0.5 + np.cos(2 * np.pi * phases) + 0.25 * np.cos(4 * np.pi * phases)
+    common, difference = noisebench.isf_parts(phases, h)
+    assert common == pytest.approx(math.sqrt(0.25 + 0.25 ** 2 / 2), rel=2e-2)
+    assert difference == pytest.approx(math.sqrt(0.5), rel=2e-2)
+
+
 def test_lag_cycles_known():
     period = 250e-12
     reference = np.arange(20) * period

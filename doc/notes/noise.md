@@ -51,29 +51,73 @@ coupling off (below) ring B never reaches CK and each class stands for two.
 
 ## Device noise at the cycle's bias points
 
-At eight instants of one steady cycle before the first kick, the twelve ring nodes, the four
-injection gates (iap, ian, ibp, ibn) and CK and CKB are held by voltage sources at their values
-in the transient, VCTRL and VLB by sources at their operating values. `.noise` (SPARSE, never
-KLU) then gives the short-circuit noise current into a1p, a2p and a3p through a CCVS on each
-holding source, ten points a decade from 10 kHz to 1 GHz. The white part S_w(theta) is the
-value at 1 GHz, and the flicker part is the excess over it at each frequency. Per class:
+At eight instants of one steady cycle before the first kick, the twelve ring nodes and CK and
+CKB are held by voltage sources at their values in the transient, VCTRL and VLB by sources at
+their operating values. The four injection gates (iap, ian, ibp, ibn) reach their instant's
+voltage through 1 kH, so they sit at the right bias but are free at every frequency of the
+grid, and the N-path filters' resistors, the clock generators and the injection buffers add
+their noise through the injection pairs.
 
-    white    S_phi(f) = n mean_theta[h^2 S_w] / (2 pi f)^2
-    flicker  S_phi(f) = n (mean_theta[h sqrt(S_i(f) - S_w)])^2 / (2 pi f)^2
+The phase moves as dphi/dt = sum_k h_k(theta) i_k(t) over the ring nodes, where i_k is the
+current the circuit pushes into node k. Sources that reach several nodes (the tail into both
+outputs, the cross-coupled pair into one and out of the other) must therefore be summed as
+currents, not as powers. At each instant one `.noise` (SPARSE, never KLU, ten points a decade
+from 10 kHz to 1 GHz) takes as its output the sum of h_k(theta) times the current in each
+holding source: a CCVS on every holding source and a chain of twelve linear E sources an
+instant, whose gains are the ISF at that instant. A p node takes its stage's curve, an n node
+the same curve half a cycle later, and ring B's nodes take ring A's at B's own lag, measured
+stage by stage on the steady cycles (0.0006..0.0008 cycles at tt: the two rings run in phase).
+With the coupling off ring B never reaches CK and its gains are zero.
 
-summed over the classes (n nodes each), and L = S_phi / 2. Note that the blocks behind AC
-coupling (the clock generators' squarers, vco_out) and the N-path filters' capacitors take
-their DC operating point there, not their state at the instant; with the injection gates and
-CK held, only the filters' 45 kOhm resistors and these couplings tie them to the ring nodes.
-The injection buffers' own noise goes into their holding sources and is left out. Every node
-has 1 GOhm to ground in this deck (rshunt), which adds no noise in ngspice (10 kOhm of it left
-a small test deck's .noise output unchanged).
+Every `.noise` keeps each device's part (ngspice's points-per-summary set to 1), so the bench
+splits the output by device and by kind. For each device d with white part W_d(theta) and
+flicker part F_d(theta) at the output, in (rad/s)^2/Hz:
+
+    white    S_phi(f) = sum_d mean_theta[W_d] / (2 pi f)^2
+    flicker  S_phi(f) = sum_d (mean_theta[sqrt(F_d)])^2 / (2 pi f)^2
+
+and L = S_phi / 2. White noise is cyclostationary and its power averages over the cycle.
+Flicker is slow: a device's flicker sees the cycle's mean of its own signed transfer, which
+`.noise` does not give, so the bench takes the mean of its magnitude. That is an upper bound
+on each device's flicker part, exact when the transfer keeps its sign over the cycle. The bench
+also prints the jitter and L(1 MHz) with the ring's flicker at its lower bound (none), so the
+flicker's weight can be read off directly. Devices inside the vco's nocg, npf and injbuf
+instances make the coupling path's part, every other device the oscillator's.
+
+Note that the blocks behind AC coupling (the clock generators' squarers, vco_out) and the
+N-path filters' capacitors take their DC operating point there, not their state at the instant.
+The filters' switches are therefore static, so the filters' resistors reach the injection gates
+as white noise at every instant, which is not what a switched filter does to its resistors'
+noise near DC. The coupling path's part is an estimate of its order. Every node has 1 GOhm to
+ground in this deck (rshunt), which adds no noise in ngspice (10 kOhm of it left a small test
+deck's .noise output unchanged).
+
+## Slow nodes: VLB and the filters' capacitors
+
+A node whose noise is slow against the carrier moves the frequency, so its part is taken as
+(2 pi K)^2 S_v / (2 pi f)^2, with S_v from `.noise` of that node and K the oscillator's measured
+gain from it. Before the filters, the slow node is VLB: it is held in the ring's decks, freed
+for its own `.noise` at the first instant, and K is the VLB gain from a 2 uA step into VLB at
+the end of the ISF run. Everything on VLB (dac7 and the bias behind it) is the part "DAC and
+bias".
+
+With the filters in the design (an RC on NB in every cell into the mirror gates' node nbf, and
+the cell vlbf's RC on VLB), VLB reaches the rings only through NB and nbf. The six nbf nodes
+are then held in the ring's decks as well, so none of their noise is counted there, and the
+slow node is the sum of the six nbf voltages, freed for its own `.noise` with VLB free too. K
+is one cell's nbf gain: 20 uA into every nbf at the end of the ISF run ramps them together
+(about 1 mV/ns), and a sixth of the rate's change against nbf's mean change is one cell's share.
+The cells' filter resistors are independent, and VLB's noise is common to all six, which the
+summed output keeps. The per-device split of that one `.noise` gives the NB resistors' part
+(Rnb), the VLB filter resistor's part (vlbf's Rf), the cells' own bias branch (NBN, NBP and
+the CTAT branch, counted with the oscillator) and VLB's source (dac7, bias), so the parts add
+up to the whole without counting a resistor twice.
 
 ## The other sources
 
 | source | how | shaped by |
 |---|---|---|
-| DAC and bias | `.noise` of VLB with VLB free, at the first instant; the oscillator's VLB gain from a 2 uA step into VLB at the end of the ISF run | (2 pi Kvlb)^2 S_vlb / (2 pi f)^2, then 1/(1 + G) |
+| DAC and bias (VLB) | the slow node's `.noise`, dac7's and the bias's devices (above) | (2 pi K)^2 S_v / (2 pi f)^2, then 1/(1 + G) |
 | pump | `.noise` of the current into VCTRL held at the lock point, UP and DN both on, times the reset pulse over Tref (the detector's reset from the model bench's pfd_run) | 2 pi Kvco Z(s)/s / (1 + G) |
 | R1 | 4kTR1 in series with C1, through C2 to VCTRL | 2 pi Kvco/s / (1 + G) |
 | reference | assumed flat -150 dBc/Hz at 250 MHz, times N^2 (not simulated) | G / (1 + G) |
