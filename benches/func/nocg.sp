@@ -1,6 +1,7 @@
 * func_nocg: the non-overlapping clock generator from a six-phase ring-level source.
 .param fclk=3e9
-.param vcm=0.5 vamp=0.15 rsrc=2k
+* ring tap of the 3x vco_cell: 667 Ohm behind 3 fF
+.param vcm=0.5 vamp=0.15 rsrc=667
 .param tm=4n
 .csparam fclk={fclk}
 .csparam tm={tm}
@@ -25,12 +26,12 @@ R2 s2 ph2 {rsrc}
 R3 s3 ph3 {rsrc}
 R4 s4 ph4 {rsrc}
 R5 s5 ph5 {rsrc}
-C0 ph0 0 1f
-C1 ph1 0 1f
-C2 ph2 0 1f
-C3 ph3 0 1f
-C4 ph4 0 1f
-C5 ph5 0 1f
+C0 ph0 0 3f
+C1 ph1 0 3f
+C2 ph2 0 3f
+C3 ph3 0 3f
+C4 ph4 0 3f
+C5 ph5 0 3f
 
 Xcg ph0 ph1 ph2 ph3 ph4 ph5 sc0 sc1 sc2 sb0 sb1 sb2 vdd_cg 0 nocg
 * route from nocg to filter, 3 um each
@@ -44,8 +45,8 @@ Xf ph0 ph3 outp outn sc0 sc1 sc2 sb0 sb1 sb2 vdd_f 0 npf
 Cwo1 outp 0 0.35f
 Cwo2 outn 0 0.35f
 Xb outp outn injp injn vdd_b 0 injbuf
-Cinjp injp 0 1.3f
-Cinjn injn 0 1.3f
+Cinjp injp 0 3.1f
+Cinjn injn 0 3.1f
 
 .tran 0.25p {tm+2/fclk} uic
 .options method=trap

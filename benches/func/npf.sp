@@ -1,6 +1,7 @@
 * func_npf: design review R6. The N-path filter clocked by the nocg, fed a tone at ring levels.
 .param fclk=3e9 ftone=3e9
-.param vcm=0.5 vamp=0.15 rsrc=2k
+* ring tap of the 3x vco_cell: 667 Ohm behind 3 fF
+.param vcm=0.5 vamp=0.15 rsrc=667
 * settle: the filter's envelope time constant is 3 R C = 2.4 ns; 15 ns is 6 of them (the run
 * starts from all nodes at 0, so the capacitors' common mode settles too).
 .param tsettle=15n tw={20/fclk}
@@ -30,20 +31,20 @@ R2 s2 ph2 {rsrc}
 R3 s3 ph3 {rsrc}
 R4 s4 ph4 {rsrc}
 R5 s5 ph5 {rsrc}
-C0 ph0 0 1f
-C1 ph1 0 1f
-C2 ph2 0 1f
-C3 ph3 0 1f
-C4 ph4 0 1f
-C5 ph5 0 1f
+C0 ph0 0 3f
+C1 ph1 0 3f
+C2 ph2 0 3f
+C3 ph3 0 3f
+C4 ph4 0 3f
+C5 ph5 0 3f
 
 * tone source, differential
 Vtp tp 0 SIN({vcm} {vamp} {ftone} 0 0 0)
 Vtn tn 0 SIN({vcm} {vamp} {ftone} 0 0 180)
 Rtp tp inp {rsrc}
 Rtn tn inn {rsrc}
-Ctp inp 0 1f
-Ctn inn 0 1f
+Ctp inp 0 3f
+Ctn inn 0 3f
 
 Xcg ph0 ph1 ph2 ph3 ph4 ph5 sc0 sc1 sc2 sb0 sb1 sb2 vdd_cg 0 nocg
 * route from nocg to filter, 3 um each
@@ -57,9 +58,9 @@ Xf inp inn outp outn sc0 sc1 sc2 sb0 sb1 sb2 vdd_f 0 npf
 Cwo1 outp 0 0.35f
 Cwo2 outn 0 0.35f
 Xb outp outn injp injn vdd_b 0 injbuf
-* three injection gates (0.3 fF each) and 2 um of route
-Cinjp injp 0 1.3f
-Cinjn injn 0 1.3f
+* three injection gates (0.9 fF each, 30 fins) and 2 um of route
+Cinjp injp 0 3.1f
+Cinjn injn 0 3.1f
 
 * single-bin Fourier products (measurement only, outside the blocks)
 Bic ic 0 V = v(inp,inn)*cos(2*3.141592653589793*ftone*time)
