@@ -1,12 +1,12 @@
 * vco_cell: differential delay cell of the VCO rings
 .include ip/junction.sp
-.subckt vco_cell INP INN OUTP OUTN VCTRL VLB INJP INJN VDD VSS
+.subckt vco_cell INP INN OUTP OUTN VCTRL VLB INJP INJN FBYP VDD VSS
 * input pair (l=40n for flicker)
 NN1 OUTN INP T VSS nmos_lvt l=40n nfin=100 asej={100*aj} adej={100*aj} psej={100*pj} pdej={100*pj}
 NN2 OUTP INN T VSS nmos_lvt l=40n nfin=100 asej={100*aj} adej={100*aj} psej={100*pj} pdej={100*pj}
 
-* tail: NB mirror plus the VCTRL part
-NTB T NB VSS VSS nmos_lvt l=40n nfin=110 asej={110*aj} adej={110*aj} psej={110*pj} pdej={110*pj}
+* tail: NB mirror (through the filter) plus the VCTRL part
+NTB T nbf VSS VSS nmos_lvt l=40n nfin=110 asej={110*aj} adej={110*aj} psej={110*pj} pdej={110*pj}
 NTV T VCTRL VSS VSS nmos_slvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 NPV T VCTRL VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 
@@ -20,8 +20,13 @@ NC2 NB ca cb VDD pmos_lvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej=
 RCB VDD cb {23k*rscale}             $ 6.7 uA at -40 C: drift within 1 % at tt
 NBN NB NB VSS VSS nmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 
+* NB filter to the mirror gates; bypassed while FBYP is high so the bias settles fast
+Rnb NB nbf {100k*rscale}
+Cnb nbf VSS {20p*cscale}
+Nbyp NB FBYP nbf VSS nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+
 * load bias G
-NG0 G NB VSS VSS nmos_lvt l=40n nfin=29 asej={29*aj} adej={29*aj} psej={29*pj} pdej={29*pj}
+NG0 G nbf VSS VSS nmos_lvt l=40n nfin=29 asej={29*aj} adej={29*aj} psej={29*pj} pdej={29*pj}
 * VCTRL to current; the source resistors set the slope
 NGV G VCTRL gv VSS nmos_slvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 RGV gv VSS {1.6k*rscale}             $ 1.6k: Kvco/f 0.68..0.83 /V, band overlap at ss
@@ -41,11 +46,12 @@ NX2 OUTN OUTP VDD VDD pmos_lvt l=40n nfin=30 asej={30*aj} adej={30*aj} psej={30*
 * injection pair, tail 10:4 of NB
 NI1 OUTN INJP TI VSS nmos_lvt l=40n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
 NI2 OUTP INJN TI VSS nmos_lvt l=40n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
-NTI TI NB VSS VSS nmos_lvt l=40n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
+NTI TI nbf VSS VSS nmos_lvt l=40n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj}
 
-* wire loads: T 2 um, NB 2 um, G 2 um, TI 0.5 um, ca/cb 1 um, gv/gp 0.5 um
+* wire loads: T 2 um, NB 2 um, nbf 2 um, G 2 um, TI 0.5 um, ca/cb 1 um, gv/gp 0.5 um
 Cw_T T VSS {(0.15f+0.4f)*wire_scale}
 Cw_NB NB VSS {(0.15f+0.4f)*wire_scale}
+Cw_nbf nbf VSS {(0.15f+0.4f)*wire_scale}
 Cw_G G VSS {(0.15f+0.4f)*wire_scale}
 Cw_TI TI VSS {(0.15f+0.1f)*wire_scale}
 Cw_ca ca VSS {(0.15f+0.2f)*wire_scale}

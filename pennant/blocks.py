@@ -201,7 +201,11 @@ def dac7(cell="dac7"):
 
 
 def vco(vctrl, cell="vco"):
-    return f"Xvco {vctrl} vlb b0 b1 b2 ck ckb vdd 0 {cell}"
+    return f"Xvco {vctrl} vlb fbyp b0 b1 b2 ck ckb vdd 0 {cell}"
+
+
+# the VCO's bias filters (ip/vlbf.sp, and NB to nbf in each ip/vco_cell.sp)
+VCO_CELLS = [f"x{ring}{stage}" for ring in "ab" for stage in "123"]
 
 
 def divider(ckin, fb, cell="divider"):
@@ -297,9 +301,12 @@ class Blocks:
         return "\n".join(lines)
 
     @staticmethod
-    def levels(band, dac=DAC_MID, ndiv=16, icp=ICP_CODE):
-        """Static control levels of a lock run (0 or 1)."""
-        bits = {"en": 1, "preset": 0, "psel0": 0, "psel1": 0, "pdrst": 0, "hold2": 0, "cnten": 0, "cntclr": 1}
+    def levels(band, dac=DAC_MID, ndiv=16, icp=ICP_CODE, fbyp=1):
+        """Static control levels (0 or 1). FBYP is high (the VCO's bias filters bypassed) as in
+        every calibration state; a lock-state run sets it low and starts the filters with
+        filter_ic."""
+        bits = {"en": 1, "preset": 0, "psel0": 0, "psel1": 0, "fbyp": fbyp, "pdrst": 0, "hold2": 0, "cnten": 0,
+                "cntclr": 1}
         bits |= {f"n{k}": ndiv >> k & 1 for k in range(5)} | {f"b{k}": band >> k & 1 for k in range(3)}
         return bits | {f"d{k}": dac >> k & 1 for k in range(7)} | {f"icp{k}": icp >> k & 1 for k in range(3)}
 
@@ -369,6 +376,47 @@ echo {spice.DONE}
                  if with_pump or not (node.startswith("xcp.") or node == "icpref")]
         return ic_lines(pairs)
 
+    def filter_state(self, dac=DAC_MID, temp=None):
+        """Settled voltages of the VCO's bias filters, {"vlbf": V, "nb": V}: an operating point
+        of bias, dac7, vlbf and one vco_cell with its inputs on its outputs. At DC no current
+        flows in the filter resistors, so each filtered node sits at its source's voltage."""
+        key = ("filters", dac, temp)
+        if key in self.references:
+            return self.references[key]
+        name = f"filter_op_d{dac}" + (f"_t{temp:g}" if temp is not None else "")
+        deck = f"""Vdd vdd 0 {{vdd}}
+{self.pins(0, dac)}
+{bias(self.use("bias"))}
+Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}
+{dac7(self.use("dac7"))}
+Xvf vlb vlbf fbyp vdd 0 vlbf
+Xcell m m m m vctrl vlbf m m fbyp vdd 0 vco_cell
+Vc vctrl 0 0.35
+.control
+op
+set filetype=ascii
+write {name}.raw
+echo {spice.DONE}
+.endc"""
+        self.run(deck, name, 10, temp)
+        nodes = node_voltages(spice.last_point(self.folder / f"{name}.raw"))
+        found = {"vlbf": nodes.get("vlbf"), "nb": nodes.get("xcell.nb")}
+        if any(value is None or not -0.1 < value < self.vdd + 0.1 for value in found.values()):
+            raise BlockError(f"{name}: no usable operating point of the VCO's bias filters ({found})")
+        self.references[key] = found
+        return found
+
+    def filter_ic(self, prefix, dac=DAC_MID, temp=None):
+        """.ic lines for the VCO's bias filters inside the instance prefix ("xvco", "xpll.xvco"):
+        with uic their 20 pF would start at zero and take microseconds to charge (bypassed, tens
+        of ns), so every run starts them at their settled voltages."""
+        if "vco" in self.behav:
+            return ""
+        state = self.filter_state(dac, temp)
+        pairs = [f"v({prefix}.vlbf)={state['vlbf']:.9g}"]
+        pairs += [f"v({prefix}.{cell}.{node})={state['nb']:.9g}" for cell in VCO_CELLS for node in ("nb", "nbf")]
+        return ic_lines(pairs)
+
     def kick(self, prefix):
         """An initial difference on one ring node so the rings leave their balanced point."""
         if "vco" in self.behav:  # the stand-in's phase integrator starts at zero
@@ -417,6 +465,7 @@ Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}
 Cpin clk_out 0 {PIN_LOAD}
 {routes(nets)}
 {self.kick("xvco")}
+{self.filter_ic("xvco", dac, temp)}
 {self.reference_ic("", with_pump=False, dac=dac, temp=temp)}
 {self.dcc_ic("")}
 {self.supplies_ic(band, dac)}

@@ -253,7 +253,7 @@ class Bench(blocks.Blocks):
         lines = [self.pll_text(), "Vdd vdd 0 {vdd}", self.pins(band, self.dac),
                  f"Vref ref_s 0 PULSE(0 {{vdd}} {tdref} 15p 15p {TREF / 2 - 15e-12} {TREF})", "Rref ref_s ref 100",
                  self.pll_instance()]
-        start = [self.kick("xpll.xvco"), self.reference_ic("xpll.", dac=self.dac), self.dcc_ic("xpll."),
+        start = [self.kick("xpll.xvco"), self.filter_ic("xpll.xvco", self.dac), self.reference_ic("xpll.", dac=self.dac), self.dcc_ic("xpll."),
                  self.supplies_ic(band, self.dac)]
         c1 = c1_node((ROOT / "ip/top/pll.sp").read_text())
         if held:

@@ -598,7 +598,7 @@ class Bench(blocks.Blocks):
         load only that cell) and the output buffer with its corrector into the pin. VLB is
         driven in place of dac7, through VLB_R with VLB_C to VDD as dac7's output node has."""
         bands = [band for band, _, _ in points]
-        lines = ["Vdd vdd 0 {vdd}", "Ven en_s 0 {vdd}", "Ren en_s en 10"]
+        lines = ["Vdd vdd 0 {vdd}", "Ven en_s 0 {vdd}", "Ren en_s en 10", "Vfbyp fbyp_s 0 {vdd}", "Rfbyp fbyp_s fbyp 10"]
         for bit in range(3):
             levels = [self.vdd * (band >> bit & 1) for band in bands]
             lines += [f"Vb{bit} b{bit}_s 0 PWL({pwl(levels, steps)})", f"Rb{bit} b{bit}_s b{bit} 10"]
@@ -607,7 +607,7 @@ class Bench(blocks.Blocks):
         start = [f"v({node})={value:.9g}" for node, value in sorted(state.items())
                  if not (node.startswith(("xdac.", "xcp.")) or node in ("vlb", "icpref"))]
         start += [f"v(vlb)={points[0][1]:.9g}", f"v(vlb_s)={points[0][1]:.9g}", f"v(vdd)={self.vdd}",
-                  f"v(en)={self.vdd}", f"v(en_s)={self.vdd}"]
+                  f"v(en)={self.vdd}", f"v(en_s)={self.vdd}", f"v(fbyp)={self.vdd}", f"v(fbyp_s)={self.vdd}"]
         start += [f"v(b{bit}{end})={self.vdd * (bands[0] >> bit & 1)}" for bit in range(3) for end in ("", "_s")]
         lines += [f"Vc vc_s 0 PWL({pwl([v for _, _, v in points], steps)})", f"Rc vc_s vctrl {VC_DRIVE}",
                   f"Cc vctrl 0 {blocks.VC_C}",
@@ -618,7 +618,7 @@ class Bench(blocks.Blocks):
                   "Xc0 ck ck1 0 md0 vdd vdd vdd 0 div_tspc23", "Xin_ck1 ck1 vdd 0 logic_input",
                   "Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}", blocks.LOGIC_INPUT,
                   blocks.obuf(self.use("obuf")), blocks.dcc(self.use("dcc")), f"Cpin clk_out 0 {blocks.PIN_LOAD}",
-                  blocks.routes(nets), self.kick("xvco"), blocks.ic_lines(start), self.dcc_ic(""),
+                  blocks.routes(nets), self.kick("xvco"), self.filter_ic("xvco", DAC_MID, temp), blocks.ic_lines(start), self.dcc_ic(""),
                   blocks.OPTIONS, ".control", "save v(ck)", f"tran 1p {stop:.6g} 0 {TMAX} uic",
                   f"wrdata {name}.txt v(ck)", f"echo {spice.DONE}", ".endc"]
         return "\n".join(lines)

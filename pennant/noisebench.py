@@ -352,7 +352,7 @@ def vco_copy(injection=True, scale=1):
         if count != 24:
             raise BlockError(f"found {count} instances of {', '.join(SCALED_CELLS)} in ip/top/vco.sp, not 24")
         cells = scaled_cells(scale) + "\n"
-    head = ".subckt vco VCTRL VLB B0 B1 B2 CK CKB VDD VSS"
+    head = ".subckt vco VCTRL VLB FBYP B0 B1 B2 CK CKB VDD VSS"
     if head not in text or ".ends vco" not in text:
         raise BlockError("ip/top/vco.sp no longer opens with its known port list")
     probe = text.replace(head, head.replace("vco", "vco_probe") + " " + " ".join(HELD))
@@ -431,7 +431,7 @@ Vvco vdd vddv 0
 Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}
 {dac7(self.use("dac7"))}
 {self.filter_lines()}
-Xvco vctrl {self.vlb} b0 b1 b2 ck ckb vddv 0{ports} {cell}
+Xvco vctrl {self.vlb} fbyp b0 b1 b2 ck ckb vddv 0{ports} {cell}
 {CK_LOADS}
 {obuf(self.use("obuf"))}
 {dcc(self.use("dcc"))}
@@ -486,6 +486,7 @@ Cc vctrl 0 {blocks.VC_C}
 {chr(10).join(sources)}
 Ivlb 0 {self.vlb} PWL(0 0 {vlb_at:.6e} 0 {vlb_at + 100e-12:.6e} {step:.3e})
 {kick}
+{self.filter_ic("xvco")}
 {self.reference_ic("", with_pump=False)}
 {start_filter}
 {self.dcc_ic("")}

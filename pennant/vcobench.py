@@ -203,9 +203,9 @@ class Bench(Blocks):
         self.states = {}  # (dac, temp): operating point under the bench's loads
 
     def state(self, dac=DAC_MID, temp=None):
-        """Operating point of bias, dac7 and one vco_cell with its inputs on its outputs, under
-        the bench's own loads (VCTRL at the window's bottom): {node: V}, with the rings' balanced
-        level as "m"."""
+        """Operating point of bias, dac7, vlbf and one vco_cell with its inputs on its outputs,
+        under the bench's own loads (VCTRL at the window's bottom): {node: V}, with the rings'
+        balanced level as "m", the filtered VLB as "vlbf" and the cell's NB as "xcell.nb"."""
         key = (dac, temp)
         if key in self.states:
             return self.states[key]
@@ -213,26 +213,30 @@ class Bench(Blocks):
         deck = "\n".join([
             "Vdd vdd 0 {vdd}", self.pins(0, dac), bias(self.use("bias")),
             f"Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}", dac7(self.use("dac7")),
-            "Xcell m m m m vctrl vlb m m vdd 0 vco_cell", f"Vc vctrl 0 {VCTRLS[0]}",
+            "Xvf vlb vlbf fbyp vdd 0 vlbf", "Xcell m m m m vctrl vlbf m m fbyp vdd 0 vco_cell", f"Vc vctrl 0 {VCTRLS[0]}",
             ".control", "op", "set filetype=ascii", f"write {name}.raw", f"echo {spice.DONE}", ".endc"])
         self.run(deck, name, 10, temp)
         nodes = blocks.node_voltages(spice.last_point(self.folder / f"{name}.raw"))
         found = {node: value for node, value in nodes.items()
                  if "#" not in node and (node.split(".")[0] in ("xbias", "xdac") and "." in node
-                                         or node in ("nbias", "pbias", "icpref", "vlb", "m"))}
-        missing = {"nbias", "pbias", "icpref", "vlb", "m"} - set(found)
+                                         or node in ("nbias", "pbias", "icpref", "vlb", "m", "vlbf", "xcell.nb"))}
+        missing = {"nbias", "pbias", "icpref", "vlb", "m", "vlbf", "xcell.nb"} - set(found)
         if missing or not all(math.isfinite(value) and -0.1 < value < self.vdd + 0.1 for value in found.values()):
             raise BlockError(f"{name}: no usable operating point (missing {sorted(missing)})")
         self.states[key] = found
         return found
 
     def state_ic(self, dac=DAC_MID, temp=None):
-        """.ic lines for bias and dac7 at their operating point, and the N-path filters at the
-        rings' balanced level. From zero the filters charge through 45 kOhm into 3 x 18 fF
-        (2.4 ns), and from the shared reference point (the pump's input in place of the bench's
-        diode) NBIAS stepped 3 mV at the start."""
+        """.ic lines for bias and dac7 at their operating point, the N-path filters at the
+        rings' balanced level and the bias filters at their settled voltages. From zero the
+        N-path filters charge through 45 kOhm into 3 x 18 fF (2.4 ns), the bias filters take
+        tens of ns even bypassed, and from the shared reference point (the pump's input in place
+        of the bench's diode) NBIAS stepped 3 mV at the start."""
         nodes = self.state(dac, temp)
-        pairs = [f"v({node})={value:.9g}" for node, value in sorted(nodes.items()) if node != "m"]
+        pairs = [f"v({node})={value:.9g}" for node, value in sorted(nodes.items())
+                 if node not in ("m", "vlbf", "xcell.nb")]
+        pairs += [f"v(xvco.vlbf)={nodes['vlbf']:.9g}"]
+        pairs += [f"v(xvco.{cell}.{node})={nodes['xcell.nb']:.9g}" for cell in blocks.VCO_CELLS for node in ("nb", "nbf")]
         return ic_lines(pairs + [f"v({node})={nodes['m']:.6g}" for node in FILTER_NODES])
 
     def deck(self, points, steps, stop, name, temp=None):
@@ -242,8 +246,8 @@ class Bench(Blocks):
         first_band, first_dac, _ = points[0]
         lines, start = ["Vdd vdd 0 {vdd}"], [f"v(vdd)={self.vdd}"]
         for pin, level in self.levels(first_band, first_dac).items():
-            if pin == "en":
-                source = "{vdd}"
+            if pin in ("en", "fbyp"):
+                source = f"{{vdd*{level}}}"
             elif pin[0] in "bd" and pin[1:].isdigit():
                 code = 0 if pin[0] == "b" else 1
                 source = f"PWL({vctrl_pwl([self.vdd * (point[code] >> int(pin[1:]) & 1) for point in points], steps)})"

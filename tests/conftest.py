@@ -65,6 +65,7 @@ def oscillator(monkeypatch):
         made = Oscillator(bench.folder, rate, **options)
         monkeypatch.setattr(bench, "run", made)
         monkeypatch.setattr(bench, "reference_ic", lambda *args, **kwargs: "")
+        monkeypatch.setattr(bench, "filter_ic", lambda *args, **kwargs: "")
         return made
 
     return install

@@ -53,6 +53,7 @@ def test_the_quiet_start_holds_the_detector_in_reset_and_ref_low(monkeypatch, tm
         monkeypatch.setenv(name, value)
     bench = loopbench.Bench()
     bench.references[(64, None)] = {"xbias.nb": 0.3}
+    bench.references[("filters", 64, None)] = {"vlbf": 0.3, "nb": 0.3}
     bench.pin_override = {"pdrst": 1}
     deck = bench.loop_deck(3, 0.4, 1e-6, 13e-9, "ten_snap", "quiet")
     assert "Vpdrst pdrst_s 0 {vdd*1}" in deck and "v(pdrst)=0.7" in deck
@@ -345,6 +346,7 @@ def test_only_the_standin_oscillator_relaxes_the_charge_tolerance(signoff_env):
     assert loopbench.STANDIN_OPTIONS in bench.loop_deck(3, 0.4, 2e-9, 40e-9, "settle", "run")
     bench = loopbench.Bench()
     bench.references[(64, None)] = {"xbias.nb": 0.3}
+    bench.references[("filters", 64, None)] = {"vlbf": 0.3, "nb": 0.3}
     assert blocks.OPTIONS in bench.loop_deck(3, 0.4, 2e-9, 40e-9, "ten", "run")
 
 

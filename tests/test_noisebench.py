@@ -218,7 +218,7 @@ def test_read_spectrum_garbled(tmp_path):
 def test_vco_copy_without_injection():
     text = noisebench.vco_copy(injection=False)
     assert "XIA fap fap iap ian" in text and "XIB fbp fbp ibp ibn" in text
-    assert ".subckt vco_probe VCTRL VLB B0 B1 B2 CK CKB VDD VSS a1p a1n" in text
+    assert ".subckt vco_probe VCTRL VLB FBYP B0 B1 B2 CK CKB VDD VSS a1p a1n" in text
     assert "XIA fap fan iap ian" in noisebench.vco_copy(injection=True)
 
 

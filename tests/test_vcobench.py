@@ -239,7 +239,8 @@ def bench(monkeypatch, tmp_path):
         monkeypatch.setenv(name, value)
     made = vcobench.Bench()
     monkeypatch.setattr(made, "reference_ic", lambda *args, **kwargs: "")
-    monkeypatch.setattr(made, "state", lambda dac=64, temp=None: {"nbias": 0.36, "vlb": 0.28, "m": 0.45})
+    monkeypatch.setattr(made, "state", lambda dac=64, temp=None: {"nbias": 0.36, "vlb": 0.28, "m": 0.45,
+                                                                      "vlbf": 0.281, "xcell.nb": 0.31})
     return made
 
 
@@ -263,6 +264,8 @@ def test_deck_pins_follow_the_points(bench):
     preset = re.findall(r"v\((xvco\.\S+)\)=0\.45\b", deck)
     assert sorted(preset) == sorted(vcobench.FILTER_NODES) and len(preset) == 16
     assert "v(nbias)=0.36 " in deck and "v(vlb)=0.28" in deck and "v(m)" not in deck
+    assert "v(xvco.vlbf)=0.281" in deck and "v(xvco.xb3.nbf)=0.31" in deck and "v(fbyp_s)=0.7" in deck
+    assert "Vfbyp fbyp_s 0 {vdd*1}" in deck
 
 
 # ---- the operating point under the bench's loads
@@ -274,7 +277,8 @@ def raw_file(path, values, points=1):
                     f"No. Points: {points}\nVariables:\n{names}Values:\n{rows}")
 
 
-STATE = {"vdd": 0.7, "nbias": 0.3595, "pbias": 0.3305, "icpref": 0.41, "vlb": 0.317, "m": 0.4617,
+STATE = {"vdd": 0.7, "nbias": 0.3595, "pbias": 0.3305, "icpref": 0.41, "vlb": 0.317, "m": 0.4617, "vlbf": 0.3171,
+         "xcell.nb": 0.301, "xcell.nbf": 0.3011,
          "xdac.x1": 0.2, "xbias.nc": 0.5, "xcell.ca": 0.22, "n.xbias.np#dbody": 0.1, "vctrl": 0.2}
 
 
@@ -294,15 +298,17 @@ def state_bench(folder, monkeypatch, values):
 def test_state_known_answer(signoff_env, monkeypatch):
     made, asked = state_bench(signoff_env, monkeypatch, STATE)
     found = made.state(0, 125.0)
-    assert found == {"nbias": 0.3595, "pbias": 0.3305, "icpref": 0.41, "vlb": 0.317, "m": 0.4617,
-                     "xdac.x1": 0.2, "xbias.nc": 0.5}
+    assert found == {"nbias": 0.3595, "pbias": 0.3305, "icpref": 0.41, "vlb": 0.317, "m": 0.4617, "vlbf": 0.3171,
+                     "xcell.nb": 0.301, "xdac.x1": 0.2, "xbias.nc": 0.5}
     assert made.state(0, 125.0) is found and len(asked) == 1 and asked[0][1:] == ("state_d0_t125", 125.0)
-    assert "Xcell m m m m vctrl vlb m m vdd 0 vco_cell" in asked[0][0] and "Vd6 d6_s 0 {vdd*0}" in asked[0][0]
+    assert "Xcell m m m m vctrl vlbf m m fbyp vdd 0 vco_cell" in asked[0][0] and "Vd6 d6_s 0 {vdd*0}" in asked[0][0]
+    assert "Xvf vlb vlbf fbyp vdd 0 vlbf" in asked[0][0] and "Vfbyp fbyp_s 0 {vdd*1}" in asked[0][0]
     lines = made.state_ic(0, 125.0)
     assert "v(xvco.xfb.cn2)=0.4617" in lines and "v(xdac.x1)=0.2 " in lines and "v(m)" not in lines
+    assert "v(xvco.vlbf)=0.3171" in lines and "v(xvco.xa1.nb)=0.301" in lines and "v(xvco.xa2.nbf)=0.301" in lines
 
 
-@pytest.mark.parametrize("change", [{"m": None}, {"vlb": None}, {"nbias": "nan"}, {"m": 0.9}, {"pbias": -0.5}])
+@pytest.mark.parametrize("change", [{"m": None}, {"vlb": None}, {"vlbf": None}, {"xcell.nb": None}, {"nbias": "nan"}, {"m": 0.9}, {"pbias": -0.5}])
 def test_a_missing_or_garbled_state_fails(signoff_env, monkeypatch, change):
     values = {name: value for name, value in {**STATE, **change}.items() if value is not None}
     made, _ = state_bench(signoff_env, monkeypatch, values)

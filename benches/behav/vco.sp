@@ -1,5 +1,5 @@
 * Behavioural stand-in for the VCO top (bench only, never in ip/)
-.subckt vco_behav VCTRL VLB B0 B1 B2 CK CKB VDD VSS fnom=4e9 v0=0.35 kvco=2.4e9 kcurve=0
+.subckt vco_behav VCTRL VLB FBYP B0 B1 B2 CK CKB VDD VSS fnom=4e9 v0=0.35 kvco=2.4e9 kcurve=0
 * dphase/dt = kvco*(V(VCTRL)-v0) + kcurve*(V(VCTRL)-v0)^2 cycles/s into 1 F: V(dph) is the
 * phase deviation in cycles
 * (an integrator has no DC solution: the bench holds dph at 0 for the operating point by .ic)

@@ -23,8 +23,11 @@ Vb2 b2s 0 {vdd*floor(band/4)}
 Rb0 b0s b0 1k
 Rb1 b1s b1 1k
 Rb2 b2s b2 1k
+* ---- FBYP high: the bias filters bypassed, as in calibration
+Vfb fbs 0 {vdd}
+Rfb fbs fbyp 1k
 * ---- the VCO
-XV vctrl vlb b0 b1 b2 ck ckb vdd 0 vco
+XV vctrl vlb fbyp b0 b1 b2 ck ckb vdd 0 vco
 * ---- loads on CK/CKB: the divider's first cell and the output buffer, each an input of
 * about 2 fF: one 4+4-fin inverter (bench-only) and 1 fF of route each
 NLp1 ld1 ck vddb vddb pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
@@ -37,6 +40,11 @@ Cr1 ck 0 1f
 Cr2 ckb 0 1f
 * ---- start: small kicks, different in the two rings (ring B kicked at its second stage)
 .ic v(xv.a1p)=0.52 v(xv.a1n)=0.48 v(xv.b2p)=0.48 v(xv.b2n)=0.52
+* bias filters at their settled voltages at tt (idac 40u): from zero their 20 pF take
+* hundreds of ns to charge
+.ic v(vlb)=0.290 v(xv.vlbf)=0.290
+.ic v(xv.xa1.nb)=0.385 v(xv.xa2.nb)=0.385 v(xv.xa3.nb)=0.385 v(xv.xb1.nb)=0.385 v(xv.xb2.nb)=0.385 v(xv.xb3.nb)=0.385
+.ic v(xv.xa1.nbf)=0.385 v(xv.xa2.nbf)=0.385 v(xv.xa3.nbf)=0.385 v(xv.xb1.nbf)=0.385 v(xv.xb2.nbf)=0.385 v(xv.xb3.nbf)=0.385
 .tran 1p 20n uic
 .control
 run

@@ -15,9 +15,11 @@ Vb2 b2s 0 {vdd*floor(band/4)}
 Rb0 b0s b0 1k
 Rb1 b1s b1 1k
 Rb2 b2s b2 1k
-X1 p3 n3 p1 n1 vctrl vlb p3 n3 vdd 0 vco_cell
-X2 p1 n1 p2 n2 vctrl vlb p1 n1 vdd 0 vco_cell
-X3 p2 n2 n3 p3 vctrl vlb p2 n2 vdd 0 vco_cell
+Vfb fbs 0 {vdd}
+Rfb fbs fbyp 1k
+X1 p3 n3 p1 n1 vctrl vlb p3 n3 fbyp vdd 0 vco_cell
+X2 p1 n1 p2 n2 vctrl vlb p1 n1 fbyp vdd 0 vco_cell
+X3 p2 n2 n3 p3 vctrl vlb p2 n2 fbyp vdd 0 vco_cell
 XC1 p1 b0 b1 b2 vdd 0 capbank
 XC2 n1 b0 b1 b2 vdd 0 capbank
 XC3 p2 b0 b1 b2 vdd 0 capbank
@@ -50,6 +52,9 @@ Cr1 ck 0 1f
 Cr2 ckb 0 1f
 .csparam vdd_cs={vdd}
 .ic v(p1)=0.52 v(n1)=0.48
+* bias filters at their settled voltages at tt (idac 40u): from zero their 20 pF take
+* hundreds of ns to charge
+.ic v(vlb)=0.290 v(x1.nb)=0.385 v(x1.nbf)=0.385 v(x2.nb)=0.385 v(x2.nbf)=0.385 v(x3.nb)=0.385 v(x3.nbf)=0.385
 .tran 1p 30n uic
 .control
 run

@@ -1,6 +1,6 @@
 * pll: the whole Pennant-clock loop
 .subckt pll REF CLK_OUT EN N0 N1 N2 N3 N4 B0 B1 B2 D0 D1 D2 D3 D4 D5 D6 ICP0 ICP1 ICP2
-+ PRESET PSEL0 PSEL1 PDRST HOLD2 CNTEN CNTCLR VC_HI VC_LO CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8
++ PRESET PSEL0 PSEL1 FBYP PDRST HOLD2 CNTEN CNTCLR VC_HI VC_LO CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8
 + CNT9 VDD VSS
 * bias: constant-gm references and the pump's V/R reference current
 Xbias EN NBIAS PBIAS ICPREF VDD VSS bias
@@ -12,7 +12,7 @@ Xlf VCTRL NC1 VSS lf
 Xdac D0 D1 D2 D3 D4 D5 D6 NBIAS VLB VDD VSS dac7
 Xwc VCTRL REF VC_HI VC_LO VDD VSS wcomp
 * oscillator, feedback divider, output buffer with its duty-cycle corrector
-Xvco VCTRL VLB B0 B1 B2 CK CKB VDD VSS vco
+Xvco VCTRL VLB FBYP B0 B1 B2 CK CKB VDD VSS vco
 Xdiv CK FB N0 N1 N2 N3 N4 HOLD2 CNTEN CNTCLR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 CNT8 CNT9 VDD VSS divider
 Xobuf CK TRIM CLK_OUT VDD VSS obuf
 Xdcc CLK_OUT TRIM VDD VSS dcc
@@ -33,6 +33,8 @@ Cw_nc1 NC1 VSS {(0.15f+2f)*wire_scale}
 * pump to C1, 10 um
 Cw_pdrst PDRST VSS {(0.15f+4f)*wire_scale}
 * logic to the PFD reset, 20 um
+Cw_fbyp FBYP VSS {(0.15f+4f)*wire_scale}
+* logic to the VCO's filter bypass, 20 um
 Cw_nbias NBIAS VSS {(0.15f+4f)*wire_scale}
 Cw_pbias PBIAS VSS {(0.15f+1f)*wire_scale}
 * bias to pump 10 um, to DAC 20 um, PBIAS kept local 5 um

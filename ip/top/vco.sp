@@ -1,13 +1,15 @@
 * vco: two coupled rings with N-path filters, capbanks and the output stage
-.subckt vco VCTRL VLB B0 B1 B2 CK CKB VDD VSS
+.subckt vco VCTRL VLB FBYP B0 B1 B2 CK CKB VDD VSS
+* ---- load-bias filter at the pin
+Xvf VLB vlbf FBYP VDD VSS vlbf
 * ---- ring A
-XA1 a3n a3p a1p a1n VCTRL VLB a3n a3p VDD VSS vco_cell
-XA2 a1p a1n a2p a2n VCTRL VLB ibp ibn VDD VSS vco_cell
-XA3 a2p a2n a3p a3n VCTRL VLB a2p a2n VDD VSS vco_cell
+XA1 a3n a3p a1p a1n VCTRL vlbf a3n a3p FBYP VDD VSS vco_cell
+XA2 a1p a1n a2p a2n VCTRL vlbf ibp ibn FBYP VDD VSS vco_cell
+XA3 a2p a2n a3p a3n VCTRL vlbf a2p a2n FBYP VDD VSS vco_cell
 * ---- ring B
-XB1 b3n b3p b1p b1n VCTRL VLB b3n b3p VDD VSS vco_cell
-XB2 b1p b1n b2p b2n VCTRL VLB iap ian VDD VSS vco_cell
-XB3 b2p b2n b3p b3n VCTRL VLB b2p b2n VDD VSS vco_cell
+XB1 b3n b3p b1p b1n VCTRL vlbf b3n b3p FBYP VDD VSS vco_cell
+XB2 b1p b1n b2p b2n VCTRL vlbf iap ian FBYP VDD VSS vco_cell
+XB3 b2p b2n b3p b3n VCTRL vlbf b2p b2n FBYP VDD VSS vco_cell
 * ---- band capacitors, one bank per ring node (repeated, no multiplier)
 XCa1p a1p B0 B1 B2 VDD VSS capbank
 XCa1n a1n B0 B1 B2 VDD VSS capbank
@@ -32,6 +34,9 @@ XIB fbp fbn ibp ibn VDD VSS injbuf
 * ---- output stage on ring A's third stage
 XO a3p a3n CK CKB VDD VSS vco_out
 * ---- route loads (0.15 fF + 0.2 fF/um of estimated route, times wire_scale)
+* filtered VLB and FBYP: 30 um each, over the six cells
+Cw_vlbf vlbf VSS {(0.15f+6f)*wire_scale}
+Cw_fbyp FBYP VSS {(0.15f+6f)*wire_scale}
 * ring nodes: 4 um each (cell out, next cell in, capbank, taps to nocg/npf/vco_out)
 Cw_a1p a1p VSS {(0.15f+0.8f)*wire_scale}
 Cw_a1n a1n VSS {(0.15f+0.8f)*wire_scale}
