@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, spice
-from .blocks import BlockError, Blocks, sweep_settles, vctrl_pwl
+from .blocks import BlockError, Blocks
 
 CODES = 128
 MID = 64
@@ -20,7 +20,6 @@ LEVELS = 4  # VLB points of the transient (a cubic through them)
 VLB_MARGIN = 0.003  # V beyond the lowest and highest VLB of every sweep
 VLB_R, VLB_C = 100, "1p"  # VLB's source: 100 Ohm and the DAC's own 1 pF to VDD (0.1 ns)
 VLB_POWER_UP = 6e-9  # rings settled (at 5 ns the first window's halves differ 0.18 %, ss/125 C)
-VLB_SETTLE = 1e-9  # after a VLB step
 VLB_WINDOW = 2e-9  # three periods a half at the lowest level (3.2 GHz)
 CELLS = 6  # vco_cells on VLB
 # Looser tolerances let single codes land off the curve: 0.04 uA at the default 1e-3, and at
@@ -271,30 +270,63 @@ def sweep(bench, netlist_text, tag, alters, step, temp=None):
     raise DacError(f"every sweep of {tag} failed; the last: {last}")
 
 
-def vlb_deck(bench, band, levels, steps, stop, name):
-    """The VCO deck of pennant.blocks (the divider's first cell as CK's load) with VLB from a PWL
-    source in place of the DAC."""
-    text = bench.vco_deck(band, MID, [VCTRL] * len(levels), steps, stop, name, whole_divider=False)
+def filter_points(bench, levels):
+    """NB of a vco_cell at each VLB level, its filters bypassed (DC): where each level's run
+    starts the bias filters."""
+    points = " ".join(f"{level:.6g}" for level in levels)
+    deck = f"""Vdd vdd 0 {{vdd}}
+{bench.pins(0, MID)}
+Vlb vlb 0 {levels[0]:.6g}
+Xvf vlb vlbf fbyp vdd 0 vlbf
+Xcell m m m m vctrl vlbf m m fbyp vdd 0 vco_cell
+Vc vctrl 0 {VCTRL}
+.control
+foreach level {points}
+alter vlb dc = $level
+op
+let found = v(xcell.nb)
+echo filter_point $level $&found
+end
+echo {spice.DONE}
+.endc"""
+    log = bench.run(deck, "filter_points", 10)
+    found = [float(value) for value in re.findall(r"(?m)^filter_point\s+\S+\s+(\S+)\s*$", log)]
+    if len(found) != len(levels) or not all(0 < value < bench.vdd for value in found):
+        raise DacError(f"filter_points: {len(found)} usable NB values for {len(levels)} VLB levels")
+    return found
+
+
+def vlb_deck(bench, band, level, nb, stop, name):
+    """The VCO deck of pennant.blocks (the divider's first cell as CK's load) with VLB from a DC
+    source in place of the DAC, the bias filters started at VLB and at the cell's NB."""
+    text = bench.vco_deck(band, MID, [VCTRL], [], stop, name, whole_divider=False)
     kept = []
     for line in text.split("\n"):
         if line.lower().startswith("xdac "):
-            kept += [f"Vlb vlb_s 0 PWL({vctrl_pwl(levels, steps)})", f"Rlb vlb_s vlb {VLB_R}", f"Clb vlb vdd {VLB_C}"]
+            kept += [f"Vlb vlb_s 0 {level:.6g}", f"Rlb vlb_s vlb {VLB_R}", f"Clb vlb vdd {VLB_C}"]
             continue
         if line.lower().startswith(".ic "):
-            pairs = [p for p in line.split()[1:] if not (p.lower().startswith("v(xdac.") or p.lower().startswith("v(vlb)"))]
+            pairs = [p for p in line.split()[1:] if not (p.lower().startswith(("v(xdac.", "v(vlb)", "v(xvco.vlbf)"))
+                                                         or re.match(r"(?i)v\(xvco\.x[ab]\d\.nbf?\)", p))]
             line = ".ic " + " ".join(pairs) if pairs else ""
         kept.append(line)
     if not any(line.startswith("Vlb ") for line in kept):
         raise DacError("the VCO deck of pennant.blocks has no DAC instance to replace")
-    kept.insert(0, blocks.ic_lines([f"v(vlb)={levels[0]:.6g}", f"v(vlb_s)={levels[0]:.6g}"]))
+    pairs = [f"v(vlb)={level:.6g}", f"v(vlb_s)={level:.6g}", f"v(xvco.vlbf)={level:.6g}"]
+    pairs += [f"v(xvco.{cell}.{node})={nb:.6g}" for cell in blocks.VCO_CELLS for node in ("nb", "nbf")]
+    kept.insert(0, blocks.ic_lines(pairs))
     return "\n".join(kept)
 
 
-def vlb_sweep(bench, band, levels):
-    name = f"vco_vlb_b{band}"
-    return bench.sized_run(lambda steps, stop, run: vlb_deck(bench, band, levels, steps, stop, run), name,
-                           sweep_settles(len(levels), VLB_POWER_UP, VLB_SETTLE), [VLB_WINDOW] * len(levels),
-                           [f"{name} at VLB {level:.4f} V" for level in levels], 30).freqs
+def vlb_sweep(bench, band, levels, nbs):
+    """f at each VLB level, one run a level: the bias filters' 20 pF would take tens of ns to
+    follow a step within one run, even bypassed."""
+    freqs = []
+    for k, (level, nb) in enumerate(zip(levels, nbs)):
+        name = f"vco_vlb_b{band}_l{k}"
+        freqs += bench.sized_run(lambda steps, stop, run: vlb_deck(bench, band, level, nb, stop, run), name,
+                                 [VLB_POWER_UP], [VLB_WINDOW], [f"{name} at VLB {level:.4f} V"], 30).freqs
+    return freqs
 
 
 # ---- the bench ----------------------------------------------------------------------------
@@ -318,12 +350,13 @@ def main(argv=None):
         raise DacError(f"no first band for process {process}")
     band = FIRST_BAND[process]
     # VLB falls as the code rises, so the levels run from the highest f down
-    freqs = vlb_sweep(bench, band, levels)
+    nbs = filter_points(bench, levels)
+    freqs = vlb_sweep(bench, band, levels, nbs)
     f_mid = np.interp(sweeps["nominal"][0][MID], levels, freqs)
     better = nearest_band(band, f_mid, bench.band_rises_with_code)
     if better != band:
         band = better
-        freqs = vlb_sweep(bench, band, levels)
+        freqs = vlb_sweep(bench, band, levels, nbs)
 
     print(f"band = {band}")
     print(f"resized_runs = {bench.resized_runs}")
