@@ -6,14 +6,13 @@
 #   make loop-swaps  the first loop's swap study at tt: stand-ins swapped for transistors
 #   make noise       the noise bench at ss and its plot of phase noise by source
 #   make noise-noinj the same estimate at tt with the VCO's N-path coupling off (no row)
-#   make noise-study the estimate at ss on bench copies: VCO scaled, VLB filtered (no row)
 SHELL := /bin/bash
 PY := build/venv/bin/python
 SIM := signoff sim signoff/pennant.toml
 CORNER ?= tt
 FUNC := bias pfd cp preset div fcnt vco vcocell npf nocg dac wcomp obuf
 
-.PHONY: setup lock test pytest signoff func $(addprefix func-,$(FUNC)) loop-swaps readme pending noise noise-noinj noise-study
+.PHONY: setup lock test pytest signoff func $(addprefix func-,$(FUNC)) loop-swaps readme pending noise noise-noinj
 
 setup: build/venv/.done
 
@@ -36,11 +35,6 @@ noise: setup
 
 noise-noinj: setup
 	$(SIM) noise_noinj --corner tt --out build/noise/noinj_tt
-
-STUDY := 1:160k,10p 2:160k,10p 4:160k,10p 3:320k,20p 4:320k,20p 6:320k,20p
-noise-study: setup
-	for point in $(STUDY); do scale=$${point%%:*}; filter=$${point#*:}; \
-	  $(SIM) noise_study -D study_scale=$$scale -D study_filter=$$filter --corner ss --out build/noise/study_k$${scale}_$${filter/,/_} || exit 1; done
 
 pytest: setup
 	$(PY) -m pytest -q tests

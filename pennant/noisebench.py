@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model, modelbench, netlist, spice
+from . import blocks, measure, model, modelbench, spice
 from .blocks import CK_LOADS, DAC_MID, PIN_LOAD, ROOT, BlockError, bias, dac7, dcc, junctions, obuf, routes
 
 F_TARGET = 4.0e9
@@ -45,8 +45,7 @@ SLOT = 8  # periods from one kick to the next
 STEADY = 10  # periods from the settling to the first kick
 BEFORE = (3.0, 0.25)  # periods before a kick: the edges the line is fitted to
 AFTER = (5.0, 7.5)  # periods after a kick: the rings' relative phase has settled to about 2 %
-VLB_STEP = 2e-6  # A into VLB at the end of the run, for the oscillator's VLB gain
-VLB_BEFORE, VLB_SETTLE, VLB_WINDOW = 2.5e-9, 4e-9, 3e-9
+STEP_BEFORE, STEP_SETTLE, STEP_WINDOW = 2.5e-9, 1e-9, 3e-9  # nbf's gain: windows around the ramp's start
 
 # Every ring node takes its stage's ISF: an n side is its p side half a cycle later, and ring
 # B's stages take ring A's at B's own measured lag. Without the coupling ring B never reaches
@@ -68,13 +67,6 @@ COUPLING = ("xga", "xgb", "xfa", "xfb", "xia", "xib")  # nocg, npf, injbuf insid
 FLICKER_PARTS = ("1overf", "flicker", "fn")
 NB_STEP = 20e-6  # A into each cell's nbf, which ramps about 1 mV/ns
 NBF_NODES = [f"xvco.x{ring}{stage}.nbf" for ring in "ab" for stage in "123"]  # the mirror gates
-
-# study on bench copies: the VCO's cells scaled, a filter on VLB
-SCALED_CELLS = ("vco_cell", "capbank", "nocg", "npf", "injbuf")
-JUNCTION = re.compile(r"\b(asej|adej|psej|pdej)=\{([^{}]*)\}")
-# With the filter the step goes into its capacitor on the VCO's side, which ramps (2 mV/ns at
-# 20 uA into 10 pF), and each window's rate is paired with that window's mean VLB.
-VLB_STEP_FILTERED = 20e-6
 
 # the other sources
 REF_FLOOR_DBC = -150.0  # assumed reference phase noise at 250 MHz, flat (not simulated)
@@ -134,19 +126,6 @@ def jitter_s(f, l_dbc, f0, band=BAND):
     l_dbc = np.concatenate([[ends[0]], l_dbc[inside], [ends[1]]])
     power = integrate_power_law(f, 10 ** (l_dbc / 10))
     return math.sqrt(2 * power) / (2 * math.pi * f0)
-
-
-def edge_lines(edges, period):
-    """Half-period index of every edge (rising and falling crossings of a differential wave,
-    sorted), counted from the first; failing when an edge is missing or extra."""
-    edges = np.asarray(edges, float)
-    if edges.size < 2:
-        raise NoiseError(f"{edges.size} edge(s): no line to fit")
-    index = np.round((edges - edges[0]) / (period / 2))
-    steps = np.diff(index)
-    if np.any(steps != 1):
-        raise NoiseError(f"an edge is missing or extra near {edges[1:][steps != 1][0] * 1e9:.4f} ns")
-    return index
 
 
 def phase_step(rising, falling, t_kick, period, before=BEFORE, after=AFTER):
@@ -271,13 +250,12 @@ def ring_group(device):
 
 def slow_group(device):
     """Part of a device in the slow node's noise: the NB filters' resistors, the VLB filter's
-    resistor (the cell vlbf's Rf, or the study's Rflt), the vco's own devices, or VLB's source
-    (DAC, bias and the rest)."""
+    resistor (vlbf's Rf), the vco's own devices, or VLB's source (DAC, bias and the rest)."""
     path = device.lower().split(".")
     inside = "xvco" in path[:-1]
     if inside and path[-1] == "rnb":
         return "nb_filter_r"
-    if (inside and path[-1] == "rf" and "xvf" in path) or path[-1] == "rflt":
+    if inside and path[-1] == "rf" and "xvf" in path:
         return "vlb_filter_r"
     return "vco" if inside else "dac_bias"
 
@@ -443,60 +421,6 @@ def db(x):
     return 10 * np.log10(np.maximum(x, 1e-300))
 
 
-def scale_cell(text, factor, name):
-    """One cell's netlist as subcircuit NAME with every transistor's nfin and junctions times
-    factor, every capacitor times factor and every resistor over it; wire loads (Cw_) stay."""
-    lines, scaled = [], 0
-    for line in text.split("\n"):
-        body = line.split(" $")[0].strip()
-        words = body.split()
-        if not words or body.startswith("*"):
-            lines.append(line)
-            continue
-        head = words[0].lower()
-        if head == ".include":
-            continue
-        if head in (".subckt", ".ends") and len(words) >= 2:
-            lines.append(" ".join([words[0], name, *words[2:]]))
-            continue
-        if head.startswith("cw_"):
-            lines.append(body)
-            continue
-        if head[0] == "n" and len(re.findall(r"\bnfin=\d+\b", body)) == 1 and len(JUNCTION.findall(body)) == 4:
-            body = re.sub(r"\bnfin=(\d+)\b", lambda m: f"nfin={int(m[1]) * factor}", body)
-            lines.append(JUNCTION.sub(lambda m: f"{m[1]}={{{factor}*({m[2]})}}", body))
-        elif head[0] in "cr" and len(words) == 4 and "=" not in words[3]:
-            value = words[3][1:-1] if words[3].startswith("{") and words[3].endswith("}") else words[3]
-            if not value or "{" in value or "}" in value:
-                raise BlockError(f"cannot scale the value of {body!r}")
-            words[3] = f"{{{factor}*({value})}}" if head[0] == "c" else f"{{({value})/{factor}}}"
-            lines.append(" ".join(words))
-        else:
-            raise BlockError(f"cannot scale the line {body!r} of {name}")
-        scaled += 1
-    if not scaled:
-        raise BlockError(f"no device to scale in {name}")
-    return "\n".join(lines)
-
-
-def scaled_cells(factor):
-    """The VCO's own cells scaled by factor, each renamed CELL_kFACTOR."""
-    return "\n".join(scale_cell((ROOT / f"ip/{cell}.sp").read_text(), factor, f"{cell}_k{factor}")
-                     for cell in SCALED_CELLS)
-
-
-def parse_filter(text):
-    """(R in Ohm, C in F) from 'R,C' with SPICE suffixes (160k,10p)."""
-    parts = text.split(",")
-    try:
-        r, c = (netlist.spice_value(part, {}) for part in parts) if len(parts) == 2 else (0, 0)
-    except netlist.NetlistError:
-        r = c = 0
-    if not (r > 0 and c > 0):
-        raise argparse.ArgumentTypeError(f"--vlb-filter takes R,C (as 160k,10p), not {text!r}")
-    return r, c
-
-
 # ---- the bench -----------------------------------------------------------------------------
 def vco_ports(text):
     """The vco subcircuit's ports (upper case) as ip/top/vco.sp lists them."""
@@ -506,7 +430,7 @@ def vco_ports(text):
     return found[1].upper().split()
 
 
-def vco_copy(injection=True, scale=1):
+def vco_copy(injection=True):
     """ip/top/vco.sp as subcircuit vco, and again as vco_probe with the twelve ring nodes and
     the four injection gates as ports; without injection each injection buffer takes one filter
     output on both inputs, so its outputs carry the common mode and no signal."""
@@ -515,42 +439,27 @@ def vco_copy(injection=True, scale=1):
         text, count = re.subn(r"(?m)^(XI[AB] )(f[ab]p) f[ab]n ", r"\1\2 \2 ", text)
         if count != 2:
             raise BlockError(f"found {count} injection buffers in ip/top/vco.sp, not 2")
-    cells = ""
-    if scale != 1:
-        text, count = re.subn(rf"(?m)^(X\S+ .* )({'|'.join(SCALED_CELLS)})$", rf"\1\2_k{scale}", text)
-        if count != 24:
-            raise BlockError(f"found {count} instances of {', '.join(SCALED_CELLS)} in ip/top/vco.sp, not 24")
-        cells = scaled_cells(scale) + "\n"
     head = re.search(r"(?mi)^\.subckt vco [^\n]+$", text)
     if not head or ".ends vco" not in text:
         raise BlockError("ip/top/vco.sp holds no .subckt vco ... .ends vco")
     probe = text.replace(head[0], head[0].replace(" vco ", " vco_probe ", 1) + " " + " ".join(HELD))
     probe = probe.replace(".ends vco", ".ends vco_probe")
     note = "* the bench's copy of ip/top/vco.sp" + ("" if injection else ", injection buffers' inputs joined")
-    if scale != 1:
-        note += f", its cells scaled by {scale}"
-    return f"{note}\n{cells}{text}\n{probe}\n"
+    return f"{note}\n{text}\n{probe}\n"
 
 
 class Bench(modelbench.Bench):
-    def __init__(self, injection=True, scale=1, vlb_filter=None):
+    def __init__(self, injection=True):
         super().__init__()
         self.injection = injection
-        self.scale = scale
-        self.vlb_filter = vlb_filter
-        self.vlb = "vlbf" if vlb_filter else "vlb"  # the VCO's VLB pin
-        # The kicks follow the ring nodes' capacitance: at 1 fC on the copy scaled by 2 the null
-        # step was 7 % of the kicks' rms step, against 2.3 % unscaled.
-        self.kick_charge = KICK_CHARGE * scale
+        self.kick_charge = KICK_CHARGE
         self.temp = float(blocks.environment("SIGNOFF_TEMP"))
         self.process = blocks.environment("SIGNOFF_PROCESS")
-        self.copy = self.folder / ("vco_noinj.sp" if not injection else "vco_copy.sp" if scale == 1 else f"vco_k{scale}.sp")
-        self.copy.write_text(vco_copy(injection, scale))
+        self.copy = self.folder / ("vco_noinj.sp" if not injection else "vco_copy.sp")
+        self.copy.write_text(vco_copy(injection))
         self.ports = vco_ports((ROOT / "ip/top/vco.sp").read_text())
-        # the design's own filters: an RC on NB in every cell, an RC on VLB (cell vlbf)
-        self.filters = "FBYP" in self.ports
-        if self.filters and "nbf" not in (ROOT / "ip/vco_cell.sp").read_text():
-            raise BlockError("the vco has FBYP but vco_cell no node nbf")
+        if "nbf" not in (ROOT / "ip/vco_cell.sp").read_text() or "Xvf " not in (ROOT / "ip/top/vco.sp").read_text():
+            raise BlockError("the bench takes the VCO's bias filters (nbf in vco_cell, Xvf in vco): not found")
         self.parts = {}
 
     @staticmethod
@@ -612,7 +521,6 @@ Vvco vdd vddv 0
 {bias(self.use("bias"))}
 Npr icpref icpref vdd vdd pmos_lvt l=40n nfin=8 {junctions(8)}
 {dac7(self.use("dac7"))}
-{self.filter_lines()}
 Xvco {self.vco_nets()}{ports} {cell}
 {CK_LOADS}
 {obuf(self.use("obuf"))}
@@ -622,21 +530,12 @@ Cpin clk_out 0 {PIN_LOAD}
 
     def vco_nets(self):
         """The deck's nets on the vco's ports, in its own order."""
-        nets = {"VCTRL": "vctrl", "VLB": self.vlb, "FBYP": "fbyp", "B0": "b0", "B1": "b1", "B2": "b2", "CK": "ck",
+        nets = {"VCTRL": "vctrl", "VLB": "vlb", "FBYP": "fbyp", "B0": "b0", "B1": "b1", "B2": "b2", "CK": "ck",
                 "CKB": "ckb", "VDD": "vddv", "VSS": "0"}
         unknown = [port for port in self.ports if port not in nets]
         if unknown:
             raise BlockError(f"the vco's ports {unknown} have no net in the noise bench")
         return " ".join(nets[port] for port in self.ports)
-
-    def filter_lines(self):
-        """The study's RC on VLB: R from dac7's output, C to VDD on the VCO's side."""
-        if not self.vlb_filter:
-            return ""
-        r, c = self.vlb_filter
-        return f"""Rflt vlb vlbf {{{r:g}*rscale}}
-Cflt vlbf vdd {{{c:g}*cscale}}
-Cw_vlbf vlbf 0 {{(0.15f+0.4f)*wire_scale}}"""
 
     def kicks(self, period):
         """[(class, phase, charge factor, nominal time)] of the ISF run."""
@@ -652,8 +551,8 @@ Cw_vlbf vlbf 0 {{(0.15f+0.4f)*wire_scale}}"""
 
     def isf_run(self, period):
         kicks = self.kicks(period)
-        vlb_at = kicks[-1][3] + SLOT * period + VLB_BEFORE
-        stop = vlb_at + VLB_SETTLE + VLB_WINDOW
+        step_at = kicks[-1][3] + SLOT * period + STEP_BEFORE
+        stop = step_at + STEP_SETTLE + STEP_WINDOW
         current = self.kick_charge / (KICK_FLAT + KICK_RISE)
         sources = []
         for name in KICK_CLASSES:
@@ -664,30 +563,21 @@ Cw_vlbf vlbf 0 {{(0.15f+0.4f)*wire_scale}}"""
                            f"{t + 2 * KICK_RISE + KICK_FLAT:.6e} 0"]
             sources.append(f"Ik_{name} 0 {name} PWL({' '.join(points)})")
         name = "isf" if self.injection else "isf_noinj"
-        saved = (["v(a3p)", "v(a3n)", f"v({self.vlb})", "i(vvco)"] + [f"v({node})" for node in HELD if node not in ("a3p", "a3n")]
-                 + [f"v({node})" for node in CLOCK_NODES])
-        if self.filters:
-            # the filters' capacitors start settled (time constants of microseconds); the gain
-            # step goes into every cell's nbf at once
-            start_filter = self.filter_ic("xvco")
-            step_lines = "\n".join(f"Inb{k} 0 {node} PWL(0 0 {vlb_at:.6e} 0 {vlb_at + 100e-12:.6e} {NB_STEP:.3e})"
-                                   for k, node in enumerate(NBF_NODES))
-            saved += [f"v({node})" for node in NBF_NODES]
-        else:
-            step = VLB_STEP_FILTERED if self.vlb_filter else VLB_STEP
-            # the study's filter node starts at dac7's settled output; its time constant is microseconds
-            start_filter = f".ic v(vlbf)={self.reference_state()['vlb']:.9g}" if self.vlb_filter else ""
-            step_lines = f"Ivlb 0 {self.vlb} PWL(0 0 {vlb_at:.6e} 0 {vlb_at + 100e-12:.6e} {step:.3e})"
+        saved = (["v(a3p)", "v(a3n)", "v(vlb)", "i(vvco)"] + [f"v({node})" for node in HELD if node not in ("a3p", "a3n")]
+                 + [f"v({node})" for node in CLOCK_NODES + NBF_NODES])
+        # the gain step goes into every cell's nbf at once
+        steps = "\n".join(f"Inb{k} 0 {node} PWL(0 0 {step_at:.6e} 0 {step_at + 100e-12:.6e} {NB_STEP:.3e})"
+                          for k, node in enumerate(NBF_NODES))
         kick = ".ic v(a1p)=0.52 v(a1n)=0.48 v(b2p)=0.48 v(b2n)=0.52"
         deck = f"""{self.deck_common(self.band)}
 Vc vc_s 0 {self.vctrl:.6g}
 Rc vc_s vctrl {blocks.VC_R}
 Cc vctrl 0 {blocks.VC_C}
 {chr(10).join(sources)}
-{step_lines}
+{steps}
 {kick}
+{self.filter_ic("xvco")}
 {self.reference_ic("", with_pump=False)}
-{start_filter}
 {self.dcc_ic("")}
 {self.supplies_ic(self.band)}
 .ic v(vctrl)={self.vctrl:.6g} v(vc_s)={self.vctrl:.6g}
@@ -700,9 +590,8 @@ echo {spice.DONE}
 .endc"""
         self.run(deck, name, 60)
         columns = measure.read_columns(self.folder / f"{name}.txt", [s[2:-1] for s in saved])
-        if self.filters:
-            columns["nbf"] = (columns[NBF_NODES[0]][0], np.mean([columns[node][1] for node in NBF_NODES], axis=0))
-        return kicks, vlb_at, stop, columns
+        columns["nbf"] = (columns[NBF_NODES[0]][0], np.mean([columns[node][1] for node in NBF_NODES], axis=0))
+        return kicks, step_at, stop, columns
 
     def noise_run(self, values, gains):
         """.noise at each instant of the weighted sum of the ring nodes' held currents (gains: one
@@ -715,16 +604,12 @@ echo {spice.DONE}
         held = [f"Vh_{node} {node} 0 {values[node][0]:.6g} ac 1" for node in fixed]
         held += [f"Vh_{node} {node}_h 0 {values[node][0]:.6g}\nLh_{node} {node}_h {node} {GATE_CHOKE:g}"
                  for node in INJECTION_NODES]
-        held += [f"Vh_vlb vlb_h 0 {values['vlb'][0]:.6g}", f"Rh_vlb {self.vlb} vlb_h 1m"]
-        release = ["alter rh_vlb = 1e12"]
-        if self.filters:
-            # the mirror gates held in the ring's sums: their noise is the slow node's
-            held += [f"Vh_nbf{k} nbf{k}_h 0 {values[node][0]:.6g}\nRh_nbf{k} {node} nbf{k}_h 1m"
-                     for k, node in enumerate(NBF_NODES)]
-            release += [f"alter rh_nbf{k} = 1e12" for k in range(len(NBF_NODES))]
-            slow_lines = sum_lines("slow", [f"v({node})" for node in NBF_NODES], [1.0] * len(NBF_NODES), scale=1.0)
-        else:
-            slow_lines = sum_lines("slow", [f"v({self.vlb})"], [1.0], scale=1.0)
+        # VLB and the mirror gates held in the ring's sums: their noise is the slow node's
+        held += [f"Vh_vlb vlb_h 0 {values['vlb'][0]:.6g}", "Rh_vlb vlb vlb_h 1m"]
+        held += [f"Vh_nbf{k} nbf{k}_h 0 {values[node][0]:.6g}\nRh_nbf{k} {node} nbf{k}_h 1m"
+                 for k, node in enumerate(NBF_NODES)]
+        release = ["alter rh_vlb = 1e12"] + [f"alter rh_nbf{k} = 1e12" for k in range(len(NBF_NODES))]
+        slow_lines = sum_lines("slow", [f"v({node})" for node in NBF_NODES], [1.0] * len(NBF_NODES), scale=1.0)
         sums = []
         for j, gain in enumerate(gains):
             sums += sum_lines(f"ph{j}", RING_NODES, [gain[node] for node in RING_NODES])
@@ -793,7 +678,7 @@ echo {spice.DONE}
         label = "" if self.injection else "_noinj"
         self.band, self.vctrl, kvco, levels, freqs = self.timed("tune", self.tune)
         period = 1 / F_TARGET
-        kicks, vlb_at, stop, waves = self.timed("isf", self.isf_run, period)
+        kicks, step_at, stop, waves = self.timed("isf", self.isf_run, period)
 
         # edges of the output's differential phase
         t, vp = waves["a3p"]
@@ -837,34 +722,30 @@ echo {spice.DONE}
         times = t0 + instants * period
         values = {node: np.interp(times, *waves[node]) for node in HELD + CLOCK_NODES}
         window = (t >= steady[0]) & (t <= steady[-1])
-        values["vlb"] = [float(np.mean(waves[self.vlb][1][window]))]
-        if self.filters:
-            values |= {node: [float(np.mean(waves[node][1][window]))] for node in NBF_NODES}
+        values |= {node: [float(np.mean(waves[node][1][window]))] for node in ["vlb"] + NBF_NODES}
         gains = [node_isf(isf, theta, lags) for theta in instants]
         current = waves["vvco"][1][window]
         power = self.vdd * float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(t[window])) / (t[window][-1] - t[window][0]))
         ring_parts, f, slow_parts = self.timed("noise", self.noise_run, values, gains)
 
-        # the oscillator's gain from the slow node (VLB, or the cells' nbf), from the step at the end
+        # the oscillator's gain from the cells' nbf, from the step at the end
         def window_rate(start, end):
             edges = rising[(rising >= start) & (rising <= end)]
             if edges.size < 5:
                 raise NoiseError(f"{edges.size} rising edges in {start * 1e9:.2f}..{end * 1e9:.2f} ns")
             return (edges.size - 1) / (edges[-1] - edges[0])
 
-        slow_node = "nbf" if self.filters else self.vlb
-
         def window_mean(start, end):
-            tv, v = waves[slow_node]
+            tv, v = waves["nbf"]
             inside = (tv >= start) & (tv <= end)
             return float(np.mean(v[inside]))
 
-        before = (vlb_at - VLB_BEFORE, vlb_at)
-        after = (vlb_at + VLB_SETTLE, vlb_at + VLB_SETTLE + VLB_WINDOW)
+        before = (step_at - STEP_BEFORE, step_at)
+        after = (step_at + STEP_SETTLE, step_at + STEP_SETTLE + STEP_WINDOW)
         dv = window_mean(*after) - window_mean(*before)
         k_slow = (window_rate(*after) - window_rate(*before)) / dv
         # all six nbf moved together: one cell's gain is a sixth (the cells' resistors are independent)
-        k_cell = k_slow / len(NBF_NODES) if self.filters else k_slow
+        k_cell = k_slow / len(NBF_NODES)
 
         # the loop at this corner
         f_vpre = freqs[1]
@@ -938,15 +819,12 @@ echo {spice.DONE}
         print("# noise from .noise at the cycle's bias points, loop from the linear model), not a simulated jitter")
         print(f"# oscillator {'with' if self.injection else 'without'} the N-path coupling, band {self.band}, "
               f"DAC {DAC_MID}, VCTRL {self.vctrl:.4f} V, ICP code {code}"
-              + (", filters on NB and VLB active (FBYP low)" if self.filters else ""))
+              + ", bias filters active (FBYP low)")
         print(f"f0_ghz = {f0 / 1e9:.5f}")
         print(f"band = {self.band}")
         print(f"vctrl_v = {self.vctrl:.5f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-        if self.filters:
-            print(f"knbf_mhz_per_v = {k_slow / 1e6:.2f}")
-        else:
-            print(f"kvlb_mhz_per_v = {k_slow / 1e6:.2f}")
+        print(f"knbf_mhz_per_v = {k_slow / 1e6:.2f}")
         if lags:
             print("# ring B's lag behind ring A by stage (cycles): " + ", ".join(f"{lags[s]:.4f}" for s in "123"))
         print(f"icp_code = {code}")
@@ -958,17 +836,10 @@ echo {spice.DONE}
             print(f"jitter_ps_{key} = {value * 1e12:.4f}")
             print(f"share_pct_{key} = {100 * value ** 2 / jitter_total ** 2:.2f}")
         print(f"jitter_free_vco_ps = {free_jitter * 1e12:.4f}")
-        slow_name = "nbf_sum" if self.filters else "vlb"
         slow_psd = sum(white + flicker for white, flicker in slow_parts.values())
         for decade, label in ((4.0, "10khz"), (6.0, "1mhz")):
             density = math.sqrt(np.interp(decade, np.log10(f), slow_psd))
-            print(f"{slow_name}_noise_nv_rthz_{label} = {1e9 * density:.2f}")
-        if self.vlb_filter:
-            r = self.vlb_filter[0] * self.params.get("rscale", 1.0)
-            c = self.vlb_filter[1] * self.params.get("cscale", 1.0)
-            print(f"# study: VLB through {r / 1e3:.1f} kOhm and {c * 1e12:.2f} pF (pole {1e-3 / (2 * math.pi * r * c):.1f} kHz)")
-            print(f"vlb_filter_pole_khz = {1e-3 / (2 * math.pi * r * c):.2f}")
-        print(f"vco_scale = {self.scale}")
+            print(f"nbf_sum_noise_nv_rthz_{label} = {1e9 * density:.2f}")
         print("# estimate: the free-running oscillator; P_vco is the vco subcircuit's own supply "
               "(rings, capbanks, N-path coupling and its output stage vco_out)")
         print(f"l_1mhz_dbc = {l_1mhz:.2f}")
@@ -1010,14 +881,8 @@ echo {spice.DONE}
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-injection", action="store_true", help="the bench's copy of the VCO with its coupling off")
-    parser.add_argument("--vco-scale", type=int, default=1, metavar="K",
-                        help="study: the bench's copy of the VCO's cells with K times the fins and capacitance")
-    parser.add_argument("--vlb-filter", type=parse_filter, metavar="R,C",
-                        help="study: R from dac7's VLB output to the VCO's VLB pin, C from that pin to VDD")
     args = parser.parse_args(argv)
-    if args.vco_scale < 1:
-        parser.error("--vco-scale takes a whole number from 1")
-    blocks.run_bench(lambda: Bench(injection=not args.no_injection, scale=args.vco_scale, vlb_filter=args.vlb_filter).main(),
+    blocks.run_bench(lambda: Bench(injection=not args.no_injection).main(),
                      "noise", NoiseError, modelbench.TableError)
 
 
