@@ -8,8 +8,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-LABELS = {"vco": "oscillator (ISF, .noise)", "dac_bias": "DAC and bias (VLB)", "pump": "charge pump",
-          "r1": "R1", "reference": "reference (assumed floor)", "divider_pfd": "divider and detector (est.)",
+LABELS = {"vco": "oscillator (ISF, .noise)", "coupling": "N-path coupling path", "nb_filter_r": "NB filters' resistors",
+          "vlb_filter_r": "VLB filter's resistor", "dac_bias": "DAC and bias (VLB)", "pump": "charge pump", "r1": "R1",
+          "reference": "reference (assumed floor)", "divider_pfd": "divider and detector (est.)",
           "buffer": "output buffer (est.)"}
 
 
@@ -20,8 +21,12 @@ def main(source, target):
     f = data["f_hz"]
     fig, axis = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     axis.semilogx(f, data["l_vco_free_dbc"], ":", color="0.4", lw=1, label="oscillator, free-running")
-    for key, label in LABELS.items():
-        axis.semilogx(f, data[f"l_{key}_dbc"], lw=1, label=label)
+    sources = [name[2:-4] for name in data.dtype.names if name.startswith("l_") and name not in ("l_vco_free_dbc", "l_total_dbc")]
+    unknown = [key for key in sources if key not in LABELS]
+    if unknown or not sources:
+        raise SystemExit(f"{source}: sources {unknown or 'none'} have no label")
+    for key in sources:
+        axis.semilogx(f, data[f"l_{key}_dbc"], lw=1, label=LABELS[key])
     axis.semilogx(f, data["l_total_dbc"], "k", lw=2, label="total, in the loop")
     axis.set_xlim(f[0], f[-1])
     axis.set_ylim(max(np.min(data["l_total_dbc"]) - 40, -180), np.max(data["l_vco_free_dbc"]) + 5)

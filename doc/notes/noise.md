@@ -4,7 +4,9 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 figure here is an estimate. The bench (`python -m pennant.noisebench`, bench `noise`) builds it
 from three measured parts: the oscillator's impulse sensitivity function (ISF) from charge kicks
 in one transient, the device noise into the ring nodes from `.noise` at bias points of the
-cycle, and the loop's transfer from the linear model with the corner's own gains. The other
+cycle, and the loop's transfer from the linear model with the corner's own gains. The VCO's
+bias filters (the RC on NB in every cell and the cell vlbf's RC on VLB) are active, as in the
+locked state (FBYP low), and their capacitors start at their settled voltages. The other
 sources (pump, R1, bias and DAC, divider and detector, reference, output buffer) are added
 through the same loop. Rows `jitter` and `jitter_stretch` read it at ss, `vco_fom` at tt.
 
@@ -36,7 +38,8 @@ A straight line (no curvature) was not enough: a drift of 0.2 % in 3 ns moves an
 periods on by about 0.9 ps, against 0.1..0.5 ps from a kick (the pytest case
 `test_phase_step_under_drift` holds this).
 
-The bench prints each class's h rms and mean (rad/fC), the worst difference of a 2 fC kick's h
+The bench prints each class's h rms and mean (rad/fC), the rms of its common part
+(h(theta) + h(theta + 1/2)) / 2 against its difference part (isf_common_pct_of_difference), the worst difference of a 2 fC kick's h
 from the class's curve at the same phase in % of the class's rms h (isf_linearity_pct_of_rms),
 and a step read where no kick was, after the last slot (isf_null_step_mrad),
 beside the rms step of the kicks (isf_kick_step_rms_mrad). The normalised ISF (h times qmax) is
@@ -44,10 +47,8 @@ not formed, because qmax cancels in the estimate.
 
 Node classes and symmetry. a1 taps the N-path filter and the clock generator, a2 takes the
 other ring's injection, a3 drives vco_out. Ring B's cells carry the same loads and injection as
-ring A's, so b1, b2 and b3 take a1, a2 and a3's ISF and noise (b3 lacks only vco_out's
-input, two 10 fF coupling capacitors). Every n node is its p node half a cycle later, and
-every sum below averages over the whole cycle, so each class stands for four nodes. With the
-coupling off (below) ring B never reaches CK and each class stands for two.
+ring A's, so b1, b2 and b3 take a1, a2 and a3's ISF at ring B's own lag (b3 lacks only
+vco_out's input, two 10 fF coupling capacitors). Every n node is its p node half a cycle later.
 
 ## Device noise at the cycle's bias points
 
@@ -132,7 +133,11 @@ oscillator - 20 log10(f0/1 MHz) + 10 log10(P_vco/1 mW), where P_vco is the vco s
 supply: rings, capbanks, the N-path filters with their clock generators and injection buffers,
 and vco_out.
 
-## Results
+## Attempt 1: the first estimate
+
+This estimate summed each ring node's p and n sides as powers, h^2 (S_p + S_n) a class of four
+nodes, and held the injection gates, so the coupling path added no noise. Both were wrong (the
+mended estimate below), and its figures are kept here as the first attempt's record.
 
 Runs build/h/noise/t4 (tt), s4 (ss) and n4 (tt, coupling off), `signoff sim signoff/pennant.toml
 noise` (and `noise_noinj`) at the corner, schematic with junctions, every figure an estimate.
@@ -194,10 +199,56 @@ figures of record:
 At ss the loop-gain rule picks code 2 there, where run s4 picked 1 on nearly the same counts, so
 the loop is a little wider and the oscillator's part a little smaller.
 
-## Study: oscillator power and a filter on VLB (bench copies)
+## Attempt 3: the mended estimate
 
-This is an attempt at row `jitter` on bench copies only: nothing in ip/ changed. The noise bench
-takes two study options. `--vco-scale K` writes a copy of the VCO whose own cells (vco_cell,
+The bench as described above (ring nodes summed as currents with their ISF, injection gates
+free, parts by device, flicker bounded) was first run on the design before the bias filters
+(the last commit before them, 7bac0ef, with the slow node VLB as that section says). Runs
+build/h/noise/base_tt and base_ss, `signoff sim signoff/pennant.toml noise --corner tt` (and
+ss), schematic with junctions, every figure an estimate. The first estimate's figures of record
+(the CI run of ad28a2a) stand beside them.
+
+| figure | tt, mended | tt, first | ss, mended | ss, first |
+|---|---|---|---|---|
+| band, ICP code | 3, 1 | 3, 1 | 1, 2 | 1, 2 |
+| jitter, 10 kHz..100 MHz | 10.50 ps | 8.61 ps | 15.50 ps | 12.73 ps |
+| oscillator | 8.38 ps | 5.93 ps | 12.20 ps | 8.62 ps |
+| coupling path | 1.00 ps | (held) | 1.93 ps | (held) |
+| DAC and bias (VLB) | 6.18 ps | 6.18 ps | 9.29 ps | 9.29 ps |
+| R1, pump | 0.86, 0.27 ps | 0.86, 0.27 ps | 1.09, 0.36 ps | 1.09, 0.36 ps |
+| reference, divider and detector, buffer | 0.07, 0.03, 0.02 ps | the same | 0.07, 0.04, 0.03 ps | the same |
+| L(1 MHz), free-running | -74.48 dBc/Hz | -78.15 dBc/Hz | -71.75 dBc/Hz | -75.37 dBc/Hz |
+| L(1 MHz) with the ring's flicker at none | -75.70 dBc/Hz | | -72.72 dBc/Hz | |
+| jitter with the ring's flicker at none | 10.08 ps | | 14.99 ps | |
+| flicker (bound) of L(1 MHz) | 24.6 % | 2.2 % (t4) | 20.1 % | 0.7 % (s4) |
+| coupling path of L(1 MHz) | 1.3 % | | 2.3 % | |
+| P_vco, vco_fom_db | 4.32 mW, -140.18 dB | 4.32 mW, -143.86 dB | 2.89 mW, -139.20 dB | 2.89 mW, -142.82 dB |
+| CPU (tuning, ISF, .noise, pump) | 478 s (60, 403, 11, 4) | 586 s | 527 s (109, 399, 13, 6) | 626 s |
+
+The mended estimate is worse by 3.6..3.7 dB of L(1 MHz), of which 1.0..1.2 dB is the flicker's
+bound and 2.5..2.7 dB the white part. The white part rose because the largest sources reach
+both sides of a node with the same sign at the instants where they are strongest. At ss the NB
+branch (NBN, NBP, NC1, RCB and RCA) gives 84 % of the white part at 1 MHz, as the review's
+frozen-state run found. Its noise is mirrored into the tail, the loads and the injection tail,
+which pushes current into p and n together, and at those instants h_p and h_n have the same
+sign. For cell a1's NBN at tt, the sum over all twelve nodes gave 1.85 to 1.99 times the sum of
+its a1p-alone and a1n-alone parts at six of the eight instants (1.10 at the other two), where
+powers would give 1.00. The review's frozen-state figure took h_n = -h_p, which cancels all such
+noise. The measured ISF is not that antisymmetric: its common part (h(theta) + h(theta + 1/2)) / 2
+has 21 to 22 % of the difference part's rms at ss (isf_parts on run base_ss's kicks), and it
+is largest at those instants. The single-node check holds the method: with h on a1p alone the
+new deck gave the first estimate's h^2 S at every instant to 1e-4.
+
+The coupling path (both N-path filters with their clock generators and the injection buffers)
+gives 1.3 % of L(1 MHz) at tt and 2.3 % at ss. Its noise reaches the rings through static
+switches here (above), so this share is an estimate of its order. It is below the review's hand
+estimate of 0.5..1 dB on the oscillator's part (12..26 %).
+
+## Attempt 2: a study of oscillator power and a filter on VLB (bench copies)
+
+This is an attempt at row `jitter` on bench copies only: nothing in ip/ changed. It was run
+with the first estimate's bench (7bac0ef and before), whose study options were removed once
+ip/ carried the filters and the scaled cells. The noise bench took two study options. `--vco-scale K` writes a copy of the VCO whose own cells (vco_cell,
 capbank, nocg, npf, injbuf) have every transistor's nfin and junctions times K, every capacitor
 times K and every resistor over K, renamed CELL_kK. The wire loads (Cw_), vco_out, the DAC and
 everything else stay, so the rings run at about the same frequency with K times the current. The
