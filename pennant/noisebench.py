@@ -18,8 +18,7 @@ TREF = 1 / FREF
 BAND = (1e4, 1e8)  # integration band, Hz
 BOLTZMANN = 1.380649e-23
 
-# .noise grid: ten points a decade up to 1 GHz; the white part is read at the top point, well
-# above every device's flicker corner, and the spectra are judged on 10 kHz..100 MHz
+# .noise grid: ten points a decade up to 1 GHz; the spectra are judged on 10 kHz..100 MHz
 NOISE_START, NOISE_STOP, NOISE_POINTS = 1e4, 1e9, 10
 
 # band search from a first guess by process; a band is kept when 4.0 GHz lies within half a
@@ -59,12 +58,12 @@ RING_NODES = [f"{ring}{stage}{side}" for ring in "ab" for stage in "123" for sid
 INJECTION_NODES = ["iap", "ian", "ibp", "ibn"]  # the injection pairs' gates
 HELD = RING_NODES + INJECTION_NODES
 CLOCK_NODES = ["ck", "ckb"]  # held: the MOS capacitors on CK's loads are singular in DC
-# The injection gates reach their instant's voltage through 1 kH, open above a few Hz, so the
+# The injection gates reach their instant's voltage through 1 kH (63 MOhm at 10 kHz), so the
 # filters' resistors and the buffers' noise reach the injection pairs.
 GATE_CHOKE = 1e3
 GAIN_UNIT = 1e-15  # the sums' gains are h in rad/fC
 COUPLING = ("xga", "xgb", "xfa", "xfb", "xia", "xib")  # nocg, npf, injbuf inside the vco
-FLICKER_PARTS = ("1overf", "flicker", "fn")
+FLICKER_PARTS = ("1overf",)  # ngspice's name for every device's flicker part
 NB_STEP = 20e-6  # A into each cell's nbf, which ramps about 1 mV/ns
 NBF_NODES = [f"xvco.x{ring}{stage}.nbf" for ring in "ab" for stage in "123"]  # the mirror gates
 

@@ -359,3 +359,10 @@ def test_linearity_worst_in_both_orders():
         noisebench.linearity(isf, [])
     with pytest.raises(NoiseError):
         noisebench.linearity({"a": {"phases": phases, "h": np.zeros(8)}}, [near])
+
+
+def test_vco_ports():
+    assert noisebench.vco_ports(".subckt vco VCTRL VLB FBYP B0 B1 B2 CK CKB VDD VSS\n.ends vco") == \
+        ["VCTRL", "VLB", "FBYP", "B0", "B1", "B2", "CK", "CKB", "VDD", "VSS"]
+    with pytest.raises(noisebench.BlockError):
+        noisebench.vco_ports(".subckt vco_cell INP INN\n.ends vco_cell")
