@@ -579,7 +579,7 @@ Cc vctrl 0 {blocks.VC_C}
 {self.reference_ic("", with_pump=False)}
 {self.dcc_ic("")}
 {self.supplies_ic(self.band)}
-.ic v(vctrl)={self.vctrl:.6g} v(vc_s)={self.vctrl:.6g}
+.ic v(vctrl)={self.vctrl:.6g} v(vc_s)={self.vctrl:.6g} v(vddv)={self.vdd:.6g}
 .options method=trap
 .control
 save {" ".join(saved)}
