@@ -39,6 +39,7 @@ KICK_CLASSES = ("a1p", "a2p", "a3p")  # stage 1 (npf and nocg taps), stage 2 (in
 KICK_PHASES = 8  # a class
 KICK_CHARGE = 1e-15  # C: a few % of a ring node's charge swing
 KICK_RISE, KICK_FLAT = 2e-12, 6e-12
+MAX_GAP = 2 / 8  # cycles between a class's neighbouring kicks at most
 LINEAR_PAIRS = ((0, 2), (1, 4), (2, 6), (2, 1))  # (class, phase) kicked again at twice the charge
 SLOT = 8  # periods from one kick to the next
 STEADY = 10  # periods from the settling to the first kick
@@ -349,6 +350,14 @@ def cyclo_spectrum(f, instants, group):
         sums[0] += white / omega2
         sums[1] += flicker / omega2
     return {key: (white, flicker) for key, (white, flicker) in found.items()}
+
+
+def widest_gap(phases):
+    """The widest gap (cycles) between neighbouring phases on the cycle."""
+    phases = np.sort(np.mod(np.asarray(phases, float), 1.0))
+    if phases.size < 2:
+        raise NoiseError(f"{phases.size} phase(s): no gap to judge")
+    return float(np.max(np.diff(np.concatenate([phases, [phases[0] + 1.0]]))))
 
 
 def linearity(isf, pairs):
@@ -702,6 +711,13 @@ echo {spice.DONE}
                 isf[name]["h"].append(h)
             else:
                 linear.append((name, theta, h))
+
+        # A drift bunches the kicks in phase and leaves the curve unsampled between them (a run
+        # whose VLB filter started 0.29 V above VDD drifted 1.8 % and left a gap of 0.31 cycles).
+        for name in KICK_CLASSES:
+            gap = widest_gap(isf[name]["phases"])
+            if gap > MAX_GAP:
+                raise NoiseError(f"class {name}: its kicks leave {gap:.3f} cycles unsampled, more than {MAX_GAP}")
 
         # ring B's lag behind ring A, stage by stage, in the steady cycles
         lags = None

@@ -366,3 +366,12 @@ def test_vco_ports():
         ["VCTRL", "VLB", "FBYP", "B0", "B1", "B2", "CK", "CKB", "VDD", "VSS"]
     with pytest.raises(noisebench.BlockError):
         noisebench.vco_ports(".subckt vco_cell INP INN\n.ends vco_cell")
+
+
+def test_widest_gap():
+    assert noisebench.widest_gap([0.1, 0.3, 0.9]) == pytest.approx(0.6)
+    assert noisebench.widest_gap([0.9, 0.1, 0.3]) == pytest.approx(0.6)
+    assert noisebench.widest_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
+    assert noisebench.widest_gap(np.arange(8) / 8 + 0.01) == pytest.approx(0.125)
+    with pytest.raises(NoiseError):
+        noisebench.widest_gap([0.2])
