@@ -325,7 +325,8 @@ and 3.6 % in k1.
   from the second instant on. Its messages named the MOS capacitors on CK's loads (obuf's and
   the divider cell's clock pins, singular in DC), and its transient op then stopped with a step
   too small on the clock generator's squarer input (xvco.xga.g0). Holding CK, CKB and the injection gates as
-  well, with rshunt 1 GOhm, solves every instant in about 3 CPU-s.
+  well, with rshunt 1 GOhm, solves every instant in about 3 CPU-s. The injection gates now
+  reach their held voltage through 1 kH, which solves as well and leaves them free in `.noise`.
 - Band 1 at ss moved 0.22 % within 8..11 ns of power-up, so the sweep's first level failed its
   settling check; the sweep now settles 12 ns before its first window.
 - Kicks of 0.2 fC (the first runs, among them t2, s2 and n2) gave steps of about 0.6 mrad rms
@@ -335,3 +336,13 @@ and 3.6 % in k1.
 - The first runs of the scaled copies (k2 and k4, 1 fC kicks on rings of twice and four times the
   capacitance) had null steps of 7 % and 4 % of the kicks' rms step and pairs 17 % and 13 % off
   the curve. The kicks now scale with K (runs k2b and k4b). L(1 MHz) moved by 0.0 and 0.3 dB.
+- The first run on the filtered design (m1_tt) drifted 1.8 % in frequency over its 70 ns, which
+  bunched the kicks between 0.6 and 0.8 of the cycle and put a 2q pair 221 % of the rms h off
+  the curve. The VCO runs on its own supply node (vddv, behind a 0 V source that measures
+  P_vco), which the deck's initial conditions left at zero: vlbf's capacitor to VDD therefore
+  started charged to 0.29 V, vlbf jumped to 0.99 V with the supply, NBP turned off and NB fell
+  to 0.30 V, dragging nbf through its 2 us filter. vddv now starts at VDD, and the bench fails
+  when a class's kicks leave more than a quarter cycle unsampled.
+- ngspice lists some BSIM-CMG noise parts twice under one name (id, igd and igs), and the raw
+  reader keeps each copy, so the parts still add up to the total (checked to 0.1 % for every
+  plot, or the bench fails).
