@@ -109,7 +109,9 @@ slow node is the sum of the six nbf voltages, freed for its own `.noise` with VL
 is one cell's nbf gain: 20 uA into every nbf at the end of the ISF run ramps them together
 (about 1 mV/ns), and a sixth of the rate's change against nbf's mean change is one cell's share.
 The cells' filter resistors are independent, and VLB's noise is common to all six, which the
-summed output keeps. The per-device split of that one `.noise` gives the NB resistors' part
+summed output keeps. Taking every cell's gain as the mean is exact for VLB's common part and,
+for the independent parts, low only by the cells' spread in gain (a spread of 20 % would take
+4 % off their power). The per-device split of that one `.noise` gives the NB resistors' part
 (Rnb), the VLB filter resistor's part (vlbf's Rf), the cells' own bias branch (NBN, NBP and
 the CTAT branch, counted with the oscillator) and VLB's source (dac7, bias), so the parts add
 up to the whole without counting a resistor twice.
