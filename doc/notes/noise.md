@@ -246,6 +246,31 @@ gives 1.3 % of L(1 MHz) at tt and 2.3 % at ss. Its noise reaches the rings throu
 switches here (above), so this share is an estimate of its order. It is below the review's hand
 estimate of 0.5..1 dB on the oscillator's part (12..26 %).
 
+### With the bias filters, before the scaled cells
+
+Main's first step of the new VCO (e0bfe27) carried the bias filters (Rnb 100 kOhm and Cnb
+20 pF in every cell, vlbf's 320 kOhm and 20 pF) with the first-cut cells and the N-path cells at
+three times their size. Runs build/h/noise/m2_tt and m2_ss of this bench on it (schematic,
+estimates; m1_tt before them had vlbf's capacitor started wrong, see below):
+
+| figure | tt (m2_tt) | ss (m2_ss) |
+|---|---|---|
+| band, VCTRL, ICP code | 3, 0.403 V, 1 | 1, 0.394 V, 1 |
+| Kvco, nbf gain (six cells) | 3.05, 26.2 GHz/V | 2.97, 21.5 GHz/V |
+| jitter, 10 kHz..100 MHz | 2.76 ps | 4.46 ps |
+| oscillator, coupling path | 2.40, 0.59 ps | 4.05, 1.09 ps |
+| NB filters' resistors, VLB filter's resistor | 0.77, 0.26 ps | 0.82, 0.25 ps |
+| DAC and bias (VLB), R1, pump | 0.10, 0.87, 0.28 ps | 0.14, 1.17, 0.37 ps |
+| L(1 MHz), free-running | -84.36 dBc/Hz | -81.38 dBc/Hz |
+| P_vco, vco_fom_db | 4.50 mW, -149.89 dB | 3.04 mW, -148.61 dB |
+| flicker (bound), coupling path of L(1 MHz) | 20.8 %, 4.3 % | 18.2 %, 6.1 % |
+| cpu_s | 508 | 565 |
+
+The filters alone take the jitter at ss from 15.50 to 4.46 ps: the DAC's part falls from 9.29 to
+0.14 ps, and the oscillator's from 12.20 to 4.05 ps, because the NB branch no longer reaches
+the mirrors above 80 kHz. The NB filters' own resistors give 0.8 ps, as the review's budget
+expected for 20 pF a cell.
+
 ## Attempt 2: a study of oscillator power and a filter on VLB (bench copies)
 
 This is an attempt at row `jitter` on bench copies only: nothing in ip/ changed. It was run
