@@ -59,6 +59,9 @@ func: $(addprefix func-,$(FUNC))
 AT_pfd := --at skew=50e-12,-50e-12,1e-9,-1e-9 --at rst=0,1
 AT_div := --at ndiv=12,13,14,15,16,17,18 --at fin=4e9,6.8e9 --at temp=-40,125
 AT_fcnt := --at ndiv=17 --at hold=1,0
+# The N-path clock and filter at both ends of the range, the filter in band and 10 % either side.
+AT_nocg := --at fclk=3e9,4.5e9
+AT_npf := --at fclk=3e9,4.5e9 --at dtone=-0.1,0,0.1
 
 $(addprefix func-,$(FUNC)): func-%: setup
 	@mkdir -p build/func

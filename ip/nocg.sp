@@ -6,25 +6,25 @@
 * Cc 24 fF against the inverter's gate and wire, so nearly all of the tap swing reaches the
 * gate. Rf 66.7 kOhm biases the gate at the inverter's own trip point; for a stage gain of
 * about 4 the input corner is near 1/(2 pi Rf Cc/5) = 500 MHz, well below the 3 GHz bottom.
-* First inverter 3+3 fins: light load on the tap; second 9+9 fins drives one NOR input.
+* First inverter 3+3 fins: light load on the tap; second 15+15 fins drives one NOR input.
 Cc0 PH0 g0 {24f*cscale}
 Rf0 g0 a0 {66.7k*rscale}
 Nmp10 a0 g0 VDD VDD pmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nmn10 a0 g0 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nmp20 q0 a0 VDD VDD pmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
-Nmn20 q0 a0 VSS VSS nmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
+Nmp20 q0 a0 VDD VDD pmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj}
+Nmn20 q0 a0 VSS VSS nmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj}
 Cc2 PH2 g2 {24f*cscale}
 Rf2 g2 a2 {66.7k*rscale}
 Nmp12 a2 g2 VDD VDD pmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nmn12 a2 g2 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nmp22 q2 a2 VDD VDD pmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
-Nmn22 q2 a2 VSS VSS nmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
+Nmp22 q2 a2 VDD VDD pmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj}
+Nmn22 q2 a2 VSS VSS nmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj}
 Cc4 PH4 g4 {24f*cscale}
 Rf4 g4 a4 {66.7k*rscale}
 Nmp14 a4 g4 VDD VDD pmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
 Nmn14 a4 g4 VSS VSS nmos_lvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-Nmp24 q4 a4 VDD VDD pmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
-Nmn24 q4 a4 VSS VSS nmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
+Nmp24 q4 a4 VDD VDD pmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj}
+Nmn24 q4 a4 VSS VSS nmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj}
 * dummy tap loads on PH1, PH3, PH5: Cc in series with 0.54 fF, which presents about what a
 * squarer does at the tap (3x the 0.18 fF measured at 4 GHz, tt: doc/notes/npf.md). Rd gives
 * the inner node a DC path, as Rf does in a squarer (without it .op is singular).
@@ -39,23 +39,25 @@ Cd5g d5 VSS 0.54f
 Rd5 d5 VSS {66.7k*rscale}
 
 * ---- NOR loop ----------------------------------------------------------------------------
-* Each S drives the NMOS gates of two transmission gates (2 x 9 fins), the next NOR, one
-* inverter and 0.75 fF of route. Series PMOS 18 fins: the ring-side device (Qk, on VDD) is
+* Each S drives the NMOS gates of two transmission gates (2 x 4 fins), the next NOR, one
+* inverter and 0.75 fF of route. Series PMOS 23 fins: the ring-side device (Qk, on VDD) is
 * already on, so only the predecessor's device (next to the output; pmos_rvt, which turns on
-* later than lvt and so sets the gap) switches. Parallel NMOS 9 fins: fast fall.
-Nmps0a ns0 q2 VDD VDD pmos_lvt l=20n nfin=18 asej={18*aj} adej={18*aj/2} psej={18*pj} pdej={18*pj/2}
-Nmps0b S0 S2 ns0 VDD pmos_rvt l=20n nfin=18 asej={18*aj/2} adej={18*aj} psej={18*pj/2} pdej={18*pj}
-Nmns0a S0 S2 VSS VSS nmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
-Nmns0b S0 q2 VSS VSS nmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
-Nmps1a ns1 q4 VDD VDD pmos_lvt l=20n nfin=18 asej={18*aj} adej={18*aj/2} psej={18*pj} pdej={18*pj/2}
-Nmps1b S1 S0 ns1 VDD pmos_rvt l=20n nfin=18 asej={18*aj/2} adej={18*aj} psej={18*pj/2} pdej={18*pj}
-Nmns1a S1 S0 VSS VSS nmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
-Nmns1b S1 q4 VSS VSS nmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
-Nmps2a ns2 q0 VDD VDD pmos_lvt l=20n nfin=18 asej={18*aj} adej={18*aj/2} psej={18*pj} pdej={18*pj/2}
-Nmps2b S2 S1 ns2 VDD pmos_rvt l=20n nfin=18 asej={18*aj/2} adej={18*aj} psej={18*pj/2} pdej={18*pj}
-Nmns2a S2 S1 VSS VSS nmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
-Nmns2b S2 q0 VSS VSS nmos_lvt l=20n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
-* ---- complements: SB drives the PMOS gates of two transmission gates (2 x 12 fins) and route;
+* later than lvt) switches, and its rise sets the gap. Parallel NMOS 24 fins, sharing the
+* output drain: the fall must reach 20 % of VDD before the next pulse's rise does. The gap
+* spreads 1.8:1 from ff to ss, so 23 fins put it in the middle of 5..10 ps on that ratio.
+Nmps0a ns0 q2 VDD VDD pmos_lvt l=20n nfin=23 asej={23*aj} adej={23*aj/2} psej={23*pj} pdej={23*pj/2}
+Nmps0b S0 S2 ns0 VDD pmos_rvt l=20n nfin=23 asej={23*aj/2} adej={23*aj} psej={23*pj/2} pdej={23*pj}
+Nmns0a S0 S2 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
+Nmns0b S0 q2 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
+Nmps1a ns1 q4 VDD VDD pmos_lvt l=20n nfin=23 asej={23*aj} adej={23*aj/2} psej={23*pj} pdej={23*pj/2}
+Nmps1b S1 S0 ns1 VDD pmos_rvt l=20n nfin=23 asej={23*aj/2} adej={23*aj} psej={23*pj/2} pdej={23*pj}
+Nmns1a S1 S0 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
+Nmns1b S1 q4 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
+Nmps2a ns2 q0 VDD VDD pmos_lvt l=20n nfin=23 asej={23*aj} adej={23*aj/2} psej={23*pj} pdej={23*pj/2}
+Nmps2b S2 S1 ns2 VDD pmos_rvt l=20n nfin=23 asej={23*aj/2} adej={23*aj} psej={23*pj/2} pdej={23*pj}
+Nmns2a S2 S1 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
+Nmns2b S2 q0 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
+* ---- complements: SB drives the PMOS gates of two transmission gates (2 x 16 fins) and route;
 * a strong pull-up (30 fins) so that gate k's PMOS turns off soon after its NMOS.
 Nmpb0 SB0 S0 VDD VDD pmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj} psej={30*pj} pdej={30*pj}
 Nmnb0 SB0 S0 VSS VSS nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}

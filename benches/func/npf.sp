@@ -1,8 +1,9 @@
 * func_npf: design review R6. The N-path filter clocked by the nocg, fed a tone at ring levels.
-.param fclk=3e9 ftone=3e9
+* tone offset from the clock, as a fraction of it (dtone = 0.1: ftone = 1.1 fclk)
+.param fclk=3e9 dtone=0 ftone={fclk*(1+dtone)}
 * ring tap of the 3x vco_cell: 667 Ohm behind 3 fF
 .param vcm=0.5 vamp=0.15 rsrc=667
-* settle: the filter's envelope time constant is 3 R C = 2.4 ns; 15 ns is 6 of them (the run
+* settle: the filter's envelope time constant is 3 R C = 2.9 ns; 15 ns is 5 of them (the run
 * starts from all nodes at 0, so the capacitors' common mode settles too).
 .param tsettle=15n tw={20/fclk}
 .csparam fclk={fclk}
