@@ -39,25 +39,25 @@ Cd5g d5 VSS 0.54f
 Rd5 d5 VSS {66.7k*rscale}
 
 * ---- NOR loop ----------------------------------------------------------------------------
-* Each S drives the NMOS gates of two transmission gates (2 x 4 fins), the next NOR, one
-* inverter and 0.75 fF of route. Series PMOS 23 fins: the ring-side device (Qk, on VDD) is
+* Each S drives the NMOS gates of two transmission gates (2 x 3 fins), the next NOR, one
+* inverter and 0.75 fF of route. Series PMOS 24 fins: the ring-side device (Qk, on VDD) is
 * already on, so only the predecessor's device (next to the output; pmos_rvt, which turns on
-* later than lvt) switches, and its rise sets the gap. Parallel NMOS 24 fins, sharing the
-* output drain: the fall must reach 20 % of VDD before the next pulse's rise does. The gap
-* spreads 1.8:1 from ff to ss, so 23 fins put it in the middle of 5..10 ps on that ratio.
-Nmps0a ns0 q2 VDD VDD pmos_lvt l=20n nfin=23 asej={23*aj} adej={23*aj/2} psej={23*pj} pdej={23*pj/2}
-Nmps0b S0 S2 ns0 VDD pmos_rvt l=20n nfin=23 asej={23*aj/2} adej={23*aj} psej={23*pj/2} pdej={23*pj}
-Nmns0a S0 S2 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
-Nmns0b S0 q2 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
-Nmps1a ns1 q4 VDD VDD pmos_lvt l=20n nfin=23 asej={23*aj} adej={23*aj/2} psej={23*pj} pdej={23*pj/2}
-Nmps1b S1 S0 ns1 VDD pmos_rvt l=20n nfin=23 asej={23*aj/2} adej={23*aj} psej={23*pj/2} pdej={23*pj}
-Nmns1a S1 S0 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
-Nmns1b S1 q4 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
-Nmps2a ns2 q0 VDD VDD pmos_lvt l=20n nfin=23 asej={23*aj} adej={23*aj/2} psej={23*pj} pdej={23*pj/2}
-Nmps2b S2 S1 ns2 VDD pmos_rvt l=20n nfin=23 asej={23*aj/2} adej={23*aj} psej={23*pj/2} pdej={23*pj}
-Nmns2a S2 S1 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
-Nmns2b S2 q0 VSS VSS nmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
-* ---- complements: SB drives the PMOS gates of two transmission gates (2 x 16 fins) and route;
+* later than lvt) switches, and its rise sets the gap. Parallel NMOS 12 fins: the fall must
+* reach 20 % of VDD before the next pulse's rise does. The gap spreads 1.8:1 from ff to ss,
+* so these sizes put it in the middle of 5..10 ps on that ratio.
+Nmps0a ns0 q2 VDD VDD pmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
+Nmps0b S0 S2 ns0 VDD pmos_rvt l=20n nfin=24 asej={24*aj/2} adej={24*aj} psej={24*pj/2} pdej={24*pj}
+Nmns0a S0 S2 VSS VSS nmos_lvt l=20n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+Nmns0b S0 q2 VSS VSS nmos_lvt l=20n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+Nmps1a ns1 q4 VDD VDD pmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
+Nmps1b S1 S0 ns1 VDD pmos_rvt l=20n nfin=24 asej={24*aj/2} adej={24*aj} psej={24*pj/2} pdej={24*pj}
+Nmns1a S1 S0 VSS VSS nmos_lvt l=20n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+Nmns1b S1 q4 VSS VSS nmos_lvt l=20n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+Nmps2a ns2 q0 VDD VDD pmos_lvt l=20n nfin=24 asej={24*aj} adej={24*aj/2} psej={24*pj} pdej={24*pj/2}
+Nmps2b S2 S1 ns2 VDD pmos_rvt l=20n nfin=24 asej={24*aj/2} adej={24*aj} psej={24*pj/2} pdej={24*pj}
+Nmns2a S2 S1 VSS VSS nmos_lvt l=20n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+Nmns2b S2 q0 VSS VSS nmos_lvt l=20n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+* ---- complements: SB drives the PMOS gates of two transmission gates (2 x 14 fins) and route;
 * a strong pull-up (30 fins) so that gate k's PMOS turns off soon after its NMOS.
 Nmpb0 SB0 S0 VDD VDD pmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj} psej={30*pj} pdej={30*pj}
 Nmnb0 SB0 S0 VSS VSS nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
