@@ -1,13 +1,10 @@
 # N-path filter path: nocg, npf, injbuf
 
-Status: first working version of all three cells, simulated together on their standalone
-benches at tt, ss and ff (schematic, ngspice with the kit's BSIM-CMG models). Nothing here is
-extracted; inside the VCO (ip/top/vco.sp) one run of the VCO's bench at tt is recorded below.
-Every figure below names the bench, the corner and the command. The tables were run with a
-0.4 fF dummy tap load in the nocg; after it was cut to 0.18 fF (see the nocg below) the six tt
-rows of func_npf and func_nocg at tt 3/4.5/6, ss 3/4.5 and ff 3/4.5 GHz were run again: the
-gains came out the same to the printed digits, duties within 0.001, gaps within 0.01 ps. The
-other rows and the func_vco run are from the 0.4 fF dummy.
+Status: the three cells at the VCO's 3x scale, reworked so that both standalone benches pass
+at tt, ss and ff from 3.0 to 4.5 GHz (schematic, ngspice with the kit's BSIM-CMG models, every
+device with its junctions). Nothing here is extracted, and the cells have not been run inside
+the VCO at this scale. Every figure below names its run folder; the corners are the
+specification's (tt 0.7 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C).
 
 ## Cells and ports (as in doc/interfaces.md)
 - `ip/nocg.sp`: `nocg PH0 PH1 PH2 PH3 PH4 PH5 S0 S1 S2 SB0 SB1 SB2 VDD VSS` (30 transistors)
@@ -21,176 +18,145 @@ complement of PH0); S0..S2/SB0..SB2 go to npf A only; npf A's INP/INN take one d
 pair of ring A (PH0/PH3 in the benches); OUTP/OUTN go to injbuf A only; injbuf A drives ring B's
 INJP/INJN. injbuf is non-inverting (INP high gives OUTP high).
 
-## What each cell is
-- nocg. Three tap squarers on PH0, PH2, PH4: an 8 fF coupling capacitor into a self-biased
-  inverter (200 kOhm feedback), then an inverter, so the ring's common mode does not matter.
-  A loop of three NOR2, S0 = NOR(S2, Q2), S1 = NOR(S0, Q4), S2 = NOR(S1, Q0): a pulse ends on a
-  ring edge (parallel NMOS, fast) and the next starts only after it has ended (series PMOS; the
-  predecessor's device is pmos_rvt, which turns on later and sets the gap). SBk = NOT Sk, from a
-  strong pull-up inverter. The pulse width comes from rising ring edges 120 degrees apart, so it
-  does not depend on the squarers' duty. PH1, PH3, PH5 carry a passive dummy (8 fF in series
-  with 0.18 fF) so that all six taps are loaded alike. Tap load: 0.178 fF on PH0 (a squarer) and
-  0.176 fF on PH1 (a dummy), the capacitive part of the tap current at 4 GHz, tt, with the taps
-  driven by ideal 0.3 V peak-to-peak sines (a scratch deck around the nocg alone, correlating
-  each source's current with the cosine of its phase over 5..7 ns). The first dummy (0.4 fF)
-  presented 0.38 fF, twice a squarer; it is now 0.18 fF. The npf's input load on its tap pair
-  (R = 45 kOhm into the held capacitors) was not measured.
-- npf. Per side R = 45 kOhm {rscale} from the input into the output node and three
-  transmission gates (NMOS 3 fins, PMOS 4 fins) to 18 fF {cscale} each:
-  f_bb = 1/(2 pi 3 R C) = 65 MHz, so the -3 dB band is about 130 MHz wide and f +- f/10 lies
-  4.6 f_bb or more from the centre. The output sits at the input's common mode.
-- injbuf. NMOS pair (3 fins each) with 6.5 kOhm loads and a 2.7 kOhm tail, about 70 uA; its
-  output common mode depends on the resistors only through RL/RT, so not on rscale.
+## Sizes and why
+We first scaled all three cells by 3 with the ring (fins x3, capacitors x3, resistors /3, wire
+loads kept), then reworked the parts that do not face the ring. The benches stand in for the
+3x ring with a 667 Ohm, 3 fF tap and for three 30-fin injection gates with 3.1 fF.
 
-## Design review R6: func_npf, the six runs at tt, and at ss and ff (schematic)
+| cell | part | plain 3x | now | why |
+|---|---|---|---|---|
+| nocg | tap coupling, bias, first inverter | 24 fF, 66.7 kOhm, 3+3 fins | same | ring-facing load kept at plain 3x |
+| nocg | dummy tap load (PH1, PH3, PH5) | 24 fF + 0.54 fF, 66.7 kOhm | same | loads every tap alike |
+| nocg | second inverter | 9+9 fins | 15+15 | sharper Q edges into the NOR |
+| nocg | NOR series PMOS / parallel NMOS | 18 / 9 fins | 24 / 12 | faster loop: gap inside 5..10 ps at every corner |
+| nocg | SB inverter | 30 / 6 fins | same | |
+| npf | series R | 15 kOhm | 11 kOhm (-27 %) | in-band gain at 4.5 GHz |
+| npf | switch NMOS / PMOS | 9 / 12 fins | 3 / 14 (17 fins, -19 %) | less output capacitance, the PMOS carries |
+| npf | path capacitor | 54 fF | 87 fF | f_bb 55 MHz with the lower R |
+| injbuf | pair, loads, tail | 9 fins, 2.17 kOhm, 0.9 kOhm | same | |
+
+The filter's output node capacitance Co (the three switches' drains and the buffer's gate)
+carries one path capacitor's voltage to the next at every commutation. That is a leak of about
+f Co against the 1/(3R) that charges the capacitors, so the in-band loss grows with f and with
+R: the plain 3x filter lost 7.1 dB at 4.5 GHz (tt). Co also filters what reaches the output
+through R during the clock's gaps, so a smaller Co costs rejection. Around the ring's 0.5 V
+common mode the NMOS switch has little drive and adds mostly junction, so we moved its fins to
+the PMOS. R = 11 kOhm and 3+14 fins leave about 1 dB of margin on both checks at ss, 4.5 GHz.
+
+In the nocg the gap is one gate delay (S(k) falling to S(k+1) rising, through the series PMOS),
+and it spreads 1.8:1 from ff to ss. The plain 3x loop gave 12.2 ps at ss. A faster loop (more
+fins against the fixed loads of the filter's gates and the route) brings all corners down
+together, and the series PMOS width places the gap in the 5..10 ps window on that ratio. A
+wider NMOS pull-down keeps the falling edge ahead of the next rising one at 20 % of VDD.
+
+Ring-facing load against plain 3x: the nocg's taps are unchanged; the npf's R is 27 % lower
+(its conductance 36 % higher) and its switches have 19 % fewer fins.
+
+## func_npf (design review R6, schematic)
 The npf clocked by the nocg from a six-phase source, and a differential tone, both at 0.5 V
-common mode and 0.3 V peak-to-peak single-ended behind 2 kOhm; the filter drives the injbuf,
-loaded like three injection pairs. gain_db is the filter's differential gain at ftone, from its
-input pins to its output pins. func_ok: gain_db >= -6 dB at ftone = fclk, <= -12 dB at
-ftone = fclk +- 10 %.
+common mode and 0.3 V peak-to-peak single-ended behind the 3x ring's tap; the filter drives the
+injbuf, loaded like three injection pairs. gain_db is the filter's differential gain at ftone
+from its input pins to its output pins; func_ok needs gain_db >= -6 dB at ftone = fclk and
+<= -12 dB at ftone = fclk +- 10 %. gain_inj_db is the same gain to the injbuf's output,
+vinj_pk_mv its differential peak, inj_cm_v its common mode. The tone is set as a fraction of
+the clock (`dtone`), so one command covers both ends and both sides:
+`make func-npf CORNER=C` (`--at fclk=3e9,4.5e9 --at dtone=-0.1,0,0.1`), runs in
+build/func/npf-C.
 
-Command (one per row; this signoff takes one `--at` per parameter: `--at fclk=3e9,ftone=2.7e9`
-is read as a sweep of fclk and does not set ftone):
-`signoff sim signoff/pennant.toml func_npf --corner tt -j 1 --at fclk=F --at ftone=T`
+| corner | fclk GHz | ftone GHz | gain_db | gain_inj_db | vinj_pk_mv | inj_cm_v | func_ok |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 2.7 | -15.10 | -11.22 | 78 | 0.547 | 1 |
+| tt | 3 | 3 | -4.35 | -1.27 | 252 | 0.539 | 1 |
+| tt | 3 | 3.3 | -16.15 | -12.28 | 69 | 0.548 | 1 |
+| tt | 4.5 | 4.05 | -14.80 | -11.02 | 80 | 0.548 | 1 |
+| tt | 4.5 | 4.5 | -5.08 | -1.92 | 232 | 0.545 | 1 |
+| tt | 4.5 | 4.95 | -16.68 | -12.94 | 64 | 0.549 | 1 |
+| ss | 3 | 2.7 | -14.17 | -11.91 | 73 | 0.517 | 1 |
+| ss | 3 | 3 | -4.27 | -2.63 | 216 | 0.513 | 1 |
+| ss | 3 | 3.3 | -15.72 | -13.47 | 61 | 0.517 | 1 |
+| ss | 4.5 | 4.05 | -13.09 | -10.98 | 81 | 0.519 | 1 |
+| ss | 4.5 | 4.5 | -5.07 | -3.45 | 195 | 0.518 | 1 |
+| ss | 4.5 | 4.95 | -14.66 | -12.62 | 67 | 0.520 | 1 |
+| ff | 3 | 2.7 | -14.63 | -9.68 | 92 | 0.580 | 1 |
+| ff | 3 | 3 | -4.26 | -0.28 | 281 | 0.568 | 1 |
+| ff | 3 | 3.3 | -14.69 | -9.74 | 91 | 0.580 | 1 |
+| ff | 4.5 | 4.05 | -15.32 | -10.40 | 85 | 0.580 | 1 |
+| ff | 4.5 | 4.5 | -4.93 | -0.80 | 263 | 0.573 | 1 |
+| ff | 4.5 | 4.95 | -16.80 | -11.90 | 71 | 0.581 | 1 |
 
-| corner | fclk GHz | ftone GHz | gain_db | gain_inj_db | vinj_pk_mv | inj_cm_v | func_ok | --at |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 3 | -4.19 | -1.15 | 257 | 0.538 | 1 | `--at fclk=3e9 --at ftone=3e9` |
-| tt | 3 | 2.7 | -14.20 | -10.36 | 88 | 0.546 | 1 | `--at fclk=3e9 --at ftone=2.7e9` |
-| tt | 3 | 3.3 | -15.31 | -11.48 | 77 | 0.546 | 1 | `--at fclk=3e9 --at ftone=3.3e9` |
-| tt | 4.5 | 4.5 | -4.89 | -1.80 | 238 | 0.544 | 1 | `--at fclk=4.5e9 --at ftone=4.5e9` |
-| tt | 4.5 | 4.05 | -13.83 | -10.09 | 91 | 0.546 | 1 | `--at fclk=4.5e9 --at ftone=4.05e9` |
-| tt | 4.5 | 4.95 | -15.89 | -12.19 | 71 | 0.547 | 1 | `--at fclk=4.5e9 --at ftone=4.95e9` |
-| ss | 3 | 3 | -4.03 | -2.42 | 223 | 0.510 | 1 | `--at fclk=3e9 --at ftone=3e9` |
-| ss | 3 | 2.7 | -13.37 | -11.13 | 81 | 0.513 | 1 | `--at fclk=3e9 --at ftone=2.7e9` |
-| ss | 3 | 3.3 | -15.02 | -12.79 | 67 | 0.513 | 1 | `--at fclk=3e9 --at ftone=3.3e9` |
-| ss | 4.5 | 4.5 | -4.82 | -3.23 | 202 | 0.512 | 1 | `--at fclk=4.5e9 --at ftone=4.5e9` |
-| ss | 4.5 | 4.05 | -12.22 | -10.14 | 91 | 0.514 | 1 | `--at fclk=4.5e9 --at ftone=4.05e9` |
-| ss | 4.5 | 4.95 | -13.89 | -11.89 | 74 | 0.514 | 1 | `--at fclk=4.5e9 --at ftone=4.95e9` |
-| ff | 3 | 3 | -4.19 | -0.26 | 284 | 0.568 | 1 | `--at fclk=3e9 --at ftone=3e9` |
-| ff | 3 | 2.7 | -13.67 | -8.78 | 104 | 0.580 | 1 | `--at fclk=3e9 --at ftone=2.7e9` |
-| ff | 3 | 3.3 | -13.73 | -8.84 | 103 | 0.580 | 1 | `--at fclk=3e9 --at ftone=3.3e9` |
-| ff | 4.5 | 4.5 | -4.83 | -0.77 | 266 | 0.573 | 1 | `--at fclk=4.5e9 --at ftone=4.5e9` |
-| ff | 4.5 | 4.05 | -14.36 | -9.49 | 96 | 0.580 | 1 | `--at fclk=4.5e9 --at ftone=4.05e9` |
-| ff | 4.5 | 4.95 | -15.99 | -11.15 | 79 | 0.580 | 1 | `--at fclk=4.5e9 --at ftone=4.95e9` |
-
-All 18 runs give func_ok = 1. The six R6 runs at tt: 3.0 GHz: -4.19 dB at f, -14.20 dB at
-f - f/10, -15.31 dB at f + f/10 (10.0 and 11.1 dB below the passband); 4.5 GHz: -4.89 dB at f,
--13.83 dB at f - f/10, -15.89 dB at f + f/10 (8.9 and 11.0 dB below). gain_inj_db is the same
-gain to the injbuf's output, vinj_pk_mv its differential peak, inj_cm_v its common mode. At
-ff the buffer's common mode is 0.57..0.58 V, above the 0.40..0.55 V asked for in
-doc/notes/vco.md (which tolerates a higher one up to VDD).
+Every run gives func_ok = 1. The least margin in band is -5.08 dB (tt, 4.5 GHz) and off band
+-13.09 dB (ss, 4.05 GHz). CPU per corner (six runs): 153 s tt, 144 s ss, 166 s ff.
 
 ## func_nocg (schematic)
-`signoff sim signoff/pennant.toml func_nocg --corner C -j 1 --at fclk=F`
-
-duty_s is Sk's own width at VDD/2 over the period (the transmission gate conducts for about
-4 ps longer, until SBk rises); gap is from the later of Sk/SBk turning gate k off to the earlier
-of S(k+1)/SB(k+1) turning gate k+1 on, at VDD/2; nov is the same at 20 % of the drive from the
-off rail (S at 0.14 V, SB at 0.56 V, well short of where either device conducts with its
-channel at ring levels), which must be > 0. One line per pulse is printed; the table gives the range of the
-three.
+duty_s is Sk's own width at VDD/2 over the period; gap is from the later of Sk/SBk turning gate
+k off to the earlier of S(k+1)/SB(k+1) turning gate k+1 on, at VDD/2; nov is the same at 20 %
+of the drive from the off rail. func_ok needs every duty_s within 0.25..0.345, every gap within
+5..10 ps, every nov > 0 and the pulse rate within 1 % of fclk. The table gives the range of the
+three pulses. `make func-nocg CORNER=C` (`--at fclk=3e9,4.5e9`), runs in build/func/nocg-C.
 
 | corner | fclk GHz | fs GHz | duty_s | gap ps | nov ps | sb_lag ps | p_nocg uW | func_ok |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.4 | 2.399 | 0.300..0.303 | 9.3..9.3 | 1.33..1.33 | 4.1 | 24 | 1 |
-| tt | 3 | 2.999 | 0.292..0.295 | 9.3..9.3 | 1.34..1.34 | 4.0 | 29 | 1 |
-| tt | 4.5 | 4.500 | 0.272..0.275 | 9.3..9.3 | 1.35..1.35 | 4.0 | 41 | 1 |
-| tt | 6 | 5.999 | 0.252..0.254 | 9.3..9.4 | 1.36..1.36 | 4.0 | 52 | 1 |
-| tt | 9 | 8.999 | 0.213..0.219 | 9.1..9.2 | 1.40..1.40 | 3.8 | 72 | 0 |
-| ss | 2.4 | 2.399 | 0.290..0.292 | 12.7..12.7 | 1.06..1.06 | 5.0 | 22 | 0 |
-| ss | 3 | 2.999 | 0.279..0.282 | 12.7..12.7 | 1.08..1.08 | 5.0 | 26 | 0 |
-| ss | 4.5 | 4.498 | 0.254..0.254 | 12.7..12.8 | 1.11..1.11 | 4.9 | 36 | 0 |
-| ss | 6 | 5.998 | 0.230..0.230 | 12.4..12.5 | 1.12..1.13 | 4.8 | 45 | 0 |
-| ss | 9 | (edge measure failed) | | | | | | 0 |
-| ff | 2.4 | 2.400 | 0.307..0.310 | 7.2..7.2 | 0.95..0.95 | 3.1 | 30 | 1 |
-| ff | 3 | 3.000 | 0.301..0.304 | 7.2..7.2 | 0.95..0.96 | 3.1 | 35 | 1 |
-| ff | 4.5 | 4.500 | 0.285..0.290 | 7.2..7.2 | 0.96..0.96 | 3.1 | 49 | 1 |
-| ff | 6 | 6.000 | 0.269..0.274 | 7.2..7.2 | 0.97..0.97 | 3.1 | 63 | 1 |
-| ff | 9 | 9.000 | 0.238..0.243 | 7.3..7.3 | 0.99..0.99 | 3.0 | 89 | 0 |
+| tt | 3 | 2.999 | 0.300..0.304 | 6.98..6.99 | 1.12..1.12 | 3.6 | 97 | 1 |
+| tt | 4.5 | 4.500 | 0.283..0.289 | 6.99..7.00 | 1.13..1.14 | 3.5 | 136 | 1 |
+| ss | 3 | 2.999 | 0.289..0.294 | 9.59..9.60 | 0.83..0.84 | 4.4 | 89 | 1 |
+| ss | 4.5 | 4.499 | 0.268..0.272 | 9.62..9.63 | 0.88..0.88 | 4.4 | 123 | 1 |
+| ff | 3 | 2.999 | 0.307..0.311 | 5.37..5.38 | 0.80..0.80 | 2.7 | 118 | 1 |
+| ff | 4.5 | 4.500 | 0.293..0.300 | 5.39..5.39 | 0.80..0.81 | 2.7 | 163 | 1 |
 
-func_ok needs every duty_s within 0.25..0.345, every gap within 5..10 ps, every nov > 0 and
-the pulse rate within 1 % of fclk. It holds at tt and ff from 2.4 to 6 GHz. At 9 GHz the pulses
-are right (rate, gap, no overlap) but duty_s is 0.21..0.24, under 0.25. At ss the gap is 12.4
-to 12.8 ps at every frequency, over 10 ps, and at ss 9 GHz the SB0 edge measures find no crossing
-of VDD/2 (func_ok = 0, exit 1). With the ring at its lowest swing (`--at vamp=0.075`, 0.15 V
-peak-to-peak) at tt, 4.5 GHz: duty_s 0.272..0.275, gap 9.4 ps, nov 1.31 ps, func_ok = 1.
+Every run gives func_ok = 1 (CPU for both runs: 19 s tt, 22 s ss, 21 s ff).
 
-## Power at tt (schematic, func_npf)
-`signoff sim signoff/pennant.toml func_npf --corner tt -j 1 --at fclk=4e9 --at ftone=4e9`:
-nocg 37.0 uW, npf 0 (passive; its supply only biases the switches' bodies), injbuf 33.9 uW:
-71 uW a path, about 0.14 mW for the VCO's two paths, against 3.5 mW budgeted. The filter's input
-current comes from the ring's taps and is counted in the ring's supply. Same run:
-gain_db -4.65, func_ok = 1. At the lowest ring swing (`--at vamp=0.075`, tt): 3.0 GHz in band
--4.20 dB and f - f/10 -14.19 dB, 4.5 GHz in band -4.90 dB, all func_ok = 1; the buffer then gives
-139 and 126 mV peak.
-
-## Inside the VCO (schematic, one run)
-`signoff sim signoff/pennant.toml func_vco --corner tt -j 1` (the
-VCO's bench at its defaults: band 0, VCTRL 0.35 V, 40 uA DAC current) with these cells: func_ok = 1,
-fa_ghz 5.370, fb_ghz 5.369, ab_deg -1.0, ab_drift_deg 0.32 (the rings locked to each other
-through the filters). The same deck, rerun with ngspice with ring A's path written out, gave
-over 8..12 ns: ring node a1p 0.270..0.679 V (mean 0.472 V, 0.41 V peak-to-peak, more than the
-0.3 V the benches assume); filter output 0.204 V differential peak; injbuf output 0.263 V
-differential peak at 0.567 V common mode; nocg gaps 9.2 ps, duty_s 0.269 at 5.37 GHz.
+## Power (schematic, func_npf runs above)
+At tt the nocg draws 98 uW at 3 GHz and 137 uW at 4.5 GHz, the injbuf 98..101 uW, the npf
+nothing (passive; its supply only biases the switches' bodies): about 0.24 mW a path at 4.5 GHz
+and 0.47 mW for the VCO's two. The filter's input current comes from the ring's taps and is
+counted in the ring's supply. At ff the nocg takes 164 uW and the injbuf 135 uW at 4.5 GHz.
 
 ## Design failures met, cause and fix
+- Plain 3x of the first cells (fins x3, capacitors x3, resistors /3): func_nocg gap 12.19 ps at
+  ss, 3 GHz (8.94 tt, 6.94 ff; build/h/npath/nocg3x_C); func_npf in band -7.13 dB at 4.5 GHz,
+  tt (-7.35 ss, -6.73 ff; build/h/npath/npf3x_sweep_tt, s_npf_ss, s_npf_ff). Cause: the gap is a
+  gate delay of the NOR loop, which spreads 1.8:1 over the corners, and the filter loses gain
+  through its output capacitance (see Sizes). Fix: the faster loop and the npf's R and switch
+  mix above.
+- A first rework halved the junctions of drains shared by parallel devices on one node (the
+  npf's output, the NOR's output): 0.9 dB more in-band gain. tests/test_junctions.py halves a
+  junction only at a series midpoint, so we took it out and moved the npf's NMOS fins to the
+  PMOS instead (3+14 fins).
 - All nodes NaN at the operating point (func_npf, first run). Cause: the operating point of the
-  nocg's self-biased squarers with everything else does not converge from a cold guess (it did
-  for the nocg alone with DC inputs). Fix: the benches start at power-up, supplies ramped from 0
-  in 100 ps and `uic`; at ff the ramp alone still failed, `uic` fixed it. A level above that
+  nocg's self-biased squarers with everything else does not converge from a cold guess. Fix:
+  the benches start at power-up, supplies ramped from 0 in 100 ps and `uic`. A level above that
   computes an operating point with these cells in it may meet the same.
-- First nocg (six squarers; S = NOR of two squared taps, SB = NAND, the gap from the series
-  stack being slower than the parallel one): gap 4 ps at VDD/2 and overlap at 20 % of the drive
-  (-1.4 ps) at 3 GHz, tt. Cause: the ending and the starting edge come from the same ring edge,
-  so the slow edge starts as early as the fast one. Fix: the NOR loop, where a pulse starts
-  only after its predecessor has ended.
-- First npf (R 10 kOhm, 80 fF, gates 2+3 fins): f - f/10 rejected only to -9.8 dB at 3 GHz, tt.
-  Cause: the switch's on-resistance (about 3.4 kOhm at 0.5 V) feeds the input straight through
-  by Ron/(R+Ron), a floor near -12 dB; a sampled-data model of the filter with that Ron (a
-  scratch script, not kept) gave -10.3 dB. Fix: R 30 kOhm, then 36 and 45 kOhm (capacitors
-  scaled to keep f_bb), gates 3+4 fins.
-- SB from a 3-fin inverter lagged S by 8.5 ps, so gate k's PMOS stayed on into the gap (gap 4 ps,
-  overlap at 20 %). Fix: 10-fin pull-up on SB, 3-fin NOR pull-down, the predecessor's PMOS in
-  the NOR next to the output (its internal node precharged) and of rvt.
-- Duty of the three pulses unequal at 4 ns (0.287/0.308) with Rf = 400 kOhm. Cause: the squarers'
-  bias still settling. Fix: Rf 200 kOhm (the same duties at 4 and 10 ns). A spread of about
-  0.003 remains (tt 3 GHz: 0.292..0.295); the filter's load on PH0/PH3 is a likely cause, not
-  checked.
-- Two-loop nocg (a NAND loop for SB from squarers on all six taps, 48 transistors): the skew
-  between the S loop and the SB loop changed sign between ss (SB 3.4 ps ahead) and ff (2.4 ps
-  behind), overlap at 20 % at ff. Reverted to the single NOR loop.
-- injbuf first cut (4-fin pair, 3.3 kOhm tail): 309 mV peak at its output, above the injection
-  pair's 300 mV. Fix: 3-fin pair, 2.7 kOhm tail: 284 mV at tt with the 30 kOhm
-  filter, 257 mV with the final one.
-- With R = 36 kOhm, func_npf at ss rejected fclk - 10 % at 4.5 GHz only to -11.1 dB (limit
-  -12 dB); at 30 kOhm, ss 3 GHz gave -11.7 dB. Cause: weaker switches and a wider gap at ss.
-  Fix: R 45 kOhm, 18 fF.
+- First nocg (six squarers; S = NOR of two squared taps, SB = NAND): gap 4 ps and overlap at
+  20 % of the drive. Cause: the ending and the starting edge came from the same ring edge. Fix:
+  the NOR loop, where a pulse starts only after its predecessor has ended.
+- First npf (R 10 kOhm, 80 fF, gates 2+3 fins, 1x scale): f - f/10 rejected only to -9.8 dB.
+  Cause: the switch's on-resistance feeds the input straight through by Ron/(R+Ron). Fix: a
+  larger R against stronger switches.
+- SB from a weak inverter lagged S by 8.5 ps, so gate k's PMOS stayed on into the gap. Fix: a
+  strong pull-up on SB and the predecessor's PMOS of rvt next to the NOR's output.
+- Duty of the three pulses unequal at 4 ns with the squarers' bias still settling. Fix: a
+  smaller Rf (the same duties at 4 and 10 ns).
+- Two-loop nocg (a NAND loop for SB): the skew between the loops changed sign between ss and
+  ff, overlap at 20 % at ff. Reverted to the single NOR loop.
 
 ## Unmet, and what was not run
-- nocg gap at ss: 12.4..12.8 ps against 5..10 ps (func_nocg ss, every frequency). Three
-  recorded attempts: upsized single loop with the rvt predecessor device (ss 12.4 ps, no
-  overlap: kept); the same with an lvt predecessor device (ss gap 9.3 ps, but overlap at 20 % of
-  the drive at every corner, nov -0.6..-1.6 ps); a second, NAND loop for SB (ss gap 13.5 ps and
-  overlap at ff). In this loop the gap is a gate delay, which spreads 1.8:1 from ff to ss, and
-  nov stays about 8 ps (tt) below the gap at VDD/2, so a gap of 10 ps or less at ss leaves
-  overlap elsewhere. Best figure: 12.4 ps, with no overlap at any corner. The wider gap costs
-  some rejection at ss; func_npf at ss still passes (worst -12.22 dB at f - f/10, 4.5 GHz).
-- nocg at 9 GHz: duty_s 0.21 (tt), 0.24 (ff) under 0.25; at ss SB does not switch fully. The
-  VCO's range asks for 2.4 to at least 6 GHz, 9 GHz at best; 6 GHz holds at tt and ff, not at
-  ss (gap).
-- The filter rejects f +- f/10 by 8.9..11.1 dB relative to its own passband (tt); the bench's
-  limit is absolute (-12 dB at f +- f/10, >= -6 dB at f). The floor is the switch's
-  on-resistance against R and the clock's gaps.
-- injbuf output common mode at ff 0.57..0.58 V, above 0.40..0.55 V (tolerated by vco_cell per
-  doc/notes/vco.md).
-- Not run: the cells inside the VCO beyond the one func_vco run above, wire_scale = 2, the temperature
-  crossings (`--at temp=`), supply +-5 % apart from the corners, mismatch. Not measured: the npf's
-  load on its tap pair; the filter's noise.
-- The measurement code in benches/func/npf.sp and benches/func/nocg.sp (single-bin Fourier
-  gain; duty, gap and overlap from edge times) has no known-answer test yet (a test would feed
-  it pulses and tones of known duty, gap and amplitude). A failed measure does end the run with
-  func_ok = 0 and exit code 1.
+- nocg at 9 GHz (`signoff sim signoff/pennant.toml func_nocg --corner C -j 1 --at fclk=9e9`,
+  build/h/npath/f9_C): duty_s 0.236..0.242 at tt, under 0.25; ff passes (0.256..0.264, gap
+  5.44..5.45 ps); ss 0.209..0.215 with gaps up to 10.01 ps. A pulse is a third of the period
+  less the SB lag and the gap, and the gap must stay at 5 ps or more at ff, so at tt the SB lag
+  would have to drop from 3.5 ps to about 2.3 ps. A faster SB inverter loads S and slows the
+  loop: on a variant with the (since removed) halved drains, a 45/8-fin SB inverter gave 0.228
+  at tt (build/h/npath/b1_tt), and slvt in the SB pull-up and the NOR pull-down gave 0.250 at
+  tt but a gap of 5.08 ps at ff, 3 GHz (build/h/npath/b4_C). Not carried over to these sizes.
+- injbuf output common mode at ff 0.57..0.58 V, above the 0.40..0.55 V asked for in
+  doc/notes/vco.md (which tolerates a higher one up to VDD).
+- The margins are thin: gap 9.63 ps at ss against 10 and 5.37 ps at ff against 5; in band
+  -5.08 dB at tt, 4.5 GHz against -6 and -13.09 dB at ss, 4.05 GHz against -12.
+- Not run: the cells inside the VCO at this scale, wire_scale = 2, the temperature crossings
+  (`--at temp=`), supply +-5 % apart from the corners, mismatch. Not measured: the npf's load on
+  its tap pair; the filter's noise. The lowest ring swing (`--at vamp=0.075`) was run for the
+  nocg at 4.5 GHz only: gaps 7.05..7.07 ps at tt, 9.77..9.78 ps at ss, 5.42..5.43 ps at ff,
+  func_ok = 1 at all three (build/h/npath/lowswing_C).
 
 ## How nocg works (ip/nocg.sp)
 From the ring's taps (PHk at k*60 degrees, low-swing differential ring levels) it makes three
