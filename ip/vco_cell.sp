@@ -17,13 +17,18 @@ NBP NB VLB VDD VDD pmos_lvt l=40n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj}
 NC1 ca cb VDD VDD pmos_slvt l=40n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj}
 RCA ca VSS {333k*rscale}
 NC2 NB ca cb VDD pmos_lvt l=40n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj}
-RCB VDD cb {3.83k*rscale}           $ 40 uA at -40 C: drift within 1 % at tt
+RCB VDD cb {3.67k*rscale}           $ 42 uA at -40 C: drift about 1 % at ff
 NBN NB NB VSS VSS nmos_lvt l=40n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj}    $ twice 3x: the tail copies NB 13.75x, not 27.5x
 
 * NB filter to the mirror gates; bypassed while FBYP is high so the bias settles fast
 Rnb NB nbf {100k*rscale}
 Cnb nbf VSS {20p*cscale}
+* bypass: rvt transmission gate, 0.4..0.8 kOhm. The NMOS alone, with NB at 0.34..0.42 V, ran
+* at 1 kOhm at ff/125 C but 39 kOhm at ss/-40 C; the PMOS carries it there.
 Nbyp NB FBYP nbf VSS nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
+NPbyp NB fbypb nbf VDD pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj} psej={32*pj} pdej={32*pj}
+NIbn fbypb FBYP VSS VSS nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+NIbp fbypb FBYP VDD VDD pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 
 * load bias G
 NG0 G nbf VSS VSS nmos_lvt l=40n nfin=87 asej={87*aj} adej={87*aj} psej={87*pj} pdej={87*pj}
@@ -48,7 +53,7 @@ NI1 OUTN INJP TI VSS nmos_lvt l=40n nfin=30 asej={30*aj} adej={30*aj} psej={30*p
 NI2 OUTP INJN TI VSS nmos_lvt l=40n nfin=30 asej={30*aj} adej={30*aj} psej={30*pj} pdej={30*pj}
 NTI TI nbf VSS VSS nmos_lvt l=40n nfin=30 asej={30*aj} adej={30*aj} psej={30*pj} pdej={30*pj}
 
-* wire loads: T 2 um, NB 2 um, nbf 2 um, G 2 um, TI 0.5 um, ca/cb 1 um, gv/gp 0.5 um
+* wire loads: T 2 um, NB 2 um, nbf 2 um, G 2 um, TI 0.5 um, ca/cb 1 um, gv/gp 0.5 um, fbypb 0.5 um
 Cw_T T VSS {(0.15f+0.4f)*wire_scale}
 Cw_NB NB VSS {(0.15f+0.4f)*wire_scale}
 Cw_nbf nbf VSS {(0.15f+0.4f)*wire_scale}
@@ -58,4 +63,5 @@ Cw_ca ca VSS {(0.15f+0.2f)*wire_scale}
 Cw_cb cb VSS {(0.15f+0.2f)*wire_scale}
 Cw_gv gv VSS {(0.15f+0.1f)*wire_scale}
 Cw_gp gp VSS {(0.15f+0.1f)*wire_scale}
+Cw_fbypb fbypb VSS {(0.15f+0.1f)*wire_scale}
 .ends vco_cell

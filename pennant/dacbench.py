@@ -22,6 +22,8 @@ VLB_R, VLB_C = 100, "1p"  # VLB's source: 100 Ohm and the DAC's own 1 pF to VDD 
 VLB_POWER_UP = 6e-9  # rings settled (at 5 ns the first window's halves differ 0.18 %, ss/125 C)
 VLB_WINDOW = 2e-9  # three periods a half at the lowest level (3.2 GHz)
 CELLS = 6  # vco_cells on VLB
+NPATH_NODES = ([f"xvco.{filt}.{side}{k}" for filt in ("xfa", "xfb") for side in ("cp", "cn") for k in range(3)]
+               + ["xvco.fap", "xvco.fan", "xvco.fbp", "xvco.fbn"])  # N-path filters' capacitors and outputs
 # Looser tolerances let single codes land off the curve: 0.04 uA at the default 1e-3, and at
 # 1e-4 code 100 by 0.6 uA at tt/125 C (doc/notes/dac7.md).
 SWEEP_OPTIONS = "reltol=1e-5"
@@ -271,8 +273,8 @@ def sweep(bench, netlist_text, tag, alters, step, temp=None):
 
 
 def filter_points(bench, levels):
-    """NB of a vco_cell at each VLB level, its filters bypassed (DC): where each level's run
-    starts the bias filters."""
+    """(NB, the rings' balanced level) of a vco_cell at each VLB level, its filters bypassed
+    (DC): where each level's run starts the bias filters and the N-path filters."""
     points = " ".join(f"{level:.6g}" for level in levels)
     deck = f"""Vdd vdd 0 {{vdd}}
 {bench.pins(0, MID)}
@@ -285,20 +287,24 @@ foreach level {points}
 alter vlb dc = $level
 op
 let found = v(xcell.nb)
-echo filter_point $level $&found
+let middle = v(m)
+echo filter_point $level $&found $&middle
 end
 echo {spice.DONE}
 .endc"""
     log = bench.run(deck, "filter_points", 10)
-    found = [float(value) for value in re.findall(r"(?m)^filter_point\s+\S+\s+(\S+)\s*$", log)]
-    if len(found) != len(levels) or not all(0 < value < bench.vdd for value in found):
+    found = [(float(nb), float(middle)) for nb, middle in re.findall(r"(?m)^filter_point\s+\S+\s+(\S+)\s+(\S+)\s*$", log)]
+    if len(found) != len(levels) or not all(0 < value < bench.vdd for point in found for value in point):
         raise DacError(f"filter_points: {len(found)} usable NB values for {len(levels)} VLB levels")
     return found
 
 
-def vlb_deck(bench, band, level, nb, stop, name):
+def vlb_deck(bench, band, level, start, stop, name):
     """The VCO deck of pennant.blocks (the divider's first cell as CK's load) with VLB from a DC
-    source in place of the DAC, the bias filters started at VLB and at the cell's NB."""
+    source in place of the DAC, the bias filters started at VLB and at the cell's NB, and the
+    N-path filters at the rings' balanced level (start = (NB, level)). From zero the N-path
+    filters moved f by 0.5 % over 6..12 ns (ss/-40 C)."""
+    nb, middle = start
     text = bench.vco_deck(band, MID, [VCTRL], [], stop, name, whole_divider=False)
     kept = []
     for line in text.split("\n"):
@@ -314,18 +320,27 @@ def vlb_deck(bench, band, level, nb, stop, name):
         raise DacError("the VCO deck of pennant.blocks has no DAC instance to replace")
     pairs = [f"v(vlb)={level:.6g}", f"v(vlb_s)={level:.6g}", f"v(xvco.vlbf)={level:.6g}"]
     pairs += [f"v(xvco.{cell}.{node})={nb:.6g}" for cell in blocks.VCO_CELLS for node in ("nb", "nbf")]
+    pairs += [f"v({node})={middle:.6g}" for node in NPATH_NODES]
     kept.insert(0, blocks.ic_lines(pairs))
     return "\n".join(kept)
 
 
-def vlb_sweep(bench, band, levels, nbs):
+def vlb_sweep(bench, band, levels, starts):
     """f at each VLB level, one run a level: the bias filters' 20 pF would take tens of ns to
-    follow a step within one run, even bypassed."""
+    follow a step within one run, even bypassed. A level still settling after power-up runs
+    once more with twice the time; it must settle then."""
     freqs = []
-    for k, (level, nb) in enumerate(zip(levels, nbs)):
+    for k, (level, start) in enumerate(zip(levels, starts)):
         name = f"vco_vlb_b{band}_l{k}"
-        freqs += bench.sized_run(lambda steps, stop, run: vlb_deck(bench, band, level, nb, stop, run), name,
-                                 [VLB_POWER_UP], [VLB_WINDOW], [f"{name} at VLB {level:.4f} V"], 30).freqs
+        deck = lambda steps, stop, run: vlb_deck(bench, band, level, start, stop, run)
+        label = [f"{name} at VLB {level:.4f} V"]
+        try:
+            freqs += bench.sized_run(deck, name, [VLB_POWER_UP], [VLB_WINDOW], label, 30).freqs
+        except BlockError as error:
+            if "has not settled" not in str(error):
+                raise
+            bench.unsettled_reruns = getattr(bench, "unsettled_reruns", 0) + 1
+            freqs += bench.sized_run(deck, f"{name}_slow", [2 * VLB_POWER_UP], [VLB_WINDOW], label, 30).freqs
     return freqs
 
 
@@ -350,16 +365,17 @@ def main(argv=None):
         raise DacError(f"no first band for process {process}")
     band = FIRST_BAND[process]
     # VLB falls as the code rises, so the levels run from the highest f down
-    nbs = filter_points(bench, levels)
-    freqs = vlb_sweep(bench, band, levels, nbs)
+    starts = filter_points(bench, levels)
+    freqs = vlb_sweep(bench, band, levels, starts)
     f_mid = np.interp(sweeps["nominal"][0][MID], levels, freqs)
     better = nearest_band(band, f_mid, bench.band_rises_with_code)
     if better != band:
         band = better
-        freqs = vlb_sweep(bench, band, levels, nbs)
+        freqs = vlb_sweep(bench, band, levels, starts)
 
     print(f"band = {band}")
     print(f"resized_runs = {bench.resized_runs}")
+    print(f"unsettled_reruns = {getattr(bench, 'unsettled_reruns', 0)}")
     print(f"sweep_points_a_code = {round(1 / step)}")
     print(f"sweeps_retried = {len(retried)}    (failed: {', '.join(retried) or 'none'})")
     # the first point of each sweep, an operating point from nothing, counts too

@@ -361,7 +361,7 @@ def test_vlb_windows_are_resized_for_a_slow_clock(signoff_env, oscillator):
     bench = dacbench.Blocks()
     made = oscillator(bench, 1.3e9)
     levels = [0.28, 0.30, 0.32, 0.34]
-    assert dacbench.vlb_sweep(bench, 3, levels, [0.4] * 4) == pytest.approx([1.3e9] * 4, rel=1e-3)
+    assert dacbench.vlb_sweep(bench, 3, levels, [(0.4, 0.46)] * 4) == pytest.approx([1.3e9] * 4, rel=1e-3)
     assert [name for name, _ in made.runs] == [name for k in range(4) for name in (f"vco_vlb_b3_l{k}", f"vco_vlb_b3_l{k}_resized")]
     assert bench.resized_runs == 4
 
@@ -369,28 +369,37 @@ def test_vlb_windows_are_resized_for_a_slow_clock(signoff_env, oscillator):
 def test_vlb_windows_of_the_plan_run_once(signoff_env, oscillator):
     bench = dacbench.Blocks()
     made = oscillator(bench, 3.3e9)
-    assert dacbench.vlb_sweep(bench, 3, [0.28, 0.30, 0.32, 0.34], [0.4] * 4) == pytest.approx([3.3e9] * 4, rel=1e-3)
+    assert dacbench.vlb_sweep(bench, 3, [0.28, 0.30, 0.32, 0.34], [(0.4, 0.46)] * 4) == pytest.approx([3.3e9] * 4, rel=1e-3)
     assert len(made.runs) == 4 and bench.resized_runs == 0
+
+
+def test_an_unsettled_level_runs_once_more_slowly(signoff_env, oscillator):
+    bench = dacbench.Blocks()
+    made = oscillator(bench, lambda level, run: np.where(level("Vc") > 0, 3.3e9 * (1 + 0.01 * (run == 1)
+                      * (np.arange(level("Vc").size) > level("Vc").size * 0.85)), 0))
+    assert dacbench.vlb_sweep(bench, 3, [0.28], [(0.4, 0.46)]) == pytest.approx([3.3e9], rel=1e-3)
+    assert [name for name, _ in made.runs] == ["vco_vlb_b3_l0", "vco_vlb_b3_l0_slow"] and bench.unsettled_reruns == 1
 
 
 def test_vlb_sweep_of_a_stopped_clock_fails(signoff_env, oscillator):
     bench = dacbench.Blocks()
     oscillator(bench, 3.3e9, stops=0.5)
     with pytest.raises(dacbench.BlockError, match="vco_vlb_b3_l0(_resized)? at VLB"):
-        dacbench.vlb_sweep(bench, 3, [0.28, 0.30, 0.32, 0.34], [0.4] * 4)
+        dacbench.vlb_sweep(bench, 3, [0.28, 0.30, 0.32, 0.34], [(0.4, 0.46)] * 4)
 
 
 def test_each_vlb_level_starts_its_filters_there(signoff_env, oscillator):
     bench = dacbench.Blocks()
     oscillator(bench, 3.3e9)
-    deck = dacbench.vlb_deck(bench, 3, 0.3125, 0.41, 8e-9, "x")
+    deck = dacbench.vlb_deck(bench, 3, 0.3125, (0.41, 0.47), 8e-9, "x")
     assert "Vlb vlb_s 0 0.3125" in deck and "Xdac" not in deck
     assert "v(xvco.vlbf)=0.3125" in deck and "v(xvco.xb3.nbf)=0.41" in deck and "v(vlb_s)=0.3125" in deck
+    assert "v(xvco.xfb.cn2)=0.47" in deck and "v(xvco.fan)=0.47" in deck
 
 
 def test_filter_points_known_answer_and_missing_values(signoff_env, monkeypatch):
     bench = dacbench.Blocks()
-    monkeypatch.setattr(bench, "run", lambda deck, name, minutes: "filter_point 0.28 0.401\nfilter_point 0.3 0.395\n")
-    assert dacbench.filter_points(bench, [0.28, 0.30]) == [0.401, 0.395]
+    monkeypatch.setattr(bench, "run", lambda deck, name, minutes: "filter_point 0.28 0.401 0.46\nfilter_point 0.3 0.395 0.47\n")
+    assert dacbench.filter_points(bench, [0.28, 0.30]) == [(0.401, 0.46), (0.395, 0.47)]
     with pytest.raises(dacbench.DacError):
         dacbench.filter_points(bench, [0.28, 0.30, 0.32])

@@ -41,8 +41,9 @@ Cr2 ckb 0 1f
 * ---- start: small kicks, different in the two rings (ring B kicked at its second stage)
 .ic v(xv.a1p)=0.52 v(xv.a1n)=0.48 v(xv.b2p)=0.48 v(xv.b2n)=0.52
 * bias filters at their settled voltages at tt (idac 40u): from zero their 20 pF take
-* hundreds of ns to charge
-.ic v(vlb)=0.290 v(xv.vlbf)=0.290
+* hundreds of ns to charge. The supplies too: Cf sits on VDD, and from VDD at zero it would
+* start 0.7 V high.
+.ic v(vdd)={vdd} v(vddb)={vdd} v(vlb)=0.290 v(xv.vlbf)=0.290
 .ic v(xv.xa1.nb)=0.385 v(xv.xa2.nb)=0.385 v(xv.xa3.nb)=0.385 v(xv.xb1.nb)=0.385 v(xv.xb2.nb)=0.385 v(xv.xb3.nb)=0.385
 .ic v(xv.xa1.nbf)=0.385 v(xv.xa2.nbf)=0.385 v(xv.xa3.nbf)=0.385 v(xv.xb1.nbf)=0.385 v(xv.xb2.nbf)=0.385 v(xv.xb3.nbf)=0.385
 .tran 1p 20n uic
