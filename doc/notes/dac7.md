@@ -72,10 +72,13 @@ OTA's offset, both in moderate inversion, and larger when cold. The narrowest se
 nominal circuit and for each of 10 fixed seeds gives VLB and I_DAC at all 128 codes: bias,
 dac7 and, as VLB's load, the gates on VLB of the six vco_cells with the route of ip/top/pll.sp,
 all on a supply that comes through 0.1 Ohm of grid. Every transistor of that deck gets
-delvtrand from numpy's default_rng(seed), seeds 1..10, sigma 10 mV x sqrt(2/nfin). Then one
-transient of the VCO deck of pennant.blocks (band nearest 4 GHz, VCTRL 0.35 V, the divider's
-first cell, buffer and corrector as loads) with VLB driven through 100 Ohm to four levels that
-span every sweep's VLB gives f(VLB); a cubic through the four points gives f at every code's
+delvtrand from numpy's default_rng(seed), seeds 1..10, sigma 10 mV x sqrt(2/nfin). Then four
+transients of the VCO deck of pennant.blocks (band nearest 4 GHz, VCTRL 0.35 V, the divider's
+first cell, buffer and corrector as loads), one a level, with VLB held through 100 Ohm at four
+levels that span every sweep's VLB, give f(VLB). Each starts the VCO's bias filters (vlbf and
+the cells' NB filters, bypassed) and the N-path filters at that level's operating point, since
+the 20 pF filters would lag a step within one run by tens of ns (doc/notes/vco.md). A cubic
+through the four points gives f at every code's
 VLB, and each code transition is printed as step_pct = 100 (f(k+1) - f(k)) / f(k). The VCO of
 that transient is nominal. Each seed also prints its span (f at codes 0 and 127 against its own
 code 64) and its gain error. The first band is chosen by process (3 at tt, 1 at ss, 5 at ff);
@@ -89,8 +92,9 @@ off VDD by more than 1 uV, current taken into the source, or the supply current 
 than 50 uA between two points) is not trusted and runs again at pivrel 0.1, then 0.5, then with
 rshunt (failure 16). The bench prints the sweep points a code, how many sweeps ran again
 (sweeps_retried) and how many points ngspice solved through gmin stepping (the first point of
-each sweep, an operating point from nothing, among them). The transient lets the rings run for
-6 ns, then measures each level over 2 ns, 1 ns after its step.
+each sweep, an operating point from nothing, among them). Each transient lets the rings run for
+6 ns, then measures its level over 2 ns; a level still settling runs once more with 12 ns
+(unsettled_reruns).
 
 Results (schematic, runs i_CORNER_TEMP of the bench in this worktree,
 `signoff sim signoff/pennant.toml dac --corner C --at temp=T`, two at a time on a machine

@@ -24,24 +24,29 @@ input width and every driver the same gate load.
 
 ### vco_cell
 
-An NMOS input pair (100 fins, l=40n for flicker) steers the tail current into PMOS loads. Each
-output's load is a current source mirrored from the cell's load-bias node G (80:44), a diode
-(sets the common mode and clamps the top of the swing) and half of a cross-coupled pair (30
-fins against the diode's 50, so the gain stays above 2 without latching). The frequency follows
+An NMOS input pair (300 fins, l=40n for flicker) steers the tail current into PMOS loads. Each
+output's load is a current source mirrored from the cell's load-bias node G (240:132), a diode
+(sets the common mode and clamps the top of the swing) and half of a cross-coupled pair (90
+fins against the diode's 150, so the gain stays above 2 without latching). The frequency follows
 the load's bias current: the capbank moves only the node capacitance, so Kvco/f is nearly the
-same in every band.
+same in every band. Every device is three times the first cut's (Noise rework, below).
 
 All the cell's currents come from its own bias node NB and from VCTRL:
-- NB (NBN, 4 fins) takes 4/8 of the DAC current (NBP against dac7's 8-fin VLB diode, about
-  20 uA at code 64 and flat in temperature) and a CTAT current from NC1/NC2/RCA/RCB. NC1 (slvt,
-  8 fins) runs at about 0.2 uA, deep in weak inversion, and NC2 holds its source-gate voltage
-  across RCB, so the current is Vsg(NC1)/RCB: with RCB 23k about 6.7 uA at -40 C and 2.1 uA at
+- NB (NBN, 24 fins) takes 24/8 of the DAC current (NBP against dac7's 8-fin VLB diode, about
+  120 uA at code 64 and flat in temperature) and a CTAT current from NC1/NC2/RCA/RCB. NC1 (slvt,
+  24 fins) runs at about 0.6 uA, deep in weak inversion, and NC2 holds its source-gate voltage
+  across RCB, so the current is Vsg(NC1)/RCB: with RCB 3.83k about 40 uA at -40 C and 13 uA at
   125 C at tt (from the Vsg of 153 and 48 mV that the second cut's operating point gave).
-- The tail is NB x 110/4 plus a VCTRL part (NTV up, NPV down).
-- G is NB x 29/4 plus the VCTRL pair NGV (slvt, sinks more as VCTRL rises) and NGP (PMOS,
-  feeds G less as VCTRL rises), each with a 1.6 kOhm source resistor so that the resistors
+- NB reaches the mirror gates (node nbf) through Rnb (100 kOhm) with Cnb (20 pF) to VSS, so the
+  mirrors copy no noise of NB above about 80 kHz. Nbyp shorts Rnb while FBYP is high.
+- The tail is nbf x 330/24 plus a VCTRL part (NTV up, NPV down).
+- G is nbf x 87/24 plus the VCTRL pair NGV (slvt, sinks more as VCTRL rises) and NGP (PMOS,
+  feeds G less as VCTRL rises), each with a 533 Ohm source resistor so that the resistors
   rather than the thresholds set the slope.
-- The injection tail is NB x 10/4 (about 8 % of the main tail).
+- The injection tail is nbf x 30/24 (about 8 % of the main tail).
+
+VLB reaches the six cells through `vlbf` at the VCO's pin: Rf (320 kOhm) with Cf (20 pF) to VDD,
+and an rvt transmission gate across Rf while FBYP is high.
 
 ### capbank
 
@@ -50,18 +55,18 @@ centres step by an equal ratio. This factors as K (1 + (r-1) B0)(1 + (r^2-1) B1)
 which expands into seven positive capacitors, each switched by an AND of code bits. The ANDs are
 NMOS series chains that share their first switches (VSS-B0-a-B1-b-B2-c, VSS-B1-d-B2-e, VSS-B2-f,
 a-B2-g), so seven switches decode all seven capacitors. Band 0 is the highest frequency.
-Each switched plate has a 200 kOhm tie to VSS, and each switch is sized for about 2 ps of RC.
+Each switched plate has a 66.7 kOhm tie to VSS, and each switch is sized for about 2 ps of RC.
 
-| capacitor | term | fF (this cut, on junctions) | fF (bare schematic) | switch path |
-|---|---|---|---|---|
-| Cfix | fixed | 19.0 | 36.5 | none |
-| Csa | c0 | 12.4 | 9.94 | NSa (64 fins) |
-| Csd | c1 | 23.11 | 19.6 | NSd (85) |
-| Csf | c2 | 46.91 | 43.3 | NSf (100) |
-| Csb | c01 | 4.7 | 4.33 | NSa, NSb (20) |
-| Csg | c02 | 8.68 | 7.6 | NSa, NSg (18) |
-| Cse | c12 | 17.99 | 16.2 | NSd, NSe (33) |
-| Csc | c012 | 2.82 | 2.5 | NSa, NSb, NSc (11) |
+| capacitor | term | fF (3x cut) | fF (first cut on junctions) | fF (bare schematic) | switch path (3x cut) |
+|---|---|---|---|---|---|
+| Cfix | fixed | 63.5 | 19.0 | 36.5 | none |
+| Csa | c0 | 36.46 | 12.4 | 9.94 | NSa (192 fins) |
+| Csd | c1 | 69.33 | 23.11 | 19.6 | NSd (255) |
+| Csf | c2 | 142.14 | 46.91 | 43.3 | NSf (300) |
+| Csb | c01 | 13.82 | 4.7 | 4.33 | NSa, NSb (60) |
+| Csg | c02 | 25.78 | 8.68 | 7.6 | NSa, NSg (54) |
+| Cse | c12 | 54.51 | 17.99 | 16.2 | NSd, NSe (99) |
+| Csc | c012 | 8.38 | 2.82 | 2.5 | NSa, NSb, NSc (33) |
 
 The values were set in two passes on the ring scratch deck at tt/-40 C. The first set r = 1.147
 for the wider span the corners need (below). The second scaled each term by the ratio of its
@@ -81,6 +86,170 @@ complementary. `injbuf` is an NMOS pair with resistor loads and a resistor tail:
 common mode depends on RL/RT only, so it does not move with rscale, and its gain is about 1
 (0.28 V peak into the injection gates for the filter's 0.2 V).
 
+## Noise rework: cells at 3x and the bias filters
+
+The noise bench put the jitter at 12.7 ps at ss against 5 ps, and most of the oscillator's part
+was its own bias: NB came from a 4-fin diode and the mirrors copied it up to 27.5x with nothing
+in between, and VLB's noise came in through the DAC's large share of NB (doc/notes/noise.md).
+Its study on bench copies gave 4.7 ps with the cells at 3x and an RC on VLB. We built that
+into the netlists and filtered NB as well.
+
+### Sizes
+
+Every transistor of vco_cell and capbank has three times its fins (and the junction areas
+that go with them), every capacitor three times its value and every resistor a third, while the
+wire loads stay as they were. nocg, npf and injbuf are at 3x too, nocg and npf reworked since
+(doc/notes/npf.md).
+In vco_cell the NB branch is six times the first cut's (NBN 24, NBP 24, NC2 48 fins, RCB
+3.67k), so the tail copies NB 13.75x instead of 27.5x and the load bias and injection tail in
+proportion. The DAC's share of NB (NBP 24:8 of dac7's VLB diode) and the CTAT part keep their
+ratio, so the trim and the DAC's law are unchanged in form. The doubled branch costs about
+0.5 mA more for the six cells (0.34 mW).
+
+### The filters
+
+| filter | R | C | pole | kT/C (rms) | R's noise below the pole | bypass |
+|---|---|---|---|---|---|---|
+| NB, in each vco_cell (NB to nbf) | Rnb 100 kOhm | Cnb 20 pF to VSS | 80 kHz | 14 uV (17 uV at 125 C) | 41 nV/rtHz | rvt transmission gate (Nbyp 16, NPbyp 32 fins), own inverter |
+| VLB, vlbf at the VCO's pin | Rf 320 kOhm | Cf 20 pF to VDD | 25 kHz | 14 uV | 73 nV/rtHz | rvt transmission gate, 32 + 32 fins, own inverter |
+
+Cf goes to VDD because VLB is a PMOS gate voltage, so supply noise moves both plates together.
+Review R38's rule (the filter resistor's part goes as the square root of pole over C) puts Rnb
+at about a seventh of the 2.7..3.5 ps that 200 kOhm with 2 pF gave at ss, about 0.4..0.5 ps;
+that is an estimate by the rule, not a run, and the noise bench owns the figure.
+
+Both bypasses are closed while FBYP is high (every state of the logic but RUN and MANUAL), so a
+DAC step or a restart reaches the mirrors in tens of ns. On-resistance, 1 mV across each switch
+at its node's operating voltage (scratch operating points, build/h/vco/scr, schematic; the
+vlbf gate at a 0.7 V supply at every corner, the NB bypass at the corner's own):
+
+| switch (fins) | node at | ss -40 C | ss 125 C | tt -40 C | tt 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|---|
+| vlbf gate (32 + 32) | VLB 0.26..0.34 V | 0.44 | 0.44 | 0.39 | 0.37 | 0.35 | 0.31 kOhm |
+| NB bypass (16 + 32) | NB 0.34..0.42 V | 0.80 | 0.83 | 0.73 | 0.58 | 0.50 | 0.40 kOhm |
+| NB bypass as first drawn, NMOS alone (16) | the same | 39 (203 at 0.665 V) | 3.3 | 8.0 | 1.6 | 2.6 | 1.0 kOhm |
+
+With the cell's NB at 0.34..0.42 V an NMOS switch has only 0.25..0.4 V of gate drive, so the
+bypass is a transmission gate with its own inverter in every cell; the PMOS half (Vsg 0.34..
+0.42 V) carries it when cold. With 20 pF the bypassed NB filter settles with a time constant of
+8..17 ns plus NB's own 1/gm, well inside the logic's 25-cycle wait after a DAC jump.
+
+Closed, the transmission gate sits inside dac7's reference loop with Cf behind it. func_vlbf
+(benches/func/vlbf.sp: bias, dac7 at code 64, vlbf, the six cells with their inputs on their
+outputs, FBYP from a logic inverter) steps the code from 64 to 96 at 5 ns and shows the step on
+the VCO's side:
+
+| corner, temp | VLB step | overshoot | within 2 % of the step after | run (build/h/vco) |
+|---|---|---|---|---|
+| ss -40 C (switch 0.44 kOhm) | -8.53 mV | 3.4 % | 48 ns | f7_func_vlbf_ss_-40 |
+| tt 25 C | -10.00 mV | 6.9 % | 40 ns | f7_func_vlbf_tt |
+| ff 125 C (switch 0.31 kOhm) | -12.20 mV | 12.7 % | 33 ns | f7_func_vlbf_ff_125 |
+
+Read as a second-order loop, 3.4..12.7 % of overshoot is a phase margin of about 55..68
+degrees, inside the 41..75 degrees the architecture gives for a 0.3..1 kOhm switch, and the step
+is well damped at every end. The lowest resistance (ff/125 C, 0.31 kOhm) gives the most
+overshoot, as expected; the bench fails above 20 % or past 100 ns.
+
+### Leakage and charge injection
+
+With FBYP low the filtered nodes sit where the leakage through their resistor puts them. The
+same bench holds FBYP low for an operating point and prints the offsets (VLB filter: vlbf
+against VLB, NB filter: nbf against NB of one cell). At FBYP's fall the switches' channel
+charge lands on the filter capacitors. The bench reads each node 20 ns before the fall and
+30..60 ns after it. The frequency follows from the dac bench's f(VLB) at four levels and NB at each
+level from its operating point (middle pair of levels): f moves -19.9, -17.5 and -15.7 GHz/V on
+VLB and +30.3, +28.3 and +23.7 GHz/V on the six cells' NB together at tt/-40 C, ss/-40 C and
+ff/125 C (runs f5_dac_tt_-40, f5_dac_ss_-40, f5_dac_ff_125, 3.86, 3.84 and 4.01 GHz at code
+64). The tt figures below take the -40 C slopes for a bench run at 25 C.
+
+| | ss -40 C | tt 25 C | ff 125 C |
+|---|---|---|---|
+| leakage, vlbf - VLB (FBYP low, DC) | +19.4 uV | +29.1 uV | +45.1 uV |
+| leakage, nbf - NB | -2.8 uV | -3.5 uV | -4.4 uV |
+| leakage as f | -0.42 MHz (-0.011 %) | -0.68 MHz (-0.018 %) | -0.81 MHz (-0.020 %) |
+| FBYP's fall, step on vlbf | -1.5 uV | -1.8 uV | -0.6 uV |
+| FBYP's fall, step on nbf | +5.9 uV | +7.6 uV | +9.8 uV |
+| FBYP's fall as f | +0.19 MHz (+0.005 %) | +0.27 MHz (+0.007 %) | +0.24 MHz (+0.006 %) |
+
+The leakage offset builds up over the filters' own time constants (6.4 ms on VLB, 2 ms on NB)
+once FBYP falls, and the step at the fall is a few uV because 20 pF takes the switches' channel
+charge. For the plant: at FBYP's fall f steps by about +0.007 % (tt) and then drifts by about
+-0.02 % at most, both slow against the loop.
+
+### Starting the filters in a run
+
+A transient with uic starts every node left out of .ic at zero, and a 20 pF filter then takes
+hundreds of ns to charge (tens of ns bypassed). Every bench therefore starts the filters at
+their settled voltages: Blocks.filter_ic takes them from an operating point of bias, dac7,
+vlbf and one vco_cell (at DC no current flows in either resistor), the vco bench from its own
+operating point, the dac bench from one operating point a VLB level, and func_vco and
+func_vcocell from fixed values at tt (0.290 V and 0.385 V), so at ss and ff those two decks
+start a few tens of mV off and settle with the bypassed time constant. Block measurements
+(tables, the vco and dac benches) run with FBYP high, as in calibration: Blocks.levels carries
+fbyp = 1 by default. A lock-state run sets fbyp = 0 (Blocks.levels(..., fbyp=0), or the loop
+bench's pin_override) and keeps filter_ic, so its filters start settled with the bypass open.
+
+### Bands at 3x
+
+With the wire loads unchanged, the fixed part of each ring node's capacitance fell to about a
+third, so band 0 rose by 4 % and band 7 by 1 %, and the steps at ss grew to 14.8..17.8 %.
+Passes of the vco bench on the scaled cells (schematic, runs in build/h/vco):
+
+| pass | change | ss/-40 C least overlap % | ss fmax GHz, lower end | ff/125 C fmin GHz |
+|---|---|---|---|---|
+| s1 | plain 3x, Cfix 57 fF | 31.2 (pair 0-1) | 5.085 (-40 C, the only ss run) | 2.761 |
+| s2 | Cfix 66 fF, c0 terms -2 %, c2 terms +1 % | 41.4 | 4.795 (125 C) | 2.705 |
+| s3 | Cfix 63.5 fF | 39.5 | 4.870 (125 C) | 2.720 |
+| f4 | RCB 3.67k (Drift at fixed codes) | 38.3 | 4.878 (125 C) | 2.727 |
+| g1 | the reworked nocg and npf, nothing of the VCO's own | 38.2 | 4.873 (125 C) | 2.741 |
+
+Passes s1..s3 ran on uncommitted plain 3x copies of nocg, npf and injbuf, f4 on the committed
+ones (the same values, rounded differently), g1 on the reworked nocg and npf. The rework moved
+the margins by less than a point, so the capbank stayed as f4 left it.
+
+The steps at ss now run 14.9..16.7 %, at tt 14.4..15.7 % and at ff 12.6..16.1 %: the c0 steps
+are the largest at ss and the smallest at ff, the c2 step the other way round.
+
+### Drift at fixed codes
+
+With NB filtered, the cold figures at VCTRL 0.20 V fell by about 1.3 % at tt (band 3, 3.342
+against 3.387 GHz, run vco0 on the first cut with the filters, against run base_tt_-40 on
+7bac0ef) while the hot ones moved little, so the drift at 0.20 V rose by 0.55..0.9 points
+(s3 runs: tt +1.12 %, ss +0.80 %, ff +1.53 %). The cause was not isolated; a
+likely one is that NB, which had only 0.55 fF, carried the ring's ripple through the mirrors'
+gate-drain capacitance and that 20 pF now removes it. RCB 3.83k to 3.67k (4 % more CTAT current)
+brought it back:
+
+| corner | band | 7bac0ef (1x) 0.20 / 0.50 V | 3x, RCB 3.67k (runs f4_vco_*) | with the bypass's PMOS half (runs f8_vco_*) | on the reworked nocg and npf (runs g1_vco_*) |
+|---|---|---|---|---|---|
+| tt | 3 | +0.56 % (run base_tt_-40) / -0.18 % (CI run of 6b49582) | +0.54 / -0.33 % | +0.63 / -0.13 % | +0.94 / -0.53 % |
+| ss | 1 | -0.13 / +0.21 % (CI run of 6b49582) | +0.28 / -0.35 % | +0.39 / -0.12 % | +0.54 / -0.72 % |
+| ff | 5 | +0.98 % (run base_ff_-40) / -0.84 % (CI run of 6b49582) | +0.96 / -1.03 % | +1.00 / -0.92 % | +1.21 / -0.94 % |
+
+Runs f4 and f8 differ only by the NB bypass's PMOS half, which changes nothing at DC, so the
+0.1..0.2 points between them are the bench's own accuracy (Accuracy). The reworked N-path
+cells widen the spread between the two levels by 0.2..0.7 points; the drift stays within
+-0.94..+1.21 %, against -0.84..+0.98 % for the first cut, and was not trimmed again.
+
+### Top rates
+
+vco_out is unchanged, and the ring at 3x drives it as before. On the vco bench's deck at
+ff/-40 C (band 0, CK into the divider's first cell held at /2 and into obuf, dcc and the 50 fF
+pin; scratch run build/h/vco/top_ff_-40 on the cells of run f4_vco_ff_-40, schematic), CK ran
+at 8.705 GHz at VCTRL 0.50 V and DAC 64 and at 9.370 GHz at VCTRL 0.735 V and DAC 127, the
+first cell's output at exactly half of each (4.352 and 4.685 GHz) and CLK_OUT with it, every
+node rail to rail (-0.005..0.747 V).
+
+### Power
+
+The VCO on its own supply in the vco bench's deck (bias, dac7 at code 64, its loads), tt at
+25 C, band 3 at VCTRL 0.40 V, draws 13.04 mW at 3.956 GHz against 4.26 mW at 3.943 GHz for
+7bac0ef's first cut at the same point (scratch runs build/h/vco/pw_new and pw_base, 3 ns
+windows, schematic): 3.06x. The loop bench gave 4.68 mW for the whole PLL with 4.32 mW of VCO,
+so the PLL should come to about 13.6 mW at tt, under 16 mW; the loop bench was not rerun here.
+func_vco (band 0, VCTRL 0.35 V, ideal 40 uA into VLB, 5.80 GHz) prints 12.71 mW against 3.94 mW
+for the first cut with the filters (runs g1_func_vco_tt and fv1).
+
 ## Benches
 
 | bench | what it runs | prints |
@@ -88,6 +257,7 @@ common mode depends on RL/RT only, so it does not move with rscale, and its gain
 | vco (`python -m pennant.vcobench`) | one transient of the whole VCO with bias, dac7 at code 64 and its loads (below) through every band at both ends of the control window; one more transient at the other temperature end in the band nearest 4 GHz, at 0.20 V from the run at -40 C and at 0.50 V from the run at 125 C; with `--at dac_range=1` three short runs at codes 64, 0 and 127 | fmin_ghz, fmax_ghz, overlap_pct (one a pair), band steps, Kvco/f a band, fmin_margin_pct, fmax_margin_pct, overlap_margin_pts, drift_band, drift_f020_pct, drift_f050_pct, dac_band, dac0_pct, dac127_pct, retries, resized_runs, cpu_s and its parts |
 | func_vco | the VCO top alone at one band, VCTRL and ideal DAC current (`--at band=, vctrl=, idac=, dv=`); VCTRL steps by dv at 12 ns through 1 kOhm | fa_ghz, fb_ghz, fa2_ghz, ab_deg, ab_drift_deg, swing, power, func_ok |
 | func_vcocell | one ring with capbanks and vco_out, VCTRL staircase 0..0.7 V | f at every step, kf_per_v, mono, swing, ring and vco_out power, func_ok |
+| func_vlbf | bias, dac7 at code 64, vlbf and the six cells (inputs on outputs), FBYP from a logic inverter: leakage offsets with FBYP low (DC), the code 64 to 96 step with the bypass closed, FBYP's fall at 400 ns | vlb_leak_uv, nb_leak_uv, dac_step_mv, overshoot_pct, settle2_ns, fall_vlb_uv, fall_nb_uv, func_ok |
 
 The bench's measurement code (frequency from crossings, band centres, overlap, Kvco/f, drift
 and DAC range, window lengths, the run's schedule, windows resized from the measured rate, the
@@ -426,30 +596,44 @@ schematic).
 
 ## Corners (vco bench, DAC 64, whole VCO, schematic)
 
-The clean-clone CI run of 6b49582 (`bash .ci/run`, its `signoff run`), on junction areas with
-the capbank of pass b3, dac7 on its VDD-ratio reference and RCB 23k. The margins are the bench's
-own prints: fmin under 3.0 GHz and fmax over 4.5 GHz in % of the limit, the least overlap over
-30 % in points.
+The cells at 3x with the bias filters, the capbank of pass f4, the NB bypass as a transmission
+gate and the reworked nocg and npf (doc/notes/npf.md): runs g1_vco_C_T in build/h/vco
+(`signoff sim signoff/pennant.toml vco --corner C --at temp=T`), three at a time on a machine
+that other simulations shared. The margins are the bench's own prints: fmin under 3.0 GHz and
+fmax over 4.5 GHz in % of the limit, the least overlap over 30 % in points. The drift is the
+band nearest 4 GHz at fixed codes, hot over cold, at 0.20 V from the run at -40 C and at 0.50 V
+from the run at 125 C.
 
-| corner, temp | fmin_ghz | fmax_ghz | least overlap % | margins fmin / fmax / overlap | Kvco/f /V | steps % | drift 0.20 / 0.50 V | CPU s |
+| corner, temp | fmin_ghz | fmax_ghz | least overlap % | margins fmin / fmax / overlap | Kvco/f /V | steps % | drift, band | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt -40 | 1.951 | 6.474 | 64.4 | 35.0 % / 43.9 % / 34.4 | 0.763..0.777 | 14.73..14.96 | +0.43 / -0.18 % | 304.1 |
-| tt 125 | 1.962 | 6.402 | 60.0 | 34.6 % / 42.3 % / 30.0 | 0.734..0.758 | 14.30..15.06 | | 229.5 |
-| ss -40 | 1.412 | 4.898 | 37.2 | 52.9 % / 8.8 % / 7.2 | 0.700..0.713 | 14.46..16.65 | -0.13 / +0.21 % | 278.5 |
-| ss 125 | 1.417 | 4.894 | 42.1 | 52.8 % / 8.8 % / 12.1 | 0.711..0.737 | 14.04..16.28 | | 201.7 |
-| ff -40 | 2.744 | 8.615 | 74.4 | 8.5 % / 91.4 % / 44.4 | 0.818..0.828 | 13.15..15.13 | +0.92 / -0.84 % | 387.7 |
-| ff 125 | 2.764 | 8.404 | 65.1 | 7.9 % / 86.8 % / 35.1 | 0.737..0.768 | 12.73..14.65 | | 275.8 |
+| tt -40 | 1.911 | 6.522 | 59.5 | 36.3 % / 44.9 % / 29.5 | 0.755..0.799 | 14.91..15.74 | +0.94 % (band 3) | 170 |
+| tt 125 | 1.938 | 6.382 | 57.9 | 35.4 % / 41.8 % / 27.9 | 0.708..0.778 | 14.21..15.17 | -0.53 % (band 3) | 157 |
+| ss -40 | 1.377 | 4.913 | 38.2 | 54.1 % / 9.2 % / 8.2 | 0.704..0.748 | 15.43..16.57 | +0.54 % (band 1) | 150 |
+| ss 125 | 1.394 | 4.873 | 41.3 | 53.5 % / 8.3 % / 11.3 | 0.692..0.765 | 14.90..16.35 | -0.72 % (band 1) | 158 |
+| ff -40 | 2.709 | 8.710 | 64.9 | 9.7 % / 93.5 % / 34.9 | 0.796..0.842 | 13.02..16.13 | +1.21 % (band 5) | 197 |
+| ff 125 | 2.741 | 8.381 | 56.3 | 8.6 % / 86.2 % / 26.3 | 0.711..0.780 | 12.37..15.36 | -0.94 % (band 5) | 198 |
 
-Every row is met at all six points with about 8 % of margin at each end: fout_low 2.764 GHz at
-worst (ff/125 C), fout_high 4.894 GHz (ss/125 C), band_overlap 37.2 % (ss/-40 C). The drift is
-the band nearest 4 GHz at fixed codes from -40 to 125 C (bands 3, 1, 5). No run was resized.
-The second cut's table on the bare schematic (runs r16_C_T, fmin 2.939 GHz at ff/125 C, fmax
-4.722 GHz at ss/125 C, overlap 39.6 % at ss/-40 C) is superseded. The bench as it now stands gave the
-figures of What the faster bench gives (runs h_C_T), within the bench's accuracy of these.
+Every row is met at all six points: fout_low 2.741 GHz at worst (ff/125 C, 8.6 % of margin),
+fout_high 4.873 GHz (ss/125 C, 8.3 %), band_overlap 38.2 % (ss/-40 C, 8.2 points). No run was
+retried, resized or rerun unsettled. The first cut gave 2.764 GHz, 4.894 GHz and 37.2 % (clean-
+clone CI run of 6b49582), so every margin is about where it was. On the plain 3x nocg and npf
+(runs f8_vco_C_T) the same netlists gave 2.726 GHz, 4.877 GHz and 38.9 %. The bench costs
+150..198 CPU-s a run here, against 104..133 s for the first cut's runs h_C_T on a machine
+loaded alike; where the time goes was not looked into.
 
 ## The band-capacitor fault
-tests/faults/capbank_cross.patch writes Cse, the term of bands 6 and 7, as 71.99 fF for
-17.99 fF (two digits swapped). On a patched copy of the tree the vco bench at tt/125 C gave a
+With the cells at 3x, tests/faults/capbank_cross.patch writes Cse, the term of bands 6 and 7,
+as 154.51 fF for 54.51 fF (a stray leading digit). On a patched copy of the tree (the cells
+at 3x with the plain 3x nocg and npf, before their rework; runs fault2_C_T in build/h/vco of
+`signoff sim signoff/pennant.toml vco`) the bench opened a gap between bands 5 and 6 and
+band_overlap missed at tt/125 C (-21.6 %), ss/-40 C (-33.2 %) and ff/-40 C (-16.0 %), with no
+unsettled rerun (175..290 CPU-s). signoff's faults check and the other three points were not
+run. A first form with the decimal point one place off (545.1 fF) left band 6 unsettled even
+with doubled settles (2.591 then 2.617 GHz, run fault_tt_125), so the row had no value: that
+plate's tie and capacitor have a time constant of 36 ns.
+
+Before that it wrote 71.99 fF for 17.99 fF (two digits swapped), and the rest of this section
+is about that form. On a patched copy of the tree the vco bench at tt/125 C gave a
 least overlap of -34.91 % (a gap between bands 5 and 6) and fout_high 6.388 GHz, so
 band_overlap fails; without the patch the same point gives 60.0 %. In the clean-clone CI run of
 6b49582 signoff's faults check caught it.
@@ -464,22 +648,40 @@ band 5 to band 6 at 0.20 V, and band 6 failed its settling check 1.2 ns later (1
 check of signoff (six runs) was not run.
 
 ## Tuning table (tt, DAC 64, whole VCO, schematic)
-The clean-clone CI run of 6b49582.
+Runs g1_vco_tt_-40 and g1_vco_tt_125.
 
 | band | -40 C: f(0.20 / 0.50 V) GHz | Kvco/f /V | 125 C: f(0.20 / 0.50 V) GHz | Kvco/f /V |
 |---|---|---|---|---|
-| 0 | 5.128 / 6.474 | 0.777 | 5.136 / 6.402 | 0.735 |
-| 1 | 4.467 / 5.626 | 0.769 | 4.484 / 5.589 | 0.734 |
-| 2 | 3.893 / 4.902 | 0.768 | 3.917 / 4.887 | 0.738 |
-| 3 | 3.393 / 4.268 | 0.765 | 3.414 / 4.263 | 0.740 |
-| 4 | 2.958 / 3.719 | 0.763 | 2.985 / 3.732 | 0.745 |
-| 5 | 2.574 / 3.237 | 0.764 | 2.595 / 3.247 | 0.747 |
-| 6 | 2.242 / 2.820 | 0.765 | 2.259 / 2.832 | 0.753 |
-| 7 | 1.951 / 2.457 | 0.769 | 1.962 / 2.463 | 0.758 |
+| 0 | 5.200 / 6.522 | 0.755 | 5.161 / 6.382 | 0.708 |
+| 1 | 4.519 / 5.682 | 0.763 | 4.512 / 5.596 | 0.718 |
+| 2 | 3.911 / 4.931 | 0.772 | 3.927 / 4.886 | 0.729 |
+| 3 | 3.396 / 4.288 | 0.777 | 3.424 / 4.274 | 0.739 |
+| 4 | 2.932 / 3.707 | 0.782 | 2.969 / 3.718 | 0.750 |
+| 5 | 2.545 / 3.220 | 0.784 | 2.578 / 3.237 | 0.759 |
+| 6 | 2.203 / 2.793 | 0.790 | 2.234 / 2.814 | 0.769 |
+| 7 | 1.911 / 2.429 | 0.799 | 1.938 / 2.447 | 0.778 |
 
-Steps between centres: 14.73..14.96 % at -40 C, 14.30..15.06 % at 125 C.
+Steps between centres: 14.91..15.74 % at -40 C, 14.21..15.17 % at 125 C.
 
 ## DAC range (whole VCO, dac7 codes 0 and 127 against 64, band nearest 4 GHz, VCTRL 0.35 V)
+
+With the cells at 3x, the bias filters and the reworked N-path cells, the dac bench (runs
+g1_dac_C_T in build/h/vco, schematic) gives every code step and the range at the end codes,
+nominal and over its ten seeds:
+
+| corner, temp | band | f at code 64 GHz | step_pct, nominal and 10 seeds | code 0 / 127 against 64 | unsettled reruns | CPU s |
+|---|---|---|---|---|---|---|
+| tt -40 | 3 | 3.8738 | 0.1080..0.1710 % | -9.24 / +8.33 % | 0 | 156 |
+| tt 125 | 3 | 3.8591 | 0.1102..0.1866 % | -9.77 / +8.53 % | 0 | 117 |
+| ss -40 | 1 | 3.8663 | 0.0955..0.1550 % | -8.36 / +7.41 % | 0 | 132 |
+| ss 125 | 1 | 3.8415 | 0.0992..0.1732 % | -9.02 / +7.72 % | 0 | 90 |
+| ff -40 | 5 | 4.0440 | 0.1175..0.1788 % | -9.71 / +8.91 % | 0 | 169 |
+| ff 125 | 5 | 4.0308 | 0.1189..0.1965 % | -10.26 / +9.10 % | 0 | 127 |
+
+Row dac_step holds at every corner and both ends, 0.096..0.197 % of f against 0..0.3 %
+(0.103..0.194 % for the first cut; 0.097..0.196 % on the plain 3x N-path cells, runs
+f8_dac_C_T), and the range at the end codes is -8.36 / +7.41 % at worst (ss/-40 C), where the
+first cut gave -8.25 / +7.43 %. The text below is the first cut's.
 
 On junctions, with dac7's flat reference and linear law, the one run made gives -8.25 / +7.43 %
 at ss/-40 C (band 1, 3.814 GHz at code 64; run build/vco/m1_ss_-40_dac, schematic), where the
@@ -513,8 +715,9 @@ R14's band 0 at ss, which now reaches about 4.59 GHz at VH at code 64 (4.90 GHz 
    found. The last accepted points before the stop held only ordinary edges (nocg's q2, CKB).
    ff ran at 2.5 ps. With chgtol at its default the bench runs ff at 3 ps; no run at 3 ps has
    stopped so far (CPU), and a 10 ns scratch of the band deck ran through at 4 ps.
-6. func_vco and func_vcocell were last run at tt with the first-pass capbank; they were not run
-   on junctions.
+6. func_vco and func_vcocell pass at tt with the cells at 3x (runs g1_func_vco_tt and
+   g1_func_vcocell_tt); they were not run at ss or ff, where their fixed filter starting
+   values are a few tens of mV off.
 7. The drift run's hot frequencies sat 0.13 % under the same points of the hot run's own table
    on the second cut (tt band 3, runs tt_m40_d and tt_125_d). The cause was not found; it moves
    an overlap by about one point.
@@ -599,6 +802,34 @@ the bench confirm it (Corners). func_vco and func_vcocell were not re-run with i
     fault band 6 failed its settling check. Cause: the rate settles in about 7 ns after a step
     down in frequency and in about 2 ns after a step up. Fix: every band entered from below,
     with one jump between the levels (Accuracy).
+
+18. Benches: with the bias filters in, every run with uic started their 20 pF at zero, so
+    func_vcocell found no four periods at any step and func_vco's measures failed (runs fvc0,
+    fv0). Fix: the filters start at their settled voltages (Starting the filters in a run).
+19. Bench: the dac bench stepped VLB within one transient, and the bypassed filters lagged the
+    steps by tens of ns: f moved 0.04 % over the four levels and step_pct came out
+    -0.0017..0.0011 % (row dac_step missed, run dac0 at tt/125 C). Fix: one run a level.
+20. Design: the cells at 3x with the same wire loads left 31.2 % of overlap at ss/-40 C (1.2
+    points of margin) with steps of 14.8..17.8 %. Fix: Cfix 63.5 fF and the c0 terms 2 % down
+    (Bands at 3x).
+21. Design: with NB filtered the drift at fixed codes at 0.20 V rose by 0.55..0.9 points
+    (tt +1.12 %, ff +1.53 %). Fix: RCB 3.67k (Drift at fixed codes).
+22. Design: the NB bypass as an rvt NMOS alone had 0.25..0.4 V of gate drive on NB and ran at
+    39 kOhm at ss/-40 C (0.8 us with 20 pF). Fix: an rvt transmission gate with its own
+    inverter, 0.40..0.83 kOhm.
+23. Bench: func_vco left VDD out of its .ic, so with uic Cf's plate on VDD started at 0 V, VLB
+    jumped to 0.98 V and f fell 7 % over the run (func_ok 0, run f5_func_vco_tt). Fix: the
+    supplies in the .ic. The same slip in a scratch deck with the VCO on its own supply put
+    band 3 8 % low.
+24. Bench: run from power-up a level at a time, the dac bench's first level at ss/-40 C had not
+    settled in 6..8 ns (0.21 % between the halves, run f4_dac_ss_-40): the N-path filters
+    charged from zero and moved f by 0.5 % over 6..12 ns (scratch runs scr_l0..scr_l2 in that
+    run's folder). Fix: the N-path filters start at the rings' balanced level, and a level still
+    settling runs once more with twice the time.
+
+25. Fault: the capbank_cross patch no longer applied to the 3x capbank. Its first 3x form
+    (Cse 545.1 fF) slowed band 6 past the bench's doubled settles, so the row had no value
+    (The band-capacitor fault). Fix: Cse 154.51 fF, about the old slip's size against the node.
 
 ## capbank_cross undecided at three points
 In the clean-clone CI run of e882dc2 the capbank_cross fault was not caught as signoff counts
