@@ -25,8 +25,10 @@ and R1, C1 and C2 are ip/lf.sp's values with the corner's rscale and cscale.
 ## The ISF
 
 One transient at the tuned VCTRL, trap, a largest step of a 200th of a period (1.25 ps),
-carries 28 current pulses of 1 fC (2 ps edges, 6 ps flat) every 8 periods: eight phases on each
-of a1p, a2p and a3p, and four of them kicked again at 2 fC right after for linearity. The
+carries 28 current pulses of 3 fC (2 ps edges, 6 ps flat) every 8 periods: eight phases on each
+of a1p, a2p and a3p, and four of them kicked again at 6 fC right after for linearity. The
+charge follows the ring nodes' capacitance: the first cut's cells took 1 fC, and the cells at
+three times their size take 3 fC. The
 phase is read on the differential a3p - a3n. For each kick, the rising and falling zero
 crossings from 3 periods before to 5..7.5 periods after are fitted together: one line for each
 edge direction with a common slope and curvature (the oscillator's slow drift) and one shift of
@@ -39,7 +41,7 @@ periods on by about 0.9 ps, against 0.1..0.5 ps from a kick (the pytest case
 `test_phase_step_under_drift` holds this).
 
 The bench prints each class's h rms and mean (rad/fC), the rms of its common part
-(h(theta) + h(theta + 1/2)) / 2 against its difference part (isf_common_pct_of_difference), the worst difference of a 2 fC kick's h
+(h(theta) + h(theta + 1/2)) / 2 against its difference part (isf_common_pct_of_difference), the worst difference of a double kick's h
 from the class's curve at the same phase in % of the class's rms h (isf_linearity_pct_of_rms),
 and a step read where no kick was, after the last slot (isf_null_step_mrad),
 beside the rms step of the kicks (isf_kick_step_rms_mrad). The normalised ISF (h times qmax) is
@@ -358,7 +360,7 @@ and 3.6 % in k1.
   settling check; the sweep now settles 12 ns before its first window.
 - Kicks of 0.2 fC (the first runs, among them t2, s2 and n2) gave steps of about 0.6 mrad rms
   at tt against 0.16 mrad read where no kick was (numerical edge noise at a 1.25 ps step, and the last kick's tail), and the
-  pairs' h(2q)/h(q) ranged 0.43..1.29. The kicks are now 1 fC, and each pair is compared with
+  pairs' h(2q)/h(q) ranged 0.43..1.29. The kicks became 1 fC (3 fC on the 3x cells), and each pair is compared with
   the class's curve at the pair's own phase, because a pair lands about 0.015 cycles apart.
 - The first runs of the scaled copies (k2 and k4, 1 fC kicks on rings of twice and four times the
   capacitance) had null steps of 7 % and 4 % of the kicks' rms step and pairs 17 % and 13 % off
