@@ -99,10 +99,10 @@ deck's .noise output unchanged).
 
 A node whose noise is slow against the carrier moves the frequency, so its part is taken as
 (2 pi K)^2 S_v / (2 pi f)^2, with S_v from `.noise` of that node and K the oscillator's measured
-gain from it. Before the filters, the slow node is VLB: it is held in the ring's decks, freed
-for its own `.noise` at the first instant, and K is the VLB gain from a 2 uA step into VLB at
-the end of the ISF run. Everything on VLB (dac7 and the bias behind it) is the part "DAC and
-bias".
+gain from it. Before the filters (the baseline runs below), the slow node was VLB: held in
+the ring's decks, freed for its own `.noise` at the first instant, with K the VLB gain from a
+2 uA step into VLB at the end of the ISF run. Everything on VLB (dac7 and the bias behind it)
+was the part "DAC and bias".
 
 With the filters in the design (an RC on NB in every cell into the mirror gates' node nbf, and
 the cell vlbf's RC on VLB), VLB reaches the rings only through NB and nbf. The six nbf nodes
