@@ -273,6 +273,44 @@ The filters alone take the jitter at ss from 15.50 to 4.46 ps: the DAC's part fa
 the mirrors above 80 kHz. The NB filters' own resistors give 0.8 ps, as the review's budget
 expected for 20 pF a cell.
 
+### The new VCO
+
+Main 1678ede carries the new VCO: every VCO cell at three times the first cut (fins and
+repeated capacitors x3, resistors /3, wire loads unchanged), the NB mirror ratio halved, the
+bias filters with their bypass, and the bands re-centred on the final N-path cells. Runs
+build/noise/ss (`make noise`, which drew doc/img/phase_noise_ss.png from it) and
+build/h/noise/new_tt (`signoff sim signoff/pennant.toml noise --corner tt`), this bench at
+1befdb3 with 3 fC kicks (02cf1b2), schematic with junctions, every figure an estimate.
+
+| figure | tt (new_tt) | ss (build/noise/ss) |
+|---|---|---|
+| band, VCTRL, ICP code | 3, 0.409 V, 1 (17.2 uA) | 1, 0.409 V, 2 (14.2 uA) |
+| f0 in the ISF run | 4.0099 GHz | 4.0116 GHz |
+| Kvco, nbf gain (six cells) | 3.02, 26.0 GHz/V | 2.94, 21.1 GHz/V |
+| jitter, 10 kHz..100 MHz | 1.88 ps | 2.51 ps |
+| oscillator | 1.33 ps (50 %) | 1.97 ps (62 %) |
+| coupling path | 0.48 ps (6.4 %) | 0.72 ps (8.2 %) |
+| NB filters' resistors | 0.79 ps (18 %) | 0.73 ps (8.5 %) |
+| VLB filter's resistor | 0.26 ps (1.9 %) | 0.22 ps (0.7 %) |
+| DAC and bias (VLB) | 0.10 ps | 0.12 ps |
+| R1, pump | 0.87, 0.27 ps | 1.08, 0.35 ps |
+| reference, divider and detector, buffer | 0.07, 0.03, 0.02 ps | 0.07, 0.04, 0.03 ps |
+| jitter with the ring's flicker at none | 1.82 ps | 2.43 ps |
+| L(1 MHz), free-running (the vco's own, filters' resistors in) | -87.99 dBc/Hz | -86.44 dBc/Hz |
+| flicker (bound), coupling path of L(1 MHz) | 15.3 %, 6.5 % | 16.4 %, 9.4 % |
+| P_vco | 13.16 mW | 8.79 mW |
+| vco_fom_db | -148.86 dB | -149.07 dB |
+| h rms a1, a2, a3 common part of the difference | 22, 31, 39 % | 19, 20, 29 % |
+| worst double kick off the curve, null step against the kicks' rms | 9.6 %, 0.05 against 10.7 mrad | 17.5 %, 0.36 against 16.6 mrad |
+| CPU (tuning, ISF, .noise, pump) | 574 s (89, 459, 18, 7) | 622 s (157, 441, 19, 5) |
+
+Rows `jitter` (5 ps at ss) and `jitter_stretch` (3.5 ps at ss) are met by this estimate, with
+2.5 ps and 1.0 ps of margin. Row `vco_fom` (-150 dB at tt) is missed by 1.1 dB. In the ring's
+own part the load bias (NG0, NGD), the loads (NPB1, NPB2) and the tail (NTB) now lead: at ss
+they give 13 + 13 + 12 + 11 + 8 % of its white part at 1 MHz, the input pair 16 %, the N-path
+filters' resistors about 8 %. The NB filters' resistors are the largest single part after the
+oscillator at tt, and R1 (1.08 ps at ss) is now as large as either of them.
+
 ## Attempt 2: a study of oscillator power and a filter on VLB (bench copies)
 
 This is an attempt at row `jitter` on bench copies only: nothing in ip/ changed. It was run
