@@ -279,8 +279,8 @@ Main 1678ede carries the new VCO: every VCO cell at three times the first cut (f
 repeated capacitors x3, resistors /3, wire loads unchanged), the NB mirror ratio halved, the
 bias filters with their bypass, and the bands re-centred on the final N-path cells. Runs
 build/noise/ss (`make noise`, which drew doc/img/phase_noise_ss.png from it) and
-build/h/noise/new_tt (`signoff sim signoff/pennant.toml noise --corner tt`), this bench at
-1befdb3 with 3 fC kicks (02cf1b2), schematic with junctions, every figure an estimate.
+build/h/noise/new_tt (`signoff sim signoff/pennant.toml noise --corner tt`), the bench as of
+02cf1b2 (3 fC kicks), schematic with junctions, every figure an estimate.
 
 | figure | tt (new_tt) | ss (build/noise/ss) |
 |---|---|---|
@@ -300,7 +300,7 @@ build/h/noise/new_tt (`signoff sim signoff/pennant.toml noise --corner tt`), thi
 | flicker (bound), coupling path of L(1 MHz) | 15.3 %, 6.5 % | 16.4 %, 9.4 % |
 | P_vco | 13.16 mW | 8.79 mW |
 | vco_fom_db | -148.86 dB | -149.07 dB |
-| h rms a1, a2, a3 common part of the difference | 22, 31, 39 % | 19, 20, 29 % |
+| ISF's common part against its difference part, a1, a2, a3 | 22, 31, 39 % | 19, 20, 29 % |
 | worst double kick off the curve, null step against the kicks' rms | 9.6 %, 0.05 against 10.7 mrad | 17.5 %, 0.36 against 16.6 mrad |
 | CPU (tuning, ISF, .noise, pump) | 574 s (89, 459, 18, 7) | 622 s (157, 441, 19, 5) |
 
