@@ -172,11 +172,9 @@ Row `jitter` (at most 5 ps at ss) is missed by 2.7x and `jitter_stretch` (3.5 ps
 `vco_fom` (at most -150 dB at tt) is missed by 6 dB. The oscillator and the noise on VLB share
 the jitter about evenly, and everything else stays under 1.2 ps. Inside the loop's bandwidth
 (5.1 MHz at tt and 4.3 MHz at ss with these gains, from model.linear_view) the oscillator's
-own noise is suppressed, so the total peaks at -79.7 dBc/Hz near 1.6 MHz at ss
-(doc/img/phase_noise_ss.png, drawn from run s4). The coupling buys 1.3 dB of
-L(1 MHz) at tt and 1.2 dB of FoM, 1.2 ps of jitter.
-
-![phase noise by source at ss](../img/phase_noise_ss.png)
+own noise is suppressed, so the total peaks at -79.7 dBc/Hz near 1.6 MHz at ss (run s4; the
+plot drawn from it then has since been redrawn from the new VCO's run). The coupling buys 1.3 dB
+of L(1 MHz) at tt and 1.2 dB of FoM, 1.2 ps of jitter.
 
 The DAC's share comes through the oscillator's large VLB gain (3.6 times f a volt, against
 0.74 for VCTRL) and VLB's noise from the DAC and the bias behind it, 14 nV/rtHz at 1 MHz at
@@ -202,6 +200,81 @@ figures of record:
 
 At ss the loop-gain rule picks code 2 there, where run s4 picked 1 on nearly the same counts, so
 the loop is a little wider and the oscillator's part a little smaller.
+
+## Attempt 2: a study of oscillator power and a filter on VLB (bench copies)
+
+This is an attempt at row `jitter` on bench copies only: nothing in ip/ changed. It was run
+with the first estimate's bench (7bac0ef and before), whose study options were removed once
+ip/ carried the filters and the scaled cells. The noise bench took two study options. `--vco-scale K` writes a copy of the VCO whose own cells (vco_cell,
+capbank, nocg, npf, injbuf) have every transistor's nfin and junctions times K, every capacitor
+times K and every resistor over K, renamed CELL_kK. The wire loads (Cw_), vco_out, the DAC and
+everything else stay, so the rings run at about the same frequency with K times the current. The
+ISF kicks are K fC, to keep the same share of a ring node's charge. `--vlb-filter R,C` puts R
+(times rscale) from dac7's VLB output to the VCO's VLB pin and C (times cscale) from that pin to
+VDD in the bench deck, with 0.55 fF of route on the new node. R carries no DC current (the
+VCO's VLB pins are gates), so the tuning runs, which use the plain vco_deck, see the same DC
+state without it. The ISF run starts the filter's node at dac7's settled output (.ic). Its VLB
+gain is read at the VCO's side: the step (20 uA instead of 2 uA) goes into the filter's
+capacitor, which ramps, and each window's rate is paired with that window's mean VLB. In the
+.noise deck the VLB holding source sits on the VCO's side of R, and VLB's own noise is read
+there with the hold released, so R's thermal noise comes in through .noise. A small deck of
+160 kOhm and 10 pF gave sqrt(4kTR) = 51.5 nV/rtHz at 27 C flat to the pole, so ngspice's .noise
+does count it. The bench also prints R's own part (4kTR through the RC, dac7's output resistance
+left out) as jitter_ps_vlb_filter_r, which is inside jitter_ps_dac_bias.
+
+The runs are `signoff sim signoff/pennant.toml noise_study -D study_scale=K -D
+study_filter=R,C --corner ss --out build/h/study/RUN -j 1` (RUN as in the table below), with K
+of 1, 2 and 4 at 160 kOhm and 10 pF and K of 3, 4 and 6 at 320 kOhm and 20 pF, and `make
+noise-study` runs them all. (They were made as six bench entries of these fixed settings, now
+the one bench with its two variables.) At ss (rscale 1.2, cscale 1.1) the poles are 75 kHz and 19 kHz.
+Every figure is a schematic estimate of the noise bench, with junctions.
+
+| run | K, filter | jitter | oscillator | VLB (R's part) | R1 | L(1 MHz) | P_vco | vco_fom_db |
+|---|---|---|---|---|---|---|---|---|
+| s4 (above) | 1, none | 13.44 ps | 9.06 ps | 9.85 ps | 1.17 ps | -75.3 dBc/Hz | 2.89 mW | -142.8 dB |
+| k1 | 1, 160k 10p | 8.67 ps | 8.41 ps | 1.74 (1.58) ps | 1.09 ps | -75.6 dBc/Hz | 2.88 mW | -143.0 dB |
+| k2b | 2, 160k 10p | 5.94 ps | 5.46 ps | 1.98 (1.80) ps | 1.17 ps | -79.6 dBc/Hz | 5.62 mW | -144.2 dB |
+| k4b | 4, 160k 10p | 4.32 ps | 3.62 ps | 2.00 (1.82) ps | 1.17 ps | -83.2 dBc/Hz | 11.09 mW | -144.8 dB |
+| k4cb | 4, 320k 20p | 4.14 ps | 3.89 ps | 0.73 (0.69) ps | 1.17 ps | -82.5 dBc/Hz | 11.09 mW | -144.2 dB |
+| k3c | 3, 320k 20p | 4.68 ps | 4.45 ps | 0.73 (0.68) ps | 1.17 ps | -81.4 dBc/Hz | 8.36 mW | -144.2 dB |
+| k6c | 6, 320k 20p | 3.39 ps | 3.07 ps | 0.73 (0.69) ps | 1.17 ps | -84.6 dBc/Hz | 16.55 mW | -144.4 dB |
+| k4ct (tt) | 4, 320k 20p | 2.70 ps | 2.42 ps | 0.74 (0.72) ps | 0.87 ps | -85.8 dBc/Hz | 16.71 mW | -145.6 dB |
+
+Run k4ct is the study at K = 4, 320 kOhm and 20 pF at tt (band 3, pole 25 kHz), for the figure of merit and the
+power at the corner where rows `vco_fom` and `power` are judged.
+
+Every run at ss tuned to band 1, as the unscaled VCO does. VCTRL for 4.0 GHz falls with K (0.414,
+0.386, 0.375, 0.369 and 0.364 V at K = 1, 2, 3, 4 and 6) because the fixed loads (wires, vco_out)
+weigh less, Kvco stays at 2.97..3.05 GHz/V and the VLB gain at -12.0..-12.5 GHz/V. The ICP code is 1 except in
+k1, where the logic's rule picked 2 (14.2 uA) against 1 in s4 from nearly the same counts, which
+is why k1's oscillator part (8.41 ps) lies below s4's (9.06 ps). The pump, reference, divider and
+buffer parts stay under 0.4 ps in every run. CPU per run: k1 554 s, k2b 630 s, k4b 655 s, k4cb
+663 s, k3c 647 s, k6c 667 s, k4ct 589 s.
+
+What it says. The filter takes the VLB part from 9.85 ps to 1.7..2.0 ps, and then R's own noise
+is nearly all of what is left. Above the pole R's noise falls as sqrt(4kT/R)/(2 pi f C), so a
+larger capacitor (with R raised to keep the pole) is what lowers it, and 320 kOhm with 20 pF
+leaves 0.7 ps. The oscillator's power buys a little more than 10 log10(K) in L(1 MHz) (4.1 dB at
+K = 2 and 7.6 dB at K = 4 in the 10 pF runs), because the wire loads and vco_out stay fixed, but
+the figure of merit moves by only 1..2 dB.
+
+For row `jitter` (5 ps at ss) the design needs both changes. A filter of about 320 kOhm and 20 pF
+on VLB, placed at the VCO's VLB pin, and an oscillator of three times today's cells (8.4 mW at
+ss, the plan's 8 mW) give 4.68 ps in k3c. That margin of 0.3 ps is about what the extraction's
+spread (below) moves the oscillator's part by, so four times (4.14 ps, 11.1 mW at ss) is the
+safer choice. At tt that oscillator draws 16.7 mW (k4ct). The whole loop drew 4.69 mW at tt
+against 4.32 mW of P_vco in run t4, so the rest is about 0.4 mW and the total would stay under
+row `power`'s 20 mW. The loop itself was not run with a scaled VCO, whose gates load VCTRL and
+VLB K times more. Row `jitter_stretch` (3.5 ps) needs six times the cells (3.39 ps in
+k6c, 16.6 mW at ss), which would draw about 25 mW at tt by the k4ct ratio, so it is out of
+reach by scaling inside the power budget. Row `vco_fom` (-150 dB at tt) is missed by 4.4 dB even
+at four times (-145.6 dB), so it needs a better oscillator, not more current.
+
+Note that k4b and k4cb carry the same oscillator and differ only in the filter, yet give
+L(1 MHz) 0.6 dB apart (and the first K = 4 run with 1 fC kicks gave -83.5 dBc/Hz). We take about
+0.5 dB as the ISF extraction's spread on the scaled copies. Their null steps were 4..6 % of the
+kicks' rms step and the 2q pairs differed from the curve by 8..15 % of the rms h, against 2.3 %
+and 3.6 % in k1.
 
 ## Attempt 3: the mended estimate
 
@@ -304,87 +377,14 @@ build/h/noise/new_tt (`signoff sim signoff/pennant.toml noise --corner tt`), the
 | worst double kick off the curve, null step against the kicks' rms | 9.6 %, 0.05 against 10.7 mrad | 17.5 %, 0.36 against 16.6 mrad |
 | CPU (tuning, ISF, .noise, pump) | 574 s (89, 459, 18, 7) | 622 s (157, 441, 19, 5) |
 
+![phase noise by source at ss](../img/phase_noise_ss.png)
+
 Rows `jitter` (5 ps at ss) and `jitter_stretch` (3.5 ps at ss) are met by this estimate, with
 2.5 ps and 1.0 ps of margin. Row `vco_fom` (-150 dB at tt) is missed by 1.1 dB. In the ring's
 own part the load bias (NG0, NGD), the loads (NPB1, NPB2) and the tail (NTB) now lead: at ss
 they give 13 + 13 + 12 + 11 + 8 % of its white part at 1 MHz, the input pair 16 %, the N-path
 filters' resistors about 8 %. The NB filters' resistors are the largest single part after the
 oscillator at tt, and R1 (1.08 ps at ss) is now as large as either of them.
-
-## Attempt 2: a study of oscillator power and a filter on VLB (bench copies)
-
-This is an attempt at row `jitter` on bench copies only: nothing in ip/ changed. It was run
-with the first estimate's bench (7bac0ef and before), whose study options were removed once
-ip/ carried the filters and the scaled cells. The noise bench took two study options. `--vco-scale K` writes a copy of the VCO whose own cells (vco_cell,
-capbank, nocg, npf, injbuf) have every transistor's nfin and junctions times K, every capacitor
-times K and every resistor over K, renamed CELL_kK. The wire loads (Cw_), vco_out, the DAC and
-everything else stay, so the rings run at about the same frequency with K times the current. The
-ISF kicks are K fC, to keep the same share of a ring node's charge. `--vlb-filter R,C` puts R
-(times rscale) from dac7's VLB output to the VCO's VLB pin and C (times cscale) from that pin to
-VDD in the bench deck, with 0.55 fF of route on the new node. R carries no DC current (the
-VCO's VLB pins are gates), so the tuning runs, which use the plain vco_deck, see the same DC
-state without it. The ISF run starts the filter's node at dac7's settled output (.ic). Its VLB
-gain is read at the VCO's side: the step (20 uA instead of 2 uA) goes into the filter's
-capacitor, which ramps, and each window's rate is paired with that window's mean VLB. In the
-.noise deck the VLB holding source sits on the VCO's side of R, and VLB's own noise is read
-there with the hold released, so R's thermal noise comes in through .noise. A small deck of
-160 kOhm and 10 pF gave sqrt(4kTR) = 51.5 nV/rtHz at 27 C flat to the pole, so ngspice's .noise
-does count it. The bench also prints R's own part (4kTR through the RC, dac7's output resistance
-left out) as jitter_ps_vlb_filter_r, which is inside jitter_ps_dac_bias.
-
-The runs are `signoff sim signoff/pennant.toml noise_study -D study_scale=K -D
-study_filter=R,C --corner ss --out build/h/study/RUN -j 1` (RUN as in the table below), with K
-of 1, 2 and 4 at 160 kOhm and 10 pF and K of 3, 4 and 6 at 320 kOhm and 20 pF, and `make
-noise-study` runs them all. (They were made as six bench entries of these fixed settings, now
-the one bench with its two variables.) At ss (rscale 1.2, cscale 1.1) the poles are 75 kHz and 19 kHz.
-Every figure is a schematic estimate of the noise bench, with junctions.
-
-| run | K, filter | jitter | oscillator | VLB (R's part) | R1 | L(1 MHz) | P_vco | vco_fom_db |
-|---|---|---|---|---|---|---|---|---|
-| s4 (above) | 1, none | 13.44 ps | 9.06 ps | 9.85 ps | 1.17 ps | -75.3 dBc/Hz | 2.89 mW | -142.8 dB |
-| k1 | 1, 160k 10p | 8.67 ps | 8.41 ps | 1.74 (1.58) ps | 1.09 ps | -75.6 dBc/Hz | 2.88 mW | -143.0 dB |
-| k2b | 2, 160k 10p | 5.94 ps | 5.46 ps | 1.98 (1.80) ps | 1.17 ps | -79.6 dBc/Hz | 5.62 mW | -144.2 dB |
-| k4b | 4, 160k 10p | 4.32 ps | 3.62 ps | 2.00 (1.82) ps | 1.17 ps | -83.2 dBc/Hz | 11.09 mW | -144.8 dB |
-| k4cb | 4, 320k 20p | 4.14 ps | 3.89 ps | 0.73 (0.69) ps | 1.17 ps | -82.5 dBc/Hz | 11.09 mW | -144.2 dB |
-| k3c | 3, 320k 20p | 4.68 ps | 4.45 ps | 0.73 (0.68) ps | 1.17 ps | -81.4 dBc/Hz | 8.36 mW | -144.2 dB |
-| k6c | 6, 320k 20p | 3.39 ps | 3.07 ps | 0.73 (0.69) ps | 1.17 ps | -84.6 dBc/Hz | 16.55 mW | -144.4 dB |
-| k4ct (tt) | 4, 320k 20p | 2.70 ps | 2.42 ps | 0.74 (0.72) ps | 0.87 ps | -85.8 dBc/Hz | 16.71 mW | -145.6 dB |
-
-Run k4ct is the study at K = 4, 320 kOhm and 20 pF at tt (band 3, pole 25 kHz), for the figure of merit and the
-power at the corner where rows `vco_fom` and `power` are judged.
-
-Every run at ss tuned to band 1, as the unscaled VCO does. VCTRL for 4.0 GHz falls with K (0.414,
-0.386, 0.375, 0.369 and 0.364 V at K = 1, 2, 3, 4 and 6) because the fixed loads (wires, vco_out)
-weigh less, Kvco stays at 2.97..3.05 GHz/V and the VLB gain at -12.0..-12.5 GHz/V. The ICP code is 1 except in
-k1, where the logic's rule picked 2 (14.2 uA) against 1 in s4 from nearly the same counts, which
-is why k1's oscillator part (8.41 ps) lies below s4's (9.06 ps). The pump, reference, divider and
-buffer parts stay under 0.4 ps in every run. CPU per run: k1 554 s, k2b 630 s, k4b 655 s, k4cb
-663 s, k3c 647 s, k6c 667 s, k4ct 589 s.
-
-What it says. The filter takes the VLB part from 9.85 ps to 1.7..2.0 ps, and then R's own noise
-is nearly all of what is left. Above the pole R's noise falls as sqrt(4kT/R)/(2 pi f C), so a
-larger capacitor (with R raised to keep the pole) is what lowers it, and 320 kOhm with 20 pF
-leaves 0.7 ps. The oscillator's power buys a little more than 10 log10(K) in L(1 MHz) (4.1 dB at
-K = 2 and 7.6 dB at K = 4 in the 10 pF runs), because the wire loads and vco_out stay fixed, but
-the figure of merit moves by only 1..2 dB.
-
-For row `jitter` (5 ps at ss) the design needs both changes. A filter of about 320 kOhm and 20 pF
-on VLB, placed at the VCO's VLB pin, and an oscillator of three times today's cells (8.4 mW at
-ss, the plan's 8 mW) give 4.68 ps in k3c. That margin of 0.3 ps is about what the extraction's
-spread (below) moves the oscillator's part by, so four times (4.14 ps, 11.1 mW at ss) is the
-safer choice. At tt that oscillator draws 16.7 mW (k4ct). The whole loop drew 4.69 mW at tt
-against 4.32 mW of P_vco in run t4, so the rest is about 0.4 mW and the total would stay under
-row `power`'s 20 mW. The loop itself was not run with a scaled VCO, whose gates load VCTRL and
-VLB K times more. Row `jitter_stretch` (3.5 ps) needs six times the cells (3.39 ps in
-k6c, 16.6 mW at ss), which would draw about 25 mW at tt by the k4ct ratio, so it is out of
-reach by scaling inside the power budget. Row `vco_fom` (-150 dB at tt) is missed by 4.4 dB even
-at four times (-145.6 dB), so it needs a better oscillator, not more current.
-
-Note that k4b and k4cb carry the same oscillator and differ only in the filter, yet give
-L(1 MHz) 0.6 dB apart (and the first K = 4 run with 1 fC kicks gave -83.5 dBc/Hz). We take about
-0.5 dB as the ISF extraction's spread on the scaled copies. Their null steps were 4..6 % of the
-kicks' rms step and the 2q pairs differed from the curve by 8..15 % of the rms h, against 2.3 %
-and 3.6 % in k1.
 
 ## Problems met
 
