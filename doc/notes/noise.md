@@ -386,6 +386,13 @@ they give 13 + 13 + 12 + 11 + 8 % of its white part at 1 MHz, the input pair 16 
 filters' resistors about 8 %. The NB filters' resistors are the largest single part after the
 oscillator at tt, and R1 (1.08 ps at ss) is now as large as either of them.
 
+What the coupling buys. The same estimate with the injection cut (`noise_noinj`, run
+build/h/noise/new_noinj_tt, tt, 549 CPU-s) gives 2.20 ps against 1.88 ps, L(1 MHz) -86.21 against
+-87.99 dBc/Hz and vco_fom_db -147.15 against -148.86 dB (P_vco 12.96 against 13.16 mW), so the
+coupling buys 1.8 dB of L(1 MHz), 1.7 dB of FoM and 0.32 ps of jitter at tt. With the injection
+cut, its path still adds 0.63 ps: the buffers' outputs carry common-mode noise into ring A's
+injection pair.
+
 ## Problems met
 
 - `.noise` at held bias points: ngspice's gmin and source stepping found no operating point
