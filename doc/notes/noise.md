@@ -69,7 +69,8 @@ from 10 kHz to 1 GHz) takes as its output the sum of h_k(theta) times the curren
 holding source: a CCVS on every holding source and a chain of twelve linear E sources an
 instant, whose gains are the ISF at that instant. A p node takes its stage's curve, an n node
 the same curve half a cycle later, and ring B's nodes take ring A's at B's own lag, measured
-stage by stage on the steady cycles (0.0006..0.0008 cycles at tt: the two rings run in phase).
+stage by stage on the steady cycles (within 0.005 cycles of zero in every run: the two rings
+run in phase).
 With the coupling off ring B never reaches CK and its gains are zero.
 
 Every `.noise` keeps each device's part (ngspice's points-per-summary set to 1), so the bench
@@ -390,8 +391,8 @@ What the coupling buys. The same estimate with the injection cut (`noise_noinj`,
 build/h/noise/new_noinj_tt, tt, 549 CPU-s) gives 2.20 ps against 1.88 ps, L(1 MHz) -86.21 against
 -87.99 dBc/Hz and vco_fom_db -147.15 against -148.86 dB (P_vco 12.96 against 13.16 mW), so the
 coupling buys 1.8 dB of L(1 MHz), 1.7 dB of FoM and 0.32 ps of jitter at tt. With the injection
-cut, its path still adds 0.63 ps: the buffers' outputs carry common-mode noise into ring A's
-injection pair.
+cut, its path still adds 0.63 ps: the filters' resistors load ring A's first stage directly,
+and the buffers' outputs carry common-mode noise into ring A's injection pair.
 
 ## Problems met
 
