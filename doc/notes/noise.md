@@ -206,28 +206,28 @@ the loop is a little wider and the oscillator's part a little smaller.
 
 This is an attempt at row `jitter` on bench copies only: nothing in ip/ changed. It was run
 with the first estimate's bench (7bac0ef and before), whose study options were removed once
-ip/ carried the filters and the scaled cells. The noise bench took two study options. `--vco-scale K` writes a copy of the VCO whose own cells (vco_cell,
+ip/ carried the filters and the scaled cells. The noise bench took two study options.
+`--vco-scale K` wrote a copy of the VCO whose own cells (vco_cell,
 capbank, nocg, npf, injbuf) have every transistor's nfin and junctions times K, every capacitor
 times K and every resistor over K, renamed CELL_kK. The wire loads (Cw_), vco_out, the DAC and
-everything else stay, so the rings run at about the same frequency with K times the current. The
-ISF kicks are K fC, to keep the same share of a ring node's charge. `--vlb-filter R,C` puts R
+everything else stayed, so the rings ran at about the same frequency with K times the current. The
+ISF kicks were K fC, to keep the same share of a ring node's charge. `--vlb-filter R,C` put R
 (times rscale) from dac7's VLB output to the VCO's VLB pin and C (times cscale) from that pin to
 VDD in the bench deck, with 0.55 fF of route on the new node. R carries no DC current (the
 VCO's VLB pins are gates), so the tuning runs, which use the plain vco_deck, see the same DC
-state without it. The ISF run starts the filter's node at dac7's settled output (.ic). Its VLB
-gain is read at the VCO's side: the step (20 uA instead of 2 uA) goes into the filter's
-capacitor, which ramps, and each window's rate is paired with that window's mean VLB. In the
-.noise deck the VLB holding source sits on the VCO's side of R, and VLB's own noise is read
-there with the hold released, so R's thermal noise comes in through .noise. A small deck of
+state without it. The ISF run started the filter's node at dac7's settled output (.ic). Its VLB
+gain was read at the VCO's side: the step (20 uA instead of 2 uA) went into the filter's
+capacitor, which ramps, and each window's rate was paired with that window's mean VLB. In the
+.noise deck the VLB holding source sat on the VCO's side of R, and VLB's own noise was read
+there with the hold released, so R's thermal noise came in through .noise. A small deck of
 160 kOhm and 10 pF gave sqrt(4kTR) = 51.5 nV/rtHz at 27 C flat to the pole, so ngspice's .noise
-does count it. The bench also prints R's own part (4kTR through the RC, dac7's output resistance
+does count it. The bench also printed R's own part (4kTR through the RC, dac7's output resistance
 left out) as jitter_ps_vlb_filter_r, which is inside jitter_ps_dac_bias.
 
-The runs are `signoff sim signoff/pennant.toml noise_study -D study_scale=K -D
+The runs were `signoff sim signoff/pennant.toml noise_study -D study_scale=K -D
 study_filter=R,C --corner ss --out build/h/study/RUN -j 1` (RUN as in the table below), with K
-of 1, 2 and 4 at 160 kOhm and 10 pF and K of 3, 4 and 6 at 320 kOhm and 20 pF, and `make
-noise-study` runs them all. (They were made as six bench entries of these fixed settings, now
-the one bench with its two variables.) At ss (rscale 1.2, cscale 1.1) the poles are 75 kHz and 19 kHz.
+of 1, 2 and 4 at 160 kOhm and 10 pF and K of 3, 4 and 6 at 320 kOhm and 20 pF (first as six
+bench entries of these fixed settings, later the one bench noise_study with two variables). At ss (rscale 1.2, cscale 1.1) the poles are 75 kHz and 19 kHz.
 Every figure is a schematic estimate of the noise bench, with junctions.
 
 | run | K, filter | jitter | oscillator | VLB (R's part) | R1 | L(1 MHz) | P_vco | vco_fom_db |
