@@ -603,9 +603,9 @@ echo {spice.DONE}
 
     def noise_run(self, values, gains):
         """.noise at each instant of the weighted sum of the ring nodes' held currents (gains: one
-        {node: h in rad/C} an instant), with the injection gates free above a few Hz; then, at the
-        first instant, of the slow node (v(slow): VLB, or the sum of the six cells' nbf) with its
-        hold released. Every plot keeps each device's part. Returns ([{device: (white, flicker)}]
+        {node: h in rad/C} an instant), with the injection gates free on the grid; then, at the
+        first instant, of the slow node (v(slow), the sum of the six cells' nbf) with the holds on
+        nbf and VLB released. Every plot keeps each device's part. Returns ([{device: (white, flicker)}]
         an instant, f, {device: (white, flicker)} of the slow node); densities squared."""
         name = "noise_ops" if self.injection else "noise_ops_noinj"
         fixed = RING_NODES + CLOCK_NODES
