@@ -11,7 +11,7 @@ SHELL := /bin/bash
 PY := build/venv/bin/python
 SIM := signoff sim signoff/pennant.toml
 CORNER ?= tt
-FUNC := bias pfd cp preset div fcnt vco vcocell npf nocg dac wcomp obuf
+FUNC := bias pfd cp preset div fcnt vco vcocell vlbf npf nocg dac wcomp obuf
 
 .PHONY: setup lock test pytest signoff func $(addprefix func-,$(FUNC)) loop-swaps readme pending noise noise-noinj noise-study
 
