@@ -26,18 +26,18 @@ XC3 p2 b0 b1 b2 vdd 0 capbank
 XC4 n2 b0 b1 b2 vdd 0 capbank
 XC5 p3 b0 b1 b2 vdd 0 capbank
 XC6 n3 b0 b1 b2 vdd 0 capbank
-* tap loads: 1.5 fF each (squarer gates and 4 um of route), and the filter's 10 kOhm input
-* into 80 fF (its held capacitors, seen through the switches) on stage 1
+* tap loads: 1.5 fF each (nocg's 24 fF coupling into its inverter's 0.54 fF, and 4 um of
+* route), and npf's 11 kOhm input into 87 fF (one held capacitor through its switch) on stage 1
 Ct1 p1 0 1.5f
 Ct2 n1 0 1.5f
 Ct3 p2 0 1.5f
 Ct4 n2 0 1.5f
 Ct5 p3 0 1.5f
 Ct6 n3 0 1.5f
-Rf1 p1 fp 10k
-Rf2 n1 fn 10k
-Cf1 fp 0 80f
-Cf2 fn 0 80f
+Rf1 p1 fp {11k*rscale}
+Rf2 n1 fn {11k*rscale}
+Cf1 fp 0 {87f*cscale}
+Cf2 fn 0 {87f*cscale}
 * vco_out on stage 3 (as in ip/top/vco.sp), on its own supply so its power is apart, loaded
 * by one 4+4-fin inverter (about 2 fF, bench-only) and 1 fF of route on each output
 Vddo vddo 0 {vdd}
