@@ -22,21 +22,25 @@ Rd4 s4 d4 1k
 Rd5 s5 d5 1k
 Rd6 s6 d6 1k
 xdac d0 d1 d2 d3 d4 d5 d6 nbias vlb vddd 0 dac7
-* the VCO's load devices on VLB (about 20 fF with their route)
-Cvlb vlb 0 8f
-Nl1  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl2  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl3  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl4  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl5  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl6  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl7  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl8  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl9  vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl10 vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl11 vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Nl12 vld vlb vdd vdd pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-Rvld vld 0 1k
+* the VCO's side of VLB: the route to its pin, vlbf (bypassed, FBYP high as in calibration) and
+* the NB branch of each of the six cells (ip/vco_cell.sp, NBP 24 fins against its NBN diode)
+Cw_vlb vlb 0 {(0.15f+4f)*wire_scale}
+Vfb fbs 0 {vdd}
+Rfb fbs fbyp 1k
+Cw_fbyp fbyp 0 {(0.15f+10f)*wire_scale}
+Xvf vlb vlbf fbyp vdd 0 vlbf
+Cw_vlbf vlbf 0 {(0.15f+6f)*wire_scale}
+Xl1 vlbf vdd 0 vco_vlb_load
+Xl2 vlbf vdd 0 vco_vlb_load
+Xl3 vlbf vdd 0 vco_vlb_load
+Xl4 vlbf vdd 0 vco_vlb_load
+Xl5 vlbf vdd 0 vco_vlb_load
+Xl6 vlbf vdd 0 vco_vlb_load
+.subckt vco_vlb_load VLB VDD VSS
+NBP NB VLB VDD VDD pmos_lvt l=40n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj}
+NBN NB NB VSS VSS nmos_lvt l=40n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj}
+Cw_NB NB VSS {(0.15f+0.4f)*wire_scale}
+.ends vco_vlb_load
 * the supply as a control-language vector (a bare vdd there is the node's voltage)
 .csparam vddc = {vdd}
 .control

@@ -59,20 +59,28 @@ Nn y A VSS VSS nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2
 Cw_a A VSS {(0.15f+1f)*wire_scale}
 Cw_y y VSS {(0.15f+0.2f)*wire_scale}
 .ends logic_input
-* The four VCTRL devices of ip/vco_cell.sp with their drains at the cell's operating nodes: the
-* tail T (low impedance, about 0.28 V) and the load bias G (its diode and RG). The gates are
-* what VCTRL sees; the oscillating rings would cost a hundred times the CPU.
+* The VCTRL devices of ip/vco_cell.sp (3x) with their drains at the cell's operating nodes: the
+* tail T (low impedance, about 0.28 V) and the load bias G (its diode and NG0, mirrored from
+* nbf). The gates are what VCTRL sees; the oscillating rings would cost a hundred times the CPU.
 .subckt vco_vctrl_load VCTRL VDD VSS
-NTV T VCTRL VSS VSS nmos_slvt l=40n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-NPV T VCTRL VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-NGV G VCTRL VSS VSS nmos_slvt l=40n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-NGP G VCTRL VDD VDD pmos_lvt l=40n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-NGD G G VDD VDD pmos_lvt l=40n nfin=44 asej={44*aj} adej={44*aj} psej={44*pj} pdej={44*pj}
-RG G VSS {5k*rscale}
+NTV T VCTRL VSS VSS nmos_slvt l=40n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj}
+NPV T VCTRL VDD VDD pmos_lvt l=40n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+NGV G VCTRL gv VSS nmos_slvt l=40n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
+RGV gv VSS {0.533k*rscale}
+NGP G VCTRL gp VDD pmos_lvt l=40n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj}
+RGP VDD gp {0.533k*rscale}
+NGD G G VDD VDD pmos_lvt l=40n nfin=132 asej={132*aj} adej={132*aj} psej={132*pj} pdej={132*pj}
+NG0 G nbf VSS VSS nmos_lvt l=40n nfin=87 asej={87*aj} adej={87*aj} psej={87*pj} pdej={87*pj}
+* T and nbf held at the cell's tt levels
 Vt ts VSS 0.28
 Rt ts T 100
+Vnb nbs VSS 0.385
+Rnb nbs nbf 100
 Cw_T T VSS {(0.15f+0.4f)*wire_scale}
 Cw_G G VSS {(0.15f+0.4f)*wire_scale}
+Cw_gv gv VSS {(0.15f+0.1f)*wire_scale}
+Cw_gp gp VSS {(0.15f+0.1f)*wire_scale}
+Cw_nbf nbf VSS {(0.15f+0.4f)*wire_scale}
 .ends vco_vctrl_load
 * C1's node and VCTRL start at 0 V; the comparators' latches in the state that VCTRL at 0 V gives
 * (from their metastable point the first decision stopped ngspice at ff)
