@@ -60,7 +60,7 @@ Cw_a A VSS {(0.15f+1f)*wire_scale}
 Cw_y y VSS {(0.15f+0.2f)*wire_scale}
 .ends logic_input
 * The VCTRL devices of ip/vco_cell.sp (3x) with their drains at the cell's operating nodes: the
-* tail T (low impedance, about 0.28 V) and the load bias G (its diode and NG0, mirrored from
+* tail T (low impedance, about 0.14 V) and the load bias G (its diode and NG0, mirrored from
 * nbf). The gates are what VCTRL sees; the oscillating rings would cost a hundred times the CPU.
 .subckt vco_vctrl_load VCTRL VDD VSS
 NTV T VCTRL VSS VSS nmos_slvt l=40n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj}
@@ -72,7 +72,7 @@ RGP VDD gp {0.533k*rscale}
 NGD G G VDD VDD pmos_lvt l=40n nfin=132 asej={132*aj} adej={132*aj} psej={132*pj} pdej={132*pj}
 NG0 G nbf VSS VSS nmos_lvt l=40n nfin=87 asej={87*aj} adej={87*aj} psej={87*pj} pdej={87*pj}
 * T and nbf held at the cell's tt levels
-Vt ts VSS 0.28
+Vt ts VSS 0.14
 Rt ts T 100
 Vnb nbs VSS 0.385
 Rnb nbs nbf 100
