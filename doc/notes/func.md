@@ -4,8 +4,9 @@ Every block's standalone bench (`make func`, benches/func/*.sp) was run at tt on
 cells went to 3x and gained their bias filters (doc/notes/vco.md). Each figure below is
 schematic, from make's func targets at tt with signoff sim at two runs at a time
 (`make -k func-NAME CORNER=tt SIM="signoff sim signoff/pennant.toml -j 2"`, every target of
-`make func`, the longest last), and names its run folder. The benches' logs print no CPU time, so the CPU column is the user and system time
-of each `signoff sim` call (its ngspice runs included), measured with /usr/bin/time around it.
+`make func`, the longest last), and names its run folder. The benches' logs print no CPU
+time, so the CPU column is the user and system time of each `signoff sim` call (its ngspice
+runs included), measured with /usr/bin/time around it.
 
 ## Results at tt
 
@@ -23,6 +24,7 @@ of each `signoff sim` call (its ngspice runs included), measured with /usr/bin/t
 | func_dac | 1 | build/func/dac-tt | 1 | steps 0.866 to 1.074 of the mean (1.36 allowed), 31.75 / 39.95 / 48.20 uA at codes 0 / 64 / 127; ten seeds 0.862 to 1.088 | 25 |
 | func_wcomp | 1 | build/func/wcomp-tt | 1 | trips 0.2750 / 0.2645 V (low) and 0.4352 / 0.4247 V (high), hysteresis 10.6 and 10.5 mV | 207 |
 | func_obuf | 1 | build/func/obuf-tt | 1 | CLK_OUT duty 50.00 % (CK 50.04 %) 20 ns after start, 154 uW | 118 |
+| func_fcnt | 2 | build/func/fcnt-tt | 1 in both | N = 17: 482 counts of the expected 482 (FB every 17 periods); with the hold 512 of 512 (FB every 16) | 1407 |
 RESULTS
 
 ## What was changed in the benches
