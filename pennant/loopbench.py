@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model, modelbench, netlist, plant, spice
+from . import blocks, closedloop, cosim, measure, model, modelbench, netlist, plant, spice
 from .blocks import DAC_MID, ICP_CODE, ROOT, SETTLE, TMAX, BlockError, environment, ic_lines, node_voltages
 
 FREF, N, TREF = 250e6, 16, 4e-9
@@ -23,6 +23,9 @@ BenchError = BlockError
 
 # run length
 SETTLED_SPREAD = 0.1  # % of Tref: the most that settled cycles' errors may spread
+# The transistors settle a little later than the plant (make lock at ss: 0.1015 % after the
+# plant's 69 cycles), so the run is planned on the plant settling to 0.08 %.
+PLAN_SPREAD = 0.08
 PLANT_CYCLES = 250  # plant cycles searched for the settling cycle
 MARGIN = 6  # cycles run past the plant's settling and the judged cycles
 
@@ -31,9 +34,15 @@ MARGIN = 6  # cycles run past the plant's settling and the judged cycles
 # the specification lets two runs serve. --whole (make lock) still runs it.
 SETTLE_STANDINS = ["vco", "divider"]
 TEN_CYCLES = 10
-TEN_STEP = 0.05  # REF ahead of FB in the ten cycles, as a share of Tref
+TEN_STEP = STEP  # REF ahead of FB in the ten cycles, as a share of Tref
 TEN_POWER_CYCLES = 5
-SNAP_AT = SETTLE + 5e-9  # the ten cycles' start state
+SNAP_AT = SETTLE + 1e-9  # the ten cycles' start state
+# The ten-cycle run holds the detector in reset for at least PRE_WINDOW, so the oscillator's
+# rate at the start state is measured on CK in the run itself, after RATE_FROM.
+PRE_WINDOW = 4e-9
+RATE_FROM = 0.3e-9
+RELEASE_LEAD = 0.5e-9  # PDRST falls this long before REF's first edge
+CAL_N = 16
 LEAST_ERROR = 0.002 * TREF  # smallest trend of the error that counts as a correction
 LEAST_VCTRL = 0.2e-3  # V, the same for VCTRL
 STANDIN_OVERHEAD = 11.7e-12  # CK to FB of the stand-in divider at tff = 0 (8 tff on top)
@@ -100,26 +109,42 @@ def ck_to_fb(ck_edges, fb_edges):
     return float(np.median(delays)), float(np.ptp(delays))
 
 
-def standin_fit(tables, band, vlock, temp, span=FIT_SPAN):
+def start_rate(ck_edges, t_from, t_to):
+    """(rate in Hz over the second half of the window, change from the first half's rate in %)
+    of a clock's rising edges between t_from and t_to."""
+    edges = np.asarray(ck_edges, float)
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("the clock's edge times are not rising numbers")
+    edges = edges[(edges >= t_from) & (edges <= t_to)]
+    middle = (t_from + t_to) / 2
+    halves = [edges[edges < middle], edges[edges >= middle]]
+    if min(half.size for half in halves) < 3:
+        raise measure.MeasureError(f"{halves[0].size} and {halves[1].size} clock edges in the halves of "
+                                   f"{t_from * 1e9:.3f}..{t_to * 1e9:.3f} ns: too few for a rate")
+    first, second = [(half.size - 1) / (half[-1] - half[0]) for half in halves]
+    return float(second), float((second / first - 1) * 100)
+
+
+def standin_fit(tables, band, vlock, temp, span=FIT_SPAN, dac=DAC_MID):
     """The stand-in oscillator's quadratic about the lock voltage, from the tables: fnom, v0,
     kvco, kcurve as benches/behav/vco.sp takes them."""
     volts = np.linspace(vlock - span, vlock + span, 21)
-    freqs = [tables.vco(band, DAC_MID, v, temp)[0] for v in volts]
+    freqs = [tables.vco(band, dac, v, temp)[0] for v in volts]
     curve, slope, value = np.polyfit(volts - vlock, freqs, 2)
     if not (value > 0 and slope > 0):
         raise BenchError(f"the tables' band {band} gives {value:.4g} Hz and {slope:.4g} Hz/V at {vlock:.4f} V")
     return {"fnom": float(value), "v0": float(vlock), "kvco": float(slope), "kcurve": float(curve)}
 
 
-def plant_errors(tables, temp, band, vlock, e0, cycles, icp=ICP_CODE):
+def plant_errors(tables, temp, band, vlock, e0, cycles, dac=DAC_MID, icp=ICP_CODE):
     """Phase errors (s) of the plant over `cycles` reference cycles: VCTRL and C1's node at
     vlock, the controls of the run, and the first FB edge e0 after the first REF edge (FB
     lagging). The start phase is found by stepping the first cycle until its FB edge lands there."""
     if not 0 < e0 < TREF / 2:
         raise BenchError(f"the plant starts with FB lagging by under half a period, not {e0 / TREF * 100:.3f} % of Tref")
-    controls = plant.Controls(n=N, band=band, dac=DAC_MID, icp=icp)
+    controls = plant.Controls(n=N, band=band, dac=dac, icp=icp)
     try:
-        f = tables.vco(band, DAC_MID, vlock, temp)[0]
+        f = tables.vco(band, dac, vlock, temp)[0]
         phase = N - f * e0
         for _ in range(30):
             trial = plant.Plant(tables, temp=temp).start(vlock, vlock, phase)
@@ -153,11 +178,23 @@ class Bench(blocks.Blocks):
         super().__init__(behav)
         self.table_report = {}
         self.dac = DAC_MID
+        self.icp = ICP_CODE
         self.state = {}  # node voltages of the settled open loop, the closed run's start
+        self.release = None  # PDRST's fall in a run from the snapshot (held high until then)
 
-    def levels(self, band, dac=DAC_MID, ndiv=16, icp=ICP_CODE):
-        """As Blocks.levels, with any pin the bench holds otherwise (pin_override)."""
-        return blocks.Blocks.levels(band, dac, ndiv, icp) | getattr(self, "pin_override", {})
+    def levels(self, band, dac=DAC_MID, ndiv=16, icp=None):
+        """As Blocks.levels at the bench's ICP code, with any pin the bench holds otherwise (pin_override)."""
+        return blocks.Blocks.levels(band, dac, ndiv, self.icp if icp is None else icp) | getattr(self, "pin_override", {})
+
+    def pins(self, band, dac=DAC_MID, icp=None):
+        """As Blocks.pins at the bench's ICP code; PDRST falls at `release` where one is set."""
+        text = super().pins(band, dac, self.icp if icp is None else icp)
+        if self.release is None:
+            return text
+        held = re.compile(r"(?m)^Vpdrst pdrst_s 0 \S+$")
+        if len(held.findall(text)) != 1:
+            raise BenchError("no single PDRST pin to hold and release")
+        return held.sub(f"Vpdrst pdrst_s 0 PWL(0 {{vdd}} {self.release:.6g} {{vdd}} {self.release + 20e-12:.6g} 0)", text)
 
     def use(self, block):
         """As Blocks.use, with the fitted curvature of the oscillator and delay of the divider."""
@@ -213,31 +250,51 @@ class Bench(blocks.Blocks):
         self.table_report = dict(source.report)
         return tables, temp
 
-    def lock_point(self, tables, temp):
-        """Band (the sequencer's choice at VPRE), lock voltage, Kvco, pump currents and the
-        stand-in oscillator's fit, all from the tables."""
-        vpre = tables.tap(0)
+    def calibrate(self, tables, temp):
+        """The codes the logic leaves at N = 16: pennant_ctrl's cold start around the plant on
+        these tables at this temperature, as the model bench runs it (closedloop)."""
+        before = self.cpu()
         try:
-            band, seen = sequencer_band(lambda code: tables.vco(code, DAC_MID, vpre, temp)[0])
-            vlock, kvco = tables.lock_point(band, DAC_MID, F_LOCK, temp)
-            iup, idn = tables.pump(vlock, temp, ICP_CODE)
-            fit = standin_fit(tables, band, vlock, temp)
+            found = closedloop.run(tables, self.folder / "calibration", cold=[{"label": "cal", "n": CAL_N, "temp": temp}],
+                                   ramp=False)["cold"]["cal"]
+        except (cosim.CosimError, ValueError) as error:
+            raise BenchError(f"the logic's cold start on the tables: {error}") from None
+        if not found["locked"]:
+            state = "cal_fail" if found["cal_fail"] else "no lock flag"
+            raise BenchError(f"the logic's cold start at N = {CAL_N}, {temp:g} C ended in {state}: no codes to run at")
+        return {key: found[key] for key in ("band", "dac", "icp", "vctrl", "coldstart_us")} | {"cpu": self.cpu() - before}
+
+    def lock_point(self, tables, temp, codes):
+        """Lock voltage, Kvco, pump currents and the stand-in oscillator's fit at the logic's
+        codes, all from the tables; the sequencer's first band pick at DAC 64 beside them."""
+        vpre = tables.tap(0)
+        band, dac, icp = codes["band"], codes["dac"], codes["icp"]
+        try:
+            first, seen = sequencer_band(lambda code: tables.vco(code, DAC_MID, vpre, temp)[0])
+            vlock, kvco = tables.lock_point(band, dac, F_LOCK, temp)
+            iup, idn = tables.pump(vlock, temp, icp)
+            fit = standin_fit(tables, band, vlock, temp, dac=dac)
         except model.TableRangeError as error:
             raise BenchError(f"the tables at {temp:g} C: {error}") from None
         if not (iup > 0 and idn > 0):
             raise BenchError(f"the tables' pump currents have the wrong sign: UP {iup:.3g} A, DN {idn:.3g} A")
-        return {"band": band, "seen": seen, "vpre": vpre, "vlock": vlock, "kvco": kvco, "iup": iup, "idn": idn, "fit": fit}
+        return {"band": band, "dac": dac, "icp": icp, "first_band": first, "seen": seen, "vpre": vpre, "vlock": vlock,
+                "kvco": kvco, "iup": iup, "idn": idn, "fit": fit, "cal": codes}
+
+    def plant_run(self, tables, temp, point, e0, cycles):
+        """The plant at the point's codes from the lock voltage and a first FB edge e0."""
+        return plant_errors(tables, temp, point["band"], point["vlock"], e0, cycles, point["dac"], point["icp"])
 
     def plan(self, tables, temp, point):
-        """Cycles of the closed run: the plant's settling cycle from the nominal step, then the
-        judged cycles and a margin."""
-        errors = plant_errors(tables, temp, point["band"], point["vlock"], STEP * TREF, PLANT_CYCLES)
-        settling = settling_cycle(errors, TREF)
+        """Cycles of the closed run: the plant's settling cycle (to PLAN_SPREAD) from the
+        nominal step, then the judged cycles and a margin."""
+        errors = self.plant_run(tables, temp, point, STEP * TREF, PLANT_CYCLES)
+        settling = settling_cycle(errors, TREF, spread=PLAN_SPREAD)
         return settling, settling + LAST + MARGIN
 
     def pump(self, vlock):
         """UP and DN currents (A, magnitudes) into VCTRL held at the lock voltage."""
-        (iup,), (idn,) = self.pump_iv([vlock], ICP_CODE)
+        (iup,), (idn,) = self.pump_iv([vlock], self.icp)
         if not (iup > 0 and idn > 0):
             raise BenchError(f"the pump's currents have the wrong sign: UP {iup:.3g} A into VCTRL, DN {idn:.3g} A out of it")
         return iup, idn
@@ -279,16 +336,20 @@ class Bench(blocks.Blocks):
     def start_state(self, band, vlock):
         """Settle the oscillator and divider in the open loop, then take every node's voltage at
         a moment when the PFD is idle. Returns the time of the first FB edge of the closed loop
-        started from that state."""
+        started from that state, and CK's rate over PRE_WINDOW up to that moment (None with the
+        stand-in oscillator, which is the tables' own)."""
         if {"pfd", "divider"} & set(self.behav):
             # XSPICE flip-flops restart their state in every run, so no snapshot can hold them:
             # these stand-in runs start from power-up (the stand-in VCO needs no settling).
-            return self.first_edge(band, vlock)
+            return self.first_edge(band, vlock), None
         # FB's phase against REF is whatever the rings' start-up leaves, so the first pair within
         # half a period can come after a 6 ns window: the open loop runs 10 ns past SETTLE.
         length = SETTLE + 10e-9
-        self.run(self.loop_deck(band, vlock, 2e-9, length, "loop_pre", "pre"), "loop_pre")
-        waves = measure.read_columns(self.folder / "loop_pre.txt", ["ref", "fb", "vctrl", "idd"])
+        deck = self.loop_deck(band, vlock, 2e-9, length, "loop_pre", "pre")
+        if deck.count("v(ref) v(xpll.fb) v(vctrl) i(vdd)") != 2:
+            raise BenchError("the loop deck's save and wrdata lines have changed")
+        self.run(deck.replace("v(ref) v(xpll.fb) v(vctrl) i(vdd)", "v(ref) v(xpll.fb) v(vctrl) i(vdd) v(xpll.ck)"), "loop_pre")
+        waves = measure.read_columns(self.folder / "loop_pre.txt", ["ref", "fb", "vctrl", "idd", "ck"])
         ref = measure.crossings(*waves["ref"], self.vdd / 2)
         fb = measure.crossings(*waves["fb"], self.vdd / 2)
         ref, fb = ref[ref > SETTLE], fb[fb > SETTLE]
@@ -297,12 +358,15 @@ class Bench(blocks.Blocks):
             raise BenchError(f"the open loop gave no REF and FB edge within half a period of each other "
                              f"from {SETTLE * 1e9:.0f} to {length * 1e9:.0f} ns ({ref.size} REF, {fb.size} FB)")
         moment = max(pairs[0]) + 0.3e-9  # after both edges of one comparison and the PFD's reset
+        rate = None
+        if "vco" not in self.behav:
+            rate = start_rate(measure.crossings(*waves["ck"], self.vdd / 2), moment - PRE_WINDOW, moment)
         self.run(self.loop_deck(band, vlock, 2e-9, moment, "loop_snap", "snap"), "loop_snap")
         last = spice.last_point(self.folder / "loop_snap.raw")
         self.state = {name: value for name, value in node_voltages(last).items() if "#" not in name}
         if len(self.state) < 10:
             raise BenchError(f"the snapshot holds only {len(self.state)} of the loop's nodes")
-        return self.first_edge(band, vlock)
+        return self.first_edge(band, vlock), rate
 
     def first_edge(self, band, vlock):
         """The first FB edge of the closed loop from its start state with REF held back: the same
@@ -317,10 +381,11 @@ class Bench(blocks.Blocks):
 
 
     # the closed loop from the phase step -----------------------------------------------------
-    def closed_run(self, band, vlock, cycles, name, minutes):
+    def closed_run(self, band, vlock, cycles, name, minutes, t_fb=None):
         """The loop from its start state, REF STEP of Tref ahead of the first FB edge, for
-        `cycles` reference cycles."""
-        t_fb = self.start_state(band, vlock)
+        `cycles` reference cycles; t_fb where start_state has already run."""
+        if t_fb is None:
+            t_fb, _ = self.start_state(band, vlock)
         tdref = t_fb - STEP * TREF
         if tdref < 0.05e-9:
             raise BenchError(f"the first FB edge of run {name} comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
@@ -345,8 +410,8 @@ class Bench(blocks.Blocks):
     def compare(self, tables, temp, point, run, name):
         """The plant on the tables from the run's own start (the row's figure), and model.Loop
         at the lock point (a second figure)."""
-        errors, band, vlock = run["errors"], point["band"], point["vlock"]
-        modelled = plant_errors(tables, temp, band, vlock, errors[0], errors.size)
+        errors, vlock = run["errors"], point["vlock"]
+        modelled = self.plant_run(tables, temp, point, errors[0], errors.size)
         loop = model.Loop(r1=tables.r1_ohm, c1=tables.c1_f, c2=tables.c2_f, iup=point["iup"], idn=point["idn"],
                           f0=F_LOCK, v0=vlock, kvco=point["kvco"], n=N, tref=TREF)
         linear = loop.run(errors.size, errors[0], vlock, vlock)
@@ -364,26 +429,40 @@ class Bench(blocks.Blocks):
 
     def whole_loop(self):
         tables, temp = self.tables()
-        point = self.lock_point(tables, temp)
+        cpu_tables = self.cpu()
+        point = self.lock_point(tables, temp, self.calibrate(tables, temp))
+        band, vlock = point["band"], point["vlock"]
+        self.dac, self.icp = point["dac"], point["icp"]
+        cpu_cal = self.cpu() - cpu_tables
         if "vco" in self.behav:
             self.standin |= point["fit"]
         if "cp" in self.behav:
             self.standin |= {"icp": (point["iup"] + point["idn"]) / 2}
-        predicted, cycles = self.plan(tables, temp, point)
-        cpu_tables = self.cpu()
-        self.reference_state()
-        run = self.closed_run(point["band"], point["vlock"], cycles, "loop", 70)
-        cpu_loop = self.cpu() - cpu_tables
+        self.reference_state(self.dac)
+        t_fb, rate = self.start_state(band, vlock)
+        # the plant from the run's own start: the tables scaled to the rate CK had there
+        scale = 1.0 if rate is None else rate[0] / tables.vco(band, self.dac, vlock, temp)[0]
+        started = tables.scaled(scale)
+        predicted, cycles = self.plan(started, temp, point)
+        run = self.closed_run(band, vlock, cycles, "loop", 70, t_fb)
+        cpu_loop = self.cpu() - cpu_tables - cpu_cal
         t, idd = run["waves"]["idd"]
         ref = run["ref"]
         power = measure.average_power(t, idd, self.vdd, ref[cycles - LAST - 1], ref[cycles - 1])
-        found = self.compare(tables, temp, point, run, "loop")
+        found = self.compare(started, temp, point, run, "loop")
+        as_listed = self.plant_run(tables, temp, point, run["errors"][0], run["errors"].size)
 
         print("form: the whole loop" + (f" with stand-ins for {', '.join(self.behav)}" if self.behav else " on transistors"))
         operating_point(point, tables, found["bw"], self.table_report)
+        if rate is not None:
+            print(f"start_rate_ghz = {rate[0] / 1e9:.6f}")
+            print(f"start_rate_drift_pct = {rate[1]:.4f}")
+        print(f"rate_over_tables_pct = {(scale - 1) * 100:.4f}")
+        print(f"agree_tables_pct = {measure.agreement_pct(run['errors'], as_listed, run['errors'][0]):.5f}")
         print_settling(predicted, cycles, run, found)
         print(f"power_mw = {power * 1e3:.5f}")
         print(f"cpu_tables_s = {cpu_tables:.1f}")
+        print(f"cpu_calibration_s = {cpu_cal:.1f}")
         print(f"cpu_loop_s = {cpu_loop:.1f}")
         print(f"cpu_python_s = {own_cpu():.1f}")
         print(f"cpu_total_s = {self.cpu() + own_cpu():.1f}")
@@ -393,8 +472,8 @@ class Bench(blocks.Blocks):
         """The open loop with REF held low and the detector held in reset (PDRST high), so that
         it is idle at any moment, settled for SNAP_AT and taken as the start state in one run.
         Returns the time of the closed run's first FB edge: the open loop's last FB edge plus
-        one reference period (the oscillator at 4.0 GHz at the lock voltage), within one point
-        of the snapshot's grid."""
+        whole reference periods (the oscillator at 4.0 GHz at the lock voltage), the first one
+        that leaves PRE_WINDOW before REF's first edge, within one point of the snapshot's grid."""
         self.pin_override = {"pdrst": 1}
         try:
             self.run(self.loop_deck(band, vlock, 1e-6, SNAP_AT, "ten_snap", "quiet"), "ten_snap")
@@ -404,26 +483,30 @@ class Bench(blocks.Blocks):
         self.state = {name: value for name, value in node_voltages(last).items() if "#" not in name}
         if len(self.state) < 10:
             raise BenchError(f"the snapshot holds only {len(self.state)} of the loop's nodes")
-        self.state |= {"pdrst": 0.0, "pdrst_s": 0.0}
+        self.state |= {"pdrst": self.vdd, "pdrst_s": self.vdd}
         fb = measure.crossings(*measure.read_columns(self.folder / "ten_snap.txt", ["fb"])["fb"], self.vdd / 2)
-        fb = fb[fb > SETTLE]
+        fb = fb[fb > SNAP_AT - 2 * TREF]
         if fb.size == 0:
-            raise BenchError(f"no FB edge in the open loop from {SETTLE * 1e9:.0f} to {SNAP_AT * 1e9:.0f} ns")
-        t_fb = float(fb[-1] + TREF - SNAP_AT)
-        return t_fb + TREF if t_fb < TEN_STEP * TREF + 0.1e-9 else t_fb
-
+            raise BenchError(f"no FB edge in the open loop from {(SNAP_AT - 2 * TREF) * 1e9:.0f} to {SNAP_AT * 1e9:.0f} ns")
+        t_fb = float(fb[-1] - SNAP_AT)
+        while t_fb - TEN_STEP * TREF - RELEASE_LEAD < PRE_WINDOW:
+            t_fb += TREF
+        return t_fb
 
     def ten_cycles(self, band, vlock):
-        """The whole transistor loop from the settled snapshot, REF TEN_STEP of Tref ahead of FB,
-        for TEN_CYCLES reference cycles: the count, the correction's sign, the power and the
-        divider's CK-to-FB delay."""
+        """The whole transistor loop from the settled snapshot, the detector held in reset for
+        PRE_WINDOW or more while CK's rate is measured, then REF TEN_STEP of Tref ahead of FB for
+        TEN_CYCLES reference cycles: the count, the correction's sign, the power, the
+        divider's CK-to-FB delay and the oscillator's rate at the start state."""
         t_fb = self.ten_start(band, vlock)
         tdref = t_fb - TEN_STEP * TREF
-        if tdref < 0.05e-9:
-            raise BenchError(f"the first FB edge comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
         stop = tdref + TEN_CYCLES * TREF + 0.2e-9  # to REF's edge after the last cycle, which ends the power window
         name = "ten"
-        deck = self.loop_deck(band, vlock, tdref, stop, name, "run")
+        self.release = tdref - RELEASE_LEAD
+        try:
+            deck = self.loop_deck(band, vlock, tdref, stop, name, "run")
+        finally:
+            self.release = None
         if deck.count("v(ref) v(xpll.fb) v(vctrl) i(vdd)") != 2:
             raise BenchError("the loop deck's save and wrdata lines have changed")
         deck = deck.replace("v(ref) v(xpll.fb) v(vctrl) i(vdd)", "v(ref) v(xpll.fb) v(vctrl) i(vdd) v(xpll.ck)")
@@ -434,37 +517,55 @@ class Bench(blocks.Blocks):
             raise BenchError(f"the ten-cycle run ends at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
         ref = measure.crossings(*waves["ref"], self.vdd / 2)
         fb = measure.crossings(*waves["fb"], self.vdd / 2)
+        ck = measure.crossings(*waves["ck"], self.vdd / 2)
         if ref.size < TEN_CYCLES + 1:
             raise BenchError(f"only {ref.size} REF edges in the ten-cycle run")
         slips = measure.cycle_slips(ref, fb, TREF, TEN_CYCLES)
-        result = {"slips": slips, "t_fb": t_fb}
+        rate, drift = start_rate(ck, RATE_FROM, tdref - RELEASE_LEAD)
+        result = {"slips": slips, "t_fb": t_fb, "rate": rate, "rate_drift": drift,
+                  "vctrl_start": float(np.interp(tdref - RELEASE_LEAD, *waves["vctrl"]))}
         result["power"] = measure.average_power(t, idd, self.vdd, ref[TEN_CYCLES - TEN_POWER_CYCLES], ref[TEN_CYCLES])
-        result["delay"] = ck_to_fb(measure.crossings(*waves["ck"], self.vdd / 2), fb)
+        result["delay"] = ck_to_fb(ck, fb[fb > ref[0]])
         if slips:
             return result
         errors = measure.phase_errors(ref[:TEN_CYCLES], fb, TREF)
         t_v, v = waves["vctrl"]
         vctrl = np.interp(ref[:TEN_CYCLES] + TREF / 2, t_v, v)  # half a period on: the pump idle
         wrong, error_change, vctrl_change = measure.correction_signs(errors, vctrl, LEAST_ERROR, LEAST_VCTRL)
-        np.savetxt(self.folder / "ten_cycles.csv", np.column_stack([ref[:TEN_CYCLES], errors, vctrl]),
-                   delimiter=",", header="t_ref_s,err_s,vctrl_mid_v", comments="")
-        result |= {"errors": errors, "vctrl": vctrl, "wrong": wrong, "error_change": error_change, "vctrl_change": vctrl_change}
+        result |= {"errors": errors, "vctrl": vctrl, "ref": ref[:TEN_CYCLES], "wrong": wrong, "error_change": error_change,
+                   "vctrl_change": vctrl_change}
         return result
+
+    def ten_compare(self, tables, temp, point, ten):
+        """The plant against the ten cycles from their own start: the lock voltage, the first
+        FB edge, and the tables scaled to the rate CK had there (the row's figure); the tables
+        as they are beside it."""
+        vlock = point["vlock"]
+        if abs(ten["vctrl_start"] - vlock) > 1e-3:
+            raise BenchError(f"VCTRL drifted to {ten['vctrl_start']:.4f} V from {vlock:.4f} V while the detector was held")
+        listed = tables.vco(point["band"], point["dac"], vlock, temp)[0]
+        scale = ten["rate"] / listed
+        errors = ten["errors"]
+        modelled = self.plant_run(tables.scaled(scale), temp, point, errors[0], TEN_CYCLES)
+        as_listed = self.plant_run(tables, temp, point, errors[0], TEN_CYCLES)
+        np.savetxt(self.folder / "ten_cycles.csv", np.column_stack([ten["ref"], errors, modelled, as_listed, ten["vctrl"]]),
+                   delimiter=",", header="t_ref_s,err_s,plant_err_s,plant_tables_err_s,vctrl_mid_v", comments="")
+        return {"scale": scale, "agree": measure.agreement_pct(errors, modelled, errors[0]),
+                "agree_tables": measure.agreement_pct(errors, as_listed, errors[0])}
 
     def two_run_form(self):
         tables, temp = self.tables()
-        point = self.lock_point(tables, temp)
-        band, vlock = point["band"], point["vlock"]
-        predicted, cycles = self.plan(tables, temp, point)
         cpu_tables = self.cpu()
+        point = self.lock_point(tables, temp, self.calibrate(tables, temp))
+        band, vlock = point["band"], point["vlock"]
+        self.dac, self.icp = point["dac"], point["icp"]
+        predicted, cycles = self.plan(tables, temp, point)
+        cpu_cal = self.cpu() - cpu_tables
 
-        self.reference_state()
+        self.reference_state(self.dac)
         ten = self.ten_cycles(band, vlock)
-        cpu_ten = self.cpu() - cpu_tables
-        ten_plant = None
-        if "errors" in ten and ten["errors"][0] > 0:
-            modelled = plant_errors(tables, temp, band, vlock, ten["errors"][0], TEN_CYCLES)
-            ten_plant = measure.agreement_pct(ten["errors"], modelled, ten["errors"][0])
+        cpu_ten = self.cpu() - cpu_tables - cpu_cal
+        ten_found = self.ten_compare(tables, temp, point, ten) if "errors" in ten and ten["errors"][0] > 0 else None
 
         # settling run: the oscillator and the divider as stand-ins, every other block transistors
         self.standin |= point["fit"]
@@ -474,7 +575,7 @@ class Bench(blocks.Blocks):
             run = self.closed_run(band, vlock, cycles, "settle", 40)
         finally:
             self.behav = []
-        cpu_settle = self.cpu() - cpu_tables - cpu_ten
+        cpu_settle = self.cpu() - cpu_tables - cpu_cal - cpu_ten
         found = self.compare(tables, temp, point, run, "settle")
 
         print(f"form: two runs (settling run with stand-ins for {' and '.join(SETTLE_STANDINS)} alone, "
@@ -483,8 +584,11 @@ class Bench(blocks.Blocks):
         print(f"standin_f_ghz = {self.standin['fnom'] / 1e9:.5f}")
         print(f"standin_kvco_ghz_per_v = {self.standin['kvco'] / 1e9:.5f}")
         print(f"standin_kcurve_ghz_per_v2 = {self.standin['kcurve'] / 1e9:.5f}")
-        print("ten cycles (the whole loop on transistors, started in lock):")
+        print("ten cycles (the whole loop on transistors, started in lock with a phase error):")
         print(f"ten_first_fb_ns = {ten['t_fb'] * 1e9:.4f}")
+        print(f"ten_start_rate_ghz = {ten['rate'] / 1e9:.6f}")
+        print(f"ten_rate_drift_pct = {ten['rate_drift']:.4f}")
+        print(f"ten_vctrl_held_mv = {(ten['vctrl_start'] - vlock) * 1000:.4f}")
         print(f"ten_div_delay_ps = {ten['delay'][0] * 1e12:.2f}")
         print(f"ten_div_delay_spread_ps = {ten['delay'][1] * 1e12:.2f}")
         print(f"ten_slips = {ten['slips']}")
@@ -495,14 +599,17 @@ class Bench(blocks.Blocks):
             print(f"ten_err_change_pct = {ten['error_change'] / TREF * 100:.4f}")
             print(f"ten_vctrl_change_mv = {ten['vctrl_change'] * 1000:.4f}")
             print(f"ten_wrong_sign = {ten['wrong']}")
-            if ten_plant is not None:
-                print(f"ten_plant_diff_pct = {ten_plant:.4f}")
+        if ten_found is not None:
+            print(f"ten_rate_over_tables_pct = {(ten_found['scale'] - 1) * 100:.4f}")
+            print(f"ten_agree_tables_pct = {ten_found['agree_tables']:.5f}")
+            print(f"agree_err_pct = {ten_found['agree']:.5f}")
         print(f"power_mw = {ten['power'] * 1e3:.5f}")
         print(f"settling run (stand-ins for {' and '.join(SETTLE_STANDINS)}, every other block transistors):")
         print(f"standin_tff_ps = {self.standin['tff'] * 1e12:.3f}")
         print(f"settle_div_delay_ps = {run['delay'][0] * 1e12:.2f}")
-        print_settling(predicted, cycles, run, found)
+        print_settling(predicted, cycles, run, found, "settle_agree_err_pct")
         print(f"cpu_tables_s = {cpu_tables:.1f}")
+        print(f"cpu_calibration_s = {cpu_cal:.1f}")
         print(f"cpu_ten_s = {cpu_ten:.1f}")
         print(f"cpu_settle_s = {cpu_settle:.1f}")
         print(f"cpu_python_s = {own_cpu():.1f}")
@@ -539,7 +646,7 @@ class Bench(blocks.Blocks):
         fit = np.polyfit(volts, self.vco_sweep(band, self.dac, volts), 2)
         f_start, kvco = np.polyval(fit, R10_START), np.polyval(np.polyder(fit), R10_START)
         iup, idn = self.pump(R10_START)
-        tdref = self.start_state(band, R10_START) - STEP * TREF
+        tdref = self.start_state(band, R10_START)[0] - STEP * TREF
         stop = tdref + (R10_CYCLES + 0.5) * TREF
         self.run(self.loop_deck(band, R10_START, tdref, stop, "r10", "run"), "r10", 30)
         waves = measure.read_columns(self.folder / "r10.txt", ["ref", "fb", "vctrl", "idd"])
@@ -572,7 +679,15 @@ def operating_point(point, tables, bw, table_report):
     print(f"tables_vpre_v = {point['vpre']:.4f}")
     for code, freq in sorted(point["seen"].items()):
         print(f"f_ghz_band{code}_at_vpre = {freq / 1e9:.5f}")
+    cal = point["cal"]
+    print(f"codes: band {point['band']}, DAC {point['dac']}, ICP code {point['icp']}, from pennant_ctrl's cold start at "
+          f"N = {CAL_N} on these tables (the model bench's calibration; its VCTRL {cal['vctrl']:.4f} V after "
+          f"{cal['coldstart_us']:.3f} us)")
+    print(f"first_band_at_dac64 = {point['first_band']}")
     print(f"band = {point['band']}")
+    print(f"dac = {point['dac']}")
+    print(f"icp_code = {point['icp']}")
+    print(f"cal_vctrl = {cal['vctrl']:.5f}")
     print(f"vlock = {point['vlock']:.5f}")
     print(f"kvco_ghz_per_v = {point['kvco'] / 1e9:.5f}")
     print(f"kvco_over_f = {point['kvco'] / F_LOCK:.5f}")
@@ -587,8 +702,9 @@ def operating_point(point, tables, bw, table_report):
         print(f"tables_{key} = {value:.6g}")
 
 
-def print_settling(predicted, cycles, run, found):
-    """Print the closed run's length, its settling and the rows' figures."""
+def print_settling(predicted, cycles, run, found, agree_name="agree_err_pct"):
+    """Print the closed run's length, its settling and the rows' figures; the agreement under
+    agree_name (the settling run's is not the row's)."""
     errors = run["errors"]
     print(f"plant_settling_cycle = {predicted}")
     print(f"run_cycles = {cycles}")
@@ -598,7 +714,7 @@ def print_settling(predicted, cycles, run, found):
     if found["settling"] is not None:
         print(f"settling_cycle = {found['settling']}")
     print(f"settled_err_pct = {run['settled']:.5f}")
-    print(f"agree_err_pct = {found['agree']:.5f}")
+    print(f"{agree_name} = {found['agree']:.5f}")
     print(f"loop_model_agree_pct = {found['loop_agree']:.5f}")
 
 

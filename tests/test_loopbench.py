@@ -11,6 +11,9 @@ BANDS_HZ = [5.8e9, 5.0e9, 4.4e9, 3.85e9, 3.37e9, 2.93e9, 2.55e9, 2.2e9]  # at 0.
 GAIN = 0.8  # Kvco/f at 0.35 V, per volt
 
 
+CODES = {"band": 3, "dac": 64, "icp": 3, "vctrl": 0.395, "coldstart_us": 3.46, "cpu": 12.0}
+
+
 def synthetic_tables(bands=BANDS_HZ, iup=22.5e-6, idn=22.5e-6):
     """Tables at 25 C alone: every band linear in VCTRL, DAC and pump flat."""
     volts = np.linspace(0, 0.7, 15)
@@ -140,37 +143,56 @@ def two_run_bench(monkeypatch, tmp_path, ten):
         monkeypatch.setenv(name, value)
     bench = loopbench.Bench()
     tables = synthetic_tables()
-    point = {"band": 3, "seen": {3: 3.86e9}, "vpre": 0.35, "vlock": 0.395, "kvco": 3.1e9, "iup": 22.5e-6, "idn": 22.5e-6,
-             "fit": {"fnom": 4e9, "v0": 0.395, "kvco": 3.1e9, "kcurve": -0.8e9}}
+    point = {"band": 3, "dac": 64, "icp": 3, "first_band": 3, "seen": {3: 3.86e9}, "vpre": 0.35, "vlock": 0.395,
+             "kvco": 3.1e9, "iup": 22.5e-6, "idn": 22.5e-6, "fit": {"fnom": 4e9, "v0": 0.395, "kvco": 3.1e9, "kcurve": -0.8e9},
+             "cal": CODES}
     errors = np.concatenate([np.linspace(0.1, 0.005, 40), np.full(46, 0.005)]) * TREF
     run = {"errors": errors, "settled": 0.5, "vctrl": np.full(86, 0.395), "ref": REF[0] + TREF * np.arange(86),
            "delay": (80e-12, 0.1e-12), "spread": 0.0}
     monkeypatch.setattr(bench, "tables", lambda: (tables, 25.0))
-    monkeypatch.setattr(bench, "lock_point", lambda tables, temp: point)
+    monkeypatch.setattr(bench, "calibrate", lambda tables, temp: CODES)
+    monkeypatch.setattr(bench, "lock_point", lambda tables, temp, codes: point)
     monkeypatch.setattr(bench, "plan", lambda tables, temp, point: (60, 86))
     monkeypatch.setattr(bench, "reference_state", lambda *args: {})
     monkeypatch.setattr(bench, "closed_run", lambda *args: run)
     monkeypatch.setattr(bench, "compare", lambda *args: {"agree": 2.0, "loop_agree": 3.0, "bw": 6e6, "settling": 40})
     monkeypatch.setattr(bench, "ten_cycles", lambda band, vlock: ten)
-    monkeypatch.setattr(loopbench, "plant_errors", lambda tables, temp, band, vlock, e0, cycles: ten["errors"] * 1.01)
+    # the plant 1 % of the step off the ten cycles on the tables as listed, exact on the scaled ones
+    monkeypatch.setattr(loopbench, "plant_errors", lambda tables, temp, band, vlock, e0, cycles, dac, icp:
+                        ten["errors"] + (0.0 if tables.vco_hz[0][3][0] != BANDS_HZ[3] * (1 - GAIN * 0.35) else 0.01 * e0))
     return bench
 
 
 RIGHT = {"slips": 0, "t_fb": 2e-9, "power": 4.7e-3, "errors": FALLING, "vctrl": RISING_V, "wrong": 0,
-         "error_change": -0.025 * TREF, "vctrl_change": 2e-3, "delay": (81e-12, 0.1e-12)}
+         "error_change": -0.025 * TREF, "vctrl_change": 2e-3, "delay": (81e-12, 0.1e-12), "rate": 4.004e9, "rate_drift": 0.01,
+         "vctrl_start": 0.3952, "ref": REF[:10]}
 
 
 def test_a_right_count_and_sign_pass(monkeypatch, tmp_path, capsys):
     two_run_bench(monkeypatch, tmp_path, RIGHT).main()
     out = capsys.readouterr().out
     assert "ten_slips = 0" in out and "ten_wrong_sign = 0" in out and "power_mw = 4.70000" in out
-    assert "settled_err_pct = 0.50000" in out and "agree_err_pct = 2.00000" in out and "cpu_ten_s = " in out
+    assert "settled_err_pct = 0.50000" in out and "settle_agree_err_pct = 2.00000" in out and "cpu_ten_s = " in out
     assert "stand-ins for vco and divider alone" in out and "loop_model_agree_pct = 3.00000" in out
-    assert "ten_plant_diff_pct = 1.0000" in out
+    assert "agree_err_pct = 0.00000" in out and "ten_agree_tables_pct = 1.00000" in out
+    assert "band = 3" in out and "dac = 64" in out and "icp_code = 3" in out and "cpu_calibration_s = " in out
+    assert (tmp_path / "ten_cycles.csv").exists()
+
+
+def test_the_row_reads_the_ten_cycles_not_the_settling_run(monkeypatch, tmp_path, capsys):
+    two_run_bench(monkeypatch, tmp_path, RIGHT).main()
+    rows = [line for line in capsys.readouterr().out.split("\n") if line.startswith("agree_err_pct = ")]
+    assert rows == ["agree_err_pct = 0.00000"]
+
+
+def test_a_vctrl_that_moves_while_held_fails(monkeypatch, tmp_path):
+    with pytest.raises(blocks.BlockError):
+        two_run_bench(monkeypatch, tmp_path, RIGHT | {"vctrl_start": 0.3965}).main()
 
 
 @pytest.mark.parametrize("ten, figure", [
-    ({"slips": 1, "t_fb": 2e-9, "power": 4.7e-3, "delay": (81e-12, 0.1e-12)}, "ten_slips = 1"),
+    ({"slips": 1, "t_fb": 2e-9, "power": 4.7e-3, "delay": (81e-12, 0.1e-12), "rate": 4e9, "rate_drift": 0.0,
+      "vctrl_start": 0.395}, "ten_slips = 1"),
     (RIGHT | {"wrong": 1}, "ten_wrong_sign = 1"),
     (RIGHT | {"errors": -FALLING}, "ten_start_err_pct = -5.0000"),
 ])
@@ -203,9 +225,9 @@ def test_a_dead_band_fails_the_search():
 
 def test_the_lock_point_and_fit_come_from_the_tables(signoff_env):
     bench = loopbench.Bench()
-    point = bench.lock_point(synthetic_tables(), 25.0)
+    point = bench.lock_point(synthetic_tables(), 25.0, CODES)
     vlock = 0.35 + (4e9 / 3.85e9 - 1) / GAIN
-    assert point["band"] == 3 and point["vpre"] == pytest.approx(0.35)
+    assert point["band"] == 3 and point["first_band"] == 3 and point["vpre"] == pytest.approx(0.35)
     assert point["vlock"] == pytest.approx(vlock, abs=1e-4)
     assert point["kvco"] == pytest.approx(3.85e9 * GAIN, rel=1e-3)
     assert point["iup"] == pytest.approx(22.5e-6) and point["idn"] == pytest.approx(22.5e-6)
@@ -214,9 +236,36 @@ def test_the_lock_point_and_fit_come_from_the_tables(signoff_env):
     assert fit["kvco"] == pytest.approx(3.85e9 * GAIN, rel=1e-3) and abs(fit["kcurve"]) < 1e6
 
 
+def test_the_lock_point_takes_the_logics_codes(signoff_env):
+    tables = synthetic_tables()
+    tables.dac_ratio = [(1 + 0.002 * (np.arange(128) - 64)).tolist()]  # 0.2 % a code
+    tables = model.Tables.from_dict(tables.to_dict())
+    point = loopbench.Bench().lock_point(tables, 25.0, CODES | {"band": 2, "dac": 80, "icp": 0})
+    f_vpre = 4.4e9 * (1 + 0.002 * 16)
+    assert point["band"] == 2 and point["dac"] == 80 and point["icp"] == 0 and point["first_band"] == 3
+    assert point["vlock"] == pytest.approx(0.35 + (4e9 / f_vpre - 1) / GAIN, abs=1e-4)
+    assert point["kvco"] == pytest.approx(f_vpre * GAIN, rel=1e-3) and point["fit"]["fnom"] == pytest.approx(4e9, rel=1e-4)
+    assert point["iup"] == pytest.approx(22.5e-6 * 5 / 8) and point["idn"] == pytest.approx(22.5e-6 * 5 / 8)
+
+
 def test_a_lock_point_beyond_the_band_fails(signoff_env):
     with pytest.raises(blocks.BlockError):
-        loopbench.Bench().lock_point(synthetic_tables(bands=[f / 2 for f in BANDS_HZ]), 25.0)
+        loopbench.Bench().lock_point(synthetic_tables(bands=[f / 2 for f in BANDS_HZ]), 25.0, CODES)
+
+
+def test_the_codes_are_the_logics_cold_start_on_the_tables(signoff_env):
+    codes = loopbench.Bench().calibrate(synthetic_tables(), 25.0)
+    # band 3 holds 4.0 GHz at 0.399 V, inside the window; the loop-gain step picks the ICP code
+    assert (codes["band"], codes["dac"]) == (3, 64) and codes["icp"] in range(8)
+    assert codes["vctrl"] == pytest.approx(0.35 + (4e9 / 3.85e9 - 1) / GAIN, abs=2e-3)
+
+
+@pytest.mark.parametrize("case", [{"locked": False, "cal_fail": True}, {"locked": False, "cal_fail": False}])
+def test_a_cold_start_that_does_not_lock_fails(monkeypatch, signoff_env, case):
+    found = {"band": 0, "dac": 127, "icp": 3, "vctrl": 0.6, "coldstart_us": 10.0} | case
+    monkeypatch.setattr(loopbench.closedloop, "run", lambda *args, **kw: {"cold": {"cal": found}})
+    with pytest.raises(blocks.BlockError):
+        loopbench.Bench().calibrate(synthetic_tables(), 25.0)
 
 
 # ---- settling: spread, settling cycle, the judged cycles -----------------------------------------
@@ -258,6 +307,46 @@ def test_judged_cycles_that_spread_fail():
     loopbench.check_settled({"spread": 0.1})
     with pytest.raises(blocks.BlockError):
         loopbench.check_settled({"spread": 0.11})
+
+
+# ---- the oscillator's rate at the start state ------------------------------------------------------
+def test_the_start_rate_is_the_second_halfs_with_its_drift():
+    first = 0.3e-9 + 250e-12 * np.arange(9)  # 4.0 GHz to 2.3 ns
+    second = first[-1] + 249.5e-12 * np.arange(1, 10)  # then 4.008 GHz
+    rate, drift = loopbench.start_rate(np.concatenate([[0.1e-9], first, second]), 0.3e-9, 4.6e-9)
+    assert rate == pytest.approx(1 / 249.5e-12, rel=1e-9)
+    assert drift == pytest.approx((250 / 249.5 - 1) * 100, rel=1e-6)
+    slowing = np.concatenate([0.3e-9 + 249.5e-12 * np.arange(9), 0.3e-9 + 249.5e-12 * 8 + 250e-12 * np.arange(1, 10)])
+    rate, drift = loopbench.start_rate(slowing, 0.3e-9, 4.6e-9)
+    assert rate == pytest.approx(4e9, rel=1e-9) and drift == pytest.approx((249.5 / 250 - 1) * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges", [np.array([]), 0.3e-9 + 250e-12 * np.arange(4), np.array([1e-9, 2e-9, np.nan, 3e-9]),
+                                   (0.3e-9 + 250e-12 * np.arange(20))[::-1]])
+def test_too_few_or_garbled_edges_give_no_rate(edges):
+    with pytest.raises(measure.MeasureError):
+        loopbench.start_rate(edges, 0.3e-9, 4.6e-9)
+
+
+def test_the_ten_cycles_release_the_detector_before_ref(signoff_env):
+    bench = loopbench.Bench()
+    bench.references[(64, None)] = {"xbias.nb": 0.3}
+    bench.state = {"xpll.ck": 0.2, "pdrst": 0.7}
+    bench.release = 5.2e-9
+    deck = bench.loop_deck(3, 0.4, 5.7e-9, 46e-9, "ten", "run")
+    assert "Vpdrst pdrst_s 0 PWL(0 {vdd} 5.2e-09 {vdd} 5.22e-09 0)" in deck and "v(pdrst)=0.7" in deck
+    assert "PULSE(0 {vdd} 5.7e-09" in deck
+    bench.release = None
+    assert "Vpdrst pdrst_s 0 {vdd*0}" in bench.loop_deck(3, 0.4, 5.7e-9, 46e-9, "ten", "run")
+
+
+def test_the_bench_runs_at_its_icp_code(signoff_env):
+    bench = loopbench.Bench()
+    bench.icp = 5
+    pins = bench.pins(3, 70)
+    assert "Vicp0 icp0_s 0 {vdd*1}" in pins and "Vicp1 icp1_s 0 {vdd*0}" in pins and "Vicp2 icp2_s 0 {vdd*1}" in pins
+    assert "Vd1 d1_s 0 {vdd*1}" in pins and "Vd6 d6_s 0 {vdd*1}" in pins and "Vd0 d0_s 0 {vdd*0}" in pins
+    assert "v(icp2)=0.7" in bench.supplies_ic(3, 70)
 
 
 # ---- the divider's delay -------------------------------------------------------------------------
@@ -304,18 +393,19 @@ def test_the_plant_takes_a_lagging_start_only(e0):
 def test_the_plan_runs_past_the_plants_settling(signoff_env):
     bench = loopbench.Bench()
     tables = synthetic_tables()
-    point = bench.lock_point(tables, 25.0)
+    point = bench.lock_point(tables, 25.0, CODES)
     settling, cycles = bench.plan(tables, 25.0, point)
     errors = loopbench.plant_errors(tables, 25.0, 3, point["vlock"], 0.1 * TREF, loopbench.PLANT_CYCLES)
     assert 20 < settling < 150 and cycles == settling + loopbench.LAST + loopbench.MARGIN
-    assert loopbench.spread_pct(errors[settling:settling + 20], TREF) <= loopbench.SETTLED_SPREAD
-    assert loopbench.spread_pct(errors[settling - 1:settling + 19], TREF) > loopbench.SETTLED_SPREAD
+    assert loopbench.spread_pct(errors[settling:settling + 20], TREF) <= loopbench.PLAN_SPREAD
+    assert loopbench.spread_pct(errors[settling - 1:settling + 19], TREF) > loopbench.PLAN_SPREAD
+    assert settling > loopbench.settling_cycle(errors, TREF)  # short of the bench's own spread
 
 
 def test_the_plant_is_the_rows_comparison(signoff_env):
     bench = loopbench.Bench()
     tables = synthetic_tables()
-    point = bench.lock_point(tables, 25.0)
+    point = bench.lock_point(tables, 25.0, CODES)
     errors = loopbench.plant_errors(tables, 25.0, 3, point["vlock"], 0.1 * TREF, 80)
     run = {"errors": errors, "ref": REF[0] + TREF * np.arange(80), "vctrl": np.full(80, point["vlock"]), "spread": 0.05}
     found = bench.compare(tables, 25.0, point, run, "settle")
@@ -350,21 +440,29 @@ def test_only_the_standin_oscillator_relaxes_the_charge_tolerance(signoff_env):
 
 def test_the_whole_loop_judges_its_last_cycles_and_fails_unsettled(monkeypatch, signoff_env, capsys):
     bench = loopbench.Bench()
-    point = {"band": 3, "seen": {3: 3.86e9}, "vpre": 0.35, "vlock": 0.395, "kvco": 3.1e9, "iup": 22.5e-6, "idn": 22.5e-6,
-             "fit": {}}
+    tables = synthetic_tables()
+    vlock = tables.lock_point(3, 64, 4e9, 25.0)[0]
+    point = {"band": 3, "dac": 64, "icp": 3, "first_band": 3, "seen": {3: 3.86e9}, "vpre": 0.35, "vlock": vlock,
+             "kvco": 3.1e9, "iup": 22.5e-6, "idn": 22.5e-6, "fit": {}, "cal": CODES}
     t = np.linspace(0, 400e-9, 4001)
     ref = 1e-9 + TREF * np.arange(90)
     run = {"errors": np.full(90, 0.005 * TREF), "settled": 0.5, "vctrl": np.full(90, 0.395), "ref": ref,
            "delay": (80e-12, 0.1e-12), "spread": 0.05, "waves": {"idd": (t, np.where(t > ref[68] + 2e-9, -5e-3, -1.0))}}
-    monkeypatch.setattr(bench, "tables", lambda: (synthetic_tables(), 25.0))
-    monkeypatch.setattr(bench, "lock_point", lambda tables, temp: point)
-    monkeypatch.setattr(bench, "plan", lambda tables, temp, point: (64, 90))
+    planned = []
+    monkeypatch.setattr(bench, "tables", lambda: (tables, 25.0))
+    monkeypatch.setattr(bench, "calibrate", lambda tables, temp: CODES)
+    monkeypatch.setattr(bench, "lock_point", lambda tables, temp, codes: point)
+    monkeypatch.setattr(bench, "plan", lambda tables, temp, point: planned.append(tables) or (64, 90))
     monkeypatch.setattr(bench, "reference_state", lambda *args: {})
+    monkeypatch.setattr(bench, "start_state", lambda band, vlock: (2e-9, (4.002e9, 0.01)))
     monkeypatch.setattr(bench, "closed_run", lambda *args: run)
     monkeypatch.setattr(bench, "compare", lambda *args: {"agree": 2.0, "loop_agree": 3.0, "bw": 6e6, "settling": 40})
     bench.main(whole=True)
     out = capsys.readouterr().out
     assert "power_mw = 3.50000" in out and "run_cycles = 90" in out and "form: the whole loop on transistors" in out
+    assert "rate_over_tables_pct = 0.0500" in out and "agree_err_pct = 2.00000" in out and "agree_tables_pct = " in out
+    # the run is planned on the plant that starts at the rate CK had
+    assert planned[0].vco(3, 64, vlock, 25.0)[0] == pytest.approx(4.002e9)
     run["spread"] = 0.3
     with pytest.raises(blocks.BlockError):
         bench.main(whole=True)
