@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, closedloop, cosim, measure, model, modelbench, netlist, plant, spice
+from . import blocks, closedloop, cosim, measure, model, modelbench, netlist, plant, spice, spurbench
 from .blocks import DAC_MID, ICP_CODE, ROOT, SETTLE, TMAX, BlockError, environment, ic_lines, node_voltages
 
 FREF, N, TREF = 250e6, 16, 4e-9
@@ -28,6 +28,7 @@ SETTLED_SPREAD = 0.1  # % of Tref: the most that settled cycles' errors may spre
 PLAN_SPREAD = 0.08
 PLANT_CYCLES = 250  # plant cycles searched for the settling cycle
 MARGIN = 6  # cycles run past the plant's settling and the judged cycles
+RIPPLE_CYCLES = 8  # the spur bench's window
 
 # The form is fixed: every corner takes two runs. The whole loop on junction areas took 1844
 # CPU-s at ss in CI run 6b49582, the cheapest process, over the 30 minutes a corner past which
@@ -404,8 +405,10 @@ class Bench(blocks.Blocks):
         settled = measure.settled_error_pct(errors, TREF, LAST, cycles)
         vctrl = np.interp(ref[:errors.size], *waves["vctrl"])
         delay = ck_to_fb(measure.crossings(*waves["ck"], self.vdd / 2), fb[fb > ref[0]])
+        # the settled loop's ripple over the last whole periods, as the spur bench reads its own
+        ripple = spurbench.tones(*waves["vctrl"], FREF, ref[errors.size - RIPPLE_CYCLES - 1], RIPPLE_CYCLES)
         return {"errors": errors, "settled": settled, "vctrl": vctrl, "ref": ref, "delay": delay, "waves": waves,
-                "spread": spread_pct(errors[-LAST:], TREF)}
+                "spread": spread_pct(errors[-LAST:], TREF), "offset": float(np.mean(errors[-LAST:])), "ripple": ripple}
 
     def compare(self, tables, temp, point, run, name):
         """The plant on the tables from the run's own start (the row's figure), and model.Loop
@@ -459,7 +462,7 @@ class Bench(blocks.Blocks):
             print(f"start_rate_drift_pct = {rate[1]:.4f}")
         print(f"rate_over_tables_pct = {(scale - 1) * 100:.4f}")
         print(f"agree_tables_pct = {measure.agreement_pct(run['errors'], as_listed, run['errors'][0]):.5f}")
-        print_settling(predicted, cycles, run, found)
+        print_settling(predicted, cycles, run, found, point["kvco"])
         print(f"power_mw = {power * 1e3:.5f}")
         print(f"cpu_tables_s = {cpu_tables:.1f}")
         print(f"cpu_calibration_s = {cpu_cal:.1f}")
@@ -607,7 +610,7 @@ class Bench(blocks.Blocks):
         print(f"settling run (stand-ins for {' and '.join(SETTLE_STANDINS)}, every other block transistors):")
         print(f"standin_tff_ps = {self.standin['tff'] * 1e12:.3f}")
         print(f"settle_div_delay_ps = {run['delay'][0] * 1e12:.2f}")
-        print_settling(predicted, cycles, run, found, "settle_agree_err_pct")
+        print_settling(predicted, cycles, run, found, point["kvco"], "settle_agree_err_pct")
         print(f"cpu_tables_s = {cpu_tables:.1f}")
         print(f"cpu_calibration_s = {cpu_cal:.1f}")
         print(f"cpu_ten_s = {cpu_ten:.1f}")
@@ -702,9 +705,10 @@ def operating_point(point, tables, bw, table_report):
         print(f"tables_{key} = {value:.6g}")
 
 
-def print_settling(predicted, cycles, run, found, agree_name="agree_err_pct"):
+def print_settling(predicted, cycles, run, found, kvco, agree_name="agree_err_pct"):
     """Print the closed run's length, its settling and the rows' figures; the agreement under
-    agree_name (the settling run's is not the row's)."""
+    agree_name (the settling run's is not the row's). The static offset and the ripple's
+    sidebands at Kvco are the settled loop's own, for the spur bench's note."""
     errors = run["errors"]
     print(f"plant_settling_cycle = {predicted}")
     print(f"run_cycles = {cycles}")
@@ -714,6 +718,10 @@ def print_settling(predicted, cycles, run, found, agree_name="agree_err_pct"):
     if found["settling"] is not None:
         print(f"settling_cycle = {found['settling']}")
     print(f"settled_err_pct = {run['settled']:.5f}")
+    print(f"settled_offset_ps = {run['offset'] * 1e12:.3f}")
+    for k, amplitude in zip(spurbench.HARMONICS, run["ripple"]):
+        print(f"settled_ripple_k{k}_uv = {amplitude * 1e6:.4f}")
+        print(f"settled_spur_k{k}_dbc = {spurbench.sideband_dbc(amplitude, kvco, k):.3f}")
     print(f"{agree_name} = {found['agree']:.5f}")
     print(f"loop_model_agree_pct = {found['loop_agree']:.5f}")
 
@@ -755,7 +763,7 @@ def main(argv=None):
         else:
             bench.start_high(args.r10)
     except (BlockError, spice.SpiceError, measure.MeasureError, netlist.NetlistError, modelbench.TableError,
-            ValueError) as error:
+            spurbench.SpurError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -148,7 +148,7 @@ def two_run_bench(monkeypatch, tmp_path, ten):
              "cal": CODES}
     errors = np.concatenate([np.linspace(0.1, 0.005, 40), np.full(46, 0.005)]) * TREF
     run = {"errors": errors, "settled": 0.5, "vctrl": np.full(86, 0.395), "ref": REF[0] + TREF * np.arange(86),
-           "delay": (80e-12, 0.1e-12), "spread": 0.0}
+           "delay": (80e-12, 0.1e-12), "spread": 0.0, "offset": 0.005 * TREF, "ripple": [20e-6, 1e-6, 6e-6]}
     monkeypatch.setattr(bench, "tables", lambda: (tables, 25.0))
     monkeypatch.setattr(bench, "calibrate", lambda tables, temp: CODES)
     monkeypatch.setattr(bench, "lock_point", lambda tables, temp, codes: point)
@@ -447,7 +447,8 @@ def test_the_whole_loop_judges_its_last_cycles_and_fails_unsettled(monkeypatch, 
     t = np.linspace(0, 400e-9, 4001)
     ref = 1e-9 + TREF * np.arange(90)
     run = {"errors": np.full(90, 0.005 * TREF), "settled": 0.5, "vctrl": np.full(90, 0.395), "ref": ref,
-           "delay": (80e-12, 0.1e-12), "spread": 0.05, "waves": {"idd": (t, np.where(t > ref[68] + 2e-9, -5e-3, -1.0))}}
+           "delay": (80e-12, 0.1e-12), "spread": 0.05, "waves": {"idd": (t, np.where(t > ref[68] + 2e-9, -5e-3, -1.0))},
+           "offset": -0.003 * TREF, "ripple": [20e-6, 1e-6, 6e-6]}
     planned = []
     monkeypatch.setattr(bench, "tables", lambda: (tables, 25.0))
     monkeypatch.setattr(bench, "calibrate", lambda tables, temp: CODES)
@@ -461,6 +462,8 @@ def test_the_whole_loop_judges_its_last_cycles_and_fails_unsettled(monkeypatch, 
     out = capsys.readouterr().out
     assert "power_mw = 3.50000" in out and "run_cycles = 90" in out and "form: the whole loop on transistors" in out
     assert "rate_over_tables_pct = 0.0500" in out and "agree_err_pct = 2.00000" in out and "agree_tables_pct = " in out
+    # FB 12 ps ahead; 20 uV at 3.1 GHz/V: beta 2.48e-4, -78.13 dBc (20 log10 1.24e-4)
+    assert "settled_offset_ps = -12.000" in out and "settled_spur_k1_dbc = -78.132" in out
     # the run is planned on the plant that starts at the rate CK had
     assert planned[0].vco(3, 64, vlock, 25.0)[0] == pytest.approx(4.002e9)
     run["spread"] = 0.3
