@@ -19,7 +19,7 @@ def main(source, target):
     t = (data["t_ref_s"] - data["t_ref_s"][0]) * 1e9
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=90)
     top.plot(t, data["err_s"] / TREF * 100, "o-", ms=2.5, lw=1, label="transistors (schematic)")
-    top.plot(t, data["model_err_s"] / TREF * 100, "--", lw=1, label="sampled model")
+    top.plot(t, data["plant_err_s"] / TREF * 100, "--", lw=1, label="sampled model (plant) from the run's start")
     top.axhspan(-2, 2, color="0.9", zorder=0, label="lock rows' limit, +-2 %")
     top.set_ylabel("phase error, % of Tref")
     top.legend(fontsize=7)
