@@ -37,11 +37,14 @@ SETTLE_STANDINS = ["vco", "divider"]
 TEN_CYCLES = 10
 TEN_STEP = STEP  # REF ahead of FB in the ten cycles, as a share of Tref
 TEN_POWER_CYCLES = 5
-SNAP_AT = SETTLE + 1e-9  # the ten cycles' start state
-# The ten-cycle run holds the detector in reset for at least PRE_WINDOW, so the oscillator's
-# rate at the start state is measured on CK in the run itself, after RATE_FROM.
-PRE_WINDOW = 4e-9
-RATE_FROM = 0.3e-9
+# The snapshot of the settled open loop. From power-up the rings' rate swings +0.22 % at 4 ns,
+# -0.14 % at 8 ns and -0.12 % at 16 ns, and stays within 0.01 % of its end from 19 ns on (tt).
+SNAP_AT = 20e-9
+# The runs from the snapshot hold the detector in reset for PRE_WINDOW or more, and CK's rate
+# over the last RATE_PERIODS before PDRST falls is the start state's. Whole divider periods,
+# since CK's periods alternate by about 0.1 % and the divider's load repeats every 16.
+PRE_WINDOW = 4.5e-9
+RATE_PERIODS = 16
 RELEASE_LEAD = 0.5e-9  # PDRST falls this long before REF's first edge
 CAL_N = 16
 LEAST_ERROR = 0.002 * TREF  # smallest trend of the error that counts as a correction
@@ -110,20 +113,21 @@ def ck_to_fb(ck_edges, fb_edges):
     return float(np.median(delays)), float(np.ptp(delays))
 
 
-def start_rate(ck_edges, t_from, t_to):
-    """(rate in Hz over the second half of the window, change from the first half's rate in %)
-    of a clock's rising edges between t_from and t_to."""
+def start_rate(ck_edges, t_to, periods=RATE_PERIODS):
+    """(rate in Hz over the last `periods` whole periods of a clock's rising edges before t_to,
+    the second half's rate over the first half's less one, in %)."""
     edges = np.asarray(ck_edges, float)
     if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise measure.MeasureError("the clock's edge times are not rising numbers")
-    edges = edges[(edges >= t_from) & (edges <= t_to)]
-    middle = (t_from + t_to) / 2
-    halves = [edges[edges < middle], edges[edges >= middle]]
-    if min(half.size for half in halves) < 3:
-        raise measure.MeasureError(f"{halves[0].size} and {halves[1].size} clock edges in the halves of "
-                                   f"{t_from * 1e9:.3f}..{t_to * 1e9:.3f} ns: too few for a rate")
-    first, second = [(half.size - 1) / (half[-1] - half[0]) for half in halves]
-    return float(second), float((second / first - 1) * 100)
+    if periods < 2 or periods % 2:
+        raise measure.MeasureError(f"a rate over {periods} periods: an even number of two or more")
+    edges = edges[edges <= t_to]
+    if edges.size < periods + 1:
+        raise measure.MeasureError(f"{edges.size} clock edges before {t_to * 1e9:.3f} ns: too few for {periods} periods")
+    edges = edges[-(periods + 1):]
+    half = periods // 2
+    first, second = half / (edges[half] - edges[0]), half / (edges[-1] - edges[half])
+    return float(periods / (edges[-1] - edges[0])), float((second / first - 1) * 100)
 
 
 def standin_fit(tables, band, vlock, temp, span=FIT_SPAN, dac=DAC_MID):
@@ -302,12 +306,14 @@ class Bench(blocks.Blocks):
 
     # 3, 4. the whole loop ----------------------------------------------------------------
     def loop_deck(self, band, vlock, tdref, stop, name, mode):
-        """The whole loop. mode "pre": from power-up with VCTRL held at the lock voltage by a
-        bench source (open loop) and REF free-running, saving REF and FB; "snap": the same run up
-        to `stop`, writing every node's voltage; "run": the closed loop from the snapshot `state`
-        with VCTRL and C1's node at the lock voltage, REF's first edge at tdref; "quiet": as
-        "snap", with FB written too (on the coarse grid of the snapshot's points)."""
-        held = mode in ("pre", "snap", "quiet")
+        """The whole loop. mode "quiet": from power-up with VCTRL held at the lock voltage by a
+        bench source (open loop) up to `stop`, writing every node's voltage and FB (on the
+        coarse grid of the snapshot's points); "run": the closed loop from the snapshot `state`
+        (or from power-up without one) with VCTRL and C1's node at the lock voltage, REF's first
+        edge at tdref."""
+        if mode not in ("quiet", "run"):
+            raise BenchError(f"no loop deck of mode {mode}")
+        held = mode == "quiet"
         lines = [self.pll_text(), "Vdd vdd 0 {vdd}", self.pins(band, self.dac),
                  f"Vref ref_s 0 PULSE(0 {{vdd}} {tdref} 15p 15p {TREF / 2 - 15e-12} {TREF})", "Rref ref_s ref 100",
                  self.pll_instance()]
@@ -323,51 +329,69 @@ class Bench(blocks.Blocks):
             state = dict(self.state) | {"vctrl": vlock, c1: vlock, "ref": 0.0, "ref_s": 0.0}
             pairs = [f"v({node})={value:.9g}" for node, value in sorted(state.items())]
             lines.append(ic_lines(pairs))
-        if mode == "snap":
-            control = [f"tran {stop / 200} {stop} 0 {TMAX} uic", "set filetype=ascii", f"write {name}.raw"]
-        elif mode == "quiet":
+        if mode == "quiet":
             control = [f"tran {stop / 400} {stop} 0 {TMAX} uic", "set filetype=ascii", f"write {name}.raw",
                        f"wrdata {name}.txt v(xpll.fb)"]
         else:
-            control = ["save v(ref) v(xpll.fb) v(vctrl) i(vdd)", f"tran 1p {stop} 0 {TMAX} uic",
+            # From a snapshot the run starts from an operating point with every node held at it, so
+            # that the devices' inner nodes (no .ic reaches them) start where they were: with uic
+            # they start at zero, and the kick swung the rings' rate by +-0.3 % for 10 ns at tt.
+            start = "" if self.state else " uic"
+            control = ["save v(ref) v(xpll.fb) v(vctrl) i(vdd)", f"tran 1p {stop} 0 {TMAX}{start}",
                        f"wrdata {name}.txt v(ref) v(xpll.fb) v(vctrl) i(vdd)"]
-        options = (STANDIN_OPTIONS if "vco" in self.behav else blocks.OPTIONS) + " interp" * (mode in ("snap", "quiet"))
+        options = (STANDIN_OPTIONS if "vco" in self.behav else blocks.OPTIONS) + " interp" * (mode == "quiet")
         return "\n".join([*lines, options, ".control", *control, f"echo {spice.DONE}", ".endc"])
 
     def start_state(self, band, vlock):
-        """Settle the oscillator and divider in the open loop, then take every node's voltage at
-        a moment when the PFD is idle. Returns the time of the first FB edge of the closed loop
-        started from that state, and CK's rate over PRE_WINDOW up to that moment (None with the
-        stand-in oscillator, which is the tables' own)."""
+        """The settled snapshot (snapshot()), then a probe from it with the detector still held
+        and REF off, which gives the closed run's first FB edge: the first that leaves PRE_WINDOW
+        before PDRST falls. Returns that edge and CK's rate and drift up to PDRST's fall (None
+        with the stand-in oscillator, which is the tables' own)."""
         if {"pfd", "divider"} & set(self.behav):
             # XSPICE flip-flops restart their state in every run, so no snapshot can hold them:
             # these stand-in runs start from power-up (the stand-in VCO needs no settling).
             return self.first_edge(band, vlock), None
-        # FB's phase against REF is whatever the rings' start-up leaves, so the first pair within
-        # half a period can come after a 6 ns window: the open loop runs 10 ns past SETTLE.
-        length = SETTLE + 10e-9
-        deck = self.loop_deck(band, vlock, 2e-9, length, "loop_pre", "pre")
+        self.snapshot(band, vlock)
+        stop = PRE_WINDOW + STEP * TREF + RELEASE_LEAD + TREF
+        self.pin_override = {"pdrst": 1}
+        try:
+            deck = self.loop_deck(band, vlock, 1e-6, stop, "loop_probe", "run")
+        finally:
+            self.pin_override = {}
         if deck.count("v(ref) v(xpll.fb) v(vctrl) i(vdd)") != 2:
             raise BenchError("the loop deck's save and wrdata lines have changed")
-        self.run(deck.replace("v(ref) v(xpll.fb) v(vctrl) i(vdd)", "v(ref) v(xpll.fb) v(vctrl) i(vdd) v(xpll.ck)"), "loop_pre")
-        waves = measure.read_columns(self.folder / "loop_pre.txt", ["ref", "fb", "vctrl", "idd", "ck"])
-        ref = measure.crossings(*waves["ref"], self.vdd / 2)
+        self.run(deck.replace("v(ref) v(xpll.fb) v(vctrl) i(vdd)", "v(ref) v(xpll.fb) v(vctrl) i(vdd) v(xpll.ck)"), "loop_probe")
+        waves = measure.read_columns(self.folder / "loop_probe.txt", ["ref", "fb", "vctrl", "idd", "ck"])
         fb = measure.crossings(*waves["fb"], self.vdd / 2)
-        ref, fb = ref[ref > SETTLE], fb[fb > SETTLE]
-        pairs = [(r, f) for r in ref for f in fb if abs(f - r) < TREF / 2]
-        if not pairs:
-            raise BenchError(f"the open loop gave no REF and FB edge within half a period of each other "
-                             f"from {SETTLE * 1e9:.0f} to {length * 1e9:.0f} ns ({ref.size} REF, {fb.size} FB)")
-        moment = max(pairs[0]) + 0.3e-9  # after both edges of one comparison and the PFD's reset
+        fb = fb[fb - STEP * TREF - RELEASE_LEAD >= PRE_WINDOW]
+        if fb.size == 0:
+            raise BenchError(f"no FB edge in the probe from {PRE_WINDOW * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        t_fb = float(fb[0])
         rate = None
         if "vco" not in self.behav:
-            rate = start_rate(measure.crossings(*waves["ck"], self.vdd / 2), moment - PRE_WINDOW, moment)
-        self.run(self.loop_deck(band, vlock, 2e-9, moment, "loop_snap", "snap"), "loop_snap")
-        last = spice.last_point(self.folder / "loop_snap.raw")
+            rate = start_rate(measure.crossings(*waves["ck"], self.vdd / 2), t_fb - STEP * TREF - RELEASE_LEAD)
+        return t_fb, rate
+
+    def snapshot(self, band, vlock):
+        """The open loop with VCTRL held at the lock voltage, REF held low and the detector held
+        in reset (PDRST high), so that it is idle at any moment, run for SNAP_AT and taken as
+        the start state (every node but the devices' inner ones, PDRST high). Returns FB's last
+        rising edge, on the snapshot's grid."""
+        self.pin_override = {"pdrst": 1}
+        try:
+            self.run(self.loop_deck(band, vlock, 1e-6, SNAP_AT, "snap", "quiet"), "snap")
+        finally:
+            self.pin_override = {}
+        last = spice.last_point(self.folder / "snap.raw")
         self.state = {name: value for name, value in node_voltages(last).items() if "#" not in name}
         if len(self.state) < 10:
             raise BenchError(f"the snapshot holds only {len(self.state)} of the loop's nodes")
-        return self.first_edge(band, vlock), rate
+        self.state |= {"pdrst": self.vdd, "pdrst_s": self.vdd}
+        fb = measure.crossings(*measure.read_columns(self.folder / "snap.txt", ["fb"])["fb"], self.vdd / 2)
+        fb = fb[fb > SNAP_AT - 2 * TREF]
+        if fb.size == 0:
+            raise BenchError(f"no FB edge in the open loop from {(SNAP_AT - 2 * TREF) * 1e9:.0f} to {SNAP_AT * 1e9:.0f} ns")
+        return float(fb[-1])
 
     def first_edge(self, band, vlock):
         """The first FB edge of the closed loop from its start state with REF held back: the same
@@ -391,7 +415,11 @@ class Bench(blocks.Blocks):
         if tdref < 0.05e-9:
             raise BenchError(f"the first FB edge of run {name} comes at {t_fb * 1e9:.3f} ns, too early to place REF ahead of it")
         stop = tdref + cycles * TREF
-        deck = self.loop_deck(band, vlock, tdref, stop, name, "run")
+        self.release = tdref - RELEASE_LEAD if self.state else None
+        try:
+            deck = self.loop_deck(band, vlock, tdref, stop, name, "run")
+        finally:
+            self.release = None
         if deck.count("v(ref) v(xpll.fb) v(vctrl) i(vdd)") != 2:
             raise BenchError("the loop deck's save and wrdata lines have changed")
         deck = deck.replace("v(ref) v(xpll.fb) v(vctrl) i(vdd)", "v(ref) v(xpll.fb) v(vctrl) i(vdd) v(xpll.ck)")
@@ -472,26 +500,11 @@ class Bench(blocks.Blocks):
         check_settled(run)
 
     def ten_start(self, band, vlock):
-        """The open loop with REF held low and the detector held in reset (PDRST high), so that
-        it is idle at any moment, settled for SNAP_AT and taken as the start state in one run.
-        Returns the time of the closed run's first FB edge: the open loop's last FB edge plus
-        whole reference periods (the oscillator at 4.0 GHz at the lock voltage), the first one
-        that leaves PRE_WINDOW before REF's first edge, within one point of the snapshot's grid."""
-        self.pin_override = {"pdrst": 1}
-        try:
-            self.run(self.loop_deck(band, vlock, 1e-6, SNAP_AT, "ten_snap", "quiet"), "ten_snap")
-        finally:
-            self.pin_override = {}
-        last = spice.last_point(self.folder / "ten_snap.raw")
-        self.state = {name: value for name, value in node_voltages(last).items() if "#" not in name}
-        if len(self.state) < 10:
-            raise BenchError(f"the snapshot holds only {len(self.state)} of the loop's nodes")
-        self.state |= {"pdrst": self.vdd, "pdrst_s": self.vdd}
-        fb = measure.crossings(*measure.read_columns(self.folder / "ten_snap.txt", ["fb"])["fb"], self.vdd / 2)
-        fb = fb[fb > SNAP_AT - 2 * TREF]
-        if fb.size == 0:
-            raise BenchError(f"no FB edge in the open loop from {(SNAP_AT - 2 * TREF) * 1e9:.0f} to {SNAP_AT * 1e9:.0f} ns")
-        t_fb = float(fb[-1] - SNAP_AT)
+        """The settled snapshot; returns the time of the ten-cycle run's first FB edge: the open
+        loop's last FB edge plus whole reference periods (the oscillator at 4.0 GHz at the lock
+        voltage), the first that leaves PRE_WINDOW before PDRST falls, within one point of the
+        snapshot's grid."""
+        t_fb = self.snapshot(band, vlock) - SNAP_AT
         while t_fb - TEN_STEP * TREF - RELEASE_LEAD < PRE_WINDOW:
             t_fb += TREF
         return t_fb
@@ -524,7 +537,7 @@ class Bench(blocks.Blocks):
         if ref.size < TEN_CYCLES + 1:
             raise BenchError(f"only {ref.size} REF edges in the ten-cycle run")
         slips = measure.cycle_slips(ref, fb, TREF, TEN_CYCLES)
-        rate, drift = start_rate(ck, RATE_FROM, tdref - RELEASE_LEAD)
+        rate, drift = start_rate(ck, tdref - RELEASE_LEAD)
         result = {"slips": slips, "t_fb": t_fb, "rate": rate, "rate_drift": drift,
                   "vctrl_start": float(np.interp(tdref - RELEASE_LEAD, *waves["vctrl"]))}
         result["power"] = measure.average_power(t, idd, self.vdd, ref[TEN_CYCLES - TEN_POWER_CYCLES], ref[TEN_CYCLES])
@@ -651,7 +664,12 @@ class Bench(blocks.Blocks):
         iup, idn = self.pump(R10_START)
         tdref = self.start_state(band, R10_START)[0] - STEP * TREF
         stop = tdref + (R10_CYCLES + 0.5) * TREF
-        self.run(self.loop_deck(band, R10_START, tdref, stop, "r10", "run"), "r10", 30)
+        self.release = tdref - RELEASE_LEAD
+        try:
+            deck = self.loop_deck(band, R10_START, tdref, stop, "r10", "run")
+        finally:
+            self.release = None
+        self.run(deck, "r10", 30)
         waves = measure.read_columns(self.folder / "r10.txt", ["ref", "fb", "vctrl", "idd"])
         ref = measure.crossings(*waves["ref"], self.vdd / 2)
         fb = measure.crossings(*waves["fb"], self.vdd / 2)

@@ -57,12 +57,23 @@ def test_the_quiet_start_holds_the_detector_in_reset_and_ref_low(monkeypatch, tm
     bench = loopbench.Bench()
     bench.references[(64, None)] = {"xbias.nb": 0.3}
     bench.pin_override = {"pdrst": 1}
-    deck = bench.loop_deck(3, 0.4, 1e-6, 13e-9, "ten_snap", "quiet")
+    deck = bench.loop_deck(3, 0.4, 1e-6, 20e-9, "snap", "quiet")
     assert "Vpdrst pdrst_s 0 {vdd*1}" in deck and "v(pdrst)=0.7" in deck
     assert "PULSE(0 {vdd} 1e-06" in deck and "Vhold vctrl 0 0.4" in deck
-    assert "wrdata ten_snap.txt v(xpll.fb)" in deck and "write ten_snap.raw" in deck
+    assert "wrdata snap.txt v(xpll.fb)" in deck and "write snap.raw" in deck and " uic" in deck
     bench.pin_override = {}
-    assert "Vpdrst pdrst_s 0 {vdd*0}" in bench.loop_deck(3, 0.4, 2e-9, 13e-9, "loop_pre", "pre")
+    assert "Vpdrst pdrst_s 0 {vdd*0}" in bench.loop_deck(3, 0.4, 2e-9, 20e-9, "loop", "run")
+    with pytest.raises(blocks.BlockError):
+        bench.loop_deck(3, 0.4, 2e-9, 20e-9, "loop", "pre")
+
+
+def test_a_run_from_the_snapshot_starts_from_an_operating_point(signoff_env):
+    bench = loopbench.Bench()
+    bench.references[(64, None)] = {"xbias.nb": 0.3}
+    assert "uic" in bench.loop_deck(3, 0.4, 2e-9, 40e-9, "loop", "run")  # from power-up
+    bench.state = {"xpll.ck": 0.2, "pdrst": 0.7}
+    deck = bench.loop_deck(3, 0.4, 2e-9, 40e-9, "loop", "run")
+    assert "uic" not in deck and "v(xpll.ck)=0.2" in deck and "v(vctrl)=0.4" in deck
 
 
 # ---- the count -------------------------------------------------------------------------------
@@ -310,22 +321,28 @@ def test_judged_cycles_that_spread_fail():
 
 
 # ---- the oscillator's rate at the start state ------------------------------------------------------
-def test_the_start_rate_is_the_second_halfs_with_its_drift():
-    first = 0.3e-9 + 250e-12 * np.arange(9)  # 4.0 GHz to 2.3 ns
-    second = first[-1] + 249.5e-12 * np.arange(1, 10)  # then 4.008 GHz
-    rate, drift = loopbench.start_rate(np.concatenate([[0.1e-9], first, second]), 0.3e-9, 4.6e-9)
-    assert rate == pytest.approx(1 / 249.5e-12, rel=1e-9)
+def test_the_start_rate_is_over_the_last_whole_periods_with_its_drift():
+    # alternate periods 249 and 251 ps (4.0 GHz on average), 8 periods at 4.0 GHz, then 8 at 4.008 GHz
+    early = 0.3e-9 + np.cumsum(np.tile([249e-12, 251e-12], 10))
+    slow = early[-1] + np.cumsum(np.tile([250e-12, 250e-12], 4))
+    fast = slow[-1] + np.cumsum(np.tile([249.5e-12, 249.5e-12], 4))
+    edges = np.concatenate([[0.3e-9], early, slow, fast, fast[-1] + [1e-9]])
+    rate, drift = loopbench.start_rate(edges, fast[-1] + 1e-12)
+    assert rate == pytest.approx(16 / (8 * 250e-12 + 8 * 249.5e-12), rel=1e-9)
     assert drift == pytest.approx((250 / 249.5 - 1) * 100, rel=1e-6)
-    slowing = np.concatenate([0.3e-9 + 249.5e-12 * np.arange(9), 0.3e-9 + 249.5e-12 * 8 + 250e-12 * np.arange(1, 10)])
-    rate, drift = loopbench.start_rate(slowing, 0.3e-9, 4.6e-9)
-    assert rate == pytest.approx(4e9, rel=1e-9) and drift == pytest.approx((249.5 / 250 - 1) * 100, rel=1e-6)
+    rate, drift = loopbench.start_rate(edges, slow[-1] + 1e-12)  # whole alternations: exactly 4.0 GHz
+    assert rate == pytest.approx(4e9, rel=1e-9) and drift == pytest.approx(0.0, abs=1e-9)
+    assert loopbench.start_rate(edges[::1], fast[-1] + 1e-12, periods=8)[1] == pytest.approx(0.0, abs=1e-9)
+    rate, drift = loopbench.start_rate(edges[::-1][::-1], early[9] + 1e-12, periods=2)
+    assert drift < 0  # 249 then 251 ps: the second half slower
 
 
-@pytest.mark.parametrize("edges", [np.array([]), 0.3e-9 + 250e-12 * np.arange(4), np.array([1e-9, 2e-9, np.nan, 3e-9]),
-                                   (0.3e-9 + 250e-12 * np.arange(20))[::-1]])
-def test_too_few_or_garbled_edges_give_no_rate(edges):
+@pytest.mark.parametrize("edges, periods", [
+    (np.array([]), 16), (0.3e-9 + 250e-12 * np.arange(16), 16), (np.array([1e-9, 2e-9, np.nan, 3e-9]), 2),
+    ((0.3e-9 + 250e-12 * np.arange(20))[::-1], 16), (0.3e-9 + 250e-12 * np.arange(20), 15), (0.3e-9 + 250e-12 * np.arange(20), 0)])
+def test_too_few_or_garbled_edges_give_no_rate(edges, periods):
     with pytest.raises(measure.MeasureError):
-        loopbench.start_rate(edges, 0.3e-9, 4.6e-9)
+        loopbench.start_rate(edges, 5e-9, periods)
 
 
 def test_the_ten_cycles_release_the_detector_before_ref(signoff_env):
