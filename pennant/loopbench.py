@@ -187,9 +187,10 @@ class Bench(blocks.Blocks):
         self.state = {}  # node voltages of the settled open loop, the closed run's start
         self.release = None  # PDRST's fall in a run from the snapshot (held high until then)
 
-    def levels(self, band, dac=DAC_MID, ndiv=16, icp=None):
-        """As Blocks.levels at the bench's ICP code, with any pin the bench holds otherwise (pin_override)."""
-        return blocks.Blocks.levels(band, dac, ndiv, self.icp if icp is None else icp) | getattr(self, "pin_override", {})
+    def levels(self, band, dac=DAC_MID, ndiv=16, icp=None, fbyp=0):
+        """As Blocks.levels at the bench's ICP code in RUN (FBYP low: the VCO's bias filters in,
+        started settled by filter_ic), with any pin the bench holds otherwise (pin_override)."""
+        return blocks.Blocks.levels(band, dac, ndiv, self.icp if icp is None else icp, fbyp) | getattr(self, "pin_override", {})
 
     def pins(self, band, dac=DAC_MID, icp=None):
         """As Blocks.pins at the bench's ICP code; PDRST falls at `release` where one is set."""
@@ -317,8 +318,8 @@ class Bench(blocks.Blocks):
         lines = [self.pll_text(), "Vdd vdd 0 {vdd}", self.pins(band, self.dac),
                  f"Vref ref_s 0 PULSE(0 {{vdd}} {tdref} 15p 15p {TREF / 2 - 15e-12} {TREF})", "Rref ref_s ref 100",
                  self.pll_instance()]
-        start = [self.kick("xpll.xvco"), self.filter_ic("xpll.xvco", self.dac), self.reference_ic("xpll.", dac=self.dac), self.dcc_ic("xpll."),
-                 self.supplies_ic(band, self.dac)]
+        start = [self.kick("xpll.xvco"), self.filter_ic("xpll.xvco", self.dac), self.reference_ic("xpll.", dac=self.dac),
+                 self.dcc_ic("xpll."), self.supplies_ic(band, self.dac)]
         c1 = c1_node((ROOT / "ip/top/pll.sp").read_text())
         if held:
             lines += [f"Vhold vctrl 0 {vlock}", f".ic v({c1})={vlock}", *start]

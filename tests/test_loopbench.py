@@ -71,6 +71,7 @@ def test_the_quiet_start_holds_the_detector_in_reset_and_ref_low(monkeypatch, tm
 def test_a_run_from_the_snapshot_starts_from_an_operating_point(signoff_env):
     bench = loopbench.Bench()
     bench.references[(64, None)] = {"xbias.nb": 0.3}
+    bench.references[("filters", 64, None)] = {"vlbf": 0.3, "nb": 0.3}
     assert "uic" in bench.loop_deck(3, 0.4, 2e-9, 40e-9, "loop", "run")  # from power-up
     bench.state = {"xpll.ck": 0.2, "pdrst": 0.7}
     deck = bench.loop_deck(3, 0.4, 2e-9, 40e-9, "loop", "run")
@@ -349,6 +350,7 @@ def test_too_few_or_garbled_edges_give_no_rate(edges, periods):
 def test_the_ten_cycles_release_the_detector_before_ref(signoff_env):
     bench = loopbench.Bench()
     bench.references[(64, None)] = {"xbias.nb": 0.3}
+    bench.references[("filters", 64, None)] = {"vlbf": 0.3, "nb": 0.3}
     bench.state = {"xpll.ck": 0.2, "pdrst": 0.7}
     bench.release = 5.2e-9
     deck = bench.loop_deck(3, 0.4, 5.7e-9, 46e-9, "ten", "run")
@@ -365,6 +367,7 @@ def test_the_bench_runs_at_its_icp_code(signoff_env):
     assert "Vicp0 icp0_s 0 {vdd*1}" in pins and "Vicp1 icp1_s 0 {vdd*0}" in pins and "Vicp2 icp2_s 0 {vdd*1}" in pins
     assert "Vd1 d1_s 0 {vdd*1}" in pins and "Vd6 d6_s 0 {vdd*1}" in pins and "Vd0 d0_s 0 {vdd*0}" in pins
     assert "v(icp2)=0.7" in bench.supplies_ic(3, 70)
+    assert "Vfbyp fbyp_s 0 {vdd*0}" in pins and "v(fbyp)=0" in bench.supplies_ic(3, 70)  # RUN: the filters in
 
 
 # ---- the divider's delay -------------------------------------------------------------------------
