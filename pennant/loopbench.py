@@ -23,9 +23,6 @@ BenchError = BlockError
 
 # run length
 SETTLED_SPREAD = 0.1  # % of Tref: the most that settled cycles' errors may spread
-# The transistors settle a little later than the plant (make lock at ss: 0.1015 % after the
-# plant's 69 cycles), so the run is planned on the plant settling to 0.08 %.
-PLAN_SPREAD = 0.08
 PLANT_CYCLES = 250  # plant cycles searched for the settling cycle
 MARGIN = 6  # cycles run past the plant's settling and the judged cycles
 RIPPLE_CYCLES = 8  # the spur bench's window
@@ -292,10 +289,10 @@ class Bench(blocks.Blocks):
         return plant_errors(tables, temp, point["band"], point["vlock"], e0, cycles, point["dac"], point["icp"])
 
     def plan(self, tables, temp, point):
-        """Cycles of the closed run: the plant's settling cycle (to PLAN_SPREAD) from the
-        nominal step, then the judged cycles and a margin."""
+        """Cycles of the closed run: the plant's settling cycle from the nominal step, then the
+        judged cycles and a margin. The whole loop passes tables scaled to CK's rate at its start."""
         errors = self.plant_run(tables, temp, point, STEP * TREF, PLANT_CYCLES)
-        settling = settling_cycle(errors, TREF, spread=PLAN_SPREAD)
+        settling = settling_cycle(errors, TREF)
         return settling, settling + LAST + MARGIN
 
     def pump(self, vlock):

@@ -418,9 +418,8 @@ def test_the_plan_runs_past_the_plants_settling(signoff_env):
     settling, cycles = bench.plan(tables, 25.0, point)
     errors = loopbench.plant_errors(tables, 25.0, 3, point["vlock"], 0.1 * TREF, loopbench.PLANT_CYCLES)
     assert 20 < settling < 150 and cycles == settling + loopbench.LAST + loopbench.MARGIN
-    assert loopbench.spread_pct(errors[settling:settling + 20], TREF) <= loopbench.PLAN_SPREAD
-    assert loopbench.spread_pct(errors[settling - 1:settling + 19], TREF) > loopbench.PLAN_SPREAD
-    assert settling > loopbench.settling_cycle(errors, TREF)  # short of the bench's own spread
+    assert loopbench.spread_pct(errors[settling:settling + 20], TREF) <= loopbench.SETTLED_SPREAD
+    assert loopbench.spread_pct(errors[settling - 1:settling + 19], TREF) > loopbench.SETTLED_SPREAD
 
 
 def test_the_plant_is_the_rows_comparison(signoff_env):
