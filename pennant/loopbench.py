@@ -447,7 +447,7 @@ class Bench(blocks.Blocks):
         np.savetxt(self.folder / f"{name}_cycles.csv",
                    np.column_stack([run["ref"][:errors.size], errors, modelled, linear, run["vctrl"]]),
                    delimiter=",", header="t_ref_s,err_s,plant_err_s,loop_model_err_s,vctrl_v", comments="")
-        return {"agree": measure.agreement_pct(errors, modelled, errors[0]),
+        return {"agree": measure.agreement_pct(errors, modelled, errors[0]), "plant_offset": float(np.mean(modelled[-LAST:])),
                 "loop_agree": measure.agreement_pct(errors, linear, errors[0]),
                 "bw": model.bandwidth(loop)[0], "settling": settling_cycle(errors, TREF) if run["spread"] <= SETTLED_SPREAD else None}
 
@@ -735,6 +735,7 @@ def print_settling(predicted, cycles, run, found, kvco, agree_name="agree_err_pc
         print(f"settling_cycle = {found['settling']}")
     print(f"settled_err_pct = {run['settled']:.5f}")
     print(f"settled_offset_ps = {run['offset'] * 1e12:.3f}")
+    print(f"plant_offset_ps = {found['plant_offset'] * 1e12:.3f}")
     for k, amplitude in zip(spurbench.HARMONICS, run["ripple"]):
         print(f"settled_ripple_k{k}_uv = {amplitude * 1e6:.4f}")
         print(f"settled_spur_k{k}_dbc = {spurbench.sideband_dbc(amplitude, kvco, k):.3f}")

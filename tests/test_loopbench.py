@@ -168,7 +168,7 @@ def two_run_bench(monkeypatch, tmp_path, ten):
     monkeypatch.setattr(bench, "plan", lambda tables, temp, point: (60, 86))
     monkeypatch.setattr(bench, "reference_state", lambda *args: {})
     monkeypatch.setattr(bench, "closed_run", lambda *args: run)
-    monkeypatch.setattr(bench, "compare", lambda *args: {"agree": 2.0, "loop_agree": 3.0, "bw": 6e6, "settling": 40})
+    monkeypatch.setattr(bench, "compare", lambda *args: {"agree": 2.0, "loop_agree": 3.0, "bw": 6e6, "settling": 40, "plant_offset": -2e-12})
     monkeypatch.setattr(bench, "ten_cycles", lambda band, vlock: ten)
     # the plant 1 % of the step off the ten cycles on the tables as listed, exact on the scaled ones
     monkeypatch.setattr(loopbench, "plant_errors", lambda tables, temp, band, vlock, e0, cycles, dac, icp:
@@ -430,6 +430,7 @@ def test_the_plant_is_the_rows_comparison(signoff_env):
     run = {"errors": errors, "ref": REF[0] + TREF * np.arange(80), "vctrl": np.full(80, point["vlock"]), "spread": 0.05}
     found = bench.compare(tables, 25.0, point, run, "settle")
     assert found["agree"] == pytest.approx(0.0, abs=1e-4) and 0 < found["loop_agree"] < 5
+    assert found["plant_offset"] == pytest.approx(np.mean(errors[-20:]), rel=1e-9)
     shifted = run | {"errors": errors + 0.002 * TREF}
     assert bench.compare(tables, 25.0, point, shifted, "settle")["agree"] > 1.0
     assert (signoff_env / "settle_cycles.csv").exists()
@@ -478,7 +479,7 @@ def test_the_whole_loop_judges_its_last_cycles_and_fails_unsettled(monkeypatch, 
     monkeypatch.setattr(bench, "reference_state", lambda *args: {})
     monkeypatch.setattr(bench, "start_state", lambda band, vlock: (2e-9, (4.002e9, 0.01)))
     monkeypatch.setattr(bench, "closed_run", lambda *args: run)
-    monkeypatch.setattr(bench, "compare", lambda *args: {"agree": 2.0, "loop_agree": 3.0, "bw": 6e6, "settling": 40})
+    monkeypatch.setattr(bench, "compare", lambda *args: {"agree": 2.0, "loop_agree": 3.0, "bw": 6e6, "settling": 40, "plant_offset": -2e-12})
     bench.main(whole=True)
     out = capsys.readouterr().out
     assert "power_mw = 3.50000" in out and "run_cycles = 90" in out and "form: the whole loop on transistors" in out

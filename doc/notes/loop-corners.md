@@ -12,70 +12,90 @@ Every corner takes two runs, by a fixed rule: the whole transistor loop on junct
 1844 CPU-s at ss in the clean-clone CI run of 6b49582, and ss is the cheapest process, so the
 whole loop passes the 30 minutes a corner past which the specification lets two runs serve. The
 rule is a constant in pennant/loopbench.py, not a table of earlier CPU times. `--whole` (bench
-loop_whole, make lock) still runs the whole loop, on the same tables, plant and run length.
+loop_whole, make lock) still runs the whole loop, on the same tables, codes, plant and run length.
 
-### Tables, lock point and plant
+### Tables, codes, lock point and plant
 The bench measures no block of its own. It runs the model bench's table code at the corner's
 own temperature (`modelbench.Bench().tables(temps=(T,))`), which gives a model.Tables at that one
 temperature: the bands at VPRE and one band's curve over VCTRL, the DAC's ratio, the pump's
-I(VCTRL) and ICP ratios, and R1, C1, C2 from the netlist. From those tables we take:
+I(VCTRL) and ICP ratios, the detector's reset, the comparators, the preset, and R1, C1, C2 from
+the netlist.
 
-- the band, as the start-up sequencer picks it at the VPRE tap (0.5 VDD): a three-step binary
-  search against 4.0 GHz, then the neighbour if it lies nearer;
-- the lock voltage at 4.0 GHz in that band at DAC code 64, and Kvco there;
-- the stand-in oscillator's quadratic, a least-squares fit to the tables over the lock voltage
-  +-50 mV (benches/behav/vco.sp's fnom, v0, kvco, kcurve);
-- the pump's UP and DN currents at the lock voltage and ICP code 3.
+The codes are the logic's. pennant_ctrl runs a cold start at N = 16 in Icarus around the plant
+on these tables at the corner's temperature (`closedloop.run`, the model bench's own harness),
+and the band, DAC and ICP code it leaves in lock are the ones the loop bench runs at. The bench
+prints them as `band`, `dac` and `icp_code`, with the cold start's VCTRL (`cal_vctrl`) and, for
+comparison, the band that the sequencer's search alone picks at DAC 64 (`first_band_at_dac64`).
+The model bench prints the same codes for N = 16 from its tables at both temperature ends,
+blended to the corner's temperature, so the two can differ by a DAC code or so where the blend
+and the corner's own tables part.
 
-Plant (pennant/plant.py) is then stepped on the same tables from the run's own start: VCTRL and
-C1's node at the lock voltage, the same band, DAC 64 and ICP code 3, PRESET, PDRST and HOLD2 low
-as the run holds them, and the first FB edge at the run's measured first error.
-`Plant.start(v1, v2, phase)` sets the filter's nodes and the oscillator's phase in place of the
-cold start, and the bench searches the phase so that the plant's first FB edge lands on the
-measured one to 0.1 fs. agree_err_pct (row model_agreement) is the largest difference between
-the transistor run's phase errors and the plant's, as a share of the first error.
-model.Loop at the lock point (constant Kvco and pump currents, instant reset) is printed beside
-it as loop_model_agree_pct, and no row reads it.
+From the tables and the codes we take the lock voltage at 4.0 GHz, Kvco there, the pump's UP and
+DN currents at the ICP code, and the stand-in oscillator's quadratic (a least-squares fit over the
+lock voltage +-50 mV: benches/behav/vco.sp's fnom, v0, kvco, kcurve).
 
-### Run length
-No length is fixed. Before any transistor run the plant runs 250 cycles from the nominal step
-(FB 10 % of Tref behind), and its settling cycle is the first from which every window of 20
-cycles spreads (largest less smallest error) by at most 0.1 % of Tref, a twentieth of the row's
-limit. The settling run lasts that many cycles, then the 20 judged cycles, then 6 more. The
-judged cycles of the transistor run must spread by at most the same 0.1 %, otherwise the bench
-fails after printing its figures: a run cut short of settling is never a pass. The bench prints
-plant_settling_cycle, run_cycles, judged_spread_pct and the run's own settling_cycle.
+Plant (pennant/plant.py) is stepped on the same tables from a run's own start: VCTRL and C1's
+node at the lock voltage, the run's codes, PRESET, PDRST and HOLD2 low as the run holds them, and
+the first FB edge at the run's measured first error (`Plant.start(v1, v2, phase)`; the bench
+searches the phase so that the plant's first FB edge lands on the measured one to 0.1 fs). The
+agreement is the largest difference between a run's phase errors and the plant's, as a share of
+the first error. model.Loop at the lock point (constant Kvco and pump currents, instant reset) is
+printed beside the settling run's as loop_model_agree_pct.
 
-What settles slowly is the tail. After its overshoot (-1.4 to -1.7 % of Tref near cycles 28..35) the
-error creeps back toward zero with the filter's zero (R1 C1 = 435 ns at tt), about 0.02 % of
-Tref every five cycles at cycle 70. So the plant's settling cycle is 58 at tt, 69 at ss and 66
-at ff, and the runs (84, 95 and 92 cycles) are longer than the 300 ns (75 cycles) used before.
+### The start state
+Every transistor run starts from one snapshot of the settled open loop. The loop runs from
+power-up for 20 ns with VCTRL held at the lock voltage by a bench source, REF held low, PDRST high
+(so the detector is idle at any moment) and FBYP low with the VCO's bias filters started at their
+settled voltages (`Blocks.filter_ic`), and every node's voltage at 20 ns is the start state.
+20 ns, because the rings' rate still swings after power-up: at tt it read +0.22 % against the
+tables at 4 ns, -0.14 % at 8 ns, -0.01 % at 11 ns and -0.12 % at 16 ns, and stays within 0.01 %
+of its end (-0.08 %) from 19 ns on (a 30 ns copy of the old 13 ns snapshot deck of run
+build/h/loop/base_tt, the tree of 7bac0ef before the bias filters, in build/h/loop/x2; 1 ns windows).
+
+A run from the snapshot starts from an operating point with every snapshot node held at its
+value, not with `uic`. The devices' inner nodes (BSIM-CMG's `#di` and `#t`, 1860 of the deck's
+2448 nodes) can't be given an .ic, and with `uic` they start at zero: the kick swung the rings'
+rate between +0.26 % and -0.21 % of the tables over the first 10 ns at tt (build/h/loop/x3),
+where the same snapshot started from the operating point followed the uninterrupted open loop
+(-0.04, -0.07, -0.14, -0.12, -0.11 % against -0.04, -0.08, -0.11, -0.12, -0.11 % in x2, 1 ns
+windows; build/h/loop/x4). Both copies left REF off with PDRST low, so DN pulled VCTRL down
+45 mV over the 10 ns, and each window's rate is compared with the tables at its own VCTRL. The
+operating point cost nothing measurable (56 CPU-s against 53 s).
+
+From the snapshot the detector is held in reset for at least 4.5 ns more, and CK's rate over the
+last 16 periods before PDRST falls (one divider period, since CK's periods alternate by about
+0.1 % and the divider's load repeats every 16) is the start state's rate. The plant that a
+transistor run is judged against takes the tables scaled to that rate: both then start with the
+same oscillator, lock voltage, filter and phase. The bench prints the rate against the tables
+(`ten_rate_over_tables_pct`, `rate_over_tables_pct`), the drift between its halves, and the
+agreement against the unscaled tables beside the row's (`ten_agree_tables_pct`,
+`agree_tables_pct`). PDRST falls 0.5 ns before REF's first edge, which comes 10 % of Tref ahead
+of an FB edge.
 
 ### The two runs
-The ten cycles run first: the whole transistor loop from a settled open-loop snapshot (VCTRL held
-at the lock voltage, REF held low and PDRST high, so the detector is idle at any moment, 13 ns
-from power-up), then closed with VCTRL and C1's node at the lock voltage and REF 5 % of Tref
-ahead of the next FB edge, so the pump must push UP. Over ten reference cycles the bench prints:
+The ten cycles run first: the whole transistor loop from the snapshot for ten reference cycles
+after REF's first edge. The bench prints:
 
+- agree_err_pct (row model_agreement): the plant from the same start against these ten cycles;
 - ten_slips: FB edges that fail to pair one to one with REF edges, each REF edge owning half a
-  period either side (0 when right, 1 for a slip of one cycle);
+  period either side (0 when right, 1 for a slip of one cycle); a slip fails the bench;
 - ten_wrong_sign: how many of the two corrections go the wrong way (0 when right). The error's
   trend must fall by at least 0.2 % of Tref and VCTRL, sampled half a period after each REF
   edge, must rise by at least 0.2 mV. A smaller trend counts as wrong;
 - power_mw over the last five cycles, locked at 4.0 GHz (row power);
-- ten_div_delay_ps, the transistor divider's CK-to-FB delay (FB's rising edge less the last
-  rising CK edge before it), which sets the stand-in divider's flip-flop delay;
-- ten_plant_diff_pct, the plant from the same start against these ten cycles (no row reads
-  it). This is the one place where the tables' oscillator meets the transistor oscillator in
-  closed loop.
+- ten_div_delay_ps, the transistor divider's CK-to-FB delay, which sets the stand-in divider's
+  flip-flop delay.
 
 The settling run swaps the oscillator and the divider alone for stand-ins (benches/behav/vco.sp
-and divider.sp). Bias, detector, pump, filter, dac7, wcomp, obuf and dcc are transistors: wcomp
-samples VCTRL on REF, dac7 drives VLB into the six cells' NB gates (in the stand-in as MOS
-capacitors of 4 fins and 40 nm), and the stand-in's CK drives obuf and its corrector through
-100 ohm with edges of about 5 ps, as the VCO's output stage would. It starts from preset codes
-with VCTRL and C1's node at the lock voltage and REF 10 % of Tref ahead of FB, and gives
-settled_err_pct (rows lock_typical, lock_corners) and agree_err_pct.
+and divider.sp). Bias, detector, pump, filter, dac7, wcomp, obuf and dcc are transistors. It
+starts from power-up at the logic's codes with VCTRL and C1's node at the lock voltage and REF
+10 % of Tref ahead of FB, and gives settled_err_pct (rows lock_typical, lock_corners). Its
+agreement with the plant is printed as settle_agree_err_pct, which no row reads: the stand-in is
+fitted to the same tables that the plant steps, so it checks only the pump, detector and filter.
+It also prints the settled loop's static offset (`settled_offset_ps`, FB less REF over the judged
+cycles) and VCTRL's tones at k fref over its last eight whole periods with their sidebands at
+the lock point's Kvco (`settled_spur_k1_dbc` and so on), as the spur bench reads its own
+(doc/notes/spur.md).
 
 | stand-in | fitted at the corner | assumed |
 |---|---|---|
@@ -90,12 +110,30 @@ moved the ten cycles' errors by up to 0.34 % of Tref (tenE against a_tt's ten), 
 cycles keep 1e-16. Raising TMAX to 10 ps instead saved nothing (96 s), because the edges and not
 TMAX set the step there.
 
-A slip, a wrong sign or unsettled judged cycles exit non-zero after the figures are printed.
-The output names the run of every figure on plain lines ("ten cycles (...)", "settling run
-(...)"), which signoff does not read.
+### Run length
+No length is fixed. Before the settling run the plant runs 250 cycles from the nominal step (FB
+10 % of Tref behind) at the run's codes, and its settling cycle is the first from which every
+window of 20 cycles spreads (largest less smallest error) by at most 0.1 % of Tref, a twentieth
+of the row's limit. The run lasts that many cycles, then the 20 judged cycles, then 6 more. The
+judged cycles must spread by at most the same 0.1 %, otherwise the bench fails after printing its
+figures: a run cut short of settling is never a pass. The whole loop is planned the same way on
+the plant that starts at the snapshot's rate, so a lock voltage that the transistors hold a few
+millivolts off the tables' is part of the plan (review R42: the run that planned on the tables
+alone stopped at 0.1015 %). The bench prints plant_settling_cycle, run_cycles,
+judged_spread_pct and the run's own settling_cycle.
+
+What settles slowly is the tail. After its overshoot (-1.4 to -1.7 % of Tref near cycles 28..35
+at ICP code 3) the error creeps back toward zero with the filter's zero (R1 C1 = 435 ns at tt).
+The length depends on the ICP code strongly: on the synthetic tables of tests/test_loopbench.py
+the plant settles in 122, 93, 52 and 43 cycles at codes 0, 1, 3 and 5.
+
+A slip, a wrong sign, a start without FB lagging, VCTRL moving more than 1 mV while the detector
+is held, or unsettled judged cycles exit non-zero after the figures are printed. The output names
+the run of every figure on plain lines ("ten cycles (...)", "settling run (...)"), which signoff
+does not read.
 
 The swap study (loop_swap0..4, make loop-swaps) runs the whole-loop path with its stand-ins,
-and its lock point now also comes from the tables, so every one of those benches lists every
+and its lock point and codes come from the tables too, so every one of those benches lists every
 cell. It has not been run since.
 
 ## The two-run form before the bench took the model's tables
