@@ -136,6 +136,54 @@ The swap study (loop_swap0..4, make loop-swaps) runs the whole-loop path with it
 and its lock point and codes come from the tables too, so every one of those benches lists every
 cell. It has not been run since.
 
+## The row's agreement on the ten transistor cycles
+Until now `model_agreement` read the settling run, whose oscillator is a stand-in fitted to the
+same tables the plant steps, and the ten transistor cycles' difference from the plant was
+printed and read by no row (review R34). The row now reads the ten cycles. What the plant had
+missed there was not in the pump, the detector or the ring's response to VCTRL but in the start:
+the oscillator's rate when the loop closed.
+
+Run build/h/loop/base_tt (the bench before this change, on 7bac0ef, schematic) shows it. Its ten
+cycles, started 4.59 % of Tref off after a 13 ns snapshot restarted with `uic`, stalled for
+three cycles (4.59, 4.48, 4.56, 4.42 %) while the plant fell at once (4.59, 4.50, 4.35, 4.14 %);
+the difference grew to 0.69 % of Tref at cycle 9, 15.0 % of the start error. CK's period
+against the tables at each period's own VCTRL gives the reason: the rings ran 0.30 % slow, then
+0.35 % fast, then 0.37 % slow over the first 9 ns of the run, and matched the tables within
+0.02 % only after 10 ns. Two effects add: the rings' start-up tail after power-up (build/h/loop/x2)
+and the kick of the `uic` restart (x3 against x4), described under "The start state" above.
+Once the rate is steady the rings follow the tables' f(VCTRL) closely: over the run's last
+30 ns the ratio stayed within +-0.02 %, and no delay from VCTRL to the rate improved the fit.
+
+With the settled snapshot, the restart from an operating point and the plant started at CK's
+own rate, run build/h/loop/t1_tt (main with the VCO's bias filters and the 3x N-path blocks,
+the VCO cells not yet scaled; schematic) gives:
+
+| figure | t1_tt |
+|---|---|
+| codes (band, DAC, ICP) | 3, 64, 1 (the sequencer alone: band 3) |
+| lock voltage, Kvco | 0.4008 V, 3.085 GHz/V |
+| CK's rate at the start against the tables | -0.080 % (drift between halves 0.002 %) |
+| ten cycles: start error, change, VCTRL change | 10.15 %, -3.97 % of Tref, +6.40 mV |
+| agree_err_pct (ten cycles, plant at CK's rate; row) | 3.17 % |
+| the same against the tables as listed | 2.92 % |
+| settling run: settled_err_pct, settle_agree_err_pct | 0.660 %, 3.19 % |
+| run length: plant's settling cycle, run, judged spread | 90, 116 cycles, 0.063 % |
+| power_mw (ten cycles) | 4.87 mW |
+| CPU: tables, calibration, ten cycles, settling run, total | 264, 9, 557, 737, 1570 s |
+
+The remaining difference is a correction about 5 % faster on transistors than in the plant
+(6.33 against 6.65 % of Tref at cycle 9), with VCTRL rising more per cycle. The pump's
+pulses deliver more charge than its DC current over the pulse width (on-times 10..15 ps past the
+reset pulse in the spur bench's runs) and the ring's Kvco may differ from the tables' slope; which
+of the two it is was not separated. At 3.2 % it is far inside the 20 % limit.
+
+The ICP code that the logic picks at tt is 1, not the 3 the bench ran before (review R36), so
+the loop gain is lower and the plant needs 90 cycles to settle where it needed 58 at code 3. The
+settling run grew from 84 to 116 cycles and from 584 to 737 CPU-s. The ten cycles grew from 372
+to 557 CPU-s: 20 ns of snapshot in place of 13, 4.5 ns or more with the detector held, and about
+17 % more CPU a nanosecond in the deck with the bias filters and the 3x N-path blocks (8.0..8.4
+against 6.9..7.0 s a nanosecond of wall time on the same machine).
+
 ## The two-run form before the bench took the model's tables
 Until then the bench measured its own blocks (the band search, f(VCTRL) at three levels and
 the pump's I(V) on transistors), chose the form from a table of earlier CI runs' CPU, swapped
