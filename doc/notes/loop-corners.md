@@ -149,10 +149,10 @@ three cycles (4.59, 4.48, 4.56, 4.42 %) while the plant fell at once (4.59, 4.50
 the difference grew to 0.69 % of Tref at cycle 9, 15.0 % of the start error. CK's period
 against the tables at each period's own VCTRL gives the reason: the rings ran 0.30 % slow, then
 0.35 % fast, then 0.37 % slow over the first 9 ns of the run, and matched the tables within
-0.02 % only after 10 ns. Two effects add: the rings' start-up tail after power-up (build/h/loop/x2)
+0.03 % only from 13 ns on (single periods of the same parity, every eighth). Two effects add: the rings' start-up tail after power-up (build/h/loop/x2)
 and the kick of the `uic` restart (x3 against x4), described under "The start state" above.
-Once the rate is steady the rings follow the tables' f(VCTRL) closely: over the run's last
-30 ns the ratio stayed within +-0.02 %, and no delay from VCTRL to the rate improved the fit.
+Once the rate is steady the rings follow the tables' f(VCTRL) closely: from 13 ns to the run's
+end at 42 ns the ratio stayed within +-0.03 % while VCTRL rose 4.7 mV.
 
 With the settled snapshot, the restart from an operating point and the plant started at CK's
 own rate, run build/h/loop/t1_tt (main with the VCO's bias filters and the 3x N-path blocks,
