@@ -152,7 +152,7 @@ against the tables at each period's own VCTRL gives the reason: the rings ran 0.
 0.03 % only from 13 ns on (single periods of the same parity, every eighth). Two effects add: the rings' start-up tail after power-up (build/h/loop/x2)
 and the kick of the `uic` restart (x3 against x4), described under "The start state" above.
 Once the rate is steady the rings follow the tables' f(VCTRL) closely: from 13 ns to the run's
-end at 42 ns the ratio stayed within +-0.03 % while VCTRL rose 4.7 mV.
+end at 42 ns the ratio stayed within +-0.03 % while VCTRL rose from 420.0 to 422.6 mV.
 
 With the settled snapshot, the restart from an operating point and the plant started at CK's
 own rate, run build/h/loop/t1_tt (main with the VCO's bias filters and the 3x N-path blocks,
