@@ -152,6 +152,36 @@ references' operating point and the loop run (24 reference cycles, 3300 to 3600 
 19 ns at 3.0 GHz. With 36 settling cycles at a 100 ps step and oscillator settles of 7 and
 1.5 ns the bench took 75.1 and 67.3 CPU-s at ff (runs l_ff_3.0e9 and l_ff_4.5e9).
 
+## The settled loop against the spur bench
+The spur bench holds the loop at the static offset where its own loop settles within 16 cycles
+(FB 9.5 to 12.8 ps ahead of REF in the runs above). A reading of the loop bench's settling runs
+found that loop ending 22 ps ahead at ff, and the ripple over its last cycles gave -66.6 dBc at
+ff and -69.2 dBc at tt against this bench's -75.7 and -77.3 dBc, 9 dB more (both far inside
+-33 dBc). The loop bench now prints the same figures from its settling run: the mean error over
+its 20 judged cycles (`settled_offset_ps`), VCTRL's tones over its last eight whole periods with
+their sidebands at the lock point's Kvco (`settled_spur_k1_dbc` and so on, by this bench's own
+code), and the plant's mean error over the same cycles (`plant_offset_ps`). Benches share no
+results, so this bench can't print the loop bench's figures beside its own. They stand side by
+side here instead.
+
+The difference is the step's tail, not a different static offset. The settling run starts 10 %
+of Tref off, and after its overshoot the error creeps back with the filter's zero (R1 C1 =
+435 ns at tt, about 110 reference periods). Over 20 cycles it spreads by under 0.1 % of Tref,
+which the loop bench counts as settled, while its mean still sits tens of ps from the static
+offset. In run build/h/loop/t1_tt (tt, 4.0 GHz, ICP code 1, schematic) the judged cycles'
+mean is -25.1 ps, and the plant, which has no leakage and a reset overlap that nets
+0.04 uA x 39 ps, has -19.5 ps over the same cycles, still moving 0.2 ps a cycle. The loop's own
+static part is the difference, about -5.6 ps. Its ripple gives -71.6 dBc at k = 1 (42.4 uV),
+where a loop at its static offset puts only that part's charge into VCTRL each period.
+
+| run | corner, fout | ICP code | mean error over the window | of it the step's tail (plant) | sideband k = 1 |
+|---|---|---|---|---|---|
+| loop bench, build/h/loop/t1_tt | tt, 4.0 GHz | 1 | -25.1 ps | -19.5 ps | -71.6 dBc |
+
+So this bench's figure is the settled loop's, and the loop bench's is an upper bound reached
+only while a step's tail lasts, which is part of normal tracking but not of the locked state
+that the row describes.
+
 ## What it leaves out
 
 - The oscillator is linear about the lock voltage in the loop run (VCTRL's ripple is under
