@@ -225,3 +225,23 @@ and 39 minutes of the run of 5b25841.
 
 The rest, about 3200 CPU-s, is the faults' reruns, pytest and the logic benches.
 
+
+## The loop bench at the logic's codes, with the row on the ten cycles
+The bench now runs at the band, DAC and ICP code that the logic's cold start leaves on its
+tables, starts every transistor run from a 20 ns snapshot of the open loop and holds the
+detector for 4.5 ns or more before REF, and prints cpu_tables_s, cpu_calibration_s (the cold
+start in Icarus), cpu_ten_s (snapshot and ten cycles) and cpu_settle_s. Run build/h/loop/t1_tt
+(alone on one core of a shared machine; doc/notes/loop-corners.md) against run
+build/h/loop/base_tt of the bench before (the same machine, 7bac0ef):
+
+| part | base_tt | t1_tt | why |
+|---|---|---|---|
+| tables | 206 s | 264 s | the bias filters' operating point and the 3x N-path blocks |
+| calibration | - | 9 s | one cold start at N = 16 |
+| ten cycles | 372 s | 557 s | 20 ns of snapshot in place of 13 ns, 7.2 ns with the detector held in place of 2.3 ns before REF, about 17 % more a nanosecond |
+| settling run | 584 s (84 cycles, ICP code 3) | 737 s (116 cycles, ICP code 1) | the logic's ICP code: lower loop gain, a longer tail |
+| total | 1164 s | 1570 s | |
+
+The budget is 800 s a corner. The settling run's length follows the ICP code that the logic
+picks, since its tail decays with the loop gain; the ten cycles' start is what the snapshot's
+settling and the start rate's measurement need.
