@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, closedloop, cosim, measure, model, modelbench, netlist, plant, spice, spurbench
-from .blocks import DAC_MID, ICP_CODE, ROOT, SETTLE, TMAX, BlockError, environment, ic_lines, node_voltages
+from .blocks import DAC_MID, ICP_CODE, ROOT, TMAX, BlockError, environment, ic_lines, node_voltages
 
 FREF, N, TREF = 250e6, 16, 4e-9
 F_LOCK = N * FREF
@@ -35,7 +35,8 @@ TEN_CYCLES = 10
 TEN_STEP = STEP  # REF ahead of FB in the ten cycles, as a share of Tref
 TEN_POWER_CYCLES = 5
 # The snapshot of the settled open loop. From power-up the rings' rate swings +0.22 % at 4 ns,
-# -0.14 % at 8 ns and -0.12 % at 16 ns, and stays within 0.01 % of its end from 19 ns on (tt).
+# -0.14 % at 8 ns and -0.12 % at 16 ns, and stays within 0.01 % of its end from 19 ns on (tt,
+# run x2 in doc/notes/loop-corners.md).
 SNAP_AT = 20e-9
 # The runs from the snapshot hold the detector in reset for PRE_WINDOW or more, and CK's rate
 # over the last RATE_PERIODS before PDRST falls is the start state's. Whole divider periods,
