@@ -184,6 +184,36 @@ to 557 CPU-s: 20 ns of snapshot in place of 13, 4.5 ns or more with the detector
 17 % more CPU a nanosecond in the deck with the bias filters and the 3x N-path blocks (8.0..8.4
 against 6.9..7.0 s a nanosecond of wall time on the same machine).
 
+## The whole loop at ss after the change (run w1_ss)
+`signoff sim signoff/pennant.toml loop_whole --corner ss --out build/h/loop/w1_ss` on 425e14e
+(main e0bfe27 with the VCO's bias filters, the VCO cells not yet scaled; schematic, alone on one
+core). It is the path that `make lock` takes, with the settled snapshot, the probe and the plan
+on the plant at CK's rate.
+
+| figure | w1_ss |
+|---|---|
+| codes (band, DAC, ICP) | 1, 64, 2 (the sequencer alone: band 1) |
+| lock voltage, Kvco, pump UP / DN | 0.3917 V, 2.900 GHz/V, 14.99 / 13.81 uA |
+| CK's rate in the probe against the tables | -0.113 % (drift between halves 0.010 %) |
+| plant's settling cycle, run, run's own settling cycle | 63, 89, 59 |
+| judged_spread_pct (the bench's own limit 0.1) | 0.086 % |
+| settled_err_pct | 0.537 % |
+| agree_err_pct (plant at the probe's rate) | 17.29 % |
+| the same against the tables as listed | 5.11 % |
+| mean error over the judged cycles: run, plant | -19.8 ps, +8.5 ps |
+| power_mw (last 20 cycles) | 3.35 mW |
+| CPU: tables, calibration, loop, total | 187, 10, 2693, 2891 s |
+
+The judged cycles settled, where the run of review R42 (planned on the tables alone) stopped at
+0.1015 %. The agreement did not improve. CK's period over each divider period of the closed run,
+against the tables at that period's VCTRL, stayed between -0.068 and -0.080 % from the first
+cycle to the last, where the probe had read -0.113 % with the detector held and REF off; at tt
+(run t1_tt's ten cycles) the same two read -0.065..-0.073 % and -0.080 %. So the rings run
+0.01 to 0.04 % faster while the loop is active than while it is held, and the plant started at
+the held rate carries that difference as a frequency step for the whole run: over ten cycles
+it costs little (3.17 % against 2.92 % at tt), over 89 cycles at ss it is the larger part of the
+17.3 %. What couples the loop's activity into the rings' rate was not found in the time.
+
 ## The two-run form before the bench took the model's tables
 Until then the bench measured its own blocks (the band search, f(VCTRL) at three levels and
 the pump's I(V) on transistors), chose the form from a table of earlier CI runs' CPU, swapped
