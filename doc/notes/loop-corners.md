@@ -136,6 +136,55 @@ The swap study (loop_swap0..4, make loop-swaps) runs the whole-loop path with it
 and its lock point and codes come from the tables too, so every one of those benches lists every
 cell. It has not been run since.
 
+## The 3x VCO at every corner (runs v_tt, v_ss, v_ff)
+`signoff sim signoff/pennant.toml loop --corner C --out build/h/loop/v_C` on 77b8b40 (main
+1678ede: the VCO's cells at 3x with the NB and VLB filters, FBYP low in the lock runs;
+schematic). The three ran side by side with other helpers' runs on the machine, so their CPU is
+high by the load.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| codes (band, DAC, ICP) | 3, 64, 1 | 1, 64, 2 | 5, 64, 0 |
+| lock voltage, Kvco | 0.4063 V, 3.025 GHz/V | 0.4043 V, 2.710 GHz/V | 0.3363 V, 3.930 GHz/V |
+| pump UP / DN at the code | 17.17 / 17.13 uA | 14.90 / 13.64 uA | 19.50 / 19.52 uA |
+| CK's rate at the start against the tables, drift | -0.090 %, 0.005 % | -0.307 %, 0.018 % | +0.105 %, 0.001 % |
+| ten cycles: start error, change (% of Tref), VCTRL change | 10.01, -3.80, +6.38 mV | 10.30, -1.83, +8.38 mV | 9.67, -6.20, +3.49 mV |
+| ten_slips, ten_wrong_sign | 0, 0 | 0, 0 | 0, 0 |
+| agree_err_pct (row, limit 20) | 3.67 % | 8.22 % | 0.87 % |
+| the same against the tables as listed | 3.24 % | 15.67 % | 8.62 % |
+| power_mw (ten cycles; row at tt, limit 20) | 13.56 mW | 9.12 mW | 19.22 mW |
+| settling run: plant's settling cycle, run, judged spread | 94, 120, 0.055 % | 81, 107, 0.012 % | 106, 132, 0.071 % |
+| settled_err_pct (limit 2) | 0.629 % | 0.508 % | 0.584 % |
+| settle_agree_err_pct | 3.28 % | 5.17 % | 3.83 % |
+| settled offset, plant's mean over the same cycles | -24.1, -19.3 ps | -20.1, -27.6 ps | -21.9, -12.5 ps |
+| settled_spur_k1_dbc | -72.0 dBc | -74.9 dBc | -70.1 dBc |
+| CPU: tables, calibration, ten cycles, settling run, total | 278, 10, 648, 773, 1712 s | 204, 11, 504, 610, 1331 s | 393, 9, 761, 1304, 2469 s |
+
+Every loop row is met at every corner. The codes are those of the logic's cold start on each
+corner's tables; at ff the loop-gain step picks ICP code 0, at the end of its range
+(icp_range_ff). The lower codes make the tail longer: 107..132 cycles where 84..95 were run at
+code 3.
+
+At ss the tables read the rings 0.31 % faster than they run with the filters in (FBYP low), and
+the rate still creeps by about 0.02 % over the start's 4 ns and by 0.025 % over the ten cycles
+(the rate against the tables at each divider period goes from -0.273 to -0.248 %). The plant
+started at the measured rate agrees to 8.2 %, the tables as listed to 15.7 %. The creep
+suggests the filters' start voltages (`Blocks.filter_ic`, an operating point of one cell) are
+not quite where the running rings hold them at ss, so they settle with their 2..6 us time
+constants during the run; that was not checked further.
+
+### make lock on the 3x VCO
+`make lock` stopped in this worktree before any simulation: its setup step would rebuild
+build/venv (requirements.txt is newer than the shared venv's stamp here), which is not ours to
+touch, so its two commands were run by hand (`signoff sim ... loop_whole --corner ss --out
+build/lock/ss`, then tools/plot_lock.py). The run got through the tables, the codes (band 1,
+DAC 64, ICP 2), the snapshot and the probe, which read CK 0.307 % under the tables (drift
+0.018 %). Planned on the plant started at that rate, the closed loop needs 202 cycles to settle
+(919 ns, about 6800 CPU-s at the 7.4 s a nanosecond of run w1_ss) where the tables as listed
+would need 81. It was stopped at the closed loop's start because it could not end inside the
+session; doc/img/lock_ss.png is still the plot of the earlier run described in doc/notes/cpu.md.
+The ss offset of the tables is what makes the whole loop long here.
+
 ## The row's agreement on the ten transistor cycles
 Until now `model_agreement` read the settling run, whose oscillator is a stand-in fitted to the
 same tables the plant steps, and the ten transistor cycles' difference from the plant was
