@@ -180,7 +180,7 @@ touch, so its two commands were run by hand (`signoff sim ... loop_whole --corne
 build/lock/ss`, then tools/plot_lock.py). The run got through the tables, the codes (band 1,
 DAC 64, ICP 2), the snapshot and the probe, which read CK 0.307 % under the tables (drift
 0.018 %). Planned on the plant started at that rate, the closed loop needs 202 cycles to settle
-(919 ns, about 6800 CPU-s at the 7.4 s a nanosecond of run w1_ss) where the tables as listed
+(919 ns, about 6600 CPU-s at the 7.2 s a nanosecond of run w1_ss) where the tables as listed
 would need 81. It was stopped at the closed loop's start because it could not end inside the
 session; doc/img/lock_ss.png is still the plot of the earlier run described in doc/notes/cpu.md.
 The ss offset of the tables is what makes the whole loop long here.

@@ -177,6 +177,17 @@ where a loop at its static offset puts only that part's charge into VCTRL each p
 | run | corner, fout | ICP code | mean error over the window | of it the step's tail (plant) | sideband k = 1 |
 |---|---|---|---|---|---|
 | loop bench, build/h/loop/t1_tt | tt, 4.0 GHz | 1 | -25.1 ps | -19.5 ps | -71.6 dBc |
+| loop bench, build/h/loop/v_tt (3x VCO) | tt, 4.0 GHz | 1 | -24.1 ps | -19.3 ps | -72.0 dBc |
+| loop bench, build/h/loop/v_ss (3x VCO) | ss, 4.0 GHz | 2 | -20.1 ps | -27.6 ps | -74.9 dBc |
+| loop bench, build/h/loop/v_ff (3x VCO) | ff, 4.0 GHz | 0 | -21.9 ps | -12.5 ps | -70.1 dBc |
+| spur bench, build/h/spur/v_ff_4.0e9 (3x VCO) | ff, 4.0 GHz | 3 | -12.50 ps (its static offset) | none | -76.4 dBc |
+| spur bench, build/h/spur/v_ff_4.5e9 (3x VCO, row point) | ff, 4.5 GHz | 3 | -12.57 ps (its static offset) | none | -75.7 dBc |
+
+The spur bench's runs v_ff_* are `signoff sim signoff/pennant.toml spur --corner ff --at
+fout=F` on 77b8b40; 4.0 GHz is no row point and was run only to stand beside the loop bench's
+4.0 GHz. At ss the plant's tail is the larger, so the difference there is of the other sign.
+The spur bench runs at ICP code 3 and the loop bench at the logic's code, which this table does
+not separate from the tail.
 
 So this bench's figure is the settled loop's, and the loop bench's is an upper bound reached
 only while a step's tail lasts, which is part of normal tracking but not of the locked state
