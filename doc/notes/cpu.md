@@ -245,3 +245,16 @@ build/h/loop/base_tt of the bench before (the same machine, 7bac0ef):
 The budget is 800 s a corner. The settling run's length follows the ICP code that the logic
 picks, since its tail decays with the loop gain; the ten cycles' start is what the snapshot's
 settling and the start rate's measurement need.
+
+With the 3x VCO (runs build/h/loop/v_tt, v_ss, v_ff on 77b8b40, three side by side with other
+helpers' runs on the machine):
+
+| corner | codes (ICP) | tables | calibration | ten cycles | settling run (cycles) | total |
+|---|---|---|---|---|---|---|
+| tt | 1 | 278 s | 10 s | 648 s | 773 s (120) | 1712 s |
+| ss | 2 | 204 s | 11 s | 504 s | 610 s (107) | 1331 s |
+| ff | 0 | 393 s | 9 s | 761 s | 1304 s (132, 2.5 ps step) | 2469 s |
+
+Against the 800 s budget, 5512 CPU-s for the three corners against 3691 s in the clean-clone CI
+run of 1b495e0. The settling run at ff costs most: ICP code 0 gives the longest tail, and ff
+runs at half the step.
