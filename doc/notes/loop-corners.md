@@ -26,9 +26,9 @@ on these tables at the corner's temperature (`closedloop.run`, the model bench's
 and the band, DAC and ICP code it leaves in lock are the ones the loop bench runs at. The bench
 prints them as `band`, `dac` and `icp_code`, with the cold start's VCTRL (`cal_vctrl`) and, for
 comparison, the band that the sequencer's search alone picks at DAC 64 (`first_band_at_dac64`).
-The model bench prints the same codes for N = 16 from its tables at both temperature ends,
-blended to the corner's temperature, so the two can differ by a DAC code or so where the blend
-and the corner's own tables part.
+The model bench prints its codes for N = 16 (`icp_code_n16` and the line before it) from its
+tables at both temperature ends, blended to the corner's temperature where that lies between
+them (tt), so the two benches' codes come from the same rule on tables made by the same code.
 
 From the tables and the codes we take the lock voltage at 4.0 GHz, Kvco there, the pump's UP and
 DN currents at the ICP code, and the stand-in oscillator's quadratic (a least-squares fit over the
