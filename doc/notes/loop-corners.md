@@ -12,70 +12,90 @@ Every corner takes two runs, by a fixed rule: the whole transistor loop on junct
 1844 CPU-s at ss in the clean-clone CI run of 6b49582, and ss is the cheapest process, so the
 whole loop passes the 30 minutes a corner past which the specification lets two runs serve. The
 rule is a constant in pennant/loopbench.py, not a table of earlier CPU times. `--whole` (bench
-loop_whole, make lock) still runs the whole loop, on the same tables, plant and run length.
+loop_whole, make lock) still runs the whole loop, on the same tables, codes, plant and run length.
 
-### Tables, lock point and plant
+### Tables, codes, lock point and plant
 The bench measures no block of its own. It runs the model bench's table code at the corner's
 own temperature (`modelbench.Bench().tables(temps=(T,))`), which gives a model.Tables at that one
 temperature: the bands at VPRE and one band's curve over VCTRL, the DAC's ratio, the pump's
-I(VCTRL) and ICP ratios, and R1, C1, C2 from the netlist. From those tables we take:
+I(VCTRL) and ICP ratios, the detector's reset, the comparators, the preset, and R1, C1, C2 from
+the netlist.
 
-- the band, as the start-up sequencer picks it at the VPRE tap (0.5 VDD): a three-step binary
-  search against 4.0 GHz, then the neighbour if it lies nearer;
-- the lock voltage at 4.0 GHz in that band at DAC code 64, and Kvco there;
-- the stand-in oscillator's quadratic, a least-squares fit to the tables over the lock voltage
-  +-50 mV (benches/behav/vco.sp's fnom, v0, kvco, kcurve);
-- the pump's UP and DN currents at the lock voltage and ICP code 3.
+The codes are the logic's. pennant_ctrl runs a cold start at N = 16 in Icarus around the plant
+on these tables at the corner's temperature (`closedloop.run`, the model bench's own harness),
+and the band, DAC and ICP code it leaves in lock are the ones the loop bench runs at. The bench
+prints them as `band`, `dac` and `icp_code`, with the cold start's VCTRL (`cal_vctrl`) and, for
+comparison, the band that the sequencer's search alone picks at DAC 64 (`first_band_at_dac64`).
+The model bench prints its codes for N = 16 (`icp_code_n16` and the line before it) from its
+tables at both temperature ends, blended to the corner's temperature where that lies between
+them (tt), so the two benches' codes come from the same rule on tables made by the same code.
 
-Plant (pennant/plant.py) is then stepped on the same tables from the run's own start: VCTRL and
-C1's node at the lock voltage, the same band, DAC 64 and ICP code 3, PRESET, PDRST and HOLD2 low
-as the run holds them, and the first FB edge at the run's measured first error.
-`Plant.start(v1, v2, phase)` sets the filter's nodes and the oscillator's phase in place of the
-cold start, and the bench searches the phase so that the plant's first FB edge lands on the
-measured one to 0.1 fs. agree_err_pct (row model_agreement) is the largest difference between
-the transistor run's phase errors and the plant's, as a share of the first error.
-model.Loop at the lock point (constant Kvco and pump currents, instant reset) is printed beside
-it as loop_model_agree_pct, and no row reads it.
+From the tables and the codes we take the lock voltage at 4.0 GHz, Kvco there, the pump's UP and
+DN currents at the ICP code, and the stand-in oscillator's quadratic (a least-squares fit over the
+lock voltage +-50 mV: benches/behav/vco.sp's fnom, v0, kvco, kcurve).
 
-### Run length
-No length is fixed. Before any transistor run the plant runs 250 cycles from the nominal step
-(FB 10 % of Tref behind), and its settling cycle is the first from which every window of 20
-cycles spreads (largest less smallest error) by at most 0.1 % of Tref, a twentieth of the row's
-limit. The settling run lasts that many cycles, then the 20 judged cycles, then 6 more. The
-judged cycles of the transistor run must spread by at most the same 0.1 %, otherwise the bench
-fails after printing its figures: a run cut short of settling is never a pass. The bench prints
-plant_settling_cycle, run_cycles, judged_spread_pct and the run's own settling_cycle.
+Plant (pennant/plant.py) is stepped on the same tables from a run's own start: VCTRL and C1's
+node at the lock voltage, the run's codes, PRESET, PDRST and HOLD2 low as the run holds them, and
+the first FB edge at the run's measured first error (`Plant.start(v1, v2, phase)`; the bench
+searches the phase so that the plant's first FB edge lands on the measured one to 0.1 fs). The
+agreement is the largest difference between a run's phase errors and the plant's, as a share of
+the first error. model.Loop at the lock point (constant Kvco and pump currents, instant reset) is
+printed beside the settling run's as loop_model_agree_pct.
 
-What settles slowly is the tail. After its overshoot (-1.4 to -1.7 % of Tref near cycles 28..35) the
-error creeps back toward zero with the filter's zero (R1 C1 = 435 ns at tt), about 0.02 % of
-Tref every five cycles at cycle 70. So the plant's settling cycle is 58 at tt, 69 at ss and 66
-at ff, and the runs (84, 95 and 92 cycles) are longer than the 300 ns (75 cycles) used before.
+### The start state
+Every transistor run starts from one snapshot of the settled open loop. The loop runs from
+power-up for 20 ns with VCTRL held at the lock voltage by a bench source, REF held low, PDRST high
+(so the detector is idle at any moment) and FBYP low with the VCO's bias filters started at their
+settled voltages (`Blocks.filter_ic`), and every node's voltage at 20 ns is the start state.
+20 ns, because the rings' rate still swings after power-up: at tt it read +0.22 % against the
+tables at 4 ns, -0.14 % at 8 ns, -0.01 % at 11 ns and -0.12 % at 16 ns, and stays within 0.01 %
+of its end (-0.08 %) from 19 ns on (a 30 ns copy of the old 13 ns snapshot deck of run
+build/h/loop/base_tt, the tree of 7bac0ef before the bias filters, in build/h/loop/x2; 1 ns windows).
+
+A run from the snapshot starts from an operating point with every snapshot node held at its
+value, not with `uic`. The devices' inner nodes (BSIM-CMG's `#di` and `#t`, 1860 of the deck's
+2448 nodes) can't be given an .ic, and with `uic` they start at zero: the kick swung the rings'
+rate between +0.26 % and -0.21 % of the tables over the first 10 ns at tt (build/h/loop/x3),
+where the same snapshot started from the operating point followed the uninterrupted open loop
+(-0.04, -0.07, -0.14, -0.12, -0.11 % against -0.04, -0.08, -0.11, -0.12, -0.11 % in x2, 1 ns
+windows; build/h/loop/x4). Both copies left REF off with PDRST low, so DN pulled VCTRL down
+45 mV over the 10 ns, and each window's rate is compared with the tables at its own VCTRL. The
+operating point cost nothing measurable (56 CPU-s against 53 s).
+
+From the snapshot the detector is held in reset for at least 4.5 ns more, and CK's rate over the
+last 16 periods before PDRST falls (one divider period, since CK's periods alternate by about
+0.1 % and the divider's load repeats every 16) is the start state's rate. The plant that a
+transistor run is judged against takes the tables scaled to that rate: both then start with the
+same oscillator, lock voltage, filter and phase. The bench prints the rate against the tables
+(`ten_rate_over_tables_pct`, `rate_over_tables_pct`), the drift between its halves, and the
+agreement against the unscaled tables beside the row's (`ten_agree_tables_pct`,
+`agree_tables_pct`). PDRST falls 0.5 ns before REF's first edge, which comes 10 % of Tref ahead
+of an FB edge.
 
 ### The two runs
-The ten cycles run first: the whole transistor loop from a settled open-loop snapshot (VCTRL held
-at the lock voltage, REF held low and PDRST high, so the detector is idle at any moment, 13 ns
-from power-up), then closed with VCTRL and C1's node at the lock voltage and REF 5 % of Tref
-ahead of the next FB edge, so the pump must push UP. Over ten reference cycles the bench prints:
+The ten cycles run first: the whole transistor loop from the snapshot for ten reference cycles
+after REF's first edge. The bench prints:
 
+- agree_err_pct (row model_agreement): the plant from the same start against these ten cycles;
 - ten_slips: FB edges that fail to pair one to one with REF edges, each REF edge owning half a
-  period either side (0 when right, 1 for a slip of one cycle);
+  period either side (0 when right, 1 for a slip of one cycle); a slip fails the bench;
 - ten_wrong_sign: how many of the two corrections go the wrong way (0 when right). The error's
   trend must fall by at least 0.2 % of Tref and VCTRL, sampled half a period after each REF
   edge, must rise by at least 0.2 mV. A smaller trend counts as wrong;
 - power_mw over the last five cycles, locked at 4.0 GHz (row power);
-- ten_div_delay_ps, the transistor divider's CK-to-FB delay (FB's rising edge less the last
-  rising CK edge before it), which sets the stand-in divider's flip-flop delay;
-- ten_plant_diff_pct, the plant from the same start against these ten cycles (no row reads
-  it). This is the one place where the tables' oscillator meets the transistor oscillator in
-  closed loop.
+- ten_div_delay_ps, the transistor divider's CK-to-FB delay, which sets the stand-in divider's
+  flip-flop delay.
 
 The settling run swaps the oscillator and the divider alone for stand-ins (benches/behav/vco.sp
-and divider.sp). Bias, detector, pump, filter, dac7, wcomp, obuf and dcc are transistors: wcomp
-samples VCTRL on REF, dac7 drives VLB into the six cells' NB gates (in the stand-in as MOS
-capacitors of 4 fins and 40 nm), and the stand-in's CK drives obuf and its corrector through
-100 ohm with edges of about 5 ps, as the VCO's output stage would. It starts from preset codes
-with VCTRL and C1's node at the lock voltage and REF 10 % of Tref ahead of FB, and gives
-settled_err_pct (rows lock_typical, lock_corners) and agree_err_pct.
+and divider.sp). Bias, detector, pump, filter, dac7, wcomp, obuf and dcc are transistors. It
+starts from power-up at the logic's codes with VCTRL and C1's node at the lock voltage and REF
+10 % of Tref ahead of FB, and gives settled_err_pct (rows lock_typical, lock_corners). Its
+agreement with the plant is printed as settle_agree_err_pct, which no row reads: the stand-in is
+fitted to the same tables that the plant steps, so it checks only the pump, detector and filter.
+It also prints the settled loop's static offset (`settled_offset_ps`, FB less REF over the judged
+cycles) and VCTRL's tones at k fref over its last eight whole periods with their sidebands at
+the lock point's Kvco (`settled_spur_k1_dbc` and so on), as the spur bench reads its own
+(doc/notes/spur.md).
 
 | stand-in | fitted at the corner | assumed |
 |---|---|---|
@@ -90,13 +110,158 @@ moved the ten cycles' errors by up to 0.34 % of Tref (tenE against a_tt's ten), 
 cycles keep 1e-16. Raising TMAX to 10 ps instead saved nothing (96 s), because the edges and not
 TMAX set the step there.
 
-A slip, a wrong sign or unsettled judged cycles exit non-zero after the figures are printed.
-The output names the run of every figure on plain lines ("ten cycles (...)", "settling run
-(...)"), which signoff does not read.
+### Run length
+No length is fixed. Before the settling run the plant runs 250 cycles from the nominal step (FB
+10 % of Tref behind) at the run's codes, and its settling cycle is the first from which every
+window of 20 cycles spreads (largest less smallest error) by at most 0.1 % of Tref, a twentieth
+of the row's limit. The run lasts that many cycles, then the 20 judged cycles, then 6 more. The
+judged cycles must spread by at most the same 0.1 %, otherwise the bench fails after printing its
+figures: a run cut short of settling is never a pass. The whole loop is planned the same way on
+the plant that starts at the snapshot's rate, so a lock voltage that the transistors hold a few
+millivolts off the tables' is part of the plan (review R42: the run that planned on the tables
+alone stopped at 0.1015 %). The bench prints plant_settling_cycle, run_cycles,
+judged_spread_pct and the run's own settling_cycle.
+
+What settles slowly is the tail. After its overshoot (-1.4 to -1.7 % of Tref near cycles 28..35
+at ICP code 3) the error creeps back toward zero with the filter's zero (R1 C1 = 435 ns at tt).
+The length depends on the ICP code strongly: on the synthetic tables of tests/test_loopbench.py
+the plant settles in 122, 93, 52 and 43 cycles at codes 0, 1, 3 and 5.
+
+A slip, a wrong sign, a start without FB lagging, VCTRL moving more than 1 mV while the detector
+is held, or unsettled judged cycles exit non-zero after the figures are printed. The output names
+the run of every figure on plain lines ("ten cycles (...)", "settling run (...)"), which signoff
+does not read.
 
 The swap study (loop_swap0..4, make loop-swaps) runs the whole-loop path with its stand-ins,
-and its lock point now also comes from the tables, so every one of those benches lists every
+and its lock point and codes come from the tables too, so every one of those benches lists every
 cell. It has not been run since.
+
+## The 3x VCO at every corner (runs v_tt, v_ss, v_ff)
+`signoff sim signoff/pennant.toml loop --corner C --out build/h/loop/v_C` on 77b8b40 (main
+1678ede: the VCO's cells at 3x with the NB and VLB filters, FBYP low in the lock runs;
+schematic). The three ran side by side with other helpers' runs on the machine, so their CPU is
+high by the load.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| codes (band, DAC, ICP) | 3, 64, 1 | 1, 64, 2 | 5, 64, 0 |
+| lock voltage, Kvco | 0.4063 V, 3.025 GHz/V | 0.4043 V, 2.710 GHz/V | 0.3363 V, 3.930 GHz/V |
+| pump UP / DN at the code | 17.17 / 17.13 uA | 14.90 / 13.64 uA | 19.50 / 19.52 uA |
+| CK's rate at the start against the tables, drift | -0.090 %, 0.005 % | -0.307 %, 0.018 % | +0.105 %, 0.001 % |
+| ten cycles: start error, change (% of Tref), VCTRL change | 10.01, -3.80, +6.38 mV | 10.30, -1.83, +8.38 mV | 9.67, -6.20, +3.49 mV |
+| ten_slips, ten_wrong_sign | 0, 0 | 0, 0 | 0, 0 |
+| agree_err_pct (row, limit 20) | 3.67 % | 8.22 % | 0.87 % |
+| the same against the tables as listed | 3.24 % | 15.67 % | 8.62 % |
+| power_mw (ten cycles; row at tt, limit 20) | 13.56 mW | 9.12 mW | 19.22 mW |
+| settling run: plant's settling cycle, run, judged spread | 94, 120, 0.055 % | 81, 107, 0.012 % | 106, 132, 0.071 % |
+| settled_err_pct (limit 2) | 0.629 % | 0.508 % | 0.584 % |
+| settle_agree_err_pct | 3.28 % | 5.17 % | 3.83 % |
+| settled offset, plant's mean over the same cycles | -24.1, -19.3 ps | -20.1, -27.6 ps | -21.9, -12.5 ps |
+| settled_spur_k1_dbc | -72.0 dBc | -74.9 dBc | -70.1 dBc |
+| CPU: tables, calibration, ten cycles, settling run, total | 278, 10, 648, 773, 1712 s | 204, 11, 504, 610, 1331 s | 393, 9, 761, 1304, 2469 s |
+
+Every loop row is met at every corner. The codes are those of the logic's cold start on each
+corner's tables; at ff the loop-gain step picks ICP code 0, at the end of its range
+(icp_range_ff). The lower codes make the tail longer: 107..132 cycles where 84..95 were run at
+code 3.
+
+At ss the tables read the rings 0.31 % faster than they run with the filters in (FBYP low), and
+the rate still creeps by about 0.02 % over the start's 4 ns and by 0.025 % over the ten cycles
+(the rate against the tables at each divider period goes from -0.273 to -0.248 %). The plant
+started at the measured rate agrees to 8.2 %, the tables as listed to 15.7 %. The creep
+suggests the filters' start voltages (`Blocks.filter_ic`, an operating point of one cell) are
+not quite where the running rings hold them at ss, so they settle with their 2..6 us time
+constants during the run; that was not checked further.
+
+### make lock on the 3x VCO
+`make lock` stopped in this worktree before any simulation: its setup step would rebuild
+build/venv (requirements.txt is newer than the shared venv's stamp here), which is not ours to
+touch, so its two commands were run by hand (`signoff sim ... loop_whole --corner ss --out
+build/lock/ss`, then tools/plot_lock.py). The run got through the tables, the codes (band 1,
+DAC 64, ICP 2), the snapshot and the probe, which read CK 0.307 % under the tables (drift
+0.018 %). Planned on the plant started at that rate, the closed loop needs 202 cycles to settle
+(919 ns, about 6600 CPU-s at the 7.2 s a nanosecond of run w1_ss) where the tables as listed
+would need 81. It was stopped at the closed loop's start because it could not end inside the
+session; doc/img/lock_ss.png is still the plot of the earlier run described in doc/notes/cpu.md.
+The ss offset of the tables is what makes the whole loop long here.
+
+## The row's agreement on the ten transistor cycles
+Until now `model_agreement` read the settling run, whose oscillator is a stand-in fitted to the
+same tables the plant steps, and the ten transistor cycles' difference from the plant was
+printed and read by no row (review R34). The row now reads the ten cycles. What the plant had
+missed there was not in the pump, the detector or the ring's response to VCTRL but in the start:
+the oscillator's rate when the loop closed.
+
+Run build/h/loop/base_tt (the bench before this change, on 7bac0ef, schematic) shows it. Its ten
+cycles, started 4.59 % of Tref off after a 13 ns snapshot restarted with `uic`, stalled for
+three cycles (4.59, 4.48, 4.56, 4.42 %) while the plant fell at once (4.59, 4.50, 4.35, 4.14 %);
+the difference grew to 0.69 % of Tref at cycle 9, 15.0 % of the start error. CK's period
+against the tables at each period's own VCTRL gives the reason: the rings ran 0.30 % slow, then
+0.35 % fast, then 0.37 % slow over the first 9 ns of the run, and matched the tables within
+0.03 % only from 13 ns on (single periods of the same parity, every eighth). Two effects add: the rings' start-up tail after power-up (build/h/loop/x2)
+and the kick of the `uic` restart (x3 against x4), described under "The start state" above.
+Once the rate is steady the rings follow the tables' f(VCTRL) closely: from 13 ns to the run's
+end at 42 ns the ratio stayed within +-0.03 % while VCTRL rose from 420.0 to 422.6 mV.
+
+With the settled snapshot, the restart from an operating point and the plant started at CK's
+own rate, run build/h/loop/t1_tt (main with the VCO's bias filters and the 3x N-path blocks,
+the VCO cells not yet scaled; schematic) gives:
+
+| figure | t1_tt |
+|---|---|
+| codes (band, DAC, ICP) | 3, 64, 1 (the sequencer alone: band 3) |
+| lock voltage, Kvco | 0.4008 V, 3.085 GHz/V |
+| CK's rate at the start against the tables | -0.080 % (drift between halves 0.002 %) |
+| ten cycles: start error, change, VCTRL change | 10.15 %, -3.97 % of Tref, +6.40 mV |
+| agree_err_pct (ten cycles, plant at CK's rate; row) | 3.17 % |
+| the same against the tables as listed | 2.92 % |
+| settling run: settled_err_pct, settle_agree_err_pct | 0.660 %, 3.19 % |
+| run length: plant's settling cycle, run, judged spread | 90, 116 cycles, 0.063 % |
+| power_mw (ten cycles) | 4.87 mW |
+| CPU: tables, calibration, ten cycles, settling run, total | 264, 9, 557, 737, 1570 s |
+
+The remaining difference is a correction about 5 % faster on transistors than in the plant
+(6.33 against 6.65 % of Tref at cycle 9), with VCTRL rising more per cycle. The pump's
+pulses deliver more charge than its DC current over the pulse width (on-times 10..15 ps past the
+reset pulse in the spur bench's runs) and the ring's Kvco may differ from the tables' slope; which
+of the two it is was not separated. At 3.2 % it is far inside the 20 % limit.
+
+The ICP code that the logic picks at tt is 1, not the 3 the bench ran before (review R36), so
+the loop gain is lower and the plant needs 90 cycles to settle where it needed 58 at code 3. The
+settling run grew from 84 to 116 cycles and from 584 to 737 CPU-s. The ten cycles grew from 372
+to 557 CPU-s: 20 ns of snapshot in place of 13, 4.5 ns or more with the detector held, and about
+17 % more CPU a nanosecond in the deck with the bias filters and the 3x N-path blocks (8.0..8.4
+against 6.9..7.0 s a nanosecond of wall time on the same machine).
+
+## The whole loop at ss after the change (run w1_ss)
+`signoff sim signoff/pennant.toml loop_whole --corner ss --out build/h/loop/w1_ss` on 425e14e
+(main e0bfe27 with the VCO's bias filters, the VCO cells not yet scaled; schematic, alone on one
+core). It is the path that `make lock` takes, with the settled snapshot, the probe and the plan
+on the plant at CK's rate.
+
+| figure | w1_ss |
+|---|---|
+| codes (band, DAC, ICP) | 1, 64, 2 (the sequencer alone: band 1) |
+| lock voltage, Kvco, pump UP / DN | 0.3917 V, 2.900 GHz/V, 14.99 / 13.81 uA |
+| CK's rate in the probe against the tables | -0.113 % (drift between halves 0.010 %) |
+| plant's settling cycle, run, run's own settling cycle | 63, 89, 59 |
+| judged_spread_pct (the bench's own limit 0.1) | 0.086 % |
+| settled_err_pct | 0.537 % |
+| agree_err_pct (plant at the probe's rate) | 17.29 % |
+| the same against the tables as listed | 5.11 % |
+| mean error over the judged cycles: run, plant | -19.8 ps, +8.5 ps |
+| power_mw (last 20 cycles) | 3.35 mW |
+| CPU: tables, calibration, loop, total | 187, 10, 2693, 2891 s |
+
+The judged cycles settled, where the run of review R42 (planned on the tables alone) stopped at
+0.1015 %. The agreement did not improve. CK's period over each divider period of the closed run,
+against the tables at that period's VCTRL, stayed between -0.068 and -0.080 % from the first
+cycle to the last, where the probe had read -0.113 % with the detector held and REF off; at tt
+(run t1_tt's ten cycles) the same two read -0.065..-0.073 % and -0.080 %. So the rings run
+0.01 to 0.04 % faster while the loop is active than while it is held, and the plant started at
+the held rate carries that difference as a frequency step for the whole run: over ten cycles
+it costs little (3.17 % against 2.92 % at tt), over 89 cycles at ss it is the larger part of the
+17.3 %. What couples the loop's activity into the rings' rate was not found in the time.
 
 ## The two-run form before the bench took the model's tables
 Until then the bench measured its own blocks (the band search, f(VCTRL) at three levels and
