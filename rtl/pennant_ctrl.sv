@@ -22,6 +22,7 @@ module pennant_ctrl (
   output logic       hold2,
   output logic       cnten,
   output logic       cntclr,
+  output logic       fbyp,
   input  logic       fb,
   input  logic       vc_hi,
   input  logic       vc_lo,
@@ -64,6 +65,11 @@ module pennant_ctrl (
   localparam logic [1:0] TAP_VH        = 2'b10;
   localparam logic [4:0] NDIV_RESET    = 5'd16;
   localparam logic [4:0] LONG_WINDOW_N = 5'd18;
+
+  // LOCKWIN range: below 64 a 0.2 % slip can pass the gated count, and above 96 a lock 140 mV
+  // from VPRE needs more than the acquisition's 1024 cycles for its seven windows.
+  localparam logic [7:0] LOCKWIN_MIN = 8'd64;
+  localparam logic [7:0] LOCKWIN_MAX = 8'd96;
 
   typedef enum logic [3:0] {
     IDLE      = 4'd0,
@@ -153,7 +159,7 @@ module pennant_ctrl (
   logic       calibrating;
 
   // Registered outputs
-  logic       en_next, preset_next, pdrst_next, hold2_next;
+  logic       en_next, preset_next, pdrst_next, hold2_next, fbyp_next;
   logic [1:0] psel_next;
   logic [7:0] rdata_next;
   logic [7:0] status;
@@ -513,6 +519,7 @@ module pennant_ctrl (
     pdrst_next  = 1'b1;
     hold2_next  = 1'b0;
     psel_next   = TAP_VPRE;
+    fbyp_next   = state_next != RUN && state_next != MANUAL;
     case (state_next)
       IDLE:                   preset_next = 1'b0;
       CHOSEN, NEIGHBOUR:      hold2_next  = 1'b1;
@@ -583,7 +590,10 @@ module pennant_ctrl (
             if (wdata[1]) lol_sticky     <= 1'b0;
             if (wdata[4]) refused_sticky <= 1'b0;
           end
-          ADDR_LOCKWIN:    lockwin    <= wdata;
+          ADDR_LOCKWIN: begin
+            if (wdata >= LOCKWIN_MIN && wdata <= LOCKWIN_MAX) lockwin <= wdata;
+            else                                              refused_sticky <= 1'b1;
+          end
           ADDR_TRACKDWELL: trackdwell <= wdata;
           ADDR_GAINREF:    gainref    <= wdata;
           default: ;
@@ -625,6 +635,7 @@ module pennant_ctrl (
       psel         <= TAP_VPRE;
       pdrst        <= 1'b1;
       hold2        <= 1'b0;
+      fbyp         <= 1'b1;
       rdata        <= '0;
     end else begin
       state        <= state_next;
@@ -656,6 +667,7 @@ module pennant_ctrl (
       psel         <= psel_next;
       pdrst        <= pdrst_next;
       hold2        <= hold2_next;
+      fbyp         <= fbyp_next;
       rdata        <= rdata_next;
     end
   end

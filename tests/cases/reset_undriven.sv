@@ -17,6 +17,7 @@ module reset_undriven (
   output wire        hold2,
   output logic       cnten,
   output logic       cntclr,
+  output logic       fbyp,
   input  logic       fb,
   input  logic       vc_hi,
   input  logic       vc_lo,
@@ -35,6 +36,7 @@ module reset_undriven (
       pdrst  <= 1'b1;
       cnten  <= 1'b0;
       cntclr <= 1'b1;
+      fbyp   <= 1'b1;
     end else begin
       rdata <= we ? wdata : {addr, 4'h0};
       en    <= vc_hi | vc_lo | fb | (|cnt);

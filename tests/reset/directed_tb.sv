@@ -9,7 +9,7 @@ module directed_tb;
   logic [7:0] wdata = 8'd0;
   logic       we = 1'b0;
   logic [7:0] rdata;
-  logic       en, preset, pdrst, hold2, cnten, cntclr;
+  logic       en, preset, pdrst, hold2, cnten, cntclr, fbyp;
   logic [4:0] n;
   logic [2:0] b, icp;
   logic [6:0] d;
@@ -116,6 +116,10 @@ module directed_tb;
     end
   endtask
 
+  // FBYP follows the state: low in RUN and MANUAL only
+  integer fbyp_errors = 0;
+  always @(negedge clk) if (rst_n && fbyp !== (dut.state != 4'd11 && dut.state != 4'd13)) fbyp_errors++;
+
   integer cycles;
   integer steps;
   logic [7:0] value;
@@ -137,6 +141,7 @@ module directed_tb;
     expect_reg(4'd7, 8'd64, "reset TRACKDWELL");
     expect_reg(4'd8, 8'd98, "reset GAINREF");
     expect_reg(4'd9, 8'd0, "reset STATE");
+    expect_true(fbyp, "FBYP high after reset");
 
     // NDIV writes outside 8..31 are refused
     write_reg(4'd1, 8'd7);
@@ -153,6 +158,20 @@ module directed_tb;
     expect_reg(4'd5, 8'h00, "no refused bit for 8 and 31");
     write_reg(4'd1, 8'd16);
 
+    // LOCKWIN writes outside 64..96 are refused
+    write_reg(4'd6, 8'd63);
+    expect_reg(4'd6, 8'd64, "LOCKWIN 63 refused");
+    expect_reg(4'd5, 8'h10, "refused bit after LOCKWIN 63");
+    write_reg(4'd5, 8'h10);
+    write_reg(4'd6, 8'd97);
+    expect_reg(4'd6, 8'd64, "LOCKWIN 97 refused");
+    expect_reg(4'd5, 8'h10, "refused bit after LOCKWIN 97");
+    write_reg(4'd5, 8'h10);
+    write_reg(4'd6, 8'd96);
+    expect_reg(4'd6, 8'd96, "LOCKWIN 96 taken");
+    expect_reg(4'd5, 8'h00, "no refused bit for 96");
+    write_reg(4'd6, 8'd64);
+
     // Codes are not written outside manual
     write_reg(4'd2, 8'd6);
     expect_reg(4'd2, 8'd4, "BAND write ignored outside manual");
@@ -165,11 +184,11 @@ module directed_tb;
     repeat (2) @(posedge clk);
     expect_reg(4'd9, 8'd13, "manual state");
     expect_true(b == 3'd5 && d == 7'd100 && icp == 3'd6, "manual codes on the outputs");
-    expect_true(en && !preset && !pdrst && !hold2 && !cnten && cntclr, "manual loop outputs");
+    expect_true(en && !preset && !pdrst && !hold2 && !cnten && cntclr && !fbyp, "manual loop outputs");
     expect_reg(4'd2, 8'd5, "manual BAND reads back");
     write_reg(4'd0, 8'h00);
     repeat (2) @(posedge clk);
-    expect_true(!en && dut.state == 4'd0, "disable goes idle");
+    expect_true(!en && dut.state == 4'd0 && fbyp, "disable goes idle, FBYP high");
 
     // Cold start at N = 16 (4 GHz): band 4 is nearest at VPRE
     write_reg(4'd0, 8'h01);
@@ -179,7 +198,7 @@ module directed_tb;
     expect_true(dut.state == 4'd11 && dut.lock, "N=16 locks");
     expect_true(b == 3'd4 && d == 7'd64 && icp == 3'd3, "N=16 band 4, DAC 64, ICP 3");
     expect_true(cycles < 1250, "N=16 lock inside 1250 cycles");
-    expect_true(!preset && !pdrst && !hold2 && !cnten && cntclr, "lock-run outputs");
+    expect_true(!preset && !pdrst && !hold2 && !cnten && cntclr && !fbyp, "lock-run outputs");
     expect_reg(4'd5, 8'h01, "STATUS lock only");
 
     // Loop-gain codes for other Kvco
@@ -287,6 +306,7 @@ module directed_tb;
       expect_true(dut.state == 4'd11 && d == 7'd64 && icp == 3'd3 && cycles < 1250, "N in 12..18 locks");
     end
 
+    expect_true(fbyp_errors == 0, "FBYP high in every state but RUN and MANUAL");
     $display("directed_failures = %0d", failures);
     $finish;
   end

@@ -29,6 +29,7 @@ module reset_tb;
   wire       hold2;
   wire       cnten;
   wire       cntclr;
+  wire       fbyp;
 
   `RESET_TOP dut (
     .clk    (clk),
@@ -48,6 +49,7 @@ module reset_tb;
     .hold2  (hold2),
     .cnten  (cnten),
     .cntclr (cntclr),
+    .fbyp   (fbyp),
     .fb     (fb),
     .vc_hi  (vc_hi),
     .vc_lo  (vc_lo),
@@ -59,23 +61,24 @@ module reset_tb;
   always #1.9 fb = ~fb;
 
   // All outputs as one vector, bit names for the log
-  localparam int BITS = 34;
-  wire [BITS-1:0] outputs = {rdata, en, n, b, d, icp, preset, psel, pdrst, hold2, cnten, cntclr};
+  localparam int BITS = 35;
+  wire [BITS-1:0] outputs = {rdata, en, n, b, d, icp, preset, psel, pdrst, hold2, cnten, cntclr, fbyp};
   logic [BITS-1:0] unknown = '0;
 
   function automatic string bit_name(input int index);
-    if (index >= 26) return $sformatf("rdata[%0d]", index - 26);
-    if (index == 25) return "en";
-    if (index >= 20) return $sformatf("n[%0d]", index - 20);
-    if (index >= 17) return $sformatf("b[%0d]", index - 17);
-    if (index >= 10) return $sformatf("d[%0d]", index - 10);
-    if (index >= 7)  return $sformatf("icp[%0d]", index - 7);
-    if (index == 6)  return "preset";
-    if (index >= 4)  return $sformatf("psel[%0d]", index - 4);
-    if (index == 3)  return "pdrst";
-    if (index == 2)  return "hold2";
-    if (index == 1)  return "cnten";
-    return "cntclr";
+    if (index >= 27) return $sformatf("rdata[%0d]", index - 27);
+    if (index == 26) return "en";
+    if (index >= 21) return $sformatf("n[%0d]", index - 21);
+    if (index >= 18) return $sformatf("b[%0d]", index - 18);
+    if (index >= 11) return $sformatf("d[%0d]", index - 11);
+    if (index >= 8)  return $sformatf("icp[%0d]", index - 8);
+    if (index == 7)  return "preset";
+    if (index >= 5)  return $sformatf("psel[%0d]", index - 5);
+    if (index == 4)  return "pdrst";
+    if (index == 3)  return "hold2";
+    if (index == 2)  return "cnten";
+    if (index == 1)  return "cntclr";
+    return "fbyp";
   endfunction
 
   integer count;

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).with_name("reset_tb.sv")
-BITS = 34
+BITS = 35
 
 
 class ResetTestError(Exception):
