@@ -17,10 +17,11 @@ FIGURES_ENV = "PENNANT_COSIM_FIGURES"
 # register map
 CTRL, NDIV, BAND, DAC, ICP, STATUS, LOCKWIN, TRACKDWELL, GAINREF, STATE = range(10)
 ENABLE, MANUAL, TRACK, RESTART = 1, 2, 4, 8
-LOCK, LOL, CAL_FAIL, BUSY, NDIV_REFUSED, DAC_END, TRACKING = 1, 2, 4, 8, 16, 32, 64
+LOCK, LOL, CAL_FAIL, BUSY, REFUSED, DAC_END, TRACKING = 1, 2, 4, 8, 16, 32, 64
+NDIV_REFUSED = REFUSED
 
-OUTPUTS = ("en", "n", "b", "d", "icp", "preset", "psel", "pdrst", "hold2", "cnten", "cntclr")
-FIELDS = ("en", "n", "band", "dac", "icp", "preset", "psel", "pdrst", "hold2", "cnten", "cntclr")
+OUTPUTS = ("en", "n", "b", "d", "icp", "preset", "psel", "pdrst", "hold2", "cnten", "cntclr", "fbyp")
+FIELDS = ("en", "n", "band", "dac", "icp", "preset", "psel", "pdrst", "hold2", "cnten", "cntclr", "fbyp")
 
 
 class CosimError(Exception):

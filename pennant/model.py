@@ -31,6 +31,8 @@ from scipy.interpolate import PchipInterpolator
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
+from .netlist import element_value
+
 GRID_V = 1e-3  # tables resampled at this VCTRL step
 PADE_ORDER = 6  # the half-period sampling delay in the linear view
 
@@ -203,6 +205,19 @@ def dac_law_ua(mid_ua=40.18, ratio=1.529):
     return (law * mid_ua / law[64]).tolist()
 
 
+# ---- the bias filters ----------------------------------------------------------------------
+BIAS_FILTER_KEYS = ("vlb_r_ohm", "vlb_c_f", "nb_r_ohm", "nb_c_f")
+BIAS_FILTER_ELEMENTS = {"vlb_r_ohm": ("vlbf", "Rf"), "vlb_c_f": ("vlbf", "Cf"),
+                        "nb_r_ohm": ("vco_cell", "Rnb"), "nb_c_f": ("vco_cell", "Cnb")}
+
+
+def bias_filters(text, params):
+    """VLB's filter (vlbf: Rf, Cf) and NB's inside each cell (vco_cell: Rnb, Cnb) at the corner's
+    parameters, from the netlist text; a missing cell or element raises netlist.NetlistError."""
+    return {key: element_value(text, cell, element, params)
+            for key, (cell, element) in BIAS_FILTER_ELEMENTS.items()}
+
+
 # ---- measured tables -----------------------------------------------------------------------
 def _resample(x, y, step=GRID_V):
     """y(x) on a uniform grid from x[0] to x[-1] by monotone cubic (PCHIP) interpolation."""
@@ -256,7 +271,10 @@ class Tables:
     current at each ICP code over its current at pump_code, measured at VPRE; when absent,
     (5 + k)/(5 + pump_code)), name and source (the runs the figures come from) and derived (how
     values no run gave were made). preset_ohm, hysteresis_v and pfd_reset_s are one number, or
-    one a temperature."""
+    one a temperature. bias_filters ({vlb_r_ohm, vlb_c_f, nb_r_ohm, nb_c_f}) are VLB's RC and the
+    RC on NB inside each cell, in series between the DAC and the oscillator and bypassed while
+    FBYP is high; fbyp_step is the relative step in f at FBYP's fall (one number, or one a
+    temperature). Without bias_filters the DAC's code reaches f at once."""
 
     vdd_v: float
     temps_c: list
@@ -281,6 +299,8 @@ class Tables:
     fref_hz: float = 250e6
     idac_ua: list = dataclasses.field(default_factory=lambda: dac_law_ua())
     icp_ratio: list = None
+    bias_filters: dict = None
+    fbyp_step: float = None
     name: str = ""
     source: dict = dataclasses.field(default_factory=dict)
     derived: list = dataclasses.field(default_factory=list)
@@ -302,6 +322,12 @@ class Tables:
                 raise ValueError(f"{key} holds {len(value)} values for {temps} temperatures")
             if not np.all(np.asarray(value, float) > 0):
                 raise ValueError(f"{key} must be positive")
+        if self.bias_filters is not None:
+            if set(self.bias_filters) != set(BIAS_FILTER_KEYS) or \
+                    not all(float(self.bias_filters[key]) > 0 for key in BIAS_FILTER_KEYS):
+                raise ValueError(f"bias_filters must hold {BIAS_FILTER_KEYS}, each positive")
+            if self.fbyp_step is None or np.shape(self.fbyp_step) not in ((), (temps,)):
+                raise ValueError("bias_filters need fbyp_step, one number or one a temperature")
         for key, names in (("tap_v", ("vpre", "vl", "vh")), ("thresholds_v", ("vl", "vh"))):
             value = getattr(self, key)
             if value is not None and (set(value) != set(names) or
@@ -357,11 +383,15 @@ class Tables:
 
     def vco(self, band, dac, vctrl, temp, dac_gain=1.0):
         """(f in Hz, df/dVCTRL in Hz/V)."""
+        return self.vco_at(band, self.dac_equivalent(dac, dac_gain), vctrl, temp)
+
+    def vco_at(self, band, equivalent, vctrl, temp):
+        """(f, df/dVCTRL) with the DAC at a nominal code, which may lie between codes."""
         if band not in range(8):
             raise TableRangeError(f"band {band} is not one of 0..7")
         blend = self.blend(temp)
         f, k = self._vco[band](vctrl, blend)
-        ratio, _ = self._dac(self.dac_equivalent(dac, dac_gain), blend)
+        ratio, _ = self._dac(equivalent, blend)
         return f * ratio, k * ratio
 
     def pump(self, vctrl, temp, code):

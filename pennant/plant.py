@@ -3,6 +3,9 @@
 import dataclasses
 import math
 
+import numpy as np
+from scipy.linalg import expm
+
 from .model import Filter, Tables, TableRangeError
 
 COUNT_BITS = 10
@@ -29,6 +32,7 @@ class Controls:
     hold2: int = 0
     cnten: int = 0
     cntclr: int = 1
+    fbyp: int = 0
 
 
 @dataclasses.dataclass
@@ -84,6 +88,7 @@ class Plant:
         self.errors = []
         self.windows = []
         self._window = None
+        self._bias_setup()
 
     @property
     def filter(self):
@@ -102,7 +107,7 @@ class Plant:
         if self.pin_hz is not None:
             self.tables.vco(c.band, c.dac, v2, self.temp, self.dac_gain)  # range check only
             return self.pin_hz, 0.0
-        return self.tables.vco(c.band, c.dac, v2, self.temp, self.dac_gain)
+        return self.biased_frequency(c, v2)
 
     def current(self, c):
         if not c.en or not (self.up or self.dn):
@@ -132,6 +137,7 @@ class Plant:
         self.vc_hi = int(self.v2 > (vh - half if self.vc_hi else vh + half))
         self.vc_lo = int(self.v2 < (vl + half if self.vc_lo else vl - half))
         out = Cycle([], self.vc_hi, self.vc_lo, self.count)
+        self.bias_edge(c)
 
         held = bool(c.pdrst) and self.pdrst_honoured
         tap = tables.tap(c.psel, self.temp) if c.preset else None
@@ -200,6 +206,7 @@ class Plant:
                     if self.reset_left <= 1e-18:
                         self.up = self.dn = False
         tables.vco(c.band, c.dac, self.v2, self.temp, self.dac_gain)  # VCTRL inside the tables
+        self.bias_advance(c)
 
         # frequency counter
         self.cell += gained * rate
@@ -222,6 +229,63 @@ class Plant:
         self.time += self.tref
         self.cycles += 1
         return out
+
+    # the bias filters: VLB's RC and NB's in every cell, in series, bypassed while FBYP is high
+    def _bias_setup(self):
+        """The filters' state in nominal DAC codes (VLB's node, then NB's) and FBYP's step as a
+        relative offset of f through the same two nodes; None while VLB sits at VDD (EN low)."""
+        filters = self.tables.bias_filters
+        self.bias = None
+        self.bias_kick = [0.0, 0.0]
+        self.bias_fbyp = 1
+        self.bias_flow = None
+        if filters is not None:
+            tau_vlb = filters["vlb_r_ohm"] * filters["vlb_c_f"]
+            tau_nb = filters["nb_r_ohm"] * filters["nb_c_f"]
+            self.bias_tau = (tau_vlb, tau_nb)
+            self.bias_flow = expm(np.array([[-1 / tau_vlb, 0.0], [1 / tau_nb, -1 / tau_nb]]) * self.tref).tolist()
+
+    def bias_edge(self, c):
+        """The filters at a REF edge: bypassed (or no filters) they stand at the DAC's code at
+        once; FBYP's fall puts its step on both nodes. With EN low the DAC is off and VLB goes to
+        VDD, which the tables don't hold, so the oscillator must not start from there unbypassed.
+        A plant whose first cycle has EN high (a lock run) finds them settled."""
+        code = self.tables.dac_equivalent(c.dac, self.dac_gain)
+        if self.bias_flow is None or (self.cycles == 0 and c.en):
+            self.bias = [code, code]
+        elif c.fbyp or not c.en:
+            self.bias = [code, code] if c.en else None
+            self.bias_kick = [0.0, 0.0]
+        elif self.bias is None:
+            raise PlantError("EN rose with FBYP low: VLB comes from VDD through the filters, "
+                             "which the tables don't hold")
+        elif self.bias_fbyp:
+            step = self.tables.at(self.tables.fbyp_step, self.temp)
+            self.bias_kick = [step, step]
+        self.bias_fbyp = c.fbyp
+
+    def bias_advance(self, c):
+        """One REF cycle of the two RCs toward the DAC's code (the kick toward 0)."""
+        if self.bias_flow is None or c.fbyp or self.bias is None:
+            return
+        code = self.tables.dac_equivalent(c.dac, self.dac_gain)
+        (a, b), (d, e) = self.bias_flow
+        x, y = self.bias[0] - code, self.bias[1] - code
+        self.bias = [code + a * x + b * y, code + d * x + e * y]
+        k, m = self.bias_kick
+        self.bias_kick = [a * k + b * m, d * k + e * m]
+
+    def biased_frequency(self, c, v2):
+        """(f, df/dv) with the DAC's code as the filters pass it this cycle."""
+        if self.bias is None:
+            return self.tables.vco(c.band, c.dac, v2, self.temp, self.dac_gain)
+        f, k = self.tables.vco_at(c.band, self.bias[1], v2, self.temp)
+        scale = 1 + self.bias_kick[1]
+        return f * scale, k * scale
+
+    def bias_code(self):
+        """The nominal DAC code the oscillator sees now (NB's node), None with VLB at VDD."""
+        return None if self.bias is None else self.bias[1]
 
     def start(self, v1, v2, phase=0.0):
         """In place of the cold start: C1's node at v1, VCTRL at v2 and `phase` oscillator

@@ -1,10 +1,11 @@
 """The plant that the logic is closed around: FB timing, errors, counts, preset and comparators."""
 
+import math
 from pathlib import Path
 
 import pytest
 
-from pennant import model
+from pennant import model, netlist
 from pennant.plant import Controls, Plant, PlantError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -133,3 +134,86 @@ def test_preset_resistance_at_the_plant_temperature(tables):
             plant.step(Controls(**PRESET))
         moved.append(plant.v1)
     assert 0 < moved[1] < moved[0]
+
+
+# ---- the bias filters --------------------------------------------------------------------------
+LAG = {"vlb_r_ohm": 320e3, "vlb_c_f": 20e-12, "nb_r_ohm": 100e3, "nb_c_f": 20e-12}
+FBYP_STEP = 1e-4
+RUN = dict(en=1, n=16, band=3)
+
+
+@pytest.fixture(scope="module")
+def lagged(tables):
+    return model.Tables.from_dict(tables.to_dict() | {"bias_filters": LAG, "fbyp_step": FBYP_STEP})
+
+
+def two_poles(t, tau_a, tau_b):
+    """Unit step through two RCs in series."""
+    return 1 - (tau_a * math.exp(-t / tau_a) - tau_b * math.exp(-t / tau_b)) / (tau_a - tau_b)
+
+
+def test_dac_step_passes_both_filters(lagged):
+    """64 to 74 with FBYP low: NB's node follows the two-pole step (6.4 and 2 us)."""
+    plant = Plant(lagged)
+    plant.pin_hz = 16 * FREF
+    plant.step(Controls(**RUN, dac=64))
+    seen = {}
+    for k in range(1, 2501):
+        plant.step(Controls(**RUN, dac=74))
+        if k in (250, 1250, 2500):
+            seen[k] = plant.bias_code()
+    for k, code in seen.items():
+        assert code - 64 == pytest.approx(10 * two_poles(k * TREF, 6.4e-6, 2e-6), rel=1e-6)
+    assert 64 < seen[250] < 65.5  # 1 us: under 15 % of the step
+
+
+def test_bypass_passes_the_code_at_once(lagged):
+    plant = Plant(lagged)
+    plant.pin_hz = 16 * FREF
+    plant.step(Controls(**RUN, dac=64, fbyp=1))
+    plant.step(Controls(**RUN, dac=90, fbyp=1))
+    assert plant.bias_code() == pytest.approx(90)
+
+
+@pytest.mark.parametrize("step", [+FBYP_STEP, -FBYP_STEP])
+def test_fbyp_fall_steps_f_and_decays(lagged, step):
+    table = model.Tables.from_dict(lagged.to_dict() | {"fbyp_step": step})
+    plant = Plant(table)
+    plant.v2 = plant.v1 = 0.35
+    controls = dict(RUN, dac=64, preset=1, pdrst=1)
+    plant.step(Controls(**controls, fbyp=1))
+    before, _ = plant.frequency(Controls(**controls, fbyp=1), 0.35)
+    plant.step(Controls(**controls, fbyp=0))
+    after, _ = plant.frequency(Controls(**controls, fbyp=0), 0.35)
+    assert after / before - 1 == pytest.approx(step, rel=1e-3)
+    for _ in range(5000):  # 20 us
+        plant.step(Controls(**controls, fbyp=0))
+    later, _ = plant.frequency(Controls(**controls, fbyp=0), 0.35)
+    assert abs(later / before - 1) < 0.1 * abs(step)
+
+
+def test_enable_with_filters_unbypassed_fails(lagged):
+    plant = Plant(lagged)
+    plant.step(Controls(**RUN, dac=64, fbyp=1))
+    plant.step(Controls(en=0, fbyp=1))
+    plant.step(Controls(en=0, fbyp=0))
+    with pytest.raises(PlantError, match="VDD"):
+        plant.step(Controls(**RUN, dac=64, fbyp=0, preset=1, pdrst=1))
+
+
+def test_bias_filters_from_the_netlist():
+    text = (CASES / "bias_filters.sp").read_text()
+    found = model.bias_filters(text, {"rscale": 1.1, "cscale": 0.9})
+    assert found == pytest.approx({"vlb_r_ohm": 352e3, "vlb_c_f": 18e-12, "nb_r_ohm": 110e3, "nb_c_f": 18e-12})
+
+
+@pytest.mark.parametrize("missing", ["Rf", "Cnb", ".subckt vlbf"])
+def test_bias_filters_missing_name_fails(missing):
+    text = (CASES / "bias_filters.sp").read_text().replace(missing, missing.replace("f", "x").replace("b", "q"))
+    with pytest.raises(netlist.NetlistError):
+        model.bias_filters(text, {"rscale": 1.0, "cscale": 1.0})
+
+
+def test_filters_without_fbyp_step_are_refused(tables):
+    with pytest.raises(ValueError, match="fbyp_step"):
+        model.Tables.from_dict(tables.to_dict() | {"bias_filters": LAG})
