@@ -76,17 +76,17 @@ def run(tables, out, cold=None, ramp=True, ramp_cycles=RAMP_CYCLES, ramps=None):
 
 
 def ramp_cases(tables, ramps=None):
-    """The ramps asked for, each {"label", "n", "from", "to", "back", "tables"}: by default one
-    at RAMP_N from the tables' first temperature to the last and back."""
+    """The ramps asked for, each {"label", "n", "from", "to", "back", "tables", "lock_v"}: by
+    default one at RAMP_N from the tables' first temperature to the last and back."""
     if ramps is None:
         low, high = tables.temps_c[0], tables.temps_c[-1]
-        return [{"label": "ramp", "n": RAMP_N, "from": low, "to": high, "back": True, "tables": None}]
+        return [{"label": "ramp", "n": RAMP_N, "from": low, "to": high, "back": True, "tables": None, "lock_v": None}]
     cases = []
     for item in ramps:
-        unknown = set(item) - {"label", "n", "from", "to", "back", "tables"}
+        unknown = set(item) - {"label", "n", "from", "to", "back", "tables", "lock_v"}
         if unknown or not {"label", "n", "from", "to"} <= set(item):
-            raise ValueError(f"a ramp needs label, n, from and to (and may give back, tables): {item}")
-        cases.append({"back": False, "tables": None, **item})
+            raise ValueError(f"a ramp needs label, n, from and to (and may give back, tables, lock_v): {item}")
+        cases.append({"back": False, "tables": None, "lock_v": None, **item})
     labels = [item["label"] for item in cases]
     if len(set(labels)) != len(labels):
         raise ValueError("two ramps share a label")
@@ -117,10 +117,23 @@ def inputs():
     return tables, cold_cases(tables, cold), int(os.environ.get(RAMP_ENV, RAMP_CYCLES))
 
 
-async def power_up(bench, n, track=False):
-    """NDIV and CTRL written after the reset; REF cycles from rst_n's rise to lock or cal_fail."""
+def move_lock(plant, controls, n, lock_v):
+    """Every VCO frequency scaled so that N locks at lock_v on the present band and DAC code."""
+    f, _ = plant.tables.vco(controls.band, controls.dac, lock_v, plant.temp, plant.dac_gain)
+    scale = n * plant.tables.fref_hz / f
+    plant.tables = plant.tables.scaled(scale, f"{plant.tables.name}, locking at {lock_v:g} V")
+    return scale
+
+
+async def power_up(bench, n, track=False, lock_v=None):
+    """NDIV and CTRL written after the reset; REF cycles from rst_n's rise to lock or cal_fail.
+    With lock_v the oscillator is scaled at the release so that the loop locks at lock_v, which
+    the calibration's window check would not leave (a lock 140 mV from VPRE)."""
     await bench.write(cosim.NDIV, n)
     await bench.write(cosim.CTRL, cosim.ENABLE | (cosim.TRACK if track else 0))
+    if lock_v is not None:
+        await bench.until(lambda b: b.controls.pdrst == 0 or b.status & cosim.CAL_FAIL, LOCK_LIMIT)
+        move_lock(bench.plant, bench.controls, n, lock_v)
     await bench.until(lambda b: b.status & (cosim.LOCK | cosim.CAL_FAIL), LOCK_LIMIT)
     status = bench.status
     return {"cycles": bench.count - bench.released_at, "locked": bool(status & cosim.LOCK),
@@ -162,7 +175,8 @@ async def one_ramp(dut, tables, item, half):
     label, low, high = item["label"], item["from"], item["to"]
     plant = Plant(tables, temp=low)
     bench = await cosim.Harness.start(dut, plant, f"temperature_ramp_{label}")
-    found = await power_up(bench, item["n"], track=True)
+    found = await power_up(bench, item["n"], track=True, lock_v=item.get("lock_v"))
+    found["vctrl_at_lock"] = plant.v2
     if not found["locked"]:
         bench.figure("ramp", found | codes(bench) | {"label": label, "n": item["n"]})
         return

@@ -28,7 +28,7 @@ def figures(result, test):
 
 def test_first_write_after_start_is_taken(checks):
     assert checks.tests["first_write_is_taken"]
-    assert figures(checks, "first_write_is_taken") == {"ndiv": 12, "lockwin": 40, "released_after": 7}
+    assert figures(checks, "first_write_is_taken") == {"ndiv": 12, "lockwin": 80, "released_after": 7}
 
 
 def test_every_fb_edge_reaches_the_counter(checks):

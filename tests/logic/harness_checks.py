@@ -19,7 +19,7 @@ def plant():
 async def first_write_is_taken(dut):
     bench = await Harness.start(dut, plant(), "first_write_is_taken")
     await bench.write(NDIV, 12)
-    await bench.write(LOCKWIN, 40)
+    await bench.write(LOCKWIN, 80)
     bench.figure("ndiv", await bench.read(NDIV))
     bench.figure("lockwin", await bench.read(LOCKWIN))
     bench.figure("released_after", bench.count - bench.released_at)

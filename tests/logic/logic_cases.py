@@ -7,8 +7,9 @@ from pathlib import Path
 import cocotb
 
 from pennant import model
+from pennant.closedloop import move_lock
 from pennant.cosim import (BUSY, CAL_FAIL, CTRL, DAC, ENABLE, GAINREF, ICP, LOCK, LOCKWIN, LOL, MANUAL, NDIV,
-                           NDIV_REFUSED, RESTART, STATE, STATUS, TRACK, TRACKDWELL, BAND, Harness)
+                           NDIV_REFUSED, REFUSED, RESTART, STATE, STATUS, TRACK, TRACKDWELL, BAND, Harness)
 from pennant.plant import Cycle, Plant
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
@@ -489,12 +490,11 @@ async def slip_after_calibration(dut):
 # ---- R7: FB on REF's edge ---------------------------------------------------------------------
 @cocotb.test()
 async def fb_on_ref_edge(dut):
-    """10^4 windows of 8 with FB at fref, each edge 1 ps before or after its REF edge at random: no
-    false loss of lock. The Gray count changes one bit an FB edge, so the synchroniser takes that
+    """10^4 windows of 64 (the shortest LOCKWIN taken) with FB at fref, each edge 1 ps before or
+    after its REF edge at random: no false loss of lock. The Gray count changes one bit an FB edge, so the synchroniser takes that
     bit old or new at random."""
-    windows, lockwin = 10_000, 8
+    windows, lockwin = 10_000, LOCKWIN_LOWEST
     bench, taken = await cold_start(dut, "fb_on_ref_edge")
-    await bench.write(LOCKWIN, lockwin)
     assert taken is not None and bench.status & LOCK, "no lock before the case"
     draw = random.Random(7)
     tref = bench.tref
@@ -522,7 +522,10 @@ async def fb_on_ref_edge(dut):
 # ---- registers -------------------------------------------------------------------------------
 @cocotb.test()
 async def registers(dut):
-    bench = await Harness.start(dut, Plant(tables("nominal")), "registers")
+    # MANUAL straight from IDLE starts the oscillator with VLB coming from VDD behind the
+    # unbypassed filters, which the tables don't hold, so this case runs without them.
+    table = model.Tables.from_dict(tables("nominal").to_dict() | {"bias_filters": None, "fbyp_step": None})
+    bench = await Harness.start(dut, Plant(table), "registers")
     misses = []
 
     async def expect(addr, value, what):
@@ -530,10 +533,12 @@ async def registers(dut):
         if got != value:
             misses.append(f"{what}: read {got}, expected {value}")
 
+    if bench.controls.fbyp != 1:
+        misses.append("FBYP low after reset")
     await expect(NDIV, 16, "NDIV after reset")
     await expect(LOCKWIN, 64, "LOCKWIN after reset")
     await expect(TRACKDWELL, 64, "TRACKDWELL after reset")
-    for addr, value in ((LOCKWIN, 40), (TRACKDWELL, 100), (GAINREF, 77), (NDIV, 12), (NDIV, 31), (NDIV, 8)):
+    for addr, value in ((LOCKWIN, 80), (TRACKDWELL, 100), (GAINREF, 77), (NDIV, 12), (NDIV, 31), (NDIV, 8)):
         await bench.write(addr, value)
         await expect(addr, value, f"write {value} to {addr}")
     for refused in (7, 32, 0, 255):
@@ -555,6 +560,8 @@ async def registers(dut):
         if getattr(bench.controls, port) != value:
             misses.append(f"output {port} is {getattr(bench.controls, port)} after a manual {value}")
     await expect(STATE, 13, "STATE in manual")
+    if bench.controls.fbyp != 0:
+        misses.append("FBYP high in manual")
     assert not misses, "; ".join(misses)
 
 
@@ -574,12 +581,14 @@ async def wait_for(bench, condition, limit):
 
 @cocotb.test()
 async def lockwin_write_locked(dut):
-    """LOCKWIN 64 to 32 while locked with the window timer at 40: lock held, no loss of lock."""
-    bench, taken = await cold_start(dut, "lockwin_write_locked")
+    """LOCKWIN 96 to 64 while locked with the window timer at 80: lock held, no loss of lock."""
+    plant = Plant(tables("nominal"))
+    bench = await enable(dut, plant, "lockwin_write_locked", lockwin=LOCKWIN_HIGHEST)
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
     assert taken is not None and bench.status & LOCK, "no lock before the write"
-    await wait_for(bench, lambda d: int(d.lock_detect.timer.value) == 40, 200)
-    await bench.write(LOCKWIN, 32)
-    rises, lol_reads, dropped_at = await watch_lock(bench, 100 * 32)
+    await wait_for(bench, lambda d: int(d.lock_detect.timer.value) == 80, 200)
+    await bench.write(LOCKWIN, 64)
+    rises, lol_reads, dropped_at = await watch_lock(bench, 100 * 64)
     good, worst = await true_lock(bench)
     bench.figure("lol_reads", lol_reads)
     bench.figure("err_pct", round(worst * 100, 3))
@@ -719,6 +728,7 @@ async def pump_in_preset(dut):
 TRACK_CODES = 16  # DAC codes the drift asks beyond the window's edge
 DRIFT_CYCLES = 20000  # 80 us, so the drift outruns one DAC code a dwell and hold-off
 TRACK_SETTLE = 12000
+TRACK_OVER = 5  # DAC codes past the need that the filters' lag may add (about 3..4 at 2 us a step)
 
 
 def drifting(table, drift):
@@ -727,7 +737,7 @@ def drifting(table, drift):
     values = table.to_dict()
     values["temps_c"] = [0.0, 1.0]
     values["vco_hz"] = [table.vco_hz[0], [[f * (1 + drift) for f in band] for band in table.vco_hz[0]]]
-    for key in ("dac_ratio", "pump_up_a", "pump_dn_a", "icp_ratio", "preset_ohm", "hysteresis_v", "pfd_reset_s"):
+    for key in ("dac_ratio", "pump_up_a", "pump_dn_a", "icp_ratio", "preset_ohm", "hysteresis_v", "pfd_reset_s", "fbyp_step"):
         if isinstance(values.get(key), list):
             values[key] = [values[key][0]] * 2
     for key in ("tap_v", "thresholds_v"):
@@ -736,23 +746,43 @@ def drifting(table, drift):
     return model.Tables.from_dict(values)
 
 
-def drift_past_edge(plant, controls, faster):
+def drift_past_edge(plant, controls, faster, codes=TRACK_CODES):
     """The drift that takes VCTRL from its lock point past the window's edge (VL when the VCO
-    runs faster, VH when slower) and then asks TRACK_CODES DAC codes, from the tables there."""
+    runs faster, VH when slower) and then asks `codes` DAC codes, from the tables there."""
     table, temp = plant.tables, plant.temp
     f, slope = table.vco(controls.band, controls.dac, plant.v2, temp)
     half = table.at(table.hysteresis_v, temp) / 2
     edge = table.threshold("vl", temp) - half if faster else table.threshold("vh", temp) + half
     code = controls.dac - 1 if faster else controls.dac + 1  # the way tracking steps
     f_code, _ = table.vco(controls.band, code, plant.v2, temp)
-    return slope / f * abs(plant.v2 - edge) + TRACK_CODES * abs(f_code / f - 1)
+    return slope / f * abs(plant.v2 - edge) + codes * abs(f_code / f - 1)
+
+
+def codes_needed(plant, band, dac_at_lock, faster):
+    """DAC codes from dac_at_lock after which the settled lock point lies inside the comparator's
+    release level (VH less half the hysteresis when the VCO runs slower, VL plus it when faster)."""
+    table, temp = plant.tables, plant.temp
+    half = table.at(table.hysteresis_v, temp) / 2
+    way = -1 if faster else +1
+    for k in range(128):
+        code = dac_at_lock + way * k
+        if not 0 <= code <= 127:
+            break
+        try:
+            vctrl, _ = table.lock_point(band, code, 16 * table.fref_hz, temp, plant.dac_gain)
+        except model.TableRangeError:
+            continue
+        if (vctrl >= table.threshold("vl", temp) + half) if faster else (vctrl <= table.threshold("vh", temp) - half):
+            return k
+    raise AssertionError("no DAC code brings the lock point inside the window")
 
 
 async def tracking(dut, test, drift):
     """After lock, the VCO drifts over 80 us (sign of `drift`) past the window's edge and on by
-    TRACK_CODES DAC codes: the DAC steps against it, VCTRL ends inside VL..VH, and lock holds
-    with no loss-of-lock flag and the error under 10 % of Tref."""
-    plant = Plant(tables("nominal"))
+    TRACK_CODES DAC codes, on the plant with the bias filters: the DAC steps against it, never
+    back, and ends no more than TRACK_OVER codes past what the drift needs; VCTRL ends inside
+    VL..VH, and lock holds with no loss-of-lock flag and the error under 10 % of Tref."""
+    plant = Plant(lagged("nominal"))
     bench = await enable(dut, plant, test, track=True)
     taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
     assert taken is not None and bench.status & LOCK, "no lock before the drift"
@@ -761,12 +791,17 @@ async def tracking(dut, test, drift):
     bench.figure("drift_pct", round(drift * 100, 3))
     await bench.write(STATUS, LOL)
     dac_at_lock, first = bench.controls.dac, len(plant.errors)
-    words, volts = [], []
+    words, volts, codes = [], [], [dac_at_lock]
     for k in range(0, DRIFT_CYCLES + TRACK_SETTLE, 64):
         plant.temp = min(k / DRIFT_CYCLES, 1.0)
         words.append(await bench.read_status())
         volts.append(plant.v2)
+        if bench.controls.dac != codes[-1]:
+            codes.append(bench.controls.dac)
         await bench.cycles(63)
+    need = codes_needed(plant, bench.controls.band, dac_at_lock, drift > 0)
+    steps = abs(bench.controls.dac - dac_at_lock)
+    backs = sum(1 for a, b in zip(codes, codes[1:]) if (b - a) * (codes[-1] - codes[0]) < 0)
     worst = max(abs(e) for e in plant.errors[first:]) / plant.tref
     vl, vh = plant.tables.threshold("vl", plant.temp), plant.tables.threshold("vh", plant.temp)
     bench.figure("dac_at_lock", dac_at_lock)
@@ -775,9 +810,16 @@ async def tracking(dut, test, drift):
     bench.figure("vctrl_max_v", round(max(volts), 4))
     bench.figure("vctrl_end_v", round(plant.v2, 4))
     bench.figure("peak_err_pct", round(worst * 100, 3))
+    bench.figure("codes_needed", need)
+    bench.figure("codes_past_need", steps - need)
+    bench.figure("steps_back", backs)
     misses = []
     if (bench.controls.dac - dac_at_lock) * drift >= 0:
         misses.append(f"DAC {dac_at_lock} to {bench.controls.dac} against a drift of {drift * 100:+.0f} %")
+    if steps - need > TRACK_OVER:
+        misses.append(f"{steps} DAC steps where {need} bring the lock inside the window")
+    if backs:
+        misses.append(f"{backs} DAC steps back: tracking hunts")
     if not vl <= plant.v2 <= vh:
         misses.append(f"VCTRL {plant.v2:.3f} V outside VL..VH at the end")
     if any(word & LOL for word in words) or not words[-1] & LOCK:
@@ -809,3 +851,210 @@ async def slow_n18_dac_low(dut):
     assert not bench.status & CAL_FAIL, "cal_fail"
     good, worst = await true_lock(bench)
     assert good, f"false lock ({worst * 100:.1f} % of Tref)"
+
+
+# ---- R35, R40: the LOCKWIN range -----------------------------------------------------------------
+LOCKWIN_LOWEST, LOCKWIN_HIGHEST = 64, 96  # pennant_ctrl's LOCKWIN_MIN and LOCKWIN_MAX
+SLIP = 0.002
+FAR_LOCK = 0.140  # V from VPRE: the first window is lost and lock needs windows 2 to 7
+
+
+async def lockwin_refused(dut, value):
+    """LOCKWIN `value` written after reset: refused with the status bit and LOCKWIN still 64. The
+    cold start then locks truly, and a 0.2 % slip after lock drops it with no new flag in 200
+    windows."""
+    plant = Plant(tables("nominal"))
+    bench = await Harness.start(dut, plant, f"lockwin_{value}")
+    await bench.write(LOCKWIN, value)
+    misses = []
+    held = await bench.read(LOCKWIN)
+    if held != 64:
+        misses.append(f"LOCKWIN reads {held} after {value} was written")
+    if not await bench.read_status() & REFUSED:
+        misses.append("no refused bit")
+    await bench.write(STATUS, REFUSED)
+    await bench.write(CTRL, ENABLE)
+    bench.enabled_at = bench.count
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    assert taken is not None and bench.status & LOCK, "; ".join(misses + ["no lock"])
+    bench.figure("coldstart_us", round(taken * plant.tref * 1e6, 4))
+    good, worst = await true_lock(bench)
+    if not good:
+        misses.append(f"false lock ({worst * 100:.1f} % of Tref)")
+    plant.pin_hz = 16 * plant.tables.fref_hz * (1 - SLIP)
+    rises, _, dropped_at = await watch_lock(bench, 200 * 64)
+    bench.figure("slip_lock_rises", rises)
+    bench.figure("slip_cycles_to_drop", -1 if dropped_at is None else dropped_at)
+    if dropped_at is None or rises:
+        misses.append(f"on a {SLIP * 100:g} % slip lock dropped after {dropped_at} cycles and rose {rises} times")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def lockwin_8(dut):
+    await lockwin_refused(dut, 8)
+
+
+@cocotb.test()
+async def lockwin_32(dut):
+    await lockwin_refused(dut, 32)
+
+
+@cocotb.test()
+async def lockwin_255(dut):
+    await lockwin_refused(dut, 255)
+
+
+@cocotb.test()
+async def far_start_lockwin_highest(dut):
+    """LOCKWIN one over the highest is refused and the highest is taken. With it, a lock 140 mV
+    from VPRE (the oscillator scaled at the release, since the calibration's window check leaves
+    no lock that far) raises the lock flag before the acquisition's time-out, and truly."""
+    plant = Plant(tables("nominal"))
+    bench = await Harness.start(dut, plant, "far_start_lockwin_highest")
+    misses = []
+    await bench.write(LOCKWIN, LOCKWIN_HIGHEST + 1)
+    if await bench.read(LOCKWIN) != 64 or not await bench.read_status() & REFUSED:
+        misses.append(f"LOCKWIN {LOCKWIN_HIGHEST + 1} not refused")
+    await bench.write(STATUS, REFUSED)
+    await bench.write(LOCKWIN, LOCKWIN_HIGHEST)
+    if await bench.read(LOCKWIN) != LOCKWIN_HIGHEST:
+        misses.append(f"LOCKWIN {LOCKWIN_HIGHEST} not taken")
+    await bench.write(CTRL, ENABLE)
+    await bench.until(lambda b: b.controls.pdrst == 0 or b.status & CAL_FAIL, 1500)
+    released = bench.count
+    lock_v = plant.tables.tap(0, plant.temp) + FAR_LOCK
+    move_lock(plant, bench.controls, 16, lock_v)
+    await bench.until(lambda b: b.status & (LOCK | CAL_FAIL), 1500)
+    bench.figure("release_to_flag_cycles", bench.count - released)
+    bench.figure("lock_v", round(lock_v, 4))
+    if not bench.status & LOCK:
+        misses.append(f"STATUS {bench.status:#04x} {bench.count - released} cycles after the release")
+    else:
+        good, worst = await true_lock(bench)
+        bench.figure("vctrl_after_flag_v", round(plant.v2, 4))
+        if not good:
+            misses.append(f"false lock ({worst * 100:.1f} % of Tref)")
+    assert not misses, "; ".join(misses)
+
+
+# ---- R33, R39: FBYP and the bias filters' lag ------------------------------------------------------
+RUN_STATE, MANUAL_STATE = 11, 13
+STEADY_FROM, STEADY_TO = 500, 5000  # REF cycles after the flag
+STEADY_MV = 5.0  # the lag of a restart from DAC 90 would move VCTRL 24..64 mV after lock
+
+
+def lagged(name):
+    table = tables(name)
+    assert table.bias_filters is not None, (f"model_{name}.json carries no bias filters: the cases must come "
+                                            "from model bench runs that read them")
+    return table
+
+
+async def watch_bias(bench, record):
+    """Every REF edge: (state, FBYP, CNTEN, |code the oscillator sees - the DAC's code|)."""
+    from cocotb.triggers import ReadOnly, RisingEdge
+
+    dut, plant = bench.dut, bench.plant
+    while True:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        seen = plant.bias_code()
+        lag = 0.0 if seen is None else abs(seen - plant.tables.dac_equivalent(int(dut.d.value), plant.dac_gain))
+        record.append((int(dut.state.value), int(dut.fbyp.value), int(dut.cnten.value), lag))
+
+
+def bias_misses(record, bench):
+    """FBYP high in every state but RUN and MANUAL and low there; no lag in any count."""
+    wrong = sorted({state for state, fbyp, _, _ in record if fbyp != (state not in (RUN_STATE, MANUAL_STATE))})
+    states = sorted({state for state, _, _, _ in record})
+    count_lag = max((lag for _, _, counting, lag in record if counting), default=math.inf)
+    bench.figure("states_seen", states)
+    bench.figure("count_lag_codes", round(count_lag, 4))
+    misses = [f"FBYP wrong in states {wrong}"] if wrong else []
+    if count_lag > 0.01:
+        misses.append(f"a calibration count saw the DAC {count_lag:.2f} codes off its code")
+    return misses
+
+
+async def steady_after_lock(bench, taken):
+    """True lock inside VL..VH, and VCTRL's move from STEADY_FROM to STEADY_TO cycles after the flag."""
+    misses = []
+    if taken is None or not bench.status & LOCK:
+        return [f"no lock (STATUS {bench.status:#04x})"]
+    plant = bench.plant
+    good, worst = await true_lock(bench)
+    if not good:
+        misses.append(f"false lock ({worst * 100:.1f} % of Tref)")
+    await bench.cycles(STEADY_FROM - 64)
+    start = plant.v2
+    await bench.cycles(STEADY_TO - STEADY_FROM)
+    move = (plant.v2 - start) * 1e3
+    bench.figure("vctrl_at_lock_v", round(start, 4))
+    bench.figure("vctrl_move_mv", round(move, 3))
+    vl, vh = plant.tables.threshold("vl", plant.temp), plant.tables.threshold("vh", plant.temp)
+    if not vl <= start <= vh:
+        misses.append(f"lock at {start:.3f} V, outside VL..VH")
+    if abs(move) > STEADY_MV:
+        misses.append(f"VCTRL moved {move:.1f} mV after lock")
+    return misses
+
+
+@cocotb.test()
+async def restart_from_run_dac90(dut):
+    """Lock at N = 16 with tracking on; the VCO drifts slow until tracking has left the DAC at 90;
+    then NDIV 17 and a restart, the filters still lagging the DAC. FBYP rises with the restart and
+    stays high through the calibration, every count sees the DAC's own code, and the loop locks
+    truly inside VL..VH with VCTRL steady after the flag."""
+    plant = Plant(lagged("nominal"))
+    bench = await enable(dut, plant, "restart_from_run_dac90", track=True)
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    assert taken is not None and bench.status & LOCK, "no first lock"
+    start_code = bench.controls.dac
+    drift = -drift_past_edge(plant, bench.controls, False, 90 - start_code + 4)
+    plant.tables, plant.temp = drifting(plant.tables, drift), 0.0
+    for k in range(0, 3 * DRIFT_CYCLES, 64):
+        plant.temp = min(k / DRIFT_CYCLES, 1.0)
+        await bench.cycles(64)
+        if bench.controls.dac >= 90:
+            break
+    assert bench.controls.dac == 90, f"tracking left the DAC at {bench.controls.dac}"
+    bench.figure("oscillator_sees_code", round(plant.bias_code(), 2))
+    record = []
+    watcher = cocotb.start_soon(watch_bias(bench, record))
+    await bench.write(NDIV, 17)
+    await bench.write(CTRL, ENABLE | TRACK | RESTART)
+    bench.enabled_at = bench.count
+    await bench.cycles(2)
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    bench.figure("relock_us", -1 if taken is None else round(taken * plant.tref * 1e6, 4))
+    misses = await steady_after_lock(bench, taken)
+    watcher.cancel()
+    misses += bias_misses(record, bench)
+    assert not misses, "; ".join(misses)
+
+
+IDLE_CYCLES = 12500  # 50 us: VLB has reached VDD through the filters
+
+
+@cocotb.test()
+async def reenable_after_idle(dut):
+    """Lock, then CTRL 0 for 50 us and enable again. FBYP stays high through IDLE and the
+    calibration (the plant stops the case if EN rises with the filters unbypassed, VLB coming from
+    VDD), every count sees the DAC's code, and the loop locks truly with VCTRL steady."""
+    plant = Plant(lagged("nominal"))
+    bench = await enable(dut, plant, "reenable_after_idle")
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    assert taken is not None and bench.status & LOCK, "no first lock"
+    record = []
+    watcher = cocotb.start_soon(watch_bias(bench, record))
+    await bench.write(CTRL, 0)
+    await bench.cycles(IDLE_CYCLES)
+    await bench.write(CTRL, ENABLE)
+    bench.enabled_at = bench.count
+    taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
+    bench.figure("relock_us", -1 if taken is None else round(taken * plant.tref * 1e6, 4))
+    misses = await steady_after_lock(bench, taken)
+    watcher.cancel()
+    misses += bias_misses(record, bench)
+    assert not misses, "; ".join(misses)
