@@ -180,7 +180,18 @@ async def one_ramp(dut, tables, item, half):
     if not found["locked"]:
         bench.figure("ramp", found | codes(bench) | {"label": label, "n": item["n"]})
         return
-    await bench.cycles(RAMP_HOLD)
+    flagged, inside = bench.count, None
+
+    def look():
+        """Cycles from the lock flag to the first read with VCTRL inside VL..VH."""
+        nonlocal inside
+        if inside is None and plant.tables.threshold("vl", plant.temp) <= plant.v2 <= plant.tables.threshold("vh", plant.temp):
+            inside = bench.count - flagged
+
+    for _ in range(RAMP_HOLD // RAMP_READ):
+        look()
+        await bench.cycles(RAMP_READ)
+    await bench.cycles(RAMP_HOLD % RAMP_READ)
     await bench.write(cosim.STATUS, cosim.LOL)
     first = len(plant.errors)
     band = bench.controls.band
@@ -190,6 +201,7 @@ async def one_ramp(dut, tables, item, half):
     while bench.count - start < length:
         done = bench.count - start
         plant.temp = low + (high - low) * (done / half if done < half else 2 - done / half)
+        look()
         word = await bench.read_status()
         words.append(word)
         dacs.append(bench.controls.dac)
@@ -212,5 +224,5 @@ async def one_ramp(dut, tables, item, half):
         "err_min_s": float(errors.min()) if errors.size else None,
         "err_max_s": float(errors.max()) if errors.size else None,
         "errors_file": str(errors_file), "status_file": str(status_file),
-        "dac_min": min(dacs), "dac_max": max(dacs), "dac_end": bench.controls.dac,
+        "dac_min": min(dacs), "dac_max": max(dacs), "dac_end": bench.controls.dac, "inside_cycles": inside,
         "vctrl_min": min(volts), "vctrl_max": max(volts)})

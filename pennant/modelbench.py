@@ -42,6 +42,14 @@ RAMP_N = 16
 R3_POINTS = 5  # cold starts across one band step
 FAR_LOCK = 0.140  # V from VPRE, where the window check lets it
 EDGE_MARGIN = 0.003  # V inside the preset's tap: about 1.5 counts of the window check at N = 16
+RAMP_LOCK_V = 0.49  # V, 140 mV above VPRE: a lock that tracking must pull inside VH (22..50 codes)
+
+# FBYP's fall
+FBYP_FALLS = (40e-9, 120e-9)  # the second only when the bias is still moving before the first
+FBYP_WINDOW = 8e-9  # about 30 periods at 4 GHz
+FBYP_GAP = 0.5e-9  # from FBYP's fall to the window after it
+FBYP_SETTLED = 1e-4  # largest change of f between the two windows before the fall
+FBYP_EDGE = 20e-12
 
 # table runs
 SETTLE_FIRST = 7e-9  # the coupled rings' start rings for about 8 ns at ss (doc/notes/model.md)
@@ -81,6 +89,16 @@ def settled_frequency(t, v, level, start, end, limit=DRIFT_LIMIT):
         raise TableError(f"not settled in {start * 1e9:.2f}..{end * 1e9:.2f} ns: "
                          f"{1 / periods[:half].mean() / 1e9:.4f} then {1 / periods[-half:].mean() / 1e9:.4f} GHz")
     return float(periods.size / (edges[-1] - edges[0])), float(drift)
+
+
+def fbyp_step(t, v, level, fall, window=FBYP_WINDOW, gap=FBYP_GAP):
+    """(step, drift) at FBYP's fall: f over the window from `gap` after the fall against f over
+    the window that ends at the fall, less 1; drift is the same for the two windows before it,
+    the bias still settling, which bounds what the step can resolve."""
+    earlier, _ = settled_frequency(t, v, level, fall - 2 * window, fall - window)
+    before, _ = settled_frequency(t, v, level, fall - window, fall)
+    after, _ = settled_frequency(t, v, level, fall + gap, fall + gap + window)
+    return after / before - 1, before / earlier - 1
 
 
 def table_frequency(t, v, level, start, end, label):
@@ -210,6 +228,17 @@ def edge_choice(tables):
     if best is None:
         raise TableError("no end band drifts toward its window edge either way")
     return best
+
+
+def far_ramp_choice(tables, lock_v=RAMP_LOCK_V):
+    """(label, from, to) of the ramp from a lock at lock_v: the way in which the band nearest
+    RAMP_N's target at VPRE slows at fixed codes, so that the drift pushes VCTRL further up."""
+    low, high = tables.temps_c[0], tables.temps_c[-1]
+    vpre = tables.tap(0, low)
+    band = nearest_band([tables.vco(b, tables.dac_ref, vpre, low)[0] for b in range(8)], RAMP_N * tables.fref_hz)
+    drift = tables.vco(band, tables.dac_ref, lock_v, high)[0] / tables.vco(band, tables.dac_ref, lock_v, low)[0] - 1
+    tag = f"from_{lock_v * 1000:.0f}mv"
+    return (f"{tag}_up", low, high) if drift < 0 else (f"{tag}_down", high, low)
 
 
 def ramp_choice(tables, n_rows):
@@ -592,13 +621,18 @@ class Bench(blocks.Blocks):
         return found
 
     # the oscillator
-    def table_deck(self, points, steps, stop, name, temp):
+    def table_deck(self, points, steps, stop, name, temp, fbyp_fall=None):
         """The oscillator stepped through (band, vlb, vctrl) points by PWL sources on the band
         pins, VLB and VCTRL. CK drives the divider's first cell (held at /2: the cells behind it
         load only that cell) and the output buffer with its corrector into the pin. VLB is
-        driven in place of dac7, through VLB_R with VLB_C to VDD as dac7's output node has."""
+        driven in place of dac7, through VLB_R with VLB_C to VDD as dac7's output node has.
+        FBYP stays high (the bias filters bypassed, as in calibration) unless fbyp_fall gives
+        the time it falls."""
         bands = [band for band, _, _ in points]
-        lines = ["Vdd vdd 0 {vdd}", "Ven en_s 0 {vdd}", "Ren en_s en 10"]
+        fbyp = f"0 {self.vdd:g}" if fbyp_fall is None else \
+            f"0 {self.vdd:g} {fbyp_fall:.6g} {self.vdd:g} {fbyp_fall + FBYP_EDGE:.6g} 0"
+        lines = ["Vdd vdd 0 {vdd}", "Ven en_s 0 {vdd}", "Ren en_s en 10", f"Vfbyp fbyp_s 0 PWL({fbyp})",
+                 "Rfbyp fbyp_s fbyp 10"]
         for bit in range(3):
             levels = [self.vdd * (band >> bit & 1) for band in bands]
             lines += [f"Vb{bit} b{bit}_s 0 PWL({pwl(levels, steps)})", f"Rb{bit} b{bit}_s b{bit} 10"]
@@ -607,7 +641,10 @@ class Bench(blocks.Blocks):
         start = [f"v({node})={value:.9g}" for node, value in sorted(state.items())
                  if not (node.startswith(("xdac.", "xcp.")) or node in ("vlb", "icpref"))]
         start += [f"v(vlb)={points[0][1]:.9g}", f"v(vlb_s)={points[0][1]:.9g}", f"v(vdd)={self.vdd}",
-                  f"v(en)={self.vdd}", f"v(en_s)={self.vdd}"]
+                  f"v(en)={self.vdd}", f"v(en_s)={self.vdd}", f"v(fbyp)={self.vdd}", f"v(fbyp_s)={self.vdd}"]
+        cells = Path(self.cells)
+        if cells.is_file() and re.search(r"(?im)^\.subckt\s+vlbf\b", cells.read_text()):
+            start.append(f"v(xvco.vlbf)={points[0][1]:.9g}")  # bypassed, so at VLB
         start += [f"v(b{bit}{end})={self.vdd * (bands[0] >> bit & 1)}" for bit in range(3) for end in ("", "_s")]
         lines += [f"Vc vc_s 0 PWL({pwl([v for _, _, v in points], steps)})", f"Rc vc_s vctrl {VC_DRIVE}",
                   f"Cc vctrl 0 {blocks.VC_C}",
@@ -672,6 +709,41 @@ class Bench(blocks.Blocks):
             else:
                 found.append(first[("band", check_band)])
         return found
+
+    # the bias filters and FBYP's fall
+    def fbyp_run(self, band, temp):
+        """(step, drift, fall) of f at FBYP's fall, band at DAC 64 and VPRE, from one transient; a
+        run whose bias still moves before the fall is run again with a later fall."""
+        vlb = self.reference_state(DAC_MID, temp)["vlb"]
+        point = (band, vlb, self.volts("vpre"))
+        for fall in FBYP_FALLS:
+            name = f"fbyp_t{temp:g}_f{fall * 1e9:.0f}n"
+            stop = fall + FBYP_GAP + FBYP_WINDOW + 0.2e-9
+            self.run(self.table_deck([point], [], stop, name, temp, fbyp_fall=fall), name, 30, temp)
+            t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
+            step, drift = fbyp_step(t, v, self.vdd / 2, fall)
+            if abs(drift) <= FBYP_SETTLED:
+                return step, drift, fall
+        raise TableError(f"FBYP's fall: f still moves {drift * 100:+.4f} % between the windows before a fall at "
+                         f"{fall * 1e9:.0f} ns, so the step ({step * 100:+.4f} %) is not resolved")
+
+    def with_bias_filters(self, tables, corner_temp):
+        """The tables with the bias filters read from the netlist and FBYP's step measured at the
+        corner's temperature (one number for both ends)."""
+        filters = model.bias_filters(Path(self.cells).read_text(), self.params)
+        vpre = tables.tap(0, corner_temp)
+        band = nearest_band([tables.vco(b, DAC_MID, vpre, corner_temp)[0] for b in range(8)], RAMP_N * FREF)
+        step, drift, fall = self.timed("fbyp", self.fbyp_run, band, corner_temp)
+        self.report |= {"fbyp_step_pct": step * 100, "fbyp_drift_pct": drift * 100, "fbyp_fall_ns": fall * 1e9,
+                        "fbyp_band": band, "bias_tau_vlb_us": filters["vlb_r_ohm"] * filters["vlb_c_f"] * 1e6,
+                        "bias_tau_nb_us": filters["nb_r_ohm"] * filters["nb_c_f"] * 1e6}
+        source = {"bias_filters": "vlbf's Rf, Cf and vco_cell's Rnb, Cnb from the simulated netlist at this corner's "
+                                  "rscale and cscale",
+                  "fbyp_step": f"fbyp_t{corner_temp:g}_* (band {band}, DAC 64, VPRE, FBYP falling at {fall * 1e9:.0f} ns): "
+                               f"f over {FBYP_WINDOW * 1e9:g} ns after the fall against the {FBYP_WINDOW * 1e9:g} ns "
+                               "before it, taken for both temperatures"}
+        return model.Tables.from_dict(tables.to_dict() | {"bias_filters": filters, "fbyp_step": step,
+                                                           "source": tables.source | source})
 
     # a mismatched DAC: the dac bench's own sweep deck and seeds
     def seed_vlb_mid(self, temp):
@@ -881,12 +953,17 @@ class Bench(blocks.Blocks):
                         "ramp_edge_drift_pct": drift}
         items.append({"label": f"edge_{way}", "n": RAMP_N, "from": start, "to": end,
                       "tables": tables.scaled(scale, f"{tables.name}, band {band} locked at the window's edge")})
+        label, start, end = far_ramp_choice(tables)
+        items.append({"label": label, "n": RAMP_N, "from": start, "to": end, "lock_v": RAMP_LOCK_V})
         return items
 
     def main(self):
         corner_temp = float(blocks.environment("SIGNOFF_TEMP"))
         seed = {}
-        tables = self.tables(TEMPS, seed=seed)
+        tables = self.with_bias_filters(self.tables(TEMPS, seed=seed), corner_temp)
+        if seed.get("tables") is not None:
+            seed["tables"] = model.Tables.from_dict(seed["tables"].to_dict() | {
+                "bias_filters": tables.bias_filters, "fbyp_step": tables.fbyp_step})
         tables.to_json(self.folder / "tables.json")
         print(f"r1_ohm = {tables.r1_ohm:.6g}")
         print(f"c1_pf = {tables.c1_f * 1e12:.6g}")
@@ -950,6 +1027,9 @@ class Bench(blocks.Blocks):
                   f"DAC {ramp['dac_min']}..{ramp['dac_max']}, VCTRL {ramp['vctrl_min']:.3f}..{ramp['vctrl_max']:.3f} V, "
                   f"{ramp['reads']} STATUS reads")
             print(f"ramp_dac_steps_{label} = {ramp['dac_max'] - ramp['dac_min']}")
+            print(f"ramp_vctrl_at_lock_{label} = {ramp['vctrl_at_lock']:.4f}")
+            if ramp.get("inside_cycles") is not None:
+                print(f"ramp_inside_us_{label} = {ramp['inside_cycles'] / tables.fref_hz * 1e6:.3f}")
             print(f"ramp_vctrl_min_{label} = {ramp['vctrl_min']:.4f}")
             print(f"ramp_vctrl_max_{label} = {ramp['vctrl_max']:.4f}")
             print(f"ramp_peak_err_pct = {peak_error_pct(np.load(ramp['errors_file']), 1 / tables.fref_hz):.4f}")

@@ -371,3 +371,38 @@ def test_edge_choice_goes_the_way_that_drives_vctrl_out():
     assert (way, start, end, band) == ("down", 125.0, -40.0, 0)
     with pytest.raises(mb.TableError):
         mb.edge_choice(drifting_tables([0.0] * 8))
+
+
+# ---- FBYP's fall
+@pytest.mark.parametrize("step", [+2e-4, -2e-4])
+def test_fbyp_step_known_answer_both_signs(step):
+    fall = 20e-9
+    t, v = clock([4.0e9, 4.0e9 * (1 + step)], [fall, 12e-9])
+    found, drift = mb.fbyp_step(t, v, 0.35, fall)
+    assert found == pytest.approx(step, abs=2e-5)
+    assert abs(drift) < 2e-5
+
+
+def test_fbyp_step_reports_a_bias_still_moving():
+    """f 3e-4 higher over the window before the fall than over the one before that."""
+    fall = 20e-9
+    t, v = clock([4.0e9, 4.0e9 * 1.0003], [fall - mb.FBYP_WINDOW, 12e-9 + mb.FBYP_WINDOW])
+    found, drift = mb.fbyp_step(t, v, 0.35, fall)
+    assert drift == pytest.approx(3e-4, abs=2e-5)
+    assert abs(found) < 2e-5
+
+
+def test_fbyp_step_fails_on_a_cut_run():
+    t, v = clock([4.0e9], [25e-9])
+    with pytest.raises(measure.MeasureError):
+        mb.fbyp_step(t, v, 0.35, 20e-9)
+
+
+def test_far_ramp_goes_the_way_the_band_slows():
+    flat = drifting_tables([0.0] * 8)
+    band = mb.nearest_band([flat.vco(b, 64, 0.35, -40.0)[0] for b in range(8)], mb.RAMP_N * 250e6)
+    drifts = [0.0] * 8
+    drifts[band] = -0.02  # slower when hot
+    assert mb.far_ramp_choice(drifting_tables(drifts)) == ("from_490mv_up", -40.0, 125.0)
+    drifts[band] = +0.02
+    assert mb.far_ramp_choice(drifting_tables(drifts)) == ("from_490mv_down", 125.0, -40.0)
