@@ -216,4 +216,4 @@ def test_bias_filters_missing_name_fails(missing):
 
 def test_filters_without_fbyp_step_are_refused(tables):
     with pytest.raises(ValueError, match="fbyp_step"):
-        model.Tables.from_dict(tables.to_dict() | {"bias_filters": LAG})
+        model.Tables.from_dict(tables.to_dict() | {"bias_filters": LAG, "fbyp_step": None})
