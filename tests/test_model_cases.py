@@ -25,6 +25,7 @@ def tables(corner="tt"):
         "pump_vctrl_v": levels, "pump_up_a": [[20e-6] * 3, [30e-6] * 3], "pump_dn_a": [[20e-6] * 3, [30e-6] * 3],
         "r1_ohm": 6800.0, "c1_f": 64e-12, "c2_f": 3.2e-12, "preset_ohm": 160.0,
         "icp_ratio": [[1.0] * 8, [2.0] * 8],
+        "bias_filters": {"vlb_r_ohm": 320e3, "vlb_c_f": 20e-12, "nb_r_ohm": 100e3, "nb_c_f": 20e-12}, "fbyp_step": 1e-4,
         "name": f"model bench at {corner}", "source": {"vco": "vco_t*"}, "derived": ["a note", "another"],
     }
 
@@ -62,6 +63,13 @@ def test_a_new_per_temperature_key_is_carried():
     nested = tables() | {"taps": {"vl": [0.38, 0.39], "vpre": 0.5}}
     values, _ = model_cases.slice_tables(nested, [-40.0])
     assert values["taps"] == {"vl": [0.38], "vpre": 0.5}
+
+
+def test_the_filters_pass_whole_and_their_absence_fails():
+    values = model_cases.case("slow", tables(), CASES / "x.json")
+    assert values["bias_filters"] == tables()["bias_filters"] and values["fbyp_step"] == 1e-4
+    with pytest.raises(model_cases.CaseError, match="bias filters"):
+        model_cases.case("slow", tables() | {"bias_filters": None}, CASES / "x.json")
 
 
 def test_a_temperature_outside_the_tables_fails():

@@ -90,6 +90,8 @@ def run_of(path):
 
 def case(name, tables, path):
     corner, temps = CASES[name]
+    if tables.get("bias_filters") is None:
+        raise CaseError("the tables carry no bias filters (VLB's and NB's RC), which the lagged plant needs")
     values, sliced = slice_tables(tables, temps)
     run = run_of(path)
     if temps is None:
