@@ -30,11 +30,12 @@ cal_fail with the loop held at the preset, never in a hang.
 | pdrst | out | 1 | holds the detector in reset (pfd RST) |
 | hold2 | out | 1 | holds the first divider cell at /2 for the fast counts |
 | cnten, cntclr | out | 1, 1 | fast counter enable and clear |
+| fbyp | out | 1 | bypasses the bias filters (VLB's and NB's RC); high in every state but RUN and MANUAL |
 | fb | in | 1 | divider output, its own clock |
 | vc_hi, vc_lo | in | 1, 1 | window comparators, clocked by REF; synchronised again by two flops |
 | cnt | in | 10 | fast counter value, static while cnten is low; read through two flops |
 
-Every output comes straight from a flop, and every flop is reset by rst_n. The REF domain
+Every output comes straight from a flop, and every flop is reset by rst_n (FBYP to 1). The REF domain
 leaves reset two cycles after rst_n rises, so a write in those two cycles is lost. Once locked
 the outputs stand at PRESET 0, PDRST 0, HOLD2 0, CNTEN 0, CNTCLR 1; before lock the fast
 counter runs the lock checks below with HOLD2 low.
@@ -48,13 +49,15 @@ counter runs the lock checks below with HOLD2 low.
 | 2 | BAND | r/w | 4 | band in use; a write is taken only while CTRL.manual is set |
 | 3 | DAC | r/w | 64 | DAC code in use; written as BAND |
 | 4 | ICP | r/w | 3 | ICP code in use; written as BAND |
-| 5 | STATUS | r, write 1 to clear | 0x00 | 0 lock, 1 loss of lock (sticky), 2 cal_fail, 3 busy, 4 NDIV refused (sticky), 5 DAC at 0 or 127, 6 tracking active |
-| 6 | LOCKWIN | r/w | 64 | REF cycles a lock window (values under 8 act as 8), taken at the next window's start |
+| 5 | STATUS | r, write 1 to clear | 0x00 | 0 lock, 1 loss of lock (sticky), 2 cal_fail, 3 busy, 4 a write refused (NDIV or LOCKWIN, sticky), 5 DAC at 0 or 127, 6 tracking active |
+| 6 | LOCKWIN | r/w | 64 | REF cycles a lock window, 64..96, taken at the next window's start; a write outside 64..96 is refused, changes nothing and sets STATUS bit 4 |
 | 7 | TRACKDWELL | r/w | 64 | REF cycles a comparator must hold before a DAC step |
 | 8 | GAINREF | r/w | 98 | target of the loop-gain calibration, below |
 | 9 | STATE | r | 0 | sequencer state, below |
 
 Writing 1s to STATUS clears bits 1 and 4 where written; a new event in the same cycle wins.
+LOCKWIN is held to 64..96, the range in which the lock rule both sees a 0.2 % slip and fits the
+acquisition's time-out (below, under Lock and loss of lock).
 Writes to BAND, DAC and ICP outside manual mode are ignored, and NDIV is refused (with bit 4
 set) from BIAS until the loop has locked or the acquisition has timed out, so that the host
 can't disturb a calibration. Before this rule NDIV written from 18 to 20 during a fast count
@@ -68,22 +71,22 @@ lock flag or cal_fail. Tracking active
 
 ## States
 
-| code | state | en | preset | psel | pdrst | hold2 | what happens |
-|---|---|---|---|---|---|---|---|
-| 0 | IDLE | 0 | 0 | 00 | 1 | 0 | disabled |
-| 1 | BIAS | 1 | 1 | 00 | 1 | 0 | 50 cycles, DAC 64, band 4, ICP 3 |
-| 2 | PRESET | 1 | 1 | 00 | 1 | 0 | 25 cycles more at VPRE |
-| 3 | SEARCH | 1 | 1 | 00 | 1 | 0 | three band steps on the FB count |
-| 4 | CHOSEN | 1 | 1 | 00 | 1 | 1 | fast count of the search's band |
-| 5 | NEIGHBOUR | 1 | 1 | 00 | 1 | 1 | fast count of the next code up |
-| 6 | EDGE | 1 | 1 | 10 or 01 | 1 | 1 | kept band counted at the far tap, DAC steps on a miss |
-| 7 | GAIN_VPRE | 1 | 1 | 00 | 1 | 1 | fast count at VPRE (only after a DAC step) |
-| 8 | GAIN_FAR | 1 | 1 | 01 or 10 | 1 | 1 | fast count at the other tap, when a DAC step moved the lock across VPRE |
-| 9 | GAIN_PICK | 1 | 1 | 00 | 1 | 1 | ICP search, 25 cycles back at VPRE |
-| 10 | ACQUIRE | 1 | 0 | 00 | 0 | 0 | loop closed, 1024-cycle time-out |
-| 11 | RUN | 1 | 0 | 00 | 0 | 0 | lock detection and drift tracking |
-| 12 | FAIL | 1 | 1 | 00 | 1 | 0 | cal_fail: loop held at VPRE until restart |
-| 13 | MANUAL | 1 | 0 | 00 | 0 | 0 | codes from the registers, lock detection runs |
+| code | state | en | preset | psel | pdrst | hold2 | fbyp | what happens |
+|---|---|---|---|---|---|---|---|---|
+| 0 | IDLE | 0 | 0 | 00 | 1 | 0 | 1 | disabled |
+| 1 | BIAS | 1 | 1 | 00 | 1 | 0 | 1 | 50 cycles, DAC 64, band 4, ICP 3 |
+| 2 | PRESET | 1 | 1 | 00 | 1 | 0 | 1 | 25 cycles more at VPRE |
+| 3 | SEARCH | 1 | 1 | 00 | 1 | 0 | 1 | three band steps on the FB count |
+| 4 | CHOSEN | 1 | 1 | 00 | 1 | 1 | 1 | fast count of the search's band |
+| 5 | NEIGHBOUR | 1 | 1 | 00 | 1 | 1 | 1 | fast count of the next code up |
+| 6 | EDGE | 1 | 1 | 10 or 01 | 1 | 1 | 1 | kept band counted at the far tap, DAC steps on a miss |
+| 7 | GAIN_VPRE | 1 | 1 | 00 | 1 | 1 | 1 | fast count at VPRE (only after a DAC step) |
+| 8 | GAIN_FAR | 1 | 1 | 01 or 10 | 1 | 1 | 1 | fast count at the other tap, when a DAC step moved the lock across VPRE |
+| 9 | GAIN_PICK | 1 | 1 | 00 | 1 | 1 | 1 | ICP search, 25 cycles back at VPRE |
+| 10 | ACQUIRE | 1 | 0 | 00 | 0 | 0 | 1 | loop closed, 1024-cycle time-out |
+| 11 | RUN | 1 | 0 | 00 | 0 | 0 | 0 | lock detection and drift tracking |
+| 12 | FAIL | 1 | 1 | 00 | 1 | 0 | 1 | cal_fail: loop held at VPRE until restart |
+| 13 | MANUAL | 1 | 0 | 00 | 0 | 0 | 0 | codes from the registers, lock detection runs |
 
 CTRL.enable low sends every state to IDLE; CTRL.manual with enable sends it to MANUAL. From
 IDLE or MANUAL, enable without manual starts at BIAS, and so does a restart from any state.
@@ -245,9 +248,16 @@ slow slip can lose one at every gap.
 
 Locked, the fast counter stops (CNTEN 0, CNTCLR 1) and only the FB rule watches, so a steady
 0.5 % slip still shows as locked for up to about 450 cycles before loss of lock, but the flag
-can't rise again while it slips. Below LOCKWIN 64 the gate is shorter and the smallest slip
-that surely fails grows as 1/W (about 0.3 % at LOCKWIN 32). Above LOCKWIN 170, six windows no longer fit the
-1024-cycle acquisition time-out.
+can't rise again while it slips.
+
+The window length has a range on both sides (review R35, R40). Below LOCKWIN 64 the gate is
+shorter and the smallest slip that surely fails grows as 1/W: at LOCKWIN 32 a 0.2 % slip showed
+lock 12 times in 200 windows. Above it the lock flag comes later. From a lock 140 mV from VPRE
+the first window after the release is lost to the pull-in, so lock needs windows 2 to 7, and the
+flag must come inside the acquisition's 1024 cycles: 375 cycles of acquisition and six windows
+fit up to LOCKWIN 108, seven whole windows up to 146. We take 64..96, which leaves margin for a
+slower acquisition, and refuse a write outside it with STATUS bit 4, exactly as a refused NDIV.
+The time-out stays at 1024 cycles, so the cold-start budget does not grow with the register.
 
 ## Drift tracking
 
@@ -256,6 +266,33 @@ the DAC by one code: VC_HI (VCTRL above VH, so the VCO wants more frequency from
 it up, VC_LO steps it down. A 500-cycle hold-off (2 us) follows every step, and the comparator
 must then hold for a whole dwell again. At 0 or 127 the DAC does not step further and never
 wraps, and STATUS bit 5 is high.
+
+In RUN the bias filters are in (FBYP low, next section), so a code reaches the oscillator
+through two RCs in series, about 6.4 us and 2 us at tt. One step and its hold-off take
+564 cycles (2.26 us), a fraction of that settling, so tracking steps on while the earlier codes
+are still arriving and ends a few codes past what the drift needs. We keep the 2 us wait
+because a wait of five time constants (32..42 us) would slow tracking to 2.4..5.9 % a ms, and
+pulling a lock at 0.49 V back inside VH (22..50 codes) would then take longer than the 1 ms ramp
+(review R41). The over-step is judged on the plant with the filters: the tracking cases of the
+logic bench allow 5 codes past the need and no step back, and the model bench's ramps run on
+the same plant.
+
+## FBYP and the bias filters
+
+VLB reaches the oscillator through an RC (cell vlbf: Rf 320 kOhm, Cf 20 pF at first), and inside
+every cell the diode node NB reaches the mirror gates through another (Rnb 100 kOhm, Cnb 20 pF).
+Both filter the bias noise that set the jitter (doc/notes/noise.md), and both are bypassed by a
+switch while FBYP is high. FBYP is high from reset and in every state but RUN and MANUAL, so
+every count of a calibration sees the DAC's code at once: a cold start, a restart from RUN
+(the only way to change N) and a re-enable after a long IDLE. Without that, a restart after
+tracking had left the DAC at 90 would step f by 2.6..4.9 % through a 6..9 us lag during the band
+search and the loop-gain counts, and a re-enable would start with VLB near VDD (review R39).
+FBYP falls with the step into RUN, and its switches' charge injection gives a small step in f
+that the filters then take out. The model bench measures that step at each corner.
+
+MANUAL entered straight from IDLE starts the oscillator with the filters already in and VLB
+coming from VDD, so the loop sees the bias settle over some 30 us. The plant can't run from
+there (VLB at VDD lies outside its tables) and stops a case that does so.
 
 ## Manual mode
 
@@ -307,6 +344,10 @@ pump's measured I(VCTRL) at the ICP code, the filter with the preset's resistanc
 while PRESET is high, the oscillator from f(band, DAC, VCTRL, T) at the DAC's gain, the divider
 (HOLD2 holds the first cell at /2, so a fast count is f/2) and the window comparators with their
 hysteresis. It fails rather than extrapolates when VCTRL or the temperature leaves the tables.
+The DAC's code reaches the oscillator through the two bias filters in series, each solved exactly
+over a REF cycle, and at once while FBYP is high; FBYP's fall adds the model bench's measured
+step in f to both filter nodes, from where it decays. With EN low VLB goes to VDD, so EN rising
+with FBYP low stops the plant.
 
 The model cases are the model bench's own tables (`tables.json` in the run folder of
 `signoff sim signoff/pennant.toml model --corner C`, schematic block runs), written by
@@ -346,15 +387,19 @@ the DAC's steps) derive their scale from the tables rather than from a typed-in 
 | lol_pinned_1p2, lol_slow_slip | after lock the oscillator is pinned 1.2 % and 0.5 % slow (R4, S2): loss of lock within 8 and 16 windows |
 | pinned_0p3_no_relock, pinned_0p5_no_relock | after lock at N = 16 the oscillator is pinned 0.3 % fast and 0.5 % slow for 200 windows (R19, R29): lock drops and the flag never rises again (STATUS read every 16 cycles) |
 | slip_after_calibration | the oscillator pinned 0.5 % slow from the release at N = 16: no lock flag, cal_fail at the acquisition's time-out |
-| lockwin_write_locked | LOCKWIN 64 to 32 while locked, with the window timer at 40 (R20): no loss of lock over 100 windows, the plant's error under 10 % of Tref |
+| lockwin_write_locked | LOCKWIN 96 to 64 while locked, with the window timer at 80 (R20): no loss of lock over 100 windows, the plant's error under 10 % of Tref |
+| lockwin_8, _32, _255 | LOCKWIN written out of range (R35): refused with STATUS bit 4 and still 64; the cold start locks truly, and a 0.2 % slip after lock drops it with no new flag in 200 windows |
+| far_start_lockwin_highest | LOCKWIN 97 refused and 96 taken; the oscillator scaled at the release so that the loop locks 140 mV from VPRE (R40): the flag before the acquisition's time-out, and a true lock |
+| restart_from_run_dac90 | tracking on, the VCO drifting slow until the DAC reads 90, then NDIV 17 and a restart (R39): FBYP high in every calibrating state and low in RUN, every count sees the DAC's own code, a true lock inside VL..VH, and VCTRL within 5 mV from 2 to 20 us after the flag |
+| reenable_after_idle | lock, 50 us in IDLE, enable again (R39): the same checks |
 | ndiv_write_fast_count | NDIV 18 to 20 during the first fast count, its timer at 40 (R20): refused with STATUS bit 4, a true lock at N = 18 |
 | ndiv_write_search | NDIV 12 to 18 during the band search (R20): refused with STATUS bit 4, a true lock at N = 12 |
 | cal_fail_beyond_reach | N = 18 with band 0 at DAC 127 and VCTRL at VDD 10 % short of the target (R21): cal_fail within 5 us, then EN 1, PRESET 1, PDRST 1, PSEL 00, HOLD2 0 and STATE 12 at every read over 1000 cycles, and never lock |
-| fb_on_ref_edge | after lock, 10^4 windows of 8 cycles with FB 1 ps before or after each REF edge at random (R7): lock held, no loss of lock |
-| registers | reset values, writes and read-back, NDIV 7, 32, 0 and 255 refused with the status bit (which clears), manual BAND, DAC, ICP |
+| fb_on_ref_edge | after lock, 10^4 windows of 64 cycles with FB 1 ps before or after each REF edge at random (R7): lock held, no loss of lock |
+| registers | reset values (FBYP high), writes and read-back, NDIV 7, 32, 0 and 255 refused with the status bit (which clears), manual BAND, DAC, ICP with FBYP low; on the plant without the bias filters, since MANUAL from IDLE starts with VLB at VDD |
 | restart_from_lock | CTRL.restart from lock: busy, lock dropped, a new lock, restart reads 0 |
 | pump_in_preset | every fast count against VCTRL at the tap (R11): within 1.5 counts and VCTRL within 0.5 mV of the tap with PDRST; with the detector not held the pump pulls VCTRL at least 1 mV off the tap in some count |
-| tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts 8 % up (down) over 80 us: the DAC steps against it, VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
+| tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts over 80 us past the window's edge and 16 DAC codes on (R33): the DAC steps against it, never back, and ends at most 5 codes past the codes that put the settled lock inside the comparator's release level; VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
 | slow_n18_dac_low | slow tables, N = 18, DAC gain 11 % low (R14): must lock |
 
 Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/lg/logic3`, RTL in
@@ -443,7 +488,7 @@ the outputs as the simulator's bit strings, which halved the first version's 370
 | `build/venv/bin/python -m pytest tests/test_reset.py` | the reset test on the logic, on a module with an undriven output and an unreset flop (8 bits), on a broken source, a wrong top and a missing simulator; and the directed checks |
 
 The reset testbench drives every input to a known value from time 0, holds rst_n low with no
-edge for 8 cycles while clk and FB run, and samples all 34 output bits 3 to 10 cycles after
+edge for 8 cycles while clk and FB run, and samples all 35 output bits 3 to 10 cycles after
 rst_n rises; a bit that is X or Z in any sample counts. The script fails, printing no figure, on
 a missing simulator, a failed compile or run, or a missing result line. On the logic it gives
 unknown_outputs = 0 (`signoff sim signoff/pennant.toml reset --corner tt`, RTL in Icarus 13).
