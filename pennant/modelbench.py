@@ -44,11 +44,14 @@ FAR_LOCK = 0.140  # V from VPRE, where the window check lets it
 EDGE_MARGIN = 0.003  # V inside the preset's tap: about 1.5 counts of the window check at N = 16
 RAMP_LOCK_V = 0.49  # V, 140 mV above VPRE: a lock that tracking must pull inside VH (22..50 codes)
 
-# FBYP's fall
-FBYP_FALLS = (40e-9, 120e-9)  # the second only when the bias is still moving before the first
-FBYP_WINDOW = 8e-9  # about 30 periods at 4 GHz
+# FBYP's fall: the same transient with FBYP held and with it falling, compared after the fall
+FBYP_FALLS = (20e-9, 60e-9)  # the second only when the filter nodes still move before the first
+FBYP_WINDOW = 16e-9  # about 60 periods at 4 GHz: numerical edge noise of about 0.1 ps averages to about 2e-5
 FBYP_GAP = 0.5e-9  # from FBYP's fall to the window after it
-FBYP_SETTLED = 1e-4  # largest change of f between the two windows before the fall
+FBYP_NODES = ("xvco.vlbf", "xvco.xa1.nbf")  # VLB's filter node and one cell's NB filter node
+FBYP_NODE_WINDOW = 6e-9  # each of the two windows before the fall over which a node is averaged
+FBYP_SETTLED_V = 20e-6  # largest change of a node's mean between those windows
+FBYP_SAME = 1e-5  # largest relative difference of f between the two runs before the fall
 FBYP_EDGE = 20e-12
 
 # table runs
@@ -91,14 +94,43 @@ def settled_frequency(t, v, level, start, end, limit=DRIFT_LIMIT):
     return float(periods.size / (edges[-1] - edges[0])), float(drift)
 
 
-def fbyp_step(t, v, level, fall, window=FBYP_WINDOW, gap=FBYP_GAP):
-    """(step, drift) at FBYP's fall: f over the window from `gap` after the fall against f over
-    the window that ends at the fall, less 1; drift is the same for the two windows before it,
-    the bias still settling, which bounds what the step can resolve."""
-    earlier, _ = settled_frequency(t, v, level, fall - 2 * window, fall - window)
-    before, _ = settled_frequency(t, v, level, fall - window, fall)
-    after, _ = settled_frequency(t, v, level, fall + gap, fall + gap + window)
-    return after / before - 1, before / earlier - 1
+def phase_rate(t, v, level, start, end):
+    """Mean frequency over exactly [start, end]: rising edges counted, with the phase at each end
+    interpolated between the edges around it. Fails without an edge before start and after end."""
+    edges = measure.crossings(np.asarray(t, float), np.asarray(v, float), level)
+    if edges.size < 4 or edges[0] > start or edges[-1] < end:
+        raise measure.MeasureError(f"the clock's edges do not span {start * 1e9:.2f}..{end * 1e9:.2f} ns")
+
+    def phase(x):
+        k = int(np.searchsorted(edges, x, side="right")) - 1
+        return k + (x - edges[k]) / (edges[k + 1] - edges[k])
+
+    return (phase(end) - phase(start)) / (end - start)
+
+
+def fbyp_step(held, fallen, level, fall, window=FBYP_WINDOW, gap=FBYP_GAP):
+    """Relative step of f at FBYP's fall: f over the window from `gap` after the fall in the run
+    where FBYP falls (fallen, a clock (t, v)) against the same window of the run where it is
+    held high. The runs are the same transient up to the fall, so the rings' own slow beat and
+    settling cancel; they must agree over the window before it."""
+    spans = {"before": (fall - window, fall), "after": (fall + gap, fall + gap + window)}
+    found = {key: [phase_rate(*clock, level, *span) for clock in (held, fallen)] for key, span in spans.items()}
+    differ = found["before"][1] / found["before"][0] - 1
+    if abs(differ) > FBYP_SAME:
+        raise TableError(f"the runs with FBYP held and falling differ by {differ:+.2e} before the fall")
+    return found["after"][1] / found["after"][0] - 1
+
+
+def node_drift(t, v, fall, window=FBYP_NODE_WINDOW):
+    """Mean of v over the window before the fall less its mean over the window before that (V)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    means = []
+    for start, end in ((fall - 2 * window, fall - window), (fall - window, fall)):
+        inside = (t >= start) & (t <= end)
+        if t[0] > start + 1e-12 or t[-1] < end - 1e-12 or np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no waveform over {start * 1e9:.2f}..{end * 1e9:.2f} ns")
+        means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return means[1] - means[0]
 
 
 def table_frequency(t, v, level, start, end, label):
@@ -621,16 +653,16 @@ class Bench(blocks.Blocks):
         return found
 
     # the oscillator
-    def table_deck(self, points, steps, stop, name, temp, fbyp_fall=None):
+    def table_deck(self, points, steps, stop, name, temp, fbyp=None, probes=("ck",)):
         """The oscillator stepped through (band, vlb, vctrl) points by PWL sources on the band
         pins, VLB and VCTRL. CK drives the divider's first cell (held at /2: the cells behind it
         load only that cell) and the output buffer with its corrector into the pin. VLB is
         driven in place of dac7, through VLB_R with VLB_C to VDD as dac7's output node has.
-        FBYP stays high (the bias filters bypassed, as in calibration) unless fbyp_fall gives
-        the time it falls."""
+        FBYP stays high (the bias filters bypassed, as in calibration) unless fbyp gives its
+        levels as (time, level a share of VDD) points."""
         bands = [band for band, _, _ in points]
-        fbyp = f"0 {self.vdd:g}" if fbyp_fall is None else \
-            f"0 {self.vdd:g} {fbyp_fall:.6g} {self.vdd:g} {fbyp_fall + FBYP_EDGE:.6g} 0"
+        saved = " ".join(f"v({net})" for net in probes)
+        fbyp = " ".join(f"{time:.6g} {level * self.vdd:.6g}" for time, level in (fbyp or [(0.0, 1)]))
         lines = ["Vdd vdd 0 {vdd}", "Ven en_s 0 {vdd}", "Ren en_s en 10", f"Vfbyp fbyp_s 0 PWL({fbyp})",
                  "Rfbyp fbyp_s fbyp 10"]
         for bit in range(3):
@@ -656,8 +688,8 @@ class Bench(blocks.Blocks):
                   "Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}", blocks.LOGIC_INPUT,
                   blocks.obuf(self.use("obuf")), blocks.dcc(self.use("dcc")), f"Cpin clk_out 0 {blocks.PIN_LOAD}",
                   blocks.routes(nets), self.kick("xvco"), blocks.ic_lines(start), self.dcc_ic(""),
-                  blocks.OPTIONS, ".control", "save v(ck)", f"tran 1p {stop:.6g} 0 {TMAX} uic",
-                  f"wrdata {name}.txt v(ck)", f"echo {spice.DONE}", ".endc"]
+                  blocks.OPTIONS, ".control", f"save {saved}", f"tran 1p {stop:.6g} 0 {TMAX} uic",
+                  f"wrdata {name}.txt {saved}", f"echo {spice.DONE}", ".endc"]
         return "\n".join(lines)
 
     def table_run(self, points, temp, name, expected=None):
@@ -712,20 +744,26 @@ class Bench(blocks.Blocks):
 
     # the bias filters and FBYP's fall
     def fbyp_run(self, band, temp):
-        """(step, drift, fall) of f at FBYP's fall, band at DAC 64 and VPRE, from one transient; a
-        run whose bias still moves before the fall is run again with a later fall."""
+        """(step, largest filter-node drift in V, fall) of f at FBYP's fall, band at DAC 64 and
+        VPRE: the transient with FBYP held high and the same with it falling. When a filter node
+        still moves before the fall, both run again with a later fall."""
         vlb = self.reference_state(DAC_MID, temp)["vlb"]
         point = (band, vlb, self.volts("vpre"))
+        probes = ("ck", *FBYP_NODES)
         for fall in FBYP_FALLS:
-            name = f"fbyp_t{temp:g}_f{fall * 1e9:.0f}n"
-            stop = fall + FBYP_GAP + FBYP_WINDOW + 0.2e-9
-            self.run(self.table_deck([point], [], stop, name, temp, fbyp_fall=fall), name, 30, temp)
-            t, v = measure.read_columns(self.folder / f"{name}.txt", ["ck"])["ck"]
-            step, drift = fbyp_step(t, v, self.vdd / 2, fall)
-            if abs(drift) <= FBYP_SETTLED:
-                return step, drift, fall
-        raise TableError(f"FBYP's fall: f still moves {drift * 100:+.4f} % between the windows before a fall at "
-                         f"{fall * 1e9:.0f} ns, so the step ({step * 100:+.4f} %) is not resolved")
+            stop = fall + FBYP_GAP + FBYP_WINDOW + 0.6e-9  # an edge after the window at 1.7 GHz
+            waves = {}
+            # the same PWL corners in both, so that the runs take the same time steps up to the fall
+            for tag, low in (("held", 1), ("fall", 0)):
+                name = f"fbyp_{tag}_t{temp:g}_f{fall * 1e9:.0f}n"
+                levels = [(0.0, 1), (fall, 1), (fall + FBYP_EDGE, low)]
+                self.run(self.table_deck([point], [], stop, name, temp, fbyp=levels, probes=probes), name, 30, temp)
+                waves[tag] = measure.read_columns(self.folder / f"{name}.txt", list(probes))
+            drift = max((node_drift(*waves["held"][node], fall) for node in FBYP_NODES), key=abs)
+            if abs(drift) <= FBYP_SETTLED_V:
+                return fbyp_step(waves["held"]["ck"], waves["fall"]["ck"], self.vdd / 2, fall), drift, fall
+        raise TableError(f"FBYP's fall: a filter node still moves {drift * 1e6:+.1f} uV between the windows before "
+                         f"a fall at {fall * 1e9:.0f} ns")
 
     def with_bias_filters(self, tables, corner_temp):
         """The tables with the bias filters read from the netlist and FBYP's step measured at the
@@ -734,14 +772,14 @@ class Bench(blocks.Blocks):
         vpre = tables.tap(0, corner_temp)
         band = nearest_band([tables.vco(b, DAC_MID, vpre, corner_temp)[0] for b in range(8)], RAMP_N * FREF)
         step, drift, fall = self.timed("fbyp", self.fbyp_run, band, corner_temp)
-        self.report |= {"fbyp_step_pct": step * 100, "fbyp_drift_pct": drift * 100, "fbyp_fall_ns": fall * 1e9,
+        self.report |= {"fbyp_step_pct": step * 100, "fbyp_node_drift_uv": drift * 1e6, "fbyp_fall_ns": fall * 1e9,
                         "fbyp_band": band, "bias_tau_vlb_us": filters["vlb_r_ohm"] * filters["vlb_c_f"] * 1e6,
                         "bias_tau_nb_us": filters["nb_r_ohm"] * filters["nb_c_f"] * 1e6}
         source = {"bias_filters": "vlbf's Rf, Cf and vco_cell's Rnb, Cnb from the simulated netlist at this corner's "
                                   "rscale and cscale",
-                  "fbyp_step": f"fbyp_t{corner_temp:g}_* (band {band}, DAC 64, VPRE, FBYP falling at {fall * 1e9:.0f} ns): "
-                               f"f over {FBYP_WINDOW * 1e9:g} ns after the fall against the {FBYP_WINDOW * 1e9:g} ns "
-                               "before it, taken for both temperatures"}
+                  "fbyp_step": f"fbyp_*_t{corner_temp:g}_* (band {band}, DAC 64, VPRE, FBYP falling at {fall * 1e9:.0f} ns "
+                               f"or held): f over {FBYP_WINDOW * 1e9:g} ns after the fall against the same window "
+                               "with FBYP held, taken for both temperatures"}
         return model.Tables.from_dict(tables.to_dict() | {"bias_filters": filters, "fbyp_step": step,
                                                            "source": tables.source | source})
 

@@ -374,28 +374,43 @@ def test_edge_choice_goes_the_way_that_drives_vctrl_out():
 
 
 # ---- FBYP's fall
-@pytest.mark.parametrize("step", [+2e-4, -2e-4])
-def test_fbyp_step_known_answer_both_signs(step):
-    fall = 20e-9
-    t, v = clock([4.0e9, 4.0e9 * (1 + step)], [fall, 12e-9])
-    found, drift = mb.fbyp_step(t, v, 0.35, fall)
-    assert found == pytest.approx(step, abs=2e-5)
-    assert abs(drift) < 2e-5
+def beating(step=0.0, fall=20e-9, stop=37.5e-9, dt=1e-12):
+    """A clock at 4 GHz whose frequency beats by 1e-3 at 125 MHz, stepped by `step` from `fall`."""
+    t = np.arange(0, stop, dt)
+    f = 4.0e9 * (1 + 1e-3 * np.sin(2 * np.pi * 125e6 * t)) * np.where(t >= fall, 1 + step, 1.0)
+    return t, 0.35 + 0.35 * np.sin(2 * np.pi * np.cumsum(f) * dt)
 
 
-def test_fbyp_step_reports_a_bias_still_moving():
-    """f 3e-4 higher over the window before the fall than over the one before that."""
-    fall = 20e-9
-    t, v = clock([4.0e9, 4.0e9 * 1.0003], [fall - mb.FBYP_WINDOW, 12e-9 + mb.FBYP_WINDOW])
-    found, drift = mb.fbyp_step(t, v, 0.35, fall)
-    assert drift == pytest.approx(3e-4, abs=2e-5)
-    assert abs(found) < 2e-5
+def test_phase_rate_known_answer_and_a_short_clock():
+    t, v = clock([4.0e9], [10e-9])
+    assert mb.phase_rate(t, v, 0.35, 2.1e-9, 7.3e-9) == pytest.approx(4.0e9, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        mb.phase_rate(t, v, 0.35, 2.1e-9, 9.99e-9)
+
+
+@pytest.mark.parametrize("step", [+1e-4, -1e-4])
+def test_fbyp_step_known_answer_both_signs_through_a_beat(step):
+    assert mb.fbyp_step(beating(), beating(step), 0.35, 20e-9) == pytest.approx(step, abs=2e-6)
+
+
+def test_fbyp_step_fails_when_the_runs_differ_before_the_fall():
+    with pytest.raises(mb.TableError, match="differ"):
+        mb.fbyp_step(beating(), beating(1e-4, fall=5e-9), 0.35, 20e-9)
 
 
 def test_fbyp_step_fails_on_a_cut_run():
-    t, v = clock([4.0e9], [25e-9])
+    t, v = beating(stop=25e-9)
     with pytest.raises(measure.MeasureError):
-        mb.fbyp_step(t, v, 0.35, 20e-9)
+        mb.fbyp_step((t, v), (t, v), 0.35, 20e-9)
+
+
+def test_node_drift_known_answer_and_a_cut_wave():
+    t = np.arange(0, 40e-9, 1e-12)
+    v = 0.3 + 1e6 * t  # 1 mV a ns
+    assert mb.node_drift(t, v, 30e-9, 10e-9) == pytest.approx(10e-3, rel=1e-4)
+    assert mb.node_drift(t, -v, 30e-9, 10e-9) == pytest.approx(-10e-3, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        mb.node_drift(t, v, 45e-9, 10e-9)
 
 
 def test_far_ramp_goes_the_way_the_band_slows():
