@@ -94,16 +94,16 @@ def ramp_cases(tables, ramps=None):
 
 
 def cold_cases(tables, cold=None):
-    """The cold starts asked for, each {"label", "n", "temp", "scale", "dac_gain"}; by default
-    N = 12, 16, 18 at every temperature of the tables."""
+    """The cold starts asked for, each {"label", "n", "temp", "scale", "dac_gain", "lock_v"}; by
+    default N = 12, 16, 18 at every temperature of the tables."""
     if cold is None:
         cold = [{"label": f"n{n}_t{temp:g}", "n": n, "temp": temp} for temp in tables.temps_c for n in COLD_N]
     cases = []
     for case in cold:
-        unknown = set(case) - {"label", "n", "temp", "scale", "dac_gain"}
+        unknown = set(case) - {"label", "n", "temp", "scale", "dac_gain", "lock_v"}
         if unknown or not {"label", "n", "temp"} <= set(case):
-            raise ValueError(f"a cold start needs label, n and temp (and may give scale, dac_gain): {case}")
-        cases.append({"scale": 1.0, "dac_gain": 1.0, **case})
+            raise ValueError(f"a cold start needs label, n and temp (and may give scale, dac_gain, lock_v): {case}")
+        cases.append({"scale": 1.0, "dac_gain": 1.0, "lock_v": None, **case})
     labels = [case["label"] for case in cases]
     if len(set(labels)) != len(labels):
         raise ValueError("two cold starts share a label")
@@ -151,7 +151,7 @@ async def cold_starts(dut):
         table = tables if case["scale"] == 1.0 else tables.scaled(case["scale"])
         plant = Plant(table, temp=case["temp"], dac_gain=case["dac_gain"])
         bench = await cosim.Harness.start(dut, plant, "cold_starts")
-        found = await power_up(bench, case["n"])
+        found = await power_up(bench, case["n"], lock_v=case["lock_v"])
         found["coldstart_us"] = found["cycles"] * plant.tref * 1e6
         if found["locked"]:
             await bench.cycles(LOCK_SETTLE)

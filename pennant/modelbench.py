@@ -40,7 +40,7 @@ COLD_N = (12, 16, 18)
 N_ROWS = range(12, 19)
 RAMP_N = 16
 R3_POINTS = 5  # cold starts across one band step
-FAR_LOCK = 0.140  # V from VPRE, where the window check lets it
+FAR_LOCK = 0.140  # V from VPRE of the far starts (far_lock takes what the window check lets)
 EDGE_MARGIN = 0.003  # V inside the preset's tap: about 1.5 counts of the window check at N = 16
 RAMP_LOCK_V = 0.49  # V, 140 mV above VPRE: a lock that tracking must pull inside VH (22..50 codes)
 
@@ -958,7 +958,9 @@ class Bench(blocks.Blocks):
     def cases(self, tables, corner_temp):
         """Cold starts: N = 12, 16, 18 at both ends; every N at the corner's temperature (the
         bandwidth rows' ICP code and lock point); N = 16 with the oscillator scaled across one
-        band step (R3); and N = 18 with band 0 scaled so that the lock lies FAR_LOCK from VPRE."""
+        band step (R3); N = 18 with band 0 scaled so that the lock lies as far from VPRE as the
+        window check lets it; and N = 16 with the oscillator scaled at the release so that the
+        loop locks FAR_LOCK from VPRE, which no calibration leaves."""
         cold = [{"label": f"n{n}_t{temp:g}", "n": n, "temp": temp} for temp in TEMPS for n in COLD_N]
         cold += [{"label": f"n{n}_t{corner_temp:g}", "n": n, "temp": corner_temp} for n in N_ROWS
                  if not (corner_temp in TEMPS and n in COLD_N)]
@@ -972,6 +974,7 @@ class Bench(blocks.Blocks):
         far = min(FAR_LOCK, tables.threshold("vh", corner_temp) - vpre - 0.002)
         scale = max(N_ROWS) * FREF / tables.vco(0, DAC_MID, vpre + far, corner_temp)[0]
         cold.append({"label": "far_lock", "n": max(N_ROWS), "temp": corner_temp, "scale": scale})
+        cold.append({"label": "far_140mv", "n": RAMP_N, "temp": corner_temp, "lock_v": vpre + FAR_LOCK})
         return cold, far
 
     def ramps(self, tables, seed):
@@ -1034,6 +1037,8 @@ class Bench(blocks.Blocks):
         # cold start at 3.0, 4.0 and 4.5 GHz at both ends, and with the lock far from VPRE
         starts = [(f"n{n}_t{temp:g}", f"cold start N {n}, {temp:g} C") for temp in TEMPS for n in COLD_N]
         starts.append(("far_lock", f"cold start N {max(N_ROWS)}, band 0 scaled for a lock {far * 1e3:.0f} mV from VPRE"))
+        starts.append(("far_140mv", f"cold start N {RAMP_N}, the oscillator scaled at the release for a lock "
+                                    f"{FAR_LOCK * 1e3:.0f} mV from VPRE"))
         for label, title in starts:
             case = found[label]
             state = "lock" if case["locked"] else "cal_fail" if case["cal_fail"] else "no lock flag"
@@ -1045,6 +1050,7 @@ class Bench(blocks.Blocks):
                 problems.append(f"the {title} ended in {state} after {case['coldstart_us']:.3f} us")
         vpre = tables.tap(0, corner_temp)
         print(f"far_lock_from_vpre_mv = {(found['far_lock']['vctrl'] - vpre) * 1e3:.2f}")
+        print(f"far_140mv_from_vpre_mv = {(found['far_140mv']['vctrl'] - vpre) * 1e3:.2f}")
 
         # R3: the target across one band step
         for k in range(1, R3_POINTS + 1):
