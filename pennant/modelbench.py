@@ -674,9 +674,6 @@ class Bench(blocks.Blocks):
                  if not (node.startswith(("xdac.", "xcp.")) or node in ("vlb", "icpref"))]
         start += [f"v(vlb)={points[0][1]:.9g}", f"v(vlb_s)={points[0][1]:.9g}", f"v(vdd)={self.vdd}",
                   f"v(en)={self.vdd}", f"v(en_s)={self.vdd}", f"v(fbyp)={self.vdd}", f"v(fbyp_s)={self.vdd}"]
-        cells = Path(self.cells)
-        if cells.is_file() and re.search(r"(?im)^\.subckt\s+vlbf\b", cells.read_text()):
-            start.append(f"v(xvco.vlbf)={points[0][1]:.9g}")  # bypassed, so at VLB
         start += [f"v(b{bit}{end})={self.vdd * (bands[0] >> bit & 1)}" for bit in range(3) for end in ("", "_s")]
         lines += [f"Vc vc_s 0 PWL({pwl([v for _, _, v in points], steps)})", f"Rc vc_s vctrl {VC_DRIVE}",
                   f"Cc vctrl 0 {blocks.VC_C}",
@@ -687,8 +684,8 @@ class Bench(blocks.Blocks):
                   "Xc0 ck ck1 0 md0 vdd vdd vdd 0 div_tspc23", "Xin_ck1 ck1 vdd 0 logic_input",
                   "Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}", blocks.LOGIC_INPUT,
                   blocks.obuf(self.use("obuf")), blocks.dcc(self.use("dcc")), f"Cpin clk_out 0 {blocks.PIN_LOAD}",
-                  blocks.routes(nets), self.kick("xvco"), blocks.ic_lines(start), self.dcc_ic(""),
-                  blocks.OPTIONS, ".control", f"save {saved}", f"tran 1p {stop:.6g} 0 {TMAX} uic",
+                  blocks.routes(nets), self.kick("xvco"), self.filter_ic("xvco", DAC_MID, temp), blocks.ic_lines(start),
+                  self.dcc_ic(""), blocks.OPTIONS, ".control", f"save {saved}", f"tran 1p {stop:.6g} 0 {TMAX} uic",
                   f"wrdata {name}.txt {saved}", f"echo {spice.DONE}", ".endc"]
         return "\n".join(lines)
 
