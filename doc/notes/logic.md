@@ -186,3 +186,41 @@ and the count at the other tap after a DAC step (GAIN_FAR) lost its case. Fix: d
 widens the DAC to the first cut's span at ff and 125 C (code 0 at 0.823 of code 64) and keeps
 its four far counts (VL, VL, VL, VH); it locked at 0.381 V with the DAC at 0 in 1166 cycles
 (4.66 us, build/lg/logic3).
+
+## FBYP raised only from reset
+With the bias filters in the plant (VLB's RC and NB's in every cell, about 6.4 and 2 us at tt),
+a logic that raises FBYP only from reset leaves the filters in for every later calibration.
+Checked on a copy of the RTL whose FBYP stays low once RUN is reached, around the plant on
+model_nominal with the interface's first filter values (Rf 320 kOhm, Cf 20 pF, Rnb 100 kOhm,
+Cnb 20 pF; cases run by `pennant.cosim`, build/h/logic/old_fbyp): a restart from RUN after
+tracking had left the DAC at 90 (the oscillator then saw code 85.8) counted the band search and
+the loop-gain step with the oscillator up to 21.6 codes off the DAC's 64, and VCTRL then moved
+20.6 mV between 2 and 20 us after the lock flag; a re-enable after 50 us in IDLE raised EN with
+VLB still at VDD behind the filters, which the plant refuses. Fix: FBYP is high in every state
+but RUN and MANUAL. On the new RTL the same cases see no lag in any count and 0.1 mV of VCTRL
+after the flag (restart_from_run_dac90, reenable_after_idle, build/h/logic/bench1).
+
+## LOCKWIN taken at any value
+LOCKWIN was taken from 0 to 255 (values under 8 acted as 8). Below 64 the gated count is short
+enough for a 0.2 % slip to pass, and above about 146 a lock 140 mV from VPRE cannot raise its
+flag inside the acquisition's 1024 cycles, since the first window is lost and lock needs
+windows 2 to 7. Fix: writes outside 64..96 are refused with STATUS bit 4, which NDIV already
+used. On the plant, LOCKWIN 96 from a lock at 0.4905 V raised the flag 673 cycles after the
+release (seven windows), 350 cycles inside the time-out (far_start_lockwin_highest,
+build/h/logic/bench1). Three cases that wrote out-of-range values changed with it:
+fb_on_ref_edge runs its 10^4 windows at 64 cycles in place of 8 (76 CPU-s of the bench's 133),
+lockwin_write_locked goes from 96 to 64 with the timer at 80 in place of 64 to 32 at 40, and
+registers writes 80.
+
+## Tracking's over-step with the filters' lag
+On the plant with the filters, tracking with its 2 us hold-off ended 3 codes past the codes that
+bring the settled lock inside the comparator's release level, in both tracking cases (7 and 24
+codes needed, 10 and 27 taken), and never stepped back (build/h/logic/bench1). That is the
+review's estimate of 3..4 codes, about 8 mV of VCTRL inside a 160 mV window.
+
+## MANUAL from IDLE
+MANUAL lowers FBYP, so MANUAL entered straight from IDLE starts the oscillator with VLB coming
+from VDD through the filters (about 30 us to settle). The plant can't run from there and stops,
+so the registers case, which enters MANUAL from IDLE, runs on the tables without the filters.
+The loop still locks in MANUAL once the bias has settled; the host that wants the codes at once
+should calibrate first and enter MANUAL from RUN.
