@@ -206,7 +206,7 @@ def dac_law_ua(mid_ua=40.18, ratio=1.529):
 
 
 # ---- the bias filters ----------------------------------------------------------------------
-BIAS_FILTER_KEYS = ("vlb_r_ohm", "vlb_c_f", "nb_r_ohm", "nb_c_f")
+BIAS_FILTER_KEYS = ("vlb_r_ohm", "vlb_c_f", "nb_r_ohm", "nb_c_f", "vlb_bypass_s", "nb_bypass_s")
 BIAS_FILTER_ELEMENTS = {"vlb_r_ohm": ("vlbf", "Rf"), "vlb_c_f": ("vlbf", "Cf"),
                         "nb_r_ohm": ("vco_cell", "Rnb"), "nb_c_f": ("vco_cell", "Cnb")}
 
@@ -271,10 +271,11 @@ class Tables:
     current at each ICP code over its current at pump_code, measured at VPRE; when absent,
     (5 + k)/(5 + pump_code)), name and source (the runs the figures come from) and derived (how
     values no run gave were made). preset_ohm, hysteresis_v and pfd_reset_s are one number, or
-    one a temperature. bias_filters ({vlb_r_ohm, vlb_c_f, nb_r_ohm, nb_c_f}) are VLB's RC and the
-    RC on NB inside each cell, in series between the DAC and the oscillator and bypassed while
-    FBYP is high; fbyp_step is the relative step in f at FBYP's fall (one number, or one a
-    temperature). Without bias_filters the DAC's code reaches f at once."""
+    one a temperature. bias_filters ({vlb_r_ohm, vlb_c_f, nb_r_ohm, nb_c_f, vlb_bypass_s,
+    nb_bypass_s}) are VLB's RC and the RC on NB inside each cell, in series between the DAC and
+    the oscillator, and the time constants left while FBYP bypasses them; fbyp_step is the
+    relative step in f at FBYP's fall (one number, or one a temperature). Without bias_filters
+    the DAC's code reaches f at once."""
 
     vdd_v: float
     temps_c: list

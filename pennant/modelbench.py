@@ -53,6 +53,10 @@ FBYP_NODE_WINDOW = 6e-9  # each of the two windows before the fall over which a 
 FBYP_SETTLED_V = 20e-6  # largest change of a node's mean between those windows
 FBYP_SAME = 1e-5  # largest relative difference of f between the two runs before the fall
 FBYP_EDGE = 20e-12
+# the filters bypassed: VLB stepped from DAC 64's level to the half step's (code 32)
+BYPASS_CODE = 32
+BYPASS_AT = 10e-9
+BYPASS_STOP = 2.5e-6  # over ten of NB's bypassed time constants at ss
 
 # table runs
 SETTLE_FIRST = 7e-9  # the coupled rings' start rings for about 8 ns at ss (doc/notes/model.md)
@@ -131,6 +135,13 @@ def node_drift(t, v, fall, window=FBYP_NODE_WINDOW):
             raise measure.MeasureError(f"no waveform over {start * 1e9:.2f}..{end * 1e9:.2f} ns")
         means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
     return means[1] - means[0]
+
+
+def filters_ic(prefix, vlb, nb):
+    """.ic lines that start the VCO's bias filters at VLB and at a cell's NB."""
+    pairs = [f"v({prefix}.vlbf)={vlb:.9g}"]
+    pairs += [f"v({prefix}.{cell}.{node})={nb:.9g}" for cell in blocks.VCO_CELLS for node in ("nb", "nbf")]
+    return blocks.ic_lines(pairs)
 
 
 def table_frequency(t, v, level, start, end, label):
@@ -653,13 +664,14 @@ class Bench(blocks.Blocks):
         return found
 
     # the oscillator
-    def table_deck(self, points, steps, stop, name, temp, fbyp=None, probes=("ck",)):
+    def table_deck(self, points, steps, stop, name, temp, fbyp=None, probes=("ck",), filters=None):
         """The oscillator stepped through (band, vlb, vctrl) points by PWL sources on the band
         pins, VLB and VCTRL. CK drives the divider's first cell (held at /2: the cells behind it
         load only that cell) and the output buffer with its corrector into the pin. VLB is
         driven in place of dac7, through VLB_R with VLB_C to VDD as dac7's output node has.
         FBYP stays high (the bias filters bypassed, as in calibration) unless fbyp gives its
-        levels as (time, level a share of VDD) points."""
+        levels as (time, level a share of VDD) points. The filters start at DAC 64's state, or at
+        filters = (VLB, NB) when the run's VLB is another."""
         bands = [band for band, _, _ in points]
         saved = " ".join(f"v({net})" for net in probes)
         fbyp = " ".join(f"{time:.6g} {level * self.vdd:.6g}" for time, level in (fbyp or [(0.0, 1)]))
@@ -684,12 +696,36 @@ class Bench(blocks.Blocks):
                   "Xc0 ck ck1 0 md0 vdd vdd vdd 0 div_tspc23", "Xin_ck1 ck1 vdd 0 logic_input",
                   "Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}", blocks.LOGIC_INPUT,
                   blocks.obuf(self.use("obuf")), blocks.dcc(self.use("dcc")), f"Cpin clk_out 0 {blocks.PIN_LOAD}",
-                  blocks.routes(nets), self.kick("xvco"), self.filter_ic("xvco", DAC_MID, temp), blocks.ic_lines(start),
+                  blocks.routes(nets), self.kick("xvco"),
+                  self.filter_ic("xvco", DAC_MID, temp) if filters is None else filters_ic("xvco", *filters), blocks.ic_lines(start),
                   self.dcc_ic(""), blocks.OPTIONS, ".control", f"save {saved}", f"tran 1p {stop:.6g} 0 {TMAX} uic",
                   f"wrdata {name}.txt {saved}", f"echo {spice.DONE}", ".endc"]
         return "\n".join(lines)
 
     def table_run(self, points, temp, name, expected=None):
+        """Frequency (Hz) at each (band, vlb, vctrl) point. Points at DAC 64's VLB share one
+        transient; each other VLB takes its own, its bias filters started there, since a VLB
+        step inside a run reaches the mirror gates only after hundreds of ns even bypassed."""
+        expected = expected or [None] * len(points)
+        groups = {}
+        for index, point in enumerate(points):
+            groups.setdefault(point[1], []).append(index)
+        reference = points[0][1]
+        found = [None] * len(points)
+        others = [vlb for vlb in groups if vlb != reference]
+        nb = dict(zip(others, dacbench.filter_points(self, others))) if others else {}
+        for k, (vlb, indices) in enumerate(groups.items()):
+            part = [points[i] for i in indices]
+            rates = None if expected[0] is None else [expected[i] for i in indices]
+            if vlb == reference:
+                freqs = self.table_part(part, temp, name, rates)
+            else:
+                freqs = self.table_part(part, temp, f"{name}_vlb{k}", rates, filters=(vlb, nb[vlb]))
+            for i, f in zip(indices, freqs):
+                found[i] = f
+        return found
+
+    def table_part(self, points, temp, name, expected=None, filters=None):
         """Frequency (Hz) at each (band, vlb, vctrl) point, from one transient; expected (Hz a
         point) sets each window to PERIODS periods, else bands 0..2 take WINDOW and 3..7 WINDOW_SLOW.
         A window too short for the rate the run shows is sized from it and the run repeated once."""
@@ -700,7 +736,7 @@ class Bench(blocks.Blocks):
         else:
             lengths = [PERIODS / f for f in expected]
         labels = [f"{name}, band {band}, VLB {vlb:.4f} V, VCTRL {vctrl:.4f} V" for band, vlb, vctrl in points]
-        found = self.sized_run(lambda steps, stop, run: self.table_deck(points, steps, stop, run, temp), name,
+        found = self.sized_run(lambda steps, stop, run: self.table_deck(points, steps, stop, run, temp, filters=filters), name,
                                settles, lengths, labels, 30, temp, measure_window=table_frequency, periods=PERIODS)
         self.report["resized_runs"] = self.resized_runs
         return found.freqs
@@ -762,18 +798,55 @@ class Bench(blocks.Blocks):
         raise TableError(f"FBYP's fall: a filter node still moves {drift * 1e6:+.1f} uV between the windows before "
                          f"a fall at {fall * 1e9:.0f} ns")
 
+    def bypass_run(self, temp):
+        """(VLB's, NB's) settling with the filters bypassed: the time (s) each filter node takes to
+        come within 1/e of a VLB step from DAC 64's level to code BYPASS_CODE's, and NB's time to
+        within 1 %. vlbf and one vco_cell with its signal ports tied, as filter_state has them."""
+        start, end = (self.reference_state(code, temp)["vlb"] for code in (DAC_MID, BYPASS_CODE))
+        name = f"bypass_t{temp:g}"
+        deck = f"""Vdd vdd 0 {{vdd}}
+{self.pins(0, DAC_MID)}
+Vlb vlb_s 0 PWL(0 {start:.6g} {BYPASS_AT:.6g} {start:.6g} {BYPASS_AT + 0.1e-9:.6g} {end:.6g})
+Rlb vlb_s vlb {VLB_R}
+Clb vlb vdd {VLB_C}
+Xvf vlb vlbf fbyp vdd 0 vlbf
+Xcell m m m m vctrl vlbf m m fbyp vdd 0 vco_cell
+Vc vctrl 0 {self.volts("vpre"):.6g}
+.control
+tran 0.1n {BYPASS_STOP:.6g}
+wrdata {name}.txt v(vlbf) v(xcell.nbf)
+echo {spice.DONE}
+.endc"""
+        self.run(deck, name, 10, temp)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["vlbf", "nbf"])
+        found = []
+        for node in ("vlbf", "nbf"):
+            t, v = waves[node]
+            after = t >= BYPASS_AT
+            found.append(settle_time(t[after], v[after], 1 / np.e) - BYPASS_AT)
+        t, v = waves["nbf"]
+        after = t >= BYPASS_AT
+        return found[0], found[1], settle_time(t[after], v[after], 0.01) - BYPASS_AT
+
     def with_bias_filters(self, tables, corner_temp):
         """The tables with the bias filters read from the netlist and FBYP's step measured at the
         corner's temperature (one number for both ends)."""
         filters = model.bias_filters(Path(self.cells).read_text(), self.params)
+        vlbf_s, nbf_s, nb_settle_s = self.timed("bypass", self.bypass_run, corner_temp)
+        filters |= {"vlb_bypass_s": vlbf_s, "nb_bypass_s": max(nbf_s - vlbf_s, vlbf_s)}
         vpre = tables.tap(0, corner_temp)
         band = nearest_band([tables.vco(b, DAC_MID, vpre, corner_temp)[0] for b in range(8)], RAMP_N * FREF)
         step, drift, fall = self.timed("fbyp", self.fbyp_run, band, corner_temp)
         self.report |= {"fbyp_step_pct": step * 100, "fbyp_node_drift_uv": drift * 1e6, "fbyp_fall_ns": fall * 1e9,
+                        "cpu_fbyp_s": self.cpu_parts["fbyp"], "cpu_bypass_s": self.cpu_parts["bypass"],
+                        "bypass_vlbf_ns": vlbf_s * 1e9, "bypass_nbf_ns": nbf_s * 1e9,
+                        "bypass_nbf_1pct_ns": nb_settle_s * 1e9,
                         "fbyp_band": band, "bias_tau_vlb_us": filters["vlb_r_ohm"] * filters["vlb_c_f"] * 1e6,
                         "bias_tau_nb_us": filters["nb_r_ohm"] * filters["nb_c_f"] * 1e6}
         source = {"bias_filters": "vlbf's Rf, Cf and vco_cell's Rnb, Cnb from the simulated netlist at this corner's "
-                                  "rscale and cscale",
+                                  f"rscale and cscale; bypassed, bypass_t{corner_temp:g} (VLB stepped from DAC 64's "
+                                  f"level to code {BYPASS_CODE}'s, FBYP high): vlbf's time to 1/e, and NB's time to 1/e "
+                                  "less vlbf's",
                   "fbyp_step": f"fbyp_*_t{corner_temp:g}_* (band {band}, DAC 64, VPRE, FBYP falling at {fall * 1e9:.0f} ns "
                                f"or held): f over {FBYP_WINDOW * 1e9:g} ns after the fall against the same window "
                                "with FBYP held, taken for both temperatures"}

@@ -238,23 +238,31 @@ class Plant:
         self.bias = None
         self.bias_kick = [0.0, 0.0]
         self.bias_fbyp = 1
-        self.bias_flow = None
+        self.bias_flow = self.bias_bypassed = None
         if filters is not None:
-            tau_vlb = filters["vlb_r_ohm"] * filters["vlb_c_f"]
-            tau_nb = filters["nb_r_ohm"] * filters["nb_c_f"]
-            self.bias_tau = (tau_vlb, tau_nb)
-            self.bias_flow = expm(np.array([[-1 / tau_vlb, 0.0], [1 / tau_nb, -1 / tau_nb]]) * self.tref).tolist()
+            self.bias_flow = self._bias_cycle(filters["vlb_r_ohm"] * filters["vlb_c_f"], filters["nb_r_ohm"] * filters["nb_c_f"])
+            self.bias_bypassed = self._bias_cycle(filters["vlb_bypass_s"], filters["nb_bypass_s"])
+
+    def _bias_cycle(self, tau_vlb, tau_nb):
+        """One REF cycle of two RCs in series, as a 2 x 2 matrix on the nodes' distances from the code."""
+        return expm(np.array([[-1 / tau_vlb, 0.0], [1 / tau_nb, -1 / tau_nb]]) * self.tref).tolist()
 
     def bias_edge(self, c):
-        """The filters at a REF edge: bypassed (or no filters) they stand at the DAC's code at
-        once; FBYP's fall puts its step on both nodes. With EN low the DAC is off and VLB goes to
-        VDD, which the tables don't hold, so the oscillator must not start from there unbypassed.
-        A plant whose first cycle has EN high (a lock run) finds them settled."""
+        """The filters at a REF edge. Without filters they stand at the DAC's code at once, and
+        so do they when EN rises with FBYP high: the bias's own start from off is not modelled.
+        Bypassed they keep their measured time constants. FBYP's fall puts its step on both
+        nodes. With EN low the DAC is off and VLB goes to VDD, which the tables don't hold, so the
+        oscillator must not start from there unbypassed. A plant whose first cycle has EN high
+        (a lock run) finds them settled."""
         code = self.tables.dac_equivalent(c.dac, self.dac_gain)
         if self.bias_flow is None or (self.cycles == 0 and c.en):
             self.bias = [code, code]
-        elif c.fbyp or not c.en:
-            self.bias = [code, code] if c.en else None
+        elif not c.en:
+            self.bias = None
+            self.bias_kick = [0.0, 0.0]
+        elif c.fbyp:
+            if self.bias is None:
+                self.bias = [code, code]
             self.bias_kick = [0.0, 0.0]
         elif self.bias is None:
             raise PlantError("EN rose with FBYP low: VLB comes from VDD through the filters, "
@@ -266,10 +274,10 @@ class Plant:
 
     def bias_advance(self, c):
         """One REF cycle of the two RCs toward the DAC's code (the kick toward 0)."""
-        if self.bias_flow is None or c.fbyp or self.bias is None:
+        if self.bias_flow is None or self.bias is None:
             return
         code = self.tables.dac_equivalent(c.dac, self.dac_gain)
-        (a, b), (d, e) = self.bias_flow
+        (a, b), (d, e) = self.bias_bypassed if c.fbyp else self.bias_flow
         x, y = self.bias[0] - code, self.bias[1] - code
         self.bias = [code + a * x + b * y, code + d * x + e * y]
         k, m = self.bias_kick

@@ -25,7 +25,8 @@ def tables(corner="tt"):
         "pump_vctrl_v": levels, "pump_up_a": [[20e-6] * 3, [30e-6] * 3], "pump_dn_a": [[20e-6] * 3, [30e-6] * 3],
         "r1_ohm": 6800.0, "c1_f": 64e-12, "c2_f": 3.2e-12, "preset_ohm": 160.0,
         "icp_ratio": [[1.0] * 8, [2.0] * 8],
-        "bias_filters": {"vlb_r_ohm": 320e3, "vlb_c_f": 20e-12, "nb_r_ohm": 100e3, "nb_c_f": 20e-12}, "fbyp_step": 1e-4,
+        "bias_filters": {"vlb_r_ohm": 320e3, "vlb_c_f": 20e-12, "nb_r_ohm": 100e3, "nb_c_f": 20e-12,
+                         "vlb_bypass_s": 10e-9, "nb_bypass_s": 180e-9}, "fbyp_step": 1e-4,
         "name": f"model bench at {corner}", "source": {"vco": "vco_t*"}, "derived": ["a note", "another"],
     }
 

@@ -137,7 +137,8 @@ def test_preset_resistance_at_the_plant_temperature(tables):
 
 
 # ---- the bias filters --------------------------------------------------------------------------
-LAG = {"vlb_r_ohm": 320e3, "vlb_c_f": 20e-12, "nb_r_ohm": 100e3, "nb_c_f": 20e-12}
+LAG = {"vlb_r_ohm": 320e3, "vlb_c_f": 20e-12, "nb_r_ohm": 100e3, "nb_c_f": 20e-12, "vlb_bypass_s": 10e-9,
+       "nb_bypass_s": 180e-9}
 FBYP_STEP = 1e-4
 RUN = dict(en=1, n=16, band=3)
 
@@ -167,12 +168,19 @@ def test_dac_step_passes_both_filters(lagged):
     assert 64 < seen[250] < 65.5  # 1 us: under 15 % of the step
 
 
-def test_bypass_passes_the_code_at_once(lagged):
+def test_bypass_leaves_its_own_time_constants(lagged):
+    """64 to 90 with FBYP high: NB's node follows the two-pole step of 10 and 180 ns."""
     plant = Plant(lagged)
     plant.pin_hz = 16 * FREF
     plant.step(Controls(**RUN, dac=64, fbyp=1))
-    plant.step(Controls(**RUN, dac=90, fbyp=1))
-    assert plant.bias_code() == pytest.approx(90)
+    seen = {}
+    for k in range(1, 201):
+        plant.step(Controls(**RUN, dac=90, fbyp=1))
+        if k in (25, 50, 200):
+            seen[k] = plant.bias_code()
+    for k, code in seen.items():
+        assert code - 64 == pytest.approx(26 * two_poles(k * TREF, 180e-9, 10e-9), rel=1e-6)
+    assert 70 < seen[25] < 80  # 100 ns: about 40 % of the step
 
 
 @pytest.mark.parametrize("step", [+FBYP_STEP, -FBYP_STEP])
