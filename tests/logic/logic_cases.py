@@ -939,7 +939,9 @@ async def far_start_lockwin_highest(dut):
 
 
 # ---- R33, R39: FBYP and the bias filters' lag ------------------------------------------------------
-RUN_STATE, MANUAL_STATE = 11, 13
+SEARCH_STATE, RUN_STATE, MANUAL_STATE = 3, 11, 13
+COUNT_LAG_PCT = 0.05  # of f in a fast count: a quarter of its step at N = 16 (1/512)
+SEARCH_LAG_PCT = 0.5  # of f in the band search: a sixth of its FB count's step (1/32)
 STEADY_FROM, STEADY_TO = 500, 5000  # REF cycles after the flag
 STEADY_MV = 5.0  # the lag of a restart from DAC 90 would move VCTRL 24..64 mV after lock
 
@@ -952,28 +954,35 @@ def lagged(name):
 
 
 async def watch_bias(bench, record):
-    """Every REF edge: (state, FBYP, CNTEN, |code the oscillator sees - the DAC's code|)."""
+    """Every REF edge: (state, FBYP, counting, |f with the code the oscillator sees over f with
+    the DAC's code - 1| in %). Counting is the band search's state or a fast count."""
     from cocotb.triggers import ReadOnly, RisingEdge
 
     dut, plant = bench.dut, bench.plant
     while True:
         await RisingEdge(dut.clk)
         await ReadOnly()
-        seen = plant.bias_code()
-        lag = 0.0 if seen is None else abs(seen - plant.tables.dac_equivalent(int(dut.d.value), plant.dac_gain))
-        record.append((int(dut.state.value), int(dut.fbyp.value), int(dut.cnten.value), lag))
+        state, seen, lag = int(dut.state.value), plant.bias_code(), 0.0
+        if seen is not None and int(dut.en.value):
+            table, band = plant.tables, int(dut.b.value)
+            code = table.dac_equivalent(int(dut.d.value), plant.dac_gain)
+            vctrl = min(max(plant.v2, table.vco_vctrl_v[0]), table.vco_vctrl_v[-1])
+            lag = abs(table.vco_at(band, seen, vctrl, plant.temp)[0] / table.vco_at(band, code, vctrl, plant.temp)[0] - 1) * 100
+        counting = "search" if state == SEARCH_STATE else "fast" if int(dut.cnten.value) else ""
+        record.append((state, int(dut.fbyp.value), counting, lag))
 
 
 def bias_misses(record, bench):
-    """FBYP high in every state but RUN and MANUAL and low there; no lag in any count."""
+    """FBYP high in every state but RUN and MANUAL and low there; the filters' lag under
+    SEARCH_LAG_PCT of f in the band search and COUNT_LAG_PCT in every fast count of the calibration."""
     wrong = sorted({state for state, fbyp, _, _ in record if fbyp != (state not in (RUN_STATE, MANUAL_STATE))})
-    states = sorted({state for state, _, _, _ in record})
-    count_lag = max((lag for _, _, counting, lag in record if counting), default=math.inf)
-    bench.figure("states_seen", states)
-    bench.figure("count_lag_codes", round(count_lag, 4))
+    bench.figure("states_seen", sorted({state for state, _, _, _ in record}))
     misses = [f"FBYP wrong in states {wrong}"] if wrong else []
-    if count_lag > 0.01:
-        misses.append(f"a calibration count saw the DAC {count_lag:.2f} codes off its code")
+    for kind, limit in (("search", SEARCH_LAG_PCT), ("fast", COUNT_LAG_PCT)):
+        lag = max((lag for state, _, counting, lag in record if counting == kind and state != RUN_STATE), default=math.inf)
+        bench.figure(f"{kind}_lag_pct", round(lag, 4))
+        if lag > limit:
+            misses.append(f"the {kind} counts saw f {lag:.3f} % off the DAC's code through the filters' lag")
     return misses
 
 
@@ -1004,8 +1013,8 @@ async def steady_after_lock(bench, taken):
 async def restart_from_run_dac90(dut):
     """Lock at N = 16 with tracking on; the VCO drifts slow until tracking has left the DAC at 90;
     then NDIV 17 and a restart, the filters still lagging the DAC. FBYP rises with the restart and
-    stays high through the calibration, every count sees the DAC's own code, and the loop locks
-    truly inside VL..VH with VCTRL steady after the flag."""
+    stays high through the calibration, every count sees f near the DAC's code, and the loop
+    locks truly inside VL..VH with VCTRL steady after the flag."""
     plant = Plant(lagged("nominal"))
     bench = await enable(dut, plant, "restart_from_run_dac90", track=True)
     taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
@@ -1041,7 +1050,8 @@ IDLE_CYCLES = 12500  # 50 us: VLB has reached VDD through the filters
 async def reenable_after_idle(dut):
     """Lock, then CTRL 0 for 50 us and enable again. FBYP stays high through IDLE and the
     calibration (the plant stops the case if EN rises with the filters unbypassed, VLB coming from
-    VDD), every count sees the DAC's code, and the loop locks truly with VCTRL steady."""
+    VDD), every count sees f near the DAC's code, and the loop locks truly with VCTRL
+    steady."""
     plant = Plant(lagged("nominal"))
     bench = await enable(dut, plant, "reenable_after_idle")
     taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
