@@ -290,6 +290,16 @@ search and the loop-gain counts, and a re-enable would start with VLB near VDD (
 FBYP falls with the step into RUN, and its switches' charge injection gives a small step in f
 that the filters then take out. The model bench measures that step at each corner.
 
+Bypassed, the filters are fast but not instant. VLB's node follows through the transmission
+gate in about 12 ns, but NB's 20 pF sits on the cell's 4-fin diode, whose own impedance with the
+bypass switch in series leaves a time constant of about 200 ns at tt (85 ns with Rnb shorted
+outright, build/h/logic/byp_tau, the interface's cells). A DAC jump therefore still reaches the
+oscillator over several hundred ns: after the restart from DAC 90, 300 ns of BIAS and PRESET
+leave about a sixth of the step for the band search, and the 25-cycle settle after a DAC step in
+EDGE leaves more than half of it for the next count. The model bench measures both bypassed time
+constants at its corner (a VLB step from DAC 64's level to code 32's), and the plant applies them
+while FBYP is high.
+
 MANUAL entered straight from IDLE starts the oscillator with the filters already in and VLB
 coming from VDD, so the loop sees the bias settle over some 30 us. The plant can't run from
 there (VLB at VDD lies outside its tables) and stops a case that does so.
@@ -345,9 +355,11 @@ while PRESET is high, the oscillator from f(band, DAC, VCTRL, T) at the DAC's ga
 (HOLD2 holds the first cell at /2, so a fast count is f/2) and the window comparators with their
 hysteresis. It fails rather than extrapolates when VCTRL or the temperature leaves the tables.
 The DAC's code reaches the oscillator through the two bias filters in series, each solved exactly
-over a REF cycle, and at once while FBYP is high; FBYP's fall adds the model bench's measured
-step in f to both filter nodes, from where it decays. With EN low VLB goes to VDD, so EN rising
-with FBYP low stops the plant.
+over a REF cycle, with the filters' own time constants while FBYP is low and the bypassed ones
+while it is high; FBYP's fall adds the model bench's measured step in f to both filter nodes,
+from where it decays. With EN low VLB goes to VDD, so EN rising with FBYP low stops the plant;
+with FBYP high the filters start at the DAC's code, since the bias's own start from off is not
+modelled.
 
 The model cases are the model bench's own tables (`tables.json` in the run folder of
 `signoff sim signoff/pennant.toml model --corner C`, schematic block runs), written by
@@ -390,7 +402,7 @@ the DAC's steps) derive their scale from the tables rather than from a typed-in 
 | lockwin_write_locked | LOCKWIN 96 to 64 while locked, with the window timer at 80 (R20): no loss of lock over 100 windows, the plant's error under 10 % of Tref |
 | lockwin_8, _32, _255 | LOCKWIN written out of range (R35): refused with STATUS bit 4 and still 64; the cold start locks truly, and a 0.2 % slip after lock drops it with no new flag in 200 windows |
 | far_start_lockwin_highest | LOCKWIN 97 refused and 96 taken; the oscillator scaled at the release so that the loop locks 140 mV from VPRE (R40): the flag before the acquisition's time-out, and a true lock |
-| restart_from_run_dac90 | tracking on, the VCO drifting slow until the DAC reads 90, then NDIV 17 and a restart (R39): FBYP high in every calibrating state and low in RUN, every count sees the DAC's own code, a true lock inside VL..VH, and VCTRL within 5 mV from 2 to 20 us after the flag |
+| restart_from_run_dac90 | tracking on, the VCO drifting slow until the DAC reads 90, then NDIV 17 and a restart (R39): FBYP high in every calibrating state and low in RUN, the filters' lag under 0.5 % of f in the band search and 0.05 % in the fast counts, a true lock inside VL..VH, and VCTRL within 5 mV from 2 to 20 us after the flag |
 | reenable_after_idle | lock, 50 us in IDLE, enable again (R39): the same checks |
 | ndiv_write_fast_count | NDIV 18 to 20 during the first fast count, its timer at 40 (R20): refused with STATUS bit 4, a true lock at N = 18 |
 | ndiv_write_search | NDIV 12 to 18 during the band search (R20): refused with STATUS bit 4, a true lock at N = 12 |
