@@ -110,7 +110,7 @@ logic: setup
 	$(SIM) logic --corner tt --out build/logic/bench
 
 # The logic bench's cases from the model bench's tables, one run a corner (tt, ss, ff)
-MODEL_RUNS ?= build/model/k14_tt build/model/k14_ss build/model/k14_ff
+MODEL_RUNS ?= build/model/k22_tt build/model/k22_ss build/model/k22_ff
 .PHONY: model-cases
 model-cases: setup
 	@mkdir -p build/model
