@@ -218,6 +218,17 @@ analysis of tt2's runs shows VCTRL steps settling to 0.1 % in 0.8..1 ns and band
 transients from a state of the first (the start's 7 ns, three times) and a cheaper harness
 loop for the ramps; neither is done, and the bench stands over budget.
 
+### The DAC's points inside one run with the bias filters
+The first run on the bias filters' interface (build/h/logic/model_if_tt, tt, the cells before
+their 3x scaling) measured the DAC's f at codes 0, 64 and 127 as 3.8875, 3.8838 and 3.8865 GHz
+at -40 C, flat and not monotone, where the earlier tables had 3.507..4.167 GHz. Its ramp from a
+lock at 0.49 V then walked the DAC from 69 to 127 and VCTRL stayed at 0.487..0.490 V. Cause: the
+table transient stepped VLB between points, but NB's 20 pF follows a VLB step over hundreds of
+ns even with the bypass on (1/e in 200 ns at tt, 1 % in 856 ns, bypass_t25 in build/h/logic/byp_tau),
+so every DAC point was measured at DAC 64's bias. Fix: each VLB level other than DAC 64's
+takes a transient of its own, its filters started at that level (`table_run`, NB from
+`dacbench.filter_points`), as the dac bench already does.
+
 ## The DAC sweep stopped at ss, -40 C
 In the clean-clone CI run the model bench stopped at ss in its DAC table (`dac_vlb_t-40`):
 the DC sweep of the code failed at code 21 ("timestep too small", node en), so no row at ss
