@@ -137,10 +137,12 @@ def node_drift(t, v, fall, window=FBYP_NODE_WINDOW):
     return means[1] - means[0]
 
 
-def filters_ic(prefix, vlb, nb):
-    """.ic lines that start the VCO's bias filters at VLB and at a cell's NB."""
+def filters_ic(prefix, vlb, nb, middle):
+    """.ic lines that start the VCO's bias filters at VLB and at a cell's NB, and the N-path
+    filters at the rings' balanced level."""
     pairs = [f"v({prefix}.vlbf)={vlb:.9g}"]
     pairs += [f"v({prefix}.{cell}.{node})={nb:.9g}" for cell in blocks.VCO_CELLS for node in ("nb", "nbf")]
+    pairs += [f"v({node.replace('xvco', prefix, 1)})={middle:.9g}" for node in dacbench.NPATH_NODES]
     return blocks.ic_lines(pairs)
 
 
@@ -670,8 +672,9 @@ class Bench(blocks.Blocks):
         load only that cell) and the output buffer with its corrector into the pin. VLB is
         driven in place of dac7, through VLB_R with VLB_C to VDD as dac7's output node has.
         FBYP stays high (the bias filters bypassed, as in calibration) unless fbyp gives its
-        levels as (time, level a share of VDD) points. The filters start at DAC 64's state, or at
-        filters = (VLB, NB) when the run's VLB is another."""
+        levels as (time, level a share of VDD) points. The bias filters start at DAC 64's state,
+        or with filters = (VLB, NB, the rings' balanced level) at that VLB's, the N-path filters
+        there too."""
         bands = [band for band, _, _ in points]
         saved = " ".join(f"v({net})" for net in probes)
         fbyp = " ".join(f"{time:.6g} {level * self.vdd:.6g}" for time, level in (fbyp or [(0.0, 1)]))
@@ -703,24 +706,22 @@ class Bench(blocks.Blocks):
         return "\n".join(lines)
 
     def table_run(self, points, temp, name, expected=None):
-        """Frequency (Hz) at each (band, vlb, vctrl) point. Points at DAC 64's VLB share one
-        transient; each other VLB takes its own, its bias filters started there, since a VLB
-        step inside a run reaches the mirror gates only after hundreds of ns even bypassed."""
+        """Frequency (Hz) at each (band, vlb, vctrl) point. Points at the first point's VLB share
+        one transient; each other VLB takes its own, since a VLB step inside a run reaches the
+        mirror gates only after hundreds of ns even bypassed. Every run starts its bias filters
+        and the N-path filters at that VLB's operating point (dacbench.filter_points)."""
         expected = expected or [None] * len(points)
         groups = {}
         for index, point in enumerate(points):
             groups.setdefault(point[1], []).append(index)
         reference = points[0][1]
         found = [None] * len(points)
-        others = [vlb for vlb in groups if vlb != reference]
-        nb = dict(zip(others, dacbench.filter_points(self, others))) if others else {}
+        starts = dict(zip(groups, dacbench.filter_points(self, list(groups))))
         for k, (vlb, indices) in enumerate(groups.items()):
             part = [points[i] for i in indices]
             rates = None if expected[0] is None else [expected[i] for i in indices]
-            if vlb == reference:
-                freqs = self.table_part(part, temp, name, rates)
-            else:
-                freqs = self.table_part(part, temp, f"{name}_vlb{k}", rates, filters=(vlb, nb[vlb]))
+            run = name if vlb == reference else f"{name}_vlb{k}"
+            freqs = self.table_part(part, temp, run, rates, filters=(vlb, *starts[vlb]))
             for i, f in zip(indices, freqs):
                 found[i] = f
         return found
