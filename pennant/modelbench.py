@@ -45,8 +45,10 @@ EDGE_MARGIN = 0.003  # V inside the preset's tap: about 1.5 counts of the window
 RAMP_LOCK_V = 0.49  # V, 140 mV above VPRE: a lock that tracking must pull inside VH (22..50 codes)
 
 # FBYP's fall: the same transient with FBYP held and with it falling, compared after the fall
-FBYP_FALLS = (20e-9, 60e-9)  # the second only when the filter nodes still move before the first
-FBYP_WINDOW = 16e-9  # about 60 periods at 4 GHz: numerical edge noise of about 0.1 ps averages to about 2e-5
+# At 20 ns NB's filter node still moved over 20 uV at tt and ff (k22_tt, k22_ff), and the runs
+# repeated at 60 ns cost 665 and 1027 CPU-s, which took ff past the bench's 30 minutes.
+FBYP_FALLS = (50e-9, 90e-9)  # the second only when the filter nodes still move before the first
+FBYP_WINDOW = 12e-9  # about 45 periods at 4 GHz: numerical edge noise of about 0.1 ps averages to about 3e-5
 FBYP_GAP = 0.5e-9  # from FBYP's fall to the window after it
 FBYP_NODES = ("xvco.vlbf", "xvco.xa1.nbf")  # VLB's filter node and one cell's NB filter node
 FBYP_NODE_WINDOW = 6e-9  # each of the two windows before the fall over which a node is averaged
