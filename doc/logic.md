@@ -378,10 +378,10 @@ The model cases are the model bench's own tables (`tables.json` in the run folde
 The generator carries every key of the tables and takes one temperature's row of every list
 that has one entry a temperature, so a parameter the model bench adds comes along without a
 change here. Each file names its run in `name` and `source.run`, and says in `derived` that it
-is generated and from what. The files in the tree come from build/model/k1_tt, k1_ss and k1_ff
-(preset 160 Ohm x rscale, detector reset 32.3, 38.0 and 27.4 ps, hysteresis 10 mV, as the
-model bench had them). The gain-calibration cases see Kvco/f 0.79 /V (ss) and 0.98 /V (ff) at
-their lock points. Cases that need a condition of the tables (band 7 over the target at VL for
+is generated and from what. The files in the tree come from build/model/k22_tt, k22_ss and
+k22_ff (the VCO at 3x with its bias filters; `make model-cases`), and carry the filters' values
+and FBYP's step that those runs read and measured. The gain-calibration cases see Kvco/f
+0.65 /V (ss) and 0.98 /V (ff) at their lock points. Cases that need a condition of the tables (band 7 over the target at VL for
 the DAC's steps) derive their scale from the tables rather than from a typed-in figure.
 
 | case | what it checks |
@@ -414,58 +414,44 @@ the DAC's steps) derive their scale from the tables rather than from a typed-in 
 | tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts over 80 us past the window's edge and 16 DAC codes on (R33): the DAC steps against it, never back, and ends at most 5 codes past the codes that put the settled lock inside the comparator's release level; VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
 | slow_n18_dac_low | slow tables, N = 18, DAC gain 11 % low (R14): must lock |
 
-Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/lg/logic3`, RTL in
-Icarus 13 around the model on the tables of build/model/k1_tt, k1_ss and k1_ff, so every figure
-here is a model figure on schematic block tables): failures = 2 in 51.1 CPU-s, the two tracking
-cases (below). Cold starts took 3.44 us from the CTRL write at N = 12, 16 and 18 (bands 5, 3, 2,
-ICP 1, VCTRL at lock 0.372..0.400 V), and the same at both temperature ends of `model_ramp`
-(0.370..0.403 V). Across the band step the search kept band 3 up to a VCO 8.4 % fast and band 4
-from 11.3 %, with VCTRL at lock 0.304..0.400 V. The calibration picked ICP 1 or 2 over the
-phases on the slow case (4.68..5.35 MHz) and ICP 0 on the fast case (6.20 MHz). On the bent
-curves it picked ICP 0 with the lock at 0.31 V (6.67 MHz) and ICP 1 at 0.39 V (5.08 MHz). Short
-by 3 and 6 counts ended in lock, by 9 in cal_fail after 644 cycles. Band 7 over by 2 locked at
-0.315 V with the DAC at 64, over by 6 at 0.300 V with the DAC at 32 (6.10 MHz). The half step
-locked at 0.313 V (DAC 32, 5.15 MHz, 1038 cycles) and the full step at 0.381 V, above VPRE
-after the count at VH (DAC 0, 5.72 MHz, 1166 cycles, 4.66 us, the longest start in the bench).
-k1_ff's own DAC steps from 32 to 0 by 5.2 % of f at 125 C, less than VL to VPRE (7.3 %), so no
-DAC step on these tables moves the lock across VPRE; the full-step case widens the DAC to the
-first cut's span for that reason. On k1_ff's tables at 125 C the bands leave no gap inside
-VL..VH at DAC 64, so band_gaps_ff_hot locked every N from 12 to 18 at 0.304..0.419 V with the
-DAC at 64 (5.33..6.29 MHz).
+Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/h/logic/bench`, RTL in
+Icarus 13 around the plant on the tables of build/model/k22_tt, k22_ss and k22_ff, the VCO at 3x
+with its bias filters; every figure here is a model figure on schematic block tables):
+failures = 0 of 38 cases in 163.4 CPU-s, of which fb_on_ref_edge takes about 76. Cold starts
+took 3.44 us from the CTRL write at N = 12, 16 and 18 (bands 5, 3, 2, ICP 1, VCTRL at lock
+0.358..0.397 V). Across the band step the search kept band 3 up to a VCO 8.2 % fast and band 4
+from 11.1 %, with VCTRL at lock 0.304..0.397 V. The calibration picked ICP 2 on the slow case
+(Kvco/f 0.65 /V, 4.39 MHz) and ICP 0 on the fast case (0.98 /V, 6.23 MHz); on the bent curves
+ICP 0 with the lock at 0.31 V (6.74 MHz) and ICP 1 at 0.39 V (5.17 MHz). Short by 3, 6 and 9
+counts all ended in lock (861, 1053 and 1149 cycles). Band 7 over by 2 locked at 0.316 V with the
+DAC at 64, over by 6 at 0.302 V with the DAC at 32. The half step locked at 0.314 V (DAC 32,
+6.00 MHz) and the full step at 0.369 V (DAC 0, 5.53 MHz, 1166 cycles, 4.66 us). On k22_ff's
+tables at 125 C band_gaps_ff_hot locked every N from 12 to 18 at 0.294..0.405 V (5.33..6.01 MHz),
+N = 12 with the DAC at 32.
 
-Loss of lock came 193 and 449 cycles after the pinning at 1.2 % and 0.5 %. Pinned 0.3 % fast and
-0.5 % slow after lock, the flag dropped after 385 and 449 cycles and never rose again in 200
-windows; pinned 0.5 % slow from the release, it never rose, and the acquisition's time-out gave
-cal_fail 1032 cycles after the release. LOCKWIN written to 32 while locked gave no loss of
-lock, and both NDIV writes were refused and the loop locked at the first N in 861 cycles. With
-the target beyond every band and the DAC, the sequencer failed after 644 cycles with band 0 and
-the DAC at 127 and held its outputs. With PDRST the counts were within 0.56 of the tap's and
-VCTRL within 0.001 mV of it; without, VCTRL was 3.27 mV off (the counts 1.58). The R14 case
-locked with the DAC at 96 in 1053 cycles, now on k1_ss's tables.
-
-The tracking cases fail on these tables. The oscillator's Kvco/f is 0.80 /V at tt where the
-first cut had 0.65, and N = 16 locks at 0.400 V, so the 8 % drift up moves VCTRL only to 0.308 V,
-inside the window, and the DAC never steps. The 8 % drift down carries VCTRL to 0.474 V, and
-the DAC steps from 64 to 110, but at the case's end VCTRL is still 1.5 mV over VH (0.4315 V)
-with VC_HI held, since one code is 0.14 % of f here and tracking steps once a dwell and hold-off
-(564 cycles). The same cases fail the same way on the RTL before this change (build/lg/old_new_tables).
-They stay in as they are.
-
-The six new cases of the lock rule and the register writes fail on the RTL before this change
-(main's rtl/ with these tables, cases run by `pennant.cosim`, build/lg/old_new_tables): the flag
-rose 19 and 21 times in the pinned cases and was read 80 times on the loop slipping from the
-release, the LOCKWIN write gave 184 reads of loss of lock, and both NDIV writes were taken.
-cal_fail_beyond_reach passes there too.
+Loss of lock came 193 and 449 cycles after the pinning at 1.2 % and 0.5 %; pinned 0.3 % fast and
+0.5 % slow the flag dropped after 385 and 449 cycles and never rose again in 200 windows; pinned
+0.5 % slow from the release it never rose, and cal_fail came 1032 cycles after the release. Every
+out-of-range LOCKWIN (8, 32, 255) was refused, the start then locked in 3.44 us and a 0.2 % slip
+dropped lock after 1026 cycles with no new flag in 200 windows. With LOCKWIN 96 the far start
+(lock at 0.4905 V) raised the flag 673 cycles after the release, inside the 1024-cycle time-out.
+The two tracking cases ended 3 codes past what the drift needed (8 and 23 codes needed, 11 and
+26 taken) with no step back, VCTRL ending at 0.280 and 0.419 V. After the restart from DAC 90
+(the oscillator then seeing code 85.8) the counts saw f within 0.0001 % of the DAC's code and
+VCTRL moved 0.07 mV from 2 to 20 us after the flag; after 50 us of IDLE, the same with no lag at
+all. On a copy of the RTL whose FBYP stays low once RUN is reached, the restart case's counts saw
+f 3.2 % off and VCTRL moved 22.1 mV, and the re-enable stopped the plant (build/h/logic/old_fbyp_k22,
+doc/notes/logic.md).
 
 The planted fault `tests/faults/lol_per_window.patch` drops the carried sum from the lock
 detector, so each window is judged alone. On a patched copy of the project
 (`signoff sim signoff/pennant.toml logic --corner tt` in it, build/lg/faultproj/build/fault) the
 bench gave failures = 6 in 54.7 CPU-s: lol_pinned_1p2, lol_slow_slip, pinned_0p3_no_relock and
 pinned_0p5_no_relock held lock through the slip (1.2 % is 0.77 counts a window, so no window is
-off by 2), and the two tracking cases failed as they do without the fault. Since those two fail
-either way, the row logic_bench alone no longer tells the fault apart; the four loss-of-lock
-cases do. The [[fault]] entry `logic_lol_per_window` has signoff do the same in its own copy
-within the whole run, which was not run here.
+off by 2), and the two tracking cases failed as they then did without the fault (that run was on
+the k1 tables). The four loss-of-lock cases tell the fault apart. The [[fault]] entry
+`logic_lol_per_window` has signoff do the same in its own copy within the whole run; neither was
+run again on the k22 cases, where the bench without the fault has no failure.
 
 ## Cold start and the ramp for the model bench
 
