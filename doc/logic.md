@@ -450,8 +450,10 @@ bench gave failures = 6 in 54.7 CPU-s: lol_pinned_1p2, lol_slow_slip, pinned_0p3
 pinned_0p5_no_relock held lock through the slip (1.2 % is 0.77 counts a window, so no window is
 off by 2), and the two tracking cases failed as they then did without the fault (that run was on
 the k1 tables). The four loss-of-lock cases tell the fault apart. The [[fault]] entry
-`logic_lol_per_window` has signoff do the same in its own copy within the whole run; neither was
-run again on the k22 cases, where the bench without the fault has no failure.
+`logic_lol_per_window` has signoff do the same in its own copy within the whole run, which was
+not run here. On the k22 cases the four loss-of-lock cases, run by `pennant.cosim` on a copy of
+rtl/ with the patch applied, all failed (build/h/logic/fault_lol); the rest of the bench was not
+run on the fault.
 
 ## Cold start and the ramp for the model bench
 
