@@ -188,17 +188,16 @@ its four far counts (VL, VL, VL, VH); it locked at 0.381 V with the DAC at 0 in 
 (4.66 us, build/lg/logic3).
 
 ## FBYP raised only from reset
-With the bias filters in the plant (VLB's RC and NB's in every cell, about 6.4 and 2 us at tt),
-a logic that raises FBYP only from reset leaves the filters in for every later calibration.
-Checked on a copy of the RTL whose FBYP stays low once RUN is reached, around the plant on
-model_nominal with the interface's first filter values (Rf 320 kOhm, Cf 20 pF, Rnb 100 kOhm,
-Cnb 20 pF; cases run by `pennant.cosim`, build/h/logic/old_fbyp): a restart from RUN after
-tracking had left the DAC at 90 (the oscillator then saw code 85.8) counted the band search and
-the loop-gain step with the oscillator up to 21.6 codes off the DAC's 64, and VCTRL then moved
-20.6 mV between 2 and 20 us after the lock flag; a re-enable after 50 us in IDLE raised EN with
-VLB still at VDD behind the filters, which the plant refuses. Fix: FBYP is high in every state
-but RUN and MANUAL. On the new RTL the same cases see no lag in any count and 0.1 mV of VCTRL
-after the flag (restart_from_run_dac90, reenable_after_idle, build/h/logic/bench1).
+With the bias filters in the plant (VLB's RC and NB's in every cell, 6.4 and 2 us at tt), a
+logic that raises FBYP only from reset leaves the filters in for every later calibration.
+Checked on a copy of the RTL whose FBYP stays low once RUN is reached, around the plant on the
+k22 cases (cases run by `pennant.cosim`, build/h/logic/old_fbyp_k22): a restart from RUN after
+tracking had left the DAC at 90 (the oscillator then saw code 85.8) ran the band search and the
+fast counts with f 3.2 % off the DAC's code, and VCTRL then moved 22.1 mV between 2 and 20 us
+after the lock flag; a re-enable after 50 us in IDLE raised EN with VLB still at VDD behind the
+filters, which the plant refuses. Fix: FBYP is high in every state but RUN and MANUAL. On the new
+RTL the same cases see f within 0.0001 % in every count and 0.07 mV of VCTRL after the flag
+(restart_from_run_dac90, reenable_after_idle, build/h/logic/bench).
 
 ## LOCKWIN taken at any value
 LOCKWIN was taken from 0 to 255 (values under 8 acted as 8). Below 64 the gated count is short
@@ -207,16 +206,28 @@ flag inside the acquisition's 1024 cycles, since the first window is lost and lo
 windows 2 to 7. Fix: writes outside 64..96 are refused with STATUS bit 4, which NDIV already
 used. On the plant, LOCKWIN 96 from a lock at 0.4905 V raised the flag 673 cycles after the
 release (seven windows), 350 cycles inside the time-out (far_start_lockwin_highest,
-build/h/logic/bench1). Three cases that wrote out-of-range values changed with it:
+build/h/logic/bench). Three cases that wrote out-of-range values changed with it:
 fb_on_ref_edge runs its 10^4 windows at 64 cycles in place of 8 (76 CPU-s of the bench's 133),
 lockwin_write_locked goes from 96 to 64 with the timer at 80 in place of 64 to 32 at 40, and
 registers writes 80.
 
 ## Tracking's over-step with the filters' lag
 On the plant with the filters, tracking with its 2 us hold-off ended 3 codes past the codes that
-bring the settled lock inside the comparator's release level, in both tracking cases (7 and 24
-codes needed, 10 and 27 taken), and never stepped back (build/h/logic/bench1). That is the
-review's estimate of 3..4 codes, about 8 mV of VCTRL inside a 160 mV window.
+bring the settled lock inside the comparator's release level in both tracking cases (8 and 23
+codes needed, 11 and 26 taken) and never stepped back (build/h/logic/bench, k22 cases). That is
+the review's estimate of 3..4 codes.
+
+## The filters lag even bypassed
+The interface's first cells put NB's 20 pF on the cell's 4-fin diode. Bypassed, NB then followed
+a VLB step from DAC 64's level to code 32's in 200 ns to 1/e and 856 ns to 1 % at tt (85 ns to
+1/e with Rnb shorted outright: the diode's own impedance), so the band search after a restart
+from DAC 90 still saw a sixth of the step, and the 25-cycle settle after a DAC step in EDGE more
+than half (build/h/logic/byp_tau; on the plant with those values restart_from_run_dac90 saw 0.59 %
+of f in the search, and dac_half_step picked ICP 2 for 7.34 MHz, build/h/logic/bench2). The
+cells at 3x (24-fin diode, 16-fin switch) settle in 39 ns to 1/e and 133 ns to 1 % at tt, 58 and
+201 ns at ss (bypass_t* in build/model/k22_tt, k22_ss), and the cases pass on them. The model
+bench measures these time constants at every corner and the plant applies them while FBYP is
+high, so a slower bypass shows in the cases again.
 
 ## MANUAL from IDLE
 MANUAL lowers FBYP, so MANUAL entered straight from IDLE starts the oscillator with VLB coming
