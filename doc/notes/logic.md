@@ -222,8 +222,9 @@ The interface's first cells put NB's 20 pF on the cell's 4-fin diode. Bypassed, 
 a VLB step from DAC 64's level to code 32's in 200 ns to 1/e and 856 ns to 1 % at tt (85 ns to
 1/e with Rnb shorted outright: the diode's own impedance), so the band search after a restart
 from DAC 90 still saw a sixth of the step, and the 25-cycle settle after a DAC step in EDGE more
-than half (build/h/logic/byp_tau; on the plant with those values restart_from_run_dac90 saw 0.59 %
-of f in the search, and dac_half_step picked ICP 2 for 7.34 MHz, build/h/logic/bench2). The
+than half (build/h/logic/byp_tau). On the earlier k14 cases with those time constants added for
+the run, restart_from_run_dac90 saw 0.59 % of f in the search and dac_half_step picked ICP 2 for
+7.34 MHz (build/h/logic/bench2). The
 cells at 3x (24-fin diode, 16-fin switch) settle in 39 ns to 1/e and 133 ns to 1 % at tt, 58 and
 201 ns at ss (bypass_t* in build/model/k22_tt, k22_ss), and the cases pass on them. The model
 bench measures these time constants at every corner and the plant applies them while FBYP is
