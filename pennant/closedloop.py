@@ -76,17 +76,17 @@ def run(tables, out, cold=None, ramp=True, ramp_cycles=RAMP_CYCLES, ramps=None):
 
 
 def ramp_cases(tables, ramps=None):
-    """The ramps asked for, each {"label", "n", "from", "to", "back", "tables"}: by default one
-    at RAMP_N from the tables' first temperature to the last and back."""
+    """The ramps asked for, each {"label", "n", "from", "to", "back", "tables", "lock_v"}: by
+    default one at RAMP_N from the tables' first temperature to the last and back."""
     if ramps is None:
         low, high = tables.temps_c[0], tables.temps_c[-1]
-        return [{"label": "ramp", "n": RAMP_N, "from": low, "to": high, "back": True, "tables": None}]
+        return [{"label": "ramp", "n": RAMP_N, "from": low, "to": high, "back": True, "tables": None, "lock_v": None}]
     cases = []
     for item in ramps:
-        unknown = set(item) - {"label", "n", "from", "to", "back", "tables"}
+        unknown = set(item) - {"label", "n", "from", "to", "back", "tables", "lock_v"}
         if unknown or not {"label", "n", "from", "to"} <= set(item):
-            raise ValueError(f"a ramp needs label, n, from and to (and may give back, tables): {item}")
-        cases.append({"back": False, "tables": None, **item})
+            raise ValueError(f"a ramp needs label, n, from and to (and may give back, tables, lock_v): {item}")
+        cases.append({"back": False, "tables": None, "lock_v": None, **item})
     labels = [item["label"] for item in cases]
     if len(set(labels)) != len(labels):
         raise ValueError("two ramps share a label")
@@ -94,16 +94,16 @@ def ramp_cases(tables, ramps=None):
 
 
 def cold_cases(tables, cold=None):
-    """The cold starts asked for, each {"label", "n", "temp", "scale", "dac_gain"}; by default
-    N = 12, 16, 18 at every temperature of the tables."""
+    """The cold starts asked for, each {"label", "n", "temp", "scale", "dac_gain", "lock_v"}; by
+    default N = 12, 16, 18 at every temperature of the tables."""
     if cold is None:
         cold = [{"label": f"n{n}_t{temp:g}", "n": n, "temp": temp} for temp in tables.temps_c for n in COLD_N]
     cases = []
     for case in cold:
-        unknown = set(case) - {"label", "n", "temp", "scale", "dac_gain"}
+        unknown = set(case) - {"label", "n", "temp", "scale", "dac_gain", "lock_v"}
         if unknown or not {"label", "n", "temp"} <= set(case):
-            raise ValueError(f"a cold start needs label, n and temp (and may give scale, dac_gain): {case}")
-        cases.append({"scale": 1.0, "dac_gain": 1.0, **case})
+            raise ValueError(f"a cold start needs label, n and temp (and may give scale, dac_gain, lock_v): {case}")
+        cases.append({"scale": 1.0, "dac_gain": 1.0, "lock_v": None, **case})
     labels = [case["label"] for case in cases]
     if len(set(labels)) != len(labels):
         raise ValueError("two cold starts share a label")
@@ -117,10 +117,23 @@ def inputs():
     return tables, cold_cases(tables, cold), int(os.environ.get(RAMP_ENV, RAMP_CYCLES))
 
 
-async def power_up(bench, n, track=False):
-    """NDIV and CTRL written after the reset; REF cycles from rst_n's rise to lock or cal_fail."""
+def move_lock(plant, controls, n, lock_v):
+    """Every VCO frequency scaled so that N locks at lock_v on the present band and DAC code."""
+    f, _ = plant.tables.vco(controls.band, controls.dac, lock_v, plant.temp, plant.dac_gain)
+    scale = n * plant.tables.fref_hz / f
+    plant.tables = plant.tables.scaled(scale, f"{plant.tables.name}, locking at {lock_v:g} V")
+    return scale
+
+
+async def power_up(bench, n, track=False, lock_v=None):
+    """NDIV and CTRL written after the reset; REF cycles from rst_n's rise to lock or cal_fail.
+    With lock_v the oscillator is scaled at the release so that the loop locks at lock_v, which
+    the calibration's window check would not leave (a lock 140 mV from VPRE)."""
     await bench.write(cosim.NDIV, n)
     await bench.write(cosim.CTRL, cosim.ENABLE | (cosim.TRACK if track else 0))
+    if lock_v is not None:
+        await bench.until(lambda b: b.controls.pdrst == 0 or b.status & cosim.CAL_FAIL, LOCK_LIMIT)
+        move_lock(bench.plant, bench.controls, n, lock_v)
     await bench.until(lambda b: b.status & (cosim.LOCK | cosim.CAL_FAIL), LOCK_LIMIT)
     status = bench.status
     return {"cycles": bench.count - bench.released_at, "locked": bool(status & cosim.LOCK),
@@ -138,7 +151,7 @@ async def cold_starts(dut):
         table = tables if case["scale"] == 1.0 else tables.scaled(case["scale"])
         plant = Plant(table, temp=case["temp"], dac_gain=case["dac_gain"])
         bench = await cosim.Harness.start(dut, plant, "cold_starts")
-        found = await power_up(bench, case["n"])
+        found = await power_up(bench, case["n"], lock_v=case["lock_v"])
         found["coldstart_us"] = found["cycles"] * plant.tref * 1e6
         if found["locked"]:
             await bench.cycles(LOCK_SETTLE)
@@ -162,11 +175,23 @@ async def one_ramp(dut, tables, item, half):
     label, low, high = item["label"], item["from"], item["to"]
     plant = Plant(tables, temp=low)
     bench = await cosim.Harness.start(dut, plant, f"temperature_ramp_{label}")
-    found = await power_up(bench, item["n"], track=True)
+    found = await power_up(bench, item["n"], track=True, lock_v=item.get("lock_v"))
+    found["vctrl_at_lock"] = plant.v2
     if not found["locked"]:
         bench.figure("ramp", found | codes(bench) | {"label": label, "n": item["n"]})
         return
-    await bench.cycles(RAMP_HOLD)
+    flagged, inside = bench.count, None
+
+    def look():
+        """Cycles from the lock flag to the first read with VCTRL inside VL..VH."""
+        nonlocal inside
+        if inside is None and plant.tables.threshold("vl", plant.temp) <= plant.v2 <= plant.tables.threshold("vh", plant.temp):
+            inside = bench.count - flagged
+
+    for _ in range(RAMP_HOLD // RAMP_READ):
+        look()
+        await bench.cycles(RAMP_READ)
+    await bench.cycles(RAMP_HOLD % RAMP_READ)
     await bench.write(cosim.STATUS, cosim.LOL)
     first = len(plant.errors)
     band = bench.controls.band
@@ -176,6 +201,7 @@ async def one_ramp(dut, tables, item, half):
     while bench.count - start < length:
         done = bench.count - start
         plant.temp = low + (high - low) * (done / half if done < half else 2 - done / half)
+        look()
         word = await bench.read_status()
         words.append(word)
         dacs.append(bench.controls.dac)
@@ -198,5 +224,5 @@ async def one_ramp(dut, tables, item, half):
         "err_min_s": float(errors.min()) if errors.size else None,
         "err_max_s": float(errors.max()) if errors.size else None,
         "errors_file": str(errors_file), "status_file": str(status_file),
-        "dac_min": min(dacs), "dac_max": max(dacs), "dac_end": bench.controls.dac,
+        "dac_min": min(dacs), "dac_max": max(dacs), "dac_end": bench.controls.dac, "inside_cycles": inside,
         "vctrl_min": min(volts), "vctrl_max": max(volts)})

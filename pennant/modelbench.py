@@ -40,8 +40,25 @@ COLD_N = (12, 16, 18)
 N_ROWS = range(12, 19)
 RAMP_N = 16
 R3_POINTS = 5  # cold starts across one band step
-FAR_LOCK = 0.140  # V from VPRE, where the window check lets it
+FAR_LOCK = 0.140  # V from VPRE of the far starts (far_lock takes what the window check lets)
 EDGE_MARGIN = 0.003  # V inside the preset's tap: about 1.5 counts of the window check at N = 16
+RAMP_LOCK_V = 0.49  # V, 140 mV above VPRE: a lock that tracking must pull inside VH (22..50 codes)
+
+# FBYP's fall: the same transient with FBYP held and with it falling, compared after the fall
+# At 20 ns NB's filter node still moved over 20 uV at tt and ff (k22_tt, k22_ff), and the runs
+# repeated at 60 ns cost 665 and 1027 CPU-s, which took ff past the bench's 30 minutes.
+FBYP_FALLS = (50e-9, 90e-9)  # the second only when the filter nodes still move before the first
+FBYP_WINDOW = 12e-9  # about 45 periods at 4 GHz: numerical edge noise of about 0.1 ps averages to about 3e-5
+FBYP_GAP = 0.5e-9  # from FBYP's fall to the window after it
+FBYP_NODES = ("xvco.vlbf", "xvco.xa1.nbf")  # VLB's filter node and one cell's NB filter node
+FBYP_NODE_WINDOW = 6e-9  # each of the two windows before the fall over which a node is averaged
+FBYP_SETTLED_V = 20e-6  # largest change of a node's mean between those windows
+FBYP_SAME = 1e-5  # largest relative difference of f between the two runs before the fall
+FBYP_EDGE = 20e-12
+# the filters bypassed: VLB stepped from DAC 64's level to the half step's (code 32)
+BYPASS_CODE = 32
+BYPASS_AT = 10e-9
+BYPASS_STOP = 2.5e-6  # over ten of NB's bypassed time constants at ss
 
 # table runs
 SETTLE_FIRST = 7e-9  # the coupled rings' start rings for about 8 ns at ss (doc/notes/model.md)
@@ -81,6 +98,54 @@ def settled_frequency(t, v, level, start, end, limit=DRIFT_LIMIT):
         raise TableError(f"not settled in {start * 1e9:.2f}..{end * 1e9:.2f} ns: "
                          f"{1 / periods[:half].mean() / 1e9:.4f} then {1 / periods[-half:].mean() / 1e9:.4f} GHz")
     return float(periods.size / (edges[-1] - edges[0])), float(drift)
+
+
+def phase_rate(t, v, level, start, end):
+    """Mean frequency over exactly [start, end]: rising edges counted, with the phase at each end
+    interpolated between the edges around it. Fails without an edge before start and after end."""
+    edges = measure.crossings(np.asarray(t, float), np.asarray(v, float), level)
+    if edges.size < 4 or edges[0] > start or edges[-1] < end:
+        raise measure.MeasureError(f"the clock's edges do not span {start * 1e9:.2f}..{end * 1e9:.2f} ns")
+
+    def phase(x):
+        k = int(np.searchsorted(edges, x, side="right")) - 1
+        return k + (x - edges[k]) / (edges[k + 1] - edges[k])
+
+    return (phase(end) - phase(start)) / (end - start)
+
+
+def fbyp_step(held, fallen, level, fall, window=FBYP_WINDOW, gap=FBYP_GAP):
+    """Relative step of f at FBYP's fall: f over the window from `gap` after the fall in the run
+    where FBYP falls (fallen, a clock (t, v)) against the same window of the run where it is
+    held high. The runs are the same transient up to the fall, so the rings' own slow beat and
+    settling cancel; they must agree over the window before it."""
+    spans = {"before": (fall - window, fall), "after": (fall + gap, fall + gap + window)}
+    found = {key: [phase_rate(*clock, level, *span) for clock in (held, fallen)] for key, span in spans.items()}
+    differ = found["before"][1] / found["before"][0] - 1
+    if abs(differ) > FBYP_SAME:
+        raise TableError(f"the runs with FBYP held and falling differ by {differ:+.2e} before the fall")
+    return found["after"][1] / found["after"][0] - 1
+
+
+def node_drift(t, v, fall, window=FBYP_NODE_WINDOW):
+    """Mean of v over the window before the fall less its mean over the window before that (V)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    means = []
+    for start, end in ((fall - 2 * window, fall - window), (fall - window, fall)):
+        inside = (t >= start) & (t <= end)
+        if t[0] > start + 1e-12 or t[-1] < end - 1e-12 or np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no waveform over {start * 1e9:.2f}..{end * 1e9:.2f} ns")
+        means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return means[1] - means[0]
+
+
+def filters_ic(prefix, vlb, nb, middle):
+    """.ic lines that start the VCO's bias filters at VLB and at a cell's NB, and the N-path
+    filters at the rings' balanced level."""
+    pairs = [f"v({prefix}.vlbf)={vlb:.9g}"]
+    pairs += [f"v({prefix}.{cell}.{node})={nb:.9g}" for cell in blocks.VCO_CELLS for node in ("nb", "nbf")]
+    pairs += [f"v({node.replace('xvco', prefix, 1)})={middle:.9g}" for node in dacbench.NPATH_NODES]
+    return blocks.ic_lines(pairs)
 
 
 def table_frequency(t, v, level, start, end, label):
@@ -210,6 +275,17 @@ def edge_choice(tables):
     if best is None:
         raise TableError("no end band drifts toward its window edge either way")
     return best
+
+
+def far_ramp_choice(tables, lock_v=RAMP_LOCK_V):
+    """(label, from, to) of the ramp from a lock at lock_v: the way in which the band nearest
+    RAMP_N's target at VPRE slows at fixed codes, so that the drift pushes VCTRL further up."""
+    low, high = tables.temps_c[0], tables.temps_c[-1]
+    vpre = tables.tap(0, low)
+    band = nearest_band([tables.vco(b, tables.dac_ref, vpre, low)[0] for b in range(8)], RAMP_N * tables.fref_hz)
+    drift = tables.vco(band, tables.dac_ref, lock_v, high)[0] / tables.vco(band, tables.dac_ref, lock_v, low)[0] - 1
+    tag = f"from_{lock_v * 1000:.0f}mv"
+    return (f"{tag}_up", low, high) if drift < 0 else (f"{tag}_down", high, low)
 
 
 def ramp_choice(tables, n_rows):
@@ -592,13 +668,20 @@ class Bench(blocks.Blocks):
         return found
 
     # the oscillator
-    def table_deck(self, points, steps, stop, name, temp):
+    def table_deck(self, points, steps, stop, name, temp, fbyp=None, probes=("ck",), filters=None):
         """The oscillator stepped through (band, vlb, vctrl) points by PWL sources on the band
         pins, VLB and VCTRL. CK drives the divider's first cell (held at /2: the cells behind it
         load only that cell) and the output buffer with its corrector into the pin. VLB is
-        driven in place of dac7, through VLB_R with VLB_C to VDD as dac7's output node has."""
+        driven in place of dac7, through VLB_R with VLB_C to VDD as dac7's output node has.
+        FBYP stays high (the bias filters bypassed, as in calibration) unless fbyp gives its
+        levels as (time, level a share of VDD) points. The bias filters start at DAC 64's state,
+        or with filters = (VLB, NB, the rings' balanced level) at that VLB's, the N-path filters
+        there too."""
         bands = [band for band, _, _ in points]
-        lines = ["Vdd vdd 0 {vdd}", "Ven en_s 0 {vdd}", "Ren en_s en 10", "Vfbyp fbyp_s 0 {vdd}", "Rfbyp fbyp_s fbyp 10"]
+        saved = " ".join(f"v({net})" for net in probes)
+        fbyp = " ".join(f"{time:.6g} {level * self.vdd:.6g}" for time, level in (fbyp or [(0.0, 1)]))
+        lines = ["Vdd vdd 0 {vdd}", "Ven en_s 0 {vdd}", "Ren en_s en 10", f"Vfbyp fbyp_s 0 PWL({fbyp})",
+                 "Rfbyp fbyp_s fbyp 10"]
         for bit in range(3):
             levels = [self.vdd * (band >> bit & 1) for band in bands]
             lines += [f"Vb{bit} b{bit}_s 0 PWL({pwl(levels, steps)})", f"Rb{bit} b{bit}_s b{bit} 10"]
@@ -618,12 +701,34 @@ class Bench(blocks.Blocks):
                   "Xc0 ck ck1 0 md0 vdd vdd vdd 0 div_tspc23", "Xin_ck1 ck1 vdd 0 logic_input",
                   "Cw_md0 md0 0 {(0.15f+0.1f)*wire_scale}", blocks.LOGIC_INPUT,
                   blocks.obuf(self.use("obuf")), blocks.dcc(self.use("dcc")), f"Cpin clk_out 0 {blocks.PIN_LOAD}",
-                  blocks.routes(nets), self.kick("xvco"), self.filter_ic("xvco", DAC_MID, temp), blocks.ic_lines(start), self.dcc_ic(""),
-                  blocks.OPTIONS, ".control", "save v(ck)", f"tran 1p {stop:.6g} 0 {TMAX} uic",
-                  f"wrdata {name}.txt v(ck)", f"echo {spice.DONE}", ".endc"]
+                  blocks.routes(nets), self.kick("xvco"),
+                  self.filter_ic("xvco", DAC_MID, temp) if filters is None else filters_ic("xvco", *filters), blocks.ic_lines(start),
+                  self.dcc_ic(""), blocks.OPTIONS, ".control", f"save {saved}", f"tran 1p {stop:.6g} 0 {TMAX} uic",
+                  f"wrdata {name}.txt {saved}", f"echo {spice.DONE}", ".endc"]
         return "\n".join(lines)
 
     def table_run(self, points, temp, name, expected=None):
+        """Frequency (Hz) at each (band, vlb, vctrl) point. Points at the first point's VLB share
+        one transient; each other VLB takes its own, since a VLB step inside a run reaches the
+        mirror gates only after hundreds of ns even bypassed. Every run starts its bias filters
+        and the N-path filters at that VLB's operating point (dacbench.filter_points)."""
+        expected = expected or [None] * len(points)
+        groups = {}
+        for index, point in enumerate(points):
+            groups.setdefault(point[1], []).append(index)
+        reference = points[0][1]
+        found = [None] * len(points)
+        starts = dict(zip(groups, dacbench.filter_points(self, list(groups))))
+        for k, (vlb, indices) in enumerate(groups.items()):
+            part = [points[i] for i in indices]
+            rates = None if expected[0] is None else [expected[i] for i in indices]
+            run = name if vlb == reference else f"{name}_vlb{k}"
+            freqs = self.table_part(part, temp, run, rates, filters=(vlb, *starts[vlb]))
+            for i, f in zip(indices, freqs):
+                found[i] = f
+        return found
+
+    def table_part(self, points, temp, name, expected=None, filters=None):
         """Frequency (Hz) at each (band, vlb, vctrl) point, from one transient; expected (Hz a
         point) sets each window to PERIODS periods, else bands 0..2 take WINDOW and 3..7 WINDOW_SLOW.
         A window too short for the rate the run shows is sized from it and the run repeated once."""
@@ -634,7 +739,7 @@ class Bench(blocks.Blocks):
         else:
             lengths = [PERIODS / f for f in expected]
         labels = [f"{name}, band {band}, VLB {vlb:.4f} V, VCTRL {vctrl:.4f} V" for band, vlb, vctrl in points]
-        found = self.sized_run(lambda steps, stop, run: self.table_deck(points, steps, stop, run, temp), name,
+        found = self.sized_run(lambda steps, stop, run: self.table_deck(points, steps, stop, run, temp, filters=filters), name,
                                settles, lengths, labels, 30, temp, measure_window=table_frequency, periods=PERIODS)
         self.report["resized_runs"] = self.resized_runs
         return found.freqs
@@ -672,6 +777,84 @@ class Bench(blocks.Blocks):
             else:
                 found.append(first[("band", check_band)])
         return found
+
+    # the bias filters and FBYP's fall
+    def fbyp_run(self, band, temp):
+        """(step, largest filter-node drift in V, fall) of f at FBYP's fall, band at DAC 64 and
+        VPRE: the transient with FBYP held high and the same with it falling. When a filter node
+        still moves before the fall, both run again with a later fall."""
+        vlb = self.reference_state(DAC_MID, temp)["vlb"]
+        point = (band, vlb, self.volts("vpre"))
+        probes = ("ck", *FBYP_NODES)
+        for fall in FBYP_FALLS:
+            stop = fall + FBYP_GAP + FBYP_WINDOW + 0.6e-9  # an edge after the window at 1.7 GHz
+            waves = {}
+            # the same PWL corners in both, so that the runs take the same time steps up to the fall
+            for tag, low in (("held", 1), ("fall", 0)):
+                name = f"fbyp_{tag}_t{temp:g}_f{fall * 1e9:.0f}n"
+                levels = [(0.0, 1), (fall, 1), (fall + FBYP_EDGE, low)]
+                self.run(self.table_deck([point], [], stop, name, temp, fbyp=levels, probes=probes), name, 30, temp)
+                waves[tag] = measure.read_columns(self.folder / f"{name}.txt", list(probes))
+            drift = max((node_drift(*waves["held"][node], fall) for node in FBYP_NODES), key=abs)
+            if abs(drift) <= FBYP_SETTLED_V:
+                return fbyp_step(waves["held"]["ck"], waves["fall"]["ck"], self.vdd / 2, fall), drift, fall
+        raise TableError(f"FBYP's fall: a filter node still moves {drift * 1e6:+.1f} uV between the windows before "
+                         f"a fall at {fall * 1e9:.0f} ns")
+
+    def bypass_run(self, temp):
+        """(VLB's, NB's) settling with the filters bypassed: the time (s) each filter node takes to
+        come within 1/e of a VLB step from DAC 64's level to code BYPASS_CODE's, and NB's time to
+        within 1 %. vlbf and one vco_cell with its signal ports tied, as filter_state has them."""
+        start, end = (self.reference_state(code, temp)["vlb"] for code in (DAC_MID, BYPASS_CODE))
+        name = f"bypass_t{temp:g}"
+        deck = f"""Vdd vdd 0 {{vdd}}
+{self.pins(0, DAC_MID)}
+Vlb vlb_s 0 PWL(0 {start:.6g} {BYPASS_AT:.6g} {start:.6g} {BYPASS_AT + 0.1e-9:.6g} {end:.6g})
+Rlb vlb_s vlb {VLB_R}
+Clb vlb vdd {VLB_C}
+Xvf vlb vlbf fbyp vdd 0 vlbf
+Xcell m m m m vctrl vlbf m m fbyp vdd 0 vco_cell
+Vc vctrl 0 {self.volts("vpre"):.6g}
+.control
+tran 0.1n {BYPASS_STOP:.6g}
+wrdata {name}.txt v(vlbf) v(xcell.nbf)
+echo {spice.DONE}
+.endc"""
+        self.run(deck, name, 10, temp)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["vlbf", "nbf"])
+        found = []
+        for node in ("vlbf", "nbf"):
+            t, v = waves[node]
+            after = t >= BYPASS_AT
+            found.append(settle_time(t[after], v[after], 1 / np.e) - BYPASS_AT)
+        t, v = waves["nbf"]
+        after = t >= BYPASS_AT
+        return found[0], found[1], settle_time(t[after], v[after], 0.01) - BYPASS_AT
+
+    def with_bias_filters(self, tables, corner_temp):
+        """The tables with the bias filters read from the netlist and FBYP's step measured at the
+        corner's temperature (one number for both ends)."""
+        filters = model.bias_filters(Path(self.cells).read_text(), self.params)
+        vlbf_s, nbf_s, nb_settle_s = self.timed("bypass", self.bypass_run, corner_temp)
+        filters |= {"vlb_bypass_s": vlbf_s, "nb_bypass_s": max(nbf_s - vlbf_s, vlbf_s)}
+        vpre = tables.tap(0, corner_temp)
+        band = nearest_band([tables.vco(b, DAC_MID, vpre, corner_temp)[0] for b in range(8)], RAMP_N * FREF)
+        step, drift, fall = self.timed("fbyp", self.fbyp_run, band, corner_temp)
+        self.report |= {"fbyp_step_pct": step * 100, "fbyp_node_drift_uv": drift * 1e6, "fbyp_fall_ns": fall * 1e9,
+                        "cpu_fbyp_s": self.cpu_parts["fbyp"], "cpu_bypass_s": self.cpu_parts["bypass"],
+                        "bypass_vlbf_ns": vlbf_s * 1e9, "bypass_nbf_ns": nbf_s * 1e9,
+                        "bypass_nbf_1pct_ns": nb_settle_s * 1e9,
+                        "fbyp_band": band, "bias_tau_vlb_us": filters["vlb_r_ohm"] * filters["vlb_c_f"] * 1e6,
+                        "bias_tau_nb_us": filters["nb_r_ohm"] * filters["nb_c_f"] * 1e6}
+        source = {"bias_filters": "vlbf's Rf, Cf and vco_cell's Rnb, Cnb from the simulated netlist at this corner's "
+                                  f"rscale and cscale; bypassed, bypass_t{corner_temp:g} (VLB stepped from DAC 64's "
+                                  f"level to code {BYPASS_CODE}'s, FBYP high): vlbf's time to 1/e, and NB's time to 1/e "
+                                  "less vlbf's",
+                  "fbyp_step": f"fbyp_*_t{corner_temp:g}_* (band {band}, DAC 64, VPRE, FBYP falling at {fall * 1e9:.0f} ns "
+                               f"or held): f over {FBYP_WINDOW * 1e9:g} ns after the fall against the same window "
+                               "with FBYP held, taken for both temperatures"}
+        return model.Tables.from_dict(tables.to_dict() | {"bias_filters": filters, "fbyp_step": step,
+                                                           "source": tables.source | source})
 
     # a mismatched DAC: the dac bench's own sweep deck and seeds
     def seed_vlb_mid(self, temp):
@@ -848,7 +1031,9 @@ class Bench(blocks.Blocks):
     def cases(self, tables, corner_temp):
         """Cold starts: N = 12, 16, 18 at both ends; every N at the corner's temperature (the
         bandwidth rows' ICP code and lock point); N = 16 with the oscillator scaled across one
-        band step (R3); and N = 18 with band 0 scaled so that the lock lies FAR_LOCK from VPRE."""
+        band step (R3); N = 18 with band 0 scaled so that the lock lies as far from VPRE as the
+        window check lets it; and N = 16 with the oscillator scaled at the release so that the
+        loop locks FAR_LOCK from VPRE, which no calibration leaves."""
         cold = [{"label": f"n{n}_t{temp:g}", "n": n, "temp": temp} for temp in TEMPS for n in COLD_N]
         cold += [{"label": f"n{n}_t{corner_temp:g}", "n": n, "temp": corner_temp} for n in N_ROWS
                  if not (corner_temp in TEMPS and n in COLD_N)]
@@ -862,6 +1047,7 @@ class Bench(blocks.Blocks):
         far = min(FAR_LOCK, tables.threshold("vh", corner_temp) - vpre - 0.002)
         scale = max(N_ROWS) * FREF / tables.vco(0, DAC_MID, vpre + far, corner_temp)[0]
         cold.append({"label": "far_lock", "n": max(N_ROWS), "temp": corner_temp, "scale": scale})
+        cold.append({"label": "far_140mv", "n": RAMP_N, "temp": corner_temp, "lock_v": vpre + FAR_LOCK})
         return cold, far
 
     def ramps(self, tables, seed):
@@ -881,12 +1067,17 @@ class Bench(blocks.Blocks):
                         "ramp_edge_drift_pct": drift}
         items.append({"label": f"edge_{way}", "n": RAMP_N, "from": start, "to": end,
                       "tables": tables.scaled(scale, f"{tables.name}, band {band} locked at the window's edge")})
+        label, start, end = far_ramp_choice(tables)
+        items.append({"label": label, "n": RAMP_N, "from": start, "to": end, "lock_v": RAMP_LOCK_V})
         return items
 
     def main(self):
         corner_temp = float(blocks.environment("SIGNOFF_TEMP"))
         seed = {}
-        tables = self.tables(TEMPS, seed=seed)
+        tables = self.with_bias_filters(self.tables(TEMPS, seed=seed), corner_temp)
+        if seed.get("tables") is not None:
+            seed["tables"] = model.Tables.from_dict(seed["tables"].to_dict() | {
+                "bias_filters": tables.bias_filters, "fbyp_step": tables.fbyp_step})
         tables.to_json(self.folder / "tables.json")
         print(f"r1_ohm = {tables.r1_ohm:.6g}")
         print(f"c1_pf = {tables.c1_f * 1e12:.6g}")
@@ -919,6 +1110,8 @@ class Bench(blocks.Blocks):
         # cold start at 3.0, 4.0 and 4.5 GHz at both ends, and with the lock far from VPRE
         starts = [(f"n{n}_t{temp:g}", f"cold start N {n}, {temp:g} C") for temp in TEMPS for n in COLD_N]
         starts.append(("far_lock", f"cold start N {max(N_ROWS)}, band 0 scaled for a lock {far * 1e3:.0f} mV from VPRE"))
+        starts.append(("far_140mv", f"cold start N {RAMP_N}, the oscillator scaled at the release for a lock "
+                                    f"{FAR_LOCK * 1e3:.0f} mV from VPRE"))
         for label, title in starts:
             case = found[label]
             state = "lock" if case["locked"] else "cal_fail" if case["cal_fail"] else "no lock flag"
@@ -930,6 +1123,7 @@ class Bench(blocks.Blocks):
                 problems.append(f"the {title} ended in {state} after {case['coldstart_us']:.3f} us")
         vpre = tables.tap(0, corner_temp)
         print(f"far_lock_from_vpre_mv = {(found['far_lock']['vctrl'] - vpre) * 1e3:.2f}")
+        print(f"far_140mv_from_vpre_mv = {(found['far_140mv']['vctrl'] - vpre) * 1e3:.2f}")
 
         # R3: the target across one band step
         for k in range(1, R3_POINTS + 1):
@@ -950,6 +1144,9 @@ class Bench(blocks.Blocks):
                   f"DAC {ramp['dac_min']}..{ramp['dac_max']}, VCTRL {ramp['vctrl_min']:.3f}..{ramp['vctrl_max']:.3f} V, "
                   f"{ramp['reads']} STATUS reads")
             print(f"ramp_dac_steps_{label} = {ramp['dac_max'] - ramp['dac_min']}")
+            print(f"ramp_vctrl_at_lock_{label} = {ramp['vctrl_at_lock']:.4f}")
+            if ramp.get("inside_cycles") is not None:
+                print(f"ramp_inside_us_{label} = {ramp['inside_cycles'] / tables.fref_hz * 1e6:.3f}")
             print(f"ramp_vctrl_min_{label} = {ramp['vctrl_min']:.4f}")
             print(f"ramp_vctrl_max_{label} = {ramp['vctrl_max']:.4f}")
             print(f"ramp_peak_err_pct = {peak_error_pct(np.load(ramp['errors_file']), 1 / tables.fref_hz):.4f}")

@@ -207,6 +207,7 @@ def test_a_table_point_still_moving_names_itself():
 def test_table_run_reports_its_resized_run(signoff_env, oscillator, monkeypatch):
     bench = mb.Bench()
     monkeypatch.setattr(bench, "reference_state", lambda *args: {})
+    monkeypatch.setattr(mb.dacbench, "filter_points", lambda bench, levels: [(0.37, 0.35)] * len(levels))
     made = oscillator(bench, 1.2e9)
     points = [(7, 0.30, 0.35), (7, 0.30, 0.43)]
     assert bench.table_run(points, -40.0, "bands_t-40") == pytest.approx([1.2e9] * 2, rel=1e-3)
@@ -371,3 +372,63 @@ def test_edge_choice_goes_the_way_that_drives_vctrl_out():
     assert (way, start, end, band) == ("down", 125.0, -40.0, 0)
     with pytest.raises(mb.TableError):
         mb.edge_choice(drifting_tables([0.0] * 8))
+
+
+# ---- FBYP's fall
+def beating(step=0.0, fall=20e-9, stop=37.5e-9, dt=1e-12):
+    """A clock at 4 GHz whose frequency beats by 1e-3 at 125 MHz, stepped by `step` from `fall`."""
+    t = np.arange(0, stop, dt)
+    f = 4.0e9 * (1 + 1e-3 * np.sin(2 * np.pi * 125e6 * t)) * np.where(t >= fall, 1 + step, 1.0)
+    return t, 0.35 + 0.35 * np.sin(2 * np.pi * np.cumsum(f) * dt)
+
+
+def test_phase_rate_known_answer_and_a_short_clock():
+    t, v = clock([4.0e9], [10e-9])
+    assert mb.phase_rate(t, v, 0.35, 2.1e-9, 7.3e-9) == pytest.approx(4.0e9, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        mb.phase_rate(t, v, 0.35, 2.1e-9, 9.99e-9)
+
+
+@pytest.mark.parametrize("step", [+1e-4, -1e-4])
+def test_fbyp_step_known_answer_both_signs_through_a_beat(step):
+    assert mb.fbyp_step(beating(), beating(step), 0.35, 20e-9) == pytest.approx(step, abs=2e-6)
+
+
+def test_fbyp_step_fails_when_the_runs_differ_before_the_fall():
+    with pytest.raises(mb.TableError, match="differ"):
+        mb.fbyp_step(beating(), beating(1e-4, fall=5e-9), 0.35, 20e-9)
+
+
+def test_fbyp_step_fails_on_a_cut_run():
+    t, v = beating(stop=25e-9)
+    with pytest.raises(measure.MeasureError):
+        mb.fbyp_step((t, v), (t, v), 0.35, 20e-9)
+
+
+def test_node_drift_known_answer_and_a_cut_wave():
+    t = np.arange(0, 40e-9, 1e-12)
+    v = 0.3 + 1e6 * t  # 1 mV a ns
+    assert mb.node_drift(t, v, 30e-9, 10e-9) == pytest.approx(10e-3, rel=1e-4)
+    assert mb.node_drift(t, -v, 30e-9, 10e-9) == pytest.approx(-10e-3, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        mb.node_drift(t, v, 45e-9, 10e-9)
+
+
+def test_table_run_gives_each_other_vlb_its_own_run(signoff_env, oscillator, monkeypatch):
+    bench = mb.Bench()
+    monkeypatch.setattr(bench, "reference_state", lambda *args: {})
+    monkeypatch.setattr(mb.dacbench, "filter_points", lambda bench, levels: [(0.37, 0.35)] * len(levels))
+    made = oscillator(bench, 4.0e9)
+    points = [(3, 0.30, 0.35), (3, 0.30, 0.43), (3, 0.33, 0.35), (3, 0.27, 0.35), (3, 0.33, 0.43)]
+    assert bench.table_run(points, 25.0, "vco_t25") == pytest.approx([4.0e9] * 5, rel=1e-3)
+    assert [name for name, _ in made.runs] == ["vco_t25", "vco_t25_vlb1", "vco_t25_vlb2"]
+
+
+def test_far_ramp_goes_the_way_the_band_slows():
+    flat = drifting_tables([0.0] * 8)
+    band = mb.nearest_band([flat.vco(b, 64, 0.35, -40.0)[0] for b in range(8)], mb.RAMP_N * 250e6)
+    drifts = [0.0] * 8
+    drifts[band] = -0.02  # slower when hot
+    assert mb.far_ramp_choice(drifting_tables(drifts)) == ("from_490mv_up", -40.0, 125.0)
+    drifts[band] = +0.02
+    assert mb.far_ramp_choice(drifting_tables(drifts)) == ("from_490mv_down", 125.0, -40.0)
