@@ -272,9 +272,10 @@ def sweep(bench, netlist_text, tag, alters, step, temp=None):
     raise DacError(f"every sweep of {tag} failed; the last: {last}")
 
 
-def filter_points(bench, levels):
+def filter_points(bench, levels, temp=None):
     """(NB, the rings' balanced level) of a vco_cell at each VLB level, its filters bypassed
-    (DC): where each level's run starts the bias filters and the N-path filters."""
+    (DC), at temp (else the run's own): where each level's run starts the bias filters and the
+    N-path filters."""
     points = " ".join(f"{level:.6g}" for level in levels)
     deck = f"""Vdd vdd 0 {{vdd}}
 {bench.pins(0, MID)}
@@ -292,7 +293,8 @@ echo filter_point $level $&found $&middle
 end
 echo {spice.DONE}
 .endc"""
-    log = bench.run(deck, "filter_points", 10)
+    name = "filter_points" + (f"_t{temp:g}" if temp is not None else "")
+    log = bench.run(deck, name, 10, temp)
     found = [(float(nb), float(middle)) for nb, middle in re.findall(r"(?m)^filter_point\s+\S+\s+(\S+)\s+(\S+)\s*$", log)]
     if len(found) != len(levels) or not all(0 < value < bench.vdd for point in found for value in point):
         raise DacError(f"filter_points: {len(found)} usable NB values for {len(levels)} VLB levels")

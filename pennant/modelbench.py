@@ -718,7 +718,7 @@ class Bench(blocks.Blocks):
             groups.setdefault(point[1], []).append(index)
         reference = points[0][1]
         found = [None] * len(points)
-        starts = dict(zip(groups, dacbench.filter_points(self, list(groups))))
+        starts = dict(zip(groups, dacbench.filter_points(self, list(groups), temp)))
         for k, (vlb, indices) in enumerate(groups.items()):
             part = [points[i] for i in indices]
             rates = None if expected[0] is None else [expected[i] for i in indices]
