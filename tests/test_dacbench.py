@@ -399,7 +399,16 @@ def test_each_vlb_level_starts_its_filters_there(signoff_env, oscillator):
 
 def test_filter_points_known_answer_and_missing_values(signoff_env, monkeypatch):
     bench = dacbench.Blocks()
-    monkeypatch.setattr(bench, "run", lambda deck, name, minutes: "filter_point 0.28 0.401 0.46\nfilter_point 0.3 0.395 0.47\n")
+    calls = []
+
+    def run(deck, name, minutes, temp=None):
+        calls.append((name, temp))
+        return "filter_point 0.28 0.401 0.46\nfilter_point 0.3 0.395 0.47\n"
+
+    monkeypatch.setattr(bench, "run", run)
     assert dacbench.filter_points(bench, [0.28, 0.30]) == [(0.401, 0.46), (0.395, 0.47)]
+    assert dacbench.filter_points(bench, [0.28, 0.30], -40.0) == [(0.401, 0.46), (0.395, 0.47)]
+    # at the table's own temperature, in a run named for it
+    assert calls == [("filter_points", None), ("filter_points_t-40", -40.0)]
     with pytest.raises(dacbench.DacError):
         dacbench.filter_points(bench, [0.28, 0.30, 0.32])

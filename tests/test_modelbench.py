@@ -207,10 +207,13 @@ def test_a_table_point_still_moving_names_itself():
 def test_table_run_reports_its_resized_run(signoff_env, oscillator, monkeypatch):
     bench = mb.Bench()
     monkeypatch.setattr(bench, "reference_state", lambda *args: {})
-    monkeypatch.setattr(mb.dacbench, "filter_points", lambda bench, levels: [(0.37, 0.35)] * len(levels))
+    temps = []
+    monkeypatch.setattr(mb.dacbench, "filter_points",
+                        lambda bench, levels, temp: temps.append(temp) or [(0.37, 0.35)] * len(levels))
     made = oscillator(bench, 1.2e9)
     points = [(7, 0.30, 0.35), (7, 0.30, 0.43)]
     assert bench.table_run(points, -40.0, "bands_t-40") == pytest.approx([1.2e9] * 2, rel=1e-3)
+    assert temps == [-40.0]  # the filters' start at the table's temperature, not the corner's
     assert [name for name, _ in made.runs] == ["bands_t-40", "bands_t-40_resized"]
     assert bench.report["resized_runs"] == 1
 
@@ -417,7 +420,7 @@ def test_node_drift_known_answer_and_a_cut_wave():
 def test_table_run_gives_each_other_vlb_its_own_run(signoff_env, oscillator, monkeypatch):
     bench = mb.Bench()
     monkeypatch.setattr(bench, "reference_state", lambda *args: {})
-    monkeypatch.setattr(mb.dacbench, "filter_points", lambda bench, levels: [(0.37, 0.35)] * len(levels))
+    monkeypatch.setattr(mb.dacbench, "filter_points", lambda bench, levels, temp: [(0.37, 0.35)] * len(levels))
     made = oscillator(bench, 4.0e9)
     points = [(3, 0.30, 0.35), (3, 0.30, 0.43), (3, 0.33, 0.35), (3, 0.27, 0.35), (3, 0.33, 0.43)]
     assert bench.table_run(points, 25.0, "vco_t25") == pytest.approx([4.0e9] * 5, rel=1e-3)
