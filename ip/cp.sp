@@ -11,20 +11,20 @@ Nsc1 cb1 ICP1 nb VSS nmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} p
 Npc2 cb2 ICPREF VDD VDD pmos_lvt l=40n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}          $ ICP2 weight 4
 Nsc2 cb2 ICP2 nb VSS nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}             $ twice the current, twice the switch
 * -- current mirrors (l=60n for output resistance over the window)
-Nnd  nb nb VSS VSS nmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}               $ diode, Icp/2
-Nnc  npd nb VSS VSS nmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}              $ Icp/2 into the PMOS diode
-Npd  npd npd VDD VDD pmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}             $ diode, Icp/2
-Nsnk pd ng VSS VSS nmos_lvt l=60n nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}          $ DN sink, Icp: 1.4 uA a fin; gate from the replica loop
-Nsrc pu npd VDD VDD pmos_lvt l=60n nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}         $ UP source, Icp: 1.4 uA a fin
+Nnd  nb nb VSS VSS nmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}               $ diode, 2/3 Icp
+Nnc  npd nb VSS VSS nmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}              $ 2/3 Icp into the PMOS diode
+Npd  npd npd VDD VDD pmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}             $ diode, 2/3 Icp
+Nsnk pd ng VSS VSS nmos_lvt l=60n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}          $ DN sink, Icp 16.8 uA at code 3 (1.4 uA a fin, the 3x VCO's Kvco); gate from the replica loop
+Nsrc pu npd VDD VDD pmos_lvt l=60n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}         $ UP source, Icp: 1.4 uA a fin
 * -- replica loop: a half-size copy of the UP source and both on-switches in series with a copy
 *    of the DN sink; the amplifier (two 5-transistor halves, NMOS and PMOS input, outputs
 *    summed on ng) moves the sinks' gate ng until the replica node X sits at VCTRL, where the
 *    copy of the sink then carries exactly the source's current. So DN equals UP at whatever
 *    VCTRL is, and both fall together where the source runs out of headroom.
-Nrsrc rs npd VDD VDD pmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}             $ half of Nsrc
+Nrsrc rs npd VDD VDD pmos_lvt l=60n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}             $ half of Nsrc
 Nrsu rs VSS X VDD pmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}               $ half of Nsu1, always on
 Nrsd X VDD rd VSS nmos_slvt l=20n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}               $ half of Nsd1, always on
-Nrsnk rd ng VSS VSS nmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}              $ half of Nsnk
+Nrsnk rd ng VSS VSS nmos_lvt l=60n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}              $ half of Nsnk
 Nqtn qn nb VSS VSS nmos_lvt l=60n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}               $ amplifier tail, NMOS half: 1.4 uA (low gm keeps the loop stable)
 Nqa  qa X qn VSS nmos_lvt l=40n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}                 $ X high -> ng up (sink harder) -> X down
 Nqb  ng VCTRL qn VSS nmos_lvt l=40n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
@@ -135,7 +135,7 @@ Cw_qp qp VSS {(0.15f+0.1f)*wire_scale}            $ 0.5 um
 Cw_qc qc VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
 Cw_ng ng VSS {(0.15f+0.4f)*wire_scale}            $ 2 um to both sinks
 Cw_dum DUM VSS {(0.15f+0.6f)*wire_scale}          $ 3 um: switches to both followers
-Cdum DUM VSS {200f*cscale}                         $ holds DUM while one side runs alone: 22.5 uA x 100 ps = 11 mV
+Cdum DUM VSS {200f*cscale}                         $ holds DUM while one side runs alone: 16.8 uA x 100 ps = 8 mV
 Cw_tn tn VSS {(0.15f+0.1f)*wire_scale}            $ 0.5 um
 Cw_ya ya VSS {(0.15f+0.2f)*wire_scale}            $ 1 um
 Cw_tp tp VSS {(0.15f+0.1f)*wire_scale}            $ 0.5 um

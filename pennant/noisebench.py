@@ -30,7 +30,7 @@ SWEEP_SETTLE = 12e-9  # band 1 at ss moved 0.22 % within 8..11 ns from power-up
 # fast counts of the logic's loop-gain step (doc/logic.md): the first cell's output, f/2,
 # counted over 64 REF cycles for N up to 18
 COUNT_WINDOW = 64
-GAINREF = 98
+GAINREF = 135
 
 # ISF run
 STEPS_A_CYCLE = 200

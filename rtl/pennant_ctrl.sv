@@ -571,7 +571,7 @@ module pennant_ctrl (
       refused_sticky <= 1'b0;
       lockwin        <= 8'd64;
       trackdwell     <= 8'd64;
-      gainref        <= 8'd98;
+      gainref        <= 8'd135;
     end else begin
       restart <= 1'b0;
       if (we) begin

@@ -285,7 +285,8 @@ def test_periodic_interp_wraps():
 
 
 # ---- the logic's loop-gain rule -------------------------------------------------------------
-@pytest.mark.parametrize("ratio, code", [(0.0480, 3), (0.0728, 0), (0.0384, 5), (0.0576, 2)])
+# D/C = 0.08 V x Kvco/f: Kvco/f 0.82 (tt), 0.98 (ff), 0.68 (ss), 0.60 and 1.2 (ends)
+@pytest.mark.parametrize("ratio, code", [(0.0656, 3), (0.0784, 2), (0.0544, 5), (0.0480, 6), (0.0960, 0)])
 def test_icp_code_table(ratio, code):
     # slow at VPRE (count under 32 N), so the far count is taken at VH
     f_vpre = 3.9e9
@@ -295,7 +296,7 @@ def test_icp_code_table(ratio, code):
 def test_icp_code_lock_side():
     # fast at VPRE: the far count comes from VL; VH equal to VPRE would give no difference
     f_vpre = 4.2e9
-    assert noisebench.icp_code(f_vpre, f_vpre * (1 - 0.048), f_vpre) == 3
+    assert noisebench.icp_code(f_vpre, f_vpre * (1 - 0.0656), f_vpre) == 3
     with pytest.raises(NoiseError):
         noisebench.icp_code(3.9e9, 0.0, 3.9e9)
 

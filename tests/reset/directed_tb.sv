@@ -24,7 +24,7 @@ module directed_tb;
   always #2 clk = ~clk;
 
   // Loop stand-in: eight bands of 10 % steps, Kvco/f per volt, DAC +-10 % over its range
-  real kvco = 0.6;
+  real kvco = 0.82;
   real closed_offset = 0.0;
   integer failures = 0;
 
@@ -139,7 +139,7 @@ module directed_tb;
     expect_reg(4'd5, 8'h00, "reset STATUS");
     expect_reg(4'd6, 8'd64, "reset LOCKWIN");
     expect_reg(4'd7, 8'd64, "reset TRACKDWELL");
-    expect_reg(4'd8, 8'd98, "reset GAINREF");
+    expect_reg(4'd8, 8'd135, "reset GAINREF");
     expect_reg(4'd9, 8'd0, "reset STATE");
     expect_true(fbyp, "FBYP high after reset");
 
@@ -193,7 +193,7 @@ module directed_tb;
     // Cold start at N = 16 (4 GHz): band 4 is nearest at VPRE
     write_reg(4'd0, 8'h01);
     run_until_settled(cycles);
-    $display("cold start N=16 kvco=0.60: state %0d after %0d cycles, band %0d, dac %0d, icp %0d",
+    $display("cold start N=16 kvco=0.82: state %0d after %0d cycles, band %0d, dac %0d, icp %0d",
              dut.state, cycles, b, d, icp);
     expect_true(dut.state == 4'd11 && dut.lock, "N=16 locks");
     expect_true(b == 3'd4 && d == 7'd64 && icp == 3'd3, "N=16 band 4, DAC 64, ICP 3");
@@ -202,17 +202,17 @@ module directed_tb;
     expect_reg(4'd5, 8'h01, "STATUS lock only");
 
     // Loop-gain codes for other Kvco
-    kvco = 0.48;
+    kvco = 0.68;
     write_reg(4'd0, 8'h09);
     run_until_settled(cycles);
-    $display("cold start N=16 kvco=0.48: state %0d after %0d cycles, icp %0d", dut.state, cycles, icp);
-    expect_true(dut.state == 4'd11 && icp == 3'd5, "Kvco/f 0.48 gives ICP 5");
-    kvco = 0.72;
+    $display("cold start N=16 kvco=0.68: state %0d after %0d cycles, icp %0d", dut.state, cycles, icp);
+    expect_true(dut.state == 4'd11 && icp == 3'd5, "Kvco/f 0.68 gives ICP 5");
+    kvco = 0.98;
     write_reg(4'd0, 8'h09);
     run_until_settled(cycles);
-    $display("cold start N=16 kvco=0.72: state %0d after %0d cycles, icp %0d", dut.state, cycles, icp);
-    expect_true(dut.state == 4'd11 && icp == 3'd2, "Kvco/f 0.72 gives ICP 2");
-    kvco = 0.6;
+    $display("cold start N=16 kvco=0.98: state %0d after %0d cycles, icp %0d", dut.state, cycles, icp);
+    expect_true(dut.state == 4'd11 && icp == 3'd2, "Kvco/f 0.98 gives ICP 2");
+    kvco = 0.82;
 
     // Tracking: VC_HI held steps the DAC up once, then the hold-off
     write_reg(4'd0, 8'h0d);
@@ -271,7 +271,8 @@ module directed_tb;
     expect_reg(4'd5, 8'h04, "STATUS cal_fail");
     closed_offset = 0.0;
 
-    // End band high, reached only with the DAC at its end (N = 26, 6.5 GHz)
+    // End band high, reached only with the DAC at its end (N = 26, 6.5 GHz), at Kvco/f 0.6
+    kvco = 0.6;
     write_reg(4'd1, 8'd26);
     write_reg(4'd0, 8'h09);
     run_until_settled(cycles);
@@ -296,8 +297,9 @@ module directed_tb;
     run_until_settled(cycles);
     $display("N=8: state %0d after %0d cycles", dut.state, cycles);
     expect_true(dut.state == 4'd12, "N=8 cal_fail");
+    kvco = 0.82;
 
-    // Every N in use locks at Kvco/f 0.6
+    // Every N in use locks at Kvco/f 0.82
     for (int ratio = 12; ratio <= 18; ratio++) begin
       write_reg(4'd1, 8'(ratio));
       write_reg(4'd0, 8'h09);
