@@ -63,7 +63,7 @@ floorplan's distances, named beside each, times wire_scale.
 | pll (top) | REF CLK_OUT EN N0..N4 B0 B1 B2 D0..D6 ICP0 ICP1 ICP2 PRESET PSEL0 PSEL1 PDRST HOLD2 CNTEN CNTCLR VC_HI VC_LO CNT0..CNT9 VDD VSS |
 
 ICPREF: bias sinks a reference current V/R (VDD over a resistor that follows rscale, like R1)
-from the pump's diode-connected PMOS; the pump scales it by ICP[2:0]: 22.5 uA at code 3.
+from the pump's diode-connected PMOS; the pump scales it by ICP[2:0]: 16.8 uA at code 3.
 PRESET high ties VCTRL and C1's node (NC1) to VPRE = 0.35 V (PSEL = 00), VL = 0.27 V (01) or
 VH = 0.43 V (10), each from a resistor ratio of VDD; RST (the logic's PDRST) holds the detector in
 reset meanwhile. HOLD2 holds the divider's first cell at divide-by-2, and fcnt counts that cell's

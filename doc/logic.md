@@ -52,7 +52,7 @@ counter runs the lock checks below with HOLD2 low.
 | 5 | STATUS | r, write 1 to clear | 0x00 | 0 lock, 1 loss of lock (sticky), 2 cal_fail, 3 busy, 4 a write refused (NDIV or LOCKWIN, sticky), 5 DAC at 0 or 127, 6 tracking active |
 | 6 | LOCKWIN | r/w | 64 | REF cycles a lock window, 64..96, taken at the next window's start; a write outside 64..96 is refused, changes nothing and sets STATUS bit 4 |
 | 7 | TRACKDWELL | r/w | 64 | REF cycles a comparator must hold before a DAC step |
-| 8 | GAINREF | r/w | 98 | target of the loop-gain calibration, below |
+| 8 | GAINREF | r/w | 135 | target of the loop-gain calibration, below |
 | 9 | STATE | r | 0 | sequencer state, below |
 
 Writing 1s to STATUS clears bits 1 and 4 where written; a new event in the same cycle wins.
@@ -122,27 +122,30 @@ gives 605 at most.
 at the tap on the side of VPRE where the loop will lock: at VH when C is at most T (the band is
 slow at VPRE, so the loop will pull VCTRL up), and at VL when C is above T. That far count is
 C_F, and D = |C_F - C|. Both taps lie 0.08 V (a fixed 0.114 of VDD) from VPRE, so D/C is
-Kvco/f x 0.08 V over the half of the window that holds the lock point: 0.048 at Kvco/f 0.6 /V,
-about 25 counts at N = 16. The loop gain goes with
-Icp x Kvco/f, and Icp(k) = (5 + k)/8 of nominal, so we want (5 + k) x D/C to equal its value at
-the nominal point, 8 x 0.048 = 0.384. The sequencer picks the ICP code k that minimises
+Kvco/f x 0.08 V over the half of the window that holds the lock point: 0.066 at Kvco/f 0.82 /V,
+about 34 counts at N = 16. The loop gain goes with
+Icp x Kvco/f, and Icp(k) = (5 + k)/8 of nominal, so we want (5 + k) x D/C to hold the loop
+gain of the nominal point. The sequencer picks the ICP code k that minimises
 
     | (5 + k) x D x 256 - GAINREF x C |,   k = 0..7,
 
 trying one k a cycle (an adder steps (5 + k) x D x 256 by D x 256; GAINREF x C is formed once).
-GAINREF = 0.384 x 256 = 98.3, so its reset value is 98, which centres code 3 on Kvco/f
-0.598 /V. The rule amounts to k = round(GAINREF x C / (256 D)) - 5, clamped to 0..7:
+The rule amounts to k = round(GAINREF x C / (256 D)) - 5, clamped to 0..7. With the first cut's
+pump (22.5 uA at code 3) GAINREF was 98 = 0.384 x 256, centring code 3 on Kvco/f 0.598 /V. The
+3x VCO runs at Kvco/f 0.68..0.98 /V on the lock's side, where that rule picked codes 0..2, so the
+pump went to 0.75x (16.8 uA at code 3, doc/notes/pump.md) and GAINREF to 135: code 3 now centres
+on Kvco/f 0.82 /V at a loop gain 3 % above the first cut's, and codes 2..6 span 0.57..1.01 /V.
 
 | Kvco/f (/V) | D/C | GAINREF x C / (256 D) | ICP code |
 |---|---|---|---|
-| 0.48 | 0.0384 | 9.97 | 5 |
-| 0.49 (ss) | 0.0392 | 9.77 | 5 |
-| 0.60 | 0.0480 | 7.98 | 3 |
-| 0.72 | 0.0576 | 6.65 | 2 |
-| 0.91 (ff) | 0.0728 | 5.26 | 0 |
+| 0.60 | 0.0480 | 10.99 | 6 |
+| 0.68 (ss, N = 16) | 0.0544 | 9.69 | 5 |
+| 0.82 | 0.0656 | 8.04 | 3 |
+| 0.98 (ff, N = 16) | 0.0784 | 6.73 | 2 |
+| 1.20 | 0.0960 | 5.49 | 0 |
 
-We count on the lock's side because the tuning curve is not straight. At ff and -40 C the
-model bench's tables give Kvco/f 0.78 /V from VL to VPRE and 0.69 /V from VPRE to VH, and
+We count on the lock's side because the tuning curve is not straight. On the first cut, at ff
+and -40 C the model bench's tables gave Kvco/f 0.78 /V from VL to VPRE and 0.69 /V from VPRE to VH, and
 0.84 /V at 0.32 V, where N = 14, 16 and 18 lock. Counted from VPRE to VH, the calibration took
 the smaller slope, kept code 2 and gave 7.32 MHz there (build/model/ff2). Counted on the lock's
 side it picks code 1 and 6.31 MHz. Over N = 12..18 the model bench then gave 5.35..6.31 MHz with
@@ -155,7 +158,7 @@ figures at tt and at ff's -40 C are the same, and at ss 4.56..5.43 MHz with 0.90
 
 The taps are ratios of VDD and Icp is a fraction of VDD over a resistor of R1's kind, so D/C
 moves with VDD exactly as the loop gain does, and the rule holds across supply. Each count is
-good to one count, so D is good to about +-1 in 25 (4 %), well inside the 12 % ICP step. If C_F
+good to one count, so D is good to about +-1 in 34 (3 %), well inside the 12 % ICP step. If C_F
 does not lie beyond C on its side (the VCO doesn't tune), the sequencer goes to FAIL. The sequencer then returns
 the tap to VPRE for 25 cycles (the ICP search runs inside them), so that the loop starts from
 VPRE.

@@ -14,7 +14,7 @@ runs included), measured with /usr/bin/time around it.
 |---|---|---|---|---|---|
 | func_bias | 1 | build/func/bias-tt | 1 | reference 11.20 uA in both copies, 90 % of its current 0.37 ns after the fast ramp, 65 uW | 7 |
 | func_pfd | 8 | build/func/pfd-tt | 1 in all | REF 50 ps ahead: UP 90.8 ps, DN 38.1 ps (+52.7 ps); FB ahead: -54.3 ps; 1 ns either way: +1003 / -1005 ps; RST high: UP and DN under 0.17 mV | 373 |
-| func_cp | 1 | build/func/cp-tt | 1 | UP 22.91 uA, DN 22.87 uA (0.21 % apart) at 0.35 V | 17 |
+| func_cp | 1 | build/func/cp-tt | 1 | UP 17.24 uA, DN 17.21 uA (0.15 % apart) at 0.35 V, after the pump went to 0.75x (22.91 and 22.87 uA before) | 29 |
 | func_preset | 1 | build/func/preset-tt | 1 | VCTRL and C1's node within 2 mV of the 0.3505 V tap after 52.4 ns, 1.74 mV at most after that | 302 |
 | func_vco | 1 | build/func/vco-tt | 1 | band 0, DAC 40 uA: 5.800 GHz (rings A and B 0.02 % apart) at 0.35 V, 6.028 GHz at 0.40 V (f rises with VCTRL), 12.7 mW | 115 |
 | func_vcocell | 1 | build/func/vcocell-tt | 1 | band 3: 3.122 to 4.667 GHz over VCTRL 0 to 0.7 V, monotonic, 0.764 /V of f, CK duty 49.8 % | 72 |
@@ -25,7 +25,6 @@ runs included), measured with /usr/bin/time around it.
 | func_wcomp | 1 | build/func/wcomp-tt | 1 | trips 0.2750 / 0.2645 V (low) and 0.4352 / 0.4247 V (high), hysteresis 10.6 and 10.5 mV | 207 |
 | func_obuf | 1 | build/func/obuf-tt | 1 | CLK_OUT duty 50.00 % (CK 50.04 %) 20 ns after start, 154 uW | 118 |
 | func_fcnt | 2 | build/func/fcnt-tt | 1 in both | N = 17: 482 counts of the expected 482 (FB every 17 periods); with the hold 512 of 512 (FB every 16) | 1407 |
-RESULTS
 
 ## What was changed in the benches
 

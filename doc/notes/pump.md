@@ -39,8 +39,8 @@ too. The other steps of the loop were made faster to leave room for the starved 
 then stays within 26..39 ps at all four ends of process and temperature.
 
 The pump's reference diode carries ICPREF; a code bank copies it with 5 + ICP fins against the
-diode's 8 into an NMOS diode, so Icp = (5+code)/8 x 2 x ICPREF (22.5 uA at code 3). That diode
-feeds the DN sink and, through a PMOS diode, the UP source, so UP and DN come from one copy of
+diode's 8 into an NMOS diode, so Icp = (5+code)/8 x 1.5 x ICPREF (16.8 uA at code 3; 2 x ICPREF,
+22.5 uA, until the VCO went to 3x, see below). That diode feeds the DN sink and, through a PMOS diode, the UP source, so UP and DN come from one copy of
 the code. The source and sink run all the time and are steered into VCTRL or into a dummy node
 DUM, which two unity-gain followers (NMOS and PMOS input) hold at VCTRL. A replica loop (half
 copies of source, both switches and sink, with a two-half amplifier) sets the sinks' gate so
@@ -345,3 +345,14 @@ VR/Rref = 0.196/17.4k = 11.25 uA from the pump's diode at tt. Rref, Rd1 and Rd2 
 R1 does, so Icp*R1 does not move with rscale; Icp follows VDD.
 EN low: ENB high; PBIAS is pulled to VDD, NBIAS and NG to VSS, ST to VSS, the divider's
 top switch opens: every branch carries only leakage.
+
+## The pump at 0.75x for the 3x VCO
+The 3x VCO's Kvco/f on the lock's side is 0.68..0.98 /V (loop bench runs v_tt, v_ss, v_ff in
+doc/notes/loop-corners.md: 0.756, 0.678 and 0.983 /V at N = 16), against 0.49..0.91 /V of the
+first cut, so the loop-gain calibration picked ICP codes 1, 2 and 0 and ff sat at the bottom of
+the range (icp_range_ff). The source and sink went from 16 to 12 fins (their replica halves from 8
+to 6), which scales every code by 0.75, and the logic's GAINREF from 98 to 135 (doc/logic.md):
+code 3 now serves Kvco/f 0.82 /V at about the first cut's loop gain (3 % above it), and codes 2..6
+span 0.57..1.01 /V. func_cp at tt (build/func/cp-tt): UP 17.24 uA, DN 17.21 uA at 0.35 V,
+schematic. The other tables of this note are from the 16-fin pump.
+
