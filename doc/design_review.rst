@@ -372,3 +372,142 @@ is answered by R13's fix and the duty_mc bench.
      - A start that does not lock joins the bench's problems, as the far_lock start does.
      - the model bench at every corner: every R3 start locked (runs build/model/k14_*).
      - exists
+
+Review after spur, duty and jitter (R30 to R43)
+-----------------------------------------------
+
+Readers took the noise bench's first estimate, the loop and spur benches and the logic as they
+stood at 7bac0ef; one more took the plan as changed by R30 to R37 (R38 to R41), and a fresh clone
+gave R42 and R43. The oscillator's answer (bias filters, the bypass, the cells at 3x) is told in
+doc/notes/vco.md, the estimate's in doc/notes/noise.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 24 8
+
+   * - #
+     - failing case
+     - sev.
+     - fix (or reason for none)
+     - test or run that covers it
+     - status
+   * - R30
+     - The noise bench summed the p and n sides of each ring node as powers, where the phase
+       sees the sum of h_p i_p and h_n i_n: +1.4 dB at the crossing, -3.5 dB at balance.
+     - high
+     - At each instant one ``.noise`` whose output is the sum over the twelve ring nodes of
+       h_k(theta) times the current in each held node's source.
+     - tests/test_noisebench.py ``test_held_nodes_summed_as_currents`` (correlated and
+       anticorrelated sources of known sum, a factor of 2 in h); row ``jitter``: the first
+       design rose from 12.73 to 15.50 ps at ss on the mended bench (run build/h/noise/base_ss,
+       doc/notes/noise.md, attempt 3).
+     - exists
+   * - R31
+     - The injection gates and CK were held, so the N-path filters' resistors and the injection
+       buffers added no noise.
+     - medium
+     - The injection gates are free in the ``.noise`` decks; the coupling path's share is
+       printed.
+     - the noise bench's ``coupling`` part: 0.72 ps of 2.51 ps at ss (run build/noise/ss,
+       estimate); ``noise_noinj`` at tt: 2.20 ps against 1.88 ps with the coupling
+       (run build/h/noise/new_noinj_tt).
+     - exists
+   * - R32
+     - The ring's noise was its own bias: NB from a 4-fin diode mirrored up to 27.5x with 0.55 fF
+       on NB; 84 % of the white part at 1 MHz at ss came from the NB branch.
+     - high
+     - NB filtered in every vco_cell (Rnb 100 kOhm, Cnb 20 pF, 80 kHz), the mirror ratio halved
+       (13.75x), every VCO cell at 3x (doc/notes/vco.md).
+     - row ``jitter``: 2.51 ps at ss (build/noise/ss) and 1.88 ps at tt (build/h/noise/new_tt),
+       oscillator 1.97 and 1.33 ps, estimate; the bench's parts by device.
+     - exists
+   * - R33
+     - VLB's RC settles in 6.4..8.4 us, so calibration would count on an unsettled VLB and the
+       plant applied DAC codes at once.
+     - high
+     - vlbf (320 kOhm, 20 pF, 25 kHz) with an rvt transmission gate across Rf while FBYP is
+       high; the plant applies each code through both RCs, read from the netlist, bypassed
+       through the measured time constants.
+     - tests/test_plant.py on the lagged plant; logic bench cases ``tracking_faster``,
+       ``tracking_slower`` (no more than 5 codes past the drift's need, no hunting); func_vlbf
+       (leakage offsets at ff/125 C, the dac7 step with the bypass closed, FBYP's fall).
+     - exists
+   * - R34
+     - ``model_agreement`` was judged on the settling run, whose oscillator is fitted to the
+       tables the plant steps.
+     - high
+     - The row's figure from the ten transistor cycles started with a phase error, against the
+       plant from the same state at CK's measured rate; a slip fails the run. The settling
+       run's figure is printed beside it.
+     - row ``model_agreement`` at every corner: 3.67 / 8.22 / 0.87 % at tt / ss / ff on the 3x
+       VCO (runs build/h/loop/v_*, doc/notes/loop-corners.md).
+     - exists
+   * - R35
+     - LOCKWIN was taken at any value: at 32 a 0.2 % slip showed lock, at 180 or more every cold
+       start ended in cal_fail.
+     - medium
+     - Writes outside 64..96 are refused and set the refused bit (R40 sets the top).
+     - logic bench cases ``lockwin_8``, ``lockwin_32``, ``lockwin_255``; the directed reset test.
+     - exists
+   * - R36
+     - The loop bench ran ICP code 3, DAC 64 and its own band, not the logic's codes.
+     - medium
+     - The loop bench runs the logic's cold start on its own tables and takes its band, DAC and
+       ICP codes, printed beside the model bench's.
+     - the loop bench's printed codes at every corner (band 3, 1, 5 at tt, ss, ff before the
+       pump's recentring, runs build/h/loop/v_*).
+     - exists
+   * - R37
+     - The spur bench held the loop at a static offset of -9.5..-12.8 ps while the settled loop
+       ended 22 ps ahead at ff, with 9 dB more ripple.
+     - low
+     - The loop bench prints the settled loop's offset and its own tone estimate; the spur
+       note states the difference.
+     - row ``ref_spur`` and the loop bench's ``settled_offset_ps`` and ``settled_spur_k1_dbc``
+       (doc/notes/spur.md: -75.7 dBc at the row's point at ff, the settled loop -70.1 dBc).
+     - exists
+   * - R38
+     - The NB filter's own resistor was not budgeted: 200 kOhm with 2 pF alone gives about 3 ps
+       at ss.
+     - high
+     - 20 pF a cell with 100 kOhm (pole 80 kHz); the bench prints the NB resistors' part.
+     - row ``jitter`` with ``nb_filter_r``: 0.73 ps at ss, 0.79 ps at tt (estimate, runs as R32).
+     - exists
+   * - R39
+     - FBYP was raised only from reset, so a restart from RUN at DAC 90 stepped f by 2.6..4.9 %
+       through the filters' lag into the band search.
+     - high
+     - FBYP high in every state but RUN and MANUAL.
+     - logic bench cases ``restart_from_run_dac90`` and ``reenable_after_idle`` on the plant with
+       the RCs and the bypass; the directed reset test checks FBYP in every state.
+     - exists
+   * - R40
+     - LOCKWIN 146..170 still ends in cal_fail from a lock 140 mV from VPRE.
+     - medium
+     - The accepted range ends at 96, where windows 2 to 7 fit ACQUIRE's 1024 cycles.
+     - logic bench case ``far_start_lockwin_highest`` (LOCKWIN 96, the far start); the model
+       bench's ``far_140mv`` cold start.
+     - exists
+   * - R41
+     - A tracking wait of 5 tau would slow tracking below what pulling a lock at 0.49 V inside
+       VH needs.
+     - medium
+     - The 2 us wait is kept and the plant's RC judges the lag.
+     - rows ``ramp_phase_error`` and ``ramp_lol_flags`` with the ramp from a lock at 0.49 V
+       (``from_490mv``) on the lagged plant (model bench).
+     - exists
+   * - R42
+     - ``make lock`` on a fresh clone of 7bac0ef exited 2: the whole loop at ss stopped with its
+       judged cycles 0.1015 % apart against the bench's own 0.1 %.
+     - medium
+     - The run is planned on the plant started at CK's measured rate, to the bench's own spread.
+     - ``make lock`` at ss on the final design.
+     - LOCK_STATUS
+   * - R43
+     - ``make func`` exited 2: func_nocg and func_npf missed their own checks at tt, and neither
+       miss was in signoff/pending.
+     - medium
+     - nocg, npf and injbuf reworked with the 3x cells (doc/notes/npf.md).
+     - ``make func`` at tt (doc/notes/func.md); func_nocg and func_npf at ss and ff (runs in
+       doc/notes/npf.md); the 9 GHz pulses stay in ``nocg_9ghz``.
+     - exists
