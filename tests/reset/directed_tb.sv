@@ -96,6 +96,15 @@ module directed_tb;
     end
   endtask
 
+  // a write refused: the register keeps its value, the refused bit rises and is cleared
+  task automatic expect_refused(input logic [3:0] where, input logic [7:0] value, input logic [7:0] kept,
+                                input string what);
+    write_reg(where, value);
+    expect_reg(where, kept, {what, " refused"});
+    expect_reg(4'd5, 8'h10, {"refused bit after ", what});
+    write_reg(4'd5, 8'h10);
+  endtask
+
   task automatic expect_true(input logic condition, input string what);
     if (condition !== 1'b1) begin
       failures++;
@@ -159,14 +168,8 @@ module directed_tb;
     write_reg(4'd1, 8'd16);
 
     // LOCKWIN writes outside 64..96 are refused
-    write_reg(4'd6, 8'd63);
-    expect_reg(4'd6, 8'd64, "LOCKWIN 63 refused");
-    expect_reg(4'd5, 8'h10, "refused bit after LOCKWIN 63");
-    write_reg(4'd5, 8'h10);
-    write_reg(4'd6, 8'd97);
-    expect_reg(4'd6, 8'd64, "LOCKWIN 97 refused");
-    expect_reg(4'd5, 8'h10, "refused bit after LOCKWIN 97");
-    write_reg(4'd5, 8'h10);
+    expect_refused(4'd6, 8'd63, 8'd64, "LOCKWIN 63");
+    expect_refused(4'd6, 8'd97, 8'd64, "LOCKWIN 97");
     write_reg(4'd6, 8'd96);
     expect_reg(4'd6, 8'd96, "LOCKWIN 96 taken");
     expect_reg(4'd5, 8'h00, "no refused bit for 96");

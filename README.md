@@ -149,7 +149,7 @@ On a fresh machine, from the project's root:
 Other targets: `make func` (every block's standalone functional bench at tt, each must print
 `func_ok = 1`; `make func-pfd CORNER=ss` for one), `make func-div-low` and `make func-div-top` (the divider at ss/125 C from 1.2 GHz and at ff/-40 C up to 10 GHz), `make loop-swaps` (the first loop's swap
 study), `make rtl-lint` (the logic through Verilator, Icarus and Yosys), `make reset` (the logic's
-reset test), `make logic` (the logic bench around the model), `make model-cases` (the logic bench's cases from the model bench's tables at tt, ss and ff, run first where MODEL_RUNS holds none), `make noise` (the noise bench at ss and its plot of phase noise by source, an estimate), `make noise-noinj` (the same estimate at tt with the VCO's N-path coupling off), `make noise-study` (the estimate at ss on bench copies with the VCO's cells scaled and an RC on VLB, no row), `make readme` (this table from the last sign-off run).
+reset test), `make logic` (the logic bench around the model), `make model-cases` (the logic bench's cases from the model bench's tables at tt, ss and ff, run first where MODEL_RUNS holds none), `make noise` (the noise bench at ss and its plot of phase noise by source, an estimate), `make noise-noinj` (the same estimate at tt with the VCO's N-path coupling off), `make readme` (this table from the last sign-off run).
 
 ## Where things are
 
