@@ -44,17 +44,15 @@ FAR_LOCK = 0.140  # V from VPRE of the far starts (far_lock takes what the windo
 EDGE_MARGIN = 0.003  # V inside the preset's tap: about 1.5 counts of the window check at N = 16
 RAMP_LOCK_V = 0.49  # V, 140 mV above VPRE: a lock that tracking must pull inside VH (22..50 codes)
 
-# FBYP's fall: the same transient with FBYP held and with it falling, compared after the fall
-# At 20 ns NB's filter node still moved over 20 uV at tt and ff (k22_tt, k22_ff), and the runs
-# repeated at 60 ns cost 665 and 1027 CPU-s, which took ff past the bench's 30 minutes.
-FBYP_FALLS = (50e-9, 90e-9)  # the second only when the filter nodes still move before the first
-FBYP_WINDOW = 12e-9  # about 45 periods at 4 GHz: numerical edge noise of about 0.1 ps averages to about 3e-5
-FBYP_GAP = 0.5e-9  # from FBYP's fall to the window after it
-FBYP_NODES = ("xvco.vlbf", "xvco.xa1.nbf")  # VLB's filter node and one cell's NB filter node
-FBYP_NODE_WINDOW = 6e-9  # each of the two windows before the fall over which a node is averaged
-FBYP_SETTLED_V = 20e-6  # largest change of a node's mean between those windows
-FBYP_SAME = 1e-5  # largest relative difference of f between the two runs before the fall
+# FBYP's fall: vlbf and one vco_cell from their bypassed operating point, FBYP falling, each
+# filter node's step from before to after. The pair of oscillator transients this replaces (FBYP
+# held and falling) took 700..1000 CPU-s a corner (doc/notes/model.md).
+FBYP_FALL = 4e-9
+FBYP_GAP = 1e-9  # from FBYP's fall to the window after it
+FBYP_WINDOW = 2e-9  # each node's mean before and after the fall
+FBYP_SETTLED_V = 1e-6  # largest change of a node's mean between the two windows before the fall
 FBYP_EDGE = 20e-12
+FBYP_SPAN_V = 1e-3  # least DC change of a node between DAC 64 and BYPASS_CODE for a gain
 # the filters bypassed: VLB stepped from DAC 64's level to the half step's (code 32)
 BYPASS_CODE = 32
 BYPASS_AT = 10e-9
@@ -100,43 +98,36 @@ def settled_frequency(t, v, level, start, end, limit=DRIFT_LIMIT):
     return float(periods.size / (edges[-1] - edges[0])), float(drift)
 
 
-def phase_rate(t, v, level, start, end):
-    """Mean frequency over exactly [start, end]: rising edges counted, with the phase at each end
-    interpolated between the edges around it. Fails without an edge before start and after end."""
-    edges = measure.crossings(np.asarray(t, float), np.asarray(v, float), level)
-    if edges.size < 4 or edges[0] > start or edges[-1] < end:
-        raise measure.MeasureError(f"the clock's edges do not span {start * 1e9:.2f}..{end * 1e9:.2f} ns")
-
-    def phase(x):
-        k = int(np.searchsorted(edges, x, side="right")) - 1
-        return k + (x - edges[k]) / (edges[k + 1] - edges[k])
-
-    return (phase(end) - phase(start)) / (end - start)
+def node_step(t, v, fall, gap=FBYP_GAP, window=FBYP_WINDOW):
+    """Mean of v over the window from `gap` after the fall less its mean over the window just
+    before it (V)."""
+    return window_mean(t, v, fall + gap, fall + gap + window) - window_mean(t, v, fall - window, fall)
 
 
-def fbyp_step(held, fallen, level, fall, window=FBYP_WINDOW, gap=FBYP_GAP):
-    """Relative step of f at FBYP's fall: f over the window from `gap` after the fall in the run
-    where FBYP falls (fallen, a clock (t, v)) against the same window of the run where it is
-    held high. The runs are the same transient up to the fall, so the rings' own slow beat and
-    settling cancel; they must agree over the window before it."""
-    spans = {"before": (fall - window, fall), "after": (fall + gap, fall + gap + window)}
-    found = {key: [phase_rate(*clock, level, *span) for clock in (held, fallen)] for key, span in spans.items()}
-    differ = found["before"][1] / found["before"][0] - 1
-    if abs(differ) > FBYP_SAME:
-        raise TableError(f"the runs with FBYP held and falling differ by {differ:+.2e} before the fall")
-    return found["after"][1] / found["after"][0] - 1
-
-
-def node_drift(t, v, fall, window=FBYP_NODE_WINDOW):
-    """Mean of v over the window before the fall less its mean over the window before that (V)."""
+def window_mean(t, v, start, end):
     t, v = np.asarray(t, float), np.asarray(v, float)
-    means = []
-    for start, end in ((fall - 2 * window, fall - window), (fall - window, fall)):
-        inside = (t >= start) & (t <= end)
-        if t[0] > start + 1e-12 or t[-1] < end - 1e-12 or np.count_nonzero(inside) < 2:
-            raise measure.MeasureError(f"no waveform over {start * 1e9:.2f}..{end * 1e9:.2f} ns")
-        means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-    return means[1] - means[0]
+    inside = (t >= start) & (t <= end)
+    if t.size < 2 or t[0] > start + 1e-12 or t[-1] < end - 1e-12 or np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no waveform over {start * 1e9:.2f}..{end * 1e9:.2f} ns")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def kick_share(kick, level_from, level_to, f_from, f_to, least=FBYP_SPAN_V):
+    """Relative step of f from a filter node's step `kick` (V), by the node's DC levels and f at
+    two DAC codes (from, to): (f_to / f_from - 1) * kick / (level_to - level_from)."""
+    values = np.array([kick, level_from, level_to, f_from, f_to], float)
+    if not np.all(np.isfinite(values)) or f_from <= 0 or f_to <= 0:
+        raise TableError(f"FBYP's step: a level or frequency is missing or not positive ({values})")
+    span = level_to - level_from
+    if abs(span) < least:
+        raise TableError(f"FBYP's step: the node moves {span * 1e3:+.3f} mV between the two codes, "
+                         f"under {least * 1e3:g} mV, too little for a gain")
+    return (f_to / f_from - 1) * kick / span
+
+
+def node_drift(t, v, fall, window=FBYP_WINDOW):
+    """Mean of v over the window before the fall less its mean over the window before that (V)."""
+    return window_mean(t, v, fall - window, fall) - window_mean(t, v, fall - 2 * window, fall - window)
 
 
 def filters_ic(prefix, vlb, nb, middle):
@@ -779,68 +770,80 @@ class Bench(blocks.Blocks):
         return found
 
     # the bias filters and FBYP's fall
-    def fbyp_run(self, band, temp):
-        """(step, largest filter-node drift in V, fall) of f at FBYP's fall, band at DAC 64 and
-        VPRE: the transient with FBYP held high and the same with it falling. When a filter node
-        still moves before the fall, both run again with a later fall."""
-        vlb = self.reference_state(DAC_MID, temp)["vlb"]
-        point = (band, vlb, self.volts("vpre"))
-        probes = ("ck", *FBYP_NODES)
-        for fall in FBYP_FALLS:
-            stop = fall + FBYP_GAP + FBYP_WINDOW + 0.6e-9  # an edge after the window at 1.7 GHz
-            waves = {}
-            # the same PWL corners in both, so that the runs take the same time steps up to the fall
-            for tag, low in (("held", 1), ("fall", 0)):
-                name = f"fbyp_{tag}_t{temp:g}_f{fall * 1e9:.0f}n"
-                levels = [(0.0, 1), (fall, 1), (fall + FBYP_EDGE, low)]
-                self.run(self.table_deck([point], [], stop, name, temp, fbyp=levels, probes=probes), name, 30, temp)
-                waves[tag] = measure.read_columns(self.folder / f"{name}.txt", list(probes))
-            drift = max((node_drift(*waves["held"][node], fall) for node in FBYP_NODES), key=abs)
-            if abs(drift) <= FBYP_SETTLED_V:
-                return fbyp_step(waves["held"]["ck"], waves["fall"]["ck"], self.vdd / 2, fall), drift, fall
-        raise TableError(f"FBYP's fall: a filter node still moves {drift * 1e6:+.1f} uV between the windows before "
-                         f"a fall at {fall * 1e9:.0f} ns")
-
-    def bypass_run(self, temp):
-        """(VLB's, NB's) settling with the filters bypassed: the time (s) each filter node takes to
-        come within 1/e of a VLB step from DAC 64's level to code BYPASS_CODE's, and NB's time to
-        within 1 %. vlbf and one vco_cell with its signal ports tied, as filter_state has them."""
-        start, end = (self.reference_state(code, temp)["vlb"] for code in (DAC_MID, BYPASS_CODE))
-        name = f"bypass_t{temp:g}"
-        deck = f"""Vdd vdd 0 {{vdd}}
-{self.pins(0, DAC_MID)}
-Vlb vlb_s 0 PWL(0 {start:.6g} {BYPASS_AT:.6g} {start:.6g} {BYPASS_AT + 0.1e-9:.6g} {end:.6g})
+    def filter_deck(self, name, vlb, stop, fbyp=None, step=None):
+        """vlbf and one vco_cell with its signal ports tied, as filter_state has them, VLB at
+        `vlb` through dac7's output stand-in: stepped to step = (time, V), or FBYP falling at
+        fbyp (s) from its bypassed operating point."""
+        pins = self.pins(0, DAC_MID)
+        if fbyp is not None:
+            held = re.compile(r"(?m)^Vfbyp fbyp_s 0 \S+$")
+            if len(held.findall(pins)) != 1:
+                raise TableError("no single FBYP pin to let fall")
+            pins = held.sub(f"Vfbyp fbyp_s 0 PWL(0 {{vdd}} {fbyp:.6g} {{vdd}} {fbyp + FBYP_EDGE:.6g} 0)", pins)
+        source = f"{vlb:.6g}" if step is None else \
+            f"PWL(0 {vlb:.6g} {step[0]:.6g} {vlb:.6g} {step[0] + 0.1e-9:.6g} {step[1]:.6g})"
+        analysis = f"tran 0.1n {stop:.6g}" if fbyp is None else f"tran 1p {stop:.6g} 0 {TMAX}"
+        return f"""Vdd vdd 0 {{vdd}}
+{pins}
+Vlb vlb_s 0 {source}
 Rlb vlb_s vlb {VLB_R}
 Clb vlb vdd {VLB_C}
 Xvf vlb vlbf fbyp vdd 0 vlbf
 Xcell m m m m vctrl vlbf m m fbyp vdd 0 vco_cell
 Vc vctrl 0 {self.volts("vpre"):.6g}
 .control
-tran 0.1n {BYPASS_STOP:.6g}
+{analysis}
 wrdata {name}.txt v(vlbf) v(xcell.nbf)
 echo {spice.DONE}
 .endc"""
-        self.run(deck, name, 10, temp)
+
+    def fbyp_run(self, temp):
+        """(VLB's filter node, NB's) steps (V) at FBYP's fall, VLB at DAC 64's level, and the
+        larger change of either node's mean between the two windows before the fall."""
+        name = f"fbyp_t{temp:g}"
+        vlb = self.reference_state(DAC_MID, temp)["vlb"]
+        self.run(self.filter_deck(name, vlb, FBYP_FALL + FBYP_GAP + FBYP_WINDOW + 1e-9, fbyp=FBYP_FALL), name, 10, temp)
         waves = measure.read_columns(self.folder / f"{name}.txt", ["vlbf", "nbf"])
-        found = []
+        drift = max((node_drift(*waves[node], FBYP_FALL) for node in ("vlbf", "nbf")), key=abs)
+        if abs(drift) > FBYP_SETTLED_V:
+            raise TableError(f"FBYP's fall: a filter node moves {drift * 1e6:+.2f} uV before the fall")
+        return node_step(*waves["vlbf"], FBYP_FALL), node_step(*waves["nbf"], FBYP_FALL), drift
+
+    def bypass_run(self, temp):
+        """(VLB's, NB's) settling with the filters bypassed: the time (s) each filter node takes to
+        come within 1/e of a VLB step from DAC 64's level to code BYPASS_CODE's, and NB's time to
+        within 1 %; then each node's level before the step and at the run's end, {node: (V, V)}."""
+        start, end = (self.reference_state(code, temp)["vlb"] for code in (DAC_MID, BYPASS_CODE))
+        name = f"bypass_t{temp:g}"
+        self.run(self.filter_deck(name, start, BYPASS_STOP, step=(BYPASS_AT, end)), name, 10, temp)
+        waves = measure.read_columns(self.folder / f"{name}.txt", ["vlbf", "nbf"])
+        found, levels = [], {}
         for node in ("vlbf", "nbf"):
             t, v = waves[node]
             after = t >= BYPASS_AT
             found.append(settle_time(t[after], v[after], 1 / np.e) - BYPASS_AT)
+            levels[node] = (float(np.interp(BYPASS_AT, t, v)), float(v[-1]))
         t, v = waves["nbf"]
         after = t >= BYPASS_AT
-        return found[0], found[1], settle_time(t[after], v[after], 0.01) - BYPASS_AT
+        return found[0], found[1], settle_time(t[after], v[after], 0.01) - BYPASS_AT, levels
 
     def with_bias_filters(self, tables, corner_temp):
         """The tables with the bias filters read from the netlist and FBYP's step measured at the
-        corner's temperature (one number for both ends)."""
+        corner's temperature (one number for both ends): each filter node's step at the fall
+        taken to f through its own DC change and f's between DAC 64 and BYPASS_CODE (the band
+        nearest 4 GHz at VPRE), the larger of the two put on both nodes."""
         filters = model.bias_filters(Path(self.cells).read_text(), self.params)
-        vlbf_s, nbf_s, nb_settle_s = self.timed("bypass", self.bypass_run, corner_temp)
+        vlbf_s, nbf_s, nb_settle_s, levels = self.timed("bypass", self.bypass_run, corner_temp)
         filters |= {"vlb_bypass_s": vlbf_s, "nb_bypass_s": max(nbf_s - vlbf_s, vlbf_s)}
         vpre = tables.tap(0, corner_temp)
         band = nearest_band([tables.vco(b, DAC_MID, vpre, corner_temp)[0] for b in range(8)], RAMP_N * FREF)
-        step, drift, fall = self.timed("fbyp", self.fbyp_run, band, corner_temp)
-        self.report |= {"fbyp_step_pct": step * 100, "fbyp_node_drift_uv": drift * 1e6, "fbyp_fall_ns": fall * 1e9,
+        f_from, f_to = (tables.vco(band, code, vpre, corner_temp)[0] for code in (DAC_MID, BYPASS_CODE))
+        kicks = self.timed("fbyp", self.fbyp_run, corner_temp)
+        shares = {node: kick_share(kick, *levels[node], f_from, f_to) for node, kick in zip(("vlbf", "nbf"), kicks)}
+        step = max(shares.values(), key=abs)
+        self.report |= {"fbyp_step_pct": step * 100, "fbyp_step_vlb_pct": shares["vlbf"] * 100,
+                        "fbyp_step_nb_pct": shares["nbf"] * 100, "fbyp_kick_vlb_uv": kicks[0] * 1e6,
+                        "fbyp_kick_nb_uv": kicks[1] * 1e6, "fbyp_node_drift_uv": kicks[2] * 1e6,
                         "cpu_fbyp_s": self.cpu_parts["fbyp"], "cpu_bypass_s": self.cpu_parts["bypass"],
                         "bypass_vlbf_ns": vlbf_s * 1e9, "bypass_nbf_ns": nbf_s * 1e9,
                         "bypass_nbf_1pct_ns": nb_settle_s * 1e9,
@@ -850,9 +853,10 @@ echo {spice.DONE}
                                   f"rscale and cscale; bypassed, bypass_t{corner_temp:g} (VLB stepped from DAC 64's "
                                   f"level to code {BYPASS_CODE}'s, FBYP high): vlbf's time to 1/e, and NB's time to 1/e "
                                   "less vlbf's",
-                  "fbyp_step": f"fbyp_*_t{corner_temp:g}_* (band {band}, DAC 64, VPRE, FBYP falling at {fall * 1e9:.0f} ns "
-                               f"or held): f over {FBYP_WINDOW * 1e9:g} ns after the fall against the same window "
-                               "with FBYP held, taken for both temperatures"}
+                  "fbyp_step": f"fbyp_t{corner_temp:g} (vlbf and one vco_cell, DAC 64, VPRE, FBYP falling at "
+                               f"{FBYP_FALL * 1e9:g} ns): each filter node's step, taken to f through its DC change "
+                               f"and f's between DAC 64 and {BYPASS_CODE} in band {band} (bypass_t{corner_temp:g}, "
+                               "the oscillator tables), the larger of the two, for both temperatures"}
         return model.Tables.from_dict(tables.to_dict() | {"bias_filters": filters, "fbyp_step": step,
                                                            "source": tables.source | source})
 

@@ -378,34 +378,35 @@ def test_edge_choice_goes_the_way_that_drives_vctrl_out():
 
 
 # ---- FBYP's fall
-def beating(step=0.0, fall=20e-9, stop=37.5e-9, dt=1e-12):
-    """A clock at 4 GHz whose frequency beats by 1e-3 at 125 MHz, stepped by `step` from `fall`."""
+def stepped(step, fall=4e-9, stop=8e-9, dt=1e-12):
+    """A node at 0.3 V with a 20 ps ramp of `step` at `fall`."""
     t = np.arange(0, stop, dt)
-    f = 4.0e9 * (1 + 1e-3 * np.sin(2 * np.pi * 125e6 * t)) * np.where(t >= fall, 1 + step, 1.0)
-    return t, 0.35 + 0.35 * np.sin(2 * np.pi * np.cumsum(f) * dt)
+    return t, 0.3 + step * np.clip((t - fall) / 20e-12, 0, 1)
 
 
-def test_phase_rate_known_answer_and_a_short_clock():
-    t, v = clock([4.0e9], [10e-9])
-    assert mb.phase_rate(t, v, 0.35, 2.1e-9, 7.3e-9) == pytest.approx(4.0e9, rel=1e-6)
+@pytest.mark.parametrize("step", [+7e-6, -7e-6])
+def test_node_step_known_answer_both_signs(step):
+    assert mb.node_step(*stepped(step), 4e-9) == pytest.approx(step, rel=1e-3)
+
+
+def test_node_step_fails_on_a_cut_wave():
     with pytest.raises(measure.MeasureError):
-        mb.phase_rate(t, v, 0.35, 2.1e-9, 9.99e-9)
+        mb.node_step(*stepped(7e-6, stop=6.5e-9), 4e-9)
 
 
-@pytest.mark.parametrize("step", [+1e-4, -1e-4])
-def test_fbyp_step_known_answer_both_signs_through_a_beat(step):
-    assert mb.fbyp_step(beating(), beating(step), 0.35, 20e-9) == pytest.approx(step, abs=2e-6)
+def test_kick_share_known_answer_sign_and_gain():
+    # f falls 2 % as the node falls 20 mV: a 10 uV rise of the node raises f by 1e-5
+    assert mb.kick_share(10e-6, 0.40, 0.38, 4.0e9, 3.92e9) == pytest.approx(1e-5, rel=1e-9)
+    assert mb.kick_share(-10e-6, 0.40, 0.38, 4.0e9, 3.92e9) == pytest.approx(-1e-5, rel=1e-9)
+    assert mb.kick_share(10e-6, 0.40, 0.39, 4.0e9, 3.92e9) == pytest.approx(2e-5, rel=1e-9)  # half the span
+    assert mb.kick_share(10e-6, 0.40, 0.38, 4.0e9, 4.08e9) == pytest.approx(-1e-5, rel=1e-9)  # f rises as it falls
 
 
-def test_fbyp_step_fails_when_the_runs_differ_before_the_fall():
-    with pytest.raises(mb.TableError, match="differ"):
-        mb.fbyp_step(beating(), beating(1e-4, fall=5e-9), 0.35, 20e-9)
-
-
-def test_fbyp_step_fails_on_a_cut_run():
-    t, v = beating(stop=25e-9)
-    with pytest.raises(measure.MeasureError):
-        mb.fbyp_step((t, v), (t, v), 0.35, 20e-9)
+@pytest.mark.parametrize("args", [(10e-6, 0.40, 0.4005, 4.0e9, 3.92e9), (float("nan"), 0.40, 0.38, 4.0e9, 3.92e9),
+                                  (10e-6, 0.40, 0.38, 0.0, 3.92e9)])
+def test_kick_share_fails_without_a_gain(args):
+    with pytest.raises(mb.TableError):
+        mb.kick_share(*args)
 
 
 def test_node_drift_known_answer_and_a_cut_wave():

@@ -384,7 +384,7 @@ change here. Each file names its run in `name` and `source.run`, and says in `de
 is generated and from what. The files in the tree come from build/model/k22_tt, k22_ss and
 k22_ff (the VCO at 3x with its bias filters; `make model-cases`), and carry the filters' values
 and FBYP's step that those runs read and measured. The gain-calibration cases see Kvco/f
-0.65 /V (ss) and 0.98 /V (ff) at their lock points. Cases that need a condition of the tables (band 7 over the target at VL for
+0.78 /V (ss) and 0.98 /V (ff) at their lock points. Cases that need a condition of the tables (band 7 over the target at VL for
 the DAC's steps) derive their scale from the tables rather than from a typed-in figure.
 
 | case | what it checks |
@@ -417,20 +417,20 @@ the DAC's steps) derive their scale from the tables rather than from a typed-in 
 | tracking_faster, tracking_slower | tracking on, after lock every VCO frequency drifts over 80 us past the window's edge and 16 DAC codes on (R33): the DAC steps against it, never back, and ends at most 5 codes past the codes that put the settled lock inside the comparator's release level; VCTRL ends inside VL..VH, no loss of lock, error under 10 % of Tref |
 | slow_n18_dac_low | slow tables, N = 18, DAC gain 11 % low (R14): must lock |
 
-Results (`signoff sim signoff/pennant.toml logic --corner tt --out build/h/logic/bench`, RTL in
-Icarus 13 around the plant on the tables of build/model/k22_tt, k22_ss and k22_ff, the VCO at 3x
-with its bias filters; every figure here is a model figure on schematic block tables):
-failures = 0 of 38 cases in 163.4 CPU-s, of which fb_on_ref_edge takes about 76. Cold starts
-took 3.44 us from the CTRL write at N = 12, 16 and 18 (bands 5, 3, 2, ICP 1, VCTRL at lock
-0.358..0.397 V). Across the band step the search kept band 3 up to a VCO 8.2 % fast and band 4
-from 11.1 %, with VCTRL at lock 0.304..0.397 V. The calibration picked ICP 2 on the slow case
-(Kvco/f 0.65 /V, 4.39 MHz) and ICP 0 on the fast case (0.98 /V, 6.23 MHz); on the bent curves
-ICP 0 with the lock at 0.31 V (6.74 MHz) and ICP 1 at 0.39 V (5.17 MHz). Short by 3, 6 and 9
-counts all ended in lock (861, 1053 and 1149 cycles). Band 7 over by 2 locked at 0.316 V with the
-DAC at 64, over by 6 at 0.302 V with the DAC at 32. The half step locked at 0.314 V (DAC 32,
-6.00 MHz) and the full step at 0.369 V (DAC 0, 5.53 MHz, 1166 cycles, 4.66 us). On k22_ff's
-tables at 125 C band_gaps_ff_hot locked every N from 12 to 18 at 0.294..0.405 V (5.33..6.01 MHz),
-N = 12 with the DAC at 32.
+Results (`make logic`, run build/logic/bench, RTL in Icarus 13 around the plant on the tables of
+build/model/k22_tt, k22_ss and k22_ff, the VCO at 3x with its bias filters and the pump at 0.75x
+with GAINREF 135; every figure here is a model figure on schematic block tables):
+failures = 0 of 38 cases in 262.3 CPU-s. Cold starts took 3.44 us from the CTRL write at N = 12,
+16 and 18 (bands 5, 3, 2, ICP 3, VCTRL at lock 0.362..0.393 V). Across the band step the search
+kept band 3 up to a VCO 8.9 % fast and band 4 from 12.0 %, with VCTRL at lock 0.292..0.393 V. The
+calibration picked ICP 4 on the slow case (Kvco/f 0.78 /V, 5.16 MHz) and ICP 2 on the fast case
+(0.98 /V, 6.45 MHz); on the bent curves ICP 1 with the lock at 0.31 V (6.12 MHz) and ICP 4 at
+0.39 V (5.65 MHz). Short by 3 and 6 counts ended in lock (861 and 1053 cycles) and short by 9 in
+cal_fail after 644 cycles, each an outcome the case allows. Band 7 over by 2 locked at 0.315 V
+with the DAC at 64 (6.09 MHz), over by 6 with the DAC at 32 (974 cycles). The half step locked at
+0.315 V (DAC 32, 6.37 MHz) and the full step at 0.384 V (DAC 0, 5.80 MHz, 1166 cycles, 4.66 us).
+On k22_ff's tables at 125 C band_gaps_ff_hot locked every N from 12 to 18 at 0.308..0.423 V
+(5.35..6.38 MHz), each with the DAC at 64.
 
 Loss of lock came 193 and 449 cycles after the pinning at 1.2 % and 0.5 %; pinned 0.3 % fast and
 0.5 % slow the flag dropped after 385 and 449 cycles and never rose again in 200 windows; pinned
@@ -438,10 +438,10 @@ Loss of lock came 193 and 449 cycles after the pinning at 1.2 % and 0.5 %; pinne
 out-of-range LOCKWIN (8, 32, 255) was refused, the start then locked in 3.44 us and a 0.2 % slip
 dropped lock after 1026 cycles with no new flag in 200 windows. With LOCKWIN 96 the far start
 (lock at 0.4905 V) raised the flag 673 cycles after the release, inside the 1024-cycle time-out.
-The two tracking cases ended 3 codes past what the drift needed (8 and 23 codes needed, 11 and
-26 taken) with no step back, VCTRL ending at 0.280 and 0.419 V. After the restart from DAC 90
+The two tracking cases ended 3 codes past what the drift needed (9 and 24 codes needed, 12 and
+27 taken) with no step back, VCTRL ending at 0.280 and 0.420 V. After the restart from DAC 90
 (the oscillator then seeing code 85.8) the counts saw f within 0.0001 % of the DAC's code and
-VCTRL moved 0.07 mV from 2 to 20 us after the flag; after 50 us of IDLE, the same with no lag at
+VCTRL moved 0.05 mV from 2 to 20 us after the flag; after 50 us of IDLE, the same with no lag at
 all. On a copy of the RTL whose FBYP stays low once RUN is reached, the restart case's counts saw
 f 3.2 % off and VCTRL moved 22.1 mV, and the re-enable stopped the plant (build/h/logic/old_fbyp_k22,
 doc/notes/logic.md).

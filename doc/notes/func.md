@@ -24,6 +24,7 @@ runs included), measured with /usr/bin/time around it.
 | func_dac | 1 | build/func/dac-tt | 1 | steps 0.866 to 1.074 of the mean (1.36 allowed), 31.75 / 39.95 / 48.20 uA at codes 0 / 64 / 127; ten seeds 0.862 to 1.088 | 25 |
 | func_wcomp | 1 | build/func/wcomp-tt | 1 | trips 0.2750 / 0.2645 V (low) and 0.4352 / 0.4247 V (high), hysteresis 10.6 and 10.5 mV | 207 |
 | func_obuf | 1 | build/func/obuf-tt | 1 | CLK_OUT duty 50.00 % (CK 50.04 %) 20 ns after start, 154 uW | 118 |
+| func_div | 28 | build/func/div-tt | 1 in all | N = 12..18 at 4.0 and 6.8 GHz, -40 and 125 C: every count exact (28 of 28), 17.3 to 37.9 uW | not timed (28 runs two at a time in 49 minutes of wall time beside six other simulations) |
 | func_fcnt | 2 | build/func/fcnt-tt | 1 in both | N = 17: 482 counts of the expected 482 (FB every 17 periods); with the hold 512 of 512 (FB every 16) | 1407 |
 
 ## What was changed in the benches

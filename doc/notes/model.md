@@ -146,6 +146,42 @@ The planted pump slip (tests/faults/cp_mirror.patch, Icp x1.9) moves the bandwid
 patch applied, `signoff sim ... model --corner tt`; not run at ss or ff): the calibration
 measures Kvco, not Icp, so nothing takes the slip up.
 
+## The VCO at 3x with its bias filters (runs build/model/k22_*)
+The bench reads the bias filters from the simulated netlist (vlbf's Rf and Cf, vco_cell's Rnb
+and Cnb at the corner's rscale and cscale) and measures two things about them, each on vlbf and
+one vco_cell with its signal ports tied (the cell that filter_state uses), VLB driven through
+dac7's output stand-in. Bypassed, VLB steps from DAC 64's level to code 32's with FBYP high
+(`bypass_t*`): the time each filter node takes to 1/e, NB's to 1 %, and each node's DC level at
+both codes. At FBYP's fall (`fbyp_t*`, from the bypassed operating point, FBYP falling in 20 ps
+at 4 ns) each filter node steps by the switches' charge: its mean over 2 ns from 1 ns after the
+fall less its mean over 2 ns before it. Each step goes to f through that node's own DC change
+and f's between DAC 64 and code 32 (the band nearest 4 GHz at VPRE, from the oscillator tables),
+and the larger of the two is FBYP's step. All of it goes into tables.json, from where the plant
+applies each DAC code through the two RCs in series (bypassed, through the measured time
+constants) and adds FBYP's step to both nodes at its fall. The cold starts gain `far_140mv` (the
+oscillator scaled at the release so that N = 16 locks 140 mV above VPRE), and the ramps one from
+that lock (`from_490mv_*`, the way in which the band slows at fixed codes, so the drift pushes
+VCTRL further out).
+
+| corner | filters (us) | bypassed, vlbf / NB to 1/e / NB to 1 % (ns) | steps of vlbf / NB at FBYP's fall | FBYP's step in f | run |
+|---|---|---|---|---|---|
+FILTER_ROWS
+
+The first form of FBYP's step ran the whole oscillator twice, with FBYP held and with it
+falling, and compared f over 12..16 ns windows after the fall. It gave -0.0064 % at tt and
+-0.0011 % at ss (falls at 60 and 20 ns), within its resolution of about 3e-5 of f (the
+period-to-period numerical noise of the edges), and took 665 and 1027 CPU-s at tt and ff for
+one pair, which put the ff run past the bench's 30 minutes before its closed loop. The nodes'
+steps on the small circuit take about 12 CPU-s with the bypass run, and they resolve a step
+far below that noise. What they leave out is the ring's switching coupled onto NB's filter
+node through the mirror gates once the node is no longer held by the bypass: the pair's -0.0064
+% at tt is of the size of the step on the small circuit, so that part is not larger than the
+resolution of the pair.
+
+| corner | bandwidth | peaking | cold start | far start at 140 mV | ramp error | LOL flags | CPU-s | run |
+|---|---|---|---|---|---|---|---|---|
+LOOP_ROWS
+
 ## Failures met
 
 ### The ramps left the DAC at its code
