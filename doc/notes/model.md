@@ -165,24 +165,46 @@ VCTRL further out).
 
 | corner | filters (us) | bypassed, vlbf / NB to 1/e / NB to 1 % (ns) | steps of vlbf / NB at FBYP's fall | FBYP's step in f | run |
 |---|---|---|---|---|---|
-FILTER_ROWS
+| tt | 6.4, 2.0 | 12.3 / 39.4 / 133 | -1.61 / +6.89 uV | +0.0048 % (NB's; VLB's +0.0007 %) | build/model/k22_tt |
+| ss | 8.45, 2.64 | 16.4 / 58.1 / 201 | -0.75 / +6.32 uV | +0.0036 % (VLB's +0.0002 %) | build/model/k22_ss |
+| ff | 4.61, 1.44 | 9.0 / 26.2 / 85.8 | -2.47 / +7.78 uV | +0.0061 % (VLB's +0.0013 %) | build/model/k22_ff |
 
 The first form of FBYP's step ran the whole oscillator twice, with FBYP held and with it
 falling, and compared f over 12..16 ns windows after the fall. It gave -0.0064 % at tt and
--0.0011 % at ss (falls at 60 and 20 ns), within its resolution of about 3e-5 of f (the
-period-to-period numerical noise of the edges), and took 665 and 1027 CPU-s at tt and ff for
-one pair, which put the ff run past the bench's 30 minutes before its closed loop. The nodes'
-steps on the small circuit take about 12 CPU-s with the bypass run, and they resolve a step
-far below that noise. What they leave out is the ring's switching coupled onto NB's filter
-node through the mirror gates once the node is no longer held by the bypass: the pair's -0.0064
-% at tt is of the size of the step on the small circuit, so that part is not larger than the
-resolution of the pair.
+-0.0011 % at ss (falls at 60 and 20 ns), against a resolution of about 3e-5 of f (the
+period-to-period numerical noise of the edges), and one pair took 665 and 1027 CPU-s at tt and
+ff, which put the ff run past the bench's 30 minutes before its closed loop. The nodes' steps on
+the small circuit take about 12 CPU-s with the bypass run, and they agree with func_vlbf's
+figures from the six cells and dac7 (+0.005..+0.007 %, doc/notes/vco.md) in sign and size; the
+pair's figures had the other sign at twice its resolution. What the small circuit leaves out is
+the rings' switching coupled onto NB's node once the bypass opens.
 
 | corner | bandwidth | peaking | cold start | far start at 140 mV | ramp error | LOL flags | CPU-s | run |
 |---|---|---|---|---|---|---|---|---|
-LOOP_ROWS
+| tt | 5.05..6.10 MHz, ICP 3 | 0.93 dB | 3.46..3.72 us | 3.72 us | 0.42 % | 0 | 1338 | build/model/k22_tt |
+| ss | 5.11..5.40 MHz, ICP 4 | 1.09 dB | 3.46..5.51 us | 5.51 us (missed) | 0.53 % | 0 | 1195 | build/model/k22_ss |
+| ff | 5.14..6.54 MHz, ICP 2..3 | 1.11 dB | 3.14..3.72 us | 3.72 us | 0.33 % | 0 | 1631 | build/model/k22_ff |
+
+The three ran side by side with func_div, noise_noinj and the whole loop at ss on 8 cores. Of
+each run's CPU the oscillator tables took 665 / 558 / 863 s and the closed loop (cold starts and
+five 1 ms ramps through the cocotb harness) 525 / 505 / 512 s. The ICP codes now sit inside 2..6
+at every corner, where ff picked 0..1 before the pump went to 0.75x (doc/notes/pump.md). The far
+start at ss misses the cold_start row: the loop pulls VCTRL 140 mV in about 0.4 us, but the phase
+error then decays with R1 C1 (574 ns at ss against 435 at tt), and the flag comes 512 cycles
+(two four-window fast counts) after that of a start near VPRE; it stands in signoff/pending.
+The ramp from the lock at 0.49 V brought VCTRL back inside VH 70.7, 97.3 and 45.6 us after the
+flag at tt, ss and ff (DAC 69..98, 69..110 and 69..95, VCTRL at most 0.486 V), with no
+loss-of-lock flag.
 
 ## Failures met
+
+### The -40 C tables at ss took their filters' start from 125 C
+The first k22_ss run ended in cal_fail at N = 18, -40 C: band 0 seemed to reach only 4.195 GHz
+at VH with DAC 64, well short of the vco bench's figures there. dacbench.filter_points, which
+gives each table run's bias filters and N-path filters their start, ran at the corner's own
+temperature (125 C at ss) for both tables, so the -40 C runs started 10 % away from their
+state and measured inside the settling. It now runs at the table's temperature (its runs are
+named filter_points_t-40 and _t125), and the rerun locks N = 18 at -40 C with DAC 64.
 
 ### The ramps left the DAC at its code
 Runs tt1 and ss1 (build/m14/): the ramps both ways at the N of the largest drift (0.60 % at tt,
