@@ -28,8 +28,8 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
        delay); the sequencer calibrates the loop gain at start-up.
      - rows ``bandwidth``, ``peaking`` at N = 12..18 every corner from the ICP code the RTL's
        calibration picks (model bench), with the gain counted on the lock's side of VPRE:
-       4.77..5.87 MHz at tt and 5.35..6.31 MHz at ff (clean-clone CI run), 4.29..5.26 MHz at ss
-       (build/bench/model_ss); peaking at most 1.09 dB (model); logic cases ``gain_cal_slow``,
+       5.05..6.10 MHz at tt, 5.11..5.40 MHz at ss and 5.14..6.54 MHz at ff with the VCO at 3x
+       and the pump at 0.75x (runs build/model/k22_*); peaking at most 1.11 dB (model); logic cases ``gain_cal_slow``,
        ``gain_cal_fast`` and ``gain_cal_lock_side``.
      - exists
    * - R2
@@ -292,11 +292,11 @@ is answered by R13's fix and the duty_mc bench.
      - high
      - The gated sum is held within about a third of Tref, and two leading windows take the
        detector's pull-in after the release. The first lock moves 0.51 us later at every corner.
-     - row ``cold_start`` at every corner: 3.46 us tt, 4.23 us ss, 3.46 us ff at worst (model,
-       runs build/model/k14_*). The start with the lock point 140 mV from the preset can't be
-       reached through calibration, because the window check holds every accepted lock within
-       75..81 mV of VPRE. The far_lock case locks at that edge in 3.46 us.
-     - pending (``cold_start_140mv``)
+     - row ``cold_start`` at every corner with the far start ``far_140mv`` (the oscillator
+       scaled at the release so that N = 16 locks 140 mV above VPRE): 3.72 us at tt and ff,
+       5.51 us at ss, where the phase's tail after the pull-in costs two fast counts; every other
+       start 3.14..4.23 us (model, runs build/model/k22_*).
+     - exists; row ``cold_start`` unmet at ss (``pennant:spec:cold_start``)
    * - R20
      - Window ends compared for equality with lengths read live, and NDIV taken in every state.
      - high

@@ -80,38 +80,35 @@ loop_cycles.csv, as `make lock` does):
 
 ## Status
 
-Every transistor carries its source and drain junctions (doc/notes/junctions.md), and the
-oscillator, its temperature trim, the DAC's reference and the band plan were redesigned on them.
+Every transistor carries its source and drain junctions (doc/notes/junctions.md). The
+oscillator was redesigned for its noise (doc/notes/vco.md, doc/notes/noise.md): every VCO cell
+at three times the first cut's fins and capacitors, the NB mirror in each cell fed through its
+own RC, VLB through an RC at the VCO's pin (vlbf), both bypassed by rvt switches while the
+logic's FBYP is high (every state but RUN and MANUAL), the bands re-centred, and the N-path
+clock generators, filters and injection buffers reworked with the cells. The pump went to
+0.75x with the logic's GAINREF at 135, so the loop-gain calibration picks ICP codes 2..4 at
+every corner (doc/notes/pump.md). The noise bench's estimate was mended first: one `.noise` a
+held instant whose output is the ISF-weighted sum of the ring nodes' currents, with the
+injection gates free so that the N-path path adds its noise.
+
 The loop reaches and holds lock on transistors at every corner in the specification's two-run
-form (rows `lock_typical` and `lock_corners`, loop bench, schematic), and `make lock` runs the
-whole transistor loop at ss. The loop bench builds its lock point and its stand-in oscillator from
-the model bench's tables at the corner's own temperature, and row `model_agreement` compares the
-transistors with the model's plant on those tables from the same start. The control logic
-calibrates and tracks the loop around the sampled model (logic bench, every case passing, on
-cases generated from the model bench's tables by tests/cases/model_cases.py). Lock is judged on
-the first divider cell's count as well as on FB, so a loop that slips 0.2 % never shows lock,
-and register writes can't disturb a running window or calibration (doc/logic.md). The model
-bench measures every constant of the model at each corner and both temperature ends (preset,
-detector reset, comparator trips), and its ramps step the DAC at every corner. The vco and dac
-benches measure every corner at -40 and 125 C, and the duty bench drives the output path from
-ring taps of 40 and 60 % duty. The duty corrector was reworked for its offset under mismatch
-(one tail, a 64-fin pair and mirror, the pin sensed at full scale), and the duty_mc bench runs
-the duty bench over 20 fixed seeds of threshold mismatch on every transistor of the output path
-(doc/notes/obuf.md). The spur bench holds the detector, pump, bias, filter and comparators locked
-on transistors around FB's phase, with the VCO's gain measured at each corner and fout
-(doc/notes/spur.md). The noise bench estimates the jitter from the oscillator's impulse
-sensitivity function and `.noise` at the cycle's bias points, with every other source through
-the linear loop (doc/notes/noise.md). Its estimate misses the jitter row by 2.5x at ss (12.7 ps):
-the oscillator and the noise on the DAC's load bias each give about 9 ps. A study on bench copies
-shows what the row needs: an RC of about 320 kOhm and 20 pF on VLB and the VCO's current scaled
-by 3 to 4 (4.68 and 4.14 ps at ss), which is not yet designed into the cells. All four planted faults
-are caught by their benches (the logic's loss-of-lock rule, a pump mirror ratio, a band
-capacitor, a DAC segment weight). What is not met or not built yet stands in `signoff/pending`,
-each row with its reason and best figure, and CI prints it: among them the jitter row and the two
-stretch rows, the CPU of the loop and model benches against their budgets, the ICP range's end
-code at ff, and the logic's flow. The design
-review and what covers each finding are in doc/design_review.rst, and the logic's rules are in
-doc/logic.md.
+form (rows `lock_typical` and `lock_corners`, loop bench, schematic), at the band, DAC and ICP
+codes the logic picks on the loop bench's own tables; `model_agreement` is judged on ten
+transistor cycles started with a phase error against the plant from the same state, and `make
+lock` runs the whole transistor loop at ss. The control logic calibrates and tracks the loop
+around the sampled model, whose plant applies every DAC code and FBYP's fall through the two
+bias filters' RCs as the model bench measures them (logic bench, every case passing, on cases
+generated from the model bench's tables by tests/cases/model_cases.py). LOCKWIN is held to
+64..96 and a write outside is refused (doc/logic.md). Every block's standalone bench passes at
+tt (`make func`, doc/notes/func.md). All four planted faults are caught by their benches (the
+logic's loss-of-lock rule, a pump mirror ratio, a band capacitor, a DAC segment weight).
+
+What is not met or not built yet stands in `signoff/pending`, each row with its reason and best
+figure, and CI prints it: the cold start from a lock 140 mV above VPRE at ss (5.51 us against
+5), the vco_fom stretch row, the CPU of CI and of several benches against their budgets (the 3x
+VCO costs two to three times the simulation time of the first cut), and the logic's flow. The
+design review and what covers each finding are in doc/design_review.rst, and the logic's rules
+are in doc/logic.md.
 
 ## Phase noise and what the N-path coupling buys
 

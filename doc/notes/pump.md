@@ -356,3 +356,6 @@ code 3 now serves Kvco/f 0.82 /V at about the first cut's loop gain (3 % above i
 span 0.57..1.01 /V. func_cp at tt (build/func/cp-tt): UP 17.24 uA, DN 17.21 uA at 0.35 V,
 schematic. The other tables of this note are from the 16-fin pump.
 
+On the model bench's tables with this pump (runs build/model/k22_*, model) the calibration picks
+ICP 3 at tt, 4 at ss and 2..3 at ff over N = 12..18, with bandwidth 5.05..6.10, 5.11..5.40 and
+5.14..6.54 MHz and peaking at most 0.93, 1.09 and 1.11 dB.
