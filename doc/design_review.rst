@@ -96,13 +96,13 @@ stands in ``signoff/pending`` under the key given, because the part it tests is 
      - high
      - Budget L(1 MHz) <= -88 dBc/Hz at ss/125 C with the 1/f^3 corner <= 300 kHz; VCO power
        8 mW.
-     - row ``jitter`` at ss with each source printed (noise bench, estimate, the clean-clone CI
-       run of ad28a2a): 12.73 ps at ss (8.61 ps at tt), the VCO 8.62 ps at L(1 MHz)
-       -75.4 dBc/Hz and 2.89 mW, and the noise on VLB 9.29 ps, a source R8's budget did not hold (the VCO's VLB gain is -12..-14.5
-       GHz/V). The budget's -88 dBc/Hz is missed by about 13 dB. A study on bench copies
-       (noise_study_*, doc/notes/noise.md) gives 4.68 ps with the VCO's cells scaled by 3 and
-       4.14 ps scaled by 4 (8.4 and 11.1 mW of VCO at ss), each with 320 kOhm and 20 pF on VLB.
-     - test exists; row ``jitter`` unmet (``pennant:spec:jitter``)
+     - row ``jitter`` at ss with each source printed (noise bench, estimate): the first cut gave
+       12.73 ps at ss (the clean-clone CI run of ad28a2a), the VCO 8.62 ps at L(1 MHz)
+       -75.4 dBc/Hz and 2.89 mW and the noise on VLB 9.29 ps. With the cells at 3x, the bias
+       filters and the mended estimate (R30 to R33) the clean-clone CI run of 4ceceb8 gives
+       2.56 ps at ss, the VCO 2.01 ps at L(1 MHz) -86.4 dBc/Hz and 8.79 mW, VLB's filter
+       resistor 0.22 ps (doc/notes/noise.md).
+     - exists
    * - R9
      - A 500-transistor loop at 1 ps steps for 400 ns, after a full VCO table, would take an
        hour or more a corner, and CI several times its 30-minute aim.
@@ -439,8 +439,8 @@ doc/notes/vco.md, the estimate's in doc/notes/noise.md.
      - The row's figure from the ten transistor cycles started with a phase error, against the
        plant from the same state at CK's measured rate; a slip fails the run. The settling
        run's figure is printed beside it.
-     - row ``model_agreement`` at every corner: 3.67 / 8.22 / 0.87 % at tt / ss / ff on the 3x
-       VCO (runs build/h/loop/v_*, doc/notes/loop-corners.md).
+     - row ``model_agreement`` at every corner: 2.71 / 6.36 / 0.96 % at tt / ss / ff on the 3x
+       VCO with the pump at 0.75x (clean-clone CI run of 4ceceb8, doc/notes/loop-corners.md).
      - exists
    * - R35
      - LOCKWIN was taken at any value: at 32 a 0.2 % slip showed lock, at 180 or more every cold
@@ -454,8 +454,8 @@ doc/notes/vco.md, the estimate's in doc/notes/noise.md.
      - medium
      - The loop bench runs the logic's cold start on its own tables and takes its band, DAC and
        ICP codes, printed beside the model bench's.
-     - the loop bench's printed codes at every corner (band 3, 1, 5 at tt, ss, ff before the
-       pump's recentring, runs build/h/loop/v_*).
+     - the loop bench's printed codes at every corner: band 3, 1, 5, DAC 64, ICP 3, 4, 2 at
+       tt, ss, ff in the clean-clone CI run of 4ceceb8 (doc/notes/loop-corners.md).
      - exists
    * - R37
      - The spur bench held the loop at a static offset of -9.5..-12.8 ps while the settled loop
@@ -464,7 +464,8 @@ doc/notes/vco.md, the estimate's in doc/notes/noise.md.
      - The loop bench prints the settled loop's offset and its own tone estimate; the spur
        note states the difference.
      - row ``ref_spur`` and the loop bench's ``settled_offset_ps`` and ``settled_spur_k1_dbc``
-       (doc/notes/spur.md: -75.7 dBc at the row's point at ff, the settled loop -70.1 dBc).
+       (doc/notes/spur.md: -75.7 dBc at the row's point at ff, the settled loop -70.1 dBc; in the
+       clean-clone CI run of 4ceceb8 -75.8 and -69.9 dBc).
      - exists
    * - R38
      - The NB filter's own resistor was not budgeted: 200 kOhm with 2 pF alone gives about 3 ps

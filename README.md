@@ -23,29 +23,29 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `the clean-clone CI run of .ci/run on commit 1b495e0 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run on commit 4ceceb8 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.settled_err_pct | at most 2 | 0.58654 % of Tref | tt | met on the schematic | schematic |
-| lock_corners | loop.settled_err_pct | at most 2 | 0.58654 % of Tref | tt | met on the schematic | schematic |
-| model_agreement | loop.agree_err_pct | at most 20 | 4.9007 % | ss | met on the schematic | model |
-| power | loop.power_mw | at most 20 | 4.6836 mW | tt | met on the schematic | schematic |
-| fout_low | vco.fmin_ghz | at most 3 | 2.7608 GHz | ff temp=125 | met on the schematic | schematic |
-| fout_high | vco.fmax_ghz | at least 4.5 | 4.8922 GHz | ss temp=-40 | met on the schematic | schematic |
-| band_overlap | vco.overlap_pct | at least 30 | 38.544 % of a step | ss temp=-40 | met on the schematic | schematic |
-| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.10302 % of f | ss temp=-40 | met on the schematic | schematic |
-| ref_spur | spur.ref_spur_dbc | at most -33 | -75.689 dBc | ff fout=4500000000.0 | met on the schematic | schematic |
+| lock_typical | loop.settled_err_pct | at most 2 | 0.63383 % of Tref | tt | met on the schematic | schematic |
+| lock_corners | loop.settled_err_pct | at most 2 | 0.63383 % of Tref | tt | met on the schematic | schematic |
+| model_agreement | loop.agree_err_pct | at most 20 | 6.3581 % | ss | met on the schematic | model |
+| power | loop.power_mw | at most 20 | 13.568 mW | tt | met on the schematic | schematic |
+| fout_low | vco.fmin_ghz | at most 3 | 2.7415 GHz | ff temp=125 | met on the schematic | schematic |
+| fout_high | vco.fmax_ghz | at least 4.5 | 4.8735 GHz | ss temp=125 | met on the schematic | schematic |
+| band_overlap | vco.overlap_pct | at least 30 | 38.178 % of a step | ss temp=-40 | met on the schematic | schematic |
+| dac_step | dac.step_pct | at least 0, at most 0.3 | 0.095546 % of f | ss temp=-40 | met on the schematic | schematic |
+| ref_spur | spur.ref_spur_dbc | at most -33 | -75.814 dBc | ff fout=4500000000.0 | met on the schematic | schematic |
 | duty | duty.duty_pct | at least 47.5, at most 52.5 | 50.265 % | ss dutyin=0.4 fout=4500000000.0 | met on the schematic | schematic |
 | duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | 49.288 % | tt fout=3000000000.0 | met on the schematic | schematic |
-| bandwidth | model.bw_mhz | at least 4, at most 7 | 4.6769 MHz | ss | met on the schematic | model |
-| peaking | model.peaking_db | at most 1.5 | 1.1474 dB | ss | met on the schematic | model |
-| cold_start | model.coldstart_us | at most 5 | 4.228 us | ss | met on the schematic | model |
-| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 1.9813 % of Tref | tt | met on the schematic | model |
+| bandwidth | model.bw_mhz | at least 4, at most 7 | 6.5393 MHz | ff | met on the schematic | model |
+| peaking | model.peaking_db | at most 1.5 | 1.1137 dB | ff | met on the schematic | model |
+| cold_start | model.coldstart_us | at most 5 | 5.508 us | ss | missed on the schematic | model |
+| ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 0.5284 % of Tref | ss | met on the schematic | model |
 | ramp_lol_flags | model.ramp_lol_flags | at most 0 | 0 flags | tt | met on the schematic | model |
-| jitter | noise.jitter_ps | at most 5 | 12.73 ps | ss | missed on the schematic | model |
-| jitter_stretch | noise.jitter_ps | at most 3.5 | 12.73 ps | ss | missed on the schematic (stretch) | model |
-| vco_fom | noise.vco_fom_db | at most -150 | -143.86 dB | tt | missed on the schematic (stretch) | schematic |
+| jitter | noise.jitter_ps | at most 5 | 2.5564 ps | ss | met on the schematic | model |
+| jitter_stretch | noise.jitter_ps | at most 3.5 | 2.5564 ps | ss | met on the schematic (stretch) | model |
+| vco_fom | noise.vco_fom_db | at most -150 | -148.82 dB | tt | missed on the schematic (stretch) | schematic |
 | logic_bench | logic.failures | at most 0 | 0 cases | tt | met | logic |
 | logic_reset | reset.unknown_outputs | at most 0 | 0 outputs | tt | met | logic |
 | flow_routed | flow.route_violations | at most 0 | - | - | not measured | logic |
@@ -55,28 +55,26 @@ Figures from `the clean-clone CI run of .ci/run on commit 1b495e0 (signoff run s
 | flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | - | - | not measured | logic |
 <!-- results:end -->
 
-That run met every row it measured except the jitter row and the two stretch rows, on devices
-that carry their junction areas, and its faults check caught all four planted faults. The run of
-ad28a2a before it gave the same figures. The oscillator covers 2.76 to 4.89 GHz at the worst
-corners, about 8 % inside each end of the 3.0..4.5 GHz rows, with 38.5 % of band overlap at
-worst (doc/notes/vco.md). Every DAC step lies within 0.103..0.194 % of f, nominal and ten seeds
-at every corner and both ends (doc/notes/dac7.md). The duty row holds 49.90..50.27 % at the pin,
-and 49.29..50.51 % over 20 mismatch seeds at tt (doc/notes/obuf.md). The reference spur is
--75.7 dBc at worst (ff, 4.5 GHz, doc/notes/spur.md). The loop rows come from the specification's
-two-run form at every corner: a settling run with the oscillator and divider as stand-ins on the
-model bench's tables (settled 0.59 / 0.52 / 0.58 % of Tref at tt / ss / ff, agreement with the
-model's plant 2.7 / 4.9 / 3.1 %), and ten reference cycles of the whole transistor loop started
-in lock, which show no slipped cycle and a correction toward lock. Power (4.68 mW at tt) comes
-from the ten transistor cycles. The jitter estimate is 12.7 ps at ss against 5 ps (below). The
-whole loop at ss took 1844 CPU-s in the clean-clone CI run of 6b49582, over the 30 minutes the
-two-run form allows; in that run it settled to 0.15 % of Tref with 16.2 % model agreement, and
-`make lock` repeats it. doc/notes/loop-corners.md and doc/notes/cpu.md have each run's figures.
+That run met every row it measured except cold_start at ss and the vco_fom stretch row, on
+devices that carry their junction areas; its faults check is in doc/notes/cpu.md with its CPU.
+The cold start misses only in the far start of review R29 (the lock 140 mV above VPRE: 5.51 us
+at ss against 5; every other start 3.14..4.23 us), which stands in signoff/pending. The jitter
+estimate is 2.56 ps at ss against 5 (and the 3.5 ps stretch row), the oscillator's part 2.01 ps
+(below). The oscillator covers 2.74 to 4.87 GHz at the worst corners, with 38.2 % of band
+overlap at worst (doc/notes/vco.md). Every DAC step lies within 0.096..0.197 % of f, nominal and
+ten seeds at every corner and both ends (doc/notes/dac7.md). The duty row holds 49.90..50.27 %
+at the pin, and 49.29..50.51 % over 20 mismatch seeds at tt (doc/notes/obuf.md). The reference
+spur is -75.8 dBc at worst (ff, 4.5 GHz, doc/notes/spur.md). The loop rows come from the
+specification's two-run form at every corner, at the codes the logic picks on each corner's
+tables: a settling run with the oscillator and divider as stand-ins (settled 0.63 / 0.50 / 0.59 %
+of Tref at tt / ss / ff), and ten reference cycles of the whole transistor loop started with a
+phase error against the model's plant from the same state (agreement 2.7 / 6.4 / 1.0 %). Power
+(13.57 mW at tt) comes from the ten transistor cycles. The model rows (bandwidth 5.05..6.54 MHz,
+peaking at most 1.11 dB, ramps at most 0.53 % of Tref with no flag) come from the model bench's
+tables at every corner (doc/notes/model.md). doc/notes/loop-corners.md and doc/notes/cpu.md have
+each run's figures.
 
-The lock transient of the whole transistor loop at ss (the CI run of 6b49582, schematic, with
-the sampled model from the same state; drawn by tools/plot_lock.py from that run's
-loop_cycles.csv, as `make lock` does):
-
-![lock transient](doc/img/lock_ss.png)
+LOCK_PARAGRAPH
 
 ## Status
 
@@ -112,24 +110,30 @@ are in doc/logic.md.
 
 ## Phase noise and what the N-path coupling buys
 
-Phase noise by source at ss and 4.0 GHz, an estimate from the noise bench (run build/h/noise/s4,
-schematic, drawn by tools/plot_noise.py from the run's noise_spectra.csv, as `make noise` does):
+Phase noise by source at ss and 4.0 GHz, an estimate from the noise bench in the clean-clone CI
+run of 4ceceb8 (schematic; drawn by tools/plot_noise.py from that run's noise_spectra.csv, as
+`make noise` does). The jitter is 2.56 ps at ss, of which the oscillator gives 2.01 ps, R1
+1.10 ps, the NB filters' resistors 0.76 ps, the N-path coupling path 0.73 ps and VLB's filter
+resistor 0.22 ps (doc/notes/noise.md):
 
 ![phase noise by source](doc/img/phase_noise_ss.png)
 
 The same estimate on a bench copy of the VCO whose injection buffers are cut off from the other
-ring (bench `noise_noinj`, `make noise-noinj`; nothing in ip/ changes), both retuned to
-4.0 GHz at tt (runs build/h/noise/t4 and n4, schematic, estimates):
+ring (bench `noise_noinj`, `make noise-noinj`; nothing in ip/ changes), both tuned to 4.0 GHz at
+tt (the coupled rings from the same CI run, the copy from `make noise-noinj` on adbe737, whose
+circuits and noise bench are this commit's; schematic, estimates):
 
 | at tt, 4.0 GHz | coupled rings | coupling off |
 |---|---|---|
-| L(1 MHz), free-running | -78.3 dBc/Hz | -77.0 dBc/Hz |
-| VCO power | 4.32 mW | 4.21 mW |
-| figure of merit at 1 MHz | -144.0 dB | -142.8 dB |
-| jitter, 10 kHz..100 MHz | 8.54 ps | 9.73 ps |
+| L(1 MHz), free-running | -87.95 dBc/Hz | -86.21 dBc/Hz |
+| VCO power | 13.16 mW | 12.96 mW |
+| figure of merit at 1 MHz | -148.82 dB | -147.15 dB |
+| jitter, 10 kHz..100 MHz | 1.90 ps | 2.21 ps |
 
-The N-path coupling buys 1.3 dB of phase noise at 1 MHz, 1.2 dB of figure of merit and 1.2 ps
-of jitter at about the same power.
+The N-path coupling buys 1.7 dB of phase noise at 1 MHz, 1.7 dB of figure of merit and 0.31 ps
+of jitter at about the same power. With the injection cut its path still adds noise (0.63 ps at
+tt): the filters' resistors load the first stage of one ring directly, and the buffers carry
+common-mode noise into the injection pair.
 
 ## Running it
 

@@ -258,3 +258,38 @@ helpers' runs on the machine):
 Against the 800 s budget, 5512 CPU-s for the three corners against 3691 s in the clean-clone CI
 run of 1b495e0. The settling run at ff costs most: ICP code 0 gives the longest tail, and ff
 runs at half the step.
+
+## The clean-clone CI run of 4ceceb8: the VCO at 3x
+`bash .ci/run` on a fresh clone of 4ceceb8 with an empty HOME, 8 cores, timed by /usr/bin/time:
+2 h 9 min 55 s of wall time and 32,654 CPU-s (544 CPU-minutes: 32,563 s user, 91 s system),
+exit 0, SIGNOFF OPEN, faults 4 of 4 caught. `make lock` (the whole loop at ss, one ngspice run)
+shared the machine for the whole run, so nine simulations ran on eight cores through the spec
+check; the benches' CPU is inflated by that, as in the run of ad28a2a. The spec check took
+4092 s of wall time, set by the loop bench at ff (74 minutes from its start), and the faults
+3494 s, set by cp_mirror's three model benches, two at a time (the patch applied at 08:55, its
+verdict at 09:53).
+
+| bench | runs | budget a run | CPU-s a run |
+|---|---|---|---|
+| loop | tt, ss, ff | 800 s | 3174, 2680, 4000 |
+| vco | six | 150 s | 314..416 |
+| dac | six | 60 s | 222..383 |
+| model | tt, ss, ff | 300 s | 1602, 1425, 1802 |
+| duty | twelve | 60 s | 32..53 |
+| duty_mc | two | 300 s | 393, 483 |
+| spur | six | 60 s | 88..131 |
+| noise | tt, ss | 900 s | 1035, 1122 |
+| logic | one | | 274 |
+| faults: model (cp_mirror) | tt, ss, ff | | 1911, 1675, 1808 |
+| faults: vco (capbank_cross) | six | | 251..412 |
+| faults: dac (dac_segment) | six | | 168..420 |
+| faults: logic (logic_lol_per_window) | one | | 267 |
+
+Against the issue's 209 CPU-minutes and 47 minutes of wall time this run is 2.6 times over on
+CPU and 2.8 times on wall time, and past the 120 minutes at which CI stops. What grew: the VCO's
+cells at 3x cost two to three times the simulation time a nanosecond of the first cut in every
+bench that runs the oscillator (vco, dac, model tables, loop, noise: the same device count; why a
+nanosecond costs more was not measured), and the model bench gained the bias
+filters' runs, the far starts and a fifth 1 ms ramp, whose closed loop (cocotb harness) now
+takes about 500 s. The figures stand in signoff/pending (ci_cpu and each bench's row); the next
+attempt belongs to the CPU items of issue 24.

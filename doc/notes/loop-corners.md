@@ -493,3 +493,19 @@ CI run of c017a88 it gave settled 0.428 %, agreement 4.52 %, 3.20 mW, and its te
 cycles no slip and a correction toward lock (error 4.68 to 3.57 % of Tref, VCTRL up 4.7 mV;
 689 CPU-s).
 
+
+## The 3x VCO and the pump at 0.75x in the clean-clone CI run of 4ceceb8
+The loop bench in `bash .ci/run` on a fresh clone of 4ceceb8 (schematic, the two-run form, the
+codes from pennant_ctrl's cold start on the bench's own tables at N = 16), with the whole loop
+at ss from `make lock` running beside it:
+
+| corner | band, DAC, ICP | Kvco/f | settled | agreement (ten cycles / settling run) | power | cycles | CPU-s (tables, ten, settling) |
+|---|---|---|---|---|---|---|---|
+| tt | 3, 64, 3 | 0.749 /V | 0.634 % | 2.71 / 3.16 % | 13.57 mW | 125 | 3174 (663, 1092, 1395) |
+| ss | 1, 64, 4 | 0.677 /V | 0.499 % | 6.36 / 5.01 % | 9.12 mW | 110 | 2680 (520, 860, 1277) |
+| ff | 5, 64, 2 | 0.984 /V | 0.587 % | 0.96 / 3.69 % | 19.23 mW | 128 | 4000 (963, 1400, 1611) |
+
+The settled loop's tone at REF is -72.2, -75.1 and -69.9 dBc and its static offset -23.6, -19.8
+and -22.0 ps (the spur bench's row: -75.8 dBc at worst, ff at 4.5 GHz). The bench's CPU is
+about twice that of runs v_* on a quieter machine: nine simulations shared the eight cores for
+most of the run.

@@ -394,6 +394,16 @@ coupling buys 1.8 dB of L(1 MHz), 1.7 dB of FoM and 0.32 ps of jitter at tt. Wit
 cut, its path still adds 0.63 ps: the filters' resistors load ring A's first stage directly,
 and the buffers' outputs carry common-mode noise into ring A's injection pair.
 
+### With the pump at 0.75x (clean-clone CI run of 4ceceb8)
+The pump's recentring (doc/notes/pump.md) moves the loop's ICP codes to 3 at tt and 4 at ss.
+The noise bench in the clean-clone CI run of 4ceceb8 (estimate, schematic) gives 2.56 ps at ss
+(oscillator 2.01, R1 1.10, NB filters' resistors 0.76, coupling path 0.73, pump 0.34, VLB
+filter's resistor 0.22, DAC and bias 0.12 ps), L(1 MHz) -86.41 dBc/Hz at 8.79 mW, and 1.90 ps
+at tt with L(1 MHz) -87.95 dBc/Hz at 13.16 mW and vco_fom_db -148.82 dB. CPU 1122 s at ss and
+1035 s at tt, beside the rest of the sign-off run. noise_noinj at tt (`make noise-noinj`, run
+build/noise/noinj_tt on adbe737, 1085 CPU-s) gives 2.21 ps, -86.21 dBc/Hz at 12.96 mW and
+-147.15 dB, as before the pump's change to within 0.01 ps.
+
 ## Problems met
 
 - `.noise` at held bias points: ngspice's gmin and source stepping found no operating point
