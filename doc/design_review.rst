@@ -503,7 +503,8 @@ doc/notes/vco.md, the estimate's in doc/notes/noise.md.
      - medium
      - The run is planned on the plant started at CK's measured rate, to the bench's own spread.
      - ``make lock`` at ss on the final design.
-     - LOCK_STATUS
+     - pending (``review_R42``): ``make lock`` on the 3x VCO stopped twice at a run limit set
+       for the first cut (doc/notes/loop-corners.md)
    * - R43
      - ``make func`` exited 2: func_nocg and func_npf missed their own checks at tt, and neither
        miss was in signoff/pending.

@@ -474,7 +474,8 @@ class Bench(blocks.Blocks):
         scale = 1.0 if rate is None else rate[0] / tables.vco(band, self.dac, vlock, temp)[0]
         started = tables.scaled(scale)
         predicted, cycles = self.plan(started, temp, point)
-        run = self.closed_run(band, vlock, cycles, "loop", 70, t_fb)
+        # 919 ns at ss on the 3x VCO: about two hours of one core (doc/notes/loop-corners.md)
+        run = self.closed_run(band, vlock, cycles, "loop", 200, t_fb)
         cpu_loop = self.cpu() - cpu_tables - cpu_cal
         t, idd = run["waves"]["idd"]
         ref = run["ref"]

@@ -74,7 +74,15 @@ peaking at most 1.11 dB, ramps at most 0.53 % of Tref with no flag) come from th
 tables at every corner (doc/notes/model.md). doc/notes/loop-corners.md and doc/notes/cpu.md have
 each run's figures.
 
-LOCK_PARAGRAPH
+The whole transistor loop at ss (`make lock`, the main job) did not finish on the 3x VCO in
+this session: its 919 ns closed loop needs about two hours of one core, past the loop bench's
+run limit of the time, which is now raised but was not rerun (doc/notes/loop-corners.md,
+signoff/pending review_R42). The plot below is the first cut's lock transient (the whole
+transistor loop at ss in the clean-clone CI run of 6b49582, before the VCO went to 3x; schematic,
+with the sampled model from the same state; drawn by tools/plot_lock.py from that run's
+loop_cycles.csv, as `make lock` does):
+
+![lock transient of the first cut](doc/img/lock_ss.png)
 
 ## Status
 
@@ -93,7 +101,7 @@ The loop reaches and holds lock on transistors at every corner in the specificat
 form (rows `lock_typical` and `lock_corners`, loop bench, schematic), at the band, DAC and ICP
 codes the logic picks on the loop bench's own tables; `model_agreement` is judged on ten
 transistor cycles started with a phase error against the plant from the same state, and `make
-lock` runs the whole transistor loop at ss. The control logic calibrates and tracks the loop
+lock` runs the whole transistor loop at ss (not finished on the 3x VCO, see above). The control logic calibrates and tracks the loop
 around the sampled model, whose plant applies every DAC code and FBYP's fall through the two
 bias filters' RCs as the model bench measures them (logic bench, every case passing, on cases
 generated from the model bench's tables by tests/cases/model_cases.py). LOCKWIN is held to
@@ -103,7 +111,7 @@ logic's loss-of-lock rule, a pump mirror ratio, a band capacitor, a DAC segment 
 
 What is not met or not built yet stands in `signoff/pending`, each row with its reason and best
 figure, and CI prints it: the cold start from a lock 140 mV above VPRE at ss (5.51 us against
-5), the vco_fom stretch row, the CPU of CI and of several benches against their budgets (the 3x
+5), `make lock` on the 3x VCO (review R42), the vco_fom stretch row, the CPU of CI and of several benches against their budgets (the 3x
 VCO costs two to three times the simulation time of the first cut), and the logic's flow. The
 design review and what covers each finding are in doc/design_review.rst, and the logic's rules
 are in doc/logic.md.

@@ -509,3 +509,15 @@ The settled loop's tone at REF is -72.2, -75.1 and -69.9 dBc and its static offs
 and -22.0 ps (the spur bench's row: -75.8 dBc at worst, ff at 4.5 GHz). The bench's CPU is
 about twice that of runs v_* on a quieter machine: nine simulations shared the eight cores for
 most of the run.
+
+## make lock did not finish on the 3x VCO
+`make lock` (loop_whole at ss, 919 ns of the whole transistor loop at TMAX 5 ps from the logic's
+codes) ran twice here on 92086bd's predecessor circuits, each beside other simulations, and
+neither finished. The first (dbb2f5d) stopped at the bench's own 80 minutes with its closed loop
+running for 67 of them (build/lock_timeout80 in the lock worktree); with the bench's time-out at
+240 minutes, the second (92086bd) stopped at the loop bench's 70-minute limit on that one
+ngspice run, about 43 CPU-minutes into it at the 44th minute. The closed loop needs about
+6,800 CPU-s (two hours of one core) where the first cut's took 1,067..1,364 s, so both limits
+were set for the first cut. The run's limit is now 200 minutes (pennant/loopbench.py); `make
+lock` was not run again with it, so review R42 stays open (signoff/pending, review_R42) and the
+README's lock plot is still the first cut's.
