@@ -1,11 +1,5 @@
 * obuf: output buffer of Pennant-clock, CK (vco_out) to CLK_OUT (50 fF sampling pin).
 .include ip/junction.sp
-* Stage 1 is the edge-trim stage: node X falls (CLK_OUT rises) through an NMOS starved by TRIM
-* and rises (CLK_OUT falls) through a PMOS switch and RP, both into a MOS-gate ramp capacitance,
-* so that the rising edge can move to either side of the fixed falling edge by more than 10 % of
-* the period at 3.0 GHz. Three tapered inverters follow (four inversions: CLK_OUT is in phase
-* with CK).
-* TRIM higher -> more current on X's fall -> CLK_OUT rises earlier -> duty up.
 .subckt obuf CK TRIM CLK_OUT VDD VSS
 * -- trim stage: X = not CK, edges slowed on purpose
 Npx   xp CK  VDD VDD pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}          $ switch only: RP sets X's rise

@@ -1,19 +1,5 @@
 * wcomp: clocked window comparators on VCTRL for drift tracking.
 .include ip/junction.sp
-* VC_HI high while VCTRL > VH = 0.43 V, VC_LO high while VCTRL < VL = 0.27 V, each with about
-* 10 mV hysteresis, updated once a CLK period (CLK = the 250 MHz reference).
-*
-* Thresholds: one resistor string from VDD (1 uA at 0.7 V) with four taps, fractions of VDD:
-*   th1 = 0.6214 (VH + 5 mV), th2 = 0.6071 (VH - 5 mV), tl1 = 0.3929 (VL + 5 mV),
-*   tl2 = 0.3786 (VL - 5 mV). Each comparator's reference is a transmission-gate pick of its
-*   two taps, steered by its own latched output: the hysteresis is a resistor ratio (10k of
-*   700k: 10 mV at 0.7 V), not a device imbalance.
-* Comparator: StrongARM latch (NMOS slvt input pair, clocked tail, reset to VDD while CLK is
-*   low), two inverters, then a NOR set-reset latch that holds the decision through the reset.
-*   HI compares VCTRL (+) against refh (-); LO compares refl (+) against VCTRL (-).
-* Kickback: VCTRL sees only the gate of one 2-fin input device per comparator; its drain node
-*   swings once a period and returns at reset, so the net charge per period is near zero.
-* Transistors: 54.
 .subckt wcomp VCTRL CLK VC_HI VC_LO VDD VSS
 * ---- threshold string (ratios of VDD; rscale moves all alike)
 Ra   VDD th1 {265k*rscale}                      $ 1 - 0.6214 of 700k

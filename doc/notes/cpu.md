@@ -285,11 +285,10 @@ verdict at 09:53).
 | faults: dac (dac_segment) | six | | 168..420 |
 | faults: logic (logic_lol_per_window) | one | | 267 |
 
-Against the issue's 209 CPU-minutes and 47 minutes of wall time this run is 2.6 times over on
+Against the 213 CPU-minutes and 47 minutes of the run of 1b495e0 this run is 2.6 times over on
 CPU and 2.8 times on wall time, and past the 120 minutes at which CI stops. What grew: the VCO's
 cells at 3x cost two to three times the simulation time a nanosecond of the first cut in every
 bench that runs the oscillator (vco, dac, model tables, loop, noise: the same device count; why a
 nanosecond costs more was not measured), and the model bench gained the bias
 filters' runs, the far starts and a fifth 1 ms ramp, whose closed loop (cocotb harness) now
-takes about 500 s. The figures stand in signoff/pending (ci_cpu and each bench's row); the next
-attempt belongs to the CPU items of issue 24.
+takes about 500 s. The figures stand in signoff/pending (ci_cpu and each bench's row).

@@ -312,3 +312,19 @@ On C2 = 3.2 pF, 0.17 fC is 0.05 mV, against the 0.6 mV ripple budget at fref.
   and VL each move by that.
 - wcomp kickback was measured at three VCTRL levels and one period each, not over the ramp.
 - Wire loads doubled (`--at wire_scale=2`) not run.
+
+## How the window comparators work (ip/wcomp.sp)
+VC_HI high while VCTRL > VH = 0.43 V, VC_LO high while VCTRL < VL = 0.27 V, each with about
+10 mV hysteresis, updated once a CLK period (CLK = the 250 MHz reference).
+
+Thresholds: one resistor string from VDD (1 uA at 0.7 V) with four taps, fractions of VDD:
+  th1 = 0.6214 (VH + 5 mV), th2 = 0.6071 (VH - 5 mV), tl1 = 0.3929 (VL + 5 mV),
+  tl2 = 0.3786 (VL - 5 mV). Each comparator's reference is a transmission-gate pick of its
+  two taps, steered by its own latched output: the hysteresis is a resistor ratio (10k of
+  700k: 10 mV at 0.7 V), not a device imbalance.
+Comparator: StrongARM latch (NMOS slvt input pair, clocked tail, reset to VDD while CLK is
+  low), two inverters, then a NOR set-reset latch that holds the decision through the reset.
+  HI compares VCTRL (+) against refh (-); LO compares refl (+) against VCTRL (-).
+Kickback: VCTRL sees only the gate of one 2-fin input device per comparator; its drain node
+  swings once a period and returns at reset, so the net charge per period is near zero.
+Transistors: 54.

@@ -176,3 +176,19 @@ The NOR loop can't run on its own: Q0, Q2, Q4 (50 % duty, 120 degrees apart) are
 low, so one NOR is always held low.
 PH1, PH3, PH5 are not needed; each carries a passive dummy equal to a squarer's input so all
 six ring taps are loaded alike.
+
+## How the filter works (ip/npf.sp)
+Each side: a series resistor R from the input into the switched node (the output), and three
+paths of transmission gate + capacitor to VSS; path k is on while Sk is high (SBk low).
+The ring's common mode (0.45..0.55 V) is where an NMOS switch driven to VDD barely conducts,
+so every switch is a transmission gate: the PMOS conducts at the crest, the NMOS at the trough.
+Each capacitor is charged through R for 1/3 of a period, so the baseband pole is
+  f_bb = 1/(2 pi * 3 * R * C) = 1/(2 pi * 3 * 11k * 87f) = 55 MHz,
+and the band-pass centred on the clock is about 110 MHz wide (-3 dB). The common mode
+passes through R unchanged (the capacitors hold it), so OUTP/OUTN sit at the ring's common
+mode and the injection buffer after it needs no level shift.
+The output node's own capacitance Co (switch drains, buffer gate) carries one capacitor's
+voltage to the next at every commutation: a leak of about f*Co against the 1/(3R) that
+charges them, so the in-band loss grows with f and with R. Co also low-passes what leaks
+through R in the clock's gaps, so it helps the rejection. R = 11 kOhm (15 kOhm in the plain
+3x cell) puts the in-band and the f +- f/10 margins about level at ss, 4.5 GHz.

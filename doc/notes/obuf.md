@@ -383,3 +383,11 @@ slope, which is steepest at ff and 4.5 GHz and flattest at ss and 3.0 GHz. CC = 
 ff points to one overshoot and lets ss settle in about 40 ns.
 
 Duty high -> SP above REF -> TRIM falls -> obuf's rising edge later -> duty down.
+
+## How the buffer works (ip/obuf.sp)
+Stage 1 is the edge-trim stage: node X falls (CLK_OUT rises) through an NMOS starved by TRIM
+and rises (CLK_OUT falls) through a PMOS switch and RP, both into a MOS-gate ramp capacitance,
+so that the rising edge can move to either side of the fixed falling edge by more than 10 % of
+the period at 3.0 GHz. Three tapered inverters follow (four inversions: CLK_OUT is in phase
+with CK).
+TRIM higher -> more current on X's fall -> CLK_OUT rises earlier -> duty up.
