@@ -279,7 +279,7 @@ is answered by R13's fix and the duty_mc bench.
      - Lock after four 64-cycle windows within one FB count resolved 0.39 %: pinned 0.5 % slow
        after lock the flag rose 21 times in 200 windows, and tracking steps the DAC on it.
      - high
-     - Lock also needs the last four of six good windows to pass as one gated count of the first
+     - Lock also needs the last four of seven good windows to pass as one gated count of the first
        divider cell (N/2 pulses a FB period), within (N/2 + 1)/4 counts; loss of lock keeps the
        FB rule (doc/logic.md, doc/notes/logic.md).
      - logic bench cases pinned_0p3_no_relock, pinned_0p5_no_relock and slip_after_calibration:
@@ -290,13 +290,15 @@ is answered by R13's fix and the duty_mc bench.
      - A fast-count rule held within one count asks the phase settled to 2/N of Tref, which
        would push the cold start over 5 us.
      - high
-     - The gated sum is held within about a third of Tref, and two leading windows take the
-       detector's pull-in after the release. The first lock moves 0.51 us later at every corner.
+     - The gated sum is held within about a third of Tref, and three leading windows take the
+       detector's pull-in after the release and the phase tail after it (R1 C1, 574 ns at ss).
+       The first lock moves 0.77 us later at every corner.
      - row ``cold_start`` at every corner with the far start ``far_140mv`` (the oscillator
-       scaled at the release so that N = 16 locks 140 mV above VPRE): 3.72 us at tt and ff,
-       5.51 us at ss, where the phase's tail after the pull-in costs two fast counts; every other
-       start 3.14..4.23 us (model, runs build/model/k22_*).
-     - exists; row ``cold_start`` unmet at ss (``pennant:spec:cold_start``)
+       scaled at the release so that N = 16 locks 140 mV above VPRE). With two leading windows
+       it took 5.51 us at ss (run build/model/k22_ss), the first check falling on the tail; with
+       three, 3.97 / 4.74 / 3.97 us at tt / ss / ff and every other start 3.40..4.48 us on the
+       same tables (cold starts only; doc/notes/logic.md).
+     - exists
    * - R20
      - Window ends compared for equality with lengths read live, and NDIV taken in every state.
      - high
@@ -485,8 +487,9 @@ doc/notes/vco.md, the estimate's in doc/notes/noise.md.
    * - R40
      - LOCKWIN 146..170 still ends in cal_fail from a lock 140 mV from VPRE.
      - medium
-     - The accepted range ends at 96, where windows 2 to 7 fit ACQUIRE's 1024 cycles.
-     - logic bench case ``far_start_lockwin_highest`` (LOCKWIN 96, the far start); the model
+     - The accepted range ends at 80, where the acquisition's 375 cycles and windows 2 to 8 (three
+       leading windows, R29) fit ACQUIRE's 1024 cycles.
+     - logic bench case ``far_start_lockwin_highest`` (LOCKWIN 80, the far start); the model
        bench's ``far_140mv`` cold start.
      - exists
    * - R41

@@ -1,5 +1,5 @@
 // Lock and loss of lock. FB is counted against REF in windows whose sum is carried across
-// windows, so a slow slip shows as a growing sum. Lock needs six good windows in a row, and the
+// windows, so a slow slip shows as a growing sum. Lock needs seven good windows in a row, and the
 // last four are also gated as one fast count of the first divider cell, which resolves a fraction
 // of Tref; a failed fast count starts another over the next four. Once locked, only the FB rule runs.
 module lock_detect (
@@ -19,7 +19,8 @@ module lock_detect (
 );
 
   localparam logic [7:0] SHORTEST_WINDOW = 8'd8;
-  localparam logic [1:0] LEAD_WINDOWS = 2'd2;  // good windows before a check, for the pull-in
+  // Good windows before a check: the phase tail after a pull-in decays with R1 C1 (574 ns at ss)
+  localparam logic [1:0] LEAD_WINDOWS = 2'd3;
   localparam logic [1:0] LAST_CHECK_WINDOW = 2'd3;  // four windows a check
 
   // A check's cycles lost to the fast count's clear, arm and read

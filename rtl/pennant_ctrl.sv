@@ -66,10 +66,10 @@ module pennant_ctrl (
   localparam logic [4:0] NDIV_RESET    = 5'd16;
   localparam logic [4:0] LONG_WINDOW_N = 5'd18;
 
-  // LOCKWIN range: below 64 a 0.2 % slip can pass the gated count, and above 96 a lock 140 mV
-  // from VPRE needs more than the acquisition's 1024 cycles for its seven windows.
+  // LOCKWIN range: below 64 a 0.2 % slip can pass the gated count, and above 80 a lock 140 mV
+  // from VPRE needs more than the acquisition's 1024 cycles for its eight windows.
   localparam logic [7:0] LOCKWIN_MIN = 8'd64;
-  localparam logic [7:0] LOCKWIN_MAX = 8'd96;
+  localparam logic [7:0] LOCKWIN_MAX = 8'd80;
 
   typedef enum logic [3:0] {
     IDLE      = 4'd0,

@@ -581,12 +581,12 @@ async def wait_for(bench, condition, limit):
 
 @cocotb.test()
 async def lockwin_write_locked(dut):
-    """LOCKWIN 96 to 64 while locked with the window timer at 80: lock held, no loss of lock."""
+    """LOCKWIN 80 to 64 while locked with the window timer at 72: lock held, no loss of lock."""
     plant = Plant(tables("nominal"))
     bench = await enable(dut, plant, "lockwin_write_locked", lockwin=LOCKWIN_HIGHEST)
     taken = await lock_or_fail(bench, int(COLD_START_S / plant.tref))
     assert taken is not None and bench.status & LOCK, "no lock before the write"
-    await wait_for(bench, lambda d: int(d.lock_detect.timer.value) == 80, 200)
+    await wait_for(bench, lambda d: int(d.lock_detect.timer.value) == 72, 200)
     await bench.write(LOCKWIN, 64)
     rises, lol_reads, dropped_at = await watch_lock(bench, 100 * 64)
     good, worst = await true_lock(bench)
@@ -854,9 +854,9 @@ async def slow_n18_dac_low(dut):
 
 
 # ---- R35, R40: the LOCKWIN range -----------------------------------------------------------------
-LOCKWIN_LOWEST, LOCKWIN_HIGHEST = 64, 96  # pennant_ctrl's LOCKWIN_MIN and LOCKWIN_MAX
+LOCKWIN_LOWEST, LOCKWIN_HIGHEST = 64, 80  # pennant_ctrl's LOCKWIN_MIN and LOCKWIN_MAX
 SLIP = 0.002
-FAR_LOCK = 0.140  # V from VPRE: the first window is lost and lock needs windows 2 to 7
+FAR_LOCK = 0.140  # V from VPRE: the first window is lost and lock needs windows 2 to 8
 
 
 async def lockwin_refused(dut, value):

@@ -167,12 +167,12 @@ module directed_tb;
     expect_reg(4'd5, 8'h00, "no refused bit for 8 and 31");
     write_reg(4'd1, 8'd16);
 
-    // LOCKWIN writes outside 64..96 are refused
+    // LOCKWIN writes outside 64..80 are refused
     expect_refused(4'd6, 8'd63, 8'd64, "LOCKWIN 63");
-    expect_refused(4'd6, 8'd97, 8'd64, "LOCKWIN 97");
-    write_reg(4'd6, 8'd96);
-    expect_reg(4'd6, 8'd96, "LOCKWIN 96 taken");
-    expect_reg(4'd5, 8'h00, "no refused bit for 96");
+    expect_refused(4'd6, 8'd81, 8'd64, "LOCKWIN 81");
+    write_reg(4'd6, 8'd80);
+    expect_reg(4'd6, 8'd80, "LOCKWIN 80 taken");
+    expect_reg(4'd5, 8'h00, "no refused bit for 80");
     write_reg(4'd6, 8'd64);
 
     // Codes are not written outside manual
@@ -250,7 +250,7 @@ module directed_tb;
     read_reg(4'd5, value);
     expect_true(value[1] && !value[0], "1.2 % slip raises loss of lock and drops lock");
     closed_offset = 0.0;
-    repeat (400) @(posedge clk);
+    repeat (520) @(posedge clk);
     read_reg(4'd5, value);
     expect_true(value[1] && value[0], "relock keeps loss of lock sticky");
     write_reg(4'd5, 8'h02);

@@ -105,7 +105,7 @@ lock` runs the whole transistor loop at ss (not finished on the 3x VCO, see abov
 around the sampled model, whose plant applies every DAC code and FBYP's fall through the two
 bias filters' RCs as the model bench measures them (logic bench, every case passing, on cases
 generated from the model bench's tables by tests/cases/model_cases.py). LOCKWIN is held to
-64..96 and a write outside is refused (doc/logic.md). Every block's standalone bench passes at
+64..80 and a write outside is refused (doc/logic.md). Every block's standalone bench passes at
 tt (`make func`, doc/notes/func.md). All four planted faults are caught by their benches (the
 logic's loss-of-lock rule, a pump mirror ratio, a band capacitor, a DAC segment weight).
 

@@ -50,13 +50,13 @@ counter runs the lock checks below with HOLD2 low.
 | 3 | DAC | r/w | 64 | DAC code in use; written as BAND |
 | 4 | ICP | r/w | 3 | ICP code in use; written as BAND |
 | 5 | STATUS | r, write 1 to clear | 0x00 | 0 lock, 1 loss of lock (sticky), 2 cal_fail, 3 busy, 4 a write refused (NDIV or LOCKWIN, sticky), 5 DAC at 0 or 127, 6 tracking active |
-| 6 | LOCKWIN | r/w | 64 | REF cycles a lock window, 64..96, taken at the next window's start; a write outside 64..96 is refused, changes nothing and sets STATUS bit 4 |
+| 6 | LOCKWIN | r/w | 64 | REF cycles a lock window, 64..80, taken at the next window's start; a write outside 64..80 is refused, changes nothing and sets STATUS bit 4 |
 | 7 | TRACKDWELL | r/w | 64 | REF cycles a comparator must hold before a DAC step |
 | 8 | GAINREF | r/w | 135 | target of the loop-gain calibration, below |
 | 9 | STATE | r | 0 | sequencer state, below |
 
 Writing 1s to STATUS clears bits 1 and 4 where written; a new event in the same cycle wins.
-LOCKWIN is held to 64..96, the range in which the lock rule both sees a 0.2 % slip and fits the
+LOCKWIN is held to 64..80, the range in which the lock rule both sees a 0.2 % slip and fits the
 acquisition's time-out (below, under Lock and loss of lock).
 Writes to BAND, DAC and ICP outside manual mode are ignored, and NDIV is refused (with bit 4
 set) from BIAS until the loop has locked or the acquisition has timed out, so that the host
@@ -165,7 +165,7 @@ VPRE.
 
 **Release and lock.** PRESET, PDRST and HOLD2 fall together and the lock detector starts its
 windows. If no lock flag comes within 1024 cycles of the release, the sequencer goes to FAIL
-(cal_fail). That leaves room for six windows and two failed fast-count checks at LOCKWIN 64.
+(cal_fail). That leaves room for seven windows and two failed fast-count checks at LOCKWIN 64.
 
 ## The window check, DAC steps and cal_fail
 
@@ -228,8 +228,8 @@ frequency error of 0.2 % moves FB by 0.51 Tref, so a loop slipping 0.5 % used to
 windows with the sum within one count now and then: pinned 0.5 % slow after lock at N = 16, the
 flag rose 21 times in 200 windows (review R19, R29). So lock is declared on a second, finer
 rule. With HOLD2 low the first divider cell gives N/2 pulses (rounded down) every FB period,
-and the fast counter counts them. After two good windows (the leading pair, in which the detector's
-pull-in of up to one Tref at the release dies down) the next four windows are gated as one
+and the fast counter counts them. After three good windows (the lead, in which the pull-in of up to
+one Tref at the release and the phase tail after it die down) the next four windows are gated as one
 fast count of W = 4 x LOCKWIN - 10 cycles; the other 10 cycles clear, arm and read the counter.
 Lock is declared at the end of the fourth window when all four were good and the count is
 within t of (N/2) x W, modulo the counter's 1024:
@@ -245,7 +245,7 @@ The tolerance is t = (N/2 + 1) / 4, rounded down, so it stays near a third of Tr
 good to one pulse (the gate's ends), so a 0.2 % slip always fails: at N = 12 it reads at least
 2 against t = 1, and at N = 16 at least 3 against 2. A check that fails starts another over the
 next four windows while the FB rule holds, and a window that is not good ends the check and the
-leading pair starts again. One count over all four windows is needed because the counter is read only
+lead starts again. One count over all four windows is needed because the counter is read only
 while it stands still: four gated counts would each lose up to one pulse at their gaps, and a
 slow slip can lose one at every gap.
 
@@ -256,10 +256,9 @@ can't rise again while it slips.
 The window length has a range on both sides (review R35, R40). Below LOCKWIN 64 the gate is
 shorter and the smallest slip that surely fails grows as 1/W: at LOCKWIN 32 a 0.2 % slip showed
 lock 12 times in 200 windows. Above it the lock flag comes later. From a lock 140 mV from VPRE
-the first window after the release is lost to the pull-in, so lock needs windows 2 to 7, and the
-flag must come inside the acquisition's 1024 cycles: 375 cycles of acquisition and six windows
-fit up to LOCKWIN 108, seven whole windows up to 146. We take 64..96, which leaves margin for a
-slower acquisition, and refuse a write outside it with STATUS bit 4, exactly as a refused NDIV.
+the first window after the release is lost to the pull-in, so lock needs windows 2 to 8, and the
+flag must come inside the acquisition's 1024 cycles: the acquisition's 375 cycles and eight
+windows fit up to LOCKWIN 81, eight whole windows up to 127. We take 64..80, and refuse a write outside it with STATUS bit 4, exactly as a refused NDIV.
 The time-out stays at 1024 cycles, so the cold-start budget does not grow with the register.
 
 ## Drift tracking
@@ -328,18 +327,26 @@ adds the loop's acquisition and the six lock windows:
 | loop gain at VL or VH, 1 + 25 + 1 + 64 + 4 + 1 | 96 | 0.38 |
 | ICP search and back at VPRE | 25 | 0.10 |
 | acquisition (the loop's; the model measures it) | up to 375 | up to 1.50 |
-| lock flag: two leading windows and a four-window check, plus part of one | 384 to 448 | 1.54 to 1.79 |
-| total | up to 1297 | up to 5.19 |
+| lock flag: three leading windows and a four-window check, plus part of one | 448 to 512 | 1.79 to 2.05 |
+| total | up to 1361 | up to 5.44 |
 
 A band that passes at the far tap adds nothing, since that count is C_F. A half step adds two
 fast counts (192 cycles), and three when it moves the lock across VPRE; the step to the end adds
 one more. The acquisition and the leading windows overlap when the loop starts near its lock point,
-as every case of the logic bench does: there the lock flag came 387 cycles after the release
-(861 cycles, 3.44 us, from the CTRL write), and the case dac_full_step, which takes both DAC
-steps and the count at the other tap, reached it after 1166 cycles (4.66 us). The total in the table adds the worst of each
+as every case of the logic bench does: there the lock flag came 451 cycles after the release
+(925 cycles, 3.70 us, from the CTRL write), and the case dac_full_step, which takes both DAC
+steps and the count at the other tap, reached it after 1230 cycles (4.92 us; make logic, run
+build/logic/bench). The total in the table adds the worst of each
 step and is not met by a loop that needs all of the acquisition's 375 cycles before its leading
 windows; a failed check adds four windows more. The model bench measures the cold start with
 the loop's own acquisition (row cold_start).
+
+The lead is three windows and not two because of the phase tail after a long pull-in. From a
+lock 140 mV from VPRE the loop captures with up to half a Tref of phase error, which then decays
+with R1 C1 (435 ns at tt, 574 ns at ss); a check that begins on the tail sees the phase move by
+more than its tolerance. With two leading windows the first check at ss failed (3 counts against
+2) and the flag came one check later, 5.508 us from the start against the row's 5 us; the third
+window lets the tail fall to about a third before the check (doc/notes/logic.md).
 
 ## The logic bench
 
@@ -402,9 +409,9 @@ the DAC's steps) derive their scale from the tables rather than from a typed-in 
 | lol_pinned_1p2, lol_slow_slip | after lock the oscillator is pinned 1.2 % and 0.5 % slow (R4, S2): loss of lock within 8 and 16 windows |
 | pinned_0p3_no_relock, pinned_0p5_no_relock | after lock at N = 16 the oscillator is pinned 0.3 % fast and 0.5 % slow for 200 windows (R19, R29): lock drops and the flag never rises again (STATUS read every 16 cycles) |
 | slip_after_calibration | the oscillator pinned 0.5 % slow from the release at N = 16: no lock flag, cal_fail at the acquisition's time-out |
-| lockwin_write_locked | LOCKWIN 96 to 64 while locked, with the window timer at 80 (R20): no loss of lock over 100 windows, the plant's error under 10 % of Tref |
+| lockwin_write_locked | LOCKWIN 80 to 64 while locked, with the window timer at 72 (R20): no loss of lock over 100 windows, the plant's error under 10 % of Tref |
 | lockwin_8, _32, _255 | LOCKWIN written out of range (R35): refused with STATUS bit 4 and still 64; the cold start locks truly, and a 0.2 % slip after lock drops it with no new flag in 200 windows |
-| far_start_lockwin_highest | LOCKWIN 97 refused and 96 taken; the oscillator scaled at the release so that the loop locks 140 mV from VPRE (R40): the flag before the acquisition's time-out, and a true lock |
+| far_start_lockwin_highest | LOCKWIN 81 refused and 80 taken; the oscillator scaled at the release so that the loop locks 140 mV from VPRE (R40): the flag before the acquisition's time-out, and a true lock |
 | restart_from_run_dac90 | tracking on, the VCO drifting slow until the DAC reads 90, then NDIV 17 and a restart (R39): FBYP high in every calibrating state and low in RUN, the filters' lag under 0.5 % of f in the band search and 0.05 % in the fast counts, a true lock inside VL..VH, and VCTRL within 5 mV from 2 to 20 us after the flag |
 | reenable_after_idle | lock, 50 us in IDLE, enable again (R39): the same checks |
 | ndiv_write_fast_count | NDIV 18 to 20 during the first fast count, its timer at 40 (R20): refused with STATUS bit 4, a true lock at N = 18 |
@@ -474,7 +481,8 @@ gave 3.46 us at tt (build/lg/model_tt), 4.228 us at ss (build/lg/model_ss, where
 take the DAC's half step) and 3.716 us at ff (build/lg/model_ff), against 2.948, 3.716 and
 3.204 us with the earlier rule (build/model/k1_tt, k1_ss, k1_ff): two windows (0.51 us) more at
 every corner. Every R3 start locked, and the ramp rows were as before (0.0578, 0.066 and
-0.0184 % of Tref, no loss-of-lock flag).
+0.0184 % of Tref, no loss-of-lock flag). The third leading window (above) adds one more window
+(0.256 us) to every start.
 
 The harness costs about 150 us a REF cycle: it writes an input only when it changes and reads
 the outputs as the simulator's bit strings, which halved the first version's 370 us.

@@ -236,3 +236,21 @@ from VDD through the filters (about 30 us to settle). The plant can't run from t
 so the registers case, which enters MANUAL from IDLE, runs on the tables without the filters.
 The loop still locks in MANUAL once the bias has settled; the host that wants the codes at once
 should calibrate first and enter MANUAL from RUN.
+
+## The far start at ss checked on the phase tail
+The model bench's far start (the oscillator scaled at the release so that N = 16 locks 140 mV
+above VPRE) took 5.508 us at ss against the cold_start row's 5 us, in the clean-clone CI run of
+4ceceb8 and in run build/model/k22_ss. A trace of the same start on k22_ss's tables showed why:
+the pull-in ends with a last slip that leaves 1.9 ns (about half a Tref) of phase error, which
+then decays with R1 C1 (574 ns at ss). The two leading windows were already good during the
+tail, since the FB count moves only where the phase crosses zero, so the first check began on
+it, read 947 against 944 with a tolerance of 2, and the flag came one check (256 cycles) later.
+A smaller C1 shortens the tail but its peaking reaches 1.47 dB at ff for 0.75 x C1, against 1.5;
+a lead that starts over on a window that moved the count did not help, since the tail moves no
+count. Fix: three leading windows. On the k22 tables (closedloop, cold starts only) every start
+now locks on its first check: the far start at 3.97 / 4.74 / 3.97 us at tt / ss / ff, every
+other start 3.40..4.48 us; at ss, locks 105..170 mV from VPRE take 4.48..4.99 us, where the
+first cut took up to 5.76 us. Every start takes one window (0.256 us) more, and LOCKWIN's top
+falls from 96 to 80, where the acquisition's 375 cycles and eight windows still fit the
+time-out (make logic, run build/logic/bench: every case passes, dac_full_step 4.92 us,
+far_start_lockwin_highest 641 cycles from the release at LOCKWIN 80).

@@ -191,7 +191,10 @@ five 1 ms ramps through the cocotb harness) 525 / 505 / 512 s. The ICP codes now
 at every corner, where ff picked 0..1 before the pump went to 0.75x (doc/notes/pump.md). The far
 start at ss misses the cold_start row: the loop pulls VCTRL 140 mV in about 0.4 us, but the phase
 error then decays with R1 C1 (574 ns at ss against 435 at tt), and the flag comes 512 cycles
-(two four-window fast counts) after that of a start near VPRE; it stands in signoff/pending.
+(two four-window fast counts) after that of a start near VPRE. The lock detector now leads each
+check with three good windows instead of two (doc/notes/logic.md): on the same tables every start
+locks on its first check, the far start in 3.97 / 4.74 / 3.97 us at tt / ss / ff and every other
+start in 3.40..4.48 us (cold starts only, closedloop on the k22 tables).
 The ramp from the lock at 0.49 V brought VCTRL back inside VH 70.7, 97.3 and 45.6 us after the
 flag at tt, ss and ff (DAC 69..98, 69..110 and 69..95, VCTRL at most 0.486 V), with no
 loss-of-lock flag.
