@@ -23,7 +23,7 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `the clean-clone CI run of .ci/run on commit 4ceceb8 (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run on commit d6f51ee (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Figures from `the clean-clone CI run of .ci/run on commit 4ceceb8 (signoff run s
 | duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | 49.288 % | tt fout=3000000000.0 | met on the schematic | schematic |
 | bandwidth | model.bw_mhz | at least 4, at most 7 | 6.5393 MHz | ff | met on the schematic | model |
 | peaking | model.peaking_db | at most 1.5 | 1.1137 dB | ff | met on the schematic | model |
-| cold_start | model.coldstart_us | at most 5 | 5.508 us | ss | missed on the schematic | model |
+| cold_start | model.coldstart_us | at most 5 | 4.74 us | ss | met on the schematic | model |
 | ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 0.5284 % of Tref | ss | met on the schematic | model |
 | ramp_lol_flags | model.ramp_lol_flags | at most 0 | 0 flags | tt | met on the schematic | model |
 | jitter | noise.jitter_ps | at most 5 | 2.5564 ps | ss | met on the schematic | model |
@@ -55,10 +55,11 @@ Figures from `the clean-clone CI run of .ci/run on commit 4ceceb8 (signoff run s
 | flow_hold_fast | flow.hold_slack_fast_ns | at least 0 | - | - | not measured | logic |
 <!-- results:end -->
 
-That run met every row it measured except cold_start at ss and the vco_fom stretch row, on
-devices that carry their junction areas; its faults check is in doc/notes/cpu.md with its CPU.
-The cold start misses only in the far start of review R29 (the lock 140 mV above VPRE: 5.51 us
-at ss against 5; every other start 3.14..4.23 us), which stands in signoff/pending. The jitter
+That run met every row it measured except the vco_fom stretch row, on devices that carry their
+junction areas; its faults check is in doc/notes/cpu.md with its CPU. The far start of review
+R29 (the lock 140 mV above VPRE) takes 4.74 us at ss, where it took 5.51 us before the lock
+detector's lead went from two windows to three (doc/notes/logic.md); every other start takes
+3.40..4.48 us. The jitter
 estimate is 2.56 ps at ss against 5 (and the 3.5 ps stretch row), the oscillator's part 2.01 ps
 (below). The oscillator covers 2.74 to 4.87 GHz at the worst corners, with 38.2 % of band
 overlap at worst (doc/notes/vco.md). Every DAC step lies within 0.096..0.197 % of f, nominal and
@@ -110,8 +111,7 @@ tt (`make func`, doc/notes/func.md). All four planted faults are caught by their
 logic's loss-of-lock rule, a pump mirror ratio, a band capacitor, a DAC segment weight).
 
 What is not met or not built yet stands in `signoff/pending`, each row with its reason and best
-figure, and CI prints it: the cold start from a lock 140 mV above VPRE at ss (5.51 us against
-5), `make lock` on the 3x VCO (review R42), the vco_fom stretch row, the CPU of CI and of several benches against their budgets (the 3x
+figure, and CI prints it: `make lock` on the 3x VCO (review R42), the vco_fom stretch row, the CPU of CI and of several benches against their budgets (the 3x
 VCO costs two to three times the simulation time of the first cut), and the logic's flow. The
 design review and what covers each finding are in doc/design_review.rst, and the logic's rules
 are in doc/logic.md.

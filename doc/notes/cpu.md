@@ -292,3 +292,32 @@ bench that runs the oscillator (vco, dac, model tables, loop, noise: the same de
 nanosecond costs more was not measured), and the model bench gained the bias
 filters' runs, the far starts and a fifth 1 ms ramp, whose closed loop (cocotb harness) now
 takes about 500 s. The figures stand in signoff/pending (ci_cpu and each bench's row).
+
+## The clean-clone CI run of d6f51ee: three leading windows
+`bash .ci/run` on a fresh clone of d6f51ee (the lock detector's third leading window; no circuit
+changed since 4ceceb8) with an empty HOME, 8 cores, timed by /usr/bin/time: 2 h 16 min 56 s of
+wall time and 32,362 CPU-s (539 CPU-minutes: 32,267 s user, 95 s system), exit 0, SIGNOFF OPEN,
+faults 4 of 4 caught. `make lock` shared the machine again, for all but the last few minutes.
+The spec check took 4465 s of wall time (the loop bench at ff, 4165 CPU-s), the faults 3562 s,
+set again by cp_mirror's three model benches (patches applied at 16:27, its verdict at 17:26).
+
+| bench | runs | budget a run | CPU-s a run |
+|---|---|---|---|
+| loop | tt, ss, ff | 800 s | 3128, 2557, 4165 |
+| vco | six | 150 s | 254..340 |
+| dac | six | 60 s | 183..330 |
+| model | tt, ss, ff | 300 s | 1625, 1495, 1875 |
+| duty | twelve | 60 s | 32..52 |
+| duty_mc | two | 300 s | 361, 382 |
+| spur | six | 60 s | 64..101 |
+| noise | tt, ss | 900 s | 1110, 1215 |
+| logic | one | | 264 |
+| faults: model (cp_mirror) | tt, ss, ff | | 1691, 1490, 2061 |
+| faults: vco (capbank_cross) | six | | 306..446 |
+| faults: dac (dac_segment) | six | | 226..369 |
+| faults: logic (logic_lol_per_window) | one | | 348 |
+
+The figures are those of 4ceceb8's run within the spread of a shared machine: the RTL change
+adds one 64-cycle window to each cold start of the cocotb harness and nothing to any simulation.
+CI stays 2.7 times over its 200 CPU-minutes and 3 times over its 45 minutes (signoff/pending,
+ci_cpu and each bench's row).
