@@ -506,8 +506,10 @@ doc/notes/vco.md, the estimate's in doc/notes/noise.md.
      - medium
      - The run is planned on the plant started at CK's measured rate, to the bench's own spread.
      - ``make lock`` at ss on the final design.
-     - pending (``review_R42``): ``make lock`` on the 3x VCO stopped twice at a run limit set
-       for the first cut (doc/notes/loop-corners.md)
+     - exists: ``make lock`` on 8736c4a's circuits (run build/lock/ss) settled at cycle 127,
+       its judged cycles 0.054 % apart and at 0.055 % of Tref, 16.8 % from the plant; it took
+       11,662 CPU-s, after two stops at run limits set for the first cut
+       (doc/notes/loop-corners.md)
    * - R43
      - ``make func`` exited 2: func_nocg and func_npf missed their own checks at tt, and neither
        miss was in signoff/pending.

@@ -75,15 +75,16 @@ peaking at most 1.11 dB, ramps at most 0.53 % of Tref with no flag) come from th
 tables at every corner (doc/notes/model.md). doc/notes/loop-corners.md and doc/notes/cpu.md have
 each run's figures.
 
-The whole transistor loop at ss (`make lock`, the main job) did not finish on the 3x VCO in
-this session: its 919 ns closed loop needs about two hours of one core, past the loop bench's
-run limit of the time, which is now raised but was not rerun (doc/notes/loop-corners.md,
-signoff/pending review_R42). The plot below is the first cut's lock transient (the whole
-transistor loop at ss in the clean-clone CI run of 6b49582, before the VCO went to 3x; schematic,
-with the sampled model from the same state; drawn by tools/plot_lock.py from that run's
-loop_cycles.csv, as `make lock` does):
+The whole transistor loop at ss (`make lock`, the main job, run build/lock/ss on the circuits of
+8736c4a, unchanged since; schematic) starts 9.8 % of Tref off at 4.0 GHz on the logic's codes (band 1, DAC 64,
+ICP code 4) and settles at cycle 127: its last 20 cycles lie within 0.054 % of Tref of each
+other and at most 0.055 % of Tref off, with 9.09 mW from the supply. The sampled model from the run's own
+start settles more slowly (cycle 202) and differs from the transistors by 16.8 % of the step at
+worst, against the 20 % of row model_agreement. The 912 ns run took 11,190 CPU-s of one core
+(about 3 h 7 min; doc/notes/loop-corners.md). tools/plot_lock.py drew the plot from that run's
+loop_cycles.csv:
 
-![lock transient of the first cut](doc/img/lock_ss.png)
+![lock transient at ss](doc/img/lock_ss.png)
 
 ## Status
 
@@ -111,7 +112,7 @@ tt (`make func`, doc/notes/func.md). All four planted faults are caught by their
 logic's loss-of-lock rule, a pump mirror ratio, a band capacitor, a DAC segment weight).
 
 What is not met or not built yet stands in `signoff/pending`, each row with its reason and best
-figure, and CI prints it: `make lock` on the 3x VCO (review R42), the vco_fom stretch row, the CPU of CI and of several benches against their budgets (the 3x
+figure, and CI prints it: the vco_fom stretch row, the CPU of CI and of several benches against their budgets (the 3x
 VCO costs two to three times the simulation time of the first cut), and the logic's flow. The
 design review and what covers each finding are in doc/design_review.rst, and the logic's rules
 are in doc/logic.md.

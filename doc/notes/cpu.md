@@ -321,3 +321,7 @@ The figures are those of 4ceceb8's run within the spread of a shared machine: th
 adds one 64-cycle window to each cold start of the cocotb harness and nothing to any simulation.
 CI stays 2.7 times over its 200 CPU-minutes and 3 times over its 45 minutes (signoff/pending,
 ci_cpu and each bench's row).
+
+`make lock` (the whole loop at ss, bench loop_whole) beside that run took 11,662 CPU-s: tables
+448 s, the logic's cold start 19 s and the 912 ns closed loop 11,190 s in one ngspice run, 3 h
+25 min of wall time, 12 minutes inside the run's 200-minute limit (doc/notes/loop-corners.md).

@@ -518,6 +518,16 @@ running for 67 of them (build/lock_timeout80 in the lock worktree); with the ben
 240 minutes, the second (92086bd) stopped at the loop bench's 70-minute limit on that one
 ngspice run, about 43 CPU-minutes into it at the 44th minute. The closed loop needs about
 6,800 CPU-s (two hours of one core) where the first cut's took 1,067..1,364 s, so both limits
-were set for the first cut. The run's limit is now 200 minutes (pennant/loopbench.py); `make
-lock` was not run again with it, so review R42 stays open (signoff/pending, review_R42) and the
-README's lock plot is still the first cut's.
+were set for the first cut. The run's limit is now 200 minutes (pennant/loopbench.py).
+
+### make lock with the 200-minute run limit
+`make lock` on 8736c4a's circuits, which d6f51ee left unchanged (run build/lock/ss, 14:29 to 17:54, beside the clean-clone CI
+run of d6f51ee for most of it) finished: codes band 1, DAC 64, ICP code 4 from the logic's cold
+start; CK at 3.9878 GHz at the start (0.30 % under the tables); started 9.80 % of Tref off, the
+loop settled at cycle 127 of 228, its judged 20 cycles 0.0541 % apart and at 0.0550 % of Tref
+(-1.13 ps), with VCTRL 4.0 mV from its start and 9.09 mW. The plant from the run's own start
+settles at cycle 202 and differs by 16.84 % of the step at worst (25.65 % against the tables
+unscaled); its static offset is 21.4 ps against the transistors' -1.1 ps. The closed loop took
+11,190 CPU-s (3 h 7 min of one core, against the 6,800 s estimated from the earlier stops), the
+whole bench 11,662 s; the run limit of 200 minutes left 12 minutes. The README's lock plot is
+drawn from this run.
