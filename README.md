@@ -58,7 +58,7 @@ Figures from `the clean-clone CI run of .ci/run on commit d6f51ee (signoff run s
 That run met every row it measured except the vco_fom stretch row, on devices that carry their
 junction areas; its faults check is in doc/notes/cpu.md with its CPU. The far start of review
 R29 (the lock 140 mV above VPRE) takes 4.74 us at ss, where it took 5.51 us before the lock
-detector's lead went from two windows to three (doc/notes/logic.md); every other start takes
+detector's leading windows went from two to three (doc/notes/logic.md); every other start takes
 3.40..4.48 us. The jitter
 estimate is 2.56 ps at ss against 5 (and the 3.5 ps stretch row), the oscillator's part 2.01 ps
 (below). The oscillator covers 2.74 to 4.87 GHz at the worst corners, with 38.2 % of band

@@ -228,7 +228,7 @@ frequency error of 0.2 % moves FB by 0.51 Tref, so a loop slipping 0.5 % used to
 windows with the sum within one count now and then: pinned 0.5 % slow after lock at N = 16, the
 flag rose 21 times in 200 windows (review R19, R29). So lock is declared on a second, finer
 rule. With HOLD2 low the first divider cell gives N/2 pulses (rounded down) every FB period,
-and the fast counter counts them. After three good windows (the lead, in which the pull-in of up to
+and the fast counter counts them. After three good windows (the leading windows, in which the pull-in of up to
 one Tref at the release and the phase tail after it die down) the next four windows are gated as one
 fast count of W = 4 x LOCKWIN - 10 cycles; the other 10 cycles clear, arm and read the counter.
 Lock is declared at the end of the fourth window when all four were good and the count is
@@ -245,7 +245,7 @@ The tolerance is t = (N/2 + 1) / 4, rounded down, so it stays near a third of Tr
 good to one pulse (the gate's ends), so a 0.2 % slip always fails: at N = 12 it reads at least
 2 against t = 1, and at N = 16 at least 3 against 2. A check that fails starts another over the
 next four windows while the FB rule holds, and a window that is not good ends the check and the
-lead starts again. One count over all four windows is needed because the counter is read only
+leading windows start again. One count over all four windows is needed because the counter is read only
 while it stands still: four gated counts would each lose up to one pulse at their gaps, and a
 slow slip can lose one at every gap.
 
@@ -341,7 +341,7 @@ step and is not met by a loop that needs all of the acquisition's 375 cycles bef
 windows; a failed check adds four windows more. The model bench measures the cold start with
 the loop's own acquisition (row cold_start).
 
-The lead is three windows and not two because of the phase tail after a long pull-in. From a
+There are three leading windows and not two because of the phase tail after a long pull-in. From a
 lock 140 mV from VPRE the loop captures with up to half a Tref of phase error, which then decays
 with R1 C1 (435 ns at tt, 574 ns at ss); a check that begins on the tail sees the phase move by
 more than its tolerance. With two leading windows the first check at ss failed (3 counts against

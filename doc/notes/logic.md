@@ -246,7 +246,7 @@ then decays with R1 C1 (574 ns at ss). The two leading windows were already good
 tail, since the FB count moves only where the phase crosses zero, so the first check began on
 it, read 947 against 944 with a tolerance of 2, and the flag came one check (256 cycles) later.
 A smaller C1 shortens the tail but its peaking reaches 1.47 dB at ff for 0.75 x C1, against 1.5;
-a lead that starts over on a window that moved the count did not help, since the tail moves no
+leading windows that start over on a window that moved the count did not help, since the tail moves no
 count. Fix: three leading windows. On the k22 tables (closedloop, cold starts only) every start
 now locks on its first check: the far start at 3.97 / 4.74 / 3.97 us at tt / ss / ff, every
 other start 3.40..4.48 us; at ss, locks 105..170 mV from VPRE take 4.48..4.99 us, where the
