@@ -1,11 +1,17 @@
 """Running ngspice from the project's command benches, and reading what it wrote.
 
 ASAP7 runs can abort with exit code 0, and a failed .meas keeps its old value, so a run counts
-only when its log holds no error and ends with the deck's own end marker.
+only when its log holds no error and ends with the deck's own end marker. A run that completed
+is kept in build/spicecache under a hash of everything it reads (doc/notes/cpu.md).
 """
 
+import fcntl
+import hashlib
+import os
 import re
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 DONE = "PENNANT_RUN_COMPLETE"
@@ -20,11 +26,163 @@ class SpiceError(Exception):
     """A simulation that failed, aborted or measured nothing."""
 
 
+CACHE_SETTING = "PENNANT_SPICE_CACHE"  # a folder, or "off"
+CACHE_FORMAT = "pennant-spicecache-1"
+INCLUDE = re.compile(r"(?im)^[ \t]*\.(?:include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)(.*)$")
+OUTPUT = re.compile(r"(?im)^[ \t]*(?:wrdata|write)[ \t]+(\S+)")
+OSDI = re.compile(r"(?im)^[ \t]*osdi[ \t]+(\"[^\"]*\"|'[^']*'|\S+)")
+_digests = {}
+
+
+def _file_digest(path):
+    """sha256 of a file's bytes, remembered by path, size and time."""
+    stat = path.stat()
+    key = (str(path), stat.st_size, stat.st_mtime_ns)
+    if key not in _digests:
+        _digests[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _digests[key]
+
+
+def _inlined(text, places, depth=0):
+    """The text with each include line replaced by the file it names, inlined in turn. None if a
+    file is missing, or if a relative name finds files of different contents."""
+    if depth > 8:
+        return None
+    parts, end = [], 0
+    for found in INCLUDE.finditer(text):
+        name = found[1].strip("\"'")
+        candidates = [Path(name)] if os.path.isabs(name) else [Path(place) / name for place in places]
+        existing = [path for path in candidates if path.is_file()]
+        if not existing or len({_file_digest(path) for path in existing}) > 1:
+            return None
+        inner = _inlined(existing[0].read_text(errors="replace"), [existing[0].parent, *places], depth + 1)
+        if inner is None:
+            return None
+        parts += [text[end:found.start()], f"* include {found[2].strip()}\n{inner}\n"]
+        end = found.end()
+    return "".join(parts) + text[end:]
+
+
+def _used_text(text):
+    """What of a whole deck the simulation reads: every line outside a subcircuit, and the
+    subcircuits that its instances reach, without comment lines. None where an instance's
+    subcircuit can't be told from its line."""
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    outside, subckts, body = [], {}, None
+    for line in joined.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and body is None:
+            body = subckts.setdefault(words[1].lower(), [])
+        elif words[0].lower().startswith(".ends") and body is not None:
+            body.append(line)
+            body = None
+            continue
+        (outside if body is None else body).append(line)
+    if body is not None:
+        return None
+
+    def called(lines):
+        names = []
+        for line in lines:
+            words = line.split()
+            if words[0][0] in "xX":
+                plain = [word for word in words[1:] if "=" not in word]
+                if not plain or "=" in words or plain[-1].lower() not in subckts:
+                    raise KeyError(line)
+                names.append(plain[-1].lower())
+        return names
+
+    try:
+        waiting, used = called(outside), set()
+        while waiting:
+            name = waiting.pop()
+            if name not in used:
+                used.add(name)
+                waiting += called(subckts[name][1:])
+    except KeyError:
+        return None
+    return "\n".join(outside + [line for name in sorted(used) for line in subckts[name]])
+
+
+def _version():
+    if "ngspice" not in _digests:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        _digests["ngspice"] = done.stdout
+    return _digests["ngspice"]
+
+
+def cache_key(deck, folder, name):
+    """A hash of the run's inputs: the deck with the included files' lines and the subcircuits
+    that it instantiates, ngspice's start-up file with the compiled models it loads, ngspice's
+    version and the run's name. Folder and project paths count only through what they hold, and
+    a library's unused subcircuits not at all. None where an input is missing."""
+    places = [Path(folder), Path.cwd()]
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", Path.home())) / ".spiceinit"
+    init_text = init.read_text(errors="replace") if init.is_file() else ""
+    models = []
+    for found in OSDI.finditer(init_text):
+        path = Path(found[1].strip("\"'"))
+        if not path.is_file():
+            return None
+        models.append(_file_digest(path))
+    init_text = re.sub(r"(?im)^[ \t]*(setcs sourcepath|osdi)\b.*$", "", init_text)
+    whole_deck = _inlined(deck, places)
+    body = _used_text(whole_deck) if whole_deck is not None else None
+    if body is None:
+        return None
+    whole = "\0".join([CACHE_FORMAT, _version(), init_text, *models, name, body])
+    return hashlib.sha256(whole.encode()).hexdigest()
+
+
+def cache_folder():
+    """Where completed runs are kept: $PENNANT_SPICE_CACHE, else build/spicecache of the
+    project the bench runs in; None when set to off or when there is no build folder."""
+    setting = os.environ.get(CACHE_SETTING, "")
+    if setting == "off":
+        return None
+    if setting:
+        return Path(setting)
+    return Path.cwd() / "build" / "spicecache" if (Path.cwd() / "build").is_dir() else None
+
+
 def run(deck, folder, name, minutes=60):
-    """Write deck to folder/name.sp, run ngspice in folder, and return the log's text."""
+    """Write deck to folder/name.sp, run ngspice in folder, and return the log's text. A run
+    whose inputs match a kept one takes its log and output files instead of running again."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    store = cache_folder()
+    key = cache_key(deck, folder, name) if store else None
+    if key is None:
+        return _run(deck, folder, name, minutes)
+    outputs = list(dict.fromkeys(found[1] for found in OUTPUT.finditer(deck)))
+    if any("/" in output or output.startswith(".") for output in outputs):
+        return _run(deck, folder, name, minutes)
+    entry = store / key[:2] / key
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)  # a second bench with the same run waits for the first
+        if (entry / "log").is_file() and all((entry / output).is_file() for output in outputs):
+            for output in outputs:
+                shutil.copyfile(entry / output, folder / output)
+            log = (entry / "log").read_text()
+            (folder / f"{name}.log").write_text(log)
+            return log
+        log = _run(deck, folder, name, minutes)
+        kept = Path(tempfile.mkdtemp(prefix=".new-", dir=store))
+        for output in outputs:
+            shutil.copyfile(folder / output, kept / output)
+        (kept / "log").write_text(log)
+        entry.parent.mkdir(exist_ok=True)
+        shutil.rmtree(entry, ignore_errors=True)
+        os.rename(kept, entry)
+    return log
+
+
+def _run(deck, folder, name, minutes):
+    path = folder / f"{name}.sp"
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60, stdin=subprocess.DEVNULL)
