@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import sys
+import threading
 from pathlib import Path
 from typing import NamedTuple
 
@@ -40,6 +41,9 @@ DAC_MID = 64
 ICP_CODE = 3
 STANDINS = {"pfd": "pfd.sp", "cp": "cp.sp", "vco": "vco.sp", "divider": "divider.sp",
             "bias": "others.sp", "dac7": "others.sp", "wcomp": "others.sp", "obuf": "others.sp", "dcc": "others.sp"}
+
+
+COUNT_LOCK = threading.Lock()  # counters that runs side by side add to
 
 
 class BlockError(Exception):
@@ -499,7 +503,8 @@ echo {spice.DONE}
             return measure.read_columns(self.folder / f"{run_name}.txt", list(probes))[probes[0]]
 
         found = sized_frequencies(run, name, settles, lengths, labels, self.vdd / 2, **options)
-        self.resized_runs += int(found.resized)
+        with COUNT_LOCK:
+            self.resized_runs += int(found.resized)
         return found
 
     # ---- the pump --------------------------------------------------------------------------

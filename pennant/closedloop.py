@@ -1,7 +1,9 @@
 """Cold starts and the temperature ramp: pennant_ctrl in Icarus around the plant on a corner's tables."""
 
 import json
+import multiprocessing
 import os
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import cocotb
@@ -14,6 +16,7 @@ TABLES_ENV = "PENNANT_TABLES"
 COLD_ENV = "PENNANT_COLD"
 RAMP_ENV = "PENNANT_RAMP_CYCLES"
 RAMPS_ENV = "PENNANT_RAMPS"
+JOBS = 3  # co-simulations side by side
 COLD_N = (12, 16, 18)
 RAMP_N = 16
 LOCK_LIMIT = 2500  # REF cycles (10 us) from power-up
@@ -54,25 +57,40 @@ def run(tables, out, cold=None, ramp=True, ramp_cycles=RAMP_CYCLES, ramps=None):
                 item["tables"] = str(out / f"tables_{item['label']}.json")
             written.append(item)
         env[RAMPS_ENV] = json.dumps(written)
-    wanted = ["cold_starts", "temperature_ramp"] if ramp else ["cold_starts"]
-    result = cosim.run(Path(__file__), out / "cosim", testcase=wanted, env=env)
+    # the cold starts in one simulation and each ramp in its own, side by side
+    jobs = [(out / "cosim", "cold_starts", env)]
+    if ramp:
+        listed = ramp_cases(model.Tables.from_json(path), json.loads(env[RAMPS_ENV]) if ramps is not None else None)
+        jobs += [(out / f"cosim_{item['label']}", "temperature_ramp", env | {RAMPS_ENV: json.dumps([item])}) for item in listed]
+    if len(jobs) == 1:
+        results = [cosim.run(Path(__file__), jobs[0][0], testcase=[jobs[0][1]], env=jobs[0][2])]
+    else:
+        with ProcessPoolExecutor(max_workers=min(JOBS, len(jobs)), mp_context=multiprocessing.get_context("fork")) as pool:
+            results = list(pool.map(_simulate, jobs))
 
-    failed = [name for name, passed in result.tests.items() if not passed]
-    if failed:
-        raise cosim.CosimError(f"the cocotb tests {failed} failed; see {result.log}")
-    found = {value["label"]: value for test, name, value in result.figures if name == "case"}
+    for result in results:
+        failed = [name for name, passed in result.tests.items() if not passed]
+        if failed:
+            raise cosim.CosimError(f"the cocotb tests {failed} failed; see {result.log}")
+    figures = [figure for result in results for figure in result.figures]
+    found = {value["label"]: value for test, name, value in figures if name == "case"}
     asked = [case["label"] for case in cold_cases(model.Tables.from_json(path), cold)]
     missing = [label for label in asked if label not in found]
     if missing:
-        raise cosim.CosimError(f"cold starts {missing} gave no result; see {result.log}")
+        raise cosim.CosimError(f"cold starts {missing} gave no result; see {results[0].log}")
     asked_ramps = [item["label"] for item in ramp_cases(model.Tables.from_json(path), json.loads(env[RAMPS_ENV]) if ramps else None)]
-    found_ramps = {value["label"]: value for test, name, value in result.figures if name == "ramp"}
+    found_ramps = {value["label"]: value for test, name, value in figures if name == "ramp"}
     if ramp and sorted(found_ramps) != sorted(asked_ramps):
-        raise cosim.CosimError(f"the ramps gave {sorted(found_ramps)}, not {sorted(asked_ramps)}; see {result.log}")
+        raise cosim.CosimError(f"the ramps gave {sorted(found_ramps)}, not {sorted(asked_ramps)}; see {out}")
     return {"cold": {label: found[label] for label in asked},
             "ramp": found_ramps[asked_ramps[0]] if ramp else None,
             "ramps": {label: found_ramps[label] for label in asked_ramps} if ramp else {},
-            "cpu_s": result.cpu_s}
+            "cpu_s": sum(result.cpu_s for result in results)}
+
+
+def _simulate(job):
+    folder, test, env = job
+    return cosim.run(Path(__file__), folder, testcase=[test], env=env)
 
 
 def ramp_cases(tables, ramps=None):

@@ -1,9 +1,11 @@
 """The loop bench: the loop at N = 16 on transistors against the plant on the model bench's tables."""
 
 import argparse
+import copy
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -99,16 +101,6 @@ def settling_cycle(errors, tref, last=LAST, spread=SETTLED_SPREAD):
         raise measure.MeasureError(f"the errors have not settled in {errors.size} cycles: the last {last} "
                                    f"spread {windows[-1]:.3f} % of Tref")
     return unsettled[-1] + 1 if unsettled else 0
-
-
-def ck_to_fb(ck_edges, fb_edges):
-    """(median, spread) of FB's rising edge less the last rising CK edge before it (s)."""
-    ck, fb = np.asarray(ck_edges, float), np.asarray(fb_edges, float)
-    fb = fb[fb > ck[0]] if ck.size else fb[:0]
-    if fb.size < 2:
-        raise measure.MeasureError(f"{fb.size} FB edges after the first CK edge: no CK-to-FB delay")
-    delays = np.array([edge - ck[ck < edge][-1] for edge in fb])
-    return float(np.median(delays)), float(np.ptp(delays))
 
 
 def start_rate(ck_edges, t_to, periods=RATE_PERIODS):
@@ -431,7 +423,7 @@ class Bench(blocks.Blocks):
         errors = measure.phase_errors(ref, fb[fb > ref[0] - TREF / 2], TREF, stop)
         settled = measure.settled_error_pct(errors, TREF, LAST, cycles)
         vctrl = np.interp(ref[:errors.size], *waves["vctrl"])
-        delay = ck_to_fb(measure.crossings(*waves["ck"], self.vdd / 2), fb[fb > ref[0]])
+        delay = measure.ck_to_fb(measure.crossings(*waves["ck"], self.vdd / 2), fb[fb > ref[0]])
         # the settled loop's ripple over the last whole periods, as the spur bench reads its own
         ripple = spurbench.tones(*waves["vctrl"], FREF, ref[errors.size - RIPPLE_CYCLES - 1], RIPPLE_CYCLES)
         return {"errors": errors, "settled": settled, "vctrl": vctrl, "ref": ref, "delay": delay, "waves": waves,
@@ -541,7 +533,7 @@ class Bench(blocks.Blocks):
         result = {"slips": slips, "t_fb": t_fb, "rate": rate, "rate_drift": drift,
                   "vctrl_start": float(np.interp(tdref - RELEASE_LEAD, *waves["vctrl"]))}
         result["power"] = measure.average_power(t, idd, self.vdd, ref[TEN_CYCLES - TEN_POWER_CYCLES], ref[TEN_CYCLES])
-        result["delay"] = ck_to_fb(ck, fb[fb > ref[0]])
+        result["delay"] = measure.ck_to_fb(ck, fb[fb > ref[0]])
         if slips:
             return result
         errors = measure.phase_errors(ref[:TEN_CYCLES], fb, TREF)
@@ -578,20 +570,25 @@ class Bench(blocks.Blocks):
         predicted, cycles = self.plan(tables, temp, point)
         cpu_cal = self.cpu() - cpu_tables
 
-        self.reference_state(self.dac)
-        ten = self.ten_cycles(band, vlock)
-        cpu_ten = self.cpu() - cpu_tables - cpu_cal
-        ten_found = self.ten_compare(tables, temp, point, ten) if "errors" in ten and ten["errors"][0] > 0 else None
-
-        # settling run: the oscillator and the divider as stand-ins, every other block transistors
+        # settling run: the oscillator and the divider as stand-ins, every other block
+        # transistors, the divider's from its own bench (divider_count of the tables); it runs
+        # beside the ten cycles, which share no run with it
+        delay = self.table_report.get("divider_ck_to_fb_ps")
+        if delay is None:
+            raise BenchError("the tables give no CK-to-FB delay of the divider for its stand-in")
         self.standin |= point["fit"]
-        self.standin["tff"] = max(0.5e-12, (ten["delay"][0] - STANDIN_OVERHEAD) / 8)
-        self.behav, self.state = list(SETTLE_STANDINS), {}
-        try:
-            run = self.closed_run(band, vlock, cycles, "settle", 40)
-        finally:
-            self.behav = []
-        cpu_settle = self.cpu() - cpu_tables - cpu_cal - cpu_ten
+        self.standin["tff"] = max(0.5e-12, (delay * 1e-12 - STANDIN_OVERHEAD) / 8)
+        self.reference_state(self.dac)
+        cpu_reference = self.cpu() - cpu_tables - cpu_cal
+        settler = copy.copy(self)
+        settler.behav, settler.state, settler.standin = list(SETTLE_STANDINS), {}, dict(self.standin)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            settling = pool.submit(settler.closed_run, band, vlock, cycles, "settle", 40)
+            ten = self.ten_cycles(band, vlock)
+            run = settling.result()
+        cpu_ten = cpu_reference + spice.run_cpu(self.folder, {"snap", "ten"})
+        cpu_settle = spice.run_cpu(self.folder, {"loop_probe", "settle"})
+        ten_found = self.ten_compare(tables, temp, point, ten) if "errors" in ten and ten["errors"][0] > 0 else None
         found = self.compare(tables, temp, point, run, "settle")
 
         print(f"form: two runs (settling run with stand-ins for {' and '.join(SETTLE_STANDINS)} alone, "

@@ -158,3 +158,13 @@ def correction_signs(errors, vctrl, least_error, least_vctrl, rises=True):
     speed = 1.0 if rises else -1.0
     wrong = int(-lag * error_change < least_error) + int(lag * speed * vctrl_change < least_vctrl)
     return wrong, error_change, vctrl_change
+
+
+def ck_to_fb(ck_edges, fb_edges):
+    """(median, spread) of FB's rising edge less the last rising CK edge before it (s)."""
+    ck, fb = np.asarray(ck_edges, float), np.asarray(fb_edges, float)
+    fb = fb[fb > ck[0]] if ck.size else fb[:0]
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} FB edges after the first CK edge: no CK-to-FB delay")
+    delays = np.array([edge - ck[ck < edge][-1] for edge in fb])
+    return float(np.median(delays)), float(np.ptp(delays))

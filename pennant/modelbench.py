@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +36,7 @@ TRIP_HOLD = 2  # REF cycles at the start of each ramp
 TRIP_TMAX = 20e-12
 ICP_CODES = range(8)
 DIVIDER_N = (12, 18)  # the rows' ends
+TABLE_JOBS = 4  # oscillator runs of a table side by side
 DIVIDER_FIN = 4.5e9
 COLD_N = (12, 16, 18)
 N_ROWS = range(12, 19)
@@ -502,7 +504,9 @@ class Bench(blocks.Blocks):
         if t[-1] < stop - 1e-12:
             raise TableError(f"{name}: the run ends at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
         level = self.vdd / 2
-        return divider_counts(measure.crossings(t, ck, level), measure.crossings(t, fb, level), segments)
+        ck_edges, fb_edges = measure.crossings(t, ck, level), measure.crossings(t, fb, level)
+        self.report["divider_ck_to_fb_ps"] = measure.ck_to_fb(ck_edges, fb_edges)[0] * 1e12  # the loop's stand-in
+        return divider_counts(ck_edges, fb_edges, segments)
 
 
     # the preset onto VCTRL and C1 through cp, and its taps
@@ -710,13 +714,20 @@ class Bench(blocks.Blocks):
         reference = points[0][1]
         found = [None] * len(points)
         starts = dict(zip(groups, dacbench.filter_points(self, list(groups), temp)))
-        for k, (vlb, indices) in enumerate(groups.items()):
+
+        def group(k, vlb, indices):
             part = [points[i] for i in indices]
             rates = None if expected[0] is None else [expected[i] for i in indices]
             run = name if vlb == reference else f"{name}_vlb{k}"
-            freqs = self.table_part(part, temp, run, rates, filters=(vlb, *starts[vlb]))
-            for i, f in zip(indices, freqs):
-                found[i] = f
+            return indices, self.table_part(part, temp, run, rates, filters=(vlb, *starts[vlb]))
+
+        # the VLB groups' transients are independent: side by side
+        with ThreadPoolExecutor(max_workers=TABLE_JOBS) as pool:
+            parts = [pool.submit(group, k, vlb, indices) for k, (vlb, indices) in enumerate(groups.items())]
+            for part in parts:
+                indices, freqs = part.result()
+                for i, f in zip(indices, freqs):
+                    found[i] = f
         return found
 
     def table_part(self, points, temp, name, expected=None, filters=None):

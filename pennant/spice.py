@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 DONE = "PENNANT_RUN_COMPLETE"
@@ -169,6 +170,7 @@ def run(deck, folder, name, minutes=60):
                 shutil.copyfile(entry / output, folder / output)
             log = (entry / "log").read_text()
             (folder / f"{name}.log").write_text(log)
+            RUN_CPU.append((str(folder), name, 0.0))
             return log
         log = _run(deck, folder, name, minutes)
         kept = Path(tempfile.mkdtemp(prefix=".new-", dir=store))
@@ -181,22 +183,45 @@ def run(deck, folder, name, minutes=60):
     return log
 
 
+RUN_CPU = []  # (folder, name, CPU s) of each run of this process; 0 for a kept one
+
+
 def _run(deck, folder, name, minutes):
     path = folder / f"{name}.sp"
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     except OSError as error:
         raise SpiceError(f"{name}: ngspice did not start: {error}") from None
-    log = done.stdout + done.stderr
+    late = threading.Event()
+
+    def stop():
+        late.set()
+        process.kill()
+
+    timer = threading.Timer(minutes * 60, stop)
+    timer.start()
+    try:
+        log = process.stdout.read().decode(errors="replace")
+        _, status, usage = os.wait4(process.pid, 0)  # reaped here, for the run's own CPU
+    finally:
+        timer.cancel()
+        process.stdout.close()
+    process.returncode = code = os.waitstatus_to_exitcode(status)
+    RUN_CPU.append((str(folder), name, usage.ru_utime + usage.ru_stime))
     (folder / f"{name}.log").write_text(log)
+    if late.is_set():
+        raise SpiceError(f"{name}: ngspice had not finished after {minutes} minutes")
     found = [line.strip() for line in log.split("\n") if ERRORS.search(line)]
-    if done.returncode != 0 or found or DONE not in log:
-        why = found[0] if found else f"exit code {done.returncode}" if done.returncode else "the run never reached its end"
+    if code != 0 or found or DONE not in log:
+        why = found[0] if found else f"exit code {code}" if code else "the run never reached its end"
         raise SpiceError(f"{name}: {why}; see {folder / (name + '.log')}")
     return log
+
+
+def run_cpu(folder, names):
+    """CPU seconds of this process's runs of the given names in folder (0 for a kept run)."""
+    return sum(cpu for place, name, cpu in RUN_CPU if place == str(folder) and name in names)
 
 
 def values(log):

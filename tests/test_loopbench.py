@@ -162,6 +162,7 @@ def two_run_bench(monkeypatch, tmp_path, ten):
     errors = np.concatenate([np.linspace(0.1, 0.005, 40), np.full(46, 0.005)]) * TREF
     run = {"errors": errors, "settled": 0.5, "vctrl": np.full(86, 0.395), "ref": REF[0] + TREF * np.arange(86),
            "delay": (80e-12, 0.1e-12), "spread": 0.0, "offset": 0.005 * TREF, "ripple": [20e-6, 1e-6, 6e-6]}
+    bench.table_report = {"divider_ck_to_fb_ps": 80.0}
     monkeypatch.setattr(bench, "tables", lambda: (tables, 25.0))
     monkeypatch.setattr(bench, "calibrate", lambda tables, temp: CODES)
     monkeypatch.setattr(bench, "lock_point", lambda tables, temp, codes: point)
@@ -190,6 +191,14 @@ def test_a_right_count_and_sign_pass(monkeypatch, tmp_path, capsys):
     assert "agree_err_pct = 0.00000" in out and "ten_agree_tables_pct = 1.00000" in out
     assert "band = 3" in out and "dac = 64" in out and "icp_code = 3" in out and "cpu_calibration_s = " in out
     assert (tmp_path / "ten_cycles.csv").exists()
+    assert "standin_tff_ps = 8.537" in out  # (80 - 11.7) / 8 ps from the divider's own run
+
+
+def test_the_settling_run_needs_the_dividers_delay(monkeypatch, tmp_path):
+    bench = two_run_bench(monkeypatch, tmp_path, RIGHT)
+    bench.table_report = {}
+    with pytest.raises(loopbench.BenchError, match="CK-to-FB"):
+        bench.main()
 
 
 def test_the_row_reads_the_ten_cycles_not_the_settling_run(monkeypatch, tmp_path, capsys):
@@ -374,15 +383,15 @@ def test_the_bench_runs_at_its_icp_code(signoff_env):
 def test_the_ck_to_fb_delay():
     ck = 0.1e-9 + 250e-12 * np.arange(80)
     fb = ck[16::16] + 80e-12
-    assert loopbench.ck_to_fb(ck, fb) == pytest.approx((80e-12, 0.0), abs=1e-16)
+    assert measure.ck_to_fb(ck, fb) == pytest.approx((80e-12, 0.0), abs=1e-16)
     fb = np.sort(np.append(fb[:-1], ck[-1] + 160e-12))  # one late edge
-    assert loopbench.ck_to_fb(ck, fb)[1] == pytest.approx(80e-12)
+    assert measure.ck_to_fb(ck, fb)[1] == pytest.approx(80e-12)
 
 
 @pytest.mark.parametrize("ck, fb", [(np.array([]), np.array([1e-9, 2e-9])), (np.array([1e-9]), np.array([0.5e-9, 2e-9]))])
 def test_a_missing_delay_fails(ck, fb):
     with pytest.raises(measure.MeasureError):
-        loopbench.ck_to_fb(ck, fb)
+        measure.ck_to_fb(ck, fb)
 
 
 # ---- the plant from the run's start ----------------------------------------------------------------

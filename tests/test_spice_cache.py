@@ -165,3 +165,22 @@ def test_an_instance_of_no_known_subcircuit_always_runs(tmp_path, fake):
     for _ in range(2):
         run_in(tmp_path, "a", library_deck(cells, "Xu a 0 elsewhere"))
     assert fake() == 2
+
+
+def test_a_run_past_its_minutes_fails(tmp_path, fake, monkeypatch):
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n[ \"$1\" = -v ] && exit 0\nexec sleep 30\n")
+    monkeypatch.setenv(spice.CACHE_SETTING, "off")
+    (tmp_path / "a").mkdir()
+    with pytest.raises(spice.SpiceError, match="had not finished"):
+        spice.run(deck(tmp_path / "cells.spice"), tmp_path / "a", "r", minutes=0.02)
+
+
+def test_each_run_records_its_cpu(tmp_path, fake):
+    (tmp_path / "cells.spice").write_text("R1 a 0 1k\n")
+    before = len(spice.RUN_CPU)
+    run_in(tmp_path, "a", deck(tmp_path / "cells.spice"))
+    run_in(tmp_path, "a", deck(tmp_path / "cells.spice"))
+    first, second = spice.RUN_CPU[before:]
+    assert first[:2] == second[:2] == (str(tmp_path / "a"), "r")
+    assert first[2] > 0 and second[2] == 0
+    assert spice.run_cpu(tmp_path / "a", {"r"}) == pytest.approx(first[2])
