@@ -369,7 +369,9 @@ echo {spice.DONE}
 .endc"""
         self.run(deck, name, 10, temp)
         nodes = node_voltages(spice.last_point(self.folder / f"{name}.raw"))
-        self.references[key] = {node: value for node, value in nodes.items()
+        # to 1 uV: a change elsewhere that moves the point by less, or only the solver's last
+        # digits, then leaves the decks that start from it as they were (spice's kept runs)
+        self.references[key] = {node: round(value, 6) for node, value in nodes.items()
                                 if "#" not in node and (node.split(".")[0] in ("xbias", "xdac", "xcp") and "." in node
                                                         or node in ("nbias", "pbias", "icpref", "vlb"))}
         return self.references[key]

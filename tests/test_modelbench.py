@@ -425,7 +425,7 @@ def test_table_run_gives_each_other_vlb_its_own_run(signoff_env, oscillator, mon
     made = oscillator(bench, 4.0e9)
     points = [(3, 0.30, 0.35), (3, 0.30, 0.43), (3, 0.33, 0.35), (3, 0.27, 0.35), (3, 0.33, 0.43)]
     assert bench.table_run(points, 25.0, "vco_t25") == pytest.approx([4.0e9] * 5, rel=1e-3)
-    assert [name for name, _ in made.runs] == ["vco_t25", "vco_t25_vlb1", "vco_t25_vlb2"]
+    assert sorted(name for name, _ in made.runs) == ["vco_t25", "vco_t25_vlb1", "vco_t25_vlb2"]  # side by side
 
 
 def test_far_ramp_goes_the_way_the_band_slows():

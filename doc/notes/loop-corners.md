@@ -73,8 +73,9 @@ agreement against the unscaled tables beside the row's (`ten_agree_tables_pct`,
 of an FB edge.
 
 ### The two runs
-The ten cycles run first: the whole transistor loop from the snapshot for ten reference cycles
-after REF's first edge. The bench prints:
+The two runs share no simulation and run side by side, each in its own ngspice process. The ten
+cycles are the whole transistor loop from the snapshot for ten reference cycles after REF's
+first edge. The bench prints:
 
 - agree_err_pct (row model_agreement): the plant from the same start against these ten cycles;
 - ten_slips: FB edges that fail to pair one to one with REF edges, each REF edge owning half a
@@ -83,8 +84,7 @@ after REF's first edge. The bench prints:
   trend must fall by at least 0.2 % of Tref and VCTRL, sampled half a period after each REF
   edge, must rise by at least 0.2 mV. A smaller trend counts as wrong;
 - power_mw over the last five cycles, locked at 4.0 GHz (row power);
-- ten_div_delay_ps, the transistor divider's CK-to-FB delay, which sets the stand-in divider's
-  flip-flop delay.
+- ten_div_delay_ps, the transistor divider's CK-to-FB delay in the loop.
 
 The settling run swaps the oscillator and the divider alone for stand-ins (benches/behav/vco.sp
 and divider.sp). Bias, detector, pump, filter, dac7, wcomp, obuf and dcc are transistors. It
@@ -100,7 +100,12 @@ the lock point's Kvco (`settled_spur_k1_dbc` and so on), as the spur bench reads
 | stand-in | fitted at the corner | assumed |
 |---|---|---|
 | oscillator | f(VCTRL) as a quadratic about the lock voltage, from the model bench's tables | the phase follows VCTRL at once; band and DAC fixed |
-| divider | flip-flop delay from the ten cycles' CK-to-FB delay | divide by 16 exactly; edges on the simulator's time points |
+| divider | flip-flop delay from the divider's own run (divider_count of the tables, CK from a kit inverter at 4.5 GHz) | divide by 16 exactly; edges on the simulator's time points |
+
+The divider's own run gave CK-to-FB delays of 95.8, 132.2 and 70.7 ps at tt, ss and ff in the
+clean-clone CI run of d6f51ee, against 93.2, 128.4 and 68.9 ps in the ten cycles of the same
+run, whose delay set the stand-in before the two runs went side by side; the flip-flop delay
+moves by 0.3..0.5 ps.
 
 The settling run takes chgtol 1e-15 where every other run takes 1e-16. The stand-in's phase
 is the integral of VCTRL, which the step at the transistors' edges does not reach. On a 40 ns
