@@ -518,7 +518,7 @@ class Bench(blocks.Blocks):
         if deck.count("v(ref) v(xpll.fb) v(vctrl) i(vdd)") != 2:
             raise BenchError("the loop deck's save and wrdata lines have changed")
         deck = deck.replace("v(ref) v(xpll.fb) v(vctrl) i(vdd)", "v(ref) v(xpll.fb) v(vctrl) i(vdd) v(xpll.ck)")
-        self.run(deck, name, 30)
+        self.run(deck, name, 60)
         waves = measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "idd", "ck"])
         t, idd = waves["idd"]
         if t[-1] < stop - 1e-12:
@@ -583,7 +583,7 @@ class Bench(blocks.Blocks):
         settler = copy.copy(self)
         settler.behav, settler.state, settler.standin = list(SETTLE_STANDINS), {}, dict(self.standin)
         with ThreadPoolExecutor(max_workers=1) as pool:
-            settling = pool.submit(settler.closed_run, band, vlock, cycles, "settle", 40)
+            settling = pool.submit(settler.closed_run, band, vlock, cycles, "settle", 90)
             ten = self.ten_cycles(band, vlock)
             run = settling.result()
         cpu_ten = cpu_reference + spice.run_cpu(self.folder, {"snap", "ten"})

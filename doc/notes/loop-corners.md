@@ -107,6 +107,14 @@ clean-clone CI run of d6f51ee, against 93.2, 128.4 and 68.9 ps in the ten cycles
 run, whose delay set the stand-in before the two runs went side by side; the flip-flop delay
 moves by 0.3..0.5 ps.
 
+In the clean-clone CI run of 9339aa0, the first with the two runs side by side, the settling
+run at ff was stopped at its 40-minute limit: it started at 22:47 beside the ten cycles (22:47
+to 23:20, 22 minutes for the snapshot and the cycles), the noise bench's ISF runs and the rest
+of the spec check, and a wall-time limit counts the other runs' share of the machine. Cause: the
+limits were set for runs one after the other on a quieter machine. Fix: the settling run may
+take 90 minutes, the ten cycles 60, and the bench 110; tt and ss finished in that run with
+settled errors of 0.626 and 0.501 % of Tref.
+
 The settling run takes chgtol 1e-15 where every other run takes 1e-16. The stand-in's phase
 is the integral of VCTRL, which the step at the transistors' edges does not reach. On a 40 ns
 copy of the tt settling deck (build/l14/probe, pA and pE) 1e-15 took 54 CPU-s against 92 s and

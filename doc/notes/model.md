@@ -279,6 +279,15 @@ analysis of tt2's runs shows VCTRL steps settling to 0.1 % in 0.8..1 ns and band
 transients from a state of the first (the start's 7 ns, three times) and a cheaper harness
 loop for the ramps; neither is done, and the bench stands over budget.
 
+The oscillator table's transients at different VLB (vco_t*, vco_t*_vlb*) share nothing, so they
+now run side by side, four at a time, and the cold starts and each ramp take a co-simulation of
+their own, three at a time (pennant/closedloop.py). This moves wall time, not CPU. The model
+bench at tt on 40af131 (run build/m1 in a worktree, beside the loop bench and another model
+bench) printed every figure as the clean-clone CI run of d6f51ee did, ramps and cold starts
+included, in 1323 s of wall time and 2205 CPU-s. The same bench on ec5d7c3, one run at a time,
+printed 1573 CPU-s (run build/c1, the machine nearly to itself): side by side on this machine
+each run costs more CPU (cpu_vco_s 1229 s against 833 s for the same decks).
+
 ### The DAC's points inside one run with the bias filters
 The first run on the bias filters' interface (build/h/logic/model_if_tt, tt, the cells before
 their 3x scaling) measured the DAC's f at codes 0, 64 and 127 as 3.8875, 3.8838 and 3.8865 GHz
