@@ -325,3 +325,68 @@ ci_cpu and each bench's row).
 `make lock` (the whole loop at ss, bench loop_whole) beside that run took 11,662 CPU-s: tables
 448 s, the logic's cold start 19 s and the 912 ns closed loop 11,190 s in one ngspice run, 3 h
 25 min of wall time, 12 minutes inside the run's 200-minute limit (doc/notes/loop-corners.md).
+
+## Kept runs and runs side by side
+The clean-clone CI run of d6f51ee ran past the 120 minutes at which CI stops when it ran again
+elsewhere. Three changes went in, none to a circuit or a limit:
+
+- A run whose inputs are the same as a finished run's takes that run's log and output files
+  (pennant/spice.py, build/spicecache). The key is a hash of the deck with every included file's
+  lines, only the subcircuits that its instances reach, ngspice's start-up file with the
+  compiled models it loads, ngspice's version and the run's name; paths count only through
+  what they hold, and a run that failed is not kept. The references' operating points are kept
+  to 1 uV, since the solver's last digits moved with a change elsewhere in the netlist
+  (v(nbias) 0.362876742 against 0.362876743 V with cp_mirror planted) and would have changed
+  every deck started from them. The faults' copies of the project carry the spec check's
+  build folder, so a planted slip reruns only the runs that it reaches: the model bench at tt
+  with cp_mirror planted (run build/c4 on 9339aa0, after the clean run build/c3) took every
+  oscillator table, comparator and filter run from build/c3, reran the pump, preset, detector
+  and the closed loop, and failed bandwidth at 8.79..10.26 MHz, in 321 s of wall time and
+  699 CPU-s against 1272 s and 2042 CPU-s clean (both beside the loop bench's runs).
+- The loop bench's settling run and ten cycles run side by side (doc/notes/loop-corners.md);
+  the stand-in divider's delay now comes from the divider's own run in the tables, which the
+  ten cycles' had set before. The model bench's oscillator transients at different VLB, and
+  its cold starts and ramps, run side by side too (doc/notes/model.md).
+- Each ngspice run's own CPU is read from its exit (wait4), so that the loop bench still prints
+  cpu_ten_s and cpu_settle_s apart.
+
+Why the benches grew with the 3x VCO: the same oscillator deck (the model bench's vco_t125 at
+tt from the clean-clone CI run of d6f51ee, 41.5 ns) run alone took 220 CPU-s on the 3x cells
+(12,020 points, 57,449 iterations) and 199 CPU-s on the first cut's cells of c01c42c (12,229
+points, 59,119 iterations), so a nanosecond costs about 10 % more, not two to three times. The
+growth is in what the benches run: longer and more oscillator runs (the bias filters' start,
+the DAC's f at each VLB level in a run of its own), the fifth ramp and the loop's longer
+settling run at the logic's ICP codes. Side by side on this machine each run also costs more
+CPU: the model bench's oscillator tables took 833 CPU-s with the machine nearly to itself (run
+build/c1) and 1229 s for the same decks beside nine other runs (build/m1).
+
+The clean-clone CI run of 9339aa0 (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores,
+nothing else on the machine) took 1 h 18 min 56 s of wall time and 31,268 CPU-s (521
+CPU-minutes: 31,157 s user, 112 s system) and exited 2: the loop bench at ff stopped its
+settling run at the run's 40-minute limit (doc/notes/loop-corners.md), so lock_corners and
+model_agreement had no value at ff. Every other row gave the figures of d6f51ee's run, moved
+only by the settling run's new stand-in and the references' start kept to 1 uV (lock at tt 0.626 % of Tref against 0.634, at ss 0.501 %;
+model_agreement 3.31 % at tt against 2.71, and 6.35 % at ss), and the faults check caught 4 of 4. The
+spec check took 3526 s, the faults 927 s against 3562 s.
+
+| bench | runs | CPU-s a run, run of 9339aa0 | run of d6f51ee |
+|---|---|---|---|
+| loop | tt, ss, ff | 3886, 3246, stopped | 3128, 2557, 4165 |
+| vco | six | 383..497 | 254..340 |
+| dac | six | 259..470 | 183..330 |
+| model | tt, ss, ff | 1699, 1597, 1388 | 1625, 1495, 1875 |
+| duty | twelve | 42..65 | 32..52 |
+| duty_mc | two | 430, 435 | 361, 382 |
+| spur | six | 96..157 | 64..101 |
+| noise | tt, ss | 938, 1015 | 1110, 1215 |
+| logic | one | 280 | 264 |
+| faults: model (cp_mirror) | tt, ss, ff | 742, 674, 658 | 1691, 1490, 2061 |
+| faults: vco (capbank_cross) | six | 253..302 | 306..446 |
+| faults: dac (dac_segment) | six | 128..287 | 226..369 |
+| faults: logic (logic_lol_per_window) | one | 289 | 348 |
+
+The faults fell from about 9,600 CPU-s to 5,250 and from 59 to 15 minutes of wall time. The
+dac bench's planted segment moves the VLB levels at which its oscillator runs, so those ran
+again. The spec check's benches rose by 10..50 % a run: more runs now share the machine at
+once, and each costs more CPU beside others (above). CI stays 2.6 times over its 200
+CPU-minutes, and 1.7 times over its 45 minutes of wall time (signoff/pending, ci_cpu).
