@@ -23,19 +23,19 @@ generator and injected into the other ring, so the coupling carries a narrowed s
 ## Results
 
 <!-- results:begin (tools/readme_table.py) -->
-Figures from `the clean-clone CI run of .ci/run on commit d6f51ee (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
+Figures from `the clean-clone CI run of .ci/run on commit 78b10bd (signoff run signoff/pennant.toml)` (its spec/table.md); 'not measured' rows stand in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status | Kind |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.settled_err_pct | at most 2 | 0.63383 % of Tref | tt | met on the schematic | schematic |
-| lock_corners | loop.settled_err_pct | at most 2 | 0.63383 % of Tref | tt | met on the schematic | schematic |
-| model_agreement | loop.agree_err_pct | at most 20 | 6.3581 % | ss | met on the schematic | model |
+| lock_typical | loop.settled_err_pct | at most 2 | 0.6256 % of Tref | tt | met on the schematic | schematic |
+| lock_corners | loop.settled_err_pct | at most 2 | 0.6256 % of Tref | tt | met on the schematic | schematic |
+| model_agreement | loop.agree_err_pct | at most 20 | 6.3458 % | ss | met on the schematic | model |
 | power | loop.power_mw | at most 20 | 13.568 mW | tt | met on the schematic | schematic |
 | fout_low | vco.fmin_ghz | at most 3 | 2.7415 GHz | ff temp=125 | met on the schematic | schematic |
 | fout_high | vco.fmax_ghz | at least 4.5 | 4.8735 GHz | ss temp=125 | met on the schematic | schematic |
 | band_overlap | vco.overlap_pct | at least 30 | 38.178 % of a step | ss temp=-40 | met on the schematic | schematic |
 | dac_step | dac.step_pct | at least 0, at most 0.3 | 0.095546 % of f | ss temp=-40 | met on the schematic | schematic |
-| ref_spur | spur.ref_spur_dbc | at most -33 | -75.814 dBc | ff fout=4500000000.0 | met on the schematic | schematic |
+| ref_spur | spur.ref_spur_dbc | at most -33 | -75.815 dBc | ff fout=4500000000.0 | met on the schematic | schematic |
 | duty | duty.duty_pct | at least 47.5, at most 52.5 | 50.265 % | ss dutyin=0.4 fout=4500000000.0 | met on the schematic | schematic |
 | duty_mismatch | duty_mc.duty_pct | at least 47.5, at most 52.5 | 49.288 % | tt fout=3000000000.0 | met on the schematic | schematic |
 | bandwidth | model.bw_mhz | at least 4, at most 7 | 6.5393 MHz | ff | met on the schematic | model |
@@ -43,9 +43,9 @@ Figures from `the clean-clone CI run of .ci/run on commit d6f51ee (signoff run s
 | cold_start | model.coldstart_us | at most 5 | 4.74 us | ss | met on the schematic | model |
 | ramp_phase_error | model.ramp_peak_err_pct | at most 10 | 0.5284 % of Tref | ss | met on the schematic | model |
 | ramp_lol_flags | model.ramp_lol_flags | at most 0 | 0 flags | tt | met on the schematic | model |
-| jitter | noise.jitter_ps | at most 5 | 2.5564 ps | ss | met on the schematic | model |
-| jitter_stretch | noise.jitter_ps | at most 3.5 | 2.5564 ps | ss | met on the schematic (stretch) | model |
-| vco_fom | noise.vco_fom_db | at most -150 | -148.82 dB | tt | missed on the schematic (stretch) | schematic |
+| jitter | noise.jitter_ps | at most 5 | 2.5385 ps | ss | met on the schematic | model |
+| jitter_stretch | noise.jitter_ps | at most 3.5 | 2.5385 ps | ss | met on the schematic (stretch) | model |
+| vco_fom | noise.vco_fom_db | at most -150 | -148.9 dB | tt | missed on the schematic (stretch) | schematic |
 | logic_bench | logic.failures | at most 0 | 0 cases | tt | met | logic |
 | logic_reset | reset.unknown_outputs | at most 0 | 0 outputs | tt | met | logic |
 | flow_routed | flow.route_violations | at most 0 | - | - | not measured | logic |

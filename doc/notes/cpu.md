@@ -390,3 +390,12 @@ dac bench's planted segment moves the VLB levels at which its oscillator runs, s
 again. The spec check's benches rose by 10..50 % a run: more runs now share the machine at
 once, and each costs more CPU beside others (above). CI stays 2.6 times over its 200
 CPU-minutes, and 1.7 times over its 45 minutes of wall time (signoff/pending, ci_cpu).
+
+The clean-clone CI run of 78b10bd, with the loop bench's limits raised and nothing else
+changed, ran through: 1 h 16 min 7 s of wall time and 28,237 CPU-s (471 CPU-minutes: 28,138 s
+user, 99 s system), exit 0, SIGNOFF OPEN, every row met but the five flow rows of
+signoff/pending, faults 4 of 4 caught. The spec check took 3361 s (the loop bench at ff, 4272
+CPU-s; tt 3279, ss 2692) and the faults 975 s. Lock at ff 0.589 % of Tref, model_agreement
+0.92 % at ff. This is the run of record for CI's CPU: 2.4 times the 200 CPU-minutes and 1.7
+times the 45 minutes of wall time.
+
