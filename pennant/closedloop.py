@@ -78,7 +78,7 @@ def run(tables, out, cold=None, ramp=True, ramp_cycles=RAMP_CYCLES, ramps=None):
     missing = [label for label in asked if label not in found]
     if missing:
         raise cosim.CosimError(f"cold starts {missing} gave no result; see {results[0].log}")
-    asked_ramps = [item["label"] for item in ramp_cases(model.Tables.from_json(path), json.loads(env[RAMPS_ENV]) if ramps else None)]
+    asked_ramps = [item["label"] for item in listed] if ramp else []
     found_ramps = {value["label"]: value for test, name, value in figures if name == "ramp"}
     if ramp and sorted(found_ramps) != sorted(asked_ramps):
         raise cosim.CosimError(f"the ramps gave {sorted(found_ramps)}, not {sorted(asked_ramps)}; see {out}")
