@@ -62,10 +62,13 @@ detector's leading windows went from two to three (doc/notes/logic.md); every ot
 3.40..4.48 us. The jitter
 estimate is 2.56 ps at ss against 5 (and the 3.5 ps stretch row), the oscillator's part 2.01 ps
 (below). The oscillator covers 2.74 to 4.87 GHz at the worst corners, with 38.2 % of band
-overlap at worst (doc/notes/vco.md). Every DAC step lies within 0.096..0.197 % of f, nominal and
-ten seeds at every corner and both ends (doc/notes/dac7.md). The duty row holds 49.90..50.27 %
-at the pin, and 49.29..50.51 % over 20 mismatch seeds at tt (doc/notes/obuf.md). The reference
-spur is -75.8 dBc at worst (ff, 4.5 GHz, doc/notes/spur.md). The loop rows come from the
+overlap at worst over VCTRL 0.20..0.50 V with the DAC at code 64 (the control window); over the
+comparators' window VL..VH at that code adjacent bands leave gaps at most corners, which the
+band search's DAC steps cover (doc/logic.md; doc/notes/vco.md). Every DAC step lies within
+0.096..0.197 % of f, nominal and ten seeds at every corner and both ends (doc/notes/dac7.md).
+The duty row holds 49.90..50.27 % at the pin, and 49.29..50.51 % over 20 mismatch seeds at tt
+(doc/notes/obuf.md). The reference spur is -75.8 dBc at worst (ff, 4.5 GHz, doc/notes/spur.md).
+The loop rows come from the
 specification's two-run form at every corner, at the codes the logic picks on each corner's
 tables: a settling run with the oscillator and divider as stand-ins (settled 0.63 / 0.50 / 0.59 %
 of Tref at tt / ss / ff), and ten reference cycles of the whole transistor loop started with a

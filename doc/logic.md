@@ -2,9 +2,9 @@
 
 The control logic (`rtl/pennant_ctrl.sv` with `fb_counter.sv`, `fine_count.sv` and
 `lock_detect.sv`) brings the loop up from cold, watches it for lock and keeps it inside the
-control window as the temperature drifts. It runs on REF (250 MHz, 4 ns a cycle). FB is counted
-in its own clock domain, and the divider's fast counter (fcnt) is read only while it stands
-still, so REF is the only clock the sequencer sees.
+comparators' window VL..VH as the temperature drifts. It runs on REF (250 MHz, 4 ns a
+cycle). FB is counted in its own clock domain, and the divider's fast counter (fcnt) is read
+only while it stands still, so REF is the only clock the sequencer sees.
 
 On enable we settle the bias, hold VCTRL and C1's node at a preset tap, and pick the band by a
 binary search on the FB count. A neighbour step on the fast counter settles between the last
