@@ -68,9 +68,8 @@ band search's DAC steps cover (doc/logic.md; doc/notes/vco.md). Every DAC step l
 0.096..0.197 % of f, nominal and ten seeds at every corner and both ends (doc/notes/dac7.md).
 The duty row holds 49.90..50.27 % at the pin, and 49.29..50.51 % over 20 mismatch seeds at tt
 (doc/notes/obuf.md). The reference spur is -75.8 dBc at worst (ff, 4.5 GHz, doc/notes/spur.md).
-The loop rows come from the
-specification's two-run form at every corner, at the codes the logic picks on each corner's
-tables: a settling run with the oscillator and divider as stand-ins (settled 0.63 / 0.50 / 0.59 %
+The loop rows come from the specification's two-run form at every corner, at the codes the
+logic picks on each corner's tables: a settling run with the oscillator and divider as stand-ins (settled 0.63 / 0.50 / 0.59 %
 of Tref at tt / ss / ff), and ten reference cycles of the whole transistor loop started with a
 phase error against the model's plant from the same state (agreement 2.7 / 6.4 / 1.0 %). Power
 (13.57 mW at tt) comes from the ten transistor cycles. The model rows (bandwidth 5.05..6.54 MHz,
